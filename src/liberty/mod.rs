@@ -1,0 +1,71 @@
+//! Liberty: the nom reader, the NLDM table model with its interpolation, and the writer of the project's own
+//! library. Figures are held in SI units (seconds, farads, joules, watts) and converted to the header's units
+//! only when written.
+
+pub mod parse;
+pub mod table;
+pub mod writer;
+
+pub use table::Table;
+
+use crate::kit::catalogue::Sense;
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Library {
+    pub name: String,
+    pub cells: Vec<Cell>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cell {
+    pub name: String,
+    /// µm², from the kit LEF.
+    pub area: f64,
+    pub inputs: Vec<InputPin>,
+    pub output: String,
+    pub function: String,
+    /// Farads: the grid's heaviest load.
+    pub max_capacitance: f64,
+    pub leakage: Vec<Leakage>,
+    pub arcs: Vec<Arc>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct InputPin {
+    pub name: String,
+    /// Farads, charge over swing for a rising and a falling input.
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Leakage {
+    /// Liberty's `when`, such as "!A".
+    pub when: String,
+    /// Watts.
+    pub watts: f64,
+}
+
+/// One `timing ()` group and its `internal_power ()`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Arc {
+    pub related: String,
+    pub sense: Sense,
+    /// Liberty's `when` and SDF's `sdf_cond` for a side state; None where the input alone decides.
+    pub when: Option<(String, String)>,
+    /// index_1 in seconds (input_net_transition), index_2 in farads; values in seconds.
+    pub cell_rise: Table,
+    pub cell_fall: Table,
+    pub rise_transition: Table,
+    pub fall_transition: Table,
+    /// index_1 in seconds, index_2 in farads; values in joules.
+    pub rise_power: Table,
+    pub fall_power: Table,
+}
+
+impl Cell {
+    /// The mean over the input states, each taken as equally likely.
+    pub fn cell_leakage_power(&self) -> f64 {
+        self.leakage.iter().map(|state| state.watts).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}

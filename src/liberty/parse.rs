@@ -1,0 +1,308 @@
+//! A nom reader for Liberty (`.lib` and `.lib.gz`): groups, simple attributes (`name : value ;`) and complex
+//! attributes (`name (a, b) ;`), with `/* */` comments and `\` line continuations. It keeps every statement in
+//! file order with its line number, so that an error names the file and line.
+
+use std::io::Read;
+use std::path::Path;
+
+use anyhow::{Context, Result, bail};
+use nom::branch::alt;
+use nom::bytes::complete::{is_not, tag, take_till, take_until, take_while, take_while1};
+use nom::character::complete::char;
+use nom::combinator::{cut, opt, recognize};
+use nom::multi::separated_list0;
+use nom::sequence::{delimited, preceded};
+use nom::{IResult, Parser};
+
+/// The value of an attribute: `name : value ;` or `name (a, b, ...) ;`.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Value {
+    Simple(String),
+    Complex(Vec<String>),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct Attr {
+    pub name: String,
+    pub value: Value,
+    pub line: usize,
+}
+
+/// A Liberty group: `kind (args) { statements }`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Group {
+    pub kind: String,
+    pub args: Vec<String>,
+    pub attrs: Vec<Attr>,
+    pub groups: Vec<Group>,
+    pub line: usize,
+}
+
+impl Group {
+    /// The first simple attribute of this name, unquoted.
+    pub fn simple(&self, name: &str) -> Option<&str> {
+        self.attrs.iter().find_map(|attr| match &attr.value {
+            Value::Simple(text) if attr.name == name => Some(text.as_str()),
+            _ => None,
+        })
+    }
+
+    /// The first complex attribute of this name.
+    pub fn complex(&self, name: &str) -> Option<&[String]> {
+        self.attrs.iter().find_map(|attr| match &attr.value {
+            Value::Complex(args) if attr.name == name => Some(args.as_slice()),
+            _ => None,
+        })
+    }
+
+    pub fn all<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a Group> + 'a {
+        self.groups.iter().filter(move |group| group.kind == kind)
+    }
+
+    /// The child group of this kind whose first argument is name.
+    pub fn named(&self, kind: &str, name: &str) -> Option<&Group> {
+        self.groups.iter().find(|group| group.kind == kind && group.args.first().map(String::as_str) == Some(name))
+    }
+
+    pub fn name(&self) -> &str {
+        self.args.first().map(String::as_str).unwrap_or("")
+    }
+}
+
+/// Reads a Liberty file, gzipped where its name ends in `.gz`.
+pub fn read(path: &Path) -> Result<Group> {
+    let text = read_text(path)?;
+    parse(&text, path)
+}
+
+pub fn read_text(path: &Path) -> Result<String> {
+    let bytes = std::fs::read(path).with_context(|| format!("cannot read {}", path.display()))?;
+    if path.extension().is_some_and(|ext| ext == "gz") {
+        let mut text = String::new();
+        flate2::read::GzDecoder::new(bytes.as_slice())
+            .read_to_string(&mut text)
+            .with_context(|| format!("{} is not a readable gzip file", path.display()))?;
+        Ok(text)
+    } else {
+        String::from_utf8(bytes).with_context(|| format!("{} is not UTF-8 text", path.display()))
+    }
+}
+
+/// Parses Liberty text whose top level is one group (the library).
+pub fn parse(text: &str, path: &Path) -> Result<Group> {
+    let lines = LineIndex::new(text);
+    let start = skip(text).map(|(rest, _)| rest).unwrap_or(text);
+    match group(start, &lines) {
+        Ok((rest, found)) => {
+            let (rest, _) = skip(rest).unwrap_or((rest, ()));
+            if !rest.trim().is_empty() {
+                bail!("{}:{}: text after the library group ends", path.display(), lines.line(rest));
+            }
+            Ok(found)
+        }
+        Err(nom::Err::Error(error) | nom::Err::Failure(error)) => {
+            let line = lines.line(error.input);
+            let shown: String = error.input.chars().take(40).take_while(|c| *c != '\n').collect();
+            bail!("{}:{}: garbled Liberty near '{}'", path.display(), line, shown)
+        }
+        Err(nom::Err::Incomplete(_)) => bail!("{}: the Liberty text is cut off", path.display()),
+    }
+}
+
+/// Byte offsets of line starts, so that a remaining slice gives its line number.
+struct LineIndex<'a> {
+    text: &'a str,
+    starts: Vec<usize>,
+}
+
+impl<'a> LineIndex<'a> {
+    fn new(text: &'a str) -> Self {
+        let starts = std::iter::once(0).chain(text.match_indices('\n').map(|(at, _)| at + 1)).collect();
+        LineIndex { text, starts }
+    }
+
+    fn line(&self, rest: &str) -> usize {
+        let offset = self.text.len() - rest.len();
+        self.starts.partition_point(|&start| start <= offset)
+    }
+}
+
+/// Whitespace, comments and backslash continuations.
+fn skip(input: &str) -> IResult<&str, ()> {
+    let mut rest = input;
+    loop {
+        let before = rest.len();
+        let (next, _) = take_while(|c: char| c.is_whitespace()).parse(rest)?;
+        rest = next;
+        if let Ok((next, _)) = delimited(tag::<_, _, nom::error::Error<&str>>("/*"), take_until("*/"), tag("*/")).parse(rest) {
+            rest = next;
+        } else if let Ok((next, _)) = preceded(tag::<_, _, nom::error::Error<&str>>("//"), take_till(|c| c == '\n')).parse(rest) {
+            rest = next;
+        } else if let Some(next) = rest.strip_prefix('\\') {
+            rest = next;
+        }
+        if rest.len() == before {
+            return Ok((rest, ()));
+        }
+    }
+}
+
+fn ident(input: &str) -> IResult<&str, &str> {
+    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_' || c == '.' || c == '-' || c == '!').parse(input)
+}
+
+fn quoted(input: &str) -> IResult<&str, String> {
+    let (rest, body) = delimited(char('"'), recognize(opt(is_not("\""))), char('"')).parse(input)?;
+    // A quoted value may itself hold continuations.
+    Ok((rest, body.replace("\\\n", " ").replace("\\\r\n", " ")))
+}
+
+fn bare_arg(input: &str) -> IResult<&str, String> {
+    let (rest, word) = take_while1(|c: char| !c.is_whitespace() && !matches!(c, ',' | ')' | '(' | '"' | ';' | '{' | '}')).parse(input)?;
+    Ok((rest, word.to_string()))
+}
+
+fn arg(input: &str) -> IResult<&str, String> {
+    let (input, _) = skip(input)?;
+    let (rest, found) = alt((quoted, bare_arg)).parse(input)?;
+    let (rest, _) = skip(rest)?;
+    Ok((rest, found))
+}
+
+fn args(input: &str) -> IResult<&str, Vec<String>> {
+    delimited(char('('), separated_list0(char(','), arg), preceded(skip, char(')'))).parse(input)
+}
+
+fn simple_value(input: &str) -> IResult<&str, String> {
+    let (input, _) = take_while(|c: char| c == ' ' || c == '\t').parse(input)?;
+    if let Ok((rest, text)) = quoted(input) {
+        return Ok((rest, text));
+    }
+    let (rest, text) = take_till(|c| c == ';' || c == '\n' || c == '}').parse(input)?;
+    if text.trim().is_empty() {
+        return Err(nom::Err::Failure(nom::error::Error::new(input, nom::error::ErrorKind::Verify)));
+    }
+    Ok((rest, text.trim().to_string()))
+}
+
+enum Statement {
+    Attr(Attr),
+    Group(Group),
+}
+
+fn statement<'a>(input: &'a str, lines: &LineIndex) -> IResult<&'a str, Statement> {
+    let line = lines.line(input);
+    let (rest, name) = ident(input)?;
+    let (rest, _) = skip(rest)?;
+    if let Some(rest) = rest.strip_prefix(':') {
+        let (rest, value) = cut(simple_value).parse(rest)?;
+        let (rest, _) = take_while(|c: char| c == ' ' || c == '\t').parse(rest)?;
+        let (rest, _) = opt(char(';')).parse(rest)?;
+        return Ok((rest, Statement::Attr(Attr { name: name.to_string(), value: Value::Simple(value), line })));
+    }
+    let (rest, found) = cut(args).parse(rest)?;
+    let (after, _) = skip(rest)?;
+    if after.starts_with('{') {
+        let (rest, mut inner) = body(&after[1..], lines)?;
+        inner.kind = name.to_string();
+        inner.args = found;
+        inner.line = line;
+        return Ok((rest, Statement::Group(inner)));
+    }
+    let (rest, _) = take_while(|c: char| c == ' ' || c == '\t').parse(rest)?;
+    let (rest, _) = opt(char(';')).parse(rest)?;
+    Ok((rest, Statement::Attr(Attr { name: name.to_string(), value: Value::Complex(found), line })))
+}
+
+/// The statements of a group up to its closing brace.
+fn body<'a>(mut input: &'a str, lines: &LineIndex) -> IResult<&'a str, Group> {
+    let mut found = Group { kind: String::new(), args: vec![], attrs: vec![], groups: vec![], line: 0 };
+    loop {
+        let (rest, _) = skip(input)?;
+        if let Some(rest) = rest.strip_prefix('}') {
+            let (rest, _) = opt(char(';')).parse(rest)?;
+            return Ok((rest, found));
+        }
+        if rest.is_empty() {
+            return Err(nom::Err::Failure(nom::error::Error::new(rest, nom::error::ErrorKind::Eof)));
+        }
+        let (rest, next) = cut(|i| statement(i, lines)).parse(rest)?;
+        match next {
+            Statement::Attr(attr) => found.attrs.push(attr),
+            Statement::Group(group) => found.groups.push(group),
+        }
+        input = rest;
+    }
+}
+
+fn group<'a>(input: &'a str, lines: &LineIndex) -> IResult<&'a str, Group> {
+    match statement(input, lines)? {
+        (rest, Statement::Group(group)) => Ok((rest, group)),
+        _ => Err(nom::Err::Failure(nom::error::Error::new(input, nom::error::ErrorKind::Tag))),
+    }
+}
+
+/// The numbers of a quoted list such as `"5, 10, 20"`, in the order given.
+pub fn numbers(texts: &[String], what: &str) -> Result<Vec<f64>> {
+    let mut found = vec![];
+    for text in texts {
+        for word in text.split(',').map(str::trim).filter(|word| !word.is_empty()) {
+            let value: f64 = word.parse().with_context(|| format!("{what}: '{word}' is not a number"))?;
+            if !value.is_finite() {
+                bail!("{what}: '{word}' is not a finite number");
+            }
+            found.push(value);
+        }
+    }
+    Ok(found)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn read(text: &str) -> Result<Group> {
+        parse(text, Path::new("case.lib"))
+    }
+
+    #[test]
+    fn reads_groups_and_both_kinds_of_attribute() {
+        let lib = read(
+            "/* head */ library (x) {\n  time_unit : \"1ps\";\n  capacitive_load_unit (1,ff);\n  cell (INV) {\n    area : 0.5;\n    pin (A) { direction : input; }\n  }\n}\n",
+        )
+        .unwrap();
+        assert_eq!(lib.kind, "library");
+        assert_eq!(lib.name(), "x");
+        assert_eq!(lib.simple("time_unit"), Some("1ps"));
+        assert_eq!(lib.complex("capacitive_load_unit").unwrap(), &["1".to_string(), "ff".to_string()]);
+        let cell = lib.named("cell", "INV").unwrap();
+        assert_eq!(cell.line, 4);
+        assert_eq!(cell.simple("area"), Some("0.5"));
+        assert_eq!(cell.named("pin", "A").unwrap().simple("direction"), Some("input"));
+    }
+
+    #[test]
+    fn reads_continued_value_lists() {
+        let lib = read("library (x) {\n values ( \\\n \"1, 2\", \\\n \"3, 4\" \\\n );\n}\n").unwrap();
+        let values = lib.complex("values").unwrap();
+        assert_eq!(numbers(values, "values").unwrap(), vec![1.0, 2.0, 3.0, 4.0]);
+    }
+
+    #[test]
+    fn a_garbled_file_names_its_line() {
+        let error = read("library (x) {\n  time_unit : \"1ps\";\n  cell (INV) {\n    area 0.5;\n  }\n}\n").unwrap_err();
+        assert!(error.to_string().contains("case.lib:4"), "{error}");
+    }
+
+    #[test]
+    fn a_cut_off_file_fails() {
+        let error = read("library (x) {\n  cell (INV) {\n    area : 1;\n").unwrap_err();
+        assert!(error.to_string().contains("case.lib"), "{error}");
+    }
+
+    #[test]
+    fn a_bad_number_fails() {
+        assert!(numbers(&["1, x".to_string()], "index_1").is_err());
+        assert!(numbers(&["1, inf".to_string()], "index_1").is_err());
+    }
+}

@@ -1,0 +1,212 @@
+//! The job pool: N workers, each with its own run folder and `.spiceinit`, each ngspice run single-threaded.
+//! Results come back in the order of the decks given, so output never depends on which run ends first. A run
+//! that fails, or a `.meas` that fails, is an error naming its deck; it is never cached. Limits are counts: the
+//! pool kills nothing by time, and a crawling run ends by ngspice's own 'timestep too small'.
+
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::Mutex;
+
+use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
+
+use super::cache::{self, Entry, Includes, KeyBase};
+use super::{Deck, Measures, meas};
+
+#[derive(Debug, Clone)]
+pub struct PoolConfig {
+    /// The build folder: run folders go to `run/`, the cache to `cache/`, failed decks to `failed/`.
+    pub build: PathBuf,
+    pub jobs: usize,
+    /// Words put before each ngspice call, such as `srun -n1 -c1`.
+    pub launcher: Vec<String>,
+    pub osdi: PathBuf,
+    /// The ngspice program.
+    pub ngspice: String,
+    /// Print a progress line to stderr.
+    pub progress: bool,
+}
+
+#[derive(Debug, Default)]
+pub struct Stats {
+    pub decks: AtomicUsize,
+    pub runs: AtomicUsize,
+    pub hits: AtomicUsize,
+    /// Cache entries that did not read back and were run again.
+    pub recomputed: AtomicUsize,
+}
+
+impl Stats {
+    pub fn runs(&self) -> usize {
+        self.runs.load(Ordering::SeqCst)
+    }
+    pub fn hits(&self) -> usize {
+        self.hits.load(Ordering::SeqCst)
+    }
+    pub fn decks(&self) -> usize {
+        self.decks.load(Ordering::SeqCst)
+    }
+    pub fn recomputed(&self) -> usize {
+        self.recomputed.load(Ordering::SeqCst)
+    }
+}
+
+pub struct Pool {
+    config: PoolConfig,
+    base: KeyBase,
+    includes: Includes,
+    threads: rayon::ThreadPool,
+    pub stats: Stats,
+    printed: Mutex<usize>,
+}
+
+impl Pool {
+    pub fn new(config: PoolConfig) -> Result<Pool> {
+        if config.jobs == 0 {
+            bail!("the pool needs at least one worker");
+        }
+        let osdi = std::fs::read(&config.osdi).with_context(|| format!("cannot read the osdi file {}", config.osdi.display()))?;
+        let spiceinit = spiceinit(&config.osdi);
+        let version = ngspice_version(&config)?;
+        for worker in 0..config.jobs {
+            let folder = run_folder(&config.build, worker);
+            std::fs::create_dir_all(&folder).with_context(|| format!("cannot make the run folder {}", folder.display()))?;
+            cache::write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes(), worker)?;
+        }
+        let threads = rayon::ThreadPoolBuilder::new().num_threads(config.jobs).build()?;
+        let base = KeyBase { spiceinit, version, osdi_hash: blake3::hash(&osdi).to_hex().to_string() };
+        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0) })
+    }
+
+    pub fn jobs(&self) -> usize {
+        self.config.jobs
+    }
+
+    pub fn cache_folder(&self) -> PathBuf {
+        self.config.build.join("cache")
+    }
+
+    /// The cache key of a deck.
+    pub fn key(&self, deck: &Deck) -> Result<String> {
+        Ok(cache::key(&self.includes.expand(&deck.text, &deck.name)?, &self.base))
+    }
+
+    /// Runs every deck (or takes it from the cache) and returns their measures in the order given.
+    pub fn run(&self, decks: &[Deck], what: &str) -> Result<Vec<Measures>> {
+        let done = AtomicUsize::new(0);
+        *self.printed.lock().expect("progress") = 0;
+        let results: Vec<Result<Measures>> = self.threads.install(|| {
+            decks
+                .par_iter()
+                .map(|deck| {
+                    let found = self.one(deck);
+                    let count = done.fetch_add(1, Ordering::SeqCst) + 1;
+                    self.progress(what, count, decks.len());
+                    found
+                })
+                .collect()
+        });
+        let failures: Vec<String> = results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
+        if !failures.is_empty() {
+            let shown: Vec<&str> = failures.iter().take(3).map(String::as_str).collect();
+            bail!("{what}: {} of {} decks failed; first: {}", failures.len(), decks.len(), shown.join(" | "));
+        }
+        Ok(results.into_iter().map(|result| result.expect("no failure")).collect())
+    }
+
+    fn one(&self, deck: &Deck) -> Result<Measures> {
+        self.stats.decks.fetch_add(1, Ordering::SeqCst);
+        let key = self.key(deck)?;
+        let folder = self.cache_folder();
+        if let Some(found) = cache::load(&folder, &key, &deck.measures) {
+            self.stats.hits.fetch_add(1, Ordering::SeqCst);
+            return Ok(found);
+        }
+        if cache::entry_path(&folder, &key).exists() {
+            self.stats.recomputed.fetch_add(1, Ordering::SeqCst);
+        }
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let measures = self.simulate(deck, &key, worker)?;
+        cache::store(&folder, &Entry { key, deck: deck.name.clone(), status: 0, measures: measures.clone() }, worker)?;
+        Ok(measures)
+    }
+
+    fn simulate(&self, deck: &Deck, key: &str, worker: usize) -> Result<Measures> {
+        let folder = run_folder(&self.config.build, worker);
+        let file = folder.join("deck.sp");
+        std::fs::write(&file, &deck.text).with_context(|| format!("cannot write {}", file.display()))?;
+        let mut command = match self.config.launcher.split_first() {
+            Some((first, rest)) => {
+                let mut command = Command::new(first);
+                command.args(rest).arg(&self.config.ngspice);
+                command
+            }
+            None => Command::new(&self.config.ngspice),
+        };
+        command.args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").env("SPICE_USERINIT_DIR", &folder);
+        self.stats.runs.fetch_add(1, Ordering::SeqCst);
+        let output = command.output().with_context(|| format!("cannot start {} for {}", self.config.ngspice, deck.name))?;
+        let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+        let found = meas::read(&log);
+        let mut reasons = vec![];
+        if !output.status.success() {
+            reasons.push(format!("ngspice exited with {}", output.status));
+        }
+        reasons.extend(found.errors.iter().take(3).cloned());
+        let missing: Vec<&String> = deck.measures.iter().filter(|name| !found.values.contains_key(*name)).collect();
+        if !missing.is_empty() {
+            reasons.push(format!("the .meas {} failed", missing.iter().map(|name| name.as_str()).collect::<Vec<_>>().join(", ")));
+        }
+        if !reasons.is_empty() {
+            let kept = self.keep_failed(deck, key, &log)?;
+            bail!("{}: {}; the deck and its log are kept as {}", deck.name, reasons.join("; "), kept.display());
+        }
+        Ok(Measures { values: deck.measures.iter().map(|name| (name.clone(), found.values[name])).collect() })
+    }
+
+    fn keep_failed(&self, deck: &Deck, key: &str, log: &str) -> Result<PathBuf> {
+        let folder = self.config.build.join("failed");
+        std::fs::create_dir_all(&folder)?;
+        let path = folder.join(format!("{key}.sp"));
+        std::fs::write(&path, &deck.text)?;
+        std::fs::write(path.with_extension("log"), log)?;
+        Ok(path)
+    }
+
+    fn progress(&self, what: &str, count: usize, total: usize) {
+        if !self.config.progress {
+            return;
+        }
+        let step = (total / 20).max(1);
+        let mut printed = self.printed.lock().expect("progress");
+        if count == total || count >= *printed + step {
+            *printed = count;
+            eprint!("\r{what}: {count}/{total} decks, {} ngspice runs, {} from the cache   ", self.stats.runs(), self.stats.hits());
+            if count == total {
+                eprintln!();
+            }
+        }
+    }
+}
+
+pub fn run_folder(build: &Path, worker: usize) -> PathBuf {
+    build.join("run").join(format!("w{worker:02}"))
+}
+
+/// The start-up file of every worker: one thread, and the kit's BSIM-CMG model.
+pub fn spiceinit(osdi: &Path) -> String {
+    format!("* rumble-couple worker start-up\nset num_threads=1\nset ng_nomodcheck\nosdi {}\n", osdi.display())
+}
+
+fn ngspice_version(config: &PoolConfig) -> Result<String> {
+    let output = Command::new(&config.ngspice)
+        .arg("-v")
+        .output()
+        .with_context(|| format!("cannot run '{} -v': is ngspice installed and on PATH?", config.ngspice))?;
+    let text = String::from_utf8_lossy(&output.stdout);
+    text.lines()
+        .find(|line| line.contains("ngspice-"))
+        .map(|line| line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
+        .with_context(|| format!("'{} -v' printed no version line", config.ngspice))
+}
