@@ -1,6 +1,6 @@
 * rumble-couple leakage: {{title}}
-* Inputs held at one state; the supply's standing current at the operating point. gmin is lowered so that
-* ngspice's own conductances do not add to the cell's leakage.
+* Inputs held at one state; the standing currents of the supply and of each held input source. gmin is
+* lowered so that ngspice's own conductances do not add to the cell's leakage.
 .include "{{models}}"
 .include "{{netlist}}"
 .temp {{temp}}

@@ -170,7 +170,12 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
         "between_worst_pct": worst.map(|w| (w.error() * 1e4).round() / 100.0),
         "between_worst": worst.map(|w| format!("{} {} slew {:.3} ps load {:.4} fF", w.cell, w.table, w.slew * 1e12, w.load * 1e15)),
     });
-    cache::write_atomic(&folder.join("characterise.json"), serde_json::to_string_pretty(&summary)?.as_bytes(), 0)?;
+    let summary = serde_json::to_string_pretty(&summary)? + "\n";
+    cache::write_atomic(&folder.join("characterise.json"), summary.as_bytes(), 0)?;
+    // A run that took nothing from the cache is the one whose time counts against the budget (architecture §12).
+    if pool.stats.hits() == 0 {
+        cache::write_atomic(&folder.join("characterise.empty-cache.json"), summary.as_bytes(), 0)?;
+    }
     println!(
         "{}: {} cells, {} decks, {} ngspice runs, {} from the cache, {} recomputed; {:.1} s on {} workers ({} cores)",
         lib_path.display(),

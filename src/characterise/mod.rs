@@ -91,7 +91,7 @@ enum Purpose {
     Delay { cell: usize, rise: bool, i: usize, j: usize, ramp: Ramp },
     Energy { cell: usize, rise: bool, i: usize, j: usize, ramp: Ramp, stop: f64, load: f64 },
     Capacitance { cell: usize, pin: usize, rising: bool, ramp: Ramp, stop: f64 },
-    Leakage { cell: usize, state: usize, output_high: bool },
+    Leakage { cell: usize, state: usize, output_high: bool, inputs: Vec<(String, f64)> },
 }
 
 /// The output of one input edge in a one-input cell.
@@ -230,10 +230,12 @@ fn plan_cell(c: usize, setup: &CellSetup, plan: &mut Vec<(Purpose, Deck)>) -> Re
         let when = if high { pin.to_string() } else { format!("!{pin}") };
         let title = format!("{} when {when}", spec.name);
         let mut values = setup.base(title.clone())?;
-        values.insert("inputs", format!("v{} {} 0 {}", pin.to_ascii_lowercase(), pin.to_ascii_lowercase(), if high { setup.vdd } else { 0.0 }));
+        let (node, volts) = (pin.to_ascii_lowercase(), if high { setup.vdd } else { 0.0 });
+        // Each held input's source and its current: a gate held high leaks too, and that power is the cell's.
+        values.insert("inputs", format!("v{node} {node} 0 {volts}\n.meas tran i_in_{node} find i(v{node}) at=10p"));
         values.insert("load", num(setup.loads[0]));
         let deck = spice::LEAKAGE.render(format!("leakage {title}"), &values)?;
-        plan.push((Purpose::Leakage { cell: c, state, output_high: output_rises(sense, high) }, deck));
+        plan.push((Purpose::Leakage { cell: c, state, output_high: output_rises(sense, high), inputs: vec![(format!("i_in_{node}"), volts)] }, deck));
     }
     Ok(())
 }
@@ -292,8 +294,8 @@ fn assemble(setups: &[CellSetup], areas: &[f64], plan: &[(Purpose, Deck)], found
                 Purpose::Capacitance { cell, pin, rising, ramp, stop } if *cell == c => {
                     caps[*pin][usize::from(!*rising)] = pin_capacitance(measures, ramp, *stop, setup.vdd, *rising, &deck.name)?;
                 }
-                Purpose::Leakage { cell, state, output_high } if *cell == c => {
-                    leakage[*state] = leakage_power(measures, setup.vdd, *output_high, &deck.name)?;
+                Purpose::Leakage { cell, state, output_high, inputs } if *cell == c => {
+                    leakage[*state] = leakage_power(measures, setup.vdd, *output_high, inputs, &deck.name)?;
                 }
                 _ => {}
             }
@@ -360,15 +362,19 @@ pub fn pin_capacitance(measures: &Measures, ramp: &Ramp, stop: f64, vdd: f64, ri
     Ok(farads)
 }
 
-/// The supply's standing power in one input state, with the output checked at its level.
-pub fn leakage_power(measures: &Measures, vdd: f64, output_high: bool, deck: &str) -> Result<f64> {
+/// The standing power of one input state: what the supply and every held input source give, with the output
+/// checked at its level. `inputs` pairs each input source's current measure with its voltage.
+pub fn leakage_power(measures: &Measures, vdd: f64, output_high: bool, inputs: &[(String, f64)], deck: &str) -> Result<f64> {
     let read = |name: &str| measures.get(name).with_context(|| deck.to_string());
     let out = read("v_out")?;
     let rail = if output_high { vdd } else { 0.0 };
     if (out - rail).abs() > 0.1 * vdd {
         bail!("{deck}: the output stands at {out:.4} V, not at its {rail} V level");
     }
-    let watts = -vdd * read("i_vdd")?;
+    let mut watts = -vdd * read("i_vdd")?;
+    for (name, volts) in inputs {
+        watts -= volts * read(name)?;
+    }
     if !(watts > 0.0) {
         bail!("{deck}: the supply gives {watts:e} W, which is no leakage");
     }
@@ -428,8 +434,19 @@ mod tests {
 
     #[test]
     fn leakage_needs_the_output_at_its_level() {
-        let m = measures(&[("i_vdd", -70e-12), ("v_out", 0.7)]);
-        assert!((leakage_power(&m, 0.7, true, "d").unwrap() - 49e-12).abs() < 1e-18);
-        assert!(leakage_power(&m, 0.7, false, "d").is_err());
+        let m = measures(&[("i_vdd", -70e-12), ("v_out", 0.7), ("i_in_a", 0.0)]);
+        let low = [("i_in_a".to_string(), 0.0)];
+        assert!((leakage_power(&m, 0.7, true, &low, "d").unwrap() - 49e-12).abs() < 1e-18);
+        assert!(leakage_power(&m, 0.7, false, &low, "d").is_err());
+    }
+
+    #[test]
+    fn a_high_input_adds_its_gate_leakage() {
+        // 70 pA from the 0.7 V supply and 10 pA from the input held at 0.7 V: 49 pW + 7 pW.
+        let m = measures(&[("i_vdd", -70e-12), ("v_out", 0.0), ("i_in_a", -10e-12)]);
+        let high = [("i_in_a".to_string(), 0.7)];
+        assert!((leakage_power(&m, 0.7, false, &high, "d").unwrap() - 56e-12).abs() < 1e-18);
+        let missing = [("i_in_b".to_string(), 0.7)];
+        assert!(leakage_power(&m, 0.7, false, &missing, "d").is_err());
     }
 }

@@ -1,11 +1,320 @@
-//! The sign-off report: what `signoff run` judged, read from its report.json and models/reference.CORNER.csv.
+//! The sign-off report: what `signoff run` judged, read from its report.json and models/reference.CORNER.csv,
+//! with the characterisation's own figures (time, runs, the interpolation check) from build/lib/CORNER/.
+//! Every figure here is read from a file; a missing file, section or column is an error naming it.
 
+use std::collections::BTreeMap;
+use std::fmt::Write;
 use std::path::Path;
 
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
+use serde_json::Value;
 
+use super::histogram::{Histogram, median};
 use crate::kit::Corner;
 
+/// One error of the reference table: own against the kit's, as a share of the kit's.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ReferenceError {
+    pub cell: String,
+    pub table: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+}
+
+impl ReferenceError {
+    pub fn pct(&self) -> f64 {
+        (self.own_ps - self.kit_ps) / self.kit_ps * 100.0
+    }
+}
+
+/// Reads signoff's models/reference.CORNER.csv (cell,arc,timing_type,table,index,own_ps,kit_ps).
+pub fn read_reference(path: &Path) -> Result<Vec<ReferenceError>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    let mut lines = text.lines();
+    let head: Vec<&str> = lines.next().with_context(|| format!("{}: the file is empty", path.display()))?.split(',').collect();
+    let column = |name: &str| head.iter().position(|h| *h == name).with_context(|| format!("{}:1: no column {name}", path.display()));
+    let (cell, table, own, kit) = (column("cell")?, column("table")?, column("own_ps")?, column("kit_ps")?);
+    let mut found = vec![];
+    for (at, line) in lines.enumerate() {
+        let where_ = format!("{}:{}", path.display(), at + 2);
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != head.len() {
+            bail!("{where_}: {} fields where the head has {}", fields.len(), head.len());
+        }
+        let number = |i: usize| -> Result<f64> {
+            let value: f64 = fields[i].trim().parse().with_context(|| format!("{where_}: '{}' is no number", fields[i]))?;
+            if !value.is_finite() {
+                bail!("{where_}: '{}' is not finite", fields[i]);
+            }
+            Ok(value)
+        };
+        let entry = ReferenceError { cell: fields[cell].to_string(), table: fields[table].to_string(), own_ps: number(own)?, kit_ps: number(kit)? };
+        if !(entry.kit_ps > 0.0) {
+            bail!("{where_}: the kit's value {} ps is no delay or slew", entry.kit_ps);
+        }
+        found.push(entry);
+    }
+    if found.is_empty() {
+        bail!("{}: no entries", path.display());
+    }
+    Ok(found)
+}
+
+/// One arcs item of signoff's report with its table and ngspice values.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcError {
+    pub item: String,
+    pub table_ps: f64,
+    pub ngspice_ps: f64,
+}
+
+impl ArcError {
+    pub fn pct(&self) -> f64 {
+        (self.table_ps - self.ngspice_ps) / self.ngspice_ps * 100.0
+    }
+    pub fn cell(&self) -> &str {
+        self.item.split('/').next().unwrap_or("")
+    }
+}
+
+/// The arcs items that carry `table_ps` and `ngspice_ps`; ngspice's value is the first of its list.
+pub fn arc_errors(report: &Value, path: &Path) -> Result<Vec<ArcError>> {
+    let items = section(report, &["checks", "arcs", "items"], path)?.as_array().with_context(|| format!("{}: checks.arcs.items is no list", path.display()))?;
+    let mut found = vec![];
+    for item in items {
+        let name = item["name"].as_str().with_context(|| format!("{}: an arcs item has no name", path.display()))?;
+        let Some(table) = item.get("table_ps") else { continue };
+        let table = table.as_f64().with_context(|| format!("{}: {name}: table_ps is no number", path.display()))?;
+        let spice = match &item["ngspice_ps"] {
+            Value::Array(values) => values.first().and_then(Value::as_f64),
+            other => other.as_f64(),
+        }
+        .with_context(|| format!("{}: {name}: ngspice_ps is no number", path.display()))?;
+        if !(table.is_finite() && spice.is_finite() && spice > 0.0) {
+            bail!("{}: {name}: table {table} ps, ngspice {spice} ps", path.display());
+        }
+        found.push(ArcError { item: name.to_string(), table_ps: table, ngspice_ps: spice });
+    }
+    Ok(found)
+}
+
+/// The largest error by magnitude; the first where two are equal.
+pub fn worst_arc(errors: &[ArcError]) -> Option<&ArcError> {
+    errors.iter().fold(None, |best: Option<&ArcError>, e| match best {
+        Some(b) if b.pct().abs() >= e.pct().abs() => Some(b),
+        _ => Some(e),
+    })
+}
+
+fn section<'a>(value: &'a Value, keys: &[&str], path: &Path) -> Result<&'a Value> {
+    let mut at = value;
+    for key in keys {
+        at = at.get(key).with_context(|| format!("{}: no section {}", path.display(), keys.join(".")))?;
+    }
+    Ok(at)
+}
+
+fn read_json(path: &Path) -> Result<Value> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}", path.display()))?;
+    serde_json::from_str(&text).with_context(|| format!("{}: not JSON", path.display()))
+}
+
+fn git(args: &[&str]) -> Result<String> {
+    let output = std::process::Command::new("git").args(args).output().context("cannot run git")?;
+    if !output.status.success() {
+        bail!("git {} failed: {}", args.join(" "), String::from_utf8_lossy(&output.stderr).trim());
+    }
+    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
+}
+
+/// Writes OUT/signoff-CORNER.md and the reference-error histogram as text and SVG.
 pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
-    bail!("report of {} for {} into {}: not written yet", build.display(), corner.name(), out.display())
+    let c = corner.name();
+    let report_path = build.join("signoff/rumble_couple/report.json");
+    let report = read_json(&report_path)?;
+    let reference_path = build.join(format!("signoff/rumble_couple/models/reference.{c}.csv"));
+    let reference = read_reference(&reference_path)?;
+    let lib_folder = build.join("lib").join(c);
+    let empty = read_json(&lib_folder.join("characterise.empty-cache.json"))?;
+    let last = read_json(&lib_folder.join("characterise.json"))?;
+
+    let verdict = section(&report, &["verdict"], &report_path)?.as_str().with_context(|| format!("{}: verdict is no text", report_path.display()))?;
+    let version = report["version"].as_str().unwrap_or("unknown");
+    let commit = git(&["rev-parse", "HEAD"])?;
+    let dirty = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+
+    let mut md = String::new();
+    writeln!(md, "# Sign-off of the {c} Liberty\n")?;
+    writeln!(md, "Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumble_couple/report.json and")?;
+    writeln!(md, "models/reference.{c}.csv of `signoff run signoff/rumble_couple.toml` (signoff {version}), and from")?;
+    writeln!(md, "build/lib/{c}/characterise*.json of `rumble-couple characterise`.\n")?;
+    writeln!(md, "- commit: {commit}{}", if dirty { " with uncommitted changes" } else { "" })?;
+    writeln!(md, "- verdict: SIGNOFF {verdict}\n")?;
+
+    writeln!(md, "| check | status | items | passed | open | failed |")?;
+    writeln!(md, "| --- | --- | --- | --- | --- | --- |")?;
+    let checks = section(&report, &["checks"], &report_path)?.as_object().with_context(|| format!("{}: checks is no table", report_path.display()))?;
+    let mut open_items = vec![];
+    for (name, check) in checks {
+        let status = check["status"].as_str().with_context(|| format!("{}: checks.{name}.status is no text", report_path.display()))?;
+        let items = check["items"].as_array().with_context(|| format!("{}: checks.{name}.items is no list", report_path.display()))?;
+        let count = |s: &str| items.iter().filter(|i| i["status"].as_str() == Some(s)).count();
+        writeln!(md, "| {name} | {status} | {} | {} | {} | {} |", items.len(), count("pass"), count("open"), count("fail"))?;
+        for item in items.iter().filter(|i| i["status"].as_str() != Some("pass")) {
+            open_items.push(format!("{name}: {} ({})", item["name"].as_str().unwrap_or("?"), item["status"].as_str().unwrap_or("?")));
+        }
+    }
+    writeln!(md)?;
+    if !open_items.is_empty() {
+        writeln!(md, "Items not passed (the verdict above says whether each stands on signoff/pending):\n")?;
+        for line in &open_items {
+            writeln!(md, "- {line}")?;
+        }
+        writeln!(md)?;
+    }
+
+    let arcs = arc_errors(&report, &report_path)?;
+    let median_key = format!("kit_median_error_{c}_plain_pct");
+    let kit_median = section(&report, &["figures", &median_key], &report_path)?.as_f64().with_context(|| format!("{}: figures.{median_key} is no number", report_path.display()))?;
+    let worst = worst_arc(&arcs).with_context(|| format!("{}: no arcs item has table_ps and ngspice_ps", report_path.display()))?;
+    writeln!(md, "## Accuracy\n")?;
+    writeln!(
+        md,
+        "- worst arcs error (table against signoff's ngspice run): {:+.2} % ({:.2} ps against {:.2} ps), {}",
+        worst.pct(),
+        worst.table_ps,
+        worst.ngspice_ps,
+        worst.item
+    )?;
+    writeln!(md, "- reference median (signoff's figure {median_key}): {kit_median:.2} % over {} entries\n", reference.len())?;
+    writeln!(md, "| cell | arcs items | worst arcs error | reference entries | median abs. reference error | own-kit mean |")?;
+    writeln!(md, "| --- | --- | --- | --- | --- | --- |")?;
+    let mut cells: BTreeMap<&str, ()> = BTreeMap::new();
+    for e in &reference {
+        cells.insert(&e.cell, ());
+    }
+    for a in &arcs {
+        cells.insert(a.cell(), ());
+    }
+    for cell in cells.keys() {
+        let own_arcs: Vec<ArcError> = arcs.iter().filter(|a| a.cell() == *cell).cloned().collect();
+        let own_ref: Vec<f64> = reference.iter().filter(|e| e.cell == *cell).map(ReferenceError::pct).collect();
+        let worst = worst_arc(&own_arcs).map(|w| format!("{:+.2} % ({})", w.pct(), w.item.splitn(3, '/').nth(2).unwrap_or(""))).unwrap_or("none".into());
+        let (med, mean) = if own_ref.is_empty() {
+            ("none".to_string(), "none".to_string())
+        } else {
+            let abs: Vec<f64> = own_ref.iter().map(|v| v.abs()).collect();
+            (format!("{:.2} %", median(&abs)?), format!("{:+.2} %", own_ref.iter().sum::<f64>() / own_ref.len() as f64))
+        };
+        writeln!(md, "| {cell} | {} | {worst} | {} | {med} | {mean} |", own_arcs.len(), own_ref.len())?;
+    }
+    writeln!(md)?;
+
+    let signed: Vec<f64> = reference.iter().map(ReferenceError::pct).collect();
+    let histogram = Histogram::new(&signed, -10.0, 10.0, 1.0)?;
+    let title = format!("own {c} tables against the kit's: (own - kit) / kit, {} entries", reference.len());
+    std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
+    let stem = format!("reference-errors-{c}");
+    let mut text = format!("# {title}\n# written by rumble-couple report from {}\n", reference_path.display());
+    text.push_str(&histogram.text("%"));
+    std::fs::write(out.join(format!("{stem}.txt")), text)?;
+    std::fs::write(out.join(format!("{stem}.svg")), histogram.svg(&title, "%"))?;
+    writeln!(md, "Histogram of the signed reference errors: {stem}.txt and {stem}.svg.\n")?;
+    writeln!(md, "```\n{}```\n", histogram.text("%"))?;
+
+    writeln!(md, "## Characterisation\n")?;
+    let figure = |value: &Value, key: &str, file: &str| -> Result<String> {
+        let v = value.get(key).with_context(|| format!("build/lib/{c}/{file}: no {key}"))?;
+        Ok(match v {
+            Value::String(s) => s.clone(),
+            other => other.to_string(),
+        })
+    };
+    let e = "characterise.empty-cache.json";
+    writeln!(
+        md,
+        "- from an empty cache: {} decks, {} ngspice runs, {} s on {} workers ({} cores)",
+        figure(&empty, "decks", e)?,
+        figure(&empty, "runs", e)?,
+        figure(&empty, "seconds", e)?,
+        figure(&empty, "jobs", e)?,
+        figure(&empty, "cores", e)?
+    )?;
+    let l = "characterise.json";
+    writeln!(
+        md,
+        "- the latest run: {} decks, {} ngspice runs, {} from the cache, {} recomputed, {} s",
+        figure(&last, "decks", l)?,
+        figure(&last, "runs", l)?,
+        figure(&last, "hits", l)?,
+        figure(&last, "recomputed", l)?,
+        figure(&last, "seconds", l)?
+    )?;
+    writeln!(
+        md,
+        "- interpolation between the grid points against the project's ngspice (design review R12, bound 1 %): {} points, worst {} % at {}",
+        figure(&last, "between_points", l)?,
+        figure(&last, "between_worst_pct", l)?,
+        figure(&last, "between_worst", l)?
+    )?;
+    std::fs::write(out.join(format!("signoff-{c}.md")), md)?;
+    println!("{}: SIGNOFF {verdict}; worst arcs {:+.2} %; reference median {kit_median:.2} %", out.join(format!("signoff-{c}.md")).display(), worst.pct());
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn arc(item: &str, table: f64, spice: f64) -> ArcError {
+        ArcError { item: item.into(), table_ps: table, ngspice_ps: spice }
+    }
+
+    #[test]
+    fn the_worst_arc_is_the_largest_magnitude_in_either_order() {
+        let a = arc("a", 10.3, 10.0);
+        let b = arc("b", 9.6, 10.0);
+        assert_eq!(worst_arc(&[a.clone(), b.clone()]).unwrap().item, "b");
+        assert_eq!(worst_arc(&[b, a]).unwrap().item, "b");
+        assert!(worst_arc(&[]).is_none());
+    }
+
+    #[test]
+    fn a_reference_error_is_own_less_kit_over_kit() {
+        // 11 ps against the kit's 10 ps is +10 %; 9 ps is -10 %.
+        let e = ReferenceError { cell: "c".into(), table: "cell_rise".into(), own_ps: 11.0, kit_ps: 10.0 };
+        assert!((e.pct() - 10.0).abs() < 1e-12);
+        let e = ReferenceError { own_ps: 9.0, ..e };
+        assert!((e.pct() + 10.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn a_garbled_reference_file_fails_naming_file_and_line() {
+        let dir = tempfile::tempdir().unwrap();
+        let path = dir.path().join("reference.tt.csv");
+        std::fs::write(&path, "cell,arc,timing_type,table,index,own_ps,kit_ps\nc,A-Y,combinational,cell_rise,0 0,1.5,1.4\nc,A-Y,combinational,cell_rise,0 1,x,1.4\n").unwrap();
+        let error = format!("{:#}", read_reference(&path).unwrap_err());
+        assert!(error.contains("reference.tt.csv:3") && error.contains("'x'"), "{error}");
+        std::fs::write(&path, "cell,arc,table,own_ps\n").unwrap();
+        assert!(format!("{:#}", read_reference(&path).unwrap_err()).contains("no column kit_ps"));
+        assert!(read_reference(&dir.path().join("none.csv")).is_err());
+    }
+
+    #[test]
+    fn arcs_items_without_figures_are_passed_over_and_a_bad_figure_fails() {
+        let path = Path::new("report.json");
+        let report: Value = serde_json::from_str(
+            r#"{"checks": {"arcs": {"items": [
+                {"name": "X/tt/leakage/A", "status": "pass"},
+                {"name": "X/tt/delay/A-Y/rise", "status": "pass", "table_ps": 10.5, "ngspice_ps": [10.0, 10.0]}]}}}"#,
+        )
+        .unwrap();
+        let found = arc_errors(&report, path).unwrap();
+        assert_eq!(found.len(), 1);
+        assert!((found[0].pct() - 5.0).abs() < 1e-12 && found[0].cell() == "X");
+        let bad: Value = serde_json::from_str(r#"{"checks": {"arcs": {"items": [{"name": "X", "table_ps": 1.0, "ngspice_ps": "y"}]}}}"#).unwrap();
+        assert!(arc_errors(&bad, path).is_err());
+        let none: Value = serde_json::from_str(r#"{"checks": {}}"#).unwrap();
+        assert!(format!("{:#}", arc_errors(&none, path).unwrap_err()).contains("no section checks.arcs.items"));
+    }
 }
