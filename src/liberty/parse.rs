@@ -123,7 +123,9 @@ impl<'a> LineIndex<'a> {
 
     fn line(&self, rest: &str) -> usize {
         let offset = self.text.len() - rest.len();
-        self.starts.partition_point(|&start| start <= offset)
+        // The end of a text that ends in a newline lies on its last line, not on one after it.
+        let lines = self.starts.len() - usize::from(self.text.ends_with('\n'));
+        self.starts.partition_point(|&start| start <= offset).min(lines.max(1))
     }
 }
 

@@ -1,0 +1,71 @@
+//! What the integration tests share: the kit, a one-worker pool in a folder of the test's own, the cache
+//! entries under a folder, and the inputs under tests/cases/. Nothing here skips: a kit or an ngspice that is
+//! not there makes the test fail.
+
+#![allow(dead_code)]
+
+use std::path::{Path, PathBuf};
+
+use rumble_couple::kit::Kit;
+use rumble_couple::spice::{Deck, Pool, PoolConfig};
+
+/// The kit under $PDK_ROOT and $FLOW_HOME; a test that needs it fails where it is not set.
+pub fn kit() -> Kit {
+    Kit::from_env().expect("the kit under $PDK_ROOT and $FLOW_HOME")
+}
+
+/// The kit's compiled BSIM-CMG model.
+pub fn kit_osdi() -> PathBuf {
+    kit().osdi_file().expect("the kit's osdi file").to_path_buf()
+}
+
+/// A folder under tests/cases/.
+pub fn cases(folder: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(folder)
+}
+
+/// One worker, ngspice from PATH, no launcher, no progress line. Pool::new runs `ngspice -v`, so this panics
+/// (the test fails) where ngspice is missing.
+pub fn config(build: &Path, osdi: &Path) -> PoolConfig {
+    PoolConfig { build: build.to_path_buf(), jobs: 1, launcher: vec![], osdi: osdi.to_path_buf(), ngspice: "ngspice".into(), progress: false }
+}
+
+pub fn pool(build: &Path, osdi: &Path) -> Pool {
+    Pool::new(config(build, osdi)).unwrap_or_else(|error| panic!("a pool in {}: {error:#}", build.display()))
+}
+
+/// Every `*.json` under a folder, at any depth; none where the folder does not exist.
+pub fn json_files(folder: &Path) -> Vec<PathBuf> {
+    let mut found = vec![];
+    let mut open = vec![folder.to_path_buf()];
+    while let Some(at) = open.pop() {
+        let Ok(entries) = std::fs::read_dir(&at) else { continue };
+        for entry in entries {
+            let path = entry.expect("a folder entry").path();
+            if path.is_dir() {
+                open.push(path);
+            } else if path.extension().is_some_and(|ext| ext == "json") {
+                found.push(path);
+            }
+        }
+    }
+    found.sort();
+    found
+}
+
+/// A deck from its text, with the `.meas` names it must bring back.
+pub fn deck(name: &str, text: &str, measures: &[&str]) -> Deck {
+    Deck { name: name.into(), text: text.into(), measures: measures.iter().map(|name| name.to_string()).collect() }
+}
+
+/// A 50 ps rail-to-rail ramp into 1 kΩ and 10 fF: no kit device, so each run takes a few milliseconds; the
+/// worker's .spiceinit still loads the kit's osdi.
+pub const RC_DECK: &str = "* rumble-couple test: a ramp into an rc
+vin a 0 pwl(0 0 10p 0 60p 0.7)
+r1 a b 1k
+c1 b 0 10f
+.tran 0.5p 200p
+.meas tran t_b when v(b)=0.35 rise=1
+.meas tran v_end find v(b) at=199p
+.end
+";
