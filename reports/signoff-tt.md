@@ -1,10 +1,10 @@
 # Sign-off of the tt Liberty
 
-Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumble_couple/report.json and
+Written by `rumble-couple report --out reports` after `.ci/run` on a clean clone, 8 cores, (src/prove/report.rs) from build/signoff/rumble_couple/report.json and
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: d1eb03217076e6504a3f9feb43e76a490a6d8165 with uncommitted changes
+- commit: 37907f4c062a8637e2d84d32c526aa68f74731c4
 - verdict: SIGNOFF OPEN
 
 | check | status | items | passed | open | failed |
@@ -13,7 +13,7 @@ build/lib/tt/characterise*.json of `rumble-couple characterise`.
 | faults | n/a | 0 | 0 | 0 | 0 |
 | goals | n/a | 0 | 0 | 0 | 0 |
 | liberty | open | 14 | 10 | 0 | 4 |
-| lock | pass | 2 | 2 | 0 | 0 |
+| lock | n/a | 0 | 0 | 0 | 0 |
 | logic | pass | 2 | 2 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
@@ -65,6 +65,6 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 976 decks, 976 ngspice runs, 55.7 s on 8 workers (8 cores)
-- the latest run: 976 decks, 4 ngspice runs, 972 from the cache, 0 recomputed, 0.2 s
+- from an empty cache: 976 decks, 976 ngspice runs, 67.0 s on 8 workers (8 cores)
+- the latest run: 976 decks, 0 ngspice runs, 976 from the cache, 0 recomputed, 0.2 s
 - interpolation between the grid points against the project's ngspice (design review R12, bound 1 %): 192 points, worst -0.77 % at INVx1_ASAP7_75t_R cell_fall slew 273.150 ps load 3.4765 fF
