@@ -1,6 +1,6 @@
 # Sign-off of the tt Liberty
 
-Written by `rumble-couple report --out reports` after `.ci/run` on a clean clone, 8 cores, (src/prove/report.rs) from build/signoff/rumble_couple/report.json and
+Written by `rumble-couple report --out reports` (src/prove/report.rs), after `.ci/run` on a clean clone on 8 cores, from build/signoff/rumble_couple/report.json and
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
