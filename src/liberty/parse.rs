@@ -102,10 +102,14 @@ pub fn parse(text: &str, path: &Path) -> Result<Group> {
         }
         Err(nom::Err::Error(error) | nom::Err::Failure(error)) => {
             let line = lines.line(error.input);
+            if skip(error.input).map(|(rest, _)| rest.is_empty()).unwrap_or(false) {
+                bail!("{}:{}: the Liberty text ends inside an open group or statement: it is cut off", path.display(), line);
+            }
             let shown: String = error.input.chars().take(40).take_while(|c| *c != '\n').collect();
             bail!("{}:{}: garbled Liberty near '{}'", path.display(), line, shown)
         }
-        Err(nom::Err::Incomplete(_)) => bail!("{}: the Liberty text is cut off", path.display()),
+        // The parsers here are the complete kind, which never ask for more input.
+        Err(nom::Err::Incomplete(_)) => bail!("{}: the Liberty reader asked for more text than the file holds", path.display()),
     }
 }
 
@@ -300,6 +304,12 @@ mod tests {
     fn a_cut_off_file_fails() {
         let error = read("library (x) {\n  cell (INV) {\n    area : 1;\n").unwrap_err();
         assert!(error.to_string().contains("case.lib"), "{error}");
+    }
+
+    #[test]
+    fn a_text_that_ends_in_an_open_group_says_it_is_cut_off() {
+        let error = format!("{:#}", read("library (x) {\n  cell (y) {\n    area : 1;\n").unwrap_err());
+        assert!(error.contains(":3:") && error.contains("cut off"), "{error}");
     }
 
     #[test]
