@@ -12,7 +12,7 @@ vvss vss 0 0
 {{held}}
 vin {{pin}} 0 pwl(0 {{v_from}} {{t_start}} {{v_from}} {{t_end}} {{v_to}})
 cload {{out}} 0 {{load}}
-.tran {{step}} {{stop}}
+.tran {{step}} {{stop}} 0 {{step}}
 .meas tran t_mid when v({{out}})={{v_mid}} {{edge}}=1
 .meas tran t_mid_last when v({{out}})={{v_mid}} {{edge}}=LAST
 .meas tran t_first when v({{out}})={{v_first}} {{edge}}=1

@@ -1,250 +1,222 @@
-=========================================================
-rumble-couple: second design review of the architecture
-=========================================================
+===================
+Design review table
+===================
 
-This is the second review of the plan "rumble-couple: architecture". It
-follows "rumble-couple: design review of the architecture". The plan takes
-its method from the Durham thesis "Characterisation of crosstalk defects in
-submicron CMOS VLSI interconnects". This review does not change that method.
-It asks where the plan's sweeps look and what the proof rows compare.
+This is the project's one table of review findings, covering R1 … R20 of "rumble-couple: design review of
+the architecture" and cases 1 to 3 of the second plan review. Each row gives the failing case with its
+figure, the fix as built or the reason there is none yet, and what covers the finding now (a test, a run, or
+the row of ``signoff/pending`` that will). The R figures are the review's own estimates, and the case figures
+come from the decks in ``tests/cases/review2/`` (``ngspice -b tests/cases/review2/caseN_*.sp``), whose README
+tells each case at length.
 
-Three cases were raised from a reading of the plan, with no simulation
-behind them. For each case, one small ngspice deck was written and run with
-ngspice 45 on one thread. The decks use ideal elements only (R, C and PWL
-sources, with each aggressor driver as a Thevenin ramp) and VDD = 0.7 V. No
-kit model was run. The calculator was not run, because its coupled delay,
-glitch screen and SDF min are not built yet. Where a deck needs a calculator
-that is slightly wrong, it builds an ideal circuit with that error.
+Severity is rated by what a timing engineer would lose. **High** means wrong sign-off numbers,
+**medium** a gap in a budget or in what a check can catch, and **low** a detour that costs nothing in the
+figures. Rows O1 and O2 are findings of the project's own runs.
 
-Every deck is run from the repository root with ``ngspice -b`` and prints
-its figures as ``name = number`` lines. The lines starting with ``hand_``
-hold the hand calculation, worked out in the same deck.
+.. list-table::
+   :header-rows: 1
+   :widths: 13 30 7 28 22
 
-The hand model is a victim ``v(t) = VDD (1 - e^(-t/T))`` with an instant
-kick ``k VDD`` at time tau that then decays with the same T. The value of k
-is the kick measured on a quiet copy of the victim in the same deck.
-
-The tables below have three columns:
-
-* **case**: the figure in the case as raised. These figures were not
-  simulated.
-* **hand**: printed by the deck named above the table, from the lines
-  starting with ``hand_``.
-* **ngspice**: printed by the deck named above the table.
-
-
-Case 1: worst coupled delay proved only at the calculator's own tau
-====================================================================
-
-Where
-  "rumble-couple: architecture", section 7 (Delay with coupling) and
-  section 9 (row "quiet, same, opposite delays and delta-d").
-
-Case
-  An aggressor switching the opposite way kicks the rising victim back
-  down. The last 50 % crossing grows with tau up to the tau where the kick
-  no longer takes the victim below 50 %. There the delay drops to the quiet
-  value. So the worst delay sits at a jump. A calculator whose kick is
-  20 mV low places the jump too early. The row compares the calculator with
-  ngspice only at the calculator's own tau, so it passes while the SDF max
-  is short. If the row compared point by point instead, it would fail a good
-  calculator one step past its jump.
-
-Deck and command
-  ``tests/cases/review2/case1_worst_tau.sp``, run as
-  ``ngspice -b tests/cases/review2/case1_worst_tau.sp``. The victim is driven
-  through 1 kOhm into 50 fF (T = 50 ps). The aggressor is a 1 ps ramp through
-  10 Ohm. There are two copies: the true coupling (Cc = 15.35 fF) and a
-  stand-in whose kick is 20 mV low (Cc = 13.87 fF, same T). tau is swept over
-  241 steps of 0.5 ps, from 0 to 120 ps.
-
-Figures (``ngspice -b tests/cases/review2/case1_worst_tau.sp``):
-
-==========================================  ==========  ==================  ==================
-figure                                      case        hand                ngspice
-==========================================  ==========  ==================  ==================
-kick on a quiet victim, true / stand-in     0.30 VDD    (input)             210.1 / 190.1 mV
-true worst last-crossing delay              1.61T       80.5 ps = 1.610T    80.5 ps = 1.611T
-                                                                            (tau = 79.5 ps)
-stand-in worst delay                        1.47T       73.8 ps = 1.476T    73.7 ps = 1.475T
-                                                                            (tau = 72.5 ps)
-true delay at the stand-in's worst tau      1.53T       76.6 ps = 1.532T    76.6 ps = 1.531T
-difference at that tau                      4 %         3.6 %               3.7 %
-SDF max short of the true worst             8 %         8.3 %               8.5 % (6.8 ps)
-one step later (tau = 73 ps): stand-in      0.69T       34.7 ps = 0.693T    34.6 ps = 0.693T
-one step later (tau = 73 ps): true          1.5T        76.1 ps = 1.523T    76.9 ps = 1.537T
-difference one step later                   n/a         n/a                 55 %
-kick shortfall giving a 5 % short max       n/a         11.7 mV             n/a
-==========================================  ==========  ==================  ==================
-
-Outcome: the case held. ngspice gives a true worst delay of 1.61T, right at
-the drop, as the hand formula says. The stand-in that is 20 mV low peaks at
-1.475T. Beside it, the true circuit reads 1.531T, which is 3.7 % apart, so a
-row that compares only at the calculator's tau passes. Yet the SDF max is
-8.5 % short. One step past the stand-in's drop, a point-by-point compare
-reads 0.693T against 1.537T and fails. For the plan, this part is **not
-built yet**.
-
-Rule for the coupled-delay part
-  The proof must sweep tau in ngspice independently of the calculator, with
-  a fixed count of steps. Near the drop, the steps must be fine enough that
-  the located maximum is well inside the tolerance (0.5 ps here). It must
-  use the last 50 % crossing and take ngspice's own largest delay over the
-  sweep. The calculator's largest delay, which is what goes into SDF max,
-  must be within 5 % or 2 ps of that maximum, whichever is larger. Compare
-  maxima, not points. The calculator's own tau search must find the largest
-  last crossing up to the drop, not a value sampled beside it. By the hand
-  line above, a 5 % budget on this victim allows a kick only about 12 mV
-  low, so a 20 mV kick error is not good enough near the drop.
-
-Pending
-  Until the coupled-delay part and its proof exist, this case stays as the
-  row ``plan:review2-case1`` of signoff/pending.
-
-
-Case 2: glitch screen without aggressor alignment
-=================================================
-
-Where
-  "rumble-couple: architecture", section 7 (Glitch, Worst victim, Screen)
-  and section 9 (glitch row).
-
-Case
-  The plan defines alignment only for delays. For glitches it says only that
-  the aggressors switch, and the nets file carries no arrival times. Take a
-  quiet middle line whose neighbours have unequal drivers. With the inputs
-  switched together, the two bumps peak apart and the net looks clear. In
-  use, one neighbour may switch earlier, the bumps then add, and the net is
-  over the limit.
-
-Deck and command
-  ``tests/cases/review2/case2_glitch_alignment.sp``, run as
-  ``ngspice -b tests/cases/review2/case2_glitch_alignment.sp``. The victim
-  is held low through 400 Ohm. Aggressor 1 has a 5 ps cell delay, an 8 ps
-  ramp and 100 Ohm. Aggressor 2 has a 41 ps cell delay, a 12 ps ramp and
-  200 Ohm. The relative switching time s (aggressor 2 input minus aggressor
-  1 input) is swept over 121 steps of 1 ps, from -80 ps to +40 ps. Copies
-  with one aggressor each give the single bumps. The glitch limit is 30 % of
-  VDD, which is 210 mV.
-
-Figures (``ngspice -b tests/cases/review2/case2_glitch_alignment.sp``):
-
-==========================================  ==========  ==================  ==================
-figure                                      case        hand                ngspice
-==========================================  ==========  ==================  ==================
-bump from aggressor 1 alone, peak / width   120 mV /    n/a                 120.4 mV / 18.4 ps
-                                            ~20 ps
-bump from aggressor 2 alone, peak / width   120 mV /    n/a                 119.8 mV / 25.2 ps
-                                            ~20 ps
-peak separation, inputs together            40 ps       n/a                 40 ps
-summed peak, inputs together (s = 0)        ~120 mV     n/a                 135.9 mV
-worst relative switching time               -40 ps      -40 ps              -40 ps
-summed peak at the worst s                  ~240 mV     240.2 mV            240.1 mV
-==========================================  ==========  ==================  ==================
-
-The hand figure uses superposition. The bus is linear, so the largest sum is
-the sum of the single peaks. It is reached when aggressor 2 switches earlier
-by the separation of the peaks.
-
-Outcome: the case held. With the inputs switched together, the sum is
-135.9 mV, not 120 mV, because the tail of the other bump adds about 16 mV.
-That is still below 210 mV, so the net is screened "clear". With aggressor 2
-switching 40 ps earlier, the sum is 240.1 mV, which is over the limit. For
-the plan, this part is **not built yet**.
-
-Rule for the glitch screen
-  The glitch on a victim is the largest summed peak over the aggressors'
-  relative switching times. The nets file has no arrival times, so every
-  relative time must be assumed possible. The screen aligns the individual
-  peaks at the receiver pin, not the inputs. The proof must use a bus with
-  unequal drivers and compare the calculator's figure with the largest peak
-  from ngspice's own alignment sweep, which has a fixed count of steps. A
-  proof deck that switches the inputs together does not count as a proof of
-  the screen.
-
-Pending
-  Until the glitch screen and its proof exist, this case stays as the row
-  ``plan:review2-case2`` of signoff/pending.
-
-
-Case 3: SDF min not searched for the smallest delay
-===================================================
-
-Where
-  "rumble-couple: architecture", section 7 (Delay with coupling, SDF min)
-  and section 9 (coupled-delay row).
-
-Case
-  The tau sweep is refined only toward the worst delay, and ngspice checks
-  only that tau and fixed alignments. SDF min is given as "best (same)" with
-  no tau. When an aggressor switching the same way hits a little after the
-  victim starts, the kick itself carries the victim across 50 %, and the
-  delay is shortest there, not at simultaneous switching. A calculator that
-  writes the simultaneous value matches ngspice at every compared tau, so
-  it passes. Its SDF min is too long, which makes hold checks optimistic.
-
-Deck and command
-  ``tests/cases/review2/case3_sdf_min.sp``, run as
-  ``ngspice -b tests/cases/review2/case3_sdf_min.sp``. It uses the victim
-  and coupling of case 1 (T = 50 ps, Cc = 15.35 fF), with a rising 1 ps
-  aggressor ramp. tau is swept over 141 steps of 0.5 ps, from -20 ps to
-  +50 ps.
-
-Figures (``ngspice -b tests/cases/review2/case3_sdf_min.sp``):
-
-==========================================  ==========  ==================  ==================
-figure                                      case        hand                ngspice
-==========================================  ==========  ==================  ==================
-kick on a quiet victim                      0.30 VDD    (input)             210.1 mV
-delay, switching together (tau = 0)         17 ps       16.8 ps = 0.336T    16.2 ps = 0.324T
-                                            = 0.34T
-smallest delay                              11 ps       11.1 ps = 0.223T    11.1 ps = 0.222T
-                                            = 0.22T
-tau of the smallest delay                   0.22T       11.1 ps             10 ps
-SDF min too long if written at tau = 0      6 ps        5.7 ps              5.1 ps
-delay at tau = -20 ps                       n/a         n/a                 23.1 ps
-delay for tau >= 35.5 ps (quiet)            n/a         34.7 ps             34.6 ps
-==========================================  ==========  ==================  ==================
-
-At tau = 0 the hand figure uses the measured peak kick. That peak is
-slightly below the charge the edge injects, because the victim starts to
-discharge during the 1 ps edge. With k = Cc/(Cg+Cc) = 15.35/50 = 0.307
-instead, the same deck prints 16.3 ps (line
-``hand_delay_simultaneous_ccratio_ps``), 0.1 ps from ngspice.
-
-Outcome: the case held, with a slightly smaller gap than it stated. ngspice
-gives 16.2 ps when the aggressor switches together with the victim and
-11.1 ps at its smallest, with the aggressor 10 ps later. Writing the
-simultaneous value as SDF min is therefore 5.1 ps too long, about 46 % of the
-true smallest delay. An aggressor switching earlier only lengthens the delay
-(23.1 ps at -20 ps). For the plan, this part is **not built yet**.
-
-Rule for SDF min
-  In the same-direction mode, the calculator must search tau for the
-  smallest last-crossing delay and write that as SDF min. It must not write
-  the simultaneous value or a value refined toward the worst. The proof
-  takes the smallest delay from ngspice's own tau sweep, which has a fixed
-  count of steps and covers tau both before and after the victim's own
-  50 % crossing. The calculator's SDF min must be within 5 % or 2 ps of it,
-  whichever is larger, on the same terms as SDF max in case 1.
-
-Pending
-  Until SDF min and its proof exist, this case stays as the row
-  ``plan:review2-case3`` of signoff/pending.
-
-
-Summary
-=======
-
-=======  =======================================  =========  ===============
-case     ngspice figure (deck in the section)     verdict    part
-=======  =======================================  =========  ===============
-1        worst 1.611T vs stand-in 1.475T (8.5 %)  held       not built yet
-2        136 mV together, 240 mV aligned (210)    held       not built yet
-3        16.2 ps together vs 11.1 ps smallest     held       not built yet
-=======  =======================================  =========  ===============
-
-The figures in this table come from the commands named in each section:
-``ngspice -b tests/cases/review2/case1_worst_tau.sp``,
-``ngspice -b tests/cases/review2/case2_glitch_alignment.sp`` and
-``ngspice -b tests/cases/review2/case3_sdf_min.sp``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 modes set on the inputs
+     - With an INVx1 victim between BUFx8 aggressors and equal input edges, the lines switch opposite under
+       the even-mode factor, so Δd takes the wrong sign.
+     - high
+     - Not built. Modes and glitch polarity will be defined on line transitions, with input edges from
+       ``timing_sense`` and side state.
+     - ``plan:xtalk-modes``, ``plan:xtalk-glitch``
+   * - R2 the driver arc's side state
+     - AOI22xp5 A1→Y rise is 97.8 or 126.3 ps (5 ps, 46 fF) by side state, and OpenSTA leaves a ``COND``
+       without ``sdf_cond`` unannotated (Warning 191).
+     - high
+     - Partly built. ``liberty::Arc`` carries ``when`` and ``sdf_cond`` and the writer writes both. The
+       Boolean difference, the nets file's side state and ``COND`` in the SDF are not built.
+     - No test yet, because INVx1 and BUFx8 have no side state. ``rumble_couple:liberty:*/tt/present``,
+       ``plan:wire-bus``, ``plan:calc-sdf``
+   * - R3 alignment sweep misses the worst
+     - An INVx1 victim (~200 ps edge) against BUFx8 (~33 ps) has its worst offset at ~60 ps, outside
+       ±(input slews) and between 23 ps steps, and ngspice run at the same τ missed it too.
+     - high
+     - Not built. τ between driver-pin crossings, refined by counted bisection, with ngspice at the worst τ
+       and one step either side.
+     - ``plan:xtalk-delta-delay``, ``plan:prove-coupled-delay``
+   * - R4 middle-track test could not fail
+     - The 5-line bus reversed is the same input, and adjacent-only coupling ties lines 2 to 4 (the thesis's
+       table 9 has C13 ≈ 35 fF against C12 ≈ 408 fF).
+     - medium
+     - Not built. A field solver for the full matrix, nets listed middle-first and middle-last, and an
+       asymmetric bus.
+     - ``plan:wire-field-solver``, ``plan:prove-worst-victim``
+   * - R5 sign of the thesis's equation 3-2
+     - The printed form is negative for every t > 0, so it fails a correct solver, and a magnitude check
+       cannot see a swapped sense.
+     - medium
+     - Not built. A signed check of the bump at one time and of its peak against equation 3-3 (412.5 mV at
+       3.3 V, 1 pF, 0.5 pF).
+     - ``plan:network-closed-forms``
+   * - R6 lumped C and NaN in a worst-of
+     - Lumped C makes the π model 0/0, ``fold(0.0, f64::max)`` over [0.3, NaN, 0.8] gives 0.8, and a SPEF
+       with no ``*RES`` timed 10.00 fF instead of 10.62.
+     - high
+     - Partly built. A non-finite or out-of-range characterisation measure is an error naming its deck, the
+       refiner refuses non-finite values and the reference check fails on one. The 0 Ω ``*RES``, Ceff = y1
+       at y3 = 0 and the lumped-C stage case are not built.
+     - ``characterise::tests`` (``an_unsettled_output_or_a_double_crossing_fails``,
+       ``pin_capacitance_has_one_sign_for_both_edges``, ``leakage_needs_the_output_at_its_level``),
+       ``refine::tests::garbled_values_fail``, ``stimulus::tests::the_reference_agreement_is_two_per_mille``.
+       Pending ``plan:calc-pi-model``, ``plan:spef``, ``plan:prove-stage``
+   * - R7 Δd from the quiet delay
+     - On a 3-line bus of 50 µm the delay is 33.9 ps grounded and 29.1 ps with neighbours held by 1.7 kΩ,
+       yet quiet Δd is 0 − 0 in both tools.
+     - medium
+     - Not built. Δd from the release-1 delay with couplings grounded, with quiet, same and opposite delays
+       each proved.
+     - ``plan:xtalk-delta-delay``, ``plan:prove-coupled-delay``
+   * - R8 worst-case functions past their range
+     - The middle glitch for 3 … 8 lines spans 5.5 mV and is not monotone, so "lines allowed for 441 mV"
+       returns 4 to 8. At driver ratio 1 the glitch is already 47 % of VDD.
+     - high
+     - Not built. Range checks answer "none" or "any", and an inverse is taken only where the function is
+       monotone with steps above twice its proven error.
+     - ``plan:xtalk-worst-case-functions``, ``plan:wire-field-solver``
+   * - R9 screen decides inside its error
+     - On a 2-line bus a 213.8 mV glitch is 3.8 mV over 30 % of VDD, a calculator within 20 mV can print
+       195 mV, and a NaN drops the net.
+     - high
+     - Not built. Bands "over", "within error" and "clear", and a non-finite or unconverged figure is an
+       error.
+     - ``plan:xtalk-screen``
+   * - R10 worst-victim near-ties
+     - On 5 lines the middle's 443.1 mV is within the 20 mV proof of the 439.7 mV on lines 2 and 4. A
+       mirror-symmetric bus reversed changes nothing.
+     - medium
+     - Not built. Every line within the proven glitch error is reported, and the order test uses an
+       asymmetric bus.
+     - ``plan:xtalk-worst-victim``, ``plan:prove-worst-victim``
+   * - R11 no time budget for the proofs
+     - 2,352 coupled decks at 1 to 7 s each take 20 to 86 minutes on 2 cores, on top of the
+       characterisation.
+     - medium
+     - Partly built. Every stage of the characterisation counts its decks, runs and core-seconds. Proof
+       samples fixed by count (≤ 400 coupled decks) come with the proofs.
+     - ``build/lib/tt/characterise.json`` of ``rumble-couple characterise``, totals in
+       ``reports/signoff-tt.md``. Pending ``plan:prove-coupled-delay`` and the other ``plan:prove-*`` rows
+   * - R12 the 5 %/2 ps spent twice
+     - INVx1 ``cell_fall`` between 7 × 7 points is 3.0 % (2.07 ps) off bilinear. BUFx8 into 100 µm of M2
+       slews 26.8 and 30.2 ps in ngspice, while loads that match its delay give table slews of 15 ps or less.
+     - high
+     - Interpolation share built (``src/characterise/refine.rs``). ngspice runs at 24 cell middles per arc
+       and edge (fixed seed) against bilinear, with bound max(1 %, 0.05 ps). A middle that misses adds a
+       point on the axis that bends, for at most 2 rounds. The Ceff, Thevenin and network shares are not
+       built.
+     - ``refine::tests`` (``a_bend_gains_points_there_and_nowhere_else``,
+       ``a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not``), the run
+       ``rumble-couple characterise`` into ``build/lib/tt/between.csv``. Pending
+       ``plan:calc-ceff-thevenin``, ``plan:calc-waveforms``
+   * - R13 the 20 mV glitch budget not split
+     - On a 3-line M2 bus of 15 µm ngspice gives 270.6 mV and ramp-and-Rd aggressors 261 to 284 mV (up to
+       13 mV off).
+     - medium
+     - Not built. Shares of 8, 6, 3 and 3 mV, each shown against ngspice at one point, and aggressors fitted
+       on the coupled load.
+     - ``plan:xtalk-drivers``, ``plan:prove-error-terms``
+   * - R14 timed paths not proved
+     - On INVx1 → 100 µm M2 → INVx1 the receiver takes 46.9 ps in ngspice and 50.2 ps under a straight ramp
+       of the far-end slew (+7 % a stage).
+     - high
+     - Not built. A path proof of 3 to 5 stages, and an equivalent ramp handed to the next stage.
+     - ``plan:calc-equivalent-ramp``, ``plan:prove-paths``
+   * - R15 the calculator's one-second budget
+     - One 8-line bus is ~4,800 transients at 1.2 to 5.8 ms each, which is 6 to 28 s.
+     - medium
+     - Not built. The budget is ≤ 30 s on one core and ≥ 1,000 × faster than ngspice on the same nets.
+     - ``plan:network-solver``, ``plan:calc-budget``
+   * - R16 grid narrower than the loads and slews
+     - BUFx8 loads started at 5.76 fF, above a 28 µm net into one INVx1 pin, and a 200 µm line gives
+       618 ps (NAND2xp5) at the receiver, past the last slew of 320 ps.
+     - high
+     - Built (``src/characterise/grid.rs``). Slews 5 … 640 ps on a √2 lattice. Loads on 0.72 fF × 2^(k/2)
+       from 0.2546 fF to 200 µm of M2 in odd mode (Cg + 4 Cc of "Metal 2 OVER 1") or the kit's top load.
+       ``max_capacitance`` and ``max_transition`` come from the grid's ends.
+     - ``grid::tests`` (``the_load_grid_holds_the_kit_index``, ``lattice_ends_just_past_a_point``,
+       ``floor_against_the_pins``, ``envelope_from_the_rules``), and ``check_floor`` on every
+       characterisation run
+   * - R17 relative bound at a zero crossing
+     - AOI22xp5 B1 rise is −0.81 ps at 320 ps and 0.36 fF, and after three rounds it still misses by 3.5 %
+       (0.045 ps), so the whole cell would have left the library.
+     - medium
+     - Built (``src/characterise/refine.rs``). The bound is max(1 % of ngspice's value, 0.05 ps). An arc that
+       still misses is left out alone, with its error in ``build/lib/tt/characterise.json``.
+     - ``refine::tests`` (``a_value_near_zero_is_held_to_the_floor``, ``the_round_limit_is_a_count``). The
+       AOI22xp5 arc waits for ``rumble_couple:liberty:AOI22xp5_ASAP7_75t_SL/tt/present``
+   * - R18 timestep set from the edges
+     - For INVx1 fall at 320 ps and 46.08 fF a tmax equal to the ramp gives −1.5 % delay and +2.2 % slew,
+       and tmax 80 ps and 400 ps come out identical.
+     - high
+     - Built (``src/characterise/stimulus.rs``). tmax is a fiftieth of the faster of ramp and output edge, a
+       deck whose output shows its step too long is rerun once, and the window ends three output
+       transitions after the edge. The fast and slow corner of every arc and edge is rerun at 0.05 ps and
+       must agree within 0.2 %.
+     - ``stimulus::tests`` (``the_step_is_a_fiftieth_of_the_faster_edge``,
+       ``a_deck_with_no_edge_to_tie_to_fails``, ``a_step_longer_than_the_measured_output_allows_is_caught``,
+       ``the_reference_agreement_is_two_per_mille``), ``characterise::tests::a_rerun_takes_a_step_its_output_allows``,
+       the "reference step" stage of ``rumble-couple characterise`` into ``build/lib/tt/timestep.csv``, and
+       ``tests/timestep_corners.rs`` at BUFx8's two mixed corners
+   * - R19 the budget did not close
+     - Refining from 7 × 7 takes about 14,500 runs, 36 minutes on 2 cores against 15, and the budget rows
+       summed to 52.75 minutes against 50.
+     - medium
+     - Built, and still over. The √2 grid gains points only where a middle misses, and the window is the
+       short one of R18. Over the wider range of R16 the six cells are estimated at about twice the 15
+       minutes on 2 cores (see O1).
+     - ``reports/characterisation-budget.md``, ``reports/signoff-tt.md`` (Characterisation, from an empty
+       cache). ``plan:characterise-budget``
+   * - R20 current-source driver without its internal node
+     - BUFx8 rise at 20 ps and 23.04 fF is 38.9 ps in ngspice and 14.7 ps from a DC-sweep model, −24 ps
+       against a 2 ps bound.
+     - high
+     - Not built. The model is needed only where the stage proof shows the Thevenin driver missing, and it
+       must keep the internal node as a state and be proved at one point per cell.
+     - ``plan:calc-current-source-driver``, ``plan:prove-stage``
+   * - Case 1 worst delay proved only at the calculator's τ
+     - A stand-in 20 mV low peaks at 1.475T and reads 3.7 % from the true circuit at its τ, while the true
+       worst is 1.611T (SDF max 8.5 % short).
+     - high
+     - Not built. ngspice sweeps τ on its own by count, and the calculator's largest delay is held to 5 % or
+       2 ps of ngspice's largest.
+     - Held by ``case1_worst_tau.sp``. ``plan:review2-case1``, ``plan:xtalk-delta-delay``,
+       ``plan:prove-coupled-delay``
+   * - Case 2 glitch screen without alignment
+     - Two bumps of ~120 mV sum to 135.9 mV with the inputs together (clear) and to 240.1 mV with aggressor
+       2 switching 40 ps earlier, over the 210 mV limit.
+     - high
+     - Not built. The glitch is the largest summed peak over the relative switching times, proved on a bus of
+       unequal drivers against ngspice's own alignment sweep.
+     - Held by ``case2_glitch_alignment.sp``. ``plan:review2-case2``, ``plan:xtalk-glitch``,
+       ``plan:prove-glitch``
+   * - Case 3 SDF min not searched
+     - The same-direction delay is 16.2 ps switching together and 11.1 ps at its smallest (τ = 10 ps), so
+       SDF min is 5.1 ps too long.
+     - high
+     - Not built. The calculator searches τ for the smallest last-crossing delay, held to 5 % or 2 ps of
+       ngspice's own τ sweep.
+     - Held by ``case3_sdf_min.sp``. ``plan:review2-case3``, ``plan:xtalk-sdf-min-max``,
+       ``plan:prove-coupled-delay``
+   * - O1 the step tied to a fast input ramp
+     - At BUFx8's 5 ps input into 368.6 fF the step is 0.125 ps over a 2 ns window, 3.9 core-seconds a
+       deck. A step tied to the 446 ps output edge alone runs in 0.11 s and is within 0.04 % of the 0.05 ps
+       reference. Over INVx1 and BUFx8 the input ramp's half of the rule costs a third of the core-seconds.
+     - medium
+     - None. The rule of R18 stands as planned, and the figures are kept for a change of the plan.
+     - ``tests/timestep_corners.rs``, ``reports/characterisation-budget.md``, ``plan:characterise-budget``
+   * - O2 ABC refuses a library of two functions
+     - ``yosys-abc`` does not read a Liberty of fewer than three cell functions, so ``abc -liberty`` cannot
+       map onto INVx1 and BUFx8 alone.
+     - low
+     - ``sta/map.tcl`` asks ABC first and, where it refuses, maps gate for gate with Yosys ``cellmatch``.
+       The ``abc -liberty`` path runs once the four cells are in.
+     - ``tests/yosys_map.rs``, ``plan:yosys-abc``

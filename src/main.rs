@@ -7,15 +7,11 @@ use std::time::Instant;
 use anyhow::{Context, Result, bail};
 use clap::{Parser, Subcommand};
 
-use rumble_couple::characterise::{self, between};
+use rumble_couple::characterise::{self, refine};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::liberty::{self, writer};
 use rumble_couple::prove::report;
 use rumble_couple::spice::{Pool, PoolConfig, cache};
-
-/// Share of ngspice's value by which the bilinear interpolation of a table may miss between its points
-/// (design review R12).
-const BETWEEN_LIMIT: f64 = 0.01;
 
 #[derive(Parser)]
 #[command(name = "rumble-couple", version, about = "A delay calculator with a crosstalk noise screen for coupled buses on ASAP7")]
@@ -43,7 +39,7 @@ enum Command {
         #[arg(long, default_value = "build")]
         build: PathBuf,
         /// Middles of grid cells checked against ngspice for each arc and edge.
-        #[arg(long, default_value_t = between::COUNT)]
+        #[arg(long, default_value_t = refine::COUNT)]
         between: usize,
         #[arg(long, default_value = "ngspice")]
         ngspice: String,
@@ -98,77 +94,109 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
         ngspice: ngspice.to_string(),
         progress: true,
     })?;
-    let mut library = characterise::characterise(&prepared, &pool)?;
-    let tables_done = (pool.stats.decks(), pool.stats.runs());
-
-    // The interpolation check: ngspice between the grid points against the tables.
-    let setups = prepared.setups()?;
-    let mut points = vec![];
-    for (setup, cell) in setups.iter().zip(&library.cells) {
-        for arc in &cell.arcs {
-            points.extend(between::check(setup, arc, &pool, count)?);
-        }
-    }
-    let mut missed = vec![];
-    for cell in &library.cells {
-        let own: Vec<_> = points.iter().filter(|p| p.cell == cell.name).cloned().collect();
-        if let Some(worst) = between::worst(&own)? {
-            if worst.error().abs() > BETWEEN_LIMIT {
-                missed.push(format!(
-                    "{}: {} between the points misses ngspice by {:+.2} % at slew {:.3} ps, load {:.4} fF (limit {:.0} %)",
-                    cell.name,
-                    worst.table,
-                    worst.error() * 100.0,
-                    worst.slew * 1e12,
-                    worst.load * 1e15,
-                    BETWEEN_LIMIT * 100.0
-                ));
-            }
-        }
-    }
-    library.cells.retain(|cell| !missed.iter().any(|line| line.starts_with(&format!("{}:", cell.name))));
+    let outcome = characterise::characterise(&prepared, &pool, count)?;
 
     let folder = build.join("lib").join(corner.name());
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let generator = format!("rumble-couple {} characterise (src/characterise/, decks/)", env!("CARGO_PKG_VERSION"));
-    let text = writer::write(&library, &prepared.header, &generator)?;
-    let lib_path = folder.join(format!("{}.lib", library.name));
+    let text = writer::write(&outcome.library, &prepared.header, &generator)?;
+    let lib_path = folder.join(format!("{}.lib", outcome.library.name));
     cache::write_atomic(&lib_path, text.as_bytes(), 0)?;
     // Read back what was written, so that a writer fault fails here and not in a reader downstream.
     liberty::parse::read(&lib_path).with_context(|| format!("the written {} does not read back", lib_path.display()))?;
 
-    let mut csv = String::from("cell,table,slew_ps,load_ff,table_ps,ngspice_ps,error_pct\n");
-    for p in &points {
+    let mut csv = String::from("arc,table,round,slew_ps,load_ff,table_ps,ngspice_ps,error_ps,allowed_ps,missed\n");
+    for (arc, table, check) in &outcome.checks {
         csv.push_str(&format!(
-            "{},{},{:.4},{:.5},{:.5},{:.5},{:.4}\n",
-            p.cell,
-            p.table,
-            p.slew * 1e12,
-            p.load * 1e15,
-            p.table_value * 1e12,
-            p.ngspice * 1e12,
-            p.error() * 100.0
+            "{arc},{table},{},{:.4},{:.5},{:.5},{:.5},{:.5},{:.5},{}\n",
+            check.round,
+            check.x * 1e12,
+            check.y * 1e15,
+            check.table * 1e12,
+            check.measured * 1e12,
+            check.error() * 1e12,
+            refine::allowed(check.measured) * 1e12,
+            check.missed()
         ));
     }
     cache::write_atomic(&folder.join("between.csv"), csv.as_bytes(), 0)?;
-    let worst = between::worst(&points)?;
+    let mut csv = String::from("arc,edge,slew_ps,load_ff,step_ps,delay_ps,reference_delay_ps,delay_error_pct,out_slew_ps,reference_out_slew_ps,out_slew_error_pct\n");
+    for r in &outcome.references {
+        csv.push_str(&format!(
+            "{},{},{:.4},{:.5},{:.5},{:.5},{:.5},{:.4},{:.5},{:.5},{:.4}\n",
+            r.arc,
+            r.edge,
+            r.slew * 1e12,
+            r.load * 1e15,
+            r.step * 1e12,
+            r.tied.0 * 1e12,
+            r.reference.0 * 1e12,
+            (r.tied.0 - r.reference.0) / r.reference.0 * 100.0,
+            r.tied.1 * 1e12,
+            r.reference.1 * 1e12,
+            (r.tied.1 - r.reference.1) / r.reference.1 * 100.0
+        ));
+    }
+    cache::write_atomic(&folder.join("timestep.csv"), csv.as_bytes(), 0)?;
+
+    let worst = refine::worst(outcome.checks.iter().filter(|(_, _, c)| c.round == 0).map(|(_, _, c)| c))?;
+    let worst_of = |check: &refine::Check| {
+        let (arc, table, _) = outcome.checks.iter().find(|(_, _, c)| std::ptr::eq(c, check)).expect("a check of the outcome");
+        format!("{arc} {table} slew {:.3} ps load {:.4} fF: {:+.4} ps against {:.4} ps allowed", check.x * 1e12, check.y * 1e15, check.error() * 1e12, refine::allowed(check.measured) * 1e12)
+    };
+    let mut reference_worst = 0.0f64;
+    for r in &outcome.references {
+        for (tied, reference) in [(r.tied.0, r.reference.0), (r.tied.1, r.reference.1)] {
+            let error = ((tied - reference) / reference).abs();
+            if !error.is_finite() {
+                bail!("{} {} at slew {:e}, load {:e}: the reference step gave {reference:e} against {tied:e}", r.arc, r.edge, r.slew, r.load);
+            }
+            reference_worst = reference_worst.max(error);
+        }
+    }
+    let missed: Vec<String> = outcome
+        .missed
+        .iter()
+        .map(|m| {
+            format!(
+                "{}  left out: {} misses ngspice by {:+.4} ps ({:+.2} %) at slew {:.3} ps, load {:.4} fF after {} rounds (allowed {:.4} ps)",
+                m.key,
+                m.table,
+                m.check.error() * 1e12,
+                m.check.error() / m.check.measured * 100.0,
+                m.check.x * 1e12,
+                m.check.y * 1e15,
+                m.check.round,
+                refine::allowed(m.check.measured) * 1e12
+            )
+        })
+        .collect();
     let seconds = started.elapsed().as_secs_f64();
     let summary = serde_json::json!({
         "corner": corner.name(),
-        "cells": library.cells.iter().map(|c| c.name.clone()).collect::<Vec<_>>(),
+        "cells": outcome.library.cells.iter().map(|c| c.name.clone()).collect::<Vec<_>>(),
+        "grids": outcome.grids.iter().map(|(name, slews, loads)| (name.clone(), serde_json::json!({
+            "slews": slews.len(),
+            "loads": loads.len(),
+            "load_least_ff": (loads[0] * 1e19).round() / 1e4,
+            "load_most_ff": (loads[loads.len() - 1] * 1e19).round() / 1e4,
+        }))).collect::<serde_json::Map<_, _>>(),
         "missed": missed,
-        "table_decks": tables_done.0,
-        "table_runs": tables_done.1,
+        "stages": outcome.stages,
         "decks": pool.stats.decks(),
         "runs": pool.stats.runs(),
         "hits": pool.stats.hits(),
         "recomputed": pool.stats.recomputed(),
+        "core_seconds": (pool.stats.core_seconds() * 10.0).round() / 10.0,
         "jobs": jobs,
         "cores": cores,
         "seconds": (seconds * 10.0).round() / 10.0,
-        "between_points": points.len(),
-        "between_worst_pct": worst.map(|w| (w.error() * 1e4).round() / 100.0),
-        "between_worst": worst.map(|w| format!("{} {} slew {:.3} ps load {:.4} fF", w.cell, w.table, w.slew * 1e12, w.load * 1e15)),
+        "between_checks": outcome.checks.len(),
+        "between_first_round": outcome.checks.iter().filter(|(_, _, c)| c.round == 0).count(),
+        "between_added_points": outcome.added,
+        "between_worst_first_round": worst.map(worst_of),
+        "reference_points": outcome.references.len(),
+        "reference_worst_pct": (reference_worst * 1e6).round() / 1e4,
     });
     let summary = serde_json::to_string_pretty(&summary)? + "\n";
     cache::write_atomic(&folder.join("characterise.json"), summary.as_bytes(), 0)?;
@@ -177,22 +205,30 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
         cache::write_atomic(&folder.join("characterise.empty-cache.json"), summary.as_bytes(), 0)?;
     }
     println!(
-        "{}: {} cells, {} decks, {} ngspice runs, {} from the cache, {} recomputed; {:.1} s on {} workers ({} cores)",
+        "{}: {} cells, {} decks, {} ngspice runs, {} from the cache, {} recomputed; {:.1} s on {} workers ({} cores), {:.1} core-seconds in ngspice",
         lib_path.display(),
-        library.cells.len(),
+        outcome.library.cells.len(),
         pool.stats.decks(),
         pool.stats.runs(),
         pool.stats.hits(),
         pool.stats.recomputed(),
         seconds,
         jobs,
-        cores
+        cores,
+        pool.stats.core_seconds()
     );
-    if let Some(w) = worst {
-        println!("between the points: {} checked, worst {:+.3} % ({} {})", points.len(), w.error() * 100.0, w.cell, w.table);
+    for stage in &outcome.stages {
+        println!("  {}: {} decks, {} runs, {:.1} core-seconds", stage.name, stage.decks, stage.runs, stage.core_seconds);
     }
-    if !missed.is_empty() {
-        bail!("left out of the library:\n  {}", missed.join("\n  "));
+    println!(
+        "between the points: {} checks, {} points added; reference step: {} points, worst {:.3} %",
+        outcome.checks.len(),
+        outcome.added,
+        outcome.references.len(),
+        reference_worst * 100.0
+    );
+    for line in &missed {
+        println!("left out of the library: {line}");
     }
     Ok(())
 }

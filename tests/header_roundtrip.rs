@@ -9,7 +9,7 @@ use std::io::Read;
 use std::path::Path;
 
 use rumble_couple::kit::Corner;
-use rumble_couple::kit::catalogue::Sense;
+use rumble_couple::liberty::Sense;
 use rumble_couple::liberty::parse::{self, Group, Value};
 use rumble_couple::liberty::{Arc, Cell, InputPin, Leakage, Library, Table, writer};
 
@@ -139,6 +139,7 @@ fn tiny_library() -> Library {
             output: "Y".into(),
             function: "!A".into(),
             max_capacitance: 1.44e-15,
+            max_transition: 320e-12,
             leakage: vec![Leakage { when: "!A".into(), watts: 40e-12 }, Leakage { when: "A".into(), watts: 20e-12 }],
             arcs: vec![Arc {
                 related: "A".into(),
@@ -229,4 +230,26 @@ fn an_empty_library_writes_the_same_header() {
     let full = writer::write(&tiny_library(), &header, "tests/header_roundtrip.rs").unwrap();
     let head = |text: &str| text.split("  lu_table_template").next().unwrap().trim_end_matches("}\n").to_string();
     assert_eq!(head(&text), head(&full), "the header must not depend on the cells");
+}
+
+#[test]
+fn a_cell_without_arcs_and_an_arc_under_a_side_state_read_back() {
+    let header = common::kit().header(Corner::Tt).unwrap();
+    let mut library = tiny_library();
+    let mut bare = library.cells[0].clone();
+    bare.name = "BAREINV_ASAP7_75t_R".into();
+    bare.arcs.clear();
+    library.cells.push(bare);
+    library.cells[0].arcs[0].when = Some(("!B".into(), "B == 1'b0".into()));
+    let text = writer::write(&library, &header, "tests/header_roundtrip.rs").unwrap();
+    let written = parse::parse(&text, Path::new("written.lib")).unwrap_or_else(|error| panic!("{error:#}\n{text}"));
+
+    let bare = written.named("cell", "BAREINV_ASAP7_75t_R").expect("the cell without arcs is written");
+    let output = bare.named("pin", "Y").expect("its output pin");
+    assert_eq!(output.all("timing").count(), 0);
+    assert_eq!(bare.named("pin", "A").unwrap().simple("max_transition"), Some("320"));
+
+    let timing = written.named("cell", "SMALLINV_ASAP7_75t_R").unwrap().named("pin", "Y").unwrap().all("timing").next().expect("a timing group");
+    assert_eq!(timing.simple("when").map(unquote), Some("!B".to_string()));
+    assert_eq!(timing.simple("sdf_cond").map(unquote), Some("B == 1'b0".to_string()));
 }

@@ -14,7 +14,7 @@ const CELL: &str = "SMALLINV_ASAP7_75t_R";
 /// A kit of the given netlists and LEFs; the models, osdi and NLDM Liberty of the real kit.
 fn kit_of(netlists: Vec<PathBuf>, lefs: Vec<PathBuf>) -> Kit {
     let real = common::kit();
-    Kit::at(netlists, lefs, real.models.clone(), real.osdi.clone(), real.nldm.clone())
+    Kit::at(netlists, lefs, real.models.clone(), real.osdi.clone(), real.nldm.clone(), real.rcx.clone())
 }
 
 fn message<T: std::fmt::Debug>(result: anyhow::Result<T>) -> String {
@@ -56,7 +56,7 @@ fn a_garbled_size_line_fails_naming_file_and_line() {
 fn a_missing_model_card_fails_naming_it() {
     let empty = tempfile::tempdir().unwrap();
     let real = common::kit();
-    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), empty.path().to_path_buf(), real.osdi.clone(), real.nldm.clone());
+    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), empty.path().to_path_buf(), real.osdi.clone(), real.nldm.clone(), real.rcx.clone());
     let text = message(kit.model_card(Corner::Tt));
     names(&text, &empty.path().join("7nm_TT.pm"));
 }
@@ -82,7 +82,7 @@ fn a_missing_osdi_fails_naming_it() {
     let empty = tempfile::tempdir().unwrap();
     let missing = empty.path().join("bsimcmg.osdi");
     let real = common::kit();
-    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), real.models.clone(), missing.clone(), real.nldm.clone());
+    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), real.models.clone(), missing.clone(), real.nldm.clone(), real.rcx.clone());
     names(&message(kit.osdi_file()), &missing);
     // The pool reads the osdi file for its key before anything runs.
     let error = Pool::new(common::config(&empty.path().join("build"), &missing)).err().expect("a pool without its osdi must fail");
@@ -94,7 +94,7 @@ fn a_missing_nldm_folder_fails_naming_it() {
     let empty = tempfile::tempdir().unwrap();
     let missing = empty.path().join("NLDM");
     let real = common::kit();
-    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), real.models.clone(), real.osdi.clone(), missing.clone());
+    let kit = Kit::at(real.netlists.clone(), real.lefs.clone(), real.models.clone(), real.osdi.clone(), missing.clone(), real.rcx.clone());
     names(&message(kit.header(Corner::Tt)), &missing);
 }
 

@@ -7,6 +7,7 @@ mod common;
 use std::path::PathBuf;
 
 use rumble_couple::characterise::{self, CellSetup, grid, stimulus};
+use rumble_couple::characterise::stimulus::Window;
 use rumble_couple::kit::netlist::spice_number;
 use rumble_couple::kit::{CellNetlist, Corner, catalogue};
 
@@ -63,12 +64,13 @@ fn the_delay_deck_holds_the_hand_times() {
         vdd,
         temp: header.temperature().unwrap(),
         slews: grid::slews().unwrap(),
-        loads: grid::loads(spec.max_load_ff * 1e-15).unwrap(),
+        loads: grid::loads(73.5e-15, spec.kit_load_top_ff * 1e-15).unwrap(),
     };
+    let arc = characterise::arcs(0, spec).unwrap().remove(0);
+    let window = Window { step: 1e-12, stop: 200e-12 };
     // INVx1 is negative unate: its output rises on a falling input.
     for (rise, input_rises) in [(true, false), (false, true)] {
-        let ramp = stimulus::ramp(&header, 40e-12, input_rises).unwrap();
-        let deck = characterise::delay_deck(&setup, "A", rise, &ramp, 40e-12, setup.loads[0]).unwrap();
+        let deck = characterise::delay_deck(&setup, &arc, rise, 40e-12, setup.loads[0], &window).unwrap();
         let points = pwl(&deck.text);
         let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
         assert_eq!(points.len(), 6, "{points:?}");

@@ -22,7 +22,7 @@
 use std::collections::BTreeMap;
 use std::process::Command;
 
-use rumble_couple::characterise::stimulus::{self, Ramp};
+use rumble_couple::characterise::stimulus::{self, Ramp, Window};
 use rumble_couple::characterise::{self, CAPACITANCE_SLEW, CellSetup, OPTIONS, Prepared, grid};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::spice::{self, Measures, Pool, PoolConfig};
@@ -90,7 +90,7 @@ fn base_values(setup: &CellSetup, title: String) -> BTreeMap<&'static str, Strin
 }
 
 /// The values of `CellSetup::base` and `CellSetup::edge` for an edge at pin A, written out again.
-fn product_values(setup: &CellSetup, title: String, input_rises: bool, ramp: &Ramp, load: f64, stop: f64) -> BTreeMap<&'static str, String> {
+fn product_values(setup: &CellSetup, title: String, input_rises: bool, ramp: &Ramp, load: f64, window: &Window) -> BTreeMap<&'static str, String> {
     let num = stimulus::spice;
     let (from, to) = if input_rises { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
     let mut values = base_values(setup, title);
@@ -102,21 +102,20 @@ fn product_values(setup: &CellSetup, title: String, input_rises: bool, ramp: &Ra
         ("t_start", num(ramp.t_start)),
         ("t_end", num(ramp.t_end)),
         ("load", num(load)),
-        ("step", num(stimulus::step(ramp))),
-        ("t_read", num(stop)),
-        ("stop", num(stop + 1e-12)),
+        ("step", num(window.step)),
+        ("t_read", num(window.stop)),
+        ("stop", num(window.stop + 1e-12)),
     ]);
     values
 }
 
 /// Proves `product_values` exact for one edge of the inverter: with the delay deck's own values it renders the
 /// text of the product's public `delay_deck`.
-fn assert_values_are_the_products(setup: &CellSetup, output_rises: bool, ramp: &Ramp, slew: f64, load: f64) {
+fn assert_values_are_the_products(setup: &CellSetup, output_rises: bool, ramp: &Ramp, slew: f64, load: f64, window: &Window) {
     let header = setup.header;
     let edge = if output_rises { "rise" } else { "fall" };
-    let stop = stimulus::stop(ramp, load, *setup.loads.last().unwrap());
-    let title = format!("{CELL} A->Y {edge} slew {:.4} ps load {:.4} fF", slew * 1e12, load * 1e15);
-    let mut values = product_values(setup, title.clone(), !output_rises, ramp, load, stop);
+    let title = format!("{CELL} A->Y {edge} slew {:.4} ps load {:.4} fF step {:.4} ps", slew * 1e12, load * 1e15, window.step * 1e12);
+    let mut values = product_values(setup, title.clone(), !output_rises, ramp, load, window);
     let pct = |name: String| header.pct(&name).unwrap() * setup.vdd;
     let (lower, upper) = (pct(format!("slew_lower_threshold_pct_{edge}")), pct(format!("slew_upper_threshold_pct_{edge}")));
     let (first, second) = if output_rises { (lower, upper) } else { (upper, lower) };
@@ -125,7 +124,8 @@ fn assert_values_are_the_products(setup: &CellSetup, output_rises: bool, ramp: &
     values.insert("v_first", format!("{first}"));
     values.insert("v_second", format!("{second}"));
     let copied = spice::DELAY.render(format!("delay {title}"), &values).expect("the delay template");
-    let product = characterise::delay_deck(setup, "A", output_rises, ramp, slew, load).expect("the product's delay deck");
+    let arc = characterise::arcs(0, setup.spec).expect("the inverter's arc").remove(0);
+    let product = characterise::delay_deck(setup, &arc, output_rises, slew, load, window).expect("the product's delay deck");
     assert_eq!(copied.text, product.text, "the test's copy of the product's deck values has drifted from CellSetup::base/edge");
 }
 
@@ -200,9 +200,10 @@ fn leakage(high: bool) {
     let volts = if high { VDD } else { 0.0 };
     let when = if high { "A" } else { "!A" };
 
-    // The product's figure: plan_cell's leakage deck for this state. (Its base values are proved on an edge.)
+    // The product's figure: its leakage deck for this state. (Its base values are proved on an edge.)
     let ramp = stimulus::ramp(setup.header, CAPACITANCE_SLEW, true).unwrap();
-    assert_values_are_the_products(&setup, false, &ramp, CAPACITANCE_SLEW, setup.loads[0]);
+    let window = stimulus::window(&ramp, 1.25, None).unwrap();
+    assert_values_are_the_products(&setup, false, &ramp, CAPACITANCE_SLEW, setup.loads[0], &window);
     let title = format!("{CELL} when {when}");
     let mut values = base_values(&setup, title.clone());
     values.insert("inputs", format!("va a 0 {volts}\n.meas tran i_in_a find i(va) at=10p"));
@@ -256,25 +257,27 @@ fn capacitance(rising: bool) {
     let setup = product.prepared.setups().unwrap().remove(0);
     let edge = if rising { "rising" } else { "falling" };
 
-    // The product's figure: plan_cell's capacitance deck for this edge (10 ps slew, the lightest load).
+    // The product's figure: its capacitance deck for this edge (10 ps slew, the lightest load), in the window
+    // of a first deck (the product takes the window of the delay deck at the same point).
     let ramp = stimulus::ramp(setup.header, CAPACITANCE_SLEW, rising).unwrap();
     let load = setup.loads[0];
-    assert!((load - 0.72e-15).abs() < 1e-21, "the lightest load of INVx1's grid is 0.72 fF, not {load:e} F");
-    let stop = stimulus::stop(&ramp, load, *setup.loads.last().unwrap());
-    assert_values_are_the_products(&setup, !rising, &ramp, CAPACITANCE_SLEW, load);
+    assert!((load - 0.2546e-15).abs() < 1e-21, "the lightest load of INVx1's grid is 0.2546 fF, not {load:e} F");
+    let window = stimulus::window(&ramp, 1.25, None).unwrap();
+    let stop = window.stop;
+    assert_values_are_the_products(&setup, !rising, &ramp, CAPACITANCE_SLEW, load, &window);
     let title = format!("{CELL} pin A {edge}");
-    let deck = spice::CAPACITANCE.render(format!("capacitance {title}"), &product_values(&setup, title, rising, &ramp, load, stop)).unwrap();
+    let deck = spice::CAPACITANCE.render(format!("capacitance {title}"), &product_values(&setup, title, rising, &ramp, load, &window)).unwrap();
     let measures = run_product(&product.pool, deck);
     let figure = characterise::pin_capacitance(&measures, &ramp, stop, setup.vdd, rising, "capacitance").unwrap();
 
     // The second simulation. By hand: a 10 ps slew between 10 % and 90 % of a straight ramp lasts 12.5 ps from
-    // rail to rail; the ramp starts at 10 ps; the load is the grid's lightest, 46.08 fF / 64 = 0.72 fF.
+    // rail to rail; the ramp starts at 10 ps; the load is the grid's lightest, 0.72 fF / 2^(3/2) = 0.2546 fF.
     let (t0, t1, swing) = (10e-12, 22.5e-12, if rising { VDD } else { -VDD });
     let (v0, v1) = if rising { (0.0, VDD) } else { (VDD, 0.0) };
     let window = 2.0 * (stop - t0);
     let t2 = t0 + window;
     let deck = format!(
-        "{}vdrv drv 0 pwl(0 {v0} {t0:e} {v0} {t1:e} {v1})\nrs drv a {SERIES_OHMS}\ncload y 0 0.72f\n.tran 0.1p {:e}\n\
+        "{}vdrv drv 0 pwl(0 {v0} {t0:e} {v0} {t1:e} {v1})\nrs drv a {SERIES_OHMS}\ncload y 0 0.2546f\n.tran 0.1p {:e}\n\
          .meas tran v_r_integral integ par('v(drv)-v(a)') from={t0:e} to={t2:e}\n.meas tran v_r_end find par('v(drv)-v(a)') at={t2:e}\n\
          .meas tran v_y_end find v(y) at={t2:e}\n.end\n",
         second_header(&product, &format!("{CELL} pin A {edge}, through {SERIES_OHMS} ohm")),
@@ -298,7 +301,7 @@ fn fall_capacitance_matches_a_charge_through_a_resistor() {
     capacitance(false);
 }
 
-/// Internal energy of the output rise (Liberty's rise_power of A->Y) at slew 10 ps, load 1.44 fF: the product's
+/// Internal energy of the output rise (Liberty's rise_power of A->Y) at slew 10 ps, load 1.018 fF: the product's
 /// deck (`decks/energy.sp`) read by `internal_energy`, against the supply's power integrated over a window twice
 /// as long. Definition on both sides: the energy that the supply gives over the window, less its standing power
 /// at the window's end times the window, less the load's C V^2 because the output rises (the supply charges the
@@ -308,15 +311,17 @@ fn rise_internal_energy_matches_the_supply_power_over_a_longer_window() {
     let product = product();
     let setup = product.prepared.setups().unwrap().remove(0);
 
-    // The product's figure: plan_cell's energy deck at the point (10 ps, 1.44 fF) of the rise_power table.
-    let (slew, load) = (10e-12, 1.44e-15);
+    // The product's figure: its energy deck at the point (10 ps, 1.018 fF) of the rise_power table, in the
+    // window of a first deck (the product takes the window of the delay deck at the same point).
+    let (slew, load) = (10e-12, 1.018e-15);
     assert!(grid::every_other(&setup.slews).iter().any(|&s| (s - slew).abs() < 1e-18), "10 ps is on the energy slew index");
-    assert!(grid::every_other(&setup.loads).iter().any(|&l| (l - load).abs() < 1e-21), "1.44 fF is on the energy load index");
+    assert!(grid::every_other(&setup.loads).iter().any(|&l| (l - load).abs() < 1e-21), "1.018 fF is on the energy load index");
     let ramp = stimulus::ramp(setup.header, slew, false).unwrap();
-    let stop = stimulus::stop(&ramp, load, *setup.loads.last().unwrap());
-    assert_values_are_the_products(&setup, true, &ramp, slew, load);
+    let window = stimulus::window(&ramp, 1.25, None).unwrap();
+    let stop = window.stop;
+    assert_values_are_the_products(&setup, true, &ramp, slew, load, &window);
     let title = format!("{CELL} A->Y rise slew {:.4} ps load {:.4} fF", slew * 1e12, load * 1e15);
-    let deck = spice::ENERGY.render(format!("energy {title}"), &product_values(&setup, title, false, &ramp, load, stop)).unwrap();
+    let deck = spice::ENERGY.render(format!("energy {title}"), &product_values(&setup, title, false, &ramp, load, &window)).unwrap();
     let measures = run_product(&product.pool, deck);
     let figure = characterise::internal_energy(&measures, &ramp, stop, load, setup.vdd, true, "energy").unwrap();
 
@@ -325,7 +330,7 @@ fn rise_internal_energy_matches_the_supply_power_over_a_longer_window() {
     let window = 2.0 * (stop - t0);
     let t2 = t0 + window;
     let deck = format!(
-        "{}va a 0 pwl(0 {VDD} {t0:e} {VDD} {t1:e} 0)\ncload y 0 1.44f\n.tran 0.1p {:e}\n\
+        "{}va a 0 pwl(0 {VDD} {t0:e} {VDD} {t1:e} 0)\ncload y 0 1.018f\n.tran 0.1p {:e}\n\
          .meas tran e_supply integ par('v(vdd)*i(vvdd)') from={t0:e} to={t2:e}\n.meas tran p_end find par('v(vdd)*i(vvdd)') at={t2:e}\n\
          .meas tran v_y_end find v(y) at={t2:e}\n.end\n",
         second_header(&product, &format!("{CELL} output rise, supply power over {window:e} s")),
@@ -336,7 +341,7 @@ fn rise_internal_energy_matches_the_supply_power_over_a_longer_window() {
     assert!((v_y - VDD).abs() < 0.01, "the inverter's output ends at {v_y} V");
     // A delivering supply has a negative branch current, hence the signs.
     let drawn = -(e_supply - p_end * window);
-    let load_energy = 1.44e-15 * VDD * VDD;
+    let load_energy = 1.018e-15 * VDD * VDD;
     eprintln!("rise: supply gives {drawn:e} J beyond its standing {:e} W; the load takes {load_energy:e} J", -p_end);
-    agree(&format!("{CELL} rise_power at 10 ps, 1.44 fF (J)"), figure, drawn - load_energy);
+    agree(&format!("{CELL} rise_power at 10 ps, 1.018 fF (J)"), figure, drawn - load_energy);
 }

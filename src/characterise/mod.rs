@@ -1,8 +1,8 @@
 //! Characterisation: decks for every arc, grid point, pin and input state of the chosen cells, run through the
-//! pool, and assembled into the project's Liberty (architecture §3).
+//! pool in waves so that each deck's step and window follow from a measured neighbour (architecture §3).
 
-pub mod between;
 pub mod grid;
+pub mod refine;
 pub mod stimulus;
 
 use std::collections::BTreeMap;
@@ -11,20 +11,24 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 
 use crate::kit::catalogue::{self, CellSpec, Sense};
-use crate::kit::{CellNetlist, Corner, Header, Kit};
-use crate::liberty::{self, Arc, InputPin, Leakage, Library, Table};
+use crate::kit::{CellNetlist, Corner, Kit};
+use crate::liberty::{self, Arc, Header, InputPin, Leakage, Library, Table};
 use crate::spice::{self, Deck, Measures, Pool};
-use stimulus::{Ramp, spice as num};
+use refine::{Check, Refiner, Surface};
+use stimulus::{Expected, Ramp, Window, spice as num};
 
 /// ngspice's options in every deck: the KLU solver, gear integration, and a relative tolerance ten times
 /// finer than ngspice's default.
 pub const OPTIONS: &str = "klu method=gear reltol=1e-4 chgtol=1e-16";
 
-/// The input slew and load of the pin-capacitance decks: the grid's 10 ps point and lightest load.
+/// The input slew of the pin-capacitance decks, a point of the slew grid; their load is the grid's lightest.
 pub const CAPACITANCE_SLEW: f64 = 10e-12;
 
 /// How far an output may end from its rail, as a share of the supply, before a deck fails.
 pub const SETTLED: f64 = 0.02;
+
+/// A step that its measured output shows too long is run again this much under the allowed step.
+const RERUN_MARGIN: f64 = 0.95;
 
 /// What one cell needs in every deck.
 pub struct CellSetup<'a> {
@@ -40,10 +44,6 @@ pub struct CellSetup<'a> {
 }
 
 impl CellSetup<'_> {
-    fn max_load(&self) -> f64 {
-        *self.loads.last().expect("a load grid")
-    }
-
     /// The values every template shares.
     fn base(&self, title: String) -> Result<BTreeMap<&'static str, String>> {
         let mut nodes = vec![];
@@ -67,39 +67,74 @@ impl CellSetup<'_> {
         ]))
     }
 
-    /// Values of an input edge into a load: the ramp, window and step.
-    fn edge(&self, values: &mut BTreeMap<&'static str, String>, pin: &str, rising: bool, ramp: &Ramp, load: f64, stop: f64) {
-        let (from, to) = if rising { (0.0, self.vdd) } else { (self.vdd, 0.0) };
-        values.insert("held", String::new());
-        values.insert("pin", pin.to_ascii_lowercase());
+    /// Values of an input edge into a load: the side inputs, the ramp, the window and the step.
+    fn edge(&self, values: &mut BTreeMap<&'static str, String>, arc: &ArcPlan, input_rises: bool, ramp: &Ramp, load: f64, window: &Window) {
+        let (from, to) = if input_rises { (0.0, self.vdd) } else { (self.vdd, 0.0) };
+        let held: Vec<String> = arc
+            .held
+            .iter()
+            .map(|(pin, high)| {
+                let node = pin.to_ascii_lowercase();
+                format!("v{node} {node} 0 {}", if *high { self.vdd } else { 0.0 })
+            })
+            .collect();
+        values.insert("held", held.join("\n"));
+        values.insert("pin", arc.pin.to_ascii_lowercase());
         values.insert("v_from", format!("{from}"));
         values.insert("v_to", format!("{to}"));
         values.insert("t_start", num(ramp.t_start));
         values.insert("t_end", num(ramp.t_end));
         values.insert("load", num(load));
+        values.insert("step", num(window.step));
         // ngspice's last time point may fall a rounding short of the window's end, so every value is read
         // at `stop` and the run goes a picosecond further.
-        values.insert("step", num(stimulus::step(ramp)));
-        values.insert("t_read", num(stop));
-        values.insert("stop", num(stop + 1e-12));
+        values.insert("t_read", num(window.stop));
+        values.insert("stop", num(window.stop + 1e-12));
+    }
+
+    fn ramp_per_slew(&self, output_rises: bool) -> Result<f64> {
+        self.header.ramp_per_slew(if output_rises { "rise" } else { "fall" })
     }
 }
 
-/// One deck's purpose, for reading its measures back.
-#[derive(Debug, Clone)]
-enum Purpose {
-    Delay { cell: usize, rise: bool, i: usize, j: usize, ramp: Ramp },
-    Energy { cell: usize, rise: bool, i: usize, j: usize, ramp: Ramp, stop: f64, load: f64 },
-    Capacitance { cell: usize, pin: usize, rising: bool, ramp: Ramp, stop: f64 },
-    Leakage { cell: usize, state: usize, output_high: bool, inputs: Vec<(String, f64)> },
+/// One timing group: the input that toggles the output, its sense and the side state it holds.
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcPlan {
+    pub cell: usize,
+    pub pin: &'static str,
+    pub sense: Sense,
+    /// Liberty's `when` and SDF's `sdf_cond`; None where the input alone decides.
+    pub when: Option<(String, String)>,
+    /// Side inputs and their levels, tied in every deck of the arc exactly as `when` states.
+    pub held: Vec<(&'static str, bool)>,
 }
 
-/// The output of one input edge in a one-input cell.
-fn output_rises(sense: Sense, input_rises: bool) -> bool {
-    match sense {
-        Sense::Positive => input_rises,
-        Sense::Negative => !input_rises,
+impl ArcPlan {
+    pub fn input_rises(&self, output_rises: bool) -> bool {
+        match self.sense {
+            Sense::Positive => output_rises,
+            Sense::Negative => !output_rises,
+        }
     }
+
+    /// The arc's row key on the pending list: `arc:CELL/PIN-OUT`, and `/SIDE=LEVEL,…` for a side state.
+    pub fn key(&self, setup: &CellSetup) -> String {
+        let side: Vec<String> = self.held.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+        let side = if side.is_empty() { String::new() } else { format!("/{}", side.join(",")) };
+        format!("arc:{}/{}-{}{side}", setup.spec.name, self.pin, setup.spec.output)
+    }
+
+    pub fn name(&self, setup: &CellSetup) -> String {
+        let side = self.when.as_ref().map(|(when, _)| format!(" when {when}")).unwrap_or_default();
+        format!("{} {}->{}{side}", setup.spec.name, self.pin, setup.spec.output)
+    }
+}
+
+/// The arcs of a cell. Cells of one input take theirs from the function's sense; the Boolean difference of
+/// wider cells is not read yet.
+pub fn arcs(cell: usize, spec: &'static CellSpec) -> Result<Vec<ArcPlan>> {
+    let sense = catalogue::single_input_sense(spec)?;
+    Ok(vec![ArcPlan { cell, pin: spec.inputs[0], sense, when: None, held: vec![] }])
 }
 
 /// Delay and slew of an output edge from the delay deck's measures.
@@ -122,13 +157,35 @@ pub fn delay_and_slew(measures: &Measures, ramp: &Ramp, header: &Header, vdd: f6
     Ok((delay, slew))
 }
 
-/// What every deck of a corner needs: the shipped header, the model card, and each cell's netlist and area.
+/// The delay deck of one output edge at one point.
+pub fn delay_deck(setup: &CellSetup, arc: &ArcPlan, rise: bool, slew: f64, load: f64, window: &Window) -> Result<Deck> {
+    let header = setup.header;
+    let out_edge = if rise { "rise" } else { "fall" };
+    let input_rises = arc.input_rises(rise);
+    let ramp = stimulus::ramp(header, slew, input_rises)?;
+    let title = format!("{} {out_edge} slew {:.4} ps load {:.4} fF step {:.4} ps", arc.name(setup), slew * 1e12, load * 1e15, window.step * 1e12);
+    let mut values = setup.base(title.clone())?;
+    setup.edge(&mut values, arc, input_rises, &ramp, load, window);
+    let lower = header.pct(&format!("slew_lower_threshold_pct_{out_edge}"))? * setup.vdd;
+    let upper = header.pct(&format!("slew_upper_threshold_pct_{out_edge}"))? * setup.vdd;
+    let (first, second) = if rise { (lower, upper) } else { (upper, lower) };
+    values.insert("edge", out_edge.to_string());
+    values.insert("v_mid", format!("{}", header.pct(&format!("output_threshold_pct_{out_edge}"))? * setup.vdd));
+    values.insert("v_first", format!("{first}"));
+    values.insert("v_second", format!("{second}"));
+    spice::DELAY.render(format!("delay {title}"), &values)
+}
+
+/// What every deck of a corner needs: the shipped header, the model card, the load envelope, and each cell's
+/// netlist and area.
 pub struct Prepared {
     pub corner: Corner,
     pub header: Header,
     pub models: PathBuf,
     pub vdd: f64,
     pub temp: f64,
+    /// Farads: the longest bus line in odd mode.
+    pub envelope: f64,
     pub cells: Vec<(&'static CellSpec, CellNetlist, PathBuf, f64)>,
 }
 
@@ -138,6 +195,7 @@ pub fn prepare(kit: &Kit, build: &Path, corner: Corner, cells: &[&'static CellSp
     let models = kit.model_card(corner)?;
     let vdd = header.vdd()?;
     let temp = header.temperature()?;
+    let envelope = grid::envelope(&kit.rcx_rules()?)?;
     let folder = build.join("kit");
     std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
     let mut found = vec![];
@@ -151,7 +209,7 @@ pub fn prepare(kit: &Kit, build: &Path, corner: Corner, cells: &[&'static CellSp
         let area = kit.area(spec.name)?;
         found.push((*spec, netlist, netlist_file, area));
     }
-    Ok(Prepared { corner, header, models, vdd, temp, cells: found })
+    Ok(Prepared { corner, header, models, vdd, temp, envelope, cells: found })
 }
 
 impl Prepared {
@@ -167,173 +225,515 @@ impl Prepared {
                 vdd: self.vdd,
                 temp: self.temp,
                 slews: grid::slews()?,
-                loads: grid::loads(spec.max_load_ff * 1e-15)?,
+                loads: grid::loads(self.envelope, spec.kit_load_top_ff * 1e-15)?,
             });
         }
         Ok(setups)
     }
 }
 
-/// Characterises the prepared cells and returns the library.
-pub fn characterise(prepared: &Prepared, pool: &Pool) -> Result<Library> {
+/// One output edge of one arc: its grid as first simulated, the step and window of each point, and its tables
+/// after the refinement.
+pub struct EdgeRun {
+    pub arc: usize,
+    pub rise: bool,
+    pub base: Surface,
+    pub windows: Vec<Window>,
+    pub refined: Option<Refiner>,
+}
+
+/// An arc left out of the library, with its worst middle.
+#[derive(Debug, Clone)]
+pub struct Missed {
+    pub arc: String,
+    pub key: String,
+    pub table: &'static str,
+    pub check: Check,
+}
+
+/// A point run at the tied step and at the reference step.
+#[derive(Debug, Clone)]
+pub struct Reference {
+    pub arc: String,
+    pub edge: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    pub step: f64,
+    pub tied: (f64, f64),
+    pub reference: (f64, f64),
+}
+
+/// Decks, runs and core-seconds of one stage of the characterisation.
+#[derive(Debug, Clone, serde::Serialize)]
+pub struct Stage {
+    pub name: String,
+    pub decks: usize,
+    pub runs: usize,
+    pub core_seconds: f64,
+}
+
+pub struct Outcome {
+    pub library: Library,
+    pub missed: Vec<Missed>,
+    /// Every middle and edge point compared with the tables: arc, table name, check.
+    pub checks: Vec<(String, &'static str, Check)>,
+    pub references: Vec<Reference>,
+    /// Points that the refinement added to the slew and load indices, over all tables.
+    pub added: usize,
+    pub stages: Vec<Stage>,
+    /// Each cell's first slew and load indices.
+    pub grids: Vec<(String, Vec<f64>, Vec<f64>)>,
+}
+
+/// One delay deck to run and what it is tied to.
+struct Point {
+    edge: usize,
+    slew: f64,
+    load: f64,
+    expected: Option<Expected>,
+}
+
+/// The measured delay and slew of a point, and the window it ran in.
+struct Measured {
+    delay: f64,
+    slew: f64,
+    window: Window,
+}
+
+struct Run<'a> {
+    setups: &'a [CellSetup<'a>],
+    arcs: &'a [ArcPlan],
+    edges: Vec<(usize, bool)>,
+    pool: &'a Pool,
+    stages: Vec<Stage>,
+}
+
+impl Run<'_> {
+    fn setup(&self, edge: usize) -> (&CellSetup<'_>, &ArcPlan, bool) {
+        let (arc, rise) = self.edges[edge];
+        let plan = &self.arcs[arc];
+        (&self.setups[plan.cell], plan, rise)
+    }
+
+    /// Tracks the pool's counters across a stage.
+    fn stage<T>(&mut self, name: &str, body: impl FnOnce(&mut Self) -> Result<T>) -> Result<T> {
+        let before = (self.pool.stats.decks(), self.pool.stats.runs(), self.pool.stats.core_seconds());
+        let found = body(self)?;
+        let stats = &self.pool.stats;
+        self.stages.push(Stage {
+            name: name.to_string(),
+            decks: stats.decks() - before.0,
+            runs: stats.runs() - before.1,
+            core_seconds: ((stats.core_seconds() - before.2) * 10.0).round() / 10.0,
+        });
+        Ok(found)
+    }
+
+    fn window_of(&self, edge: usize, point: &Point, expected: Option<&Expected>) -> Result<(Ramp, f64, Window)> {
+        let (setup, arc, rise) = self.setup(edge);
+        let ramp = stimulus::ramp(setup.header, point.slew, arc.input_rises(rise))?;
+        let per_slew = setup.ramp_per_slew(rise)?;
+        let window = stimulus::window(&ramp, per_slew, expected).with_context(|| format!("{} at slew {:e} load {:e}", arc.name(setup), point.slew, point.load))?;
+        Ok((ramp, per_slew, window))
+    }
+
+    /// Runs delay decks, and runs again once, with a shorter step, every deck whose measured output edge shows
+    /// its step too long. A second miss is an error.
+    fn measure(&self, points: &[Point], what: &str) -> Result<Vec<Measured>> {
+        let mut expected: Vec<Option<Expected>> = points.iter().map(|p| p.expected).collect();
+        let mut found: Vec<Option<Measured>> = points.iter().map(|_| None).collect();
+        for attempt in 0..2 {
+            let open: Vec<usize> = (0..points.len()).filter(|&at| found[at].is_none()).collect();
+            if open.is_empty() {
+                break;
+            }
+            let mut decks = vec![];
+            let mut shapes = vec![];
+            for &at in &open {
+                let point = &points[at];
+                let (setup, arc, rise) = self.setup(point.edge);
+                let (ramp, per_slew, window) = self.window_of(point.edge, point, expected[at].as_ref())?;
+                decks.push(delay_deck(setup, arc, rise, point.slew, point.load, &window)?);
+                shapes.push((ramp, per_slew, window));
+            }
+            let results = self.pool.run(&decks, what)?;
+            for ((&at, measures), (deck, (ramp, per_slew, window))) in open.iter().zip(&results).zip(decks.iter().zip(&shapes)) {
+                let (setup, _, rise) = self.setup(points[at].edge);
+                let (delay, slew) = delay_and_slew(measures, ramp, setup.header, setup.vdd, rise, &deck.name)?;
+                match stimulus::check_step(ramp, *per_slew, window.step, slew) {
+                    Ok(()) => found[at] = Some(Measured { delay, slew, window: *window }),
+                    Err(_) if attempt == 0 => expected[at] = Some(retied(expected[at], delay, slew)),
+                    Err(allowed) => bail!("{}: the step {:e} s is still longer than the {allowed:e} s its output edge allows", deck.name, window.step),
+                }
+            }
+        }
+        found.into_iter().map(|m| m.context("a deck was never measured")).collect()
+    }
+}
+
+/// Characterises the prepared cells.
+pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Outcome> {
     let setups = prepared.setups()?;
-    let areas: Vec<f64> = prepared.cells.iter().map(|cell| cell.3).collect();
-    let mut plan: Vec<(Purpose, Deck)> = vec![];
-    for (c, setup) in setups.iter().enumerate() {
-        plan_cell(c, setup, &mut plan)?;
+    let mut arcs = vec![];
+    for (cell, setup) in setups.iter().enumerate() {
+        arcs.extend(self::arcs(cell, setup.spec)?);
     }
-    let decks: Vec<Deck> = plan.iter().map(|(_, deck)| deck.clone()).collect();
-    let found = pool.run(&decks, &format!("characterise {}", prepared.corner.name()))?;
-    assemble(&setups, &areas, &plan, &found, prepared.corner)
-}
+    let edges: Vec<(usize, bool)> = (0..arcs.len()).flat_map(|arc| [(arc, true), (arc, false)]).collect();
+    let mut run = Run { setups: &setups, arcs: &arcs, edges, pool, stages: vec![] };
 
-fn plan_cell(c: usize, setup: &CellSetup, plan: &mut Vec<(Purpose, Deck)>) -> Result<()> {
-    let spec = setup.spec;
-    let sense = catalogue::single_input_sense(spec)?;
-    let pin = spec.inputs[0];
-    let energy_slews = grid::every_other(&setup.slews);
-    let energy_loads = grid::every_other(&setup.loads);
-    for rise in [true, false] {
-        let input_rises = output_rises(sense, rise);
-        let out_edge = if rise { "rise" } else { "fall" };
-        for (i, &slew) in setup.slews.iter().enumerate() {
-            let ramp = stimulus::ramp(setup.header, slew, input_rises)?;
-            for (j, &load) in setup.loads.iter().enumerate() {
-                plan.push((Purpose::Delay { cell: c, rise, i, j, ramp }, delay_deck(setup, pin, rise, &ramp, slew, load)?));
+    let mut edge_runs = run.stage("grid", |run| grid_waves(run))?;
+    run.stage("between the points", |run| refine_all(run, &mut edge_runs, count))?;
+    let references = run.stage("reference step", |run| reference_check(run, &edge_runs))?;
+    let energy = run.stage("energy", |run| energies(run, &edge_runs))?;
+    let capacitance = run.stage("pin capacitance", |run| capacitances(run, &edge_runs))?;
+    let leakage = run.stage("leakage", |run| leakages(run))?;
+
+    let mut pins = vec![];
+    for (setup, caps) in setups.iter().zip(&capacitance) {
+        for (pin, pair) in setup.spec.inputs.iter().zip(caps) {
+            pins.push((format!("{}/{pin}", setup.spec.name), pair[0].min(pair[1])));
+        }
+    }
+    for setup in &setups {
+        grid::check_floor(&setup.loads, &pins)?;
+    }
+
+    // Misses and every check, per arc.
+    let mut missed = vec![];
+    let mut checks = vec![];
+    let mut added = 0;
+    for (at, edge) in edge_runs.iter().enumerate() {
+        let (setup, arc, rise) = run.setup(at);
+        let names = if rise { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+        let refiner = edge.refined.as_ref().expect("refined");
+        added += refiner.surface.index_1.len() + refiner.surface.index_2.len() - edge.base.index_1.len() - edge.base.index_2.len();
+        for check in &refiner.checks {
+            checks.push((arc.name(setup), names[check.output], check.clone()));
+        }
+        if let Some(worst) = refine::worst(refiner.missed())? {
+            let found = Missed { arc: arc.name(setup), key: arc.key(setup), table: names[worst.output], check: worst.clone() };
+            match missed.iter_mut().find(|m: &&mut Missed| m.key == found.key) {
+                Some(other) if other.check.ratio() >= found.check.ratio() => {}
+                Some(other) => *other = found,
+                None => missed.push(found),
             }
         }
-        for (i, &slew) in energy_slews.iter().enumerate() {
-            let ramp = stimulus::ramp(setup.header, slew, input_rises)?;
-            for (j, &load) in energy_loads.iter().enumerate() {
-                let stop = stimulus::stop(&ramp, load, setup.max_load());
-                let title = format!("{} {pin}->{} {out_edge} slew {:.4} ps load {:.4} fF", spec.name, spec.output, slew * 1e12, load * 1e15);
+    }
+
+    let library = assemble(prepared, &setups, &arcs, &edge_runs, &energy, &capacitance, &leakage, &missed)?;
+    let grids = setups.iter().map(|s| (s.spec.name.to_string(), s.slews.clone(), s.loads.clone())).collect();
+    Ok(Outcome { library, missed, checks, references, added, stages: run.stages, grids })
+}
+
+/// The grid of every edge, in waves along its anti-diagonals: each point is tied to the neighbours below it in
+/// slew, or, on the fastest row, in load. The first point of each edge has no neighbour.
+fn grid_waves(run: &mut Run) -> Result<Vec<EdgeRun>> {
+    let mut runs = vec![];
+    let mut measured: Vec<Vec<Option<Measured>>> = vec![];
+    for (edge, &(arc, rise)) in run.edges.iter().enumerate() {
+        let (setup, _, _) = run.setup(edge);
+        let n = setup.slews.len() * setup.loads.len();
+        measured.push((0..n).map(|_| None).collect());
+        runs.push(EdgeRun { arc, rise, base: Surface { index_1: vec![], index_2: vec![], values: vec![] }, windows: vec![], refined: None });
+    }
+    let waves = run.setups.iter().map(|setup| setup.slews.len() + setup.loads.len() - 1).max().unwrap_or(0);
+    for wave in 0..waves {
+        let mut points = vec![];
+        let mut places = vec![];
+        for (edge, found) in measured.iter().enumerate() {
+            let setup = run.setup(edge).0;
+            let (slews, loads) = (&setup.slews, &setup.loads);
+            for i in 0..slews.len() {
+                let Some(j) = wave.checked_sub(i) else { continue };
+                if j >= loads.len() {
+                    continue;
+                }
+                let value = |i: usize, j: usize| found[i * loads.len() + j].as_ref().context("a point below was not run");
+                let expected = if i > 0 {
+                    let below = value(i - 1, j)?;
+                    let further = if i > 1 { Some(value(i - 2, j)?) } else { None };
+                    Some(Expected::from_below(below.delay, below.slew, growth(below, further, slews[i] / slews[i - 1])))
+                } else if j > 0 {
+                    let below = value(0, j - 1)?;
+                    let further = if j > 1 { Some(value(0, j - 2)?) } else { None };
+                    Some(Expected::from_below(below.delay, below.slew, growth(below, further, loads[j] / loads[j - 1])))
+                } else {
+                    None
+                };
+                points.push(Point { edge, slew: slews[i], load: loads[j], expected });
+                places.push((edge, i * loads.len() + j));
+            }
+        }
+        let results = run.measure(&points, &format!("grid wave {}/{waves}", wave + 1))?;
+        for ((edge, at), result) in places.into_iter().zip(results) {
+            measured[edge][at] = Some(result);
+        }
+    }
+    for (edge, found) in measured.into_iter().enumerate() {
+        let setup = run.setup(edge).0;
+        let found: Vec<Measured> = found.into_iter().map(|m| m.context("a grid point was never run")).collect::<Result<_>>()?;
+        runs[edge].base = Surface {
+            index_1: setup.slews.clone(),
+            index_2: setup.loads.clone(),
+            values: vec![found.iter().map(|m| m.delay).collect(), found.iter().map(|m| m.slew).collect()],
+        };
+        runs[edge].windows = found.iter().map(|m| m.window).collect();
+    }
+    Ok(runs)
+}
+
+/// What a deck whose step was too long is tied to when it runs again: its own measured output, a little
+/// faster, in a window no shorter than before.
+fn retied(before: Option<Expected>, delay: f64, slew: f64) -> Expected {
+    let before = before.unwrap_or(Expected { slew_least: slew, delay_most: delay.max(0.0), slew_most: slew });
+    Expected { slew_least: RERUN_MARGIN * slew, delay_most: before.delay_most.max(delay), slew_most: before.slew_most.max(slew) }
+}
+
+/// How much delay and slew grow over one more step of the index: as over the last step, between 1 and the
+/// index's own ratio, which bounds a delay or slew that grows linearly from a positive intercept.
+fn growth(below: &Measured, further: Option<&Measured>, ratio: f64) -> (f64, f64) {
+    let Some(further) = further else { return (ratio, ratio) };
+    let step = |now: f64, before: f64| if now > 0.0 && before > 0.0 { (now / before).clamp(1.0, ratio) } else { ratio };
+    (step(below.delay, further.delay), step(below.slew, further.slew))
+}
+
+/// What a point inside the first grid can be expected to do: its cell's lower corner bounds the output slew
+/// from below, its upper corner the delay and slew from above.
+fn expected_inside(base: &Surface, slew: f64, load: f64) -> Expected {
+    let (i, j) = base.cell_of(slew, load);
+    let width = base.index_2.len();
+    let at = |i: usize, j: usize| (base.values[0][i * width + j], base.values[1][i * width + j]);
+    Expected::between(at(i, j), at((i + 1).min(base.index_1.len() - 1), (j + 1).min(width - 1)))
+}
+
+/// The refinement of every edge, all edges' points in one pool batch a step.
+fn refine_all(run: &mut Run, edge_runs: &mut [EdgeRun], count: usize) -> Result<()> {
+    for (edge, edge_run) in edge_runs.iter_mut().enumerate() {
+        let (setup, arc, rise) = run.setup(edge);
+        let seed = refine::SEED ^ refine::hash(&format!("{} {}", arc.name(setup), if rise { "rise" } else { "fall" }));
+        edge_run.refined = Some(Refiner::new(edge_run.base.clone(), count, seed)?);
+    }
+    for step in 1.. {
+        let mut points = vec![];
+        let mut owners = vec![];
+        for (edge, edge_run) in edge_runs.iter().enumerate() {
+            let refiner = edge_run.refined.as_ref().expect("refiner");
+            if refiner.done() {
+                continue;
+            }
+            for &(slew, load) in refiner.wants() {
+                points.push(Point { edge, slew, load, expected: Some(expected_inside(&edge_run.base, slew, load)) });
+            }
+            owners.push((edge, refiner.wants().len()));
+        }
+        if owners.is_empty() {
+            break;
+        }
+        let mut results = run.measure(&points, &format!("between the points, step {step}"))?.into_iter();
+        for (edge, taken) in owners {
+            let values: Vec<Vec<f64>> = results.by_ref().take(taken).map(|m| vec![m.delay, m.slew]).collect();
+            edge_runs[edge].refined.as_mut().expect("refiner").give(values)?;
+        }
+    }
+    Ok(())
+}
+
+/// The fastest and slowest corner of every edge again at REFERENCE_STEP, in the same window.
+fn reference_check(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Reference>> {
+    let mut decks = vec![];
+    let mut edges = vec![];
+    let mut found = vec![];
+    for (edge, edge_run) in edge_runs.iter().enumerate() {
+        let (setup, arc, rise) = run.setup(edge);
+        let base = &edge_run.base;
+        let last = (base.index_1.len() - 1, base.index_2.len() - 1);
+        for (i, j) in [(0, 0), last] {
+            let at = i * base.index_2.len() + j;
+            let tied = edge_run.windows[at];
+            let window = Window { step: stimulus::REFERENCE_STEP, stop: tied.stop };
+            let (slew, load) = (base.index_1[i], base.index_2[j]);
+            decks.push(delay_deck(setup, arc, rise, slew, load, &window)?);
+            edges.push(edge);
+            found.push(Reference {
+                arc: arc.name(setup),
+                edge: if rise { "rise" } else { "fall" },
+                slew,
+                load,
+                step: tied.step,
+                tied: (base.values[0][at], base.values[1][at]),
+                reference: (f64::NAN, f64::NAN),
+            });
+        }
+    }
+    let results = run.pool.run(&decks, "reference step")?;
+    for (((reference, measures), deck), &edge) in found.iter_mut().zip(&results).zip(&decks).zip(&edges) {
+        let (setup, arc, rise) = run.setup(edge);
+        let ramp = stimulus::ramp(setup.header, reference.slew, arc.input_rises(rise))?;
+        reference.reference = delay_and_slew(measures, &ramp, setup.header, setup.vdd, rise, &deck.name)?;
+        stimulus::check_reference(&deck.name, reference.tied, reference.reference)?;
+    }
+    Ok(found)
+}
+
+/// Internal energy of each arc and edge on every other point of its first grid, each deck in the window of the
+/// delay deck at the same point.
+fn energies(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Table>> {
+    let mut decks = vec![];
+    let mut shapes = vec![];
+    for (edge, edge_run) in edge_runs.iter().enumerate() {
+        let (setup, arc, rise) = run.setup(edge);
+        let base = &edge_run.base;
+        let (slews, loads) = (grid::every_other(&base.index_1), grid::every_other(&base.index_2));
+        for &slew in &slews {
+            for &load in &loads {
+                let i = base.index_1.iter().position(|&s| s == slew).expect("a grid slew");
+                let j = base.index_2.iter().position(|&l| l == load).expect("a grid load");
+                let window = edge_run.windows[i * base.index_2.len() + j];
+                let input_rises = arc.input_rises(rise);
+                let ramp = stimulus::ramp(setup.header, slew, input_rises)?;
+                let title = format!("{} {} slew {:.4} ps load {:.4} fF", arc.name(setup), if rise { "rise" } else { "fall" }, slew * 1e12, load * 1e15);
                 let mut values = setup.base(title.clone())?;
-                setup.edge(&mut values, pin, input_rises, &ramp, load, stop);
-                let deck = spice::ENERGY.render(format!("energy {title}"), &values)?;
-                plan.push((Purpose::Energy { cell: c, rise, i, j, ramp, stop, load }, deck));
+                setup.edge(&mut values, arc, input_rises, &ramp, load, &window);
+                decks.push(spice::ENERGY.render(format!("energy {title}"), &values)?);
+                shapes.push((edge, ramp, window.stop, load));
             }
         }
     }
-    for (p, pin) in spec.inputs.iter().enumerate() {
-        for rising in [true, false] {
-            let ramp = stimulus::ramp(setup.header, CAPACITANCE_SLEW, rising)?;
-            let load = setup.loads[0];
-            let stop = stimulus::stop(&ramp, load, setup.max_load());
-            let title = format!("{} pin {pin} {}", spec.name, if rising { "rising" } else { "falling" });
-            let mut values = setup.base(title.clone())?;
-            setup.edge(&mut values, pin, rising, &ramp, load, stop);
-            let deck = spice::CAPACITANCE.render(format!("capacitance {title}"), &values)?;
-            plan.push((Purpose::Capacitance { cell: c, pin: p, rising, ramp, stop }, deck));
+    let results = run.pool.run(&decks, "energy")?;
+    let mut tables = vec![];
+    for (edge, edge_run) in edge_runs.iter().enumerate() {
+        let (setup, _, rise) = run.setup(edge);
+        let (slews, loads) = (grid::every_other(&edge_run.base.index_1), grid::every_other(&edge_run.base.index_2));
+        let mut values = vec![];
+        for ((_, ramp, stop, load), (measures, deck)) in shapes.iter().zip(results.iter().zip(&decks)).filter(|((e, ..), _)| *e == edge) {
+            values.push(internal_energy(measures, ramp, *stop, *load, setup.vdd, rise, &deck.name)?);
+        }
+        tables.push(Table::new(slews, loads, values)?);
+    }
+    Ok(tables)
+}
+
+/// Charge over swing at each input pin, rising and falling, at CAPACITANCE_SLEW into the lightest load, in the
+/// window of the pin's first arc at that point.
+fn capacitances(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Vec<[f64; 2]>>> {
+    let mut decks = vec![];
+    let mut shapes = vec![];
+    for (c, setup) in run.setups.iter().enumerate() {
+        for (p, pin) in setup.spec.inputs.iter().enumerate() {
+            for rising in [true, false] {
+                let edge = run
+                    .edges
+                    .iter()
+                    .position(|&(arc, rise)| run.arcs[arc].cell == c && run.arcs[arc].pin == *pin && run.arcs[arc].input_rises(rise) == rising)
+                    .with_context(|| format!("{}: no arc from {pin}", setup.spec.name))?;
+                let (_, arc, _) = run.setup(edge);
+                let base = &edge_runs[edge].base;
+                let i = base.index_1.iter().position(|&s| s == CAPACITANCE_SLEW).context("the capacitance slew is off the grid")?;
+                let window = edge_runs[edge].windows[i * base.index_2.len()];
+                let ramp = stimulus::ramp(setup.header, CAPACITANCE_SLEW, rising)?;
+                let title = format!("{} pin {pin} {}", setup.spec.name, if rising { "rising" } else { "falling" });
+                let mut values = setup.base(title.clone())?;
+                setup.edge(&mut values, arc, rising, &ramp, base.index_2[0], &window);
+                decks.push(spice::CAPACITANCE.render(format!("capacitance {title}"), &values)?);
+                shapes.push((c, p, rising, ramp, window.stop));
+            }
         }
     }
-    for (state, high) in [false, true].into_iter().enumerate() {
-        let when = if high { pin.to_string() } else { format!("!{pin}") };
-        let title = format!("{} when {when}", spec.name);
-        let mut values = setup.base(title.clone())?;
-        let (node, volts) = (pin.to_ascii_lowercase(), if high { setup.vdd } else { 0.0 });
-        // Each held input's source and its current: a gate held high leaks too, and that power is the cell's.
-        values.insert("inputs", format!("v{node} {node} 0 {volts}\n.meas tran i_in_{node} find i(v{node}) at=10p"));
-        values.insert("load", num(setup.loads[0]));
-        let deck = spice::LEAKAGE.render(format!("leakage {title}"), &values)?;
-        plan.push((Purpose::Leakage { cell: c, state, output_high: output_rises(sense, high), inputs: vec![(format!("i_in_{node}"), volts)] }, deck));
+    let results = run.pool.run(&decks, "pin capacitance")?;
+    let mut caps: Vec<Vec<[f64; 2]>> = run.setups.iter().map(|s| vec![[f64::NAN; 2]; s.spec.inputs.len()]).collect();
+    for ((c, p, rising, ramp, stop), (measures, deck)) in shapes.iter().zip(results.iter().zip(&decks)) {
+        caps[*c][*p][usize::from(!*rising)] = pin_capacitance(measures, ramp, *stop, run.setups[*c].vdd, *rising, &deck.name)?;
     }
-    Ok(())
+    Ok(caps)
 }
 
-/// The delay deck of one output edge at one point.
-pub fn delay_deck(setup: &CellSetup, pin: &str, rise: bool, ramp: &Ramp, slew: f64, load: f64) -> Result<Deck> {
-    let spec = setup.spec;
-    let header = setup.header;
-    let out_edge = if rise { "rise" } else { "fall" };
-    let stop = stimulus::stop(ramp, load, setup.max_load());
-    let title = format!("{} {pin}->{} {out_edge} slew {:.4} ps load {:.4} fF", spec.name, spec.output, slew * 1e12, load * 1e15);
-    let mut values = setup.base(title.clone())?;
-    input_edge_values(setup, &mut values, pin, ramp, load, stop, rise)?;
-    let lower = header.pct(&format!("slew_lower_threshold_pct_{out_edge}"))? * setup.vdd;
-    let upper = header.pct(&format!("slew_upper_threshold_pct_{out_edge}"))? * setup.vdd;
-    let (first, second) = if rise { (lower, upper) } else { (upper, lower) };
-    values.insert("edge", out_edge.to_string());
-    values.insert("v_mid", format!("{}", header.pct(&format!("output_threshold_pct_{out_edge}"))? * setup.vdd));
-    values.insert("v_first", format!("{first}"));
-    values.insert("v_second", format!("{second}"));
-    spice::DELAY.render(format!("delay {title}"), &values)
+/// Standing power of each input state, with the output checked at its level.
+fn leakages(run: &mut Run) -> Result<Vec<Vec<Leakage>>> {
+    let mut decks = vec![];
+    let mut shapes = vec![];
+    for (c, setup) in run.setups.iter().enumerate() {
+        let sense = catalogue::single_input_sense(setup.spec)?;
+        let pin = setup.spec.inputs[0];
+        for high in [false, true] {
+            let when = if high { pin.to_string() } else { format!("!{pin}") };
+            let title = format!("{} when {when}", setup.spec.name);
+            let mut values = setup.base(title.clone())?;
+            let (node, volts) = (pin.to_ascii_lowercase(), if high { setup.vdd } else { 0.0 });
+            // Each held input's source and its current: a gate held high leaks too, and that power is the cell's.
+            values.insert("inputs", format!("v{node} {node} 0 {volts}\n.meas tran i_in_{node} find i(v{node}) at=10p"));
+            values.insert("load", num(setup.loads[0]));
+            decks.push(spice::LEAKAGE.render(format!("leakage {title}"), &values)?);
+            let output_high = match sense {
+                Sense::Positive => high,
+                Sense::Negative => !high,
+            };
+            shapes.push((c, when, output_high, vec![(format!("i_in_{node}"), volts)]));
+        }
+    }
+    let results = run.pool.run(&decks, "leakage")?;
+    let mut found: Vec<Vec<Leakage>> = run.setups.iter().map(|_| vec![]).collect();
+    for ((c, when, output_high, inputs), (measures, deck)) in shapes.into_iter().zip(results.iter().zip(&decks)) {
+        let watts = leakage_power(measures, run.setups[c].vdd, output_high, &inputs, &deck.name)?;
+        found[c].push(Leakage { when, watts });
+    }
+    Ok(found)
 }
 
-fn input_edge_values(setup: &CellSetup, values: &mut BTreeMap<&'static str, String>, pin: &str, ramp: &Ramp, load: f64, stop: f64, rise: bool) -> Result<()> {
-    let sense = catalogue::single_input_sense(setup.spec)?;
-    let input_rises = output_rises(sense, rise);
-    setup.edge(values, pin, input_rises, ramp, load, stop);
-    Ok(())
-}
-
-fn assemble(setups: &[CellSetup], areas: &[f64], plan: &[(Purpose, Deck)], found: &[Measures], corner: Corner) -> Result<Library> {
+#[allow(clippy::too_many_arguments)]
+fn assemble(
+    prepared: &Prepared,
+    setups: &[CellSetup],
+    arcs: &[ArcPlan],
+    edge_runs: &[EdgeRun],
+    energy: &[Table],
+    capacitance: &[Vec<[f64; 2]>],
+    leakage: &[Vec<Leakage>],
+    missed: &[Missed],
+) -> Result<Library> {
     let mut cells = vec![];
     for (c, setup) in setups.iter().enumerate() {
-        let n = setup.slews.len() * setup.loads.len();
-        let energy_slews = grid::every_other(&setup.slews);
-        let energy_loads = grid::every_other(&setup.loads);
-        let m = energy_slews.len() * energy_loads.len();
-        // [rise, fall] of each table.
-        let mut delay = [vec![f64::NAN; n], vec![f64::NAN; n]];
-        let mut slew = [vec![f64::NAN; n], vec![f64::NAN; n]];
-        let mut energy = [vec![f64::NAN; m], vec![f64::NAN; m]];
-        let mut caps = vec![[f64::NAN; 2]; setup.spec.inputs.len()];
-        let mut leakage = vec![f64::NAN; 2];
-        for ((purpose, deck), measures) in plan.iter().zip(found) {
-            match purpose {
-                Purpose::Delay { cell, rise, i, j, ramp } if *cell == c => {
-                    let (d, s) = delay_and_slew(measures, ramp, setup.header, setup.vdd, *rise, &deck.name)?;
-                    let e = usize::from(!*rise);
-                    delay[e][i * setup.loads.len() + j] = d;
-                    slew[e][i * setup.loads.len() + j] = s;
-                }
-                Purpose::Energy { cell, rise, i, j, ramp, stop, load } if *cell == c => {
-                    let e = usize::from(!*rise);
-                    energy[e][i * energy_loads.len() + j] = internal_energy(measures, ramp, *stop, *load, setup.vdd, *rise, &deck.name)?;
-                }
-                Purpose::Capacitance { cell, pin, rising, ramp, stop } if *cell == c => {
-                    caps[*pin][usize::from(!*rising)] = pin_capacitance(measures, ramp, *stop, setup.vdd, *rising, &deck.name)?;
-                }
-                Purpose::Leakage { cell, state, output_high, inputs } if *cell == c => {
-                    leakage[*state] = leakage_power(measures, setup.vdd, *output_high, inputs, &deck.name)?;
-                }
-                _ => {}
-            }
-        }
-        let table = |values: &Vec<f64>| Table::new(setup.slews.clone(), setup.loads.clone(), values.clone());
-        let energy_table = |values: &Vec<f64>| Table::new(energy_slews.clone(), energy_loads.clone(), values.clone());
         let spec = setup.spec;
-        let pin = spec.inputs[0];
-        let arc = Arc {
-            related: pin.to_string(),
-            sense: catalogue::single_input_sense(spec)?,
-            when: None,
-            cell_rise: table(&delay[0]).with_context(|| format!("{} cell_rise", spec.name))?,
-            cell_fall: table(&delay[1]).with_context(|| format!("{} cell_fall", spec.name))?,
-            rise_transition: table(&slew[0]).with_context(|| format!("{} rise_transition", spec.name))?,
-            fall_transition: table(&slew[1]).with_context(|| format!("{} fall_transition", spec.name))?,
-            rise_power: energy_table(&energy[0]).with_context(|| format!("{} rise_power", spec.name))?,
-            fall_power: energy_table(&energy[1]).with_context(|| format!("{} fall_power", spec.name))?,
-        };
+        let mut kept = vec![];
+        for (a, arc) in arcs.iter().enumerate().filter(|(_, arc)| arc.cell == c) {
+            if missed.iter().any(|m| m.arc == arc.name(setup)) {
+                continue;
+            }
+            let edge = |rise: bool| edge_runs.iter().position(|e| e.arc == a && e.rise == rise).expect("an edge of the arc");
+            let (rise, fall) = (edge(true), edge(false));
+            let table = |edge: usize, output: usize| {
+                edge_runs[edge].refined.as_ref().expect("refined").surface.table(output).with_context(|| format!("{} tables", arc.name(setup)))
+            };
+            kept.push(Arc {
+                related: arc.pin.to_string(),
+                sense: arc.sense,
+                when: arc.when.clone(),
+                cell_rise: table(rise, 0)?,
+                rise_transition: table(rise, 1)?,
+                cell_fall: table(fall, 0)?,
+                fall_transition: table(fall, 1)?,
+                rise_power: energy[rise].clone(),
+                fall_power: energy[fall].clone(),
+            });
+        }
         let inputs = spec
             .inputs
             .iter()
-            .zip(&caps)
+            .zip(&capacitance[c])
             .map(|(name, pair)| InputPin { name: name.to_string(), rise_capacitance: pair[0], fall_capacitance: pair[1] })
             .collect();
-        let states = vec![Leakage { when: format!("!{pin}"), watts: leakage[0] }, Leakage { when: pin.to_string(), watts: leakage[1] }];
         cells.push(liberty::Cell {
             name: spec.name.to_string(),
-            area: areas[c],
+            area: prepared.cells[c].3,
             inputs,
             output: spec.output.to_string(),
             function: spec.function.to_string(),
-            max_capacitance: setup.max_load(),
-            leakage: states,
-            arcs: vec![arc],
+            max_capacitance: *setup.loads.last().expect("a load grid"),
+            max_transition: *setup.slews.last().expect("a slew grid"),
+            leakage: leakage[c].clone(),
+            arcs: kept,
         });
     }
-    Ok(Library { name: format!("rumble_couple_{}", corner.name()), cells })
+    Ok(Library { name: format!("rumble_couple_{}", prepared.corner.name()), cells })
 }
 
 /// Energy that the supply gives over the edge beyond its standing current, less the load's C V^2 where the
@@ -390,6 +790,23 @@ mod tests {
     }
 
     const RAMP: Ramp = Ramp { t_start: 10e-12, t_end: 22.5e-12, t_mid: 16.25e-12 };
+
+    #[test]
+    fn a_rerun_takes_a_step_its_output_allows() {
+        // Tied to a 40 ps output, the step was 1 ps; the output came out at 16 ps, which allows 0.4 ps.
+        let ramp = Ramp { t_start: 10e-12, t_end: 60e-12, t_mid: 35e-12 };
+        let first = Expected::from_below(30e-12, 40e-12, (1.0, 1.0));
+        let step = stimulus::window(&ramp, 1.25, Some(&first)).unwrap().step;
+        let allowed = stimulus::check_step(&ramp, 1.25, step, 16e-12).unwrap_err();
+        let again = retied(Some(first), 31e-12, 16e-12);
+        let window = stimulus::window(&ramp, 1.25, Some(&again)).unwrap();
+        assert!(stimulus::check_step(&ramp, 1.25, window.step, 16e-12).is_ok());
+        assert!((window.step - RERUN_MARGIN * allowed).abs() < 1e-24, "{} against {allowed}", window.step);
+        // The window does not shrink: the earlier 40 ps expectation still sets it.
+        assert!(window.stop >= stimulus::window(&ramp, 1.25, Some(&first)).unwrap().stop);
+        // A first deck, tied to nothing, is tied to its own output.
+        assert_eq!(retied(None, 5e-12, 8e-12).slew_least, RERUN_MARGIN * 8e-12);
+    }
 
     #[test]
     fn internal_energy_takes_off_the_load_on_a_rise_only() {

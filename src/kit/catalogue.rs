@@ -3,6 +3,8 @@
 
 use anyhow::{Result, bail};
 
+pub use crate::liberty::Sense;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellSpec {
     pub name: &'static str,
@@ -10,24 +12,24 @@ pub struct CellSpec {
     pub output: &'static str,
     /// Liberty's `function` of the output.
     pub function: &'static str,
-    /// The heaviest load of the grid, in fF, which is also `max_capacitance`. The lightest is 1/64 of it.
-    pub max_load_ff: f64,
+    /// The top of the kit's own load index for the cell's drive, in fF: the grid reaches at least this far.
+    pub kit_load_top_ff: f64,
     pub role: &'static str,
     /// Whether the characteriser takes this cell yet.
     pub built: bool,
 }
 
-/// The six cells of architecture §2. Load ranges span the kit's own index for each drive strength (x1 for the
-/// small cells, x8 for BUFx8), so that signoff's reference check compares every entry of the grid.
+/// The six cells of architecture §2. Each grid spans the kit's own load index for its drive strength (x1 for
+/// the small cells, x8 for BUFx8), so that signoff's reference check compares every entry inside the grid.
 pub const CELLS: &[CellSpec] = &[
-    CellSpec { name: "INVx1_ASAP7_75t_R", inputs: &["A"], output: "Y", function: "!A", max_load_ff: 46.08, role: "weak victim driver, receiver", built: true },
-    CellSpec { name: "BUFx8_ASAP7_75t_R", inputs: &["A"], output: "Y", function: "A", max_load_ff: 368.64, role: "strong aggressor driver", built: true },
+    CellSpec { name: "INVx1_ASAP7_75t_R", inputs: &["A"], output: "Y", function: "!A", kit_load_top_ff: 46.08, role: "weak victim driver, receiver", built: true },
+    CellSpec { name: "BUFx8_ASAP7_75t_R", inputs: &["A"], output: "Y", function: "A", kit_load_top_ff: 368.64, role: "strong aggressor driver", built: true },
     CellSpec {
         name: "NAND2xp5_ASAP7_75t_L",
         inputs: &["A", "B"],
         output: "Y",
         function: "!(A & B)",
-        max_load_ff: 46.08,
+        kit_load_top_ff: 46.08,
         role: "two inputs, series stack",
         built: false,
     },
@@ -36,7 +38,7 @@ pub const CELLS: &[CellSpec] = &[
         inputs: &["A1", "A2", "B1", "B2"],
         output: "Y",
         function: "!((A1 & A2) | (B1 & B2))",
-        max_load_ff: 46.08,
+        kit_load_top_ff: 46.08,
         role: "four inputs, three side states each",
         built: false,
     },
@@ -45,7 +47,7 @@ pub const CELLS: &[CellSpec] = &[
         inputs: &["A", "B"],
         output: "Y",
         function: "(A ^ B)",
-        max_load_ff: 46.08,
+        kit_load_top_ff: 46.08,
         role: "non-unate: both senses under when",
         built: false,
     },
@@ -54,7 +56,7 @@ pub const CELLS: &[CellSpec] = &[
         inputs: &["A", "B", "C"],
         output: "Y",
         function: "!((A & B) | (A & C) | (B & C))",
-        max_load_ff: 46.08,
+        kit_load_top_ff: 46.08,
         role: "three inputs, inverting majority",
         built: false,
     },
@@ -86,21 +88,6 @@ pub fn single_input_sense(cell: &CellSpec) -> Result<Sense> {
         Ok(Sense::Negative)
     } else {
         bail!("{}: function '{}' is not {input} or !{input}", cell.name, cell.function)
-    }
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum Sense {
-    Positive,
-    Negative,
-}
-
-impl Sense {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            Sense::Positive => "positive_unate",
-            Sense::Negative => "negative_unate",
-        }
     }
 }
 

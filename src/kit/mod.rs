@@ -2,9 +2,9 @@
 //! cells' LEF area. Nothing here holds a number of the kit; each is read from the kit's own files.
 
 pub mod catalogue;
-pub mod header;
 pub mod lef;
 pub mod netlist;
+pub mod rcx;
 
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;
@@ -12,7 +12,7 @@ use std::sync::OnceLock;
 use anyhow::{Context, Result, bail};
 
 pub use catalogue::CellSpec;
-pub use header::Header;
+pub use crate::liberty::Header;
 pub use netlist::CellNetlist;
 
 /// A process corner of the kit: its name in the project, and the kit's spelling in file names.
@@ -59,6 +59,8 @@ pub struct Kit {
     pub models: PathBuf,
     pub osdi: PathBuf,
     pub nldm: PathBuf,
+    /// The platform's OpenRCX pattern rules.
+    pub rcx: PathBuf,
     parsed: Vec<OnceLockFile>,
 }
 
@@ -71,12 +73,12 @@ impl Kit {
         let flow = env_dir("FLOW_HOME")?.join("platforms/asap7");
         let netlists = ["L", "R", "SL"].iter().map(|vt| pdk.join(format!("netlist/asap7sc7p5t_28_{vt}.sp"))).collect();
         let lefs = ["L", "R", "SL"].iter().map(|vt| flow.join(format!("lef/asap7sc7p5t_28_{vt}_1x_220121a.lef"))).collect();
-        Ok(Kit::at(netlists, lefs, pdk.join("models/ngspice"), pdk.join("models/osdi/bsimcmg.osdi"), flow.join("lib/NLDM")))
+        Ok(Kit::at(netlists, lefs, pdk.join("models/ngspice"), pdk.join("models/osdi/bsimcmg.osdi"), flow.join("lib/NLDM"), flow.join("rcx_patterns.rules")))
     }
 
-    pub fn at(netlists: Vec<PathBuf>, lefs: Vec<PathBuf>, models: PathBuf, osdi: PathBuf, nldm: PathBuf) -> Kit {
+    pub fn at(netlists: Vec<PathBuf>, lefs: Vec<PathBuf>, models: PathBuf, osdi: PathBuf, nldm: PathBuf, rcx: PathBuf) -> Kit {
         let parsed = netlists.iter().map(|_| OnceLockFile::default()).collect();
-        Kit { netlists, lefs, models, osdi, nldm, parsed }
+        Kit { netlists, lefs, models, osdi, nldm, rcx, parsed }
     }
 
     /// The model card of a corner: 7nm_TT.pm and its kin.
@@ -105,6 +107,10 @@ impl Kit {
             .collect();
         found.sort();
         found.into_iter().next().with_context(|| format!("no {stem}*.lib(.gz) in {}", self.nldm.display()))
+    }
+
+    pub fn rcx_rules(&self) -> Result<rcx::Rules> {
+        rcx::Rules::read(&self.rcx)
     }
 
     pub fn header(&self, corner: Corner) -> Result<Header> {

@@ -2,13 +2,13 @@
 //! library. Figures are held in SI units (seconds, farads, joules, watts) and converted to the header's units
 //! only when written.
 
+pub mod header;
 pub mod parse;
 pub mod table;
 pub mod writer;
 
+pub use header::Header;
 pub use table::Table;
-
-use crate::kit::catalogue::Sense;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
@@ -26,6 +26,8 @@ pub struct Cell {
     pub function: String,
     /// Farads: the grid's heaviest load.
     pub max_capacitance: f64,
+    /// Seconds: the grid's slowest input slew, written on each input pin.
+    pub max_transition: f64,
     pub leakage: Vec<Leakage>,
     pub arcs: Vec<Arc>,
 }
@@ -67,5 +69,20 @@ impl Cell {
     /// The mean over the input states, each taken as equally likely.
     pub fn cell_leakage_power(&self) -> f64 {
         self.leakage.iter().map(|state| state.watts).sum::<f64>() / self.leakage.len().max(1) as f64
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+        }
     }
 }

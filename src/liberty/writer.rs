@@ -3,11 +3,11 @@
 
 use std::fmt::Write;
 
-use anyhow::{Result, bail};
+use anyhow::Result;
 
 use super::{Arc, Cell, Library, Table};
-use crate::kit::Header;
-use crate::liberty::parse::Value;
+use super::Header;
+use super::parse::Value;
 
 /// The units of the header, as factors from SI.
 struct Units {
@@ -47,7 +47,8 @@ pub fn write(library: &Library, header: &Header, generator: &str) -> Result<Stri
     }
     writeln!(out, "  }}")?;
     for cell in &library.cells {
-        let Some(first) = cell.arcs.first() else { bail!("{} has no arc", cell.name) };
+        // A cell whose every arc was left out keeps its pins, area and leakage, and needs no template.
+        let Some(first) = cell.arcs.first() else { continue };
         let (delay, energy) = template_names(cell);
         write_template(&mut out, "lu_table_template", &delay, ["input_net_transition", "total_output_net_capacitance"], &first.cell_rise, &units)?;
         write_template(&mut out, "power_lut_template", &energy, ["input_transition_time", "total_output_net_capacitance"], &first.rise_power, &units)?;
@@ -101,6 +102,7 @@ fn write_cell(out: &mut String, cell: &Cell, units: &Units) -> Result<()> {
         writeln!(out, "      capacitance : {};", number(rise.max(fall)))?;
         writeln!(out, "      rise_capacitance : {};", number(rise))?;
         writeln!(out, "      fall_capacitance : {};", number(fall))?;
+        writeln!(out, "      max_transition : {};", number(cell.max_transition / units.time))?;
         writeln!(out, "    }}")?;
     }
     writeln!(out, "    pin ({}) {{", cell.output)?;

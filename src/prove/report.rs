@@ -233,9 +233,10 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
     let e = "characterise.empty-cache.json";
     writeln!(
         md,
-        "- from an empty cache: {} decks, {} ngspice runs, {} s on {} workers ({} cores)",
+        "- from an empty cache: {} decks, {} ngspice runs, {} core-seconds in ngspice, {} s on {} workers ({} cores)",
         figure(&empty, "decks", e)?,
         figure(&empty, "runs", e)?,
+        figure(&empty, "core_seconds", e)?,
         figure(&empty, "seconds", e)?,
         figure(&empty, "jobs", e)?,
         figure(&empty, "cores", e)?
@@ -243,20 +244,57 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
     let l = "characterise.json";
     writeln!(
         md,
-        "- the latest run: {} decks, {} ngspice runs, {} from the cache, {} recomputed, {} s",
+        "- the latest run: {} decks, {} ngspice runs, {} from the cache, {} recomputed, {} s\n",
         figure(&last, "decks", l)?,
         figure(&last, "runs", l)?,
         figure(&last, "hits", l)?,
         figure(&last, "recomputed", l)?,
         figure(&last, "seconds", l)?
     )?;
+    writeln!(md, "| stage (empty cache) | decks | ngspice runs | core-seconds |")?;
+    writeln!(md, "| --- | --- | --- | --- |")?;
+    let stages = empty.get("stages").and_then(Value::as_array).with_context(|| format!("build/lib/{c}/{e}: no stages"))?;
+    for stage in stages {
+        writeln!(md, "| {} | {} | {} | {} |", figure(stage, "name", e)?, figure(stage, "decks", e)?, figure(stage, "runs", e)?, figure(stage, "core_seconds", e)?)?;
+    }
+    writeln!(md)?;
+    writeln!(md, "| cell | slew points | loads | load points |")?;
+    writeln!(md, "| --- | --- | --- | --- |")?;
+    let grids = last.get("grids").and_then(Value::as_object).with_context(|| format!("build/lib/{c}/{l}: no grids"))?;
+    for (cell, grid) in grids {
+        writeln!(md, "| {cell} | {} | {} to {} fF | {} |", figure(grid, "slews", l)?, figure(grid, "load_least_ff", l)?, figure(grid, "load_most_ff", l)?, figure(grid, "loads", l)?)?;
+    }
+    writeln!(md)?;
     writeln!(
         md,
-        "- interpolation between the grid points against the project's ngspice (design review R12, bound 1 %): {} points, worst {} % at {}",
-        figure(&last, "between_points", l)?,
-        figure(&last, "between_worst_pct", l)?,
-        figure(&last, "between_worst", l)?
+        "- between the grid points (design review R12, R17; bound max(1 % of ngspice, 0.05 ps)): {} middles in the first round, {} checks in all, {} points added; worst of the first round: {}",
+        figure(&last, "between_first_round", l)?,
+        figure(&last, "between_checks", l)?,
+        figure(&last, "between_added_points", l)?,
+        figure(&last, "between_worst_first_round", l)?
     )?;
+    let missed = last.get("missed").and_then(Value::as_array).with_context(|| format!("build/lib/{c}/{l}: no missed"))?;
+    if missed.is_empty() {
+        writeln!(md, "- arcs left out of the library: none")?;
+    } else {
+        for line in missed {
+            writeln!(md, "- left out of the library: {}", line.as_str().unwrap_or("?"))?;
+        }
+    }
+    writeln!(md, "- timestep (design review R18): each corner again at a 0.05 ps step, worst {} % (limit 0.2 %)\n", figure(&last, "reference_worst_pct", l)?)?;
+    let timestep_path = lib_folder.join("timestep.csv");
+    let timestep = std::fs::read_to_string(&timestep_path).with_context(|| format!("cannot read {}", timestep_path.display()))?;
+    let mut rows = timestep.lines();
+    let head = rows.next().with_context(|| format!("{}: empty", timestep_path.display()))?;
+    let columns = head.split(',').count();
+    writeln!(md, "| {} |", head.replace(',', " | "))?;
+    writeln!(md, "|{}", " --- |".repeat(columns))?;
+    for (at, row) in rows.enumerate() {
+        if row.split(',').count() != columns {
+            bail!("{}:{}: {} fields where the head has {columns}", timestep_path.display(), at + 2, row.split(',').count());
+        }
+        writeln!(md, "| {} |", row.replace(',', " | "))?;
+    }
     std::fs::write(out.join(format!("signoff-{c}.md")), md)?;
     println!("{}: SIGNOFF {verdict}; worst arcs {:+.2} %; reference median {kit_median:.2} %", out.join(format!("signoff-{c}.md")).display(), worst.pct());
     Ok(())

@@ -5,7 +5,7 @@
 
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicUsize, Ordering};
+use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
 use std::sync::Mutex;
 
 use anyhow::{Context, Result, bail};
@@ -35,6 +35,8 @@ pub struct Stats {
     pub hits: AtomicUsize,
     /// Cache entries that did not read back and were run again.
     pub recomputed: AtomicUsize,
+    /// Wall time of the ngspice runs, each on one thread, in microseconds.
+    pub run_micros: AtomicU64,
 }
 
 impl Stats {
@@ -49,6 +51,10 @@ impl Stats {
     }
     pub fn recomputed(&self) -> usize {
         self.recomputed.load(Ordering::SeqCst)
+    }
+    /// Core-seconds spent in ngspice.
+    pub fn core_seconds(&self) -> f64 {
+        self.run_micros.load(Ordering::SeqCst) as f64 * 1e-6
     }
 }
 
@@ -146,7 +152,9 @@ impl Pool {
         };
         command.args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").env("SPICE_USERINIT_DIR", &folder);
         self.stats.runs.fetch_add(1, Ordering::SeqCst);
+        let started = std::time::Instant::now();
         let output = command.output().with_context(|| format!("cannot start {} for {}", self.config.ngspice, deck.name))?;
+        self.stats.run_micros.fetch_add(started.elapsed().as_micros() as u64, Ordering::SeqCst);
         let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         let found = meas::read(&log);
         let mut reasons = vec![];

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
 
-use crate::liberty::parse::{self, Attr, Group, Value};
+use super::parse::{self, Attr, Group, Value};
 
 /// The library-level attributes taken from the shipped header, in the order the shipped file gives them.
 pub const KEPT: &[&str] = &[

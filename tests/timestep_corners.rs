@@ -1,0 +1,78 @@
+//! The step rule at BUFx8's two mixed corners, where the input ramp and the output edge differ most.
+//!
+//! The characterisation's reference stage checks the fast and the slow corner of each arc. Here the two others
+//! are run: a 5 ps input into 368.6 fF, where the step is tied to the 6.25 ps input ramp over a window of
+//! about 2 ns, and a 640 ps input into 0.2546 fF, where it is tied to an output edge of about 33 ps over an
+//! 800 ps ramp. Each runs at 0.05 ps as the reference, at the product's step (a fiftieth of the faster edge,
+//! which must hold 0.2 %), and at a step tied to the output edge alone, whose error and core-seconds are
+//! printed for the review table (`cargo test --release --test timestep_corners -- --nocapture`).
+
+mod common;
+
+use rumble_couple::characterise::stimulus::{self, Expected, REFERENCE_STEP, Window};
+use rumble_couple::characterise::{self, Prepared};
+use rumble_couple::kit::{Corner, catalogue};
+
+const CELL: &str = "BUFx8_ASAP7_75t_R";
+
+fn corner(prepared: &Prepared, build: &std::path::Path, slew: f64, load: f64, stop: f64) {
+    let setup = prepared.setups().unwrap().remove(0);
+    assert!(setup.slews.contains(&slew) && setup.loads.contains(&load), "{slew:e} s and {load:e} F lie on BUFx8's grid");
+    let arc = characterise::arcs(0, setup.spec).unwrap().remove(0);
+    let per_slew = setup.header.ramp_per_slew("rise").unwrap();
+    let ramp = stimulus::ramp(setup.header, slew, arc.input_rises(true)).unwrap();
+    let pool = common::pool(build, &common::kit_osdi());
+
+    // The reference first; every run of a corner ends at the same time.
+    let long = Window { step: REFERENCE_STEP, stop };
+    let run = |window: &Window| {
+        let deck = characterise::delay_deck(&setup, &arc, true, slew, load, window).unwrap();
+        let before = pool.stats.core_seconds();
+        let measures = pool.run(std::slice::from_ref(&deck), "timestep corners").unwrap().remove(0);
+        let found = characterise::delay_and_slew(&measures, &ramp, setup.header, setup.vdd, true, &deck.name).unwrap();
+        (found, pool.stats.core_seconds() - before)
+    };
+    let (reference, reference_seconds) = run(&long);
+
+    // The product's window from the reference's own output, and the same window with the step tied to the
+    // output edge alone.
+    let expected = Expected { slew_least: reference.1, delay_most: reference.0.max(0.0), slew_most: reference.1 };
+    let tied = stimulus::window(&ramp, per_slew, Some(&expected)).unwrap();
+    let output_only = Window { step: reference.1 * per_slew * stimulus::STEP_SHARE, stop };
+    let (product, product_seconds) = run(&Window { stop, ..tied });
+    let (alone, alone_seconds) = run(&output_only);
+
+    let pct = |a: f64, b: f64| (a - b) / b * 100.0;
+    eprintln!(
+        "{CELL} rise at {:.4} ps, {:.4} fF: reference delay {:.4} ps, slew {:.4} ps ({reference_seconds:.2} core-s); \
+         product step {:.4} ps: {:+.4} %, {:+.4} % ({product_seconds:.2} core-s); output-only step {:.4} ps: {:+.4} %, {:+.4} % ({alone_seconds:.2} core-s)",
+        slew * 1e12,
+        load * 1e15,
+        reference.0 * 1e12,
+        reference.1 * 1e12,
+        tied.step * 1e12,
+        pct(product.0, reference.0),
+        pct(product.1, reference.1),
+        output_only.step * 1e12,
+        pct(alone.0, reference.0),
+        pct(alone.1, reference.1),
+    );
+    stimulus::check_reference(&format!("{CELL} at {slew:e} s, {load:e} F"), product, reference).unwrap();
+}
+
+fn prepared(build: &std::path::Path) -> Prepared {
+    let spec = catalogue::find(CELL).unwrap();
+    characterise::prepare(&common::kit(), build, Corner::Tt, &[spec]).unwrap()
+}
+
+#[test]
+fn a_fast_input_into_the_heaviest_load_holds_at_the_tied_step() {
+    let folder = tempfile::tempdir().unwrap();
+    corner(&prepared(folder.path()), folder.path(), 5e-12, 368.6e-15, 2e-9);
+}
+
+#[test]
+fn a_slow_input_into_the_lightest_load_holds_at_the_tied_step() {
+    let folder = tempfile::tempdir().unwrap();
+    corner(&prepared(folder.path()), folder.path(), 640e-12, 0.2546e-15, 1e-9);
+}

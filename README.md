@@ -10,17 +10,30 @@ and writes SDF that OpenSTA reads. The plan is "rumble-couple: architecture"; th
 
 - `rumble-couple characterise`: INVx1_ASAP7_75t_R and BUFx8_ASAP7_75t_R at tt, from the kit's `.sp` netlists
   (with their `PM_` parasitic parts), 7nm_TT.pm and the BSIM-CMG osdi, into
-  `build/lib/tt/rumble_couple_tt.lib`: `cell_rise`, `cell_fall`, `rise_transition`, `fall_transition` on a
-  13 × 13 log grid, `rise_power`/`fall_power` on 7 × 7, pin capacitances, leakage per input state,
-  `cell_leakage_power`, `area` from the kit LEF, `max_capacitance`. The header's units, thresholds, derate,
-  `nom_*`, operating conditions and voltage map are read from the kit's shipped tt NLDM Liberty and written
-  unchanged; no table value comes from a shipped library. It then runs ngspice between the grid points and
-  compares with the tables (bound 1 %, design review R12), and leaves out of the library any cell that misses.
-  ngspice runs go through a pool of single-threaded workers (`--jobs`, `--launcher "srun -n1 -c1"`) with a
-  cache keyed by BLAKE3 of the expanded deck, `.spiceinit`, ngspice version and osdi; a second run makes no
+  `build/lib/tt/rumble_couple_tt.lib`. The delay and slew tables (`cell_rise`, `cell_fall`,
+  `rise_transition`, `fall_transition`) lie on √2 lattices over the range the calculator will meet: slews
+  from 5 to 640 ps, loads from 0.2546 fF (under half an INVx1 pin) to the longest bus line in odd mode
+  (200 µm of M2, from the kit's OpenRCX patterns) or the kit's own top load for the drive. Energy tables take
+  every other point. Pin capacitances, leakage per input state, `cell_leakage_power`, `area` from the kit
+  LEF, `max_capacitance` and `max_transition` from the grid's ends complete each cell. The header's units,
+  thresholds, derate, `nom_*`, operating conditions and voltage map are read from the kit's shipped tt NLDM
+  Liberty and written unchanged; no table value comes from a shipped library.
+- Each deck's largest timestep is a fiftieth of the faster of its input ramp and its output edge, and its
+  window ends three output transitions after the edge, both taken from a neighbouring point already run. The
+  fast and slow corner of every arc are run again at a 0.05 ps step and must agree within 0.2 %.
+- Between the grid points, ngspice runs at 24 cell middles per arc and edge (fixed seed) and the tables'
+  bilinear interpolation must agree within 1 % or 0.05 ps. A cell that misses gains a point on the axis that
+  bends, for at most two rounds. An arc that still misses leaves the library (its cell stays) and must stand
+  on signoff/pending by its key (`arc:CELL/PIN-OUT`), which `tests/run` checks.
+- ngspice runs go through a pool of single-threaded workers (`--jobs`, `--launcher "srun -n1 -c1"`) with a
+  cache keyed by BLAKE3 of the expanded deck, `.spiceinit`, ngspice version and osdi. A second run makes no
   ngspice run and writes the same bytes.
-- `rumble-couple report`: the sign-off report of a `signoff run` (see reports/signoff-tt.md).
+- `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
+  equal to the design, and OpenSTA times it with no warning.
+- `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md).
 - liberty/rumble_couple_tt.lib: the committed sample, written by `rumble-couple characterise`.
+- doc/design_review.rst: the project's review table, every finding with its severity, fix and covering test
+  or pending row.
 
 Everything else of the plan stands, row by row, on signoff/pending.
 
@@ -29,7 +42,7 @@ Everything else of the plan stands, row by row, on signoff/pending.
 On a machine with ngspice 45, the ASAP7 kit at `$PDK_ROOT` and OpenROAD-flow-scripts at `$FLOW_HOME`:
 
     cargo run --release -- characterise      # the main job: the built cells at tt into build/lib/tt/
-    tests/run                                # the tests: cargo test, two characterisations, signoff run
+    tests/run                                # the tests: cargo test, two characterisations, sta/map, signoff run
 
 `tests/run` needs the sign-off command `signoff` (below) on PATH; `.ci/run` is the same run with the tools'
 set-up and the checks on signoff/pending.
