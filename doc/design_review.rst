@@ -209,7 +209,8 @@ figures. Rows O1 and O2 are findings of the project's own runs.
    * - O1 the step tied to a fast input ramp
      - At BUFx8's 5 ps input into 368.6 fF the step is 0.125 ps over a 2 ns window, 3.9 core-seconds a
        deck. A step tied to the 446 ps output edge alone runs in 0.11 s and is within 0.04 % of the 0.05 ps
-       reference. Over INVx1 and BUFx8 the input ramp's half of the rule costs a third of the core-seconds.
+       reference. Over INVx1 and BUFx8 the input ramp's half of the rule costs 40 % of the core-seconds
+       (350.6 against 212.1, ``reports/characterisation-budget.md``).
      - medium
      - None. The rule of R18 stands as planned, and the figures are kept for a change of the plan.
      - ``tests/timestep_corners.rs``, ``reports/characterisation-budget.md``, ``plan:characterise-budget``
