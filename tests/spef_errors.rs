@@ -50,7 +50,24 @@ fn a_reference_missing_from_the_name_map() {
 
 #[test]
 fn a_total_unlike_the_sum_of_the_caps() {
-    fails_at("wrong_total.spef", 28, &["line_a", "4.5", "3.5"]);
+    fails_at("wrong_total.spef", 28, &["line_a", "5.5", "3.5"]);
+}
+
+// line_a's caps are written 1, 0.5 and 2 and its total 3.5, so the rounding of those digits allows 1.10 either way
+#[test]
+fn a_total_at_the_edge_of_its_rounding_reads() {
+    let read = spef::read(&case("total_within_rounding.spef")).unwrap_or_else(|error| panic!("{error:#}"));
+    assert!((read.nets[0].total - 4.6e-15).abs() < 1e-27);
+}
+
+#[test]
+fn a_total_one_digit_past_its_rounding() {
+    fails_at("total_past_rounding.spef", 28, &["line_a", "4.7", "3.5", "1.10"]);
+}
+
+#[test]
+fn a_total_that_is_no_number() {
+    fails_at("garbled_total.spef", 28, &["*D_NET", "3,5"]);
 }
 
 #[test]
@@ -71,4 +88,9 @@ fn a_file_cut_inside_a_net() {
 #[test]
 fn a_file_cut_inside_a_line() {
     fails_at("cut_in_line.spef", 47, &["cut off"]);
+}
+
+#[test]
+fn caps_too_many_decades_apart_to_sum_exactly() {
+    fails_at("decades_apart.spef", 28, &["line_a", "decades"]);
 }

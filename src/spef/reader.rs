@@ -7,15 +7,12 @@ use anyhow::{Context, Result, anyhow};
 use nom::branch::alt;
 use nom::bytes::complete::{tag, take_while1};
 use nom::character::complete::{alpha1, anychar, char, digit1, none_of, one_of, space1};
-use nom::combinator::{all_consuming, map_res, opt, recognize, value};
+use nom::combinator::{all_consuming, map_opt, map_res, opt, recognize, value};
 use nom::multi::{many0, many1};
 use nom::sequence::{delimited, preceded};
 use nom::{IResult, Parser};
 
 use super::{CAPACITANCE_UNITS, Cap, Conn, INDUCTANCE_UNITS, Net, RESISTANCE_UNITS, Res, Spef, TIME_UNITS};
-
-/// Relative difference allowed between a `*D_NET` total and the sum of its caps.
-const TOTAL_TOLERANCE: f64 = 1e-6;
 
 /// Header statements that must all be present before the first name map, port or net.
 const HEADER: &[&str] = &[
@@ -81,9 +78,10 @@ struct Open {
     net: Net,
     line: usize,
     part: Part,
-    /// Totals as the file gives them, for the check at `*END`.
-    total: f64,
-    sum: f64,
+    /// The total and the caps as the file wrote them, summed exactly for the check at `*END`.
+    total: Written,
+    sum: Option<Decimal>,
+    rounding: Option<Decimal>,
     /// Own node names in order of first use, for the name a 0 Ω merge keeps.
     seen: Vec<String>,
 }
@@ -287,16 +285,18 @@ impl<'a> Reader<'a> {
         self.end_header(line)?;
         self.section = Section::Nets;
         let (name, total) =
-            whole((preceded(space1, word), preceded(space1, number)), rest).ok_or_else(|| self.garbled(line, "*D_NET line", text))?;
+            whole((preceded(space1, word), preceded(space1, written)), rest).ok_or_else(|| self.garbled(line, "*D_NET line", text))?;
         let name = self.name(name, line)?;
         if let Some(first) = self.net_lines.insert(name.clone(), line) {
             return Err(self.error(line, format!("a second *D_NET of net {name}; the first is on line {first}")));
         }
-        if !(total.is_finite() && total >= 0.0) {
-            return Err(self.error(line, format!("net {name} has a total of {total}")));
+        if !(total.value.is_finite() && total.value >= 0.0) {
+            return Err(self.error(line, format!("net {name} has a total of {}", total.value)));
         }
-        let net = Net { name, total: total * self.capacitance, ..Net::default() };
-        self.open = Some(Open { net, line, part: Part::Top, total, sum: 0.0, seen: vec![] });
+        let net = Net { name, total: total.value * self.capacitance, ..Net::default() };
+        let sum = Some(Decimal::ZERO);
+        let rounding = Some(total.rounding());
+        self.open = Some(Open { net, line, part: Part::Top, total, sum, rounding, seen: vec![] });
         Ok(())
     }
 
@@ -331,7 +331,8 @@ impl<'a> Reader<'a> {
     }
 
     fn cap_entry(&mut self, text: &str, line: usize) -> Result<()> {
-        let (_, first, second, value) = whole(cap_line, text).ok_or_else(|| self.garbled(line, "*CAP entry", text))?;
+        let (_, first, second, written) = whole(cap_line, text).ok_or_else(|| self.garbled(line, "*CAP entry", text))?;
+        let value = written.value;
         self.not_negative(value, "capacitance", line)?;
         let first = self.node(first, line)?;
         let second = second.map(|node| self.node(node, line)).transpose()?;
@@ -350,7 +351,8 @@ impl<'a> Reader<'a> {
         };
         let open = self.open.as_mut().expect("a net is open");
         see(&mut open.seen, &node);
-        open.sum += value;
+        open.sum = open.sum.and_then(|sum| sum.plus(written.decimal));
+        open.rounding = open.rounding.and_then(|rounding| rounding.plus(written.rounding()));
         open.net.caps.push(Cap { node, to, value: value * capacitance });
         Ok(())
     }
@@ -388,11 +390,28 @@ impl<'a> Reader<'a> {
             return Err(self.garbled(line, "*END line", text));
         }
         let Some(open) = self.open.take() else { return Err(self.error(line, "*END without a *D_NET")) };
-        if (open.total - open.sum).abs() > TOTAL_TOLERANCE * open.total.max(open.sum) {
-            return Err(
-                self.error(open.line, format!("*D_NET {} gives a total of {} but its caps sum to {}", open.net.name, open.total, open.sum))
-            );
+        let name = &open.net.name;
+
+        // A total written to six digits never matches the sum of rounded caps exactly. It must lie within half a
+        // unit of its own last digit plus half a unit of the last digit of every cap.
+        let checked = open.sum.zip(open.rounding).and_then(|(sum, rounding)| {
+            let distance = open.total.decimal.distance(sum)?;
+            Some((sum, rounding, distance.cmp_to(rounding)?))
+        });
+        match checked {
+            None => {
+                return Err(self.error(open.line, format!("*D_NET {name}: its total and caps span too many decades to sum exactly")));
+            }
+            Some((sum, rounding, std::cmp::Ordering::Greater)) => {
+                let total = open.total.decimal;
+                return Err(self.error(
+                    open.line,
+                    format!("*D_NET {name} gives a total of {total} but its caps sum to {sum}, further apart than the {rounding} that the rounding of the written digits allows"),
+                ));
+            }
+            Some(_) => {}
         }
+
         let mut net = open.net;
         merge(&mut net, &open.seen);
         self.nets.push(net);
@@ -572,12 +591,117 @@ fn quoted(input: &str) -> IResult<&str, String> {
     delimited(char('"'), body, char('"')).map(unescape).parse(input)
 }
 
-/// A number as the standard writes it (`2`, `0.5`, `.5`, `1.5e-3`). The characters are gathered and handed to
-/// Rust's float parser, which refuses any bad arrangement of them. We avoid recognize around digit0 here,
-/// because nom 8.0.0 drops the digits of a `*0` parser that reaches the end of the input inside recognize.
+/// The characters of a number as the standard writes it (`2`, `0.5`, `.5`, `1.5e-3`), left to Rust's float
+/// parser to refuse any bad arrangement of them. We avoid recognize around digit0 here, because nom 8.0.0 drops
+/// the digits of a `*0` parser that reaches the end of the input inside recognize.
+fn numeral(input: &str) -> IResult<&str, &str> {
+    take_while1(|symbol: char| symbol.is_ascii_digit() || matches!(symbol, '+' | '-' | '.' | 'e' | 'E')).parse(input)
+}
+
 fn number(input: &str) -> IResult<&str, f64> {
-    map_res(take_while1(|symbol: char| symbol.is_ascii_digit() || matches!(symbol, '+' | '-' | '.' | 'e' | 'E')), str::parse::<f64>)
-        .parse(input)
+    map_res(numeral, str::parse::<f64>).parse(input)
+}
+
+/// A number with the decimal digits it was written with, for checks that must allow for its rounding.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Written {
+    value: f64,
+    decimal: Decimal,
+}
+
+impl Written {
+    /// Half a unit in the last written digit: 0.5e-10 for `0.0000460285`, 0.5e-4 for `1.5e-3`, 0.5 for `12`.
+    fn rounding(&self) -> Decimal {
+        Decimal { digits: 5, exponent: self.decimal.exponent - 1 }
+    }
+}
+
+/// An exact decimal, `digits` × 10^`exponent`. Sums are exact, and None where they leave an i128.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct Decimal {
+    digits: i128,
+    exponent: i32,
+}
+
+impl Decimal {
+    // Zero has no digit of its own, so any other number's exponent wins the alignment.
+    const ZERO: Decimal = Decimal { digits: 0, exponent: i32::MAX };
+
+    fn parse(text: &str) -> Option<Decimal> {
+        let (mantissa, power) = match text.find(['e', 'E']) {
+            Some(at) => (&text[..at], text[at + 1..].parse::<i32>().ok()?),
+            None => (text, 0),
+        };
+        let (negative, mantissa) = match mantissa.strip_prefix('-') {
+            Some(rest) => (true, rest),
+            None => (false, mantissa.strip_prefix('+').unwrap_or(mantissa)),
+        };
+        let (whole, fraction) = mantissa.split_once('.').unwrap_or((mantissa, ""));
+        if whole.is_empty() && fraction.is_empty() || !(whole.bytes().chain(fraction.bytes()).all(|digit| digit.is_ascii_digit())) {
+            return None;
+        }
+        let mut digits: i128 = 0;
+        for digit in whole.bytes().chain(fraction.bytes()) {
+            digits = digits.checked_mul(10)?.checked_add(i128::from(digit - b'0'))?;
+        }
+        // Exponents far past the range of f64 are refused, which also keeps every number short to print.
+        let exponent = power.checked_sub(i32::try_from(fraction.len()).ok()?)?;
+        if exponent.abs() > 400 {
+            return None;
+        }
+        Some(Decimal { digits: if negative { -digits } else { digits }, exponent })
+    }
+
+    /// Both numbers on the finer of their two exponents.
+    fn aligned(self, other: Decimal) -> Option<(i128, i128, i32)> {
+        let exponent = self.exponent.min(other.exponent);
+        let scale = |number: Decimal| -> Option<i128> {
+            if number.digits == 0 {
+                return Some(0);
+            }
+            let steps = u32::try_from(number.exponent.checked_sub(exponent)?).ok()?;
+            number.digits.checked_mul(10i128.checked_pow(steps)?)
+        };
+        Some((scale(self)?, scale(other)?, exponent))
+    }
+
+    fn plus(self, other: Decimal) -> Option<Decimal> {
+        let (a, b, exponent) = self.aligned(other)?;
+        Some(Decimal { digits: a.checked_add(b)?, exponent })
+    }
+
+    /// |self - other|.
+    fn distance(self, other: Decimal) -> Option<Decimal> {
+        let (a, b, exponent) = self.aligned(other)?;
+        Some(Decimal { digits: a.checked_sub(b)?.checked_abs()?, exponent })
+    }
+
+    fn cmp_to(self, other: Decimal) -> Option<std::cmp::Ordering> {
+        let (a, b, _) = self.aligned(other)?;
+        Some(a.cmp(&b))
+    }
+}
+
+/// Plain decimal notation, every written digit kept: `0.0000460285`, `35e-1` as `3.5`.
+impl std::fmt::Display for Decimal {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter<'_>) -> std::fmt::Result {
+        let sign = if self.digits < 0 { "-" } else { "" };
+        let digits = self.digits.unsigned_abs().to_string();
+        if self.digits == 0 {
+            return write!(formatter, "0");
+        }
+        if self.exponent >= 0 {
+            return write!(formatter, "{sign}{digits}{}", "0".repeat(self.exponent as usize));
+        }
+        let places = self.exponent.unsigned_abs() as usize;
+        let padded = format!("{digits:0>width$}", width = places + 1);
+        let (whole, fraction) = padded.split_at(padded.len() - places);
+        write!(formatter, "{sign}{whole}.{fraction}")
+    }
+}
+
+fn written(input: &str) -> IResult<&str, Written> {
+    map_opt(numeral, |text: &str| Some(Written { value: text.parse().ok()?, decimal: Decimal::parse(text)? })).parse(input)
 }
 
 /// The whole line by one parser.
@@ -599,12 +723,12 @@ fn trailers(input: &str) -> IResult<&str, ()> {
 }
 
 /// `id node value` or `id node node value`.
-fn cap_line(input: &str) -> IResult<&str, (&str, &str, Option<&str>, f64)> {
+fn cap_line(input: &str) -> IResult<&str, (&str, &str, Option<&str>, Written)> {
     let (input, (id, node)) = (digit1, preceded(space1, word)).parse(input)?;
-    if let Ok((rest, found)) = all_consuming(preceded(space1, number)).parse(input) {
+    if let Ok((rest, found)) = all_consuming(preceded(space1, written)).parse(input) {
         return Ok((rest, (id, node, None, found)));
     }
-    let (rest, (to, found)) = (preceded(space1, word), preceded(space1, number)).parse(input)?;
+    let (rest, (to, found)) = (preceded(space1, word), preceded(space1, written)).parse(input)?;
     Ok((rest, (id, node, Some(to), found)))
 }
 
@@ -623,6 +747,31 @@ mod tests {
         }
         assert!(all_consuming(number).parse("1.0x").is_err());
         assert!(all_consuming(number).parse("nan").is_err());
+    }
+
+    #[test]
+    fn rounding_follows_the_last_written_digit() {
+        let rounding = |text: &str| all_consuming(written).parse(text).map(|(_, found)| found.rounding().to_string()).unwrap();
+        assert_eq!(rounding("0.0000460285"), "0.00000000005");
+        assert_eq!(rounding("4.60285e-05"), "0.00000000005");
+        assert_eq!(rounding("1.5e-3"), "0.00005");
+        assert_eq!(rounding("12"), "0.5");
+        assert_eq!(rounding("3."), "0.5");
+        assert_eq!(rounding(".25"), "0.005");
+        assert_eq!(rounding("-1E2"), "50");
+        assert!(all_consuming(written).parse("1.0x").is_err());
+    }
+
+    #[test]
+    fn decimals_sum_exactly() {
+        let decimal = |text: &str| Decimal::parse(text).unwrap();
+        let sum = decimal("0.1").plus(decimal("0.2")).unwrap();
+        assert_eq!(sum.to_string(), "0.3");
+        assert_eq!(sum.cmp_to(decimal("0.30")), Some(std::cmp::Ordering::Equal));
+        assert_eq!(Decimal::ZERO.plus(decimal("2.30143e-05")).unwrap().to_string(), "0.0000230143");
+        assert_eq!(decimal("4.60285e-05").distance(decimal("4.60286e-05")).unwrap().to_string(), "0.0000000001");
+        assert_eq!(decimal("1e30").plus(decimal("1e-30")), None);
+        assert_eq!(Decimal::parse("1e-999"), None);
     }
 
     #[test]

@@ -25,7 +25,7 @@
 *PORTS
 in_a I
 
-*D_NET *1 4.5
+*D_NET *1 5.5
 *CONN
 *I *3:Y O *D INVx1_ASAP7_75t_R
 *I *4:A I *C 1.5 2.25 *L 0.615
