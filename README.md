@@ -48,7 +48,9 @@ submicron CMOS VLSI interconnects".
   input slew and receivers per line, written to build/bus/NAME/ as SPEF (lumped C, lumped RC or n-section
   π lines, couplings on the same section nodes), a structural Verilog netlist with the side inputs tied, a
   nets file naming each net's driver arc and receivers, and the even- and odd-mode table. The SPEF reader
-  honours any units and the name map, and merges 0 Ω nodes. OpenSTA reads each bus with `sta/read_bus.tcl`
+  honours any units and the name map, and merges 0 Ω nodes. A net's total must lie within half a unit of its
+  own last written digit plus half a unit of the last digit of each cap, summed exactly, so the six-digit
+  values of OpenRCX read (tests/fixtures/ holds its SPEF of the flow's gcd on asap7). OpenSTA reads each bus with `sta/read_bus.tcl`
   with no warning, and its wire capacitances equal the SPEF totals.
 - `rumble-couple delay --verilog V --spef S --nets N [--liberty L…] [--out DIR]`: stage delay and slew of
   every net at both output edges, couplings grounded. Each net's RC network gives its moments and
