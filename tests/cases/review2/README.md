@@ -3,8 +3,9 @@
 The second plan review of "rumble-couple: architecture" asks where the plan's sweeps look and what its proof
 rows compare. It takes the method of the Durham thesis "Characterisation of crosstalk defects in submicron
 CMOS VLSI interconnects" as it stands. Three cases were raised from a reading of the plan, with no simulation
-behind them, and each case has one small ngspice deck here. Their rows in the project's review table
-(`doc/design_review.rst`) give the severity, the fix and what covers each case.
+behind them, and each case has one small ngspice deck here. The project's review table
+(`doc/design_review.rst`) gives each case's severity, fix and covering rows of signoff/pending
+(`plan:review2-case1` to `plan:review2-case3`).
 
 The decks use ideal elements only (R, C and PWL sources, with each aggressor driver modelled as a Thevenin
 ramp). They use no kit models, and VDD = 0.7 V. The calculator was not run, because its coupled delay, glitch
@@ -74,17 +75,12 @@ stand-in that is 20 mV low peaks at 1.475T. Beside it the true circuit reads 1.5
 a row that compares only at the calculator's tau passes. Yet the SDF max is 8.5 % short. One step past the
 stand-in's drop, a point-by-point compare reads 0.693T against 1.537T and fails.
 
-**Rule for the coupled-delay proof.** The proof must sweep tau in ngspice independently of the calculator,
-with a fixed count of steps. Near the drop, the steps must be fine enough that the located maximum is well
-inside the tolerance (0.5 ps here). It must use the last 50 % crossing and take ngspice's own largest delay
-over the sweep. The calculator's largest delay, which is what goes into SDF max, must be within 5 % or 2 ps
-of that maximum, whichever is larger. Maxima are compared, not points. The calculator's own tau search must
-find the largest last crossing up to the drop, not a value sampled beside it. By the hand line above, a 5 %
-budget on this victim allows a kick only about 12 mV low, so a 20 mV kick error is not good enough near the
-drop.
-
-The coupled-delay part and its proof are not built yet. Until they are, the case stays as the row
-`plan:review2-case1` of signoff/pending.
+**Rule for the coupled-delay proof.** ngspice sweeps tau on its own, with a fixed count of steps fine enough
+near the drop that the located maximum lies well inside the tolerance (0.5 ps here), and reads the last 50 %
+crossing. Maxima are compared, not points. The calculator's largest delay, which goes into SDF max, must be
+within max(5 %, 2 ps) of ngspice's largest. The calculator's own search must find the largest last crossing
+up to the drop, not a value sampled beside it. By the hand line above, a 5 % budget on this victim allows a
+kick only about 12 mV low, so a 20 mV kick error is not good enough near the drop.
 
 ## Case 2: glitch screen without aggressor alignment
 
@@ -127,9 +123,6 @@ bus with unequal drivers and compare the calculator's figure with the largest pe
 alignment sweep, which has a fixed count of steps. A proof deck that switches the inputs together does not
 count as a proof of the screen.
 
-The glitch screen and its proof are not built yet. Until they are, the case stays as the row
-`plan:review2-case2` of signoff/pending.
-
 ## Case 3: SDF min not searched for the smallest delay
 
 The case concerns "rumble-couple: architecture", section 7 (Delay with coupling, SDF min) and section 9
@@ -165,11 +158,7 @@ together with the victim and 11.1 ps at its smallest, with the aggressor 10 ps l
 simultaneous value as SDF min is therefore 5.1 ps too long, about 46 % of the true smallest delay. An
 aggressor switching earlier only lengthens the delay (23.1 ps at -20 ps).
 
-**Rule for SDF min.** In the same-direction mode, the calculator must search tau for the smallest
-last-crossing delay and write that as SDF min. It must not write the simultaneous value or a value refined
-toward the worst. The proof takes the smallest delay from ngspice's own tau sweep, which has a fixed count of
-steps and covers tau both before and after the victim's own 50 % crossing. The calculator's SDF min must be
-within 5 % or 2 ps of it, whichever is larger, on the same terms as SDF max in case 1.
-
-SDF min and its proof are not built yet. Until they are, the case stays as the row `plan:review2-case3` of
-signoff/pending.
+**Rule for SDF min.** In the same-direction mode the calculator searches tau for the smallest last-crossing
+delay and writes that as SDF min, never the simultaneous value or a value refined toward the worst. ngspice's
+own tau sweep covers tau both before and after the victim's own 50 % crossing, and the calculator's SDF min
+is held to its smallest on the same terms as SDF max in case 1.
