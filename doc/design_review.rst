@@ -77,13 +77,13 @@ R22 first stage by slew      high      Not yet (CCS noise model). The first stag
                                        integrated onto a fitted node capacitance, proved       `plan:prove-paths`
                                        under an RC tail and on paths.
 R23 mode model not gated     high      Not yet (release 2). The functions run on the coupled   `plan:prove-mode-model`, `plan:xtalk-mode-model`,
-                                       transient, and the mode model must never lie below its  `plan:xtalk-worst-case-functions`,
-                                       glitch.                                                 `plan:fault-swapped-driver-resistances`
+                                       transient, and the mode model must not lie below its    `plan:xtalk-worst-case-functions`,
+                                       glitch at any glitch-proof point.                       `plan:fault-swapped-driver-resistances`
 R24 Δd not proved            high      Not yet (release 2). Every case also runs grounded,     `plan:prove-coupled-delay`, `plan:fault-opposite-as-same`
                                        and Δd is held to max(5 % of ngspice's Δd, 2 ps).
 R25 four times the decks     medium    Not yet (release 2). Counts 1, 3 and N−1 on the 8-line  `plan:prove-glitch`, `plan:prove-coupled-delay`
-                                       bus, ngspice's grid of 7 then 4, at most 200 decks a
-                                       proof.
+                                       bus, 1 and N−1 on the others, ngspice's grid of 7 then
+                                       4, at most 200 decks a proof.
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 640 ps, then doubling to      `grid.rs::the_slew_grid`,
                                        2,560 ps, so bus8 gets its SDF.                         `sdf_opensta.rs::bus8_is_annotated_and_adds_up`
 case 1 worst τ at own τ      high      Not yet (release 2). ngspice searches τ on its own,     case1_worst_tau.sp, `plan:review2-case1`,
