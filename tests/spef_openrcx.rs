@@ -134,3 +134,27 @@ fn a_total_beyond_its_rounding_is_refused() {
         assert!(error.contains(&place) && error.contains("_000_") && error.contains("0.0000460286"), "{past}: {error}");
     }
 }
+
+// Net *2 holds a coupling written as a bare 0, which is exact. Its caps sum to 0.00010381568 pF, and a total
+// of six digits with the caps' own allows 7.2e-10 pF, so 0.000103815 and 0.000103816 read and the next values
+// out do not. Were the zero ±0.5 pF, all four would read.
+#[test]
+fn a_bare_zero_coupling_leaves_the_check_tight() {
+    let folder = tempfile::tempdir().unwrap();
+    let text = std::fs::read_to_string(fixture()).expect("the fixture");
+    let written = "*D_NET *2 0.000103816";
+    let line = text.lines().position(|line| line == written).expect("net *2") + 1;
+    assert!(text.contains("5 *702:D *148:10 0\n"), "net *2 holds a bare zero coupling");
+    for (total, reads) in [("0.000103816", true), ("0.000103815", true), ("0.000103817", false), ("0.000103814", false)] {
+        let path = folder.path().join(format!("gcd_{total}.spef"));
+        std::fs::write(&path, text.replacen(written, &format!("*D_NET *2 {total}"), 1)).unwrap();
+        match spef::read(&path) {
+            Ok(_) => assert!(reads, "{total} reads"),
+            Err(error) => {
+                let error = format!("{error:#}");
+                assert!(!reads, "{total}: {error}");
+                assert!(error.contains(&format!("{}:{line}: ", path.display())), "{total}: {error}");
+            }
+        }
+    }
+}

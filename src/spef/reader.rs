@@ -611,7 +611,12 @@ struct Written {
 
 impl Written {
     /// Half a unit in the last written digit: 0.5e-10 for `0.0000460285`, 0.5e-4 for `1.5e-3`, 0.5 for `12`.
+    /// A bare `0` is exact. OpenRCX writes its zero couplings so, and a writer of significant digits prints a
+    /// small value with its digits, so taking the bare zero as ±0.5 would leave the check empty on most nets.
     fn rounding(&self) -> Decimal {
+        if self.decimal == (Decimal { digits: 0, exponent: 0 }) {
+            return Decimal::ZERO;
+        }
         Decimal { digits: 5, exponent: self.decimal.exponent - 1 }
     }
 }
@@ -759,6 +764,8 @@ mod tests {
         assert_eq!(rounding("3."), "0.5");
         assert_eq!(rounding(".25"), "0.005");
         assert_eq!(rounding("-1E2"), "50");
+        assert_eq!(rounding("0"), "0");
+        assert_eq!(rounding("0.0"), "0.05");
         assert!(all_consuming(written).parse("1.0x").is_err());
     }
 
