@@ -1,5 +1,6 @@
 * rumble-couple input capacitance: {{title}}
-* Charge that the input source delivers over its edge, less its standing current, over the swing.
+* Charge that the input source delivers over its edge, less its standing current, over the swing. The
+* charge at the middle of the time after the ramp shows whether the input current has settled.
 .include "{{models}}"
 .include "{{netlist}}"
 .temp {{temp}}
@@ -12,6 +13,7 @@ vin {{pin}} 0 pwl(0 {{v_from}} {{t_start}} {{v_from}} {{t_end}} {{v_to}})
 cload {{out}} 0 {{load}}
 .tran {{step}} {{stop}} 0 {{step}}
 .meas tran q_in integ i(vin) from={{t_start}} to={{t_read}}
+.meas tran q_half integ i(vin) from={{t_start}} to={{t_half}}
 .meas tran i_in_end find i(vin) at={{t_read}}
 .meas tran v_end find v({{out}}) at={{t_read}}
 .end

@@ -118,12 +118,12 @@ fn invx1_a_draws_less_before_its_threshold_than_after() {
         let mean = (first + second) / 2.0;
         assert!(((mean - capacitance) / capacitance).abs() < 0.01, "rising {rising}: the mean {mean:e} against {capacitance:e}");
     }
-    for slew in [5e-12, 70e-12, 640e-12] {
+    for slew in [5e-12, 70e-12, 640e-12, 2560e-12] {
         let (first, second) = pin.first_second(false, slew).unwrap();
         eprintln!("INVx1 A falling at {:.0} ps: first {:.4} fF, second {:.4} fF", slew * 1e12, first * 1e15, second * 1e15);
     }
-    // The table reaches past the grid's 640 ps to 1810 ps; just past its end fails naming the pin
-    assert!(pin.first_second(false, 1810e-12).is_ok());
-    let error = pin.first_second(false, 1811e-12).unwrap_err().to_string();
+    // The table ends with the grid at 2,560 ps; just past its end fails naming the pin
+    assert!(pin.first_second(false, 2560e-12).is_ok());
+    let error = pin.first_second(false, 2561e-12).unwrap_err().to_string();
     assert!(error.contains("pin A") && error.contains("outside"), "{error}");
 }

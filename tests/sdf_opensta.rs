@@ -354,10 +354,7 @@ fn bus5_is_annotated_and_adds_up() {
     reads_back(&bus("bus5"), false).unwrap_or_else(|error| panic!("{error:#}"));
 }
 
-// A listed miss (signoff/pending, plan:grid-slew-envelope): seven of bus8's receiver pins see a ramp slower
-// than the 640 ps top of the slew grid, so no SDF is written. Run it with `cargo test -- --ignored`.
 #[test]
-#[ignore = "listed miss: bus8's receiver slews pass the 640 ps top of the grid (plan:grid-slew-envelope)"]
 fn bus8_is_annotated_and_adds_up() {
     reads_back(&bus("bus8"), false).unwrap_or_else(|error| panic!("{error:#}"));
 }

@@ -235,8 +235,8 @@ fn capacitance(rising: bool) {
     let window = stimulus::window(&ramp, 1.25, None).unwrap();
     let stop = window.stop;
     assert_values_are_the_products(&setup, !rising, &ramp, CAPACITANCE_SLEW, load, &window);
-    let title = format!("{CELL} pin A {edge}");
-    let deck = spice::CAPACITANCE.render(format!("capacitance {title}"), &product_values(&setup, title, rising, &ramp, load, &window)).unwrap();
+    let arc = characterise::arcs(0, setup.spec).expect("the inverter's arc").remove(0);
+    let (deck, _) = characterise::capacitance_deck(&setup, &arc, rising, CAPACITANCE_SLEW, load, &window).expect("the product's capacitance deck");
     let measures = run_product(&product.pool, deck);
     let figure = characterise::pin_capacitance(&measures, &ramp, stop, setup.vdd, rising, "capacitance").unwrap();
 

@@ -1,11 +1,9 @@
 //! The step rule at BUFx8's two mixed corners, where the input ramp and the output edge differ most.
 //!
-//! The characterisation's reference stage checks the fast and the slow corner of each arc. Here the two others
-//! are run: a 5 ps input into 368.6 fF, where the step is tied to the 6.25 ps input ramp over a window of
-//! about 2 ns, and a 640 ps input into 0.18 fF, where it is tied to an output edge of about 33 ps over an
-//! 800 ps ramp. Each runs at 0.05 ps as the reference, at the product's step (a fiftieth of the faster edge,
-//! which must hold 0.2 %), and at a step tied to the output edge alone, whose error and core-seconds are
-//! printed for the review table (`cargo test --release --test timestep_corners -- --nocapture`).
+//! A 5 ps input into 368.6 fF puts a 6.25 ps ramp in front of an output edge of about 450 ps, and a 2,560 ps
+//! input into 0.18 fF a 3.2 ns ramp in front of an edge of tens of picoseconds. Each runs at 0.05 ps as the
+//! reference and at the product's step, a fiftieth of the output edge, which must hold 0.2 %. Errors and
+//! core-seconds print with `cargo test --release --test timestep_corners -- --nocapture`.
 
 mod common;
 
@@ -34,18 +32,16 @@ fn corner(prepared: &Prepared, build: &std::path::Path, slew: f64, load: f64, st
     };
     let (reference, reference_seconds) = run(&long);
 
-    // The product's window from the reference's own output, and the same window with the step tied to the
-    // output edge alone.
-    let expected = Expected { slew_least: reference.1, delay_most: reference.0.max(0.0), slew_most: reference.1 };
+    // The product's window from the reference's own output
+    let expected = Expected { slew_least: reference.1, delay_least: reference.0, delay_most: reference.0.max(0.0), slew_most: reference.1 };
     let tied = stimulus::window(&ramp, per_slew, Some(&expected)).unwrap();
-    let output_only = Window { step: reference.1 * per_slew * stimulus::STEP_SHARE, stop };
+    assert!((tied.step - stimulus::tied_time(reference.1 * per_slew, reference.0) * stimulus::STEP_SHARE).abs() < 1e-20);
     let (product, product_seconds) = run(&Window { stop, ..tied });
-    let (alone, alone_seconds) = run(&output_only);
 
     let pct = |a: f64, b: f64| (a - b) / b * 100.0;
     eprintln!(
         "{CELL} rise at {:.4} ps, {:.4} fF: reference delay {:.4} ps, slew {:.4} ps ({reference_seconds:.2} core-s); \
-         product step {:.4} ps: {:+.4} %, {:+.4} % ({product_seconds:.2} core-s); output-only step {:.4} ps: {:+.4} %, {:+.4} % ({alone_seconds:.2} core-s)",
+         product step {:.4} ps: {:+.4} %, {:+.4} % ({product_seconds:.2} core-s)",
         slew * 1e12,
         load * 1e15,
         reference.0 * 1e12,
@@ -53,9 +49,6 @@ fn corner(prepared: &Prepared, build: &std::path::Path, slew: f64, load: f64, st
         tied.step * 1e12,
         pct(product.0, reference.0),
         pct(product.1, reference.1),
-        output_only.step * 1e12,
-        pct(alone.0, reference.0),
-        pct(alone.1, reference.1),
     );
     stimulus::check_reference(&format!("{CELL} at {slew:e} s, {load:e} F"), product, reference).unwrap();
 }
@@ -74,5 +67,5 @@ fn a_fast_input_into_the_heaviest_load_holds_at_the_tied_step() {
 #[test]
 fn a_slow_input_into_the_lightest_load_holds_at_the_tied_step() {
     let folder = tempfile::tempdir().unwrap();
-    corner(&prepared(folder.path()), folder.path(), 640e-12, 0.18e-15, 1e-9);
+    corner(&prepared(folder.path()), folder.path(), 2560e-12, 0.18e-15, 3.5e-9);
 }

@@ -5,9 +5,12 @@ use anyhow::{Result, bail};
 
 use crate::kit::rcx::Rules;
 
-/// Slew index: 5 ps to 640 ps, the slowest receiver-pin slew of the longest bus line.
+/// Slew index: √2 steps from 5 ps to 2,560 ps. The top covers the ramp that bus8's 200 µm of M3 hands on
+/// behind MAJIxp5 (1,281 ps grounded) and the longer ones of its opposite mode. Doubling above 640 ps, as first
+/// planned, left fall delays near their zero crossing (light loads, slow inputs) up to 0.2 ps off between the
+/// points after two rounds, against 0.05 ps allowed, and six arcs out of the library (review table O10).
 pub const SLEW_LEAST: f64 = 5e-12;
-pub const SLEW_MOST: f64 = 640e-12;
+pub const SLEW_MOST: f64 = 2560e-12;
 
 /// Loads lie on 0.72 fF × 2^(k/2), so that every point of the kit's own load indices is a grid point.
 pub const LOAD_ANCHOR: f64 = 0.72e-15;
@@ -16,9 +19,9 @@ pub const LOAD_ANCHOR: f64 = 0.72e-15;
 /// `check_floor` holds it there against the pin capacitances of every run.
 pub const LOAD_FLOOR: f64 = 0.18e-15;
 
-/// The longest bus line until the wires part sets it: 200 µm of M2 at minimum spacing, in odd mode.
+/// The longest bus line: 200 µm at minimum spacing in odd mode, on the heavier of the bus layers M2 and M3.
 pub const LONGEST_LINE_UM: f64 = 200.0;
-pub const LINE_PATTERN: &str = "Metal 2 OVER 1";
+pub const LINE_PATTERNS: [&str; 2] = ["Metal 2 OVER 1", "Metal 3 OVER 2"];
 
 /// The energy tables take every other point of the delay grid, and its last.
 pub const ENERGY_EVERY: usize = 2;
@@ -61,15 +64,19 @@ pub fn loads(envelope: f64, kit_top: f64) -> Result<Vec<f64>> {
 }
 
 /// The total capacitance of the longest line with both neighbours switching the other way: Cg + 4 Cc per µm
-/// at the pattern's least spacing.
+/// at the pattern's least spacing, on the heavier bus layer.
 pub fn envelope(rules: &Rules) -> Result<f64> {
-    let pattern = rules.pattern(LINE_PATTERN)?;
-    let nearest = pattern.rows.iter().min_by(|a, b| a.spacing.total_cmp(&b.spacing)).expect("a pattern has rows");
-    let per_um = nearest.ground + 4.0 * nearest.coupling;
-    if !(per_um > 0.0) {
-        bail!("{}: '{LINE_PATTERN}' at {} µm gives no capacitance", rules.path.display(), nearest.spacing);
+    let mut most: f64 = 0.0;
+    for name in LINE_PATTERNS {
+        let pattern = rules.pattern(name)?;
+        let nearest = pattern.rows.iter().min_by(|a, b| a.spacing.total_cmp(&b.spacing)).expect("a pattern has rows");
+        let per_um = nearest.ground + 4.0 * nearest.coupling;
+        if !(per_um > 0.0) {
+            bail!("{}: '{name}' at {} µm gives no capacitance", rules.path.display(), nearest.spacing);
+        }
+        most = most.max(per_um * LONGEST_LINE_UM);
     }
-    Ok(per_um * LONGEST_LINE_UM)
+    Ok(most)
 }
 
 /// Fails where the lightest load is above half of a receiver pin: a net of a short wire into one such pin
@@ -103,12 +110,15 @@ mod tests {
     #[test]
     fn the_slew_grid() {
         let grid = slews().unwrap();
-        assert_eq!(grid.len(), 15);
+        assert_eq!(grid.len(), 19);
         assert_eq!(grid[0], 5e-12);
         assert_eq!(grid[1], 7.071e-12);
         assert_eq!(grid[2], 10e-12);
         assert_eq!(grid[13], 452.5e-12);
         assert_eq!(grid[14], 640e-12);
+        assert_eq!(grid[15], 905.1e-12);
+        assert_eq!(grid[16], 1280e-12);
+        assert_eq!(grid[18], 2560e-12);
     }
 
     #[test]
@@ -138,12 +148,18 @@ mod tests {
 
     #[test]
     fn envelope_from_the_rules() {
-        let text = "Metal 2 OVER 1\nDIST count 2 width 0.018\n0.036 4e-05 3e-05 0.01\n0.018 8e-05 2e-05 0.01\nEND DIST\n";
-        let rules = Rules::parse(text, Path::new("r.rules")).unwrap();
-        // The least spacing's row: (0.02 + 4 × 0.08) fF/µm × 200 µm = 68 fF.
+        let m2 = "Metal 2 OVER 1\nDIST count 2 width 0.018\n0.036 4e-05 3e-05 0.01\n0.018 8e-05 2e-05 0.01\nEND DIST\n";
+        let m3 = "Metal 3 OVER 2\nDIST count 1 width 0.024\n0.024 9e-05 1e-05 0.01\nEND DIST\n";
+        // M2's least spacing: (0.02 + 4 × 0.08) fF/µm × 200 µm = 68 fF. M3's: (0.01 + 4 × 0.09) × 200 = 74 fF.
+        for text in [format!("{m2}{m3}"), format!("{m3}{m2}")] {
+            let rules = Rules::parse(&text, Path::new("r.rules")).unwrap();
+            assert!((envelope(&rules).unwrap() - 74e-15).abs() < 1e-24);
+        }
+        let lighter = m3.replace("9e-05", "7e-05");
+        let rules = Rules::parse(&format!("{lighter}{m2}"), Path::new("r.rules")).unwrap();
         assert!((envelope(&rules).unwrap() - 68e-15).abs() < 1e-24);
-        let rules = Rules::parse(&text.replace("Metal 2 OVER 1", "Metal 3 OVER 2"), Path::new("r.rules")).unwrap();
-        assert!(envelope(&rules).is_err());
+        assert!(envelope(&Rules::parse(m2, Path::new("r.rules")).unwrap()).is_err());
+        assert!(envelope(&Rules::parse(m3, Path::new("r.rules")).unwrap()).is_err());
     }
 
     #[test]

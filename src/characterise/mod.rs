@@ -469,7 +469,7 @@ impl Run<'_> {
                 };
                 let (setup, _, rise) = self.setup(points[at].edge);
                 let (delay, slew) = delay_and_slew(&measures, ramp, setup.header, setup.vdd, rise, &deck.name)?;
-                match stimulus::check_step(ramp, *per_slew, window.step, slew) {
+                match stimulus::check_step(*per_slew, window.step, (delay, slew)) {
                     Ok(()) => {
                         let energy = internal_energy(&measures, ramp, window.stop, points[at].load, setup.vdd, rise, &deck.name)?;
                         found[at] = Some(Measured { delay, slew, energy, window: *window })
@@ -607,8 +607,13 @@ fn grid_waves(run: &mut Run) -> Result<Vec<EdgeRun>> {
 /// What a deck whose step was too long is tied to when it runs again: its own measured output, a little
 /// faster, in a window no shorter than before.
 fn retied(before: Option<Expected>, delay: f64, slew: f64) -> Expected {
-    let before = before.unwrap_or(Expected { slew_least: slew, delay_most: delay.max(0.0), slew_most: slew });
-    Expected { slew_least: RERUN_MARGIN * slew, delay_most: before.delay_most.max(delay), slew_most: before.slew_most.max(slew) }
+    let before = before.unwrap_or(Expected { slew_least: slew, delay_least: delay, delay_most: delay.max(0.0), slew_most: slew });
+    Expected {
+        slew_least: RERUN_MARGIN * slew,
+        delay_least: RERUN_MARGIN * before.delay_least.min(delay),
+        delay_most: before.delay_most.max(delay),
+        slew_most: before.slew_most.max(slew),
+    }
 }
 
 /// How much delay and slew grow over one more step of the index: as over the last step, between 1 and the
@@ -660,39 +665,76 @@ fn refine_all(run: &mut Run, edge_runs: &mut [EdgeRun], count: usize) -> Result<
     Ok(())
 }
 
-/// The fastest and slowest corner of every edge again at REFERENCE_STEP, in the same window.
+/// The grid corners run again at REFERENCE_STEP: the fastest input into the lightest load, the slowest into
+/// the heaviest, and the fastest into the heaviest, where the step tied to the output is coarsest against the
+/// input ramp.
+pub fn reference_corners(slews: usize, loads: usize) -> [(usize, usize); 3] {
+    [(0, 0), (slews - 1, loads - 1), (0, loads - 1)]
+}
+
+/// The edge whose tied step is longest, the earlier where two are equal. A step that is no number is an error.
+pub fn coarsest(steps: &[(usize, f64)]) -> Result<Option<usize>> {
+    let mut found: Option<(usize, f64)> = None;
+    for &(edge, step) in steps {
+        if !(step > 0.0 && step.is_finite()) {
+            bail!("edge {edge} ran with a step of {step:e} s");
+        }
+        if found.is_none_or(|(_, longest)| step > longest) {
+            found = Some((edge, step));
+        }
+    }
+    Ok(found.map(|(edge, _)| edge))
+}
+
+/// The reference corners of each cell and output edge, in the same window as the tied run, on the cell's arc
+/// whose step at the fast-input heavy-load corner is longest.
 fn reference_check(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Reference>> {
     let mut decks = vec![];
     let mut edges = vec![];
     let mut found = vec![];
-    for (edge, edge_run) in edge_runs.iter().enumerate() {
-        let (setup, arc, rise) = run.setup(edge);
-        let base = &edge_run.base;
-        let last = (base.index_1.len() - 1, base.index_2.len() - 1);
-        for (i, j) in [(0, 0), last] {
-            let at = i * base.index_2.len() + j;
-            let tied = edge_run.windows[at];
-            let window = Window { step: stimulus::REFERENCE_STEP, stop: tied.stop };
-            let (slew, load) = (base.index_1[i], base.index_2[j]);
-            decks.push(delay_deck(setup, arc, rise, slew, load, &window)?);
-            edges.push(edge);
-            found.push(Reference {
-                arc: arc.name(setup),
-                edge: if rise { "rise" } else { "fall" },
-                slew,
-                load,
-                step: tied.step,
-                tied: (base.values[0][at], base.values[1][at]),
-                reference: (f64::NAN, f64::NAN),
-            });
+    for (c, setup) in run.setups.iter().enumerate() {
+        for output_rises in [true, false] {
+            let (slews, loads) = (setup.slews.len(), setup.loads.len());
+            // Row-major: the fastest slew's heaviest load
+            let heavy = loads - 1;
+            let steps: Vec<(usize, f64)> = (0..edge_runs.len())
+                .filter(|&edge| run.arcs[run.edges[edge].0].cell == c && run.edges[edge].1 == output_rises)
+                .map(|edge| (edge, edge_runs[edge].windows[heavy].step))
+                .collect();
+            let edge = coarsest(&steps)?.with_context(|| format!("{}: no arc to check the step on", setup.spec.name))?;
+            let (_, arc, rise) = run.setup(edge);
+            let base = &edge_runs[edge].base;
+            for (i, j) in reference_corners(slews, loads) {
+                let at = i * base.index_2.len() + j;
+                let tied = edge_runs[edge].windows[at];
+                let window = Window { step: stimulus::REFERENCE_STEP, stop: tied.stop };
+                let (slew, load) = (base.index_1[i], base.index_2[j]);
+                decks.push(delay_deck(setup, arc, rise, slew, load, &window)?);
+                edges.push(edge);
+                found.push(Reference {
+                    arc: arc.name(setup),
+                    edge: if rise { "rise" } else { "fall" },
+                    slew,
+                    load,
+                    step: tied.step,
+                    tied: (base.values[0][at], base.values[1][at]),
+                    reference: (f64::NAN, f64::NAN),
+                });
+            }
         }
     }
     let results = run.pool.run(&decks, "reference step")?;
+    let mut failures = vec![];
     for (((reference, measures), deck), &edge) in found.iter_mut().zip(&results).zip(&decks).zip(&edges) {
         let (setup, arc, rise) = run.setup(edge);
         let ramp = stimulus::ramp(setup.header, reference.slew, arc.input_rises(rise))?;
         reference.reference = delay_and_slew(measures, &ramp, setup.header, setup.vdd, rise, &deck.name)?;
-        stimulus::check_reference(&deck.name, reference.tied, reference.reference)?;
+        if let Err(error) = stimulus::check_reference(&deck.name, reference.tied, reference.reference) {
+            failures.push(format!("{error:#}"));
+        }
+    }
+    if !failures.is_empty() {
+        bail!("{} of {} reference decks miss:\n  {}", failures.len(), decks.len(), failures.join("\n  "));
     }
     Ok(found)
 }
@@ -724,57 +766,148 @@ fn pin_edge(run: &Run, cell: usize, pin: &str, rising: bool) -> Result<usize> {
         .with_context(|| format!("{}: no arc from {pin}", run.setups[cell].spec.name))
 }
 
-/// Charge over swing at each input pin, rising and falling, at CAPACITANCE_SLEW into the lightest load, in the
-/// window of the pin's first arc at that point.
+/// One deck of charge into an input pin: a pin-capacitance deck, or a receiver deck that also splits the charge
+/// at the threshold.
+#[derive(Debug, Clone, Copy)]
+struct ChargeJob {
+    edge: usize,
+    rising: bool,
+    slew: f64,
+    window: Window,
+    receiver: bool,
+}
+
+impl Run<'_> {
+    fn charge_deck(&self, job: &ChargeJob, window: &Window) -> Result<(Deck, Ramp)> {
+        let (setup, arc, _) = self.setup(job.edge);
+        let load = setup.loads[0];
+        if job.receiver {
+            receiver_deck(setup, arc, job.rising, job.slew, load, window)
+        } else {
+            capacitance_deck(setup, arc, job.rising, job.slew, load, window)
+        }
+    }
+
+    fn settled(&self, jobs: Vec<ChargeJob>, what: &str) -> Result<Vec<(Measures, Ramp, Window)>> {
+        let windows = jobs.iter().map(|job| job.window).collect();
+        run_settled(self.pool, windows, |at, window| self.charge_deck(&jobs[at], window), what)
+    }
+}
+
+/// Runs charge decks, doubling the time after the ramp of each deck whose input current has not settled, at
+/// most SETTLE_DOUBLINGS times. `render` gives the deck of a job in a window. Gives each deck's measures, ramp
+/// and the window it settled in.
+pub fn run_settled(
+    pool: &Pool,
+    mut windows: Vec<Window>,
+    render: impl Fn(usize, &Window) -> Result<(Deck, Ramp)>,
+    what: &str,
+) -> Result<Vec<(Measures, Ramp, Window)>> {
+    let mut found: Vec<Option<(Measures, Ramp, Window)>> = windows.iter().map(|_| None).collect();
+    for doubling in 0..=SETTLE_DOUBLINGS {
+        let open: Vec<usize> = (0..windows.len()).filter(|&at| found[at].is_none()).collect();
+        if open.is_empty() {
+            break;
+        }
+        let mut decks = vec![];
+        let mut ramps = vec![];
+        for &at in &open {
+            let (deck, ramp) = render(at, &windows[at])?;
+            decks.push(deck);
+            ramps.push(ramp);
+        }
+        let label = if doubling == 0 { what.to_string() } else { format!("{what}, window doubled {doubling} times") };
+        let results = pool.run(&decks, &label)?;
+        for ((&at, measures), (deck, ramp)) in open.iter().zip(results).zip(decks.iter().zip(ramps)) {
+            let window = windows[at];
+            if input_settled(&measures, &ramp, window.stop, &deck.name)? {
+                found[at] = Some((measures, ramp, window));
+            } else if doubling == SETTLE_DOUBLINGS {
+                bail!(
+                    "{}: the input current has not settled {:.0} ps after the ramp, after {SETTLE_DOUBLINGS} doublings of the window",
+                    deck.name,
+                    (window.stop - ramp.t_end) * 1e12
+                );
+            } else {
+                windows[at].stop = doubled(&ramp, window.stop);
+            }
+        }
+    }
+    found.into_iter().map(|m| m.context("a charge deck was never run")).collect()
+}
+
+/// The pin-capacitance deck of one pin edge at one slew, into `load` and in `window`, with its ramp.
+pub fn capacitance_deck(setup: &CellSetup, arc: &ArcPlan, rising: bool, slew: f64, load: f64, window: &Window) -> Result<(Deck, Ramp)> {
+    let ramp = stimulus::ramp(setup.header, slew, rising)?;
+    let title = format!("{} pin {} {}", setup.spec.name, arc.pin, if rising { "rising" } else { "falling" });
+    let mut values = setup.base(title.clone())?;
+    setup.edge(&mut values, arc, rising, &ramp, load, window);
+    values.insert("t_half", num(half_time(&ramp, window.stop)));
+    Ok((spice::CAPACITANCE.render(format!("capacitance {title}"), &values)?, ramp))
+}
+
+/// The share of an input's charge that may still flow in the second half of the time after its ramp, beyond
+/// the pin's standing current. BUFx8's input goes on drawing about 1 µA for tens of picoseconds after its
+/// output has settled, while its internal node moves, so the delay deck's window is too short for it.
+pub const SETTLE_SHARE: f64 = 1e-3;
+
+/// How often a charge deck's window may double before the characterisation stops.
+pub const SETTLE_DOUBLINGS: usize = 6;
+
+/// The middle of the time after the ramp.
+pub fn half_time(ramp: &Ramp, stop: f64) -> f64 {
+    ramp.t_end + (stop - ramp.t_end) / 2.0
+}
+
+/// The window with twice the time after the ramp, on a whole picosecond.
+pub fn doubled(ramp: &Ramp, stop: f64) -> f64 {
+    let stop = ramp.t_end + 2.0 * (stop - ramp.t_end);
+    (stop * 1e12 - 1e-6).ceil() / 1e12
+}
+
+/// Whether the input current of a charge deck has settled: the charge of the second half of the time after the
+/// ramp, less the standing current over it, within SETTLE_SHARE of the whole charge.
+pub fn input_settled(measures: &Measures, ramp: &Ramp, stop: f64, deck: &str) -> Result<bool> {
+    let read = |name: &str| measures.get(name).with_context(|| deck.to_string());
+    let (whole, half, standing) = (read("q_in")?, read("q_half")?, read("i_in_end")?);
+    let tail = whole - half - standing * (stop - half_time(ramp, stop));
+    if !(tail.is_finite() && whole.is_finite() && whole != 0.0) {
+        bail!("{deck}: the input takes {whole:e} C, {tail:e} C of it in the second half after the ramp");
+    }
+    Ok(tail.abs() <= SETTLE_SHARE * whole.abs())
+}
+
+/// Charge over swing at each input pin, rising and falling, at CAPACITANCE_SLEW into the lightest load. The
+/// window starts as that of the pin's first arc at that point and grows until the input current has settled.
 fn capacitances(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Vec<[f64; 2]>>> {
-    let mut decks = vec![];
-    let mut shapes = vec![];
+    let mut jobs = vec![];
+    let mut places = vec![];
     for (c, setup) in run.setups.iter().enumerate() {
         for (p, pin) in setup.spec.inputs.iter().enumerate() {
             for rising in [true, false] {
                 let edge = pin_edge(run, c, pin, rising)?;
-                let (_, arc, _) = run.setup(edge);
                 let base = &edge_runs[edge].base;
                 let i = base.index_1.iter().position(|&s| s == CAPACITANCE_SLEW).context("the capacitance slew is off the grid")?;
                 let window = edge_runs[edge].windows[i * base.index_2.len()];
-                let ramp = stimulus::ramp(setup.header, CAPACITANCE_SLEW, rising)?;
-                let title = format!("{} pin {pin} {}", setup.spec.name, if rising { "rising" } else { "falling" });
-                let mut values = setup.base(title.clone())?;
-                setup.edge(&mut values, arc, rising, &ramp, base.index_2[0], &window);
-                decks.push(spice::CAPACITANCE.render(format!("capacitance {title}"), &values)?);
-                shapes.push((c, p, rising, ramp, window.stop));
+                jobs.push(ChargeJob { edge, rising, slew: CAPACITANCE_SLEW, window, receiver: false });
+                places.push((c, p, rising));
             }
         }
     }
-    let results = run.pool.run(&decks, "pin capacitance")?;
+    let results = run.settled(jobs, "pin capacitance")?;
     let mut caps: Vec<Vec<[f64; 2]>> = run.setups.iter().map(|s| vec![[f64::NAN; 2]; s.spec.inputs.len()]).collect();
-    for ((c, p, rising, ramp, stop), (measures, deck)) in shapes.iter().zip(results.iter().zip(&decks)) {
-        caps[*c][*p][usize::from(!*rising)] = pin_capacitance(measures, ramp, *stop, run.setups[*c].vdd, *rising, &deck.name)?;
+    for ((c, p, rising), (measures, ramp, window)) in places.into_iter().zip(&results) {
+        let name = format!("capacitance {} pin {}", run.setups[c].spec.name, run.setups[c].spec.inputs[p]);
+        caps[c][p][usize::from(!rising)] = pin_capacitance(measures, ramp, window.stop, run.setups[c].vdd, rising, &name)?;
     }
     Ok(caps)
 }
 
 /// Receiver capacitance of each input pin at every slew of its first arc's grid, rising and falling, into the
-/// lightest load and in that arc's window, exactly as the pin capacitance decks run.
-/// The receiver tables reach past the grid's slews, to RECEIVER_SLEW_TOP on the same √2 steps, because a pin at
-/// the end of a long line sees slower edges than any cell input the grid serves (review table O6).
-pub const RECEIVER_SLEW_TOP: f64 = 2.56e-9;
-
-pub fn receiver_slews(grid: &[f64]) -> Vec<f64> {
-    let mut slews = grid.to_vec();
-    while let Some(&last) = slews.last() {
-        let next = (last * std::f64::consts::SQRT_2 * 1e16).round() / 1e16;
-        if next > RECEIVER_SLEW_TOP * (1.0 + 1e-9) {
-            break;
-        }
-        slews.push(next);
-    }
-    slews
-}
-
+/// lightest load, each window grown as the pin capacitance's is.
 fn receivers(run: &mut Run, edge_runs: &[EdgeRun], capacitance: &[Vec<[f64; 2]>]) -> Result<Vec<Vec<Receiver>>> {
-    let mut decks = vec![];
-    let mut shapes = vec![];
+    let mut jobs = vec![];
+    let mut places = vec![];
     let mut found = vec![];
     for (c, setup) in run.setups.iter().enumerate() {
         let mut pins = vec![];
@@ -782,56 +915,45 @@ fn receivers(run: &mut Run, edge_runs: &[EdgeRun], capacitance: &[Vec<[f64; 2]>]
             let mut slews: Option<&[f64]> = None;
             for rising in [true, false] {
                 let edge = pin_edge(run, c, pin, rising)?;
-                let (_, arc, _) = run.setup(edge);
                 let base = &edge_runs[edge].base;
                 match slews {
                     Some(known) if known != base.index_1.as_slice() => bail!("{}: the rising and falling arcs of {pin} have different slews", setup.spec.name),
                     _ => slews = Some(&base.index_1),
                 }
-                for (i, &slew) in receiver_slews(&base.index_1).iter().enumerate() {
-                    // Past the grid, the last grid slew's window is moved out by the longer ramp
-                    let last = base.index_1.len() - 1;
-                    let window = match edge_runs[edge].windows.get(i.min(last) * base.index_2.len()) {
-                        Some(window) if i <= last => *window,
-                        Some(window) => {
-                            let settle = window.stop - stimulus::ramp(setup.header, base.index_1[last], rising)?.t_end;
-                            Window { step: window.step, stop: stimulus::ramp(setup.header, slew, rising)?.t_end + settle }
-                        }
-                        None => bail!("{}: no window for the receiver decks of {pin}", setup.spec.name),
-                    };
-                    let (deck, ramp) = receiver_deck(setup, arc, rising, slew, base.index_2[0], &window)?;
-                    decks.push(deck);
-                    shapes.push((c, p, rising, i, ramp, window.stop));
+                for (i, &slew) in base.index_1.iter().enumerate() {
+                    let window = edge_runs[edge].windows[i * base.index_2.len()];
+                    jobs.push(ChargeJob { edge, rising, slew, window, receiver: true });
+                    places.push((c, p, rising, i));
                 }
             }
-            let slews = receiver_slews(slews.expect("two edges"));
+            let slews = slews.expect("two edges").to_vec();
             let empty = vec![f64::NAN; slews.len()];
             pins.push(Receiver { first_rise: empty.clone(), first_fall: empty.clone(), second_rise: empty.clone(), second_fall: empty, slews });
         }
         found.push(pins);
     }
 
-    let results = run.pool.run(&decks, "receiver capacitance")?;
-    for ((c, p, rising, i, ramp, stop), (measures, deck)) in shapes.iter().zip(results.iter().zip(&decks)) {
-        let setup = &run.setups[*c];
-        let (first, second) = first_and_second(measures, ramp, *stop, setup.vdd, *rising, &deck.name)?;
-        let receiver = &mut found[*c][*p];
-        if receiver.slews[*i] == CAPACITANCE_SLEW {
+    let results = run.settled(jobs, "receiver capacitance")?;
+    for ((c, p, rising, i), (measures, ramp, window)) in places.into_iter().zip(&results) {
+        let setup = &run.setups[c];
+        let name = format!("receiver {} pin {} at slew {:.4} ps", setup.spec.name, setup.spec.inputs[p], found[c][p].slews[i] * 1e12);
+        let (first, second) = first_and_second(measures, ramp, window.stop, setup.vdd, rising, &name)?;
+        let receiver = &mut found[c][p];
+        if receiver.slews[i] == CAPACITANCE_SLEW {
             let share = (ramp.t_mid - ramp.t_start) / ramp.length();
             let total = first * share + second * (1.0 - share);
-            let pin = capacitance[*c][*p][usize::from(!*rising)];
+            let pin = capacitance[c][p][usize::from(!rising)];
             if !((total - pin).abs() <= RECEIVER_AGREEMENT * pin) {
                 bail!(
-                    "{}: first {first:e} F and second {second:e} F weigh to {total:e} F, {:+.3} % off the pin capacitance {pin:e} F (limit {} %)",
-                    deck.name,
+                    "{name}: first {first:e} F and second {second:e} F weigh to {total:e} F, {:+.3} % off the pin capacitance {pin:e} F (limit {} %)",
                     (total - pin) / pin * 100.0,
                     RECEIVER_AGREEMENT * 100.0
                 );
             }
         }
-        let (first_slot, second_slot) = if *rising { (&mut receiver.first_rise, &mut receiver.second_rise) } else { (&mut receiver.first_fall, &mut receiver.second_fall) };
-        first_slot[*i] = first;
-        second_slot[*i] = second;
+        let (first_slot, second_slot) = if rising { (&mut receiver.first_rise, &mut receiver.second_rise) } else { (&mut receiver.first_fall, &mut receiver.second_fall) };
+        first_slot[i] = first;
+        second_slot[i] = second;
     }
     Ok(found)
 }
@@ -843,6 +965,7 @@ pub fn receiver_deck(setup: &CellSetup, arc: &ArcPlan, rising: bool, slew: f64, 
     let mut values = setup.base(title.clone())?;
     setup.edge(&mut values, arc, rising, &ramp, load, window);
     values.insert("t_mid", num(ramp.t_mid));
+    values.insert("t_half", num(half_time(&ramp, window.stop)));
     Ok((spice::RECEIVER.render(format!("receiver {title}"), &values)?, ramp))
 }
 
@@ -1044,15 +1167,43 @@ mod tests {
     use super::*;
 
     #[test]
-    fn receiver_slews_go_on_past_the_grid_in_steps_of_root_two() {
-        let grid: Vec<f64> = (0..15).map(|k| 5e-12 * 2f64.powf(k as f64 / 2.0)).collect();
-        let slews = receiver_slews(&grid);
-        assert_eq!(&slews[..15], grid.as_slice());
-        assert_eq!(slews.len(), 18);
-        assert!((slews[17] - 1810.19e-12).abs() < 0.01e-12, "{:e}", slews[17]);
-        assert!(slews.iter().all(|slew| *slew <= RECEIVER_SLEW_TOP));
-        // A grid that already ends at the top gains nothing
-        assert_eq!(receiver_slews(&[1e-12, RECEIVER_SLEW_TOP]).len(), 2);
+    fn the_fast_input_heavy_load_corner_is_among_the_references() {
+        let corners = reference_corners(17, 19);
+        assert_eq!(corners, [(0, 0), (16, 18), (0, 18)]);
+    }
+
+    #[test]
+    fn the_reference_arc_is_the_one_with_the_coarsest_step() {
+        assert_eq!(coarsest(&[(4, 1e-12), (7, 2e-12)]).unwrap(), Some(7));
+        assert_eq!(coarsest(&[(7, 2e-12), (4, 1e-12)]).unwrap(), Some(7));
+        assert_eq!(coarsest(&[(4, 2e-12), (7, 2e-12)]).unwrap(), Some(4));
+        assert_eq!(coarsest(&[]).unwrap(), None);
+        assert!(coarsest(&[(4, 1e-12), (7, f64::NAN)]).is_err());
+        assert!(coarsest(&[(4, 0.0)]).is_err());
+    }
+
+    #[test]
+    fn an_input_current_that_goes_on_is_caught() {
+        // 0.5 fC over a ramp ending at 22.5 ps and a window to 122.5 ps: the second half runs from 72.5 ps.
+        // 2 pA standing takes 0.1 aC over it; 0.5 aC more than that is the limit, 1e-3 of the whole.
+        let standing = 2e-12 * 50e-12;
+        let at = |tail: f64| measures(&[("q_in", -0.5e-15), ("q_half", -0.5e-15 + standing + tail), ("i_in_end", -2e-12)]);
+        assert!(input_settled(&at(0.499e-18), &RAMP, 122.5e-12, "d").unwrap());
+        assert!(!input_settled(&at(0.501e-18), &RAMP, 122.5e-12, "d").unwrap());
+        assert!(!input_settled(&at(-0.501e-18), &RAMP, 122.5e-12, "d").unwrap());
+        // A falling input's charge has the other sign
+        let falling = measures(&[("q_in", 0.5e-15), ("q_half", 0.5e-15 - 0.6e-18), ("i_in_end", 0.0)]);
+        assert!(!input_settled(&falling, &RAMP, 122.5e-12, "d").unwrap());
+        let error = input_settled(&measures(&[("q_in", -0.5e-15), ("i_in_end", 0.0)]), &RAMP, 122.5e-12, "deck y").unwrap_err();
+        assert!(format!("{error:#}").contains("deck y"), "{error:#}");
+        assert!(input_settled(&measures(&[("q_in", f64::NAN), ("q_half", 0.0), ("i_in_end", 0.0)]), &RAMP, 122.5e-12, "d").is_err());
+    }
+
+    #[test]
+    fn a_window_doubles_after_the_ramp() {
+        // The ramp ends at 22.5 ps: 50 ps after it become 100 ps, so the stop moves from 72.5 to 123 ps.
+        assert!((doubled(&RAMP, 72.5e-12) - 123e-12).abs() < 1e-24);
+        assert!((half_time(&RAMP, 72.5e-12) - 47.5e-12).abs() < 1e-24);
     }
 
     fn measures(pairs: &[(&str, f64)]) -> Measures {
@@ -1067,10 +1218,10 @@ mod tests {
         let ramp = Ramp { t_start: 10e-12, t_end: 60e-12, t_mid: 35e-12 };
         let first = Expected::from_below(30e-12, 40e-12, (1.0, 1.0));
         let step = stimulus::window(&ramp, 1.25, Some(&first)).unwrap().step;
-        let allowed = stimulus::check_step(&ramp, 1.25, step, 16e-12).unwrap_err();
+        let allowed = stimulus::check_step(1.25, step, (31e-12, 16e-12)).unwrap_err();
         let again = retied(Some(first), 31e-12, 16e-12);
         let window = stimulus::window(&ramp, 1.25, Some(&again)).unwrap();
-        assert!(stimulus::check_step(&ramp, 1.25, window.step, 16e-12).is_ok());
+        assert!(stimulus::check_step(1.25, window.step, (31e-12, 16e-12)).is_ok());
         assert!((window.step - RERUN_MARGIN * allowed).abs() < 1e-24, "{} against {allowed}", window.step);
         // The window does not shrink: the earlier 40 ps expectation still sets it.
         assert!(window.stop >= stimulus::window(&ramp, 1.25, Some(&first)).unwrap().stop);

@@ -9,10 +9,24 @@ use crate::liberty::Header;
 /// When the input ramp starts: long enough after the operating point for nothing to move.
 pub const T_START: f64 = 10e-12;
 
-/// The largest timestep as a share of the deck's faster edge. `.meas` reads a crossing on a straight line
-/// between time points, and ngspice's own error control does not see that error, so the step must be tied to
-/// the edges: a step as long as the input ramp moved INVx1's delay by -1.5 % at its slow corner.
+/// The largest timestep as a share of the output's expected edge, or of its delay where that is shorter.
+/// `.meas` reads a crossing on a straight line between time points, and ngspice's own error control does not
+/// see that error, so the step must be tied to what is measured: a step as long as the input ramp moved INVx1's
+/// delay by -1.5 % at its slow corner. The input ramp needs no share of its own, because its corners are
+/// breakpoints of the PWL source and ngspice steps finely through a fast ramp by itself.
 pub const STEP_SHARE: f64 = 1.0 / 50.0;
+
+/// The delay ties the step down to this share of the output edge. Behind a slow input the output can cross a
+/// third of its edge after the input (XOR2xp5 B at 2,560 ps into 92.16 fF: 470 ps against a 1,431 ps edge),
+/// and a step of a fiftieth of the edge put that delay 0.29 % off. Nearer zero, the delay's bound is absolute
+/// (0.05 ps between the points) and the edge governs.
+pub const DELAY_FLOOR: f64 = 0.25;
+
+/// The time a deck's step is a share of: the output edge, or the delay where that is shorter, down to
+/// DELAY_FLOOR of the edge.
+pub fn tied_time(edge: f64, delay: f64) -> f64 {
+    edge.min(delay.max(DELAY_FLOOR * edge))
+}
 
 /// The window ends this many output transitions (10–90 % times) after the later of the ramp's end and the
 /// output's crossing. An exponential tail is within 2 % of its rail 1.5 transitions after its crossing.
@@ -48,11 +62,12 @@ pub fn ramp(header: &Header, slew: f64, rising: bool) -> Result<Ramp> {
     Ok(Ramp { t_start: T_START, t_end: T_START + length, t_mid: T_START + share * length })
 }
 
-/// What a deck's output is expected to do, from measured neighbours: the least output slew the point can have
-/// (it sets the step) and the most delay and slew (they set the window). Slews are 10–90 % times.
+/// What a deck's output is expected to do, from measured neighbours: the least output slew and delay the point
+/// can have (they set the step) and the most delay and slew (they set the window). Slews are 10–90 % times.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Expected {
     pub slew_least: f64,
+    pub delay_least: f64,
     pub delay_most: f64,
     pub slew_most: f64,
 }
@@ -60,12 +75,13 @@ pub struct Expected {
 impl Expected {
     /// From a neighbour below in slew or load, whose delay and slew grow by `growth` to this point.
     pub fn from_below(delay: f64, slew: f64, growth: (f64, f64)) -> Expected {
-        Expected { slew_least: slew, delay_most: growth.0 * delay.max(0.0), slew_most: growth.1 * slew }
+        Expected { slew_least: slew, delay_least: delay, delay_most: growth.0 * delay.max(0.0), slew_most: growth.1 * slew }
     }
 
-    /// Inside a measured cell: the least slew at its lower corner, the most delay and slew at its upper.
+    /// Inside a measured cell: the least slew at its lower corner, the lesser delay of its two corners, the
+    /// most delay and slew at its upper.
     pub fn between(lower: (f64, f64), upper: (f64, f64)) -> Expected {
-        Expected { slew_least: lower.1, delay_most: upper.0.max(0.0), slew_most: upper.1 }
+        Expected { slew_least: lower.1, delay_least: lower.0.min(upper.0), delay_most: upper.0.max(0.0), slew_most: upper.1 }
     }
 }
 
@@ -77,31 +93,31 @@ pub struct Window {
     pub stop: f64,
 }
 
-/// A deck's largest step and window. Without an expectation only the input ramp ties the step, and the window
-/// is FIRST_WINDOW after the ramp; `check_step` then holds the step to the output that was measured.
+/// A deck's largest step and window. Without an expectation the input ramp stands in for the output, and
+/// the window is FIRST_WINDOW after the ramp; `check_step` then holds the step to the output that was measured.
 pub fn window(ramp: &Ramp, ramp_per_slew: f64, expected: Option<&Expected>) -> Result<Window> {
-    let (faster, stop) = match expected {
+    let (edge, stop) = match expected {
         Some(e) => {
-            let values = [e.slew_least, e.delay_most, e.slew_most];
+            let values = [e.slew_least, e.delay_least, e.delay_most, e.slew_most];
             if values.iter().any(|v| !v.is_finite()) || !(e.slew_least > 0.0 && e.slew_most >= e.slew_least) {
                 bail!("no output edge to tie the deck to: expected slews {:e} to {:e} s, delay {:e} s", e.slew_least, e.slew_most, e.delay_most);
             }
-            let out_least = e.slew_least * ramp_per_slew;
-            (ramp.length().min(out_least), ramp.t_end.max(ramp.t_mid + e.delay_most) + SETTLE_EDGES * e.slew_most)
+            (tied_time(e.slew_least * ramp_per_slew, e.delay_least), ramp.t_end.max(ramp.t_mid + e.delay_most) + SETTLE_EDGES * e.slew_most)
         }
         None => (ramp.length(), ramp.t_end + FIRST_WINDOW),
     };
-    if !(faster > 0.0 && faster.is_finite()) {
+    if !(edge > 0.0 && edge.is_finite()) {
         bail!("no edge to tie the deck to: the input ramp lasts {:e} s", ramp.length());
     }
     // ngspice 45 stopped with 'timestep too small' at the end of a 1.8304375 ns window with a 0.125 ps step,
     // and ran through at 1.831 ns, so the stop is rounded up to a whole picosecond.
-    Ok(Window { step: faster * STEP_SHARE, stop: (stop * 1e12 - 1e-6).ceil() / 1e12 })
+    Ok(Window { step: edge * STEP_SHARE, stop: (stop * 1e12 - 1e-6).ceil() / 1e12 })
 }
 
-/// The step that the measured output allows; an error where the step used was longer.
-pub fn check_step(ramp: &Ramp, ramp_per_slew: f64, step: f64, measured_slew: f64) -> Result<(), f64> {
-    let allowed = ramp.length().min(measured_slew * ramp_per_slew) * STEP_SHARE;
+/// The step that the measured delay and slew allow; an error where the step used was longer.
+pub fn check_step(ramp_per_slew: f64, step: f64, measured: (f64, f64)) -> Result<(), f64> {
+    let (delay, slew) = measured;
+    let allowed = tied_time(slew * ramp_per_slew, delay) * STEP_SHARE;
     if step > allowed * (1.0 + 1e-9) { Err(allowed) } else { Ok(()) }
 }
 
@@ -134,14 +150,34 @@ mod tests {
     const RAMP: Ramp = Ramp { t_start: 10e-12, t_end: 60e-12, t_mid: 35e-12 };
 
     #[test]
-    fn the_step_is_a_fiftieth_of_the_faster_edge() {
-        // A 40 ps output slew is a 50 ps edge, as long as the ramp: 1 ps. A 20 ps output: 25 ps, 0.5 ps.
-        let w = window(&RAMP, 1.25, Some(&Expected::from_below(30e-12, 40e-12, (1.0, 1.0)))).unwrap();
+    fn the_step_is_a_fiftieth_of_the_output_edge() {
+        // A 40 ps output slew is a 50 ps edge: 1 ps. A 20 ps output: 25 ps, 0.5 ps. Both delays are longer.
+        let w = window(&RAMP, 1.25, Some(&Expected::from_below(60e-12, 40e-12, (1.0, 1.0)))).unwrap();
         assert!((w.step - 1e-12).abs() < 1e-24, "{}", w.step);
         let w = window(&RAMP, 1.25, Some(&Expected::from_below(30e-12, 20e-12, (1.0, 1.0)))).unwrap();
         assert!((w.step - 0.5e-12).abs() < 1e-24, "{}", w.step);
         // Stop: the crossing at 35 + 30 = 65 ps is after the ramp's end, then three transitions of 20 ps: 125 ps.
         assert!((w.stop - 125e-12).abs() < 1e-24, "{}", w.stop);
+        // A 160 ps output behind the 50 ps ramp: 4 ps, four times what the ramp alone would allow.
+        let w = window(&RAMP, 1.25, Some(&Expected::from_below(300e-12, 160e-12, (1.0, 1.0)))).unwrap();
+        assert!((w.step - 4e-12).abs() < 1e-24, "{}", w.step);
+    }
+
+    #[test]
+    fn a_delay_shorter_than_the_edge_ties_the_step() {
+        // A 200 ps edge: a 100 ps delay gives 2 ps, a 250 ps delay leaves the edge's 4 ps.
+        assert!((tied_time(200e-12, 100e-12) - 100e-12).abs() < 1e-24);
+        assert!((tied_time(200e-12, 250e-12) - 200e-12).abs() < 1e-24);
+        // Down to a quarter of the edge: 49 ps and a negative delay both give 50 ps.
+        assert!((tied_time(200e-12, 49e-12) - 50e-12).abs() < 1e-24);
+        assert!((tied_time(200e-12, -3e-12) - 50e-12).abs() < 1e-24);
+        let w = window(&RAMP, 1.25, Some(&Expected::from_below(100e-12, 160e-12, (1.0, 1.0)))).unwrap();
+        assert!((w.step - 2e-12).abs() < 1e-24, "{}", w.step);
+        // Inside a cell the lesser corner delay counts
+        let inside = Expected::between((120e-12, 160e-12), (100e-12, 200e-12));
+        assert_eq!(inside.delay_least, 100e-12);
+        let inside = Expected::between((100e-12, 160e-12), (120e-12, 200e-12));
+        assert_eq!(inside.delay_least, 100e-12);
     }
 
     #[test]
@@ -164,10 +200,16 @@ mod tests {
 
     #[test]
     fn a_step_longer_than_the_measured_output_allows_is_caught() {
-        // 16 ps measured: a 20 ps edge allows 0.4 ps.
-        assert_eq!(check_step(&RAMP, 1.25, 0.4e-12, 16e-12), Ok(()));
-        let allowed = check_step(&RAMP, 1.25, 0.41e-12, 16e-12).unwrap_err();
+        // 16 ps measured with a longer delay: a 20 ps edge allows 0.4 ps.
+        assert_eq!(check_step(1.25, 0.4e-12, (30e-12, 16e-12)), Ok(()));
+        let allowed = check_step(1.25, 0.41e-12, (30e-12, 16e-12)).unwrap_err();
         assert!((allowed - 0.4e-12).abs() < 1e-24);
+        // 200 ps measured behind a 50 ps ramp: the output alone sets the 5 ps allowed.
+        assert_eq!(check_step(1.25, 5e-12, (300e-12, 200e-12)), Ok(()));
+        assert!(check_step(1.25, 5.01e-12, (300e-12, 200e-12)).is_err());
+        // The same edge with a 100 ps delay allows 2 ps
+        assert_eq!(check_step(1.25, 2e-12, (100e-12, 200e-12)), Ok(()));
+        assert!(check_step(1.25, 2.01e-12, (100e-12, 200e-12)).is_err());
     }
 
     #[test]

@@ -162,7 +162,7 @@ pub fn git(args: &[&str]) -> Result<String> {
 const LIMITS: &str = "signoff/rumble_couple.limits.toml";
 
 /// Minutes on 2 cores for the six cells from an empty cache (architecture §12).
-const BUDGET_MINUTES: f64 = 15.0;
+const BUDGET_MINUTES: f64 = 25.0;
 
 /// Writes OUT/signoff-CORNER.md and the reference-error histogram as text and SVG.
 pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {

@@ -16,20 +16,28 @@ submicron CMOS VLSI interconnects".
   `function`: one group for every state of the other inputs in which an input alone toggles the output,
   with `when`, the matching `sdf_cond` and its `timing_sense` (26 groups, XOR2 with one positive and one
   negative group per input). The side inputs are tied in every deck exactly as `when` states. The delay and
-  slew tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) lie on √2 lattices over the
-  range the calculator will meet: slews from 5 to 640 ps, loads from 0.18 fF (under half the smallest input
-  pin) to the longest bus line in odd mode (200 µm of M2, from the kit's OpenRCX patterns) or the kit's own
-  top load for the drive. Energy tables take every other point, from the supply current of the same delay
-  decks. Pin capacitances, the CCS `receiver_capacitance` of every input pin (the capacitance before and
-  after its threshold, by slew up to 1810 ps), the holding curves `steady_state_current_low`/`_high` of
-  every timing group (DC sweeps of the held output on an `iv_lut_template`), leakage of every input state,
-  `cell_leakage_power`, `area` from the kit LEF, `max_capacitance` and `max_transition` from the grid's
-  ends complete each cell. The header's units,
+  slew tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) span the range the calculator
+  will meet. Slews go in √2 steps from 5 to 640 ps and then double to 2,560 ps, past the slowest ramp that
+  bus8's 200 µm of M3 hands on. Loads go in √2 steps from 0.18 fF (under half the smallest input pin) to the
+  longest bus line in odd mode (200 µm of the heavier of M2 and M3, from the kit's OpenRCX patterns) or the
+  kit's own top load for the drive. Energy tables take every other point, from the supply current of the
+  same delay decks. Pin capacitances, the CCS `receiver_capacitance` of every input pin (the capacitance
+  before and after its threshold, at every slew of the grid), the holding curves
+  `steady_state_current_low`/`_high` of every timing group (DC sweeps of the held output on an
+  `iv_lut_template`), leakage of every input state, `cell_leakage_power`, `area` from the kit LEF,
+  `max_capacitance` and `max_transition` from the grid's ends complete each cell. The header's units,
   thresholds, derate, `nom_*`, operating conditions and voltage map are read from the kit's shipped tt NLDM
   Liberty and written unchanged; no table value comes from a shipped library.
-- Each deck's largest timestep is a fiftieth of the faster of its input ramp and its output edge, and its
-  window ends three output transitions after the edge, both taken from a neighbouring point already run. The
-  fast and slow corner of every arc are run again at a 0.05 ps step and must agree within 0.2 %.
+- Each deck's largest timestep is a fiftieth of its expected output edge, and its window ends three output
+  transitions after the edge, both taken from a neighbouring point already run. The input ramp's corners are
+  breakpoints of its PWL source, so ngspice steps through a fast ramp finely by itself. For each cell and
+  output edge, three grid corners are run again at a 0.05 ps step (the fastest input into the lightest
+  load, the slowest into the heaviest, and the fastest into the heaviest, where the step is coarsest against
+  the ramp) and must agree within 0.2 %.
+- The capacitance and receiver decks run until the input current has settled. Each window starts as the
+  delay deck's and doubles, at most six times, until the charge of the second half of the time after the
+  ramp, beyond the pin's standing current, is under 0.1 % of the whole. BUFx8's input draws current for
+  about 100 ps after its output has settled, while its internal node moves.
 - Between the grid points, ngspice runs at 24 cell middles per arc and edge (fixed seed) and the tables'
   bilinear interpolation must agree within 1 % or 0.05 ps. A cell that misses gains a point on the axis that
   bends, for at most two rounds. An arc that still misses leaves the library (its cell stays) and must stand

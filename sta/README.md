@@ -109,5 +109,4 @@ Liberty's time unit, so an SDF whose `TIMESCALE` disagrees with the library fail
 Note that OpenSTA counts every timing group of the Liberty as a cell arc, and the SDF annotates only
 the one the netlist's ties select. On a multi-input cell the other groups, and the arcs from tied
 pins, stay unannotated (43 of 60 cell arcs on mixed8). The test checks that each of them is false
-under the ties. On bus8 the run stops before any SDF is written, because the ramps at seven of the
-nine receiver pins are slower than the 640 ps that ends our tables.
+under the ties.
