@@ -12,4 +12,5 @@ pub mod prove;
 pub mod sdf;
 pub mod spef;
 pub mod spice;
+pub mod verilog;
 pub mod wire;

@@ -13,7 +13,7 @@ use rumble_couple::liberty::{self, writer};
 use rumble_couple::prove::report;
 use rumble_couple::spice::{Pool, PoolConfig, cache};
 use rumble_couple::wire::{self, Wiring};
-use rumble_couple::{bus, dcalc, spef};
+use rumble_couple::{bus, dcalc, sdf, spef};
 
 #[derive(Parser)]
 #[command(name = "rumble-couple", version, about = "A delay calculator with a crosstalk noise screen for coupled buses on ASAP7")]
@@ -110,9 +110,7 @@ fn main() {
         }
         Command::Bus { case, build } => run_bus(&case, &build),
         Command::Prove { what, points, write_points, liberty, build, jobs } => run_prove(&what, &points, write_points, &liberty, &build, jobs),
-        Command::Delay { liberty, verilog, spef, nets, out, sdf } => {
-            dcalc::run::run_with_sdf(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()).map(|text| print!("{text}"))
-        }
+        Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
@@ -304,6 +302,24 @@ fn run_bus(case_path: &Path, build: &Path) -> Result<()> {
         cache::write_atomic(&folder.join(format!("{}.{extension}", case.name)), text.as_bytes(), 0)?;
     }
     println!("{}: {} lines on {} ({}), {} µm, written to {}", case_path.display(), case.lines.len(), case.layer, serde_json::to_string(&case.model)?.trim_matches('"'), case.length, folder.display());
+    Ok(())
+}
+
+/// The calculator's tables, and the SDF of the same run where one is asked for. Nothing is written until every
+/// figure is in.
+fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -> Result<()> {
+    let calculated = dcalc::run::calculate_all(inputs, true)?;
+    let text = dcalc::run::table(&calculated.library, inputs, &calculated.results)?;
+    let delay_file = match sdf_path {
+        Some(path) => Some((path, sdf::of_run(inputs, &calculated)?)),
+        None => None,
+    };
+
+    dcalc::run::write_tables(out, &calculated.results, &text)?;
+    if let Some((path, sdf_text)) = delay_file {
+        cache::write_atomic(path, sdf_text.as_bytes(), 0)?;
+    }
+    print!("{text}");
     Ok(())
 }
 

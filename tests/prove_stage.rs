@@ -6,6 +6,7 @@ use std::path::Path;
 
 use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::prove::bound;
 use rumble_couple::prove::stage::{self, Load, Point};
 use rumble_couple::spice::{Pool, PoolConfig};
 use rumble_couple::wire::{self, Wiring};
@@ -17,13 +18,13 @@ fn root() -> &'static Path {
 #[test]
 fn the_ratio_is_against_five_percent_or_two_ps_and_the_worst_is_the_larger_in_either_order() {
     // 100 ps in ngspice: the bound is 5 ps; 20 ps in ngspice: the bound is 2 ps
-    assert!((stage::ratio(105.0005e-12, 100e-12) - 1.0001).abs() < 1e-9);
-    assert!((stage::ratio(94.9995e-12, 100e-12) - 1.0001).abs() < 1e-9);
-    assert!(stage::ratio(104.9995e-12, 100e-12) < 1.0);
-    assert!((stage::ratio(22.0002e-12, 20e-12) - 1.0001).abs() < 1e-9);
-    assert!(stage::ratio(21.9998e-12, 20e-12) < 1.0);
+    assert!((bound::ratio(105.0005e-12, 100e-12) - 1.0001).abs() < 1e-9);
+    assert!((bound::ratio(94.9995e-12, 100e-12) - 1.0001).abs() < 1e-9);
+    assert!(bound::ratio(104.9995e-12, 100e-12) < 1.0);
+    assert!((bound::ratio(22.0002e-12, 20e-12) - 1.0001).abs() < 1e-9);
+    assert!(bound::ratio(21.9998e-12, 20e-12) < 1.0);
 
-    let (just_over, just_under) = (stage::ratio(105.0005e-12, 100e-12), stage::ratio(104.9995e-12, 100e-12));
+    let (just_over, just_under) = (bound::ratio(105.0005e-12, 100e-12), bound::ratio(104.9995e-12, 100e-12));
     assert_eq!(stage::worst(&[just_under, just_over]).unwrap(), (1, just_over));
     assert_eq!(stage::worst(&[just_over, just_under]).unwrap(), (0, just_over));
     assert!(stage::worst(&[]).is_err());

@@ -4,8 +4,9 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{Context, Result, bail};
+use rumble_couple::dcalc::run::PORT_LOAD;
 use rumble_couple::liberty::function;
-use rumble_couple::sdf::{self, netlist::Netlist, netlist::tie_level};
+use rumble_couple::verilog::{Netlist, tie_level};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -57,7 +58,7 @@ fn read_sdf(written: &Written, sdf_path: &Path) -> Result<String> {
         .env("SDF_TOP", &written.name)
         .env("SDF_SPEF", written.folder.join(format!("{}.spef", written.name)))
         .env("SDF_FILE", sdf_path)
-        .env("SDF_PORT_LOAD", format!("{}", sdf::PORT_LOAD * 1e15))
+        .env("SDF_PORT_LOAD", format!("{}", PORT_LOAD * 1e15))
         .output()
         .context("sta is not on PATH")?;
     let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));

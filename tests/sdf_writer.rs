@@ -3,8 +3,8 @@
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
+use rumble_couple::dcalc::run::PORT_LOAD;
 use rumble_couple::liberty::model::TimingLibrary;
-use rumble_couple::sdf;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -102,7 +102,7 @@ fn the_sdf_holds_the_calculator_figures_and_is_the_same_each_run() {
         let (rise, fall) = line_values(block, "(IOPATH A Y");
         let written = if rising { fall } else { rise };
         let arc = library.arc("INVx1_ASAP7_75t_R", "A", "Y", None).unwrap();
-        let wanted = arc.delay(!rising, number(row, "ramp_slew_ps") * 1e-12, sdf::PORT_LOAD).unwrap() * 1e12;
+        let wanted = arc.delay(!rising, number(row, "ramp_slew_ps") * 1e-12, PORT_LOAD).unwrap() * 1e12;
         assert!((written - wanted).abs() < 2e-3, "{receiver}: IOPATH {written} against the table's {wanted}");
     }
 }

@@ -9,6 +9,7 @@ use rumble_couple::dcalc::{self, run};
 use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::net::RcNetwork;
+use rumble_couple::prove::bound;
 use rumble_couple::prove::stage::{self, Point};
 use rumble_couple::spef;
 use rumble_couple::spice::Deck;
@@ -85,8 +86,8 @@ fn at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed() {
     let ngspice = (found.get("t_lower_0").unwrap() - found.get("t_upper_0").unwrap()).abs();
     let (ours, thevenin) = both(&point, folder.path());
     println!("p262 receiver slew: ngspice {:.3} ps, current source {:.3} ps, Thevenin {:.3} ps", ngspice * 1e12, ours[0].2 * 1e12, thevenin[0].2 * 1e12);
-    assert!(stage::ratio(ours[0].2, ngspice) < 1.0);
-    assert!(stage::ratio(thevenin[0].2, ngspice) > 1.0);
+    assert!(bound::ratio(ours[0].2, ngspice) < 1.0);
+    assert!(bound::ratio(thevenin[0].2, ngspice) > 1.0);
 }
 
 #[test]
@@ -110,7 +111,7 @@ fn at_p168_the_first_receiver_capacitance_stands_for_the_receivers() {
         );
         // The first capacitance stands for the real receivers to the threshold; the single one does not
         assert!(((at(1) - at(0)) / at(0)).abs() < 0.01);
-        assert!(stage::ratio(at(2), at(0)) > 1.0);
-        assert!(stage::ratio(*delay, at(0)) < 1.0);
+        assert!(bound::ratio(at(2), at(0)) > 1.0);
+        assert!(bound::ratio(*delay, at(0)) < 1.0);
     }
 }

@@ -10,8 +10,8 @@ use crate::liberty::Sense;
 use crate::liberty::function;
 use crate::liberty::model::{Direction, LibraryHeader, TimingArc, TimingLibrary};
 use crate::net::RcNetwork;
-use crate::sdf::{self, netlist::Netlist, netlist::tie_level};
 use crate::spef::{self, Spef};
+use crate::verilog::{Netlist, tie_level};
 
 use super::{ArcTables, Stage, Thresholds};
 
@@ -192,14 +192,14 @@ pub fn calculate(inputs: &Inputs, progress: bool) -> Result<(TimingLibrary, Vec<
 }
 
 /// A calculator run with the inputs it read.
-struct Calculated {
-    library: TimingLibrary,
-    nets: NetsFile,
-    parasitics: Spef,
-    results: Vec<NetResult>,
+pub struct Calculated {
+    pub library: TimingLibrary,
+    pub nets: NetsFile,
+    pub parasitics: Spef,
+    pub results: Vec<NetResult>,
 }
 
-fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
+pub fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
     let library = TimingLibrary::read(&inputs.libraries)?;
     let nets = NetsFile::read(&inputs.nets)?;
     check_netlist(&inputs.verilog, &nets)?;
@@ -220,7 +220,18 @@ fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
     Ok(Calculated { library, nets, parasitics, results })
 }
 
-/// A receiver's own arc into its output port, timed at the pin's equivalent ramp and `sdf::PORT_LOAD`.
+/// The load on every output port, F, both when a receiver's own arc is timed and in sta/read_sdf.tcl. It is
+/// the first load index of the project's Liberty tables, the nearest table point to a port with no wire.
+pub const PORT_LOAD: f64 = 0.18e-15;
+
+/// Delays to the rising and falling edge at the arc's end, s.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Edges {
+    pub rise: f64,
+    pub fall: f64,
+}
+
+/// A receiver's own arc into its output port, timed at the pin's equivalent ramp and `PORT_LOAD`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ReceiverArc {
     pub instance: String,
@@ -230,7 +241,7 @@ pub struct ReceiverArc {
     /// The tied side state in SDF spelling; None for a cell of one input or an arc the library times without `when`.
     pub sdf_cond: Option<String>,
     /// Delays to the output's rising and falling edge, s.
-    pub delay: sdf::Edges,
+    pub delay: Edges,
 }
 
 /// Each receiver's arc from its pin on the line to its output, under the state its side inputs are tied to.
@@ -274,7 +285,7 @@ fn receiver_arc(library: &TimingLibrary, netlist: &Netlist, net: &str, receiver:
 
     // Each output edge from the input edge that makes it
     let name = format!("{instance}:{pin}");
-    let mut delay = sdf::Edges { rise: 0.0, fall: 0.0 };
+    let mut delay = Edges { rise: 0.0, fall: 0.0 };
     for output_rising in [true, false] {
         let input_rising = output_rising == (state.sense == Sense::Positive);
         let result = results.iter().find(|result| result.net == net && result.rising == input_rising).with_context(|| format!("net {net}: no result"))?;
@@ -285,7 +296,7 @@ fn receiver_arc(library: &TimingLibrary, netlist: &Netlist, net: &str, receiver:
         if !(ramp >= least && ramp <= most) {
             bail!("the {edge} ramp at {name} has a slew of {:.3} ps, outside the {:.3} to {:.3} ps of {arc}", ramp * 1e12, least * 1e12, most * 1e12);
         }
-        let value = arc.delay(output_rising, ramp, sdf::PORT_LOAD).with_context(|| format!("{name} {edge}"))?;
+        let value = arc.delay(output_rising, ramp, PORT_LOAD).with_context(|| format!("{name} {edge}"))?;
         if output_rising {
             delay.rise = value;
         } else {
@@ -376,34 +387,9 @@ pub fn table(library: &TimingLibrary, inputs: &Inputs, results: &[NetResult]) ->
     Ok(text)
 }
 
-/// Runs the calculator and writes OUT/delay.csv and OUT/delay.txt once every net is done.
-pub fn run(inputs: &Inputs, out: &Path) -> Result<String> {
-    run_with_sdf(inputs, out, None)
-}
-
-/// As `run`, and the SDF of every arc where `sdf` names a file. Nothing is written until every figure is in.
-pub fn run_with_sdf(inputs: &Inputs, out: &Path, sdf: Option<&Path>) -> Result<String> {
-    let calculated = calculate_all(inputs, true)?;
-    let text = table(&calculated.library, inputs, &calculated.results)?;
-    let delay_file = match sdf {
-        Some(path) => Some((path, sdf_text(inputs, &calculated)?)),
-        None => None,
-    };
-
+/// Writes OUT/delay.csv and OUT/delay.txt of a finished run.
+pub fn write_tables(out: &Path, results: &[NetResult], text: &str) -> Result<()> {
     std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
-    crate::spice::cache::write_atomic(&out.join("delay.csv"), csv(&calculated.results).as_bytes(), 0)?;
-    crate::spice::cache::write_atomic(&out.join("delay.txt"), text.as_bytes(), 0)?;
-    if let Some((path, sdf_text)) = delay_file {
-        crate::spice::cache::write_atomic(path, sdf_text.as_bytes(), 0)?;
-    }
-    Ok(text)
-}
-
-fn sdf_text(inputs: &Inputs, calculated: &Calculated) -> Result<String> {
-    let netlist = Netlist::read(&inputs.verilog)?;
-    let receivers = receiver_arcs(&calculated.library, &calculated.nets, &netlist, &calculated.results);
-    let receivers = receivers.with_context(|| format!("the SDF of {}", inputs.nets.display()))?;
-    let timescale = calculated.library.libraries[0].time_unit;
-    let file = sdf::from_results(&calculated.nets, &netlist, &calculated.parasitics, timescale, &calculated.results, &receivers)?;
-    sdf::write(&file)
+    crate::spice::cache::write_atomic(&out.join("delay.csv"), csv(results).as_bytes(), 0)?;
+    crate::spice::cache::write_atomic(&out.join("delay.txt"), text.as_bytes(), 0)
 }

@@ -1,3 +1,4 @@
+pub mod bound;
 pub mod histogram;
 pub mod opensta;
 pub mod report;

@@ -8,6 +8,7 @@ use std::process::Command;
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 
+use super::bound::{BOUND_PCT, BOUND_PS, ratio};
 use super::histogram::median;
 use crate::bus::{NetEntry, NetsFile};
 
@@ -15,8 +16,6 @@ use crate::bus::{NetEntry, NetsFile};
 /// and falls back to dmp_ceff_elmore on an NLDM Liberty such as ours, and that dmp_ceff_two_pole gives no
 /// arrival through a 0 Ω net (a lumped-C line).
 pub const CALCULATORS: [&str; 4] = ["dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima"];
-
-pub use super::stage::{BOUND_PCT, BOUND_PS};
 
 const SCRIPT: &str = include_str!("../../sta/stage_points.tcl");
 
@@ -270,11 +269,6 @@ impl CalculatorRow {
     }
 }
 
-/// |error| over the larger of 5 % of ngspice and 2 ps.
-pub fn error_ratio(found: f64, reference: f64) -> f64 {
-    super::stage::ratio(found, reference)
-}
-
 /// The largest ratio and where it is; the first of equal ones.
 pub fn worst<'a>(ratios: impl IntoIterator<Item = (&'a str, f64)>) -> Result<(String, f64)> {
     let mut found: Option<(&str, f64)> = None;
@@ -333,8 +327,8 @@ pub fn side_by_side(reference: &[(String, String, f64, f64)], figures: &[OpenSta
             found.push(*figure);
         }
         let places: Vec<String> = reference.iter().map(|(point, receiver, _, _)| format!("{point} {receiver}")).collect();
-        let delay_ratios: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, delay, _))| error_ratio(figure.delay, *delay)).collect();
-        let slew_ratios: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, _, slew))| error_ratio(figure.slew, *slew)).collect();
+        let delay_ratios: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, delay, _))| ratio(figure.delay, *delay)).collect();
+        let slew_ratios: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, _, slew))| ratio(figure.slew, *slew)).collect();
         let delay_pct: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, delay, _))| ((figure.delay - delay) / delay * 100.0).abs()).collect();
         let slew_pct: Vec<f64> = found.iter().zip(reference).map(|(figure, (_, _, _, slew))| ((figure.slew - slew) / slew * 100.0).abs()).collect();
         let (worst_delay_point, worst_delay_ratio) = worst(places.iter().map(String::as_str).zip(delay_ratios))?;

@@ -7,6 +7,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
+use super::bound::ratio;
 use crate::bus::{self, Case, NetsFile};
 use crate::characterise::refine::Draw;
 use crate::characterise::{self, ArcPlan, CellSetup, stimulus};
@@ -17,9 +18,6 @@ use crate::spef;
 use crate::spice::{self, Deck, Pool, cache};
 use crate::wire::FittedLayer;
 
-/// The proof's bound on each point: max(5 % of ngspice, 2 ps).
-pub const BOUND_PCT: f64 = 5.0;
-pub const BOUND_PS: f64 = 2.0;
 /// Points per arc and output edge.
 pub const PER_ARC_EDGE: usize = 6;
 pub const SEED: u64 = 0x5747_4745;
@@ -312,11 +310,6 @@ pub struct Compared {
     pub ngspice_slew: f64,
     pub delay: f64,
     pub slew: f64,
-}
-
-/// |error| over max(5 % of ngspice, 2 ps).
-pub fn ratio(found: f64, reference: f64) -> f64 {
-    (found - reference).abs() / (BOUND_PCT / 100.0 * reference.abs()).max(BOUND_PS * 1e-12)
 }
 
 /// The worst of a list by ratio, with its index; an empty list or a non-finite ratio is an error.

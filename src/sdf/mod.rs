@@ -1,29 +1,16 @@
 //! SDF 3.0 (IEEE 1497) of the calculator's delays, for OpenSTA's read_sdf.
 
-pub mod netlist;
-
 use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
 use crate::bus::NetsFile;
-use crate::dcalc::run::{NetResult, ReceiverArc};
+use crate::dcalc::run::{self, Calculated, Edges, Inputs, NetResult, ReceiverArc};
 use crate::spef::Spef;
-use netlist::Netlist;
-
-/// The load on every output port, F, both when a receiver's own arc is timed and in sta/read_sdf.tcl. It is
-/// the first load index of the project's Liberty tables, the nearest table point to a port with no wire.
-pub const PORT_LOAD: f64 = 0.18e-15;
+use crate::verilog::Netlist;
 
 /// The run's date is left out, so that the same inputs always give the same file.
 pub const DATE: &str = "not recorded";
-
-/// Delays to the rising and falling edge at the arc's end, s.
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct Edges {
-    pub rise: f64,
-    pub fall: f64,
-}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct IoPath {
@@ -77,6 +64,16 @@ impl DelayFile {
         cell.paths.push(path);
         Ok(())
     }
+}
+
+/// The SDF text of a calculator run, with each receiver's own arc timed under the netlist's ties.
+pub fn of_run(inputs: &Inputs, calculated: &Calculated) -> Result<String> {
+    let netlist = Netlist::read(&inputs.verilog)?;
+    let receivers = run::receiver_arcs(&calculated.library, &calculated.nets, &netlist, &calculated.results);
+    let receivers = receivers.with_context(|| format!("the SDF of {}", inputs.nets.display()))?;
+    let timescale = calculated.library.libraries[0].time_unit;
+    let file = from_results(&calculated.nets, &netlist, &calculated.parasitics, timescale, &calculated.results, &receivers)?;
+    write(&file)
 }
 
 /// The delay file of a calculator run: each driver's arc with its condition, each receiver's own arc into its

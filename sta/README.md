@@ -87,7 +87,7 @@ interconnect in the top cell:
 Rise and fall are the edges at the end of the arc, as SDF defines them, so the rise of an inverting
 driver comes from its falling input. Each triple holds the grounded value as min, typ and max, in the
 Liberty's time unit (`TIMESCALE 1ps` for our library). The receivers are timed with a load of 0.18 fF
-(`sdf::PORT_LOAD`, the first load index of our tables) on their output ports, and a ramp slew outside
+(`dcalc::run::PORT_LOAD`, the first load index of our tables) on their output ports, and a ramp slew outside
 the receiver's table stops the run with the pin named rather than clamping it. `COND` is written as
 `A2 & ~B1 & B2`, which OpenSTA matches to the Liberty's `sdf_cond` ignoring blanks.
 
@@ -99,7 +99,7 @@ annotate and one path per output and edge:
         SDF_SPEF=build/bus/bus5/bus5.spef SDF_FILE=build/bus5.sdf SDF_PORT_LOAD=0.18 \
         sta -no_init -exit sta/read_sdf.tcl
 
-`SDF_PORT_LOAD` is in the library's capacitance unit and must equal `sdf::PORT_LOAD`, as
+`SDF_PORT_LOAD` is in the library's capacitance unit and must equal `dcalc::run::PORT_LOAD`, as
 tests/sdf_opensta.rs passes it. That test runs the script on bus2, bus5 and bus8 and on
 tests/cases/sdf/mixed8.toml, which has the cells and side states of bus8 on 40 µm lines. It fails on
 any warning or error, on an arc that can switch but is not annotated, and on a path whose arrival at
