@@ -1,23 +1,31 @@
-//! The calculator on every net of the 8-line bus, one core, beside ngspice on the same networks.
+//! The calculator on every net of the 8-line bus, one core, beside ngspice and OpenSTA on the same nets.
 
 use std::path::Path;
-use std::process::Command;
 use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
-use rumble_couple::bus::{self, Case};
+use rumble_couple::bus::{self, Case, NetsFile};
+use rumble_couple::characterise;
 use rumble_couple::dcalc::run::{self, Inputs};
 use rumble_couple::dcalc::{NETWORK_STEPS, check};
+use rumble_couple::kit::{Corner, Kit, catalogue};
+use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::prove::report::git;
+use rumble_couple::prove::speed::{self, BusFiles, OPENSTA_CALCULATORS};
 use rumble_couple::spef::{self, Units};
 use rumble_couple::wire::{self, Wiring};
 
-/// Calculator runs timed; the least counts.
+/// Runs of the calculator and of OpenSTA; the least counts.
 const REPEATS: usize = 5;
+/// Runs of each set of ngspice decks; the least counts.
+const SPICE_REPEATS: usize = 3;
 
 fn main() -> Result<()> {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let folder = root.join("build/bench/delay_bus8");
     std::fs::create_dir_all(&folder)?;
+    let load = std::fs::read_to_string("/proc/loadavg").context("the load average")?;
+    let load = load.split_whitespace().next().context("an empty /proc/loadavg")?.to_string();
 
     // The bus as `rumble-couple bus` writes it
     let case_path = root.join("tests/cases/bus/bus8.toml");
@@ -34,22 +42,52 @@ fn main() -> Result<()> {
     std::fs::write(&inputs.nets, &written.nets)?;
     spef::write_file(&inputs.spef, &written.spef, Units::OWN)?;
 
-    // The calculator, Liberty read included
-    let mut best = f64::INFINITY;
+    // The calculator on inputs already read
+    let library = TimingLibrary::read(&inputs.libraries)?;
+    let nets = NetsFile::read(&inputs.nets)?;
+    let parasitics = spef::read(&inputs.spef)?;
+    let mut alone = vec![];
+    let mut edges = 0;
+    for _ in 0..REPEATS {
+        edges = 0;
+        let started = Instant::now();
+        for entry in &nets.nets {
+            let net = parasitics.net(&entry.name).with_context(|| format!("net {} of the SPEF", entry.name))?;
+            for rising in [true, false] {
+                std::hint::black_box(run::net_stage(&library, net, entry, rising)?);
+                edges += 1;
+            }
+        }
+        alone.push(started.elapsed().as_secs_f64());
+    }
+
+    // The calculator with its reading of the Liberty, SPEF, netlist and nets file
+    let mut whole = vec![];
     let mut results = vec![];
     for _ in 0..REPEATS {
         let started = Instant::now();
-        let (library, found) = run::calculate(&inputs, false)?;
-        best = best.min(started.elapsed().as_secs_f64());
-        results = found.into_iter().map(|result| (result, library.header(&case.lines[0].driver.cell).cloned())).collect();
+        results = run::calculate(&inputs, false)?.1;
+        whole.push(started.elapsed().as_secs_f64());
     }
 
-    // ngspice on each net and edge: the same driver into the same network, at the calculator's step count
-    let parasitics = spef::read(&inputs.spef)?;
-    let nets = bus::NetsFile::read(&inputs.nets)?;
-    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
-    let mut ngspice = 0.0;
-    for (result, _) in &results {
+    // ngspice with the kit's cells, one process at a time on an empty cache
+    let kit = Kit::from_env()?;
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, &folder, Corner::Tt, &cells)?;
+    let setups = prepared.setups()?;
+    let decks = speed::bus_decks(&case, &layer, &setups)?;
+    if decks.len() != edges {
+        bail!("{} kit-cell decks for {edges} net edges", decks.len());
+    }
+    let osdi = kit.osdi_file()?.to_path_buf();
+    let mut kit_cells = vec![];
+    for repeat in 0..SPICE_REPEATS {
+        kit_cells.push(speed::pool_seconds(&decks, &folder.join(format!("ngspice/{repeat}")), &osdi, "ngspice")?);
+    }
+
+    // ngspice on the calculator's own linear network: the same driver model, at the calculator's step count
+    let mut linear_decks = vec![];
+    for result in &results {
         let entry = nets.nets.iter().find(|entry| entry.name == result.net).context("a net of the results")?;
         let caps = run::pin_caps(&library, entry, result.rising)?;
         let driver = result.stage.ceff.driver;
@@ -65,29 +103,65 @@ fn main() -> Result<()> {
         };
         let path = folder.join(format!("{}_{}.sp", result.net, if result.rising { "rise" } else { "fall" }));
         std::fs::write(&path, &deck.text)?;
-        let started = Instant::now();
-        let output = Command::new("ngspice").arg("-b").arg(&path).env("OMP_NUM_THREADS", "1").current_dir(&folder).output().context("ngspice on PATH")?;
-        ngspice += started.elapsed().as_secs_f64();
-        let log = String::from_utf8_lossy(&output.stdout);
-        if !output.status.success() || !log.contains("t_mid_0") {
-            bail!("ngspice failed on {}: {}", path.display(), String::from_utf8_lossy(&output.stderr));
+        linear_decks.push((path, deck.measures));
+    }
+    let mut linear = vec![];
+    for _ in 0..SPICE_REPEATS {
+        let mut seconds = 0.0;
+        for (path, measures) in &linear_decks {
+            seconds += speed::batch_seconds("ngspice", path, measures, &folder)?;
         }
+        linear.push(seconds);
     }
 
-    let figures = format!(
-        "nets = {}\ntransients = {}\ncalculator_seconds = {best:.4}\nngspice_seconds = {ngspice:.4}\nspeedup = {:.1}\n",
-        results.len() / 2,
-        results.len(),
-        ngspice / best
-    );
-    print!("{figures}");
-    let commit = rumble_couple::prove::report::git(&["rev-parse", "HEAD"])?;
+    // OpenSTA, a fresh process for every repeat
+    let files = BusFiles::new(&inputs)?;
+    let mut opensta = vec![];
+    for calculator in OPENSTA_CALCULATORS {
+        let mut seconds = vec![];
+        for repeat in 0..REPEATS {
+            let log = folder.join(format!("opensta/{calculator}.{repeat}.log"));
+            seconds.push(speed::opensta_seconds(Path::new("sta"), &files, calculator, &log)?);
+        }
+        opensta.push((format!("OpenSTA {calculator}"), speed::least(&seconds)?));
+    }
+
+    let mut rows = vec![
+        ("calculator".to_string(), speed::least(&alone)?),
+        ("calculator with its inputs read".to_string(), speed::least(&whole)?),
+        ("ngspice with the kit's cells".to_string(), speed::least(&kit_cells)?),
+        ("ngspice on the linear network".to_string(), speed::least(&linear)?),
+    ];
+    rows.extend(opensta);
+    let table = speed::table(&rows)?;
+    print!("{table}");
+
+    let commit = git(&["rev-parse", "HEAD"])?;
+    let dirty = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let cores = std::thread::available_parallelism().map(|n| n.get()).context("the count of cores")?;
     let report = format!(
-        "# Calculator speed on bus8\n\nWritten by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit {commit}. The calculator \
-         times every net of tests/cases/bus/bus8.toml at both output edges on one core, Liberty and SPEF reading \
-         included, and the least of {REPEATS} runs counts. ngspice runs the same Thevenin driver into the same \
-         network, couplings grounded, at the calculator's {NETWORK_STEPS} steps, one deck at a time on one \
-         thread.\n\n```\n{figures}```\n"
+        "# Calculator speed on bus8\n\n\
+         Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit {commit}{}, on a machine of {cores} cores \
+         whose load average was {load} when the bench started. Every run is on one core, one after the other. The calculator \
+         times the {} nets of tests/cases/bus/bus8.toml at both output edges ({edges} net edges), couplings grounded, and \
+         each of the others times the same {edges} net edges.\n\n\
+         {table}\n\
+         The calculator row is the delay calculation alone, from the Liberty, SPEF and nets file already read. The row below \
+         it reads them as well, as `rumble-couple delay` does. Both are the least of {REPEATS} runs.\n\n\
+         ngspice with the kit's cells runs the stage deck of the stage proof (decks/stage.sp) once for every net and edge. The \
+         kit cell of the line's driver drives the line's RC ladder, built from the bus description, into the kit cells of its \
+         receivers with their side inputs tied. As in the stage proof, each deck's step is a fiftieth of its input ramp, at most \
+         1 ps, and its window reaches ten time constants of a 10 kΩ driver into the whole line. The figure is the sum \
+         of the wall times of the ngspice processes, each on one thread and with an empty cache, and it is the least of \
+         {SPICE_REPEATS} runs. ngspice on the linear network runs the calculator's own driver model (the switched current \
+         source, or the Thevenin ramp) into the same network at the calculator's {NETWORK_STEPS} steps, and shows the ratio \
+         of the network solver alone. It is also the least of {SPICE_REPEATS} runs.\n\n\
+         OpenSTA runs sta/time_bus.tcl on the same Liberty and SPEF, in a fresh process for every run, with one thread. Tcl's \
+         `clock microseconds` around `sta::find_delays` gives the delay calculation alone, without reading the inputs. \
+         This includes building the timing graph and the receivers' own arcs into the output ports, which our calculator \
+         does not time. Each row is the least of {REPEATS} runs.\n",
+        if dirty { " with uncommitted changes" } else { "" },
+        nets.nets.len(),
     );
     let out = root.join("build/reports");
     std::fs::create_dir_all(&out)?;

@@ -1,7 +1,8 @@
-* rumble-couple stage proof: {{title}}
+* rumble-couple stage: {{title}}
 * The kit cell drives the line's RC ladder, built from the bus description with its couplings grounded, into
-* the kit's INVx1 as receivers. Delay is read from the input's threshold to each receiver pin's last crossing
-* of its threshold, and slew between the pin's slew thresholds, divided by the library's slew derate.
+* kit cells as receivers, their side inputs tied to the rails. Delay is read from the input's threshold to each
+* receiver pin's last crossing of its threshold, and slew between the pin's slew thresholds, divided by the
+* library's slew derate.
 .include "{{models}}"
 {{includes}}
 .temp {{temp}}
@@ -11,6 +12,8 @@ vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 {{held}}
 vin {{pin}} 0 pwl(0 {{v_from}} {{t_start}} {{v_from}} {{t_end}} {{v_to}})
+* A nodeset at the output's level before the edge, because gmin stepping alone fails on some long lines
+.nodeset v(y)={{y_from}}
 {{ladder}}
 {{receivers}}
 .tran {{step}} {{stop}} 0 {{step}}

@@ -152,8 +152,9 @@ figures. Rows O1 to O8 are findings of the project's own runs.
      - medium
      - Partly built. The budget is ≤ 30 s on one core and ≥ 1,000 × faster than ngspice on the same nets.
        Release 1 (couplings grounded, both edges of every net of bus8) is measured by
-       ``cargo bench --bench delay_bus8``. The coupled modes that make up most of the 4,800 transients
-       are not built.
+       ``cargo bench --bench delay_bus8``, beside ngspice running the kit's cells in the stage proof's
+       decks and OpenSTA's arnoldi and dmp_ceff_elmore on the same Liberty and SPEF. The coupled modes
+       that make up most of the 4,800 transients are not built.
      - ``reports/delay-speed.md``, ``plan:calc-budget``
    * - R16 grid narrower than the loads and slews
      - BUFx8 loads started at 5.76 fF, above a 28 µm net into one INVx1 pin, and a 200 µm line gives

@@ -2,4 +2,5 @@ pub mod bound;
 pub mod histogram;
 pub mod opensta;
 pub mod report;
+pub mod speed;
 pub mod stage;

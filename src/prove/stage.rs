@@ -8,7 +8,7 @@ use anyhow::{Context, Result, bail};
 use serde::{Deserialize, Serialize};
 
 use super::bound::ratio;
-use crate::bus::{self, Case, NetsFile};
+use crate::bus::{self, Case, LineModel, NetsFile};
 use crate::characterise::refine::Draw;
 use crate::characterise::{self, ArcPlan, CellSetup, stimulus};
 use crate::dcalc::run as calc;
@@ -186,71 +186,173 @@ pub fn case_of(point: &Point, layer: &FittedLayer) -> Result<Case> {
     Case::parse(&text, Path::new(&format!("{}.toml", point.name)))
 }
 
-/// The line's ladder in SPICE from the geometry: R and C of the whole line, couplings grounded (C of line0
-/// with line1 held), cut into the point's sections. Node `n0` is the driver pin; receivers sit on their nodes.
-pub fn ladder(point: &Point, layer: &FittedLayer) -> Result<(String, Vec<String>)> {
-    let matrix = layer.bus(2, layer.width, layer.spacing)?;
-    let capacitance = matrix.total(0) * point.length;
-    let resistance = layer.resistance_per_um(layer.width)? * point.length;
-    let mut text = String::new();
-    let receivers: Vec<String>;
-    match point.load {
-        Load::LumpedC => {
-            writeln!(text, "cline y 0 {capacitance:e}")?;
-            receivers = vec!["y".into()];
-        }
-        Load::LumpedRc => {
-            writeln!(text, "rline y n1 {resistance:e}")?;
-            writeln!(text, "cline n1 0 {capacitance:e}")?;
-            receivers = vec!["n1".into()];
-        }
-        Load::Distributed | Load::Tapped => {
-            let n = point.sections;
-            let node = |k: usize| if k == 0 { "y".to_string() } else { format!("n{k}") };
-            for k in 1..=n {
-                writeln!(text, "r{k} {} {} {:e}", node(k - 1), node(k), resistance / n as f64)?;
-            }
-            for k in 0..=n {
-                let share = if k == 0 || k == n { 0.5 } else { 1.0 } / n as f64;
-                writeln!(text, "c{k} {} 0 {:e}", node(k), capacitance * share)?;
-            }
-            receivers = point.receivers().iter().map(|at| node((at * n as f64).round() as usize)).collect();
-        }
+/// A line as a stage deck draws it: the whole line's R and C with its couplings grounded, cut into the
+/// sections of its model, and the place of each receiver as a fraction of the length.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ladder {
+    pub model: LineModel,
+    pub sections: usize,
+    pub resistance: f64,
+    pub capacitance: f64,
+    pub places: Vec<f64>,
+}
+
+impl Ladder {
+    /// The point's line from the geometry: line0 of a 2-line bus at minimum spacing, with line1 held.
+    pub fn of_point(point: &Point, layer: &FittedLayer) -> Result<Ladder> {
+        let matrix = layer.bus(2, layer.width, layer.spacing)?;
+        let model = match point.load {
+            Load::LumpedC => LineModel::LumpedC,
+            Load::LumpedRc => LineModel::LumpedRc,
+            Load::Distributed | Load::Tapped => LineModel::Distributed,
+        };
+        Ok(Ladder {
+            model,
+            sections: point.sections,
+            resistance: layer.resistance_per_um(layer.width)? * point.length,
+            capacitance: matrix.total(0) * point.length,
+            places: point.receivers(),
+        })
     }
-    Ok((text, receivers))
+
+    /// The ladder in SPICE and the node of each receiver. Node `y` is the driver pin.
+    pub fn spice(&self) -> Result<(String, Vec<String>)> {
+        let (resistance, capacitance) = (self.resistance, self.capacitance);
+        if !(resistance.is_finite() && resistance > 0.0 && capacitance.is_finite() && capacitance > 0.0) {
+            bail!("a ladder of {resistance:e} Ω and {capacitance:e} F");
+        }
+        if self.places.is_empty() || self.places.iter().any(|at| !(*at > 0.0 && *at <= 1.0)) {
+            bail!("receivers at {:?}: a ladder needs one or more, each in (0, 1]", self.places);
+        }
+        let mut text = String::new();
+        let receivers = match self.model {
+            LineModel::LumpedC => {
+                writeln!(text, "cline y 0 {capacitance:e}")?;
+                vec!["y".to_string(); self.places.len()]
+            }
+            LineModel::LumpedRc => {
+                writeln!(text, "rline y n1 {resistance:e}")?;
+                writeln!(text, "cline n1 0 {capacitance:e}")?;
+                vec!["n1".to_string(); self.places.len()]
+            }
+            LineModel::Distributed => {
+                let n = self.sections;
+                if n == 0 {
+                    bail!("a distributed ladder needs a section");
+                }
+                let node = |k: usize| if k == 0 { "y".to_string() } else { format!("n{k}") };
+                for k in 1..=n {
+                    writeln!(text, "r{k} {} {} {:e}", node(k - 1), node(k), resistance / n as f64)?;
+                }
+                for k in 0..=n {
+                    let share = if k == 0 || k == n { 0.5 } else { 1.0 } / n as f64;
+                    writeln!(text, "c{k} {} 0 {:e}", node(k), capacitance * share)?;
+                }
+                let mut nodes = vec![];
+                for at in &self.places {
+                    let place = at * n as f64;
+                    if (place - place.round()).abs() > 1e-9 {
+                        bail!("a receiver at {at} falls between the nodes of {n} sections");
+                    }
+                    nodes.push(node(place.round() as usize));
+                }
+                nodes
+            }
+        };
+        Ok((text, receivers))
+    }
+}
+
+/// The point's ladder in SPICE and its receivers' nodes.
+pub fn ladder(point: &Point, layer: &FittedLayer) -> Result<(String, Vec<String>)> {
+    Ladder::of_point(point, layer)?.spice()
+}
+
+/// A kit cell on the line: the input the line drives and the levels its other inputs are tied to.
+#[derive(Clone)]
+pub struct ReceiverCell<'a> {
+    pub setup: &'a CellSetup<'a>,
+    pub pin: String,
+    pub held: Vec<(String, bool)>,
+}
+
+/// One stage in ngspice: a kit cell's arc at an input slew and output edge, into a ladder and a kit cell at
+/// each of its places.
+#[derive(Clone)]
+pub struct StageDeck<'a> {
+    pub title: String,
+    pub driver: &'a CellSetup<'a>,
+    pub plan: &'a ArcPlan,
+    pub rising: bool,
+    /// Liberty slew of the input ramp, s.
+    pub slew: f64,
+    pub ladder: Ladder,
+    pub receivers: Vec<ReceiverCell<'a>>,
 }
 
 /// The ngspice deck of a point: the kit cell, its ladder and INVx1 receivers from the kit netlist.
 pub fn deck(point: &Point, driver: &CellSetup, plan: &ArcPlan, receiver: &CellSetup, layer: &FittedLayer) -> Result<Deck> {
+    let title = format!(
+        "{} {} {}->Y{} {} slew {} ps, {} µm of {} {:?}",
+        point.name,
+        point.cell,
+        point.pin,
+        if point.when.is_empty() { String::new() } else { format!(" when {}", point.when) },
+        point.edge,
+        point.slew_ps,
+        point.length,
+        point.layer,
+        point.load
+    );
+    let ladder = Ladder::of_point(point, layer)?;
+    let receivers = ladder.places.iter().map(|_| ReceiverCell { setup: receiver, pin: "A".into(), held: vec![] }).collect();
+    let stage = StageDeck { title, driver, plan, rising: point.rising(), slew: point.slew_ps * 1e-12, ladder, receivers };
+    render(format!("stage proof {}", point.name), &stage)
+}
+
+/// A stage deck from the template. Each receiver's side inputs go straight to the rails.
+pub fn render(name: String, stage: &StageDeck) -> Result<Deck> {
+    let driver = stage.driver;
     let header = driver.header;
-    let rising = point.rising();
-    let input_rises = plan.input_rises(rising);
-    let slew = point.slew_ps * 1e-12;
-    let ramp = stimulus::ramp(header, slew, input_rises)?;
-    let (ladder, nodes) = ladder(point, layer)?;
+    let input_rises = stage.plan.input_rises(stage.rising);
+    let ramp = stimulus::ramp(header, stage.slew, input_rises)?;
+    let (ladder, nodes) = stage.ladder.spice()?;
+    if nodes.len() != stage.receivers.len() {
+        bail!("{name}: {} receivers on {} places", stage.receivers.len(), nodes.len());
+    }
     let vdd = driver.vdd;
-    let edge = if rising { "rise" } else { "fall" };
+    let edge = if stage.rising { "rise" } else { "fall" };
     let pct = |name: &str| header.pct(&format!("{name}_{edge}"));
     let (mid, lower, upper) = (pct("input_threshold_pct")? * vdd, pct("slew_lower_threshold_pct")? * vdd, pct("slew_upper_threshold_pct")? * vdd);
 
+    let mut includes = format!(".include \"{}\"", driver.netlist_file.display());
+    let mut included = vec![&driver.netlist_file];
     let mut receivers = String::new();
     let mut measures = String::new();
-    for (k, node) in nodes.iter().enumerate() {
-        let ports: Vec<String> = receiver
-            .netlist
-            .ports
-            .iter()
-            .map(|port| match port.as_str() {
-                "A" => node.clone(),
-                "Y" => format!("rcv{k}_y"),
-                "VDD" => "vdd".into(),
-                "VSS" => "vss".into(),
-                other => other.to_ascii_lowercase(),
-            })
-            .collect();
-        writeln!(receivers, "xrcv{k} {} {}", ports.join(" "), RECEIVER)?;
+    for (k, (node, cell)) in nodes.iter().zip(&stage.receivers).enumerate() {
+        let spec = cell.setup.spec;
+        let mut ports = vec![];
+        for port in &cell.setup.netlist.ports {
+            let net = match port.as_str() {
+                "VDD" => "vdd".to_string(),
+                "VSS" => "vss".to_string(),
+                pin if pin == cell.pin => node.clone(),
+                pin if pin == spec.output => format!("rcv{k}_y"),
+                side => match cell.held.iter().find(|(held, _)| held == side) {
+                    Some((_, true)) => "vdd".to_string(),
+                    Some((_, false)) => "vss".to_string(),
+                    None => bail!("{name}: receiver {k} ({} {}) leaves its input {side} open", spec.name, cell.pin),
+                },
+            };
+            ports.push(net);
+        }
+        writeln!(receivers, "xrcv{k} {} {}", ports.join(" "), spec.name)?;
         for (name, level) in [("t_mid", mid), ("t_lower", lower), ("t_upper", upper)] {
             writeln!(measures, ".meas tran {name}_{k} when v({node})={level} {edge}=LAST")?;
+        }
+        if !included.contains(&&cell.setup.netlist_file) {
+            includes.push_str(&format!("\n.include \"{}\"", cell.setup.netlist_file.display()));
+            included.push(&cell.setup.netlist_file);
         }
     }
 
@@ -259,32 +361,28 @@ pub fn deck(point: &Point, driver: &CellSetup, plan: &ArcPlan, receiver: &CellSe
     }
 
     let nodes_of_dut: Vec<String> = driver.netlist.ports.iter().map(|port| port.to_ascii_lowercase()).collect();
-    let held: Vec<String> = plan.held.iter().map(|(pin, high)| format!("v{0} {0} 0 {1}", pin.to_ascii_lowercase(), if *high { vdd } else { 0.0 })).collect();
-    let mut includes = format!(".include \"{}\"", driver.netlist_file.display());
-    if receiver.netlist_file != driver.netlist_file {
-        includes.push_str(&format!("\n.include \"{}\"", receiver.netlist_file.display()));
-    }
+    let held: Vec<String> = stage.plan.held.iter().map(|(pin, high)| format!("v{0} {0} 0 {1}", pin.to_ascii_lowercase(), if *high { vdd } else { 0.0 })).collect();
 
     // A step of a fiftieth of the input ramp, at most 1 ps, and a window long enough for the slowest of the
     // kit's xp5 drivers into the whole line
     let step = (ramp.length() / 50.0).min(1e-12);
-    let capacitance = layer.bus(2, layer.width, layer.spacing)?.total(0) * point.length;
-    let resistance = layer.resistance_per_um(layer.width)? * point.length;
+    let (resistance, capacitance) = (stage.ladder.resistance, stage.ladder.capacitance);
     let stop = ramp.t_end + 200e-12 + 10.0 * (resistance + 10e3) * (capacitance + 2e-15);
     let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
     let values = BTreeMap::from([
-        ("title", format!("{} {} {}->Y{} {edge} slew {} ps, {} µm of {} {:?}", point.name, point.cell, point.pin, if point.when.is_empty() { String::new() } else { format!(" when {}", point.when) }, point.slew_ps, point.length, point.layer, point.load)),
+        ("title", stage.title.clone()),
         ("models", driver.models.display().to_string()),
         ("includes", includes),
         ("temp", format!("{}", driver.temp)),
         ("options", characterise::OPTIONS.to_string()),
         ("nodes", nodes_of_dut.join(" ")),
-        ("cell", point.cell.clone()),
+        ("cell", driver.spec.name.to_string()),
         ("vdd", format!("{vdd}")),
         ("held", held.join("\n")),
-        ("pin", point.pin.to_ascii_lowercase()),
+        ("pin", stage.plan.pin.to_ascii_lowercase()),
         ("v_from", format!("{from}")),
         ("v_to", format!("{to}")),
+        ("y_from", format!("{}", if stage.rising { 0.0 } else { vdd })),
         ("t_start", format!("{:e}", ramp.t_start)),
         ("t_end", format!("{:e}", ramp.t_end)),
         ("ladder", ladder),
@@ -293,7 +391,7 @@ pub fn deck(point: &Point, driver: &CellSetup, plan: &ArcPlan, receiver: &CellSe
         ("stop", format!("{stop:e}")),
         ("measures", measures),
     ]);
-    spice::STAGE.render(format!("stage proof {}", point.name), &values)
+    spice::STAGE.render(name, &values)
 }
 
 /// One receiver pin of one point, both sides in s.

@@ -71,6 +71,22 @@ node of the net it is reading. The wire capacitance that `report_net` prints is 
 tests/bus_opensta.rs runs the script on the 2-, 5- and 8-line buses and fails on any warning or on a total
 that differs from the SPEF's.
 
+## Timing the delay calculation
+
+`sta/time_bus.tcl` reads a bus as `sta/read_bus.tcl` does, gives each input port its slew and sets one of
+OpenSTA's delay calculators. It then clocks `sta::find_delays` with Tcl's `clock microseconds`. That command
+builds the timing graph and runs the calculator over every arc and net, and searches no arrival, so the figure
+is the delay calculation alone. Last it prints the rise and fall slew at every receiver pin, which shows that
+each line was timed:
+
+    BUS_LIBERTY=liberty/rumble_couple_tt.lib BUS_VERILOG=build/bus/bus2/bus2.v BUS_TOP=bus2 \
+        BUS_SPEF=build/bus/bus2/bus2.spef BUS_CALCULATOR=arnoldi BUS_SLEWS="in0 20 in1 20" \
+        BUS_RECEIVERS="rcv0_0/A rcv1_0/A" sta -no_init -exit sta/time_bus.tcl
+
+`cargo bench --bench delay_bus8` runs it on bus8 with arnoldi and dmp_ceff_elmore, one thread and a fresh
+process for every repeat, and fails on any warning, unparsed line or receiver without a slew
+(`prove::speed::parse_timing`, tested in tests/prove_speed.rs).
+
 ## Reading the SDF
 
 `rumble-couple delay --sdf FILE` writes the calculator's delays as SDF 3.0 once every figure is in. A
