@@ -44,8 +44,11 @@ be inside the table. A bus2 of INVx1 drivers fits, and `tests/dcalc_ceff.rs` tim
 
 ## Speed
 
-reports/delay-speed.md (`.ci/run` on a clean clone of commit 9fcb651): every net of bus8 at both edges takes
-0.090 s on one core, Liberty reading included, and ngspice takes 0.82 s for the same drivers and networks,
-9.1 times as long. The current-source driver runs each net twice (the receivers' slews first) and costs about
-twice the Thevenin driver's 0.044 s of commit 543471b. The plan asks for 1,000 times over all
-coupled modes, which are not built.
+reports/delay-speed.md (`cargo bench --bench delay_bus8` at commit 92c89a5, 8 cores under a load average of
+8.1) times every net of bus8 at both edges on one core. The calculator's delay calculation takes 0.071 s, and
+0.077 s with the Liberty, SPEF and nets file read. The current-source driver runs each net twice, the first
+time for the receivers' slews. ngspice running the kit's cells in the stage proof's decks on the same 16 net
+edges takes 60.6 s, 856 times as long, and ngspice on the calculator's own linear network takes 0.70 s, 9.9
+times. OpenSTA's arnoldi and dmp_ceff_elmore take 0.74 and 0.77 ms for the delay calculation on the same
+Liberty and SPEF, so they are about 95 times faster than ours. The plan asks for 1,000 times over ngspice with
+the kit's cells on all coupled modes, which are not built.
