@@ -54,9 +54,11 @@ R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 an
 R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
                                        the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
                                        stage of R22.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 runs 9.1 times faster   `plan:calc-budget`
-                                       than ngspice (reports/delay-speed.md, 9fcb651). The
-                                       coupled modes are release 2.
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 856 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,      
+                                       than ngspice with the kit's cells and about 95 times    `plan:calc-budget`
+                                       slower than OpenSTA's arnoldi on the delay calculation
+                                       alone (reports/delay-speed.md, 92c89a5). The coupled
+                                       modes are release 2.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of M2 in odd mode   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        or the kit's top, slews as in R26, limits from the      `grid.rs::envelope_from_the_rules`,
                                        grid's ends.                                            `grid.rs::floor_against_the_pins`

@@ -1,4 +1,6 @@
+pub mod bound;
 pub mod histogram;
 pub mod opensta;
 pub mod report;
+pub mod speed;
 pub mod stage;

@@ -71,6 +71,22 @@ node of the net it is reading. The wire capacitance that `report_net` prints is 
 tests/bus_opensta.rs runs the script on the 2-, 5- and 8-line buses and fails on any warning or on a total
 that differs from the SPEF's.
 
+## Timing the delay calculation
+
+`sta/time_bus.tcl` reads a bus as `sta/read_bus.tcl` does, gives each input port its slew and sets one of
+OpenSTA's delay calculators. It then clocks `sta::find_delays` with Tcl's `clock microseconds`. That command
+builds the timing graph and runs the calculator over every arc and net, and searches no arrival, so the figure
+is the delay calculation alone. Last it prints the rise and fall slew at every receiver pin, which shows that
+each line was timed:
+
+    BUS_LIBERTY=liberty/rumble_couple_tt.lib BUS_VERILOG=build/bus/bus2/bus2.v BUS_TOP=bus2 \
+        BUS_SPEF=build/bus/bus2/bus2.spef BUS_CALCULATOR=arnoldi BUS_SLEWS="in0 20 in1 20" \
+        BUS_RECEIVERS="rcv0_0/A rcv1_0/A" sta -no_init -exit sta/time_bus.tcl
+
+`cargo bench --bench delay_bus8` runs it on bus8 with arnoldi and dmp_ceff_elmore, one thread and a fresh
+process for every repeat, and fails on any warning, unparsed line or receiver without a slew
+(`prove::speed::parse_timing`, tested in tests/prove_speed.rs).
+
 ## Reading the SDF
 
 `rumble-couple delay --sdf FILE` writes the calculator's delays as SDF 3.0 once every figure is in. A
@@ -87,7 +103,7 @@ interconnect in the top cell:
 Rise and fall are the edges at the end of the arc, as SDF defines them, so the rise of an inverting
 driver comes from its falling input. Each triple holds the grounded value as min, typ and max, in the
 Liberty's time unit (`TIMESCALE 1ps` for our library). The receivers are timed with a load of 0.18 fF
-(`sdf::PORT_LOAD`, the first load index of our tables) on their output ports, and a ramp slew outside
+(`dcalc::run::PORT_LOAD`, the first load index of our tables) on their output ports, and a ramp slew outside
 the receiver's table stops the run with the pin named rather than clamping it. `COND` is written as
 `A2 & ~B1 & B2`, which OpenSTA matches to the Liberty's `sdf_cond` ignoring blanks.
 
@@ -99,7 +115,7 @@ annotate and one path per output and edge:
         SDF_SPEF=build/bus/bus5/bus5.spef SDF_FILE=build/bus5.sdf SDF_PORT_LOAD=0.18 \
         sta -no_init -exit sta/read_sdf.tcl
 
-`SDF_PORT_LOAD` is in the library's capacitance unit and must equal `sdf::PORT_LOAD`, as
+`SDF_PORT_LOAD` is in the library's capacitance unit and must equal `dcalc::run::PORT_LOAD`, as
 tests/sdf_opensta.rs passes it. That test runs the script on bus2, bus5 and bus8 and on
 tests/cases/sdf/mixed8.toml, which has the cells and side states of bus8 on 40 µm lines. It fails on
 any warning or error, on an arc that can switch but is not annotated, and on a path whose arrival at
