@@ -10,7 +10,7 @@ use rumble_couple::dcalc::run::{self, Inputs};
 use rumble_couple::dcalc::{NETWORK_STEPS, check};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
-use rumble_couple::prove::report::git;
+use rumble_couple::git::git;
 use rumble_couple::prove::speed::{self, BusFiles, OPENSTA_CALCULATORS};
 use rumble_couple::spef::{self, Units};
 use rumble_couple::wire::{self, Wiring};

@@ -54,7 +54,7 @@ R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 an
 R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
                                        the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
                                        stage of R22.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 is 856 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,      
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 856 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
                                        than ngspice with the kit's cells and about 95 times    `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
                                        alone (reports/delay-speed.md, 92c89a5). The coupled

@@ -1,10 +1,10 @@
 //! rumble-couple: a delay calculator with a crosstalk noise screen for coupled buses on ASAP7, whose every
-//! figure comes from the project's own ngspice runs. This release characterises the plan's six cells into an own
-//! Liberty and writes bus nets as SPEF from its own field solver; the calculator and coupling of the plan follow.
+//! figure comes from the project's own ngspice runs.
 
 pub mod bus;
 pub mod characterise;
 pub mod dcalc;
+pub mod git;
 pub mod kit;
 pub mod liberty;
 pub mod net;

@@ -384,7 +384,7 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     println!("seconds = {:.1}", started.elapsed().as_secs_f64());
     println!("stage_delay_ratio = {delay_ratio:.4}");
     println!("stage_slew_ratio = {slew_ratio:.4}");
-    let commit = report::git(&["rev-parse", "--short", "HEAD"])?;
+    let commit = rumble_couple::git::git(&["rev-parse", "--short", "HEAD"])?;
     let run = format!(
         "commit {commit}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
         pool.stats.decks(),

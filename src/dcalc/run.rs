@@ -354,7 +354,7 @@ pub fn csv(results: &[NetResult]) -> String {
 pub fn table(library: &TimingLibrary, inputs: &Inputs, results: &[NetResult]) -> Result<String> {
     let mut text = String::new();
     let own = inputs.libraries.iter().all(|path| path.file_name().and_then(|name| name.to_str()).is_some_and(|name| name.starts_with("rumble_couple_")));
-    let commit = crate::prove::report::git(&["rev-parse", "--short", "HEAD"])?;
+    let commit = crate::git::git(&["rev-parse", "--short", "HEAD"])?;
     let _ = writeln!(text, "rumble-couple delay at commit {commit}: {} nets from {} and {}, couplings grounded", results.len() / 2, inputs.spef.display(), inputs.nets.display());
     let _ = writeln!(text, "Liberty ({}): {}", if own { "the project's own" } else { "not the project's own" }, library.libraries.iter().map(|header| header.source.display().to_string()).collect::<Vec<_>>().join(", "));
     let current = results.iter().filter(|result| result.driver_model == "current source").count();

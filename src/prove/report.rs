@@ -150,14 +150,6 @@ fn read_json(path: &Path) -> Result<Value> {
     serde_json::from_str(&text).with_context(|| format!("{}: not JSON", path.display()))
 }
 
-pub fn git(args: &[&str]) -> Result<String> {
-    let output = std::process::Command::new("git").args(args).output().context("cannot run git")?;
-    if !output.status.success() {
-        bail!("git {} failed: {}", args.join(" "), String::from_utf8_lossy(&output.stderr).trim());
-    }
-    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
-}
-
 /// The locked limits file, from the project's root.
 const LIMITS: &str = "signoff/rumble_couple.limits.toml";
 
@@ -177,8 +169,8 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
 
     let verdict = section(&report, &["verdict"], &report_path)?.as_str().with_context(|| format!("{}: verdict is no text", report_path.display()))?;
     let version = report["version"].as_str().unwrap_or("unknown");
-    let commit = git(&["rev-parse", "HEAD"])?;
-    let dirty = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let commit = crate::git::git(&["rev-parse", "HEAD"])?;
+    let dirty = !crate::git::git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
 
     let mut md = String::new();
     writeln!(md, "# Sign-off of the {c} Liberty\n")?;

@@ -70,8 +70,8 @@ fn report(wiring: &Wiring, fitted: &[(FittedLayer, FittedLayer)]) -> Result<Stri
     let mut text = String::new();
     let netlists = wiring.netlists.iter().map(|path| format!("`{}`", path.display())).collect::<Vec<_>>().join(", ");
     writeln!(text, "# Wire cross-sections fitted to the OpenRCX rules\n")?;
-    let commit = crate::prove::report::git(&["rev-parse", "HEAD"])?;
-    let dirty = !crate::prove::report::git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let commit = crate::git::git(&["rev-parse", "HEAD"])?;
+    let dirty = !crate::git::git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
     writeln!(text, "Written by `rumble-couple wires` (src/wire/report.rs) at commit {commit}{} from these kit files:\n", if dirty { " with uncommitted changes" } else { "" })?;
     writeln!(text, "- technology LEF `{}`", wiring.tech_lef.display())?;
     writeln!(text, "- the flow's layer RC `{}`", wiring.set_rc.display())?;
