@@ -127,11 +127,11 @@ fn an_arc_missing_from_the_liberty_writes_no_sdf() {
 #[test]
 fn a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing() {
     let build = tempfile::tempdir().unwrap();
-    let folder = bus(&root().join("tests/cases/bus/bus8.toml"), build.path());
-    let (out, sdf_path) = (build.path().join("delay"), build.path().join("bus8.sdf"));
-    let run = delay(&folder, "bus8", &folder.join("bus8.nets.toml"), &out, &sdf_path);
+    let folder = bus(&root().join("tests/cases/sdf/slow2.toml"), build.path());
+    let (out, sdf_path) = (build.path().join("delay"), build.path().join("slow2.sdf"));
+    let run = delay(&folder, "slow2", &folder.join("slow2.nets.toml"), &out, &sdf_path);
     let error = String::from_utf8_lossy(&run.stderr);
     assert!(!run.status.success());
-    assert!(error.contains("ramp at rcv1_0:A has a slew of") && error.contains("outside the 5.000 to 640.000 ps"), "{error}");
+    assert!(error.contains("rcv0_0:A") && error.contains("slew of") && error.contains("outside") && error.contains("to 2560.0000 ps"), "{error}");
     assert!(!sdf_path.exists() && !out.exists());
 }

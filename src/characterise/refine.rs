@@ -12,8 +12,10 @@ use crate::liberty::Table;
 pub const SEED: u64 = 0x5EED_0012;
 /// Middles of grid cells checked for each arc and output edge.
 pub const COUNT: usize = 24;
-/// Rounds of added points.
-pub const ROUNDS: usize = 2;
+/// Rounds of added points. Two rounds left fall delays near their zero crossing at slow inputs up to 0.09 ps
+/// off against 0.05 ps allowed, and five arcs out of the library (review table O10); a third halves those
+/// intervals once more.
+pub const ROUNDS: usize = 3;
 /// A middle misses where the table is off by more than 1 % of ngspice's value or 0.05 ps, whichever is larger.
 pub const SHARE: f64 = 0.01;
 pub const FLOOR: f64 = 0.05e-12;
@@ -421,7 +423,7 @@ mod tests {
 
     #[test]
     fn the_round_limit_is_a_count() {
-        // A step never settles: two rounds of points, three checks, then the miss is reported.
+        // A step never settles: ROUNDS rounds of points, one check more, then the miss is reported.
         let f = |x: f64, _y: f64| if x < 1.37 { 100.0 * PS } else { 200.0 * PS };
         let mut refiner = Refiner::new(surface(&[1.0, 2.0], &[1.0, 2.0], &f), 1, 1).unwrap();
         let batches = drive(&mut refiner, &f);

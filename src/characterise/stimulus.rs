@@ -19,8 +19,9 @@ pub const STEP_SHARE: f64 = 1.0 / 50.0;
 /// The delay ties the step down to this share of the output edge. Behind a slow input the output can cross a
 /// third of its edge after the input (XOR2xp5 B at 2,560 ps into 92.16 fF: 470 ps against a 1,431 ps edge),
 /// and a step of a fiftieth of the edge put that delay 0.29 % off. Nearer zero, the delay's bound is absolute
-/// (0.05 ps between the points) and the edge governs.
-pub const DELAY_FLOOR: f64 = 0.25;
+/// (0.05 ps between the points) and a fiftieth of the edge holds it: NAND2xp5 at 720 ps into 0.56 fF moves by
+/// 0.013 ps from a 2 ps step to 0.05 ps.
+pub const DELAY_FLOOR: f64 = 0.5;
 
 /// The time a deck's step is a share of: the output edge, or the delay where that is shorter, down to
 /// DELAY_FLOOR of the edge.
@@ -72,16 +73,21 @@ pub struct Expected {
     pub slew_most: f64,
 }
 
+/// Where the load sets the output slew (heavy loads along the slew axis), a slew can come out a little under
+/// its neighbour's, by up to 1.5 % in the six cells. The least slew to expect is taken this much under the
+/// neighbour's, so that such a deck is not run twice.
+pub const SLEW_MARGIN: f64 = 0.98;
+
 impl Expected {
     /// From a neighbour below in slew or load, whose delay and slew grow by `growth` to this point.
     pub fn from_below(delay: f64, slew: f64, growth: (f64, f64)) -> Expected {
-        Expected { slew_least: slew, delay_least: delay, delay_most: growth.0 * delay.max(0.0), slew_most: growth.1 * slew }
+        Expected { slew_least: SLEW_MARGIN * slew, delay_least: delay, delay_most: growth.0 * delay.max(0.0), slew_most: growth.1 * slew }
     }
 
     /// Inside a measured cell: the least slew at its lower corner, the lesser delay of its two corners, the
     /// most delay and slew at its upper.
     pub fn between(lower: (f64, f64), upper: (f64, f64)) -> Expected {
-        Expected { slew_least: lower.1, delay_least: lower.0.min(upper.0), delay_most: upper.0.max(0.0), slew_most: upper.1 }
+        Expected { slew_least: SLEW_MARGIN * lower.1, delay_least: lower.0.min(upper.0), delay_most: upper.0.max(0.0), slew_most: upper.1 }
     }
 }
 
@@ -149,30 +155,43 @@ mod tests {
 
     const RAMP: Ramp = Ramp { t_start: 10e-12, t_end: 60e-12, t_mid: 35e-12 };
 
+    /// An expectation with one delay and one slew.
+    fn flat(delay: f64, slew: f64) -> Expected {
+        Expected { slew_least: slew, delay_least: delay, delay_most: delay, slew_most: slew }
+    }
+
     #[test]
     fn the_step_is_a_fiftieth_of_the_output_edge() {
         // A 40 ps output slew is a 50 ps edge: 1 ps. A 20 ps output: 25 ps, 0.5 ps. Both delays are longer.
-        let w = window(&RAMP, 1.25, Some(&Expected::from_below(60e-12, 40e-12, (1.0, 1.0)))).unwrap();
+        let w = window(&RAMP, 1.25, Some(&flat(60e-12, 40e-12))).unwrap();
         assert!((w.step - 1e-12).abs() < 1e-24, "{}", w.step);
-        let w = window(&RAMP, 1.25, Some(&Expected::from_below(30e-12, 20e-12, (1.0, 1.0)))).unwrap();
+        let w = window(&RAMP, 1.25, Some(&flat(30e-12, 20e-12))).unwrap();
         assert!((w.step - 0.5e-12).abs() < 1e-24, "{}", w.step);
         // Stop: the crossing at 35 + 30 = 65 ps is after the ramp's end, then three transitions of 20 ps: 125 ps.
         assert!((w.stop - 125e-12).abs() < 1e-24, "{}", w.stop);
         // A 160 ps output behind the 50 ps ramp: 4 ps, four times what the ramp alone would allow.
-        let w = window(&RAMP, 1.25, Some(&Expected::from_below(300e-12, 160e-12, (1.0, 1.0)))).unwrap();
+        let w = window(&RAMP, 1.25, Some(&flat(300e-12, 160e-12))).unwrap();
         assert!((w.step - 4e-12).abs() < 1e-24, "{}", w.step);
     }
 
     #[test]
+    fn a_neighbour_slew_is_expected_two_percent_lower() {
+        let below = Expected::from_below(30e-12, 20e-12, (1.5, 1.4));
+        assert!((below.slew_least - 19.6e-12).abs() < 1e-24 && (below.slew_most - 28e-12).abs() < 1e-24, "{below:?}");
+        let inside = Expected::between((30e-12, 20e-12), (40e-12, 30e-12));
+        assert!((inside.slew_least - 19.6e-12).abs() < 1e-24 && inside.slew_most == 30e-12, "{inside:?}");
+    }
+
+    #[test]
     fn a_delay_shorter_than_the_edge_ties_the_step() {
-        // A 200 ps edge: a 100 ps delay gives 2 ps, a 250 ps delay leaves the edge's 4 ps.
-        assert!((tied_time(200e-12, 100e-12) - 100e-12).abs() < 1e-24);
+        // A 200 ps edge: a 120 ps delay ties the step, a 250 ps delay leaves the edge.
+        assert!((tied_time(200e-12, 120e-12) - 120e-12).abs() < 1e-24);
         assert!((tied_time(200e-12, 250e-12) - 200e-12).abs() < 1e-24);
-        // Down to a quarter of the edge: 49 ps and a negative delay both give 50 ps.
-        assert!((tied_time(200e-12, 49e-12) - 50e-12).abs() < 1e-24);
-        assert!((tied_time(200e-12, -3e-12) - 50e-12).abs() < 1e-24);
-        let w = window(&RAMP, 1.25, Some(&Expected::from_below(100e-12, 160e-12, (1.0, 1.0)))).unwrap();
-        assert!((w.step - 2e-12).abs() < 1e-24, "{}", w.step);
+        // Down to half the edge: 99 ps and a negative delay both give 100 ps.
+        assert!((tied_time(200e-12, 99e-12) - 100e-12).abs() < 1e-24);
+        assert!((tied_time(200e-12, -3e-12) - 100e-12).abs() < 1e-24);
+        let w = window(&RAMP, 1.25, Some(&flat(150e-12, 160e-12))).unwrap();
+        assert!((w.step - 3e-12).abs() < 1e-24, "{}", w.step);
         // Inside a cell the lesser corner delay counts
         let inside = Expected::between((120e-12, 160e-12), (100e-12, 200e-12));
         assert_eq!(inside.delay_least, 100e-12);
@@ -183,9 +202,10 @@ mod tests {
     #[test]
     fn the_window_grows_with_the_ratio_and_ends_on_a_picosecond() {
         let w = window(&RAMP, 1.25, Some(&Expected::from_below(30e-12, 20.1e-12, (1.5, 1.4)))).unwrap();
-        // 35 + 45 = 80 ps, then 3 × 28.14 ps: 164.42 ps, rounded up to 165 ps. The step keeps the lower slew.
+        // 35 + 45 = 80 ps, then 3 × 28.14 ps: 164.42 ps, rounded up to 165 ps. The step keeps the lower slew,
+        // 2 % under the neighbour's: 0.98 × 20.1 × 1.25 / 50 = 0.49245 ps.
         assert!((w.stop - 165e-12).abs() < 1e-24, "{}", w.stop);
-        assert!((w.step - 0.5025e-12).abs() < 1e-24, "{}", w.step);
+        assert!((w.step - 0.49245e-12).abs() < 1e-24, "{}", w.step);
     }
 
     #[test]
@@ -207,9 +227,9 @@ mod tests {
         // 200 ps measured behind a 50 ps ramp: the output alone sets the 5 ps allowed.
         assert_eq!(check_step(1.25, 5e-12, (300e-12, 200e-12)), Ok(()));
         assert!(check_step(1.25, 5.01e-12, (300e-12, 200e-12)).is_err());
-        // The same edge with a 100 ps delay allows 2 ps
-        assert_eq!(check_step(1.25, 2e-12, (100e-12, 200e-12)), Ok(()));
-        assert!(check_step(1.25, 2.01e-12, (100e-12, 200e-12)).is_err());
+        // The same edge with a 150 ps delay allows 3 ps
+        assert_eq!(check_step(1.25, 3e-12, (150e-12, 200e-12)), Ok(()));
+        assert!(check_step(1.25, 3.01e-12, (150e-12, 200e-12)).is_err());
     }
 
     #[test]
