@@ -12,9 +12,8 @@ use crate::liberty::Table;
 pub const SEED: u64 = 0x5EED_0012;
 /// Middles of grid cells checked for each arc and output edge.
 pub const COUNT: usize = 24;
-/// Rounds of added points. Two rounds left fall delays near their zero crossing at slow inputs up to 0.09 ps
-/// off against 0.05 ps allowed, and five arcs out of the library (review table O10); a third halves those
-/// intervals once more.
+/// Rounds of added points. With slews to 2,560 ps, two rounds left fall delays near their zero crossing at slow
+/// inputs up to 0.17 ps off, against 0.05 ps allowed, and three arcs out of the library (review table O10).
 pub const ROUNDS: usize = 3;
 /// A middle misses where the table is off by more than 1 % of ngspice's value or 0.05 ps, whichever is larger.
 pub const SHARE: f64 = 0.01;
@@ -211,24 +210,27 @@ impl Refiner {
         Ok(if missed.is_empty() || self.round >= ROUNDS { Stage::Done } else { Stage::Attribute(missed) })
     }
 
-    /// Splits each missed cell on the axis whose edge middles miss, or where none does, on the one that is
-    /// further off.
+    /// Splits each missed cell on the axis whose edge middles miss, or where none does, on both. Every edge middle is held to the bound of the cell's own middle, so that an axis is not
+    /// passed over where its edge middles lie on larger values with looser relative bounds: near a delay's zero
+    /// crossing the slew axis can bend by 0.08 ps at edge middles of ±10 ps while the middle itself allows 0.05.
     fn after_attribute(&mut self, cells: Vec<Cell>) -> Result<Stage> {
         let mut xs = vec![];
         let mut ys = vec![];
         for cell in &cells {
+            let (mx, my) = cell.middle();
+            let bounds: Vec<f64> = self.known[&(mx.to_bits(), my.to_bits())].iter().map(|&value| allowed(value)).collect();
             let points = edge_middles(cell);
             let mut ratios = [0.0f64; 2];
             for (at, &(x, y)) in points.iter().enumerate() {
                 let found = &self.known[&(x.to_bits(), y.to_bits())];
                 for (output, &measured) in found.iter().enumerate() {
                     let table = self.surface.interpolate(output, x, y)?;
-                    let check = Check { round: self.round, output, x, y, table, measured };
-                    ratios[at / 2] = ratios[at / 2].max(check.ratio());
+                    ratios[at / 2] = ratios[at / 2].max((table - measured).abs() / bounds[output]);
                 }
             }
+            // A middle that misses while no edge middle does sums the bends of both axes
             let (split_x, split_y) = match (ratios[0] > 1.0, ratios[1] > 1.0) {
-                (false, false) => (ratios[0] >= ratios[1], ratios[0] < ratios[1]),
+                (false, false) => (true, true),
                 both => both,
             };
             let (x, y) = cell.middle();
@@ -388,6 +390,27 @@ mod tests {
         assert_eq!(refiner.surface.index_2, ys);
         let missed: Vec<&Check> = refiner.checks.iter().filter(|c| c.missed()).collect();
         assert!(missed.iter().all(|c| c.x > 3.0 && c.x < 4.0), "{missed:?}");
+    }
+
+    #[test]
+    fn near_a_zero_crossing_both_bending_axes_gain_a_point() {
+        // 20 (y - 1.5) ps crosses zero at the middle; index_1 bends by 0.08 ps and index_2 by 0.06 ps there. The
+        // middle (0.14 ps) allows 0.05 ps. The index_1 edge middles lie at ±10 ps, whose own 1 % would pass their
+        // 0.08 ps, but against the middle's bound both axes bend.
+        let f = |x: f64, y: f64| (20.0 * (y - 1.5) + 0.32 * (x - 1.0) * (2.0 - x) + 0.24 * (y - 1.0) * (2.0 - y)) * PS;
+        let mut refiner = Refiner::new(surface(&[1.0, 2.0], &[1.0, 2.0], &f), 1, 1).unwrap();
+        refiner.give(refiner.wants().iter().map(|&(x, y)| vec![f(x, y)]).collect()).unwrap();
+        refiner.give(refiner.wants().iter().map(|&(x, y)| vec![f(x, y)]).collect()).unwrap();
+        assert_eq!(refiner.surface.index_1, [1.0, 1.5, 2.0]);
+        assert_eq!(refiner.surface.index_2, [1.0, 1.5, 2.0]);
+
+        // Bends of 0.035 ps and 0.045 ps pass at the edge middles and sum to 0.08 ps at the middle
+        let f = |x: f64, y: f64| (20.0 * (y - 1.5) + 0.14 * (x - 1.0) * (2.0 - x) + 0.18 * (y - 1.0) * (2.0 - y)) * PS;
+        let mut refiner = Refiner::new(surface(&[1.0, 2.0], &[1.0, 2.0], &f), 1, 1).unwrap();
+        refiner.give(refiner.wants().iter().map(|&(x, y)| vec![f(x, y)]).collect()).unwrap();
+        refiner.give(refiner.wants().iter().map(|&(x, y)| vec![f(x, y)]).collect()).unwrap();
+        assert_eq!(refiner.surface.index_1, [1.0, 1.5, 2.0]);
+        assert_eq!(refiner.surface.index_2, [1.0, 1.5, 2.0]);
     }
 
     /// f = c (x - 1)^2 ps along index_1 on top of 100 ps: at x = 1.5 the bilinear error is c / 4 ps, and the
