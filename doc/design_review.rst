@@ -87,7 +87,7 @@ R25 four times the decks     medium    Not yet (release 2). Counts 1, 3 and N−
                                        bus, 1 and N−1 on the others, ngspice's grid of 7 then
                                        4, at most 200 decks a proof.
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 640 ps, then doubling to      `grid.rs::the_slew_grid`,
-                                       2,560 ps, so bus8 gets its SDF.                         `sdf_opensta.rs::bus8_is_annotated_and_adds_up`
+                                       2,560 ps, so bus8 gets its SDF.                         `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
 case 1 worst τ at own τ      high      Not yet (release 2). ngspice searches τ on its own,     case1_worst_tau.sp, `plan:review2-case1`,
                                        and maxima are compared, not points.                    `plan:prove-coupled-delay`
 case 2 glitch not aligned    high      Not yet (release 2). The largest summed peak over       case2_glitch_alignment.sp, `plan:review2-case2`,
@@ -106,7 +106,7 @@ O4 one step fails ngspice    low       Built. "Timestep too small" runs once mor
 O5 OpenRCX rows not smooth   low       None needed. The fit keeps every row and reports each   `wire_kit.rs::the_fit_to_the_rules_is_physical`,
                                        residual (worst −17.1 % on M2, +16.3 % on M3).          reports/wire-fit.md
 O6 receiver slews past 640   medium    Built with R26. bus8's receiver slews reached 1013 ps   `grid.rs::the_slew_grid`,
-                                       (reports/delay-bus8.txt, 9fcb651).                      `sdf_opensta.rs::bus8_is_annotated_and_adds_up`
+                                       (reports/delay-bus8.txt, 9fcb651).                      `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
 O7 two-pole on a lumped C    low       None in OpenSTA 3.1, which gives no arrival where       `prove_opensta.rs::every_calculator_times_rcv0_0_at_both_edges_of_bus2`
                                        Elmore is 0. The side-by-side leaves it out there.      (ignored, listed miss), `plan:opensta-two-pole-lumped-c`
 O8 one pin C for the edge    medium    Built. CCS `receiver_capacitance` by pin, edge and      `stage_shares.rs::at_p168_the_first_receiver_capacitance_stands_for_the_receivers`,

@@ -355,9 +355,11 @@ fn bus5_is_annotated_and_adds_up() {
     reads_back(&bus("bus5"), false).unwrap_or_else(|error| panic!("{error:#}"));
 }
 
+// bus8 drives through every cell of the library, so the groups of other side states stay unannotated, each
+// checked dead under the netlist's ties
 #[test]
-fn bus8_is_annotated_and_adds_up() {
-    reads_back(&bus("bus8"), false).unwrap_or_else(|error| panic!("{error:#}"));
+fn bus8_is_annotated_but_for_dead_arcs_and_adds_up() {
+    reads_back(&bus("bus8"), true).unwrap_or_else(|error| panic!("{error:#}"));
 }
 
 #[test]
