@@ -12,8 +12,6 @@ vvdd vdd 0 {{vdd}}
 vvss vss 0 0
 {{held}}
 vin {{pin}} 0 pwl(0 {{v_from}} {{t_start}} {{v_from}} {{t_end}} {{v_to}})
-* A nodeset at the output's level before the edge, because gmin stepping alone fails on some long lines
-.nodeset v(y)={{y_from}}
 {{ladder}}
 {{receivers}}
 .tran {{step}} {{stop}} 0 {{step}}

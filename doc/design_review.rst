@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O9 come from the project's own runs, told in the reports and tests cited.
+each case with its figures. O1 to O10 come from the project's own runs, told in the reports and tests cited.
 Section marks (§) refer to "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives
 the commit of the run or report that made it.
 
@@ -59,14 +59,17 @@ R15 one-second budget        medium    Partly built. Release 1 on bus8 is 856 ti
                                        slower than OpenSTA's arnoldi on the delay calculation
                                        alone (reports/delay-speed.md, 92c89a5). The coupled
                                        modes are release 2.
-R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of M2 in odd mode   `grid.rs::the_load_grid_holds_the_kit_index`,
-                                       or the kit's top, slews as in R26, limits from the      `grid.rs::envelope_from_the_rules`,
-                                       grid's ends.                                            `grid.rs::floor_against_the_pins`
+R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
+                                       M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
+                                       R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
 R17 zero-crossing delays     medium    Built. Bound max(1 %, 0.05 ps), and an arc that misses  `refine.rs::a_value_near_zero_is_held_to_the_floor`,
                                        leaves alone (none at 9fcb651, reports/signoff-tt.md).  `arcs_on_pending.rs::a_left_out_arc_off_the_list_fails`
-R18 step set from the edges  high      Built. tmax is 1/50 of the expected output edge, the    `stimulus.rs::the_reference_agreement_is_two_per_mille`,
-                                       ramp's corners are PWL breakpoints, and 36 corner       `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
-                                       decks agree with a 0.05 ps step to 0.2 %.               build/lib/tt/timestep.csv
+R18 step set from the edges  high      Built. tmax is 1/50 of the expected output edge, or of  `stimulus.rs::the_step_is_a_fiftieth_of_the_output_edge`,
+                                       the delay where that is shorter (down to half the       `stimulus.rs::a_delay_shorter_than_the_edge_ties_the_step`,
+                                       edge), and the ramp's corners are PWL breakpoints.      `stimulus.rs::the_reference_agreement_is_two_per_mille`,
+                                       Three corners a cell and edge (36 decks) agree with a   `characterise/mod.rs::the_fast_input_heavy_load_corner_is_among_the_references`,
+                                       0.05 ps step within 0.2 %. The output edge alone put    `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
+                                       XOR2xp5 B at 2,560 ps and 92.16 fF 0.29 % off.          build/lib/tt/timestep.csv
 R19 budget did not close     medium    Built, to be measured against 25 min on 2 cores (§12).  reports/characterisation-budget.md, `plan:characterise-budget`
                                        Before the step of R18 it took at least 32.0 min
                                        (reports/signoff-tt.md, 9fcb651).
@@ -86,8 +89,9 @@ R24 Δd not proved            high      Not yet (release 2). Every case also run
 R25 four times the decks     medium    Not yet (release 2). Counts 1, 3 and N−1 on the 8-line  `plan:prove-glitch`, `plan:prove-coupled-delay`
                                        bus, 1 and N−1 on the others, ngspice's grid of 7 then
                                        4, at most 200 decks a proof.
-R26 slew axis stops short    medium    Built. √2 steps from 5 to 640 ps, then doubling to      `grid.rs::the_slew_grid`,
-                                       2,560 ps, so bus8 gets its SDF.                         `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
+R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
+                                       bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
+                                       left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
 case 1 worst τ at own τ      high      Not yet (release 2). ngspice searches τ on its own,     case1_worst_tau.sp, `plan:review2-case1`,
                                        and maxima are compared, not points.                    `plan:prove-coupled-delay`
 case 2 glitch not aligned    high      Not yet (release 2). The largest summed peak over       case2_glitch_alignment.sp, `plan:review2-case2`,
@@ -95,22 +99,39 @@ case 2 glitch not aligned    high      Not yet (release 2). The largest summed p
 case 3 SDF min not searched  high      Not yet (release 2). The smallest same-direction delay  case3_sdf_min.sp, `plan:review2-case3`, `plan:xtalk-sdf-min-max`,
                                        over τ, held to ngspice's smallest.                     `plan:prove-coupled-delay`
 O1 step tied to a fast ramp  medium    Built with R18. Over INVx1 and BUFx8 the output-tied    `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
-                                       step took 212.1 core-seconds against 350.6 (4ead6a5     `plan:characterise-budget`
+                                       step took 212.1 core-seconds against 350.6 (4ead6a5     reports/characterisation-budget.md
                                        with a patch, reports/characterisation-budget.md).
 O2 ABC needs 3 functions     low       Built. sta/map.tcl falls back to Yosys `cellmatch`      `yosys_map.rs::a_library_of_two_functions_falls_back_to_cellmatch`,
                                        where ABC refuses a library.                            `yosys_map.rs::the_committed_library_maps_the_adder_with_abc`
-O3 singular matrix at OP     low       Built. Gmin stepping first, and a singular matrix       `meas.rs::a_singular_matrix_counts_only_inside_a_completed_stepping`
-                                       inside a completed stepping does not void a run.
+O3 singular matrix at OP     low       Built. Gmin stepping first. A singular matrix inside a  `meas.rs::a_singular_matrix_counts_unless_a_stepping_completes_after_it`
+                                       stepping does not void a run where a stepping
+                                       completes after it (ngspice goes on from a failed
+                                       dynamic gmin stepping to true gmin and source
+                                       stepping, as on p071 and p140 of the stage proof).
 O4 one step fails ngspice    low       Built. "Timestep too small" runs once more at a step    `timestep_too_small.rs::the_breakpoint_case_of_aoi22_fails_as_timestep_too_small_and_runs_a_step_shorter`
                                        1 % shorter, and the cache keeps the failure.
 O5 OpenRCX rows not smooth   low       None needed. The fit keeps every row and reports each   `wire_kit.rs::the_fit_to_the_rules_is_physical`,
                                        residual (worst −17.1 % on M2, +16.3 % on M3).          reports/wire-fit.md
 O6 receiver slews past 640   medium    Built with R26. bus8's receiver slews reached 1013 ps   `grid.rs::the_slew_grid`,
-                                       (reports/delay-bus8.txt, 9fcb651).                      `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
+                                       (reports/delay-bus8.txt, 9fcb651), inside the grid's    `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
+                                       2,560 ps.
 O7 two-pole on a lumped C    low       None in OpenSTA 3.1, which gives no arrival where       `prove_opensta.rs::every_calculator_times_rcv0_0_at_both_edges_of_bus2`
                                        Elmore is 0. The side-by-side leaves it out there.      (ignored, listed miss), `plan:opensta-two-pole-lumped-c`
 O8 one pin C for the edge    medium    Built. CCS `receiver_capacitance` by pin, edge and      `stage_shares.rs::at_p168_the_first_receiver_capacitance_stands_for_the_receivers`,
                                        slew, one value before the threshold and one after.     `receiver_capacitance.rs::invx1_a_draws_less_before_its_threshold_than_after`
-O9 BUFx8 input not settled   medium    Built. The capacitance windows end once the input       a test that doubles the window (BUFx8's pin capacitance moves
-                                       current has settled (about 1 µA was still flowing).     under 0.5 %), and one that cuts it short (caught)
+O9 BUFx8 input not settled   medium    Built. Charge decks double their window until the       `input_settle.rs::bufx8_a_rising_settles`,
+                                       second half after the ramp carries under 0.1 % of the   `input_settle.rs::bufx8_a_falling_settles`,
+                                       charge beyond the standing current. BUFx8's A takes     `characterise/mod.rs::an_input_current_that_goes_on_is_caught`
+                                       0.840 fF on both edges, against 0.787 and 0.751 fF
+                                       with the delay deck's window.
+O10 zero crossings up top    medium    Built. Fall delays cross zero behind slow inputs into   `refine.rs::near_a_zero_crossing_both_bending_axes_gain_a_point`,
+                                       light loads, where the bound is 0.05 ps. With slews     `refine.rs::the_round_limit_is_a_count`, `grid.rs::the_slew_grid`,
+                                       doubling above 640 ps, two rounds left six arcs out of  build/lib/tt/between.csv
+                                       the library (0.07 to 0.20 ps off), NAND2xp5 with both
+                                       of its own. √2 steps to 2,560 ps left five, and a
+                                       third round one, whose middle missed by the sum of two
+                                       bends that each passed at the edge middles. Now edge
+                                       middles are held to the middle's bound, both axes
+                                       split where only their sum misses, and no arc is left
+                                       out.
 ===========================  ========  ======================================================  ==================================================================

@@ -232,7 +232,7 @@ fn a_receiver_between_nodes_or_with_an_open_input_is_an_error() {
     let inverter = ReceiverCell { setup: setup(stage::RECEIVER), pin: "A".into(), held: vec![] };
     let deck = StageDeck { title: "t".into(), driver: setup(stage::RECEIVER), plan, rising: true, slew: 20e-12, ladder, receivers: vec![inverter.clone(), majority.clone()] };
     let text = stage::render("t".into(), &deck).unwrap().text;
-    assert!(text.contains(".nodeset v(y)=0\n"), "{text}");
+    assert!(text.contains("xrcv1 ") && text.contains(" MAJIxp5_ASAP7_75t_R\n"), "{text}");
 
     let open = ReceiverCell { held: vec![("A".into(), true)], ..majority.clone() };
     let error = format!("{:#}", stage::render("t".into(), &StageDeck { receivers: vec![inverter.clone(), open], ..deck.clone() }).unwrap_err());

@@ -382,7 +382,6 @@ pub fn render(name: String, stage: &StageDeck) -> Result<Deck> {
         ("pin", stage.plan.pin.to_ascii_lowercase()),
         ("v_from", format!("{from}")),
         ("v_to", format!("{to}")),
-        ("y_from", format!("{}", if stage.rising { 0.0 } else { vdd })),
         ("t_start", format!("{:e}", ramp.t_start)),
         ("t_end", format!("{:e}", ramp.t_end)),
         ("ladder", ladder),

@@ -33,15 +33,15 @@ pub struct Output {
 pub fn read(text: &str) -> Output {
     let mut found = Output::default();
     // A singular matrix inside gmin or source stepping is a step of the operating-point search that ngspice
-    // passes on its way, so it is held until that stepping reports itself completed; one anywhere else, or in
-    // a stepping that never completes, voids the run.
+    // passes on its way, so it is held until a stepping reports itself completed. ngspice goes on from a failed
+    // dynamic gmin stepping to true gmin and source stepping, and the point that a later one completes stands.
+    // A singular matrix anywhere else, or with no stepping completed after it, voids the run.
     let mut stepping = false;
     let mut held: Vec<String> = vec![];
     for line in text.lines() {
         let trimmed = line.trim();
         let lower = trimmed.to_ascii_lowercase();
         if lower.contains("starting") && lower.contains("stepping") {
-            found.errors.append(&mut held);
             stepping = true;
             continue;
         }
@@ -135,13 +135,19 @@ Total analysis time (seconds) = 0.07\n";
     }
 
     #[test]
-    fn a_singular_matrix_counts_only_inside_a_completed_stepping() {
+    fn a_singular_matrix_counts_unless_a_stepping_completes_after_it() {
         let passed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n1\n\nNote: Dynamic gmin stepping completed\n";
         assert!(read(passed).errors.is_empty());
         let unfinished = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n1\nWarning: Dynamic gmin stepping failed\n";
         assert_eq!(read(unfinished).errors.len(), 1);
         let another = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node x.n1\nNote: Starting source stepping\n";
         assert_eq!(read(another).errors.len(), 1);
+        // ngspice 45 on a stage deck: dynamic gmin stepping fails, true gmin stepping completes
+        let recovered = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node xdut.n_a1_3\n\
+                         Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n";
+        assert!(read(recovered).errors.is_empty());
+        let after = format!("{recovered}Warning: singular matrix:  check node x.n2\n");
+        assert_eq!(read(&after).errors.len(), 1);
         assert_eq!(read("Warning: singular matrix:  check node x.n1\nNote: Dynamic gmin stepping completed\n").errors.len(), 1);
     }
 

@@ -58,8 +58,9 @@ submicron CMOS VLSI interconnects".
   nets file naming each net's driver arc and receivers, and the even- and odd-mode table. The SPEF reader
   honours any units and the name map, and merges 0 Ω nodes. A net's total must lie within half a unit of its
   own last written digit plus half a unit of the last digit of each cap, summed exactly, so the six-digit
-  values of OpenRCX read (tests/fixtures/ holds its SPEF of the flow's gcd on asap7). OpenSTA reads each bus with `sta/read_bus.tcl`
-  with no warning, and its wire capacitances equal the SPEF totals.
+  values of OpenRCX read (tests/fixtures/ holds its SPEF of the flow's gcd on asap7, and a bare `0` is an
+  exact zero). OpenSTA reads each bus with `sta/read_bus.tcl` with no warning, and its wire capacitances equal
+  the SPEF totals.
 - `rumble-couple delay --verilog V --spef S --nets N [--liberty L…] [--out DIR]`: stage delay and slew of
   every net at both output edges, couplings grounded. Each net's RC network gives its moments and
   O'Brien–Savarino π, and Ceff is found by charge matching on the π (counted secant steps). Where the
@@ -74,7 +75,10 @@ submicron CMOS VLSI interconnects".
 - `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver and receiver arc in the
   `COND` of its side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value.
   `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
-  SDF values.
+  SDF values. On bus8 every arc that can switch is annotated.
+- `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
+  cells in the stage proof's decks, ngspice on the calculator's own linear network, and OpenSTA's arnoldi and
+  dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).
 - `rumble-couple prove stage`: the stage proof. At the 312 fixed points of tests/cases/stage/points.toml
   (every arc and edge, slews off the grid, lumped C, lumped RC, distributed and tapped lines of 5 to 200 µm)
   the kit cell drives the line's ladder into INVx1 receivers in ngspice, and the calculator and OpenSTA's
