@@ -70,9 +70,10 @@ R18 step set from the edges  high      Built. tmax is 1/50 of the expected outpu
                                        Three corners a cell and edge (36 decks) agree with a   `characterise/mod.rs::the_fast_input_heavy_load_corner_is_among_the_references`,
                                        0.05 ps step within 0.2 %. The output edge alone put    `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
                                        XOR2xp5 B at 2,560 ps and 92.16 fF 0.29 % off.          build/lib/tt/timestep.csv
-R19 budget did not close     medium    Built, to be measured against 25 min on 2 cores (§12).  reports/characterisation-budget.md, `plan:characterise-budget`
-                                       Before the step of R18 it took at least 32.0 min
-                                       (reports/signoff-tt.md, 9fcb651).
+R19 budget did not close     medium    Built. The six cells take 2433.6 core-seconds from an   reports/characterisation-budget.md, reports/signoff-tt.md
+                                       empty cache, about 20.3 min on 2 cores against 25,
+                                       where commit e201a36 took 34.1 min in the same session
+                                       (176ba60 on a clean clone, 8 workers).
 R20 driver without its node  high      Not yet. The CCS noise model (§3.1) keeps BUFx8's       `stage_shares.rs::at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed`,
                                        internal node. Until then BUFx8 into resistive lines    `plan:ccsn-model`, `plan:prove-ccsn-model`,
                                        misses in slew.                                         `plan:calc-current-source-driver`, `plan:prove-stage`
@@ -126,12 +127,12 @@ O9 BUFx8 input not settled   medium    Built. Charge decks double their window u
                                        with the delay deck's window.
 O10 zero crossings up top    medium    Built. Fall delays cross zero behind slow inputs into   `refine.rs::near_a_zero_crossing_both_bending_axes_gain_a_point`,
                                        light loads, where the bound is 0.05 ps. With slews     `refine.rs::the_round_limit_is_a_count`, `grid.rs::the_slew_grid`,
-                                       doubling above 640 ps, two rounds left six arcs out of  build/lib/tt/between.csv
+                                       doubling above 640 ps, two rounds left six arcs out of  reports/characterisation-budget.md
                                        the library (0.07 to 0.20 ps off), NAND2xp5 with both
-                                       of its own. √2 steps to 2,560 ps left five, and a
-                                       third round one, whose middle missed by the sum of two
-                                       bends that each passed at the edge middles. Now edge
-                                       middles are held to the middle's bound, both axes
-                                       split where only their sum misses, and no arc is left
-                                       out.
+                                       of its own. √2 steps to 2,560 ps left five. A third
+                                       round left one or none as the step changed by 2 %,
+                                       because a middle can miss by the sum of two bends that
+                                       each pass at the edge middles. Now edge middles are
+                                       held to the middle's bound, both axes split where only
+                                       their sum misses, and no arc is left out.
 ===========================  ========  ======================================================  ==================================================================

@@ -1,54 +1,66 @@
 # Characterisation time of the six cells
 
-The budget of architecture §12 is 15 minutes on 2 cores (30 core-minutes) for the six cells at one corner from
-an empty cache. The six cells now take 67 core-minutes, so they run in about 33 minutes on 2 cores, 2.2 times
-the budget. The figures below come from the first `rumble-couple characterise` of `.ci/run` on a clean clone of
-commit 76fa3a8, on this machine's 8 cores with 8 workers. Core-seconds are the summed wall time of the ngspice
-runs, each on one thread. Other builds ran on the machine at the same time, and two runs of one commit have
-differed by a quarter in core-seconds before, so the figures carry that much noise. The `.ci/run` of commit
-76911f6 shared the machine with more builds and took 5377.4 core-seconds for the same 17145 decks
-(reports/signoff-tt.md).
+The budget of architecture §12 is 25 minutes on 2 cores (50 core-minutes) for the six cells at one corner from
+an empty cache. The six cells now take 2433.6 core-seconds, about 20.3 minutes on 2 cores. Before this change
+they took 4086.2, about 34.1 minutes. Both figures come from `rumble-couple characterise` on an empty cache,
+run one after the other on this machine's 8 cores with 8 workers and nothing else running: commit e201a36
+first, then commit 176ba60 on a clean clone. Core-seconds are the summed wall time of the ngspice runs, each on
+one thread, and the 2-core estimate is that sum over two cores. On this machine the same decks have taken up
+to a third longer while other builds ran (5176.5 core-seconds for e201a36 earlier the same day), so only
+figures from one quiet session are set side by side here.
 
-| stage | decks | ngspice runs | core-seconds | share |
-| --- | --- | --- | --- | --- |
-| grid | 15027 | 15027 | 3127.5 | 78 % |
-| between the points | 1952 | 1941 | 375.9 | 9 % |
-| reference step | 104 | 104 | 500.8 | 12 % |
-| pin capacitance | 26 | 26 | 1.6 | |
-| leakage | 36 | 36 | 0.9 | |
-| all | 17145 | 17134 | 4006.6 | |
+| stage | decks before | runs before | core-s before | decks after | runs after | core-s after |
+| --- | --- | --- | --- | --- | --- | --- |
+| grid | 15027 | 15027 | 3298.0 | 18981 | 18981 | 1694.2 |
+| between the points | 1952 | 1942 | 262.5 | 4527 | 4470 | 413.0 |
+| reference step | 104 | 104 | 463.0 | 36 | 36 | 232.2 |
+| pin capacitance | 26 | 26 | 1.7 | 55 | 55 | 5.3 |
+| receiver capacitance | 468 | 468 | 59.0 | 611 | 611 | 87.2 |
+| leakage | 36 | 36 | 0.9 | 36 | 36 | 0.9 |
+| holding curves | 52 | 52 | 1.1 | 52 | 52 | 0.8 |
+| all | 17665 | 17655 | 4086.2 | 24298 | 24241 | 2433.6 |
+| on 2 cores | | | 34.1 min | | | 20.3 min |
 
-The whole run took 526.6 s on 8 workers. The energy tables cost no decks of their own any more, because the
-supply charge is measured in the delay deck of the same point. The 11 decks served from the cache during the
-run are middles that fell on a point the refinement had already run.
+The whole run took 539.7 s before and 329.1 s after, on 8 workers. Both libraries pass `signoff run` with
+arcs and reference.
 
-## Why it is over
+## What changed
 
-The grid is the cost. The plan counts about 200 points a table, while the √2 lattices over the range of design
-review R16 hold 15 slews by 19 loads (23 for BUFx8), 285 points a table. With 26 timing groups and two edges
-that is 15027 decks. The mean grid deck takes 0.21 core-seconds.
+The grid grew from 15 to 19 slews (5 to 2,560 ps in √2 steps), so that bus8's receiver ramps lie inside the
+tables, and yet it costs half as much. The step is now a fiftieth of the output's expected edge, or of its
+delay where that is shorter, and no longer of the input ramp as well. At a fast input into a heavy load the
+old rule ran a 0.125 ps step over a 2 ns window (review table O1). The reference step now runs three corners a
+cell and output edge (36 decks) where it ran the fast and slow corner of every arc (104 decks), and its worst
+disagreement is 0.094 % against 0.154 % before.
 
-The step rule of design review R18 ties the step to the input ramp as well as to the output edge, and at a
-fast input into a heavy load this makes the deck a hundred times longer than the output needs (review table
-O1). Over INVx1 and BUFx8 alone, a step tied to the output edge saved 40 % of the core-seconds with the same
-0.154 % worst at the reference step (350.6 against 212.1 core-seconds, commit 4ead6a5, a patch to
-stimulus.rs that was not committed). The reference step at 0.05 ps takes another 12 % and is the check that
-the step rule holds, so it stays.
+Between the points costs more than before. The slews above 640 ps hold fall delays that cross zero behind slow
+inputs into light loads, where the bound is 0.05 ps, and their cells need a third round of points (review
+table O10). The charge decks double their window until the input current has settled (review table O9), which
+adds 29 pin-capacitance decks and 117 receiver decks. The receiver tables follow the grid's 19 slews.
 
-If the 40 % saving held for the grid and middles of all six cells, the run would take about 22 minutes on 2
-cores. Reaching 15 would also need the
-grid thinned to the plan's 200 points, which the reference check over R16's range does not allow. Both are
-changes of the plan, so the budget stands on signoff/pending as `plan:characterise-budget` until one is made.
+## Trials on the way
+
+Each line is one `rumble-couple characterise` of the working tree during this change, with the cache of the
+runs before it, so that only their outcomes and not their times are set down here.
+
+| slews | step | rounds and split | outcome |
+| --- | --- | --- | --- |
+| √2 to 640 ps, doubling to 2,560 ps | 1/50 of the output edge | 2, one axis | the reference check fails: XOR2xp5 B rising (A low) at 2,560 ps and 92.16 fF is 0.291 % off in delay |
+| the same | also tied to the delay, down to a quarter of the edge | 2, one axis | reference worst 0.066 %; six arcs left out, NAND2xp5 with both of its own, up to 0.197 ps off between the points |
+| √2 to 2,560 ps | the same | 2, one axis | five arcs left out, up to 0.088 ps off |
+| the same | tied to the delay down to half the edge | 3, one axis | no arc left out |
+| the same | the same, with neighbour slews expected 2 % lower | 3, one axis | one arc left out (AOI22xp5 B1 with A1 low, A2 and B2 high), 0.0575 ps off where the load axis was split and the slew axis bends |
+| the same | the same | 3, both axes where only their sum misses | no arc left out (the run above) |
+| the same | the same | 2, both axes where only their sum misses | three arcs left out, up to 0.17 ps off |
+
+Expecting the neighbour's slew 2 % lower cut the decks that ran twice from 2,119 to 57, because where the load
+sets the output slew it can come out a little under the neighbour's. The one-axis split passed or missed by
+such small changes, so the split changed too. A delay floor at half the edge holds the reference corners at
+less cost than a quarter. Behind a slow input into a light load the output edge is short and the window long:
+one AOI22xp5 deck behind a 2,560 ps ramp into 0.18 fF ran in 0.48 s at a 1 ps step and in 0.80 s at 0.5 ps.
 
 ## With the cache
 
-The second `rumble-couple characterise` of `.ci/run` serves every deck from the cache. A deck that ngspice
-stopped with "Timestep too small" is kept in the cache as that failure, so the second run goes straight to its
-rerun at the shorter step and makes no ngspice run.
-
-## Since then
-
-Two stages joined the characterisation: the receiver capacitance of every input pin (468 decks) and the
-holding curves of every timing group (52 decks). The `.ci/run` of commit 11e39f8 ran 17665 decks from an
-empty cache in 3842.7 core-seconds (513.3 s on 8 workers), of which the receiver capacitance took 61.3 and
-the holding curves 0.8. The two stages add under 2 % to the time, so the figures above stand.
+The second `rumble-couple characterise` of `tests/run` serves every deck from the cache, makes no ngspice run
+and writes the same bytes. A deck that ngspice stopped with "Timestep too small" is kept in the cache as that
+failure, so the second run goes straight to its rerun at the shorter step.
