@@ -36,11 +36,13 @@ submicron CMOS VLSI interconnects".
   the ramp) and must agree within 0.2 %.
 - The capacitance and receiver decks run until the input current has settled. Each window starts as the
   delay deck's and doubles, at most six times, until the charge of the second half of the time after the
-  ramp, beyond the pin's standing current, is under 0.1 % of the whole. BUFx8's input draws current for
-  about 100 ps after its output has settled, while its internal node moves.
+  ramp, beyond the pin's standing current, is under 0.1 % of the whole. BUFx8's A needs about 160 ps after
+  its ramp (tests/input_settle.rs), longer than the delay deck's window at that point.
 - Between the grid points, ngspice runs at 24 cell middles per arc and edge (fixed seed) and the tables'
   bilinear interpolation must agree within 1 % or 0.05 ps. A cell that misses gains a point on the axis that
-  bends, for at most two rounds. An arc that still misses leaves the library (its cell stays) and must stand
+  bends, judged at its edge middles against the middle's own bound, or on both axes where only their sum
+  misses, for at most three rounds (two left fall delays near their zero crossing at slow inputs off; review
+  table O10). An arc that still misses leaves the library (its cell stays) and must stand
   on signoff/pending by its key (`arc:CELL/PIN-OUT`, with `/SIDE=LEVEL,…` for a side state), which
   `tests/run` checks.
 - ngspice runs go through a pool of single-threaded workers (`--jobs`, `--launcher "srun -n1 -c1"`) with a
