@@ -48,22 +48,22 @@ R11 proofs without budget    medium    Partly built. The characterisation and th
 R12 5 %/2 ps spent twice     high      Partly built. Middles within max(1 %, 0.05 ps) of       `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
                                        bilinear, figures from pin waveforms. The stage         `dcalc_second_simulation.rs::the_same_driver_into_the_same_network_in_ngspice_gives_the_receiver_delay_and_slew`,
                                        proof's worst is 0.99 in delay and 1.92 in slew         `plan:prove-stage`
-                                       (reports/stage-proof.md, 9fcb651).
+                                       (reports/stage-proof.md, 13de3a3).
 R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`, `plan:xtalk-coupled-transient`
                                        shown against ngspice at one point.
 R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
                                        the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
                                        stage of R22.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 is 856 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
-                                       than ngspice with the kit's cells and about 95 times    `plan:calc-budget`
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 552 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
+                                       than ngspice with the kit's cells and about 140 times   `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
-                                       alone (reports/delay-speed.md, 92c89a5). The coupled
+                                       alone (reports/delay-speed.md, 13de3a3). The coupled
                                        modes are release 2.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
 R17 zero-crossing delays     medium    Built. Bound max(1 %, 0.05 ps), and an arc that misses  `refine.rs::a_value_near_zero_is_held_to_the_floor`,
-                                       leaves alone (none at 9fcb651, reports/signoff-tt.md).  `arcs_on_pending.rs::a_left_out_arc_off_the_list_fails`
+                                       leaves alone (none at 13de3a3, reports/signoff-tt.md).  `arcs_on_pending.rs::a_left_out_arc_off_the_list_fails`
 R18 step set from the edges  high      Built. tmax is 1/50 of the expected output edge, or of  `stimulus.rs::the_step_is_a_fiftieth_of_the_output_edge`,
                                        the delay where that is shorter (down to half the       `stimulus.rs::a_delay_shorter_than_the_edge_ties_the_step`,
                                        edge), and the ramp's corners are PWL breakpoints.      `stimulus.rs::the_reference_agreement_is_two_per_mille`,
@@ -73,7 +73,8 @@ R18 step set from the edges  high      Built. tmax is 1/50 of the expected outpu
 R19 budget did not close     medium    Built. The six cells take 2433.6 core-seconds from an   reports/characterisation-budget.md, reports/signoff-tt.md
                                        empty cache, about 20.3 min on 2 cores against 25,
                                        where commit e201a36 took 34.1 min in the same session
-                                       (176ba60 on a clean clone, 8 workers).
+                                       (176ba60 on a clean clone, 8 workers). The .ci/run of
+                                       13de3a3 took 2857.2, 23.8 min.
 R20 driver without its node  high      Not yet. The CCS noise model (§3.1) keeps BUFx8's       `stage_shares.rs::at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed`,
                                        internal node. Until then BUFx8 into resistive lines    `plan:ccsn-model`, `plan:prove-ccsn-model`,
                                        misses in slew.                                         `plan:calc-current-source-driver`, `plan:prove-stage`
@@ -113,8 +114,8 @@ O4 one step fails ngspice    low       Built. "Timestep too small" runs once mor
                                        1 % shorter, and the cache keeps the failure.
 O5 OpenRCX rows not smooth   low       None needed. The fit keeps every row and reports each   `wire_kit.rs::the_fit_to_the_rules_is_physical`,
                                        residual (worst −17.1 % on M2, +16.3 % on M3).          reports/wire-fit.md
-O6 receiver slews past 640   medium    Built with R26. bus8's receiver slews reached 1013 ps   `grid.rs::the_slew_grid`,
-                                       (reports/delay-bus8.txt, 9fcb651), inside the grid's    `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
+O6 receiver slews past 640   medium    Built with R26. bus8's receiver slews reach 1013 ps     `grid.rs::the_slew_grid`,
+                                       (reports/delay-bus8.txt, 13de3a3), inside the grid's    `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`
                                        2,560 ps.
 O7 two-pole on a lumped C    low       None in OpenSTA 3.1, which gives no arrival where       `prove_opensta.rs::every_calculator_times_rcv0_0_at_both_edges_of_bus2`
                                        Elmore is 0. The side-by-side leaves it out there.      (ignored, listed miss), `plan:opensta-two-pole-lumped-c`

@@ -21,8 +21,9 @@ figures from one quiet session are set side by side here.
 | all | 17665 | 17655 | 4086.2 | 24298 | 24241 | 2433.6 |
 | on 2 cores | | | 34.1 min | | | 20.3 min |
 
-The whole run took 539.7 s before and 329.1 s after, on 8 workers. Both libraries pass `signoff run` with
-arcs and reference.
+The whole run took 539.7 s before and 329.1 s after, on 8 workers. The empty-cache characterisation of
+`.ci/run` on a clean clone of 13de3a3 took 2857.2 core-seconds (23.8 minutes on 2 cores) for the same decks,
+with the same Liberty. Both libraries pass `signoff run` with arcs and reference.
 
 ## What changed
 

@@ -9,8 +9,9 @@ those waveforms. With the shipped Liberty, which has no holding curves, the driv
 
 The tables of `rumble-couple delay` on the 2-, 5- and 8-line buses of tests/cases/bus/, with the project's
 own Liberty, are reports/delay-bus2.txt, delay-bus5.txt and delay-bus8.txt (`.ci/run` on a clean clone of
-commit 9fcb651). On bus8 the weak drivers at the end of 200 µm of M3 give receiver slews up to 1097 ps, past the
-640 ps top of the slew grid (review table O6).
+commit 13de3a3). On bus8 the weak drivers at the end of 200 µm of M3 give receiver slews up to 1013 ps
+(MAJIxp5 rising into AOI22xp5 B2), inside the 2,560 ps top of the slew grid, so bus8 gets its SDF (review
+table O6).
 
 ## Against ngspice at one point
 
@@ -44,11 +45,12 @@ be inside the table. A bus2 of INVx1 drivers fits, and `tests/dcalc_ceff.rs` tim
 
 ## Speed
 
-reports/delay-speed.md (`cargo bench --bench delay_bus8` at commit 92c89a5, 8 cores under a load average of
-8.1) times every net of bus8 at both edges on one core. The calculator's delay calculation takes 0.071 s, and
-0.077 s with the Liberty, SPEF and nets file read. The current-source driver runs each net twice, the first
-time for the receivers' slews. ngspice running the kit's cells in the stage proof's decks on the same 16 net
-edges takes 60.6 s, 856 times as long, and ngspice on the calculator's own linear network takes 0.70 s, 9.9
-times. OpenSTA's arnoldi and dmp_ceff_elmore take 0.74 and 0.77 ms for the delay calculation on the same
-Liberty and SPEF, so they are about 95 times faster than ours. The plan asks for 1,000 times over ngspice with
-the kit's cells on all coupled modes, which are not built.
+reports/delay-speed.md (`cargo bench --bench delay_bus8` in `.ci/run` on a clean clone of commit 13de3a3, 8
+cores under a load average of 6.6) times every net of bus8 at both edges on one core. The calculator's delay
+calculation takes 0.115 s, and 0.131 s with the Liberty, SPEF and nets file read. The current-source driver
+runs each net twice, the first time for the receivers' slews. ngspice running the kit's cells in the stage
+proof's decks on the same 16 net edges takes 63.5 s, 552 times as long, and ngspice on the calculator's own
+linear network takes 0.76 s, 6.6 times. OpenSTA's arnoldi and dmp_ceff_elmore take 0.80 and 0.82 ms for the
+delay calculation on the same Liberty and SPEF, so they are about 140 times faster than ours. At commit
+92c89a5, with the Liberty of slews to 640 ps, the calculator took 0.071 s. The plan asks for 1,000 times over
+ngspice with the kit's cells on all coupled modes, which are not built.
