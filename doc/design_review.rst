@@ -54,11 +54,12 @@ R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 an
 R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
                                        the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
                                        stage of R22.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 is 552 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
-                                       than ngspice with the kit's cells and about 140 times   `plan:calc-budget`
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 786 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
+                                       than ngspice with the kit's cells and about 95 times    `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
-                                       alone (reports/delay-speed.md, 13de3a3). The coupled
-                                       modes are release 2.
+                                       alone (reports/delay-speed.md, 92b4a0e; 552 and 140
+                                       times in the run of 13de3a3). The coupled modes are
+                                       release 2.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`

@@ -45,12 +45,13 @@ be inside the table. A bus2 of INVx1 drivers fits, and `tests/dcalc_ceff.rs` tim
 
 ## Speed
 
-reports/delay-speed.md (`cargo bench --bench delay_bus8` in `.ci/run` on a clean clone of commit 13de3a3, 8
-cores under a load average of 6.6) times every net of bus8 at both edges on one core. The calculator's delay
-calculation takes 0.115 s, and 0.131 s with the Liberty, SPEF and nets file read. The current-source driver
+reports/delay-speed.md (`cargo bench --bench delay_bus8` in `.ci/run` on a clean clone of commit 92b4a0e, 8
+cores under a load average of 6.5) times every net of bus8 at both edges on one core. The calculator's delay
+calculation takes 0.078 s, and 0.086 s with the Liberty, SPEF and nets file read. The current-source driver
 runs each net twice, the first time for the receivers' slews. ngspice running the kit's cells in the stage
-proof's decks on the same 16 net edges takes 63.5 s, 552 times as long, and ngspice on the calculator's own
-linear network takes 0.76 s, 6.6 times. OpenSTA's arnoldi and dmp_ceff_elmore take 0.80 and 0.82 ms for the
-delay calculation on the same Liberty and SPEF, so they are about 140 times faster than ours. At commit
-92c89a5, with the Liberty of slews to 640 ps, the calculator took 0.071 s. The plan asks for 1,000 times over
-ngspice with the kit's cells on all coupled modes, which are not built.
+proof's decks on the same 16 net edges takes 61.3 s, 786 times as long, and ngspice on the calculator's own
+linear network takes 0.81 s, 10.4 times. OpenSTA's arnoldi and dmp_ceff_elmore take 0.82 and 0.87 ms for the
+delay calculation on the same Liberty and SPEF, so they are about 95 times faster than ours. The `.ci/run` of
+13de3a3, on the same code and Liberty, timed the calculator at 0.115 s (552 times under ngspice), so these
+single-core times vary by half between runs on this machine. The plan asks for 1,000 times over ngspice with
+the kit's cells on all coupled modes, which are not built.

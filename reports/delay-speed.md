@@ -1,15 +1,15 @@
 # Calculator speed on bus8
 
-Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 13de3a3eee95e45a8c4708c9fed1d75dbc2a47aa, on a machine of 8 cores whose load average was 6.59 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
+Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 92b4a0eddbbd04db8d1db5a703921c735cacd3b8, on a machine of 8 cores whose load average was 6.46 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
 
 | run | seconds | ratio to the calculator |
 | --- | ---: | ---: |
-| calculator | 0.1149 | 1.000 |
-| calculator with its inputs read | 0.1306 | 1.137 |
-| ngspice with the kit's cells | 63.46 | 552.4 |
-| ngspice on the linear network | 0.7591 | 6.607 |
-| OpenSTA arnoldi | 0.0007970 | 0.006938 |
-| OpenSTA dmp_ceff_elmore | 0.0008230 | 0.007164 |
+| calculator | 0.07788 | 1.000 |
+| calculator with its inputs read | 0.08569 | 1.100 |
+| ngspice with the kit's cells | 61.26 | 786.5 |
+| ngspice on the linear network | 0.8117 | 10.42 |
+| OpenSTA arnoldi | 0.0008210 | 0.01054 |
+| OpenSTA dmp_ceff_elmore | 0.0008660 | 0.01112 |
 
 The calculator row is the delay calculation alone, from the Liberty, SPEF and nets file already read. The row below it reads them as well, as `rumble-couple delay` does. Both are the least of 5 runs.
 
