@@ -18,9 +18,8 @@ pub const STEP_SHARE: f64 = 1.0 / 50.0;
 
 /// The delay ties the step down to this share of the output edge. Behind a slow input the output can cross a
 /// third of its edge after the input (XOR2xp5 B at 2,560 ps into 92.16 fF: 470 ps against a 1,431 ps edge),
-/// and a step of a fiftieth of the edge put that delay 0.29 % off. Nearer zero, the delay's bound is absolute
-/// (0.05 ps between the points) and a fiftieth of the edge holds it: NAND2xp5 at 720 ps into 0.56 fF moves by
-/// 0.013 ps from a 2 ps step to 0.05 ps.
+/// and a step of a fiftieth of the edge put that delay 0.29 % off (review table R18). Nearer zero, the delay's
+/// bound is absolute (0.05 ps between the points), which a fiftieth of the edge holds.
 pub const DELAY_FLOOR: f64 = 0.5;
 
 /// The time a deck's step is a share of: the output edge, or the delay where that is shorter, down to
@@ -74,8 +73,8 @@ pub struct Expected {
 }
 
 /// Where the load sets the output slew (heavy loads along the slew axis), a slew can come out a little under
-/// its neighbour's, by up to 1.5 % in the six cells. The least slew to expect is taken this much under the
-/// neighbour's, so that such a deck is not run twice.
+/// its neighbour's, by up to 1.5 % in the six cells (reports/characterisation-budget.md). The least slew to
+/// expect is taken this much under the neighbour's, so that such a deck is not run twice.
 pub const SLEW_MARGIN: f64 = 0.98;
 
 impl Expected {

@@ -55,10 +55,10 @@ runs before it, so that only their outcomes and not their times are set down her
 | the same | the same | 2, both axes where only their sum misses | three arcs left out, up to 0.17 ps off |
 
 Expecting the neighbour's slew 2 % lower cut the decks that ran twice from 2,119 to 57, because where the load
-sets the output slew it can come out a little under the neighbour's. The one-axis split passed or missed by
-such small changes, so the split changed too. A delay floor at half the edge holds the reference corners at
-less cost than a quarter. Behind a slow input into a light load the output edge is short and the window long:
-one AOI22xp5 deck behind a 2,560 ps ramp into 0.18 fF ran in 0.48 s at a 1 ps step and in 0.80 s at 0.5 ps.
+sets the output slew it can come out a little under the neighbour's (up to 1.5 % in the trial before it).
+The one-axis split passed or missed by such small changes, so the split changed too. A delay floor at half the edge holds the reference corners with a
+coarser step than a quarter would give where the delay is near zero, behind a slow input into a light load,
+where the output edge is short and the window long.
 
 ## With the cache
 
