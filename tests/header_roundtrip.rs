@@ -153,6 +153,7 @@ fn tiny_library() -> Library {
                 fall_power: table(0.09e-15),
                 held_low: None,
                 held_high: None,
+                ccsn: None,
             }],
         }],
     }

@@ -94,6 +94,7 @@ fn curves_read_back_from_a_written_liberty() {
                 fall_power: table(0.09e-15),
                 held_low: Some(low.clone()),
                 held_high: Some(high.clone()),
+                ccsn: None,
             }],
         }],
     };

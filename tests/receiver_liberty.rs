@@ -43,6 +43,7 @@ fn library(receiver: Option<Receiver>) -> Library {
                 fall_power: table(0.09e-15),
                 held_low: None,
                 held_high: None,
+                ccsn: None,
             }],
         }],
     }

@@ -1067,6 +1067,7 @@ fn assemble(
                 fall_power: energy[fall].clone(),
                 held_low: Some(held[a][0].clone()),
                 held_high: Some(held[a][1].clone()),
+                ccsn: None,
             });
         }
         let inputs = spec
