@@ -5,6 +5,7 @@ pub mod catalogue;
 pub mod lef;
 pub mod netlist;
 pub mod rcx;
+pub mod stages;
 
 use std::path::{Path, PathBuf};
 use std::sync::OnceLock;

@@ -144,9 +144,9 @@ impl SpiceFile {
 fn check_element(words: &[&str], path: &Path, number: usize) -> Result<()> {
     let least = match words[0].chars().next().map(|c| c.to_ascii_lowercase()) {
         Some('r' | 'c') => 4,
-        Some('m') => 6,
+        Some('m' | 'n') => 6,
         Some('x') => 3,
-        _ => bail!("{}:{number}: '{}' is no element that a kit netlist holds (r, c, m or x)", path.display(), words[0]),
+        _ => bail!("{}:{number}: '{}' is no element that a kit netlist holds (r, c, m, n or x)", path.display(), words[0]),
     };
     if words.len() < least {
         bail!("{}:{number}: {} has {} fields, fewer than {least}", path.display(), words[0], words.len());
@@ -220,6 +220,13 @@ mod tests {
         assert!(!cell.text.contains('$'));
         // The parasitic part comes before the cell that calls it.
         assert!(cell.text.find(".subckt PM_X%A").unwrap() < cell.text.find(".subckt X ").unwrap());
+    }
+
+    #[test]
+    fn the_ngspice_text_reads_back() {
+        let cell = SpiceFile::parse(SMALL, Path::new("small.sp")).unwrap().cell("X").unwrap().unwrap();
+        let again = SpiceFile::parse(&cell.text, Path::new("again.sp")).unwrap().cell("X").unwrap().unwrap();
+        assert_eq!(again.text.lines().skip(1).collect::<Vec<_>>(), cell.text.lines().skip(1).collect::<Vec<_>>());
     }
 
     #[test]
