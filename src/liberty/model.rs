@@ -12,7 +12,7 @@ use super::header::unit;
 use super::parse::{self, Attr, Group, Value};
 use super::table::Table;
 
-pub use super::{Curve, Receiver};
+pub use super::{Ccsn, CcsnStage, Curve, Receiver, StageType, VoltageVector};
 
 /// The header figures of one file, in seconds, farads, volts and fractions of the swing.
 #[derive(Debug, Clone, PartialEq)]
@@ -183,6 +183,8 @@ pub struct TimingArc {
     /// `steady_state_current_low` and `steady_state_current_high`, in volts and amps into the pin.
     pub held_low: Option<Curve>,
     pub held_high: Option<Curve>,
+    /// `ccsn_first_stage` and `ccsn_last_stage`, in volts, amps, farads and seconds.
+    pub ccsn: Option<Ccsn>,
     pub source: PathBuf,
     pub line: usize,
     condition: Option<Expr>,
@@ -226,6 +228,14 @@ impl TimingArc {
         when.is_some() && self.when.is_none()
     }
 
+    /// The dc_current of every CCSN stage, from the input pin to the output pin.
+    pub fn dc_currents(&self) -> Result<Vec<DcCurrent<'_>>> {
+        let place = format!("{}:{}", self.source.display(), self.line);
+        let ccsn = self.ccsn.as_ref().with_context(|| format!("{place}: {self} has no ccsn_first_stage"))?;
+        let kinds = ["ccsn_first_stage", "ccsn_last_stage"];
+        Ok(ccsn.stages().zip(kinds).map(|(stage, kind)| DcCurrent::new(&stage.dc_current, format!("{place}: {self} {kind} dc_current"))).collect())
+    }
+
     fn look_up(&self, name: &str, slew: f64, load: f64) -> Result<f64> {
         let table = self.table(name)?;
         let place = || format!("{}:{}", self.source.display(), table.line);
@@ -249,6 +259,51 @@ impl fmt::Display for TimingArc {
             Some(when) => write!(f, " when \"{when}\""),
             None => write!(f, " (no when)"),
         }
+    }
+}
+
+/// A stage's dc_current as the calculator's Newton steps use it: the amps that the stage drives into its
+/// output node, bilinear in the input and output voltage. As with the NLDM look-ups, a voltage off the index
+/// fails rather than being extrapolated.
+#[derive(Debug, Clone, PartialEq)]
+pub struct DcCurrent<'a> {
+    pub table: &'a Table,
+    name: String,
+}
+
+impl<'a> DcCurrent<'a> {
+    /// `name` heads every error, such as "own.lib:40: NAND2 A->Y (no when) ccsn_first_stage dc_current".
+    pub fn new(table: &'a Table, name: impl Into<String>) -> DcCurrent<'a> {
+        DcCurrent { table, name: name.into() }
+    }
+
+    pub fn name(&self) -> &str {
+        &self.name
+    }
+
+    /// Amps at these volts on the stage's input and output.
+    pub fn current(&self, input: f64, output: f64) -> Result<f64> {
+        let (x, y) = self.point(input, output)?;
+        Ok(self.table.interpolate(x, y))
+    }
+
+    /// ∂I/∂V_out in A/V of the patch that `current` interpolates on.
+    pub fn slope(&self, input: f64, output: f64) -> Result<f64> {
+        let (x, y) = self.point(input, output)?;
+        Ok(self.table.slope_2(x, y))
+    }
+
+    fn point(&self, input: f64, output: f64) -> Result<(f64, f64)> {
+        let at = format!("input {input:.4} V, output {output:.4} V");
+        let Some(x) = inside(&self.table.index_1, input) else {
+            let (low, high) = ends(&self.table.index_1);
+            bail!("{}: the point ({at}) lies outside the input voltages of index_1, {low:.4} to {high:.4} V", self.name);
+        };
+        let Some(y) = inside(&self.table.index_2, output) else {
+            let (low, high) = ends(&self.table.index_2);
+            bail!("{}: the point ({at}) lies outside the output voltages of index_2, {low:.4} to {high:.4} V", self.name);
+        };
+        Ok((x, y))
     }
 }
 
@@ -479,6 +534,7 @@ struct Template {
     variables: Vec<String>,
     index_1: Option<Vec<f64>>,
     index_2: Option<Vec<f64>>,
+    index_3: Option<Vec<f64>>,
     line: usize,
 }
 
@@ -524,7 +580,7 @@ fn read_template_kind(library: &Group, path: &Path, kind: &str) -> Result<BTreeM
                 .map(|attr| parse::numbers(args(attr), &format!("{}:{}: {name} of {kind} {}", path.display(), attr.line, group.name())))
                 .transpose()
         };
-        let template = Template { variables, index_1: index("index_1")?, index_2: index("index_2")?, line: group.line };
+        let template = Template { variables, index_1: index("index_1")?, index_2: index("index_2")?, index_3: index("index_3")?, line: group.line };
         found.insert(group.name().to_string(), template);
     }
     Ok(found)
@@ -688,6 +744,7 @@ impl Reader<'_> {
             }
         }
         let [held_low, held_high] = held;
+        let ccsn = self.ccsn(group, &describe)?;
         let arc = TimingArc {
             cell: cell.to_string(),
             related_pin: String::new(),
@@ -702,6 +759,7 @@ impl Reader<'_> {
             fall_transition: tables.remove("fall_transition"),
             held_low,
             held_high,
+            ccsn,
             source: self.path.to_path_buf(),
             line: group.line,
             condition,
@@ -715,19 +773,7 @@ impl Reader<'_> {
 
     fn table(&self, group: &Group, name: &'static str, describe: &str) -> Result<NldmTable> {
         let what = format!("{describe} {name}");
-        let template = self
-            .templates
-            .get(group.name())
-            .with_context(|| format!("{}: {what} names the template '{}', which the library does not define", self.at(group.line), group.name()))?;
-        if template.variables != ["input_net_transition", "total_output_net_capacitance"] {
-            bail!(
-                "{}: {what} uses the template {} (line {}) over ({}), where (input_net_transition, total_output_net_capacitance) is needed",
-                self.at(group.line),
-                group.name(),
-                template.line,
-                template.variables.join(", ")
-            );
-        }
+        let template = self.template(group, &what, &["input_net_transition", "total_output_net_capacitance"])?;
 
         // Indices, each the table's own or else the template's
         let index = |name: &str, kept: &Option<Vec<f64>>| -> Result<Vec<f64>> {
@@ -739,20 +785,7 @@ impl Reader<'_> {
         let index_1 = index("index_1", &template.index_1)?;
         let index_2 = index("index_2", &template.index_2)?;
 
-        // Values, one quoted row per index_1 point
-        let values = complex_attr(group, "values").with_context(|| format!("{}: {what} has no values", self.at(group.line)))?;
-        let rows = args(values);
-        if rows.len() != index_1.len() {
-            bail!("{}: {what} has {} rows of values for {} points of index_1", self.at(values.line), rows.len(), index_1.len());
-        }
-        let mut numbers = Vec::with_capacity(index_1.len() * index_2.len());
-        for (at, row) in rows.iter().enumerate() {
-            let row_numbers = parse::numbers(std::slice::from_ref(row), &format!("{}: {what} values, row {}", self.at(values.line), at + 1))?;
-            if row_numbers.len() != index_2.len() {
-                bail!("{}: {what} has {} values in row {} for {} points of index_2", self.at(values.line), row_numbers.len(), at + 1, index_2.len());
-            }
-            numbers.extend(row_numbers);
-        }
+        let numbers = self.rows(group, &what, index_1.len(), index_2.len())?;
 
         let time = self.header.time_unit;
         let load = self.header.capacitance_unit;
@@ -763,6 +796,181 @@ impl Reader<'_> {
         )
         .with_context(|| format!("{}: {what}", self.at(group.line)))?;
         Ok(NldmTable { name, line: group.line, table })
+    }
+
+    /// The values of a two-index table, one quoted row per index_1 point.
+    fn rows(&self, group: &Group, what: &str, count_1: usize, count_2: usize) -> Result<Vec<f64>> {
+        let values = complex_attr(group, "values").with_context(|| format!("{}: {what} has no values", self.at(group.line)))?;
+        let rows = args(values);
+        if rows.len() != count_1 {
+            bail!("{}: {what} has {} rows of values for {count_1} points of index_1", self.at(values.line), rows.len());
+        }
+        let mut numbers = Vec::with_capacity(count_1 * count_2);
+        for (at, row) in rows.iter().enumerate() {
+            let row_numbers = parse::numbers(std::slice::from_ref(row), &format!("{}: {what} values, row {}", self.at(values.line), at + 1))?;
+            if row_numbers.len() != count_2 {
+                bail!("{}: {what} has {} values in row {} for {count_2} points of index_2", self.at(values.line), row_numbers.len(), at + 1);
+            }
+            numbers.extend(row_numbers);
+        }
+        Ok(numbers)
+    }
+
+    /// `ccsn_first_stage` and `ccsn_last_stage` of a timing group; a last stage needs a first.
+    fn ccsn(&self, group: &Group, describe: &str) -> Result<Option<Ccsn>> {
+        let once = |kind: &'static str| -> Result<Option<&Group>> {
+            let mut found = group.all(kind);
+            let first = found.next();
+            if let Some(second) = found.next() {
+                bail!("{}: {describe} has a second {kind}", self.at(second.line));
+            }
+            Ok(first)
+        };
+        let (first, last) = (once("ccsn_first_stage")?, once("ccsn_last_stage")?);
+        let first = match (first, last) {
+            (None, None) => return Ok(None),
+            (None, Some(last)) => bail!("{}: {describe} has a ccsn_last_stage but no ccsn_first_stage", self.at(last.line)),
+            (Some(first), _) => first,
+        };
+        Ok(Some(Ccsn {
+            first: self.stage(first, &format!("{describe} ccsn_first_stage"))?,
+            last: last.map(|last| self.stage(last, &format!("{describe} ccsn_last_stage"))).transpose()?,
+        }))
+    }
+
+    fn stage(&self, group: &Group, what: &str) -> Result<CcsnStage> {
+        let current = self.units.current.with_context(|| format!("{}: {what} needs the library's current_unit, which it lacks", self.at(group.line)))?;
+
+        // Attributes
+        self.flag(group, "is_needed", what)?;
+        let is_inverting = self.flag(group, "is_inverting", what)?.with_context(|| format!("{}: {what} has no is_inverting", self.at(group.line)))?;
+        let stage_type = match simple_attr(group, "stage_type") {
+            Some(("pull_up", _)) => StageType::PullUp,
+            Some(("pull_down", _)) => StageType::PullDown,
+            Some(("both", _)) => StageType::Both,
+            Some((text, line)) => bail!("{}: {what} has the stage_type '{text}', which is not pull_up, pull_down or both", self.at(line)),
+            None => bail!("{}: {what} has no stage_type", self.at(group.line)),
+        };
+        let miller_cap_rise = self.miller_cap(group, "miller_cap_rise", what)?;
+        let miller_cap_fall = self.miller_cap(group, "miller_cap_fall", what)?;
+
+        // dc_current in volts and amps
+        let mut tables = group.all("dc_current");
+        let table = tables.next().with_context(|| format!("{}: {what} has no dc_current", self.at(group.line)))?;
+        if let Some(second) = tables.next() {
+            bail!("{}: {what} has a second dc_current", self.at(second.line));
+        }
+        let described = format!("{what} dc_current");
+        let template = self.template(table, &described, &["input_voltage", "output_voltage"])?;
+        let index_1 = self.index(table, "index_1", &template.index_1, &described)?;
+        let index_2 = self.index(table, "index_2", &template.index_2, &described)?;
+        let amps = self.rows(table, &described, index_1.len(), index_2.len())?;
+        let volts = |index: &[f64]| index.iter().map(|value| value * self.units.voltage).collect();
+        let dc_current = Table::new(volts(&index_1), volts(&index_2), amps.iter().map(|value| value * current).collect())
+            .with_context(|| format!("{}: {described}", self.at(table.line)))?;
+
+        // Output crossings
+        let mut crossings = [vec![], vec![]];
+        for (slot, kind) in ["output_voltage_rise", "output_voltage_fall"].into_iter().enumerate() {
+            let mut groups = group.all(kind);
+            let Some(found) = groups.next() else { continue };
+            if let Some(second) = groups.next() {
+                bail!("{}: {what} has a second {kind}", self.at(second.line));
+            }
+            for vector in found.all("vector") {
+                crossings[slot].push(self.vector(vector, &format!("{what} {kind}"))?);
+            }
+            if crossings[slot].is_empty() {
+                bail!("{}: {what} {kind} holds no vector", self.at(found.line));
+            }
+        }
+        let [output_voltage_rise, output_voltage_fall] = crossings;
+
+        Ok(CcsnStage { is_inverting, stage_type, dc_current, miller_cap_rise, miller_cap_fall, output_voltage_rise, output_voltage_fall })
+    }
+
+    /// One `vector`: a single slew and load, the times in index_3 and the volts crossed at them.
+    fn vector(&self, group: &Group, what: &str) -> Result<VoltageVector> {
+        let what = format!("{what} vector");
+        let template = self.template(group, &what, &["input_net_transition", "total_output_net_capacitance", "time"])?;
+        let slew = self.index(group, "index_1", &template.index_1, &what)?;
+        let load = self.index(group, "index_2", &template.index_2, &what)?;
+        let times = self.index(group, "index_3", &template.index_3, &what)?;
+        for (name, index) in [("index_1", &slew), ("index_2", &load)] {
+            if index.len() != 1 {
+                let line = complex_attr(group, name).map_or(group.line, |attr| attr.line);
+                bail!("{}: {what} has {} points in {name}, where a vector takes one", self.at(line), index.len());
+            }
+        }
+        let values = complex_attr(group, "values").with_context(|| format!("{}: {what} has no values", self.at(group.line)))?;
+        let volts = parse::numbers(args(values), &format!("{}: {what} values", self.at(values.line)))?;
+        if volts.len() != times.len() {
+            bail!("{}: {what} has {} values for {} points of index_3", self.at(values.line), volts.len(), times.len());
+        }
+        let time = self.header.time_unit;
+        Ok(VoltageVector {
+            slew: slew[0] * time,
+            load: load[0] * self.header.capacitance_unit,
+            times: times.iter().map(|value| value * time).collect(),
+            volts: volts.iter().map(|value| value * self.units.voltage).collect(),
+        })
+    }
+
+    /// The lu_table_template that a table names, which must be over `variables`.
+    fn template(&self, group: &Group, what: &str, variables: &[&str]) -> Result<&Template> {
+        let template = self
+            .templates
+            .get(group.name())
+            .with_context(|| format!("{}: {what} names the template '{}', which the library does not define", self.at(group.line), group.name()))?;
+        if template.variables != variables {
+            bail!(
+                "{}: {what} uses the template {} (line {}) over ({}), where ({}) is needed",
+                self.at(group.line),
+                group.name(),
+                template.line,
+                template.variables.join(", "),
+                variables.join(", ")
+            );
+        }
+        Ok(template)
+    }
+
+    /// A table's own index or else its template's, in the file's units; it must hold a point and rise strictly.
+    fn index(&self, group: &Group, name: &str, kept: &Option<Vec<f64>>, what: &str) -> Result<Vec<f64>> {
+        let (index, line) = match complex_attr(group, name) {
+            Some(attr) => (parse::numbers(args(attr), &format!("{}: {what} {name}", self.at(attr.line)))?, attr.line),
+            None => {
+                let kept = kept.clone().with_context(|| format!("{}: {what} has no {name}, nor has its template {}", self.at(group.line), group.name()))?;
+                (kept, group.line)
+            }
+        };
+        if index.is_empty() {
+            bail!("{}: {what} has an empty {name}", self.at(line));
+        }
+        if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+            bail!("{}: {what} has an {name} that does not rise strictly: {index:?}", self.at(line));
+        }
+        Ok(index)
+    }
+
+    /// A Liberty boolean, bare or quoted; None where the attribute is absent.
+    fn flag(&self, group: &Group, name: &str, what: &str) -> Result<Option<bool>> {
+        match simple_attr(group, name) {
+            None => Ok(None),
+            Some(("true", _)) => Ok(Some(true)),
+            Some(("false", _)) => Ok(Some(false)),
+            Some((text, line)) => bail!("{}: {what} has {name} '{text}', which is neither true nor false", self.at(line)),
+        }
+    }
+
+    /// Farads, zero or more.
+    fn miller_cap(&self, group: &Group, name: &str, what: &str) -> Result<f64> {
+        let (text, line) = simple_attr(group, name).with_context(|| format!("{}: {what} has no {name}", self.at(group.line)))?;
+        let value: f64 = text.parse().with_context(|| format!("{}: {what} has the {name} '{text}', not a number", self.at(line)))?;
+        if !value.is_finite() || value < 0.0 {
+            bail!("{}: {what} has the {name} {text}, where a capacitance of zero or more is needed", self.at(line));
+        }
+        Ok(value * self.header.capacitance_unit)
     }
 
     fn curve(&self, group: &Group, name: &str, describe: &str) -> Result<Curve> {
@@ -895,6 +1103,53 @@ mod tests {
     fn a_cell_twice_in_one_file_fails_naming_both_lines() {
         let error = library(&format!("{}{}", and2(&group("A", "")), and2(&group("B", "")))).unwrap_err().to_string();
         assert!(error.contains("AND2") && error.contains("small.lib:21") && error.contains("small.lib:37"), "{error}");
+    }
+
+    /// Input voltages 0, 0.35 and 0.7 by output voltages 0, 0.2, 0.5 and 0.7, every entry different.
+    fn dc_table() -> Table {
+        let values = vec![1.0, 2.0, 4.0, 7.0, 3.0, 5.0, 6.0, 10.0, 8.0, 9.0, 13.0, 20.0];
+        Table::new(vec![0.0, 0.35, 0.7], vec![0.0, 0.2, 0.5, 0.7], values).unwrap()
+    }
+
+    #[test]
+    fn dc_current_off_the_grid_in_the_first_interval() {
+        // Input 0.175 is half of [0, 0.35], output 0.05 a quarter of [0, 0.2]. Corners 1, 2 (input 0) and 3, 5
+        // (input 0.35). Along the output: 1.25 and 3.5, half way 2.375. Slopes 1 / 0.2 = 5 and 2 / 0.2 = 10,
+        // half way 7.5.
+        let table = dc_table();
+        let dc = DcCurrent::new(&table, "small.lib:9: INV A->Y ccsn_first_stage dc_current");
+        assert!((dc.current(0.175, 0.05).unwrap() - 2.375).abs() < 1e-9);
+        assert!((dc.slope(0.175, 0.05).unwrap() - 7.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn dc_current_off_the_grid_in_the_last_interval() {
+        // Input 0.6125 is three quarters of [0.35, 0.7], output 0.55 a quarter of [0.5, 0.7]. Corners 6, 10
+        // (input 0.35) and 13, 20 (input 0.7). Along the output: 7 and 14.75, three quarters of the way
+        // 12.8125. Slopes 4 / 0.2 = 20 and 7 / 0.2 = 35, three quarters of the way 31.25.
+        let table = dc_table();
+        let dc = DcCurrent::new(&table, "stage");
+        assert!((dc.current(0.6125, 0.55).unwrap() - 12.8125).abs() < 1e-9);
+        assert!((dc.slope(0.6125, 0.55).unwrap() - 31.25).abs() < 1e-9);
+
+        let step = 1e-6;
+        let difference = (dc.current(0.6125, 0.55 + step).unwrap() - dc.current(0.6125, 0.55 - step).unwrap()) / (2.0 * step);
+        assert!((dc.slope(0.6125, 0.55).unwrap() - difference).abs() < 1e-6, "{difference}");
+    }
+
+    #[test]
+    fn dc_current_ends_pass_and_beyond_fails_naming_the_stage() {
+        let table = dc_table();
+        let dc = DcCurrent::new(&table, "small.lib:9: INV A->Y ccsn_last_stage dc_current");
+        assert_eq!(dc.current(0.0, 0.0).unwrap(), 1.0);
+        assert_eq!(dc.current(0.7, 0.7).unwrap(), 20.0);
+        assert_eq!(dc.current(0.0, 0.7).unwrap(), 7.0);
+        for (input, output, index) in [(-0.001, 0.3, "index_1"), (0.701, 0.3, "index_1"), (0.3, -0.001, "index_2"), (0.3, 0.701, "index_2")] {
+            for error in [dc.current(input, output).unwrap_err().to_string(), dc.slope(input, output).unwrap_err().to_string()] {
+                assert!(error.contains("ccsn_last_stage") && error.contains(index) && error.contains("0.0000 to 0.7000 V"), "{error}");
+            }
+        }
+        assert!(dc.current(f64::NAN, 0.3).is_err());
     }
 
     #[test]

@@ -41,6 +41,16 @@ impl Table {
         let corner = |a: usize, b: usize| self.at_point(i + a, j + b);
         (1.0 - u) * (1.0 - v) * corner(0, 0) + u * (1.0 - v) * corner(1, 0) + (1.0 - u) * v * corner(0, 1) + u * v * corner(1, 1)
     }
+
+    /// The derivative along index_2 of the bilinear patch that `interpolate` uses at (x, y). On an inner grid
+    /// line of index_2 that is the patch above it.
+    pub fn slope_2(&self, x: f64, y: f64) -> f64 {
+        let (i, u) = interval(&self.index_1, x);
+        let (j, _) = interval(&self.index_2, y);
+        let corner = |a: usize, b: usize| self.at_point(i + a, j + b);
+        let step = self.index_2[j + 1] - self.index_2[j];
+        ((1.0 - u) * (corner(0, 1) - corner(0, 0)) + u * (corner(1, 1) - corner(1, 0))) / step
+    }
 }
 
 /// The interval of index that holds x (the first or last where x lies outside) and x's share of it.
@@ -92,6 +102,20 @@ mod tests {
     fn extrapolates_past_the_last_point_along_the_last_interval() {
         // x = 6 is one interval past 4 on [2, 4]: 2 * 5 - 2 at y = 10.
         assert!((table().interpolate(6.0, 10.0) - 8.0).abs() < 1e-12);
+    }
+
+    #[test]
+    fn slope_2_is_the_patch_derivative() {
+        // x = 3 is half of [2, 4] and y = 35 lies in [20, 40]. Along y the rows rise by 11 - 7 = 4 at x = 2 and
+        // 20 - 6 = 14 at x = 4 over 20: (0.5 * 4 + 0.5 * 14) / 20 = 0.45.
+        let t = table();
+        assert!((t.slope_2(3.0, 35.0) - 0.45).abs() < 1e-12);
+        let step = 1e-6;
+        let difference = (t.interpolate(3.0, 35.0 + step) - t.interpolate(3.0, 35.0 - step)) / (2.0 * step);
+        assert!((t.slope_2(3.0, 35.0) - difference).abs() < 1e-6, "{difference}");
+
+        // On the inner line y = 20 the patch above counts: at x = 1, (4 - 3) / 20.
+        assert!((t.slope_2(1.0, 20.0) - 0.05).abs() < 1e-12);
     }
 
     #[test]

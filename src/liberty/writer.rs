@@ -5,7 +5,7 @@ use std::fmt::Write;
 
 use anyhow::{Context, Result};
 
-use super::{Arc, Cell, Curve, Library, Receiver, Table};
+use super::{Arc, Ccsn, CcsnStage, Cell, Curve, Library, Receiver, Table, VoltageVector};
 use super::Header;
 use super::header::unit;
 use super::parse::Value;
@@ -67,11 +67,14 @@ pub fn write(library: &Library, header: &Header, generator: &str) -> Result<Stri
             }
         }
     }
+    let slew_load = [units.time, units.capacitance];
     for table in delay_shapes {
-        write_template(&mut out, "lu_table_template", &template_name("delay", table), ["input_net_transition", "total_output_net_capacitance"], table, &units)?;
+        let name = template_name("delay", table);
+        write_template(&mut out, "lu_table_template", &name, ["input_net_transition", "total_output_net_capacitance"], table, slew_load)?;
     }
     for table in energy_shapes {
-        write_template(&mut out, "power_lut_template", &template_name("energy", table), ["input_transition_time", "total_output_net_capacitance"], table, &units)?;
+        let name = template_name("energy", table);
+        write_template(&mut out, "power_lut_template", &name, ["input_transition_time", "total_output_net_capacitance"], table, slew_load)?;
     }
     let curves = curve_shapes(library);
     for curve in &curves {
@@ -85,6 +88,17 @@ pub fn write(library: &Library, header: &Header, generator: &str) -> Result<Stri
         writeln!(out, "  lu_table_template ({}) {{", receiver_template(receiver))?;
         writeln!(out, "    variable_1 : input_net_transition;")?;
         writeln!(out, "    index_1 (\"{}\");", list(&receiver.slews, units.time))?;
+        writeln!(out, "  }}")?;
+    }
+    let dc_shapes = dc_shapes(library);
+    for table in &dc_shapes {
+        write_template(&mut out, "lu_table_template", &template_name("ccsn_dc", table), ["input_voltage", "output_voltage"], table, [units.voltage; 2])?;
+    }
+    if !dc_shapes.is_empty() {
+        writeln!(out, "  lu_table_template ({VECTOR_TEMPLATE}) {{")?;
+        writeln!(out, "    variable_1 : input_net_transition;")?;
+        writeln!(out, "    variable_2 : total_output_net_capacitance;")?;
+        writeln!(out, "    variable_3 : time;")?;
         writeln!(out, "  }}")?;
     }
     for cell in &library.cells {
@@ -101,6 +115,9 @@ fn needs_quotes(name: &str) -> bool {
 fn shape(table: &Table) -> (usize, usize) {
     (table.index_1.len(), table.index_2.len())
 }
+
+/// The one template of every `vector` of `output_voltage_rise` and `_fall`.
+const VECTOR_TEMPLATE: &str = "ccsn_vector";
 
 /// Such as delay_15x19: the kind and the table's size.
 fn template_name(kind: &str, table: &Table) -> String {
@@ -130,6 +147,18 @@ fn receiver_shapes(library: &Library) -> Vec<&Receiver> {
     found
 }
 
+/// The first dc_current of each size; its voltages are that template's indices.
+fn dc_shapes(library: &Library) -> Vec<&Table> {
+    let mut found: Vec<&Table> = vec![];
+    let stages = library.cells.iter().flat_map(|cell| &cell.arcs).filter_map(|arc| arc.ccsn.as_ref()).flat_map(Ccsn::stages);
+    for table in stages.map(|stage| &stage.dc_current) {
+        if !found.iter().any(|known| shape(known) == shape(table)) {
+            found.push(table);
+        }
+    }
+    found
+}
+
 /// Such as receiver_7: the number of slews.
 fn receiver_template(receiver: &Receiver) -> String {
     format!("receiver_{}", receiver.slews.len())
@@ -140,12 +169,13 @@ fn curve_template(curve: &Curve) -> String {
     format!("iv_{}", curve.volts.len())
 }
 
-fn write_template(out: &mut String, kind: &str, name: &str, variables: [&str; 2], table: &Table, units: &Units) -> Result<()> {
+/// A template over two variables, its indices those of `table` in the units `scales`.
+fn write_template(out: &mut String, kind: &str, name: &str, variables: [&str; 2], table: &Table, scales: [f64; 2]) -> Result<()> {
     writeln!(out, "  {kind} ({name}) {{")?;
     writeln!(out, "    variable_1 : {};", variables[0])?;
     writeln!(out, "    variable_2 : {};", variables[1])?;
-    writeln!(out, "    index_1 (\"{}\");", list(&table.index_1, units.time))?;
-    writeln!(out, "    index_2 (\"{}\");", list(&table.index_2, units.capacitance))?;
+    writeln!(out, "    index_1 (\"{}\");", list(&table.index_1, scales[0]))?;
+    writeln!(out, "    index_2 (\"{}\");", list(&table.index_2, scales[1]))?;
     writeln!(out, "  }}")?;
     Ok(())
 }
@@ -213,6 +243,12 @@ fn write_arc(out: &mut String, arc: &Arc, curves: &[&Curve], units: &Units) -> R
             write_curve(out, name, curve, template, units)?;
         }
     }
+    if let Some(ccsn) = &arc.ccsn {
+        write_stage(out, "ccsn_first_stage", &ccsn.first, units)?;
+        if let Some(last) = &ccsn.last {
+            write_stage(out, "ccsn_last_stage", last, units)?;
+        }
+    }
     writeln!(out, "      }}")?;
     writeln!(out, "      internal_power () {{")?;
     writeln!(out, "        related_pin : \"{}\";", arc.related)?;
@@ -226,17 +262,54 @@ fn write_arc(out: &mut String, arc: &Arc, curves: &[&Curve], units: &Units) -> R
 }
 
 fn write_table(out: &mut String, name: &str, template: &str, table: &Table, scale: f64, units: &Units) -> Result<()> {
-    writeln!(out, "        {name} ({template}) {{")?;
-    writeln!(out, "          index_1 (\"{}\");", list(&table.index_1, units.time))?;
-    writeln!(out, "          index_2 (\"{}\");", list(&table.index_2, units.capacitance))?;
-    writeln!(out, "          values ( \\")?;
+    write_grid(out, "        ", name, template, table, [units.time, units.capacitance], scale)
+}
+
+/// A two-index table at `indent`, its own indices in the units `scales` and one quoted row per index_1 point.
+fn write_grid(out: &mut String, indent: &str, name: &str, template: &str, table: &Table, scales: [f64; 2], scale: f64) -> Result<()> {
+    writeln!(out, "{indent}{name} ({template}) {{")?;
+    writeln!(out, "{indent}  index_1 (\"{}\");", list(&table.index_1, scales[0]))?;
+    writeln!(out, "{indent}  index_2 (\"{}\");", list(&table.index_2, scales[1]))?;
+    writeln!(out, "{indent}  values ( \\")?;
     let width = table.index_2.len();
     for (row, values) in table.values.chunks(width).enumerate() {
         let end = if row + 1 == table.index_1.len() { " \\" } else { ", \\" };
-        writeln!(out, "            \"{}\"{end}", list(values, scale))?;
+        writeln!(out, "{indent}    \"{}\"{end}", list(values, scale))?;
     }
-    writeln!(out, "          );")?;
+    writeln!(out, "{indent}  );")?;
+    writeln!(out, "{indent}}}")?;
+    Ok(())
+}
+
+fn write_stage(out: &mut String, name: &str, stage: &CcsnStage, units: &Units) -> Result<()> {
+    writeln!(out, "        {name} () {{")?;
+    writeln!(out, "          is_needed : true;")?;
+    writeln!(out, "          is_inverting : {};", stage.is_inverting)?;
+    writeln!(out, "          stage_type : {};", stage.stage_type.liberty())?;
+    writeln!(out, "          miller_cap_rise : {};", number(stage.miller_cap_rise / units.capacitance))?;
+    writeln!(out, "          miller_cap_fall : {};", number(stage.miller_cap_fall / units.capacitance))?;
+    let table = &stage.dc_current;
+    write_grid(out, "          ", "dc_current", &template_name("ccsn_dc", table), table, [units.voltage; 2], units.current)?;
+    for (name, vectors) in [("output_voltage_rise", &stage.output_voltage_rise), ("output_voltage_fall", &stage.output_voltage_fall)] {
+        if !vectors.is_empty() {
+            writeln!(out, "          {name} () {{")?;
+            for vector in vectors {
+                write_vector(out, vector, units)?;
+            }
+            writeln!(out, "          }}")?;
+        }
+    }
     writeln!(out, "        }}")?;
+    Ok(())
+}
+
+fn write_vector(out: &mut String, vector: &VoltageVector, units: &Units) -> Result<()> {
+    writeln!(out, "            vector ({VECTOR_TEMPLATE}) {{")?;
+    writeln!(out, "              index_1 (\"{}\");", number(vector.slew / units.time))?;
+    writeln!(out, "              index_2 (\"{}\");", number(vector.load / units.capacitance))?;
+    writeln!(out, "              index_3 (\"{}\");", list(&vector.times, units.time))?;
+    writeln!(out, "              values (\"{}\");", list(&vector.volts, units.voltage))?;
+    writeln!(out, "            }}")?;
     Ok(())
 }
 
