@@ -223,6 +223,18 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
             )
         })
         .collect();
+    let mut missed = missed;
+    for proof in outcome.ccsn.iter().filter(|proof| !proof.passes()) {
+        let why = match (&proof.failed, proof.worst()) {
+            (Some(reason), _) => reason.clone(),
+            (None, Some(worst)) => format!("worst {worst:.3} of the {:.0} % bound", characterise::ccsn::BOUND * 100.0),
+            (None, None) => "no figure".into(),
+        };
+        missed.push(format!("{}  left out: the CCS noise model of {} misses its proof: {why}", proof.key, proof.group));
+    }
+    cache::write_atomic(&folder.join("ccsn.csv"), characterise::ccsn::csv(&outcome.ccsn).as_bytes(), 0)?;
+    let ccsn_worst = outcome.ccsn.iter().filter(|proof| proof.passes()).filter_map(|proof| proof.worst()).fold(0.0, f64::max);
+
     let seconds = started.elapsed().as_secs_f64();
     let summary = serde_json::json!({
         "corner": corner.name(),
@@ -249,6 +261,9 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
         "between_worst_first_round": worst.map(worst_of),
         "reference_points": outcome.references.len(),
         "reference_worst_pct": (reference_worst * 1e6).round() / 1e4,
+        "ccsn_groups": outcome.ccsn.len(),
+        "ccsn_written": outcome.ccsn.iter().filter(|proof| proof.passes()).count(),
+        "ccsn_worst_ratio": (ccsn_worst * 1e4).round() / 1e4,
     });
     let summary = serde_json::to_string_pretty(&summary)? + "\n";
     cache::write_atomic(&folder.join("characterise.json"), summary.as_bytes(), 0)?;
@@ -280,6 +295,7 @@ fn run_characterise(corner: &str, names: &[String], jobs: Option<usize>, launche
         outcome.references.len(),
         reference_worst * 100.0
     );
+    println!("ccsn: {} of {} timing groups written with their model, worst {:.3} of the bound", outcome.ccsn.iter().filter(|proof| proof.passes()).count(), outcome.ccsn.len(), ccsn_worst);
     for line in &missed {
         println!("left out of the library: {line}");
     }

@@ -1,6 +1,7 @@
 //! Characterisation: decks for every arc, grid point, pin and input state of the chosen cells, run through the
 //! pool in waves so that each deck's step and window follow from a measured neighbour (architecture §3).
 
+pub mod ccsn;
 pub mod grid;
 pub mod refine;
 pub mod stimulus;
@@ -277,6 +278,15 @@ pub struct Prepared {
     /// Farads: the longest bus line in odd mode.
     pub envelope: f64,
     pub cells: Vec<(&'static CellSpec, CellNetlist, PathBuf, f64)>,
+    pub tail: TailLine,
+}
+
+/// The line behind the CCS noise proof's RC-tail input: its driver's netlist, and the line's whole R and C from
+/// the platform's set_layer_rc.
+pub struct TailLine {
+    pub driver: (&'static CellSpec, CellNetlist, PathBuf),
+    pub ohms: f64,
+    pub farads: f64,
 }
 
 /// Reads the kit for the cells and writes each cell's netlist, as ngspice runs it, into `build/kit/`.
@@ -296,10 +306,32 @@ pub fn prepare(kit: &Kit, build: &Path, corner: Corner, cells: &[&'static CellSp
         let area = kit.area(spec.name)?;
         found.push((*spec, netlist, netlist_file, area));
     }
-    Ok(Prepared { corner, header, models, vdd, temp, envelope, cells: found })
+    let tail_spec = crate::kit::catalogue::find(ccsn::TAIL_CELL)?;
+    let tail_netlist = kit.cell_netlist(tail_spec.name)?;
+    let tail_file = folder.join(format!("{}.sp", tail_spec.name));
+    spice::cache::write_atomic(&tail_file, tail_netlist.text.as_bytes(), 0)?;
+    let rc = crate::wire::tech::layer_rc(&crate::wire::Wiring::from_env()?.set_rc, ccsn::TAIL_LAYER)?;
+    let tail = TailLine { driver: (tail_spec, tail_netlist, tail_file), ohms: rc.resistance.value * ccsn::TAIL_LENGTH_UM, farads: rc.capacitance.value * ccsn::TAIL_LENGTH_UM };
+    Ok(Prepared { corner, header, models, vdd, temp, envelope, cells: found, tail })
 }
 
 impl Prepared {
+    /// The setup of the RC-tail line's driver.
+    pub fn tail_setup(&self) -> Result<CellSetup<'_>> {
+        let (spec, netlist, file) = &self.tail.driver;
+        Ok(CellSetup {
+            spec,
+            netlist: netlist.clone(),
+            netlist_file: file.clone(),
+            models: self.models.clone(),
+            header: &self.header,
+            vdd: self.vdd,
+            temp: self.temp,
+            slews: grid::slews()?,
+            loads: grid::loads(self.envelope, spec.kit_load_top_ff * 1e-15)?,
+        })
+    }
+
     pub fn setups(&self) -> Result<Vec<CellSetup<'_>>> {
         let mut setups = vec![];
         for (spec, netlist, netlist_file, _) in &self.cells {
@@ -372,6 +404,8 @@ pub struct Outcome {
     pub stages: Vec<Stage>,
     /// Each cell's first slew and load indices.
     pub grids: Vec<(String, Vec<f64>, Vec<f64>)>,
+    /// The CCS noise proof of every timing group; a group that fails it is written without its model.
+    pub ccsn: Vec<ccsn::GroupProof>,
 }
 
 /// One delay deck to run and what it is tied to.
@@ -509,6 +543,22 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
     let leakage = run.stage("leakage", |run| leakages(run))?;
     let held = run.stage("holding curves", |run| holding_curves(run))?;
 
+    // CCS noise: the stages' tables and vectors, then each group's model against the kit cell
+    let groups = ccsn::groups(&setups, &arcs)?;
+    let models = run.stage("ccsn tables and vectors", |run| ccsn::characterise(run.pool, run.setups, run.arcs, &groups, &edge_runs))?;
+    let tail_setup = prepared.tail_setup()?;
+    let tails = run.stage("ccsn rc tails", |run| ccsn::tails(run.pool, &tail_setup, prepared.tail.ohms, prepared.tail.farads))?;
+    let window_of = |arc: usize, rise: bool, slew: f64, load: f64, ramp: &Ramp| ccsn::grid_window(&setups[arcs[arc].cell], &edge_runs, arc, rise, slew, load, ramp);
+    let held_of: Vec<Option<[Curve; 2]>> = groups.iter().map(|group| Some(held[group.arc].clone())).collect();
+    let offered: Vec<Option<&liberty::Ccsn>> = models.iter().map(Some).collect();
+    let proofs = run.stage("ccsn proof", |run| ccsn::prove(run.pool, run.setups, run.arcs, &groups, &window_of, &offered, &held_of, &tails))?;
+    let mut kept: Vec<Option<liberty::Ccsn>> = vec![None; arcs.len()];
+    for ((group, model), proof) in groups.iter().zip(models).zip(&proofs) {
+        if proof.passes() {
+            kept[group.arc] = Some(model);
+        }
+    }
+
     let mut pins = vec![];
     for (setup, caps) in setups.iter().zip(&capacitance) {
         for (pin, pair) in setup.spec.inputs.iter().zip(caps) {
@@ -541,9 +591,9 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
         }
     }
 
-    let library = assemble(prepared, &setups, &arcs, &edge_runs, &energy, &capacitance, &receivers, &leakage, &held, &missed)?;
+    let library = assemble(prepared, &setups, &arcs, &edge_runs, &energy, &capacitance, &receivers, &leakage, &held, &missed, kept)?;
     let grids = setups.iter().map(|s| (s.spec.name.to_string(), s.slews.clone(), s.loads.clone())).collect();
-    Ok(Outcome { library, missed, checks, references, added, stages: run.stages, grids })
+    Ok(Outcome { library, missed, checks, references, added, stages: run.stages, grids, ccsn: proofs })
 }
 
 /// The grid of every edge, in waves along its anti-diagonals: each point is tied to the neighbours below it in
@@ -1041,6 +1091,7 @@ fn assemble(
     leakage: &[Vec<Leakage>],
     held: &[[Curve; 2]],
     missed: &[Missed],
+    mut ccsn: Vec<Option<liberty::Ccsn>>,
 ) -> Result<Library> {
     let mut cells = vec![];
     for (c, setup) in setups.iter().enumerate() {
@@ -1067,7 +1118,7 @@ fn assemble(
                 fall_power: energy[fall].clone(),
                 held_low: Some(held[a][0].clone()),
                 held_high: Some(held[a][1].clone()),
-                ccsn: None,
+                ccsn: ccsn[a].take(),
             });
         }
         let inputs = spec

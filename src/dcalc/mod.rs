@@ -1,5 +1,6 @@
 //! Stage delay and slew of a net: Ceff, the Thevenin driver, and its waveforms through the RC network.
 
+pub mod ccsn;
 pub mod check;
 pub mod current;
 pub mod run;

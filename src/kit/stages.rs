@@ -54,19 +54,55 @@ pub fn chain(cell: &CellNetlist, output: &str, pin: &str, side: &[(&str, bool)])
 /// internal. The `PM_` subckts keep their names, and beside the whole cell in one deck ngspice keeps the first of
 /// the two identical definitions with a warning.
 pub fn stage_netlist(cell: &CellNetlist, stage: &Stage, name: &str) -> Result<String> {
+    let ports: Vec<&str> = [&stage.input, &stage.output].into_iter().filter(|net| !net.is_pin).map(|net| net.node.as_str()).collect();
+    let note = format!("the stage {} of {}, its internal nodes forced through its ports", stage.devices.join(" "), cell.name);
+    variant(cell, &|device| stage.devices.iter().any(|kept| kept.eq_ignore_ascii_case(device)), &stage.devices, &ports, name, &note)
+}
+
+/// The cell as a subckt called `name` without the transistors `removed`, every parasitic element kept, and the
+/// internal nodes `ports` added to its ports. Each removed transistor must be in the cell.
+pub fn cell_variant(cell: &CellNetlist, removed: &[String], ports: &[&str], name: &str) -> Result<String> {
+    let note = if removed.is_empty() { format!("{} with {} as ports", cell.name, ports.join(" ")) } else { format!("{} without {}, with {} as ports", cell.name, removed.join(" "), ports.join(" ")) };
+    let all = devices(cell)?;
+    let kept: Vec<String> = all.iter().filter(|device| !removed.iter().any(|gone| gone.eq_ignore_ascii_case(device))).cloned().collect();
+    if let Some(missing) = removed.iter().find(|gone| !all.iter().any(|device| device.eq_ignore_ascii_case(gone))) {
+        bail!("{}: the transistor {missing} is not in the cell's subckt", cell.name);
+    }
+    variant(cell, &|device| kept.iter().any(|keep| keep.eq_ignore_ascii_case(device)), &kept, ports, name, &note)
+}
+
+/// The transistors of the cell's own subckt, in netlist order.
+pub fn devices(cell: &CellNetlist) -> Result<Vec<String>> {
+    let mut found = vec![];
+    let mut inside = false;
+    for line in cell.text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        let head = first.to_ascii_lowercase();
+        if head == ".subckt" {
+            inside = words.get(1).is_some_and(|called| called.eq_ignore_ascii_case(&cell.name));
+        } else if head == ".ends" {
+            inside = false;
+        } else if inside && head.starts_with(['m', 'n']) {
+            found.push(first.to_string());
+        }
+    }
+    if found.is_empty() {
+        bail!("{}: the cell's subckt holds no transistor", cell.name);
+    }
+    Ok(found)
+}
+
+fn variant(cell: &CellNetlist, keep: &dyn Fn(&str) -> bool, kept: &[String], ports: &[&str], name: &str, note: &str) -> Result<String> {
     if name.is_empty() || name.contains(char::is_whitespace) {
         bail!("'{name}' cannot name the subckt of a stage of {}", cell.name);
     }
-    let mut ports = cell.ports.clone();
-    for net in [&stage.input, &stage.output] {
-        if !net.is_pin {
-            ports.push(net.node.clone());
-        }
-    }
-    let mut text = format!("* {name}: the stage {} of {}, its internal nodes forced through its ports\n", stage.devices.join(" "), cell.name);
+    let mut all_ports = cell.ports.clone();
+    all_ports.extend(ports.iter().map(|port| port.to_string()));
+    let mut text = format!("* {name}: {note}\n");
     let mut found: HashSet<String> = HashSet::new();
     let mut inside = false;
-    let mut kept = true;
+    let mut kept_line = true;
     for line in cell.text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
         let Some(first) = words.first() else { continue };
@@ -76,24 +112,24 @@ pub fn stage_netlist(cell: &CellNetlist, stage: &Stage, name: &str) -> Result<St
         let head = first.to_ascii_lowercase();
         if head == ".subckt" && words.get(1).is_some_and(|called| called.eq_ignore_ascii_case(&cell.name)) {
             inside = true;
-            text.push_str(&format!(".subckt {name} {}\n", ports.join(" ")));
+            text.push_str(&format!(".subckt {name} {}\n", all_ports.join(" ")));
             continue;
         }
         if head == ".ends" {
             inside = false;
         }
         if inside && !first.starts_with('+') {
-            kept = !head.starts_with(['m', 'n']) || stage.devices.iter().any(|device| device.eq_ignore_ascii_case(first));
-            if head.starts_with(['m', 'n']) && kept {
+            kept_line = !head.starts_with(['m', 'n']) || keep(first);
+            if head.starts_with(['m', 'n']) && kept_line {
                 found.insert(head.clone());
             }
         }
-        if !inside || kept {
+        if !inside || kept_line {
             text.push_str(line);
             text.push('\n');
         }
     }
-    if let Some(missing) = stage.devices.iter().find(|device| !found.contains(&device.to_ascii_lowercase())) {
+    if let Some(missing) = kept.iter().find(|device| !found.contains(&device.to_ascii_lowercase())) {
         bail!("{}: the stage's transistor {missing} is not in the cell's subckt", cell.name);
     }
     Ok(text)

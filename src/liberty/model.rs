@@ -293,15 +293,28 @@ impl<'a> DcCurrent<'a> {
         Ok(self.table.slope_2(x, y))
     }
 
+    /// ∂I/∂V_in in A/V of the same patch.
+    pub fn slope_input(&self, input: f64, output: f64) -> Result<f64> {
+        let (x, y) = self.point(input, output)?;
+        Ok(self.table.slope_1(x, y))
+    }
+
+    /// The current, ∂I/∂V_out and ∂I/∂V_in from one look-up of the patch, as `current`, `slope` and
+    /// `slope_input` give them.
+    pub fn evaluate(&self, input: f64, output: f64) -> Result<(f64, f64, f64)> {
+        let (x, y) = self.point(input, output)?;
+        Ok(self.table.patch(x, y))
+    }
+
     fn point(&self, input: f64, output: f64) -> Result<(f64, f64)> {
-        let at = format!("input {input:.4} V, output {output:.4} V");
+        let at = || format!("input {input:.4} V, output {output:.4} V");
         let Some(x) = inside(&self.table.index_1, input) else {
             let (low, high) = ends(&self.table.index_1);
-            bail!("{}: the point ({at}) lies outside the input voltages of index_1, {low:.4} to {high:.4} V", self.name);
+            bail!("{}: the point ({}) lies outside the input voltages of index_1, {low:.4} to {high:.4} V", self.name, at());
         };
         let Some(y) = inside(&self.table.index_2, output) else {
             let (low, high) = ends(&self.table.index_2);
-            bail!("{}: the point ({at}) lies outside the output voltages of index_2, {low:.4} to {high:.4} V", self.name);
+            bail!("{}: the point ({}) lies outside the output voltages of index_2, {low:.4} to {high:.4} V", self.name, at());
         };
         Ok((x, y))
     }

@@ -24,6 +24,9 @@ pub const CAPACITANCE: Template = Template { name: "decks/capacitance.sp", text:
 pub const RECEIVER: Template = Template { name: "decks/receiver.sp", text: include_str!("../../decks/receiver.sp") };
 pub const LEAKAGE: Template = Template { name: "decks/leakage.sp", text: include_str!("../../decks/leakage.sp") };
 pub const HELD: Template = Template { name: "decks/held.sp", text: include_str!("../../decks/held.sp") };
+pub const DC_CURRENT: Template = Template { name: "decks/dc_current.sp", text: include_str!("../../decks/dc_current.sp") };
+pub const MILLER: Template = Template { name: "decks/miller.sp", text: include_str!("../../decks/miller.sp") };
+pub const CCSN_EDGE: Template = Template { name: "decks/ccsn_edge.sp", text: include_str!("../../decks/ccsn_edge.sp") };
 pub const STAGE: Template = Template { name: "decks/stage.sp", text: include_str!("../../decks/stage.sp") };
 
 /// One deck to run: its text and the `.meas` names that must come back with a number.
