@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O10 come from the project's own runs, told in the reports and tests cited.
+each case with its figures. O1 to O13 come from the project's own runs, told in the reports and tests cited.
 Section marks (§) refer to "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives
 the commit of the run or report that made it.
 
@@ -76,14 +76,21 @@ R19 budget did not close     medium    Built. The six cells take 2433.6 core-sec
                                        where commit e201a36 took 34.1 min in the same session
                                        (176ba60 on a clean clone, 8 workers). The .ci/run of
                                        13de3a3 took 2857.2, 23.8 min.
-R20 driver without its node  high      Not yet. The CCS noise model (§3.1) keeps BUFx8's       `stage_shares.rs::at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed`,
-                                       internal node. Until then BUFx8 into resistive lines    `plan:ccsn-model`, `plan:prove-ccsn-model`,
-                                       misses in slew.                                         `plan:calc-current-source-driver`, `plan:prove-stage`
-R21 XOR2 one stage or two    medium    Not yet (CCS noise model). The stage chain is found     `plan:ccsn-stage-chain`, `plan:prove-ccsn-model`
-                                       per timing group from its side state.
-R22 first stage by slew      high      Not yet (CCS noise model). The first stage is           `plan:ccsn-first-stage`, `plan:prove-ccsn-model`,
-                                       integrated onto a fitted node capacitance, proved       `plan:prove-paths`
-                                       under an RC tail and on paths.
+R20 driver without its node  high      Partly built. The CCS noise model keeps BUFx8's         `dcalc/ccsn.rs::two_linear_stages_in_series`,
+                                       internal node as a state, coupled to the output         `stage_chain.rs` (BUFx8 two stages), reports/ccsn-proof.md,
+                                       through the last stage's Miller capacitance, and        `stage_shares.rs::at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed`,
+                                       passes its proof (worst 0.91 of the 2 % bound, on       `plan:calc-current-source-driver`, `plan:prove-stage`
+                                       slew). The calculator does not drive with it yet, so
+                                       BUFx8 into resistive lines still misses in slew.
+R21 XOR2 one stage or two    medium    Built. The stage chain is found per timing group from   `stage_chain.rs`, the XOR2xp5 cases,
+                                       its side state: two stages with the other input low,    `ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0`, `ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0`
+                                       one with it high. Both two-stage groups miss the
+                                       model's proof (O13).
+R22 first stage by slew      high      Built. A first stage has its own dc_current and Miller  `dcalc/ccsn.rs::a_fit_finds_the_output_capacitance_that_made_its_vectors`,
+                                       caps and is integrated onto an internal-node            reports/ccsn-proof.md, `plan:prove-paths`
+                                       capacitance fitted to its vectors at all 19 grid
+                                       slews; the proof runs under an RC tail as well as a
+                                       ramp. On paths not yet.
 R23 mode model not gated     high      Not yet (release 2). The functions run on the coupled   `plan:prove-mode-model`, `plan:xtalk-mode-model`,
                                        transient, and the mode model must not lie below its    `plan:xtalk-worst-case-functions`,
                                        glitch at any glitch-proof point.                       `plan:fault-swapped-driver-resistances`
@@ -137,4 +144,31 @@ O10 zero crossings up top    medium    Built. Fall delays cross zero behind slow
                                        each pass at the edge middles. Now edge middles are
                                        held to the middle's bound, both axes split where only
                                        their sum misses, and no arc is left out.
+O11 Miller seen from input   medium    Built. The Miller capacitance is the charge that the    `characterise/ccsn.rs::the_miller_charge_is_what_the_dc_current_does_not_carry`,
+                                       input ramp pushes into the held output beyond the       `ccsn_decks.rs::miller_caps_are_a_fraction_of_the_pin_and_the_last_stage_of_bufx8_is_the_larger`
+                                       stage's DC current, at the grid's fastest slew, not
+                                       the input's charge less its grounded part. In a
+                                       scratch model outside the project, INVx1's input-side
+                                       value (0.165 fF) left its slew 2.2 % slow at 20 ps
+                                       into 0.72 fF; the output-side value (0.197 fF) held it
+                                       within 0.4 %.
+O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   reports/ccsn-proof.md, `dcalc/ccsn.rs::a_fit_pinned_at_zero_fails`
+                                       the internal node is fitted beside the internal node's
+                                       capacitance. With it equal to the last stage's Miller
+                                       capacitance (1.6 fF) BUFx8's slew came out 9 to 16 %
+                                       slow at the proof point; fitted (about 1.0 fF) its
+                                       worst is 0.91 of the bound. The output's own
+                                       capacitance may then come out a little negative, its
+                                       sum with the Miller capacitance staying positive.
+O13 stacks outrun the model  high      Not yet. Thirteen groups miss the model's proof, every  the 13 `ccsn:` rows of signoff/pending, reports/ccsn-proof.md
+                                       one on slew (2.0 to 7.2 %): blocks whose stack nodes
+                                       hold charge the DC table cannot give (NAND2xp5 A, five
+                                       AOI22xp5 groups, four MAJIxp5 groups, XOR2xp5 B with A
+                                       high), and XOR2xp5's two-stage groups, whose switching
+                                       pin also gates the last stage. They are written
+                                       without CCS noise groups. An output capacitance that
+                                       falls along the edge (linear or quadratic in its
+                                       progress) wanted less than nothing at the edge's end
+                                       on every stacked group, and weighting each vector by
+                                       its own span lost BUFx8 (1.25).
 ===========================  ========  ======================================================  ==================================================================

@@ -70,9 +70,10 @@ enum Command {
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
-    /// The stage proof: the calculator against the kit cells in ngspice at the fixed points of tests/cases/stage/.
+    /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
+    /// tests/cases/stage/; `ccsn`, the CCS noise model of every timing group of the Liberty.
     Prove {
-        /// What to prove: stage.
+        /// What to prove: stage or ccsn.
         what: String,
         #[arg(long, default_value = "tests/cases/stage/points.toml")]
         points: PathBuf,
@@ -339,11 +340,65 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -
     Ok(())
 }
 
+/// The CCS noise proof of a written library, its figures as `name = number` lines for signoff, and its report.
+fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+    use rumble_couple::liberty::model::TimingLibrary;
+    use rumble_couple::prove::ccsn;
+    let started = Instant::now();
+    let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
+    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
+    let build = &std::path::absolute(build)?;
+    let kit = Kit::from_env()?;
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let jobs = jobs.unwrap_or(cores);
+    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: false })?;
+    let proof = ccsn::prove(&library, &prepared, &pool)?;
+    let figures = proof.figures()?;
+
+    // The characterisation's reasons for the groups written without a model
+    let summary = build.join("lib/tt/characterise.json");
+    let left_out: Vec<String> = if proof.without.is_empty() {
+        vec![]
+    } else {
+        let text = std::fs::read_to_string(&summary).with_context(|| format!("cannot read {}, which gives why groups are written without a model", summary.display()))?;
+        let json: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is no JSON", summary.display()))?;
+        json["missed"].as_array().with_context(|| format!("{} has no missed list", summary.display()))?.iter().filter_map(|line| line.as_str().map(str::to_string)).collect()
+    };
+    let commit = rumble_couple::git::git(&["rev-parse", "--short", "HEAD"])?;
+    let run = format!(
+        "`rumble-couple prove ccsn` at commit {commit} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
+        liberty_path.display(),
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds(),
+        started.elapsed().as_secs_f64()
+    );
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    cache::write_atomic(&reports.join("ccsn-proof.md"), ccsn::report(&proof, &figures, &left_out, &run)?.as_bytes(), 0)?;
+    std::fs::create_dir_all(build.join("prove"))?;
+    cache::write_atomic(&build.join("prove/ccsn.csv"), characterise::ccsn::csv(&proof.proofs).as_bytes(), 0)?;
+    println!("ccsn_groups = {}", proof.proofs.len() + proof.without.len());
+    println!("ccsn_groups_written = {}", proof.proofs.len());
+    println!("decks = {}", pool.stats.decks());
+    println!("ngspice_runs = {}", pool.stats.runs());
+    println!("core_seconds = {:.1}", pool.stats.core_seconds());
+    println!("seconds = {:.1}", started.elapsed().as_secs_f64());
+    println!("ccsn_delay_ratio = {:.4}", figures.delay);
+    println!("ccsn_slew_ratio = {:.4}", figures.slew);
+    println!("ccsn_holding_ratio = {:.4}", figures.holding);
+    Ok(())
+}
+
 fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
     use rumble_couple::liberty::model::TimingLibrary;
     use rumble_couple::prove::{histogram, stage};
-    if what != "stage" {
-        bail!("prove {what}: only the stage proof is built");
+    match what {
+        "stage" => {}
+        "ccsn" => return run_prove_ccsn(liberty_path, build, jobs),
+        _ => bail!("prove {what}: the proofs built are stage and ccsn"),
     }
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     if write_points {

@@ -44,3 +44,16 @@ fn a_garbled_or_missing_summary_fails() {
     let output = Command::new(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/arcs_on_pending")).arg("/nonexistent/characterise.json").arg("/nonexistent/pending").output().unwrap();
     assert!(!output.status.success());
 }
+
+#[test]
+fn a_left_out_model_must_stand_on_the_list_and_no_model_row_idle() {
+    let summary = r#"{"missed": ["ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when A & !B misses its proof: worst 3.066 of the 2 % bound"]}"#;
+    let row = "ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0  slew 6.1 % slow\n";
+    assert!(check(summary, row).status.success());
+    let output = check(summary, "plan:spef  not built yet\n");
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0 was left out"));
+    let output = check(r#"{"missed": []}"#, row);
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("stands on"));
+}

@@ -648,53 +648,19 @@ fn model_crossings(model: &Model, caps: Caps, input: &Waveform, load: f64, vdd: 
     LEVELS.iter().map(|share| run.output_crossing(share * vdd, rise).with_context(|| format!("the model's output never crosses {:.4} V", share * vdd))).collect()
 }
 
+/// A deck's window from the model's own delay and slew at the point: the least slew and delay it can have a
+/// fifth under the model's, the most a quarter over. Both the characterisation and `prove ccsn` draw it from the
+/// model as written, so that both run the same decks.
+fn model_window(setup: &CellSetup, ramp: &Ramp, rise: bool, figures: (f64, f64)) -> Result<stimulus::Window> {
+    let (delay, slew) = figures;
+    let expected = stimulus::Expected { slew_least: 0.8 * slew, delay_least: 0.8 * delay.max(0.0), delay_most: 1.25 * delay.max(0.0), slew_most: 1.25 * slew };
+    stimulus::window(ramp, setup.ramp_per_slew(rise)?, Some(&expected))
+}
+
 /// The proof of every group that has a model: at the cell's proof point under a ramp and under the RC tail,
 /// each output edge, the model into a lumped C against the kit cell in ngspice, and the holding current.
-/// `models` and `held` are per group.
-pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Group], window_of: &dyn Fn(usize, bool, f64, f64, &Ramp) -> Result<stimulus::Window>, models: &[Option<&Ccsn>], held: &[Option<[Curve; 2]>], tails: &Tails) -> Result<Vec<GroupProof>> {
-    struct Job {
-        group: usize,
-        rise: bool,
-        input: &'static str,
-        wave: Waveform,
-        threshold: f64,
-        slew: f64,
-        load: f64,
-    }
-    let mut jobs = vec![];
-    let mut decks = vec![];
-    for (g, group) in groups.iter().enumerate() {
-        if models[g].is_none() {
-            continue;
-        }
-        let arc = &arcs[group.arc];
-        let setup = &setups[arc.cell];
-        let (slew, load) = proof_point(setup);
-        let vdd = setup.vdd;
-        for rise in [true, false] {
-            let input_rises = arc.input_rises(rise);
-            let ramp = stimulus::ramp(setup.header, slew, input_rises)?;
-            let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
-            let wave = Waveform::ramp(ramp.t_start, ramp.t_end, from, to)?;
-            let window = window_of(group.arc, rise, slew, load, &ramp)?;
-            let watch = Watch { output_rises: rise, internal_rises: None };
-            decks.push(edge_deck(setup, arc, group, &wave, &format!("a ramp of slew {:.4} ps", slew * 1e12), load, watch, &window)?);
-            jobs.push(Job { group: g, rise, input: "ramp", wave, threshold: ramp.t_mid, slew, load });
-
-            // The tail, with the window of a ramp of its own slew
-            let tail = tails.of(input_rises).clone();
-            let share = if input_rises { setup.header.pct("input_threshold_pct_rise")? } else { 1.0 - setup.header.pct("input_threshold_pct_fall")? };
-            let threshold = tail.crossing(if input_rises { share } else { 1.0 - share } * vdd, input_rises).context("the tail never crosses the input threshold")?;
-            let tail_slew = tail_slew(setup, &tail, input_rises)?;
-            let pseudo = Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: threshold };
-            let window = window_of(group.arc, rise, tail_slew.clamp(setup.slews[0], setup.slews[setup.slews.len() - 1]), load, &pseudo)?;
-            decks.push(edge_deck(setup, arc, group, &tail, &format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}"), load, watch, &window)?);
-            jobs.push(Job { group: g, rise, input: "rc tail", wave: tail, threshold, slew: tail_slew, load });
-        }
-    }
-    let results = pool.run(&decks, "ccsn proof")?;
-
-    let shape_of = |setup: &CellSetup| ramp_shape(setup);
+/// `models` and `held` are per group, and each model is the one written (`writer::as_written`).
+pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Group], models: &[Option<&Ccsn>], held: &[Option<[Curve; 2]>], tails: &Tails) -> Result<Vec<GroupProof>> {
     // The fits, a group each on the machine's cores
     let fits: Vec<Option<Result<[Caps; 2]>>> = groups
         .par_iter()
@@ -703,43 +669,69 @@ pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Grou
             let arc = &arcs[group.arc];
             let setup = &setups[arc.cell];
             let name = arc.name(setup);
-            models[g].map(|ccsn| Model::of(ccsn, &name).and_then(|model| model.fit(ccsn, &shape_of(setup)?, setup.vdd, &name)))
+            models[g].map(|ccsn| Model::of(ccsn, &name).and_then(|model| model.fit(ccsn, &ramp_shape(setup)?, setup.vdd, &name)))
         })
         .collect();
 
-    let mut proofs = vec![];
+    struct Job {
+        group: usize,
+        rise: bool,
+        input: &'static str,
+        threshold: f64,
+        slew: f64,
+        load: f64,
+        model: (f64, f64),
+    }
+    let mut proofs: Vec<Option<GroupProof>> = vec![];
+    let mut jobs = vec![];
+    let mut decks = vec![];
     for ((g, group), fit) in groups.iter().enumerate().zip(fits) {
         let arc = &arcs[group.arc];
         let setup = &setups[arc.cell];
         let name = arc.name(setup);
-        let key = ccsn_key(arc, setup);
-        let (Some(ccsn), Some(fit)) = (models[g], fit) else { continue };
-        let mut proof = GroupProof { group: name.clone(), key, stages: group.stages.len(), caps: None, compared: vec![], holding: vec![], failed: None };
+        let (Some(ccsn), Some(fit)) = (models[g], fit) else {
+            proofs.push(None);
+            continue;
+        };
+        let mut proof = GroupProof { group: name.clone(), key: ccsn_key(arc, setup), stages: group.stages.len(), caps: None, compared: vec![], holding: vec![], failed: None };
         let fitted = Model::of(ccsn, &name).and_then(|model| Ok((model, fit?)));
         let (model, caps) = match fitted {
             Ok(found) => found,
             Err(error) => {
                 proof.failed = Some(format!("{error:#}"));
-                proofs.push(proof);
+                proofs.push(Some(proof));
                 continue;
             }
         };
         proof.caps = Some(caps);
-        for (job, (measures, deck)) in jobs.iter().zip(results.iter().zip(&decks)).filter(|(job, _)| job.group == g) {
-            let cell = delay_and_slew(setup, &crossings(measures, "y", &deck.name)?, job.threshold, job.rise)?;
-            let drawn = model_crossings(&model, caps[usize::from(job.rise)], &job.wave, job.load, setup.vdd, job.rise).and_then(|found| delay_and_slew(setup, &found, job.threshold, job.rise));
-            match drawn {
-                Ok(found) => proof.compared.push(Compared {
-                    group: name.clone(),
-                    key: proof.key.clone(),
-                    edge: if job.rise { "rise" } else { "fall" },
-                    input: job.input,
-                    slew: job.slew,
-                    load: job.load,
-                    delay: (found.0, cell.0),
-                    output_slew: (found.1, cell.1),
-                }),
-                Err(error) => proof.failed = Some(format!("{} {} {}: {error:#}", name, if job.rise { "rise" } else { "fall" }, job.input)),
+
+        // The model at the proof point, under a ramp and under the tail
+        let (slew, load) = proof_point(setup);
+        let vdd = setup.vdd;
+        for rise in [true, false] {
+            let input_rises = arc.input_rises(rise);
+            let ramp = stimulus::ramp(setup.header, slew, input_rises)?;
+            let (from, to) = if input_rises { (0.0, vdd) } else { (vdd, 0.0) };
+            let wave = Waveform::ramp(ramp.t_start, ramp.t_end, from, to)?;
+            let tail = tails.of(input_rises);
+            let threshold_share = if input_rises { setup.header.pct("input_threshold_pct_rise")? } else { setup.header.pct("input_threshold_pct_fall")? };
+            let tail_threshold = tail.crossing(threshold_share * vdd, input_rises).context("the tail never crosses the input threshold")?;
+            let inputs = [
+                ("ramp", &wave, ramp.t_mid, slew, ramp, format!("a ramp of slew {:.4} ps", slew * 1e12)),
+                ("rc tail", tail, tail_threshold, tail_slew(setup, tail, input_rises)?, Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: tail_threshold }, format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}")),
+            ];
+            for (input, drive_wave, threshold, input_slew, ramp, drive) in inputs {
+                let figures = model_crossings(&model, caps[usize::from(rise)], drive_wave, load, vdd, rise).and_then(|found| delay_and_slew(setup, &found, threshold, rise));
+                let figures = match figures {
+                    Ok(found) => found,
+                    Err(error) => {
+                        proof.failed = Some(format!("{name} {} {input}: {error:#}", if rise { "rise" } else { "fall" }));
+                        continue;
+                    }
+                };
+                let window = model_window(setup, &ramp, rise, figures)?;
+                decks.push(edge_deck(setup, arc, group, drive_wave, &drive, load, Watch { output_rises: rise, internal_rises: None }, &window)?);
+                jobs.push(Job { group: proofs.len(), rise, input, threshold, slew: input_slew, load, model: figures });
             }
         }
 
@@ -762,9 +754,27 @@ pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Grou
             }
             None => proof.failed = Some(format!("{name} has no holding curves to hold its dc_current to")),
         }
-        proofs.push(proof);
+        proofs.push(Some(proof));
     }
-    Ok(proofs)
+
+    // The kit cells at the same points
+    let results = pool.run(&decks, "ccsn proof")?;
+    for (job, (measures, deck)) in jobs.iter().zip(results.iter().zip(&decks)) {
+        let proof = proofs[job.group].as_mut().expect("a proof of every job");
+        let setup = &setups[arcs[groups[job.group].arc].cell];
+        let cell = delay_and_slew(setup, &crossings(measures, "y", &deck.name)?, job.threshold, job.rise)?;
+        proof.compared.push(Compared {
+            group: proof.group.clone(),
+            key: proof.key.clone(),
+            edge: if job.rise { "rise" } else { "fall" },
+            input: job.input,
+            slew: job.slew,
+            load: job.load,
+            delay: (job.model.0, cell.0),
+            output_slew: (job.model.1, cell.1),
+        });
+    }
+    Ok(proofs.into_iter().flatten().collect())
 }
 
 /// The curve's current at a voltage that must be one of its points.
@@ -790,19 +800,19 @@ pub fn csv(proofs: &[GroupProof]) -> String {
         for c in &proof.compared {
             for (figure, (model, cell), ratio) in [("delay_ps", c.delay, c.delay_ratio()), ("slew_ps", c.output_slew, c.slew_ratio())] {
                 text.push_str(&format!(
-                    "{},{},{},{figure},{},{},{:.4},{:.4},,{:.5},{:.5},{:+.4},{:.4}\n",
+                    "\"{}\",\"{}\",{},{figure},{},{},{:.4},{:.4},,{:.5},{:.5},{:+.4},{:.4}\n",
                     proof.group, proof.key, proof.stages, c.edge, c.input, c.slew * 1e12, c.load * 1e15, model * 1e12, cell * 1e12, (model - cell) / cell * 100.0, ratio
                 ));
             }
         }
         for h in &proof.holding {
             text.push_str(&format!(
-                "{},{},{},holding_ua,{},dc,,,{:.4},{:.5},{:.5},{:+.4},{:.4}\n",
+                "\"{}\",\"{}\",{},holding_ua,{},dc,,,{:.4},{:.5},{:.5},{:+.4},{:.4}\n",
                 proof.group, proof.key, proof.stages, h.level, h.volts, h.model * 1e6, h.curve * 1e6, (h.model - h.curve) / h.curve * 100.0, h.ratio()
             ));
         }
         if let Some(reason) = &proof.failed {
-            text.push_str(&format!("{},{},{},failed,,,,,,,,,\"{}\"\n", proof.group, proof.key, proof.stages, reason.replace('"', "'")));
+            text.push_str(&format!("\"{}\",\"{}\",{},failed,,,,,,,,,\"{}\"\n", proof.group, proof.key, proof.stages, reason.replace('"', "'")));
         }
     }
     text
@@ -840,6 +850,28 @@ mod tests {
         let m = measures(&[("q_out", 0.3125e-15 + 0.14e-15), ("i_end", 0.0), ("q_dc", 35e-6)]);
         assert!(miller_capacitance(&m, &ramp, 66.25e-12, 0.7, false, "deck m").unwrap_err().to_string().contains("deck m"));
         assert!(miller_capacitance(&measures(&[("q_out", 0.0)]), &ramp, 66.25e-12, 0.7, false, "deck m").is_err());
+    }
+
+    #[test]
+    fn fit_points_lie_a_quarter_and_three_quarters_along() {
+        let index: Vec<f64> = (0..19).map(|k| k as f64).collect();
+        assert_eq!(fit_points(&index), [5.0, 14.0]);
+        let index: Vec<f64> = (0..17).map(|k| k as f64).collect();
+        assert_eq!(fit_points(&index), [4.0, 12.0]);
+    }
+
+    #[test]
+    fn a_tail_that_stops_short_of_its_rail_fails() {
+        let rising: Vec<(String, f64)> = (0..TAIL_POINTS).map(|k| (format!("v_{k}"), 0.7 * k as f64 / (TAIL_POINTS - 1) as f64)).collect();
+        let good = Measures { values: rising.iter().cloned().collect() };
+        let wave = tail_waveform(&good, 0.7, true, "tail").unwrap();
+        assert_eq!(wave.times.len(), TAIL_POINTS);
+        assert!(tail_waveform(&good, 0.7, false, "tail").is_err());
+        let mut short = good.clone();
+        short.values.insert(format!("v_{}", TAIL_POINTS - 1), 0.69);
+        assert!(tail_waveform(&short, 0.7, true, "tail x").unwrap_err().to_string().contains("tail x"));
+        short.values.remove("v_3");
+        assert!(format!("{:#}", tail_waveform(&short, 0.7, true, "tail y").unwrap_err()).contains("tail y"));
     }
 
     #[test]

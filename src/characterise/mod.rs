@@ -548,10 +548,10 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
     let models = run.stage("ccsn tables and vectors", |run| ccsn::characterise(run.pool, run.setups, run.arcs, &groups, &edge_runs))?;
     let tail_setup = prepared.tail_setup()?;
     let tails = run.stage("ccsn rc tails", |run| ccsn::tails(run.pool, &tail_setup, prepared.tail.ohms, prepared.tail.farads))?;
-    let window_of = |arc: usize, rise: bool, slew: f64, load: f64, ramp: &Ramp| ccsn::grid_window(&setups[arcs[arc].cell], &edge_runs, arc, rise, slew, load, ramp);
     let held_of: Vec<Option<[Curve; 2]>> = groups.iter().map(|group| Some(held[group.arc].clone())).collect();
+    let models = models.iter().map(|model| liberty::writer::as_written(model, &prepared.header)).collect::<Result<Vec<_>>>()?;
     let offered: Vec<Option<&liberty::Ccsn>> = models.iter().map(Some).collect();
-    let proofs = run.stage("ccsn proof", |run| ccsn::prove(run.pool, run.setups, run.arcs, &groups, &window_of, &offered, &held_of, &tails))?;
+    let proofs = run.stage("ccsn proof", |run| ccsn::prove(run.pool, run.setups, run.arcs, &groups, &offered, &held_of, &tails))?;
     let mut kept: Vec<Option<liberty::Ccsn>> = vec![None; arcs.len()];
     for ((group, model), proof) in groups.iter().zip(models).zip(&proofs) {
         if proof.passes() {

@@ -615,6 +615,47 @@ mod tests {
     }
 
     #[test]
+    fn a_two_stage_fit_finds_the_internal_node_and_the_feedback_that_made_its_vectors() {
+        // Two linear stages with 1 fF of Miller capacitance on the last: vectors made with 4 fF on the internal
+        // node, 1.5 fF of feedback and 2 fF on the output give those three back.
+        let shape = RampShape { per_slew: 1.25, threshold_rise: 0.5, threshold_fall: 0.5, start: 10e-12 };
+        let mut last = linear(1e-4, 0.7);
+        last.miller_cap_rise = 1e-15;
+        last.miller_cap_fall = 1e-15;
+        let made = Caps { internal: 4e-15, feedback: 1.5e-15, output: 2e-15 };
+        let mut ccsn = Ccsn { first: linear(1e-4, 0.7), last: Some(last) };
+        let maker_ccsn = ccsn.clone();
+        let maker = Model::of(&maker_ccsn, "maker").unwrap();
+        let volts: Vec<f64> = LEVELS.iter().map(|share| share * 0.7).collect();
+        for output_rises in [false, true] {
+            let internal_rises = !output_rises;
+            for (slew, load) in [(10e-12, 1e-15), (80e-12, 1e-15), (20e-12, 8e-15)] {
+                let (input, threshold) = shape.ramp(slew, output_rises, 0.7).unwrap();
+                let run = maker.drive(&input, load, made, 0.7).unwrap();
+                let points = |rising: bool, internal: bool| {
+                    let levels: Vec<f64> = if rising { volts.clone() } else { volts.iter().rev().cloned().collect() };
+                    let times = levels.iter().map(|v| if internal { run.internal_crossing(*v, rising) } else { run.output_crossing(*v, rising) }.unwrap() - threshold).collect();
+                    VoltageVector { slew, load, times, volts: levels }
+                };
+                push(&mut ccsn.first, internal_rises, points(internal_rises, true));
+                if slew != 80e-12 {
+                    push(ccsn.last.as_mut().unwrap(), output_rises, points(output_rises, false));
+                }
+            }
+        }
+        let model = Model::of(&ccsn, "fitted").unwrap();
+        for caps in model.fit(&ccsn, &shape, 0.7, "fitted").unwrap() {
+            for (found, wanted) in [(caps.internal, made.internal), (caps.feedback, made.feedback), (caps.output, made.output)] {
+                assert!((found - wanted).abs() < 0.02e-15, "{caps:?}");
+            }
+        }
+    }
+
+    fn push(stage: &mut CcsnStage, rising: bool, vector: VoltageVector) {
+        if rising { stage.output_voltage_rise.push(vector) } else { stage.output_voltage_fall.push(vector) }
+    }
+
+    #[test]
     fn a_fit_pinned_at_zero_fails() {
         // Vectors made with no output capacitance and 0.5 fF less load than they state want a negative one.
         let mut stage = linear(1e-4, 0.7);

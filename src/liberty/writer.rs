@@ -20,16 +20,50 @@ struct Units {
     current: f64,
 }
 
-pub fn write(library: &Library, header: &Header, generator: &str) -> Result<String> {
+fn units(header: &Header) -> Result<Units> {
     let voltage = header.voltage_unit()?;
-    let units = Units {
+    Ok(Units {
         time: header.time_unit()?,
         capacitance: header.capacitance_unit()?,
         energy: header.capacitance_unit()? * voltage * voltage,
         leakage: header.leakage_unit()?,
         voltage,
         current: unit(header.simple("current_unit")?, "a").with_context(|| format!("{}: current_unit", header.source.display()))?,
+    })
+}
+
+/// A CCS noise model as a reader of the written file gets it back: every figure at the six digits `number`
+/// writes, in the header's units. The characterisation proves this copy, so that its figures are those of
+/// the written library.
+pub fn as_written(ccsn: &Ccsn, header: &Header) -> Result<Ccsn> {
+    let units = units(header)?;
+    let back = |value: f64, scale: f64| -> Result<f64> {
+        let text = number(value / scale);
+        Ok(text.parse::<f64>().with_context(|| format!("{text} does not read back"))? * scale)
     };
+    let all = |values: &[f64], scale: f64| values.iter().map(|value| back(*value, scale)).collect::<Result<Vec<f64>>>();
+    let stage = |stage: &CcsnStage| -> Result<CcsnStage> {
+        let table = &stage.dc_current;
+        let vectors = |list: &[VoltageVector]| -> Result<Vec<VoltageVector>> {
+            list.iter()
+                .map(|v| Ok(VoltageVector { slew: back(v.slew, units.time)?, load: back(v.load, units.capacitance)?, times: all(&v.times, units.time)?, volts: all(&v.volts, units.voltage)? }))
+                .collect()
+        };
+        Ok(CcsnStage {
+            is_inverting: stage.is_inverting,
+            stage_type: stage.stage_type,
+            dc_current: Table::new(all(&table.index_1, units.voltage)?, all(&table.index_2, units.voltage)?, all(&table.values, units.current)?)?,
+            miller_cap_rise: back(stage.miller_cap_rise, units.capacitance)?,
+            miller_cap_fall: back(stage.miller_cap_fall, units.capacitance)?,
+            output_voltage_rise: vectors(&stage.output_voltage_rise)?,
+            output_voltage_fall: vectors(&stage.output_voltage_fall)?,
+        })
+    };
+    Ok(Ccsn { first: stage(&ccsn.first)?, last: ccsn.last.as_ref().map(stage).transpose()? })
+}
+
+pub fn write(library: &Library, header: &Header, generator: &str) -> Result<String> {
+    let units = units(header)?;
     let shipped = header.source.file_name().map(|name| name.to_string_lossy().into_owned()).unwrap_or_default();
     let mut out = String::new();
     writeln!(out, "/* {} */", library.name)?;

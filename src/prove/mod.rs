@@ -1,4 +1,5 @@
 pub mod bound;
+pub mod ccsn;
 pub mod histogram;
 pub mod opensta;
 pub mod report;

@@ -25,7 +25,8 @@ submicron CMOS VLSI interconnects".
   before and after its threshold, at every slew of the grid), the holding curves
   `steady_state_current_low`/`_high` of every timing group (DC sweeps of the held output on an
   `iv_lut_template`), leakage of every input state, `cell_leakage_power`, `area` from the kit LEF,
-  `max_capacitance` and `max_transition` from the grid's ends complete each cell. The header's units,
+  `max_capacitance` and `max_transition` from the grid's ends complete each cell. Each timing group also
+  carries Liberty's CCS noise model where that model passes its proof (below). The header's units,
   thresholds, derate, `nom_*`, operating conditions and voltage map are read from the kit's shipped tt NLDM
   Liberty and written unchanged; no table value comes from a shipped library.
 - Each deck's largest timestep is a fiftieth of its expected output edge, and its window ends three output
@@ -45,6 +46,22 @@ submicron CMOS VLSI interconnects".
   table O10). An arc that still misses leaves the library (its cell stays) and must stand
   on signoff/pending by its key (`arc:CELL/PIN-OUT`, with `/SIDE=LEVEL,…` for a side state), which
   `tests/run` checks.
+- The CCS noise model: each timing group's chain of channel-connected blocks comes from the kit netlist (nets
+  joined through the `PM_` parts, blocks by their channels, each block's function at switch level), so that
+  INVx1, NAND2xp5, AOI22xp5 and MAJIxp5 have one stage, BUFx8 two, and XOR2xp5 two with the other input low and
+  one with it high. Every stage gets a `dc_current` table over its input and output voltage, −VDD/2 to
+  3VDD/2 in VDD/20 steps, from one nested `.dc` sweep of a copy of the cell (decks/dc_current.sp), and
+  `miller_cap_rise`/`_fall`: the charge that an input ramp pushes into the output held at its final rail,
+  beyond the stage's DC current (decks/miller.sp). `output_voltage_rise`/`_fall` vectors (10, 30, 50, 70 and
+  90 % of the supply) come from the whole cell at two slews and two loads a quarter and three quarters along
+  its grid, and for a first stage at every grid slew (decks/ccsn_edge.sp). The stage's own output capacitance,
+  and a two-stage arc's internal-node capacitance and the output's pull back on that node, have no Liberty
+  attribute; src/dcalc/ccsn.rs fits them to the vectors and integrates the stages (trapezoidal, Newton at both
+  nodes). The model is proved against the kit cell at the middle of the cell's grid, under a ramp and under the
+  far end of 100 µm of M2 behind INVx1, both edges: delay and slew within 2 %, and the output stage's
+  `dc_current` at its held rail within 2 % of the holding curves. A group that misses is written without CCS
+  noise groups and stands on signoff/pending as `ccsn:CELL/PIN-OUT/SIDE`. 13 of the 26 groups pass, BUFx8
+  among them; the 13 others miss on slew by 2.0 to 7.2 % (reports/ccsn-proof.md).
 - ngspice runs go through a pool of single-threaded workers (`--jobs`, `--launcher "srun -n1 -c1"`) with a
   cache keyed by BLAKE3 of the expanded deck, `.spiceinit`, ngspice version and osdi. A second run makes no
   ngspice run and writes the same bytes.
@@ -88,6 +105,10 @@ submicron CMOS VLSI interconnects".
   over max(5 %, 2 ps)) and writes build/reports/stage-proof.md with both histograms. The delay meets the
   bound and the slew misses it on BUFx8 into resistive lines and on AOI22xp5 at slow inputs, so the figures
   are not yet a sign-off gate (signoff/pending, `plan:prove-stage`).
+- `rumble-couple prove ccsn [--liberty L] [--build DIR]`: the CCS noise proof of a written library, its
+  figures `ccsn_delay_ratio`, `ccsn_slew_ratio` and `ccsn_holding_ratio` (worst error over the 2 % bound,
+  over the groups written with the model) for signoff's `[[bench]] ccsn`, whose `[[spec]]` rows hold each to
+  1, and DIR/reports/ccsn-proof.md.
 - `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
   equal to the design, and OpenSTA times it with no warning.
 - `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md).
@@ -112,6 +133,6 @@ set-up and the checks on signoff/pending.
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
-ngspice runs, and the reference tables of the kit. Its last line is the verdict: only `SIGNOFF PASS` is signed
+ngspice runs, the reference tables of the kit, and the CCS noise proof's three rows. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures
 and of the plan's parts not built yet, which CI prints. No release is cut while it holds a row.
