@@ -122,11 +122,8 @@ fn round_volts(volts: f64) -> f64 {
     (volts * 1e7).round() / 1e7
 }
 
-/// Values every deck of a stage shares: the cell or its copy, its nodes, and the sources that hold every input
-/// that the stage does not take, with the copy's internal port last.
-fn stage_values(setup: &CellSetup, arc: &ArcPlan, group: &Group, k: usize, title: String) -> Result<BTreeMap<&'static str, String>> {
-    let stage = &group.stages[k];
-    let netlist = &group.netlists[k.min(group.netlists.len() - 1)];
+/// The values of a deck of the cell or a copy of it, the copy's internal port last.
+fn netlist_values(setup: &CellSetup, netlist: &Netlist, title: String) -> Result<BTreeMap<&'static str, String>> {
     let mut values = setup.base(title)?;
     values.insert("netlist", netlist.file.display().to_string());
     values.insert("cell", netlist.subckt.clone());
@@ -134,6 +131,14 @@ fn stage_values(setup: &CellSetup, arc: &ArcPlan, group: &Group, k: usize, title
         let nodes = values["nodes"].clone();
         values.insert("nodes", format!("{nodes} {INTERNAL}"));
     }
+    Ok(values)
+}
+
+/// Values every deck of a stage shares: the cell or its copy, its nodes, and the sources that hold every input
+/// that the stage does not take, with the copy's internal port last.
+fn stage_values(setup: &CellSetup, arc: &ArcPlan, group: &Group, k: usize, title: String) -> Result<BTreeMap<&'static str, String>> {
+    let stage = &group.stages[k];
+    let mut values = netlist_values(setup, &group.netlists[k.min(group.netlists.len() - 1)], title)?;
     let vdd = setup.vdd;
     let mut held = vec![];
     // The side inputs at their levels; the switching pin, where it gates a stage past its input, at its level
@@ -248,15 +253,8 @@ pub struct Watch {
 /// The whole cell of a group driven by `input` into `load`, its watched nodes' crossings of LEVELS measured.
 #[allow(clippy::too_many_arguments)]
 pub fn edge_deck(setup: &CellSetup, arc: &ArcPlan, group: &Group, input: &Waveform, drive: &str, load: f64, watch: Watch, window: &stimulus::Window) -> Result<Deck> {
-    let netlist = &group.watched;
     let title = format!("{} {drive} into {:.4} fF", arc.name(setup), load * 1e15);
-    let mut values = setup.base(title.clone())?;
-    values.insert("netlist", netlist.file.display().to_string());
-    values.insert("cell", netlist.subckt.clone());
-    if netlist.internal {
-        let nodes = values["nodes"].clone();
-        values.insert("nodes", format!("{nodes} {INTERNAL}"));
-    }
+    let mut values = netlist_values(setup, &group.watched, title.clone())?;
     let vdd = setup.vdd;
     let held: Vec<String> = arc.held.iter().map(|(pin, high)| format!("v{0} {0} 0 {1}", pin.to_ascii_lowercase(), if *high { vdd } else { 0.0 })).collect();
     values.insert("held", held.join("\n"));

@@ -319,10 +319,18 @@ impl Prepared {
     /// The setup of the RC-tail line's driver.
     pub fn tail_setup(&self) -> Result<CellSetup<'_>> {
         let (spec, netlist, file) = &self.tail.driver;
+        self.setup(spec, netlist, file)
+    }
+
+    pub fn setups(&self) -> Result<Vec<CellSetup<'_>>> {
+        self.cells.iter().map(|(spec, netlist, file, _)| self.setup(spec, netlist, file)).collect()
+    }
+
+    fn setup(&self, spec: &'static CellSpec, netlist: &CellNetlist, file: &Path) -> Result<CellSetup<'_>> {
         Ok(CellSetup {
             spec,
             netlist: netlist.clone(),
-            netlist_file: file.clone(),
+            netlist_file: file.to_path_buf(),
             models: self.models.clone(),
             header: &self.header,
             vdd: self.vdd,
@@ -330,24 +338,6 @@ impl Prepared {
             slews: grid::slews()?,
             loads: grid::loads(self.envelope, spec.kit_load_top_ff * 1e-15)?,
         })
-    }
-
-    pub fn setups(&self) -> Result<Vec<CellSetup<'_>>> {
-        let mut setups = vec![];
-        for (spec, netlist, netlist_file, _) in &self.cells {
-            setups.push(CellSetup {
-                spec,
-                netlist: netlist.clone(),
-                netlist_file: netlist_file.clone(),
-                models: self.models.clone(),
-                header: &self.header,
-                vdd: self.vdd,
-                temp: self.temp,
-                slews: grid::slews()?,
-                loads: grid::loads(self.envelope, spec.kit_load_top_ff * 1e-15)?,
-            });
-        }
-        Ok(setups)
     }
 }
 

@@ -65,3 +65,18 @@ where the output edge is short and the window long.
 The second `rumble-couple characterise` of `tests/run` serves every deck from the cache, makes no ngspice run
 and writes the same bytes. A deck that ngspice stopped with "Timestep too small" is kept in the cache as that
 failure, so the second run goes straight to its rerun at the shorter step.
+
+## The CCS noise model
+
+The CCS noise groups add 503 decks to a characterisation: 29 `dc_current` sweeps (one a stage), 58 Miller decks
+(one a stage and edge of its output), 310 vector decks (four points a group and edge, and the first stage of
+each of the three two-stage groups at its other 17 slews), 2 RC-tail decks and 104 proof decks (four a group
+and edge: ramp and tail, rise and fall). They took 133.6 core-seconds in ngspice: 111.9 for the tables and
+vectors, 0.7 for the tails and 21.0 for the proof. That is `rumble-couple characterise` at commit 67e0daa on
+this machine's 8 cores with 8 workers, every other deck from the cache and the CCS noise decks taken out of
+it; the run took 57.5 s in all and 186 CPU-seconds. The fits of the models took most of the other 52
+CPU-seconds, BUFx8's two-stage fit about 35 of them on one core.
+
+On 2 cores that is about 67 s of ngspice and, with BUFx8's fit the longest of the three two-stage fits that
+run side by side, about 35 s of fitting: under 2 minutes beside the 20.3 minutes of the rest, within §12's 25.
+`signoff run` fits the written models again in its `ccsn` bench, which runs the same decks from the cache.
