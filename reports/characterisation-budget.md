@@ -80,3 +80,9 @@ CPU-seconds, BUFx8's two-stage fit about 35 of them on one core.
 On 2 cores that is about 67 s of ngspice and, with BUFx8's fit the longest of the three two-stage fits that
 run side by side, about 35 s of fitting: under 2 minutes beside the 20.3 minutes of the rest, within §12's 25.
 `signoff run` fits the written models again in its `ccsn` bench, which runs the same decks from the cache.
+
+The `.ci/run` on a clean clone of 9ea88ca characterised the six cells from an empty cache in 2434.5
+core-seconds (131.5 of them for the CCS noise decks), 374.6 s on 8 workers, about 20.3 minutes on 2 cores. Its
+second, cached characterisation took 34.1 s, nearly all of it the fits; the same cached run held to 2 cores
+(`taskset -c 0,1`, 2 workers) took 34.0 s, because BUFx8's fit sets the time on any number of cores. That is
+within the minute of §12 for a run with the cache.

@@ -4,7 +4,7 @@ Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumbl
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: 13de3a3eee95e45a8c4708c9fed1d75dbc2a47aa
+- commit: 9ea88ca55f2f12b25108f0ffe8e7ed0a99d62af3
 - verdict: SIGNOFF PASS
 
 | check | status | items | passed | open | failed |
@@ -17,7 +17,7 @@ build/lib/tt/characterise*.json of `rumble-couple characterise`.
 | logic | pass | 6 | 6 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
-| spec | n/a | 0 | 0 | 0 | 0 |
+| spec | pass | 3 | 3 | 0 | 0 |
 
 ## Accuracy
 
@@ -64,19 +64,22 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 24298 decks, 24239 ngspice runs, 2857.2 core-seconds in ngspice, 381.9 s on 8 workers (8 cores)
-- on 2 cores that is at least 23.8 min of ngspice against the 25 min of architecture §12
-- the latest run: 24298 decks, 0 ngspice runs, 24298 from the cache, 0 recomputed, 1.5 s
+- from an empty cache: 24801 decks, 24742 ngspice runs, 2434.5 core-seconds in ngspice, 374.6 s on 8 workers (8 cores)
+- on 2 cores that is at least 20.3 min of ngspice against the 25 min of architecture §12
+- the latest run: 24801 decks, 0 ngspice runs, 24801 from the cache, 0 recomputed, 34.1 s
 
 | stage (empty cache) | decks | ngspice runs | core-seconds |
 | --- | --- | --- | --- |
-| grid | 18981 | 18981 | 1983.6 |
-| between the points | 4527 | 4468 | 488.7 |
-| reference step | 36 | 36 | 264.6 |
-| pin capacitance | 55 | 55 | 6.7 |
-| receiver capacitance | 611 | 611 | 111.3 |
-| leakage | 36 | 36 | 1.2 |
-| holding curves | 52 | 52 | 1.2 |
+| grid | 18981 | 18981 | 1599.1 |
+| between the points | 4527 | 4468 | 384.3 |
+| reference step | 36 | 36 | 223.4 |
+| pin capacitance | 55 | 55 | 5.2 |
+| receiver capacitance | 611 | 611 | 89.1 |
+| leakage | 36 | 36 | 0.9 |
+| holding curves | 52 | 52 | 0.9 |
+| ccsn tables and vectors | 397 | 397 | 109.7 |
+| ccsn rc tails | 2 | 2 | 0.7 |
+| ccsn proof | 104 | 104 | 21.1 |
 
 | cell | slew points | loads | load points |
 | --- | --- | --- | --- |
@@ -88,7 +91,19 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 | XOR2xp5_ASAP7_75t_SL | 19 | 0.18 to 92.16 fF | 19 |
 
 - between the grid points (design review R12, R17; bound max(1 % of ngspice, 0.05 ps)): 2496 middles in the first round, 3200 checks in all, 130 points added; worst of the first round: AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 cell_fall slew 772.600 ps load 2.4580 fF: -0.3598 ps against 0.0500 ps allowed
-- arcs left out of the library: none
+- left out of the library: ccsn:NAND2xp5_ASAP7_75t_L/A-Y/B=1  left out: the CCS noise model of NAND2xp5_ASAP7_75t_L A->Y when B misses its proof: worst 1.245 of the 2 % bound
+- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A1-Y/A2=1,B1=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A1->Y when A2 & !B1 & B2 misses its proof: worst 1.035 of the 2 % bound
+- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A2-Y/A1=1,B1=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A2->Y when A1 & !B1 & B2 misses its proof: worst 1.549 of the 2 % bound
+- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A2-Y/A1=1,B1=1,B2=0  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A2->Y when A1 & B1 & !B2 misses its proof: worst 1.266 of the 2 % bound
+- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when !A1 & !A2 & B2 misses its proof: worst 1.010 of the 2 % bound
+- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=1,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 misses its proof: worst 1.226 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL A->Y when !B misses its proof: worst 2.591 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when !A misses its proof: worst 3.625 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=1  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when A misses its proof: worst 1.164 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=0,C=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when !A & C misses its proof: worst 1.216 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=1,C=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when A & !C misses its proof: worst 1.793 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=0,B=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when !A & B misses its proof: worst 2.684 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when A & !B misses its proof: worst 3.066 of the 2 % bound
 - timestep (design review R18): each corner again at a 0.05 ps step, worst 0.0937 % (limit 0.2 %)
 
 | arc | edge | slew_ps | load_ff | step_ps | delay_ps | reference_delay_ps | delay_error_pct | out_slew_ps | reference_out_slew_ps | out_slew_error_pct |
