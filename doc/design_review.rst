@@ -11,9 +11,10 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O13 come from the project's own runs, told in the reports and tests cited.
-Section marks (§) refer to "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives
-the commit of the run or report that made it.
+each case with its figures. O1 to O13 come from the project's own runs, told in the reports and tests cited,
+but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
+"rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
+report that made it.
 
 ===========================  ========  ======================================================  ==================================================================
 Finding                      Severity  Fix                                                     Covered by
@@ -152,23 +153,27 @@ O11 Miller seen from input   medium    Built. The Miller capacitance is the char
                                        value (0.165 fF) left its slew 2.2 % slow at 20 ps
                                        into 0.72 fF; the output-side value (0.197 fF) held it
                                        within 0.4 %.
-O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   reports/ccsn-proof.md, `dcalc/ccsn.rs::a_fit_pinned_at_zero_fails`
-                                       the internal node is fitted beside the internal node's
+O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   `dcalc/ccsn.rs::a_two_stage_fit_finds_the_internal_node_and_the_feedback_that_made_its_vectors`,
+                                       the internal node is fitted beside the internal node's  reports/ccsn-proof.md
                                        capacitance. With it equal to the last stage's Miller
                                        capacitance (1.6 fF) BUFx8's slew came out 9 to 16 %
-                                       slow at the proof point; fitted (about 1.0 fF) its
-                                       worst is 0.91 of the bound. The output's own
-                                       capacitance may then come out a little negative, its
-                                       sum with the Miller capacitance staying positive.
-O13 stacks outrun the model  high      Not yet. Thirteen groups miss the model's proof, every  the 13 `ccsn:` rows of signoff/pending, reports/ccsn-proof.md
-                                       one on slew (2.0 to 7.2 %): blocks whose stack nodes
-                                       hold charge the DC table cannot give (NAND2xp5 A, five
-                                       AOI22xp5 groups, four MAJIxp5 groups, XOR2xp5 B with A
-                                       high), and XOR2xp5's two-stage groups, whose switching
-                                       pin also gates the last stage. They are written
-                                       without CCS noise groups. An output capacitance that
-                                       falls along the edge (linear or quadratic in its
-                                       progress) wanted less than nothing at the edge's end
-                                       on every stacked group, and weighting each vector by
-                                       its own span lost BUFx8 (1.25).
+                                       slow at the proof point, in a trial characterisation
+                                       of the working tree before 1d08b67. Fitted (about 1.0
+                                       fF) its worst is 0.91 of the bound in the .ci/run of
+                                       9ea88ca. The output's own capacitance may then come
+                                       out a little negative, its sum with the Miller
+                                       capacitance staying positive.
+O13 stacks outrun the model  high      Not yet. Thirteen groups miss the model's proof in the  the 13 `ccsn:` rows of signoff/pending, reports/ccsn-proof.md
+                                       .ci/run of 9ea88ca, every one on slew (2.0 to 7.2 %):
+                                       blocks whose stack nodes hold charge the DC table
+                                       cannot give (NAND2xp5 A, five AOI22xp5 groups, four
+                                       MAJIxp5 groups, XOR2xp5 B with A high), and XOR2xp5's
+                                       two-stage groups, whose switching pin also gates the
+                                       last stage. They are written without CCS noise groups.
+                                       In trial characterisations of the working tree before
+                                       1d08b67, an output capacitance that falls along the
+                                       edge (linear or quadratic in its progress) wanted less
+                                       than nothing at the edge's end on every stacked group,
+                                       and weighting each vector by its own span lost BUFx8
+                                       (1.25).
 ===========================  ========  ======================================================  ==================================================================

@@ -3,18 +3,24 @@
 
 mod common;
 
-use rumble_couple::characterise::{self, ccsn};
+use rumble_couple::characterise::{self, ArcPlan, Prepared, ccsn};
 use rumble_couple::kit::{Corner, catalogue};
+use rumble_couple::spice::Pool;
+
+/// One cell prepared in a folder of the test's own, its arcs, and a one-worker pool there.
+fn prepared(cell: &str, folder: &std::path::Path) -> (Prepared, Vec<ArcPlan>, Pool) {
+    let spec = catalogue::find(cell).unwrap();
+    let prepared = characterise::prepare(&common::kit(), folder, Corner::Tt, &[spec]).unwrap();
+    let arcs = characterise::arcs(0, spec).unwrap();
+    (prepared, arcs, common::pool(&folder.join("build"), &common::kit_osdi()))
+}
 
 #[test]
 fn a_failed_sweep_is_an_error_of_its_deck_never_a_zero_current() {
     let folder = tempfile::tempdir().unwrap();
-    let spec = catalogue::find("INVx1_ASAP7_75t_R").unwrap();
-    let prepared = characterise::prepare(&common::kit(), folder.path(), Corner::Tt, &[spec]).unwrap();
+    let (prepared, arcs, pool) = prepared("INVx1_ASAP7_75t_R", folder.path());
     let setups = prepared.setups().unwrap();
-    let arcs = characterise::arcs(0, spec).unwrap();
     let groups = ccsn::groups(&setups, &arcs).unwrap();
-    let pool = common::pool(&folder.path().join("build"), &common::kit_osdi());
 
     // The cell's subckt under a name the netlist lacks: ngspice stops, and no table comes of it
     let deck = ccsn::dc_deck(&setups[0], &arcs[0], &groups[0], 0).unwrap();
@@ -35,13 +41,10 @@ fn a_failed_sweep_is_an_error_of_its_deck_never_a_zero_current() {
 #[test]
 fn miller_caps_are_a_fraction_of_the_pin_and_the_last_stage_of_bufx8_is_the_larger() {
     let folder = tempfile::tempdir().unwrap();
-    let spec = catalogue::find("BUFx8_ASAP7_75t_R").unwrap();
-    let prepared = characterise::prepare(&common::kit(), folder.path(), Corner::Tt, &[spec]).unwrap();
+    let (prepared, arcs, pool) = prepared("BUFx8_ASAP7_75t_R", folder.path());
     let setups = prepared.setups().unwrap();
-    let arcs = characterise::arcs(0, spec).unwrap();
     let groups = ccsn::groups(&setups, &arcs).unwrap();
     assert!(groups[0].two_stage());
-    let pool = common::pool(&folder.path().join("build"), &common::kit_osdi());
     let mut found = vec![];
     for k in 0..2 {
         let (deck, ramp) = ccsn::miller_deck(&setups[0], &arcs[0], &groups[0], k, true).unwrap();

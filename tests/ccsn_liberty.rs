@@ -6,7 +6,7 @@ use std::path::Path;
 use std::process::Command;
 
 use rumble_couple::kit::Corner;
-use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::liberty::model::{DcCurrent, TimingLibrary};
 use rumble_couple::liberty::{Arc, Ccsn, CcsnStage, Cell, InputPin, Library, Sense, StageType, Table, VoltageVector, writer};
 
 const CELL: &str = "NAND2xp5_ASAP7_75t_R";
@@ -142,7 +142,6 @@ fn tool_log(output: &std::process::Output) -> String {
 fn ccsn_reads_back_as_written_and_opensta_and_yosys_take_it() {
     let want = library(true);
     let text = written(&want);
-    std::fs::write("/tmp/ccsnprobe/written.lib", &text).unwrap();
     assert_eq!(text, written(&want), "the writer must give the same bytes twice");
     for template in ["lu_table_template (ccsn_dc_3x4)", "lu_table_template (ccsn_dc_4x5)", "lu_table_template (ccsn_vector)"] {
         assert_eq!(text.matches(template).count(), 1, "{template}\n{text}");
@@ -164,11 +163,10 @@ fn ccsn_reads_back_as_written_and_opensta_and_yosys_take_it() {
             (Some(got), Some(wanted)) => same_stage(got, wanted).unwrap_or_else(|error| panic!("{related} last stage: {error}")),
             _ => panic!("{related}: {} stages read, {} written", got.stages().count(), wanted.stages().count()),
         }
-        let currents = arc.dc_currents().unwrap();
-        assert_eq!(currents.len(), wanted.stages().count());
         let output = wanted.output_stage();
+        let current = DcCurrent::new(&got.output_stage().dc_current, "read back");
         let (vin, vout) = (output.dc_current.index_1[1], output.dc_current.index_2[2]);
-        assert!(close(currents.last().unwrap().current(vin, vout).unwrap(), output.dc_current.interpolate(vin, vout)));
+        assert!(close(current.current(vin, vout).unwrap(), output.dc_current.interpolate(vin, vout)));
     }
 
     // OpenSTA
@@ -193,7 +191,6 @@ fn arcs_without_ccsn_write_no_groups_and_read_as_none() {
     let read = read_text(&text).unwrap();
     let arc = read.arc(CELL, "A", "Y", None).unwrap();
     assert_eq!(arc.ccsn, None);
-    assert!(arc.dc_currents().unwrap_err().to_string().contains("no ccsn_first_stage"));
 }
 
 /// The 1-based line of the first line holding `needle` at or after the first line holding `after`.

@@ -29,7 +29,8 @@ pub const SETTLED: f64 = 0.005;
 pub const AFTER_SETTLED: f64 = 20e-12;
 /// Where the stage outputs are read, as shares of the supply: the vectors' points.
 pub const LEVELS: [f64; 5] = [0.1, 0.3, 0.5, 0.7, 0.9];
-/// The fitted capacitances lie in [0, MOST_CAPACITANCE]; the search narrows it to CAPACITANCE_TOLERANCE.
+/// A fitted capacitance lies at most at MOST_CAPACITANCE, and at least at 0 or, beside a Miller capacitance, at
+/// its negative; the search narrows its range to CAPACITANCE_TOLERANCE.
 pub const MOST_CAPACITANCE: f64 = 20e-15;
 pub const CAPACITANCE_TOLERANCE: f64 = 1e-19;
 pub const SEARCH_STEPS: usize = 60;
@@ -247,12 +248,12 @@ impl<'a> Model<'a> {
     /// As `drive`, but where `until` names a node (true for the internal one) and a level, the run ends once
     /// that node has crossed the level on its edge, which is all a fit reads.
     pub fn drive_until(&self, input: &Waveform, load: f64, caps: Caps, vdd: f64, until: Option<(bool, f64)>) -> Result<Run> {
-        let least_output = -self.output_stage().miller(self.output_rises(input.volts[input.volts.len() - 1] > input.volts[0]));
-        if !(load >= 0.0 && caps.output >= least_output && caps.internal + self.first.miller(self.first.output_rises(input.volts[input.volts.len() - 1] > input.volts[0])) >= 0.0 && caps.feedback >= 0.0) {
-            bail!("a run into {load:e} F with caps {caps:?}");
-        }
         let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
         let output_rises = self.output_rises(input_rises);
+        let internal_least = -self.first.miller(self.first.output_rises(input_rises));
+        if !(load >= 0.0 && caps.output >= -self.output_stage().miller(output_rises) && caps.internal >= internal_least && caps.feedback >= 0.0) {
+            bail!("a run into {load:e} F with caps {caps:?}");
+        }
         let target = if output_rises { vdd } else { 0.0 };
         let start = input.times[0];
 

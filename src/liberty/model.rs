@@ -228,14 +228,6 @@ impl TimingArc {
         when.is_some() && self.when.is_none()
     }
 
-    /// The dc_current of every CCSN stage, from the input pin to the output pin.
-    pub fn dc_currents(&self) -> Result<Vec<DcCurrent<'_>>> {
-        let place = format!("{}:{}", self.source.display(), self.line);
-        let ccsn = self.ccsn.as_ref().with_context(|| format!("{place}: {self} has no ccsn_first_stage"))?;
-        let kinds = ["ccsn_first_stage", "ccsn_last_stage"];
-        Ok(ccsn.stages().zip(kinds).map(|(stage, kind)| DcCurrent::new(&stage.dc_current, format!("{place}: {self} {kind} dc_current"))).collect())
-    }
-
     fn look_up(&self, name: &str, slew: f64, load: f64) -> Result<f64> {
         let table = self.table(name)?;
         let place = || format!("{}:{}", self.source.display(), table.line);
@@ -287,20 +279,7 @@ impl<'a> DcCurrent<'a> {
         Ok(self.table.interpolate(x, y))
     }
 
-    /// ∂I/∂V_out in A/V of the patch that `current` interpolates on.
-    pub fn slope(&self, input: f64, output: f64) -> Result<f64> {
-        let (x, y) = self.point(input, output)?;
-        Ok(self.table.slope_2(x, y))
-    }
-
-    /// ∂I/∂V_in in A/V of the same patch.
-    pub fn slope_input(&self, input: f64, output: f64) -> Result<f64> {
-        let (x, y) = self.point(input, output)?;
-        Ok(self.table.slope_1(x, y))
-    }
-
-    /// The current, ∂I/∂V_out and ∂I/∂V_in from one look-up of the patch, as `current`, `slope` and
-    /// `slope_input` give them.
+    /// The current with ∂I/∂V_out and ∂I/∂V_in in A/V, from the patch that `current` interpolates on.
     pub fn evaluate(&self, input: f64, output: f64) -> Result<(f64, f64, f64)> {
         let (x, y) = self.point(input, output)?;
         Ok(self.table.patch(x, y))
@@ -1132,7 +1111,7 @@ mod tests {
         let table = dc_table();
         let dc = DcCurrent::new(&table, "small.lib:9: INV A->Y ccsn_first_stage dc_current");
         assert!((dc.current(0.175, 0.05).unwrap() - 2.375).abs() < 1e-9);
-        assert!((dc.slope(0.175, 0.05).unwrap() - 7.5).abs() < 1e-9);
+        assert!((dc.evaluate(0.175, 0.05).unwrap().1 - 7.5).abs() < 1e-9);
     }
 
     #[test]
@@ -1143,11 +1122,11 @@ mod tests {
         let table = dc_table();
         let dc = DcCurrent::new(&table, "stage");
         assert!((dc.current(0.6125, 0.55).unwrap() - 12.8125).abs() < 1e-9);
-        assert!((dc.slope(0.6125, 0.55).unwrap() - 31.25).abs() < 1e-9);
+        assert!((dc.evaluate(0.6125, 0.55).unwrap().1 - 31.25).abs() < 1e-9);
 
         let step = 1e-6;
         let difference = (dc.current(0.6125, 0.55 + step).unwrap() - dc.current(0.6125, 0.55 - step).unwrap()) / (2.0 * step);
-        assert!((dc.slope(0.6125, 0.55).unwrap() - difference).abs() < 1e-6, "{difference}");
+        assert!((dc.evaluate(0.6125, 0.55).unwrap().1 - difference).abs() < 1e-6, "{difference}");
     }
 
     #[test]
@@ -1158,7 +1137,7 @@ mod tests {
         assert_eq!(dc.current(0.7, 0.7).unwrap(), 20.0);
         assert_eq!(dc.current(0.0, 0.7).unwrap(), 7.0);
         for (input, output, index) in [(-0.001, 0.3, "index_1"), (0.701, 0.3, "index_1"), (0.3, -0.001, "index_2"), (0.3, 0.701, "index_2")] {
-            for error in [dc.current(input, output).unwrap_err().to_string(), dc.slope(input, output).unwrap_err().to_string()] {
+            for error in [dc.current(input, output).unwrap_err().to_string(), dc.evaluate(input, output).unwrap_err().to_string()] {
                 assert!(error.contains("ccsn_last_stage") && error.contains(index) && error.contains("0.0000 to 0.7000 V"), "{error}");
             }
         }

@@ -42,18 +42,8 @@ impl Table {
         (1.0 - u) * (1.0 - v) * corner(0, 0) + u * (1.0 - v) * corner(1, 0) + (1.0 - u) * v * corner(0, 1) + u * v * corner(1, 1)
     }
 
-    /// The derivative along index_2 of the bilinear patch that `interpolate` uses at (x, y). On an inner grid
-    /// line of index_2 that is the patch above it.
-    pub fn slope_2(&self, x: f64, y: f64) -> f64 {
-        let (i, u) = interval(&self.index_1, x);
-        let (j, _) = interval(&self.index_2, y);
-        let corner = |a: usize, b: usize| self.at_point(i + a, j + b);
-        let step = self.index_2[j + 1] - self.index_2[j];
-        ((1.0 - u) * (corner(0, 1) - corner(0, 0)) + u * (corner(1, 1) - corner(1, 0))) / step
-    }
-
-    /// The value and its derivatives along index_2 and index_1 at (x, y), from one bilinear patch: what
-    /// `interpolate`, `slope_2` and `slope_1` give.
+    /// The value and its derivatives along index_2 and index_1 at (x, y), from the bilinear patch that
+    /// `interpolate` uses. On an inner grid line the patch above it counts.
     pub fn patch(&self, x: f64, y: f64) -> (f64, f64, f64) {
         let (i, u) = interval(&self.index_1, x);
         let (j, v) = interval(&self.index_2, y);
@@ -63,15 +53,6 @@ impl Table {
         let along_2 = ((1.0 - u) * (c01 - c00) + u * (c11 - c10)) / (self.index_2[j + 1] - self.index_2[j]);
         let along_1 = ((1.0 - v) * (c10 - c00) + v * (c11 - c01)) / (self.index_1[i + 1] - self.index_1[i]);
         (value, along_2, along_1)
-    }
-
-    /// The derivative along index_1 of the same patch. On an inner grid line of index_1 that is the patch above it.
-    pub fn slope_1(&self, x: f64, y: f64) -> f64 {
-        let (i, _) = interval(&self.index_1, x);
-        let (j, v) = interval(&self.index_2, y);
-        let corner = |a: usize, b: usize| self.at_point(i + a, j + b);
-        let step = self.index_1[i + 1] - self.index_1[i];
-        ((1.0 - v) * (corner(1, 0) - corner(0, 0)) + v * (corner(1, 1) - corner(0, 1))) / step
     }
 }
 
@@ -127,37 +108,21 @@ mod tests {
     }
 
     #[test]
-    fn slope_2_is_the_patch_derivative() {
-        // x = 3 is half of [2, 4] and y = 35 lies in [20, 40]. Along y the rows rise by 11 - 7 = 4 at x = 2 and
-        // 20 - 6 = 14 at x = 4 over 20: (0.5 * 4 + 0.5 * 14) / 20 = 0.45.
+    fn one_patch_gives_the_value_and_both_slopes() {
+        // x = 3 is half of [2, 4] and y = 35 three quarters of [20, 40]. Corners 7, 11 (x = 2) and 6, 20 (x = 4).
+        // Along y the rows rise by 4 and 14 over 20: (0.5 * 4 + 0.5 * 14) / 20 = 0.45. Along x the columns rise
+        // by -1 and 9 over 2: (0.25 * -1 + 0.75 * 9) / 2 = 3.25.
         let t = table();
-        assert!((t.slope_2(3.0, 35.0) - 0.45).abs() < 1e-12);
+        let (value, along_2, along_1) = t.patch(3.0, 35.0);
+        assert_eq!(value, t.interpolate(3.0, 35.0));
+        assert!((along_2 - 0.45).abs() < 1e-12 && (along_1 - 3.25).abs() < 1e-12, "{along_2} {along_1}");
         let step = 1e-6;
-        let difference = (t.interpolate(3.0, 35.0 + step) - t.interpolate(3.0, 35.0 - step)) / (2.0 * step);
-        assert!((t.slope_2(3.0, 35.0) - difference).abs() < 1e-6, "{difference}");
+        let difference_2 = (t.interpolate(3.0, 35.0 + step) - t.interpolate(3.0, 35.0 - step)) / (2.0 * step);
+        let difference_1 = (t.interpolate(3.0 + step, 35.0) - t.interpolate(3.0 - step, 35.0)) / (2.0 * step);
+        assert!((along_2 - difference_2).abs() < 1e-6 && (along_1 - difference_1).abs() < 1e-6);
 
         // On the inner line y = 20 the patch above counts: at x = 1, (4 - 3) / 20.
-        assert!((t.slope_2(1.0, 20.0) - 0.05).abs() < 1e-12);
-    }
-
-    #[test]
-    fn one_patch_gives_the_value_and_both_slopes() {
-        let t = table();
-        for (x, y) in [(1.5, 15.0), (3.0, 35.0), (2.0, 20.0)] {
-            let (value, along_2, along_1) = t.patch(x, y);
-            assert_eq!((value, along_2, along_1), (t.interpolate(x, y), t.slope_2(x, y), t.slope_1(x, y)));
-        }
-    }
-
-    #[test]
-    fn slope_1_is_the_patch_derivative() {
-        // x = 3 lies in [2, 4] and y = 35 is three quarters of [20, 40]. Along x the columns rise by 6 - 7 = -1
-        // at y = 20 and 20 - 11 = 9 at y = 40 over 2: (0.25 * -1 + 0.75 * 9) / 2 = 3.25.
-        let t = table();
-        assert!((t.slope_1(3.0, 35.0) - 3.25).abs() < 1e-12);
-        let step = 1e-6;
-        let difference = (t.interpolate(3.0 + step, 35.0) - t.interpolate(3.0 - step, 35.0)) / (2.0 * step);
-        assert!((t.slope_1(3.0, 35.0) - difference).abs() < 1e-6, "{difference}");
+        assert!((t.patch(1.0, 20.0).1 - 0.05).abs() < 1e-12);
     }
 
     #[test]
