@@ -37,9 +37,15 @@ pub const SEARCH_STEPS: usize = 60;
 /// Rounds of the two-stage fit, internal node then output, and how little the last may move either.
 pub const FIT_ROUNDS: usize = 8;
 pub const FIT_SETTLED: f64 = 3e-3;
-/// After the first round a search keeps to this share of its last answer either side, or WINDOW_LEAST.
-pub const WINDOW_SHARE: f64 = 0.25;
-pub const WINDOW_LEAST: f64 = 0.1e-15;
+/// The two-stage fit: Levenberg-Marquardt steps allowed, trials of the damping within one step, the damping's
+/// start, rise and fall, the forward difference, and where the internal node starts.
+pub const LM_LIMIT: usize = 60;
+pub const LM_TRIES: usize = 30;
+pub const LM_DAMPING: f64 = 1e-3;
+pub const LM_RAISE: f64 = 4.0;
+pub const LM_LOWER: f64 = 3.0;
+pub const LM_DIFFERENCE: f64 = 1e-18;
+pub const STARTING_INTERNAL: f64 = 1e-15;
 
 /// A piecewise-linear waveform, held at its ends.
 #[derive(Debug, Clone, PartialEq)]
@@ -425,27 +431,27 @@ impl<'a> Model<'a> {
             // charge can grow less with its own voltage than with the input's. Only their sum must stay positive.
             let output_least = -self.output_stage().miller(output_rises);
             let pin = |value: f64, low: f64, what: &str| pinned((value, 0), low, &format!("{name}: {what} ({edge})"));
-            let fit_output = |caps: Caps, near: Option<f64>| least_point(&|output| self.cost(outputs, Caps { output, ..caps }, shape, vdd, true), output_least, near);
+            let fit_output = |caps: Caps| least_point(&|output| self.cost(outputs, Caps { output, ..caps }, shape, vdd, true), output_least);
             let caps = match &self.last {
-                None => Caps::output(pin(fit_output(Caps::output(0.0), None)?, output_least, "the output capacitance")?),
+                None => Caps::output(pin(fit_output(Caps::output(0.0))?, output_least, "the output capacitance")?),
                 Some(last) => {
                     let internal_rises = self.first.output_rises(self.input_rises(output_rises));
                     let internals = vectors(&ccsn.first, internal_rises);
                     if internals.is_empty() {
                         bail!("{name}: the first stage has no output_voltage_{} vector to fit its internal node to", if internal_rises { "rise" } else { "fall" });
                     }
-                    // The internal node is searched inside each trial feedback. After the first round each search
-                    // keeps to a window round its last answer, and only the answers must lie clear of the ranges' ends.
+                    // The internal node and the feedback are fitted together by Levenberg-Marquardt on the internal
+                    // node's time errors, then the output on the output's, each from the last round's answer.
                     let internal_least = -self.first.miller(internal_rises);
-                    let mut caps = Caps { internal: 0.0, feedback: last.miller(output_rises), output: 0.0 };
+                    let mut caps = Caps { internal: STARTING_INTERNAL, feedback: last.miller(output_rises), output: 0.0 };
                     let mut settled = false;
                     for round in 0..FIT_ROUNDS {
                         let before = caps;
-                        let near = |value: f64| (round > 0).then_some(value);
-                        let internal_for = |feedback: f64| least_point(&|internal| self.cost(internals, Caps { internal, feedback, ..caps }, shape, vdd, false), internal_least, near(before.internal));
-                        let feedback = least_point(&|feedback| self.cost(internals, Caps { internal: internal_for(feedback)?, feedback, ..caps }, shape, vdd, false), 0.0, near(before.feedback))?;
-                        caps = Caps { internal: internal_for(feedback)?, feedback, ..caps };
-                        caps.output = fit_output(caps, near(before.output))?;
+                        let inner = |p: &[f64]| self.residuals(internals, Caps { internal: p[0], feedback: p[1], ..before }, shape, vdd, false);
+                        let found = least_squares(&inner, &[before.internal, before.feedback], &[internal_least, 0.0], &format!("{name}: the internal node and feedback ({edge})"))?;
+                        caps = Caps { internal: found[0], feedback: found[1], ..before };
+                        let outer = |p: &[f64]| self.residuals(outputs, Caps { output: p[0], ..caps }, shape, vdd, true);
+                        caps.output = least_squares(&outer, &[before.output], &[output_least], &format!("{name}: the output capacitance ({edge})"))?[0];
                         let still = |a: f64, b: f64| (a - b).abs() <= FIT_SETTLED * b.abs().max(1e-18);
                         if round > 0 && still(caps.internal, before.internal) && still(caps.feedback, before.feedback) && still(caps.output, before.output) {
                             settled = true;
@@ -468,7 +474,12 @@ impl<'a> Model<'a> {
 
     /// The sum of squared time errors over the vectors of one node.
     fn cost(&self, vectors: &[VoltageVector], caps: Caps, shape: &RampShape, vdd: f64, at_output: bool) -> Result<f64> {
-        let mut sum = 0.0;
+        Ok(self.residuals(vectors, caps, shape, vdd, at_output)?.iter().map(|error| error * error).sum())
+    }
+
+    /// The time error at every point of the vectors of one node, s.
+    fn residuals(&self, vectors: &[VoltageVector], caps: Caps, shape: &RampShape, vdd: f64, at_output: bool) -> Result<Vec<f64>> {
+        let mut errors = vec![];
         for vector in vectors {
             let rising = vector.volts[vector.volts.len() - 1] > vector.volts[0];
             let node_rises_for = |input_rises: bool| if at_output { self.output_rises(input_rises) } else { self.first.output_rises(input_rises) };
@@ -479,10 +490,10 @@ impl<'a> Model<'a> {
             for (time, volts) in vector.times.iter().zip(&vector.volts) {
                 let found = if at_output { run.output_crossing(*volts, rising) } else { run.internal_crossing(*volts, rising) };
                 let found = found.with_context(|| format!("the model never crosses {volts:.4} V at slew {:.4} ps, load {:.4} fF", vector.slew * 1e12, vector.load * 1e15))?;
-                sum += (found - threshold - time).powi(2);
+                errors.push(found - threshold - time);
             }
         }
-        Ok(sum)
+        Ok(errors)
     }
 }
 
@@ -490,16 +501,9 @@ fn vectors(stage: &CcsnStage, rising: bool) -> &[VoltageVector] {
     if rising { &stage.output_voltage_rise } else { &stage.output_voltage_fall }
 }
 
-/// The least point of `cost` over [low, MOST_CAPACITANCE], or over a window round `near` inside that range.
-fn least_point(cost: &dyn Fn(f64) -> Result<f64>, low: f64, near: Option<f64>) -> Result<f64> {
-    let (from, to) = match near {
-        Some(centre) => {
-            let half = (WINDOW_SHARE * centre.abs()).max(WINDOW_LEAST);
-            ((centre - half).max(low), (centre + half).min(MOST_CAPACITANCE))
-        }
-        None => (low, MOST_CAPACITANCE),
-    };
-    Ok(golden(cost, from, to, CAPACITANCE_TOLERANCE, SEARCH_STEPS)?.0)
+/// The least point of `cost` over [low, MOST_CAPACITANCE].
+fn least_point(cost: &dyn Fn(f64) -> Result<f64>, low: f64) -> Result<f64> {
+    Ok(golden(cost, low, MOST_CAPACITANCE, CAPACITANCE_TOLERANCE, SEARCH_STEPS)?.0)
 }
 
 /// The search's answer, which must lie clear of both ends of its range.
@@ -510,6 +514,72 @@ fn pinned(found: (f64, usize), least: f64, what: &str) -> Result<f64> {
         bail!("{what} fits at {:.5} fF, an end of its range [{:.5}, {:.1}] fF, so it is no minimum", value * 1e15, least * 1e15, MOST_CAPACITANCE * 1e15);
     }
     Ok(value)
+}
+
+/// The least sum of squares of `residuals` over capacitances each at least its `lows` entry and at most
+/// MOST_CAPACITANCE, by Levenberg-Marquardt from `start` with forward differences. It ends once a step moves
+/// no capacitance by more than CAPACITANCE_TOLERANCE, or once no step lowers the sum; a search still moving
+/// after LM_LIMIT steps is an error naming `what`.
+fn least_squares(residuals: &dyn Fn(&[f64]) -> Result<Vec<f64>>, start: &[f64], lows: &[f64], what: &str) -> Result<Vec<f64>> {
+    let n = start.len();
+    let inside = |value: f64, low: f64| value.clamp(low, MOST_CAPACITANCE);
+    let mut p: Vec<f64> = start.iter().zip(lows).map(|(value, low)| inside(*value, *low)).collect();
+    let sum = |r: &[f64]| r.iter().map(|e| e * e).sum::<f64>();
+    let mut r = residuals(&p)?;
+    let mut cost = sum(&r);
+    let mut damping = LM_DAMPING;
+    for _ in 0..LM_LIMIT {
+        // Forward differences, stepping away from an end of the range
+        let mut jacobian = vec![vec![0.0; r.len()]; n];
+        for i in 0..n {
+            let mut q = p.clone();
+            let step = if p[i] + LM_DIFFERENCE <= MOST_CAPACITANCE { LM_DIFFERENCE } else { -LM_DIFFERENCE };
+            q[i] += step;
+            let moved = residuals(&q)?;
+            if moved.len() != r.len() {
+                bail!("{what}: {} residuals at one point and {} at the next", r.len(), moved.len());
+            }
+            for (k, value) in moved.iter().enumerate() {
+                jacobian[i][k] = (value - r[k]) / step;
+            }
+        }
+        let normal = nalgebra::DMatrix::from_fn(n, n, |i, j| jacobian[i].iter().zip(&jacobian[j]).map(|(a, b)| a * b).sum::<f64>());
+        let gradient = nalgebra::DVector::from_fn(n, |i, _| jacobian[i].iter().zip(&r).map(|(a, b)| a * b).sum::<f64>());
+        let mut lowered = false;
+        let mut last_move = f64::INFINITY;
+        for _ in 0..LM_TRIES {
+            let mut damped = normal.clone();
+            for i in 0..n {
+                damped[(i, i)] += damping * normal[(i, i)].max(f64::MIN_POSITIVE);
+            }
+            let Some(step) = damped.lu().solve(&-&gradient) else {
+                damping *= LM_RAISE;
+                continue;
+            };
+            let next: Vec<f64> = (0..n).map(|i| inside(p[i] + step[i], lows[i])).collect();
+            last_move = (0..n).map(|i| (next[i] - p[i]).abs()).fold(0.0, f64::max);
+            if last_move <= CAPACITANCE_TOLERANCE {
+                return Ok(p);
+            }
+            let trial = residuals(&next)?;
+            let trial_cost = sum(&trial);
+            if trial_cost < cost {
+                (p, r, cost) = (next, trial, trial_cost);
+                damping = (damping / LM_LOWER).max(1e-12);
+                lowered = true;
+                break;
+            }
+            damping *= LM_RAISE;
+        }
+        if !lowered {
+            // No step lowers the sum: the point is the least one to the residuals' own resolution
+            if last_move.is_finite() {
+                return Ok(p);
+            }
+            bail!("{what}: no Levenberg-Marquardt step could be solved at {p:?}");
+        }
+    }
+    bail!("{what}: the least squares still move after {LM_LIMIT} steps, at {p:?}")
 }
 
 #[cfg(test)]

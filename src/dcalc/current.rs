@@ -343,7 +343,8 @@ pub fn stage(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Th
         let ramp = super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
     }
-    Ok(Stage { ceff, pi, y1, cell_delay, driver_slew, pins, switched: Some(switched) })
+    let steps = run.time.len() - 1;
+    Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: super::Source::Current(ceff, switched), steps, newton: 0 })
 }
 
 #[cfg(test)]

@@ -1,8 +1,9 @@
 //! Stage delay and slew of a net: Ceff, the Thevenin driver, and its waveforms through the RC network.
 
 pub mod ccsn;
-pub mod check;
 pub mod current;
+pub mod check;
+pub mod network;
 pub mod run;
 pub mod thevenin;
 
@@ -141,17 +142,42 @@ pub struct PinFigures {
     pub second: f64,
 }
 
+/// What drove a stage.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Source {
+    /// The Thevenin driver fitted to the tables at Ceff.
+    Thevenin(Ceff),
+    /// The held output's DC current, switched on along a ramp fitted to the tables at Ceff.
+    Current(Ceff, current::Switched),
+    /// The arc's CCS noise model with its fitted capacitances.
+    Ccsn(ccsn::Caps),
+}
+
+impl Source {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Source::Thevenin(_) => "Thevenin",
+            Source::Current(..) => "current source",
+            Source::Ccsn(_) => "CCSN",
+        }
+    }
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Stage {
-    pub ceff: Ceff,
     pub pi: Pi,
     pub y1: f64,
+    /// The Thevenin fit's Ceff, or the charge that the CCS noise driver has put on the net by the driver pin's
+    /// threshold over the voltage moved, F.
+    pub ceff: f64,
     /// Driver pin threshold crossing.
     pub cell_delay: f64,
     pub driver_slew: f64,
     pub pins: Vec<PinFigures>,
-    /// The switched current driver, where it drove the stage in place of the Thevenin one.
-    pub switched: Option<current::Switched>,
+    pub source: Source,
+    /// Time steps of the network transient, and the Newton iterations at the driver (none for Thevenin's).
+    pub steps: usize,
+    pub newton: usize,
 }
 
 /// The stage: Ceff on the π, then the fitted driver through the whole network.
@@ -177,7 +203,7 @@ pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_n
         let ramp = equivalent_ramp(&waves.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: driver.start + mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
     }
-    Ok(Stage { ceff, pi, y1, cell_delay, driver_slew, pins, switched: None })
+    Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: Source::Thevenin(ceff), steps: waves.time.len() - 1, newton: 0 })
 }
 
 /// Full-swing time of the least-squares ramp through (`mid_time`, `level`) over the samples between the slew

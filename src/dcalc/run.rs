@@ -13,7 +13,7 @@ use crate::net::RcNetwork;
 use crate::spef::{self, Spef};
 use crate::verilog::{Netlist, tie_level};
 
-use super::{ArcTables, Stage, Thresholds};
+use super::{ArcTables, Source, Stage, Thresholds};
 
 /// The arc's tables at one input slew and output edge.
 pub struct ArcAt<'a> {
@@ -66,7 +66,7 @@ pub struct NetResult {
     pub input_slew: f64,
     pub stage: Stage,
     pub stand_in: bool,
-    /// "current source" where the arc has a holding curve for the edge, else "Thevenin".
+    /// "CCSN" where the arc has a CCS noise model, "current source" where it has holding curves only, else "Thevenin".
     pub driver_model: &'static str,
 }
 
@@ -85,6 +85,11 @@ pub fn pin_caps(library: &TimingLibrary, entry: &NetEntry, rising: bool) -> Resu
 
 /// The stage of one net at one edge.
 pub fn net_stage(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool) -> Result<NetResult> {
+    net_stage_in(library, spef_net, entry, rising, super::network::NETWORK_STEPS)
+}
+
+/// As `net_stage`, with the CCS noise driver's transient on `steps` steps a transition.
+pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, steps: usize) -> Result<NetResult> {
     let driver = &entry.driver;
     let when = (!driver.when.is_empty()).then_some(driver.when.as_str());
     let arc = library.arc(&driver.cell, &driver.from, &driver.to, when)?;
@@ -92,53 +97,70 @@ pub fn net_stage(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry
     let receiver_header = library.header(&entry.receivers[0].cell)?;
     let th = thresholds(header, receiver_header, rising);
     let caps = pin_caps(library, entry, rising)?;
-    let network = RcNetwork::from_spef_driven_at(spef_net, &format!("{}:{}", driver.instance, driver.to), &caps)?;
-    let tables = ArcAt { arc, header, rising, slew: driver.slew_ps * 1e-12 };
-    // The held output's curve drives the network where the Liberty has one; the Thevenin driver otherwise
-    let curve = if rising { arc.held_high.as_ref() } else { arc.held_low.as_ref() };
     let driver_pin = format!("{}:{}", driver.instance, driver.to);
-    let (mut stage, driver_model) = match curve {
-        Some(curve) => {
-            let drive = super::current::Drive::from_curve(&curve.volts, &curve.amps, header.nominal_voltage, rising)
-                .with_context(|| format!("{} {}->{}: the holding curve", driver.cell, driver.from, driver.to))?;
-            let first_pass = super::current::stage(&network, &drive, &tables, &th, &[], &entry.name)?;
-            let models: Option<Vec<&crate::liberty::model::Pin>> = entry
-                .receivers
-                .iter()
-                .map(|receiver| library.cell(&receiver.cell).ok().and_then(|cell| cell.pin(&receiver.pin)).filter(|pin| pin.receiver.is_some()))
-                .collect();
-            match models {
+    let network = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &caps)?;
+    let tables = ArcAt { arc, header, rising, slew: driver.slew_ps * 1e-12 };
+    // The arc's CCS noise model drives the network where the Liberty has one, the held output's curve where it
+    // has that alone, and the Thevenin driver otherwise
+    let mut stage = match &arc.ccsn {
+        Some(ccsn) => {
+            let name = &entry.name;
+            let model = crate::dcalc::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
+            let fitted = arc.ccsn_caps(header)?[usize::from(rising)];
+            let shape = header.ramp_shape()?;
+            let vdd = header.nominal_voltage;
+            let [y1, _, _] = network.moments().with_context(|| format!("net {name}"))?;
+            let pi = network.pi().with_context(|| format!("net {name}"))?;
+            let run = |network: &RcNetwork, switches: &[super::network::Switch]| super::network::stage(&model, fitted, &shape, tables.slew, rising, network, switches, &th, vdd, steps, name);
+            let first_pass = run(&network, &[])?;
+            let driven = match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
                 // Each receiver takes its first capacitance at the slew the first pass gave it, and its second
                 // past the threshold, then the stage runs again
-                Some(models) => {
-                    let mut firsts = vec![];
-                    let mut steps = vec![];
-                    for ((name, _), model) in caps.iter().zip(&models) {
-                        let slew = first_pass.pins.iter().find(|pin| &pin.pin == name).with_context(|| format!("net {}: no figures at {name}", entry.name))?.slew;
-                        let (first, second) = model.first_second(rising, slew).with_context(|| format!("net {}: the receiver {name}", entry.name))?;
-                        firsts.push((name.clone(), first));
-                        steps.push((name.clone(), first, second));
-                    }
+                Some(steps_of) => {
+                    let firsts: Vec<(String, f64)> = steps_of.iter().map(|(pin, first, _)| (pin.clone(), *first)).collect();
                     let loaded = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &firsts)?;
-                    let switches = steps
+                    let level = if rising { th.input * vdd } else { (1.0 - th.input) * vdd };
+                    let switches = steps_of
                         .iter()
-                        .map(|(name, first, second)| {
-                            let node = loaded.receivers().iter().find(|receiver| &receiver.pin == name).with_context(|| format!("net {}: no receiver {name}", entry.name))?.node;
-                            Ok(super::current::Switch { node, threshold: th.input, step: second - first })
+                        .map(|(pin_name, first, second)| {
+                            let node = loaded.receivers().iter().find(|receiver| &receiver.pin == pin_name).with_context(|| format!("net {name}: no receiver {pin_name}"))?.node;
+                            Ok(super::network::Switch { node, level, step: second - first })
                         })
                         .collect::<Result<Vec<_>>>()?;
-                    let mut stage = super::current::stage(&loaded, &drive, &tables, &th, &switches, &entry.name)?;
-                    for pin in &mut stage.pins {
-                        if let Some((_, first, second)) = steps.iter().find(|(name, _, _)| name == &pin.pin) {
-                            (pin.first, pin.second) = (*first, *second);
-                        }
-                    }
-                    (stage, "current source")
+                    let mut driven = run(&loaded, &switches)?;
+                    set_firsts(&mut driven.pins, &steps_of);
+                    driven
                 }
-                None => (first_pass, "current source"),
-            }
+                None => first_pass,
+            };
+            Stage { pi, y1, ceff: driven.ceff, cell_delay: driven.cell_delay, driver_slew: driven.driver_slew, pins: driven.pins, source: Source::Ccsn(fitted), steps: driven.steps, newton: driven.newton }
         }
-        None => (super::stage(&network, &tables, &th, &entry.name)?, "Thevenin"),
+        None => match if rising { arc.held_high.as_ref() } else { arc.held_low.as_ref() } {
+            // The held output's curve where the Liberty has one, with the receivers' models as for the CCS noise driver
+            Some(curve) => {
+                let drive = super::current::Drive::from_curve(&curve.volts, &curve.amps, header.nominal_voltage, rising)
+                    .with_context(|| format!("{} {}->{}: the holding curve", driver.cell, driver.from, driver.to))?;
+                let first_pass = super::current::stage(&network, &drive, &tables, &th, &[], &entry.name)?;
+                match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
+                    Some(steps_of) => {
+                        let firsts: Vec<(String, f64)> = steps_of.iter().map(|(pin, first, _)| (pin.clone(), *first)).collect();
+                        let loaded = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &firsts)?;
+                        let switches = steps_of
+                            .iter()
+                            .map(|(pin_name, first, second)| {
+                                let node = loaded.receivers().iter().find(|receiver| &receiver.pin == pin_name).with_context(|| format!("net {}: no receiver {pin_name}", entry.name))?.node;
+                                Ok(super::current::Switch { node, threshold: th.input, step: second - first })
+                            })
+                            .collect::<Result<Vec<_>>>()?;
+                        let mut stage = super::current::stage(&loaded, &drive, &tables, &th, &switches, &entry.name)?;
+                        set_firsts(&mut stage.pins, &steps_of);
+                        stage
+                    }
+                    None => first_pass,
+                }
+            }
+            None => super::stage(&network, &tables, &th, &entry.name)?,
+        },
     };
     for pin in &mut stage.pins {
         if pin.first.is_nan() {
@@ -153,10 +175,36 @@ pub fn net_stage(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry
         driver: format!("{} {}", driver.instance, driver.cell),
         arc: arc_name,
         input_slew: tables.slew,
-        stage,
         stand_in: arc.stands_in_for(when),
-        driver_model,
+        driver_model: stage.source.name(),
+        stage,
     })
+}
+
+/// Each receiver's first and second capacitance at the slew a first pass gave its pin, where every receiver of
+/// the net has a receiver model; None where one has none.
+fn receiver_steps(library: &TimingLibrary, entry: &NetEntry, caps: &[(String, f64)], rising: bool, pins: &[super::PinFigures]) -> Result<Option<Vec<(String, f64, f64)>>> {
+    let models: Option<Vec<&crate::liberty::model::Pin>> = entry
+        .receivers
+        .iter()
+        .map(|receiver| library.cell(&receiver.cell).ok().and_then(|cell| cell.pin(&receiver.pin)).filter(|pin| pin.receiver.is_some()))
+        .collect();
+    let Some(models) = models else { return Ok(None) };
+    let mut steps = vec![];
+    for ((name, _), model) in caps.iter().zip(&models) {
+        let slew = pins.iter().find(|pin| &pin.pin == name).with_context(|| format!("net {}: no figures at {name}", entry.name))?.slew;
+        let (first, second) = model.first_second(rising, slew).with_context(|| format!("net {}: the receiver {name}", entry.name))?;
+        steps.push((name.clone(), first, second));
+    }
+    Ok(Some(steps))
+}
+
+fn set_firsts(pins: &mut [super::PinFigures], steps: &[(String, f64, f64)]) {
+    for pin in pins {
+        if let Some((_, first, second)) = steps.iter().find(|(name, _, _)| name == &pin.pin) {
+            (pin.first, pin.second) = (*first, *second);
+        }
+    }
 }
 
 /// Each instance of the nets file must be in the netlist with the same cell.
@@ -315,16 +363,26 @@ fn ff(value: f64) -> String {
     format!("{:.4}", value * 1e15)
 }
 
-pub const CSV_HEAD: &str = "net,edge,driver,arc,input_slew_ps,y1_ff,pi_near_ff,pi_r_ohm,pi_far_ff,ceff_ff,ceff_iterations,rd_ohm,cell_delay_ps,driver_slew_ps,receiver,wire_delay_ps,stage_delay_ps,slew_ps,ramp_slew_ps,driver_model";
+pub const CSV_HEAD: &str = "net,edge,driver,arc,input_slew_ps,y1_ff,pi_near_ff,pi_r_ohm,pi_far_ff,ceff_ff,ceff_iterations,rd_ohm,cell_delay_ps,driver_slew_ps,receiver,wire_delay_ps,stage_delay_ps,slew_ps,ramp_slew_ps,driver_model,steps,newton_iterations";
+
+/// The Ceff iterations and the Thevenin fit's Rd, empty where the driver has none.
+fn thevenin_columns(source: &Source) -> (String, String) {
+    match source {
+        Source::Thevenin(fit) => (fit.iterations.to_string(), format!("{:.1}", fit.driver.rd)),
+        Source::Current(fit, _) => (fit.iterations.to_string(), String::new()),
+        Source::Ccsn(_) => (String::new(), String::new()),
+    }
+}
 
 pub fn csv(results: &[NetResult]) -> String {
     let mut text = format!("{CSV_HEAD}\n");
     for result in results {
         let stage = &result.stage;
+        let (iterations, rd) = thevenin_columns(&stage.source);
         for pin in &stage.pins {
             let _ = writeln!(
                 text,
-                "{},{},{},{},{},{},{},{:.2},{},{},{},{:.1},{},{},{},{},{},{},{},{}",
+                "{},{},{},{},{},{},{},{:.2},{},{},{},{},{},{},{},{},{},{},{},{},{},{}",
                 result.net,
                 if result.rising { "rise" } else { "fall" },
                 result.driver,
@@ -334,9 +392,9 @@ pub fn csv(results: &[NetResult]) -> String {
                 ff(stage.pi.near),
                 stage.pi.resistance,
                 ff(stage.pi.far),
-                ff(stage.ceff.ceff),
-                stage.ceff.iterations,
-                stage.ceff.driver.rd,
+                ff(stage.ceff),
+                iterations,
+                rd,
                 ps(stage.cell_delay),
                 ps(stage.driver_slew),
                 pin.pin,
@@ -344,7 +402,9 @@ pub fn csv(results: &[NetResult]) -> String {
                 ps(pin.stage_delay),
                 ps(pin.slew),
                 ps(pin.ramp_slew),
-                result.driver_model
+                result.driver_model,
+                stage.steps,
+                stage.newton
             );
         }
     }
@@ -357,25 +417,36 @@ pub fn table(library: &TimingLibrary, inputs: &Inputs, results: &[NetResult]) ->
     let commit = crate::git::git(&["rev-parse", "--short", "HEAD"])?;
     let _ = writeln!(text, "rumble-couple delay at commit {commit}: {} nets from {} and {}, couplings grounded", results.len() / 2, inputs.spef.display(), inputs.nets.display());
     let _ = writeln!(text, "Liberty ({}): {}", if own { "the project's own" } else { "not the project's own" }, library.libraries.iter().map(|header| header.source.display().to_string()).collect::<Vec<_>>().join(", "));
-    let current = results.iter().filter(|result| result.driver_model == "current source").count();
-    let _ = writeln!(text, "driver: the current source of the holding curves at {current} of {} net edges, the Thevenin driver at the rest", results.len());
+    let ccsn = results.iter().filter(|result| matches!(result.stage.source, Source::Ccsn(_))).count();
+    let steps: usize = results.iter().map(|result| result.stage.steps).sum();
+    let newton: usize = results.iter().map(|result| result.stage.newton).sum();
+    let current = results.iter().filter(|result| matches!(result.stage.source, Source::Current(..))).count();
+    let _ = writeln!(
+        text,
+        "driver (column 'driver'): the arc's CCS noise model at {ccsn} of {} net edges, the held output's current source at {current}, where the arc has holding curves but no CCS noise model, and the Thevenin driver fitted to the tables at the rest",
+        results.len()
+    );
+    let _ = writeln!(text, "transient: {steps} time steps and {newton} Newton iterations at the drivers over all net edges");
     let stand_ins: Vec<String> = results.iter().filter(|result| result.stand_in).map(|result| format!("{} {}", result.net, result.arc)).collect();
     if !stand_ins.is_empty() {
         let _ = writeln!(text, "arcs timed on the library's one group without `when`: {}", stand_ins.join("; "));
     }
-    let _ = writeln!(text, "\n{:<8} {:<4} {:>9} {:>9} {:>9} {:>5} {:>9} {:<10} {:>9} {:>9} {:>9}", "net", "edge", "y1 fF", "Ceff fF", "Rd Ω", "iter", "cell ps", "pin", "wire ps", "stage ps", "slew ps");
+    let _ = writeln!(text, "\n{:<8} {:<4} {:<8} {:>9} {:>9} {:>9} {:>5} {:>9} {:<10} {:>9} {:>9} {:>9}", "net", "edge", "driver", "y1 fF", "Ceff fF", "Rd Ω", "iter", "cell ps", "pin", "wire ps", "stage ps", "slew ps");
     for result in results {
         let stage = &result.stage;
+        let (iterations, rd) = thevenin_columns(&stage.source);
+        let (iterations, rd) = (if iterations.is_empty() { "-".to_string() } else { iterations }, if rd.is_empty() { "-".to_string() } else { rd });
         for pin in &stage.pins {
             let _ = writeln!(
                 text,
-                "{:<8} {:<4} {:>9} {:>9} {:>9.1} {:>5} {:>9} {:<10} {:>9} {:>9} {:>9}",
+                "{:<8} {:<4} {:<8} {:>9} {:>9} {:>9} {:>5} {:>9} {:<10} {:>9} {:>9} {:>9}",
                 result.net,
                 if result.rising { "rise" } else { "fall" },
+                result.driver_model,
                 ff(stage.y1),
-                ff(stage.ceff.ceff),
-                stage.ceff.driver.rd,
-                stage.ceff.iterations,
+                ff(stage.ceff),
+                rd,
+                iterations,
                 ps(stage.cell_delay),
                 pin.pin,
                 ps(pin.stage_delay - stage.cell_delay),

@@ -11,6 +11,7 @@ use super::function::{self, Expr};
 use super::header::unit;
 use super::parse::{self, Attr, Group, Value};
 use super::table::Table;
+use crate::dcalc::ccsn::{Caps, Model, RampShape};
 
 pub use super::{Ccsn, CcsnStage, Curve, Receiver, StageType, VoltageVector};
 
@@ -38,6 +39,17 @@ pub struct RiseFall {
 }
 
 impl LibraryHeader {
+    /// The input ramps of the library's tables: full swing over the slew thresholds' span and the derate, from
+    /// `stimulus::T_START`. Rising and falling ramps must be alike per slew.
+    pub fn ramp_shape(&self) -> Result<RampShape> {
+        let per = |lower: f64, upper: f64| self.slew_derate / (upper - lower);
+        let (rise, fall) = (per(self.slew_lower_threshold.rise, self.slew_upper_threshold.rise), per(self.slew_lower_threshold.fall, self.slew_upper_threshold.fall));
+        if !(rise.is_finite() && rise > 0.0 && (rise - fall).abs() <= 1e-12 * rise) {
+            bail!("{}: the rising and falling ramps differ per slew ({rise} and {fall}), which the CCS noise driver does not take", self.source.display());
+        }
+        Ok(RampShape { per_slew: rise, threshold_rise: self.input_threshold.rise, threshold_fall: self.input_threshold.fall, start: crate::characterise::stimulus::T_START })
+    }
+
     /// The time between the slew thresholds is the table slew times the derate (Liberty Reference Manual, slew_derate_from_library).
     pub fn threshold_slew(&self, table_slew: f64) -> f64 {
         table_slew * self.slew_derate
@@ -188,9 +200,26 @@ pub struct TimingArc {
     pub source: PathBuf,
     pub line: usize,
     condition: Option<Expr>,
+    /// The CCS noise model's fitted capacitances, [fall, rise], found once on first use.
+    fitted: std::sync::OnceLock<std::result::Result<[Caps; 2], String>>,
 }
 
 impl TimingArc {
+    /// The fitted capacitances of the arc's CCS noise model ([fall, rise], see `Model::fit`), with the ramps of
+    /// its library's thresholds; fitted on the first call and kept.
+    pub fn ccsn_caps(&self, header: &LibraryHeader) -> Result<[Caps; 2]> {
+        let ccsn = self.ccsn.as_ref().with_context(|| format!("{}:{}: {self} has no CCS noise model", self.source.display(), self.line))?;
+        let found = self.fitted.get_or_init(|| {
+            let name = format!("{}:{}: {self}", self.source.display(), self.line);
+            let fit = || -> Result<[Caps; 2]> {
+                let shape = header.ramp_shape()?;
+                Model::of(ccsn, &name)?.fit(ccsn, &shape, header.nominal_voltage, &name)
+            };
+            fit().map_err(|error| format!("{error:#}"))
+        });
+        found.clone().map_err(|error| anyhow::anyhow!(error))
+    }
+
     /// Seconds from the input crossing its threshold to the output crossing its own.
     pub fn delay(&self, output_rising: bool, slew: f64, load: f64) -> Result<f64> {
         let name = if output_rising { "cell_rise" } else { "cell_fall" };
@@ -755,6 +784,7 @@ impl Reader<'_> {
             source: self.path.to_path_buf(),
             line: group.line,
             condition,
+            fitted: std::sync::OnceLock::new(),
         };
         let names: Vec<&str> = related.split_whitespace().collect();
         if names.is_empty() {

@@ -398,6 +398,8 @@ pub fn render(name: String, stage: &StageDeck) -> Result<Deck> {
 pub struct Compared {
     pub point: String,
     pub receiver: String,
+    /// The calculator's driver model: CCSN or Thevenin.
+    pub driver: String,
     /// The driver pin's delay and slew, ngspice's and ours: the Thevenin driver's share of the error.
     pub ngspice_driver_delay: f64,
     pub driver_delay: f64,
@@ -423,8 +425,15 @@ pub fn worst(ratios: &[f64]) -> Result<(usize, f64)> {
     found.context("no ratio to pick a worst from")
 }
 
-/// The calculator's figures of a point, from the SPEF that `rumble-couple bus` writes for its case.
+/// The calculator's figures of a point, from the SPEF that `rumble-couple bus` writes for its case: the driver
+/// pin's delay and slew, and each receiver pin's.
 pub fn calculate(point: &Point, library: &TimingLibrary, layer: &FittedLayer, folder: &Path) -> Result<(f64, f64, Vec<(String, f64, f64)>)> {
+    let result = calculate_net(point, library, layer, folder, crate::dcalc::network::NETWORK_STEPS)?;
+    Ok((result.stage.cell_delay, result.stage.driver_slew, result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.stage_delay, pin.slew)).collect()))
+}
+
+/// The calculator's whole result at a point, its CCS noise transient on `steps` steps a transition.
+pub fn calculate_net(point: &Point, library: &TimingLibrary, layer: &FittedLayer, folder: &Path, steps: usize) -> Result<calc::NetResult> {
     let case = case_of(point, layer)?;
     let source = PathBuf::from(format!("{}.toml", point.name));
     let written = bus::write(&case, &source, &layer.bus(2, case.width, case.spacing)?, layer.resistance_per_um(case.width)?)?;
@@ -439,8 +448,7 @@ pub fn calculate(point: &Point, library: &TimingLibrary, layer: &FittedLayer, fo
     let nets = NetsFile::parse(&written.nets, &place.join(format!("{}.nets.toml", point.name)))?;
     let entry = nets.nets.iter().find(|entry| entry.name == "line0").context("line0 in the nets file")?;
     let net = parasitics.net("line0").context("line0 in the SPEF")?;
-    let result = calc::net_stage(library, net, entry, point.rising()).with_context(|| format!("point {}", point.name))?;
-    Ok((result.stage.cell_delay, result.stage.driver_slew, result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.stage_delay, pin.slew)).collect()))
+    calc::net_stage_in(library, net, entry, point.rising(), steps).with_context(|| format!("point {}", point.name))
 }
 
 /// The figures a signoff bench reads, and the rows behind them.
@@ -461,7 +469,7 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
     let mut chosen = vec![];
     for point in points {
         let layer = layer_of(&point.layer)?;
-        ours.push(calculate(point, library, layer, folder)?);
+        ours.push(calculate_net(point, library, layer, folder, crate::dcalc::network::NETWORK_STEPS)?);
         let setup = setups.iter().find(|setup| setup.spec.name == point.cell).with_context(|| format!("no setup for {}", point.cell))?;
         let when = (!point.when.is_empty()).then(|| point.when.clone());
         let plan = plans
@@ -477,7 +485,8 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
     for (((point, figures), measures), (setup, plan)) in points.iter().zip(&ours).zip(&measured).zip(&chosen) {
         let ramp = stimulus::ramp(setup.header, point.slew_ps * 1e-12, plan.input_rises(point.rising()))?;
         let derate = setup.header.number("slew_derate_from_library")?;
-        let (driver_delay, driver_slew, pins) = figures;
+        let (driver_delay, driver_slew) = (&figures.stage.cell_delay, &figures.stage.driver_slew);
+        let pins: Vec<(String, f64, f64)> = figures.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.stage_delay, pin.slew)).collect();
         let at_driver = |name: &str| measures.get(name).with_context(|| format!("point {} driver pin", point.name));
         let ngspice_driver_delay = at_driver("t_mid_drv")? - ramp.t_mid;
         let ngspice_driver_slew = (at_driver("t_upper_drv")? - at_driver("t_lower_drv")?).abs() / derate;
@@ -488,6 +497,7 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
             rows.push(Compared {
                 point: point.name.clone(),
                 receiver: pin.clone(),
+                driver: figures.driver_model.to_string(),
                 ngspice_driver_delay,
                 driver_delay: *driver_delay,
                 ngspice_driver_slew,
@@ -504,16 +514,17 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
     Ok(Proof { rows, delay_ratio, slew_ratio })
 }
 
-pub const CSV_HEAD: &str = "point,receiver,ngspice_delay_ps,delay_ps,delay_error_pct,delay_ratio,ngspice_slew_ps,slew_ps,slew_error_pct,slew_ratio,ngspice_driver_delay_ps,driver_delay_ps,ngspice_driver_slew_ps,driver_slew_ps";
+pub const CSV_HEAD: &str = "point,receiver,driver,ngspice_delay_ps,delay_ps,delay_error_pct,delay_ratio,ngspice_slew_ps,slew_ps,slew_error_pct,slew_ratio,ngspice_driver_delay_ps,driver_delay_ps,ngspice_driver_slew_ps,driver_slew_ps";
 
 pub fn csv(rows: &[Compared]) -> String {
     let mut text = format!("{CSV_HEAD}\n");
     for row in rows {
         let _ = writeln!(
             text,
-            "{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+            "{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
             row.point,
             row.receiver,
+            row.driver,
             row.ngspice_delay * 1e12,
             row.delay * 1e12,
             (row.delay - row.ngspice_delay) / row.ngspice_delay * 100.0,

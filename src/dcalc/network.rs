@@ -1,0 +1,342 @@
+//! The CCS noise driver on the whole RC network.
+//!
+//! The arc's last stage is a current source I(v_in, v_out) at the driver node with its Miller capacitance to
+//! the stage input and its fitted output capacitance; a two-stage arc keeps its internal node as one more
+//! unknown. Every node of the net is integrated together by Gear's second-order method (a node of the net
+//! with no capacitance stays stable under it). The linear part is factored once per step size and capacitance
+//! set, and Newton runs on the source nodes alone.
+
+use anyhow::{Context, Result, bail};
+use nalgebra::{DMatrix, DVector};
+
+use super::ccsn::{Caps, Model, RampShape, Waveform};
+use super::{PinFigures, Thresholds};
+use crate::net::RcNetwork;
+
+/// Steps of one transition: the input's edge and the tail after it share them by length, each at least
+/// SEGMENT_LEAST.
+pub const NETWORK_STEPS: usize = 8000;
+pub const SEGMENT_LEAST: usize = 1000;
+/// The tail runs this many of the slowest time constants past the input's edge.
+pub const SETTLE: f64 = 12.0;
+/// Where the tail ends short of settled, it runs again as long, at most this many more times.
+pub const EXTENSIONS: usize = 8;
+/// Newton at one step: iterations allowed, the move that ends it, and the largest move one iteration takes.
+pub const NEWTON_LIMIT: usize = 60;
+pub const NEWTON_VOLTS: f64 = 1e-9;
+pub const NEWTON_MOST: f64 = 0.25;
+/// Every watched node ends within this share of the supply from its final rail.
+pub const SETTLED: f64 = 0.005;
+
+/// A receiver pin whose capacitance steps by `step` (F) once its node passes `level` (V) on the output's edge:
+/// the receiver model's first capacitance before its input threshold and the second after it.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Switch {
+    pub node: usize,
+    pub level: f64,
+    pub step: f64,
+}
+
+/// Node voltages of one run on its time steps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct NetworkRun {
+    pub times: Vec<f64>,
+    /// The driver node first, then each receiver's node in the network's order, V.
+    pub watched: Vec<Vec<f64>>,
+    pub internal: Option<Vec<f64>>,
+    /// Charge the driver has put on the net's capacitances, C.
+    pub charge: Vec<f64>,
+    pub steps: usize,
+    pub newton: usize,
+}
+
+/// The first and last times of the input's edge: where it leaves its first level and reaches its last.
+fn edge_span(input: &Waveform) -> (f64, f64) {
+    let (first, last) = (input.volts[0], input.volts[input.volts.len() - 1]);
+    let tiny = 1e-12 * (last - first).abs().max(1e-12);
+    let leave = input.volts.iter().position(|v| (v - first).abs() > tiny).map_or(0, |k| k.saturating_sub(1));
+    let arrive = input.volts.iter().position(|v| (v - last).abs() <= tiny).unwrap_or(input.volts.len() - 1);
+    (input.times[leave], input.times[arrive.max(leave + 1).min(input.times.len() - 1)])
+}
+
+/// The chord resistance of a stage at half the supply with its input at `input`, Ω.
+fn chord(stage: &super::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
+    let current = stage.dc.current(input, 0.5 * vdd)?.abs();
+    if !(current > 0.0 && current.is_finite()) {
+        bail!("{}: no current at half the supply with the input at {input:.4} V", stage.dc.name());
+    }
+    Ok(0.5 * vdd / current)
+}
+
+/// The stages of `model` driven by `input` into `network` at its driver node, from the input's edge until every
+/// watched node has settled at its final rail. `steps` is the count over the first window (`NETWORK_STEPS` in
+/// the calculator).
+#[allow(clippy::too_many_arguments)]
+pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, switches: &[Switch], vdd: f64, steps: usize, name: &str) -> Result<NetworkRun> {
+    let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
+    let output_rises = model.output_rises(input_rises);
+    let internal_rises = model.first.output_rises(input_rises);
+    let n = network.nodes().len();
+    let d = network.driver();
+    let two = model.last.is_some();
+    let m = n + usize::from(two);
+    let k_int = n;
+    let (miller_first, miller_last) = match &model.last {
+        Some(last) => (model.first.miller(internal_rises), last.miller(output_rises)),
+        None => (model.first.miller(output_rises), 0.0),
+    };
+    if !(caps.output >= -model.output_stage().miller(output_rises) && (!two || caps.internal >= -miller_first)) {
+        bail!("net {name}: the driver's capacitances {caps:?} lie below their Miller capacitances");
+    }
+
+    // Conductances, and the capacitances that do not switch
+    let mut conductance = DMatrix::<f64>::zeros(m, m);
+    for resistor in network.resistors() {
+        let g = 1.0 / resistor.value;
+        conductance[(resistor.a, resistor.a)] += g;
+        conductance[(resistor.b, resistor.b)] += g;
+        conductance[(resistor.a, resistor.b)] -= g;
+        conductance[(resistor.b, resistor.a)] -= g;
+    }
+    let mut net_caps: Vec<f64> = network.capacitance().to_vec();
+    let mut coupling = DVector::<f64>::zeros(m);
+    let mut cell = DMatrix::<f64>::zeros(m, m);
+    if two {
+        cell[(k_int, k_int)] = caps.internal + miller_first + caps.feedback;
+        cell[(k_int, d)] = -caps.feedback;
+        cell[(d, k_int)] = -miller_last;
+        cell[(d, d)] = miller_last + caps.output;
+        coupling[k_int] = miller_first;
+    } else {
+        cell[(d, d)] = miller_first + caps.output;
+        coupling[d] = miller_first;
+    }
+    let capacitance = |net_caps: &[f64]| {
+        let mut c = cell.clone();
+        for (i, value) in net_caps.iter().enumerate() {
+            c[(i, i)] += value;
+        }
+        c
+    };
+
+    // The operating point at the first input level: the whole net at the driver's resting output
+    let v_in0 = input.volts[0];
+    let (internal0, output0) = match &model.last {
+        Some(last) => {
+            let internal = model.first.rest(v_in0)?;
+            (internal, last.rest(internal)?)
+        }
+        None => (0.0, model.first.rest(v_in0)?),
+    };
+    let mut x = DVector::<f64>::from_element(m, output0);
+    if two {
+        x[k_int] = internal0;
+    }
+
+    // The window: the input's edge, then SETTLE of the slowest time constants
+    let v_in1 = input.volts[input.volts.len() - 1];
+    let final_internal = if internal_rises { vdd } else { 0.0 };
+    let drive_r = chord(model.output_stage(), if two { final_internal } else { v_in1 }, vdd)?;
+    let mut slowest = drive_r * (network.total_capacitance() + caps.output + miller_first.max(miller_last))
+        + network.receivers().iter().map(|receiver| network.elmore(receiver.node)).fold(0.0, f64::max);
+    if two {
+        slowest += chord(&model.first, v_in1, vdd)? * (caps.internal + miller_first + caps.feedback);
+    }
+    let (leave, arrive) = edge_span(input);
+    let tail = SETTLE * slowest;
+    let span = arrive - leave + tail;
+    let edge_steps = ((steps as f64 * (arrive - leave) / span).round() as usize).max(SEGMENT_LEAST);
+    let tail_steps = steps.saturating_sub(edge_steps).max(SEGMENT_LEAST);
+    let (edge_h, tail_h) = ((arrive - leave) / edge_steps as f64, tail / tail_steps as f64);
+    if !(edge_h > 0.0 && tail_h > 0.0 && edge_h.is_finite() && tail_h.is_finite()) {
+        bail!("net {name}: a window of {:e} s of input edge and {tail:e} s of tail", arrive - leave);
+    }
+
+    let mut watch = vec![d];
+    watch.extend(network.receivers().iter().map(|receiver| receiver.node));
+    let mut run = NetworkRun {
+        times: vec![leave],
+        watched: watch.iter().map(|node| vec![x[*node]]).collect(),
+        internal: two.then(|| vec![x[k_int]]),
+        charge: vec![0.0],
+        steps: 0,
+        newton: 0,
+    };
+    let sources: Vec<usize> = if two { vec![k_int, d] } else { vec![d] };
+    let target = if output_rises { vdd } else { 0.0 };
+    let mut switched = vec![false; switches.len()];
+    let mut before = x.clone();
+    let mut v_in_before = (v_in0, v_in0);
+    let mut h_before = 0.0;
+    type Factored = (nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>, DMatrix<f64>, DMatrix<f64>, f64, f64);
+    let mut factor: Option<Factored> = None;
+    let mut c_now = capacitance(&net_caps);
+    let mut charge = 0.0;
+    // Segments of equal steps: the input's edge, then tails until every watched node has settled
+    let mut segment = (leave, edge_h, edge_steps);
+    let mut extensions = 0;
+    loop {
+        let (from, h, count) = segment;
+        for j in 1..=count {
+            let next = if j == count { from + h * count as f64 } else { from + h * j as f64 };
+            let time = run.times[run.times.len() - 1];
+            let step = next - time;
+            // Gear's second order on the step before, Euler on the first
+            let (a0, a1, a2) = if run.steps == 0 {
+                (1.0, -1.0, 0.0)
+            } else {
+                let w = step / h_before;
+                ((1.0 + 2.0 * w) / (1.0 + w), -(1.0 + w), w * w / (1.0 + w))
+            };
+            if factor.as_ref().is_none_or(|kept| (kept.3 - step).abs() > 1e-9 * step || (kept.4 - a0).abs() > 1e-9) {
+                let lu = (&c_now * (a0 / step) + &conductance).lu();
+                let mut z = DMatrix::<f64>::zeros(m, sources.len());
+                for (column, node) in sources.iter().enumerate() {
+                    let mut unit = DVector::<f64>::zeros(m);
+                    unit[*node] = 1.0;
+                    let solved = lu.solve(&unit).with_context(|| format!("net {name}: a singular network matrix at {:.3} ps", next * 1e12))?;
+                    z.set_column(column, &solved);
+                }
+                let z_sources = DMatrix::from_fn(sources.len(), sources.len(), |i, j| z[(sources[i], j)]);
+                factor = Some((lu, z, z_sources, step, a0));
+            }
+            let (lu, z, z_sources, ..) = factor.as_ref().expect("factored");
+            let v_in = input.at(next);
+            let dv_in = (a0 * v_in + a1 * v_in_before.0 + a2 * v_in_before.1) / step;
+            let history = -(&c_now * (&x * a1 + &before * a2)) / step + &coupling * dv_in;
+            let base = lu.solve(&history).with_context(|| format!("net {name}: a singular network matrix at {:.3} ps", next * 1e12))?;
+
+            // Newton on the source nodes: y = base + Z F(y)
+            let mut y: Vec<f64> = sources.iter().map(|node| if run.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / h_before }).collect();
+            let mut converged = false;
+            for _ in 0..NEWTON_LIMIT {
+                run.newton += 1;
+                let (f, jacobian) = currents(model, v_in, &y)?;
+                let residual = DVector::from_vec(y.clone()) - DVector::from_fn(sources.len(), |i, _| base[sources[i]]) - z_sources * &f;
+                let newton = DMatrix::<f64>::identity(sources.len(), sources.len()) - z_sources * &jacobian;
+                let Some(mut change) = newton.lu().solve(&residual) else {
+                    bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12);
+                };
+                let largest = change.amax();
+                if largest > NEWTON_MOST * vdd {
+                    change *= NEWTON_MOST * vdd / largest;
+                }
+                for (value, moved) in y.iter_mut().zip(change.iter()) {
+                    *value -= moved;
+                }
+                if largest < NEWTON_VOLTS {
+                    converged = true;
+                    break;
+                }
+            }
+            if !converged {
+                bail!("net {name}: Newton at the driver did not converge within {NEWTON_LIMIT} iterations at {:.3} ps", next * 1e12);
+            }
+            let solved = base + z * currents(model, v_in, &y)?.0;
+            if solved.iter().any(|value| !value.is_finite()) {
+                bail!("net {name}: a node voltage is no number at {:.3} ps", next * 1e12);
+            }
+            for i in 0..n {
+                charge += net_caps[i] * (solved[i] - x[i]);
+            }
+            before = std::mem::replace(&mut x, solved);
+            v_in_before = (v_in, v_in_before.0);
+            h_before = step;
+            run.steps += 1;
+            run.times.push(next);
+            for (row, node) in watch.iter().enumerate() {
+                run.watched[row].push(x[*node]);
+            }
+            if let Some(nodes) = run.internal.as_mut() {
+                nodes.push(x[k_int]);
+            }
+            run.charge.push(charge);
+
+            // Receivers past their threshold take their second capacitance
+            for (index, switch) in switches.iter().enumerate() {
+                let past = if output_rises { x[switch.node] >= switch.level } else { x[switch.node] <= switch.level };
+                if !switched[index] && past {
+                    switched[index] = true;
+                    net_caps[switch.node] += switch.step;
+                    if !(net_caps[switch.node] >= 0.0) {
+                        bail!("net {name}: a receiver's capacitance falls below zero at its threshold");
+                    }
+                    c_now = capacitance(&net_caps);
+                    factor = None;
+                }
+            }
+        }
+        let end = run.times[run.times.len() - 1];
+        let settled = watch.iter().all(|node| (x[*node] - target).abs() < SETTLED * vdd) && (!two || (x[k_int] - final_internal).abs() < SETTLED * vdd);
+        if from >= arrive && settled {
+            break;
+        }
+        if from >= arrive {
+            extensions += 1;
+            if extensions > EXTENSIONS {
+                bail!("net {name}: the driver node is at {:.4} V and not settled after {} steps, at {:.2} ps", x[d], run.steps, end * 1e12);
+            }
+        }
+        segment = (end, tail_h, tail_steps);
+    }
+    Ok(run)
+}
+
+/// The source currents into the internal node (two stages) and the driver node, with their Jacobian over
+/// those nodes' voltages.
+fn currents(model: &Model, v_in: f64, y: &[f64]) -> Result<(DVector<f64>, DMatrix<f64>)> {
+    Ok(match &model.last {
+        Some(last) => {
+            let (i_first, first_slope, _) = model.first.dc.evaluate(v_in, y[0])?;
+            let (i_last, last_slope, last_input_slope) = last.dc.evaluate(y[0], y[1])?;
+            (DVector::from_vec(vec![i_first, i_last]), DMatrix::from_row_slice(2, 2, &[first_slope, 0.0, last_input_slope, last_slope]))
+        }
+        None => {
+            let (i, slope, _) = model.first.dc.evaluate(v_in, y[0])?;
+            (DVector::from_vec(vec![i]), DMatrix::from_element(1, 1, slope))
+        }
+    })
+}
+
+/// The figures of a stage driven by the arc's CCS noise model, before the receivers' own capacitances.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Driven {
+    pub cell_delay: f64,
+    pub driver_slew: f64,
+    pub pins: Vec<PinFigures>,
+    /// The charge on the net by the driver pin's threshold over the voltage it has moved, F.
+    pub ceff: f64,
+    pub steps: usize,
+    pub newton: usize,
+}
+
+/// The stage of a ramp of Liberty slew `slew` at the arc's input, for the output edge `output_rises`. Times
+/// are from the input's threshold crossing; `th` holds the levels as progress along the output's edge.
+#[allow(clippy::too_many_arguments)]
+pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, steps: usize, name: &str) -> Result<Driven> {
+    let input_rises = model.input_rises(output_rises);
+    let (input, threshold) = shape.ramp(slew, input_rises, vdd)?;
+    let run = drive(model, caps, &input, network, switches, vdd, steps, name)?;
+    let progress = |volts: &[f64]| -> Vec<f64> { volts.iter().map(|v| if output_rises { v / vdd } else { 1.0 - v / vdd }).collect() };
+    let read = |volts: &[f64], level: f64, what: &str| crate::net::crossing(&run.times, volts, level, true).with_context(|| format!("net {name}: {what} never crosses {level}"));
+    let driver = progress(&run.watched[0]);
+    let at_threshold = read(&driver, th.output, "the driver pin")?;
+    let driver_slew = (read(&driver, th.upper, "the driver pin")? - read(&driver, th.lower, "the driver pin")?) / th.derate;
+
+    // Ceff: the charge at the driver's threshold crossing over the voltage moved by then
+    let k = run.times.partition_point(|t| *t < at_threshold).clamp(1, run.times.len() - 1);
+    let share = (at_threshold - run.times[k - 1]) / (run.times[k] - run.times[k - 1]);
+    let charge = run.charge[k - 1] + share * (run.charge[k] - run.charge[k - 1]);
+    let moved = (driver[k - 1] + share * (driver[k] - driver[k - 1]) - driver[0]) * vdd;
+    let ceff = (charge / moved).abs();
+
+    let mut pins = vec![];
+    for (index, receiver) in network.receivers().iter().enumerate() {
+        let (pin, volts) = (&receiver.pin, progress(&run.watched[index + 1]));
+        let mid = read(&volts, th.input, pin)?;
+        let (lower, upper) = (read(&volts, th.lower, pin)?, read(&volts, th.upper, pin)?);
+        let ramp = super::equivalent_ramp(&run.times, &volts, mid, th.input, lower, upper).with_context(|| format!("net {name}: {pin}"))?;
+        pins.push(PinFigures { pin: pin.clone(), stage_delay: mid - threshold, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
+    }
+    Ok(Driven { cell_delay: at_threshold - threshold, driver_slew, pins, ceff, steps: run.steps, newton: run.newton })
+}
