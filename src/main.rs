@@ -455,6 +455,12 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     println!("seconds = {:.1}", started.elapsed().as_secs_f64());
     println!("stage_delay_ratio = {delay_ratio:.4}");
     println!("stage_slew_ratio = {slew_ratio:.4}");
+
+    // The calculator's steps: one point a cell again at four times as many
+    let checks = stage::step_checks(&points, &library, &layers, &folder)?;
+    let (steps_table, step_ratio) = stage::step_report(&checks)?;
+    let steps_taken: Vec<f64> = proof.rows.iter().filter(|row| row.driver == "CCSN").map(|row| row.steps as f64).collect();
+    println!("stage_step_ratio = {step_ratio:.4}");
     let commit = rumble_couple::git::git(&["rev-parse", "--short", "HEAD"])?;
     let run = format!(
         "commit {commit}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
@@ -479,6 +485,14 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     let text = stage::report(&points, &proof, &run)?
         + "\n## OpenSTA's calculators on the same points\n\nThe same Liberty and SPEF, couplings grounded with factor 1 (sta/stage_points.tcl).\n\n"
         + &side_by_side
+        + &format!(
+            "\n## Steps\n\nThe CCS noise driver's transient takes {} steps over a transition's first window, the input's edge and the tail after it\nsharing them by length with at least {} each, and runs longer tails where a net has not settled. Over the proof's\nreceiver pins that it drives it took {:.0} steps at the median and {:.0} at most. One point a cell, the first on a resistive\nline that its CCS noise model drives, is timed again at four times the steps; no figure may move by more than {} % (stage_step_ratio = {step_ratio:.4}).\n\n{steps_table}",
+            rumble_couple::dcalc::network::NETWORK_STEPS,
+            rumble_couple::dcalc::network::SEGMENT_LEAST,
+            histogram::median(&steps_taken)?,
+            steps_taken.iter().cloned().fold(0.0, f64::max),
+            stage::STEP_SHARE * 100.0
+        )
         + "\n## The shipped Liberty as the calculator's input\n\nThe same points and ngspice figures, with the kit's shipped TT tables (INVBUF_RVT, SIMPLE_LVT, AO_SLVT, SIMPLE_SLVT and\nSIMPLE_RVT) in place of the own. This is reported beside the proof and gates nothing.\n\n"
         + &beside;
     cache::write_atomic(&reports.join("stage-proof.md"), text.as_bytes(), 0)?;

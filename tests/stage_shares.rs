@@ -77,7 +77,7 @@ fn both(point: &Point, folder: &Path) -> (Vec<(String, f64, f64)>, Vec<(String, 
 }
 
 #[test]
-fn at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed() {
+fn at_p262_the_ccs_noise_driver_meets_the_slew_that_the_thevenin_driver_missed() {
     let folder = tempfile::tempdir().unwrap();
     let point = point("p262");
     let (real, _, _) = decks(&point, folder.path(), 0.615);
@@ -85,7 +85,7 @@ fn at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed() {
     let found = pool.run(&[real], "p262").unwrap().remove(0);
     let ngspice = (found.get("t_lower_0").unwrap() - found.get("t_upper_0").unwrap()).abs();
     let (ours, thevenin) = both(&point, folder.path());
-    println!("p262 receiver slew: ngspice {:.3} ps, current source {:.3} ps, Thevenin {:.3} ps", ngspice * 1e12, ours[0].2 * 1e12, thevenin[0].2 * 1e12);
+    println!("p262 receiver slew: ngspice {:.3} ps, the calculator (CCS noise driver) {:.3} ps, Thevenin {:.3} ps", ngspice * 1e12, ours[0].2 * 1e12, thevenin[0].2 * 1e12);
     assert!(bound::ratio(ours[0].2, ngspice) < 1.0);
     assert!(bound::ratio(thevenin[0].2, ngspice) > 1.0);
 }

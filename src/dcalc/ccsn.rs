@@ -583,30 +583,33 @@ fn least_squares(residuals: &dyn Fn(&[f64]) -> Result<Vec<f64>>, start: &[f64], 
 }
 
 #[cfg(test)]
-mod tests {
-    use super::*;
-    use crate::liberty::{StageType, Table};
+use crate::liberty::{StageType, Table};
 
-    /// A linear inverter: I = G (VDD - V_in - V_out) on the whole table, so that it holds its output at
-    /// VDD - V_in, and with the input at a rail the output relaxes through 1/G.
-    fn linear(conductance: f64, vdd: f64) -> CcsnStage {
-        let index: Vec<f64> = (0..=40).map(|k| -0.5 * vdd + k as f64 * vdd / 20.0).collect();
-        let mut values = vec![];
-        for vi in &index {
-            for vo in &index {
-                values.push(conductance * (vdd - vi - vo));
-            }
-        }
-        CcsnStage {
-            is_inverting: true,
-            stage_type: StageType::Both,
-            dc_current: Table::new(index.clone(), index, values).unwrap(),
-            miller_cap_rise: 0.0,
-            miller_cap_fall: 0.0,
-            output_voltage_rise: vec![],
-            output_voltage_fall: vec![],
+/// A linear inverter: I = G (VDD - V_in - V_out) on the whole table, so that it holds its output at
+/// VDD - V_in, and with the input at a rail the output relaxes through 1/G.
+#[cfg(test)]
+pub(crate) fn linear(conductance: f64, vdd: f64) -> CcsnStage {
+    let index: Vec<f64> = (0..=40).map(|k| -0.5 * vdd + k as f64 * vdd / 20.0).collect();
+    let mut values = vec![];
+    for vi in &index {
+        for vo in &index {
+            values.push(conductance * (vdd - vi - vo));
         }
     }
+    CcsnStage {
+        is_inverting: true,
+        stage_type: StageType::Both,
+        dc_current: Table::new(index.clone(), index, values).unwrap(),
+        miller_cap_rise: 0.0,
+        miller_cap_fall: 0.0,
+        output_voltage_rise: vec![],
+        output_voltage_fall: vec![],
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
 
     #[test]
     fn a_step_into_a_linear_stage_is_rc() {
@@ -745,6 +748,21 @@ mod tests {
         let model = Model::of(&ccsn, "pinned").unwrap();
         let error = model.fit(&ccsn, &shape, 0.7, "pinned").unwrap_err().to_string();
         assert!(error.contains("an end of its range"), "{error}");
+    }
+
+    #[test]
+    fn least_squares_finds_a_minimum_inside_its_range_and_stops_at_an_end() {
+        let residuals = |p: &[f64]| Ok(vec![(p[0] - 3e-15) * 1e3, 2e3 * (p[1] - 1e-15), (p[0] + p[1] - 4e-15) * 1e3]);
+        let found = least_squares(&residuals, &[0.0, 0.0], &[-1e-15, 0.0], "quadratic").unwrap();
+        assert!((found[0] - 3e-15).abs() < 1e-19 && (found[1] - 1e-15).abs() < 1e-19, "{found:?}");
+        // A minimum below the least value ends on it, which `pinned` then refuses
+        let below = |p: &[f64]| Ok(vec![(p[0] + 1e-15) * 1e3]);
+        let found = least_squares(&below, &[2e-15], &[0.0], "below").unwrap();
+        assert_eq!(found, vec![0.0]);
+        assert!(pinned((found[0], 0), 0.0, "below").is_err());
+        // Residuals that change in count are an error
+        let uneven = |p: &[f64]| Ok(if p[0] > 1e-15 { vec![1.0] } else { vec![1.0, 2.0] });
+        assert!(least_squares(&uneven, &[1e-15], &[0.0], "uneven").unwrap_err().to_string().contains("uneven"));
     }
 
     #[test]

@@ -17,6 +17,8 @@ use crate::net::RcNetwork;
 /// SEGMENT_LEAST.
 pub const NETWORK_STEPS: usize = 8000;
 pub const SEGMENT_LEAST: usize = 1000;
+/// The tail's steps grow from block to block of this many.
+pub const TAIL_BLOCK: usize = 250;
 /// The tail runs this many of the slowest time constants past the input's edge.
 pub const SETTLE: f64 = 12.0;
 /// Where the tail ends short of settled, it runs again as long, at most this many more times.
@@ -27,6 +29,22 @@ pub const NEWTON_VOLTS: f64 = 1e-9;
 pub const NEWTON_MOST: f64 = 0.25;
 /// Every watched node ends within this share of the supply from its final rail.
 pub const SETTLED: f64 = 0.005;
+
+/// The counts a run keeps to: steps of the first window and Newton iterations at one step.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Counts {
+    pub steps: usize,
+    pub newton: usize,
+}
+
+impl Counts {
+    pub const CALCULATOR: Counts = Counts { steps: NETWORK_STEPS, newton: NEWTON_LIMIT };
+
+    /// The calculator's Newton limit over `steps`.
+    pub fn steps(steps: usize) -> Counts {
+        Counts { steps, ..Counts::CALCULATOR }
+    }
+}
 
 /// A receiver pin whose capacitance steps by `step` (F) once its node passes `level` (V) on the output's edge:
 /// the receiver model's first capacitance before its input threshold and the second after it.
@@ -59,6 +77,28 @@ fn edge_span(input: &Waveform) -> (f64, f64) {
     (input.times[leave], input.times[arrive.max(leave + 1).min(input.times.len() - 1)])
 }
 
+/// The tail's steps in blocks of TAIL_BLOCK, growing by one factor from block to block: from `first` (the input
+/// edge's step) so that the fast start of a driver pin behind a small capacitance is resolved, to long steps
+/// at the end where the net settles. Where `first` steps would already span the tail, they are all equal.
+fn tail_blocks(first: f64, tail: f64, steps: usize) -> Vec<(f64, usize)> {
+    let blocks = steps.div_ceil(TAIL_BLOCK).max(1);
+    let count = |b: usize| if b + 1 == blocks { steps - (blocks - 1) * (steps / blocks) } else { steps / blocks };
+    let spanned = |growth: f64| (0..blocks).map(|b| first * growth.powi(b as i32) * count(b) as f64).sum::<f64>();
+    if blocks == 1 || spanned(1.0) >= tail {
+        return vec![(tail / steps as f64, steps)];
+    }
+    let (mut low, mut high) = (1.0, 2.0);
+    while spanned(high) < tail {
+        high *= 2.0;
+    }
+    for _ in 0..100 {
+        let middle = 0.5 * (low + high);
+        if spanned(middle) < tail { low = middle } else { high = middle }
+    }
+    let scale = tail / spanned(high);
+    (0..blocks).map(|b| (first * high.powi(b as i32) * scale, count(b))).collect()
+}
+
 /// The chord resistance of a stage at half the supply with its input at `input`, Ω.
 fn chord(stage: &super::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
     let current = stage.dc.current(input, 0.5 * vdd)?.abs();
@@ -69,10 +109,10 @@ fn chord(stage: &super::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
 }
 
 /// The stages of `model` driven by `input` into `network` at its driver node, from the input's edge until every
-/// watched node has settled at its final rail. `steps` is the count over the first window (`NETWORK_STEPS` in
-/// the calculator).
+/// watched node has settled at its final rail.
 #[allow(clippy::too_many_arguments)]
-pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, switches: &[Switch], vdd: f64, steps: usize, name: &str) -> Result<NetworkRun> {
+pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, switches: &[Switch], vdd: f64, counts: Counts, name: &str) -> Result<NetworkRun> {
+    let steps = counts.steps;
     let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
     let output_rises = model.output_rises(input_rises);
     let internal_rises = model.first.output_rises(input_rises);
@@ -147,10 +187,12 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
     let span = arrive - leave + tail;
     let edge_steps = ((steps as f64 * (arrive - leave) / span).round() as usize).max(SEGMENT_LEAST);
     let tail_steps = steps.saturating_sub(edge_steps).max(SEGMENT_LEAST);
-    let (edge_h, tail_h) = ((arrive - leave) / edge_steps as f64, tail / tail_steps as f64);
-    if !(edge_h > 0.0 && tail_h > 0.0 && edge_h.is_finite() && tail_h.is_finite()) {
+    let edge_h = (arrive - leave) / edge_steps as f64;
+    if !(edge_h > 0.0 && tail > 0.0 && edge_h.is_finite() && tail.is_finite()) {
         bail!("net {name}: a window of {:e} s of input edge and {tail:e} s of tail", arrive - leave);
     }
+    let mut plan = vec![(edge_h, edge_steps)];
+    plan.extend(tail_blocks(edge_h, tail, tail_steps));
 
     let mut watch = vec![d];
     watch.extend(network.receivers().iter().map(|receiver| receiver.node));
@@ -172,11 +214,14 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
     let mut factor: Option<Factored> = None;
     let mut c_now = capacitance(&net_caps);
     let mut charge = 0.0;
-    // Segments of equal steps: the input's edge, then tails until every watched node has settled
-    let mut segment = (leave, edge_h, edge_steps);
+    // Segments of equal steps: the input's edge, the tail's blocks, then longer tails until every watched node
+    // has settled
     let mut extensions = 0;
+    let mut planned = 0;
     loop {
-        let (from, h, count) = segment;
+        let from = run.times[run.times.len() - 1];
+        let (h, count) = plan[planned];
+        planned += 1;
         for j in 1..=count {
             let next = if j == count { from + h * count as f64 } else { from + h * j as f64 };
             let time = run.times[run.times.len() - 1];
@@ -209,7 +254,7 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
             // Newton on the source nodes: y = base + Z F(y)
             let mut y: Vec<f64> = sources.iter().map(|node| if run.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / h_before }).collect();
             let mut converged = false;
-            for _ in 0..NEWTON_LIMIT {
+            for _ in 0..counts.newton {
                 run.newton += 1;
                 let (f, jacobian) = currents(model, v_in, &y)?;
                 let residual = DVector::from_vec(y.clone()) - DVector::from_fn(sources.len(), |i, _| base[sources[i]]) - z_sources * &f;
@@ -230,7 +275,7 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
                 }
             }
             if !converged {
-                bail!("net {name}: Newton at the driver did not converge within {NEWTON_LIMIT} iterations at {:.3} ps", next * 1e12);
+                bail!("net {name}: Newton at the driver did not converge within {} iterations at {:.3} ps", counts.newton, next * 1e12);
             }
             let solved = base + z * currents(model, v_in, &y)?.0;
             if solved.iter().any(|value| !value.is_finite()) {
@@ -266,18 +311,19 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
                 }
             }
         }
+        if planned < plan.len() {
+            continue;
+        }
         let end = run.times[run.times.len() - 1];
         let settled = watch.iter().all(|node| (x[*node] - target).abs() < SETTLED * vdd) && (!two || (x[k_int] - final_internal).abs() < SETTLED * vdd);
-        if from >= arrive && settled {
+        if settled {
             break;
         }
-        if from >= arrive {
-            extensions += 1;
-            if extensions > EXTENSIONS {
-                bail!("net {name}: the driver node is at {:.4} V and not settled after {} steps, at {:.2} ps", x[d], run.steps, end * 1e12);
-            }
+        extensions += 1;
+        if extensions > EXTENSIONS {
+            bail!("net {name}: the driver node is at {:.4} V and not settled after {} steps, at {:.2} ps", x[d], run.steps, end * 1e12);
         }
-        segment = (end, tail_h, tail_steps);
+        plan.push((h, tail_steps));
     }
     Ok(run)
 }
@@ -313,10 +359,10 @@ pub struct Driven {
 /// The stage of a ramp of Liberty slew `slew` at the arc's input, for the output edge `output_rises`. Times
 /// are from the input's threshold crossing; `th` holds the levels as progress along the output's edge.
 #[allow(clippy::too_many_arguments)]
-pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, steps: usize, name: &str) -> Result<Driven> {
+pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, counts: Counts, name: &str) -> Result<Driven> {
     let input_rises = model.input_rises(output_rises);
     let (input, threshold) = shape.ramp(slew, input_rises, vdd)?;
-    let run = drive(model, caps, &input, network, switches, vdd, steps, name)?;
+    let run = drive(model, caps, &input, network, switches, vdd, counts, name)?;
     let progress = |volts: &[f64]| -> Vec<f64> { volts.iter().map(|v| if output_rises { v / vdd } else { 1.0 - v / vdd }).collect() };
     let read = |volts: &[f64], level: f64, what: &str| crate::net::crossing(&run.times, volts, level, true).with_context(|| format!("net {name}: {what} never crosses {level}"));
     let driver = progress(&run.watched[0]);
@@ -339,4 +385,152 @@ pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_ris
         pins.push(PinFigures { pin: pin.clone(), stage_delay: mid - threshold, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
     }
     Ok(Driven { cell_delay: at_threshold - threshold, driver_slew, pins, ceff, steps: run.steps, newton: run.newton })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::dcalc::ccsn::linear;
+    use crate::liberty::Ccsn;
+    use crate::spef::{Cap, Conn, Net, Res};
+
+    /// A driver pin `d:Y` with `near` F, and where `far` is given, a resistor to `r:A` with the rest.
+    fn net(near: f64, far: Option<(f64, f64)>) -> RcNetwork {
+        let mut caps = vec![Cap { node: "d:Y".into(), to: None, value: near }];
+        let mut res = vec![];
+        let mut merged = vec![];
+        match far {
+            Some((resistance, capacitance)) => {
+                caps.push(Cap { node: "r:A".into(), to: None, value: capacitance });
+                res.push(Res { a: "d:Y".into(), b: "r:A".into(), value: resistance });
+            }
+            None => merged.push(("r:A".into(), "d:Y".into())),
+        }
+        let net = Net {
+            name: "n".into(),
+            total: caps.iter().map(|cap| cap.value).sum(),
+            conns: vec![Conn { port: false, pin: "d:Y".into(), direction: 'O' }, Conn { port: false, pin: "r:A".into(), direction: 'I' }],
+            caps,
+            res,
+            merged,
+        };
+        RcNetwork::from_spef(&net, &[]).unwrap()
+    }
+
+    fn step_input() -> Waveform {
+        Waveform::ramp(10e-12, 10.1e-12, 0.0, 0.7).unwrap()
+    }
+
+    #[test]
+    fn a_linear_stage_into_one_capacitor_crosses_half_at_rc_ln2_as_the_lumped_drive_does() {
+        // 10 kΩ into 10 fF: the output falls from VDD and crosses half way at 69.31 ps after the step
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let run = drive(&model, Caps::output(0.0), &step_input(), &net(10e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
+        let half = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], 0.35, false).unwrap() - 10.05e-12;
+        assert!((half - 100e-12 * 2f64.ln()).abs() < 0.01e-12, "{}", half * 1e12);
+        let lumped = model.drive(&step_input(), 10e-15, Caps::output(0.0), 0.7).unwrap().output_crossing(0.35, false).unwrap() - 10.05e-12;
+        assert!((half - lumped).abs() < 0.01e-12);
+        assert!(run.steps >= NETWORK_STEPS && run.newton >= run.steps);
+    }
+
+    #[test]
+    fn a_linear_stage_through_a_resistor_meets_the_two_pole_response() {
+        // The stage's 10 kΩ to the rail, 2 fF at the pin, 5 kΩ to 8 fF. After the step the far node follows
+        // 1 − Σ k e^(−λt), with λ the eigenvalues of C⁻¹G.
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let (g1, g2, c1, c2) = (1e-4, 2e-4, 2e-15, 8e-15);
+        let run = drive(&model, Caps::output(0.0), &step_input(), &net(c1, Some((1.0 / g2, c2))), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
+        let found = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[1], 0.35, false).unwrap() - 10.05e-12;
+
+        let a = nalgebra::Matrix2::new((g1 + g2) / c1, -g2 / c1, -g2 / c2, g2 / c2);
+        let eigen = a.complex_eigenvalues().map(|value| value.re);
+        let (l1, l2) = (eigen[0], eigen[1]);
+        // Far node from 0: x2(t) = 1 − (l2 e^(−l1 t) − l1 e^(−l2 t)) / (l2 − l1), since x2 and x2' start at 0
+        let share = |t: f64| 1.0 - (l2 * (-l1 * t).exp() - l1 * (-l2 * t).exp()) / (l2 - l1);
+        let (mut low, mut high) = (0.0, 1e-9);
+        for _ in 0..100 {
+            let middle = 0.5 * (low + high);
+            if share(middle) < 0.5 { low = middle } else { high = middle }
+        }
+        assert!((found - low).abs() < 0.02e-12, "{} ps against {} ps", found * 1e12, low * 1e12);
+    }
+
+    #[test]
+    fn two_linear_stages_into_one_capacitor_follow_the_lumped_drive() {
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: Some(linear(1e-4, 0.7)) };
+        let model = Model::of(&ccsn, "buffer").unwrap();
+        let caps = Caps { internal: 5e-15, feedback: 0.5e-15, output: 1e-15 };
+        let run = drive(&model, caps, &step_input(), &net(9e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
+        let lumped = model.drive(&step_input(), 9e-15, caps, 0.7).unwrap();
+        for level in [0.07, 0.35, 0.63] {
+            let ours = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], level, true).unwrap();
+            let theirs = lumped.output_crossing(level, true).unwrap();
+            assert!((ours - theirs).abs() < 0.02e-12, "{level}: {} against {}", ours * 1e12, theirs * 1e12);
+        }
+    }
+
+    #[test]
+    fn a_receiver_that_steps_its_capacitance_at_half_swing_slows_the_rest_of_the_edge() {
+        // 10 kΩ into 10 fF to half swing, then 16 fF: the upper crossing (0.07 V on the falling edge) comes
+        // 10 kΩ · 16 fF · ln 5 after the half crossing, less at most the step on which the switch was seen
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let network = net(10e-15, None);
+        let switch = Switch { node: network.driver(), level: 0.35, step: 6e-15 };
+        let run = drive(&model, Caps::output(0.0), &step_input(), &network, &[switch], 0.7, Counts::CALCULATOR, "n").unwrap();
+        let cross = |level: f64| crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], level, false).unwrap();
+        let tail = cross(0.07) - cross(0.35);
+        let longest = run.times.windows(2).map(|pair| pair[1] - pair[0]).fold(0.0, f64::max);
+        let hand = 1e4 * 16e-15 * 5f64.ln();
+        assert!(tail <= hand + 0.01e-12 && tail >= hand - longest, "{} ps against {} ps", tail * 1e12, hand * 1e12);
+    }
+
+    #[test]
+    fn the_charge_on_a_lumped_load_gives_back_its_capacitance() {
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let shape = RampShape { per_slew: 1.25, threshold_rise: 0.5, threshold_fall: 0.5, start: 10e-12 };
+        let th = Thresholds { output: 0.5, input: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
+        let driven = stage(&model, Caps::output(0.0), &shape, 20e-12, false, &net(7e-15, None), &[], &th, 0.7, Counts::CALCULATOR, "n").unwrap();
+        assert!((driven.ceff - 7e-15).abs() < 1e-6 * 7e-15, "{:e}", driven.ceff);
+    }
+
+    #[test]
+    fn the_tail_blocks_grow_and_span_the_tail_in_the_steps_given() {
+        let blocks = tail_blocks(0.01e-12, 3e-9, 7001);
+        assert_eq!(blocks.iter().map(|(_, count)| count).sum::<usize>(), 7001);
+        let spanned: f64 = blocks.iter().map(|(h, count)| h * *count as f64).sum();
+        assert!((spanned - 3e-9).abs() < 1e-9 * 3e-9);
+        assert!(blocks.windows(2).all(|pair| pair[1].0 > pair[0].0) && blocks[0].0 < 0.011e-12);
+        // Steps of the first size that already span the tail stay equal, as do the steps of one block
+        assert_eq!(tail_blocks(1e-12, 100e-12, 500), vec![(0.2e-12, 500)]);
+        assert_eq!(tail_blocks(1e-12, 100e-12, 50), vec![(2e-12, 50)]);
+    }
+
+    #[test]
+    fn newton_one_iteration_short_fails_naming_the_net_and_time() {
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let error = drive(&model, Caps::output(0.0), &step_input(), &net(10e-15, None), &[], 0.7, Counts { steps: NETWORK_STEPS, newton: 1 }, "line3").unwrap_err().to_string();
+        assert!(error.contains("net line3") && error.contains("within 1 iterations at") && error.contains(" ps"), "{error}");
+        assert!(drive(&model, Caps::output(0.0), &step_input(), &net(10e-15, None), &[], 0.7, Counts { steps: NETWORK_STEPS, newton: 2 }, "line3").is_ok());
+    }
+
+    #[test]
+    fn an_output_that_stops_short_of_its_rail_fails() {
+        // No current once the output has fallen below 0.3 V: the net never settles at 0 V
+        let mut stage = linear(1e-4, 0.7);
+        let outputs = stage.dc_current.index_2.clone();
+        for (k, value) in stage.dc_current.values.iter_mut().enumerate() {
+            if outputs[k % outputs.len()] < 0.3 {
+                *value = value.max(0.0);
+            }
+        }
+        let ccsn = Ccsn { first: stage, last: None };
+        let model = Model::of(&ccsn, "stuck").unwrap();
+        let error = drive(&model, Caps::output(0.0), &step_input(), &net(10e-15, None), &[], 0.7, Counts::CALCULATOR, "line4").unwrap_err().to_string();
+        assert!(error.contains("net line4") && error.contains("not settled"), "{error}");
+    }
 }

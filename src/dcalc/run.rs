@@ -111,7 +111,7 @@ pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEn
             let vdd = header.nominal_voltage;
             let [y1, _, _] = network.moments().with_context(|| format!("net {name}"))?;
             let pi = network.pi().with_context(|| format!("net {name}"))?;
-            let run = |network: &RcNetwork, switches: &[super::network::Switch]| super::network::stage(&model, fitted, &shape, tables.slew, rising, network, switches, &th, vdd, steps, name);
+            let run = |network: &RcNetwork, switches: &[super::network::Switch]| super::network::stage(&model, fitted, &shape, tables.slew, rising, network, switches, &th, vdd, super::network::Counts::steps(steps), name);
             let first_pass = run(&network, &[])?;
             let driven = match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
                 // Each receiver takes its first capacitance at the slew the first pass gave it, and its second

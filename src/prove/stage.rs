@@ -398,8 +398,9 @@ pub fn render(name: String, stage: &StageDeck) -> Result<Deck> {
 pub struct Compared {
     pub point: String,
     pub receiver: String,
-    /// The calculator's driver model: CCSN or Thevenin.
+    /// The calculator's driver model (CCSN, current source or Thevenin) and its transient's time steps.
     pub driver: String,
+    pub steps: usize,
     /// The driver pin's delay and slew, ngspice's and ours: the Thevenin driver's share of the error.
     pub ngspice_driver_delay: f64,
     pub driver_delay: f64,
@@ -498,6 +499,7 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
                 point: point.name.clone(),
                 receiver: pin.clone(),
                 driver: figures.driver_model.to_string(),
+                steps: figures.stage.steps,
                 ngspice_driver_delay,
                 driver_delay: *driver_delay,
                 ngspice_driver_slew,
@@ -596,9 +598,21 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
         }
     }
 
+    // By driver model
+    writeln!(text, "\n| driver | pins | worst delay ratio | at | worst slew ratio | at |\n| --- | ---: | ---: | --- | ---: | --- |")?;
+    let mut drivers: Vec<&str> = proof.rows.iter().map(|row| row.driver.as_str()).collect();
+    drivers.sort();
+    drivers.dedup();
+    for driver in drivers {
+        let rows: Vec<&Compared> = proof.rows.iter().filter(|row| row.driver == driver).collect();
+        let (delay_at, delay) = worst(&rows.iter().map(|row| ratio(row.delay, row.ngspice_delay)).collect::<Vec<_>>())?;
+        let (slew_at, slew) = worst(&rows.iter().map(|row| ratio(row.slew, row.ngspice_slew)).collect::<Vec<_>>())?;
+        writeln!(text, "| {driver} | {} | {delay:.2} | {} {} | {slew:.2} | {} {} |", rows.len(), rows[delay_at].point, rows[delay_at].receiver, rows[slew_at].point, rows[slew_at].receiver)?;
+    }
+
     // The worst points with the driver pin's share
-    writeln!(text, "\nThe worst receiver pins, with the driver pin's error beside them (the Thevenin driver's share):\n")?;
-    writeln!(text, "| point | arc | load | receiver | delay error | slew error | driver-pin delay error | driver-pin slew error |\n| --- | --- | --- | --- | --- | --- | --- | --- |")?;
+    writeln!(text, "\nThe worst receiver pins, with the driver pin's error beside them (the driver model's share):\n")?;
+    writeln!(text, "| point | arc | load | driver | receiver | delay error | slew error | driver-pin delay error | driver-pin slew error |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
     let mut order: Vec<usize> = (0..proof.rows.len()).collect();
     order.sort_by(|a, b| {
         let key = |row: &Compared| ratio(row.delay, row.ngspice_delay).max(ratio(row.slew, row.ngspice_slew));
@@ -609,7 +623,7 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
         let point = points.iter().find(|point| point.name == row.point).context("a point of the rows")?;
         writeln!(
             text,
-            "| {} | {} {}{} {}, {} ps | {:?} {} µm {} | {} | {:+.2} % | {:+.2} % | {:+.2} % | {:+.2} % |",
+            "| {} | {} {}{} {}, {} ps | {:?} {} µm {} | {} | {} | {:+.2} % | {:+.2} % | {:+.2} % | {:+.2} % |",
             point.name,
             point.cell,
             point.pin,
@@ -619,6 +633,7 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
             point.load,
             point.length,
             point.layer,
+            row.driver,
             row.receiver,
             percent(row.delay, row.ngspice_delay),
             percent(row.slew, row.ngspice_slew),
@@ -628,6 +643,76 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
     }
     writeln!(text, "\nHistograms of the signed errors: stage-delay-errors.txt and stage-slew-errors.txt (and .svg).")?;
     Ok(text)
+}
+
+/// How far a run at four times the steps may move a figure: a share of the figure.
+pub const STEP_SHARE: f64 = 0.001;
+
+/// One point of a cell timed at the calculator's steps and at four times as many.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StepCheck {
+    pub point: String,
+    pub cell: String,
+    pub steps: usize,
+    pub finer_steps: usize,
+    /// The largest change of the driver pin's and every receiver pin's delay and slew, as a share.
+    pub change: f64,
+    pub figure: String,
+}
+
+/// The largest relative change between two runs of a net, over the driver pin's and each receiver pin's delay
+/// and slew, with the figure it is on. Runs whose pins differ are an error.
+pub fn largest_change(coarse: &calc::NetResult, fine: &calc::NetResult) -> Result<(f64, String)> {
+    let figures = |result: &calc::NetResult| -> Vec<(String, f64)> {
+        let stage = &result.stage;
+        let mut list = vec![("driver delay".to_string(), stage.cell_delay), ("driver slew".to_string(), stage.driver_slew)];
+        for pin in &stage.pins {
+            list.push((format!("{} delay", pin.pin), pin.stage_delay));
+            list.push((format!("{} slew", pin.pin), pin.slew));
+        }
+        list
+    };
+    let (a, b) = (figures(coarse), figures(fine));
+    if a.len() != b.len() || a.iter().zip(&b).any(|(x, y)| x.0 != y.0) {
+        bail!("net {}: the runs time different pins", coarse.net);
+    }
+    let changes: Vec<f64> = a.iter().zip(&b).map(|(x, y)| ((x.1 - y.1) / y.1).abs()).collect();
+    let (at, change) = worst(&changes)?;
+    Ok((change, a[at].0.clone()))
+}
+
+/// The first point of each cell of the catalogue on a resistive line that the CCS noise model drives, timed
+/// again at four times the steps.
+pub fn step_checks(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], folder: &Path) -> Result<Vec<StepCheck>> {
+    use crate::dcalc::network::NETWORK_STEPS;
+    let mut checks = vec![];
+    for spec in catalogue::CELLS {
+        let mut found = None;
+        for point in points.iter().filter(|point| point.cell == spec.name && point.load != Load::LumpedC) {
+            let layer = layers.iter().find(|layer| layer.name == point.layer).with_context(|| format!("layer {} is not fitted", point.layer))?;
+            let coarse = calculate_net(point, library, layer, folder, NETWORK_STEPS)?;
+            if matches!(coarse.stage.source, crate::dcalc::Source::Ccsn(_)) {
+                found = Some((point, layer, coarse));
+                break;
+            }
+        }
+        let (point, layer, coarse) = found.with_context(|| format!("no point of {} is driven by its CCS noise model", spec.name))?;
+        let fine = calculate_net(point, library, layer, folder, 4 * NETWORK_STEPS)?;
+        let (change, figure) = largest_change(&coarse, &fine)?;
+        checks.push(StepCheck { point: point.name.clone(), cell: spec.name.to_string(), steps: coarse.stage.steps, finer_steps: fine.stage.steps, change, figure });
+    }
+    Ok(checks)
+}
+
+/// The step checks as a Markdown table, and their worst change over STEP_SHARE.
+pub fn step_report(checks: &[StepCheck]) -> Result<(String, f64)> {
+    let mut text = String::new();
+    writeln!(text, "| cell | point | steps | steps at 4× | largest change | on |\n| --- | --- | ---: | ---: | ---: | --- |")?;
+    for check in checks {
+        writeln!(text, "| {} | {} | {} | {} | {:.4} % | {} |", check.cell, check.point, check.steps, check.finer_steps, check.change * 100.0, check.figure)?;
+    }
+    let (_, largest) = worst(&checks.iter().map(|check| check.change).collect::<Vec<_>>())?;
+    Ok((text, largest / STEP_SHARE))
 }
 
 /// Whether the point's input rises, from its arc's sense.

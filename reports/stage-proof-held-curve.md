@@ -1,4 +1,9 @@
-# Stage proof, couplings grounded
+# Stage proof, couplings grounded, before the CCS noise driver
+
+This is the stage proof as it stood before the calculator drove nets with the CCS noise model: every arc of the own
+Liberty was driven by the held output's current source of its holding curves. It is kept beside stage-proof.md, which
+is the proof of the calculator as it is now. Its histograms are stage-delay-errors-held-curve.txt and
+stage-slew-errors-held-curve.txt (and .svg).
 
 Written by `rumble-couple prove stage` (src/prove/stage.rs): commit 13de3a3, 312 decks, 312 ngspice runs, 179.1 core-seconds in ngspice on 8 workers (8 cores), 25.6 s in all.
 
@@ -40,7 +45,7 @@ The worst receiver pins, with the driver pin's error beside them (the Thevenin d
 | p104 | AOI22xp5_ASAP7_75t_SL A2 when A1 & !B1 & B2 fall, 190.06 ps | Tapped 6.3 µm M3 | rcv0_0:A | -0.39 % | +4.95 % | -0.32 % | +4.87 % |
 | p022 | BUFx8_ASAP7_75t_R A fall, 105.21 ps | LumpedRc 128.5 µm M2 | rcv0_0:A | +4.94 % | +2.16 % | +0.08 % | +224.27 % |
 
-Histograms of the signed errors: stage-delay-errors.txt and stage-slew-errors.txt (and .svg).
+Histograms of the signed errors: stage-delay-errors-held-curve.txt and stage-slew-errors-held-curve.txt (and .svg).
 
 ## OpenSTA's calculators on the same points
 
