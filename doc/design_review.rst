@@ -47,7 +47,7 @@ R11 proofs without budget    medium    Partly built. The characterisation and th
                                        count their decks and core-seconds, the coupled proofs  `plan:prove-glitch`, `plan:prove-coupled-delay`
                                        as in R25.
 R12 5 %/2 ps spent twice     high      Partly built. Middles within max(1 %, 0.05 ps) of       `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
-                                       bilinear, figures from pin waveforms. The stage         `dcalc_second_simulation.rs::the_same_driver_into_the_same_network_in_ngspice_gives_the_receiver_delay_and_slew`,
+                                       bilinear, figures from pin waveforms. The stage         `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
                                        proof's worst is 0.99 in delay and 1.92 in slew         `plan:prove-stage`
                                        (reports/stage-proof.md, 13de3a3).
 R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`, `plan:xtalk-coupled-transient`
