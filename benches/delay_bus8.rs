@@ -7,7 +7,8 @@ use anyhow::{Context, Result, bail};
 use rumble_couple::bus::{self, Case, NetsFile};
 use rumble_couple::characterise;
 use rumble_couple::dcalc::run::{self, Inputs};
-use rumble_couple::dcalc::{NETWORK_STEPS, check};
+use rumble_couple::dcalc::ccsn::Model;
+use rumble_couple::dcalc::{NETWORK_STEPS, Source, check, network};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::git::git;
@@ -85,21 +86,35 @@ fn main() -> Result<()> {
         kit_cells.push(speed::pool_seconds(&decks, &folder.join(format!("ngspice/{repeat}")), &osdi, "ngspice")?);
     }
 
-    // ngspice on the calculator's own linear network: the same driver model, at the calculator's step count
+    // ngspice on the calculator's own network: the same driver model, at the calculator's step count
     let mut linear_decks = vec![];
+    let tables = folder.join("tables");
     for result in &results {
         let entry = nets.nets.iter().find(|entry| entry.name == result.net).context("a net of the results")?;
         let caps = run::pin_caps(&library, entry, result.rising)?;
-        let driver = result.stage.ceff.driver;
-        let stop = driver.ramp + 12.0 * (driver.rd * result.stage.y1) + 2e-9;
         let net = parasitics.net(&result.net).context("a net of the SPEF")?;
         let pin = format!("{}:{}", entry.driver.instance, entry.driver.to);
-        let deck = match &result.stage.switched {
-            Some(switched) => {
-                let pins: Vec<(String, f64, f64)> = result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.first, pin.second)).collect();
+        let pins: Vec<(String, f64, f64)> = result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.first, pin.second)).collect();
+        let slowest = result.stage.pins.iter().map(|pin| pin.stage_delay + pin.slew).fold(result.stage.cell_delay + result.stage.driver_slew, f64::max);
+        let deck = match &result.stage.source {
+            Source::Thevenin(fit) => {
+                let stop = fit.driver.ramp + 12.0 * (fit.driver.rd * result.stage.y1) + 2e-9;
+                check::network_deck(net, &pin, &caps, &fit.driver, (0.5, 0.1, 0.9), stop, stop / NETWORK_STEPS as f64)?
+            }
+            Source::Current(_, switched) => {
+                let stop = switched.ramp + 5.0 * slowest + 2e-9;
                 check::switched_deck(net, &pin, &pins, 0.5, switched, (0.5, 0.1, 0.9), stop, stop / NETWORK_STEPS as f64)?
             }
-            None => check::network_deck(net, &pin, &caps, &driver, (0.5, 0.1, 0.9), stop, stop / NETWORK_STEPS as f64)?,
+            Source::Ccsn(fitted) => {
+                let when = (!entry.driver.when.is_empty()).then_some(entry.driver.when.as_str());
+                let arc = library.arc(&entry.driver.cell, &entry.driver.from, &entry.driver.to, when)?;
+                let header = library.header(&entry.driver.cell)?;
+                let model = Model::of(arc.ccsn.as_ref().context("a CCS noise model")?, &arc.to_string())?;
+                let (input, _) = header.ramp_shape()?.ramp(result.input_slew, model.input_rises(result.rising), header.nominal_voltage)?;
+                let th = run::thresholds(header, library.header(&entry.receivers[0].cell)?, result.rising);
+                let stop = input.end() + 5.0 * slowest.max(20e-12);
+                check::ccsn_deck(net, &pin, &pins, &model, *fitted, &input, &th, header.nominal_voltage, stop, stop / network::NETWORK_STEPS as f64, &tables)?
+            }
         };
         let path = folder.join(format!("{}_{}.sp", result.net, if result.rising { "rise" } else { "fall" }));
         std::fs::write(&path, &deck.text)?;
@@ -130,7 +145,7 @@ fn main() -> Result<()> {
         ("calculator".to_string(), speed::least(&alone)?),
         ("calculator with its inputs read".to_string(), speed::least(&whole)?),
         ("ngspice with the kit's cells".to_string(), speed::least(&kit_cells)?),
-        ("ngspice on the linear network".to_string(), speed::least(&linear)?),
+        ("ngspice on the calculator's network and driver".to_string(), speed::least(&linear)?),
     ];
     rows.extend(opensta);
     let table = speed::table(&rows)?;
@@ -153,15 +168,30 @@ fn main() -> Result<()> {
          receivers with their side inputs tied. As in the stage proof, each deck's step is a fiftieth of its input ramp, at most \
          1 ps, and its window reaches ten time constants of a 10 kΩ driver into the whole line. The figure is the sum \
          of the wall times of the ngspice processes, each on one thread and with an empty cache, and it is the least of \
-         {SPICE_REPEATS} runs. ngspice on the linear network runs the calculator's own driver model (the switched current \
-         source, or the Thevenin ramp) into the same network at the calculator's {NETWORK_STEPS} steps, and shows the ratio \
-         of the network solver alone. It is also the least of {SPICE_REPEATS} runs.\n\n\
+         {SPICE_REPEATS} runs. ngspice on the calculator's network and driver runs the calculator's own driver model (the CCS \
+         noise model as XSPICE table2D sources, the held output's switched current source, or the Thevenin ramp) into the \
+         same network at about the calculator's step count, and shows the ratio of the network solver alone. It is also the \
+         least of {SPICE_REPEATS} runs.\n\n\
+         Drivers: {drivers}. Over the {edges} net edges the calculator took {steps} time steps and {newton} Newton iterations at \
+         the drivers.\n\n\
          OpenSTA runs sta/time_bus.tcl on the same Liberty and SPEF, in a fresh process for every run, with one thread. Tcl's \
          `clock microseconds` around `sta::find_delays` gives the delay calculation alone, without reading the inputs. \
          This includes building the timing graph and the receivers' own arcs into the output ports, which our calculator \
          does not time. Each row is the least of {REPEATS} runs.\n",
         if dirty { " with uncommitted changes" } else { "" },
         nets.nets.len(),
+        drivers = {
+            let mut counted: Vec<(String, usize)> = vec![];
+            for result in &results {
+                match counted.iter_mut().find(|(name, _)| name == result.driver_model) {
+                    Some((_, count)) => *count += 1,
+                    None => counted.push((result.driver_model.to_string(), 1)),
+                }
+            }
+            counted.iter().map(|(name, count)| format!("{name} at {count}")).collect::<Vec<_>>().join(", ")
+        },
+        steps = results.iter().map(|result| result.stage.steps).sum::<usize>(),
+        newton = results.iter().map(|result| result.stage.newton).sum::<usize>(),
     );
     let out = root.join("build/reports");
     std::fs::create_dir_all(&out)?;

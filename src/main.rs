@@ -442,12 +442,10 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
         cache::write_atomic(&reports.join(format!("stage-{name}-errors.svg")), drawn.svg(&format!("stage {name}: calculator against ngspice"), "%").as_bytes(), 0)?;
         println!("stage_{name}_median_pct = {:.4}", histogram::median(&errors.iter().map(|e| e.abs()).collect::<Vec<_>>())?);
     }
-    let (delay_at, delay_ratio) = proof.delay_ratio;
-    let (slew_at, slew_ratio) = proof.slew_ratio;
+    let (_, delay_ratio) = proof.delay_ratio;
+    let (_, slew_ratio) = proof.slew_ratio;
     println!("points = {}", points.len());
     println!("receiver_pins = {}", proof.rows.len());
-    println!("worst delay at {} {}", proof.rows[delay_at].point, proof.rows[delay_at].receiver);
-    println!("worst slew at {} {}", proof.rows[slew_at].point, proof.rows[slew_at].receiver);
     println!("decks = {}", pool.stats.decks());
     println!("ngspice_runs = {}", pool.stats.runs());
     println!("core_seconds = {:.1}", pool.stats.core_seconds());

@@ -302,7 +302,7 @@ fn a_ccsn_deck_with_its_table_missing_or_a_node_off_its_table_fails() {
     let model = Model::of(&ccsn, "linear").unwrap();
     let loaded = RcNetwork::from_spef_driven_at(&small_net(), "drv0:Y", &[("rcv0:A".to_string(), 0.5e-15)]).unwrap();
     let switch = network::Switch { node: loaded.receivers()[0].node, level: 0.35, step: 0.1e-15 };
-    let ours = network::stage(&model, Caps::output(0.5e-15), &LINEAR_SHAPE, LINEAR_SLEW, false, &loaded, &[switch], &LINEAR_TH, 0.7, network::NETWORK_STEPS, "line0").unwrap();
+    let ours = network::stage(&model, Caps::output(0.5e-15), &LINEAR_SHAPE, LINEAR_SLEW, false, &loaded, &[switch], &LINEAR_TH, 0.7, network::Counts::CALCULATOR, "line0").unwrap();
     let threshold = LINEAR_SHAPE.start + 0.5 * LINEAR_SLEW;
     println!("linear stage on its table:");
     let within = [

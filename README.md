@@ -82,11 +82,15 @@ submicron CMOS VLSI interconnects".
   the SPEF totals.
 - `rumble-couple delay --verilog V --spef S --nets N [--liberty L…] [--out DIR]`: stage delay and slew of
   every net at both output edges, couplings grounded. Each net's RC network gives its moments and
-  O'Brien–Savarino π, and Ceff is found by charge matching on the π (counted secant steps). Where the
-  Liberty has holding curves the driver is a current source: the held output's DC current, switched on by a
-  ramp fitted to the arc's tables at Ceff, solved with the whole network by Gear's second-order method, and
-  each receiver loads its pin with its first receiver capacitance until its threshold and its second after.
-  With the shipped Liberty the driver is a Thevenin ramp behind Rd fitted the same way.
+  O'Brien–Savarino π. Where the arc has a CCS noise model, that model drives the whole network: a ramp at
+  the net's slew into its first stage, BUFx8's internal node kept as a state, and the last stage's
+  `dc_current` and Miller capacitance at the driver pin, all solved with every node of the net by Gear's
+  second-order method on a fixed count of steps a transition, Newton at the source nodes with a counted
+  limit. Each receiver loads its pin with its first receiver capacitance until its threshold and its
+  second after. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
+  switched on by a ramp fitted to its tables at Ceff (charge matching on the π), and an arc with neither, as
+  in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. delay.csv and delay.txt name
+  the driver model of every net edge, and delay.txt the steps and Newton iterations taken.
   Delays and 10–90 % slews are read from the waveforms at the driver and receiver pins, with the
   least-squares ramp for the next stage beside them, into DIR/delay.csv and delay.txt. It reads the
   project's own Liberty by default and the kit's shipped `.lib.gz` files as they are, and a slew or Ceff
@@ -96,15 +100,16 @@ submicron CMOS VLSI interconnects".
   `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
   SDF values. On bus8 every arc that can switch is annotated.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
-  cells in the stage proof's decks, ngspice on the calculator's own linear network, and OpenSTA's arnoldi and
+  cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).
 - `rumble-couple prove stage`: the stage proof. At the 312 fixed points of tests/cases/stage/points.toml
   (every arc and edge, slews off the grid, lumped C, lumped RC, distributed and tapped lines of 5 to 200 µm)
   the kit cell drives the line's ladder into INVx1 receivers in ngspice, and the calculator and OpenSTA's
   four calculators time the same nets. It prints `stage_delay_ratio` and `stage_slew_ratio` (worst error
-  over max(5 %, 2 ps)) and writes build/reports/stage-proof.md with both histograms. The delay meets the
-  bound and the slew misses it on BUFx8 into resistive lines and on AOI22xp5 at slow inputs, so the figures
-  are not yet a sign-off gate (signoff/pending, `plan:prove-stage`).
+  over max(5 %, 2 ps)) and `stage_step_ratio` (the largest change at one point a cell when the CCS noise
+  driver takes four times the steps, over 0.1 %), for signoff's `[[bench]] stage`, whose `[[spec]]` rows
+  hold each to 1. It writes build/reports/stage-proof.md with both histograms, the worst pins by driver
+  model beside the driver pin's error, and the step check.
 - `rumble-couple prove ccsn [--liberty L] [--build DIR]`: the CCS noise proof of a written library, its
   figures `ccsn_delay_ratio`, `ccsn_slew_ratio` and `ccsn_holding_ratio` (worst error over the 2 % bound,
   over the groups written with the model) for signoff's `[[bench]] ccsn`, whose `[[spec]]` rows hold each to
