@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O13 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O15 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -33,7 +33,7 @@ R5 sign of equation 3-2      medium    Not yet (with the coupled transient). A s
 R6 lumped C, NaN in a worst  high      Built for release 1. 0 Ω `*RES` joins a lumped line,    `spef_roundtrip.rs::zero_ohm_resistors_merge_a_lumped_net_into_one_node`,
                                        its Ceff is y1, and a non-finite figure is an error,    `dcalc_ceff.rs::ceff_of_a_lumped_load_is_the_load`,
                                        in worst-ofs too.                                       `wire/mod.rs::worst_picks_the_largest_magnitude_in_either_order`,
-                                                                                               `plan:prove-stage`
+                                                                                               the stage proof's `[[spec]]` rows (reports/stage-proof.md)
 R7 Δd from the quiet delay   medium    Not yet (release 2). Δd from the grounded delay, with   `plan:xtalk-delta-delay`, `plan:prove-coupled-delay`
                                        quiet, same and opposite each proved.
 R8 functions past range      high      Not yet (release 2). "none" or "any" outside the        `plan:xtalk-worst-case-functions`
@@ -46,21 +46,24 @@ R10 worst-victim near-ties   medium    Not yet (release 2). Near-ties are all re
 R11 proofs without budget    medium    Partly built. The characterisation and the stage proof  reports/signoff-tt.md, reports/stage-proof.md,
                                        count their decks and core-seconds, the coupled proofs  `plan:prove-glitch`, `plan:prove-coupled-delay`
                                        as in R25.
-R12 5 %/2 ps spent twice     high      Partly built. Middles within max(1 %, 0.05 ps) of       `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
-                                       bilinear, figures from pin waveforms. The stage         `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
-                                       proof's worst is 0.99 in delay and 1.92 in slew         `plan:prove-stage`
-                                       (reports/stage-proof.md, 13de3a3).
+R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) of bilinear,    `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
+                                       figures from pin waveforms. The stage proof's worst is  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
+                                       0.61 in delay and 1.00 (0.998) in slew, and its rows    `[[spec]] stage_delay_ratio`, `stage_slew_ratio`
+                                       gate (reports/stage-proof.md, the .ci/run of 9a3dd9f).
 R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`, `plan:xtalk-coupled-transient`
                                        shown against ngspice at one point.
 R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
                                        the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
                                        stage of R22.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 is 786 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
-                                       than ngspice with the kit's cells and about 95 times    `plan:calc-budget`
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 294 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
+                                       than ngspice with the kit's cells and about 270 times   `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
-                                       alone (reports/delay-speed.md, 92b4a0e; 552 and 140
-                                       times in the run of 13de3a3). The coupled modes are
-                                       release 2.
+                                       alone (reports/delay-speed.md, the .ci/run of
+                                       9a3dd9f). The held-curve driver of 92b4a0e was 786
+                                       times faster than ngspice: the CCS noise driver solves
+                                       every node with Newton on 8,000 steps a transition,
+                                       twice where the receivers have models. The coupled
+                                       modes are release 2.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
@@ -77,12 +80,16 @@ R19 budget did not close     medium    Built. The six cells take 2433.6 core-sec
                                        where commit e201a36 took 34.1 min in the same session
                                        (176ba60 on a clean clone, 8 workers). The .ci/run of
                                        13de3a3 took 2857.2, 23.8 min.
-R20 driver without its node  high      Partly built. The CCS noise model keeps BUFx8's         `dcalc/ccsn.rs::two_linear_stages_in_series`,
-                                       internal node as a state, coupled to the output         `stage_chain.rs` (BUFx8 two stages), reports/ccsn-proof.md,
-                                       through the last stage's Miller capacitance, and        `stage_shares.rs::at_p262_the_current_source_meets_the_slew_that_the_thevenin_driver_missed`,
-                                       passes its proof (worst 0.91 of the 2 % bound, on       `plan:calc-current-source-driver`, `plan:prove-stage`
-                                       slew). The calculator does not drive with it yet, so
-                                       BUFx8 into resistive lines still misses in slew.
+R20 driver without its node  high      Built. The CCS noise model drives the calculator,       `dcalc/network.rs::two_linear_stages_into_one_capacitor_follow_the_lumped_drive`,
+                                       BUFx8's internal node kept as a state coupled to the    `stage_chain.rs` (BUFx8 two stages), reports/ccsn-proof.md,
+                                       output through the last stage's Miller capacitance. On  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
+                                       the stage proof's 195 pins it drives, the worst is      `stage_shares.rs::at_p262_the_ccs_noise_driver_meets_the_slew_that_the_thevenin_driver_missed`,
+                                       0.46 in delay and 0.59 in slew, and BUFx8 into          `[[spec]] stage_slew_ratio`
+                                       resistive lines, which missed by up to 1.92 with the
+                                       held-curve driver (reports/stage-proof-held-curve.md,
+                                       13de3a3), is within it (the .ci/run of 9a3dd9f). The
+                                       same tables as XSPICE table2D sources into the same
+                                       network agree within 0.02 % at one point a cell.
 R21 XOR2 one stage or two    medium    Built. The stage chain is found per timing group from   `stage_chain.rs`, the XOR2xp5 cases,
                                        its side state: two stages with the other input low,    `ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0`, `ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0`
                                        one with it high. Both two-stage groups miss the
@@ -176,4 +183,23 @@ O13 stacks outrun the model  high      Not yet. Thirteen groups miss the model's
                                        than nothing at the edge's end on every stacked group,
                                        and weighting each vector by its own span lost BUFx8
                                        (1.25).
+O14 Thevenin for left-out    high      Built. A group whose CCS noise model the proof left     reports/stage-proof.md (the table by driver),
+                                       out (O13) is driven by its held output's current        `dcalc_second_simulation.rs`, the current-source and Thevenin cases
+                                       source of the holding curves, and only an arc with
+                                       neither, as in the kit's shipped Liberty, by the
+                                       Thevenin driver. With the Thevenin driver on those 13
+                                       groups, 22 pins missed, up to 2.00 in slew (p026,
+                                       NAND2xp5 A at a 6 ps input into 92.8 µm, its
+                                       driver-pin delay 30 % short), in a run of the working
+                                       tree before 9a3dd9f. The current source holds them to
+                                       0.61 in delay and 1.00 (0.998 at p104) in slew.
+O15 tail steps too long      medium    Built. The CCS noise driver's tail after the input's    `dcalc/network.rs::the_tail_blocks_grow_and_span_the_tail_in_the_steps_given`,
+                                       edge takes its steps in blocks of 250 that grow from    `[[spec]] stage_step_ratio`, reports/stage-proof.md (Steps)
+                                       the edge's own step. With equal steps, AOI22xp5 A1 at
+                                       a 5.4 ps input into a lumped RC moved its 6.9 ps
+                                       driver-pin delay by 0.32 % at four times the steps
+                                       (p050, in a run of the working tree before 9a3dd9f),
+                                       because the pin behind its small capacitance settles
+                                       within the first long step. With the blocks no figure
+                                       of the six cells' points moves by more than 0.003 %.
 ===========================  ========  ======================================================  ==================================================================

@@ -6,7 +6,7 @@ and under the far end of 100 µm of M2 behind INVx1_ASAP7_75t_R. The kit cell ru
 slew must lie within 2 % of ngspice's, and the output stage's `dc_current` at its input's final rail
 within 2 % of the holding curves at 0.25, 0.5, 0.75 of the supply.
 
-Run: `rumble-couple prove ccsn` at commit 9ea88ca on build/lib/tt/rumble_couple_tt.lib, 54 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 32.4 s in all.
+Run: `rumble-couple prove ccsn` at commit 9a3dd9f on build/lib/tt/rumble_couple_tt.lib, 54 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 0.6 s in all.
 
 | figure | worst ratio |
 | --- | --- |
@@ -24,8 +24,8 @@ Run: `rumble-couple prove ccsn` at commit 9ea88ca on build/lib/tt/rumble_couple_
 | INVx1_ASAP7_75t_R A->Y | 1 | fall | rc tail | 221.6 | 4.073 | 63.895 | 63.860 | +0.05 % | 69.203 | 68.601 | +0.88 % | 0.0010 % |
 | BUFx8_ASAP7_75t_R A->Y | 2 | rise | ramp | 113.1 | 8.146 | 54.712 | 54.194 | +0.96 % | 19.473 | 19.445 | +0.14 % | 0.0001 % |
 | BUFx8_ASAP7_75t_R A->Y | 2 | rise | rc tail | 221.6 | 8.146 | 70.671 | 70.155 | +0.74 % | 23.555 | 23.440 | +0.49 % | 0.0001 % |
-| BUFx8_ASAP7_75t_R A->Y | 2 | fall | ramp | 113.1 | 8.146 | 58.956 | 58.671 | +0.48 % | 18.826 | 18.491 | +1.81 % | 0.0001 % |
-| BUFx8_ASAP7_75t_R A->Y | 2 | fall | rc tail | 182.1 | 8.146 | 70.965 | 70.766 | +0.28 % | 22.437 | 22.056 | +1.73 % | 0.0001 % |
+| BUFx8_ASAP7_75t_R A->Y | 2 | fall | ramp | 113.1 | 8.146 | 58.956 | 58.671 | +0.49 % | 18.825 | 18.491 | +1.81 % | 0.0001 % |
+| BUFx8_ASAP7_75t_R A->Y | 2 | fall | rc tail | 182.1 | 8.146 | 70.966 | 70.766 | +0.28 % | 22.437 | 22.056 | +1.73 % | 0.0001 % |
 | NAND2xp5_ASAP7_75t_L B->Y when A | 1 | rise | ramp | 113.1 | 4.073 | 52.178 | 52.232 | -0.10 % | 67.167 | 66.623 | +0.82 % | 0.0003 % |
 | NAND2xp5_ASAP7_75t_L B->Y when A | 1 | rise | rc tail | 182.1 | 4.073 | 63.149 | 63.223 | -0.12 % | 84.429 | 83.663 | +0.92 % | 0.0003 % |
 | NAND2xp5_ASAP7_75t_L B->Y when A | 1 | fall | ramp | 113.1 | 4.073 | 45.975 | 45.798 | +0.39 % | 64.829 | 65.138 | -0.47 % | 0.0003 % |
@@ -84,8 +84,8 @@ characterisation's, from its own proof of the same model.
 | AOI22xp5_ASAP7_75t_SL A2->Y when A1 & B1 & !B2 | worst 1.266 of the 2 % bound |
 | AOI22xp5_ASAP7_75t_SL B1->Y when !A1 & !A2 & B2 | worst 1.010 of the 2 % bound |
 | AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 | worst 1.226 of the 2 % bound |
-| XOR2xp5_ASAP7_75t_SL A->Y when !B | worst 2.591 of the 2 % bound |
-| XOR2xp5_ASAP7_75t_SL B->Y when !A | worst 3.625 of the 2 % bound |
+| XOR2xp5_ASAP7_75t_SL A->Y when !B | worst 2.589 of the 2 % bound |
+| XOR2xp5_ASAP7_75t_SL B->Y when !A | worst 3.617 of the 2 % bound |
 | XOR2xp5_ASAP7_75t_SL B->Y when A | worst 1.164 of the 2 % bound |
 | MAJIxp5_ASAP7_75t_R B->Y when !A & C | worst 1.216 of the 2 % bound |
 | MAJIxp5_ASAP7_75t_R B->Y when A & !C | worst 1.793 of the 2 % bound |

@@ -4,7 +4,7 @@ Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumbl
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: 9ea88ca55f2f12b25108f0ffe8e7ed0a99d62af3
+- commit: 9a3dd9f9f1bd70885194e957535af835d410b5c3
 - verdict: SIGNOFF PASS
 
 | check | status | items | passed | open | failed |
@@ -17,7 +17,7 @@ build/lib/tt/characterise*.json of `rumble-couple characterise`.
 | logic | pass | 6 | 6 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
-| spec | pass | 3 | 3 | 0 | 0 |
+| spec | pass | 6 | 6 | 0 | 0 |
 
 ## Accuracy
 
@@ -64,22 +64,22 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 24801 decks, 24742 ngspice runs, 2434.5 core-seconds in ngspice, 374.6 s on 8 workers (8 cores)
-- on 2 cores that is at least 20.3 min of ngspice against the 25 min of architecture §12
-- the latest run: 24801 decks, 0 ngspice runs, 24801 from the cache, 0 recomputed, 34.1 s
+- from an empty cache: 24801 decks, 24742 ngspice runs, 2772.5 core-seconds in ngspice, 382.3 s on 8 workers (8 cores)
+- on 2 cores that is at least 23.1 min of ngspice against the 25 min of architecture §12
+- the latest run: 24801 decks, 0 ngspice runs, 24801 from the cache, 0 recomputed, 1.6 s
 
 | stage (empty cache) | decks | ngspice runs | core-seconds |
 | --- | --- | --- | --- |
-| grid | 18981 | 18981 | 1599.1 |
-| between the points | 4527 | 4468 | 384.3 |
-| reference step | 36 | 36 | 223.4 |
-| pin capacitance | 55 | 55 | 5.2 |
-| receiver capacitance | 611 | 611 | 89.1 |
-| leakage | 36 | 36 | 0.9 |
-| holding curves | 52 | 52 | 0.9 |
-| ccsn tables and vectors | 397 | 397 | 109.7 |
+| grid | 18981 | 18981 | 1918.5 |
+| between the points | 4527 | 4468 | 403.2 |
+| reference step | 36 | 36 | 227.6 |
+| pin capacitance | 55 | 55 | 6.0 |
+| receiver capacitance | 611 | 611 | 83.8 |
+| leakage | 36 | 36 | 0.8 |
+| holding curves | 52 | 52 | 0.8 |
+| ccsn tables and vectors | 397 | 397 | 108.1 |
 | ccsn rc tails | 2 | 2 | 0.7 |
-| ccsn proof | 104 | 104 | 21.1 |
+| ccsn proof | 104 | 104 | 23.0 |
 
 | cell | slew points | loads | load points |
 | --- | --- | --- | --- |
@@ -97,8 +97,8 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 - left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A2-Y/A1=1,B1=1,B2=0  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A2->Y when A1 & B1 & !B2 misses its proof: worst 1.266 of the 2 % bound
 - left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when !A1 & !A2 & B2 misses its proof: worst 1.010 of the 2 % bound
 - left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=1,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 misses its proof: worst 1.226 of the 2 % bound
-- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL A->Y when !B misses its proof: worst 2.591 of the 2 % bound
-- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when !A misses its proof: worst 3.625 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL A->Y when !B misses its proof: worst 2.589 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when !A misses its proof: worst 3.617 of the 2 % bound
 - left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=1  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when A misses its proof: worst 1.164 of the 2 % bound
 - left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=0,C=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when !A & C misses its proof: worst 1.216 of the 2 % bound
 - left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=1,C=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when A & !C misses its proof: worst 1.793 of the 2 % bound

@@ -23,5 +23,6 @@ real driver ends its edge in the linear region with a lower resistance. The driv
 DC current (the Liberty's `steady_state_current_low` and `_high`), switched on by a ramp fitted to the
 tables at Ceff, and it lands within 0.3 % of ngspice there.
 
-What still misses is in reports/stage-proof.md: BUFx8 into resistive lines, whose internal node the
-current source does not carry, and AOI22xp5 at slow inputs into short lines.
+What still missed then, BUFx8 into resistive lines, whose internal node the current source does not carry,
+and AOI22xp5 at slow inputs into short lines, is in reports/stage-proof-held-curve.md. Since 9a3dd9f the CCS
+noise model drives every arc that carries one, and no pin of reports/stage-proof.md is over its bound.
