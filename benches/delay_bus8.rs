@@ -11,7 +11,6 @@ use rumble_couple::dcalc::ccsn::Model;
 use rumble_couple::dcalc::{NETWORK_STEPS, Source, check, network};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
-use rumble_couple::git::git;
 use rumble_couple::prove::speed::{self, BusFiles, OPENSTA_CALCULATORS};
 use rumble_couple::spef::{self, Units};
 use rumble_couple::wire::{self, Wiring};
@@ -151,12 +150,11 @@ fn main() -> Result<()> {
     let table = speed::table(&rows)?;
     print!("{table}");
 
-    let commit = git(&["rev-parse", "HEAD"])?;
-    let dirty = !git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let commit = rumble_couple::git::COMMIT_FULL;
     let cores = std::thread::available_parallelism().map(|n| n.get()).context("the count of cores")?;
     let report = format!(
         "# Calculator speed on bus8\n\n\
-         Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit {commit}{}, on a machine of {cores} cores \
+         Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit {commit}, on a machine of {cores} cores \
          whose load average was {load} when the bench started. Every run is on one core, one after the other. The calculator \
          times the {} nets of tests/cases/bus/bus8.toml at both output edges ({edges} net edges), couplings grounded, and \
          each of the others times the same {edges} net edges.\n\n\
@@ -178,7 +176,6 @@ fn main() -> Result<()> {
          `clock microseconds` around `sta::find_delays` gives the delay calculation alone, without reading the inputs. \
          This includes building the timing graph and the receivers' own arcs into the output ports, which our calculator \
          does not time. Each row is the least of {REPEATS} runs.\n",
-        if dirty { " with uncommitted changes" } else { "" },
         nets.nets.len(),
         drivers = {
             let mut counted: Vec<(String, usize)> = vec![];

@@ -1,11 +1,11 @@
-//! The commit that a report names.
+//! The commit that a report names: the binary's own, fixed when it was built.
 
-use anyhow::{Context, Result, bail};
+/// The short hash, with " with uncommitted changes" where the tree was dirty at build time.
+pub const COMMIT: &str = env!("RUMBLE_COUPLE_COMMIT");
+/// The full hash, with the same note.
+pub const COMMIT_FULL: &str = env!("RUMBLE_COUPLE_COMMIT_FULL");
 
-pub fn git(args: &[&str]) -> Result<String> {
-    let output = std::process::Command::new("git").args(args).output().context("cannot run git")?;
-    if !output.status.success() {
-        bail!("git {} failed: {}", args.join(" "), String::from_utf8_lossy(&output.stderr).trim());
-    }
-    Ok(String::from_utf8_lossy(&output.stdout).trim().to_string())
-}
+/// The Liberty that the project writes, in the source tree the binary was built from.
+pub const OWN_LIBERTY: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/rumble_couple_tt.lib");
+/// The stage proof's points in the same tree.
+pub const STAGE_POINTS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/stage/points.toml");

@@ -56,7 +56,7 @@ enum Command {
     /// Stage delay and slew of every net of a nets file, couplings grounded, into OUT/delay.csv and delay.txt.
     Delay {
         /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
-        #[arg(long, num_args = 1.., default_value = "liberty/rumble_couple_tt.lib")]
+        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: Vec<PathBuf>,
         #[arg(long)]
         verilog: PathBuf,
@@ -75,12 +75,12 @@ enum Command {
     Prove {
         /// What to prove: stage or ccsn.
         what: String,
-        #[arg(long, default_value = "tests/cases/stage/points.toml")]
+        #[arg(long, default_value = rumble_couple::git::STAGE_POINTS)]
         points: PathBuf,
         /// Draw the points again (fixed count and seed) and write them to --points, running nothing.
         #[arg(long)]
         write_points: bool,
-        #[arg(long, default_value = "liberty/rumble_couple_tt.lib")]
+        #[arg(long, default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
@@ -326,7 +326,7 @@ fn run_bus(case_path: &Path, build: &Path) -> Result<()> {
 /// figure is in.
 fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -> Result<()> {
     let calculated = dcalc::run::calculate_all(inputs, true)?;
-    let text = dcalc::run::table(&calculated.library, inputs, &calculated.results)?;
+    let text = dcalc::run::table(&calculated.library, &calculated.nets, inputs, &calculated.results)?;
     let delay_file = match sdf_path {
         Some(path) => Some((path, sdf::of_run(inputs, &calculated)?)),
         None => None,
@@ -366,7 +366,7 @@ fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Res
         let json: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is no JSON", summary.display()))?;
         json["missed"].as_array().with_context(|| format!("{} has no missed list", summary.display()))?.iter().filter_map(|line| line.as_str().map(str::to_string)).collect()
     };
-    let commit = rumble_couple::git::git(&["rev-parse", "--short", "HEAD"])?;
+    let commit = rumble_couple::git::COMMIT;
     let run = format!(
         "`rumble-couple prove ccsn` at commit {commit} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
         liberty_path.display(),
@@ -459,7 +459,7 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     let (steps_table, step_ratio) = stage::step_report(&checks)?;
     let steps_taken: Vec<f64> = proof.rows.iter().filter(|row| row.driver == "CCSN").map(|row| row.steps as f64).collect();
     println!("stage_step_ratio = {step_ratio:.4}");
-    let commit = rumble_couple::git::git(&["rev-parse", "--short", "HEAD"])?;
+    let commit = rumble_couple::git::COMMIT;
     let run = format!(
         "commit {commit}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
         pool.stats.decks(),

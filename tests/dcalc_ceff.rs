@@ -119,9 +119,11 @@ fn the_shipped_liberty_is_read_as_it_is_and_named_in_the_report() {
         nets: written.join("bus2.nets.toml"),
     };
 
-    let (library, shipped_results) = run::calculate(&inputs(&shipped), false).unwrap();
-    let text = run::table(&library, &inputs(&shipped), &shipped_results).unwrap();
-    assert!(text.contains("not the project's own") && text.contains("asap7sc7p5t_INVBUF_RVT_TT"), "{text}");
+    let calculated = run::calculate_all(&inputs(&shipped), false).unwrap();
+    let shipped_results = calculated.results.clone();
+    let text = run::table(&calculated.library, &calculated.nets, &inputs(&shipped), &shipped_results).unwrap();
+    assert!(text.contains("not only the project's own") && text.contains("asap7sc7p5t_INVBUF_RVT_TT"), "{text}");
+    assert!(text.contains("INVx1_ASAP7_75t_R from ") && text.contains("driver"), "{text}");
     let (_, own_results) = run::calculate(&inputs(&own), false).unwrap();
 
     // The two libraries differ by the spread of the reference check, a few per cent, never a factor

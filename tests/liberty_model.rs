@@ -263,10 +263,15 @@ fn a_garbled_table_value_fails_naming_file_and_line() {
 }
 
 #[test]
-fn a_cell_in_two_files_fails_naming_both() {
+fn of_two_files_holding_a_cell_the_first_read_serves_it() {
+    // Both files hold INVx1 and BUFx8, as OpenSTA links the first library read serves each
     let (own, kit) = (own(), shipped(INVBUF));
-    let error = format!("{:#}", TimingLibrary::read(&[own.clone(), kit.clone()]).expect_err("a cell in two files must not read"));
-    assert!(error.contains(&own.display().to_string()) && error.contains(&kit.display().to_string()), "{error}");
-    // Both files hold INVx1 and BUFx8; the first of the shipped file's cells that the own file holds is named.
-    assert!(error.contains(INV) || error.contains("BUFx8_ASAP7_75t_R"), "{error}");
+    for order in [[own.clone(), kit.clone()], [kit.clone(), own.clone()]] {
+        let library = TimingLibrary::read(&order).unwrap();
+        for cell in [INV, "BUFx8_ASAP7_75t_R"] {
+            assert_eq!(library.source(cell).unwrap(), order[0].as_path(), "{cell}");
+        }
+        // A cell only the shipped file holds comes from it either way
+        assert_eq!(library.source("INVx2_ASAP7_75t_R").unwrap(), kit.as_path());
+    }
 }

@@ -411,12 +411,26 @@ pub fn csv(results: &[NetResult]) -> String {
     text
 }
 
-pub fn table(library: &TimingLibrary, inputs: &Inputs, results: &[NetResult]) -> Result<String> {
+pub fn table(library: &TimingLibrary, nets: &NetsFile, inputs: &Inputs, results: &[NetResult]) -> Result<String> {
     let mut text = String::new();
     let own = inputs.libraries.iter().all(|path| path.file_name().and_then(|name| name.to_str()).is_some_and(|name| name.starts_with("rumble_couple_")));
-    let commit = crate::git::git(&["rev-parse", "--short", "HEAD"])?;
-    let _ = writeln!(text, "rumble-couple delay at commit {commit}: {} nets from {} and {}, couplings grounded", results.len() / 2, inputs.spef.display(), inputs.nets.display());
-    let _ = writeln!(text, "Liberty ({}): {}", if own { "the project's own" } else { "not the project's own" }, library.libraries.iter().map(|header| header.source.display().to_string()).collect::<Vec<_>>().join(", "));
+    let commit = crate::git::COMMIT;
+    let _ = writeln!(text, "rumble-couple delay at commit {commit}: {} from {} and {}, couplings grounded", match results.len() / 2 { 1 => "1 net".to_string(), count => format!("{count} nets") }, inputs.spef.display(), inputs.nets.display());
+    let _ = writeln!(text, "Liberty ({}), in the order read: {}", if own { "the project's own" } else { "not only the project's own" }, library.libraries.iter().map(|header| header.source.display().to_string()).collect::<Vec<_>>().join(", "));
+    // Each cell from the first file that defines it
+    let mut cells: Vec<&str> = vec![];
+    for entry in &nets.nets {
+        for cell in std::iter::once(&entry.driver.cell).chain(entry.receivers.iter().map(|receiver| &receiver.cell)) {
+            if !cells.contains(&cell.as_str()) {
+                cells.push(cell);
+            }
+        }
+    }
+    let mut served = vec![];
+    for cell in cells {
+        served.push(format!("{cell} from {}", library.source(cell)?.display()));
+    }
+    let _ = writeln!(text, "cells served (the first file read that defines each): {}", served.join(", "));
     let ccsn = results.iter().filter(|result| matches!(result.stage.source, Source::Ccsn(_))).count();
     let steps: usize = results.iter().map(|result| result.stage.steps).sum();
     let newton: usize = results.iter().map(|result| result.stage.newton).sum();

@@ -367,9 +367,13 @@ impl TimingLibrary {
         let library = self.libraries.len();
         for cell_group in group.all("cell") {
             let cell = reader.cell(cell_group, library)?;
+            // As OpenSTA links, the first file read that defines a cell serves it; within one file a cell is
+            // defined once
             if let Some(earlier) = self.cells.get(&cell.name) {
-                let other = self.libraries.get(earlier.library).map_or(path, |header| header.source.as_path());
-                bail!("the cell {} is defined twice, at {}:{} and at {}:{}", cell.name, other.display(), earlier.line, path.display(), cell.line);
+                if earlier.library == library {
+                    bail!("the cell {} is defined twice in one file, at {}:{} and at {}:{}", cell.name, path.display(), earlier.line, path.display(), cell.line);
+                }
+                continue;
             }
             self.cells.insert(cell.name.clone(), cell);
         }
@@ -1125,6 +1129,21 @@ mod tests {
     fn a_cell_twice_in_one_file_fails_naming_both_lines() {
         let error = library(&format!("{}{}", and2(&group("A", "")), and2(&group("B", "")))).unwrap_err().to_string();
         assert!(error.contains("AND2") && error.contains("small.lib:21") && error.contains("small.lib:37"), "{error}");
+    }
+
+    #[test]
+    fn of_two_files_defining_a_cell_the_first_read_serves_it_in_either_order() {
+        let text = |name: &str| format!("{}{}}}\n", HEAD.replace("library (small)", &format!("library ({name})")), and2(&group("A", "")));
+        let (first, second) = (Path::new("first.lib"), Path::new("second.lib"));
+        for (a, b) in [(first, second), (second, first)] {
+            let mut found = TimingLibrary { libraries: vec![], cells: BTreeMap::new() };
+            for path in [a, b] {
+                let name = path.file_stem().unwrap().to_str().unwrap();
+                found.add(&parse::parse(&text(name), path).unwrap(), path).unwrap();
+            }
+            assert_eq!(found.source("AND2").unwrap(), a);
+            assert_eq!(found.libraries.len(), 2);
+        }
     }
 
     /// Input voltages 0, 0.35 and 0.7 by output voltages 0, 0.2, 0.5 and 0.7, every entry different.

@@ -169,15 +169,14 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
 
     let verdict = section(&report, &["verdict"], &report_path)?.as_str().with_context(|| format!("{}: verdict is no text", report_path.display()))?;
     let version = report["version"].as_str().unwrap_or("unknown");
-    let commit = crate::git::git(&["rev-parse", "HEAD"])?;
-    let dirty = !crate::git::git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
+    let commit = crate::git::COMMIT_FULL;
 
     let mut md = String::new();
     writeln!(md, "# Sign-off of the {c} Liberty\n")?;
     writeln!(md, "Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumble_couple/report.json and")?;
     writeln!(md, "models/reference.{c}.csv of `signoff run signoff/rumble_couple.toml` (signoff {version}), and from")?;
     writeln!(md, "build/lib/{c}/characterise*.json of `rumble-couple characterise`.\n")?;
-    writeln!(md, "- commit: {commit}{}", if dirty { " with uncommitted changes" } else { "" })?;
+    writeln!(md, "- commit: {commit}")?;
     writeln!(md, "- verdict: SIGNOFF {verdict}\n")?;
 
     writeln!(md, "| check | status | items | passed | open | failed |")?;

@@ -70,9 +70,7 @@ fn report(wiring: &Wiring, fitted: &[(FittedLayer, FittedLayer)]) -> Result<Stri
     let mut text = String::new();
     let netlists = wiring.netlists.iter().map(|path| format!("`{}`", path.display())).collect::<Vec<_>>().join(", ");
     writeln!(text, "# Wire cross-sections fitted to the OpenRCX rules\n")?;
-    let commit = crate::git::git(&["rev-parse", "HEAD"])?;
-    let dirty = !crate::git::git(&["status", "--porcelain", "--untracked-files=no"])?.is_empty();
-    writeln!(text, "Written by `rumble-couple wires` (src/wire/report.rs) at commit {commit}{} from these kit files:\n", if dirty { " with uncommitted changes" } else { "" })?;
+    writeln!(text, "Written by `rumble-couple wires` (src/wire/report.rs) at commit {} from these kit files:\n", crate::git::COMMIT_FULL)?;
     writeln!(text, "- technology LEF `{}`", wiring.tech_lef.display())?;
     writeln!(text, "- the flow's layer RC `{}`", wiring.set_rc.display())?;
     writeln!(text, "- OpenRCX pattern rules `{}`", wiring.rcx.display())?;

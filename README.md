@@ -92,9 +92,12 @@ submicron CMOS VLSI interconnects".
   in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. delay.csv and delay.txt name
   the driver model of every net edge, and delay.txt the steps and Newton iterations taken.
   Delays and 10–90 % slews are read from the waveforms at the driver and receiver pins, with the
-  least-squares ramp for the next stage beside them, into DIR/delay.csv and delay.txt. It reads the
-  project's own Liberty by default and the kit's shipped `.lib.gz` files as they are, and a slew or Ceff
-  outside a table is an error.
+  least-squares ramp for the next stage beside them, into DIR/delay.csv and delay.txt. It runs from any
+  folder. Without `--liberty` it reads the project's own Liberty in the source tree it was built from; it
+  reads the kit's shipped `.lib.gz` files as they are, and of several files the first listed that defines a
+  cell serves it, as OpenSTA links, so the kit's whole set can follow ours. delay.txt names the file that
+  served every driver and receiver cell, and the commit the binary was built from. A cell defined twice in
+  one file, a missing file, and a slew or Ceff outside a table are errors.
 - `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver and receiver arc in the
   `COND` of its side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value.
   `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
