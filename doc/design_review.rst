@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O15 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O16 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -202,4 +202,14 @@ O15 tail steps too long      medium    Built. The CCS noise driver's tail after 
                                        because the pin behind its small capacitance settles
                                        within the first long step. With the blocks no figure
                                        of the six cells' points moves by more than 0.003 %.
+O16 calculator in its tree   medium    Built. Run from a folder outside its checkout, `delay`  `gcd_outside.rs::the_gcd_net_times_from_an_empty_folder_with_the_kits_liberty_beside_ours`,
+                                       stopped on `git rev-parse`, read its default Liberty    `gcd_outside.rs::of_ours_and_the_kits_the_first_listed_serves_a_cell_both_define`,
+                                       relative to the working folder, and refused a cell      `liberty_model.rs::of_two_files_holding_a_cell_the_first_read_serves_it`
+                                       that both our Liberty and the kit's define. The commit
+                                       is now fixed at build time, the default Liberty is the
+                                       source tree's, and the first file that defines a cell
+                                       serves it, as OpenSTA links. The flow's gcd net
+                                       `_054_` (INVx1 into HAxp5) times at 12.80 ps rising
+                                       and 11.70 ps falling at a 20 ps input from an empty
+                                       folder (tests/gcd_outside.rs at 5804579).
 ===========================  ========  ======================================================  ==================================================================
