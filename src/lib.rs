@@ -8,6 +8,7 @@ pub mod git;
 pub mod kit;
 pub mod liberty;
 pub mod net;
+pub mod path;
 pub mod prove;
 pub mod sdf;
 pub mod spef;
