@@ -412,7 +412,10 @@ pub struct DriverEntry {
     pub when: String,
     pub sdf_cond: String,
     pub timing_sense: String,
-    pub slew_ps: f64,
+    /// Input slew of the arc; none where the driver's input is a receiver pin of another net of the file,
+    /// whose figures then drive it.
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub slew_ps: Option<f64>,
 }
 
 #[derive(Debug, Clone, Serialize, Deserialize)]
@@ -437,8 +440,10 @@ impl NetsFile {
         }
         for (index, net) in file.nets.iter().enumerate() {
             let place = || format!("{}:{} (net {})", path.display(), table_line(text, "[[net]]", index), net.name);
-            if !(net.driver.slew_ps.is_finite() && net.driver.slew_ps > 0.0) {
-                bail!("{}: slew_ps {} is not positive", place(), net.driver.slew_ps);
+            if let Some(slew) = net.driver.slew_ps
+                && !(slew.is_finite() && slew > 0.0)
+            {
+                bail!("{}: slew_ps {slew} is not positive", place());
             }
             if net.receivers.is_empty() {
                 bail!("{}: the net has no receiver", place());
@@ -473,7 +478,7 @@ pub fn nets_file(case: &Case, source: &Path) -> Result<String> {
                 when: state.when().unwrap_or_default(),
                 sdf_cond: state.sdf_cond().unwrap_or_default(),
                 timing_sense: state.sense.liberty().into(),
-                slew_ps: line.slew,
+                slew_ps: Some(line.slew),
             },
             receivers,
         });

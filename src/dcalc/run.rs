@@ -99,7 +99,8 @@ pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEn
     let caps = pin_caps(library, entry, rising)?;
     let driver_pin = format!("{}:{}", driver.instance, driver.to);
     let network = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &caps)?;
-    let tables = ArcAt { arc, header, rising, slew: driver.slew_ps * 1e-12 };
+    let slew = driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?;
+    let tables = ArcAt { arc, header, rising, slew: slew * 1e-12 };
     // The arc's CCS noise model drives the network where the Liberty has one, the held output's curve where it
     // has that alone, and the Thevenin driver otherwise
     let mut stage = match &arc.ccsn {

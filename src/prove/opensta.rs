@@ -104,8 +104,9 @@ impl Prepared {
             other => bail!("{}: net {} has timing sense {other}", place(), entry.name),
         };
         let slew_ps = point.slew * 1e12;
-        if (entry.driver.slew_ps - slew_ps).abs() > 1e-6 * slew_ps {
-            bail!("{}: input slew {slew_ps} ps, the nets file's {} ps for net {}", place(), entry.driver.slew_ps, entry.name);
+        let listed = entry.driver.slew_ps.with_context(|| format!("{}: net {} has no slew_ps", place(), entry.name))?;
+        if (listed - slew_ps).abs() > 1e-6 * slew_ps {
+            bail!("{}: input slew {slew_ps} ps, the nets file's {listed} ps for net {}", place(), entry.name);
         }
 
         // The script and logs sit beside the point's files

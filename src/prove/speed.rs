@@ -143,7 +143,7 @@ impl BusFiles {
             if !netlist.inputs.iter().any(|input| input == port) {
                 bail!("net {}: the driver's input {port} is no input port of {}", entry.name, inputs.verilog.display());
             }
-            slews.push((port.to_string(), driver.slew_ps));
+            slews.push((port.to_string(), driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?));
             receivers.extend(entry.receivers.iter().map(|receiver| format!("{}/{}", receiver.instance, receiver.pin)));
         }
         let absolute = |path: &Path| std::path::absolute(path).with_context(|| format!("the path {}", path.display()));
