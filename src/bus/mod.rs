@@ -452,7 +452,60 @@ impl NetsFile {
                 bail!("{}: timing_sense '{}' is neither positive_unate nor negative_unate", place(), net.driver.timing_sense);
             }
         }
+
+        // Each driver's input from the slew given or from the one net that has it as a receiver pin
+        let mut holder: std::collections::HashMap<String, usize> = std::collections::HashMap::new();
+        for (index, net) in file.nets.iter().enumerate() {
+            for receiver in &net.receivers {
+                let pin = format!("{}:{}", receiver.instance, receiver.pin);
+                if let Some(other) = holder.insert(pin.clone(), index) {
+                    bail!("{}:{} (net {}): the pin {pin} is also a receiver of net {}", path.display(), table_line(text, "[[net]]", index), net.name, file.nets[other].name);
+                }
+            }
+        }
+        let fed_by = file.fed_by();
+        for (index, net) in file.nets.iter().enumerate() {
+            let place = || format!("{}:{} (net {})", path.display(), table_line(text, "[[net]]", index), net.name);
+            let input = format!("{}:{}", net.driver.instance, net.driver.from);
+            match (fed_by[index], net.driver.slew_ps) {
+                (None, None) => bail!("{}: no slew_ps, and the driver's input {input} is no receiver pin of another net of the file", place()),
+                (Some(other), Some(_)) => bail!("{}: slew_ps is given, but the driver's input {input} is a receiver pin of net {}, whose figures drive it", place(), file.nets[other].name),
+                _ => {}
+            }
+        }
+        file.order().with_context(|| path.display().to_string())?;
         Ok(file)
+    }
+
+    /// The net whose receiver pin is each net's driver input, if any.
+    pub fn fed_by(&self) -> Vec<Option<usize>> {
+        self.nets
+            .iter()
+            .map(|net| {
+                self.nets.iter().position(|other| other.receivers.iter().any(|receiver| receiver.instance == net.driver.instance && receiver.pin == net.driver.from))
+            })
+            .collect()
+    }
+
+    /// The nets in an order where each comes after the net that feeds it; a loop of nets is an error.
+    pub fn order(&self) -> Result<Vec<usize>> {
+        let fed_by = self.fed_by();
+        let mut order = vec![];
+        let mut done = vec![false; self.nets.len()];
+        while order.len() < self.nets.len() {
+            let before = order.len();
+            for index in 0..self.nets.len() {
+                if !done[index] && fed_by[index].is_none_or(|other| done[other]) {
+                    done[index] = true;
+                    order.push(index);
+                }
+            }
+            if order.len() == before {
+                let looped: Vec<&str> = (0..self.nets.len()).filter(|index| !done[*index]).map(|index| self.nets[index].name.as_str()).collect();
+                bail!("the nets {} feed each other in a loop", looped.join(", "));
+            }
+        }
+        Ok(order)
     }
 }
 

@@ -341,7 +341,8 @@ pub fn stage(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Th
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
         let ramp = super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
-        pins.push(PinFigures { pin: pin.clone(), stage_delay: mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
+        let wave = super::ccsn::Waveform::new(run.time.clone(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
+        pins.push(PinFigures { pin: pin.clone(), stage_delay: mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     let steps = run.time.len() - 1;
     Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: super::Source::Current(ceff, switched), steps, newton: 0 })

@@ -140,6 +140,9 @@ pub struct PinFigures {
     /// The pin's capacitance before and after its input threshold, F (equal where the Liberty gives one value).
     pub first: f64,
     pub second: f64,
+    /// The pin's progress along its edge (0 to 1), times from the input's threshold crossing: what the next
+    /// stage of a path takes.
+    pub wave: ccsn::Waveform,
 }
 
 /// What drove a stage.
@@ -201,7 +204,8 @@ pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_n
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
         let ramp = equivalent_ramp(&waves.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
-        pins.push(PinFigures { pin: pin.clone(), stage_delay: driver.start + mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
+        let wave = ccsn::Waveform::new(waves.time.iter().map(|t| driver.start + t).collect(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
+        pins.push(PinFigures { pin: pin.clone(), stage_delay: driver.start + mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: Source::Thevenin(ceff), steps: waves.time.len() - 1, newton: 0 })
 }

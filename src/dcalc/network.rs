@@ -362,7 +362,17 @@ pub struct Driven {
 pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, counts: Counts, name: &str) -> Result<Driven> {
     let input_rises = model.input_rises(output_rises);
     let (input, threshold) = shape.ramp(slew, input_rises, vdd)?;
-    let run = drive(model, caps, &input, network, switches, vdd, counts, name)?;
+    stage_on(model, caps, &input, threshold, output_rises, network, switches, th, vdd, counts, name)
+}
+
+/// The stage of any input waveform in volts that crosses the arc's input threshold at `threshold` (s).
+#[allow(clippy::too_many_arguments)]
+pub fn stage_on(model: &Model, caps: Caps, input: &Waveform, threshold: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, counts: Counts, name: &str) -> Result<Driven> {
+    let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
+    if model.output_rises(input_rises) != output_rises {
+        bail!("net {name}: an input that {} cannot make the {} output edge", if input_rises { "rises" } else { "falls" }, if output_rises { "rising" } else { "falling" });
+    }
+    let run = drive(model, caps, input, network, switches, vdd, counts, name)?;
     let progress = |volts: &[f64]| -> Vec<f64> { volts.iter().map(|v| if output_rises { v / vdd } else { 1.0 - v / vdd }).collect() };
     let read = |volts: &[f64], level: f64, what: &str| crate::net::crossing(&run.times, volts, level, true).with_context(|| format!("net {name}: {what} never crosses {level}"));
     let driver = progress(&run.watched[0]);
@@ -382,7 +392,8 @@ pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_ris
         let mid = read(&volts, th.input, pin)?;
         let (lower, upper) = (read(&volts, th.lower, pin)?, read(&volts, th.upper, pin)?);
         let ramp = super::equivalent_ramp(&run.times, &volts, mid, th.input, lower, upper).with_context(|| format!("net {name}: {pin}"))?;
-        pins.push(PinFigures { pin: pin.clone(), stage_delay: mid - threshold, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN });
+        let wave = Waveform::new(run.times.iter().map(|t| t - threshold).collect(), volts.clone()).with_context(|| format!("net {name}: {pin}"))?;
+        pins.push(PinFigures { pin: pin.clone(), stage_delay: mid - threshold, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     Ok(Driven { cell_delay: at_threshold - threshold, driver_slew, pins, ceff, steps: run.steps, newton: run.newton })
 }

@@ -63,11 +63,74 @@ pub struct NetResult {
     pub rising: bool,
     pub driver: String,
     pub arc: String,
+    /// The Liberty slew of the input ramp: the nets file's, or a handed pin's equivalent ramp.
     pub input_slew: f64,
+    /// What drove the arc's input: a ramp of the nets file's slew, or another net's receiver pin.
+    pub input: Taken,
+    /// When the driver's input crosses its threshold, from the start of the nets it is handed through (0 at a
+    /// ramp of the nets file), s.
+    pub arrival: f64,
     pub stage: Stage,
     pub stand_in: bool,
     /// "CCSN" where the arc has a CCS noise model, "current source" where it has holding curves only, else "Thevenin".
     pub driver_model: &'static str,
+}
+
+/// The input a net's arc took.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Taken {
+    /// The nets file's slew.
+    Ramp,
+    /// The receiver pin of another net, as its waveform.
+    Waveform(String),
+    /// The receiver pin of another net, as its equivalent ramp.
+    EquivalentRamp(String),
+}
+
+impl Taken {
+    pub fn label(&self) -> String {
+        match self {
+            Taken::Ramp => "ramp".into(),
+            Taken::Waveform(pin) => format!("waveform at {pin}"),
+            Taken::EquivalentRamp(pin) => format!("equivalent ramp at {pin}"),
+        }
+    }
+}
+
+/// How a receiver pin's figures go on to the net its cell drives.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Handoff {
+    /// The CCS noise driver takes the pin's waveform itself; the other drivers take its equivalent ramp.
+    Waveform,
+    /// Every driver takes the pin's equivalent ramp.
+    EquivalentRamp,
+}
+
+/// The input of one net's arc at one edge.
+#[derive(Debug, Clone, Copy)]
+pub enum Input<'a> {
+    /// A ramp of this Liberty slew, s.
+    Ramp(f64),
+    /// The figures of another net's receiver pin, with the supply its waveform swings to.
+    Handed { figures: &'a super::PinFigures, vdd: f64, handoff: Handoff },
+}
+
+/// A handed waveform ends where it has come within this share of the swing of its rail.
+pub const HANDED_SETTLED: f64 = 1e-3;
+
+/// A pin's progress as volts for the next stage, from time 0, and the time it crosses its threshold. The
+/// waveform is cut where it has settled to HANDED_SETTLED and ends on its rail.
+pub fn handed_wave(figures: &super::PinFigures, rises: bool, vdd: f64) -> Result<(super::ccsn::Waveform, f64)> {
+    let wave = &figures.wave;
+    let last = wave.volts.iter().rposition(|p| (1.0 - p).abs() > HANDED_SETTLED).with_context(|| format!("{}: the waveform never leaves its rail", figures.pin))?;
+    if last + 1 >= wave.volts.len() {
+        bail!("{}: the waveform has not settled within {} of its swing by its last time step", figures.pin, HANDED_SETTLED);
+    }
+    let start = wave.times[0];
+    let times: Vec<f64> = wave.times[..=last + 1].iter().map(|t| t - start).collect();
+    let mut volts: Vec<f64> = wave.volts[..=last + 1].iter().map(|p| if rises { p * vdd } else { (1.0 - p) * vdd }).collect();
+    volts[last + 1] = if rises { vdd } else { 0.0 };
+    Ok((super::ccsn::Waveform::new(times, volts)?, figures.stage_delay - start))
 }
 
 /// The receivers' pin capacitances for an edge, F.
@@ -83,14 +146,36 @@ pub fn pin_caps(library: &TimingLibrary, entry: &NetEntry, rising: bool) -> Resu
     Ok(caps)
 }
 
-/// The stage of one net at one edge.
+/// The stage of one net at one edge, its input the nets file's slew.
 pub fn net_stage(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool) -> Result<NetResult> {
     net_stage_in(library, spef_net, entry, rising, super::network::NETWORK_STEPS)
 }
 
 /// As `net_stage`, with the CCS noise driver's transient on `steps` steps a transition.
 pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, steps: usize) -> Result<NetResult> {
+    let slew = entry.driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?;
+    net_stage_from(library, spef_net, entry, rising, Input::Ramp(slew * 1e-12), steps)
+}
+
+/// The network loaded with each receiver's first capacitance, and each receiver's node and step past its
+/// threshold.
+fn loaded(spef_net: &spef::Net, driver_pin: &str, steps_of: &[(String, f64, f64)], name: &str) -> Result<(RcNetwork, Vec<(usize, f64)>)> {
+    let firsts: Vec<(String, f64)> = steps_of.iter().map(|(pin, first, _)| (pin.clone(), *first)).collect();
+    let network = RcNetwork::from_spef_driven_at(spef_net, driver_pin, &firsts)?;
+    let nodes = steps_of
+        .iter()
+        .map(|(pin_name, first, second)| {
+            let node = network.receivers().iter().find(|receiver| &receiver.pin == pin_name).with_context(|| format!("net {name}: no receiver {pin_name}"))?.node;
+            Ok((node, second - first))
+        })
+        .collect::<Result<Vec<_>>>()?;
+    Ok((network, nodes))
+}
+
+/// The stage of one net at one edge from the input given.
+pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, input: Input, steps: usize) -> Result<NetResult> {
     let driver = &entry.driver;
+    let name = &entry.name;
     let when = (!driver.when.is_empty()).then_some(driver.when.as_str());
     let arc = library.arc(&driver.cell, &driver.from, &driver.to, when)?;
     let header = library.header(&driver.cell)?;
@@ -99,35 +184,42 @@ pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEn
     let caps = pin_caps(library, entry, rising)?;
     let driver_pin = format!("{}:{}", driver.instance, driver.to);
     let network = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &caps)?;
-    let slew = driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?;
-    let tables = ArcAt { arc, header, rising, slew: slew * 1e-12 };
+    let slew = match input {
+        Input::Ramp(slew) => slew,
+        Input::Handed { figures, .. } => figures.ramp_slew,
+    };
+    let tables = ArcAt { arc, header, rising, slew };
+    let mut taken = match input {
+        Input::Ramp(_) => Taken::Ramp,
+        Input::Handed { figures, .. } => Taken::EquivalentRamp(figures.pin.clone()),
+    };
     // The arc's CCS noise model drives the network where the Liberty has one, the held output's curve where it
     // has that alone, and the Thevenin driver otherwise
     let mut stage = match &arc.ccsn {
         Some(ccsn) => {
-            let name = &entry.name;
             let model = crate::dcalc::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
             let fitted = arc.ccsn_caps(header)?[usize::from(rising)];
-            let shape = header.ramp_shape()?;
             let vdd = header.nominal_voltage;
+            let (wave, threshold) = match input {
+                Input::Handed { figures, vdd: handed_vdd, handoff: Handoff::Waveform } => {
+                    taken = Taken::Waveform(figures.pin.clone());
+                    handed_wave(figures, model.input_rises(rising), handed_vdd).with_context(|| format!("net {name}: the input from {}", figures.pin))?
+                }
+                _ => header.ramp_shape()?.ramp(slew, model.input_rises(rising), vdd)?,
+            };
             let [y1, _, _] = network.moments().with_context(|| format!("net {name}"))?;
             let pi = network.pi().with_context(|| format!("net {name}"))?;
-            let run = |network: &RcNetwork, switches: &[super::network::Switch]| super::network::stage(&model, fitted, &shape, tables.slew, rising, network, switches, &th, vdd, super::network::Counts::steps(steps), name);
+            let run = |network: &RcNetwork, switches: &[super::network::Switch]| {
+                super::network::stage_on(&model, fitted, &wave, threshold, rising, network, switches, &th, vdd, super::network::Counts::steps(steps), name)
+            };
             let first_pass = run(&network, &[])?;
             let driven = match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
                 // Each receiver takes its first capacitance at the slew the first pass gave it, and its second
                 // past the threshold, then the stage runs again
                 Some(steps_of) => {
-                    let firsts: Vec<(String, f64)> = steps_of.iter().map(|(pin, first, _)| (pin.clone(), *first)).collect();
-                    let loaded = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &firsts)?;
+                    let (loaded, nodes) = loaded(spef_net, &driver_pin, &steps_of, name)?;
                     let level = if rising { th.input * vdd } else { (1.0 - th.input) * vdd };
-                    let switches = steps_of
-                        .iter()
-                        .map(|(pin_name, first, second)| {
-                            let node = loaded.receivers().iter().find(|receiver| &receiver.pin == pin_name).with_context(|| format!("net {name}: no receiver {pin_name}"))?.node;
-                            Ok(super::network::Switch { node, level, step: second - first })
-                        })
-                        .collect::<Result<Vec<_>>>()?;
+                    let switches: Vec<_> = nodes.iter().map(|(node, step)| super::network::Switch { node: *node, level, step: *step }).collect();
                     let mut driven = run(&loaded, &switches)?;
                     set_firsts(&mut driven.pins, &steps_of);
                     driven
@@ -141,31 +233,24 @@ pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEn
             Some(curve) => {
                 let drive = super::current::Drive::from_curve(&curve.volts, &curve.amps, header.nominal_voltage, rising)
                     .with_context(|| format!("{} {}->{}: the holding curve", driver.cell, driver.from, driver.to))?;
-                let first_pass = super::current::stage(&network, &drive, &tables, &th, &[], &entry.name)?;
+                let first_pass = super::current::stage(&network, &drive, &tables, &th, &[], name)?;
                 match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
                     Some(steps_of) => {
-                        let firsts: Vec<(String, f64)> = steps_of.iter().map(|(pin, first, _)| (pin.clone(), *first)).collect();
-                        let loaded = RcNetwork::from_spef_driven_at(spef_net, &driver_pin, &firsts)?;
-                        let switches = steps_of
-                            .iter()
-                            .map(|(pin_name, first, second)| {
-                                let node = loaded.receivers().iter().find(|receiver| &receiver.pin == pin_name).with_context(|| format!("net {}: no receiver {pin_name}", entry.name))?.node;
-                                Ok(super::current::Switch { node, threshold: th.input, step: second - first })
-                            })
-                            .collect::<Result<Vec<_>>>()?;
-                        let mut stage = super::current::stage(&loaded, &drive, &tables, &th, &switches, &entry.name)?;
+                        let (loaded, nodes) = loaded(spef_net, &driver_pin, &steps_of, name)?;
+                        let switches: Vec<_> = nodes.iter().map(|(node, step)| super::current::Switch { node: *node, threshold: th.input, step: *step }).collect();
+                        let mut stage = super::current::stage(&loaded, &drive, &tables, &th, &switches, name)?;
                         set_firsts(&mut stage.pins, &steps_of);
                         stage
                     }
                     None => first_pass,
                 }
             }
-            None => super::stage(&network, &tables, &th, &entry.name)?,
+            None => super::stage(&network, &tables, &th, name)?,
         },
     };
     for pin in &mut stage.pins {
         if pin.first.is_nan() {
-            let cap = caps.iter().find(|(name, _)| name == &pin.pin).map(|(_, cap)| *cap).with_context(|| format!("net {}: no capacitance of {}", entry.name, pin.pin))?;
+            let cap = caps.iter().find(|(pin_name, _)| pin_name == &pin.pin).map(|(_, cap)| *cap).with_context(|| format!("net {name}: no capacitance of {}", pin.pin))?;
             (pin.first, pin.second) = (cap, cap);
         }
     }
@@ -176,6 +261,8 @@ pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEn
         driver: format!("{} {}", driver.instance, driver.cell),
         arc: arc_name,
         input_slew: tables.slew,
+        input: taken,
+        arrival: 0.0,
         stand_in: arc.stands_in_for(when),
         driver_model: stage.source.name(),
         stage,
@@ -249,16 +336,48 @@ pub struct Calculated {
 }
 
 pub fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
+    calculate_handed(inputs, progress, Handoff::Waveform)
+}
+
+/// Every net at both output edges, each net fed by another's receiver pin taking that pin's figures as `handoff` says.
+pub fn calculate_handed(inputs: &Inputs, progress: bool, handoff: Handoff) -> Result<Calculated> {
     let library = TimingLibrary::read(&inputs.libraries)?;
     let nets = NetsFile::read(&inputs.nets)?;
     check_netlist(&inputs.verilog, &nets)?;
     let parasitics = spef::read(&inputs.spef)?;
-    let mut results = vec![];
-    for (done, entry) in nets.nets.iter().enumerate() {
-        let spef_net = parasitics.net(&entry.name).with_context(|| format!("{}: net {} of {} is missing", inputs.spef.display(), entry.name, inputs.nets.display()))?;
+    let results = time_nets(&library, &nets, &parasitics, handoff, progress).with_context(|| inputs.nets.display().to_string())?;
+    Ok(Calculated { library, nets, parasitics, results })
+}
+
+/// Both output edges of every net, in the nets file's order, each fed net after the net that feeds it.
+pub fn time_nets(library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, handoff: Handoff, progress: bool) -> Result<Vec<NetResult>> {
+    let fed_by = nets.fed_by();
+    let mut timed: Vec<Option<[NetResult; 2]>> = vec![None, None].into_iter().cycle().take(nets.nets.len()).collect();
+    let order = nets.order()?;
+    for (done, index) in order.into_iter().enumerate() {
+        let entry = &nets.nets[index];
+        let spef_net = parasitics.net(&entry.name).with_context(|| format!("net {} is missing from the SPEF", entry.name))?;
+        let mut edges = vec![];
         for rising in [true, false] {
-            results.push(net_stage(&library, spef_net, entry, rising).with_context(|| format!("{}: net {}", inputs.nets.display(), entry.name))?);
+            let result = match fed_by[index] {
+                None => net_stage(library, spef_net, entry, rising),
+                Some(feeder) => {
+                    let input_rises = (entry.driver.timing_sense == "positive_unate") == rising;
+                    let fed = timed[feeder].as_ref().context("the feeding net is timed first")?;
+                    let before = &fed[usize::from(!input_rises)];
+                    let pin = format!("{}:{}", entry.driver.instance, entry.driver.from);
+                    let figures = before.stage.pins.iter().find(|figures| figures.pin == pin).with_context(|| format!("net {}: no figures at {pin}", before.net))?;
+                    let vdd = library.header(&nets.nets[feeder].driver.cell)?.nominal_voltage;
+                    net_stage_from(library, spef_net, entry, rising, Input::Handed { figures, vdd, handoff }, super::network::NETWORK_STEPS).map(|mut result| {
+                        result.arrival = before.arrival + figures.stage_delay;
+                        result
+                    })
+                }
+            };
+            edges.push(result.with_context(|| format!("net {}", entry.name))?);
         }
+        let [rise, fall]: [NetResult; 2] = edges.try_into().map_err(|_| anyhow::anyhow!("two edges"))?;
+        timed[index] = Some([rise, fall]);
         if progress && nets.nets.len() > 4 {
             eprint!("\rrumble-couple delay: {}/{} nets", done + 1, nets.nets.len());
             if done + 1 == nets.nets.len() {
@@ -266,7 +385,7 @@ pub fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
             }
         }
     }
-    Ok(Calculated { library, nets, parasitics, results })
+    Ok(timed.into_iter().flat_map(|edges| edges.expect("every net timed")).collect())
 }
 
 /// The load on every output port, F, both when a receiver's own arc is timed and in sta/read_sdf.tcl. It is
@@ -293,15 +412,21 @@ pub struct ReceiverArc {
     pub delay: Edges,
 }
 
-/// Each receiver's arc from its pin on the line to its output, under the state its side inputs are tied to.
+/// Each receiver's arc from its pin on the line to its output, under the state its side inputs are tied to,
+/// where the receiver drives no net of the file.
 pub fn receiver_arcs(library: &TimingLibrary, nets: &NetsFile, netlist: &Netlist, results: &[NetResult]) -> Result<Vec<ReceiverArc>> {
     let mut arcs = vec![];
     for entry in &nets.nets {
-        for receiver in &entry.receivers {
+        for receiver in entry.receivers.iter().filter(|receiver| !drives_a_net(nets, &receiver.instance)) {
             arcs.push(receiver_arc(library, netlist, &entry.name, receiver, results).with_context(|| format!("net {}", entry.name))?);
         }
     }
     Ok(arcs)
+}
+
+/// Whether an instance drives a net of the file, whose own result then times its arc.
+pub fn drives_a_net(nets: &NetsFile, instance: &str) -> bool {
+    nets.nets.iter().any(|entry| entry.driver.instance == instance)
 }
 
 fn receiver_arc(library: &TimingLibrary, netlist: &Netlist, net: &str, receiver: &ReceiverEntry, results: &[NetResult]) -> Result<ReceiverArc> {
@@ -364,7 +489,7 @@ fn ff(value: f64) -> String {
     format!("{:.4}", value * 1e15)
 }
 
-pub const CSV_HEAD: &str = "net,edge,driver,arc,input_slew_ps,y1_ff,pi_near_ff,pi_r_ohm,pi_far_ff,ceff_ff,ceff_iterations,rd_ohm,cell_delay_ps,driver_slew_ps,receiver,wire_delay_ps,stage_delay_ps,slew_ps,ramp_slew_ps,driver_model,steps,newton_iterations";
+pub const CSV_HEAD: &str = "net,edge,driver,arc,input_slew_ps,y1_ff,pi_near_ff,pi_r_ohm,pi_far_ff,ceff_ff,ceff_iterations,rd_ohm,cell_delay_ps,driver_slew_ps,receiver,wire_delay_ps,stage_delay_ps,slew_ps,ramp_slew_ps,driver_model,steps,newton_iterations,input,input_arrival_ps";
 
 /// The Ceff iterations and the Thevenin fit's Rd, empty where the driver has none.
 fn thevenin_columns(source: &Source) -> (String, String) {
@@ -383,7 +508,7 @@ pub fn csv(results: &[NetResult]) -> String {
         for pin in &stage.pins {
             let _ = writeln!(
                 text,
-                "{},{},{},{},{},{},{},{:.2},{},{},{},{},{},{},{},{},{},{},{},{},{},{}",
+                "{},{},{},{},{},{},{},{:.2},{},{},{},{},{},{},{},{},{},{},{},{},{},{},{},{}",
                 result.net,
                 if result.rising { "rise" } else { "fall" },
                 result.driver,
@@ -405,7 +530,9 @@ pub fn csv(results: &[NetResult]) -> String {
                 ps(pin.ramp_slew),
                 result.driver_model,
                 stage.steps,
-                stage.newton
+                stage.newton,
+                result.input.label(),
+                ps(result.arrival)
             );
         }
     }
@@ -442,6 +569,14 @@ pub fn table(library: &TimingLibrary, nets: &NetsFile, inputs: &Inputs, results:
         results.len()
     );
     let _ = writeln!(text, "transient: {steps} time steps and {newton} Newton iterations at the drivers over all net edges");
+    let waveforms = results.iter().filter(|result| matches!(result.input, Taken::Waveform(_))).count();
+    let ramps = results.iter().filter(|result| matches!(result.input, Taken::EquivalentRamp(_))).count();
+    if waveforms + ramps > 0 {
+        let _ = writeln!(
+            text,
+            "inputs handed on (column 'input' of delay.csv): {waveforms} net edges take the receiver pin's waveform that feeds them, {ramps} its equivalent ramp, and the rest the nets file's ramp"
+        );
+    }
     let stand_ins: Vec<String> = results.iter().filter(|result| result.stand_in).map(|result| format!("{} {}", result.net, result.arc)).collect();
     if !stand_ins.is_empty() {
         let _ = writeln!(text, "arcs timed on the library's one group without `when`: {}", stand_ins.join("; "));

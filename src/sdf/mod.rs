@@ -118,6 +118,9 @@ pub fn from_results(
             let delay = Edges { rise: stage_delay(rise)?, fall: stage_delay(fall)? };
             file.interconnects.push(Interconnect { from: pin_path(&driver.instance, &driver.to), to: pin_path(&receiver.instance, &receiver.pin), delay });
 
+            if run::drives_a_net(nets, &receiver.instance) {
+                continue;
+            }
             let arc = receivers
                 .iter()
                 .find(|arc| arc.instance == receiver.instance && arc.from == receiver.pin)
