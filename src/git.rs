@@ -9,3 +9,5 @@ pub const COMMIT_FULL: &str = env!("RUMBLE_COUPLE_COMMIT_FULL");
 pub const OWN_LIBERTY: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/rumble_couple_tt.lib");
 /// The stage proof's points in the same tree.
 pub const STAGE_POINTS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/stage/points.toml");
+/// The timed-path cases in the same tree.
+pub const PATH_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/path");

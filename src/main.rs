@@ -71,12 +71,16 @@ enum Command {
         sdf: Option<PathBuf>,
     },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
-    /// tests/cases/stage/; `ccsn`, the CCS noise model of every timing group of the Liberty.
+    /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
+    /// noise model of every timing group of the Liberty.
     Prove {
-        /// What to prove: stage or ccsn.
+        /// What to prove: stage, paths or ccsn.
         what: String,
         #[arg(long, default_value = rumble_couple::git::STAGE_POINTS)]
         points: PathBuf,
+        /// The path cases (paths only).
+        #[arg(long, default_value = rumble_couple::git::PATH_CASES)]
+        cases: PathBuf,
         /// Draw the points again (fixed count and seed) and write them to --points, running nothing.
         #[arg(long)]
         write_points: bool,
@@ -110,7 +114,10 @@ fn main() {
             run_characterise(&corner, &cells, jobs, &launcher, &build, between, &ngspice)
         }
         Command::Bus { case, build } => run_bus(&case, &build),
-        Command::Prove { what, points, write_points, liberty, build, jobs } => run_prove(&what, &points, write_points, &liberty, &build, jobs),
+        Command::Prove { what, points, cases, write_points, liberty, build, jobs } => match what.as_str() {
+            "paths" => run_prove_paths(&cases, &liberty, &build, jobs),
+            _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
+        },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
@@ -398,7 +405,7 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     match what {
         "stage" => {}
         "ccsn" => return run_prove_ccsn(liberty_path, build, jobs),
-        _ => bail!("prove {what}: the proofs built are stage and ccsn"),
+        _ => bail!("prove {what}: the proofs built are stage, paths and ccsn"),
     }
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     if write_points {
@@ -494,5 +501,63 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
         + "\n## The shipped Liberty as the calculator's input\n\nThe same points and ngspice figures, with the kit's shipped TT tables (INVBUF_RVT, SIMPLE_LVT, AO_SLVT, SIMPLE_SLVT and\nSIMPLE_RVT) in place of the own. This is reported beside the proof and gates nothing.\n\n"
         + &beside;
     cache::write_atomic(&reports.join("stage-proof.md"), text.as_bytes(), 0)?;
+    Ok(())
+}
+
+/// The path proof: its figures as `name = number` lines for signoff, its table and histograms.
+fn run_prove_paths(cases_folder: &Path, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+    use rumble_couple::liberty::model::TimingLibrary;
+    use rumble_couple::prove::{histogram, paths};
+    let started = Instant::now();
+    let cases = paths::read_cases(cases_folder)?;
+    let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
+    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
+    let build = &std::path::absolute(build)?;
+    let liberty_path = &std::path::absolute(liberty_path)?;
+    let wiring = Wiring::from_env()?;
+    let layers = vec![wire::fit_layer(&wiring, "M2")?, wire::fit_layer(&wiring, "M3")?];
+    let kit = Kit::from_env()?;
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
+    let setups = prepared.setups()?;
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let jobs = jobs.unwrap_or(cores);
+    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: true })?;
+    let folder = build.join("prove/paths");
+    std::fs::create_dir_all(&folder)?;
+    let proof = paths::prove(&cases, &library, liberty_path, &layers, &setups, &pool, &folder)?;
+    cache::write_atomic(&folder.join("paths.csv"), paths::csv(&proof.rows).as_bytes(), 0)?;
+
+    // Histograms of the signed errors in %
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    for (name, title, pick) in [
+        ("path-errors", "paths: calculator (waveform hand-off) against ngspice", (|row: &paths::Row| row.waveform) as fn(&paths::Row) -> f64),
+        ("path-ramp-errors", "paths: calculator (equivalent-ramp hand-off) against ngspice", |row: &paths::Row| row.ramp),
+        ("path-sdf-errors", "paths: OpenSTA with our SDF against ngspice", |row: &paths::Row| row.sdf),
+    ] {
+        let errors: Vec<f64> = proof.rows.iter().map(|row| (pick(row) - row.ngspice) / row.ngspice * 100.0).collect();
+        let drawn = histogram::Histogram::new(&errors, -10.0, 10.0, 1.0)?;
+        cache::write_atomic(&reports.join(format!("{name}.txt")), drawn.text("%").as_bytes(), 0)?;
+        cache::write_atomic(&reports.join(format!("{name}.svg")), drawn.svg(title, "%").as_bytes(), 0)?;
+    }
+    let commit = rumble_couple::git::COMMIT;
+    let run = format!(
+        "commit {commit}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds(),
+        started.elapsed().as_secs_f64()
+    );
+    cache::write_atomic(&reports.join("path-proof.md"), paths::report(&cases, &proof, &run)?.as_bytes(), 0)?;
+    println!("paths = {}", cases.len());
+    println!("path_edges = {}", proof.rows.len());
+    println!("decks = {}", pool.stats.decks());
+    println!("ngspice_runs = {}", pool.stats.runs());
+    println!("core_seconds = {:.1}", pool.stats.core_seconds());
+    println!("seconds = {:.1}", started.elapsed().as_secs_f64());
+    println!("path_ramp_ratio = {:.4}", proof.ramp_ratio.1);
+    println!("path_delay_ratio = {:.4}", proof.waveform_ratio.1);
+    println!("path_sdf_ratio = {:.4}", proof.sdf_ratio.1);
     Ok(())
 }

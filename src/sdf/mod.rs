@@ -6,6 +6,7 @@ use anyhow::{Context, Result, bail};
 
 use crate::bus::NetsFile;
 use crate::dcalc::run::{self, Calculated, Edges, Inputs, NetResult, ReceiverArc};
+use crate::liberty::model::TimingLibrary;
 use crate::spef::Spef;
 use crate::verilog::Netlist;
 
@@ -68,11 +69,16 @@ impl DelayFile {
 
 /// The SDF text of a calculator run, with each receiver's own arc timed under the netlist's ties.
 pub fn of_run(inputs: &Inputs, calculated: &Calculated) -> Result<String> {
+    of_parts(inputs, &calculated.library, &calculated.nets, &calculated.parasitics, &calculated.results)
+}
+
+/// As `of_run`, from the parts of a run.
+pub fn of_parts(inputs: &Inputs, library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, results: &[NetResult]) -> Result<String> {
     let netlist = Netlist::read(&inputs.verilog)?;
-    let receivers = run::receiver_arcs(&calculated.library, &calculated.nets, &netlist, &calculated.results);
+    let receivers = run::receiver_arcs(library, nets, &netlist, results);
     let receivers = receivers.with_context(|| format!("the SDF of {}", inputs.nets.display()))?;
-    let timescale = calculated.library.libraries[0].time_unit;
-    let file = from_results(&calculated.nets, &netlist, &calculated.parasitics, timescale, &calculated.results, &receivers)?;
+    let timescale = library.libraries[0].time_unit;
+    let file = from_results(nets, &netlist, parasitics, timescale, results, &receivers)?;
     write(&file)
 }
 
