@@ -126,3 +126,42 @@ Note that OpenSTA counts every timing group of the Liberty as a cell arc, and th
 the one the netlist's ties select. On a multi-input cell the other groups, and the arcs from tied
 pins, stay unannotated (43 of 60 cell arcs on mixed8). The test checks that each of them is false
 under the ties.
+
+## Timing a path
+
+`sta/path.tcl` times one path of tests/cases/path/ as the path writers leave it (netlist, SPEF and our SDF,
+with the names of src/path/mod.rs). It reads every Liberty file given, the netlist and the SPEF with
+`-coupling_reduction_factor 1`, then takes its delays either from our SDF (`PATH_SDF`) or from one of
+OpenSTA's calculators (`PATH_CALCULATOR`), never both. The input port gets an input delay of 0 and its
+transition on one edge only, so only that edge has an arrival. The script prints one line per pin asked,
+each pin on its own edge, for example:
+
+    PATH_LIBERTY=liberty/rumble_couple_tt.lib PATH_VERILOG=build/paths/NAME/NAME.v PATH_TOP=NAME \
+        PATH_SPEF=build/paths/NAME/NAME.spef PATH_SDF=build/paths/NAME/NAME.sdf PATH_INPUT=in \
+        PATH_INPUT_EDGE=rise PATH_SLEW_PS=20 PATH_PORT_LOAD=0.18 \
+        PATH_PINS="s1/Y:fall s2/A:fall s2/Y:rise end/A:rise" sta -no_init -no_splash -exit sta/path.tcl
+
+Each line reads `pin s2/A fall arrival_ps ARRIVAL slew_ps SLEW`, both in ps.
+
+| Variable | Contents |
+| --- | --- |
+| `PATH_LIBERTY` | Liberty files, read in order (the first sets the units) |
+| `PATH_VERILOG`, `PATH_TOP`, `PATH_SPEF` | the path's netlist, its module and its parasitics |
+| `PATH_SDF` or `PATH_CALCULATOR` | our SDF, or dmp_ceff_elmore, dmp_ceff_two_pole, arnoldi or prima |
+| `PATH_INPUT`, `PATH_INPUT_EDGE` | the input port (`in`) and its edge |
+| `PATH_SLEW_PS` | input transition, ps |
+| `PATH_PORT_LOAD` | load on every output port, in the library's capacitance unit |
+| `PATH_PINS` | `INSTANCE/PIN:EDGE` for every pin to report |
+
+A pin that has no arrival on its edge reads back as `-INF`, and the script stops with a Tcl error rather
+than print it. So a pin asked on the wrong edge, or behind a lumped-C line under dmp_ceff_two_pole, fails
+the run.
+
+`prove::path_sta::run_paths` runs the script on many paths and delay sources, at most four OpenSTA
+processes at once. It converts the port load from farads with the first Liberty file's
+`capacitive_load_unit` and writes each log beside the path's files as `NAME.sta.sdf.log` or
+`NAME.sta.CALCULATOR.log`. A missing file or `sta` binary, a non-zero exit, any warning or error line, an
+unparsed line, and a pin missing, repeated, not asked or on the wrong edge all fail the run, and every
+failed run is listed in one error. tests/path_sta.rs times bus2's first line as a one-stage path, its
+input port renamed to `in`, and checks that with our SDF the arrival at `rcv0_0/A` is the sum of the SDF's
+values at both edges.
