@@ -13,7 +13,7 @@ use rumble_couple::liberty::{self, writer};
 use rumble_couple::prove::report;
 use rumble_couple::spice::{Pool, PoolConfig, cache};
 use rumble_couple::wire::{self, Wiring};
-use rumble_couple::{bus, dcalc, sdf, spef};
+use rumble_couple::{bus, dcalc, path, sdf, spef};
 
 #[derive(Parser)]
 #[command(name = "rumble-couple", version, about = "A delay calculator with a crosstalk noise screen for coupled buses on ASAP7")]
@@ -52,6 +52,18 @@ enum Command {
         case: PathBuf,
         #[arg(long, default_value = "build")]
         build: PathBuf,
+    },
+    /// Writes a path case's SPEF, Verilog netlist and nets file into build/path/NAME/, or with --write-cases
+    /// draws the committed cases again.
+    Path {
+        /// The path case (TOML), such as tests/cases/path/path01.toml.
+        #[arg(required_unless_present = "write_cases")]
+        case: Option<PathBuf>,
+        #[arg(long, default_value = "build")]
+        build: PathBuf,
+        /// Draw the cases (fixed count and seed) and write them to this folder as pathNN.toml, running nothing.
+        #[arg(long, conflicts_with = "case")]
+        write_cases: Option<PathBuf>,
     },
     /// Stage delay and slew of every net of a nets file, couplings grounded, into OUT/delay.csv and delay.txt.
     Delay {
@@ -110,6 +122,11 @@ fn main() {
             run_characterise(&corner, &cells, jobs, &launcher, &build, between, &ngspice)
         }
         Command::Bus { case, build } => run_bus(&case, &build),
+        Command::Path { case, build, write_cases } => match (case, write_cases) {
+            (_, Some(folder)) => run_write_cases(&folder),
+            (Some(case), None) => run_path(&case, &build),
+            (None, None) => Err(anyhow::anyhow!("path: give a case or --write-cases")),
+        },
         Command::Prove { what, points, write_points, liberty, build, jobs } => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
@@ -319,6 +336,35 @@ fn run_bus(case_path: &Path, build: &Path) -> Result<()> {
         cache::write_atomic(&folder.join(format!("{}.{extension}", case.name)), text.as_bytes(), 0)?;
     }
     println!("{}: {} lines on {} ({}), {} µm, written to {}", case_path.display(), case.lines.len(), case.layer, serde_json::to_string(&case.model)?.trim_matches('"'), case.length, folder.display());
+    Ok(())
+}
+
+fn run_path(case_path: &Path, build: &Path) -> Result<()> {
+    let case = path::Case::read(case_path)?;
+    let wiring = Wiring::from_env()?;
+    let layers = [wire::fit_layer(&wiring, "M2")?, wire::fit_layer(&wiring, "M3")?];
+    let written = path::write::write(&case, case_path, &layers).with_context(|| case_path.display().to_string())?;
+    let spef_text = spef::write(&written.spef, spef::Units::OWN)?;
+
+    let folder = build.join("path").join(&case.name);
+    std::fs::create_dir_all(&folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    for (extension, text) in [("spef", &spef_text), ("v", &written.verilog), ("nets.toml", &written.nets)] {
+        cache::write_atomic(&folder.join(format!("{}.{extension}", case.name)), text.as_bytes(), 0)?;
+    }
+    let taps: usize = case.stages.iter().map(|stage| stage.taps.len()).sum();
+    println!("{}: {} stages, {taps} taps, written to {}", case_path.display(), case.stages.len(), folder.display());
+    Ok(())
+}
+
+fn run_write_cases(folder: &Path) -> Result<()> {
+    use rumble_couple::path::generate;
+    let cases = generate::generate(generate::COUNT, generate::SEED)?;
+    let texts = cases.iter().map(|case| Ok((case.name.clone(), generate::case_text(case)?))).collect::<Result<Vec<_>>>()?;
+    std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+    for (name, text) in &texts {
+        cache::write_atomic(&folder.join(format!("{name}.toml")), text.as_bytes(), 0)?;
+    }
+    println!("{}: {} path cases", folder.display(), texts.len());
     Ok(())
 }
 

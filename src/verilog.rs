@@ -40,10 +40,15 @@ impl Netlist {
                 }
                 cell => {
                     let rest = body[cell.len()..].trim_start();
-                    let open = rest.find('(').with_context(|| format!("line {}: '{line}' is no instance", index + 1))?;
-                    let name = rest[..open].trim().to_string();
-                    let inner =
-                        rest[open + 1..].trim_end().strip_suffix(')').with_context(|| format!("line {}: the instance {name} is not closed", index + 1))?;
+                    let no_instance = || format!("line {}: '{line}' is no instance", index + 1);
+                    // An escaped identifier such as `\end ` runs to the first white space and may hold a parenthesis
+                    let (name, after) = match rest.strip_prefix('\\') {
+                        Some(escaped) => escaped.split_at(escaped.find(char::is_whitespace).with_context(no_instance)?),
+                        None => rest.split_at(rest.find('(').with_context(no_instance)?),
+                    };
+                    let name = name.trim().to_string();
+                    let inner = after.trim().strip_prefix('(').with_context(no_instance)?;
+                    let inner = inner.strip_suffix(')').with_context(|| format!("line {}: the instance {name} is not closed", index + 1))?;
                     let pins = inner.split(',').map(|pin| named_pin(pin.trim())).collect::<Option<Vec<_>>>();
                     let pins = pins.with_context(|| format!("line {}: the instance {name} has a pin that is not written .PIN(net)", index + 1))?;
                     if name.is_empty() {
@@ -81,4 +86,20 @@ fn named_pin(text: &str) -> Option<(String, String)> {
     let (pin, net) = text.strip_prefix('.')?.split_once('(')?;
     let net = net.strip_suffix(')')?.trim();
     Some((pin.trim().to_string(), net.to_string()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn an_escaped_instance_name_reads_without_its_backslash() {
+        let text = "module chain (in, out);\n  input in;\n  output out;\n  wire n1;\n  INVx1_ASAP7_75t_R s1 (.A(in), .Y(n1));\n  INVx1_ASAP7_75t_R \\end  (.A(n1), .Y(out));\n  INVx1_ASAP7_75t_R \\a(b) (.A(n1), .Y(out));\nendmodule\n";
+        let netlist = Netlist::parse(text).unwrap();
+        let names: Vec<&str> = netlist.instances.iter().map(|instance| instance.name.as_str()).collect();
+        assert_eq!(names, ["s1", "end", "a(b)"]);
+        assert_eq!(netlist.instance("end").unwrap().net("A"), Some("n1"));
+        assert!(Netlist::parse("  INVx1_ASAP7_75t_R \\end;\n").unwrap_err().to_string().contains("line 1"));
+        assert!(Netlist::parse("  INVx1_ASAP7_75t_R s1 .A(in);\n").unwrap_err().to_string().contains("line 1"));
+    }
 }
