@@ -1,5 +1,7 @@
 //! Timed paths: stages of the library's arcs chained through lines of M2 or M3.
 
+pub mod deck;
+
 use std::path::Path;
 
 use anyhow::{Context, Result, bail};

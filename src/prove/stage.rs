@@ -217,6 +217,19 @@ impl Ladder {
 
     /// The ladder in SPICE and the node of each receiver. Node `y` is the driver pin.
     pub fn spice(&self) -> Result<(String, Vec<String>)> {
+        self.write(&|k| if k == 0 { "y".to_string() } else { format!("n{k}") }, &|kind, part| format!("{kind}{part}"))
+    }
+
+    /// The same ladder with its nodes and elements named after `prefix`, so that several lines share one deck.
+    /// Node `{prefix}_y` is the driver pin and `{prefix}_{k}` the k-th section node.
+    pub fn spice_prefixed(&self, prefix: &str) -> Result<(String, Vec<String>)> {
+        if prefix.is_empty() || !prefix.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("'{prefix}' is no prefix for SPICE names");
+        }
+        self.write(&|k| if k == 0 { format!("{prefix}_y") } else { format!("{prefix}_{k}") }, &|kind, part| format!("{kind}{prefix}_{part}"))
+    }
+
+    fn write(&self, node: &dyn Fn(usize) -> String, element: &dyn Fn(char, &str) -> String) -> Result<(String, Vec<String>)> {
         let (resistance, capacitance) = (self.resistance, self.capacitance);
         if !(resistance.is_finite() && resistance > 0.0 && capacitance.is_finite() && capacitance > 0.0) {
             bail!("a ladder of {resistance:e} Ω and {capacitance:e} F");
@@ -227,26 +240,25 @@ impl Ladder {
         let mut text = String::new();
         let receivers = match self.model {
             LineModel::LumpedC => {
-                writeln!(text, "cline y 0 {capacitance:e}")?;
-                vec!["y".to_string(); self.places.len()]
+                writeln!(text, "{} {} 0 {capacitance:e}", element('c', "line"), node(0))?;
+                vec![node(0); self.places.len()]
             }
             LineModel::LumpedRc => {
-                writeln!(text, "rline y n1 {resistance:e}")?;
-                writeln!(text, "cline n1 0 {capacitance:e}")?;
-                vec!["n1".to_string(); self.places.len()]
+                writeln!(text, "{} {} {} {resistance:e}", element('r', "line"), node(0), node(1))?;
+                writeln!(text, "{} {} 0 {capacitance:e}", element('c', "line"), node(1))?;
+                vec![node(1); self.places.len()]
             }
             LineModel::Distributed => {
                 let n = self.sections;
                 if n == 0 {
                     bail!("a distributed ladder needs a section");
                 }
-                let node = |k: usize| if k == 0 { "y".to_string() } else { format!("n{k}") };
                 for k in 1..=n {
-                    writeln!(text, "r{k} {} {} {:e}", node(k - 1), node(k), resistance / n as f64)?;
+                    writeln!(text, "{} {} {} {:e}", element('r', &k.to_string()), node(k - 1), node(k), resistance / n as f64)?;
                 }
                 for k in 0..=n {
                     let share = if k == 0 || k == n { 0.5 } else { 1.0 } / n as f64;
-                    writeln!(text, "c{k} {} 0 {:e}", node(k), capacitance * share)?;
+                    writeln!(text, "{} {} 0 {:e}", element('c', &k.to_string()), node(k), capacitance * share)?;
                 }
                 let mut nodes = vec![];
                 for at in &self.places {

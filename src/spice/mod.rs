@@ -28,6 +28,7 @@ pub const DC_CURRENT: Template = Template { name: "decks/dc_current.sp", text: i
 pub const MILLER: Template = Template { name: "decks/miller.sp", text: include_str!("../../decks/miller.sp") };
 pub const CCSN_EDGE: Template = Template { name: "decks/ccsn_edge.sp", text: include_str!("../../decks/ccsn_edge.sp") };
 pub const STAGE: Template = Template { name: "decks/stage.sp", text: include_str!("../../decks/stage.sp") };
+pub const PATH: Template = Template { name: "decks/path.sp", text: include_str!("../../decks/path.sp") };
 
 /// One deck to run: its text and the `.meas` names that must come back with a number.
 #[derive(Debug, Clone, PartialEq)]
@@ -99,5 +100,6 @@ mod tests {
             assert!(template.text.contains(".meas"), "{}", template.name);
             assert!(template.text.starts_with("* "), "{} needs its title line", template.name);
         }
+        assert!(PATH.text.starts_with("* rumble-couple path: {{title}}\n"));
     }
 }
