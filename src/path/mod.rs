@@ -1,5 +1,6 @@
 //! Timed paths: stages of the library's arcs chained through lines of M2 or M3.
 
+pub mod deck;
 pub mod generate;
 pub mod write;
 
