@@ -11,3 +11,5 @@ pub const OWN_LIBERTY: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/liberty/rumb
 pub const STAGE_POINTS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/stage/points.toml");
 /// The timed-path cases in the same tree.
 pub const PATH_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/path");
+/// The pending list in the same tree.
+pub const PENDING: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending");

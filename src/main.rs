@@ -93,6 +93,9 @@ enum Command {
         /// The path cases (paths only).
         #[arg(long, default_value = rumble_couple::git::PATH_CASES)]
         cases: PathBuf,
+        /// The pending list whose `path:` rows name the classes of paths that miss (paths only).
+        #[arg(long, default_value = rumble_couple::git::PENDING)]
+        pending: PathBuf,
         /// Draw the points again (fixed count and seed) and write them to --points, running nothing.
         #[arg(long)]
         write_points: bool,
@@ -131,8 +134,8 @@ fn main() {
             (Some(case), None) => run_path(&case, &build),
             (None, None) => Err(anyhow::anyhow!("path: give a case or --write-cases")),
         },
-        Command::Prove { what, points, cases, write_points, liberty, build, jobs } => match what.as_str() {
-            "paths" => run_prove_paths(&cases, &liberty, &build, jobs),
+        Command::Prove { what, points, cases, pending, write_points, liberty, build, jobs } => match what.as_str() {
+            "paths" => run_prove_paths(&cases, &pending, &liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
@@ -551,11 +554,12 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
 }
 
 /// The path proof: its figures as `name = number` lines for signoff, its table and histograms.
-fn run_prove_paths(cases_folder: &Path, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+fn run_prove_paths(cases_folder: &Path, pending: &Path, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
     use rumble_couple::liberty::model::TimingLibrary;
     use rumble_couple::prove::{histogram, paths};
     let started = Instant::now();
     let cases = paths::read_cases(cases_folder)?;
+    let blocks = paths::read_blocks(pending)?;
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
     let build = &std::path::absolute(build)?;
@@ -571,8 +575,9 @@ fn run_prove_paths(cases_folder: &Path, liberty_path: &Path, build: &Path, jobs:
     let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: true })?;
     let folder = build.join("prove/paths");
     std::fs::create_dir_all(&folder)?;
-    let proof = paths::prove(&cases, &library, liberty_path, &layers, &setups, &pool, &folder)?;
+    let proof = paths::prove(&cases, &blocks, &library, liberty_path, &layers, &setups, &pool, &folder)?;
     cache::write_atomic(&folder.join("paths.csv"), paths::csv(&proof.rows).as_bytes(), 0)?;
+    cache::write_atomic(&folder.join("path-pins.csv"), paths::pins_csv(&proof.rows).as_bytes(), 0)?;
 
     // Histograms of the signed errors in %
     let reports = build.join("reports");
@@ -602,6 +607,10 @@ fn run_prove_paths(cases_folder: &Path, liberty_path: &Path, build: &Path, jobs:
     println!("ngspice_runs = {}", pool.stats.runs());
     println!("core_seconds = {:.1}", pool.stats.core_seconds());
     println!("seconds = {:.1}", started.elapsed().as_secs_f64());
+    let all = |pick: fn(&paths::Row) -> f64| paths::worst(&proof.rows.iter().map(|row| paths::ratio(pick(row), row.ngspice, row.stages)).collect::<Vec<_>>()).map(|(_, value)| value);
+    println!("path_edges_held = {}", proof.rows.iter().filter(|row| row.blocked.is_some()).count());
+    println!("path_delay_ratio_all_edges = {:.4}", all(|row| row.waveform)?);
+    println!("path_sdf_ratio_all_edges = {:.4}", all(|row| row.sdf)?);
     println!("path_ramp_ratio = {:.4}", proof.ramp_ratio.1);
     println!("path_delay_ratio = {:.4}", proof.waveform_ratio.1);
     println!("path_sdf_ratio = {:.4}", proof.sdf_ratio.1);

@@ -304,7 +304,7 @@ pub fn check_netlist(verilog: &Path, nets: &NetsFile) -> Result<()> {
         for (cell, instance) in instances {
             let found = text.lines().any(|line| {
                 let words: Vec<&str> = line.split_whitespace().collect();
-                words.len() >= 2 && words[0] == cell && words[1].trim_end_matches('(') == instance
+                words.len() >= 2 && words[0] == cell && words[1].strip_prefix('\\').unwrap_or(words[1]).trim_end_matches('(') == instance
             });
             if !found {
                 bail!("{}: no instance {instance} of {cell} (net {} of the nets file)", verilog.display(), entry.name);

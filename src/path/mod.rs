@@ -88,7 +88,8 @@ impl Case {
             bail!("{}:{}: slew {} ps is not positive", path.display(), key_line(text, "slew"), self.slew);
         }
         if !(FEWEST..=MOST).contains(&self.stages.len()) {
-            bail!("{}: a path holds {FEWEST} to {MOST} stages, this one {}", path.display(), self.stages.len());
+            let line = if self.stages.is_empty() { key_line(text, "name") } else { stage_line(text, self.stages.len() - 1) };
+            bail!("{}:{line}: a path holds {FEWEST} to {MOST} stages, this one {}", path.display(), self.stages.len());
         }
         for (index, stage) in self.stages.iter().enumerate() {
             let place = format!("{}:{} (stage {})", path.display(), stage_line(text, index), index + 1);

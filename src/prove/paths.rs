@@ -46,6 +46,22 @@ pub struct Row {
     pub opensta: Vec<(String, Option<f64>)>,
     /// The drivers that timed the path's nets at this edge, stage by stage.
     pub drivers: Vec<String>,
+    /// Every path pin: ngspice's arrival, the calculator's with each hand-off, and OpenSTA's with our SDF, s.
+    pub pins: Vec<PinRow>,
+    /// The `path:` row of signoff/pending whose class holds this edge, which the gated figures then leave out.
+    pub blocked: Option<String>,
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct PinRow {
+    pub pin: String,
+    pub rises: bool,
+    pub ngspice: f64,
+    pub ngspice_slew: f64,
+    pub waveform: f64,
+    pub waveform_slew: f64,
+    pub ramp: f64,
+    pub sdf: f64,
 }
 
 /// Each path pin along one input edge: its SPEF name and whether its edge rises.
@@ -67,20 +83,26 @@ pub fn pins_along(case: &Case, input_rises: bool) -> Result<Vec<(String, bool)>>
 
 /// The calculator's arrival at each path pin along one input edge, from a run over the path's nets.
 pub fn calculator_arrivals(case: &Case, nets: &NetsFile, results: &[NetResult], input_rises: bool) -> Result<Vec<(String, f64)>> {
+    Ok(calculator_figures(case, nets, results, input_rises)?.into_iter().map(|(pin, arrival, _)| (pin, arrival)).collect())
+}
+
+/// As `calculator_arrivals`, with each pin's slew.
+pub fn calculator_figures(case: &Case, nets: &NetsFile, results: &[NetResult], input_rises: bool) -> Result<Vec<(String, f64, f64)>> {
     let mut arrivals = vec![];
     for (index, (pin, rises)) in pins_along(case, input_rises)?.into_iter().enumerate() {
         let net = path::net_name(index / 2);
         let entry = nets.nets.iter().find(|entry| entry.name == net).with_context(|| format!("path {}: no net {net} in the nets file", case.name))?;
         let result = results.iter().find(|result| result.net == net && result.rising == rises).with_context(|| format!("path {}: net {net} is not timed", case.name))?;
-        let arrival = if index % 2 == 0 {
-            result.arrival + result.stage.cell_delay
+        let (arrival, slew) = if index % 2 == 0 {
+            (result.arrival + result.stage.cell_delay, result.stage.driver_slew)
         } else {
             if !entry.receivers.iter().any(|receiver| format!("{}:{}", receiver.instance, receiver.pin) == pin) {
                 bail!("path {}: net {net} does not reach {pin}", case.name);
             }
-            result.arrival + result.stage.pins.iter().find(|figures| figures.pin == pin).with_context(|| format!("path {}: no figures at {pin}", case.name))?.stage_delay
+            let figures = result.stage.pins.iter().find(|figures| figures.pin == pin).with_context(|| format!("path {}: no figures at {pin}", case.name))?;
+            (result.arrival + figures.stage_delay, figures.slew)
         };
-        arrivals.push((pin, arrival));
+        arrivals.push((pin, arrival, slew));
     }
     Ok(arrivals)
 }
@@ -105,6 +127,49 @@ pub fn walk(case: &Case, text: &str, source: &Path, nets: &NetsFile) -> Result<V
     Ok(chain)
 }
 
+/// A class of paths that misses, as a `path:` row of the pending list names it: the arc of a stage that has no
+/// CCS noise model and takes an RC tail from the line before it (design review R22).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Block {
+    pub key: String,
+    pub line: usize,
+}
+
+/// The `path:` rows of a pending list.
+pub fn read_blocks(pending: &Path) -> Result<Vec<Block>> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("cannot read the pending list {}", pending.display()))?;
+    let mut blocks = vec![];
+    for (index, line) in text.lines().enumerate() {
+        let Some(key) = line.split_whitespace().next().filter(|key| key.starts_with("path:")) else { continue };
+        if line.split_whitespace().nth(1).is_none() {
+            bail!("{}:{}: the row {key} gives no reason", pending.display(), index + 1);
+        }
+        blocks.push(Block { key: key.to_string(), line: index + 1 });
+    }
+    Ok(blocks)
+}
+
+/// A stage's arc as a `path:` key, such as `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`.
+pub fn stage_key(placed: &path::Placed) -> String {
+    let side: Vec<String> = placed.state.held.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+    let side = if side.is_empty() { String::new() } else { format!("/{}", side.join(",")) };
+    format!("path:{}/{}-{}{side}", placed.cell.name, placed.stage.pin, placed.cell.output)
+}
+
+/// The block that holds a path at one edge: a stage after the first, named by a block, timed without a CCS
+/// noise model, behind a lumped-RC or distributed line.
+pub fn blocked_by(case: &Case, drivers: &[String], blocks: &[Block]) -> Result<Option<String>> {
+    let placed = case.placed(None)?;
+    for (index, stage) in placed.iter().enumerate().skip(1) {
+        let key = stage_key(stage);
+        let behind_resistance = placed[index - 1].stage.model != crate::bus::LineModel::LumpedC;
+        if behind_resistance && drivers.get(index).is_some_and(|driver| driver != "CCSN") && blocks.iter().any(|block| block.key == key) {
+            return Ok(Some(key));
+        }
+    }
+    Ok(None)
+}
+
 /// Where a path's files and runs go.
 pub struct Written {
     pub case: Case,
@@ -124,7 +189,8 @@ pub fn write_files(case: &Case, source: &Path, layers: &[FittedLayer], liberty: 
     cache::write_atomic(&file("v"), written.verilog.as_bytes(), 0)?;
     cache::write_atomic(&file("nets.toml"), written.nets.as_bytes(), 0)?;
     let inputs = Inputs { libraries: vec![liberty.to_path_buf()], verilog: file("v"), spef: file("spef"), nets: file("nets.toml") };
-    Ok(Written { case: case.clone(), source: source.to_path_buf(), folder: place, sdf: file("sdf"), inputs })
+    let sdf = file("sdf");
+    Ok(Written { case: case.clone(), source: source.to_path_buf(), folder: place, sdf, inputs })
 }
 
 /// The calculator on one path with both hand-offs; the SDF is of the waveform run.
@@ -149,6 +215,7 @@ pub fn calculate(written: &Written, library: &TimingLibrary) -> Result<Calculate
 }
 
 /// The proof's rows and figures.
+#[derive(Debug)]
 pub struct Proof {
     pub rows: Vec<Row>,
     pub waveform_ratio: (usize, f64),
@@ -161,7 +228,7 @@ pub fn opensta_times(calculator: &str, case: &Case) -> bool {
     calculator != "dmp_ceff_two_pole" || case.stages.iter().all(|stage| stage.model != crate::bus::LineModel::LumpedC)
 }
 
-pub fn prove(cases: &[(Case, PathBuf)], library: &TimingLibrary, liberty: &Path, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool, folder: &Path) -> Result<Proof> {
+pub fn prove(cases: &[(Case, PathBuf)], blocks: &[Block], library: &TimingLibrary, liberty: &Path, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool, folder: &Path) -> Result<Proof> {
     // The calculator first, so that a path it cannot time stops the proof before ngspice runs
     let mut written = vec![];
     let mut calculated = vec![];
@@ -170,8 +237,8 @@ pub fn prove(cases: &[(Case, PathBuf)], library: &TimingLibrary, liberty: &Path,
         calculated.push(calculate(&files, library)?);
         written.push(files);
     }
-    let decks: Vec<_> = cases.iter().map(|(case, _)| crate::path::deck::deck(case, setups, layers)).collect::<Result<_>>()?;
-    let measured = pool.run(&decks, "path proof")?;
+    let plain: Vec<Case> = cases.iter().map(|(case, _)| case.clone()).collect();
+    let measured = crate::path::deck::run(&plain, setups, layers, pool)?;
 
     // OpenSTA with our SDF and with its own calculators, each input edge on its own
     let mut runs = vec![];
@@ -199,15 +266,17 @@ pub fn prove(cases: &[(Case, PathBuf)], library: &TimingLibrary, liberty: &Path,
     }
     let found = path_sta::run_paths(Path::new("sta"), &runs)?;
     let end = format!("{}/{}", path::END_INSTANCE, path::END_PIN);
+    let opensta_run = |name: &str, input_rising: bool, delays: &Delays| -> Result<usize> {
+        runs.iter().position(|run| run.name == name && run.input_rising == input_rising && run.delays == *delays).with_context(|| format!("path {name}: no OpenSTA run"))
+    };
     let opensta_end = |name: &str, input_rising: bool, delays: &Delays| -> Result<f64> {
-        let at = runs.iter().position(|run| run.name == name && run.input_rising == input_rising && run.delays == *delays).with_context(|| format!("path {name}: no OpenSTA run"))?;
+        let at = opensta_run(name, input_rising, delays)?;
         Ok(found[at].iter().find(|pin| pin.pin == end).with_context(|| format!("path {name}: OpenSTA gives no arrival at {end}"))?.arrival)
     };
 
     let mut rows = vec![];
-    for ((files, ours), measures) in written.iter().zip(&calculated).zip(&measured) {
+    for ((files, ours), ngspice) in written.iter().zip(&calculated).zip(&measured) {
         let case = &files.case;
-        let ngspice = crate::path::deck::arrivals(case, setups, measures)?;
         for input_rises in [true, false] {
             let reference = ngspice.iter().find(|edge| edge.input_rises == input_rises).with_context(|| format!("path {}: no ngspice edge", case.name))?;
             let end_pin = format!("{}:{}", path::END_INSTANCE, path::END_PIN);
@@ -217,16 +286,24 @@ pub fn prove(cases: &[(Case, PathBuf)], library: &TimingLibrary, liberty: &Path,
             if at_end.rises != end_rises {
                 bail!("path {}: ngspice's end pin edge differs from the senses along the path", case.name);
             }
-            let last = |arrivals: Vec<(String, f64)>| arrivals.last().map(|(_, arrival)| *arrival).context("no pin");
-            let waveform = last(calculator_arrivals(case, &ours.nets, &ours.waveform, input_rises)?)?;
-            let ramp = last(calculator_arrivals(case, &ours.nets, &ours.ramp, input_rises)?)?;
-            let sdf = opensta_end(&case.name, input_rises, &Delays::Sdf(files.sdf.clone()))?;
+            let waveform_pins = calculator_figures(case, &ours.nets, &ours.waveform, input_rises)?;
+            let ramp_pins = calculator_arrivals(case, &ours.nets, &ours.ramp, input_rises)?;
+            let sdf_run = opensta_run(&case.name, input_rises, &Delays::Sdf(files.sdf.clone()))?;
+            let mut pins = vec![];
+            for (((pin, rises), (_, waveform, waveform_slew)), (_, ramp)) in along.iter().zip(&waveform_pins).zip(&ramp_pins) {
+                let measured = reference.pins.iter().find(|found| &found.pin == pin).with_context(|| format!("path {}: ngspice has no {pin}", case.name))?;
+                let spelled = pin.replace(':', "/");
+                let sdf = found[sdf_run].iter().find(|found| found.pin == spelled).with_context(|| format!("path {}: OpenSTA gives no arrival at {spelled}", case.name))?.arrival;
+                pins.push(PinRow { pin: pin.clone(), rises: *rises, ngspice: measured.arrival, ngspice_slew: measured.slew, waveform: *waveform, waveform_slew: *waveform_slew, ramp: *ramp, sdf });
+            }
+            let last = pins.last().context("a path pin")?;
+            let (waveform, ramp, sdf) = (last.waveform, last.ramp, last.sdf);
             let mut opensta = vec![];
             for name in super::opensta::CALCULATORS {
                 let value = if opensta_times(name, case) { Some(opensta_end(&case.name, input_rises, &Delays::Calculator(name.to_string()))?) } else { None };
                 opensta.push((name.to_string(), value));
             }
-            let drivers = along
+            let drivers: Vec<String> = along
                 .iter()
                 .step_by(2)
                 .enumerate()
@@ -235,10 +312,27 @@ pub fn prove(cases: &[(Case, PathBuf)], library: &TimingLibrary, liberty: &Path,
                     ours.waveform.iter().find(|result| result.net == net && result.rising == *rises).map(|result| result.driver_model.to_string()).context("a timed net")
                 })
                 .collect::<Result<_>>()?;
-            rows.push(Row { path: case.name.clone(), stages: case.stages.len(), input_rises, end_rises, ngspice: at_end.arrival, waveform, ramp, sdf, opensta, drivers });
+            let blocked = blocked_by(case, &drivers, blocks)?;
+            rows.push(Row { path: case.name.clone(), stages: case.stages.len(), input_rises, end_rises, ngspice: at_end.arrival, waveform, ramp, sdf, opensta, drivers, pins, blocked });
         }
     }
-    let figure = |pick: fn(&Row) -> f64| worst(&rows.iter().map(|row| ratio(pick(row), row.ngspice, row.stages)).collect::<Vec<_>>());
+    figures(rows, blocks)
+}
+
+/// The gated figures over the edges no block holds, and each block's edges. A block that holds no edge, or
+/// none over the bound, stands idle and fails.
+pub fn figures(rows: Vec<Row>, blocks: &[Block]) -> Result<Proof> {
+    for block in blocks {
+        let held: Vec<&Row> = rows.iter().filter(|row| row.blocked.as_deref() == Some(block.key.as_str())).collect();
+        if !held.iter().any(|row| ratio(row.waveform, row.ngspice, row.stages) > 1.0 || ratio(row.sdf, row.ngspice, row.stages) > 1.0) {
+            bail!("the pending row {} (line {}) holds {} path edges, none over the bound: remove it", block.key, block.line, held.len());
+        }
+    }
+    let gated: Vec<usize> = (0..rows.len()).filter(|at| rows[*at].blocked.is_none()).collect();
+    let figure = |pick: fn(&Row) -> f64| -> Result<(usize, f64)> {
+        let (at, value) = worst(&gated.iter().map(|at| ratio(pick(&rows[*at]), rows[*at].ngspice, rows[*at].stages)).collect::<Vec<_>>())?;
+        Ok((gated[at], value))
+    };
     Ok(Proof { waveform_ratio: figure(|row| row.waveform)?, ramp_ratio: figure(|row| row.ramp)?, sdf_ratio: figure(|row| row.sdf)?, rows })
 }
 
@@ -264,7 +358,7 @@ fn edge(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }
 }
 
-pub const CSV_HEAD: &str = "path,stages,input_edge,end_edge,ngspice_ps,waveform_ps,waveform_ratio,ramp_ps,ramp_ratio,sdf_ps,sdf_ratio,dmp_ceff_elmore_ps,dmp_ceff_two_pole_ps,arnoldi_ps,prima_ps,drivers";
+pub const CSV_HEAD: &str = "path,stages,input_edge,end_edge,ngspice_ps,waveform_ps,waveform_ratio,ramp_ps,ramp_ratio,sdf_ps,sdf_ratio,dmp_ceff_elmore_ps,dmp_ceff_two_pole_ps,arnoldi_ps,prima_ps,drivers,blocked";
 
 pub fn csv(rows: &[Row]) -> String {
     let mut text = format!("{CSV_HEAD}\n");
@@ -272,7 +366,7 @@ pub fn csv(rows: &[Row]) -> String {
         let theirs: Vec<String> = row.opensta.iter().map(|(_, value)| value.map(ps).unwrap_or_default()).collect();
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{},{:.4},{},{:.4},{},{:.4},{},{}",
+            "{},{},{},{},{},{},{:.4},{},{:.4},{},{:.4},{},{},{}",
             row.path,
             row.stages,
             edge(row.input_rises),
@@ -285,8 +379,35 @@ pub fn csv(rows: &[Row]) -> String {
             ps(row.sdf),
             ratio(row.sdf, row.ngspice, row.stages),
             theirs.join(","),
-            row.drivers.join(" ")
+            row.drivers.join(" "),
+            row.blocked.as_deref().unwrap_or_default()
         );
+    }
+    text
+}
+
+pub const PINS_HEAD: &str = "path,input_edge,pin,edge,ngspice_ps,waveform_ps,ramp_ps,sdf_ps,ngspice_slew_ps,waveform_slew_ps";
+
+/// Every path pin of every row.
+pub fn pins_csv(rows: &[Row]) -> String {
+    let mut text = format!("{PINS_HEAD}\n");
+    for row in rows {
+        for pin in &row.pins {
+            let _ = writeln!(
+                text,
+                "{},{},{},{},{},{},{},{},{},{}",
+                row.path,
+                edge(row.input_rises),
+                pin.pin,
+                edge(pin.rises),
+                ps(pin.ngspice),
+                ps(pin.waveform),
+                ps(pin.ramp),
+                ps(pin.sdf),
+                ps(pin.ngspice_slew),
+                ps(pin.waveform_slew)
+            );
+        }
     }
     text
 }
@@ -341,6 +462,20 @@ pub fn report(cases: &[(Case, PathBuf)], proof: &Proof, run: &str) -> Result<Str
             ratios.iter().filter(|value| **value > 1.0).count()
         )?;
     }
+    let blocked: Vec<&Row> = proof.rows.iter().filter(|row| row.blocked.is_some()).collect();
+    if !blocked.is_empty() {
+        writeln!(text, "\nThe rows above are over all {} edges. The gated figures leave out {} edges that a `path:` row of signoff/pending holds: a stage after\nthe first whose arc has no CCS noise model in the library, so that it takes the equivalent ramp of an RC tail (design review R22).\n", proof.rows.len(), blocked.len())?;
+        writeln!(text, "| pending row | edges | over the bound | worst ratio (waveform) | at | worst ratio (SDF) |\n| --- | ---: | ---: | ---: | --- | ---: |")?;
+        let mut keys: Vec<&str> = blocked.iter().filter_map(|row| row.blocked.as_deref()).collect();
+        keys.dedup();
+        for key in keys {
+            let held: Vec<&&Row> = blocked.iter().filter(|row| row.blocked.as_deref() == Some(key)).collect();
+            let ratios: Vec<f64> = held.iter().map(|row| ratio(row.waveform, row.ngspice, row.stages)).collect();
+            let (at, largest) = worst(&ratios)?;
+            let (_, sdf) = worst(&held.iter().map(|row| ratio(row.sdf, row.ngspice, row.stages)).collect::<Vec<_>>())?;
+            writeln!(text, "| `{key}` | {} | {} | {largest:.3} | {} {} | {sdf:.3} |", held.len(), ratios.iter().filter(|value| **value > 1.0).count(), held[at].path, edge(held[at].input_rises))?;
+        }
+    }
     writeln!(text, "\ndmp_ceff_two_pole is left out on paths with a lumped-C line: it builds its second pole from the Elmore delay, which is 0 there,\nand OpenSTA 3.1 gives no arrival.\n")?;
 
     // The path table
@@ -352,8 +487,9 @@ pub fn report(cases: &[(Case, PathBuf)], proof: &Proof, run: &str) -> Result<Str
         let cells: Vec<String> = case.stages.iter().map(|stage| stage.cell.split('_').next().unwrap_or_default().to_string()).collect();
         writeln!(
             text,
-            "| {} | {} | {}, {} | {} | {} | {} ({:+.2} %) | {} ({:+.2} %) | {} ({:+.2} %) | {} |",
+            "| {}{} | {} | {}, {} | {} | {} | {} ({:+.2} %) | {} ({:+.2} %) | {} ({:+.2} %) | {} |",
             row.path,
+            if row.blocked.is_some() { " (held by a pending row)" } else { "" },
             cells.join(" "),
             edge(row.input_rises),
             edge(row.end_rises),

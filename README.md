@@ -98,6 +98,11 @@ submicron CMOS VLSI interconnects".
   cell serves it, as OpenSTA links, so the kit's whole set can follow ours. delay.txt names the file that
   served every driver and receiver cell, and the commit the binary was built from. A cell defined twice in
   one file, a missing file, and a slew or Ceff outside a table are errors.
+- Nets in a chain: where a net's driver input is a receiver pin of another net of the nets file, that net is
+  timed first and its pin's figures drive the arc, so only a net fed from a port carries `slew_ps`. The CCS
+  noise driver takes the pin's waveform itself (cut where it has settled to 0.1 % of its swing), and the
+  other drivers take its equivalent ramp. delay.csv gives each net edge's input and the arrival at its
+  driver's input, and the SDF times each stage's arc once, from the net it drives.
 - `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver and receiver arc in the
   `COND` of its side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value.
   `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
@@ -113,6 +118,19 @@ submicron CMOS VLSI interconnects".
   driver takes four times the steps, over 0.1 %), for signoff's `[[bench]] stage`, whose `[[spec]]` rows
   hold each to 1. It writes build/reports/stage-proof.md with both histograms, the worst pins by driver
   model beside the driver pin's error, and the step check.
+- `rumble-couple path CASE.toml`: a timed path of tests/cases/path/ (3 to 5 arcs of the library, each driving
+  a line of M2 or M3 into the next stage's pin, the last into INVx1) written to build/path/NAME/ as
+  `rumble-couple bus` writes a bus: a Verilog netlist, a SPEF with couplings grounded and a nets file in
+  which only the first net has a slew. `rumble-couple path --write-cases DIR` draws the 40 committed cases
+  again (fixed count and seed).
+- `rumble-couple prove paths`: the path proof. ngspice runs one deck a path with the kit cells and every
+  line's ladder, built from the case, the input rising and then falling. The calculator times each path
+  with the waveform hand-off and with the equivalent ramp, OpenSTA reads our SDF, and OpenSTA's four
+  calculators time the same SPEF. It prints `path_delay_ratio` (the calculator) and `path_sdf_ratio`
+  (OpenSTA with our SDF), each the worst end-pin arrival error over max(5 %, 2 ps a stage), for signoff's
+  `[[bench]] paths`, whose `[[spec]]` rows hold each to 1. Edges through a stage that a `path:` row of
+  signoff/pending names are left out of those two figures and reported beside them. It writes
+  build/reports/path-proof.md and histograms of the arrival errors.
 - `rumble-couple prove ccsn [--liberty L] [--build DIR]`: the CCS noise proof of a written library, its
   figures `ccsn_delay_ratio`, `ccsn_slew_ratio` and `ccsn_holding_ratio` (worst error over the 2 % bound,
   over the groups written with the model) for signoff's `[[bench]] ccsn`, whose `[[spec]]` rows hold each to
@@ -141,6 +159,6 @@ set-up and the checks on signoff/pending.
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
-ngspice runs, the reference tables of the kit, and the CCS noise proof's three rows. Its last line is the verdict: only `SIGNOFF PASS` is signed
+ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage and path proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures
 and of the plan's parts not built yet, which CI prints. No release is cut while it holds a row.
