@@ -468,17 +468,9 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     }
     let started = Instant::now();
     let points = stage::read_points(points_path)?;
-    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
-    let build = &std::path::absolute(build)?;
-    let wiring = Wiring::from_env()?;
-    let layers = vec![wire::fit_layer(&wiring, "M2")?, wire::fit_layer(&wiring, "M3")?];
-    let kit = Kit::from_env()?;
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
+    let ProofKit { build, kit, layers, prepared, cores, jobs, pool } = ProofKit::new(build, jobs)?;
+    let build = &build;
     let setups = prepared.setups()?;
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let jobs = jobs.unwrap_or(cores);
-    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: true })?;
     let folder = build.join("prove/stage");
     std::fs::create_dir_all(&folder)?;
     let proof = stage::prove(&points, &library, &layers, &setups, &pool, &folder)?;
@@ -561,18 +553,10 @@ fn run_prove_paths(cases_folder: &Path, pending: &Path, liberty_path: &Path, bui
     let cases = paths::read_cases(cases_folder)?;
     let blocks = paths::read_blocks(pending)?;
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
-    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
-    let build = &std::path::absolute(build)?;
     let liberty_path = &std::path::absolute(liberty_path)?;
-    let wiring = Wiring::from_env()?;
-    let layers = vec![wire::fit_layer(&wiring, "M2")?, wire::fit_layer(&wiring, "M3")?];
-    let kit = Kit::from_env()?;
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
+    let ProofKit { build, kit: _, layers, prepared, cores, jobs, pool } = ProofKit::new(build, jobs)?;
+    let build = &build;
     let setups = prepared.setups()?;
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let jobs = jobs.unwrap_or(cores);
-    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: true })?;
     let folder = build.join("prove/paths");
     std::fs::create_dir_all(&folder)?;
     let proof = paths::prove(&cases, &blocks, &library, liberty_path, &layers, &setups, &pool, &folder)?;
@@ -615,4 +599,32 @@ fn run_prove_paths(cases_folder: &Path, pending: &Path, liberty_path: &Path, bui
     println!("path_delay_ratio = {:.4}", proof.waveform_ratio.1);
     println!("path_sdf_ratio = {:.4}", proof.sdf_ratio.1);
     Ok(())
+}
+
+/// What the stage and path proofs run on: the kit, both fitted layers, the six cells made ready at tt, and a
+/// pool of ngspice workers over an absolute build folder.
+struct ProofKit {
+    build: PathBuf,
+    kit: Kit,
+    layers: Vec<wire::FittedLayer>,
+    prepared: characterise::Prepared,
+    cores: usize,
+    jobs: usize,
+    pool: Pool,
+}
+
+impl ProofKit {
+    fn new(build: &Path, jobs: Option<usize>) -> Result<ProofKit> {
+        std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
+        let build = std::path::absolute(build)?;
+        let wiring = Wiring::from_env()?;
+        let layers = vec![wire::fit_layer(&wiring, "M2")?, wire::fit_layer(&wiring, "M3")?];
+        let kit = Kit::from_env()?;
+        let cells: Vec<_> = catalogue::CELLS.iter().collect();
+        let prepared = characterise::prepare(&kit, &build, Corner::Tt, &cells)?;
+        let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+        let jobs = jobs.unwrap_or(cores);
+        let pool = Pool::new(PoolConfig { build: build.clone(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: true })?;
+        Ok(ProofKit { build, kit, layers, prepared, cores, jobs, pool })
+    }
 }
