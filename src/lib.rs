@@ -15,3 +15,4 @@ pub mod spef;
 pub mod spice;
 pub mod verilog;
 pub mod wire;
+pub mod xtalk;

@@ -82,6 +82,27 @@ enum Command {
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
+    /// Quiet, same and opposite coupled delay of each net of a nets file on its coupled network, into
+    /// OUT/coupled.csv and coupled.txt, and with --sdf the SDF of (min:typ:max) delays.
+    Coupled {
+        /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
+        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
+        liberty: Vec<PathBuf>,
+        #[arg(long)]
+        verilog: PathBuf,
+        #[arg(long)]
+        spef: PathBuf,
+        #[arg(long)]
+        nets: PathBuf,
+        /// Victim nets; default: every net of the nets file.
+        #[arg(long, value_delimiter = ',')]
+        victims: Vec<String>,
+        /// Aggressor counts, nearest first; default: 1 to N-1.
+        #[arg(long, value_delimiter = ',')]
+        counts: Vec<usize>,
+        #[arg(long, default_value = "build/coupled")]
+        out: PathBuf,
+    },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
     /// noise model of every timing group of the Liberty.
@@ -139,6 +160,7 @@ fn main() {
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
+        Command::Coupled { liberty, verilog, spef, nets, victims, counts, out } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
@@ -392,6 +414,34 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -
     if let Some((path, sdf_text)) = delay_file {
         cache::write_atomic(path, sdf_text.as_bytes(), 0)?;
     }
+    print!("{text}");
+    Ok(())
+}
+
+fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path) -> Result<()> {
+    use rumble_couple::xtalk::{delay::Bus, table};
+    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
+    let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
+    dcalc::run::check_netlist(&inputs.verilog, &nets)?;
+    let parasitics = rumble_couple::spef::read(&inputs.spef)?;
+    let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    let victims: Vec<usize> = if victims.is_empty() { (0..bus.lines.len()).collect() } else { victims.iter().map(|net| bus.line(net)).collect::<Result<_>>()? };
+    let counts: Vec<usize> = if counts.is_empty() { (1..bus.lines.len()).collect() } else { counts.to_vec() };
+    let started = Instant::now();
+    let rows = table::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
+    let title = format!(
+        "rumble-couple coupled at commit {}: {} victims of {} from {} and {}, {:.2} s of coupled transients on one core",
+        rumble_couple::git::COMMIT,
+        victims.len(),
+        bus.lines.len(),
+        inputs.spef.display(),
+        inputs.nets.display(),
+        started.elapsed().as_secs_f64()
+    );
+    let text = table::text(&bus, &rows, &title);
+    std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
+    cache::write_atomic(&out.join("coupled.csv"), table::csv(&rows).as_bytes(), 0)?;
+    cache::write_atomic(&out.join("coupled.txt"), text.as_bytes(), 0)?;
     print!("{text}");
     Ok(())
 }

@@ -1,0 +1,570 @@
+//! Every line of a coupled network driven at once, by Gear's second order on steps of powers of two.
+
+use anyhow::{Context, Result, bail};
+use nalgebra::{DMatrix, DVector};
+
+use super::network::CoupledNetwork;
+use crate::dcalc::ccsn::{Caps, Model, Waveform};
+use crate::liberty::Curve;
+
+/// The shortest input edge is cut into this many of the smallest steps.
+pub const EDGE_STEPS: f64 = 128.0;
+/// Steps grow while no node moves more than this share of the supply in one, and shrink past twice it.
+pub const STEP_MOVE: f64 = 1.0 / 400.0;
+/// The longest step is the smallest times 2^LONGEST.
+pub const LONGEST: u32 = 16;
+/// Every watched node ends within this share of the supply from its final level.
+pub const SETTLED: f64 = 0.005;
+/// Newton at one step: iterations allowed, the move that ends it, and the largest move one iteration takes.
+pub const NEWTON_VOLTS: f64 = 1e-9;
+pub const NEWTON_MOST: f64 = 0.25;
+
+/// The counts a run keeps to: time steps in all and Newton iterations at one step.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub struct Limits {
+    pub steps: usize,
+    pub newton: usize,
+}
+
+impl Limits {
+    pub const CALCULATOR: Limits = Limits { steps: 200_000, newton: 60 };
+}
+
+/// A holding curve as a source: current into the network at a node voltage, with its slope; the ends go on
+/// along their last pieces.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Holding {
+    volts: Vec<f64>,
+    amps: Vec<f64>,
+}
+
+impl Holding {
+    /// From Liberty's curve of current into the output pin.
+    pub fn of(curve: &Curve, name: &str) -> Result<Holding> {
+        let mut points: Vec<(f64, f64)> = curve.volts.iter().copied().zip(curve.amps.iter().map(|i| -i)).collect();
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        if points.len() < 2 || points.windows(2).any(|pair| !(pair[1].0 > pair[0].0)) || points.iter().any(|(v, i)| !(v.is_finite() && i.is_finite())) {
+            bail!("{name}: a holding curve needs two or more distinct, finite voltages");
+        }
+        Ok(Holding { volts: points.iter().map(|p| p.0).collect(), amps: points.iter().map(|p| p.1).collect() })
+    }
+
+    pub fn at(&self, v: f64) -> (f64, f64) {
+        let k = self.volts.partition_point(|x| *x <= v).clamp(1, self.volts.len() - 1);
+        let slope = (self.amps[k] - self.amps[k - 1]) / (self.volts[k] - self.volts[k - 1]);
+        (self.amps[k - 1] + slope * (v - self.volts[k - 1]), slope)
+    }
+}
+
+/// What drives one line.
+#[derive(Debug, Clone)]
+pub enum Drive<'m, 'l> {
+    /// The arc's CCS noise model with its input waveform; a held line has a flat input at a rail.
+    Ccsn { model: &'m Model<'l>, caps: Caps, input: Waveform },
+    /// The held curves: the start level's, handing over to the final level's along a ramp from `start` over
+    /// `ramp` (s); a held line has the one curve and no ramp.
+    Current { from: Holding, to: Option<(Holding, f64, f64)> },
+    /// A source waveform in volts behind `rd` Ω.
+    Thevenin { source: Waveform, rd: f64 },
+}
+
+impl Drive<'_, '_> {
+    /// Where the drive's own edge starts and ends, s; None for a held line.
+    fn edge(&self) -> Option<(f64, f64)> {
+        match self {
+            Drive::Ccsn { input, .. } | Drive::Thevenin { source: input, .. } => edge_span(input),
+            Drive::Current { to, .. } => to.as_ref().map(|(_, start, ramp)| (*start, start + ramp.max(0.0))),
+        }
+    }
+}
+
+/// The first and last times a waveform moves, or None where it is flat.
+fn edge_span(wave: &Waveform) -> Option<(f64, f64)> {
+    let moves = |k: usize| (wave.volts[k + 1] - wave.volts[k]).abs() > 1e-12;
+    let first = (0..wave.volts.len() - 1).find(|k| moves(*k))?;
+    let last = (0..wave.volts.len() - 1).rev().find(|k| moves(*k))?;
+    Some((wave.times[first], wave.times[last + 1]))
+}
+
+/// A receiver pin whose capacitance steps by `step` (F) once its node passes `level` (V) going `rising`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Switch {
+    pub node: usize,
+    pub level: f64,
+    pub rising: bool,
+    pub step: f64,
+}
+
+/// One line's part in a run: its drive and the level (V) its nodes end at.
+#[derive(Debug, Clone)]
+pub struct LineRun<'m, 'l> {
+    pub drive: Drive<'m, 'l>,
+    pub start: f64,
+    pub end: f64,
+}
+
+/// Node voltages of one run on its time steps.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CoupledRun {
+    pub times: Vec<f64>,
+    /// Per line: its driver node, then each of its receivers' nodes, V.
+    pub watched: Vec<Vec<Vec<f64>>>,
+    pub steps: usize,
+    pub newton: usize,
+    pub factorisations: usize,
+}
+
+/// A nonlinear source at one or two unknowns of a line.
+struct Source {
+    line: usize,
+    /// The unknowns it drives: the internal node first for a two-stage model.
+    nodes: Vec<usize>,
+}
+
+fn stamp(matrix: &mut DMatrix<f64>, a: usize, b: usize, value: f64) {
+    matrix[(a, a)] += value;
+    matrix[(b, b)] += value;
+    matrix[(a, b)] -= value;
+    matrix[(b, a)] -= value;
+}
+
+type Factored = (nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>, DMatrix<f64>, DMatrix<f64>);
+
+/// Runs every line of `network` with `lines` (one a line, in the network's order) from `begin` until every
+/// watched node has settled at its line's end level. `name` and `mode` head every error.
+#[allow(clippy::too_many_arguments)]
+pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str) -> Result<CoupledRun> {
+    if lines.len() != network.lines.len() {
+        bail!("net {name}, {mode}: {} drives for {} lines", lines.len(), network.lines.len());
+    }
+    let n = network.nodes.len();
+
+    // Unknowns: the network's nodes, then the internal node of each two-stage model
+    let mut internal = vec![None; lines.len()];
+    let mut m = n;
+    for (index, line) in lines.iter().enumerate() {
+        if let Drive::Ccsn { model, .. } = &line.drive {
+            if model.last.is_some() {
+                internal[index] = Some(m);
+                m += 1;
+            }
+        }
+    }
+
+    // Conductances, the drivers' own capacitances and the Miller terms of each line's input
+    let mut conductance = DMatrix::<f64>::zeros(m, m);
+    for resistor in &network.resistors {
+        stamp(&mut conductance, resistor.a, resistor.b, 1.0 / resistor.value);
+    }
+    let mut cell = DMatrix::<f64>::zeros(m, m);
+    for (a, b, value) in &network.couplings {
+        stamp(&mut cell, *a, *b, *value);
+    }
+    let mut miller_at: Vec<Option<(usize, f64)>> = vec![None; lines.len()];
+    let mut sources = vec![];
+    let mut initial = DVector::<f64>::zeros(m);
+    for (index, line) in lines.iter().enumerate() {
+        let d = network.lines[index].driver;
+        let first = network.lines[index].first;
+        let last = network.lines.get(index + 1).map_or(n, |next| next.first);
+        for node in first..last {
+            initial[node] = line.start;
+        }
+        match &line.drive {
+            Drive::Ccsn { model, caps, input } => {
+                let v_in = input.volts[0];
+                let input_rises = input.volts[input.volts.len() - 1] > v_in;
+                let output_rises = if edge_span(input).is_some() { model.output_rises(input_rises) } else { line.end > line.start };
+                let internal_rises = model.first.output_rises(input_rises);
+                match (&model.last, internal[index]) {
+                    (Some(stage), Some(k)) => {
+                        let (miller_first, miller_last) = (model.first.miller(internal_rises), stage.miller(output_rises));
+                        cell[(k, k)] += caps.internal + miller_first + caps.feedback;
+                        cell[(k, d)] -= caps.feedback;
+                        cell[(d, k)] -= miller_last;
+                        cell[(d, d)] += miller_last + caps.output;
+                        miller_at[index] = Some((k, miller_first));
+                        let rest = model.first.rest(v_in).with_context(|| format!("net {name}, {mode}: line {}", network.lines[index].net))?;
+                        initial[k] = rest;
+                        sources.push(Source { line: index, nodes: vec![k, d] });
+                    }
+                    _ => {
+                        let miller = model.first.miller(output_rises);
+                        cell[(d, d)] += miller + caps.output;
+                        miller_at[index] = Some((d, miller));
+                        sources.push(Source { line: index, nodes: vec![d] });
+                    }
+                }
+            }
+            Drive::Current { .. } => sources.push(Source { line: index, nodes: vec![d] }),
+            Drive::Thevenin { rd, .. } => {
+                if !(*rd > 0.0 && rd.is_finite()) {
+                    bail!("net {name}, {mode}: line {} has a Thevenin resistance of {rd} Ω", network.lines[index].net);
+                }
+                conductance[(d, d)] += 1.0 / rd;
+            }
+        }
+    }
+    let mut ground: Vec<f64> = network.ground.clone();
+    let capacitance = |ground: &[f64]| {
+        let mut c = cell.clone();
+        for (i, value) in ground.iter().enumerate() {
+            c[(i, i)] += value;
+        }
+        c
+    };
+    let source_nodes: Vec<usize> = sources.iter().flat_map(|source| source.nodes.iter().copied()).collect();
+
+    // Steps: the smallest cuts the shortest edge, and each step is the smallest times a power of two
+    let edges: Vec<(f64, f64)> = lines.iter().filter_map(|line| line.drive.edge()).collect();
+    let shortest = edges.iter().map(|(start, end)| end - start).filter(|length| *length > 0.0).fold(f64::INFINITY, f64::min);
+    let smallest = if shortest.is_finite() { shortest / EDGE_STEPS } else { 1e-15 };
+    let last_edge = edges.iter().map(|(_, end)| *end).fold(begin, f64::max);
+    let in_edge = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end);
+
+    let mut x = initial;
+    let mut before = x.clone();
+    let mut inputs_before: Vec<(f64, f64)> = lines.iter().map(|line| if let Drive::Ccsn { input, .. } = &line.drive { (input.at(begin), input.at(begin)) } else { (0.0, 0.0) }).collect();
+    let mut watch: Vec<Vec<usize>> = vec![];
+    for line in &network.lines {
+        let mut nodes = vec![line.driver];
+        nodes.extend(line.receivers.iter().map(|receiver| receiver.node));
+        watch.push(nodes);
+    }
+    let mut out = CoupledRun {
+        times: vec![begin],
+        watched: watch.iter().map(|nodes| nodes.iter().map(|node| vec![x[*node]]).collect()).collect(),
+        steps: 0,
+        newton: 0,
+        factorisations: 0,
+    };
+    let mut switched = vec![false; switches.len()];
+    let mut c_now = capacitance(&ground);
+    let mut factors: Vec<((u32, u32), Factored)> = vec![];
+    let (mut power, mut power_before) = (0u32, 0u32);
+    let mut time = begin;
+    loop {
+        // The next step: no longer than the smallest within an edge, landing on an edge's start
+        let mut step = smallest * f64::from(1u32 << power);
+        while power > 0 && in_edge(time, step) {
+            power -= 1;
+            step = smallest * f64::from(1u32 << power);
+        }
+        let next = time + step;
+        let (a0, a1, a2) = if out.steps == 0 {
+            (1.0, -1.0, 0.0)
+        } else {
+            let w = f64::from(1u32 << power) / f64::from(1u32 << power_before);
+            ((1.0 + 2.0 * w) / (1.0 + w), -(1.0 + w), w * w / (1.0 + w))
+        };
+        let key = if out.steps == 0 { (power, u32::MAX) } else { (power, power_before) };
+        if !factors.iter().any(|(known, _)| *known == key) {
+            let lu = (&c_now * (a0 / step) + &conductance).lu();
+            let mut z = DMatrix::<f64>::zeros(m, source_nodes.len());
+            for (column, node) in source_nodes.iter().enumerate() {
+                let mut unit = DVector::<f64>::zeros(m);
+                unit[*node] = 1.0;
+                let solved = lu.solve(&unit).with_context(|| format!("net {name}, {mode}: a singular network matrix at {:.3} ps", next * 1e12))?;
+                z.set_column(column, &solved);
+            }
+            let z_sources = DMatrix::from_fn(source_nodes.len(), source_nodes.len(), |i, j| z[(source_nodes[i], j)]);
+            factors.push((key, (lu, z, z_sources)));
+            out.factorisations += 1;
+        }
+        let (lu, z, z_sources) = &factors.iter().find(|(known, _)| *known == key).expect("factored").1;
+
+        // History, Miller terms and the Thevenin sources
+        let mut history = -(&c_now * (&x * a1 + &before * a2)) / step;
+        let mut inputs_now = vec![0.0; lines.len()];
+        for (index, line) in lines.iter().enumerate() {
+            match &line.drive {
+                Drive::Ccsn { input, .. } => {
+                    let v_in = input.at(next);
+                    inputs_now[index] = v_in;
+                    if let Some((node, miller)) = miller_at[index] {
+                        let (one, two) = inputs_before[index];
+                        history[node] += miller * (a0 * v_in + a1 * one + a2 * two) / step;
+                    }
+                }
+                Drive::Thevenin { source, rd } => history[network.lines[index].driver] += source.at(next) / rd,
+                Drive::Current { .. } => {}
+            }
+        }
+        let base = lu.solve(&history).with_context(|| format!("net {name}, {mode}: a singular network matrix at {:.3} ps", next * 1e12))?;
+
+        // Newton on every source node at once: y = base + Z F(y)
+        let count = source_nodes.len();
+        let mut y: Vec<f64> = source_nodes.iter().map(|node| if out.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / (smallest * f64::from(1u32 << power_before)) }).collect();
+        let mut converged = count == 0;
+        for _ in 0..limits.newton {
+            if count == 0 {
+                break;
+            }
+            out.newton += 1;
+            let (f, jacobian) = currents(&sources, lines, &inputs_now, next, &y, name)?;
+            let residual = DVector::from_vec(y.clone()) - DVector::from_fn(count, |i, _| base[source_nodes[i]]) - z_sources * &f;
+            let newton = DMatrix::<f64>::identity(count, count) - z_sources * &jacobian;
+            let Some(mut change) = newton.lu().solve(&residual) else {
+                bail!("net {name}, {mode}: a singular Newton step at {:.3} ps", next * 1e12);
+            };
+            let largest = change.amax();
+            if largest > NEWTON_MOST * vdd {
+                change *= NEWTON_MOST * vdd / largest;
+            }
+            for (value, moved) in y.iter_mut().zip(change.iter()) {
+                *value -= moved;
+            }
+            if largest < NEWTON_VOLTS {
+                converged = true;
+                break;
+            }
+        }
+        if !converged {
+            bail!("net {name}, {mode}: Newton at the drivers did not converge within {} iterations at {:.3} ps", limits.newton, next * 1e12);
+        }
+        let solved = if count == 0 { base } else { base + z * currents(&sources, lines, &inputs_now, next, &y, name)?.0 };
+        if solved.iter().any(|value| !value.is_finite()) {
+            bail!("net {name}, {mode}: a node voltage is no number at {:.3} ps", next * 1e12);
+        }
+        let moved = (0..n).map(|i| (solved[i] - x[i]).abs()).fold(0.0, f64::max);
+        before = std::mem::replace(&mut x, solved);
+        for (index, value) in inputs_now.iter().enumerate() {
+            inputs_before[index] = (*value, inputs_before[index].0);
+        }
+        time = next;
+        out.steps += 1;
+        out.times.push(time);
+        for (line, nodes) in watch.iter().enumerate() {
+            for (row, node) in nodes.iter().enumerate() {
+                out.watched[line][row].push(x[*node]);
+            }
+        }
+
+        // Receivers past their threshold take their second capacitance
+        for (index, switch) in switches.iter().enumerate() {
+            let past = if switch.rising { x[switch.node] >= switch.level } else { x[switch.node] <= switch.level };
+            if !switched[index] && past {
+                switched[index] = true;
+                ground[switch.node] += switch.step;
+                if !(ground[switch.node] >= 0.0) {
+                    bail!("net {name}, {mode}: a receiver's capacitance falls below zero at its threshold");
+                }
+                c_now = capacitance(&ground);
+                factors.clear();
+            }
+        }
+
+        // Done once past every edge with every watched node at its end level
+        let settled = time >= last_edge
+            && watch.iter().zip(lines).all(|(nodes, line)| nodes.iter().all(|node| (x[*node] - line.end).abs() < SETTLED * vdd))
+            && moved < STEP_MOVE * vdd * 0.01;
+        if settled {
+            break;
+        }
+        if out.steps >= limits.steps {
+            let (line, _) = watch.iter().zip(lines).enumerate().map(|(k, (nodes, line))| (k, nodes.iter().map(|node| (x[*node] - line.end).abs()).fold(0.0, f64::max))).fold((0, -1.0), |a, b| if b.1 > a.1 { b } else { a });
+            bail!("net {name}, {mode}: not settled after {} steps, at {:.2} ps, line {} still {:.4} V from its end level", limits.steps, time * 1e12, network.lines[line].net, (x[watch[line][0]] - lines[line].end).abs());
+        }
+
+        // The next step's size from this one's largest move
+        power_before = power;
+        if moved > 2.0 * STEP_MOVE * vdd && power > 0 {
+            power -= 1;
+        } else if moved < STEP_MOVE * vdd && power < LONGEST {
+            power += 1;
+        }
+    }
+    Ok(out)
+}
+
+/// The source currents into their nodes, with their Jacobian over those nodes' voltages.
+fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y: &[f64], name: &str) -> Result<(DVector<f64>, DMatrix<f64>)> {
+    let count = y.len();
+    let mut f = DVector::<f64>::zeros(count);
+    let mut jacobian = DMatrix::<f64>::zeros(count, count);
+    let mut at = 0;
+    for source in sources {
+        let v_in = inputs[source.line];
+        match &lines[source.line].drive {
+            Drive::Ccsn { model, .. } => match &model.last {
+                Some(last) => {
+                    let (i_first, first_slope, _) = model.first.dc.evaluate(v_in, y[at]).with_context(|| format!("net {name}"))?;
+                    let (i_last, last_slope, last_input) = last.dc.evaluate(y[at], y[at + 1]).with_context(|| format!("net {name}"))?;
+                    f[at] = i_first;
+                    f[at + 1] = i_last;
+                    jacobian[(at, at)] = first_slope;
+                    jacobian[(at + 1, at)] = last_input;
+                    jacobian[(at + 1, at + 1)] = last_slope;
+                }
+                None => {
+                    let (i, slope, _) = model.first.dc.evaluate(v_in, y[at]).with_context(|| format!("net {name}"))?;
+                    f[at] = i;
+                    jacobian[(at, at)] = slope;
+                }
+            },
+            Drive::Current { from, to } => {
+                let (i_from, slope_from) = from.at(y[at]);
+                let (i, slope) = match to {
+                    Some((to, start, ramp)) => {
+                        let share = if time <= *start { 0.0 } else if *ramp <= 0.0 || time >= start + ramp { 1.0 } else { (time - start) / ramp };
+                        let (i_to, slope_to) = to.at(y[at]);
+                        ((1.0 - share) * i_from + share * i_to, (1.0 - share) * slope_from + share * slope_to)
+                    }
+                    None => (i_from, slope_from),
+                };
+                f[at] = i;
+                jacobian[(at, at)] = slope;
+            }
+            Drive::Thevenin { .. } => unreachable!("a Thevenin line is linear"),
+        }
+        at += source.nodes.len();
+    }
+    Ok((f, jacobian))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::dcalc::ccsn::{last_crossing, linear};
+    use crate::liberty::Ccsn;
+    use crate::spef::{Cap, Conn, Net, Res, Spef};
+
+    /// Two lines, each a driver pin `dK:Y` with `near` F, `r` Ω to a far node with `far` F, and `cc` F between
+    /// the far nodes.
+    fn pair(near: f64, r: f64, far: f64, cc: f64) -> CoupledNetwork {
+        let net = |k: usize| Net {
+            name: format!("n{k}"),
+            total: 0.0,
+            conns: vec![Conn { port: false, pin: format!("d{k}:Y"), direction: 'O' }, Conn { port: false, pin: format!("r{k}:A"), direction: 'I' }],
+            caps: vec![
+                Cap { node: format!("d{k}:Y"), to: None, value: near },
+                Cap { node: format!("n{k}:1"), to: None, value: far },
+                Cap { node: format!("n{k}:1"), to: Some(format!("n{}:1", 1 - k)), value: cc },
+            ],
+            res: vec![Res { a: format!("d{k}:Y"), b: format!("n{k}:1"), value: r }],
+            merged: vec![(format!("r{k}:A"), format!("n{k}:1"))],
+        };
+        let spef = Spef { design: "pair".into(), nets: vec![net(0), net(1)] };
+        let nets: Vec<_> = (0..2).map(|k| (format!("n{k}"), format!("d{k}:Y"), vec![(format!("r{k}:A"), 0.0)])).collect();
+        CoupledNetwork::build(&spef, &nets).unwrap()
+    }
+
+    fn step(at: f64, from: f64, to: f64) -> Waveform {
+        Waveform::new(vec![0.0, at, at + 0.1e-12], vec![from, from, to]).unwrap()
+    }
+
+    fn far_crossing(run: &CoupledRun, line: usize, level: f64, rising: bool) -> f64 {
+        last_crossing(&run.times, &run.watched[line][1], level, rising).unwrap()
+    }
+
+    // Two equal lumped lines behind R from ideal steps: the even mode is R·C, the odd R·(C + 2Cc)
+    const R: f64 = 1000.0;
+    const C: f64 = 20e-15;
+    const CC: f64 = 10e-15;
+
+    fn thevenin(source: Waveform, start: f64, end: f64) -> LineRun<'static, 'static> {
+        LineRun { drive: Drive::Thevenin { source, rd: R }, start, end }
+    }
+
+    #[test]
+    fn two_equal_lines_give_the_even_odd_and_quiet_delays_of_the_hand_calculation() {
+        let network = pair(0.0, 1e-3, C, CC);
+        let t0 = 10e-12;
+        let rises = |run: &CoupledRun| far_crossing(run, 0, 0.35, true) - (t0 + 0.05e-12);
+        let victim = || thevenin(step(t0, 0.0, 0.7), 0.0, 0.7);
+        let limits = Limits::CALCULATOR;
+
+        let same = run(&network, &[victim(), thevenin(step(t0, 0.0, 0.7), 0.0, 0.7)], &[], 0.7, 0.0, limits, "n0", "same").unwrap();
+        let opposite = run(&network, &[victim(), thevenin(step(t0, 0.7, 0.0), 0.7, 0.0)], &[], 0.7, 0.0, limits, "n0", "opposite").unwrap();
+        let quiet = run(&network, &[victim(), thevenin(step(t0, 0.0, 0.0), 0.0, 0.0)], &[], 0.7, 0.0, limits, "n0", "quiet").unwrap();
+
+        let even = R * C * 2f64.ln();
+        let odd = R * (C + 2.0 * CC) * 2f64.ln();
+        // Quiet: half the even response and half the odd, solved for half the supply
+        let share = |t: f64| 1.0 - 0.5 * (-t / (R * C)).exp() - 0.5 * (-t / (R * (C + 2.0 * CC))).exp();
+        let (mut low, mut high) = (0.0, 1e-9);
+        for _ in 0..200 {
+            let middle = 0.5 * (low + high);
+            if share(middle) < 0.5 { low = middle } else { high = middle }
+        }
+        for (found, hand, what) in [(rises(&same), even, "same"), (rises(&opposite), odd, "opposite"), (rises(&quiet), low, "quiet")] {
+            assert!((found - hand).abs() < 0.01 * hand, "{what}: {} ps against {} ps by hand", found * 1e12, hand * 1e12);
+        }
+        assert!(rises(&same) < rises(&quiet) && rises(&quiet) < rises(&opposite));
+    }
+
+    #[test]
+    fn one_line_with_no_coupling_meets_the_release_one_network_drive() {
+        // A linear CCS noise stage through 5 kΩ into 8 fF beside a held line with no coupling
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let network = pair(2e-15, 5000.0, 8e-15, 0.0);
+        let input = Waveform::ramp(10e-12, 30e-12, 0.0, 0.7).unwrap();
+        let lines = [
+            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input: input.clone() }, start: 0.7, end: 0.0 },
+            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap() }, start: 0.7, end: 0.7 },
+        ];
+        let coupled = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
+        let alone = crate::net::RcNetwork::from_spef_driven_at(
+            &Net {
+                name: "n".into(),
+                total: 0.0,
+                conns: vec![Conn { port: false, pin: "d:Y".into(), direction: 'O' }, Conn { port: false, pin: "r:A".into(), direction: 'I' }],
+                caps: vec![Cap { node: "d:Y".into(), to: None, value: 2e-15 }, Cap { node: "r:A".into(), to: None, value: 8e-15 }],
+                res: vec![Res { a: "d:Y".into(), b: "r:A".into(), value: 5000.0 }],
+                merged: vec![],
+            },
+            "d:Y",
+            &[],
+        )
+        .unwrap();
+        let release_one = crate::dcalc::network::drive(&model, Caps::output(0.0), &input, &alone, &[], 0.7, crate::dcalc::network::Counts::CALCULATOR, "n").unwrap();
+        for level in [0.63, 0.35, 0.07] {
+            let ours = far_crossing(&coupled, 0, level, false);
+            let theirs = last_crossing(&release_one.times, &release_one.watched[1], level, false).unwrap();
+            assert!((ours - theirs).abs() < 0.05e-12, "{level} V: {} ps against {} ps", ours * 1e12, theirs * 1e12);
+        }
+        assert!(coupled.steps < 5000, "{} steps", coupled.steps);
+    }
+
+    #[test]
+    fn a_held_current_line_is_kicked_and_pulled_back_by_its_curve() {
+        // 1 mA/V about 0 V holds the quiet line low; the aggressor rises and the kick decays to under 1 %
+        let holding = Holding::of(&Curve { volts: vec![-0.7, 0.0, 1.4], amps: vec![-0.7e-3, 0.0, 1.4e-3] }, "held").unwrap();
+        let network = pair(0.0, 1e-3, C, CC);
+        let lines = [
+            LineRun { drive: Drive::Current { from: holding, to: None }, start: 0.0, end: 0.0 },
+            thevenin(step(10e-12, 0.0, 0.7), 0.0, 0.7),
+        ];
+        let out = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
+        let peak = out.watched[0][1].iter().copied().fold(0.0, f64::max);
+        assert!(peak > 0.05 && peak < 0.35, "{peak}");
+        assert!(out.watched[0][1].last().unwrap().abs() < SETTLED * 0.7);
+    }
+
+    #[test]
+    fn a_step_limit_one_short_fails_naming_the_net_mode_and_time() {
+        let network = pair(0.0, 1e-3, C, CC);
+        let lines = [thevenin(step(10e-12, 0.0, 0.7), 0.0, 0.7), thevenin(step(10e-12, 0.7, 0.0), 0.7, 0.0)];
+        let done = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "opposite").unwrap();
+        let short = Limits { steps: done.steps - 1, ..Limits::CALCULATOR };
+        let error = run(&network, &lines, &[], 0.7, 0.0, short, "n0", "opposite").unwrap_err().to_string();
+        assert!(error.contains("net n0, opposite") && error.contains("not settled") && error.contains(" ps"), "{error}");
+        assert!(run(&network, &lines, &[], 0.7, 0.0, Limits { steps: done.steps, ..Limits::CALCULATOR }, "n0", "opposite").is_ok());
+        assert!(run(&network, &lines[..1], &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "opposite").is_err());
+    }
+
+    #[test]
+    fn newton_one_iteration_short_fails_naming_the_net() {
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let network = pair(2e-15, 5000.0, 8e-15, 2e-15);
+        let input = Waveform::ramp(10e-12, 30e-12, 0.0, 0.7).unwrap();
+        let lines = [
+            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input: input.clone() }, start: 0.7, end: 0.0 },
+            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input }, start: 0.7, end: 0.0 },
+        ];
+        let error = run(&network, &lines, &[], 0.7, 0.0, Limits { newton: 1, ..Limits::CALCULATOR }, "line4", "same").unwrap_err().to_string();
+        assert!(error.contains("net line4, same") && error.contains("within 1 iterations"), "{error}");
+    }
+}
