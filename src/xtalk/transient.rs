@@ -428,6 +428,7 @@ mod tests {
     use crate::dcalc::ccsn::{last_crossing, linear};
     use crate::liberty::Ccsn;
     use crate::spef::{Cap, Conn, Net, Res, Spef};
+    use crate::xtalk::Mode;
 
     /// Two lines, each a driver pin `dK:Y` with `near` F, `r` Ω to a far node with `far` F, and `cc` F between
     /// the far nodes.
@@ -474,9 +475,18 @@ mod tests {
         let victim = || thevenin(step(t0, 0.0, 0.7), 0.0, 0.7);
         let limits = Limits::CALCULATOR;
 
-        let same = run(&network, &[victim(), thevenin(step(t0, 0.0, 0.7), 0.0, 0.7)], &[], 0.7, 0.0, limits, "n0", "same").unwrap();
-        let opposite = run(&network, &[victim(), thevenin(step(t0, 0.7, 0.0), 0.7, 0.0)], &[], 0.7, 0.0, limits, "n0", "opposite").unwrap();
-        let quiet = run(&network, &[victim(), thevenin(step(t0, 0.0, 0.0), 0.0, 0.0)], &[], 0.7, 0.0, limits, "n0", "quiet").unwrap();
+        // Aggressor edges from the mode table; a held aggressor stays at the victim's start
+        let aggressor = |mode: Mode| {
+            let (from, to) = match mode.aggressor_rises(true) {
+                Some(true) => (0.0, 0.7),
+                Some(false) => (0.7, 0.0),
+                None => (0.0, 0.0),
+            };
+            thevenin(step(t0, from, to), from, to)
+        };
+        let same = run(&network, &[victim(), aggressor(Mode::Same)], &[], 0.7, 0.0, limits, "n0", "same").unwrap();
+        let opposite = run(&network, &[victim(), aggressor(Mode::Opposite)], &[], 0.7, 0.0, limits, "n0", "opposite").unwrap();
+        let quiet = run(&network, &[victim(), aggressor(Mode::Quiet)], &[], 0.7, 0.0, limits, "n0", "quiet").unwrap();
 
         let even = R * C * 2f64.ln();
         let odd = R * (C + 2.0 * CC) * 2f64.ln();
