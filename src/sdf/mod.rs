@@ -10,8 +10,41 @@ use crate::liberty::model::TimingLibrary;
 use crate::spef::Spef;
 use crate::verilog::Netlist;
 
+mod coupled;
+pub mod opensta;
+
+pub use coupled::{CoupledEdge, of_coupled};
+
 /// The run's date is left out, so that the same inputs always give the same file.
 pub const DATE: &str = "not recorded";
+
+/// Three figures of one delay, s.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Triple {
+    pub min: f64,
+    pub typ: f64,
+    pub max: f64,
+}
+
+impl Triple {
+    /// One figure in all three places.
+    pub fn flat(value: f64) -> Triple {
+        Triple { min: value, typ: value, max: value }
+    }
+}
+
+/// The triples of the rising and the falling end of an arc.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Triples {
+    pub rise: Triple,
+    pub fall: Triple,
+}
+
+impl From<Edges> for Triples {
+    fn from(delay: Edges) -> Triples {
+        Triples { rise: Triple::flat(delay.rise), fall: Triple::flat(delay.fall) }
+    }
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct IoPath {
@@ -19,7 +52,7 @@ pub struct IoPath {
     pub to: String,
     /// The side state in SDF spelling, such as "A2 & ~B1 & B2"; None where the library's arc has no condition.
     pub cond: Option<String>,
-    pub delay: Edges,
+    pub delay: Triples,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -34,7 +67,7 @@ pub struct CellDelays {
 pub struct Interconnect {
     pub from: String,
     pub to: String,
-    pub delay: Edges,
+    pub delay: Triples,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -74,12 +107,15 @@ pub fn of_run(inputs: &Inputs, calculated: &Calculated) -> Result<String> {
 
 /// As `of_run`, from the parts of a run.
 pub fn of_parts(inputs: &Inputs, library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, results: &[NetResult]) -> Result<String> {
+    write(&grounded_file(inputs, library, nets, parasitics, results)?)
+}
+
+fn grounded_file(inputs: &Inputs, library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, results: &[NetResult]) -> Result<DelayFile> {
     let netlist = Netlist::read(&inputs.verilog)?;
     let receivers = run::receiver_arcs(library, nets, &netlist, results);
     let receivers = receivers.with_context(|| format!("the SDF of {}", inputs.nets.display()))?;
     let timescale = library.libraries[0].time_unit;
-    let file = from_results(nets, &netlist, parasitics, timescale, results, &receivers)?;
-    write(&file)
+    from_results(nets, &netlist, parasitics, timescale, results, &receivers)
 }
 
 /// The delay file of a calculator run: each driver's arc with its condition, each receiver's own arc into its
@@ -93,7 +129,7 @@ pub fn from_results(
     receivers: &[ReceiverArc],
 ) -> Result<DelayFile> {
     let mut file = DelayFile { design: nets.design.clone(), timescale, interconnects: vec![], cells: vec![] };
-    let ideal = Edges { rise: 0.0, fall: 0.0 };
+    let ideal = Triples::from(Edges { rise: 0.0, fall: 0.0 });
     for entry in &nets.nets {
         let edge = |rising: bool| {
             results
@@ -106,7 +142,7 @@ pub fn from_results(
 
         // Driver arc and input port
         let cond = (!driver.sdf_cond.is_empty() && !rise.stand_in).then(|| driver.sdf_cond.clone());
-        let delay = Edges { rise: rise.stage.cell_delay, fall: fall.stage.cell_delay };
+        let delay = Triples::from(Edges { rise: rise.stage.cell_delay, fall: fall.stage.cell_delay });
         file.add_path(&driver.cell, &driver.instance, IoPath { from: driver.from.clone(), to: driver.to.clone(), cond, delay })?;
         let input = netlist.instance(&driver.instance)?.net(&driver.from).with_context(|| format!("{} {} is open", driver.instance, driver.from))?;
         if netlist.inputs.iter().any(|port| port == input) {
@@ -121,7 +157,7 @@ pub fn from_results(
                 let pin = result.stage.pins.iter().find(|pin| pin.pin == name).with_context(|| format!("net {}: no figures at {name}", entry.name))?;
                 Ok::<f64, anyhow::Error>(pin.stage_delay - result.stage.cell_delay)
             };
-            let delay = Edges { rise: stage_delay(rise)?, fall: stage_delay(fall)? };
+            let delay = Triples::from(Edges { rise: stage_delay(rise)?, fall: stage_delay(fall)? });
             file.interconnects.push(Interconnect { from: pin_path(&driver.instance, &driver.to), to: pin_path(&receiver.instance, &receiver.pin), delay });
 
             if run::drives_a_net(nets, &receiver.instance) {
@@ -131,7 +167,7 @@ pub fn from_results(
                 .iter()
                 .find(|arc| arc.instance == receiver.instance && arc.from == receiver.pin)
                 .with_context(|| format!("the receiver {name} of net {} is not timed", entry.name))?;
-            file.add_path(&arc.cell, &arc.instance, IoPath { from: arc.from.clone(), to: arc.to.clone(), cond: arc.sdf_cond.clone(), delay: arc.delay })?;
+            file.add_path(&arc.cell, &arc.instance, IoPath { from: arc.from.clone(), to: arc.to.clone(), cond: arc.sdf_cond.clone(), delay: arc.delay.into() })?;
             let output = netlist.instance(&arc.instance)?.net(&arc.to).with_context(|| format!("{} {} is open", arc.instance, arc.to))?;
             if netlist.outputs.iter().any(|port| port == output) {
                 port_without_parasitics(parasitics, output)?;
@@ -178,19 +214,23 @@ pub fn timescale_text(seconds: f64) -> Result<String> {
     bail!("the time unit {seconds:e} s is not 1, 10 or 100 of us, ns, ps or fs, so SDF cannot state it")
 }
 
-fn triple(file: &DelayFile, seconds: f64, what: &str) -> Result<String> {
-    let value = seconds / file.timescale;
-    if !value.is_finite() {
-        bail!("{what}: the delay is {seconds:e} s");
+fn triple(file: &DelayFile, delay: &Triple, what: &str) -> Result<String> {
+    let mut values = [0.0; 3];
+    for (value, seconds) in values.iter_mut().zip([delay.min, delay.typ, delay.max]) {
+        *value = seconds / file.timescale;
+        if !value.is_finite() {
+            bail!("{what}: the delay is {seconds:e} s");
+        }
     }
-    Ok(format!("({value:.4}:{value:.4}:{value:.4})"))
+    let [min, typ, max] = values;
+    Ok(format!("({min:.4}:{typ:.4}:{max:.4})"))
 }
 
-fn edges(file: &DelayFile, delay: &Edges, what: &str) -> Result<String> {
-    Ok(format!("{} {}", triple(file, delay.rise, what)?, triple(file, delay.fall, what)?))
+fn edges(file: &DelayFile, delay: &Triples, what: &str) -> Result<String> {
+    Ok(format!("{} {}", triple(file, &delay.rise, what)?, triple(file, &delay.fall, what)?))
 }
 
-/// The SDF text. Each triple holds the same grounded value three times, min:typ:max.
+/// The SDF text. A grounded figure is written three times as min:typ:max.
 pub fn write(file: &DelayFile) -> Result<String> {
     let mut text = String::new();
     writeln!(text, "(DELAYFILE")?;

@@ -106,7 +106,9 @@ submicron CMOS VLSI interconnects".
 - `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver and receiver arc in the
   `COND` of its side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value.
   `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
-  SDF values. On bus8 every arc that can switch is annotated.
+  SDF values. On bus8 every arc that can switch is annotated. `sdf::of_coupled` writes the same file with
+  coupled `(min:typ:max)` triples on the driver and lines of the nets it is given, and
+  `sta/coupled_sdf.tcl` checks that OpenSTA's min and max paths through them add up.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).

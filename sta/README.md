@@ -127,6 +127,34 @@ the one the netlist's ties select. On a multi-input cell the other groups, and t
 pins, stay unannotated (43 of 60 cell arcs on mixed8). The test checks that each of them is false
 under the ties.
 
+## Min and max through coupled triples
+
+`sdf::of_coupled` writes the same file with the coupled figures of the nets it is given. For a net at one
+edge of its line, the driver's `IOPATH` and the `INTERCONNECT` to each receiver pin then read
+`(min:typ:max)`, where typ is the quiet delay, max the largest delay with the neighbours switching the other
+way and min the smallest with them switching the same way. A figure that is not given keeps the grounded
+value in all three places, so with no coupled figures the file is the grounded one byte for byte. A net or
+pin that is not in the nets file, a net or pin given twice at one edge, a figure that is not finite, and min
+over typ or typ over max by more than 1 fs are errors that name the net, edge and pin.
+
+`sta/coupled_sdf.tcl` reads the bus and such an SDF as `sta/read_sdf.tcl` does. After
+`report_annotated_delay` it reports four paths to the output port in `SDF_OUTPUT`, rising and falling, each
+with `report_checks -path_delay min` and `-path_delay max`:
+
+    SDF_LIBERTY=liberty/rumble_couple_tt.lib SDF_VERILOG=build/bus/bus3_rc/bus3_rc.v SDF_TOP=bus3_rc \
+        SDF_SPEF=build/bus/bus3_rc/bus3_rc.spef SDF_FILE=build/bus3_rc.sdf SDF_PORT_LOAD=0.18 \
+        SDF_OUTPUT=out0_0 sta -no_init -exit sta/coupled_sdf.tcl
+
+Under its default analysis type (on_chip_variation) OpenSTA times its min paths with the first figure of
+each triple and its max paths with the third. `sdf::opensta::min_max_paths` runs the script and checks the
+log with `check_log`. Each arrival must equal the sum of the SDF's min or max figures along its path (the
+driver's `IOPATH`, the line's `INTERCONNECT`, the receiver's own `IOPATH` and the port wires) to within
+0.0001 of the report's time unit, the last digit both files print. A warning or error line, a missing
+section, an unparsed line of a path, a path of the wrong type or edge, and an arc on a path that OpenSTA
+left unannotated all fail. tests/sdf_coupled.rs gives line0 of bus3_rc a spread of its own at each edge
+and checks the four arrivals at out0_0 against sums worked out by hand, so min and max taken the wrong way
+round fail.
+
 ## Timing a path
 
 `sta/path.tcl` times one path of tests/cases/path/ as the path writers leave it (netlist, SPEF and our SDF,
