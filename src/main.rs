@@ -102,6 +102,10 @@ enum Command {
         counts: Vec<usize>,
         #[arg(long, default_value = "build/coupled")]
         out: PathBuf,
+        /// Also writes the SDF of (min:typ:max) delays to this file: typ quiet, max the largest opposite, min
+        /// the smallest same-direction delay.
+        #[arg(long)]
+        sdf: Option<PathBuf>,
     },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
@@ -160,7 +164,7 @@ fn main() {
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
-        Command::Coupled { liberty, verilog, spef, nets, victims, counts, out } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out),
+        Command::Coupled { liberty, verilog, spef, nets, victims, counts, out, sdf } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out, sdf.as_deref()),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
@@ -418,7 +422,7 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -
     Ok(())
 }
 
-fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path) -> Result<()> {
+fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, sdf_path: Option<&Path>) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, table};
     let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
     let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
@@ -443,6 +447,12 @@ fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize]
     cache::write_atomic(&out.join("coupled.csv"), table::csv(&rows).as_bytes(), 0)?;
     cache::write_atomic(&out.join("coupled.txt"), text.as_bytes(), 0)?;
     print!("{text}");
+    if let Some(path) = sdf_path {
+        let grounded: Vec<_> = bus.lines.iter().flat_map(|line| line.grounded.iter().cloned()).collect();
+        let edges = table::sdf_edges(&rows).with_context(|| format!("the SDF {}", path.display()))?;
+        let text = sdf::of_coupled(inputs, &library, &nets, &parasitics, &grounded, &edges)?;
+        cache::write_atomic(path, text.as_bytes(), 0)?;
+    }
     Ok(())
 }
 

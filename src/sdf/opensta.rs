@@ -96,7 +96,7 @@ pub fn min_max_paths(program: &Path, inputs: &Inputs, library: &TimingLibrary, s
 
 /// Each of the four paths to `output` (rise and fall, min and max) in a log of sta/coupled_sdf.tcl, its arrival
 /// against the sum of the SDF's min or max figures along it. `time_unit` is the report's, s. A warning or error
-/// line, a missing section, an unparsed line, an arc on a path that OpenSTA left unannotated, and a sum that
+/// line, a missing section, an unparsed line, a wire on a path that OpenSTA left unannotated, and a sum that
 /// misses the arrival by more than the last printed digit all fail.
 pub fn check_log(sdf_text: &str, log: &str, output: &str, time_unit: f64) -> Result<Vec<PathArrival>> {
     let figures = figures(sdf_text)?;
@@ -121,9 +121,6 @@ pub fn check_log(sdf_text: &str, log: &str, output: &str, time_unit: f64) -> Res
             let (mut cells, mut lines_crossed) = (0, 0);
             for pair in path.points.windows(2) {
                 let (from, to) = (&pair[0], &pair[1]);
-                if let Some((kind, _, _)) = unannotated.iter().find(|(_, arc_from, arc_to)| *arc_from == from.pin && *arc_to == to.pin) {
-                    bail!("{title}: line {}: OpenSTA left the {kind} arc {} -> {} unannotated", to.line, from.pin, to.pin);
-                }
                 let split = |pin: &str| pin.rsplit_once('/').map(|(instance, pin)| (instance.to_string(), pin.to_string()));
                 let entry = match (split(&from.pin), split(&to.pin)) {
                     (Some((instance, from_pin)), Some((other, to_pin))) if instance == other => {
@@ -134,7 +131,12 @@ pub fn check_log(sdf_text: &str, log: &str, output: &str, time_unit: f64) -> Res
                         cells += 1;
                         *entry
                     }
+                    // A cell's other conditions under the same pins may stay unannotated, dead under the ties, so
+                    // only wires are looked up; a cell arc's figure is held by the sum
                     (from_instance, to_instance) => {
+                        if let Some((kind, _, _)) = unannotated.iter().find(|(_, arc_from, arc_to)| *arc_from == from.pin && *arc_to == to.pin) {
+                            bail!("{title}: line {}: OpenSTA left the {kind} arc {} -> {} unannotated", to.line, from.pin, to.pin);
+                        }
                         let found: Vec<&Entry> = figures.wires.iter().filter(|wire| wire.from == from.pin && wire.to == to.pin).collect();
                         let [entry] = found.as_slice() else {
                             bail!("{title}: line {}: the SDF holds {} INTERCONNECTs from {} to {}", to.line, found.len(), from.pin, to.pin)
