@@ -7,7 +7,7 @@ use super::network::CoupledNetwork;
 use crate::dcalc::ccsn::{Caps, Model, Waveform};
 use crate::liberty::Curve;
 
-/// The shortest input edge is cut into this many of the smallest steps.
+/// Each input edge is cut into at least this many steps; the shortest into this many of the smallest.
 pub const EDGE_STEPS: f64 = 128.0;
 /// Steps grow while no node moves more than this share of the supply in one, and shrink past twice it.
 pub const STEP_MOVE: f64 = 1.0 / 400.0;
@@ -220,7 +220,8 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     let shortest = edges.iter().map(|(start, end)| end - start).filter(|length| *length > 0.0).fold(f64::INFINITY, f64::min);
     let smallest = if shortest.is_finite() { shortest / EDGE_STEPS } else { 1e-15 };
     let last_edge = edges.iter().map(|(_, end)| *end).fold(begin, f64::max);
-    let in_edge = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end);
+    // A step that overlaps an edge is no longer than that edge's share
+    let too_long = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end && step > (end - start) / EDGE_STEPS);
 
     let mut x = initial;
     let mut before = x.clone();
@@ -244,9 +245,9 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     let (mut power, mut power_before) = (0u32, 0u32);
     let mut time = begin;
     loop {
-        // The next step: no longer than the smallest within an edge, landing on an edge's start
+        // The next step: within an edge no longer than its share
         let mut step = smallest * f64::from(1u32 << power);
-        while power > 0 && in_edge(time, step) {
+        while power > 0 && too_long(time, step) {
             power -= 1;
             step = smallest * f64::from(1u32 << power);
         }

@@ -1,0 +1,369 @@
+//! The coupled-delay proof: the calculator's quiet, same and opposite extremes against ngspice's own τ search.
+
+use std::fmt::Write as _;
+use std::path::{Path, PathBuf};
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+
+use super::bound::ratio;
+use super::coupled_deck::{self, CopyTimes, CoupledDeck, LineDrive};
+use crate::bus::{self, Case, NetsFile};
+use crate::characterise::CellSetup;
+use crate::liberty::model::TimingLibrary;
+use crate::spice::Pool;
+use crate::wire::FittedLayer;
+use crate::xtalk::delay::{self, Bus, Row};
+use crate::xtalk::search::{self, Extreme, Plan};
+use crate::xtalk::{Mode, nearest};
+
+/// ngspice's own search: a grid of 7 copies in one deck, then rounds of 4 copies around the extreme.
+pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 3, per_round: 4, widenings: 2, flat: 1e-15 };
+/// Decks the proof may run.
+pub const DECK_LIMIT: usize = 200;
+
+/// One case of tests/cases/coupled/cases.toml: a bus of tests/cases/bus/, its victim line and the counts.
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ProofCase {
+    pub bus: String,
+    pub victim: usize,
+    pub counts: Vec<usize>,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+struct CasesFile {
+    #[serde(rename = "case")]
+    cases: Vec<ProofCase>,
+}
+
+/// The proof's cases with their buses, read from `file` and the bus folder beside it.
+pub fn read_cases(file: &Path, buses: &Path) -> Result<Vec<(ProofCase, Case, PathBuf)>> {
+    let text = std::fs::read_to_string(file).with_context(|| format!("cannot read the coupled-delay cases {}", file.display()))?;
+    let parsed: CasesFile = bus::from_toml(&text, file)?;
+    if parsed.cases.is_empty() {
+        bail!("{}: no case", file.display());
+    }
+    let mut cases = vec![];
+    for proof in parsed.cases {
+        let path = buses.join(format!("{}.toml", proof.bus));
+        let case = Case::read(&path).with_context(|| format!("{}: case {}", file.display(), proof.bus))?;
+        let lines = case.lines.len();
+        if proof.victim >= lines || proof.counts.is_empty() || proof.counts.iter().any(|count| *count == 0 || *count >= lines) {
+            bail!("{}: case {}: victim {} and counts {:?} on a bus of {lines} lines", file.display(), proof.bus, proof.victim, proof.counts);
+        }
+        cases.push((proof, case, path));
+    }
+    Ok(cases)
+}
+
+/// ngspice's figure of one row: its extreme over τ, or the late glitch across the threshold.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Found {
+    Delay { tau: Option<f64>, delay: f64 },
+    Glitch { tau: f64, crossing: f64 },
+}
+
+/// One row of the proof: the calculator's and ngspice's figures of one victim, edge, mode and count.
+#[derive(Debug, Clone)]
+pub struct Compared {
+    pub bus: String,
+    pub net: String,
+    pub rising: bool,
+    pub mode: Mode,
+    pub count: usize,
+    pub calculator: Row,
+    pub ngspice: Found,
+    /// ngspice's grounded delay of the victim, s.
+    pub ngspice_grounded: f64,
+    pub decks: usize,
+    /// Delay and Δd each over max(5 %, 2 ps) and max(5 % of ngspice's Δd, 2 ps); None where both see the glitch.
+    pub delay_ratio: Option<f64>,
+    pub delta_ratio: Option<f64>,
+}
+
+/// The latest receiver pin of a copy.
+fn latest(times: &CopyTimes) -> f64 {
+    times.latest
+}
+
+/// The aggressor lines of a mode, with the edge of the case's line transitions: the victim's own edge for
+/// same, the other for opposite.
+fn others(case: &Case, victim: usize, rises: bool, switching: &[usize], mode: Mode) -> Vec<LineDrive> {
+    (0..case.lines.len())
+        .map(|line| match mode {
+            Mode::Same if switching.contains(&line) => LineDrive::Switch { line_rises: rises },
+            Mode::Opposite if switching.contains(&line) => LineDrive::Switch { line_rises: !rises },
+            _ => LineDrive::Held { line_high: !rises },
+        })
+        .collect()
+}
+
+/// Everything one case needs: the bus as written, the calculator's reading of it, and the case's couplings.
+pub struct Prepared<'a> {
+    pub proof: &'a ProofCase,
+    pub case: &'a Case,
+    pub bus: Bus<'a>,
+    /// Each line's coupling to the victim from the case's own capacitances, F.
+    pub couplings: Vec<f64>,
+}
+
+/// Writes the case's bus as `rumble-couple bus` does and reads it for the calculator.
+pub fn written(case: &Case, source: &Path, layers: &[FittedLayer]) -> Result<(NetsFile, crate::spef::Spef, Vec<Vec<f64>>)> {
+    let layer = layers.iter().find(|layer| layer.name == case.layer).with_context(|| format!("bus {}: no fitted layer {}", case.name, case.layer))?;
+    let per_um = layer.bus(case.lines.len(), case.width, case.spacing)?;
+    let written = bus::write(case, source, &per_um, layer.resistance_per_um(case.width)?)?;
+    let nets = NetsFile::parse(&written.nets, source)?;
+    let caps = bus::line_caps(case, &per_um)?;
+    let lines = case.lines.len();
+    let mut couplings = vec![vec![0.0; lines]; lines];
+    for (a, b, value) in &caps.couplings {
+        couplings[*a][*b] += value;
+        couplings[*b][*a] += value;
+    }
+    Ok((nets, written.spef, couplings))
+}
+
+/// The calculator's rows of one case: quiet, then same and opposite at each count, both edges.
+pub fn calculator_rows(bus: &Bus, proof: &ProofCase) -> Result<Vec<Row>> {
+    let mut rows = vec![];
+    for rises in [true, false] {
+        rows.push(delay::row(bus, proof.victim, rises, Mode::Quiet, 0)?);
+        for count in &proof.counts {
+            for mode in [Mode::Same, Mode::Opposite] {
+                rows.push(delay::row(bus, proof.victim, rises, mode, *count)?);
+            }
+        }
+    }
+    Ok(rows)
+}
+
+/// ngspice's figure of one row and the decks it took. The τ range is the calculator's grounded window, where
+/// ngspice's own search widens it where its extreme lies at an end.
+#[allow(clippy::too_many_arguments)]
+fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool, decks: &std::sync::atomic::AtomicUsize) -> Result<Found> {
+    let (case, victim) = (prepared.case, prepared.proof.victim);
+    let run = |others: Vec<LineDrive>, taus: Vec<f64>, grounded: bool| -> Result<Vec<CopyTimes>> {
+        let deck = CoupledDeck { case, victim, victim_rises: rises, others, taus, grounded };
+        decks.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let mut found = coupled_deck::run(&[deck], setups, layers, pool)?;
+        found.pop().context("one deck's copies")
+    };
+    if mode == Mode::Quiet {
+        let copies = run(others(case, victim, rises, &[], Mode::Quiet), vec![0.0], false)?;
+        return Ok(Found::Delay { tau: None, delay: latest(&copies[0]) });
+    }
+    let aggressors = nearest(victim, &prepared.couplings, count)?;
+    let edge = if mode == Mode::Same { rises } else { !rises };
+    let drives = others(case, victim, rises, &aggressors, mode);
+
+    // The window: before the aggressors' own crossings to past the victim's, on the grounded figures
+    let (_, victim_delay, victim_slew) = prepared.bus.lines[victim].latest(rises);
+    let before = aggressors.iter().map(|line| {
+        let (_, delay, slew) = prepared.bus.lines[*line].latest(edge);
+        delay + delay::REACH * slew
+    });
+    let range = (-before.fold(0.0, f64::max), victim_delay + delay::REACH * victim_slew);
+
+    // Opposite aggressors on the settled victim first
+    if mode == Mode::Opposite {
+        let tau = delay::settled_tau(&prepared.bus, victim, rises);
+        let copies = run(drives.clone(), vec![tau], false)?;
+        if latest(&copies[0]) > tau {
+            return Ok(Found::Glitch { tau, crossing: latest(&copies[0]) });
+        }
+    }
+    let extreme = if mode == Mode::Opposite { Extreme::Largest } else { Extreme::Smallest };
+    let what = format!("ngspice: bus {} line {victim} {} {} with {count} aggressors", case.name, if rises { "rise" } else { "fall" }, mode.name());
+    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> { Ok(run(drives.clone(), taus.to_vec(), false)?.iter().map(latest).collect()) };
+    let searched = search::extreme(&mut evaluate, range, NGSPICE_SEARCH, extreme, &what)?;
+    Ok(Found::Delay { tau: Some(searched.tau), delay: searched.value })
+}
+
+/// The proof of every case: the calculator's rows, and ngspice's, each search on a thread of its own so that
+/// the pool's workers stay busy.
+pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool) -> Result<Vec<Compared>> {
+    let mut read = vec![];
+    for (proof, case, source) in cases {
+        read.push(written(case, source, layers)?);
+    }
+    let mut prepared = vec![];
+    for ((proof, case, _), (nets, spef, couplings)) in cases.iter().zip(&read) {
+        let bus = Bus::new(library, nets, spef).with_context(|| format!("bus {}", case.name))?;
+        prepared.push(Prepared { proof, case, bus, couplings: couplings[proof.victim].clone() });
+    }
+    let calculated: Vec<Vec<Row>> = prepared.iter().map(|one| calculator_rows(&one.bus, one.proof).with_context(|| format!("bus {}", one.case.name))).collect::<Result<_>>()?;
+
+    // Every row's ngspice search and the grounded run of each victim and edge
+    let mut jobs = vec![];
+    for (index, one) in prepared.iter().enumerate() {
+        for rises in [true, false] {
+            jobs.push((index, rises, None, 0));
+            jobs.push((index, rises, Some(Mode::Quiet), 0));
+            for count in &one.proof.counts {
+                jobs.push((index, rises, Some(Mode::Same), *count));
+                jobs.push((index, rises, Some(Mode::Opposite), *count));
+            }
+        }
+    }
+    let counted: Vec<std::sync::atomic::AtomicUsize> = jobs.iter().map(|_| std::sync::atomic::AtomicUsize::new(0)).collect();
+    let results: Vec<Result<Found>> = std::thread::scope(|scope| {
+        let handles: Vec<_> = jobs
+            .iter()
+            .zip(&counted)
+            .map(|((index, rises, mode, count), decks)| {
+                let one = &prepared[*index];
+                scope.spawn(move || match mode {
+                    Some(mode) => ngspice_row(one, *rises, *mode, *count, setups, layers, pool, decks),
+                    None => {
+                        let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: *rises, others: others(one.case, one.proof.victim, *rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
+                        decks.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+                        let copies = coupled_deck::run(&[deck], setups, layers, pool)?;
+                        Ok(Found::Delay { tau: None, delay: copies.first().and_then(|copies| copies.first()).context("the grounded copy")?.latest })
+                    }
+                })
+            })
+            .collect();
+        handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a search thread panicked")))).collect()
+    });
+
+    let mut found = vec![];
+    for (job, result) in jobs.iter().zip(results) {
+        let (index, rises, mode, count) = job;
+        let one = &prepared[*index];
+        let result = result.with_context(|| format!("bus {} line {} {} {}", one.case.name, one.proof.victim, if *rises { "rise" } else { "fall" }, mode.map_or("grounded", Mode::name)))?;
+        found.push(((*index, *rises, *mode, *count), result));
+    }
+    let total: usize = counted.iter().map(|count| count.load(std::sync::atomic::Ordering::SeqCst)).sum();
+    if total > DECK_LIMIT {
+        bail!("the coupled-delay proof ran {total} decks, over its {DECK_LIMIT}");
+    }
+
+    let mut compared = vec![];
+    for (index, one) in prepared.iter().enumerate() {
+        for row in &calculated[index] {
+            let count = row.aggressors.len();
+            let key = |mode: Option<Mode>, count: usize| found.iter().zip(&counted).find(|((job, _), _)| *job == (index, row.rising, mode, count)).map(|((_, result), decks)| (result.clone(), decks.load(std::sync::atomic::Ordering::SeqCst)));
+            let (grounded, _) = key(None, 0).context("the grounded run")?;
+            let Found::Delay { delay: ngspice_grounded, .. } = grounded else { bail!("the grounded run gave a glitch") };
+            let (ngspice, decks) = key(Some(row.mode), count).context("ngspice's row")?;
+            let (delay_ratio, delta_ratio) = match (&ngspice, row.delay()) {
+                (Found::Delay { delay, .. }, Some(ours)) => (Some(ratio(ours, *delay)), Some(ratio(ours - row.grounded, delay - ngspice_grounded))),
+                (Found::Glitch { .. }, None) => (None, None),
+                (Found::Delay { delay, .. }, None) => bail!("bus {} {} {} {} {count}: ngspice's delay is {:.2} ps, and the calculator sees a glitch past the threshold", one.case.name, row.net, edge(row.rising), row.mode.name(), delay * 1e12),
+                (Found::Glitch { crossing, .. }, Some(ours)) => bail!("bus {} {} {} {} {count}: ngspice's glitch crosses the threshold at {:.1} ps, and the calculator gives a delay of {:.2} ps", one.case.name, row.net, edge(row.rising), row.mode.name(), crossing * 1e12, ours * 1e12),
+            };
+            compared.push(Compared { bus: one.case.name.clone(), net: row.net.clone(), rising: row.rising, mode: row.mode, count, calculator: row.clone(), ngspice, ngspice_grounded, decks, delay_ratio, delta_ratio });
+        }
+    }
+    Ok(compared)
+}
+
+fn edge(rising: bool) -> &'static str {
+    if rising { "rise" } else { "fall" }
+}
+
+/// The worst of some ratios and where; none to judge fails.
+pub fn worst(rows: &[Compared], pick: fn(&Compared) -> Option<f64>) -> Result<(usize, f64)> {
+    let mut found: Option<(usize, f64)> = None;
+    for (index, row) in rows.iter().enumerate() {
+        if let Some(value) = pick(row) {
+            if !value.is_finite() {
+                bail!("row {index}: a ratio that is no number");
+            }
+            if found.is_none_or(|(_, best)| value > best) {
+                found = Some((index, value));
+            }
+        }
+    }
+    found.context("no row has a figure to judge")
+}
+
+fn ps(value: f64) -> String {
+    format!("{:.2}", value * 1e12)
+}
+
+pub fn csv(rows: &[Compared]) -> String {
+    let mut text = String::from("bus,net,edge,mode,count,ngspice_tau_ps,ngspice_ps,calculator_tau_ps,calculator_ps,ngspice_grounded_ps,calculator_grounded_ps,ngspice_delta_ps,calculator_delta_ps,delay_ratio,delta_ratio,decks\n");
+    for row in rows {
+        let (tau, delay) = match &row.ngspice {
+            Found::Delay { tau, delay } => (tau.map(ps).unwrap_or_default(), ps(*delay)),
+            Found::Glitch { tau, .. } => (ps(*tau), "glitch".into()),
+        };
+        let ngspice_delta = match &row.ngspice {
+            Found::Delay { delay, .. } => ps(delay - row.ngspice_grounded),
+            Found::Glitch { .. } => String::new(),
+        };
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{tau},{delay},{},{},{},{},{ngspice_delta},{},{},{},{}",
+            row.bus,
+            row.net,
+            edge(row.rising),
+            row.mode.name(),
+            row.count,
+            row.calculator.tau.map(ps).unwrap_or_default(),
+            row.calculator.delay().map(ps).unwrap_or_else(|| "glitch".into()),
+            ps(row.ngspice_grounded),
+            ps(row.calculator.grounded),
+            row.calculator.delta().map(ps).unwrap_or_default(),
+            row.delay_ratio.map(|value| format!("{value:.3}")).unwrap_or_default(),
+            row.delta_ratio.map(|value| format!("{value:.3}")).unwrap_or_default(),
+            row.decks
+        );
+    }
+    text
+}
+
+/// The report: the design, then the figures, then the table.
+pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
+    let (at_delay, delay) = worst(rows, |row| row.delay_ratio)?;
+    let (at_delta, delta) = worst(rows, |row| row.delta_ratio)?;
+    let name = |row: &Compared| format!("{} {} {} {} {}", row.bus, row.net, edge(row.rising), row.mode.name(), row.count);
+    let mut text = String::from("# Coupled-delay proof\n\n");
+    let _ = writeln!(text, "Written by `rumble-couple prove coupled-delay` (src/prove/coupled.rs): {run}.\n");
+    text.push_str(
+        "Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The\n\
+         calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with\n\
+         every line driven by its CCS noise model (or its fallback) on the whole coupled network. ngspice runs the kit cells on\n\
+         every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges\n\
+         from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the\n\
+         calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then three\n\
+         rounds of 4 copies around its extreme. Both start from the window that the release-1 grounded figures give and\n\
+         widen it where the extreme lies at an end. Each extreme is compared with the other's own, never at one τ.\n\n\
+         The largest opposite delay, the smallest same-direction delay and the quiet delay are held to max(5 %, 2 ps) of\n\
+         ngspice's. Δd is each delay less its own grounded delay (ngspice's grounded run of the victim, the calculator's\n\
+         release-1 figure), held to max(5 % of ngspice's Δd, 2 ps). Where opposite aggressors that switch on the settled\n\
+         victim take it back across its threshold, neither gives a delay, and the row is a noise failure that both must see.\n\n",
+    );
+    let _ = writeln!(text, "| figure | value | where |\n| --- | ---: | --- |");
+    let _ = writeln!(text, "| coupled_delay_ratio | {delay:.4} | {} |", name(&rows[at_delay]));
+    let _ = writeln!(text, "| delta_delay_ratio | {delta:.4} | {} |", name(&rows[at_delta]));
+    let glitches = rows.iter().filter(|row| row.delay_ratio.is_none()).count();
+    let _ = writeln!(text, "\n{} rows, {glitches} of them a glitch past the threshold in both. {budget}\n", rows.len());
+    let _ = writeln!(text, "| bus | net | edge | mode | count | ngspice τ ps | ngspice ps | ours τ ps | ours ps | ratio | ngspice Δd ps | our Δd ps | Δd ratio | decks |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |");
+    for row in rows {
+        let (tau, delay, delta) = match &row.ngspice {
+            Found::Delay { tau, delay } => (tau.map(ps).unwrap_or_else(|| "-".into()), ps(*delay), ps(delay - row.ngspice_grounded)),
+            Found::Glitch { tau, .. } => (ps(*tau), "glitch".into(), "-".into()),
+        };
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {tau} | {delay} | {} | {} | {} | {delta} | {} | {} | {} |",
+            row.bus,
+            row.net,
+            edge(row.rising),
+            row.mode.name(),
+            row.count,
+            row.calculator.tau.map(ps).unwrap_or_else(|| "-".into()),
+            row.calculator.delay().map(ps).unwrap_or_else(|| "glitch".into()),
+            row.delay_ratio.map(|value| format!("{value:.3}")).unwrap_or_else(|| "-".into()),
+            row.calculator.delta().map(ps).unwrap_or_else(|| "-".into()),
+            row.delta_ratio.map(|value| format!("{value:.3}")).unwrap_or_else(|| "-".into()),
+            row.decks
+        );
+    }
+    Ok(text)
+}
