@@ -252,11 +252,13 @@ pub fn section_weights(model: LineModel, sections: usize) -> Vec<f64> {
     }
 }
 
-fn driver_pin(line: usize, cell: &CellSpec) -> String {
+/// A line's driver pin as the SPEF and nets file name it, such as drv0:Y.
+pub fn driver_pin(line: usize, cell: &CellSpec) -> String {
     format!("drv{line}:{}", cell.output)
 }
 
-fn receiver_instance(line: usize, index: usize) -> String {
+/// A receiver's instance, such as rcv0_1; its pin is `rcv0_1:A`.
+pub fn receiver_instance(line: usize, index: usize) -> String {
     format!("rcv{line}_{index}")
 }
 

@@ -90,7 +90,7 @@ pub fn measure_name(half: &str, what: &str, pin: &str) -> String {
 }
 
 /// A kit cell's nodes in its netlist's port order, its side inputs tied to the rails.
-fn ports(setup: &CellSetup, pin: &str, input: &str, output: &str, held: &[(String, bool)]) -> Result<Vec<String>> {
+pub(crate) fn ports(setup: &CellSetup, pin: &str, input: &str, output: &str, held: &[(String, bool)]) -> Result<Vec<String>> {
     setup
         .netlist
         .ports

@@ -29,6 +29,7 @@ pub const MILLER: Template = Template { name: "decks/miller.sp", text: include_s
 pub const CCSN_EDGE: Template = Template { name: "decks/ccsn_edge.sp", text: include_str!("../../decks/ccsn_edge.sp") };
 pub const STAGE: Template = Template { name: "decks/stage.sp", text: include_str!("../../decks/stage.sp") };
 pub const PATH: Template = Template { name: "decks/path.sp", text: include_str!("../../decks/path.sp") };
+pub const COUPLED: Template = Template { name: "decks/coupled.sp", text: include_str!("../../decks/coupled.sp") };
 
 /// One deck to run: its text and the `.meas` names that must come back with a number.
 #[derive(Debug, Clone, PartialEq)]
@@ -101,5 +102,6 @@ mod tests {
             assert!(template.text.starts_with("* "), "{} needs its title line", template.name);
         }
         assert!(PATH.text.starts_with("* rumble-couple path: {{title}}\n"));
+        assert!(COUPLED.text.starts_with("* rumble-couple coupled: {{title}}\n"));
     }
 }

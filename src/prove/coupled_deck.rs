@@ -1,0 +1,364 @@
+//! The ngspice deck of a coupled bus, built from its case: copies of the whole bus, one aggressor offset a copy.
+
+use std::collections::BTreeMap;
+use std::fmt::Write as _;
+
+use anyhow::{Context, Result, bail};
+
+use crate::bus::{self, Case};
+use crate::characterise::{self, CellSetup, stimulus};
+use crate::kit::catalogue;
+use crate::liberty::Sense;
+use crate::liberty::function::SideState;
+use crate::path::deck::ports;
+use crate::prove::stage::Ladder;
+use crate::spice::{self, Deck, Measures, Pool};
+use crate::wire::FittedLayer;
+
+/// One line's part in a run: switching with its line's edge, or held at a level.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum LineDrive {
+    Switch { line_rises: bool },
+    Held { line_high: bool },
+}
+
+/// One deck: `taus.len()` copies of the whole bus, copy k with every switching aggressor's input crossing its
+/// threshold `taus[k]` after the victim's.
+#[derive(Debug, Clone)]
+pub struct CoupledDeck<'a> {
+    pub case: &'a Case,
+    pub victim: usize,
+    /// The victim line's edge, not its input's.
+    pub victim_rises: bool,
+    /// One entry a line; the victim's is not read.
+    pub others: Vec<LineDrive>,
+    /// Aggressor offsets, s.
+    pub taus: Vec<f64>,
+    /// Every coupling put to ground on both of its lines. Such a deck is one copy with every other line held.
+    pub grounded: bool,
+}
+
+/// One copy's delays from the victim's input crossing, s.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CopyTimes {
+    pub tau: f64,
+    pub driver: f64,
+    /// By pin as the SPEF names it, such as rcv4_0:B.
+    pub receivers: Vec<(String, f64)>,
+    /// The latest receiver pin.
+    pub latest: f64,
+}
+
+/// Holding resistance assumed for every driver when the window is sized, as in the path deck.
+pub const DRIVER_OHMS: f64 = 10e3;
+pub const RECEIVER_FARADS: f64 = 2e-15;
+
+/// The window runs this long after the last input ramp ends: a floor plus a multiple of the slowest line's
+/// Elmore delay, with every coupling counted twice as for a neighbour switching the other way. Five such delays
+/// give a coupling-heavy line the margin that the path deck's ten give a grounded one. bus8's XOR2xp5 victim
+/// between two opposite aggressors settled within 2 % of its rail 1.5 of them after its input, and a window of
+/// ten took 850 s in ngspice for 7 copies.
+pub const SETTLE_FLOOR: f64 = 200e-12;
+pub const SETTLE_ELMORES: f64 = 5.0;
+
+/// The finals are read here before the stop, so that the last time point is not the one read.
+const AFTER_WINDOW: f64 = 1e-12;
+
+impl CoupledDeck<'_> {
+    fn drive(&self, line: usize) -> LineDrive {
+        if line == self.victim { LineDrive::Switch { line_rises: self.victim_rises } } else { self.others[line] }
+    }
+
+    fn check(&self) -> Result<()> {
+        let lines = self.case.lines.len();
+        if self.victim >= lines {
+            bail!("bus {}: victim line {} is past the bus of {lines} lines", self.case.name, self.victim);
+        }
+        if self.others.len() != lines {
+            bail!("bus {}: {} line drives for {lines} lines", self.case.name, self.others.len());
+        }
+        if self.taus.is_empty() {
+            bail!("bus {}: no tau, so no copy to run", self.case.name);
+        }
+        if let Some(tau) = self.taus.iter().find(|tau| !tau.is_finite()) {
+            bail!("bus {}: tau {tau} s", self.case.name);
+        }
+        if self.grounded {
+            if self.taus.len() != 1 {
+                bail!("bus {}: a grounded deck is one copy, not {}", self.case.name, self.taus.len());
+            }
+            if let Some(line) = (0..lines).find(|line| *line != self.victim && matches!(self.others[*line], LineDrive::Switch { .. })) {
+                bail!("bus {}: line {line} switches in a grounded deck", self.case.name);
+            }
+        }
+        Ok(())
+    }
+
+    /// The deck's name, which its messages and the cache show.
+    pub fn name(&self) -> String {
+        let lines: Vec<String> = (0..self.case.lines.len())
+            .filter(|line| *line != self.victim)
+            .map(|line| match self.others.get(line) {
+                Some(LineDrive::Switch { line_rises }) => format!("line{line} {}", edge(*line_rises)),
+                Some(LineDrive::Held { line_high }) => format!("line{line} {}", if *line_high { "high" } else { "low" }),
+                None => format!("line{line} ?"),
+            })
+            .collect();
+        let taus: Vec<String> = self.taus.iter().map(|tau| format!("{}", (tau * 1e15).round() / 1e3)).collect();
+        let grounded = if self.grounded { ", couplings grounded" } else { "" };
+        format!("bus {} victim line{} {}; {}; tau {} ps{grounded}", self.case.name, self.victim, edge(self.victim_rises), lines.join(", "), taus.join(" "))
+    }
+}
+
+fn edge(rises: bool) -> &'static str {
+    if rises { "rise" } else { "fall" }
+}
+
+fn whole_ps(time: f64) -> f64 {
+    (time * 1e12 - 1e-6).ceil() / 1e12
+}
+
+fn setup<'s, 'h>(run: &CoupledDeck, setups: &'s [CellSetup<'h>], name: &str) -> Result<&'s CellSetup<'h>> {
+    setups.iter().find(|setup| setup.spec.name == name).with_context(|| format!("{}: no setup for {name}", run.name()))
+}
+
+/// A line's input edge from its line edge through its driver arc's sense.
+fn input_rises(state: &SideState, line_rises: bool) -> bool {
+    match state.sense {
+        Sense::Positive => line_rises,
+        Sense::Negative => !line_rises,
+    }
+}
+
+/// The victim's pins as the SPEF names them: the driver pin, then each receiver pin.
+pub fn victim_pins(case: &Case, victim: usize) -> Result<Vec<String>> {
+    let line = case.lines.get(victim).with_context(|| format!("bus {}: no line {victim}", case.name))?;
+    let mut pins = vec![bus::driver_pin(victim, catalogue::find(&line.driver.cell)?)];
+    for (index, receiver) in line.receivers.iter().enumerate() {
+        pins.push(format!("{}:{}", bus::receiver_instance(victim, index), receiver.pin));
+    }
+    Ok(pins)
+}
+
+/// The `.meas` name of a pin's last crossing in a copy, such as c2_rcv4_0_b; `in` is the victim's input.
+pub fn measure_name(copy: usize, pin: &str) -> String {
+    format!("c{copy}_{}", pin.replace(':', "_").to_ascii_lowercase())
+}
+
+/// The `.meas` name of a pin's voltage at the end of the window.
+pub fn final_name(copy: usize, pin: &str) -> String {
+    measure_name(copy, pin) + "_end"
+}
+
+/// The node of section node k of a line's ladder, as `Ladder::spice_prefixed` names it. A lumped-C line is one
+/// node, the driver pin.
+fn section_node(prefix: &str, model: bus::LineModel, k: usize) -> String {
+    if k == 0 || model == bus::LineModel::LumpedC { format!("{prefix}_y") } else { format!("{prefix}_{k}") }
+}
+
+fn prefix(copy: usize, line: usize) -> String {
+    format!("c{copy}_l{line}")
+}
+
+/// The deck of every copy, with its title, window and measures.
+pub fn deck(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Deck> {
+    run.check()?;
+    let case = run.case;
+    let name = run.name();
+    let place = || name.clone();
+    let layer = layers.iter().find(|layer| layer.name == case.layer).with_context(|| format!("{name}: layer {} is not fitted", case.layer))?;
+    let per_um = layer.bus(case.lines.len(), case.width, case.spacing).with_context(place)?;
+    let caps = bus::line_caps(case, &per_um).with_context(place)?;
+    let resistance = layer.resistance_per_um(case.width).with_context(place)? * case.length;
+    let weights = bus::section_weights(case.model, case.sections);
+
+    // Each line's cells, side states and input ramp
+    struct Part<'s, 'h> {
+        driver: &'s CellSetup<'h>,
+        state: SideState,
+        /// The input ramp and whether it rises; none for a held line.
+        ramp: Option<(stimulus::Ramp, bool)>,
+        /// A held line's input level.
+        input_high: bool,
+        receivers: Vec<(&'s CellSetup<'h>, SideState)>,
+    }
+    let mut parts = vec![];
+    for (index, line) in case.lines.iter().enumerate() {
+        let driver = setup(run, setups, &line.driver.cell)?;
+        let state = bus::side_state(driver.spec, &line.driver.pin, line.driver.when.as_deref()).with_context(|| format!("{name}: line {index}"))?;
+        let (ramp, input_high) = match run.drive(index) {
+            LineDrive::Switch { line_rises } => {
+                let rises = input_rises(&state, line_rises);
+                (Some((stimulus::ramp(driver.header, line.slew * 1e-12, rises)?, rises)), false)
+            }
+            LineDrive::Held { line_high } => (None, input_rises(&state, line_high)),
+        };
+        let mut receivers = vec![];
+        for receiver in &line.receivers {
+            let cell = setup(run, setups, &receiver.cell)?;
+            receivers.push((cell, bus::side_state(cell.spec, &receiver.pin, receiver.when.as_deref()).with_context(|| format!("{name}: line {index} receiver"))?));
+        }
+        parts.push(Part { driver, state, ramp, input_high, receivers });
+    }
+    let victim = &parts[run.victim];
+    let vdd = victim.driver.vdd;
+    let (victim_ramp, victim_input_rises) = victim.ramp.context("the victim switches")?;
+
+    // The victim's crossing, late enough for the earliest aggressor to start after T_START
+    let aggressors: Vec<usize> = (0..parts.len()).filter(|line| *line != run.victim && parts[*line].ramp.is_some()).collect();
+    let lead = |ramp: &stimulus::Ramp| ramp.t_mid - ramp.t_start;
+    let tail = |ramp: &stimulus::Ramp| ramp.t_end - ramp.t_mid;
+    let mut t0 = lead(&victim_ramp);
+    let mut last = tail(&victim_ramp);
+    let mut fastest = victim_ramp.length();
+    for &line in &aggressors {
+        let (ramp, _) = parts[line].ramp.expect("an aggressor switches");
+        for tau in &run.taus {
+            t0 = t0.max(lead(&ramp) - tau);
+            last = last.max(tau + tail(&ramp));
+        }
+        fastest = fastest.min(ramp.length());
+    }
+    let t0 = whole_ps(stimulus::T_START + t0);
+
+    // Window from the slowest line with its couplings doubled
+    let coupled: Vec<f64> = (0..case.lines.len()).map(|line| caps.couplings.iter().filter(|(i, j, _)| *i == line || *j == line).map(|(_, _, value)| value).sum()).collect();
+    let mut elmore: f64 = 0.0;
+    for (index, line) in case.lines.iter().enumerate() {
+        let load = caps.ground[index] + 2.0 * coupled[index] + line.receivers.len() as f64 * RECEIVER_FARADS;
+        elmore = elmore.max((DRIVER_OHMS + resistance) * load);
+    }
+    let stop = whole_ps(t0 + last + SETTLE_FLOOR + SETTLE_ELMORES * elmore);
+    let step = (fastest * stimulus::STEP_SHARE).min(1e-12);
+    let time = stimulus::spice;
+
+    // Copies
+    let mut copies = String::new();
+    let mut includes: Vec<String> = vec![];
+    let mut include = |setup: &CellSetup| {
+        let line = format!(".include \"{}\"", setup.netlist_file.display());
+        if !includes.contains(&line) {
+            includes.push(line);
+        }
+    };
+    let mut victim_nodes: Vec<Vec<String>> = vec![];
+    for (copy, tau) in run.taus.iter().enumerate() {
+        writeln!(copies, "* copy {copy}: tau {} ps", (tau * 1e15).round() / 1e3)?;
+        for (index, (line, part)) in case.lines.iter().zip(&parts).enumerate() {
+            let prefix = prefix(copy, index);
+            let context = || format!("{name}: copy {copy} line {index}");
+
+            // Input
+            let input = match part.ramp {
+                Some((ramp, rises)) => {
+                    let node = format!("c{copy}_in{index}");
+                    let cross = t0 + if index == run.victim { 0.0 } else { *tau };
+                    let shift = cross - ramp.t_mid;
+                    let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+                    writeln!(copies, "v{node} {node} 0 pwl(0 {from} {} {from} {} {to})", time(ramp.t_start + shift), time(ramp.t_end + shift))?;
+                    node
+                }
+                None => if part.input_high { "vdd" } else { "vss" }.to_string(),
+            };
+
+            // Driver and ladder
+            let ground = if run.grounded { caps.ground[index] + coupled[index] } else { caps.ground[index] };
+            let ladder = Ladder { model: case.model, sections: case.sections, resistance, capacitance: ground, places: line.receivers.iter().map(|receiver| receiver.at).collect() };
+            let (text, receiver_nodes) = ladder.spice_prefixed(&prefix).with_context(context)?;
+            let pins = ports(part.driver, &line.driver.pin, &input, &format!("{prefix}_y"), &part.state.held).with_context(context)?;
+            writeln!(copies, "xc{copy}_drv{index} {} {}", pins.join(" "), part.driver.spec.name)?;
+            include(part.driver);
+            copies.push_str(&text);
+
+            // Receivers
+            for (k, ((receiver, (cell, state)), node)) in line.receivers.iter().zip(&part.receivers).zip(&receiver_nodes).enumerate() {
+                let instance = format!("c{copy}_{}", bus::receiver_instance(index, k));
+                let pins = ports(cell, &receiver.pin, node, &format!("{instance}_y"), &state.held).with_context(context)?;
+                writeln!(copies, "x{instance} {} {}", pins.join(" "), cell.spec.name)?;
+                include(cell);
+            }
+            if index == run.victim {
+                victim_nodes.push(receiver_nodes);
+            }
+        }
+
+        // Couplings on the shared section nodes
+        if !run.grounded {
+            for &(i, j, value) in &caps.couplings {
+                for (k, weight) in weights.iter().enumerate().filter(|(_, weight)| **weight > 0.0) {
+                    let (a, b) = (section_node(&prefix(copy, i), case.model, k), section_node(&prefix(copy, j), case.model, k));
+                    writeln!(copies, "cc{copy}_{i}_{j}_{k} {a} {b} {:e}", value * weight)?;
+                }
+            }
+        }
+    }
+
+    // Measures: the victim's input, then its driver pin and each receiver pin
+    let line_rises = run.victim_rises;
+    let pins = victim_pins(case, run.victim)?;
+    let header = victim.driver.header;
+    let input_threshold = header.pct(&format!("input_threshold_pct_{}", edge(victim_input_rises)))? * vdd;
+    let mut thresholds = vec![header.pct(&format!("output_threshold_pct_{}", edge(line_rises)))? * vdd];
+    for (cell, _) in &victim.receivers {
+        thresholds.push(cell.header.pct(&format!("input_threshold_pct_{}", edge(line_rises)))? * vdd);
+    }
+    let mut measures = String::new();
+    for (copy, receivers) in victim_nodes.iter().enumerate() {
+        writeln!(measures, ".meas tran {} when v(c{copy}_in{})={input_threshold} {}=LAST", measure_name(copy, "in"), run.victim, edge(victim_input_rises))?;
+        let nodes = std::iter::once(format!("{}_y", prefix(copy, run.victim))).chain(receivers.iter().cloned());
+        for ((pin, threshold), node) in pins.iter().zip(&thresholds).zip(nodes) {
+            writeln!(measures, ".meas tran {} when v({node})={threshold} {}=LAST", measure_name(copy, pin), edge(line_rises))?;
+            writeln!(measures, ".meas tran {} find v({node}) at={}", final_name(copy, pin), time(stop))?;
+        }
+    }
+
+    let first = victim.driver;
+    let values = BTreeMap::from([
+        ("title", name.clone()),
+        ("models", first.models.display().to_string()),
+        ("includes", includes.join("\n")),
+        ("temp", format!("{}", first.temp)),
+        ("options", characterise::OPTIONS.to_string()),
+        ("vdd", format!("{vdd}")),
+        ("copies", copies.trim_end().to_string()),
+        ("step", format!("{step:e}")),
+        ("stop", time(stop + AFTER_WINDOW)),
+        ("measures", measures.trim_end().to_string()),
+    ]);
+    spice::COUPLED.render(name, &values)
+}
+
+/// Each copy's delays from the deck's measures. A missing crossing, or a victim pin not settled at its rail by
+/// the end of the window, is an error naming the deck, the copy and the pin.
+pub fn times(run: &CoupledDeck, setups: &[CellSetup], measures: &Measures) -> Result<Vec<CopyTimes>> {
+    run.check()?;
+    let name = run.name();
+    let driver = setup(run, setups, &run.case.lines[run.victim].driver.cell)?;
+    let rail = if run.victim_rises { driver.vdd } else { 0.0 };
+    let pins = victim_pins(run.case, run.victim)?;
+    let mut found = vec![];
+    for (copy, tau) in run.taus.iter().enumerate() {
+        let place = |pin: &str| format!("{name}: copy {copy} (tau {} ps), pin {pin}", (tau * 1e15).round() / 1e3);
+        let start = measures.get(&measure_name(copy, "in")).with_context(|| place("input"))?;
+        let mut delays = vec![];
+        for pin in &pins {
+            let crossing = measures.get(&measure_name(copy, pin)).with_context(|| place(pin))?;
+            let end = measures.get(&final_name(copy, pin)).with_context(|| place(pin))?;
+            if (end - rail).abs() > characterise::SETTLED * driver.vdd {
+                bail!("{}: {end} V at the end of the window, not settled at {rail} V", place(pin));
+            }
+            delays.push((pin.clone(), crossing - start));
+        }
+        let receivers = delays.split_off(1);
+        let latest = receivers.iter().map(|(_, delay)| *delay).fold(f64::NEG_INFINITY, f64::max);
+        found.push(CopyTimes { tau: *tau, driver: delays[0].1, receivers, latest });
+    }
+    Ok(found)
+}
+
+/// Every deck in one batch of the pool, and each copy's delays. A deck that fails fails the batch.
+pub fn run(decks: &[CoupledDeck], setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<Vec<Vec<CopyTimes>>> {
+    let texts = decks.iter().map(|run| deck(run, setups, layers)).collect::<Result<Vec<_>>>()?;
+    let measured = pool.run(&texts, "coupled decks")?;
+    decks.iter().zip(&measured).map(|(run, measures)| times(run, setups, measures)).collect()
+}
