@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O16 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O18 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -52,9 +52,15 @@ R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) o
                                        gate (reports/stage-proof.md, the .ci/run of 9a3dd9f).
 R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`, `plan:xtalk-coupled-transient`
                                        shown against ngspice at one point.
-R14 timed paths not proved   high      Partly built. The equivalent ramp is handed on beside   `sdf_writer.rs::the_sdf_holds_the_calculator_figures_and_is_the_same_each_run`,
-                                       the 10–90 % slew. The path proof waits for the first    `plan:prove-paths`
-                                       stage of R22.
+R14 timed paths not proved   high      Built. Each fed net takes the receiver pin's waveform   `path_proof.rs::a_path_arrives_as_its_stages_add_and_opensta_with_its_sdf_agrees_at_every_pin`,
+                                       into its CCS noise driver, and the SDF and the drivers  `path_proof.rs::the_worst_of_two_unequal_path_errors_is_picked_in_both_orders`,
+                                       without a model take its equivalent ramp. Over the 40   `path_deck.rs::a_failed_run_is_an_error_of_the_path`,
+                                       paths (80 edges) the gated worst is 0.72 of the bound   `[[spec]] path_delay_ratio`, `path_sdf_ratio`, reports/path-proof.md,
+                                       for the calculator and for OpenSTA with our SDF, and    `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`,
+                                       0.77 with the equivalent ramp handed on. OpenSTA's      `plan:equivalent-ramp-by-delay`
+                                       dmp_ceff_elmore reaches 4.42 and arnoldi 7.43 (the
+                                       .ci/run of 811a18c on a clean clone). The ramp is not
+                                       yet chosen to match the receiver's delay.
 R15 one-second budget        medium    Partly built. Release 1 on bus8 is 294 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
                                        than ngspice with the kit's cells and about 270 times   `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
@@ -95,10 +101,12 @@ R21 XOR2 one stage or two    medium    Built. The stage chain is found per timin
                                        one with it high. Both two-stage groups miss the
                                        model's proof (O13).
 R22 first stage by slew      high      Built. A first stage has its own dc_current and Miller  `dcalc/ccsn.rs::a_fit_finds_the_output_capacitance_that_made_its_vectors`,
-                                       caps and is integrated onto an internal-node            reports/ccsn-proof.md, `plan:prove-paths`
-                                       capacitance fitted to its vectors at all 19 grid
+                                       caps and is integrated onto an internal-node            reports/ccsn-proof.md, reports/path-proof.md,
+                                       capacitance fitted to its vectors at all 19 grid        `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`
                                        slews; the proof runs under an RC tail as well as a
-                                       ramp. On paths not yet.
+                                       ramp. On paths, BUFx8 and XOR2xp5 behind resistive
+                                       lines are timed within the path bound; one class of
+                                       path is held (O17).
 R23 mode model not gated     high      Not yet (release 2). The functions run on the coupled   `plan:prove-mode-model`, `plan:xtalk-mode-model`,
                                        transient, and the mode model must not lie below its    `plan:xtalk-worst-case-functions`,
                                        glitch at any glitch-proof point.                       `plan:fault-swapped-driver-resistances`
@@ -212,4 +220,13 @@ O16 calculator in its tree   medium    Built. Run from a folder outside its chec
                                        `_054_` (INVx1 into HAxp5) times at 12.80 ps rising
                                        and 11.70 ps falling at a 20 ps input from an empty
                                        folder (tests/gcd_outside.rs at 5804579).
+O17 a slow tail, no model    high      Not yet. path15 ends 7.6 % late (1.51 of its bound):    `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`, reports/path-proof.md
+                                       its AOI22xp5 B1 stage has no CCS noise model (O13) and
+                                       takes the equivalent ramp of a 133.5 µm lumped-RC M2
+                                       tail with a 476 ps slew, and is itself 26 % slow. The
+                                       class stands out of the gated figures on its `path:`
+                                       row (the .ci/run of 811a18c on a clean clone).
+O18 `end` in the netlist     low       Built. The path's last cell is named `end`, a Verilog   `path/write.rs::the_end_cell_is_an_escaped_identifier`
+                                       keyword, so it is written as an escaped identifier,
+                                       which OpenSTA and the SDF read alike.
 ===========================  ========  ======================================================  ==================================================================

@@ -4,7 +4,7 @@ Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumbl
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: 9a3dd9f9f1bd70885194e957535af835d410b5c3
+- commit: 811a18c60954ae8f4ce871164e328e8bb0e39a05
 - verdict: SIGNOFF PASS
 
 | check | status | items | passed | open | failed |
@@ -17,7 +17,7 @@ build/lib/tt/characterise*.json of `rumble-couple characterise`.
 | logic | pass | 6 | 6 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
-| spec | pass | 6 | 6 | 0 | 0 |
+| spec | pass | 8 | 8 | 0 | 0 |
 
 ## Accuracy
 
@@ -64,22 +64,22 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 24801 decks, 24742 ngspice runs, 2772.5 core-seconds in ngspice, 382.3 s on 8 workers (8 cores)
-- on 2 cores that is at least 23.1 min of ngspice against the 25 min of architecture §12
+- from an empty cache: 24801 decks, 24744 ngspice runs, 3368.6 core-seconds in ngspice, 460.7 s on 8 workers (8 cores)
+- on 2 cores that is at least 28.1 min of ngspice against the 25 min of architecture §12, 1.1 times over (reports/characterisation-budget.md says why)
 - the latest run: 24801 decks, 0 ngspice runs, 24801 from the cache, 0 recomputed, 1.6 s
 
 | stage (empty cache) | decks | ngspice runs | core-seconds |
 | --- | --- | --- | --- |
-| grid | 18981 | 18981 | 1918.5 |
-| between the points | 4527 | 4468 | 403.2 |
-| reference step | 36 | 36 | 227.6 |
-| pin capacitance | 55 | 55 | 6.0 |
-| receiver capacitance | 611 | 611 | 83.8 |
-| leakage | 36 | 36 | 0.8 |
-| holding curves | 52 | 52 | 0.8 |
-| ccsn tables and vectors | 397 | 397 | 108.1 |
-| ccsn rc tails | 2 | 2 | 0.7 |
-| ccsn proof | 104 | 104 | 23.0 |
+| grid | 18981 | 18981 | 2255.4 |
+| between the points | 4527 | 4470 | 550.5 |
+| reference step | 36 | 36 | 269.7 |
+| pin capacitance | 55 | 55 | 7.3 |
+| receiver capacitance | 611 | 611 | 120.1 |
+| leakage | 36 | 36 | 1.3 |
+| holding curves | 52 | 52 | 1.3 |
+| ccsn tables and vectors | 397 | 397 | 134.5 |
+| ccsn rc tails | 2 | 2 | 0.8 |
+| ccsn proof | 104 | 104 | 27.7 |
 
 | cell | slew points | loads | load points |
 | --- | --- | --- | --- |

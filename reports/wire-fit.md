@@ -1,6 +1,6 @@
 # Wire cross-sections fitted to the OpenRCX rules
 
-Written by `rumble-couple wires` (src/wire/report.rs) at commit 13de3a3eee95e45a8c4708c9fed1d75dbc2a47aa from these kit files:
+Written by `rumble-couple wires` (src/wire/report.rs) at commit 811a18c60954ae8f4ce871164e328e8bb0e39a05 from these kit files:
 
 - technology LEF `/opt/orfs/flow/platforms/asap7/lef/asap7_tech_1x_201209.lef`
 - the flow's layer RC `/opt/orfs/flow/platforms/asap7/setRC.tcl`
