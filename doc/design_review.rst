@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O18 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O22 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -19,12 +19,16 @@ report that made it.
 ===========================  ========  ======================================================  ==================================================================
 Finding                      Severity  Fix                                                     Covered by
 ===========================  ========  ======================================================  ==================================================================
-R1 modes set on the inputs   high      Not yet (release 2). Modes and glitch polarity on the   `plan:xtalk-modes`, `plan:xtalk-glitch`
-                                       lines, input edges from `timing_sense` and side state.
+R1 modes set on the inputs   high      Built for delay. The mode table sets each aggressor     `xtalk/mod.rs::modes_are_set_on_the_lines_so_an_inverter_and_a_buffer_with_equal_inputs_switch_opposite`,
+                                       line's edge from the victim line's, and each line's     `coupled_deck.rs`, `plan:xtalk-glitch`
+                                       input edge comes from its own arc. Glitch polarity
+                                       comes with the glitch screen.
 R2 the driver's side state   high      Built. A `timing ()` group a side state with `when`     `arcs_from_function.rs::aoi22_a1_has_exactly_three_side_states`,
                                        and `sdf_cond`, named in the nets file, `COND` in SDF.  `sdf_opensta.rs::conditional_cells_are_annotated_but_for_dead_arcs_and_add_up`
-R3 alignment misses worst    high      Not yet (release 2). τ refined past the last crossing   `plan:xtalk-delta-delay`, `plan:prove-coupled-delay`
-                                       by counted bisection, and ngspice searches on its own.
+R3 alignment misses worst    high      Built. τ is searched over a window past the victim's    `xtalk/search.rs::an_extreme_that_stays_at_the_end_fails_and_is_never_reported`,
+                                       last crossing, widened where the extreme lies at an     `xtalk/search.rs::the_largest_before_a_drop_is_found_and_not_the_point_past_it`,
+                                       end, and refined by counted bisection; ngspice          `[[spec]] coupled_delay_ratio`, reports/coupled-delay-proof.md
+                                       searches on its own.
 R4 middle track unfailable   medium    Partly built. The field solver gives the full matrix    `wire_solver.rs::thesis_table_5_ratios`, reports/wire-fit.md,
                                        (the thesis's table 5 ratios within 0.6 %). Worst       `plan:xtalk-worst-victim`, `plan:prove-worst-victim`
                                        victim not yet (release 2).
@@ -34,8 +38,10 @@ R6 lumped C, NaN in a worst  high      Built for release 1. 0 Ω `*RES` joins a 
                                        its Ceff is y1, and a non-finite figure is an error,    `dcalc_ceff.rs::ceff_of_a_lumped_load_is_the_load`,
                                        in worst-ofs too.                                       `wire/mod.rs::worst_picks_the_largest_magnitude_in_either_order`,
                                                                                                the stage proof's `[[spec]]` rows (reports/stage-proof.md)
-R7 Δd from the quiet delay   medium    Not yet (release 2). Δd from the grounded delay, with   `plan:xtalk-delta-delay`, `plan:prove-coupled-delay`
-                                       quiet, same and opposite each proved.
+R7 Δd from the quiet delay   medium    Built. Δd is each coupled delay less the release-1      `[[spec]] delta_delay_ratio`, reports/coupled-delay-proof.md
+                                       grounded delay, so quiet is a row of its own. On
+                                       bus8's line4 it is −58 ps rising, and ngspice's −58
+                                       (reports/coupled-delay-proof.md).
 R8 functions past range      high      Not yet (release 2). "none" or "any" outside the        `plan:xtalk-worst-case-functions`
                                        range, and an inverse only where the function is
                                        monotone.
@@ -43,14 +49,14 @@ R9 screen inside its error   high      Not yet (release 2). Bands over, within e
                                        clear, and a non-finite figure is an error.
 R10 worst-victim near-ties   medium    Not yet (release 2). Near-ties are all reported, and    `plan:xtalk-worst-victim`, `plan:prove-worst-victim`,
                                        the order test runs on an asymmetric bus.               `plan:fault-edge-track-victim`
-R11 proofs without budget    medium    Partly built. The characterisation and the stage proof  reports/signoff-tt.md, reports/stage-proof.md,
-                                       count their decks and core-seconds, the coupled proofs  `plan:prove-glitch`, `plan:prove-coupled-delay`
-                                       as in R25.
+R11 proofs without budget    medium    Partly built. The characterisation, the stage, path     reports/signoff-tt.md, reports/stage-proof.md,
+                                       and coupled-delay proofs count their decks and          reports/coupled-delay-proof.md, `plan:prove-glitch`
+                                       core-seconds. The glitch proof is not built.
 R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) of bilinear,    `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
                                        figures from pin waveforms. The stage proof's worst is  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
                                        0.61 in delay and 1.00 (0.998) in slew, and its rows    `[[spec]] stage_delay_ratio`, `stage_slew_ratio`
                                        gate (reports/stage-proof.md, the .ci/run of 9a3dd9f).
-R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`, `plan:xtalk-coupled-transient`
+R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`
                                        shown against ngspice at one point.
 R14 timed paths not proved   high      Built. Each fed net takes the receiver pin's waveform   `path_proof.rs::a_path_arrives_as_its_stages_add_and_opensta_with_its_sdf_agrees_at_every_pin`,
                                        into its CCS noise driver, and the SDF and the drivers  `path_proof.rs::the_worst_of_two_unequal_path_errors_is_picked_in_both_orders`,
@@ -68,8 +74,10 @@ R15 one-second budget        medium    Partly built. Release 1 on bus8 is 294 ti
                                        9a3dd9f). The held-curve driver of 92b4a0e was 786
                                        times faster than ngspice: the CCS noise driver solves
                                        every node with Newton on 8,000 steps a transition,
-                                       twice where the receivers have models. The coupled
-                                       modes are release 2.
+                                       twice where the receivers have models. Coupled delay
+                                       of bus8, all modes and counts, takes 83.7 s on one
+                                       core, 206 times faster than ngspice, against goals of
+                                       30 s and 1,000 (reports/coupled-speed.md).
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
@@ -110,20 +118,25 @@ R22 first stage by slew      high      Built. A first stage has its own dc_curre
 R23 mode model not gated     high      Not yet (release 2). The functions run on the coupled   `plan:prove-mode-model`, `plan:xtalk-mode-model`,
                                        transient, and the mode model must not lie below its    `plan:xtalk-worst-case-functions`,
                                        glitch at any glitch-proof point.                       `plan:fault-swapped-driver-resistances`
-R24 Δd not proved            high      Not yet (release 2). Every case also runs grounded,     `plan:prove-coupled-delay`, `plan:fault-opposite-as-same`
-                                       and Δd is held to max(5 % of ngspice's Δd, 2 ps).
-R25 four times the decks     medium    Not yet (release 2). Counts 1, 3 and N−1 on the 8-line  `plan:prove-glitch`, `plan:prove-coupled-delay`
-                                       bus, 1 and N−1 on the others, ngspice's grid of 7 then
-                                       4, at most 200 decks a proof.
+R24 Δd not proved            high      Built. Every victim and edge also runs grounded in      `[[spec]] delta_delay_ratio`, `[[fault]] opposite_as_same`,
+                                       ngspice, and Δd is held to max(5 % of ngspice's Δd,     `coupled_fault.rs::the_three_line_case_holds_its_delta_delay_to_ngspice`,
+                                       2 ps).                                                  `coupled_fault.rs::two_equal_lines_in_opposite_mode_cross_at_r_c_plus_2cc_ln2`
+R25 four times the decks     medium    Built for delay. Counts 1, 3 and 7 on bus8, and 1 and   reports/coupled-delay-proof.md, `plan:prove-glitch`
+                                       N−1 on bus3_rc and bus5, ngspice's grid of 7 copies in
+                                       one deck then rounds of 4, at most 200 decks, counted.
+                                       The glitch proof is not built.
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
                                        bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
-case 1 worst τ at own τ      high      Not yet (release 2). ngspice searches τ on its own,     case1_worst_tau.sp, `plan:review2-case1`,
-                                       and maxima are compared, not points.                    `plan:prove-coupled-delay`
+case 1 worst τ at own τ      high      Built. ngspice searches τ on its own and extremes are   `xtalk_review2.rs::case1_the_largest_opposite_delay_is_ngspices_largest_and_not_the_delay_at_a_fixed_step`,
+                                       compared. On the case's deck the calculator's largest   `[[spec]] coupled_delay_ratio`
+                                       is 80.50 ps (1.61 T) against ngspice's 80.55 ps.
 case 2 glitch not aligned    high      Not yet (release 2). The largest summed peak over       case2_glitch_alignment.sp, `plan:review2-case2`,
                                        switching times, proved on unequal drivers.             `plan:xtalk-glitch`, `plan:prove-glitch`
-case 3 SDF min not searched  high      Not yet (release 2). The smallest same-direction delay  case3_sdf_min.sp, `plan:review2-case3`, `plan:xtalk-sdf-min-max`,
-                                       over τ, held to ngspice's smallest.                     `plan:prove-coupled-delay`
+case 3 SDF min not searched  high      Built. SDF min is the smallest same-direction delay     `xtalk_review2.rs::case3_the_smallest_same_delay_is_ngspices_smallest_and_not_the_delay_at_zero_offset`,
+                                       over τ and count. On the case's deck the calculator's   `coupled_command.rs::bus8_line4_writes_its_rows_and_an_sdf_whose_min_and_max_paths_opensta_sums`
+                                       smallest is 11.14 ps at τ = 9.9 ps against ngspice's
+                                       11.11 ps.
 O1 step tied to a fast ramp  medium    Built with R18. Over INVx1 and BUFx8 the output-tied    `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
                                        step took 212.1 core-seconds against 350.6 (4ead6a5     reports/characterisation-budget.md
                                        with a patch, reports/characterisation-budget.md).
@@ -229,4 +242,33 @@ O17 a slow tail, no model    high      Not yet. path15 ends 7.6 % late (1.51 of 
 O18 `end` in the netlist     low       Built. The path's last cell is named `end`, a Verilog   `path/write.rs::the_end_cell_is_an_escaped_identifier`
                                        keyword, so it is written as an escaped identifier,
                                        which OpenSTA and the SDF read alike.
+O19 fallback fights itself   high      Built. In the coupled transient a victim with no CCS    `xtalk/transient.rs::a_held_current_line_is_kicked_and_pulled_back_by_its_curve`,
+                                       noise model first blended its start level's holding     reports/coupled-delay-proof.md
+                                       curve out as the final level's current came in, which
+                                       the release-1 fit never saw, and bus3_rc's quiet delay
+                                       came out 6 % slow. The start curve now holds the line
+                                       until the fitted switching starts, and the quiet row
+                                       is 0.42 of its bound.
+O20 glitch past threshold    high      Built. Opposite aggressors switching on the settled     `coupled_command.rs::an_opposite_glitch_that_crosses_the_threshold_gives_no_sdf_max_and_keeps_the_tables`,
+                                       victim take four of the proof's victims back across     reports/coupled-delay-proof.md, `plan:xtalk-glitch`
+                                       their threshold (bus8 line4 at 7 aggressors and bus5
+                                       line2 at 4), so the latest crossing grows with τ
+                                       without end. The row then has no bounded delay,
+                                       ngspice sees the same, and the SDF refuses that net's
+                                       max.
+O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459 s in ngspice  `coupled_deck.rs`, reports/coupled-delay-proof.md
+                                       at the path deck's 0.5 ps step. The step now follows
+                                       the slowest line's Elmore delay (at most 5 ps, which
+                                       moved no crossing by 0.03 ps), and the window is three
+                                       of them. The proof still took 4759 core-seconds, about
+                                       40 min on 2 cores against the plan's 12 (a run of the
+                                       working tree before its commit).
+O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `xtalk/search.rs::four_points_a_round_split_each_side_in_thirds`,
+                                       aggressors' glitch alone carries the receiver across.   `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`,
+                                       Three rounds of ngspice's search left bus5's line2 at   `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1`,
+                                       1.01 of its bound; five take it to 0.01. The jump on    `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2`
+                                       bus8's line4 at 7 aggressors lies 7 ps later in τ for
+                                       the calculator (1.94), and bus3_rc's NAND2xp5 victim,
+                                       driven by its held-curve current source, misses up to
+                                       4.18; those rows are held.
 ===========================  ========  ======================================================  ==================================================================

@@ -13,3 +13,6 @@ pub const STAGE_POINTS: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases
 pub const PATH_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/path");
 /// The pending list in the same tree.
 pub const PENDING: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending");
+/// The coupled-delay proof's cases in the same tree, and the buses they name.
+pub const COUPLED_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/coupled/cases.toml");
+pub const BUS_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/bus");

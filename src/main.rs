@@ -109,16 +109,18 @@ enum Command {
     },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
-    /// noise model of every timing group of the Liberty.
+    /// noise model of every timing group of the Liberty; `coupled-delay`, the quiet, same and opposite delays
+    /// of the buses of tests/cases/coupled/cases.toml.
     Prove {
-        /// What to prove: stage, paths or ccsn.
+        /// What to prove: stage, paths, ccsn or coupled-delay.
         what: String,
         #[arg(long, default_value = rumble_couple::git::STAGE_POINTS)]
         points: PathBuf,
         /// The path cases (paths only).
         #[arg(long, default_value = rumble_couple::git::PATH_CASES)]
         cases: PathBuf,
-        /// The pending list whose `path:` rows name the classes of paths that miss (paths only).
+        /// The pending list whose `path:` and `xtalk:` rows name the classes of paths and coupled rows that miss
+        /// (paths and coupled-delay only).
         #[arg(long, default_value = rumble_couple::git::PENDING)]
         pending: PathBuf,
         /// Draw the points again (fixed count and seed) and write them to --points, running nothing.
@@ -161,6 +163,7 @@ fn main() {
         },
         Command::Prove { what, points, cases, pending, write_points, liberty, build, jobs } => match what.as_str() {
             "paths" => run_prove_paths(&cases, &pending, &liberty, &build, jobs),
+            "coupled-delay" => run_prove_coupled(&pending, &liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
@@ -658,6 +661,66 @@ fn run_prove_paths(cases_folder: &Path, pending: &Path, liberty_path: &Path, bui
     println!("path_ramp_ratio = {:.4}", proof.ramp_ratio.1);
     println!("path_delay_ratio = {:.4}", proof.waveform_ratio.1);
     println!("path_sdf_ratio = {:.4}", proof.sdf_ratio.1);
+    Ok(())
+}
+
+/// The coupled-delay proof, its figures as `name = number` lines for signoff, its table and histograms.
+fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+    use rumble_couple::liberty::model::TimingLibrary;
+    use rumble_couple::prove::{coupled, histogram};
+    let started = Instant::now();
+    let cases = coupled::read_cases(Path::new(rumble_couple::git::COUPLED_CASES), Path::new(rumble_couple::git::BUS_CASES))?;
+    let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
+    let ProofKit { build, kit: _, layers, prepared, cores, jobs, pool } = ProofKit::new(build, jobs)?;
+    let setups = prepared.setups()?;
+    let folder = build.join("prove/coupled");
+    std::fs::create_dir_all(&folder)?;
+    let holds = coupled::read_holds(pending)?;
+    let mut rows = coupled::prove(&cases, &library, &layers, &setups, &pool)?;
+    coupled::apply_holds(&mut rows, &holds, &pending.display().to_string())?;
+    cache::write_atomic(&folder.join("coupled-delay.csv"), coupled::csv(&rows).as_bytes(), 0)?;
+
+    // Histograms of the ratios to the bound
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    for (name, title, pick) in [
+        ("coupled-delay-errors", "coupled delay: calculator against ngspice, of max(5 %, 2 ps)", (|row: &coupled::Compared| row.delay_ratio) as fn(&coupled::Compared) -> Option<f64>),
+        ("delta-delay-errors", "delta delay: calculator against ngspice, of max(5 % of ngspice's, 2 ps)", |row: &coupled::Compared| row.delta_ratio),
+    ] {
+        let ratios: Vec<f64> = rows.iter().filter_map(pick).collect();
+        let drawn = histogram::Histogram::new(&ratios, 0.0, 2.0, 0.1)?;
+        cache::write_atomic(&reports.join(format!("{name}.txt")), drawn.text("of the bound").as_bytes(), 0)?;
+        cache::write_atomic(&reports.join(format!("{name}.svg")), drawn.svg(title, "of the bound").as_bytes(), 0)?;
+    }
+    let seconds = started.elapsed().as_secs_f64();
+    let run = format!(
+        "commit {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
+        rumble_couple::git::COMMIT,
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds()
+    );
+    let budget = format!(
+        "The decks took {:.1} core-seconds, {:.1} min on 2 cores, against the 12 min on 2 cores that the plan gives this proof and the glitch proof together.",
+        pool.stats.core_seconds(),
+        pool.stats.core_seconds() / 120.0
+    );
+    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&rows, &run, &budget)?.as_bytes(), 0)?;
+    let (_, delay) = coupled::worst(&rows, coupled::gated_delay)?;
+    let (_, delta) = coupled::worst(&rows, coupled::gated_delta)?;
+    let (_, all_delay) = coupled::worst(&rows, |row| row.delay_ratio)?;
+    let (_, all_delta) = coupled::worst(&rows, |row| row.delta_ratio)?;
+    println!("rows = {}", rows.len());
+    println!("rows_held = {}", rows.iter().filter(|row| row.held.is_some()).count());
+    println!("coupled_delay_ratio_all_rows = {all_delay:.4}");
+    println!("delta_delay_ratio_all_rows = {all_delta:.4}");
+    println!("glitch_rows = {}", rows.iter().filter(|row| row.delay_ratio.is_none()).count());
+    println!("decks = {}", pool.stats.decks());
+    println!("ngspice_runs = {}", pool.stats.runs());
+    println!("core_seconds = {:.1}", pool.stats.core_seconds());
+    println!("seconds = {seconds:.1}");
+    println!("coupled_delay_ratio = {delay:.4}");
+    println!("delta_delay_ratio = {delta:.4}");
     Ok(())
 }
 

@@ -17,8 +17,9 @@ use crate::xtalk::delay::{self, Bus, Row};
 use crate::xtalk::search::{self, Extreme, Plan};
 use crate::xtalk::{Mode, nearest};
 
-/// ngspice's own search: a grid of 7 copies in one deck, then rounds of 4 copies around the extreme.
-pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 3, per_round: 4, widenings: 2, flat: 1e-15 };
+/// ngspice's own search: a grid of 7 copies in one deck, then rounds of 4 copies around the extreme, each a
+/// third of the spacing before, so that an extreme at a jump in the delay is found to a few hundred fs.
+pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 5, per_round: 4, widenings: 2, flat: 1e-15 };
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 
@@ -81,6 +82,66 @@ pub struct Compared {
     /// Delay and Δd each over max(5 %, 2 ps) and max(5 % of ngspice's Δd, 2 ps); None where both see the glitch.
     pub delay_ratio: Option<f64>,
     pub delta_ratio: Option<f64>,
+    /// The victim's driver arc as an `xtalk:` key.
+    pub key: String,
+    /// The `xtalk:` row of the pending list that holds this row out of the gated figures.
+    pub held: Option<String>,
+}
+
+/// A class of rows that misses, as an `xtalk:` row of the pending list names it: the same-direction rows at one
+/// aggressor count of a victim whose driver arc it names, such as `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Hold {
+    pub key: String,
+    pub line: usize,
+}
+
+/// The `xtalk:` rows of a pending list.
+pub fn read_holds(pending: &Path) -> Result<Vec<Hold>> {
+    let text = std::fs::read_to_string(pending).with_context(|| format!("cannot read the pending list {}", pending.display()))?;
+    let mut holds = vec![];
+    for (index, line) in text.lines().enumerate() {
+        let Some(key) = line.split_whitespace().next().filter(|key| key.starts_with("xtalk:")) else { continue };
+        if line.split_whitespace().nth(1).is_none() {
+            bail!("{}:{}: the row {key} gives no reason", pending.display(), index + 1);
+        }
+        holds.push(Hold { key: key.to_string(), line: index + 1 });
+    }
+    Ok(holds)
+}
+
+/// A victim's driver arc as an `xtalk:` key.
+pub fn victim_key(case: &Case, victim: usize) -> Result<String> {
+    let line = &case.lines[victim];
+    let cell = crate::kit::catalogue::find(&line.driver.cell)?;
+    let state = bus::side_state(cell, &line.driver.pin, line.driver.when.as_deref())?;
+    let side: Vec<String> = state.held.iter().map(|(pin, high)| format!("{pin}={}", u8::from(*high))).collect();
+    let side = if side.is_empty() { String::new() } else { format!("/{}", side.join(",")) };
+    Ok(format!("xtalk:{}/{}-{}{side}", cell.name, line.driver.pin, cell.output))
+}
+
+/// Holds each row that a hold names, and fails where a hold names no row or holds none that misses.
+pub fn apply_holds(rows: &mut [Compared], holds: &[Hold], pending: &str) -> Result<()> {
+    for hold in holds {
+        let mut held = 0;
+        let mut missing = 0;
+        for row in rows.iter_mut() {
+            if row.mode == Mode::Same && format!("{}/same-{}", row.key, row.count) == hold.key {
+                row.held = Some(hold.key.clone());
+                held += 1;
+                if row.delay_ratio.is_some_and(|ratio| ratio > 1.0) || row.delta_ratio.is_some_and(|ratio| ratio > 1.0) {
+                    missing += 1;
+                }
+            }
+        }
+        if held == 0 {
+            bail!("{pending}:{}: the row {} holds no row of the coupled-delay proof", hold.line, hold.key);
+        }
+        if missing == 0 {
+            bail!("{pending}:{}: the row {} stands idle: every row it holds is within its bound", hold.line, hold.key);
+        }
+    }
+    Ok(())
 }
 
 /// The latest receiver pin of a copy.
@@ -90,7 +151,7 @@ fn latest(times: &CopyTimes) -> f64 {
 
 /// The aggressor lines of a mode, with the edge of the case's line transitions: the victim's own edge for
 /// same, the other for opposite.
-fn others(case: &Case, victim: usize, rises: bool, switching: &[usize], mode: Mode) -> Vec<LineDrive> {
+fn others(case: &Case, rises: bool, switching: &[usize], mode: Mode) -> Vec<LineDrive> {
     (0..case.lines.len())
         .map(|line| match mode {
             Mode::Same if switching.contains(&line) => LineDrive::Switch { line_rises: rises },
@@ -151,12 +212,12 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
         found.pop().context("one deck's copies")
     };
     if mode == Mode::Quiet {
-        let copies = run(others(case, victim, rises, &[], Mode::Quiet), vec![0.0], false)?;
+        let copies = run(others(case, rises, &[], Mode::Quiet), vec![0.0], false)?;
         return Ok(Found::Delay { tau: None, delay: latest(&copies[0]) });
     }
     let aggressors = nearest(victim, &prepared.couplings, count)?;
     let edge = if mode == Mode::Same { rises } else { !rises };
-    let drives = others(case, victim, rises, &aggressors, mode);
+    let drives = others(case, rises, &aggressors, mode);
 
     // The window: before the aggressors' own crossings to past the victim's, on the grounded figures
     let (_, victim_delay, victim_slew) = prepared.bus.lines[victim].latest(rises);
@@ -185,7 +246,7 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
 /// the pool's workers stay busy.
 pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool) -> Result<Vec<Compared>> {
     let mut read = vec![];
-    for (proof, case, source) in cases {
+    for (_, case, source) in cases {
         read.push(written(case, source, layers)?);
     }
     let mut prepared = vec![];
@@ -217,7 +278,7 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
                 scope.spawn(move || match mode {
                     Some(mode) => ngspice_row(one, *rises, *mode, *count, setups, layers, pool, decks),
                     None => {
-                        let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: *rises, others: others(one.case, one.proof.victim, *rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
+                        let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: *rises, others: others(one.case, *rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
                         decks.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
                         let copies = coupled_deck::run(&[deck], setups, layers, pool)?;
                         Ok(Found::Delay { tau: None, delay: copies.first().and_then(|copies| copies.first()).context("the grounded copy")?.latest })
@@ -242,6 +303,7 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
 
     let mut compared = vec![];
     for (index, one) in prepared.iter().enumerate() {
+        let victim_key = victim_key(one.case, one.proof.victim)?;
         for row in &calculated[index] {
             let count = row.aggressors.len();
             let key = |mode: Option<Mode>, count: usize| found.iter().zip(&counted).find(|((job, _), _)| *job == (index, row.rising, mode, count)).map(|((_, result), decks)| (result.clone(), decks.load(std::sync::atomic::Ordering::SeqCst)));
@@ -254,7 +316,7 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
                 (Found::Delay { delay, .. }, None) => bail!("bus {} {} {} {} {count}: ngspice's delay is {:.2} ps, and the calculator sees a glitch past the threshold", one.case.name, row.net, edge(row.rising), row.mode.name(), delay * 1e12),
                 (Found::Glitch { crossing, .. }, Some(ours)) => bail!("bus {} {} {} {} {count}: ngspice's glitch crosses the threshold at {:.1} ps, and the calculator gives a delay of {:.2} ps", one.case.name, row.net, edge(row.rising), row.mode.name(), crossing * 1e12, ours * 1e12),
             };
-            compared.push(Compared { bus: one.case.name.clone(), net: row.net.clone(), rising: row.rising, mode: row.mode, count, calculator: row.clone(), ngspice, ngspice_grounded, decks, delay_ratio, delta_ratio });
+            compared.push(Compared { bus: one.case.name.clone(), net: row.net.clone(), rising: row.rising, mode: row.mode, count, calculator: row.clone(), ngspice, ngspice_grounded, decks, delay_ratio, delta_ratio, key: victim_key.clone(), held: None });
         }
     }
     Ok(compared)
@@ -280,12 +342,21 @@ pub fn worst(rows: &[Compared], pick: fn(&Compared) -> Option<f64>) -> Result<(u
     found.context("no row has a figure to judge")
 }
 
+/// The ratios the gated figures take: none of a held row.
+pub fn gated_delay(row: &Compared) -> Option<f64> {
+    row.held.is_none().then_some(row.delay_ratio).flatten()
+}
+
+pub fn gated_delta(row: &Compared) -> Option<f64> {
+    row.held.is_none().then_some(row.delta_ratio).flatten()
+}
+
 fn ps(value: f64) -> String {
     format!("{:.2}", value * 1e12)
 }
 
 pub fn csv(rows: &[Compared]) -> String {
-    let mut text = String::from("bus,net,edge,mode,count,ngspice_tau_ps,ngspice_ps,calculator_tau_ps,calculator_ps,ngspice_grounded_ps,calculator_grounded_ps,ngspice_delta_ps,calculator_delta_ps,delay_ratio,delta_ratio,decks\n");
+    let mut text = String::from("bus,net,edge,mode,count,ngspice_tau_ps,ngspice_ps,calculator_tau_ps,calculator_ps,ngspice_grounded_ps,calculator_grounded_ps,ngspice_delta_ps,calculator_delta_ps,delay_ratio,delta_ratio,decks,held\n");
     for row in rows {
         let (tau, delay) = match &row.ngspice {
             Found::Delay { tau, delay } => (tau.map(ps).unwrap_or_default(), ps(*delay)),
@@ -297,7 +368,7 @@ pub fn csv(rows: &[Compared]) -> String {
         };
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{tau},{delay},{},{},{},{},{ngspice_delta},{},{},{},{}",
+            "{},{},{},{},{},{tau},{delay},{},{},{},{},{ngspice_delta},{},{},{},{},{}",
             row.bus,
             row.net,
             edge(row.rising),
@@ -310,7 +381,8 @@ pub fn csv(rows: &[Compared]) -> String {
             row.calculator.delta().map(ps).unwrap_or_default(),
             row.delay_ratio.map(|value| format!("{value:.3}")).unwrap_or_default(),
             row.delta_ratio.map(|value| format!("{value:.3}")).unwrap_or_default(),
-            row.decks
+            row.decks,
+            row.held.as_deref().unwrap_or_default()
         );
     }
     text
@@ -318,8 +390,10 @@ pub fn csv(rows: &[Compared]) -> String {
 
 /// The report: the design, then the figures, then the table.
 pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
-    let (at_delay, delay) = worst(rows, |row| row.delay_ratio)?;
-    let (at_delta, delta) = worst(rows, |row| row.delta_ratio)?;
+    let (at_delay, delay) = worst(rows, gated_delay)?;
+    let (at_delta, delta) = worst(rows, gated_delta)?;
+    let (at_all_delay, all_delay) = worst(rows, |row| row.delay_ratio)?;
+    let (at_all_delta, all_delta) = worst(rows, |row| row.delta_ratio)?;
     let name = |row: &Compared| format!("{} {} {} {} {}", row.bus, row.net, edge(row.rising), row.mode.name(), row.count);
     let mut text = String::from("# Coupled-delay proof\n\n");
     let _ = writeln!(text, "Written by `rumble-couple prove coupled-delay` (src/prove/coupled.rs): {run}.\n");
@@ -329,7 +403,7 @@ pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
          every line driven by its CCS noise model (or its fallback) on the whole coupled network. ngspice runs the kit cells on\n\
          every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges\n\
          from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the\n\
-         calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then three\n\
+         calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then five\n\
          rounds of 4 copies around its extreme. Both start from the window that the release-1 grounded figures give and\n\
          widen it where the extreme lies at an end. Each extreme is compared with the other's own, never at one τ.\n\n\
          The largest opposite delay, the smallest same-direction delay and the quiet delay are held to max(5 %, 2 ps) of\n\
@@ -340,6 +414,12 @@ pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
     let _ = writeln!(text, "| figure | value | where |\n| --- | ---: | --- |");
     let _ = writeln!(text, "| coupled_delay_ratio | {delay:.4} | {} |", name(&rows[at_delay]));
     let _ = writeln!(text, "| delta_delay_ratio | {delta:.4} | {} |", name(&rows[at_delta]));
+    let _ = writeln!(text, "| coupled delay, all rows | {all_delay:.4} | {} |", name(&rows[at_all_delay]));
+    let _ = writeln!(text, "| Δd, all rows | {all_delta:.4} | {} |", name(&rows[at_all_delta]));
+    let held: Vec<String> = rows.iter().filter_map(|row| row.held.as_ref().map(|key| format!("{} ({key})", name(row)))).collect();
+    if !held.is_empty() {
+        let _ = writeln!(text, "\nThe gated figures leave out {} rows that an `xtalk:` row of signoff/pending holds: {}.", held.len(), held.join(", "));
+    }
     let glitches = rows.iter().filter(|row| row.delay_ratio.is_none()).count();
     let _ = writeln!(text, "\n{} rows, {glitches} of them a glitch past the threshold in both. {budget}\n", rows.len());
     let _ = writeln!(text, "| bus | net | edge | mode | count | ngspice τ ps | ngspice ps | ours τ ps | ours ps | ratio | ngspice Δd ps | our Δd ps | Δd ratio | decks |");

@@ -54,12 +54,17 @@ pub const DRIVER_OHMS: f64 = 10e3;
 pub const RECEIVER_FARADS: f64 = 2e-15;
 
 /// The window runs this long after the last input ramp ends: a floor plus a multiple of the slowest line's
-/// Elmore delay, with every coupling counted twice as for a neighbour switching the other way. Five such delays
-/// give a coupling-heavy line the margin that the path deck's ten give a grounded one. bus8's XOR2xp5 victim
-/// between two opposite aggressors settled within 2 % of its rail 1.5 of them after its input, and a window of
-/// ten took 850 s in ngspice for 7 copies.
+/// Elmore delay, with every coupling counted twice as for a neighbour switching the other way. bus8's XOR2xp5
+/// victim between two opposite aggressors settled within 2 % of its rail 1.5 of them after its input, so three
+/// leave it twice that, and each victim pin is read again at the window's end and must have settled.
 pub const SETTLE_FLOOR: f64 = 200e-12;
-pub const SETTLE_ELMORES: f64 = 5.0;
+pub const SETTLE_ELMORES: f64 = 3.0;
+
+/// ngspice's longest step: a fiftieth of the fastest ramp, at most 1 ps, unless the slowest line's Elmore delay
+/// over STEP_ELMORES is longer, and never past LONGEST_STEP. ngspice shortens its steps at every ramp corner and
+/// by its own error control, and on bus8 a 5 ps step moved no crossing by more than 0.03 ps against 0.5 ps.
+pub const STEP_ELMORES: f64 = 400.0;
+pub const LONGEST_STEP: f64 = 5e-12;
 
 /// The finals are read here before the stop, so that the last time point is not the one read.
 const AFTER_WINDOW: f64 = 1e-12;
@@ -229,7 +234,7 @@ pub fn deck(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
         elmore = elmore.max((DRIVER_OHMS + resistance) * load);
     }
     let stop = whole_ps(t0 + last + SETTLE_FLOOR + SETTLE_ELMORES * elmore);
-    let step = (fastest * stimulus::STEP_SHARE).min(1e-12);
+    let step = (fastest * stimulus::STEP_SHARE).min(1e-12).max(elmore / STEP_ELMORES).min(LONGEST_STEP);
     let time = stimulus::spice;
 
     // Copies

@@ -1,5 +1,6 @@
 pub mod bound;
 pub mod ccsn;
+pub mod coupled;
 pub mod coupled_deck;
 pub mod histogram;
 pub mod opensta;

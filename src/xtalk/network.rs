@@ -27,13 +27,16 @@ pub struct CoupledNetwork {
     pub lines: Vec<Line>,
 }
 
+/// One net to build: its name, its driver pin and its receiver pins' capacitances (F).
+pub type NetGiven = (String, String, Vec<(String, f64)>);
+
 /// Couplings listed on both nets must agree to this share.
 const AGREE: f64 = 1e-6;
 
 impl CoupledNetwork {
     /// The nets given as (net, driver pin, pin capacitances), from one SPEF. A coupling to a node of a net
     /// that is not given is an error naming both.
-    pub fn build(spef: &Spef, nets: &[(String, String, Vec<(String, f64)>)]) -> Result<CoupledNetwork> {
+    pub fn build(spef: &Spef, nets: &[NetGiven]) -> Result<CoupledNetwork> {
         let mut parts = vec![];
         for (name, driver, caps) in nets {
             let net = spef.net(name).with_context(|| format!("net {name} is not in the SPEF"))?;
@@ -145,7 +148,7 @@ mod tests {
         Spef { design: "pair".into(), nets: vec![net(0, 1, true), net(1, 0, both)] }
     }
 
-    fn nets(count: usize) -> Vec<(String, String, Vec<(String, f64)>)> {
+    fn nets(count: usize) -> Vec<NetGiven> {
         (0..count).map(|k| (format!("n{k}"), format!("d{k}:Y"), vec![(format!("r{k}:A"), 0.5e-15)])).collect()
     }
 

@@ -57,7 +57,7 @@ fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
 /// is no number fails the search.
 pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64, f64), plan: Plan, extreme: Extreme, what: &str) -> Result<Searched> {
     let (low, high) = range;
-    if !(plan.grid >= 3 && (plan.per_round == 1 || (plan.per_round >= 2 && plan.per_round % 2 == 0)) && low.is_finite() && high.is_finite() && high > low) {
+    if !(plan.grid >= 3 && (plan.per_round == 1 || (plan.per_round >= 2 && plan.per_round.is_multiple_of(2))) && low.is_finite() && high.is_finite() && high > low) {
         bail!("{what}: a search of {} points over {low:e} … {high:e} s", plan.grid);
     }
     let mut batches = 0;

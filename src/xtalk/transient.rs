@@ -61,8 +61,8 @@ impl Holding {
 pub enum Drive<'m, 'l> {
     /// The arc's CCS noise model with its input waveform; a held line has a flat input at a rail.
     Ccsn { model: &'m Model<'l>, caps: Caps, input: Waveform },
-    /// The held curves: the start level's, handing over to the final level's along a ramp from `start` over
-    /// `ramp` (s); a held line has the one curve and no ramp.
+    /// The held curves: the start level's until `start` (s), then the final level's switched on along `ramp`;
+    /// a held line has the one curve and no ramp.
     Current { from: Holding, to: Option<(Holding, f64, f64)> },
     /// A source waveform in volts behind `rd` Ω.
     Thevenin { source: Waveform, rd: f64 },
@@ -143,11 +143,11 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     let mut internal = vec![None; lines.len()];
     let mut m = n;
     for (index, line) in lines.iter().enumerate() {
-        if let Drive::Ccsn { model, .. } = &line.drive {
-            if model.last.is_some() {
-                internal[index] = Some(m);
-                m += 1;
-            }
+        if let Drive::Ccsn { model, .. } = &line.drive
+            && model.last.is_some()
+        {
+            internal[index] = Some(m);
+            m += 1;
         }
     }
 
@@ -406,11 +406,14 @@ fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y:
             Drive::Current { from, to } => {
                 let (i_from, slope_from) = from.at(y[at]);
                 let (i, slope) = match to {
-                    Some((to, start, ramp)) => {
-                        let share = if time <= *start { 0.0 } else if *ramp <= 0.0 || time >= start + ramp { 1.0 } else { (time - start) / ramp };
+                    // The start level's curve holds the line until the switching starts; then the final level's
+                    // current alone is switched on along the ramp, as release 1 fitted it to the tables
+                    Some((to, start, ramp)) if time > *start => {
+                        let share = if *ramp <= 0.0 || time >= start + ramp { 1.0 } else { (time - start) / ramp };
                         let (i_to, slope_to) = to.at(y[at]);
-                        ((1.0 - share) * i_from + share * i_to, (1.0 - share) * slope_from + share * slope_to)
+                        (share * i_to, share * slope_to)
                     }
+                    Some(_) => (i_from, slope_from),
                     None => (i_from, slope_from),
                 };
                 f[at] = i;

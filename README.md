@@ -109,6 +109,35 @@ submicron CMOS VLSI interconnects".
   SDF values. On bus8 every arc that can switch is annotated. `sdf::of_coupled` writes the same file with
   coupled `(min:typ:max)` triples on the driver and lines of the nets it is given, and
   `sta/coupled_sdf.tcl` checks that OpenSTA's min and max paths through them add up.
+- `rumble-couple coupled --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
+  [--out DIR] [--sdf FILE]`: coupled delay. Every line of the nets file is driven at once on the whole coupled
+  network from the SPEF, each coupling between its two lines: by its CCS noise model, or where the proof left
+  that out by its held output's curves (the start level's until the fitted switching starts, then the final
+  level's current on its ramp), or by its Thevenin ramp. Gear's second order runs on steps of a power of two
+  times the smallest, each input edge cut into at least 128 of them, with Newton at every driver node together
+  and a counted limit of steps and iterations. Modes are set on the lines: the victim line's edge, the
+  aggressor lines' edge from the mode table (same or opposite), each line's input edge from its arc. The
+  aggressors are the victim's nearest by coupling, 1 to N−1 of them, and every other line is held at the
+  victim's starting level. τ, the aggressors' input crossing after the victim's, is searched on a grid of 13
+  over a window from before the aggressors' own receiver crossings to past the victim's last one (by two slews
+  each), widened where the extreme lies at an end, then by ten rounds of bisection. A delay is read at the
+  last threshold crossing of the latest receiver pin, and Δd is it less the release-1 grounded delay, so the
+  quiet row is a figure of its own. Where opposite aggressors that switch on the settled victim take it back
+  across its threshold, the row has no bounded delay and says so. DIR/coupled.csv and coupled.txt hold every
+  row: net, edge, mode, count, aggressors, worst τ, delay, Δd, driver model. `--sdf` writes `(min:typ:max)`
+  on each victim's `IOPATH` and `INTERCONNECT`: typ the quiet delay, max the largest opposite and min the
+  smallest same-direction delay over τ and count, and it refuses a net whose max is unbounded.
+- `cargo bench --bench coupled_bus8`: the coupled delay of every bus8 line, all modes and counts, on one core,
+  beside ngspice with the kit's cells on the same coupled decks (reports/coupled-speed.md).
+- `rumble-couple prove coupled-delay`: the coupled-delay proof on the cases of tests/cases/coupled/cases.toml
+  (bus8 at counts 1, 3 and 7, bus3_rc and bus5 at 1 and N−1, both edges). ngspice runs the kit cells on the
+  whole coupled ladder built from the bus description and searches τ on its own (a grid of 7 copies in one
+  deck, then rounds of 4 copies around its extreme), with one grounded run a victim and edge. The largest
+  opposite, smallest same and quiet delays are held to ngspice's own extremes within max(5 %, 2 ps)
+  (`coupled_delay_ratio`), and Δd within max(5 % of ngspice's Δd, 2 ps) (`delta_delay_ratio`), for signoff's
+  `[[bench]] coupled`. Same-direction rows that an `xtalk:` row of signoff/pending holds are left out of
+  both figures and reported beside them. It writes build/reports/coupled-delay-proof.md and histograms of
+  both ratios.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).
@@ -161,6 +190,6 @@ set-up and the checks on signoff/pending.
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
-ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage and path proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed
+ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage, path and coupled-delay proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures
 and of the plan's parts not built yet, which CI prints. No release is cut while it holds a row.
