@@ -79,7 +79,12 @@ pub struct Pool {
     threads: rayon::ThreadPool,
     pub stats: Stats,
     printed: Mutex<usize>,
+    /// This pool's own folder below build/run.
+    runs: PathBuf,
 }
+
+/// Pools made in this process, so that each has run folders of its own.
+static POOLS: AtomicUsize = AtomicUsize::new(0);
 
 impl Pool {
     pub fn new(config: PoolConfig) -> Result<Pool> {
@@ -89,14 +94,15 @@ impl Pool {
         let osdi = std::fs::read(&config.osdi).with_context(|| format!("cannot read the osdi file {}", config.osdi.display()))?;
         let spiceinit = spiceinit(&config.osdi);
         let version = ngspice_version(&config)?;
+        let runs = config.build.join("run").join(format!("p{}-{}", std::process::id(), POOLS.fetch_add(1, Ordering::SeqCst)));
         for worker in 0..config.jobs {
-            let folder = run_folder(&config.build, worker);
+            let folder = run_folder(&runs, worker);
             std::fs::create_dir_all(&folder).with_context(|| format!("cannot make the run folder {}", folder.display()))?;
             cache::write_atomic(&folder.join(".spiceinit"), spiceinit.as_bytes(), worker)?;
         }
         let threads = rayon::ThreadPoolBuilder::new().num_threads(config.jobs).build()?;
         let base = KeyBase { spiceinit, version, osdi_hash: blake3::hash(&osdi).to_hex().to_string() };
-        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0) })
+        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0), runs })
     }
 
     pub fn jobs(&self) -> usize {
@@ -170,7 +176,7 @@ impl Pool {
     }
 
     fn simulate(&self, deck: &Deck, key: &str, worker: usize) -> Result<Measures> {
-        let folder = run_folder(&self.config.build, worker);
+        let folder = run_folder(&self.runs, worker);
         let file = folder.join("deck.sp");
         std::fs::write(&file, &deck.text).with_context(|| format!("cannot write {}", file.display()))?;
         let mut command = match self.config.launcher.split_first() {
@@ -233,8 +239,16 @@ impl Pool {
     }
 }
 
-pub fn run_folder(build: &Path, worker: usize) -> PathBuf {
-    build.join("run").join(format!("w{worker:02}"))
+/// A worker's run folder below its pool's own, build/run/pPROCESS-POOL: signoff starts the proofs side by side
+/// on one build folder, and two ngspice runs in one folder overwrite each other's deck.
+pub fn run_folder(runs: &Path, worker: usize) -> PathBuf {
+    runs.join(format!("w{worker:02}"))
+}
+
+impl Drop for Pool {
+    fn drop(&mut self) {
+        let _ = std::fs::remove_dir_all(&self.runs);
+    }
 }
 
 /// The start-up file of every worker: one thread, and the kit's BSIM-CMG model.
