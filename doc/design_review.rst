@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O22 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O23 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -75,9 +75,9 @@ R15 one-second budget        medium    Partly built. Release 1 on bus8 is 294 ti
                                        times faster than ngspice: the CCS noise driver solves
                                        every node with Newton on 8,000 steps a transition,
                                        twice where the receivers have models. Coupled delay
-                                       of bus8, all modes and counts, takes 83.7 s on one
-                                       core, 206 times faster than ngspice, against goals of
-                                       30 s and 1,000 (reports/coupled-speed.md).
+                                       of bus8, all modes and counts, takes 78.0 s on one
+                                       core, 162 times faster than ngspice, against goals
+                                       of 30 s and 1,000 (reports/coupled-speed.md).
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
@@ -260,9 +260,9 @@ O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459
                                        at the path deck's 0.5 ps step. The step now follows
                                        the slowest line's Elmore delay (at most 5 ps, which
                                        moved no crossing by 0.03 ps), and the window is three
-                                       of them. The proof still took 4759 core-seconds, about
-                                       40 min on 2 cores against the plan's 12 (a run of the
-                                       working tree before its commit).
+                                       of them. The proof still took 6553.0 core-seconds,
+                                       55 min on 2 cores against the plan's 12 (the
+                                       .ci/run of 83f9d91 on a clean clone).
 O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `xtalk/search.rs::four_points_a_round_split_each_side_in_thirds`,
                                        aggressors' glitch alone carries the receiver across.   `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`,
                                        Three rounds of ngspice's search left bus5's line2 at   `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1`,
@@ -271,4 +271,10 @@ O22 ngspice misses a jump    high      Built. The smallest same delay often sits
                                        the calculator (1.94), and bus3_rc's NAND2xp5 victim,
                                        driven by its held-curve current source, misses up to
                                        4.18; those rows are held.
+O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   `pool_failures.rs`, reports/signoff-tt.md
+                                       build folder, and every ngspice pool ran in
+                                       build/run/wNN, so the stage proof's p162 deck was
+                                       overwritten while the coupled proof ran and gave no
+                                       measures (the .ci/run of 13c2eeb; alone it passes).
+                                       Each pool now has folders of its own below build/run.
 ===========================  ========  ======================================================  ==================================================================

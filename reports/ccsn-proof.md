@@ -6,7 +6,7 @@ and under the far end of 100 µm of M2 behind INVx1_ASAP7_75t_R. The kit cell ru
 slew must lie within 2 % of ngspice's, and the output stage's `dc_current` at its input's final rail
 within 2 % of the holding curves at 0.25, 0.5, 0.75 of the supply.
 
-Run: `rumble-couple prove ccsn` at commit 811a18c on build/lib/tt/rumble_couple_tt.lib, 54 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 1.0 s in all.
+Run: `rumble-couple prove ccsn` at commit 83f9d91 on build/lib/tt/rumble_couple_tt.lib, 54 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 1.1 s in all.
 
 | figure | worst ratio |
 | --- | --- |

@@ -1,15 +1,15 @@
 # Calculator speed on bus8
 
-Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 811a18c60954ae8f4ce871164e328e8bb0e39a05, on a machine of 8 cores whose load average was 5.94 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
+Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 83f9d91c226b05b60e64c36415259782f9db1180, on a machine of 8 cores whose load average was 6.31 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
 
 | run | seconds | ratio to the calculator |
 | --- | ---: | ---: |
-| calculator | 0.1950 | 1.000 |
-| calculator with its inputs read | 0.5438 | 2.788 |
-| ngspice with the kit's cells | 69.55 | 356.6 |
-| ngspice on the calculator's network and driver | 1.484 | 7.608 |
-| OpenSTA arnoldi | 0.001312 | 0.006727 |
-| OpenSTA dmp_ceff_elmore | 0.001389 | 0.007121 |
+| calculator | 0.1933 | 1.000 |
+| calculator with its inputs read | 0.5426 | 2.807 |
+| ngspice with the kit's cells | 63.01 | 325.9 |
+| ngspice on the calculator's network and driver | 1.192 | 6.164 |
+| OpenSTA arnoldi | 0.0008550 | 0.004423 |
+| OpenSTA dmp_ceff_elmore | 0.0008650 | 0.004475 |
 
 The calculator row is the delay calculation alone, from the Liberty, SPEF and nets file already read. The row below it reads them as well, as `rumble-couple delay` does. Both are the least of 5 runs.
 

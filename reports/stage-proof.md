@@ -1,6 +1,6 @@
 # Stage proof, couplings grounded
 
-Written by `rumble-couple prove stage` (src/prove/stage.rs): commit 811a18c, 312 decks, 312 ngspice runs, 398.4 core-seconds in ngspice on 8 workers (8 cores), 59.9 s in all.
+Written by `rumble-couple prove stage` (src/prove/stage.rs): commit 83f9d91, 312 decks, 312 ngspice runs, 478.6 core-seconds in ngspice on 8 workers (8 cores), 68.9 s in all.
 
 Each of the 312 points of tests/cases/stage/points.toml times one arc of the library at one output edge, an input slew off the
 own library's index points, and a line of M2 or M3 from 5 to 200 µm (lumped C, lumped RC, distributed, or distributed with a
