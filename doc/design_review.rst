@@ -130,13 +130,14 @@ R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
 case 1 worst τ at own τ      high      Built. ngspice searches τ on its own and extremes are   `xtalk_review2.rs::case1_the_largest_opposite_delay_is_ngspices_largest_and_not_the_delay_at_a_fixed_step`,
                                        compared. On the case's deck the calculator's largest   `[[spec]] coupled_delay_ratio`
-                                       is 80.50 ps (1.61 T) against ngspice's 80.55 ps.
+                                       is 80.50 ps (1.61 T) against ngspice's 80.55 ps
+                                       (tests/xtalk_review2.rs at 9f8ecca).
 case 2 glitch not aligned    high      Not yet (release 2). The largest summed peak over       case2_glitch_alignment.sp, `plan:review2-case2`,
                                        switching times, proved on unequal drivers.             `plan:xtalk-glitch`, `plan:prove-glitch`
 case 3 SDF min not searched  high      Built. SDF min is the smallest same-direction delay     `xtalk_review2.rs::case3_the_smallest_same_delay_is_ngspices_smallest_and_not_the_delay_at_zero_offset`,
                                        over τ and count. On the case's deck the calculator's   `coupled_command.rs::bus8_line4_writes_its_rows_and_an_sdf_whose_min_and_max_paths_opensta_sums`
                                        smallest is 11.14 ps at τ = 9.9 ps against ngspice's
-                                       11.11 ps.
+                                       11.11 ps (tests/xtalk_review2.rs at 9f8ecca).
 O1 step tied to a fast ramp  medium    Built with R18. Over INVx1 and BUFx8 the output-tied    `timestep_corners.rs::a_fast_input_into_the_heaviest_load_holds_at_the_tied_step`,
                                        step took 212.1 core-seconds against 350.6 (4ead6a5     reports/characterisation-budget.md
                                        with a patch, reports/characterisation-budget.md).
@@ -246,9 +247,10 @@ O19 fallback fights itself   high      Built. In the coupled transient a victim 
                                        noise model first blended its start level's holding     reports/coupled-delay-proof.md
                                        curve out as the final level's current came in, which
                                        the release-1 fit never saw, and bus3_rc's quiet delay
-                                       came out 6 % slow. The start curve now holds the line
-                                       until the fitted switching starts, and the quiet row
-                                       is 0.42 of its bound.
+                                       came out 6 % slow (a run of the working tree before
+                                       13c2eeb). The start curve now holds the line until
+                                       the fitted switching starts, and the quiet row is 0.42
+                                       of its bound (the .ci/run of 83f9d91).
 O20 glitch past threshold    high      Built. Opposite aggressors switching on the settled     `coupled_command.rs::an_opposite_glitch_that_crosses_the_threshold_gives_no_sdf_max_and_keeps_the_tables`,
                                        victim take four of the proof's victims back across     reports/coupled-delay-proof.md, `plan:xtalk-glitch`
                                        their threshold (bus8 line4 at 7 aggressors and bus5
@@ -266,12 +268,14 @@ O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459
 O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `xtalk/search.rs::four_points_a_round_split_each_side_in_thirds`,
                                        aggressors' glitch alone carries the receiver across.   `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`,
                                        Three rounds of ngspice's search left bus5's line2 at   `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1`,
-                                       1.01 of its bound; five take it to 0.01. The jump on    `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2`
+                                       1.01 of its bound (a run of the working tree before     `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2`
+                                       13c2eeb); five take it to 0.01 (the .ci/run of
+                                       83f9d91). The jump on
                                        bus8's line4 at 7 aggressors lies 7 ps later in τ for
                                        the calculator (1.94), and bus3_rc's NAND2xp5 victim,
                                        driven by its held-curve current source, misses up to
                                        4.18; those rows are held.
-O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   `pool_failures.rs`, reports/signoff-tt.md
+O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   the .ci/run of 83f9d91 (spec 10 of 10); no test yet
                                        build folder, and every ngspice pool ran in
                                        build/run/wNN, so the stage proof's p162 deck was
                                        overwritten while the coupled proof ran and gave no
