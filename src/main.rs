@@ -676,9 +676,10 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     let folder = build.join("prove/coupled");
     std::fs::create_dir_all(&folder)?;
     let holds = coupled::read_holds(pending)?;
-    let mut rows = coupled::prove(&cases, &library, &layers, &setups, &pool)?;
-    coupled::apply_holds(&mut rows, &holds, &pending.display().to_string())?;
-    cache::write_atomic(&folder.join("coupled-delay.csv"), coupled::csv(&rows).as_bytes(), 0)?;
+    let mut proof = coupled::prove_spent(&cases, &library, &layers, &setups, &pool)?;
+    coupled::apply_holds(&mut proof.rows, &holds, &pending.display().to_string())?;
+    let rows = &proof.rows;
+    cache::write_atomic(&folder.join("coupled-delay.csv"), coupled::csv(rows).as_bytes(), 0)?;
 
     // Histograms of the ratios to the bound
     let reports = build.join("reports");
@@ -705,11 +706,15 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
         pool.stats.core_seconds(),
         pool.stats.core_seconds() / 120.0
     );
-    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&rows, &run, &budget)?.as_bytes(), 0)?;
-    let (_, delay) = coupled::worst(&rows, coupled::gated_delay)?;
-    let (_, delta) = coupled::worst(&rows, coupled::gated_delta)?;
-    let (_, all_delay) = coupled::worst(&rows, |row| row.delay_ratio)?;
-    let (_, all_delta) = coupled::worst(&rows, |row| row.delta_ratio)?;
+    let spent = pool.spent();
+    let schedule = rumble_couple::spice::pool::schedule(&spent, jobs).context("the coupled-delay proof ran no deck in ngspice and took every one from the cache, so it has no schedule to report")?;
+    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, &schedule)?.as_bytes(), 0)?;
+    cache::write_atomic(&reports.join("coupled-delay-cost.csv"), coupled::cost_csv(&proof.costs).as_bytes(), 0)?;
+    cache::write_atomic(&folder.join("coupled-delay-decks.csv"), coupled::deck_csv(&proof.costs).as_bytes(), 0)?;
+    let (_, delay) = coupled::worst(rows, coupled::gated_delay)?;
+    let (_, delta) = coupled::worst(rows, coupled::gated_delta)?;
+    let (_, all_delay) = coupled::worst(rows, |row| row.delay_ratio)?;
+    let (_, all_delta) = coupled::worst(rows, |row| row.delta_ratio)?;
     println!("rows = {}", rows.len());
     println!("rows_held = {}", rows.iter().filter(|row| row.held.is_some()).count());
     println!("coupled_delay_ratio_all_rows = {all_delay:.4}");
@@ -719,6 +724,8 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     println!("ngspice_runs = {}", pool.stats.runs());
     println!("core_seconds = {:.1}", pool.stats.core_seconds());
     println!("seconds = {seconds:.1}");
+    println!("ngspice_wall_seconds = {:.1}", schedule.wall);
+    println!("alone_seconds = {:.1}", schedule.alone);
     println!("coupled_delay_ratio = {delay:.4}");
     println!("delta_delay_ratio = {delta:.4}");
     Ok(())

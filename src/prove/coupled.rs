@@ -11,10 +11,10 @@ use super::coupled_deck::{self, CopyTimes, CoupledDeck, LineDrive};
 use crate::bus::{self, Case, NetsFile};
 use crate::characterise::CellSetup;
 use crate::liberty::model::TimingLibrary;
-use crate::spice::Pool;
+use crate::spice::{Pool, Schedule, Spent};
 use crate::wire::FittedLayer;
 use crate::xtalk::delay::{self, Bus, Row};
-use crate::xtalk::search::{self, Extreme, Plan};
+use crate::xtalk::search::{self, Batch, Extreme, Plan};
 use crate::xtalk::{Mode, nearest};
 
 /// ngspice's own search: a grid of 7 copies in one deck, then rounds of 4 copies around the extreme, each a
@@ -200,20 +200,82 @@ pub fn calculator_rows(bus: &Bus, proof: &ProofCase) -> Result<Vec<Row>> {
     Ok(rows)
 }
 
-/// ngspice's figure of one row and the decks it took. The τ range is the calculator's grounded window, where
-/// ngspice's own search widens it where its extreme lies at an end.
-#[allow(clippy::too_many_arguments)]
-fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool, decks: &std::sync::atomic::AtomicUsize) -> Result<Found> {
+/// One deck of a row: what it was for, its copies and span, and what it cost.
+#[derive(Debug, Clone, PartialEq)]
+pub struct RowDeck {
+    /// grounded, quiet, settled, or the search's batch (grid, widening k, round k).
+    pub stage: String,
+    pub copies: usize,
+    /// The `.tran` stop and largest step, s.
+    pub stop: f64,
+    pub step: f64,
+    pub spent: Spent,
+}
+
+/// The ngspice work of one row, or of the grounded run of a victim and edge (mode none).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Cost {
+    pub bus: String,
+    pub net: String,
+    pub rising: bool,
+    pub mode: Option<Mode>,
+    pub count: usize,
+    pub decks: Vec<RowDeck>,
+    /// The search's batches with the extreme after each; none where the row was not searched.
+    pub batches: Vec<Batch>,
+    /// The tighter of the row's delay and Δd bounds on ngspice's figures, s; none for a grounded run or a glitch.
+    pub bound: Option<f64>,
+}
+
+impl Cost {
+    pub fn copies(&self) -> usize {
+        self.decks.iter().map(|deck| deck.copies).sum()
+    }
+
+    pub fn seconds(&self) -> f64 {
+        self.decks.iter().map(|deck| deck.spent.seconds).sum()
+    }
+
+    /// The longest stop and step of the row's decks, s.
+    pub fn stop(&self) -> f64 {
+        self.decks.iter().map(|deck| deck.stop).fold(0.0, f64::max)
+    }
+
+    pub fn step(&self) -> f64 {
+        self.decks.iter().map(|deck| deck.step).fold(0.0, f64::max)
+    }
+
+    pub fn mode_name(&self) -> &'static str {
+        self.mode.map_or("grounded", Mode::name)
+    }
+}
+
+/// Every row of the proof, and the ngspice work of every row and grounded run.
+#[derive(Debug, Clone)]
+pub struct Proof {
+    pub rows: Vec<Compared>,
+    pub costs: Vec<Cost>,
+}
+
+/// One job of the proof: a case, an edge, a mode (none for the grounded run) and a count.
+type Job = (usize, bool, Option<Mode>, usize);
+
+/// ngspice's figure of one row, its decks and its search's batches. The τ range is the calculator's grounded
+/// window, where ngspice's own search widens it where its extreme lies at an end.
+fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<(Found, Vec<RowDeck>, Vec<Batch>)> {
     let (case, victim) = (prepared.case, prepared.proof.victim);
-    let run = |others: Vec<LineDrive>, taus: Vec<f64>, grounded: bool| -> Result<Vec<CopyTimes>> {
-        let deck = CoupledDeck { case, victim, victim_rises: rises, others, taus, grounded };
-        decks.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-        let mut found = coupled_deck::run(&[deck], setups, layers, pool)?;
-        found.pop().context("one deck's copies")
+    let spent = std::cell::RefCell::new(vec![]);
+    let run = |stage: &str, others: Vec<LineDrive>, taus: Vec<f64>| -> Result<Vec<CopyTimes>> {
+        let copies = taus.len();
+        let deck = CoupledDeck { case, victim, victim_rises: rises, others, taus, grounded: false };
+        let mut found = coupled_deck::run_spent(&[deck], setups, layers, pool)?;
+        let measured = found.pop().context("one deck's copies")?;
+        spent.borrow_mut().push(RowDeck { stage: stage.into(), copies, stop: measured.stop, step: measured.step, spent: measured.spent });
+        Ok(measured.copies)
     };
     if mode == Mode::Quiet {
-        let copies = run(others(case, rises, &[], Mode::Quiet), vec![0.0], false)?;
-        return Ok(Found::Delay { tau: None, delay: latest(&copies[0]) });
+        let copies = run("quiet", others(case, rises, &[], Mode::Quiet), vec![0.0])?;
+        return Ok((Found::Delay { tau: None, delay: latest(&copies[0]) }, spent.into_inner(), vec![]));
     }
     let aggressors = nearest(victim, &prepared.couplings, count)?;
     let edge = if mode == Mode::Same { rises } else { !rises };
@@ -230,21 +292,42 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
     // Opposite aggressors on the settled victim first
     if mode == Mode::Opposite {
         let tau = delay::settled_tau(&prepared.bus, victim, rises);
-        let copies = run(drives.clone(), vec![tau], false)?;
+        let copies = run("settled", drives.clone(), vec![tau])?;
         if latest(&copies[0]) > tau {
-            return Ok(Found::Glitch { tau, crossing: latest(&copies[0]) });
+            return Ok((Found::Glitch { tau, crossing: latest(&copies[0]) }, spent.into_inner(), vec![]));
         }
     }
     let extreme = if mode == Mode::Opposite { Extreme::Largest } else { Extreme::Smallest };
     let what = format!("ngspice: bus {} line {victim} {} {} with {count} aggressors", case.name, if rises { "rise" } else { "fall" }, mode.name());
-    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> { Ok(run(drives.clone(), taus.to_vec(), false)?.iter().map(latest).collect()) };
+    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> { Ok(run("search", drives.clone(), taus.to_vec())?.iter().map(latest).collect()) };
     let searched = search::extreme(&mut evaluate, range, NGSPICE_SEARCH, extreme, &what)?;
-    Ok(Found::Delay { tau: Some(searched.tau), delay: searched.value })
+
+    // Each search deck named by its batch
+    let mut decks = spent.into_inner();
+    let first = decks.len() - searched.batches.len();
+    for (deck, batch) in decks[first..].iter_mut().zip(&searched.batches) {
+        deck.stage = batch.stage.name();
+    }
+    Ok((Found::Delay { tau: Some(searched.tau), delay: searched.value }, decks, searched.batches))
+}
+
+/// The grounded run of a victim and edge.
+fn grounded_run(one: &Prepared, rises: bool, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<(Found, Vec<RowDeck>, Vec<Batch>)> {
+    let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: rises, others: others(one.case, rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
+    let measured = coupled_deck::run_spent(&[deck], setups, layers, pool)?.pop().context("the grounded deck")?;
+    let delay = measured.copies.first().context("the grounded copy")?.latest;
+    let spent = RowDeck { stage: "grounded".into(), copies: 1, stop: measured.stop, step: measured.step, spent: measured.spent };
+    Ok((Found::Delay { tau: None, delay }, vec![spent], vec![]))
+}
+
+/// The proof of every case as `prove_spent` runs it, without its costs.
+pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool) -> Result<Vec<Compared>> {
+    Ok(prove_spent(cases, library, layers, setups, pool)?.rows)
 }
 
 /// The proof of every case: the calculator's rows, and ngspice's, each search on a thread of its own so that
-/// the pool's workers stay busy.
-pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool) -> Result<Vec<Compared>> {
+/// the pool's workers stay busy, with the decks and core-seconds of each.
+pub fn prove_spent(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool) -> Result<Proof> {
     let mut read = vec![];
     for (_, case, source) in cases {
         read.push(written(case, source, layers)?);
@@ -257,7 +340,7 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
     let calculated: Vec<Vec<Row>> = prepared.iter().map(|one| calculator_rows(&one.bus, one.proof).with_context(|| format!("bus {}", one.case.name))).collect::<Result<_>>()?;
 
     // Every row's ngspice search and the grounded run of each victim and edge
-    let mut jobs = vec![];
+    let mut jobs: Vec<Job> = vec![];
     for (index, one) in prepared.iter().enumerate() {
         for rises in [true, false] {
             jobs.push((index, rises, None, 0));
@@ -268,35 +351,29 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
             }
         }
     }
-    let counted: Vec<std::sync::atomic::AtomicUsize> = jobs.iter().map(|_| std::sync::atomic::AtomicUsize::new(0)).collect();
-    let results: Vec<Result<Found>> = std::thread::scope(|scope| {
+    let results: Vec<Result<(Found, Vec<RowDeck>, Vec<Batch>)>> = std::thread::scope(|scope| {
         let handles: Vec<_> = jobs
             .iter()
-            .zip(&counted)
-            .map(|((index, rises, mode, count), decks)| {
+            .map(|(index, rises, mode, count)| {
                 let one = &prepared[*index];
                 scope.spawn(move || match mode {
-                    Some(mode) => ngspice_row(one, *rises, *mode, *count, setups, layers, pool, decks),
-                    None => {
-                        let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: *rises, others: others(one.case, *rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
-                        decks.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
-                        let copies = coupled_deck::run(&[deck], setups, layers, pool)?;
-                        Ok(Found::Delay { tau: None, delay: copies.first().and_then(|copies| copies.first()).context("the grounded copy")?.latest })
-                    }
+                    Some(mode) => ngspice_row(one, *rises, *mode, *count, setups, layers, pool),
+                    None => grounded_run(one, *rises, setups, layers, pool),
                 })
             })
             .collect();
         handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a search thread panicked")))).collect()
     });
 
-    let mut found = vec![];
+    let mut found: Vec<(Job, Found, Cost)> = vec![];
     for (job, result) in jobs.iter().zip(results) {
-        let (index, rises, mode, count) = job;
-        let one = &prepared[*index];
-        let result = result.with_context(|| format!("bus {} line {} {} {}", one.case.name, one.proof.victim, if *rises { "rise" } else { "fall" }, mode.map_or("grounded", Mode::name)))?;
-        found.push(((*index, *rises, *mode, *count), result));
+        let (index, rises, mode, count) = *job;
+        let one = &prepared[index];
+        let (result, decks, batches) = result.with_context(|| format!("bus {} line {} {} {}", one.case.name, one.proof.victim, edge(rises), mode.map_or("grounded", Mode::name)))?;
+        let cost = Cost { bus: one.case.name.clone(), net: one.bus.lines[one.proof.victim].entry.name.clone(), rising: rises, mode, count, decks, batches, bound: None };
+        found.push((*job, result, cost));
     }
-    let total: usize = counted.iter().map(|count| count.load(std::sync::atomic::Ordering::SeqCst)).sum();
+    let total: usize = found.iter().map(|(_, _, cost)| cost.decks.len()).sum();
     if total > DECK_LIMIT {
         bail!("the coupled-delay proof ran {total} decks, over its {DECK_LIMIT}");
     }
@@ -306,7 +383,7 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
         let victim_key = victim_key(one.case, one.proof.victim)?;
         for row in &calculated[index] {
             let count = row.aggressors.len();
-            let key = |mode: Option<Mode>, count: usize| found.iter().zip(&counted).find(|((job, _), _)| *job == (index, row.rising, mode, count)).map(|((_, result), decks)| (result.clone(), decks.load(std::sync::atomic::Ordering::SeqCst)));
+            let key = |mode: Option<Mode>, count: usize| found.iter().find(|(job, _, _)| *job == (index, row.rising, mode, count)).map(|(_, result, cost)| (result.clone(), cost.decks.len()));
             let (grounded, _) = key(None, 0).context("the grounded run")?;
             let Found::Delay { delay: ngspice_grounded, .. } = grounded else { bail!("the grounded run gave a glitch") };
             let (ngspice, decks) = key(Some(row.mode), count).context("ngspice's row")?;
@@ -319,7 +396,168 @@ pub fn prove(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, laye
             compared.push(Compared { bus: one.case.name.clone(), net: row.net.clone(), rising: row.rising, mode: row.mode, count, calculator: row.clone(), ngspice, ngspice_grounded, decks, delay_ratio, delta_ratio, key: victim_key.clone(), held: None });
         }
     }
-    Ok(compared)
+
+    // Each row's bound on ngspice's own figures
+    let mut costs = vec![];
+    for (job, result, mut cost) in found {
+        let (index, rises, _, _) = job;
+        let grounded = found_grounded(&compared, &prepared[index].case.name, rises);
+        if let (Found::Delay { delay, .. }, Some(grounded), Some(_)) = (&result, grounded, cost.mode) {
+            cost.bound = Some(super::bound::bound(*delay).min(super::bound::bound(delay - grounded)));
+        }
+        costs.push(cost);
+    }
+    Ok(Proof { rows: compared, costs })
+}
+
+fn found_grounded(rows: &[Compared], bus: &str, rising: bool) -> Option<f64> {
+    rows.iter().find(|row| row.bus == bus && row.rising == rising).map(|row| row.ngspice_grounded)
+}
+
+/// The cost table: each row's decks, copies, longest window and step, and core-seconds.
+pub fn cost_table(costs: &[Cost]) -> String {
+    let mut text = String::from("| bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds |\n| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |\n");
+    for cost in costs {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {} | {} | {} | {} | {} | {:.0} | {:.3} | {:.1} |",
+            cost.bus,
+            cost.net,
+            edge(cost.rising),
+            cost.mode_name(),
+            cost.count,
+            cost.decks.len(),
+            cost.copies(),
+            cost.stop() * 1e12,
+            cost.step() * 1e12,
+            cost.seconds()
+        );
+    }
+    let decks: usize = costs.iter().map(|cost| cost.decks.len()).sum();
+    let copies: usize = costs.iter().map(Cost::copies).sum();
+    let seconds: f64 = costs.iter().map(Cost::seconds).sum();
+    let _ = writeln!(text, "| all | | | | | {decks} | {copies} | | | {seconds:.1} |");
+    text
+}
+
+pub fn cost_csv(costs: &[Cost]) -> String {
+    let mut text = String::from("bus,net,edge,mode,count,decks,copies,window_ps,max_step_ps,core_seconds\n");
+    for cost in costs {
+        let _ = writeln!(
+            text,
+            "{},{},{},{},{},{},{},{:.0},{:.3},{:.2}",
+            cost.bus,
+            cost.net,
+            edge(cost.rising),
+            cost.mode_name(),
+            cost.count,
+            cost.decks.len(),
+            cost.copies(),
+            cost.stop() * 1e12,
+            cost.step() * 1e12,
+            cost.seconds()
+        );
+    }
+    text
+}
+
+/// Every deck of every row with its stage, span, cost and times from the pool's start.
+pub fn deck_csv(costs: &[Cost]) -> String {
+    let mut text = String::from("bus,net,edge,mode,count,stage,copies,stop_ps,step_ps,core_seconds,started_s,ended_s,cached,tau_after_ps,extreme_after_ps,deck\n");
+    for cost in costs {
+        for deck in &cost.decks {
+            let after = cost.batches.iter().find(|batch| batch.stage.name() == deck.stage).map(|batch| format!("{:.3},{:.3}", batch.tau * 1e12, batch.value * 1e12)).unwrap_or_else(|| ",".into());
+            let _ = writeln!(
+                text,
+                "{},{},{},{},{},{},{},{:.0},{:.3},{:.2},{:.2},{:.2},{},{after},\"{}\"",
+                cost.bus,
+                cost.net,
+                edge(cost.rising),
+                cost.mode_name(),
+                cost.count,
+                deck.stage,
+                deck.copies,
+                deck.stop * 1e12,
+                deck.step * 1e12,
+                deck.spent.seconds,
+                deck.spent.started,
+                deck.spent.ended,
+                deck.spent.cached,
+                deck.spent.deck
+            );
+        }
+    }
+    text
+}
+
+/// What one stage of the search cost over every searched row and how far it moved the extremes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct StageCost {
+    pub stage: String,
+    pub rows: usize,
+    pub copies: usize,
+    pub seconds: f64,
+    /// The largest move of a row's extreme in this stage, s, and as a share of that row's bound.
+    pub moved: f64,
+    pub moved_share: f64,
+    /// The largest distance left from a row's extreme after this stage to its final one, as a share of its bound.
+    pub left_share: f64,
+}
+
+/// The search's cost and moves by stage, in the order the stages run: grid, widenings, rounds.
+pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
+    let mut stages: Vec<StageCost> = vec![];
+    for cost in costs {
+        let (Some(bound), Some(last)) = (cost.bound, cost.batches.last()) else { continue };
+        let mut before: Option<f64> = None;
+        for batch in &cost.batches {
+            let name = batch.stage.name();
+            let deck = cost.decks.iter().find(|deck| deck.stage == name);
+            let moved = before.map_or(0.0, |value| (batch.value - value).abs());
+            let left = (last.value - batch.value).abs() / bound;
+            before = Some(batch.value);
+            let at = match stages.iter().position(|stage| stage.stage == name) {
+                Some(at) => at,
+                None => {
+                    stages.push(StageCost { stage: name.clone(), rows: 0, copies: 0, seconds: 0.0, moved: 0.0, moved_share: 0.0, left_share: 0.0 });
+                    stages.len() - 1
+                }
+            };
+            let stage = &mut stages[at];
+            stage.rows += 1;
+            stage.copies += batch.points;
+            stage.seconds += deck.map_or(0.0, |deck| deck.spent.seconds);
+            stage.moved = stage.moved.max(moved);
+            stage.moved_share = stage.moved_share.max(moved / bound);
+            stage.left_share = stage.left_share.max(left);
+        }
+    }
+    let order = |name: &str| match name {
+        "grid" => (0, 0),
+        _ => {
+            let (kind, k) = name.split_once(' ').unwrap_or((name, "0"));
+            (if kind == "widening" { 1 } else { 2 }, k.parse().unwrap_or(0))
+        }
+    };
+    stages.sort_by_key(|stage| order(&stage.stage));
+    stages
+}
+
+/// The stage table of the search.
+pub fn stage_table(stages: &[StageCost]) -> String {
+    let mut text = String::from("| stage | rows | copies | core-seconds | largest move ps | largest move of its bound | largest left after it, of its bound |\n| --- | ---: | ---: | ---: | ---: | ---: | ---: |\n");
+    for stage in stages {
+        let _ = writeln!(text, "| {} | {} | {} | {:.1} | {:.3} | {:.3} | {:.3} |", stage.stage, stage.rows, stage.copies, stage.seconds, stage.moved * 1e12, stage.moved_share, stage.left_share);
+    }
+    text
+}
+
+/// The pool's schedule in a sentence.
+pub fn schedule_line(schedule: &Schedule) -> String {
+    format!(
+        "The {} ngspice runs took {:.1} s from the first start to the last end. The last deck to start ({}) began at {:.1} s and ended at {:.1} s; one run went on alone for the last {:.1} s, and fewer runs than workers for the last {:.1} s.",
+        schedule.runs, schedule.wall, schedule.last_deck, schedule.last_started, schedule.last_ended, schedule.alone, schedule.short
+    )
 }
 
 fn edge(rising: bool) -> &'static str {
@@ -388,8 +626,9 @@ pub fn csv(rows: &[Compared]) -> String {
     text
 }
 
-/// The report: the design, then the figures, then the table.
-pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
+/// The report: the design, then the figures, then the table, then what the decks cost.
+pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Result<String> {
+    let rows = &proof.rows;
     let (at_delay, delay) = worst(rows, gated_delay)?;
     let (at_delta, delta) = worst(rows, gated_delta)?;
     let (at_all_delay, all_delay) = worst(rows, |row| row.delay_ratio)?;
@@ -445,5 +684,11 @@ pub fn report(rows: &[Compared], run: &str, budget: &str) -> Result<String> {
             row.decks
         );
     }
+    text.push_str("\n## Cost\n\n");
+    let _ = writeln!(text, "{}\n", schedule_line(schedule));
+    text.push_str("Each row's ngspice work, with the grounded run of each victim and edge on a row of its own. The window is the longest `.tran` stop of the row's decks, and the step ngspice's largest.\n\n");
+    text.push_str(&cost_table(&proof.costs));
+    text.push_str("\nThe search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds.\n\n");
+    text.push_str(&stage_table(&stage_costs(&proof.costs)));
     Ok(text)
 }

@@ -12,7 +12,7 @@ use crate::liberty::Sense;
 use crate::liberty::function::SideState;
 use crate::path::deck::ports;
 use crate::prove::stage::Ladder;
-use crate::spice::{self, Deck, Measures, Pool};
+use crate::spice::{self, Deck, Measures, Pool, Spent};
 use crate::wire::FittedLayer;
 
 /// One line's part in a run: switching with its line's edge, or held at a level.
@@ -165,8 +165,22 @@ fn prefix(copy: usize, line: usize) -> String {
     format!("c{copy}_l{line}")
 }
 
+/// A deck with the span ngspice runs it over.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Built {
+    pub deck: Deck,
+    /// The `.tran` stop and largest step, s.
+    pub stop: f64,
+    pub step: f64,
+}
+
 /// The deck of every copy, with its title, window and measures.
 pub fn deck(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Deck> {
+    Ok(build(run, setups, layers)?.deck)
+}
+
+/// The deck as `deck` writes it, with its stop and step.
+pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Built> {
     run.check()?;
     let case = run.case;
     let name = run.name();
@@ -330,7 +344,7 @@ pub fn deck(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
         ("stop", time(stop + AFTER_WINDOW)),
         ("measures", measures.trim_end().to_string()),
     ]);
-    spice::COUPLED.render(name, &values)
+    Ok(Built { deck: spice::COUPLED.render(name, &values)?, stop: stop + AFTER_WINDOW, step })
 }
 
 /// Each copy's delays from the deck's measures. A missing crossing, or a victim pin not settled at its rail by
@@ -363,7 +377,26 @@ pub fn times(run: &CoupledDeck, setups: &[CellSetup], measures: &Measures) -> Re
 
 /// Every deck in one batch of the pool, and each copy's delays. A deck that fails fails the batch.
 pub fn run(decks: &[CoupledDeck], setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<Vec<Vec<CopyTimes>>> {
-    let texts = decks.iter().map(|run| deck(run, setups, layers)).collect::<Result<Vec<_>>>()?;
-    let measured = pool.run(&texts, "coupled decks")?;
-    decks.iter().zip(&measured).map(|(run, measures)| times(run, setups, measures)).collect()
+    Ok(run_spent(decks, setups, layers, pool)?.into_iter().map(|measured| measured.copies).collect())
+}
+
+/// One deck's copies with its span and what it cost.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Measured {
+    pub copies: Vec<CopyTimes>,
+    pub stop: f64,
+    pub step: f64,
+    pub spent: Spent,
+}
+
+/// Every deck as `run` runs them, each with its span and cost.
+pub fn run_spent(decks: &[CoupledDeck], setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<Vec<Measured>> {
+    let built = decks.iter().map(|run| build(run, setups, layers)).collect::<Result<Vec<_>>>()?;
+    let texts: Vec<Deck> = built.iter().map(|one| one.deck.clone()).collect();
+    let ran = pool.run_spent(&texts, "coupled decks")?;
+    let mut measured = vec![];
+    for ((run, built), ran) in decks.iter().zip(&built).zip(ran) {
+        measured.push(Measured { copies: times(run, setups, &ran.measures)?, stop: built.stop, step: built.step, spent: ran.spent });
+    }
+    Ok(measured)
 }

@@ -10,7 +10,7 @@ use std::collections::BTreeMap;
 use anyhow::{Result, bail};
 
 pub use meas::Measures;
-pub use pool::{Pool, PoolConfig, Stats};
+pub use pool::{Pool, PoolConfig, Ran, Schedule, Spent, Stats};
 
 /// A deck template: ngspice text with `{{name}}` placeholders.
 #[derive(Debug, Clone, Copy)]

@@ -53,6 +53,64 @@ pub struct Stats {
     pub run_micros: AtomicU64,
 }
 
+/// One deck as the pool took it: from the cache, or a ngspice run with its own seconds on one thread.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Spent {
+    pub deck: String,
+    pub cached: bool,
+    /// ngspice's wall time on its one thread, s; zero for a deck from the cache.
+    pub seconds: f64,
+    /// Start and end from the pool's making, s.
+    pub started: f64,
+    pub ended: f64,
+}
+
+/// A deck's measures and what it cost.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Ran {
+    pub measures: Measures,
+    pub spent: Spent,
+}
+
+/// How the ngspice runs of a pool filled its workers.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Schedule {
+    pub runs: usize,
+    /// From the first run's start to the last run's end, s.
+    pub wall: f64,
+    /// The last run to start, its start and its end, s.
+    pub last_deck: String,
+    pub last_started: f64,
+    pub last_ended: f64,
+    /// The time at the end in which one run went on alone, s.
+    pub alone: f64,
+    /// The time at the end in which fewer runs went on than the pool has workers, s.
+    pub short: f64,
+}
+
+/// The schedule of some ngspice runs on `jobs` workers; decks from the cache take no part. None where no deck ran.
+pub fn schedule(spent: &[Spent], jobs: usize) -> Option<Schedule> {
+    let runs: Vec<&Spent> = spent.iter().filter(|one| !one.cached).collect();
+    let first = runs.iter().map(|one| one.started).fold(f64::INFINITY, f64::min);
+    let last = *runs.iter().max_by(|a, b| a.started.total_cmp(&b.started))?;
+    let end = runs.iter().map(|one| one.ended).fold(f64::NEG_INFINITY, f64::max);
+
+    // Runs in flight after each start and end, swept in time order with ends before starts at one instant
+    let mut events: Vec<(f64, i64)> = runs.iter().flat_map(|one| [(one.started, 1), (one.ended, -1)]).collect();
+    events.sort_by(|a, b| a.0.total_cmp(&b.0).then(a.1.cmp(&b.1)));
+    let (mut flying, mut full_until, mut two_until) = (0i64, first, first);
+    for (time, change) in events {
+        if change < 0 && flying >= jobs as i64 {
+            full_until = time;
+        }
+        if change < 0 && flying >= 2 {
+            two_until = time;
+        }
+        flying += change;
+    }
+    Some(Schedule { runs: runs.len(), wall: end - first, last_deck: last.deck.clone(), last_started: last.started - first, last_ended: last.ended - first, alone: end - two_until, short: end - full_until })
+}
+
 impl Stats {
     pub fn runs(&self) -> usize {
         self.runs.load(Ordering::SeqCst)
@@ -81,6 +139,9 @@ pub struct Pool {
     printed: Mutex<usize>,
     /// This pool's own folder below build/run.
     runs: PathBuf,
+    made: std::time::Instant,
+    /// Every deck taken, in the order each ended.
+    spent: Mutex<Vec<Spent>>,
 }
 
 /// Pools made in this process, so that each has run folders of its own.
@@ -102,7 +163,7 @@ impl Pool {
         }
         let threads = rayon::ThreadPoolBuilder::new().num_threads(config.jobs).build()?;
         let base = KeyBase { spiceinit, version, osdi_hash: blake3::hash(&osdi).to_hex().to_string() };
-        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0), runs })
+        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0), runs, made: std::time::Instant::now(), spent: Mutex::new(vec![]) })
     }
 
     pub fn jobs(&self) -> usize {
@@ -118,9 +179,19 @@ impl Pool {
         Ok(cache::key(&self.includes.expand(&deck.text, &deck.name)?, &self.base))
     }
 
+    /// Every deck the pool has taken so far, in the order each ended.
+    pub fn spent(&self) -> Vec<Spent> {
+        self.spent.lock().expect("spent").clone()
+    }
+
     /// Runs every deck (or takes it from the cache) and returns their measures in the order given.
     pub fn run(&self, decks: &[Deck], what: &str) -> Result<Vec<Measures>> {
-        let results = self.try_run(decks, what);
+        Ok(self.run_spent(decks, what)?.into_iter().map(|ran| ran.measures).collect())
+    }
+
+    /// Runs every deck as `run` does, and returns each deck's measures with its own cost.
+    pub fn run_spent(&self, decks: &[Deck], what: &str) -> Result<Vec<Ran>> {
+        let results = self.try_run_spent(decks, what);
         let failures: Vec<String> = results.iter().filter_map(|result| result.as_ref().err().map(|error| format!("{error:#}"))).collect();
         if !failures.is_empty() {
             let shown: Vec<&str> = failures.iter().take(3).map(String::as_str).collect();
@@ -131,9 +202,13 @@ impl Pool {
 
     /// Runs every deck as `run` does, and returns each deck's result, failed or not.
     pub fn try_run(&self, decks: &[Deck], what: &str) -> Vec<Result<Measures>> {
+        self.try_run_spent(decks, what).into_iter().map(|result| result.map(|ran| ran.measures)).collect()
+    }
+
+    fn try_run_spent(&self, decks: &[Deck], what: &str) -> Vec<Result<Ran>> {
         let done = AtomicUsize::new(0);
         *self.printed.lock().expect("progress") = 0;
-        let results: Vec<Result<Measures>> = self.threads.install(|| {
+        let results: Vec<Result<Ran>> = self.threads.install(|| {
             decks
                 .par_iter()
                 .map(|deck| {
@@ -147,13 +222,20 @@ impl Pool {
         results
     }
 
-    fn one(&self, deck: &Deck) -> Result<Measures> {
+    fn since(&self) -> f64 {
+        self.made.elapsed().as_secs_f64()
+    }
+
+    fn one(&self, deck: &Deck) -> Result<Ran> {
         self.stats.decks.fetch_add(1, Ordering::SeqCst);
         let key = self.key(deck)?;
         let folder = self.cache_folder();
-        if let Some(found) = cache::load(&folder, &key, &deck.measures) {
+        if let Some(measures) = cache::load(&folder, &key, &deck.measures) {
             self.stats.hits.fetch_add(1, Ordering::SeqCst);
-            return Ok(found);
+            let now = self.since();
+            let spent = Spent { deck: deck.name.clone(), cached: true, seconds: 0.0, started: now, ended: now };
+            self.spent.lock().expect("spent").push(spent.clone());
+            return Ok(Ran { measures, spent });
         }
         if let Some(reason) = cache::load_timestep_failure(&folder, &key) {
             self.stats.hits.fetch_add(1, Ordering::SeqCst);
@@ -163,7 +245,13 @@ impl Pool {
             self.stats.recomputed.fetch_add(1, Ordering::SeqCst);
         }
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let measures = match self.simulate(deck, &key, worker) {
+        let started = self.since();
+        let simulated = self.simulate(deck, &key, worker);
+        let ended = self.since();
+        let spent = Spent { deck: deck.name.clone(), cached: false, seconds: ended - started, started, ended };
+        self.stats.run_micros.fetch_add((spent.seconds * 1e6).round() as u64, Ordering::SeqCst);
+        self.spent.lock().expect("spent").push(spent.clone());
+        let measures = match simulated {
             Err(error) if error.is::<TimestepTooSmall>() => {
                 let reason = error.to_string();
                 cache::store(&folder, &Entry { key, deck: deck.name.clone(), status: cache::TIMESTEP_TOO_SMALL, measures: Measures::default(), reason }, worker)?;
@@ -172,7 +260,7 @@ impl Pool {
             found => found?,
         };
         cache::store(&folder, &Entry { key, deck: deck.name.clone(), status: 0, measures: measures.clone(), reason: String::new() }, worker)?;
-        Ok(measures)
+        Ok(Ran { measures, spent })
     }
 
     fn simulate(&self, deck: &Deck, key: &str, worker: usize) -> Result<Measures> {
@@ -189,9 +277,7 @@ impl Pool {
         };
         command.args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").env("SPICE_USERINIT_DIR", &folder);
         self.stats.runs.fetch_add(1, Ordering::SeqCst);
-        let started = std::time::Instant::now();
         let output = command.output().with_context(|| format!("cannot start {} for {}", self.config.ngspice, deck.name))?;
-        self.stats.run_micros.fetch_add(started.elapsed().as_micros() as u64, Ordering::SeqCst);
         let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         let found = meas::read(&log);
         let mut reasons = vec![];

@@ -33,14 +33,43 @@ pub struct Plan {
     pub flat: f64,
 }
 
+/// What a batch of the search was for.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Stage {
+    Grid,
+    /// The range grown at an end, counted from 1.
+    Widening(usize),
+    /// A round of refinement, counted from 1.
+    Round(usize),
+}
+
+impl Stage {
+    pub fn name(self) -> String {
+        match self {
+            Stage::Grid => "grid".into(),
+            Stage::Widening(k) => format!("widening {k}"),
+            Stage::Round(k) => format!("round {k}"),
+        }
+    }
+}
+
+/// One batch of the search and the extreme after it.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Batch {
+    pub stage: Stage,
+    pub points: usize,
+    pub tau: f64,
+    pub value: f64,
+}
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Searched {
     pub tau: f64,
     pub value: f64,
-    /// Every point evaluated, in the order evaluated.
+    /// Every point evaluated, in τ order.
     pub points: Vec<(f64, f64)>,
-    /// Calls of the evaluator: each a batch that may run in parallel.
-    pub batches: usize,
+    /// Calls of the evaluator, in order: each a batch that may run in parallel.
+    pub batches: Vec<Batch>,
 }
 
 fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
@@ -60,11 +89,11 @@ pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64
     if !(plan.grid >= 3 && (plan.per_round == 1 || (plan.per_round >= 2 && plan.per_round.is_multiple_of(2))) && low.is_finite() && high.is_finite() && high > low) {
         bail!("{what}: a search of {} points over {low:e} … {high:e} s", plan.grid);
     }
-    let mut batches = 0;
+    let mut batches = vec![];
     let mut points: Vec<(f64, f64)> = vec![];
-    let mut run = |taus: Vec<f64>, points: &mut Vec<(f64, f64)>, batches: &mut usize| -> Result<()> {
+    let mut run = |stage: Stage, taus: Vec<f64>, points: &mut Vec<(f64, f64)>, batches: &mut Vec<Batch>| -> Result<()> {
         let values = evaluate(&taus)?;
-        *batches += 1;
+        let count = taus.len();
         if values.len() != taus.len() {
             bail!("{what}: {} values for {} alignments", values.len(), taus.len());
         }
@@ -75,12 +104,14 @@ pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64
             points.push((tau, value));
         }
         points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let (tau, value) = points[best(points, extreme)];
+        batches.push(Batch { stage, points: count, tau, value });
         Ok(())
     };
 
     // Grid, widened at an end that holds the extreme
     let step = (high - low) / (plan.grid - 1) as f64;
-    run((0..plan.grid).map(|k| low + step * k as f64).collect(), &mut points, &mut batches)?;
+    run(Stage::Grid, (0..plan.grid).map(|k| low + step * k as f64).collect(), &mut points, &mut batches)?;
     let mut widened = 0;
     loop {
         let last = points.len() - 1;
@@ -99,11 +130,11 @@ pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64
                 if end == 0 { points[0].0 - along } else { points[last].0 + along }
             })
             .collect();
-        run(taus, &mut points, &mut batches)?;
+        run(Stage::Widening(widened), taus, &mut points, &mut batches)?;
     }
 
     // Refinement around the best point
-    for _ in 0..plan.rounds {
+    for round in 1..=plan.rounds {
         let at = best(&points, extreme);
         let left = at.checked_sub(1).map(|k| points[k]);
         let right = points.get(at + 1).copied();
@@ -129,7 +160,7 @@ pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64
                 taus.push(0.5 * (wider.0 + centre.0));
             }
         }
-        run(taus, &mut points, &mut batches)?;
+        run(Stage::Round(round), taus, &mut points, &mut batches)?;
     }
     let found = points[best(&points, extreme)];
     Ok(Searched { tau: found.0, value: found.1, points, batches })
@@ -219,7 +250,7 @@ mod tests {
         let mut f = by_point(|t| 1.0 - (t - 0.4).powi(2));
         let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 2, per_round: 2, widenings: 0, flat: 0.0 }, Extreme::Largest, "two").unwrap();
         assert_eq!(found.points.len(), 11);
-        assert_eq!(found.batches, 3);
+        assert_eq!(found.batches.iter().map(|batch| (batch.stage, batch.points)).collect::<Vec<_>>(), [(Stage::Grid, 7), (Stage::Round(1), 2), (Stage::Round(2), 2)]);
         assert!((found.tau - 0.4).abs() < 0.051, "{}", found.tau);
     }
 
@@ -228,7 +259,7 @@ mod tests {
         // Grid 0, 0.2 … 1.2 with the best at 0.4; one round adds 0.2667, 0.3333, 0.4667 and 0.5333
         let mut f = by_point(|t| 1.0 - (t - 0.45).powi(2));
         let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 1, per_round: 4, widenings: 0, flat: 0.0 }, Extreme::Largest, "four").unwrap();
-        assert_eq!((found.points.len(), found.batches), (11, 2));
+        assert_eq!((found.points.len(), found.batches.len()), (11, 2));
         for tau in [0.8 / 3.0, 1.0 / 3.0, 1.4 / 3.0, 1.6 / 3.0] {
             assert!(found.points.iter().any(|p| (p.0 - tau).abs() < 1e-12), "{tau}");
         }
