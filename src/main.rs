@@ -695,11 +695,12 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     }
     let seconds = started.elapsed().as_secs_f64();
     let run = format!(
-        "commit {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
+        "commit {}, {} decks, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
         rumble_couple::git::COMMIT,
         pool.stats.decks(),
         pool.stats.runs(),
-        pool.stats.core_seconds()
+        pool.stats.core_seconds(),
+        pool.stats.cpu_seconds()
     );
     let budget = format!(
         "The decks took {:.1} core-seconds, {:.1} min on 2 cores, against the 12 min on 2 cores that the plan gives this proof and the glitch proof together.",
@@ -724,6 +725,7 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     println!("ngspice_runs = {}", pool.stats.runs());
     println!("core_seconds = {:.1}", pool.stats.core_seconds());
     println!("seconds = {seconds:.1}");
+    println!("cpu_seconds = {:.1}", pool.stats.cpu_seconds());
     println!("ngspice_wall_seconds = {:.1}", schedule.wall);
     println!("alone_seconds = {:.1}", schedule.alone);
     println!("coupled_delay_ratio = {delay:.4}");

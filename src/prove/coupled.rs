@@ -236,6 +236,10 @@ impl Cost {
         self.decks.iter().map(|deck| deck.spent.seconds).sum()
     }
 
+    pub fn cpu(&self) -> f64 {
+        self.decks.iter().map(|deck| deck.spent.cpu).sum()
+    }
+
     /// The longest stop and step of the row's decks, s.
     pub fn stop(&self) -> f64 {
         self.decks.iter().map(|deck| deck.stop).fold(0.0, f64::max)
@@ -416,11 +420,11 @@ fn found_grounded(rows: &[Compared], bus: &str, rising: bool) -> Option<f64> {
 
 /// The cost table: each row's decks, copies, longest window and step, and core-seconds.
 pub fn cost_table(costs: &[Cost]) -> String {
-    let mut text = String::from("| bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds |\n| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: |\n");
+    let mut text = String::from("| bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds | CPU s |\n| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n");
     for cost in costs {
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {} | {} | {:.0} | {:.3} | {:.1} |",
+            "| {} | {} | {} | {} | {} | {} | {} | {:.0} | {:.3} | {:.1} | {:.1} |",
             cost.bus,
             cost.net,
             edge(cost.rising),
@@ -430,22 +434,24 @@ pub fn cost_table(costs: &[Cost]) -> String {
             cost.copies(),
             cost.stop() * 1e12,
             cost.step() * 1e12,
-            cost.seconds()
+            cost.seconds(),
+            cost.cpu()
         );
     }
     let decks: usize = costs.iter().map(|cost| cost.decks.len()).sum();
     let copies: usize = costs.iter().map(Cost::copies).sum();
     let seconds: f64 = costs.iter().map(Cost::seconds).sum();
-    let _ = writeln!(text, "| all | | | | | {decks} | {copies} | | | {seconds:.1} |");
+    let cpu: f64 = costs.iter().map(Cost::cpu).sum();
+    let _ = writeln!(text, "| all | | | | | {decks} | {copies} | | | {seconds:.1} | {cpu:.1} |");
     text
 }
 
 pub fn cost_csv(costs: &[Cost]) -> String {
-    let mut text = String::from("bus,net,edge,mode,count,decks,copies,window_ps,max_step_ps,core_seconds\n");
+    let mut text = String::from("bus,net,edge,mode,count,decks,copies,window_ps,max_step_ps,core_seconds,cpu_seconds\n");
     for cost in costs {
         let _ = writeln!(
             text,
-            "{},{},{},{},{},{},{},{:.0},{:.3},{:.2}",
+            "{},{},{},{},{},{},{},{:.0},{:.3},{:.2},{:.2}",
             cost.bus,
             cost.net,
             edge(cost.rising),
@@ -455,7 +461,8 @@ pub fn cost_csv(costs: &[Cost]) -> String {
             cost.copies(),
             cost.stop() * 1e12,
             cost.step() * 1e12,
-            cost.seconds()
+            cost.seconds(),
+            cost.cpu()
         );
     }
     text
@@ -463,13 +470,13 @@ pub fn cost_csv(costs: &[Cost]) -> String {
 
 /// Every deck of every row with its stage, span, cost and times from the pool's start.
 pub fn deck_csv(costs: &[Cost]) -> String {
-    let mut text = String::from("bus,net,edge,mode,count,stage,copies,stop_ps,step_ps,core_seconds,started_s,ended_s,cached,tau_after_ps,extreme_after_ps,deck\n");
+    let mut text = String::from("bus,net,edge,mode,count,stage,copies,stop_ps,step_ps,core_seconds,cpu_seconds,started_s,ended_s,cached,tau_after_ps,extreme_after_ps,deck\n");
     for cost in costs {
         for deck in &cost.decks {
             let after = cost.batches.iter().find(|batch| batch.stage.name() == deck.stage).map(|batch| format!("{:.3},{:.3}", batch.tau * 1e12, batch.value * 1e12)).unwrap_or_else(|| ",".into());
             let _ = writeln!(
                 text,
-                "{},{},{},{},{},{},{},{:.0},{:.3},{:.2},{:.2},{:.2},{},{after},\"{}\"",
+                "{},{},{},{},{},{},{},{:.0},{:.3},{:.2},{:.2},{:.2},{:.2},{},{after},\"{}\"",
                 cost.bus,
                 cost.net,
                 edge(cost.rising),
@@ -480,6 +487,7 @@ pub fn deck_csv(costs: &[Cost]) -> String {
                 deck.stop * 1e12,
                 deck.step * 1e12,
                 deck.spent.seconds,
+                deck.spent.cpu,
                 deck.spent.started,
                 deck.spent.ended,
                 deck.spent.cached,
@@ -497,6 +505,7 @@ pub struct StageCost {
     pub rows: usize,
     pub copies: usize,
     pub seconds: f64,
+    pub cpu: f64,
     /// The largest move of a row's extreme in this stage, s, and as a share of that row's bound.
     pub moved: f64,
     pub moved_share: f64,
@@ -519,7 +528,7 @@ pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
             let at = match stages.iter().position(|stage| stage.stage == name) {
                 Some(at) => at,
                 None => {
-                    stages.push(StageCost { stage: name.clone(), rows: 0, copies: 0, seconds: 0.0, moved: 0.0, moved_share: 0.0, left_share: 0.0 });
+                    stages.push(StageCost { stage: name.clone(), rows: 0, copies: 0, seconds: 0.0, cpu: 0.0, moved: 0.0, moved_share: 0.0, left_share: 0.0 });
                     stages.len() - 1
                 }
             };
@@ -527,6 +536,7 @@ pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
             stage.rows += 1;
             stage.copies += batch.points;
             stage.seconds += deck.map_or(0.0, |deck| deck.spent.seconds);
+            stage.cpu += deck.map_or(0.0, |deck| deck.spent.cpu);
             stage.moved = stage.moved.max(moved);
             stage.moved_share = stage.moved_share.max(moved / bound);
             stage.left_share = stage.left_share.max(left);
@@ -545,9 +555,9 @@ pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
 
 /// The stage table of the search.
 pub fn stage_table(stages: &[StageCost]) -> String {
-    let mut text = String::from("| stage | rows | copies | core-seconds | largest move ps | largest move of its bound | largest left after it, of its bound |\n| --- | ---: | ---: | ---: | ---: | ---: | ---: |\n");
+    let mut text = String::from("| stage | rows | copies | core-seconds | CPU s | largest move ps | largest move of its bound | largest left after it, of its bound |\n| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n");
     for stage in stages {
-        let _ = writeln!(text, "| {} | {} | {} | {:.1} | {:.3} | {:.3} | {:.3} |", stage.stage, stage.rows, stage.copies, stage.seconds, stage.moved * 1e12, stage.moved_share, stage.left_share);
+        let _ = writeln!(text, "| {} | {} | {} | {:.1} | {:.1} | {:.3} | {:.3} | {:.3} |", stage.stage, stage.rows, stage.copies, stage.seconds, stage.cpu, stage.moved * 1e12, stage.moved_share, stage.left_share);
     }
     text
 }
@@ -688,7 +698,7 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Re
     let _ = writeln!(text, "{}\n", schedule_line(schedule));
     text.push_str("Each row's ngspice work, with the grounded run of each victim and edge on a row of its own. The window is the longest `.tran` stop of the row's decks, and the step ngspice's largest.\n\n");
     text.push_str(&cost_table(&proof.costs));
-    text.push_str("\nThe search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds.\n\n");
+    text.push_str("\nThe search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds. Core-seconds are each run's wall time on its one thread, and CPU seconds its processor time, which a loaded machine does not stretch.\n\n");
     text.push_str(&stage_table(&stage_costs(&proof.costs)));
     Ok(text)
 }

@@ -6,7 +6,7 @@
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::atomic::{AtomicU64, AtomicUsize, Ordering};
-use std::sync::Mutex;
+use std::sync::{Condvar, Mutex};
 
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
@@ -51,6 +51,8 @@ pub struct Stats {
     pub recomputed: AtomicUsize,
     /// Wall time of the ngspice runs, each on one thread, in microseconds.
     pub run_micros: AtomicU64,
+    /// Their processor time, user and system, in microseconds.
+    pub cpu_micros: AtomicU64,
 }
 
 /// One deck as the pool took it: from the cache, or a ngspice run with its own seconds on one thread.
@@ -60,6 +62,8 @@ pub struct Spent {
     pub cached: bool,
     /// ngspice's wall time on its one thread, s; zero for a deck from the cache.
     pub seconds: f64,
+    /// The processor time (user and system) of that run, s, which a loaded machine does not stretch.
+    pub cpu: f64,
     /// Start and end from the pool's making, s.
     pub started: f64,
     pub ended: f64,
@@ -128,6 +132,69 @@ impl Stats {
     pub fn core_seconds(&self) -> f64 {
         self.run_micros.load(Ordering::SeqCst) as f64 * 1e-6
     }
+    /// Processor seconds of the ngspice runs.
+    pub fn cpu_seconds(&self) -> f64 {
+        self.cpu_micros.load(Ordering::SeqCst) as f64 * 1e-6
+    }
+}
+
+/// The workers, handed to waiting decks by estimate, largest first, and first come first served among equals.
+/// A search that runs its decks one after another would otherwise start its longest deck last, behind shorter
+/// decks that arrived first, and run it alone at the end.
+pub struct Gate {
+    state: Mutex<GateState>,
+    turn: Condvar,
+}
+
+struct GateState {
+    free: Vec<usize>,
+    /// Estimate and ticket of every deck waiting.
+    waiting: Vec<(u64, u64)>,
+    tickets: u64,
+}
+
+/// A worker held until dropped.
+pub struct Slot<'g> {
+    gate: &'g Gate,
+    pub worker: usize,
+}
+
+impl Gate {
+    pub fn new(workers: usize) -> Gate {
+        Gate { state: Mutex::new(GateState { free: (0..workers).rev().collect(), waiting: vec![], tickets: 0 }), turn: Condvar::new() }
+    }
+
+    /// Waits until a worker is free and no waiting deck has a larger estimate or an equal one from before, and
+    /// takes the worker.
+    pub fn enter(&self, estimate: u64) -> Slot<'_> {
+        let mut state = self.state.lock().expect("gate");
+        let ticket = state.tickets;
+        state.tickets += 1;
+        state.waiting.push((estimate, ticket));
+        loop {
+            let first = state.waiting.iter().max_by(|a, b| a.0.cmp(&b.0).then(b.1.cmp(&a.1))).copied();
+            if first == Some((estimate, ticket)) && !state.free.is_empty() {
+                state.waiting.retain(|waiting| waiting.1 != ticket);
+                let worker = state.free.pop().expect("a free worker");
+                self.turn.notify_all();
+                return Slot { gate: self, worker };
+            }
+            state = self.turn.wait(state).expect("gate");
+        }
+    }
+
+    /// Decks waiting for a worker.
+    pub fn waiting(&self) -> usize {
+        self.state.lock().expect("gate").waiting.len()
+    }
+}
+
+impl Drop for Slot<'_> {
+    fn drop(&mut self) {
+        let mut state = self.gate.state.lock().expect("gate");
+        state.free.push(self.worker);
+        self.gate.turn.notify_all();
+    }
 }
 
 pub struct Pool {
@@ -142,6 +209,7 @@ pub struct Pool {
     made: std::time::Instant,
     /// Every deck taken, in the order each ended.
     spent: Mutex<Vec<Spent>>,
+    gate: Gate,
 }
 
 /// Pools made in this process, so that each has run folders of its own.
@@ -163,7 +231,8 @@ impl Pool {
         }
         let threads = rayon::ThreadPoolBuilder::new().num_threads(config.jobs).build()?;
         let base = KeyBase { spiceinit, version, osdi_hash: blake3::hash(&osdi).to_hex().to_string() };
-        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0), runs, made: std::time::Instant::now(), spent: Mutex::new(vec![]) })
+        let gate = Gate::new(config.jobs);
+        Ok(Pool { config, base, includes: Includes::default(), threads, stats: Stats::default(), printed: Mutex::new(0), runs, made: std::time::Instant::now(), spent: Mutex::new(vec![]), gate })
     }
 
     pub fn jobs(&self) -> usize {
@@ -205,6 +274,19 @@ impl Pool {
         self.try_run_spent(decks, what).into_iter().map(|result| result.map(|ran| ran.measures)).collect()
     }
 
+    /// Runs one deck (or takes it from the cache) on the calling thread once the gate gives it a worker, larger
+    /// estimates first. Many threads can call this at once, each with its own deck.
+    pub fn run_in_turn(&self, deck: &Deck, estimate: u64, what: &str) -> Result<Ran> {
+        let ran = self.one(deck, estimate).with_context(|| format!("{what}: 1 of 1 decks failed"))?;
+        self.progress(what, 1, 1);
+        Ok(ran)
+    }
+
+    /// This pool's own folder below build/run.
+    pub fn runs_folder(&self) -> &Path {
+        &self.runs
+    }
+
     fn try_run_spent(&self, decks: &[Deck], what: &str) -> Vec<Result<Ran>> {
         let done = AtomicUsize::new(0);
         *self.printed.lock().expect("progress") = 0;
@@ -212,7 +294,7 @@ impl Pool {
             decks
                 .par_iter()
                 .map(|deck| {
-                    let found = self.one(deck);
+                    let found = self.one(deck, 0);
                     let count = done.fetch_add(1, Ordering::SeqCst) + 1;
                     self.progress(what, count, decks.len());
                     found
@@ -226,14 +308,14 @@ impl Pool {
         self.made.elapsed().as_secs_f64()
     }
 
-    fn one(&self, deck: &Deck) -> Result<Ran> {
+    fn one(&self, deck: &Deck, estimate: u64) -> Result<Ran> {
         self.stats.decks.fetch_add(1, Ordering::SeqCst);
         let key = self.key(deck)?;
         let folder = self.cache_folder();
         if let Some(measures) = cache::load(&folder, &key, &deck.measures) {
             self.stats.hits.fetch_add(1, Ordering::SeqCst);
             let now = self.since();
-            let spent = Spent { deck: deck.name.clone(), cached: true, seconds: 0.0, started: now, ended: now };
+            let spent = Spent { deck: deck.name.clone(), cached: true, seconds: 0.0, cpu: 0.0, started: now, ended: now };
             self.spent.lock().expect("spent").push(spent.clone());
             return Ok(Ran { measures, spent });
         }
@@ -244,12 +326,16 @@ impl Pool {
         if cache::entry_path(&folder, &key).exists() {
             self.stats.recomputed.fetch_add(1, Ordering::SeqCst);
         }
-        let worker = rayon::current_thread_index().unwrap_or(0);
+        let slot = self.gate.enter(estimate);
+        let worker = slot.worker;
         let started = self.since();
-        let simulated = self.simulate(deck, &key, worker);
+        let mut cpu = 0.0;
+        let simulated = self.simulate(deck, &key, worker, &mut cpu);
         let ended = self.since();
-        let spent = Spent { deck: deck.name.clone(), cached: false, seconds: ended - started, started, ended };
+        drop(slot);
+        let spent = Spent { deck: deck.name.clone(), cached: false, seconds: ended - started, cpu, started, ended };
         self.stats.run_micros.fetch_add((spent.seconds * 1e6).round() as u64, Ordering::SeqCst);
+        self.stats.cpu_micros.fetch_add((cpu * 1e6).round() as u64, Ordering::SeqCst);
         self.spent.lock().expect("spent").push(spent.clone());
         let measures = match simulated {
             Err(error) if error.is::<TimestepTooSmall>() => {
@@ -263,7 +349,7 @@ impl Pool {
         Ok(Ran { measures, spent })
     }
 
-    fn simulate(&self, deck: &Deck, key: &str, worker: usize) -> Result<Measures> {
+    fn simulate(&self, deck: &Deck, key: &str, worker: usize, cpu: &mut f64) -> Result<Measures> {
         let folder = run_folder(&self.runs, worker);
         let file = folder.join("deck.sp");
         std::fs::write(&file, &deck.text).with_context(|| format!("cannot write {}", file.display()))?;
@@ -277,7 +363,8 @@ impl Pool {
         };
         command.args(["-b", "deck.sp"]).current_dir(&folder).env("OMP_NUM_THREADS", "1").env("SPICE_USERINIT_DIR", &folder);
         self.stats.runs.fetch_add(1, Ordering::SeqCst);
-        let output = command.output().with_context(|| format!("cannot start {} for {}", self.config.ngspice, deck.name))?;
+        let (output, used) = output_with_cpu(&mut command).with_context(|| format!("cannot run {} for {}", self.config.ngspice, deck.name))?;
+        *cpu = used;
         let log = format!("{}\n{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
         let found = meas::read(&log);
         let mut reasons = vec![];
@@ -337,6 +424,43 @@ impl Drop for Pool {
     }
 }
 
+/// Runs a command to its end as `Command::output` does, with the processor time (user and system) that the
+/// process and its own waited children used, s. Behind a launcher this is the launcher's time.
+pub fn output_with_cpu(command: &mut Command) -> std::io::Result<(std::process::Output, f64)> {
+    use std::io::Read;
+    use std::os::unix::process::ExitStatusExt;
+    let mut child = command.stdin(std::process::Stdio::null()).stdout(std::process::Stdio::piped()).stderr(std::process::Stdio::piped()).spawn()?;
+    let mut stdout = child.stdout.take().expect("a piped stdout");
+    let mut stderr = child.stderr.take().expect("a piped stderr");
+    let errors = std::thread::spawn(move || {
+        let mut text = vec![];
+        stderr.read_to_end(&mut text).map(|_| text)
+    });
+    let mut out = vec![];
+    stdout.read_to_end(&mut out)?;
+    let err = errors.join().map_err(|_| std::io::Error::other("the stderr reader panicked"))??;
+
+    // Reaped here with its usage, so the Child is never waited on
+    let pid = child.id() as libc::pid_t;
+    let mut status: libc::c_int = 0;
+    // SAFETY: rusage is plain data that wait4 fills in
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    loop {
+        // SAFETY: the pid is our own unreaped child, and both pointers are to live locals
+        let reaped = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+        if reaped == pid {
+            break;
+        }
+        let error = std::io::Error::last_os_error();
+        if error.kind() != std::io::ErrorKind::Interrupted {
+            return Err(error);
+        }
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    Ok((std::process::Output { status: std::process::ExitStatus::from_raw(status), stdout: out, stderr: err }, cpu))
+}
+
 /// The start-up file of every worker: one thread, and the kit's BSIM-CMG model.
 pub fn spiceinit(osdi: &Path) -> String {
     format!("* rumble-couple worker start-up\nset num_threads=1\nset ng_nomodcheck\nosdi {}\n", osdi.display())
@@ -352,4 +476,87 @@ fn ngspice_version(config: &PoolConfig) -> Result<String> {
         .find(|line| line.contains("ngspice-"))
         .map(|line| line.trim_matches(|c: char| c == '*' || c.is_whitespace()).to_string())
         .with_context(|| format!("'{} -v' printed no version line", config.ngspice))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    /// The order in which decks of these estimates, arriving in this order while the one worker is busy, get it.
+    fn turns(estimates: &[u64]) -> Vec<u64> {
+        let gate = Gate::new(1);
+        let order = Mutex::new(vec![]);
+        let busy = gate.enter(u64::MAX);
+        std::thread::scope(|scope| {
+            for (arrived, estimate) in estimates.iter().enumerate() {
+                let (gate, order) = (&gate, &order);
+                scope.spawn(move || {
+                    let _slot = gate.enter(*estimate);
+                    order.lock().unwrap().push(*estimate);
+                });
+                while gate.waiting() < arrived + 1 {
+                    std::thread::yield_now();
+                }
+            }
+            drop(busy);
+        });
+        order.into_inner().unwrap()
+    }
+
+    #[test]
+    fn the_gate_gives_the_larger_estimate_the_worker_in_either_order_of_arrival() {
+        assert_eq!(turns(&[10, 20]), [20, 10]);
+        assert_eq!(turns(&[20, 10]), [20, 10]);
+        assert_eq!(turns(&[5, 30, 5, 30, 7]), [30, 30, 7, 5, 5]);
+    }
+
+    #[test]
+    fn the_gate_hands_out_each_worker_once() {
+        let gate = Gate::new(2);
+        let (a, b) = (gate.enter(1), gate.enter(1));
+        assert_ne!(a.worker, b.worker);
+        let worker = a.worker;
+        drop(a);
+        assert_eq!(gate.enter(0).worker, worker);
+    }
+
+    fn run(started: f64, ended: f64) -> Spent {
+        Spent { deck: format!("deck at {started}"), cached: false, seconds: ended - started, cpu: ended - started, started, ended }
+    }
+
+    #[test]
+    fn the_schedule_finds_the_last_deck_and_the_time_it_ran_alone() {
+        // Two workers: the last deck starts at 4 and runs alone from 6 to 9
+        let spent = [run(1.0, 5.0), run(1.0, 3.0), run(3.0, 6.0), run(4.0, 9.0)];
+        let found = schedule(&spent, 2).unwrap();
+        assert_eq!((found.runs, found.wall, found.last_started, found.last_ended), (4, 8.0, 3.0, 8.0));
+        assert_eq!(found.last_deck, "deck at 4");
+        assert!((found.alone - 3.0).abs() < 1e-12 && (found.short - 3.0).abs() < 1e-12, "{found:?}");
+        // The same in the other order, and two ending together: nothing alone
+        let reversed: Vec<Spent> = spent.iter().rev().cloned().collect();
+        assert_eq!(schedule(&reversed, 2).unwrap(), found);
+        let together = schedule(&[run(0.0, 2.0), run(1.0, 2.0)], 2).unwrap();
+        assert_eq!((together.alone, together.short), (0.0, 0.0));
+        // Three workers with two busy at the end: short but never alone
+        let spent = [run(0.0, 4.0), run(0.0, 2.0), run(0.0, 4.0)];
+        let found = schedule(&spent, 3).unwrap();
+        assert_eq!((found.alone, found.short), (0.0, 2.0));
+    }
+
+    #[test]
+    fn a_busy_child_is_timed_on_the_processor_and_a_sleeping_one_is_not() {
+        let (output, busy) = output_with_cpu(Command::new("sh").args(["-c", "i=0; while [ $i -lt 200000 ]; do i=$((i+1)); done; echo done"])).unwrap();
+        assert!(output.status.success() && String::from_utf8_lossy(&output.stdout).trim() == "done");
+        let (output, idle) = output_with_cpu(Command::new("sh").args(["-c", "sleep 0.3; echo late >&2; exit 3"])).unwrap();
+        assert_eq!((output.status.code(), String::from_utf8_lossy(&output.stderr).trim()), (Some(3), "late"));
+        assert!(busy > 0.05 && idle < 0.05, "busy {busy} s, idle {idle} s");
+        assert!(output_with_cpu(&mut Command::new("nokit")).is_err());
+    }
+
+    #[test]
+    fn a_schedule_of_decks_all_from_the_cache_is_none() {
+        let cached = Spent { deck: "hit".into(), cached: true, seconds: 0.0, cpu: 0.0, started: 1.0, ended: 1.0 };
+        assert!(schedule(&[cached], 2).is_none());
+        assert!(schedule(&[], 2).is_none());
+    }
 }
