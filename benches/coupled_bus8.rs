@@ -55,14 +55,15 @@ fn main() -> Result<()> {
     let mut samples = vec![];
     for (mode, count) in [(Mode::Quiet, 0), (Mode::Same, 1), (Mode::Opposite, 1), (Mode::Opposite, 7)] {
         let aggressors = if count == 0 { vec![] } else { nearest(victim, &couplings, count)? };
-        let others = (0..case.lines.len())
+        let others: Vec<LineDrive> = (0..case.lines.len())
             .map(|line| match mode {
                 Mode::Same if aggressors.contains(&line) => LineDrive::Switch { line_rises: true },
                 Mode::Opposite if aggressors.contains(&line) => LineDrive::Switch { line_rises: false },
                 _ => LineDrive::Held { line_high: false },
             })
             .collect();
-        samples.push(CoupledDeck { case: &case, victim, victim_rises: true, others, taus: vec![0.0], grounded: false });
+        let expected = coupled_deck::expected(&bus, victim, true, &others);
+        samples.push(CoupledDeck { case: &case, victim, victim_rises: true, others, taus: vec![0.0], grounded: false, expected });
     }
     let decks = samples.iter().map(|sample| coupled_deck::deck(sample, &setups, std::slice::from_ref(&layer))).collect::<Result<Vec<_>>>()?;
     let spice_seconds = speed::pool_seconds(&decks, &folder.join("ngspice"), kit.osdi_file()?, "ngspice")?;

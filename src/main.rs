@@ -677,13 +677,17 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     std::fs::create_dir_all(&folder)?;
     let holds = coupled::read_holds(pending)?;
     let mut proof = coupled::prove_spent(&cases, &library, &layers, &setups, &pool)?;
+
+    // What every row cost, written first so that a hold that fails still leaves it
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    cache::write_atomic(&reports.join("coupled-delay-cost.csv"), coupled::cost_csv(&proof.costs).as_bytes(), 0)?;
+    cache::write_atomic(&folder.join("coupled-delay-decks.csv"), coupled::deck_csv(&proof.costs).as_bytes(), 0)?;
     coupled::apply_holds(&mut proof.rows, &holds, &pending.display().to_string())?;
     let rows = &proof.rows;
     cache::write_atomic(&folder.join("coupled-delay.csv"), coupled::csv(rows).as_bytes(), 0)?;
 
     // Histograms of the ratios to the bound
-    let reports = build.join("reports");
-    std::fs::create_dir_all(&reports)?;
     for (name, title, pick) in [
         ("coupled-delay-errors", "coupled delay: calculator against ngspice, of max(5 %, 2 ps)", (|row: &coupled::Compared| row.delay_ratio) as fn(&coupled::Compared) -> Option<f64>),
         ("delta-delay-errors", "delta delay: calculator against ngspice, of max(5 % of ngspice's, 2 ps)", |row: &coupled::Compared| row.delta_ratio),
@@ -710,8 +714,6 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs).context("the coupled-delay proof ran no deck in ngspice and took every one from the cache, so it has no schedule to report")?;
     cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, &schedule)?.as_bytes(), 0)?;
-    cache::write_atomic(&reports.join("coupled-delay-cost.csv"), coupled::cost_csv(&proof.costs).as_bytes(), 0)?;
-    cache::write_atomic(&folder.join("coupled-delay-decks.csv"), coupled::deck_csv(&proof.costs).as_bytes(), 0)?;
     let (_, delay) = coupled::worst(rows, coupled::gated_delay)?;
     let (_, delta) = coupled::worst(rows, coupled::gated_delta)?;
     let (_, all_delay) = coupled::worst(rows, |row| row.delay_ratio)?;

@@ -7,7 +7,10 @@ use std::path::{Path, PathBuf};
 use rumble_couple::bus::{self, Case};
 use rumble_couple::characterise::{self, Prepared};
 use rumble_couple::kit::{Corner, catalogue};
-use rumble_couple::prove::coupled_deck::{self, CopyTimes, CoupledDeck, LineDrive};
+use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::prove::coupled;
+use rumble_couple::prove::coupled_deck::{self, CopyTimes, CoupledDeck, Expected, LineDrive};
+use rumble_couple::xtalk::delay::Bus;
 use rumble_couple::spice::{Measures, Pool, PoolConfig};
 use rumble_couple::wire::{self, FittedLayer, Wiring};
 
@@ -35,6 +38,21 @@ fn layer<'a>(layers: &'a [FittedLayer], case: &Case) -> &'a FittedLayer {
 /// runs go at once when the tests run side by side.
 fn pool(folder: &Path, jobs: usize) -> Pool {
     Pool::new(PoolConfig { jobs, ..common::config(&folder.join("build"), &common::kit_osdi()) }).unwrap()
+}
+
+/// Figures of the size a short line gives: 30 ps delay, 50 ps slew.
+fn rough(case: &Case) -> Vec<Expected> {
+    vec![Expected { delay: 30e-12, slew: 50e-12 }; case.lines.len()]
+}
+
+/// Each line's figures from the calculator's grounded runs of the case with victim line 1 rising, as the proof
+/// gives them.
+fn from_bus(case: &Case, others: &[LineDrive]) -> Vec<Expected> {
+    let source = common::cases("bus").join(format!("{}.toml", case.name));
+    let library = TimingLibrary::read(&[Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/rumble_couple_tt.lib")]).unwrap();
+    let (nets, spef, _) = coupled::written(case, &source, &layers()).unwrap();
+    let bus = Bus::new(&library, &nets, &spef).unwrap();
+    coupled_deck::expected(&bus, 1, true, others)
 }
 
 /// Every other line held low, the victim's entry unread.
@@ -74,22 +92,22 @@ fn a_grounded_deck_holds_no_coupling_and_a_coupled_one_holds_the_case_couplings(
     let mut others = quiet(&case);
     others[3] = Switch { line_rises: false };
     others[5] = Switch { line_rises: false };
-    let coupled = CoupledDeck { case: &case, victim: 4, victim_rises: true, others, taus: vec![-10e-12, 10e-12], grounded: false };
+    let coupled = CoupledDeck { case: &case, victim: 4, victim_rises: true, others, taus: vec![-10e-12, 10e-12], grounded: false, expected: rough(&case) };
     let text = coupled_deck::deck(&coupled, &setups, &layers).unwrap().text;
     assert!(text.starts_with("* rumble-couple coupled: bus bus8 victim line4 rise; line0 low, line1 low, line2 low, line3 fall, line5 fall, line6 low, line7 low; tau -10 10 ps\n"), "{text}");
+    // One bus for both copies, each copy a transient of its own
     let found = capacitors(&text);
-    for copy in 0..2 {
-        let own = format!("c{copy}_");
-        let between: Vec<_> = found.iter().filter(|(_, a, b, _)| a.starts_with(&own) && b != "0").collect();
-        assert_eq!(between.len(), caps.couplings.len() * nodes, "copy {copy}");
-        let sum: f64 = between.iter().map(|(_, _, _, value)| value).sum();
-        assert!(((sum - coupling) / coupling).abs() < 1e-9, "copy {copy}: {sum:e} F between lines, {coupling:e} F in the case");
-        assert!(between.iter().all(|(_, a, b, _)| b.starts_with(&own) && a.split('_').nth(1) != b.split('_').nth(1)), "{between:?}");
-        let grounded: f64 = found.iter().filter(|(_, a, b, _)| a.starts_with(&own) && b == "0").map(|(_, _, _, value)| value).sum();
-        assert!(((grounded - ground) / ground).abs() < 1e-9, "copy {copy}: {grounded:e} F to ground, {ground:e} F in the case");
-    }
+    let between: Vec<_> = found.iter().filter(|(_, _, b, _)| b != "0").collect();
+    assert_eq!(between.len(), caps.couplings.len() * nodes);
+    let sum: f64 = between.iter().map(|(_, _, _, value)| value).sum();
+    assert!(((sum - coupling) / coupling).abs() < 1e-9, "{sum:e} F between lines, {coupling:e} F in the case");
+    assert!(between.iter().all(|(_, a, b, _)| a.split('_').next() != b.split('_').next()), "{between:?}");
+    let grounded: f64 = found.iter().filter(|(_, _, b, _)| b == "0").map(|(_, _, _, value)| value).sum();
+    assert!(((grounded - ground) / ground).abs() < 1e-9, "{grounded:e} F to ground, {ground:e} F in the case");
+    assert_eq!(text.lines().filter(|line| line.starts_with("tran ")).count(), 2);
+    assert_eq!(text.lines().filter(|line| line.starts_with("alter @vin")).count(), 3, "copy 1 sets the victim's and both aggressors' inputs");
 
-    let grounded = CoupledDeck { case: &case, victim: 4, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: true };
+    let grounded = CoupledDeck { case: &case, victim: 4, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: true, expected: rough(&case) };
     let text = coupled_deck::deck(&grounded, &setups, &layers).unwrap().text;
     assert!(text.starts_with("* rumble-couple coupled: bus bus8 victim line4 rise;") && text.lines().next().unwrap().ends_with("tau 0 ps, couplings grounded"), "{text}");
     let found = capacitors(&text);
@@ -100,7 +118,7 @@ fn a_grounded_deck_holds_no_coupling_and_a_coupled_one_holds_the_case_couplings(
 
 /// The PWL of a line's input in copy 0, as (from, to) volts.
 fn input_edge(text: &str, line: usize) -> (f64, f64) {
-    let source = format!("vc0_in{line} c0_in{line} 0 pwl(");
+    let source = format!("vin{line} in{line} 0 pwl(");
     let pwl = text.lines().find(|row| row.starts_with(&source)).unwrap_or_else(|| panic!("{source} in\n{text}"));
     let words: Vec<f64> = pwl[source.len()..].trim_end_matches(')').split_whitespace().map(|word| word.parse().unwrap()).collect();
     assert_eq!(words.len(), 6, "{pwl}");
@@ -116,7 +134,7 @@ fn an_inverter_line_and_a_buffer_line_of_one_edge_get_opposite_input_edges() {
     let case = case("bus2");
     assert_eq!((case.lines[0].driver.cell.as_str(), case.lines[1].driver.cell.as_str()), ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"));
     for rises in [true, false] {
-        let run = CoupledDeck { case: &case, victim: 0, victim_rises: rises, others: vec![Held { line_high: true }, Switch { line_rises: rises }], taus: vec![0.0], grounded: false };
+        let run = CoupledDeck { case: &case, victim: 0, victim_rises: rises, others: vec![Held { line_high: true }, Switch { line_rises: rises }], taus: vec![0.0], grounded: false, expected: rough(&case) };
         let text = coupled_deck::deck(&run, &setups, &layers).unwrap().text;
         let (low, high) = (0.0, 0.7);
         let (inverted, buffered) = if rises { ((high, low), (low, high)) } else { ((low, high), (high, low)) };
@@ -124,15 +142,15 @@ fn an_inverter_line_and_a_buffer_line_of_one_edge_get_opposite_input_edges() {
         assert_eq!(input_edge(&text, 1), buffered, "line rises {rises}");
         // The victim's line edge, and its input's, in the measures
         let edge = if rises { "rise" } else { "fall" };
-        assert!(text.contains(&format!(".meas tran c0_drv0_y when v(c0_l0_y)=0.35 {edge}=LAST\n")), "{text}");
-        assert!(text.contains(&format!(".meas tran c0_in when v(c0_in0)=0.35 {}=LAST\n", if rises { "fall" } else { "rise" })), "{text}");
+        assert!(text.contains(&format!("meas tran c0_drv0_y when v(l0_y)=0.35 {edge}=LAST\n")), "{text}");
+        assert!(text.contains(&format!("meas tran c0_in when v(in0)=0.35 {}=LAST\n", if rises { "fall" } else { "rise" })), "{text}");
     }
 
     // Held high: the inverter's input at vss, the buffer's at vdd
-    let run = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Held { line_high: true }, Held { line_high: false }], taus: vec![0.0], grounded: true };
+    let run = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Held { line_high: true }, Held { line_high: false }], taus: vec![0.0], grounded: true, expected: rough(&case) };
     let text = coupled_deck::deck(&run, &setups, &layers).unwrap().text;
-    assert!(text.lines().any(|line| line.starts_with("xc0_drv0 ") && line.split_whitespace().any(|word| word == "vss")), "{text}");
-    assert!(!text.contains("c0_in0"), "{text}");
+    assert!(text.lines().any(|line| line.starts_with("xdrv0 ") && line.split_whitespace().any(|word| word == "vss")), "{text}");
+    assert!(!text.contains("vin0"), "{text}");
     assert_eq!(input_edge(&text, 1), (0.0, 0.7));
 }
 
@@ -143,7 +161,7 @@ fn a_deck_without_a_tau_or_past_the_bus_fails() {
     let setups = prepared.setups().unwrap();
     let layers = layers();
     let case = case("bus3_rc");
-    let good = CoupledDeck { case: &case, victim: 2, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: false };
+    let good = CoupledDeck { case: &case, victim: 2, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: false, expected: rough(&case) };
     let built = coupled_deck::deck(&good, &setups, &layers).unwrap();
     assert_eq!(built, coupled_deck::deck(&good, &setups, &layers).unwrap(), "the same run gives the same deck");
     let error = |run: CoupledDeck| format!("{:#}", coupled_deck::deck(&run, &setups, &layers).unwrap_err());
@@ -178,10 +196,10 @@ fn bus3_rc_in_ngspice_orders_opposite_quiet_grounded_and_same() {
     let both = |line_rises: bool| vec![Switch { line_rises }, Held { line_high: false }, Switch { line_rises }];
     let taus = vec![-20e-12, 0.0, 20e-12];
     let decks = [
-        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: both(false), taus: taus.clone(), grounded: false },
-        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: both(true), taus: vec![0.0], grounded: false },
-        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: false },
-        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: true },
+        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: both(false), taus: taus.clone(), grounded: false, expected: from_bus(&case, &both(false)) },
+        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: both(true), taus: vec![0.0], grounded: false, expected: from_bus(&case, &both(true)) },
+        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: false, expected: from_bus(&case, &quiet(&case)) },
+        CoupledDeck { case: &case, victim: 1, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: true, expected: from_bus(&case, &quiet(&case)) },
     ];
     let found = coupled_deck::run(&decks, &setups, &layers, &pool(folder.path(), 2)).unwrap();
     let [opposite, same, held, grounded] = [&found[0], &found[1], &found[2], &found[3]];
@@ -207,7 +225,7 @@ fn a_failed_run_or_a_missing_crossing_is_an_error_naming_the_deck() {
     let prepared = prepared(folder.path());
     let layers = layers();
     let case = case("bus2");
-    let run = CoupledDeck { case: &case, victim: 1, victim_rises: false, others: vec![Switch { line_rises: true }; 2], taus: vec![-5e-12, 5e-12], grounded: false };
+    let run = CoupledDeck { case: &case, victim: 1, victim_rises: false, others: vec![Switch { line_rises: true }; 2], taus: vec![-5e-12, 5e-12], grounded: false, expected: rough(&case) };
     let name = "bus bus2 victim line1 fall; line0 rise; tau -5 5 ps";
     assert_eq!(run.name(), name);
 
@@ -245,4 +263,108 @@ fn a_failed_run_or_a_missing_crossing_is_an_error_naming_the_deck() {
     unsettled.values.insert("c0_drv1_y_end".into(), 0.0141);
     let error = format!("{:#}", coupled_deck::times(&run, &setups, &unsettled).unwrap_err());
     assert!(error.contains(name) && error.contains("copy 0 (tau -5 ps), pin drv1:Y") && error.contains("not settled"), "{error}");
+}
+
+/// Each copy's `tran` step and the time after its victim input's crossing at which its pins are read for the
+/// settle check, ps. The victim's input crosses the kit's threshold, half the supply, in the middle of its ramp.
+fn windows(text: &str, victim: usize) -> Vec<(f64, f64)> {
+    let numbers = |list: &str| -> Vec<f64> { list.split_whitespace().map(|word| word.parse().unwrap()).collect() };
+    let source = format!("vin{victim} in{victim} 0 pwl(");
+    let first = text.lines().find(|row| row.starts_with(&source)).unwrap();
+    let mut ramps = vec![numbers(first[source.len()..].trim_end_matches(')'))];
+    let altered = format!("alter @vin{victim}[pwl] = [");
+    ramps.extend(text.lines().filter(|row| row.starts_with(&altered)).map(|row| numbers(row[altered.len()..].trim_end_matches(']'))));
+    let steps: Vec<f64> = text.lines().filter(|row| row.starts_with("tran ")).map(|row| row.split_whitespace().nth(1).unwrap().parse().unwrap()).collect();
+    let ends: Vec<f64> = text.lines().filter(|row| row.contains("_drv") && row.contains("_end find")).map(|row| row.rsplit("at=").next().unwrap().trim().parse().unwrap()).collect();
+    assert!(ramps.len() == steps.len() && steps.len() == ends.len(), "{text}");
+    let ps = |value: f64| (value * 1e15).round() / 1e3;
+    ramps.iter().zip(steps).zip(ends).map(|((ramp, step), end)| (ps(step), ps(end - 0.5 * (ramp[2] + ramp[4])))).collect()
+}
+
+#[test]
+fn the_window_and_step_follow_the_switching_lines_own_figures() {
+    let folder = tempfile::tempdir().unwrap();
+    let prepared = prepared(folder.path());
+    let setups = prepared.setups().unwrap();
+    let layers = layers();
+    let case = case("bus3_rc");
+    // Victim line1: 60 ps and a 120 ps slew; aggressor line0: 40 ps and 40 ps; line2, held, far faster and never read
+    let expected = vec![Expected { delay: 40e-12, slew: 40e-12 }, Expected { delay: 60e-12, slew: 120e-12 }, Expected { delay: 1e-9, slew: 1e-12 }];
+    let same = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Switch { line_rises: true }, Held { line_high: false }, Held { line_high: false }], taus: vec![0.0], grounded: false, expected };
+    let window = |run: &CoupledDeck| windows(&coupled_deck::deck(run, &setups, &layers).unwrap().text, 1);
+
+    // A fiftieth of the aggressor's 0–100 % edge (40 ps / 0.8), three victim slews past the victim's crossing
+    assert_eq!(window(&same), [(1.0, 60.0 + 360.0)]);
+    // The aggressor's crossing at τ + 40 ps sets a copy's window once it passes the victim's 60 ps, and not before
+    assert_eq!(window(&CoupledDeck { taus: vec![20e-12], ..same.clone() }), [(1.0, 420.0)]);
+    assert_eq!(window(&CoupledDeck { taus: vec![-50e-12, 21e-12], ..same.clone() }), [(1.0, 420.0), (1.0, 421.0)]);
+    // The slowest switching line's slew, the aggressor's just past the victim's
+    let mut slow = same.clone();
+    slow.expected[0].slew = 121e-12;
+    assert_eq!(window(&slow), [(3.0, 60.0 + 363.0)]);
+    // Quiet: the victim alone sets both; the held line's 1 ps slew is not read
+    let quiet = CoupledDeck { others: vec![Held { line_high: false }; 3], ..same.clone() };
+    assert_eq!(window(&quiet), [(3.0, 420.0)]);
+
+    // Figures that no switching line can have, or one a line too few, fail naming the bus and line
+    let error = |run: CoupledDeck| format!("{:#}", coupled_deck::deck(&run, &setups, &layers).unwrap_err());
+    let mut flat = same.clone();
+    flat.expected[0].slew = 0.0;
+    assert!(error(flat).contains("bus3_rc: line 0 switches with an expected delay of 4e-11 s and slew of 0e0 s"));
+    let mut unknown = same.clone();
+    unknown.expected[1].delay = f64::NAN;
+    assert!(error(unknown).contains("line 1 switches"));
+    let mut held = quiet.clone();
+    held.expected[0] = Expected { delay: f64::NAN, slew: 0.0 };
+    coupled_deck::deck(&held, &setups, &layers).unwrap();
+    assert!(error(CoupledDeck { expected: vec![same.expected[0]; 2], ..same.clone() }).contains("expected figures of 2 lines for 3 lines"));
+}
+
+#[test]
+fn every_ladder_node_starts_at_its_lines_level_for_the_operating_point() {
+    let folder = tempfile::tempdir().unwrap();
+    let prepared = prepared(folder.path());
+    let setups = prepared.setups().unwrap();
+    let layers = layers();
+    let case = case("bus5");
+    // Victim line2 falls from the supply; line1 rises from ground; line3 is held high, the rest low
+    let others = vec![Held { line_high: false }, Switch { line_rises: true }, Held { line_high: false }, Held { line_high: true }, Held { line_high: false }];
+    let run = CoupledDeck { case: &case, victim: 2, victim_rises: false, others, taus: vec![0.0, 5e-12], grounded: false, expected: rough(&case) };
+    let text = coupled_deck::deck(&run, &setups, &layers).unwrap().text;
+    let set: Vec<(String, f64)> = text
+        .lines()
+        .filter(|line| line.starts_with(".nodeset "))
+        .flat_map(|line| line.split_whitespace().skip(1).map(|word| word.to_string()).collect::<Vec<_>>())
+        .map(|word| {
+            let (node, level) = word.trim_start_matches("v(").split_once(")=").unwrap();
+            (node.to_string(), level.parse().unwrap())
+        })
+        .collect();
+    // Five lines of 5 sections, 6 nodes each, for every copy
+    assert_eq!(set.len(), 5 * 6, "{text}");
+    for (node, level) in &set {
+        let line: usize = node.split('_').next().unwrap().trim_start_matches('l').parse().unwrap();
+        let high = matches!(line, 2 | 3);
+        assert_eq!(*level, if high { 0.7 } else { 0.0 }, "{node}");
+    }
+    assert!(set.iter().any(|(node, _)| node == "l4_5") && set.iter().any(|(node, _)| node == "l0_y"));
+}
+
+#[test]
+fn a_decks_estimate_counts_its_copies_lines_and_steps() {
+    let folder = tempfile::tempdir().unwrap();
+    let prepared = prepared(folder.path());
+    let setups = prepared.setups().unwrap();
+    let layers = layers();
+    let case = case("bus3_rc");
+    let one = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Switch { line_rises: true }, Held { line_high: false }, Held { line_high: false }], taus: vec![0.0], grounded: false, expected: rough(&case) };
+    let built = coupled_deck::build(&one, &setups, &layers).unwrap();
+    let steps = |stop: f64, step: f64| (stop / step).ceil() as u64;
+    assert_eq!(built.stops, [built.stop]);
+    assert_eq!(coupled_deck::estimate(&one, &built), 3 * steps(built.stop, built.step));
+    // A second copy whose aggressor crosses after the victim's own crossing runs longer
+    let two = CoupledDeck { taus: vec![0.0, 40e-12], ..one.clone() };
+    let built_two = coupled_deck::build(&two, &setups, &layers).unwrap();
+    assert!(built_two.stops[1] > built_two.stops[0] && built_two.stop == built_two.stops[1], "{:?}", built_two.stops);
+    assert_eq!(coupled_deck::estimate(&two, &built_two), 3 * (steps(built_two.stops[0], built_two.step) + steps(built_two.stops[1], built_two.step)));
 }

@@ -8,7 +8,9 @@ use std::path::Path;
 use rumble_couple::characterise;
 use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
-use rumble_couple::prove::coupled::{self, Compared, Found, Hold, ProofCase};
+use rumble_couple::prove::coupled::{self, Compared, Cost, Found, Hold, ProofCase, RowDeck};
+use rumble_couple::spice::Spent;
+use rumble_couple::xtalk::search::{Batch, Stage};
 use rumble_couple::spice::{Pool, PoolConfig};
 use rumble_couple::wire::{self, Wiring};
 use rumble_couple::xtalk::Mode;
@@ -103,4 +105,84 @@ fn a_victim_key_names_its_driver_arc_and_side_state() {
     let case = rumble_couple::bus::Case::read(&root().join("tests/cases/bus/bus3_rc.toml")).unwrap();
     assert_eq!(coupled::victim_key(&case, 1).unwrap(), "xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1");
     assert_eq!(coupled::victim_key(&case, 0).unwrap(), "xtalk:BUFx8_ASAP7_75t_R/A-Y");
+}
+
+fn spent(seconds: f64, cpu: f64) -> Spent {
+    Spent { deck: "bus bus3_rc victim line1 rise".into(), cached: false, seconds, cpu, started: 0.0, ended: seconds }
+}
+
+fn row_deck(stage: &str, copies: usize, stop_ps: f64, seconds: f64) -> RowDeck {
+    RowDeck { stage: stage.into(), copies, stop: stop_ps * 1e-12, step: 0.5e-12, spent: spent(seconds, 0.5 * seconds) }
+}
+
+fn batch(stage: Stage, points: usize, value_ps: f64) -> Batch {
+    Batch { stage, points, tau: 0.0, value: value_ps * 1e-12 }
+}
+
+fn cost(mode: Option<Mode>, decks: Vec<RowDeck>, batches: Vec<Batch>, bound_ps: Option<f64>) -> Cost {
+    Cost { bus: "bus3_rc".into(), net: "line1".into(), rising: true, mode, count: 1, decks, batches, bound: bound_ps.map(|value| value * 1e-12) }
+}
+
+#[test]
+fn a_rows_decks_and_seconds_are_summed_into_its_cost_row_and_the_total() {
+    let searched = cost(
+        Some(Mode::Opposite),
+        vec![row_deck("settled", 1, 900.0, 2.0), row_deck("grid", 7, 1200.0, 10.0), row_deck("round 1", 4, 1100.0, 4.5)],
+        vec![batch(Stage::Grid, 7, 80.0), batch(Stage::Round(1), 4, 81.0)],
+        Some(4.0),
+    );
+    let grounded = cost(None, vec![row_deck("grounded", 1, 700.0, 1.25)], vec![], None);
+    assert_eq!((searched.copies(), searched.seconds(), searched.cpu(), searched.stop(), searched.step()), (12, 16.5, 8.25, 1.2e-9, 0.5e-12));
+    let table = coupled::cost_table(&[searched.clone(), grounded.clone()]);
+    assert!(table.contains("| bus3_rc | line1 | rise | opposite | 1 | 3 | 12 | 1200 | 0.500 | 16.5 | 8.2 |"), "{table}");
+    assert!(table.contains("| bus3_rc | line1 | rise | grounded | 1 | 1 | 1 | 700 | 0.500 | 1.2 | 0.6 |"), "{table}");
+    assert!(table.contains("| all | | | | | 4 | 13 | | | 17.8 | 8.9 |"), "{table}");
+    let csv = coupled::cost_csv(&[searched.clone(), grounded]);
+    assert_eq!(csv.lines().nth(1), Some("bus3_rc,line1,rise,opposite,1,3,12,1200,0.500,16.50,8.25"));
+    let decks = coupled::deck_csv(std::slice::from_ref(&searched));
+    assert_eq!(decks.lines().count(), 4);
+    assert!(decks.lines().nth(3).unwrap().starts_with("bus3_rc,line1,rise,opposite,1,round 1,4,1100,0.500,4.50,2.25,"), "{decks}");
+}
+
+#[test]
+fn each_search_stage_reports_its_cost_and_the_largest_move_in_either_order_of_rows() {
+    // One row moves 1 ps in round 1 and 0.2 ps in round 2 against a bound of 2 ps; the other 3 ps and 0
+    let first = cost(
+        Some(Mode::Same),
+        vec![row_deck("grid", 7, 1000.0, 7.0), row_deck("round 1", 4, 1000.0, 4.0), row_deck("round 2", 4, 1000.0, 3.0)],
+        vec![batch(Stage::Grid, 7, 50.0), batch(Stage::Round(1), 4, 49.0), batch(Stage::Round(2), 4, 48.8)],
+        Some(2.0),
+    );
+    let second = cost(
+        Some(Mode::Opposite),
+        vec![row_deck("grid", 7, 1000.0, 9.0), row_deck("widening 1", 6, 1000.0, 5.0), row_deck("round 1", 4, 1000.0, 2.0), row_deck("round 2", 4, 1000.0, 1.0)],
+        vec![batch(Stage::Grid, 7, 100.0), batch(Stage::Widening(1), 6, 100.0), batch(Stage::Round(1), 4, 103.0), batch(Stage::Round(2), 4, 103.0)],
+        Some(5.0),
+    );
+    for rows in [vec![first.clone(), second.clone()], vec![second, first]] {
+        let stages = coupled::stage_costs(&rows);
+        let names: Vec<&str> = stages.iter().map(|stage| stage.stage.as_str()).collect();
+        assert_eq!(names, ["grid", "widening 1", "round 1", "round 2"]);
+        let round = |name: &str| stages.iter().find(|stage| stage.stage == name).unwrap();
+        assert_eq!((round("grid").rows, round("grid").copies, round("grid").seconds), (2, 14, 16.0));
+        assert!((round("round 1").moved - 3e-12).abs() < 1e-18 && (round("round 1").moved_share - 0.6).abs() < 1e-12);
+        assert!((round("round 2").moved_share - 0.1).abs() < 1e-9 && round("round 2").left_share == 0.0);
+        // After the grid the first row has 1.2 ps to go (0.6) and the second 3 ps (0.6)
+        assert!((round("grid").left_share - 0.6).abs() < 1e-9, "{:?}", round("grid"));
+        assert!((round("round 1").left_share - 0.1).abs() < 1e-9, "{:?}", round("round 1"));
+    }
+    // A row without a bound (a glitch) takes no part
+    assert!(coupled::stage_costs(&[cost(Some(Mode::Opposite), vec![row_deck("settled", 1, 900.0, 1.0)], vec![], None)]).is_empty());
+}
+
+#[test]
+fn a_batch_is_dealt_into_decks_of_at_most_four_far_apart_copies() {
+    assert_eq!(coupled::COPIES_PER_DECK, 4);
+    assert_eq!(coupled::deal(2), [vec![0, 1]]);
+    assert_eq!(coupled::deal(4), [vec![0, 1, 2, 3]]);
+    // Just past the limit: two decks, each copy with its neighbours' neighbours
+    assert_eq!(coupled::deal(5), [vec![0, 2, 4], vec![1, 3]]);
+    assert_eq!(coupled::deal(7), [vec![0, 2, 4, 6], vec![1, 3, 5]]);
+    assert_eq!(coupled::deal(9), [vec![0, 3, 6], vec![1, 4, 7], vec![2, 5, 8]]);
+    assert_eq!(coupled::deal(1), [vec![0]]);
 }

@@ -17,9 +17,12 @@ use crate::xtalk::delay::{self, Bus, Row};
 use crate::xtalk::search::{self, Batch, Extreme, Plan};
 use crate::xtalk::{Mode, nearest};
 
-/// ngspice's own search: a grid of 7 copies in one deck, then rounds of 4 copies around the extreme, each a
-/// third of the spacing before, so that an extreme at a jump in the delay is found to a few hundred fs.
+/// ngspice's own search: a grid of 7, then rounds of 2 that halve the spacing on both sides of the extreme.
 pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 5, per_round: 4, widenings: 2, flat: 1e-15 };
+/// Copies in one deck. A batch of the search with more runs as decks side by side, each copy with its
+/// neighbours' neighbours, because a deck costs more than its copies alone: every copy takes the steps that any
+/// other copy needs, and copies that switch a few ps apart also take more iterations a step.
+pub const COPIES_PER_DECK: usize = 4;
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 
@@ -264,22 +267,47 @@ pub struct Proof {
 /// One job of the proof: a case, an edge, a mode (none for the grounded run) and a count.
 type Job = (usize, bool, Option<Mode>, usize);
 
+/// The copies of a batch in decks of at most COPIES_PER_DECK, each deck taking every n-th copy so that its
+/// copies lie far apart in τ.
+pub fn deal(copies: usize) -> Vec<Vec<usize>> {
+    let decks = copies.div_ceil(COPIES_PER_DECK).max(1);
+    (0..decks).map(|deck| (deck..copies).step_by(decks).collect()).collect()
+}
+
 /// ngspice's figure of one row, its decks and its search's batches. The τ range is the calculator's grounded
 /// window, where ngspice's own search widens it where its extreme lies at an end.
 fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<(Found, Vec<RowDeck>, Vec<Batch>)> {
     let (case, victim) = (prepared.case, prepared.proof.victim);
-    let spent = std::cell::RefCell::new(vec![]);
-    let run = |stage: &str, others: Vec<LineDrive>, taus: Vec<f64>| -> Result<Vec<CopyTimes>> {
-        let copies = taus.len();
-        let deck = CoupledDeck { case, victim, victim_rises: rises, others, taus, grounded: false };
-        let mut found = coupled_deck::run_spent(&[deck], setups, layers, pool)?;
-        let measured = found.pop().context("one deck's copies")?;
-        spent.borrow_mut().push(RowDeck { stage: stage.into(), copies, stop: measured.stop, step: measured.step, spent: measured.spent });
-        Ok(measured.copies)
+    let spent = std::sync::Mutex::new(vec![]);
+    let plan = NGSPICE_SEARCH;
+
+    // A batch of copies in decks side by side, each waiting behind the larger
+    let run = |stage: &str, others: &[LineDrive], taus: &[f64], waiting: usize| -> Result<Vec<CopyTimes>> {
+        let expected = coupled_deck::expected(&prepared.bus, victim, rises, others);
+        let dealt = deal(taus.len());
+        let measured: Vec<Result<coupled_deck::Measured>> = std::thread::scope(|scope| {
+            let handles: Vec<_> = dealt
+                .iter()
+                .map(|picks| {
+                    let deck = CoupledDeck { case, victim, victim_rises: rises, others: others.to_vec(), taus: picks.iter().map(|k| taus[*k]).collect(), grounded: false, expected: expected.clone() };
+                    scope.spawn(move || coupled_deck::run_in_turn(&deck, waiting, setups, layers, pool))
+                })
+                .collect();
+            handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a deck's thread panicked")))).collect()
+        });
+        let mut copies: Vec<Option<CopyTimes>> = vec![None; taus.len()];
+        for (picks, measured) in dealt.iter().zip(measured) {
+            let measured = measured?;
+            spent.lock().expect("spent").push(RowDeck { stage: stage.into(), copies: picks.len(), stop: measured.stop, step: measured.step, spent: measured.spent });
+            for (k, copy) in picks.iter().zip(measured.copies) {
+                copies[*k] = Some(copy);
+            }
+        }
+        copies.into_iter().map(|copy| copy.context("a copy of the batch")).collect()
     };
     if mode == Mode::Quiet {
-        let copies = run("quiet", others(case, rises, &[], Mode::Quiet), vec![0.0])?;
-        return Ok((Found::Delay { tau: None, delay: latest(&copies[0]) }, spent.into_inner(), vec![]));
+        let copies = run("quiet", &others(case, rises, &[], Mode::Quiet), &[0.0], 0)?;
+        return Ok((Found::Delay { tau: None, delay: latest(&copies[0]) }, spent.into_inner().expect("spent"), vec![]));
     }
     let aggressors = nearest(victim, &prepared.couplings, count)?;
     let edge = if mode == Mode::Same { rises } else { !rises };
@@ -294,31 +322,44 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
     let range = (-before.fold(0.0, f64::max), victim_delay + delay::REACH * victim_slew);
 
     // Opposite aggressors on the settled victim first
+    let searched = plan.grid + plan.rounds * plan.per_round;
     if mode == Mode::Opposite {
         let tau = delay::settled_tau(&prepared.bus, victim, rises);
-        let copies = run("settled", drives.clone(), vec![tau])?;
+        let copies = run("settled", &drives, &[tau], searched)?;
         if latest(&copies[0]) > tau {
-            return Ok((Found::Glitch { tau, crossing: latest(&copies[0]) }, spent.into_inner(), vec![]));
+            return Ok((Found::Glitch { tau, crossing: latest(&copies[0]) }, spent.into_inner().expect("spent"), vec![]));
         }
     }
     let extreme = if mode == Mode::Opposite { Extreme::Largest } else { Extreme::Smallest };
     let what = format!("ngspice: bus {} line {victim} {} {} with {count} aggressors", case.name, if rises { "rise" } else { "fall" }, mode.name());
-    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> { Ok(run("search", drives.clone(), taus.to_vec())?.iter().map(latest).collect()) };
-    let searched = search::extreme(&mut evaluate, range, NGSPICE_SEARCH, extreme, &what)?;
+    let mut rounds = 0;
+    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> {
+        if taus.len() == plan.per_round {
+            rounds += 1;
+        }
+        let waiting = (plan.rounds - rounds.min(plan.rounds)) * plan.per_round;
+        Ok(run("search", &drives, taus, waiting)?.iter().map(latest).collect())
+    };
+    let searched = search::extreme(&mut evaluate, range, plan, extreme, &what)?;
 
-    // Each search deck named by its batch
-    let mut decks = spent.into_inner();
-    let first = decks.len() - searched.batches.len();
-    for (deck, batch) in decks[first..].iter_mut().zip(&searched.batches) {
-        deck.stage = batch.stage.name();
+    // Each search deck named by its batch, in the order the batches ran
+    let mut decks = spent.into_inner().expect("spent");
+    let first = decks.iter().position(|deck| deck.stage == "search").unwrap_or(decks.len());
+    let mut named = decks[first..].iter_mut();
+    for batch in &searched.batches {
+        for deck in named.by_ref().take(deal(batch.points).len()) {
+            deck.stage = batch.stage.name();
+        }
     }
     Ok((Found::Delay { tau: Some(searched.tau), delay: searched.value }, decks, searched.batches))
 }
 
 /// The grounded run of a victim and edge.
 fn grounded_run(one: &Prepared, rises: bool, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<(Found, Vec<RowDeck>, Vec<Batch>)> {
-    let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: rises, others: others(one.case, rises, &[], Mode::Quiet), taus: vec![0.0], grounded: true };
-    let measured = coupled_deck::run_spent(&[deck], setups, layers, pool)?.pop().context("the grounded deck")?;
+    let held = others(one.case, rises, &[], Mode::Quiet);
+    let expected = coupled_deck::expected(&one.bus, one.proof.victim, rises, &held);
+    let deck = CoupledDeck { case: one.case, victim: one.proof.victim, victim_rises: rises, others: held, taus: vec![0.0], grounded: true, expected };
+    let measured = coupled_deck::run_in_turn(&deck, 0, setups, layers, pool)?;
     let delay = measured.copies.first().context("the grounded copy")?.latest;
     let spent = RowDeck { stage: "grounded".into(), copies: 1, stop: measured.stop, step: measured.step, spent: measured.spent };
     Ok((Found::Delay { tau: None, delay }, vec![spent], vec![]))
@@ -521,7 +562,7 @@ pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
         let mut before: Option<f64> = None;
         for batch in &cost.batches {
             let name = batch.stage.name();
-            let deck = cost.decks.iter().find(|deck| deck.stage == name);
+            let decks: Vec<&RowDeck> = cost.decks.iter().filter(|deck| deck.stage == name).collect();
             let moved = before.map_or(0.0, |value| (batch.value - value).abs());
             let left = (last.value - batch.value).abs() / bound;
             before = Some(batch.value);
@@ -535,8 +576,8 @@ pub fn stage_costs(costs: &[Cost]) -> Vec<StageCost> {
             let stage = &mut stages[at];
             stage.rows += 1;
             stage.copies += batch.points;
-            stage.seconds += deck.map_or(0.0, |deck| deck.spent.seconds);
-            stage.cpu += deck.map_or(0.0, |deck| deck.spent.cpu);
+            stage.seconds += decks.iter().map(|deck| deck.spent.seconds).sum::<f64>();
+            stage.cpu += decks.iter().map(|deck| deck.spent.cpu).sum::<f64>();
             stage.moved = stage.moved.max(moved);
             stage.moved_share = stage.moved_share.max(moved / bound);
             stage.left_share = stage.left_share.max(left);

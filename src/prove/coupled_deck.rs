@@ -14,12 +14,21 @@ use crate::path::deck::ports;
 use crate::prove::stage::Ladder;
 use crate::spice::{self, Deck, Measures, Pool, Spent};
 use crate::wire::FittedLayer;
+use crate::xtalk::delay::Bus;
 
 /// One line's part in a run: switching with its line's edge, or held at a level.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum LineDrive {
     Switch { line_rises: bool },
     Held { line_high: bool },
+}
+
+/// A line's figures at the edge it makes in a deck, from its release-1 grounded run: the delay from its input's
+/// crossing to its latest receiver pin's, and that pin's slew (10–90 %), s.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Expected {
+    pub delay: f64,
+    pub slew: f64,
 }
 
 /// One deck: `taus.len()` copies of the whole bus, copy k with every switching aggressor's input crossing its
@@ -36,6 +45,8 @@ pub struct CoupledDeck<'a> {
     pub taus: Vec<f64>,
     /// Every coupling put to ground on both of its lines. Such a deck is one copy with every other line held.
     pub grounded: bool,
+    /// One entry a line, read for the lines that switch: they size the window and the step.
+    pub expected: Vec<Expected>,
 }
 
 /// One copy's delays from the victim's input crossing, s.
@@ -49,22 +60,11 @@ pub struct CopyTimes {
     pub latest: f64,
 }
 
-/// Holding resistance assumed for every driver when the window is sized, as in the path deck.
-pub const DRIVER_OHMS: f64 = 10e3;
-pub const RECEIVER_FARADS: f64 = 2e-15;
-
-/// The window runs this long after the last input ramp ends: a floor plus a multiple of the slowest line's
-/// Elmore delay, with every coupling counted twice as for a neighbour switching the other way. bus8's XOR2xp5
-/// victim between two opposite aggressors settled within 2 % of its rail 1.5 of them after its input, so three
-/// leave it twice that, and each victim pin is read again at the window's end and must have settled.
-pub const SETTLE_FLOOR: f64 = 200e-12;
-pub const SETTLE_ELMORES: f64 = 3.0;
-
-/// ngspice's longest step: a fiftieth of the fastest ramp, at most 1 ps, unless the slowest line's Elmore delay
-/// over STEP_ELMORES is longer, and never past LONGEST_STEP. ngspice shortens its steps at every ramp corner and
-/// by its own error control, and on bus8 a 5 ps step moved no crossing by more than 0.03 ps against 0.5 ps.
-pub const STEP_ELMORES: f64 = 400.0;
-pub const LONGEST_STEP: f64 = 5e-12;
+/// The window runs this many slews of the slowest switching line past the latest expected crossing of any
+/// switching line, the victim's or an aggressor's at its own offset, and each victim pin is read again at its
+/// end and must have settled. Against opposite aggressors bus8's XOR2xp5 victim came within 2 % of its rail
+/// 2.5 of its own grounded slews after its crossing.
+pub const SETTLE_SLEWS: f64 = 3.0;
 
 /// The finals are read here before the stop, so that the last time point is not the one read.
 const AFTER_WINDOW: f64 = 1e-12;
@@ -81,6 +81,15 @@ impl CoupledDeck<'_> {
         }
         if self.others.len() != lines {
             bail!("bus {}: {} line drives for {lines} lines", self.case.name, self.others.len());
+        }
+        if self.expected.len() != lines {
+            bail!("bus {}: expected figures of {} lines for {lines} lines", self.case.name, self.expected.len());
+        }
+        for line in (0..lines).filter(|line| matches!(self.drive(*line), LineDrive::Switch { .. })) {
+            let Expected { delay, slew } = self.expected[line];
+            if !(delay.is_finite() && slew.is_finite() && slew > 0.0) {
+                bail!("bus {}: line {line} switches with an expected delay of {delay:e} s and slew of {slew:e} s", self.case.name);
+            }
         }
         if self.taus.is_empty() {
             bail!("bus {}: no tau, so no copy to run", self.case.name);
@@ -161,17 +170,15 @@ fn section_node(prefix: &str, model: bus::LineModel, k: usize) -> String {
     if k == 0 || model == bus::LineModel::LumpedC { format!("{prefix}_y") } else { format!("{prefix}_{k}") }
 }
 
-fn prefix(copy: usize, line: usize) -> String {
-    format!("c{copy}_l{line}")
-}
-
 /// A deck with the span ngspice runs it over.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Built {
     pub deck: Deck,
-    /// The `.tran` stop and largest step, s.
+    /// The longest copy's stop and the largest step, s.
     pub stop: f64,
     pub step: f64,
+    /// Each copy's stop, s.
+    pub stops: Vec<f64>,
 }
 
 /// The deck of every copy, with its title, window and measures.
@@ -221,38 +228,46 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
     }
     let victim = &parts[run.victim];
     let vdd = victim.driver.vdd;
-    let (victim_ramp, victim_input_rises) = victim.ramp.context("the victim switches")?;
+    let (_, victim_input_rises) = victim.ramp.context("the victim switches")?;
 
-    // The victim's crossing, late enough for the earliest aggressor to start after T_START
     let aggressors: Vec<usize> = (0..parts.len()).filter(|line| *line != run.victim && parts[*line].ramp.is_some()).collect();
-    let lead = |ramp: &stimulus::Ramp| ramp.t_mid - ramp.t_start;
-    let tail = |ramp: &stimulus::Ramp| ramp.t_end - ramp.t_mid;
-    let mut t0 = lead(&victim_ramp);
-    let mut last = tail(&victim_ramp);
-    let mut fastest = victim_ramp.length();
-    for &line in &aggressors {
-        let (ramp, _) = parts[line].ramp.expect("an aggressor switches");
-        for tau in &run.taus {
-            t0 = t0.max(lead(&ramp) - tau);
-            last = last.max(tau + tail(&ramp));
-        }
-        fastest = fastest.min(ramp.length());
-    }
-    let t0 = whole_ps(stimulus::T_START + t0);
-
-    // Window from the slowest line with its couplings doubled
-    let coupled: Vec<f64> = (0..case.lines.len()).map(|line| caps.couplings.iter().filter(|(i, j, _)| *i == line || *j == line).map(|(_, _, value)| value).sum()).collect();
-    let mut elmore: f64 = 0.0;
-    for (index, line) in case.lines.iter().enumerate() {
-        let load = caps.ground[index] + 2.0 * coupled[index] + line.receivers.len() as f64 * RECEIVER_FARADS;
-        elmore = elmore.max((DRIVER_OHMS + resistance) * load);
-    }
-    let stop = whole_ps(t0 + last + SETTLE_FLOOR + SETTLE_ELMORES * elmore);
-    let step = (fastest * stimulus::STEP_SHARE).min(1e-12).max(elmore / STEP_ELMORES).min(LONGEST_STEP);
+    let switching: Vec<usize> = std::iter::once(run.victim).chain(aggressors.iter().copied()).collect();
     let time = stimulus::spice;
 
-    // Copies
-    let mut copies = String::new();
+    // The step from the shortest expected output edge, the settling time from the slowest
+    let mut slowest: f64 = 0.0;
+    let mut shortest = f64::INFINITY;
+    for &line in &switching {
+        let LineDrive::Switch { line_rises } = run.drive(line) else { unreachable!("a switching line") };
+        slowest = slowest.max(run.expected[line].slew);
+        shortest = shortest.min(run.expected[line].slew * parts[line].driver.header.ramp_per_slew(edge(line_rises)).with_context(place)?);
+    }
+    let step = shortest * stimulus::STEP_SHARE;
+
+    // Each copy's victim crossing, late enough for its earliest aggressor to start after T_START, and its window
+    let lead = |ramp: &stimulus::Ramp| ramp.t_mid - ramp.t_start;
+    let tail = |ramp: &stimulus::Ramp| ramp.t_end - ramp.t_mid;
+    let mut windows = vec![];
+    for tau in &run.taus {
+        let offset = |line: usize| if line == run.victim { 0.0 } else { *tau };
+        let mut t0: f64 = 0.0;
+        let mut last: f64 = 0.0;
+        let mut crossing = f64::NEG_INFINITY;
+        for &line in &switching {
+            let (ramp, _) = parts[line].ramp.expect("a switching line has a ramp");
+            t0 = t0.max(lead(&ramp) - offset(line));
+            last = last.max(offset(line) + tail(&ramp));
+            crossing = crossing.max(offset(line) + run.expected[line].delay);
+        }
+        let t0 = whole_ps(stimulus::T_START + t0);
+        windows.push((t0, whole_ps(t0 + crossing.max(last) + SETTLE_SLEWS * slowest)));
+    }
+
+    // Each line's couplings, put to ground in a grounded deck
+    let coupled: Vec<f64> = (0..case.lines.len()).map(|line| caps.couplings.iter().filter(|(i, j, _)| *i == line || *j == line).map(|(_, _, value)| value).sum()).collect();
+
+    // The bus, its inputs as copy 0 drives them
+    let mut circuit = String::new();
     let mut includes: Vec<String> = vec![];
     let mut include = |setup: &CellSetup| {
         let line = format!(".include \"{}\"", setup.netlist_file.display());
@@ -260,59 +275,71 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
             includes.push(line);
         }
     };
-    let mut victim_nodes: Vec<Vec<String>> = vec![];
-    for (copy, tau) in run.taus.iter().enumerate() {
-        writeln!(copies, "* copy {copy}: tau {} ps", (tau * 1e15).round() / 1e3)?;
-        for (index, (line, part)) in case.lines.iter().zip(&parts).enumerate() {
-            let prefix = prefix(copy, index);
-            let context = || format!("{name}: copy {copy} line {index}");
+    let input_pwl = |line: usize, copy: usize| -> String {
+        let (ramp, rises) = parts[line].ramp.expect("a switching line has a ramp");
+        let cross = windows[copy].0 + if line == run.victim { 0.0 } else { run.taus[copy] };
+        let shift = cross - ramp.t_mid;
+        let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+        format!("0 {from} {} {from} {} {to}", time(ramp.t_start + shift), time(ramp.t_end + shift))
+    };
+    let mut victim_nodes = vec![];
+    let mut nodesets = vec![];
+    for (index, (line, part)) in case.lines.iter().zip(&parts).enumerate() {
+        let prefix = format!("l{index}");
+        let context = || format!("{name}: line {index}");
 
-            // Input
-            let input = match part.ramp {
-                Some((ramp, rises)) => {
-                    let node = format!("c{copy}_in{index}");
-                    let cross = t0 + if index == run.victim { 0.0 } else { *tau };
-                    let shift = cross - ramp.t_mid;
-                    let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
-                    writeln!(copies, "v{node} {node} 0 pwl(0 {from} {} {from} {} {to})", time(ramp.t_start + shift), time(ramp.t_end + shift))?;
-                    node
-                }
-                None => if part.input_high { "vdd" } else { "vss" }.to_string(),
-            };
-
-            // Driver and ladder
-            let ground = if run.grounded { caps.ground[index] + coupled[index] } else { caps.ground[index] };
-            let ladder = Ladder { model: case.model, sections: case.sections, resistance, capacitance: ground, places: line.receivers.iter().map(|receiver| receiver.at).collect() };
-            let (text, receiver_nodes) = ladder.spice_prefixed(&prefix).with_context(context)?;
-            let pins = ports(part.driver, &line.driver.pin, &input, &format!("{prefix}_y"), &part.state.held).with_context(context)?;
-            writeln!(copies, "xc{copy}_drv{index} {} {}", pins.join(" "), part.driver.spec.name)?;
-            include(part.driver);
-            copies.push_str(&text);
-
-            // Receivers
-            for (k, ((receiver, (cell, state)), node)) in line.receivers.iter().zip(&part.receivers).zip(&receiver_nodes).enumerate() {
-                let instance = format!("c{copy}_{}", bus::receiver_instance(index, k));
-                let pins = ports(cell, &receiver.pin, node, &format!("{instance}_y"), &state.held).with_context(context)?;
-                writeln!(copies, "x{instance} {} {}", pins.join(" "), cell.spec.name)?;
-                include(cell);
+        // Input
+        let input = match part.ramp {
+            Some(_) => {
+                writeln!(circuit, "vin{index} in{index} 0 pwl({})", input_pwl(index, 0))?;
+                format!("in{index}")
             }
-            if index == run.victim {
-                victim_nodes.push(receiver_nodes);
-            }
+            None => if part.input_high { "vdd" } else { "vss" }.to_string(),
+        };
+
+        // Driver and ladder, each ladder node set to the line's starting level
+        let starts_high = match run.drive(index) {
+            LineDrive::Switch { line_rises } => !line_rises,
+            LineDrive::Held { line_high } => line_high,
+        };
+        let level = if starts_high { vdd } else { 0.0 };
+        let last_node = match case.model {
+            bus::LineModel::Distributed => case.sections,
+            bus::LineModel::LumpedRc => 1,
+            bus::LineModel::LumpedC => 0,
+        };
+        nodesets.extend((0..=last_node).map(|k| format!("v({})={level}", section_node(&prefix, case.model, k))));
+        let ground = if run.grounded { caps.ground[index] + coupled[index] } else { caps.ground[index] };
+        let ladder = Ladder { model: case.model, sections: case.sections, resistance, capacitance: ground, places: line.receivers.iter().map(|receiver| receiver.at).collect() };
+        let (text, receiver_nodes) = ladder.spice_prefixed(&prefix).with_context(context)?;
+        let pins = ports(part.driver, &line.driver.pin, &input, &format!("{prefix}_y"), &part.state.held).with_context(context)?;
+        writeln!(circuit, "xdrv{index} {} {}", pins.join(" "), part.driver.spec.name)?;
+        include(part.driver);
+        circuit.push_str(&text);
+
+        // Receivers
+        for (k, ((receiver, (cell, state)), node)) in line.receivers.iter().zip(&part.receivers).zip(&receiver_nodes).enumerate() {
+            let instance = bus::receiver_instance(index, k);
+            let pins = ports(cell, &receiver.pin, node, &format!("{instance}_y"), &state.held).with_context(context)?;
+            writeln!(circuit, "x{instance} {} {}", pins.join(" "), cell.spec.name)?;
+            include(cell);
         }
+        if index == run.victim {
+            victim_nodes = receiver_nodes;
+        }
+    }
 
-        // Couplings on the shared section nodes
-        if !run.grounded {
-            for &(i, j, value) in &caps.couplings {
-                for (k, weight) in weights.iter().enumerate().filter(|(_, weight)| **weight > 0.0) {
-                    let (a, b) = (section_node(&prefix(copy, i), case.model, k), section_node(&prefix(copy, j), case.model, k));
-                    writeln!(copies, "cc{copy}_{i}_{j}_{k} {a} {b} {:e}", value * weight)?;
-                }
+    // Couplings on the shared section nodes
+    if !run.grounded {
+        for &(i, j, value) in &caps.couplings {
+            for (k, weight) in weights.iter().enumerate().filter(|(_, weight)| **weight > 0.0) {
+                let (a, b) = (section_node(&format!("l{i}"), case.model, k), section_node(&format!("l{j}"), case.model, k));
+                writeln!(circuit, "cc_{i}_{j}_{k} {a} {b} {:e}", value * weight)?;
             }
         }
     }
 
-    // Measures: the victim's input, then its driver pin and each receiver pin
+    // Each copy a transient of its own: its inputs, its window, and its victim's input, driver pin and receivers
     let line_rises = run.victim_rises;
     let pins = victim_pins(case, run.victim)?;
     let header = victim.driver.header;
@@ -321,14 +348,28 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
     for (cell, _) in &victim.receivers {
         thresholds.push(cell.header.pct(&format!("input_threshold_pct_{}", edge(line_rises)))? * vdd);
     }
-    let mut measures = String::new();
-    for (copy, receivers) in victim_nodes.iter().enumerate() {
-        writeln!(measures, ".meas tran {} when v(c{copy}_in{})={input_threshold} {}=LAST", measure_name(copy, "in"), run.victim, edge(victim_input_rises))?;
-        let nodes = std::iter::once(format!("{}_y", prefix(copy, run.victim))).chain(receivers.iter().cloned());
-        for ((pin, threshold), node) in pins.iter().zip(&thresholds).zip(nodes) {
-            writeln!(measures, ".meas tran {} when v({node})={threshold} {}=LAST", measure_name(copy, pin), edge(line_rises))?;
-            writeln!(measures, ".meas tran {} find v({node}) at={}", final_name(copy, pin), time(stop))?;
+    let mut runs = String::new();
+    let mut measures = vec![];
+    for (copy, (tau, (_, stop))) in run.taus.iter().zip(&windows).enumerate() {
+        writeln!(runs, "* copy {copy}: tau {} ps", (tau * 1e15).round() / 1e3)?;
+        if copy > 0 {
+            for &line in &switching {
+                writeln!(runs, "alter @vin{line}[pwl] = [ {} ]", input_pwl(line, copy))?;
+            }
         }
+        writeln!(runs, "tran {step:e} {} 0 {step:e}", time(stop + AFTER_WINDOW))?;
+        let mut measure = |text: String, name: String| -> Result<()> {
+            writeln!(runs, "meas tran {name} {text}")?;
+            measures.push(name);
+            Ok(())
+        };
+        measure(format!("when v(in{})={input_threshold} {}=LAST", run.victim, edge(victim_input_rises)), measure_name(copy, "in"))?;
+        let nodes = std::iter::once(format!("l{}_y", run.victim)).chain(victim_nodes.iter().cloned());
+        for ((pin, threshold), node) in pins.iter().zip(&thresholds).zip(nodes) {
+            measure(format!("when v({node})={threshold} {}=LAST", edge(line_rises)), measure_name(copy, pin))?;
+            measure(format!("find v({node}) at={}", time(*stop)), final_name(copy, pin))?;
+        }
+        writeln!(runs, "destroy all")?;
     }
 
     let first = victim.driver;
@@ -339,12 +380,14 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         ("temp", format!("{}", first.temp)),
         ("options", characterise::OPTIONS.to_string()),
         ("vdd", format!("{vdd}")),
-        ("copies", copies.trim_end().to_string()),
-        ("step", format!("{step:e}")),
-        ("stop", time(stop + AFTER_WINDOW)),
-        ("measures", measures.trim_end().to_string()),
+        ("circuit", circuit.trim_end().to_string()),
+        ("nodesets", nodesets.chunks(8).map(|chunk| format!(".nodeset {}", chunk.join(" "))).collect::<Vec<_>>().join("\n")),
+        ("runs", runs.trim_end().to_string()),
     ]);
-    Ok(Built { deck: spice::COUPLED.render(name, &values)?, stop: stop + AFTER_WINDOW, step })
+    let mut deck = spice::COUPLED.render(name, &values)?;
+    deck.measures = measures;
+    let stops: Vec<f64> = windows.iter().map(|(_, stop)| stop + AFTER_WINDOW).collect();
+    Ok(Built { deck, stop: stops.iter().copied().fold(0.0, f64::max), step, stops })
 }
 
 /// Each copy's delays from the deck's measures. A missing crossing, or a victim pin not settled at its rail by
@@ -378,6 +421,38 @@ pub fn times(run: &CoupledDeck, setups: &[CellSetup], measures: &Measures) -> Re
 /// Every deck in one batch of the pool, and each copy's delays. A deck that fails fails the batch.
 pub fn run(decks: &[CoupledDeck], setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<Vec<Vec<CopyTimes>>> {
     Ok(run_spent(decks, setups, layers, pool)?.into_iter().map(|measured| measured.copies).collect())
+}
+
+/// A count-based estimate of a deck's cost: lines × the steps of every copy's window at the largest step.
+pub fn estimate(run: &CoupledDeck, built: &Built) -> u64 {
+    let steps: u64 = built.stops.iter().map(|stop| (stop / built.step).ceil().max(1.0) as u64).sum();
+    run.case.lines.len() as u64 * steps
+}
+
+/// One deck run on the calling thread once the pool's gate gives it a worker. It waits behind decks of a larger
+/// estimate, where `waiting` copies, run later in decks of its own size, count towards its own.
+pub fn run_in_turn(run: &CoupledDeck, waiting: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<Measured> {
+    let built = build(run, setups, layers)?;
+    let own = estimate(run, &built);
+    let later = own / run.taus.len() as u64 * waiting as u64;
+    let ran = pool.run_in_turn(&built.deck, own + later, "coupled decks")?;
+    Ok(Measured { copies: times(run, setups, &ran.measures)?, stop: built.stop, step: built.step, spent: ran.spent })
+}
+
+/// Each line's expected figures at its edge in a deck, from the calculator's release-1 grounded runs of the bus.
+/// A held line's figures are never read, and it is given those of its rising edge.
+pub fn expected(bus: &Bus, victim: usize, victim_rises: bool, others: &[LineDrive]) -> Vec<Expected> {
+    (0..bus.lines.len())
+        .map(|line| {
+            let rises = match others.get(line) {
+                _ if line == victim => victim_rises,
+                Some(LineDrive::Switch { line_rises }) => *line_rises,
+                _ => true,
+            };
+            let (_, delay, slew) = bus.lines[line].latest(rises);
+            Expected { delay, slew }
+        })
+        .collect()
 }
 
 /// One deck's copies with its span and what it cost.
