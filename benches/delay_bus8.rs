@@ -7,7 +7,7 @@ use anyhow::{Context, Result, bail};
 use rumble_couple::bus::{self, Case, NetsFile};
 use rumble_couple::characterise;
 use rumble_couple::dcalc::run::{self, Inputs};
-use rumble_couple::dcalc::ccsn::Model;
+use rumble_couple::ccsn::Model;
 use rumble_couple::dcalc::{NETWORK_STEPS, Source, check, network};
 use rumble_couple::kit::{Corner, Kit, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;

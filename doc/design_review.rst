@@ -108,7 +108,7 @@ R21 XOR2 one stage or two    medium    Built. The stage chain is found per timin
                                        its side state: two stages with the other input low,    `ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0`, `ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0`
                                        one with it high. Both two-stage groups miss the
                                        model's proof (O13).
-R22 first stage by slew      high      Built. A first stage has its own dc_current and Miller  `dcalc/ccsn.rs::a_fit_finds_the_output_capacitance_that_made_its_vectors`,
+R22 first stage by slew      high      Built. A first stage has its own dc_current and Miller  `ccsn/fit.rs::a_fit_finds_the_output_capacitance_that_made_its_vectors`,
                                        caps and is integrated onto an internal-node            reports/ccsn-proof.md, reports/path-proof.md,
                                        capacitance fitted to its vectors at all 19 grid        `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`
                                        slews; the proof runs under an RC tail as well as a
@@ -182,7 +182,7 @@ O11 Miller seen from input   medium    Built. The Miller capacitance is the char
                                        value (0.165 fF) left its slew 2.2 % slow at 20 ps
                                        into 0.72 fF; the output-side value (0.197 fF) held it
                                        within 0.4 %.
-O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   `dcalc/ccsn.rs::a_two_stage_fit_finds_the_internal_node_and_the_feedback_that_made_its_vectors`,
+O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   `ccsn/fit.rs::a_two_stage_fit_finds_the_internal_node_and_the_feedback_that_made_its_vectors`,
                                        the internal node is fitted beside the internal node's  reports/ccsn-proof.md
                                        capacitance. With it equal to the last stage's Miller
                                        capacitance (1.6 fF) BUFx8's slew came out 9 to 16 %

@@ -2,12 +2,14 @@
 //! figure comes from the project's own ngspice runs.
 
 pub mod bus;
+pub mod ccsn;
 pub mod characterise;
 pub mod dcalc;
 pub mod git;
 pub mod kit;
 pub mod liberty;
 pub mod net;
+pub mod numeric;
 pub mod path;
 pub mod prove;
 pub mod sdf;

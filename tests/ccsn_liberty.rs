@@ -6,8 +6,10 @@ use std::path::Path;
 use std::process::Command;
 
 use rumble_couple::kit::Corner;
-use rumble_couple::liberty::model::{DcCurrent, TimingLibrary};
-use rumble_couple::liberty::{Arc, Ccsn, CcsnStage, Cell, InputPin, Library, Sense, StageType, Table, VoltageVector, writer};
+use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::ccsn::DcCurrent;
+use rumble_couple::liberty::{Arc, Cell, InputPin, Library, Sense, Table, writer};
+use rumble_couple::ccsn::{Ccsn, CcsnStage, StageType, VoltageVector};
 
 const CELL: &str = "NAND2xp5_ASAP7_75t_R";
 

@@ -6,7 +6,7 @@ mod common;
 use std::path::Path;
 
 use rumble_couple::characterise;
-use rumble_couple::dcalc::ccsn::{Waveform, last_crossing};
+use rumble_couple::net::measure::{Waveform, last_crossing};
 use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::prove::coupled::{self, ProofCase};

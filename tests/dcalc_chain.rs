@@ -4,7 +4,7 @@ use std::path::{Path, PathBuf};
 
 use rumble_couple::bus::NetsFile;
 use rumble_couple::dcalc::PinFigures;
-use rumble_couple::dcalc::ccsn::Waveform;
+use rumble_couple::net::measure::Waveform;
 use rumble_couple::dcalc::run::{self, Handoff, Input, Inputs, NetResult, Taken};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::{sdf, spef};

@@ -6,12 +6,13 @@ use std::path::{Path, PathBuf};
 
 use rumble_couple::bus::{NetEntry, NetsFile};
 use rumble_couple::characterise::{self, stimulus};
-use rumble_couple::dcalc::ccsn::{Caps, Model, RampShape};
+use rumble_couple::ccsn::{Caps, Model, RampShape};
 use rumble_couple::dcalc::run::{self, Inputs, NetResult};
 use rumble_couple::dcalc::{Source, Thresholds, check, network};
 use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
-use rumble_couple::liberty::{Ccsn, CcsnStage, StageType, Table};
+use rumble_couple::liberty::Table;
+use rumble_couple::ccsn::{Ccsn, CcsnStage, StageType};
 use rumble_couple::net::RcNetwork;
 use rumble_couple::prove::stage::{self, Load, Point};
 use rumble_couple::spef;

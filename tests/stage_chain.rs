@@ -5,7 +5,8 @@ mod common;
 use rumble_couple::characterise;
 use rumble_couple::kit::stages::{self, GateLevel, Stage, StageNet};
 use rumble_couple::kit::{CellNetlist, Corner, catalogue};
-use rumble_couple::liberty::{Sense, StageType};
+use rumble_couple::liberty::Sense;
+use rumble_couple::ccsn::StageType;
 
 fn cell(name: &str) -> CellNetlist {
     common::kit().cell_netlist(name).unwrap_or_else(|error| panic!("{name}: {error:#}"))

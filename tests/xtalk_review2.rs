@@ -3,7 +3,7 @@
 use std::path::Path;
 use std::process::Command;
 
-use rumble_couple::dcalc::ccsn::{Waveform, last_crossing};
+use rumble_couple::net::measure::{Waveform, last_crossing};
 use rumble_couple::spef::{Cap, Conn, Net, Spef};
 use rumble_couple::xtalk::delay::SEARCH;
 use rumble_couple::xtalk::network::CoupledNetwork;

@@ -8,9 +8,11 @@ use rayon::prelude::*;
 
 use super::{ArcPlan, CellSetup, EdgeRun, expected_inside};
 use super::stimulus::{self, Ramp, spice as num};
-use crate::dcalc::ccsn::{Caps, LEVELS, Model, RampShape, Waveform};
+use crate::ccsn::{Caps, LEVELS, Model, RampShape};
+use crate::net::measure::Waveform;
 use crate::kit::stages::{self, Stage};
-use crate::liberty::{Ccsn, CcsnStage, Curve, Table, VoltageVector};
+use crate::liberty::{Curve, Table};
+use crate::ccsn::{Ccsn, CcsnStage, VoltageVector};
 use crate::spice::{self, Deck, Measures, Pool};
 
 /// The dc_current axes run from -VDD/2 to 3VDD/2 in steps of VDD/20, so that a bump past a rail lies inside.

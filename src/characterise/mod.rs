@@ -540,9 +540,9 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
     let tails = run.stage("ccsn rc tails", |run| ccsn::tails(run.pool, &tail_setup, prepared.tail.ohms, prepared.tail.farads))?;
     let held_of: Vec<Option<[Curve; 2]>> = groups.iter().map(|group| Some(held[group.arc].clone())).collect();
     let models = models.iter().map(|model| liberty::writer::as_written(model, &prepared.header)).collect::<Result<Vec<_>>>()?;
-    let offered: Vec<Option<&liberty::Ccsn>> = models.iter().map(Some).collect();
+    let offered: Vec<Option<&crate::ccsn::Ccsn>> = models.iter().map(Some).collect();
     let proofs = run.stage("ccsn proof", |run| ccsn::prove(run.pool, run.setups, run.arcs, &groups, &offered, &held_of, &tails))?;
-    let mut kept: Vec<Option<liberty::Ccsn>> = vec![None; arcs.len()];
+    let mut kept: Vec<Option<crate::ccsn::Ccsn>> = vec![None; arcs.len()];
     for ((group, model), proof) in groups.iter().zip(models).zip(&proofs) {
         if proof.passes() {
             kept[group.arc] = Some(model);
@@ -1081,7 +1081,7 @@ fn assemble(
     leakage: &[Vec<Leakage>],
     held: &[[Curve; 2]],
     missed: &[Missed],
-    mut ccsn: Vec<Option<liberty::Ccsn>>,
+    mut ccsn: Vec<Option<crate::ccsn::Ccsn>>,
 ) -> Result<Library> {
     let mut cells = vec![];
     for (c, setup) in setups.iter().enumerate() {

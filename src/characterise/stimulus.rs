@@ -7,7 +7,7 @@ use anyhow::{Result, bail};
 use crate::liberty::Header;
 
 /// When the input ramp starts: long enough after the operating point for nothing to move.
-pub const T_START: f64 = 10e-12;
+pub const T_START: f64 = crate::ccsn::RAMP_START;
 
 /// The largest timestep as a share of the output's expected edge, or of its delay where that is shorter.
 /// `.meas` reads a crossing on a straight line between time points, and ngspice's own error control does not

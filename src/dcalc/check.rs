@@ -13,7 +13,8 @@ use crate::spef;
 use crate::spice::Deck;
 
 use super::Thresholds;
-use super::ccsn::{Caps, Model, Waveform};
+use crate::ccsn::{Caps, Model};
+use crate::net::measure::Waveform;
 use super::thevenin::Driver;
 
 /// The SPICE node of a name of the net, merged pins resolved.
@@ -273,7 +274,7 @@ pub fn cell_pi_deck(setup: &CellSetup, arc: &ArcPlan, rise: bool, slew: f64, pi:
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::liberty::{Ccsn, CcsnStage, StageType};
+    use crate::ccsn::{Ccsn, CcsnStage, StageType};
 
     #[test]
     fn a_table_comes_out_one_line_per_output_voltage() {

@@ -121,7 +121,7 @@ pub fn fit(drive: &Drive, delay: f64, slew: f64, load: f64, th: &Thresholds) -> 
             bail!("no switching ramp gives the slew {slew:e} s");
         }
     }
-    let ramp = thevenin::rising_root(|ramp| Ok(transition(ramp)), slew, high)?;
+    let ramp = crate::numeric::rising_root(|ramp| Ok(transition(ramp)), slew, high)?;
     Ok(Switched { start: delay - time_to(g_mid, ramp, load), ramp, drive: drive.clone() })
 }
 
@@ -341,7 +341,7 @@ pub fn stage(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Th
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
         let ramp = super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
-        let wave = super::ccsn::Waveform::new(run.time.clone(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
+        let wave = crate::net::measure::Waveform::new(run.time.clone(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     let steps = run.time.len() - 1;

@@ -1,6 +1,5 @@
 //! Stage delay and slew of a net: Ceff, the Thevenin driver, and its waveforms through the RC network.
 
-pub mod ccsn;
 pub mod current;
 pub mod check;
 pub mod network;
@@ -142,7 +141,7 @@ pub struct PinFigures {
     pub second: f64,
     /// The pin's progress along its edge (0 to 1), times from the input's threshold crossing: what the next
     /// stage of a path takes.
-    pub wave: ccsn::Waveform,
+    pub wave: crate::net::measure::Waveform,
 }
 
 /// What drove a stage.
@@ -153,7 +152,7 @@ pub enum Source {
     /// The held output's DC current, switched on along a ramp fitted to the tables at Ceff.
     Current(Ceff, current::Switched),
     /// The arc's CCS noise model with its fitted capacitances.
-    Ccsn(ccsn::Caps),
+    Ccsn(crate::ccsn::Caps),
 }
 
 impl Source {
@@ -204,7 +203,7 @@ pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_n
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
         let ramp = equivalent_ramp(&waves.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
-        let wave = ccsn::Waveform::new(waves.time.iter().map(|t| driver.start + t).collect(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
+        let wave = crate::net::measure::Waveform::new(waves.time.iter().map(|t| driver.start + t).collect(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: driver.start + mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: Source::Thevenin(ceff), steps: waves.time.len() - 1, newton: 0 })

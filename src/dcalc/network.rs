@@ -9,7 +9,9 @@
 use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
 
-use super::ccsn::{Caps, Model, RampShape, Waveform};
+use crate::ccsn::{Caps, Model, RampShape};
+
+use crate::net::measure::Waveform;
 use super::{PinFigures, Thresholds};
 use crate::net::RcNetwork;
 
@@ -100,7 +102,7 @@ fn tail_blocks(first: f64, tail: f64, steps: usize) -> Vec<(f64, usize)> {
 }
 
 /// The chord resistance of a stage at half the supply with its input at `input`, Ω.
-fn chord(stage: &super::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
+fn chord(stage: &crate::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
     let current = stage.dc.current(input, 0.5 * vdd)?.abs();
     if !(current > 0.0 && current.is_finite()) {
         bail!("{}: no current at half the supply with the input at {input:.4} V", stage.dc.name());
@@ -401,8 +403,8 @@ pub fn stage_on(model: &Model, caps: Caps, input: &Waveform, threshold: f64, out
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::dcalc::ccsn::linear;
-    use crate::liberty::Ccsn;
+    use crate::ccsn::linear;
+    use crate::ccsn::Ccsn;
     use crate::spef::{Cap, Conn, Net, Res};
 
     /// A driver pin `d:Y` with `near` F, and where `far` is given, a resistor to `r:A` with the rest.
@@ -438,7 +440,7 @@ mod tests {
         let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
         let model = Model::of(&ccsn, "linear").unwrap();
         let run = drive(&model, Caps::output(0.0), &step_input(), &net(10e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
-        let half = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], 0.35, false).unwrap() - 10.05e-12;
+        let half = crate::net::measure::last_crossing(&run.times, &run.watched[0], 0.35, false).unwrap() - 10.05e-12;
         assert!((half - 100e-12 * 2f64.ln()).abs() < 0.01e-12, "{}", half * 1e12);
         let lumped = model.drive(&step_input(), 10e-15, Caps::output(0.0), 0.7).unwrap().output_crossing(0.35, false).unwrap() - 10.05e-12;
         assert!((half - lumped).abs() < 0.01e-12);
@@ -453,7 +455,7 @@ mod tests {
         let model = Model::of(&ccsn, "linear").unwrap();
         let (g1, g2, c1, c2) = (1e-4, 2e-4, 2e-15, 8e-15);
         let run = drive(&model, Caps::output(0.0), &step_input(), &net(c1, Some((1.0 / g2, c2))), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
-        let found = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[1], 0.35, false).unwrap() - 10.05e-12;
+        let found = crate::net::measure::last_crossing(&run.times, &run.watched[1], 0.35, false).unwrap() - 10.05e-12;
 
         let a = nalgebra::Matrix2::new((g1 + g2) / c1, -g2 / c1, -g2 / c2, g2 / c2);
         let eigen = a.complex_eigenvalues().map(|value| value.re);
@@ -476,7 +478,7 @@ mod tests {
         let run = drive(&model, caps, &step_input(), &net(9e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
         let lumped = model.drive(&step_input(), 9e-15, caps, 0.7).unwrap();
         for level in [0.07, 0.35, 0.63] {
-            let ours = crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], level, true).unwrap();
+            let ours = crate::net::measure::last_crossing(&run.times, &run.watched[0], level, true).unwrap();
             let theirs = lumped.output_crossing(level, true).unwrap();
             assert!((ours - theirs).abs() < 0.02e-12, "{level}: {} against {}", ours * 1e12, theirs * 1e12);
         }
@@ -491,7 +493,7 @@ mod tests {
         let network = net(10e-15, None);
         let switch = Switch { node: network.driver(), level: 0.35, step: 6e-15 };
         let run = drive(&model, Caps::output(0.0), &step_input(), &network, &[switch], 0.7, Counts::CALCULATOR, "n").unwrap();
-        let cross = |level: f64| crate::dcalc::ccsn::last_crossing(&run.times, &run.watched[0], level, false).unwrap();
+        let cross = |level: f64| crate::net::measure::last_crossing(&run.times, &run.watched[0], level, false).unwrap();
         let tail = cross(0.07) - cross(0.35);
         let longest = run.times.windows(2).map(|pair| pair[1] - pair[0]).fold(0.0, f64::max);
         let hand = 1e4 * 16e-15 * 5f64.ln();

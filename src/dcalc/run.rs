@@ -120,7 +120,7 @@ pub const HANDED_SETTLED: f64 = 1e-3;
 
 /// A pin's progress as volts for the next stage, from time 0, and the time it crosses its threshold. The
 /// waveform is cut where it has settled to HANDED_SETTLED and ends on its rail.
-pub fn handed_wave(figures: &super::PinFigures, rises: bool, vdd: f64) -> Result<(super::ccsn::Waveform, f64)> {
+pub fn handed_wave(figures: &super::PinFigures, rises: bool, vdd: f64) -> Result<(crate::net::measure::Waveform, f64)> {
     let wave = &figures.wave;
     let last = wave.volts.iter().rposition(|p| (1.0 - p).abs() > HANDED_SETTLED).with_context(|| format!("{}: the waveform never leaves its rail", figures.pin))?;
     if last + 1 >= wave.volts.len() {
@@ -130,7 +130,7 @@ pub fn handed_wave(figures: &super::PinFigures, rises: bool, vdd: f64) -> Result
     let times: Vec<f64> = wave.times[..=last + 1].iter().map(|t| t - start).collect();
     let mut volts: Vec<f64> = wave.volts[..=last + 1].iter().map(|p| if rises { p * vdd } else { (1.0 - p) * vdd }).collect();
     volts[last + 1] = if rises { vdd } else { 0.0 };
-    Ok((super::ccsn::Waveform::new(times, volts)?, figures.stage_delay - start))
+    Ok((crate::net::measure::Waveform::new(times, volts)?, figures.stage_delay - start))
 }
 
 /// The receivers' pin capacitances for an edge, F.
@@ -197,7 +197,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
     // has that alone, and the Thevenin driver otherwise
     let mut stage = match &arc.ccsn {
         Some(ccsn) => {
-            let model = crate::dcalc::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
+            let model = crate::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
             let fitted = arc.ccsn_caps(header)?[usize::from(rising)];
             let vdd = header.nominal_voltage;
             let (wave, threshold) = match input {

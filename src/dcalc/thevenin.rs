@@ -2,10 +2,10 @@
 
 use anyhow::{Result, bail};
 
+use crate::numeric::rising_root;
+
 /// Newton steps for a crossing on the ramp.
 const NEWTON: usize = 100;
-/// Regula falsi steps for the ramp that gives a slew.
-const FALSI: usize = 200;
 /// Doublings allowed to bracket a crossing or a ramp time.
 const DOUBLINGS: usize = 80;
 
@@ -99,35 +99,6 @@ pub fn fit(delay: f64, slew: f64, load: f64, rd: f64, mid: f64, lower: f64, uppe
     }
     let ramp = rising_root(|ramp| transition(lower, upper, ramp, tau), slew, high)?;
     Ok(Driver { start: delay - crossing(mid, ramp, tau)?, ramp, rd })
-}
-
-/// Where `f`, rising from below `target` at 0 to at least `target` at `high`, reaches `target`: regula falsi with
-/// the Illinois halving, to 1e-12 of the target, in at most FALSI steps.
-pub fn rising_root(f: impl Fn(f64) -> Result<f64>, target: f64, high: f64) -> Result<f64> {
-    let (mut low, mut high) = (0.0, high);
-    let (mut low_excess, mut high_excess) = (f(low)? - target, f(high)? - target);
-    let mut kept = 0i8;
-    for _ in 0..FALSI {
-        let middle = (low * high_excess - high * low_excess) / (high_excess - low_excess);
-        let excess = f(middle)? - target;
-        if excess.abs() <= 1e-12 * target || high - low <= 1e-15 * high {
-            return Ok(middle);
-        }
-        if excess < 0.0 {
-            (low, low_excess) = (middle, excess);
-            if kept == -1 {
-                high_excess *= 0.5;
-            }
-            kept = -1;
-        } else {
-            (high, high_excess) = (middle, excess);
-            if kept == 1 {
-                low_excess *= 0.5;
-            }
-            kept = 1;
-        }
-    }
-    bail!("no ramp reaches {target:e} within {FALSI} steps")
 }
 
 #[cfg(test)]

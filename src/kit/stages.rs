@@ -6,7 +6,7 @@ use std::path::PathBuf;
 use anyhow::{Context, Result, bail};
 
 use super::netlist::{CellNetlist, SpiceFile, Subckt};
-use crate::liberty::StageType;
+use crate::ccsn::StageType;
 
 /// How deep subckt calls may nest below the cell.
 const DEEPEST_CALL: usize = 8;

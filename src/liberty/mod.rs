@@ -12,6 +12,8 @@ pub mod writer;
 pub use header::Header;
 pub use table::Table;
 
+use crate::ccsn::Ccsn;
+
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
     pub name: String,
@@ -86,72 +88,6 @@ pub struct Arc {
     pub held_high: Option<Curve>,
     /// The CCS noise model, where the group's model passed its proof.
     pub ccsn: Option<Ccsn>,
-}
-
-/// Liberty's CCS noise model of one timing group: `ccsn_first_stage`, and `ccsn_last_stage` where the arc
-/// passes through two channel-connected blocks.
-#[derive(Debug, Clone, PartialEq)]
-pub struct Ccsn {
-    pub first: CcsnStage,
-    pub last: Option<CcsnStage>,
-}
-
-impl Ccsn {
-    /// The stages from the input pin to the output pin.
-    pub fn stages(&self) -> impl Iterator<Item = &CcsnStage> {
-        std::iter::once(&self.first).chain(self.last.as_ref())
-    }
-
-    /// The stage that drives the output pin.
-    pub fn output_stage(&self) -> &CcsnStage {
-        self.last.as_ref().unwrap_or(&self.first)
-    }
-}
-
-/// One channel-connected block of an arc in its side state.
-#[derive(Debug, Clone, PartialEq)]
-pub struct CcsnStage {
-    pub is_inverting: bool,
-    pub stage_type: StageType,
-    /// `dc_current`: index_1 the stage's input voltage and index_2 its output voltage, in volts; the values are
-    /// the amps that the stage drives into its output node (out of the cell where the node is the output pin,
-    /// so the negative of a holding curve's current into the pin).
-    pub dc_current: Table,
-    /// Farads between the stage's input and output, while the stage's output rises and while it falls.
-    pub miller_cap_rise: f64,
-    pub miller_cap_fall: f64,
-    /// The stage output's crossings while it rises and falls, one vector per input slew and load.
-    pub output_voltage_rise: Vec<VoltageVector>,
-    pub output_voltage_fall: Vec<VoltageVector>,
-}
-
-#[derive(Debug, Clone, Copy, PartialEq, Eq)]
-pub enum StageType {
-    PullUp,
-    PullDown,
-    Both,
-}
-
-impl StageType {
-    pub fn liberty(self) -> &'static str {
-        match self {
-            StageType::PullUp => "pull_up",
-            StageType::PullDown => "pull_down",
-            StageType::Both => "both",
-        }
-    }
-}
-
-/// One `vector` of `output_voltage_rise` or `_fall`.
-#[derive(Debug, Clone, PartialEq)]
-pub struct VoltageVector {
-    /// Seconds, the cell's input slew (index_1).
-    pub slew: f64,
-    /// Farads, the load on the cell's output pin (index_2).
-    pub load: f64,
-    /// Seconds after the cell's input crosses its threshold (index_3), at which the stage output crosses `volts`.
-    pub times: Vec<f64>,
-    pub volts: Vec<f64>,
 }
 
 /// A DC curve of a held output: the volts forced on the pin and the amps flowing into it.

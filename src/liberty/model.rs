@@ -10,10 +10,10 @@ use anyhow::{Context, Result, bail};
 use super::function::{self, Expr};
 use super::header::unit;
 use super::parse::{self, Attr, Group, Value};
-use super::table::Table;
-use crate::dcalc::ccsn::{Caps, Model, RampShape};
+use super::table::{Table, ends, inside};
+use crate::ccsn::{Caps, Ccsn, CcsnStage, Model, RampShape, StageType, VoltageVector};
 
-pub use super::{Ccsn, CcsnStage, Curve, Receiver, StageType, VoltageVector};
+pub use super::{Curve, Receiver};
 
 /// The header figures of one file, in seconds, farads, volts and fractions of the swing.
 #[derive(Debug, Clone, PartialEq)]
@@ -40,14 +40,14 @@ pub struct RiseFall {
 
 impl LibraryHeader {
     /// The input ramps of the library's tables: full swing over the slew thresholds' span and the derate, from
-    /// `stimulus::T_START`. Rising and falling ramps must be alike per slew.
+    /// `ccsn::RAMP_START`. Rising and falling ramps must be alike per slew.
     pub fn ramp_shape(&self) -> Result<RampShape> {
         let per = |lower: f64, upper: f64| self.slew_derate / (upper - lower);
         let (rise, fall) = (per(self.slew_lower_threshold.rise, self.slew_upper_threshold.rise), per(self.slew_lower_threshold.fall, self.slew_upper_threshold.fall));
         if !(rise.is_finite() && rise > 0.0 && (rise - fall).abs() <= 1e-12 * rise) {
             bail!("{}: the rising and falling ramps differ per slew ({rise} and {fall}), which the CCS noise driver does not take", self.source.display());
         }
-        Ok(RampShape { per_slew: rise, threshold_rise: self.input_threshold.rise, threshold_fall: self.input_threshold.fall, start: crate::characterise::stimulus::T_START })
+        Ok(RampShape { per_slew: rise, threshold_rise: self.input_threshold.rise, threshold_fall: self.input_threshold.fall, start: crate::ccsn::RAMP_START })
     }
 
     /// The time between the slew thresholds is the table slew times the derate (Liberty Reference Manual, slew_derate_from_library).
@@ -281,63 +281,6 @@ impl fmt::Display for TimingArc {
             None => write!(f, " (no when)"),
         }
     }
-}
-
-/// A stage's dc_current as the calculator's Newton steps use it: the amps that the stage drives into its
-/// output node, bilinear in the input and output voltage. As with the NLDM look-ups, a voltage off the index
-/// fails rather than being extrapolated.
-#[derive(Debug, Clone, PartialEq)]
-pub struct DcCurrent<'a> {
-    pub table: &'a Table,
-    name: String,
-}
-
-impl<'a> DcCurrent<'a> {
-    /// `name` heads every error, such as "own.lib:40: NAND2 A->Y (no when) ccsn_first_stage dc_current".
-    pub fn new(table: &'a Table, name: impl Into<String>) -> DcCurrent<'a> {
-        DcCurrent { table, name: name.into() }
-    }
-
-    pub fn name(&self) -> &str {
-        &self.name
-    }
-
-    /// Amps at these volts on the stage's input and output.
-    pub fn current(&self, input: f64, output: f64) -> Result<f64> {
-        let (x, y) = self.point(input, output)?;
-        Ok(self.table.interpolate(x, y))
-    }
-
-    /// The current with ∂I/∂V_out and ∂I/∂V_in in A/V, from the patch that `current` interpolates on.
-    pub fn evaluate(&self, input: f64, output: f64) -> Result<(f64, f64, f64)> {
-        let (x, y) = self.point(input, output)?;
-        Ok(self.table.patch(x, y))
-    }
-
-    fn point(&self, input: f64, output: f64) -> Result<(f64, f64)> {
-        let at = || format!("input {input:.4} V, output {output:.4} V");
-        let Some(x) = inside(&self.table.index_1, input) else {
-            let (low, high) = ends(&self.table.index_1);
-            bail!("{}: the point ({}) lies outside the input voltages of index_1, {low:.4} to {high:.4} V", self.name, at());
-        };
-        let Some(y) = inside(&self.table.index_2, output) else {
-            let (low, high) = ends(&self.table.index_2);
-            bail!("{}: the point ({}) lies outside the output voltages of index_2, {low:.4} to {high:.4} V", self.name, at());
-        };
-        Ok((x, y))
-    }
-}
-
-fn ends(index: &[f64]) -> (f64, f64) {
-    (index[0], index[index.len() - 1])
-}
-
-/// The point, held to the index ends within rounding, or None where it lies off them.
-fn inside(index: &[f64], x: f64) -> Option<f64> {
-    let (low, high) = ends(index);
-    // Scaling to SI can move an end by an ulp, so a point within a billionth of the span of an end counts as on it.
-    let slack = (high - low) * 1e-9;
-    (x.is_finite() && x >= low - slack && x <= high + slack).then(|| x.clamp(low, high))
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -1144,53 +1087,6 @@ mod tests {
             assert_eq!(found.source("AND2").unwrap(), a);
             assert_eq!(found.libraries.len(), 2);
         }
-    }
-
-    /// Input voltages 0, 0.35 and 0.7 by output voltages 0, 0.2, 0.5 and 0.7, every entry different.
-    fn dc_table() -> Table {
-        let values = vec![1.0, 2.0, 4.0, 7.0, 3.0, 5.0, 6.0, 10.0, 8.0, 9.0, 13.0, 20.0];
-        Table::new(vec![0.0, 0.35, 0.7], vec![0.0, 0.2, 0.5, 0.7], values).unwrap()
-    }
-
-    #[test]
-    fn dc_current_off_the_grid_in_the_first_interval() {
-        // Input 0.175 is half of [0, 0.35], output 0.05 a quarter of [0, 0.2]. Corners 1, 2 (input 0) and 3, 5
-        // (input 0.35). Along the output: 1.25 and 3.5, half way 2.375. Slopes 1 / 0.2 = 5 and 2 / 0.2 = 10,
-        // half way 7.5.
-        let table = dc_table();
-        let dc = DcCurrent::new(&table, "small.lib:9: INV A->Y ccsn_first_stage dc_current");
-        assert!((dc.current(0.175, 0.05).unwrap() - 2.375).abs() < 1e-9);
-        assert!((dc.evaluate(0.175, 0.05).unwrap().1 - 7.5).abs() < 1e-9);
-    }
-
-    #[test]
-    fn dc_current_off_the_grid_in_the_last_interval() {
-        // Input 0.6125 is three quarters of [0.35, 0.7], output 0.55 a quarter of [0.5, 0.7]. Corners 6, 10
-        // (input 0.35) and 13, 20 (input 0.7). Along the output: 7 and 14.75, three quarters of the way
-        // 12.8125. Slopes 4 / 0.2 = 20 and 7 / 0.2 = 35, three quarters of the way 31.25.
-        let table = dc_table();
-        let dc = DcCurrent::new(&table, "stage");
-        assert!((dc.current(0.6125, 0.55).unwrap() - 12.8125).abs() < 1e-9);
-        assert!((dc.evaluate(0.6125, 0.55).unwrap().1 - 31.25).abs() < 1e-9);
-
-        let step = 1e-6;
-        let difference = (dc.current(0.6125, 0.55 + step).unwrap() - dc.current(0.6125, 0.55 - step).unwrap()) / (2.0 * step);
-        assert!((dc.evaluate(0.6125, 0.55).unwrap().1 - difference).abs() < 1e-6, "{difference}");
-    }
-
-    #[test]
-    fn dc_current_ends_pass_and_beyond_fails_naming_the_stage() {
-        let table = dc_table();
-        let dc = DcCurrent::new(&table, "small.lib:9: INV A->Y ccsn_last_stage dc_current");
-        assert_eq!(dc.current(0.0, 0.0).unwrap(), 1.0);
-        assert_eq!(dc.current(0.7, 0.7).unwrap(), 20.0);
-        assert_eq!(dc.current(0.0, 0.7).unwrap(), 7.0);
-        for (input, output, index) in [(-0.001, 0.3, "index_1"), (0.701, 0.3, "index_1"), (0.3, -0.001, "index_2"), (0.3, 0.701, "index_2")] {
-            for error in [dc.current(input, output).unwrap_err().to_string(), dc.evaluate(input, output).unwrap_err().to_string()] {
-                assert!(error.contains("ccsn_last_stage") && error.contains(index) && error.contains("0.0000 to 0.7000 V"), "{error}");
-            }
-        }
-        assert!(dc.current(f64::NAN, 0.3).is_err());
     }
 
     #[test]

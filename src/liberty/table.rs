@@ -63,6 +63,18 @@ fn interval(index: &[f64], x: f64) -> (usize, f64) {
     (at, (x - index[at]) / (index[at + 1] - index[at]))
 }
 
+pub fn ends(index: &[f64]) -> (f64, f64) {
+    (index[0], index[index.len() - 1])
+}
+
+/// The point, held to the index ends within rounding, or None where it lies off them.
+pub fn inside(index: &[f64], x: f64) -> Option<f64> {
+    let (low, high) = ends(index);
+    // Scaling to SI can move an end by an ulp, so a point within a billionth of the span of an end counts as on it.
+    let slack = (high - low) * 1e-9;
+    (x.is_finite() && x >= low - slack && x <= high + slack).then(|| x.clamp(low, high))
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;

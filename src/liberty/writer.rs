@@ -5,7 +5,8 @@ use std::fmt::Write;
 
 use anyhow::{Context, Result};
 
-use super::{Arc, Ccsn, CcsnStage, Cell, Curve, Library, Receiver, Table, VoltageVector};
+use super::{Arc, Cell, Curve, Library, Receiver, Table};
+use crate::ccsn::{Ccsn, CcsnStage, VoltageVector};
 use super::Header;
 use super::header::unit;
 use super::parse::Value;

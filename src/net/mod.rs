@@ -1,6 +1,6 @@
 //! The RC network of one net with its couplings grounded: moments, π model and transient.
 
-mod measure;
+pub mod measure;
 mod moments;
 mod transient;
 

@@ -7,7 +7,8 @@ use anyhow::{Context, Result, bail};
 use crate::characterise::ccsn::{self, GroupProof};
 use crate::characterise::{self, ArcPlan, CellSetup, Prepared};
 use crate::liberty::model::TimingLibrary;
-use crate::liberty::{Ccsn, Curve};
+use crate::liberty::Curve;
+use crate::ccsn::Ccsn;
 use crate::spice::Pool;
 
 /// The proof of a library, and the groups it holds no model for.

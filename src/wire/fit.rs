@@ -7,6 +7,7 @@ use super::solver::{Mesh, middle_charges};
 use super::tech::{self, Sourced, Wiring};
 use super::{Conductor, CrossSection, Maxwell, solve, worst};
 use crate::kit::rcx::{Pattern, Rules};
+use crate::numeric;
 
 /// Lines each side of the measured one in a fit pattern. A third neighbour moves the middle line's C by
 /// under 0.05 % and its Cc by about 0.1 %, so two are enough; a single one would be 3 % off in Cc.
@@ -211,34 +212,6 @@ impl Geometry<'_> {
     }
 }
 
-/// Golden-section search of `cost` over [low, high]; the middle of the last bracket and the steps taken.
-/// Running out of steps before the bracket is narrower than `tolerance` is an error.
-pub fn golden(mut cost: impl FnMut(f64) -> Result<f64>, low: f64, high: f64, tolerance: f64, iterations: usize) -> Result<(f64, usize)> {
-    let ratio = 0.5 * (5f64.sqrt() - 1.0);
-    let (mut a, mut b) = (low, high);
-    let mut x1 = b - ratio * (b - a);
-    let mut x2 = a + ratio * (b - a);
-    let mut f1 = cost(x1)?;
-    let mut f2 = cost(x2)?;
-    for step in 1..=iterations {
-        if f1 < f2 {
-            b = x2;
-            (x2, f2) = (x1, f1);
-            x1 = b - ratio * (b - a);
-            f1 = cost(x1)?;
-        } else {
-            a = x1;
-            (x1, f1) = (x2, f2);
-            x2 = a + ratio * (b - a);
-            f2 = cost(x2)?;
-        }
-        if b - a < tolerance {
-            return Ok((0.5 * (a + b), step));
-        }
-    }
-    bail!("the golden-section search did not narrow [{low}, {high}] below {tolerance} within {iterations} steps: [{a}, {b}] is left")
-}
-
 /// Brackets the minimum of `cost` on a geometric grid: the neighbours of the lowest point, which must not
 /// be an end of the grid.
 pub fn bracket(cost: impl Fn(f64) -> Result<f64>, search: &Search) -> Result<(f64, f64)> {
@@ -306,7 +279,7 @@ pub fn fit_reading(wiring: &Wiring, name: &str, search: &Search, reading: Readin
 
     let geometry = Geometry { pattern, thickness: thickness.value, reading };
     let (low, high) = bracket(|height| geometry.cost(height), search)?;
-    let (height, iterations) = golden(|height| geometry.cost(height), low, high, search.tolerance, search.iterations)?;
+    let (height, iterations) = numeric::golden(|height| geometry.cost(height), low, high, search.tolerance, search.iterations)?;
     let models = geometry.models(height)?;
     let (eps_r, _) = best_eps(&geometry.items(&models));
     if !(eps_r.is_finite() && eps_r >= 1.0) {
@@ -371,14 +344,6 @@ pub fn fit_reading(wiring: &Wiring, name: &str, search: &Search, reading: Readin
 #[cfg(test)]
 mod tests {
     use super::*;
-
-    #[test]
-    fn golden_finds_a_parabola_minimum_and_fails_when_short() {
-        let (found, steps) = golden(|x| Ok((x - 0.3).powi(2)), 0.0, 1.0, 1e-6, 60).unwrap();
-        assert!((found - 0.3).abs() < 1e-6 && steps < 40, "{found} after {steps}");
-        let error = golden(|x| Ok((x - 0.3).powi(2)), 0.0, 1.0, 1e-6, 5).unwrap_err().to_string();
-        assert!(error.contains("within 5 steps"), "{error}");
-    }
 
     #[test]
     fn a_minimum_at_the_grid_end_is_not_bracketed() {

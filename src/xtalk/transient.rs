@@ -4,7 +4,8 @@ use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
 
 use super::network::CoupledNetwork;
-use crate::dcalc::ccsn::{Caps, Model, Waveform};
+use crate::ccsn::{Caps, Model};
+use crate::net::measure::Waveform;
 use crate::liberty::Curve;
 
 /// Each input edge is cut into at least this many steps; the shortest into this many of the smallest.
@@ -429,8 +430,9 @@ fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y:
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::dcalc::ccsn::{last_crossing, linear};
-    use crate::liberty::Ccsn;
+    use crate::ccsn::linear;
+    use crate::net::measure::last_crossing;
+    use crate::ccsn::Ccsn;
     use crate::spef::{Cap, Conn, Net, Res, Spef};
     use crate::xtalk::Mode;
 

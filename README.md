@@ -56,7 +56,7 @@ submicron CMOS VLSI interconnects".
   90 % of the supply) come from the whole cell at two slews and two loads a quarter and three quarters along
   its grid, and for a first stage at every grid slew (decks/ccsn_edge.sp). The stage's own output capacitance,
   and a two-stage arc's internal-node capacitance and the output's pull back on that node, have no Liberty
-  attribute; src/dcalc/ccsn.rs fits them to the vectors and integrates the stages (trapezoidal, Newton at both
+  attribute; src/ccsn/ fits them to the vectors and integrates the stages (trapezoidal, Newton at both
   nodes). The model is proved against the kit cell at the middle of the cell's grid, under a ramp and under the
   far end of 100 µm of M2 behind INVx1, both edges: delay and slew within 2 %, and the output stage's
   `dc_current` at its held rail within 2 % of the holding curves. A group that misses is written without CCS
