@@ -4,7 +4,7 @@ use anyhow::{Context, Result, bail};
 
 use super::network::CoupledNetwork;
 use super::search::{self, Extreme, Plan};
-use super::transient::{self, Drive, Holding, LineRun, Limits, Switch};
+use super::transient::{self, Drive, Hold, Holding, LineRun, Limits, OwnEdge, Switch, Switching};
 use super::Mode;
 use crate::bus::{NetEntry, NetsFile};
 use crate::dcalc::Source;
@@ -51,6 +51,8 @@ pub struct Bus<'a> {
     pub lines: Vec<LineSetup<'a>>,
     /// Coupling between each pair of lines, F.
     pub couplings: Vec<Vec<f64>>,
+    /// Each current-driven line's own edges ([fall, rise]).
+    pub own: Vec<[Option<OwnEdge>; 2]>,
 }
 
 impl<'a> Bus<'a> {
@@ -70,11 +72,29 @@ impl<'a> Bus<'a> {
             let rise = net_stage(library, spef_net, entry, true).with_context(|| format!("net {}", entry.name))?;
             lines.push(LineSetup { entry, arc, header, model, grounded: [fall, rise] });
         }
-        let mut bus = Bus { library, nets, spef, lines, couplings: vec![] };
+        let mut bus = Bus { library, nets, spef, lines, couplings: vec![], own: vec![] };
         let network = bus.network(&[], None)?.0;
         let count = bus.lines.len();
         bus.couplings = (0..count).map(|a| (0..count).map(|b| if a == b { 0.0 } else { network.coupling_between(a, b) }).collect()).collect();
+        let own = (0..count).map(|index| Ok([bus.own_edge(index, false)?, bus.own_edge(index, true)?])).collect::<Result<Vec<_>>>()?;
+        bus.own = own;
         Ok(bus)
+    }
+
+    /// The own edge of a line driven by the held curves, with every other line held. It is run while `own` is
+    /// still empty, so with no hold.
+    fn own_edge(&self, index: usize, rises: bool) -> Result<Option<OwnEdge>> {
+        let line = &self.lines[index];
+        if !matches!(line.grounded[usize::from(rises)].stage.source, Source::Current(..)) {
+            return Ok(None);
+        }
+        let name = &line.entry.name;
+        let label = format!("own {} edge", if rises { "rise" } else { "fall" });
+        let (network, switches) = self.network(&[(index, rises)], Some(!rises))?;
+        let runs = (0..self.lines.len()).map(|other| if other == index { self.drive(index, Some(rises), !rises, 0.0) } else { self.drive(other, None, !rises, 0.0) }).collect::<Result<Vec<_>>>()?;
+        let begin = runs.iter().filter_map(|run| first_time(&run.drive)).fold(0.0, f64::min) - 1e-12;
+        let out = transient::run(&network, &runs, &switches, line.vdd(), begin, Limits::CALCULATOR, name, &label)?;
+        OwnEdge::of(&out.times, &out.watched[index][0], runs[index].start, runs[index].end, &format!("{name}, {label}")).map(Some)
     }
 
     pub fn line(&self, net: &str) -> Result<usize> {
@@ -159,7 +179,11 @@ impl<'a> Bus<'a> {
                     Holding::of(curve, &format!("net {name}"))
                 };
                 match rises {
-                    Some(rises) => Drive::Current { from: curve(!rises)?, to: Some((curve(rises)?, at + switched.start, switched.ramp)) },
+                    Some(rises) => {
+                        let hold = self.own.get(index).and_then(|own| own[usize::from(rises)].as_ref()).map(|own| Hold { own, offset: at });
+                        let to = Switching { to: curve(rises)?, start: at + switched.start, ramp: switched.ramp, hold };
+                        Drive::Current { from: curve(!rises)?, to: Some(to) }
+                    }
                     None => Drive::Current { from: curve(high)?, to: None },
                 }
             }
@@ -239,7 +263,7 @@ pub fn point(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[us
 fn first_time(drive: &Drive) -> Option<f64> {
     match drive {
         Drive::Ccsn { input, .. } | Drive::Thevenin { source: input, .. } => Some(input.times[0]),
-        Drive::Current { to, .. } => to.as_ref().map(|(_, start, _)| *start),
+        Drive::Current { to, .. } => to.as_ref().map(|to| to.hold.as_ref().map_or(to.start, |hold| to.start.min(hold.own.full + hold.offset))),
     }
 }
 

@@ -61,11 +61,112 @@ impl Holding {
 pub enum Drive<'m, 'l> {
     /// The arc's CCS noise model with its input waveform; a held line has a flat input at a rail.
     Ccsn { model: &'m Model<'l>, caps: Caps, input: Waveform },
-    /// The held curves: the start level's until `start` (s), then the final level's switched on along `ramp`;
-    /// a held line has the one curve and no ramp.
-    Current { from: Holding, to: Option<(Holding, f64, f64)> },
+    /// The held curves: the start level's, and on an edge the final level's switched on as `to` gives; a held
+    /// line has the one curve.
+    Current { from: Holding, to: Option<Switching<'m>> },
     /// A source waveform in volts behind `rd` Ω.
     Thevenin { source: Waveform, rd: f64 },
+}
+
+/// The final level's curve of a current-driven edge, switched on linearly from `start` over `ramp` (s) as
+/// release 1 fitted it, and the start level's curve with it while `hold` lasts. With no hold the start curve
+/// drives alone until `start` and lets go there at once.
+#[derive(Debug, Clone)]
+pub struct Switching<'m> {
+    pub to: Holding,
+    pub start: f64,
+    pub ramp: f64,
+    pub hold: Option<Hold<'m>>,
+}
+
+/// The start curve holds in full until the line's own edge has moved HOLD_FULL of the swing, and has let go
+/// linearly by HOLD_GONE. With the hand-over anywhere from 3-8 % to 8-15 % bus3_rc's NAND2xp5 line meets ngspice
+/// on all four same-direction rows, which a blend over the whole fitted ramp misses.
+pub const HOLD_FULL: f64 = 0.05;
+pub const HOLD_GONE: f64 = 0.10;
+
+/// A current-driven line's own edge with every other line held, its input crossing its threshold at 0: the
+/// driver pin's voltage up to just past HOLD_GONE, and the times it passes HOLD_FULL and HOLD_GONE (s).
+#[derive(Debug, Clone, PartialEq)]
+pub struct OwnEdge {
+    pub path: Waveform,
+    pub full: f64,
+    pub gone: f64,
+}
+
+impl OwnEdge {
+    /// From the driver pin's `volts` on `times` of a run with no hold, its edge going from `start` to `end`.
+    pub fn of(times: &[f64], volts: &[f64], start: f64, end: f64, name: &str) -> Result<OwnEdge> {
+        if times.len() != volts.len() || times.len() < 2 {
+            bail!("net {name}: an own edge of {} times and {} voltages", times.len(), volts.len());
+        }
+        let passes = |share: f64| -> Result<f64> {
+            let level = start + share * (end - start);
+            let past = |v: f64| if end > start { v >= level } else { v <= level };
+            let k = volts.iter().position(|v| past(*v)).with_context(|| format!("net {name}: the driver pin's own edge never moves {:.0} % of the swing", share * 100.0))?;
+            if k == 0 {
+                bail!("net {name}: the driver pin's own edge starts {:.0} % of the swing off its rail", share * 100.0);
+            }
+            let (v0, v1) = (volts[k - 1], volts[k]);
+            Ok(times[k - 1] + (times[k] - times[k - 1]) * (level - v0) / (v1 - v0))
+        };
+        let (full, gone) = (passes(HOLD_FULL)?, passes(HOLD_GONE)?);
+        let kept = (times.partition_point(|t| *t <= gone) + 1).clamp(2, times.len());
+        Ok(OwnEdge { path: Waveform::new(times[..kept].to_vec(), volts[..kept].to_vec())?, full, gone })
+    }
+}
+
+/// The start curve's hold on a current-driven edge: `own` moved `offset` s later.
+#[derive(Debug, Clone)]
+pub struct Hold<'m> {
+    pub own: &'m OwnEdge,
+    pub offset: f64,
+}
+
+impl Hold<'_> {
+    /// The share of the start curve's pull at `time`.
+    pub fn share(&self, time: f64) -> f64 {
+        let (full, gone) = (self.own.full + self.offset, self.own.gone + self.offset);
+        if time <= full {
+            1.0
+        } else if time >= gone {
+            0.0
+        } else {
+            (gone - time) / (gone - full)
+        }
+    }
+}
+
+impl Switching<'_> {
+    /// The final curve's share at `time`.
+    pub fn share(&self, time: f64) -> f64 {
+        if time <= self.start {
+            0.0
+        } else if self.ramp <= 0.0 || time >= self.start + self.ramp {
+            1.0
+        } else {
+            (time - self.start) / self.ramp
+        }
+    }
+
+    /// Current into the driver pin at `volts` and `time` from the start curve `from` and the final one, with
+    /// its slope.
+    pub fn current(&self, from: &Holding, volts: f64, time: f64) -> (f64, f64) {
+        let share = self.share(time);
+        let (i_to, slope_to) = self.to.at(volts);
+        let (i_from, slope_from) = from.at(volts);
+        match &self.hold {
+            // The start curve acts only on the pin's move off its own edge. Along that edge the final curve
+            // alone gives the tables' delay and slew, so release 1's fit stays exact with no coupling.
+            Some(hold) => {
+                let held = hold.share(time);
+                let (i_own, _) = from.at(hold.own.path.at(time - hold.offset));
+                (held * (i_from - i_own) + share * i_to, held * slope_from + share * slope_to)
+            }
+            None if time <= self.start => (i_from, slope_from),
+            None => (share * i_to, share * slope_to),
+        }
+    }
 }
 
 impl Drive<'_, '_> {
@@ -73,7 +174,13 @@ impl Drive<'_, '_> {
     fn edge(&self) -> Option<(f64, f64)> {
         match self {
             Drive::Ccsn { input, .. } | Drive::Thevenin { source: input, .. } => edge_span(input),
-            Drive::Current { to, .. } => to.as_ref().map(|(_, start, ramp)| (*start, start + ramp.max(0.0))),
+            Drive::Current { to, .. } => to.as_ref().map(|to| {
+                let end = to.start + to.ramp.max(0.0);
+                match &to.hold {
+                    Some(hold) => (to.start.min(hold.own.full + hold.offset), end.max(hold.own.gone + hold.offset)),
+                    None => (to.start, end),
+                }
+            }),
         }
     }
 }
@@ -404,17 +511,9 @@ fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y:
                 }
             },
             Drive::Current { from, to } => {
-                let (i_from, slope_from) = from.at(y[at]);
                 let (i, slope) = match to {
-                    // The start level's curve holds the line until the switching starts; then the final level's
-                    // current alone is switched on along the ramp, as release 1 fitted it to the tables
-                    Some((to, start, ramp)) if time > *start => {
-                        let share = if *ramp <= 0.0 || time >= start + ramp { 1.0 } else { (time - start) / ramp };
-                        let (i_to, slope_to) = to.at(y[at]);
-                        (share * i_to, share * slope_to)
-                    }
-                    Some(_) => (i_from, slope_from),
-                    None => (i_from, slope_from),
+                    Some(to) => to.current(from, y[at], time),
+                    None => from.at(y[at]),
                 };
                 f[at] = i;
                 jacobian[(at, at)] = slope;
@@ -554,6 +653,125 @@ mod tests {
         let peak = out.watched[0][1].iter().copied().fold(0.0, f64::max);
         assert!(peak > 0.05 && peak < 0.35, "{peak}");
         assert!(out.watched[0][1].last().unwrap().abs() < SETTLED * 0.7);
+    }
+
+    /// 1 mA/V about each rail: the start curve holds the line low, the final one pulls it high.
+    fn held_low() -> Holding {
+        Holding::of(&Curve { volts: vec![-0.7, 0.0, 1.4], amps: vec![-0.7e-3, 0.0, 1.4e-3] }, "low").unwrap()
+    }
+
+    fn held_high() -> Holding {
+        Holding::of(&Curve { volts: vec![-0.7, 0.7, 1.4], amps: vec![-1.4e-3, 0.0, 0.7e-3] }, "high").unwrap()
+    }
+
+    fn rising<'m>(to: Holding, start: f64, ramp: f64, hold: Option<Hold<'m>>) -> LineRun<'m, 'static> {
+        LineRun { drive: Drive::Current { from: held_low(), to: Some(Switching { to, start, ramp, hold }) }, start: 0.0, end: 0.7 }
+    }
+
+    /// A near-ideal source through 1 Ω: flat at 0 V, or a ramp to 0.7 V from `at` over `length`.
+    fn forced(at: Option<(f64, f64)>) -> LineRun<'static, 'static> {
+        match at {
+            Some((at, length)) => LineRun { drive: Drive::Thevenin { source: Waveform::new(vec![0.0, at, at + length], vec![0.0, 0.0, 0.7]).unwrap(), rd: 1.0 }, start: 0.0, end: 0.7 },
+            None => LineRun { drive: Drive::Thevenin { source: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap(), rd: 1.0 }, start: 0.0, end: 0.0 },
+        }
+    }
+
+    /// The victim's driver pin off its edge in `alone`: the largest move from `from` to `to` (s).
+    fn largest_kick(run: &CoupledRun, alone: &CoupledRun, from: f64, to: f64) -> f64 {
+        let path = Waveform::new(alone.times.clone(), alone.watched[0][0].clone()).unwrap();
+        run.times.iter().zip(&run.watched[0][0]).filter(|(t, _)| **t >= from && **t <= to).map(|(t, v)| v - path.at(*t)).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    #[test]
+    fn a_kick_before_the_own_edge_leaves_the_rail_is_pulled_back_by_the_start_curve() {
+        // The final curve's share grows by 1 % in 10 ps, so the own edge passes 5 % of the swing 55 ps after it
+        // starts; a neighbour forced up over 20 ps before then kicks the victim's 30 fF through 10 fF
+        let network = pair(0.0, 1e-3, C, CC);
+        let (start, ramp, length) = (10e-12, 1000e-12, 20e-12);
+        let alone = run(&network, &[rising(held_high(), start, ramp, None), forced(None)], &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "own").unwrap();
+        let own = OwnEdge::of(&alone.times, &alone.watched[0][0], 0.0, 0.7, "n0").unwrap();
+        assert!(own.full > start + 50e-12 && own.gone > own.full, "{} {} ps", own.full * 1e12, own.gone * 1e12);
+        let kicked = |hold: bool, at: f64| {
+            let hold = hold.then_some(Hold { own: &own, offset: 0.0 });
+            let out = run(&network, &[rising(held_high(), start, ramp, hold), forced(Some((at, length)))], &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "same").unwrap();
+            largest_kick(&out, &alone, at, at + 2.0 * length)
+        };
+
+        // Held: g·v against Cc·dV/dt, a peak of (Cc·0.7/T/g)·(1 − e^(−T/τ)) with τ = (C + Cc)/g; let go, the
+        // charge share 0.7·Cc/(C + Cc) stays on
+        let (g, tau) = (1e-3, (C + CC) / 1e-3);
+        let held_hand = CC * 0.7 / length / g * (1.0 - (-length / tau).exp());
+        let free_hand = 0.7 * CC / (C + CC);
+        let (held, free) = (kicked(true, 20e-12), kicked(false, 20e-12));
+        assert!((held - held_hand).abs() < 0.03 * held_hand, "held {held:.4} V against {held_hand:.4} V by hand");
+        assert!((free - free_hand).abs() < 0.02 * free_hand, "let go {free:.4} V against {free_hand:.4} V by hand");
+
+        // Just short of the hand-over the pull is whole; just past it there is none
+        let short = kicked(true, own.full - length - 1e-12);
+        assert!((short - held_hand).abs() < 0.05 * held_hand, "just short: {short:.4} V against {held_hand:.4} V");
+        let (past, past_free) = (kicked(true, own.gone + 1e-12), kicked(false, own.gone + 1e-12));
+        assert!((past - past_free).abs() < 1e-3 && past > 0.9 * free_hand, "just past: {past:.4} V held against {past_free:.4} V let go");
+    }
+
+    #[test]
+    fn with_no_coupling_the_held_edge_meets_release_one_and_its_own_run() {
+        // A held-high curve of 60 µA at 0 V through 5 kΩ into 8 fF, switched on over 30 ps from 10 ps
+        let curve = Curve { volts: vec![0.0, 0.35, 0.7], amps: vec![-60e-6, -45e-6, 0.0] };
+        let to = || Holding::of(&curve, "high").unwrap();
+        let (start, ramp) = (10e-12, 30e-12);
+        let network = pair(2e-15, 5000.0, 8e-15, 0.0);
+        let alone = run(&network, &[rising(to(), start, ramp, None), forced(None)], &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "own").unwrap();
+        let own = OwnEdge::of(&alone.times, &alone.watched[0][0], 0.0, 0.7, "n0").unwrap();
+        let held = run(&network, &[rising(to(), start, ramp, Some(Hold { own: &own, offset: 0.0 })), forced(None)], &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
+
+        let single = Net {
+            name: "n".into(),
+            total: 0.0,
+            conns: vec![Conn { port: false, pin: "d:Y".into(), direction: 'O' }, Conn { port: false, pin: "r:A".into(), direction: 'I' }],
+            caps: vec![Cap { node: "d:Y".into(), to: None, value: 2e-15 }, Cap { node: "r:A".into(), to: None, value: 8e-15 }],
+            res: vec![Res { a: "d:Y".into(), b: "r:A".into(), value: 5000.0 }],
+            merged: vec![],
+        };
+        let alone_net = crate::net::RcNetwork::from_spef_driven_at(&single, "d:Y", &[]).unwrap();
+        let drive = crate::dcalc::current::Drive::from_curve(&curve.volts, &curve.amps, 0.7, true).unwrap();
+        let switched = crate::dcalc::current::Switched { start, ramp, drive };
+        let release_one = crate::dcalc::current::transient(&alone_net, &switched, 0.0, 400e-12, crate::dcalc::current::NETWORK_STEPS, &[]).unwrap();
+        for share in [0.1, 0.5, 0.9] {
+            let ours = far_crossing(&held, 0, share * 0.7, true);
+            let free = far_crossing(&alone, 0, share * 0.7, true);
+            let theirs = last_crossing(&release_one.time, &release_one.progress[1], share, true).unwrap();
+            assert!((ours - free).abs() < 1e-15, "{share}: {} ps held against {} ps with no hold", ours * 1e12, free * 1e12);
+            assert!((ours - theirs).abs() < 0.05e-12, "{share}: {} ps against release 1's {} ps", ours * 1e12, theirs * 1e12);
+        }
+    }
+
+    #[test]
+    fn the_hold_is_whole_just_short_of_its_first_level_and_gone_just_past_its_second() {
+        // A falling edge moving 7 mV/ps from 10 ps: 5 % at 15 ps and 10 % at 20 ps
+        let times: Vec<f64> = (0..=30).map(|k| f64::from(k) * 1e-12).collect();
+        let volts: Vec<f64> = times.iter().map(|t| if *t <= 10e-12 { 0.7 } else { 0.7 - 7e9 * (t - 10e-12) }).collect();
+        let own = OwnEdge::of(&times, &volts, 0.7, 0.0, "n0").unwrap();
+        assert!((own.full - 15e-12).abs() < 1e-18 && (own.gone - 20e-12).abs() < 1e-18, "{} {} ps", own.full * 1e12, own.gone * 1e12);
+        assert!(own.path.end() > own.gone && own.path.end() < 22e-12);
+        let hold = Hold { own: &own, offset: 100e-12 };
+        let eps = 1e-15;
+        assert_eq!(hold.share(115e-12 - eps), 1.0);
+        assert!(hold.share(115e-12 + eps) < 1.0);
+        assert!((hold.share(117.5e-12) - 0.5).abs() < 1e-9);
+        assert!(hold.share(120e-12 - eps) > 0.0);
+        assert_eq!(hold.share(120e-12 + eps), 0.0);
+    }
+
+    #[test]
+    fn an_own_edge_that_never_leaves_its_rail_or_starts_off_it_fails_naming_the_net() {
+        let times = vec![0.0, 10e-12, 20e-12];
+        let flat = OwnEdge::of(&times, &[0.0, 0.02, 0.03], 0.0, 0.7, "line1, own rise edge").unwrap_err().to_string();
+        assert!(flat.contains("net line1, own rise edge") && flat.contains("never moves 5 %"), "{flat}");
+        let short = OwnEdge::of(&times, &[0.0, 0.05, 0.06], 0.0, 0.7, "line1, own rise edge").unwrap_err().to_string();
+        assert!(short.contains("never moves 10 %"), "{short}");
+        let off = OwnEdge::of(&times, &[0.1, 0.3, 0.7], 0.0, 0.7, "line1, own rise edge").unwrap_err().to_string();
+        assert!(off.contains("starts 5 % of the swing off its rail"), "{off}");
+        assert!(OwnEdge::of(&times[..1], &[0.0], 0.0, 0.7, "line1").is_err());
     }
 
     #[test]
