@@ -70,15 +70,21 @@ enum Command {
         /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
         #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: Vec<PathBuf>,
+        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+        /// design.
         #[arg(long)]
         verilog: PathBuf,
+        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
         #[arg(long)]
         spef: PathBuf,
+        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
+        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
         #[arg(long)]
         nets: PathBuf,
         #[arg(long, default_value = "build/delay")]
         out: PathBuf,
-        /// Also writes the SDF of every driver, line and receiver to this file.
+        /// Also writes the SDF of every driver arc and line, and of each receiver arc into an output port, to this
+        /// file.
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
@@ -88,10 +94,15 @@ enum Command {
         /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
         #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: Vec<PathBuf>,
+        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+        /// design.
         #[arg(long)]
         verilog: PathBuf,
+        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
         #[arg(long)]
         spef: PathBuf,
+        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
+        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
         #[arg(long)]
         nets: PathBuf,
         /// Victim nets; default: every net of the nets file.

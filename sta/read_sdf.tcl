@@ -1,8 +1,11 @@
-# OpenSTA reads a bus with the SDF of `rumble-couple delay --sdf` and reports what it annotated
+# OpenSTA reads a design with the SDF of `rumble-couple delay --sdf` and reports what it annotated
 
 foreach liberty $::env(SDF_LIBERTY) {
     read_liberty $liberty
 }
+
+# Mark the end of the Liberty, because the kit's files draw warnings of their own
+puts "== read_verilog"
 read_verilog $::env(SDF_VERILOG)
 link_design $::env(SDF_TOP)
 read_spef $::env(SDF_SPEF)

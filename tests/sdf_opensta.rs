@@ -4,9 +4,12 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 
 use anyhow::{Context, Result, bail};
-use rumble_couple::dcalc::run::PORT_LOAD;
 use rumble_couple::liberty::function;
 use rumble_couple::verilog::{Netlist, tie_level};
+
+mod common;
+
+use common::sta::{self, SdfRun, Unannotated, annotation, section};
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
@@ -50,84 +53,18 @@ fn delay_with_sdf(case: &Path, build: &Path) -> Result<Written> {
 
 /// sta/read_sdf.tcl on an SDF of the bus. A failed run and any warning or error of OpenSTA are errors.
 fn read_sdf(written: &Written, sdf_path: &Path) -> Result<String> {
-    let output = Command::new("sta")
-        .args(["-no_init", "-no_splash", "-exit"])
-        .arg(root().join("sta/read_sdf.tcl"))
-        .env("SDF_LIBERTY", root().join("liberty/rumble_couple_tt.lib"))
-        .env("SDF_VERILOG", written.folder.join(format!("{}.v", written.name)))
-        .env("SDF_TOP", &written.name)
-        .env("SDF_SPEF", written.folder.join(format!("{}.spef", written.name)))
-        .env("SDF_FILE", sdf_path)
-        .env("SDF_PORT_LOAD", format!("{}", PORT_LOAD * 1e15))
-        .output()
-        .context("sta is not on PATH")?;
-    let log = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
-    if !output.status.success() {
-        bail!("sta failed on {}:\n{log}", sdf_path.display());
-    }
-    if let Some(line) = log.lines().find(|line| line.contains("Warning") || line.contains("Error")) {
+    let run = SdfRun {
+        liberty: vec![root().join("liberty/rumble_couple_tt.lib")],
+        verilog: written.folder.join(format!("{}.v", written.name)),
+        top: written.name.clone(),
+        spef: written.folder.join(format!("{}.spef", written.name)),
+        sdf: sdf_path.to_path_buf(),
+    };
+    let log = sta::read_sdf(&run)?;
+    if let Some(line) = log.liberty_warnings.first() {
         bail!("sta on {}: {line}", sdf_path.display());
     }
-    Ok(log)
-}
-
-/// The lines of a section of the log, from its `== title` line to the next.
-fn section<'a>(log: &'a str, title: &str) -> Result<Vec<&'a str>> {
-    let mut lines = log.lines().skip_while(|line| *line != format!("== {title}"));
-    if lines.next().is_none() {
-        bail!("the log has no section {title}");
-    }
-    Ok(lines.take_while(|line| !line.starts_with("== ")).collect())
-}
-
-#[derive(Debug)]
-struct Row {
-    kind: String,
-    total: usize,
-    annotated: usize,
-    not_annotated: usize,
-}
-
-/// An arc that report_annotated_delay lists as not annotated.
-#[derive(Debug)]
-struct Unannotated {
-    kind: String,
-    from: String,
-    to: String,
-    cond: String,
-}
-
-const ROWS: [&str; 4] = ["cell arcs", "internal net arcs", "net arcs from primary inputs", "net arcs to primary outputs"];
-
-/// The table of report_annotated_delay and its list of arcs not annotated.
-fn annotation(log: &str) -> Result<(Vec<Row>, Vec<Unannotated>)> {
-    let lines = section(log, "report_annotated_delay")?;
-    let rules: Vec<usize> = lines.iter().enumerate().filter(|(_, line)| line.starts_with("-----")).map(|(at, _)| at).collect();
-    let [first, second, ..] = rules.as_slice() else { bail!("report_annotated_delay has no table:\n{}", lines.join("\n")) };
-    let mut rows = vec![];
-    for line in &lines[first + 1..*second] {
-        let words: Vec<&str> = line.split_whitespace().collect();
-        let numbers: Option<Vec<usize>> = words.iter().rev().take(3).rev().map(|word| word.parse().ok()).collect();
-        let (Some(numbers), true) = (numbers, words.len() > 3) else { bail!("'{line}' is no row of report_annotated_delay") };
-        rows.push(Row { kind: words[..words.len() - 3].join(" "), total: numbers[0], annotated: numbers[1], not_annotated: numbers[2] });
-    }
-    for kind in ROWS {
-        if !rows.iter().any(|row| row.kind == kind) {
-            bail!("report_annotated_delay has no row '{kind}'");
-        }
-    }
-
-    let list = lines.iter().position(|line| line.trim() == "Unannotated Arcs").context("report_annotated_delay has no list of arcs not annotated")?;
-    let mut arcs = vec![];
-    for line in lines[list + 1..].iter().filter(|line| !line.trim().is_empty()) {
-        let (before, after) = line.split_once(" -> ").with_context(|| format!("'{line}' is no arc"))?;
-        let mut before: Vec<&str> = before.split_whitespace().collect();
-        let from = before.pop().with_context(|| format!("'{line}' has no from pin"))?;
-        let mut after = after.split_whitespace();
-        let to = after.next().with_context(|| format!("'{line}' has no to pin"))?;
-        arcs.push(Unannotated { kind: before.join(" "), from: from.into(), to: to.into(), cond: after.collect::<Vec<_>>().join(" ") });
-    }
-    Ok((rows, arcs))
+    Ok(log.text)
 }
 
 /// One IOPATH or INTERCONNECT as written, its typ values. An IOPATH's pins are the instance's own.

@@ -11,7 +11,7 @@ use crate::liberty::function;
 use crate::liberty::model::{Direction, LibraryHeader, TimingArc, TimingLibrary};
 use crate::net::RcNetwork;
 use crate::spef::{self, Spef};
-use crate::verilog::{Netlist, tie_level};
+use crate::verilog::Netlist;
 
 use super::{ArcTables, Source, Stage, Thresholds};
 
@@ -295,19 +295,20 @@ fn set_firsts(pins: &mut [super::PinFigures], steps: &[(String, f64, f64)]) {
     }
 }
 
-/// Each instance of the nets file must be in the netlist with the same cell.
+/// Each instance of the nets file must be in the netlist's top module (the nets file's design) with the same cell.
 pub fn check_netlist(verilog: &Path, nets: &NetsFile) -> Result<()> {
-    let text = std::fs::read_to_string(verilog).with_context(|| format!("cannot read the netlist {}", verilog.display()))?;
+    let netlist = Netlist::read_top(verilog, Some(&nets.design))?;
     for entry in &nets.nets {
         let mut instances = vec![(&entry.driver.cell, &entry.driver.instance)];
         instances.extend(entry.receivers.iter().map(|receiver| (&receiver.cell, &receiver.instance)));
         for (cell, instance) in instances {
-            let found = text.lines().any(|line| {
-                let words: Vec<&str> = line.split_whitespace().collect();
-                words.len() >= 2 && words[0] == cell && words[1].strip_prefix('\\').unwrap_or(words[1]).trim_end_matches('(') == instance
-            });
-            if !found {
-                bail!("{}: no instance {instance} of {cell} (net {} of the nets file)", verilog.display(), entry.name);
+            let found = netlist.instances.iter().find(|placed| placed.name == *instance);
+            match found {
+                None => bail!("{}: no instance {instance} of {cell} (net {} of the nets file)", verilog.display(), entry.name),
+                Some(placed) if placed.cell != *cell => {
+                    bail!("{} line {}: the instance {instance} is a {}, the nets file says {cell} (net {})", verilog.display(), placed.line, placed.cell, entry.name)
+                }
+                Some(_) => {}
             }
         }
     }
@@ -413,11 +414,11 @@ pub struct ReceiverArc {
 }
 
 /// Each receiver's arc from its pin on the line to its output, under the state its side inputs are tied to,
-/// where the receiver drives no net of the file.
+/// where the receiver drives no net of the file but an output port.
 pub fn receiver_arcs(library: &TimingLibrary, nets: &NetsFile, netlist: &Netlist, results: &[NetResult]) -> Result<Vec<ReceiverArc>> {
     let mut arcs = vec![];
     for entry in &nets.nets {
-        for receiver in entry.receivers.iter().filter(|receiver| !drives_a_net(nets, &receiver.instance)) {
+        for receiver in entry.receivers.iter().filter(|receiver| times_own_arc(nets, netlist, receiver)) {
             arcs.push(receiver_arc(library, netlist, &entry.name, receiver, results).with_context(|| format!("net {}", entry.name))?);
         }
     }
@@ -427,6 +428,17 @@ pub fn receiver_arcs(library: &TimingLibrary, nets: &NetsFile, netlist: &Netlist
 /// Whether an instance drives a net of the file, whose own result then times its arc.
 pub fn drives_a_net(nets: &NetsFile, instance: &str) -> bool {
     nets.nets.iter().any(|entry| entry.driver.instance == instance)
+}
+
+/// Whether a receiver's own arc is timed: it drives no net of the file, and a pin other than the one on the
+/// line is on an output port. A receiver inside a design, such as a gate of the flow's gcd, drives a net whose
+/// load the nets file does not give, so its arc is left to the tool that reads the SDF.
+pub fn times_own_arc(nets: &NetsFile, netlist: &Netlist, receiver: &ReceiverEntry) -> bool {
+    if drives_a_net(nets, &receiver.instance) {
+        return false;
+    }
+    let Ok(placed) = netlist.instance(&receiver.instance) else { return true };
+    placed.pins.iter().filter(|(pin, _)| *pin != receiver.pin).flat_map(|(_, bits)| bits).any(|bit| netlist.output_port(bit).is_some())
 }
 
 fn receiver_arc(library: &TimingLibrary, netlist: &Netlist, net: &str, receiver: &ReceiverEntry, results: &[NetResult]) -> Result<ReceiverArc> {
@@ -447,7 +459,7 @@ fn receiver_arc(library: &TimingLibrary, netlist: &Netlist, net: &str, receiver:
     let mut tied = vec![];
     for side in inputs.iter().filter(|side| **side != pin) {
         let net = placed.net(side).unwrap_or("open");
-        let level = tie_level(net).with_context(|| format!("{instance} {side} is on {net}, not tied to 1'b0 or 1'b1, so the arc's side state is unknown"))?;
+        let level = netlist.tie(net).with_context(|| format!("{instance} {side} is on {net}, not tied to 1'b0 or 1'b1, so the arc's side state is unknown"))?;
         tied.push((side.to_string(), level));
     }
     let state = function::side_states(logic, &inputs)?

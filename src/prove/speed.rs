@@ -134,15 +134,13 @@ impl BusFiles {
             bail!("OpenSTA is timed on one Liberty file, not {}", inputs.libraries.len());
         };
         let nets = NetsFile::read(&inputs.nets)?;
-        let netlist = Netlist::read(&inputs.verilog)?;
+        let netlist = Netlist::read_top(&inputs.verilog, Some(&nets.design))?;
         let mut slews = vec![];
         let mut receivers = vec![];
         for entry in &nets.nets {
             let driver = &entry.driver;
-            let port = netlist.instance(&driver.instance)?.net(&driver.from).with_context(|| format!("{} {} is open", driver.instance, driver.from))?;
-            if !netlist.inputs.iter().any(|input| input == port) {
-                bail!("net {}: the driver's input {port} is no input port of {}", entry.name, inputs.verilog.display());
-            }
+            let net = netlist.instance(&driver.instance)?.net(&driver.from).with_context(|| format!("{} {} is open", driver.instance, driver.from))?;
+            let port = netlist.input_port(net).with_context(|| format!("net {}: the driver's input {net} is no input port of {}", entry.name, inputs.verilog.display()))?;
             slews.push((port.to_string(), driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?));
             receivers.extend(entry.receivers.iter().map(|receiver| format!("{}/{}", receiver.instance, receiver.pin)));
         }

@@ -111,7 +111,7 @@ pub fn of_parts(inputs: &Inputs, library: &TimingLibrary, nets: &NetsFile, paras
 }
 
 fn grounded_file(inputs: &Inputs, library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, results: &[NetResult]) -> Result<DelayFile> {
-    let netlist = Netlist::read(&inputs.verilog)?;
+    let netlist = Netlist::read_top(&inputs.verilog, Some(&nets.design))?;
     let receivers = run::receiver_arcs(library, nets, &netlist, results);
     let receivers = receivers.with_context(|| format!("the SDF of {}", inputs.nets.display()))?;
     let timescale = library.libraries[0].time_unit;
@@ -145,9 +145,9 @@ pub fn from_results(
         let delay = Triples::from(Edges { rise: rise.stage.cell_delay, fall: fall.stage.cell_delay });
         file.add_path(&driver.cell, &driver.instance, IoPath { from: driver.from.clone(), to: driver.to.clone(), cond, delay })?;
         let input = netlist.instance(&driver.instance)?.net(&driver.from).with_context(|| format!("{} {} is open", driver.instance, driver.from))?;
-        if netlist.inputs.iter().any(|port| port == input) {
+        if let Some(port) = netlist.input_port(input) {
             port_without_parasitics(parasitics, input)?;
-            file.interconnects.push(Interconnect { from: escaped(input), to: pin_path(&driver.instance, &driver.from), delay: ideal });
+            file.interconnects.push(Interconnect { from: port_name(netlist, port), to: pin_path(&driver.instance, &driver.from), delay: ideal });
         }
 
         // Line to each receiver, the receiver's own arc and its output port
@@ -160,7 +160,7 @@ pub fn from_results(
             let delay = Triples::from(Edges { rise: stage_delay(rise)?, fall: stage_delay(fall)? });
             file.interconnects.push(Interconnect { from: pin_path(&driver.instance, &driver.to), to: pin_path(&receiver.instance, &receiver.pin), delay });
 
-            if run::drives_a_net(nets, &receiver.instance) {
+            if !run::times_own_arc(nets, netlist, receiver) {
                 continue;
             }
             let arc = receivers
@@ -169,9 +169,9 @@ pub fn from_results(
                 .with_context(|| format!("the receiver {name} of net {} is not timed", entry.name))?;
             file.add_path(&arc.cell, &arc.instance, IoPath { from: arc.from.clone(), to: arc.to.clone(), cond: arc.sdf_cond.clone(), delay: arc.delay.into() })?;
             let output = netlist.instance(&arc.instance)?.net(&arc.to).with_context(|| format!("{} {} is open", arc.instance, arc.to))?;
-            if netlist.outputs.iter().any(|port| port == output) {
+            if let Some(port) = netlist.output_port(output) {
                 port_without_parasitics(parasitics, output)?;
-                file.interconnects.push(Interconnect { from: pin_path(&arc.instance, &arc.to), to: escaped(output), delay: ideal });
+                file.interconnects.push(Interconnect { from: pin_path(&arc.instance, &arc.to), to: port_name(netlist, port), delay: ideal });
             }
         }
     }
@@ -200,6 +200,15 @@ fn escaped(name: &str) -> String {
         text.push(character);
     }
     text
+}
+
+/// A port in SDF. A bit of a bus port keeps its index as a bit select (`req_msg[3]`), because OpenSTA finds no
+/// pin `req_msg\[3\]`; any other name is escaped.
+fn port_name(netlist: &Netlist, port: &str) -> String {
+    match netlist.bus_bit(port) {
+        Some((bus, index)) => format!("{}[{index}]", escaped(bus)),
+        None => escaped(port),
+    }
 }
 
 /// The TIMESCALE of a time unit in seconds, such as "1ps".
@@ -278,4 +287,17 @@ pub fn write(file: &DelayFile) -> Result<String> {
     }
     writeln!(text, ")")?;
     Ok(text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_bus_port_bit_keeps_its_select_and_an_escaped_scalar_is_escaped() {
+        let netlist = Netlist::parse("module t (a, \\in[0] , y);\n input [1:0] a;\n input \\in[0] ;\n output y;\nendmodule\n").unwrap();
+        assert_eq!(port_name(&netlist, "a[0]"), "a[0]");
+        assert_eq!(port_name(&netlist, "in[0]"), "in\\[0\\]");
+        assert_eq!(port_name(&netlist, "y"), "y");
+    }
 }

@@ -9,6 +9,8 @@ use std::path::{Path, PathBuf};
 use rumble_couple::kit::Kit;
 use rumble_couple::spice::{Deck, Pool, PoolConfig};
 
+pub mod sta;
+
 /// The kit under $PDK_ROOT and $FLOW_HOME; a test that needs it fails where it is not set.
 pub fn kit() -> Kit {
     Kit::from_env().expect("the kit under $PDK_ROOT and $FLOW_HOME")

@@ -1,0 +1,8 @@
+// Fails: the comma between two pins is missing on line 7
+module garbled (in, out);
+ input in;
+ output out;
+ wire n1;
+ INVx1_ASAP7_75t_R u1 (.A(in), .Y(n1));
+ INVx1_ASAP7_75t_R u2 (.A(n1) .Y(out));
+endmodule

@@ -103,12 +103,22 @@ submicron CMOS VLSI interconnects".
   noise driver takes the pin's waveform itself (cut where it has settled to 0.1 % of its swing), and the
   other drivers take its equivalent ramp. delay.csv gives each net edge's input and the arrival at its
   driver's input, and the SDF times each stage's arc once, from the net it drives.
-- `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver and receiver arc in the
-  `COND` of its side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value.
-  `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's arrival equals the sum of its
-  SDF values. On bus8 every arc that can switch is annotated. `sdf::of_coupled` writes the same file with
-  coupled `(min:typ:max)` triples on the driver and lines of the nets it is given, and
-  `sta/coupled_sdf.tcl` checks that OpenSTA's min and max paths through them add up.
+- `rumble-couple delay … --sdf FILE`: SDF 3.0 of the same run, an `IOPATH` per driver arc in the `COND` of its
+  side state and an `INTERCONNECT` per receiver pin, each `(min:typ:max)` the grounded value. A receiver that
+  drives an output port gets an `IOPATH` of its own arc too, timed at the port load. A receiver inside a
+  design, such as `_521_` of the flow's gcd, drives nets whose load the nets file does not give, so its arc is
+  left to the reader of the SDF. `sta/read_sdf.tcl` reads it into OpenSTA with no warning, and every path's
+  arrival equals the sum of its SDF values. On bus8 every arc that can switch is annotated. On gcd, with the
+  kit's Liberty beside ours, OpenSTA annotates the two arcs written and warns only while reading the kit's
+  Liberty. `sdf::of_coupled` writes the same file with coupled `(min:typ:max)` triples on the driver and
+  lines of the nets it is given, and `sta/coupled_sdf.tcl` checks that OpenSTA's min and max paths through
+  them add up.
+- The netlist reader takes structural Verilog as Yosys (`write_verilog -noattr`) and OpenROAD write it:
+  statements across lines, plain and ANSI headers, escaped names, buses taken apart into bits named as SPEF
+  names them (`req_msg[3]`), bit and part selects, concatenations, sized constants, `assign` between nets, and
+  several modules, of which the top is the nets file's design. Pins connected by position, behavioural
+  statements and a directive such as `` `define `` are errors, and every error names the file and the line
+  of the statement.
 - `rumble-couple coupled --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
   [--out DIR] [--sdf FILE]`: coupled delay. Every line of the nets file is driven at once on the whole coupled
   network from the SPEF, each coupling between its two lines: by its CCS noise model, or where the proof left

@@ -97,7 +97,7 @@ interconnect in the top cell:
 | --- | --- |
 | driver `IOPATH`, in `COND` where the cell has several inputs | `cell_delay` of the net's rise and fall result |
 | `INTERCONNECT` driver pin to receiver pin | stage delay at the receiver pin less `cell_delay` |
-| receiver `IOPATH`, in `COND` of its tied side state | the Liberty table at the pin's `ramp_slew` and the port load |
+| receiver `IOPATH`, in `COND` of its tied side state, where the receiver drives an output port | the Liberty table at the pin's `ramp_slew` and the port load |
 | `INTERCONNECT` from an input port or to an output port | 0, because these nets carry no parasitics |
 
 Rise and fall are the edges at the end of the arc, as SDF defines them, so the rise of an inverting
@@ -115,10 +115,12 @@ annotate and one path per output and edge:
         SDF_SPEF=build/bus/bus5/bus5.spef SDF_FILE=build/bus5.sdf SDF_PORT_LOAD=0.18 \
         sta -no_init -exit sta/read_sdf.tcl
 
-`SDF_PORT_LOAD` is in the library's capacitance unit and must equal `dcalc::run::PORT_LOAD`, as
-tests/sdf_opensta.rs passes it. That test runs the script on bus2, bus5 and bus8 and on
-tests/cases/sdf/mixed8.toml, which has the cells and side states of bus8 on 40 µm lines. It fails on
-any warning or error, on an arc that can switch but is not annotated, and on a path whose arrival at
+The script prints `== read_verilog` once the Liberty is read, because the kit's files draw warnings of their
+own: the timing groups of FAx1 and HAxp5 from an output pin, and MAJIxp5, which ours and the kit's both
+define with different groups. `SDF_PORT_LOAD` is in the library's capacitance unit and must equal
+`dcalc::run::PORT_LOAD`, as tests/sdf_opensta.rs passes it. That test runs the script on bus2, bus5 and
+bus8 and on tests/cases/sdf/mixed8.toml, which has the cells and side states of bus8 on 40 µm lines. It
+fails on any warning or error, on an arc that can switch but is not annotated, and on a path whose arrival at
 the output differs from the sum of its SDF values by more than 0.001 ps. The values are summed in the
 Liberty's time unit, so an SDF whose `TIMESCALE` disagrees with the library fails every path.
 
@@ -126,6 +128,10 @@ Note that OpenSTA counts every timing group of the Liberty as a cell arc, and th
 the one the netlist's ties select. On a multi-input cell the other groups, and the arcs from tied
 pins, stay unannotated (43 of 60 cell arcs on mixed8). The test checks that each of them is false
 under the ties.
+
+tests/gcd_outside.rs runs the script on the SDF of net `_054_` of the flow's gcd, with the kit's five TT
+Liberty files beside ours. There a warning before `== read_verilog` must be one of those two kinds, and none
+may follow it, and OpenSTA must annotate the one `IOPATH` and the one `INTERCONNECT` written.
 
 ## Min and max through coupled triples
 
