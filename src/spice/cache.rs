@@ -145,9 +145,14 @@ pub fn store(folder: &Path, entry: &Entry, worker: usize) -> Result<()> {
 /// Writes a file so that a reader sees either the old or the whole new text.
 pub fn write_atomic(path: &Path, bytes: &[u8], worker: usize) -> Result<()> {
     let temporary = path.with_extension(format!("tmp.{}.{worker}", std::process::id()));
-    std::fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", temporary.display()))?;
-    std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))?;
-    Ok(())
+    // A half-written temporary is removed, so that a full disk leaves no stray files behind
+    let written = std::fs::write(&temporary, bytes).with_context(|| format!("cannot write {}", temporary.display())).and_then(|_| {
+        std::fs::rename(&temporary, path).with_context(|| format!("cannot rename {} to {}", temporary.display(), path.display()))
+    });
+    if written.is_err() {
+        let _ = std::fs::remove_file(&temporary);
+    }
+    written
 }
 
 #[cfg(test)]
@@ -156,6 +161,18 @@ mod tests {
 
     fn base() -> KeyBase {
         KeyBase { spiceinit: "set num_threads=1\n".into(), version: "ngspice-45".into(), osdi_hash: "aa".into() }
+    }
+
+    #[test]
+    fn a_write_that_fails_leaves_no_temporary() {
+        let folder = tempfile::tempdir().unwrap();
+        // The target is a folder, so the rename fails after the temporary was written
+        let target = folder.path().join("entry");
+        std::fs::create_dir(&target).unwrap();
+        std::fs::write(target.join("inside"), b"x").unwrap();
+        assert!(write_atomic(&target, b"bytes", 3).is_err());
+        let left: Vec<_> = std::fs::read_dir(folder.path()).unwrap().map(|entry| entry.unwrap().file_name()).collect();
+        assert_eq!(left, vec![std::ffi::OsString::from("entry")]);
     }
 
     #[test]
