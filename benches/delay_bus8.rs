@@ -4,6 +4,7 @@ use std::path::Path;
 use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
+use clap::Parser;
 use rumble_couple::bus::{self, Case, NetsFile};
 use rumble_couple::characterise;
 use rumble_couple::dcalc::run::{self, Inputs};
@@ -17,10 +18,27 @@ use rumble_couple::wire::{self, Wiring};
 
 /// Runs of the calculator and of OpenSTA; the least counts.
 const REPEATS: usize = 5;
-/// Runs of each set of ngspice decks; the least counts.
+/// Runs of the ngspice decks on the calculator's network; the least counts.
 const SPICE_REPEATS: usize = 3;
+/// Runs of the kit-cell decks with `--least-of-three`.
+const KIT_REPEATS: usize = 3;
+
+/// The calculator on every net of bus8, one core, beside ngspice and OpenSTA (build/reports/delay-speed.md).
+#[derive(Parser)]
+#[command(name = "delay_bus8", bin_name = "cargo bench --bench delay_bus8 --")]
+struct Options {
+    /// Run the kit-cell decks three times and keep the least, as a speed figure of record is taken; by default
+    /// they run once (about a minute of ngspice).
+    #[arg(long)]
+    least_of_three: bool,
+    /// Passed by `cargo bench`.
+    #[arg(long, hide = true)]
+    bench: bool,
+}
 
 fn main() -> Result<()> {
+    let options = Options::parse();
+    let kit_repeats = if options.least_of_three { KIT_REPEATS } else { 1 };
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let folder = root.join("build/bench/delay_bus8");
     std::fs::create_dir_all(&folder)?;
@@ -81,7 +99,7 @@ fn main() -> Result<()> {
     }
     let osdi = kit.osdi_file()?.to_path_buf();
     let mut kit_cells = vec![];
-    for repeat in 0..SPICE_REPEATS {
+    for repeat in 0..kit_repeats {
         kit_cells.push(speed::pool_seconds(&decks, &folder.join(format!("ngspice/{repeat}")), &osdi, "ngspice")?);
     }
 
@@ -165,10 +183,10 @@ fn main() -> Result<()> {
          kit cell of the line's driver drives the line's RC ladder, built from the bus description, into the kit cells of its \
          receivers with their side inputs tied. As in the stage proof, each deck's step is a fiftieth of its input ramp, at most \
          1 ps, and its window reaches ten time constants of a 10 kΩ driver into the whole line. The figure is the sum \
-         of the wall times of the ngspice processes, each on one thread and with an empty cache, and it is the least of \
-         {SPICE_REPEATS} runs. ngspice on the calculator's network and driver runs the calculator's own driver model (the CCS \
+         of the wall times of the ngspice processes, each on one thread and with an empty cache, {kit_runs}. \
+         ngspice on the calculator's network and driver runs the calculator's own driver model (the CCS \
          noise model as XSPICE table2D sources, the held output's switched current source, or the Thevenin ramp) into the \
-         same network at about the calculator's step count, and shows the ratio of the network solver alone. It is also the \
+         same network at about the calculator's step count, and shows the ratio of the network solver alone. That row is the \
          least of {SPICE_REPEATS} runs.\n\n\
          Drivers: {drivers}. Over the {edges} net edges the calculator took {steps} time steps and {newton} Newton iterations at \
          the drivers.\n\n\
@@ -177,6 +195,11 @@ fn main() -> Result<()> {
          This includes building the timing graph and the receivers' own arcs into the output ports, which our calculator \
          does not time. Each row is the least of {REPEATS} runs.\n",
         nets.nets.len(),
+        kit_runs = if kit_repeats == 1 {
+            "from one run (`cargo bench --bench delay_bus8 -- --least-of-three` takes the least of 3)".to_string()
+        } else {
+            format!("and it is the least of {kit_repeats} runs")
+        },
         drivers = {
             let mut counted: Vec<(String, usize)> = vec![];
             for result in &results {

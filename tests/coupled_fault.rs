@@ -11,6 +11,7 @@ use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::prove::coupled::{self, ProofCase};
 use rumble_couple::spef::{Cap, Conn, Net, Res, Spef};
+use rumble_couple::spice::{Pool, PoolConfig};
 use rumble_couple::wire::{self, Wiring};
 use rumble_couple::xtalk::Mode;
 use rumble_couple::xtalk::network::CoupledNetwork;
@@ -56,7 +57,9 @@ fn the_three_line_case_holds_its_delta_delay_to_ngspice() {
     let cells: Vec<_> = catalogue::CELLS.iter().collect();
     let prepared = characterise::prepare(&kit, &build, Corner::Tt, &cells).unwrap();
     let setups = prepared.setups().unwrap();
-    let pool = common::pool(&build, &common::kit_osdi());
+    // Four workers for the proof's eight searches: after the characterisation alone (as tests/run leaves the
+    // cache) none of its 30 decks is cached, and one worker runs them back to back for over two minutes
+    let pool = Pool::new(PoolConfig { jobs: 4, ..common::config(&build, &common::kit_osdi()) }).unwrap();
 
     // The proof's bus3_rc case at one aggressor, its decks named as the proof names them
     let source = root.join("tests/cases/bus/bus3_rc.toml");

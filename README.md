@@ -140,7 +140,9 @@ submicron CMOS VLSI interconnects".
   both ratios.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
-  dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).
+  dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md). The kit-cell decks run once, about a
+  minute of ngspice. `cargo bench --bench delay_bus8 -- --least-of-three` runs them three times and takes the
+  least, and the report says which was done.
 - `rumble-couple prove stage`: the stage proof. At the 312 fixed points of tests/cases/stage/points.toml
   (every arc and edge, slews off the grid, lumped C, lumped RC, distributed and tapped lines of 5 to 200 µm)
   the kit cell drives the line's ladder into INVx1 receivers in ngspice, and the calculator and OpenSTA's
@@ -180,8 +182,9 @@ Everything else of the plan stands, row by row, on signoff/pending.
 On a machine with ngspice 45, the ASAP7 kit at `$PDK_ROOT` and OpenROAD-flow-scripts at `$FLOW_HOME`:
 
     cargo run --release -- characterise      # the main job: the built cells at tt into build/lib/tt/
-    tests/run                                # the tests: cargo test, two characterisations, sta/map, the wire
-                                             # fit, the buses of tests/cases/bus/ and their delays, signoff run
+    tests/run                                # the tests: two characterisations, cargo test --release, sta/map,
+                                             # the wire fit, the buses of tests/cases/bus/ and their delays,
+                                             # signoff run
 
 `tests/run` needs the sign-off command `signoff` (below) on PATH; `.ci/run` is the same run with the tools'
 set-up and the checks on signoff/pending.
