@@ -153,8 +153,62 @@ fn read_json(path: &Path) -> Result<Value> {
 /// The locked limits file, from the project's root.
 const LIMITS: &str = "signoff/rumble_couple.limits.toml";
 
-/// Minutes on 2 cores for the six cells from an empty cache (architecture §12).
-const BUDGET_MINUTES: f64 = 25.0;
+/// The characterisation of the six cells from an empty cache on 8 cores: minutes of wall time and core-minutes
+/// (architecture §12).
+const BUDGET_MINUTES: f64 = 8.0;
+const BUDGET_CORE_MINUTES: f64 = 50.0;
+
+/// The steps of tests/run that architecture §12 budgets, with their minutes on 8 cores. The build and the tests
+/// share one row, the two benches another, and the sign-off holds the stage, path and coupled proofs (3, 3 and 6)
+/// with its own checks and fault runs (8).
+pub const STEP_BUDGETS: [(&str, &[&str], f64); 6] = [
+    ("clean build and `cargo test` (release profile)", &["build", "cargo-test"], 5.0),
+    ("characterisation, empty cache", &["characterise"], 8.0),
+    ("the same with the cache", &["characterise-cached"], 1.0),
+    ("benches of the calculator", &["delay-bench", "coupled-bench"], 3.0),
+    ("`signoff run`: its checks, the four proofs and the fault runs", &["signoff"], 20.0),
+    ("tests/run in all", &["tests/run"], 40.0),
+];
+
+/// Seconds by step from build/steps.tsv, which tests/run writes: a head line, then `name<TAB>seconds`.
+pub fn read_steps(path: &Path) -> Result<Vec<(String, f64)>> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("cannot read {}, which tests/run writes", path.display()))?;
+    let mut lines = text.lines().enumerate();
+    if lines.next().map(|(_, head)| head) != Some("step\tseconds") {
+        bail!("{}:1: the head is not 'step<TAB>seconds'", path.display());
+    }
+    let mut steps = vec![];
+    for (index, line) in lines {
+        let fields: Vec<&str> = line.split('\t').collect();
+        let seconds = match fields.as_slice() {
+            [_, seconds] => seconds.parse::<f64>().ok().filter(|value| value.is_finite() && *value >= 0.0),
+            _ => None,
+        };
+        let Some(seconds) = seconds else { bail!("{}:{}: '{line}' is not a step and its seconds", path.display(), index + 1) };
+        steps.push((fields[0].to_string(), seconds));
+    }
+    Ok(steps)
+}
+
+/// The budget table: each row's measured minutes beside its budget. A step the table needs and the file lacks
+/// is an error.
+pub fn budget_table(steps: &[(String, f64)], path: &Path) -> Result<String> {
+    let mut md = String::from("| step | measured min | budget min | within |\n| --- | ---: | ---: | --- |\n");
+    for (what, names, budget) in STEP_BUDGETS {
+        let mut seconds = 0.0;
+        for name in names {
+            let found: Vec<f64> = steps.iter().filter(|(step, _)| step == name).map(|(_, value)| *value).collect();
+            match found.as_slice() {
+                [value] => seconds += value,
+                [] => bail!("{}: no step '{name}'", path.display()),
+                _ => bail!("{}: the step '{name}' is given {} times", path.display(), found.len()),
+            }
+        }
+        let minutes = seconds / 60.0;
+        writeln!(md, "| {what} | {minutes:.1} | {budget:.0} | {} |", if minutes <= budget { "yes" } else { "no" })?;
+    }
+    Ok(md)
+}
 
 /// Writes OUT/signoff-CORNER.md and the reference-error histogram as text and SVG.
 pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
@@ -285,11 +339,12 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
         figure(&empty, "cores", e)?
     )?;
     let core_seconds: f64 = figure(&empty, "core_seconds", e)?.parse().with_context(|| format!("build/lib/{c}/{e}: core_seconds is no number"))?;
-    let two_cores = core_seconds / 2.0 / 60.0;
+    let seconds: f64 = figure(&empty, "seconds", e)?.parse().with_context(|| format!("build/lib/{c}/{e}: seconds is no number"))?;
     writeln!(
         md,
-        "- on 2 cores that is at least {two_cores:.1} min of ngspice against the {BUDGET_MINUTES} min of architecture §12{}",
-        if two_cores > BUDGET_MINUTES { format!(", {:.1} times over (reports/characterisation-budget.md says why)", two_cores / BUDGET_MINUTES) } else { String::new() }
+        "- against architecture §12: {:.1} min of wall time ({BUDGET_MINUTES} allowed) and {:.1} core-minutes of ngspice ({BUDGET_CORE_MINUTES} allowed)",
+        seconds / 60.0,
+        core_seconds / 60.0
     )?;
     let l = "characterise.json";
     writeln!(
@@ -345,6 +400,10 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
         }
         writeln!(md, "| {} |", row.replace(',', " | "))?;
     }
+    writeln!(md, "\n## Budget\n")?;
+    let steps_path = build.join("steps.tsv");
+    writeln!(md, "Each step's wall time in this run of tests/run (build/steps.tsv) against its budget in architecture §12, on {} cores.\n", std::thread::available_parallelism().map_or(0, |cores| cores.get()))?;
+    md.push_str(&budget_table(&read_steps(&steps_path)?, &steps_path)?);
     std::fs::write(out.join(format!("signoff-{c}.md")), md)?;
     println!("{}: SIGNOFF {verdict}; worst arcs {:.2} of the bound; reference median {kit_median:.2} %", out.join(format!("signoff-{c}.md")).display(), worst.ratio(&limits));
     Ok(())
@@ -359,6 +418,32 @@ mod tests {
     }
 
     const LIMITS_5_2: ArcLimits = ArcLimits { pct: 5.0, ps: 2.0 };
+
+    #[test]
+    fn steps_add_up_by_row_and_a_row_just_over_its_budget_says_so() {
+        let mut steps: Vec<(String, f64)> = ["build", "cargo-test", "characterise", "characterise-cached", "delay-bench", "coupled-bench", "signoff", "tests/run"].iter().map(|name| (name.to_string(), 30.0)).collect();
+        steps[2].1 = 8.0 * 60.0 + 1.0;
+        let table = budget_table(&steps, Path::new("steps.tsv")).unwrap();
+        assert!(table.contains("| clean build and `cargo test` (release profile) | 1.0 | 5 | yes |"), "{table}");
+        assert!(table.contains("| characterisation, empty cache | 8.0 | 8 | no |"), "{table}");
+        steps[2].1 = 8.0 * 60.0;
+        assert!(budget_table(&steps, Path::new("steps.tsv")).unwrap().contains("| characterisation, empty cache | 8.0 | 8 | yes |"));
+        steps.pop();
+        assert!(budget_table(&steps, Path::new("steps.tsv")).unwrap_err().to_string().contains("no step 'tests/run'"));
+    }
+
+    #[test]
+    fn a_garbled_steps_file_fails_naming_its_line() {
+        let folder = tempfile::tempdir().unwrap();
+        let path = folder.path().join("steps.tsv");
+        std::fs::write(&path, "step\tseconds\nbuild\t12\ncargo-test\tlong\n").unwrap();
+        assert!(read_steps(&path).unwrap_err().to_string().contains("steps.tsv:3"));
+        std::fs::write(&path, "build\t12\n").unwrap();
+        assert!(read_steps(&path).unwrap_err().to_string().contains("steps.tsv:1"));
+        assert!(read_steps(&folder.path().join("none.tsv")).is_err());
+        std::fs::write(&path, "step\tseconds\nbuild\t12\n").unwrap();
+        assert_eq!(read_steps(&path).unwrap(), vec![("build".to_string(), 12.0)]);
+    }
 
     #[test]
     fn the_worst_arc_is_the_largest_against_its_bound_in_either_order() {
