@@ -521,11 +521,11 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     }
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     if write_points {
-        let points = stage::generate(&library, stage::PER_ARC_EDGE, stage::SEED)?;
+        let points = stage::generate_all(&library)?;
         if let Some(parent) = points_path.parent() {
             std::fs::create_dir_all(parent)?;
         }
-        cache::write_atomic(points_path, stage::write_points(&points, stage::PER_ARC_EDGE, stage::SEED)?.as_bytes(), 0)?;
+        cache::write_atomic(points_path, stage::write_points(&points)?.as_bytes(), 0)?;
         println!("{}: {} points", points_path.display(), points.len());
         return Ok(());
     }

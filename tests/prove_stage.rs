@@ -72,14 +72,23 @@ fn the_ladder_splits_the_line_as_a_pi_by_hand() {
 #[test]
 fn the_committed_points_are_what_the_generator_draws() {
     let library = TimingLibrary::read(&[root().join("liberty/rumble_couple_tt.lib")]).unwrap();
-    let drawn = stage::generate(&library, stage::PER_ARC_EDGE, stage::SEED).unwrap();
+    let drawn = stage::generate_all(&library).unwrap();
     let committed = stage::read_points(&root().join("tests/cases/stage/points.toml")).unwrap();
     assert_eq!(drawn, committed);
-    assert_eq!(committed.len(), 26 * 2 * stage::PER_ARC_EDGE);
+    let spread = 26 * 2 * stage::PER_ARC_EDGE;
+    assert_eq!(committed.len(), spread + 26 * 2 * stage::SHORT_PER_ARC_EDGE);
+    assert_eq!(&committed[..spread], stage::generate(&library, stage::PER_ARC_EDGE, stage::SEED).unwrap().as_slice());
+    let (spread, short) = committed.split_at(spread);
     for load in [Load::LumpedC, Load::LumpedRc, Load::Distributed, Load::Tapped] {
-        assert!(committed.iter().filter(|point| point.load == load).count() >= 70, "{load:?}");
+        assert!(spread.iter().filter(|point| point.load == load).count() >= 70, "{load:?}");
+        assert!(short.iter().filter(|point| point.load == load).count() >= 12, "{load:?}");
     }
-    assert!(committed.iter().all(|point| point.length >= stage::SHORTEST && point.length <= stage::LONGEST));
+    assert!(spread.iter().all(|point| point.length >= stage::SHORTEST && point.length <= stage::LONGEST));
+    let (least, most) = stage::SHORT_SLEWS;
+    assert!(short.iter().all(|point| point.layer == "M2" && point.length >= stage::SHORT_SHORTEST && point.length <= stage::SHORT_LONGEST && point.slew_ps >= least && point.slew_ps <= most));
+    for cell in ["INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R", "NAND2xp5_ASAP7_75t_L", "AOI22xp5_ASAP7_75t_SL", "XOR2xp5_ASAP7_75t_SL", "MAJIxp5_ASAP7_75t_R"] {
+        assert!(short.iter().any(|point| point.cell == cell && point.edge == "rise") && short.iter().any(|point| point.cell == cell && point.edge == "fall"), "{cell}");
+    }
 }
 
 #[test]

@@ -38,6 +38,9 @@ pub fn fit_points(index: &[f64]) -> [f64; 2] {
     FIT_SHARES.map(|share| index[((index.len() - 1) as f64 * share).round() as usize])
 }
 
+/// Where along the load grid the second short-wire point lies.
+pub const SHORT_WIRE_SHARE: f64 = 0.25;
+
 /// The proof's bound on delay, slew and holding current, as a share of ngspice's.
 pub const BOUND: f64 = 0.02;
 /// The holding current is compared at these shares of the supply.
@@ -628,6 +631,17 @@ pub fn proof_point(setup: &CellSetup) -> (f64, f64) {
     (setup.slews[setup.slews.len() / 2], setup.loads[setup.loads.len() / 2])
 }
 
+/// The grid's corners that a short wire sees, each under a ramp: the fastest slew into the lightest load and
+/// into the load a quarter along the grid.
+pub fn short_wire_points(setup: &CellSetup) -> [(f64, f64); 2] {
+    let quarter = ((setup.loads.len() - 1) as f64 * SHORT_WIRE_SHARE).round() as usize;
+    [(setup.slews[0], setup.loads[0]), (setup.slews[0], setup.loads[quarter])]
+}
+
+/// Comparisons a group's proof makes: the middle under a ramp and under the tail, and the two short-wire
+/// corners under a ramp, each at both output edges.
+pub const COMPARISONS: usize = 8;
+
 /// Delay from the input's threshold crossing and slew between the slew thresholds, over the derate, from an
 /// output's crossings of LEVELS.
 fn delay_and_slew(setup: &CellSetup, crossings: &[f64], threshold: f64, rise: bool) -> Result<(f64, f64)> {
@@ -716,11 +730,17 @@ pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Grou
             let tail = tails.of(input_rises);
             let threshold_share = if input_rises { setup.header.pct("input_threshold_pct_rise")? } else { setup.header.pct("input_threshold_pct_fall")? };
             let tail_threshold = tail.crossing(threshold_share * vdd, input_rises).context("the tail never crosses the input threshold")?;
-            let inputs = [
-                ("ramp", &wave, ramp.t_mid, slew, ramp, format!("a ramp of slew {:.4} ps", slew * 1e12)),
-                ("rc tail", tail, tail_threshold, tail_slew(setup, tail, input_rises)?, Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: tail_threshold }, format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}")),
+            let mut inputs = vec![
+                ("ramp", wave, ramp.t_mid, slew, load, ramp, format!("a ramp of slew {:.4} ps", slew * 1e12)),
+                ("rc tail", tail.clone(), tail_threshold, tail_slew(setup, tail, input_rises)?, load, Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: tail_threshold }, format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}")),
             ];
-            for (input, drive_wave, threshold, input_slew, ramp, drive) in inputs {
+            for (fast, light) in short_wire_points(setup) {
+                let ramp = stimulus::ramp(setup.header, fast, input_rises)?;
+                let wave = Waveform::ramp(ramp.t_start, ramp.t_end, from, to)?;
+                inputs.push(("ramp", wave, ramp.t_mid, fast, light, ramp, format!("a ramp of slew {:.4} ps", fast * 1e12)));
+            }
+            for (input, drive_wave, threshold, input_slew, load, ramp, drive) in inputs {
+                let drive_wave = &drive_wave;
                 let figures = model_crossings(&model, caps[usize::from(rise)], drive_wave, load, vdd, rise).and_then(|found| delay_and_slew(setup, &found, threshold, rise));
                 let figures = match figures {
                     Ok(found) => found,

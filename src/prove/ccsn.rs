@@ -37,8 +37,8 @@ impl LibraryProof {
             if let Some(reason) = &proof.failed {
                 bail!("{}: the model cannot be proved: {reason}", proof.group);
             }
-            if proof.compared.len() != 4 || proof.holding.len() != 2 * ccsn::HOLDING_SHARES.len() {
-                bail!("{}: {} comparisons and {} holding currents, where 4 and {} are needed", proof.group, proof.compared.len(), proof.holding.len(), 2 * ccsn::HOLDING_SHARES.len());
+            if proof.compared.len() != ccsn::COMPARISONS || proof.holding.len() != 2 * ccsn::HOLDING_SHARES.len() {
+                bail!("{}: {} comparisons and {} holding currents, where {} and {} are needed", proof.group, proof.compared.len(), proof.holding.len(), ccsn::COMPARISONS, 2 * ccsn::HOLDING_SHARES.len());
             }
             for compared in &proof.compared {
                 found.delay = worse(found.delay, compared.delay_ratio(), &proof.group)?;

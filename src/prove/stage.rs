@@ -24,6 +24,14 @@ pub const SEED: u64 = 0x5747_4745;
 /// Lines run from 5 to 200 µm.
 pub const SHORTEST: f64 = 5.0;
 pub const LONGEST: f64 = 200.0;
+/// The class of short lines behind fast inputs: per arc and output edge, its own seed, 2 to 8 µm of M2 and
+/// input slews of 5 to 20 ps.
+pub const SHORT_PER_ARC_EDGE: usize = 1;
+pub const SHORT_SEED: u64 = 0x5357_4952;
+pub const SHORT_LAYER: &str = "M2";
+pub const SHORT_SHORTEST: f64 = 2.0;
+pub const SHORT_LONGEST: f64 = 8.0;
+pub const SHORT_SLEWS: (f64, f64) = (5.0, 20.0);
 /// A drawn slew closer than this share to a table's index point is drawn again.
 pub const OFF_GRID: f64 = 0.02;
 pub const RECEIVER: &str = "INVx1_ASAP7_75t_R";
@@ -90,8 +98,30 @@ fn unit(draw: &mut Draw) -> f64 {
 /// The fixed list: `per` points for each arc and output edge, drawn with `seed`, with slews off the own
 /// library's index points of the arc.
 pub fn generate(library: &TimingLibrary, per: usize, seed: u64) -> Result<Vec<Point>> {
-    let mut draw = Draw::new(seed);
     let mut points = vec![];
+    draw_points(library, per, seed, &Lines::Spread, &mut points)?;
+    Ok(points)
+}
+
+/// The spread class, then the short lines behind fast inputs, numbered on from it.
+pub fn generate_all(library: &TimingLibrary) -> Result<Vec<Point>> {
+    let mut points = vec![];
+    draw_points(library, PER_ARC_EDGE, SEED, &Lines::Spread, &mut points)?;
+    draw_points(library, SHORT_PER_ARC_EDGE, SHORT_SEED, &Lines::Short, &mut points)?;
+    Ok(points)
+}
+
+/// What the lines and slews of a class are drawn from.
+enum Lines {
+    /// M2 or M3, 5 to 200 µm, slews of 5 ps to 640 ps.
+    Spread,
+    /// M2, 2 to 8 µm, slews of 5 to 20 ps.
+    Short,
+}
+
+fn draw_points(library: &TimingLibrary, per: usize, seed: u64, lines: &Lines, points: &mut Vec<Point>) -> Result<()> {
+    let mut draw = Draw::new(seed);
+    let first = points.len();
     for plan in arc_plans()? {
         let spec = &catalogue::CELLS[plan.cell];
         let when = plan.when.as_ref().map(|(when, _)| when.clone()).unwrap_or_default();
@@ -99,13 +129,22 @@ pub fn generate(library: &TimingLibrary, per: usize, seed: u64) -> Result<Vec<Po
         for rising in [true, false] {
             let index = arc.table(if rising { "cell_rise" } else { "cell_fall" })?.table.index_1.clone();
             for _ in 0..per {
-                let load = LOADS[points.len() % LOADS.len()];
-                let layer = if draw.next() % 2 == 0 { "M2" } else { "M3" };
-                let length = (SHORTEST * (LONGEST / SHORTEST).powf(unit(&mut draw)) * 10.0).round() / 10.0;
+                let load = LOADS[(points.len() - first) % LOADS.len()];
+                let (layer, length) = match lines {
+                    Lines::Spread => {
+                        let layer = if draw.next() % 2 == 0 { "M2" } else { "M3" };
+                        (layer, (SHORTEST * (LONGEST / SHORTEST).powf(unit(&mut draw)) * 10.0).round() / 10.0)
+                    }
+                    Lines::Short => (SHORT_LAYER, (SHORT_SHORTEST * (SHORT_LONGEST / SHORT_SHORTEST).powf(unit(&mut draw)) * 10.0).round() / 10.0),
+                };
+                let (least, most) = match lines {
+                    Lines::Spread => (5.0, 640.0),
+                    Lines::Short => SHORT_SLEWS,
+                };
                 let mut slew;
                 let mut tries = 0;
                 loop {
-                    slew = (5.0 * 128f64.powf(unit(&mut draw)) * 100.0).round() / 100.0;
+                    slew = (least * (most / least as f64).powf(unit(&mut draw)) * 100.0).round() / 100.0;
                     if index.iter().all(|point| (point * 1e12 - slew).abs() > OFF_GRID * slew) {
                         break;
                     }
@@ -134,12 +173,14 @@ pub fn generate(library: &TimingLibrary, per: usize, seed: u64) -> Result<Vec<Po
             }
         }
     }
-    Ok(points)
+    Ok(())
 }
 
-pub fn write_points(points: &[Point], per: usize, seed: u64) -> Result<String> {
+pub fn write_points(points: &[Point]) -> Result<String> {
     let head = format!(
-        "# The stage proof's points, written by `rumble-couple prove stage --write-points` (src/prove/stage.rs):\n# {per} per arc and output edge, seed {seed:#x}, slews off the own library's index points.\n\n"
+        "# The stage proof's points, written by `rumble-couple prove stage --write-points` (src/prove/stage.rs), slews off\n\
+         # the own library's index points: {PER_ARC_EDGE} per arc and output edge (seed {SEED:#x}), then the short lines behind fast\n\
+         # inputs, {SHORT_PER_ARC_EDGE} per arc and output edge (seed {SHORT_SEED:#x}).\n\n"
     );
     Ok(head + &toml::to_string(&PointsFile { points: points.to_vec() })?)
 }
@@ -152,7 +193,7 @@ pub fn read_points(path: &Path) -> Result<Vec<Point>> {
     }
     for point in &file.points {
         catalogue::find(&point.cell).with_context(|| format!("{}: point {}", path.display(), point.name))?;
-        if !(point.slew_ps > 0.0 && point.length >= SHORTEST && point.length <= LONGEST && (point.edge == "rise" || point.edge == "fall")) {
+        if !(point.slew_ps > 0.0 && point.length >= SHORT_SHORTEST && point.length <= LONGEST && (point.edge == "rise" || point.edge == "fall")) {
             bail!("{}: point {} has slew {} ps, length {} µm, edge '{}'", path.display(), point.name, point.slew_ps, point.length, point.edge);
         }
     }
