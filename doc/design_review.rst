@@ -174,14 +174,24 @@ O10 zero crossings up top    medium    Built. Fall delays cross zero behind slow
                                        each pass at the edge middles. Now edge middles are
                                        held to the middle's bound, both axes split where only
                                        their sum misses, and no arc is left out.
-O11 Miller seen from input   medium    Built. The Miller capacitance is the charge that the    `characterise/ccsn.rs::the_miller_charge_is_what_the_dc_current_does_not_carry`,
-                                       input ramp pushes into the held output beyond the       `ccsn_decks.rs::miller_caps_are_a_fraction_of_the_pin_and_the_last_stage_of_bufx8_is_the_larger`
-                                       stage's DC current, at the grid's fastest slew, not
-                                       the input's charge less its grounded part. In a
+O11 Miller seen from input   medium    Built. The Miller decks measure the charge that the     `characterise/ccsn.rs::the_miller_charge_is_what_the_dc_current_does_not_carry`,
+                                       input ramp pushes into the held output beyond the       `ccsn_decks.rs::miller_caps_are_a_fraction_of_the_pin_and_the_last_stage_of_bufx8_is_the_larger`,
+                                       stage's DC current, at the grid's fastest slew, not     `ccsn/fit.rs::a_miller_fit_finds_the_miller_capacitances_that_made_its_vectors`,
+                                       the input's charge less its grounded part. In a         `ccsn/fit.rs::a_two_stage_miller_fit_finds_both_stages_miller_capacitances`
                                        scratch model outside the project, INVx1's input-side
                                        value (0.165 fF) left its slew 2.2 % slow at 20 ps
                                        into 0.72 fF; the output-side value (0.197 fF) held it
-                                       within 0.4 %.
+                                       within 0.4 %. The held output never sees the bias of a
+                                       fast edge into a light load, whose output moves while
+                                       its input still ramps: with the measured values INVx1
+                                       missed the grid's fastest slew into its lightest load
+                                       by 1.38 of the bound (fall slew +2.75 %), in
+                                       `characterise --jobs 2` of a47ea1f. The library now
+                                       holds each Miller capacitance fitted to the vectors
+                                       beside the output capacitance (O13), from the measured
+                                       one as the start (INVx1 0.158 and 0.170 fF against
+                                       0.196 and 0.197 fF), and INVx1's worst is 0.32 in the
+                                       same run of the working tree after a47ea1f.
 O12 charges not reciprocal   high      Built. In a two-stage model the output's pull back on   `ccsn/fit.rs::a_two_stage_fit_finds_the_internal_node_and_the_feedback_that_made_its_vectors`,
                                        the internal node is fitted beside the internal node's  reports/ccsn-proof.md
                                        capacitance. With it equal to the last stage's Miller
@@ -192,19 +202,28 @@ O12 charges not reciprocal   high      Built. In a two-stage model the output's 
                                        9ea88ca. The output's own capacitance may then come
                                        out a little negative, its sum with the Miller
                                        capacitance staying positive.
-O13 stacks outrun the model  high      Not yet. Thirteen groups miss the model's proof in the  the 13 `ccsn:` rows of signoff/pending, reports/ccsn-proof.md
-                                       .ci/run of 9ea88ca, every one on slew (2.0 to 7.2 %):
-                                       blocks whose stack nodes hold charge the DC table
-                                       cannot give (NAND2xp5 A, five AOI22xp5 groups, four
-                                       MAJIxp5 groups, XOR2xp5 B with A high), and XOR2xp5's
-                                       two-stage groups, whose switching pin also gates the
-                                       last stage. They are written without CCS noise groups.
-                                       In trial characterisations of the working tree before
-                                       1d08b67, an output capacitance that falls along the
-                                       edge (linear or quadratic in its progress) wanted less
-                                       than nothing at the edge's end on every stacked group,
-                                       and weighting each vector by its own span lost BUFx8
-                                       (1.25).
+O13 stacks outrun the model  high      Partly built. A stacked block's internal nodes join     the `ccsn:` rows of signoff/pending, reports/ccsn-proof.md,
+                                       the output or leave it along the edge, so the output's  `ccsn/drive.rs::an_output_capacitance_that_falls_along_the_edge_is_integrated_as_charge`,
+                                       own capacitance is fitted at the edge's start and at    `dcalc/network.rs::an_output_capacitance_that_changes_along_the_edge_meets_the_lumped_drive_and_the_hand_figure`,
+                                       its end, straight in between, with the Miller           `ccsn/fit.rs::residuals_are_the_delay_over_the_delay_and_the_slew_over_the_span`
+                                       capacitances (O11), to vectors that include the grid's
+                                       fastest slew into two light loads beside the proof's
+                                       short-wire corners, each vector's delay and slew
+                                       errors over its own. With the capacitance the same
+                                       along the edge and the measured Miller capacitances,
+                                       no group passed the proof once it gained those corners
+                                       (worst 25.98, XOR2xp5 B with A low); now 18 of the 26
+                                       do, in `characterise --jobs 2` of the working tree
+                                       after a47ea1f. The errors at all five levels over each
+                                       vector's span passed 14, and in seconds 0, the slow
+                                       vectors ruling the fit (up to 8.6 at the fastest
+                                       corner). Eight groups still miss and are written
+                                       without CCS noise groups: XOR2xp5's two-stage groups
+                                       (1.46 and 2.71 under the RC tail), whose switching pin
+                                       also gates the last stage, XOR2xp5 B with A high
+                                       (1.02) and five MAJIxp5 groups (1.06 to 1.50), whose
+                                       pins switch two to four transistors beside hanging
+                                       stack nodes.
 O14 Thevenin for left-out    high      Built. A group whose CCS noise model the proof left     reports/stage-proof.md (the table by driver),
                                        out (O13) is driven by its held output's current        `dcalc_second_simulation.rs`, the current-source and Thevenin cases
                                        source of the holding curves, and only an arc with

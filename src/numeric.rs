@@ -120,7 +120,12 @@ pub fn least_squares(residuals: &dyn Fn(&[f64]) -> Result<Vec<f64>>, start: &[f6
             if last_move <= scale.tolerance {
                 return Ok(p);
             }
-            let trial = residuals(&next)?;
+            // A step whose residuals cannot be had (a model driven off its tables) is refused as one that
+            // raises the sum would be
+            let Ok(trial) = residuals(&next) else {
+                damping *= LM_RAISE;
+                continue;
+            };
             let trial_cost = sum(&trial);
             if trial_cost < cost {
                 (p, r, cost) = (next, trial, trial_cost);
@@ -172,5 +177,23 @@ mod tests {
         // Residuals that change in count are an error
         let uneven = |p: &[f64]| Ok(if p[0] > 1e-15 { vec![1.0] } else { vec![1.0, 2.0] });
         assert!(least_squares(&uneven, &[1e-15], &[0.0], 20e-15, FEMTO, "uneven").unwrap_err().to_string().contains("uneven"));
+    }
+
+    #[test]
+    fn a_step_whose_residuals_fail_is_refused_and_the_search_goes_on() {
+        // e^(p - 3) - 1 from p = 0: the first Gauss-Newton step jumps to 19, where the residuals fail past 6
+        let refused = std::cell::Cell::new(0);
+        let residuals = |p: &[f64]| {
+            if p[0] > 6.0 {
+                refused.set(refused.get() + 1);
+                bail!("off the table at {}", p[0]);
+            }
+            Ok(vec![(p[0] - 3.0).exp() - 1.0])
+        };
+        let unit = Scale { tolerance: 1e-10, difference: 1e-7 };
+        let found = least_squares(&residuals, &[0.0], &[-10.0], 100.0, unit, "exponential").unwrap();
+        assert!((found[0] - 3.0).abs() < 1e-6 && refused.get() > 0, "{found:?} after {} refused", refused.get());
+        // A start whose residuals fail is an error
+        assert!(least_squares(&residuals, &[7.0], &[-10.0], 100.0, unit, "exponential").is_err());
     }
 }

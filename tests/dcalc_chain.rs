@@ -40,7 +40,7 @@ fn each_fed_net_starts_where_its_feeding_pin_crosses_and_on_the_edge_its_sense_g
     let results = &calculated.results;
     assert_eq!(results.len(), 6);
     for rising in [true, false] {
-        // n1 from the slew, n2 (BUFx8, positive) from s2:A on the same edge, n3 (NAND2, negative) from s3:A on the other
+        // n1 from the slew, n2 (BUFx8, positive) from s2:A on the same edge, n3 (MAJIxp5, negative) from s3:B on the other
         let n1 = result(results, "n1", rising);
         assert_eq!((n1.input.clone(), n1.arrival), (Taken::Ramp, 0.0));
         let n2 = result(results, "n2", rising);
@@ -48,9 +48,9 @@ fn each_fed_net_starts_where_its_feeding_pin_crosses_and_on_the_edge_its_sense_g
         assert!((n2.arrival - pin(n1, "s2:A").stage_delay).abs() < 1e-18);
         let n2_other = result(results, "n2", !rising);
         let n3 = result(results, "n3", rising);
-        assert_eq!(n3.input, Taken::EquivalentRamp("s3:A".into()), "NAND2 A when B has no CCS noise model in the library");
-        assert!((n3.arrival - (n2_other.arrival + pin(n2_other, "s3:A").stage_delay)).abs() < 1e-18);
-        assert!((n3.input_slew - pin(n2_other, "s3:A").ramp_slew).abs() < 1e-18);
+        assert_eq!(n3.input, Taken::EquivalentRamp("s3:B".into()), "MAJIxp5 B when !A & C has no CCS noise model in the library");
+        assert!((n3.arrival - (n2_other.arrival + pin(n2_other, "s3:B").stage_delay)).abs() < 1e-18);
+        assert!((n3.input_slew - pin(n2_other, "s3:B").ramp_slew).abs() < 1e-18);
     }
 }
 

@@ -136,8 +136,8 @@ fn the_current_source_driver_into_the_same_network_in_ngspice_gives_the_receiver
     let library = own_library();
     let pool = common::pool(&folder.path().join("build"), &common::kit_osdi());
 
-    // NAND2xp5 A->Y has holding curves and no CCS noise model
-    let placed = first_point(&library, folder.path(), "NAND2xp5_ASAP7_75t_L", |source| matches!(source, Source::Current(..)));
+    // Five of MAJIxp5's six groups have holding curves and no CCS noise model
+    let placed = first_point(&library, folder.path(), "MAJIxp5_ASAP7_75t_R", |source| matches!(source, Source::Current(..)));
     let Source::Current(fit, switched) = &placed.result.stage.source else { unreachable!() };
     let rising = placed.result.rising;
     let header = library.header(&placed.entry.driver.cell).unwrap();
@@ -203,8 +203,8 @@ fn ccsn_run(library: &TimingLibrary, placed: &Placed, tables: &Path, pool: &Pool
     let pins: Vec<(String, f64, f64)> = placed.result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.first, pin.second)).collect();
     let (stop, step) = window(&placed.result, input.end());
     let deck = check::ccsn_deck(&placed.net, &driver_pin(&placed.entry), &pins, &model, caps, &input, &th, vdd, stop, step, tables).unwrap();
-    println!("{} {} {} {}: {} stage(s), caps internal {:.4} fF, feedback {:.4} fF, output {:.4} fF, Ceff {:.4} fF",
-        placed.point.name, driver.cell, placed.result.arc, edge(rising), if model.last.is_some() { 2 } else { 1 }, caps.internal * 1e15, caps.feedback * 1e15, caps.output * 1e15, placed.result.stage.ceff * 1e15);
+    println!("{} {} {} {}: {} stage(s), caps internal {:.4} fF, feedback {:.4} fF, output {:.4} fF changing by {:+.4} fF along the edge, Ceff {:.4} fF",
+        placed.point.name, driver.cell, placed.result.arc, edge(rising), if model.last.is_some() { 2 } else { 1 }, caps.internal * 1e15, caps.feedback * 1e15, caps.output * 1e15, caps.output_change * 1e15, placed.result.stage.ceff * 1e15);
     (pool.run(&[deck], "the CCS noise driver").unwrap_or_else(|error| panic!("{error:#}")).remove(0), threshold, th)
 }
 

@@ -94,11 +94,12 @@ fn the_committed_points_are_what_the_generator_draws() {
 #[test]
 fn a_garbled_points_file_fails_naming_its_line() {
     let folder = tempfile::tempdir().unwrap();
-    let text = std::fs::read_to_string(root().join("tests/cases/stage/points.toml")).unwrap().replacen("slew_ps = ", "slew_ps = fast", 1);
+    let text = std::fs::read_to_string(root().join("tests/cases/stage/points.toml")).unwrap();
+    let line = text.lines().position(|line| line.starts_with("slew_ps = ")).unwrap() + 1;
     let path = folder.path().join("points.toml");
-    std::fs::write(&path, text).unwrap();
+    std::fs::write(&path, text.replacen("slew_ps = ", "slew_ps = fast", 1)).unwrap();
     let error = format!("{:#}", stage::read_points(&path).unwrap_err());
-    assert!(error.contains(&format!("{}:10", path.display())), "{error}");
+    assert!(error.contains(&format!("{}:{line}", path.display())), "{error}");
 }
 
 #[test]

@@ -1,7 +1,7 @@
 //! A timing group's CCS noise model as a driver: its stages integrated from their tables.
 //!
 //! Each stage is a current source I(v_in, v_out) from its `dc_current`, a Miller capacitance from its input to
-//! its output, and a capacitance to ground on its output. A two-stage arc keeps its internal node as a state,
+//! its output, and a capacitance to ground on its output, which on the last stage changes along the edge. A two-stage arc keeps its internal node as a state,
 //! coupled to the output through the last stage's Miller capacitance, and both nodes are solved together by
 //! the trapezoidal rule with Newton.
 
@@ -88,17 +88,44 @@ pub struct Model<'a> {
 /// for two stages the internal node's capacitance to ground and the pull of the output on it (`feedback`). The
 /// last stage's Miller capacitance couples the internal node into the output; the cell's charges are not
 /// reciprocal, so the output's pull back on the internal node is a figure of its own.
+///
+/// The output's own capacitance changes along its edge: `output` half way, and `output + output_change / 2` at
+/// the end of the edge, straight in between and held past either rail. A stacked block's internal nodes join
+/// the output or leave it as the edge goes, which a constant capacitance cannot follow.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Caps {
     pub internal: f64,
     pub feedback: f64,
     pub output: f64,
+    pub output_change: f64,
 }
 
 impl Caps {
-    /// A one-stage arc's output capacitance.
+    /// A one-stage arc's output capacitance, the same along the edge.
     pub fn output(output: f64) -> Caps {
-        Caps { internal: 0.0, feedback: 0.0, output }
+        Caps { internal: 0.0, feedback: 0.0, output, output_change: 0.0 }
+    }
+
+    /// The output's own capacitance at the start and at the end of its edge.
+    pub fn output_ends(&self) -> (f64, f64) {
+        (self.output - 0.5 * self.output_change, self.output + 0.5 * self.output_change)
+    }
+
+    /// The charge of the changing part of the output's capacitance at `volts` on an edge, and its
+    /// derivative: zero at the edge's start, with the progress along the edge p = (v - v_start) / swing,
+    /// change · swing · (p² - p) / 2 inside the edge and straight past its rails.
+    pub fn changing_charge(&self, volts: f64, output_rises: bool, vdd: f64) -> (f64, f64) {
+        let swing = if output_rises { vdd } else { -vdd };
+        let start = if output_rises { 0.0 } else { vdd };
+        let p = (volts - start) / swing;
+        let (shape, slope) = if p < 0.0 {
+            (-0.5 * p, -0.5)
+        } else if p > 1.0 {
+            (0.5 * (p - 1.0), 0.5)
+        } else {
+            (0.5 * (p * p - p), p - 0.5)
+        };
+        (self.output_change * swing * shape, self.output_change * slope)
     }
 }
 
@@ -184,7 +211,9 @@ impl<'a> Model<'a> {
         let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
         let output_rises = self.output_rises(input_rises);
         let internal_least = -self.first.miller(self.first.output_rises(input_rises));
-        if !(load >= 0.0 && caps.output >= -self.output_stage().miller(output_rises) && caps.internal >= internal_least && caps.feedback >= 0.0) {
+        let (output_start, output_end) = caps.output_ends();
+        let output_least = -self.output_stage().miller(output_rises);
+        if !(load >= 0.0 && output_start >= output_least && output_end >= output_least && caps.internal >= internal_least && caps.feedback >= 0.0) {
             bail!("a run into {load:e} F with caps {caps:?}");
         }
         let target = if output_rises { vdd } else { 0.0 };
@@ -232,15 +261,17 @@ impl<'a> Model<'a> {
             let taken = next - time;
             let v_next = input.at(next);
             let dv_in = v_next - v_in;
+            let charge_before = caps.changing_charge(output, output_rises, vdd).0;
             let (new_internal, new_output) = if single {
-                // (Cm + Co + CL) dVo = dt/2 (I0 + I1) + Cm dVin
+                // (Cm + Co + CL) dVo + dQn = dt/2 (I0 + I1) + Cm dVin, Qn the changing part of Co's charge
                 let c = miller_first + caps.output + load;
                 let mut x = output + (output - before.1);
                 let mut converged = false;
                 for _ in 0..NEWTON_LIMIT {
                     let (i1, slope, _) = self.first.dc.evaluate(v_next, x)?;
-                    let g = c * (x - output) - 0.5 * taken * (currents.1 + i1) - miller_first * dv_in;
-                    let dg = c - 0.5 * taken * slope;
+                    let (charge, change) = caps.changing_charge(x, output_rises, vdd);
+                    let g = c * (x - output) + charge - charge_before - 0.5 * taken * (currents.1 + i1) - miller_first * dv_in;
+                    let dg = c + change - 0.5 * taken * slope;
                     let move_by = g / dg;
                     x -= move_by;
                     if move_by.abs() < NEWTON_VOLTS {
@@ -264,12 +295,13 @@ impl<'a> Model<'a> {
                 for _ in 0..NEWTON_LIMIT {
                     let (i_first, first_slope, _) = self.first.dc.evaluate(v_next, n)?;
                     let (i_last, last_slope, last_input_slope) = last.dc.evaluate(n, o)?;
+                    let (charge, change) = caps.changing_charge(o, output_rises, vdd);
                     let g1 = a11 * (n - internal) + a12 * (o - output) - 0.5 * taken * (currents.0 + i_first) - miller_first * dv_in;
-                    let g2 = a21 * (n - internal) + a22 * (o - output) - 0.5 * taken * (currents.1 + i_last);
+                    let g2 = a21 * (n - internal) + a22 * (o - output) + charge - charge_before - 0.5 * taken * (currents.1 + i_last);
                     let j11 = a11 - 0.5 * taken * first_slope;
                     let j12 = a12;
                     let j21 = a21 - 0.5 * taken * last_input_slope;
-                    let j22 = a22 - 0.5 * taken * last_slope;
+                    let j22 = a22 + change - 0.5 * taken * last_slope;
                     let det = j11 * j22 - j12 * j21;
                     if !(det.abs() > 0.0 && det.is_finite()) {
                         bail!("{}: a singular Newton step at {:.3} ps", self.first.dc.name(), next * 1e12);
@@ -415,12 +447,72 @@ mod tests {
         let model = Model::of(&ccsn, "buffer").unwrap();
         assert!(model.output_rises(true));
         let input = Waveform::ramp(10e-12, 10.1e-12, 0.0, 0.7).unwrap();
-        let run = model.drive(&input, 10e-15, Caps { internal: 5e-15, feedback: 0.0, output: 0.0 }, 0.7).unwrap();
+        let run = model.drive(&input, 10e-15, Caps { internal: 5e-15, feedback: 0.0, output: 0.0, output_change: 0.0 }, 0.7).unwrap();
         let t = run.output_crossing(0.35, true).unwrap() - 10.05e-12;
         let (t1, t2) = (50e-12, 100e-12);
         let share = 1.0 - (t2 * (-t / t2).exp() - t1 * (-t / t1).exp()) / (t2 - t1);
         assert!((share - 0.5).abs() < 2e-4, "{share} at {} ps", t * 1e12);
         let internal_half = run.internal_crossing(0.35, false).unwrap() - 10.05e-12;
         assert!((internal_half - t1 * 2f64.ln()).abs() < 0.02e-12, "{}", internal_half * 1e12);
+    }
+
+    #[test]
+    fn an_output_capacitance_that_falls_along_the_edge_is_integrated_as_charge() {
+        // 10 kΩ into 6 fF of load, the stage's own 3 fF at the edge's start and 1 fF at its end. Falling after a
+        // step, C(v) = 7 fF + 2 fF · v / VDD and C dv = -G v dt, so the output crosses half way at
+        // (7 ln 2 + 1) fF / 0.1 mS = 58.52 ps. Rising, C(v) = 9 fF - 2 fF · v / VDD and C dv = G (VDD - v) dt give
+        // (9 ln 2 - 2 (ln 2 - 1/2)) fF / 0.1 mS, the same.
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let caps = Caps { output: 2e-15, output_change: -2e-15, ..Caps::output(0.0) };
+        let (start, end) = caps.output_ends();
+        assert!((start - 3e-15).abs() < 1e-30 && (end - 1e-15).abs() < 1e-30);
+        let expected = (7e-15 * 2f64.ln() + 1e-15) / 1e-4;
+        let falling = model.drive(&Waveform::ramp(10e-12, 10.1e-12, 0.0, 0.7).unwrap(), 6e-15, caps, 0.7).unwrap();
+        let half = falling.output_crossing(0.35, false).unwrap() - 10.05e-12;
+        assert!((half - expected).abs() < 0.02e-12, "{} against {}", half * 1e12, expected * 1e12);
+        let rising = model.drive(&Waveform::ramp(10e-12, 10.1e-12, 0.7, 0.0).unwrap(), 6e-15, caps, 0.7).unwrap();
+        let half = rising.output_crossing(0.35, true).unwrap() - 10.05e-12;
+        let expected_rise = (9e-15 * 2f64.ln() - 2e-15 * (2f64.ln() - 0.5)) / 1e-4;
+        assert!((half - expected_rise).abs() < 0.02e-12 && (expected_rise - expected).abs() < 1e-15, "{} against {}", half * 1e12, expected_rise * 1e12);
+        // 2 fF along the whole edge crosses at 8 fF ln 2 / 0.1 mS = 55.45 ps, 3 ps sooner
+        let constant = model.drive(&Waveform::ramp(10e-12, 10.1e-12, 0.0, 0.7).unwrap(), 6e-15, Caps::output(2e-15), 0.7).unwrap();
+        assert!(((constant.output_crossing(0.35, false).unwrap() - 10.05e-12) - 8e-15 * 2f64.ln() / 1e-4).abs() < 0.02e-12);
+    }
+
+    #[test]
+    fn the_changing_charge_is_continuous_and_its_slope_is_its_capacitance() {
+        let caps = Caps { output: 1e-15, output_change: 0.6e-15, ..Caps::output(0.0) };
+        for rises in [true, false] {
+            let start = if rises { 0.0 } else { 0.7 };
+            assert_eq!(caps.changing_charge(start, rises, 0.7).0, 0.0);
+            for volts in [-0.2, -1e-9, 0.0, 0.1, 0.35, 0.6, 0.7, 0.7 + 1e-9, 0.9] {
+                let step = 1e-7;
+                let slope = (caps.changing_charge(volts + step, rises, 0.7).0 - caps.changing_charge(volts - step, rises, 0.7).0) / (2.0 * step);
+                let (_, change) = caps.changing_charge(volts, rises, 0.7);
+                assert!((slope - change).abs() < 1e-21, "{rises} at {volts}: {slope:e} against {change:e}");
+            }
+            // Half of the change above the middle at the edge's end, half below at its start, held past them
+            let end = if rises { 0.7 } else { 0.0 };
+            assert!((caps.changing_charge(end, rises, 0.7).1 - 0.3e-15).abs() < 1e-24);
+            assert!((caps.changing_charge(start, rises, 0.7).1 + 0.3e-15).abs() < 1e-24);
+            let beyond = if rises { 1.0 } else { -0.3 };
+            assert!((caps.changing_charge(beyond, rises, 0.7).1 - 0.3e-15).abs() < 1e-24);
+        }
+    }
+
+    #[test]
+    fn an_output_capacitance_whose_end_lies_just_below_the_miller_capacitance_is_refused() {
+        let mut stage = linear(1e-4, 0.7);
+        stage.miller_cap_fall = 1e-15;
+        let ccsn = Ccsn { first: stage, last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let input = Waveform::ramp(10e-12, 10.1e-12, 0.0, 0.7).unwrap();
+        // Ends at -1 fF (start) and 0 (end): their sum with the 1 fF Miller capacitance is 0 at the start
+        let at_limit = Caps { output: -0.5e-15, output_change: 1e-15, ..Caps::output(0.0) };
+        assert!(model.drive(&input, 5e-15, at_limit, 0.7).is_ok());
+        for caps in [Caps { output_change: 1.001e-15, ..at_limit }, Caps { output: 0.0, output_change: -2.002e-15, ..at_limit }] {
+            assert!(model.drive(&input, 5e-15, caps, 0.7).unwrap_err().to_string().contains("caps"), "{caps:?}");
+        }
     }
 }

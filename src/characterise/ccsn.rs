@@ -38,6 +38,22 @@ pub fn fit_points(index: &[f64]) -> [f64; 2] {
     FIT_SHARES.map(|share| index[((index.len() - 1) as f64 * share).round() as usize])
 }
 
+/// The last stage's vectors at the fastest slew, beside the short-wire points of the proof but none of them:
+/// one load above the lightest and one below the quarter point.
+pub fn fast_fit_points(setup: &CellSetup) -> [(f64, f64); 2] {
+    fast_fit_points_of(&setup.slews, &setup.loads)
+}
+
+fn fast_fit_points_of(slews: &[f64], loads: &[f64]) -> [(f64, f64); 2] {
+    let quarter = quarter_load(loads);
+    [(slews[0], loads[1]), (slews[0], loads[quarter - 1])]
+}
+
+/// The index of the load a quarter along the grid.
+fn quarter_load(loads: &[f64]) -> usize {
+    ((loads.len() - 1) as f64 * SHORT_WIRE_SHARE).round() as usize
+}
+
 /// Where along the load grid the second short-wire point lies.
 pub const SHORT_WIRE_SHARE: f64 = 0.25;
 
@@ -381,7 +397,8 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
         miller[g][k][usize::from(output_rises)] = value;
     }
 
-    // Vectors: both stages at the four fit points; a first stage also at every other slew into the heavier load
+    // Vectors: both stages at the four fit points and the two fast ones; a first stage also at every other slew
+    // into the heavier load
     let mut jobs = vec![];
     for (g, group) in groups.iter().enumerate() {
         let setup = &setups[arcs[group.arc].cell];
@@ -392,6 +409,9 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
                 for load in loads {
                     jobs.push(EdgeJob { group: g, rise, slew, load, threshold: f64::NAN, watch, output_vector: true });
                 }
+            }
+            for (slew, load) in fast_fit_points(setup) {
+                jobs.push(EdgeJob { group: g, rise, slew, load, threshold: f64::NAN, watch, output_vector: true });
             }
             if group.two_stage() {
                 for &slew in setup.slews.iter().filter(|slew| !slews.contains(slew)) {
@@ -453,6 +473,35 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
         found.push(Ccsn { first: built.pop().expect("a first stage"), last });
     }
     Ok(found)
+}
+
+/// Each group's Miller capacitances fitted to its vectors beside the capacitances that Liberty has no attribute
+/// for, from the ones the Miller decks measured, and written back as the Liberty will hold them. The decks hold
+/// the output at its final rail while the input ramps, but a fast edge into a light load moves its output while
+/// the input still ramps, so the fit takes the charge that the edge itself sees. A group whose fit fails keeps
+/// its measured values, and its proof judges them.
+pub fn fit_millers(setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Group], models: Vec<Ccsn>, header: &crate::liberty::Header) -> Result<Vec<(Ccsn, Option<String>)>> {
+    groups
+        .par_iter()
+        .zip(models.into_par_iter())
+        .map(|(group, ccsn)| {
+            let arc = &arcs[group.arc];
+            let setup = &setups[arc.cell];
+            let name = arc.name(setup);
+            let fitted = Model::of(&ccsn, &name).and_then(|model| model.fit_with_miller(&ccsn, &ramp_shape(setup)?, setup.vdd, &name));
+            match fitted {
+                Ok(fit) => {
+                    let mut found = ccsn.clone();
+                    [found.first.miller_cap_fall, found.first.miller_cap_rise] = fit.first;
+                    if let (Some(stage), Some(last)) = (found.last.as_mut(), fit.last) {
+                        [stage.miller_cap_fall, stage.miller_cap_rise] = last;
+                    }
+                    Ok((crate::liberty::writer::as_written(&found, header)?, None))
+                }
+                Err(error) => Ok((ccsn, Some(format!("{error:#}")))),
+            }
+        })
+        .collect()
 }
 
 /// The internal node's edge for an output edge: the last stage inverts it or passes it on.
@@ -634,8 +683,11 @@ pub fn proof_point(setup: &CellSetup) -> (f64, f64) {
 /// The grid's corners that a short wire sees, each under a ramp: the fastest slew into the lightest load and
 /// into the load a quarter along the grid.
 pub fn short_wire_points(setup: &CellSetup) -> [(f64, f64); 2] {
-    let quarter = ((setup.loads.len() - 1) as f64 * SHORT_WIRE_SHARE).round() as usize;
-    [(setup.slews[0], setup.loads[0]), (setup.slews[0], setup.loads[quarter])]
+    short_wire_points_of(&setup.slews, &setup.loads)
+}
+
+fn short_wire_points_of(slews: &[f64], loads: &[f64]) -> [(f64, f64); 2] {
+    [(slews[0], loads[0]), (slews[0], loads[quarter_load(loads)])]
 }
 
 /// Comparisons a group's proof makes: the middle under a ramp and under the tail, and the two short-wire
@@ -870,6 +922,19 @@ mod tests {
         let m = measures(&[("q_out", 0.3125e-15 + 0.14e-15), ("i_end", 0.0), ("q_dc", 35e-6)]);
         assert!(miller_capacitance(&m, &ramp, 66.25e-12, 0.7, false, "deck m").unwrap_err().to_string().contains("deck m"));
         assert!(miller_capacitance(&measures(&[("q_out", 0.0)]), &ramp, 66.25e-12, 0.7, false, "deck m").is_err());
+    }
+
+    #[test]
+    fn the_fast_fit_points_lie_beside_the_short_wire_points_and_on_none() {
+        let slews = vec![5e-12, 7.071e-12, 10e-12];
+        for (count, quarter) in [(19, 5), (23, 6)] {
+            let loads: Vec<f64> = (0..count).map(|k| 0.18e-15 * 2f64.sqrt().powi(k)).collect();
+            let points = fast_fit_points_of(&slews, &loads);
+            assert_eq!(points, [(5e-12, loads[1]), (5e-12, loads[quarter - 1])]);
+            let short = short_wire_points_of(&slews, &loads);
+            assert_eq!(short, [(5e-12, loads[0]), (5e-12, loads[quarter])]);
+            assert!(points.iter().all(|point| !short.contains(point)));
+        }
     }
 
     #[test]

@@ -540,6 +540,15 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
     let tails = run.stage("ccsn rc tails", |run| ccsn::tails(run.pool, &tail_setup, prepared.tail.ohms, prepared.tail.farads))?;
     let held_of: Vec<Option<[Curve; 2]>> = groups.iter().map(|group| Some(held[group.arc].clone())).collect();
     let models = models.iter().map(|model| liberty::writer::as_written(model, &prepared.header)).collect::<Result<Vec<_>>>()?;
+    let fitted = ccsn::fit_millers(&setups, &arcs, &groups, models, &prepared.header)?;
+    let mut models = vec![];
+    for (group, (model, failed)) in groups.iter().zip(fitted) {
+        if let Some(reason) = failed {
+            let arc = &arcs[group.arc];
+            eprintln!("{}: the Miller capacitances keep their measured values, their fit failed: {reason}", arc.name(&setups[arc.cell]));
+        }
+        models.push(model);
+    }
     let offered: Vec<Option<&crate::ccsn::Ccsn>> = models.iter().map(Some).collect();
     let proofs = run.stage("ccsn proof", |run| ccsn::prove(run.pool, run.setups, run.arcs, &groups, &offered, &held_of, &tails))?;
     let mut kept: Vec<Option<crate::ccsn::Ccsn>> = vec![None; arcs.len()];

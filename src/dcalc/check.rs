@@ -157,6 +157,18 @@ fn span(index: &[f64]) -> (f64, f64) {
     (index[0], index[index.len() - 1])
 }
 
+/// The changing part of the output's own capacitance as a source of its charge's current (`Caps::changing_charge`).
+fn changing_output(text: &mut String, driver: &str, caps: &Caps, output_rises: bool, vdd: f64) -> Result<()> {
+    if caps.output_change == 0.0 {
+        return Ok(());
+    }
+    let (start, swing) = if output_rises { (0.0, vdd) } else { (vdd, -vdd) };
+    let p = format!("((v({driver})-({start:e}))/({swing:e}))");
+    let shape = format!("({p}<0 ? -0.5*{p} : ({p}>1 ? 0.5*({p}-1) : 0.5*({p}*{p}-{p})))");
+    writeln!(text, "bchange {driver} 0 i=ddt({:e}*{shape})", caps.output_change * swing)?;
+    Ok(())
+}
+
 fn overlap(a: (f64, f64), b: (f64, f64)) -> (f64, f64) {
     (a.0.max(b.0), a.1.min(b.1))
 }
@@ -203,6 +215,7 @@ pub fn ccsn_deck(net: &spef::Net, driver_pin: &str, pins: &[(String, f64, f64)],
             // output (the last Miller capacitance), so a source at the output carries the difference.
             writeln!(text, "bmlast {driver} 0 i={:e}*ddt(v({driver})-v(internal))", miller_last - caps.feedback)?;
             writeln!(text, "coutput {driver} 0 {:e}", caps.output)?;
+            changing_output(&mut text, &driver, &caps, output_rises, vdd)?;
             let last_span = (span(&last.dc.table.index_1), span(&last.dc.table.index_2));
             table_guard(&mut text, &mut measures, "internal", overlap(first_span.1, last_span.0))?;
             table_guard(&mut text, &mut measures, &driver, last_span.1)?;
@@ -212,6 +225,7 @@ pub fn ccsn_deck(net: &spef::Net, driver_pin: &str, pins: &[(String, f64, f64)],
             writeln!(text, "afirst %vd(input 0) %vd({driver} 0) %id(0 {driver}) first")?;
             writeln!(text, "cmfirst input {driver} {:e}", model.first.miller(output_rises))?;
             writeln!(text, "coutput {driver} 0 {:e}", caps.output)?;
+            changing_output(&mut text, &driver, &caps, output_rises, vdd)?;
             table_guard(&mut text, &mut measures, &driver, first_span.1)?;
             (None, model.first.rest(input.volts[0])?)
         }
@@ -328,7 +342,7 @@ mod tests {
         let th = Thresholds { output: 0.5, input: 0.5, lower: 0.1, upper: 0.9, derate: 1.0 };
         let input = Waveform::ramp(10e-12, 30e-12, 0.7, 0.0).unwrap();
         let pins = [("rcv0:A".to_string(), 0.5e-15, 0.6e-15)];
-        let caps = Caps { internal: 1e-15, feedback: 0.4e-15, output: 0.2e-15 };
+        let caps = Caps { internal: 1e-15, feedback: 0.4e-15, output: 0.2e-15, output_change: 0.0 };
         ccsn_deck(&net(), driver_pin, &pins, &model, caps, &input, &th, 0.7, stop, 0.1e-12, folder.path())
     }
 

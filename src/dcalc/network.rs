@@ -127,7 +127,9 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
         Some(last) => (model.first.miller(internal_rises), last.miller(output_rises)),
         None => (model.first.miller(output_rises), 0.0),
     };
-    if !(caps.output >= -model.output_stage().miller(output_rises) && (!two || caps.internal >= -miller_first)) {
+    let (output_start, output_end) = caps.output_ends();
+    let output_least = -model.output_stage().miller(output_rises);
+    if !(output_start >= output_least && output_end >= output_least && (!two || caps.internal >= -miller_first)) {
         bail!("net {name}: the driver's capacitances {caps:?} lie below their Miller capacitances");
     }
 
@@ -253,12 +255,22 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
             let history = -(&c_now * (&x * a1 + &before * a2)) / step + &coupling * dv_in;
             let base = lu.solve(&history).with_context(|| format!("net {name}: a singular network matrix at {:.3} ps", next * 1e12))?;
 
-            // Newton on the source nodes: y = base + Z F(y)
+            // Newton on the source nodes: y = base + Z F(y). The changing part of the output's own capacitance
+            // is no part of the matrix: its charge's current joins the stage's current at the driver node.
+            let held = a1 * caps.changing_charge(x[d], output_rises, vdd).0 + a2 * caps.changing_charge(before[d], output_rises, vdd).0;
+            let sources_at = |y: &[f64]| -> Result<(DVector<f64>, DMatrix<f64>)> {
+                let (mut f, mut jacobian) = currents(model, v_in, y)?;
+                let last = sources.len() - 1;
+                let (charge, change) = caps.changing_charge(y[last], output_rises, vdd);
+                f[last] -= (a0 * charge + held) / step;
+                jacobian[(last, last)] -= a0 * change / step;
+                Ok((f, jacobian))
+            };
             let mut y: Vec<f64> = sources.iter().map(|node| if run.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / h_before }).collect();
             let mut converged = false;
             for _ in 0..counts.newton {
                 run.newton += 1;
-                let (f, jacobian) = currents(model, v_in, &y)?;
+                let (f, jacobian) = sources_at(&y)?;
                 let residual = DVector::from_vec(y.clone()) - DVector::from_fn(sources.len(), |i, _| base[sources[i]]) - z_sources * &f;
                 let newton = DMatrix::<f64>::identity(sources.len(), sources.len()) - z_sources * &jacobian;
                 let Some(mut change) = newton.lu().solve(&residual) else {
@@ -279,7 +291,7 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
             if !converged {
                 bail!("net {name}: Newton at the driver did not converge within {} iterations at {:.3} ps", counts.newton, next * 1e12);
             }
-            let solved = base + z * currents(model, v_in, &y)?.0;
+            let solved = base + z * sources_at(&y)?.0;
             if solved.iter().any(|value| !value.is_finite()) {
                 bail!("net {name}: a node voltage is no number at {:.3} ps", next * 1e12);
             }
@@ -474,7 +486,7 @@ mod tests {
     fn two_linear_stages_into_one_capacitor_follow_the_lumped_drive() {
         let ccsn = Ccsn { first: linear(1e-4, 0.7), last: Some(linear(1e-4, 0.7)) };
         let model = Model::of(&ccsn, "buffer").unwrap();
-        let caps = Caps { internal: 5e-15, feedback: 0.5e-15, output: 1e-15 };
+        let caps = Caps { internal: 5e-15, feedback: 0.5e-15, output: 1e-15, output_change: 0.0 };
         let run = drive(&model, caps, &step_input(), &net(9e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
         let lumped = model.drive(&step_input(), 9e-15, caps, 0.7).unwrap();
         for level in [0.07, 0.35, 0.63] {
@@ -482,6 +494,36 @@ mod tests {
             let theirs = lumped.output_crossing(level, true).unwrap();
             assert!((ours - theirs).abs() < 0.02e-12, "{level}: {} against {}", ours * 1e12, theirs * 1e12);
         }
+    }
+
+    #[test]
+    fn an_output_capacitance_that_changes_along_the_edge_meets_the_lumped_drive_and_the_hand_figure() {
+        // One stage with 3 fF of its own at the edge's start and 1 fF at its end, and two stages with the output's
+        // own falling from 1.5 fF to 0.5 fF: on one capacitor, the network meets the lumped drive. One stage
+        // crosses half way at (7 ln 2 + 1) fF / 0.1 mS with 6 fF of load (ccsn::drive's test of the same).
+        let single = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let buffer = Ccsn { first: linear(1e-4, 0.7), last: Some(linear(1e-4, 0.7)) };
+        let cases = [
+            (&single, Caps { output: 2e-15, output_change: -2e-15, ..Caps::output(0.0) }, false),
+            (&buffer, Caps { internal: 5e-15, feedback: 0.5e-15, output: 1e-15, output_change: -1e-15 }, true),
+        ];
+        for (ccsn, caps, rising) in cases {
+            let model = Model::of(ccsn, "changing").unwrap();
+            let run = drive(&model, caps, &step_input(), &net(6e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
+            let lumped = model.drive(&step_input(), 6e-15, caps, 0.7).unwrap();
+            for level in [0.07, 0.35, 0.63] {
+                let ours = crate::net::measure::last_crossing(&run.times, &run.watched[0], level, rising).unwrap();
+                let theirs = lumped.output_crossing(level, rising).unwrap();
+                assert!((ours - theirs).abs() < 0.02e-12, "{level}: {} against {}", ours * 1e12, theirs * 1e12);
+            }
+        }
+        let model = Model::of(&single, "changing").unwrap();
+        let run = drive(&model, cases[0].1, &step_input(), &net(6e-15, None), &[], 0.7, Counts::CALCULATOR, "n").unwrap();
+        let half = crate::net::measure::last_crossing(&run.times, &run.watched[0], 0.35, false).unwrap() - 10.05e-12;
+        assert!((half - (7e-15 * 2f64.ln() + 1e-15) / 1e-4).abs() < 0.02e-12, "{}", half * 1e12);
+        // An end of the output's own capacitance below its Miller capacitance's negative is refused
+        let below = Caps { output: -0.5e-15, output_change: 1.001e-15, ..Caps::output(0.0) };
+        assert!(drive(&model, below, &step_input(), &net(6e-15, None), &[], 0.7, Counts::CALCULATOR, "line5").unwrap_err().to_string().contains("line5"));
     }
 
     #[test]

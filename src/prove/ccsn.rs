@@ -98,12 +98,14 @@ pub fn report(proof: &LibraryProof, figures: &Figures, left_out: &[String], run:
         text,
         "Each timing group's model (its stages integrated from their `dc_current`, Miller capacitances and fitted\n\
          capacitances) drives a lumped load at the middle of its cell's grid, under a ramp at the grid's middle slew\n\
-         and under the far end of {} µm of {} behind {}. The kit cell runs in ngspice at the same points. Delay and\n\
-         slew must lie within {:.0} % of ngspice's, and the output stage's `dc_current` at its input's final rail\n\
-         within {:.0} % of the holding curves at {} of the supply.\n",
+         and under the far end of {} µm of {} behind {}, and at the corners that a short wire sees: the grid's\n\
+         fastest slew into its lightest load and into the load {:.0} % along its loads. The kit cell runs in ngspice at\n\
+         the same points. Delay and slew must lie within {:.0} % of ngspice's, and the output stage's `dc_current`\n\
+         at its input's final rail within {:.0} % of the holding curves at {} of the supply.\n",
         ccsn::TAIL_LENGTH_UM,
         ccsn::TAIL_LAYER,
         ccsn::TAIL_CELL,
+        ccsn::SHORT_WIRE_SHARE * 100.0,
         ccsn::BOUND * 100.0,
         ccsn::BOUND * 100.0,
         ccsn::HOLDING_SHARES.iter().map(|share| format!("{share}")).collect::<Vec<_>>().join(", ")
@@ -160,7 +162,7 @@ mod tests {
     use crate::characterise::ccsn::{Compared, Holding};
 
     fn group(name: &str, delay: f64, holding: f64) -> GroupProof {
-        let compared = (0..4)
+        let compared = (0..ccsn::COMPARISONS)
             .map(|_| Compared { group: name.into(), key: "k".into(), edge: "rise", input: "ramp", slew: 1e-10, load: 1e-15, delay: (delay, 100e-12), output_slew: (100e-12, 100e-12) })
             .collect();
         let holding = (0..6).map(|_| Holding { group: name.into(), key: "k".into(), level: "high", volts: 0.35, curve: -1e-4, model: -holding }).collect();

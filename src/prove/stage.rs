@@ -614,10 +614,18 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
     writeln!(
         text,
         "Each of the {} points of tests/cases/stage/points.toml times one arc of the library at one output edge, an input slew off the\n\
-         own library's index points, and a line of M2 or M3 from 5 to 200 µm (lumped C, lumped RC, distributed, or distributed with a\n\
-         second receiver half way) into INVx1 receivers. ngspice runs the kit cell into the line's ladder, built from the bus\n\
-         description with couplings grounded. The bound at each receiver pin is max(5 % of ngspice, 2 ps).\n",
-        points.len()
+         own library's index points, and a line of M2 or M3 from {} to {} µm (lumped C, lumped RC, distributed, or distributed with a\n\
+         second receiver half way) into INVx1 receivers; the last points are a class of short lines, {} to {} µm of {} behind inputs\n\
+         of {} to {} ps. ngspice runs the kit cell into the line's ladder, built from the bus description with couplings grounded.\n\
+         The bound at each receiver pin is max(5 % of ngspice, 2 ps).\n",
+        points.len(),
+        SHORTEST,
+        LONGEST,
+        SHORT_SHORTEST,
+        SHORT_LONGEST,
+        SHORT_LAYER,
+        SHORT_SLEWS.0,
+        SHORT_SLEWS.1
     )?;
     let (delay_at, delay_ratio) = proof.delay_ratio;
     let (slew_at, slew_ratio) = proof.slew_ratio;

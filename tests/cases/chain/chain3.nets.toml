@@ -10,9 +10,9 @@ receiver = [{ instance = "s2", cell = "BUFx8_ASAP7_75t_R", pin = "A", at = 1.0 }
 [[net]]
 name = "n2"
 driver = { instance = "s2", cell = "BUFx8_ASAP7_75t_R", from = "A", to = "Y", when = "", sdf_cond = "", timing_sense = "positive_unate" }
-receiver = [{ instance = "s3", cell = "NAND2xp5_ASAP7_75t_L", pin = "A", at = 1.0 }]
+receiver = [{ instance = "s3", cell = "MAJIxp5_ASAP7_75t_R", pin = "B", at = 1.0 }]
 
 [[net]]
 name = "n3"
-driver = { instance = "s3", cell = "NAND2xp5_ASAP7_75t_L", from = "A", to = "Y", when = "B", sdf_cond = "B", timing_sense = "negative_unate" }
+driver = { instance = "s3", cell = "MAJIxp5_ASAP7_75t_R", from = "B", to = "Y", when = "!A & C", sdf_cond = "~A & C", timing_sense = "negative_unate" }
 receiver = [{ instance = "end", cell = "INVx1_ASAP7_75t_R", pin = "A", at = 1.0 }]

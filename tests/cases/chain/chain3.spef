@@ -28,16 +28,16 @@
 *D_NET n2 12
 *CONN
 *I s2:Y O
-*I s3:A I
+*I s3:B I
 *CAP
 1 s2:Y 2
 2 n2:1 4
 3 n2:2 4
-4 s3:A 2
+4 s3:B 2
 *RES
 1 s2:Y n2:1 1
 2 n2:1 n2:2 1
-3 n2:2 s3:A 1
+3 n2:2 s3:B 1
 *END
 
 // n3: lumped C

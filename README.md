@@ -50,18 +50,25 @@ submicron CMOS VLSI interconnects".
   joined through the `PM_` parts, blocks by their channels, each block's function at switch level), so that
   INVx1, NAND2xp5, AOI22xp5 and MAJIxp5 have one stage, BUFx8 two, and XOR2xp5 two with the other input low and
   one with it high. Every stage gets a `dc_current` table over its input and output voltage, −VDD/2 to
-  3VDD/2 in VDD/20 steps, from one nested `.dc` sweep of a copy of the cell (decks/dc_current.sp), and
-  `miller_cap_rise`/`_fall`: the charge that an input ramp pushes into the output held at its final rail,
-  beyond the stage's DC current (decks/miller.sp). `output_voltage_rise`/`_fall` vectors (10, 30, 50, 70 and
-  90 % of the supply) come from the whole cell at two slews and two loads a quarter and three quarters along
-  its grid, and for a first stage at every grid slew (decks/ccsn_edge.sp). The stage's own output capacitance,
-  and a two-stage arc's internal-node capacitance and the output's pull back on that node, have no Liberty
-  attribute; src/ccsn/ fits them to the vectors and integrates the stages (trapezoidal, Newton at both
-  nodes). The model is proved against the kit cell at the middle of the cell's grid, under a ramp and under the
-  far end of 100 µm of M2 behind INVx1, both edges: delay and slew within 2 %, and the output stage's
-  `dc_current` at its held rail within 2 % of the holding curves. A group that misses is written without CCS
-  noise groups and stands on signoff/pending as `ccsn:CELL/PIN-OUT/SIDE`. 13 of the 26 groups pass, BUFx8
-  among them; the 13 others miss on slew by 2.0 to 7.2 % (reports/ccsn-proof.md).
+  3VDD/2 in VDD/20 steps, from one nested `.dc` sweep of a copy of the cell (decks/dc_current.sp).
+  `output_voltage_rise`/`_fall` vectors (10, 30, 50, 70 and 90 % of the supply) come from the whole cell at
+  two slews and two loads a quarter and three quarters along its grid, at the fastest slew into the second
+  lightest load and the load below the quarter point, and for a first stage at every grid slew
+  (decks/ccsn_edge.sp). The stage's own output capacitance, at the start and at the end of the edge and
+  straight in between, and a two-stage arc's internal-node capacitance and the output's pull back on that
+  node, have no Liberty attribute; src/ccsn/ fits them to the vectors, each vector's delay and slew errors
+  over its own, and integrates the stages (trapezoidal, Newton at both nodes). The capacitance changes along
+  the edge because a stacked block's internal nodes join the output or leave it as the edge goes.
+  `miller_cap_rise`/`_fall` start as the charge that an input ramp pushes into the output held at its final
+  rail, beyond the stage's DC current (decks/miller.sp), and the library holds them fitted to the vectors
+  beside the capacitances above: a fast edge into a light load moves its output while the input still ramps,
+  a bias the held output never sees. The model is proved against the kit cell at the middle of the cell's
+  grid, under a ramp and under the far end of 100 µm of M2 behind INVx1, and at the grid's fastest slew into
+  its lightest load and into the load a quarter along its loads, both edges: delay and slew within 2 %, and
+  the output stage's `dc_current` at its held rail within 2 % of the holding curves. A group that misses is
+  written without CCS noise groups and stands on signoff/pending as `ccsn:CELL/PIN-OUT/SIDE`. 18 of the 26
+  groups pass, INVx1, BUFx8 and every NAND2xp5 and AOI22xp5 group among them; XOR2xp5's two-stage groups and
+  B with A high, and five MAJIxp5 groups miss by 1.02 to 2.71 of the bound (reports/ccsn-proof.md).
 - ngspice runs go through a pool of single-threaded workers (`--jobs`, `--launcher "srun -n1 -c1"`) with a
   cache keyed by BLAKE3 of the expanded deck, `.spiceinit`, ngspice version and osdi. A second run makes no
   ngspice run and writes the same bytes.
@@ -84,9 +91,9 @@ submicron CMOS VLSI interconnects".
   every net at both output edges, couplings grounded. Each net's RC network gives its moments and
   O'Brien–Savarino π. Where the arc has a CCS noise model, that model drives the whole network: a ramp at
   the net's slew into its first stage, BUFx8's internal node kept as a state, and the last stage's
-  `dc_current` and Miller capacitance at the driver pin, all solved with every node of the net by Gear's
-  second-order method on a fixed count of steps a transition, Newton at the source nodes with a counted
-  limit. Each receiver loads its pin with its first receiver capacitance until its threshold and its
+  `dc_current`, Miller capacitance and own capacitance at the driver pin, all solved with every node of the
+  net by Gear's second-order method on a fixed count of steps a transition, Newton at the source nodes with
+  a counted limit. Each receiver loads its pin with its first receiver capacitance until its threshold and its
   second after. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
   switched on by a ramp fitted to its tables at Ceff (charge matching on the π), and an arc with neither, as
   in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. delay.csv and delay.txt name
@@ -141,9 +148,9 @@ submicron CMOS VLSI interconnects".
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md).
-- `rumble-couple prove stage`: the stage proof. At the 312 fixed points of tests/cases/stage/points.toml
-  (every arc and edge, slews off the grid, lumped C, lumped RC, distributed and tapped lines of 5 to 200 µm)
-  the kit cell drives the line's ladder into INVx1 receivers in ngspice, and the calculator and OpenSTA's
+- `rumble-couple prove stage`: the stage proof. At the 364 fixed points of tests/cases/stage/points.toml
+  (every arc and edge, slews off the grid, lumped C, lumped RC, distributed and tapped lines of 5 to 200 µm,
+  and one short line of 2 to 8 µm of M2 behind a 5 to 20 ps input an arc and edge) the kit cell drives the line's ladder into INVx1 receivers in ngspice, and the calculator and OpenSTA's
   four calculators time the same nets. It prints `stage_delay_ratio` and `stage_slew_ratio` (worst error
   over max(5 %, 2 ps)) and `stage_step_ratio` (the largest change at one point a cell when the CCS noise
   driver takes four times the steps, over 0.1 %), for signoff's `[[bench]] stage`, whose `[[spec]]` rows
