@@ -70,15 +70,21 @@ enum Command {
         /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
         #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: Vec<PathBuf>,
+        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+        /// design.
         #[arg(long)]
         verilog: PathBuf,
+        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
         #[arg(long)]
         spef: PathBuf,
+        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
+        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
         #[arg(long)]
         nets: PathBuf,
         #[arg(long, default_value = "build/delay")]
         out: PathBuf,
-        /// Also writes the SDF of every driver, line and receiver to this file.
+        /// Also writes the SDF of every driver arc and line, and of each receiver arc into an output port, to this
+        /// file.
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
@@ -88,10 +94,15 @@ enum Command {
         /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
         #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
         liberty: Vec<PathBuf>,
+        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+        /// design.
         #[arg(long)]
         verilog: PathBuf,
+        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
         #[arg(long)]
         spef: PathBuf,
+        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
+        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
         #[arg(long)]
         nets: PathBuf,
         /// Victim nets; default: every net of the nets file.
@@ -521,11 +532,11 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     }
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     if write_points {
-        let points = stage::generate(&library, stage::PER_ARC_EDGE, stage::SEED)?;
+        let points = stage::generate_all(&library)?;
         if let Some(parent) = points_path.parent() {
             std::fs::create_dir_all(parent)?;
         }
-        cache::write_atomic(points_path, stage::write_points(&points, stage::PER_ARC_EDGE, stage::SEED)?.as_bytes(), 0)?;
+        cache::write_atomic(points_path, stage::write_points(&points)?.as_bytes(), 0)?;
         println!("{}: {} points", points_path.display(), points.len());
         return Ok(());
     }

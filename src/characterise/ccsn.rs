@@ -8,9 +8,11 @@ use rayon::prelude::*;
 
 use super::{ArcPlan, CellSetup, EdgeRun, expected_inside};
 use super::stimulus::{self, Ramp, spice as num};
-use crate::dcalc::ccsn::{Caps, LEVELS, Model, RampShape, Waveform};
+use crate::ccsn::{Caps, LEVELS, Model, RampShape};
+use crate::net::measure::Waveform;
 use crate::kit::stages::{self, Stage};
-use crate::liberty::{Ccsn, CcsnStage, Curve, Table, VoltageVector};
+use crate::liberty::{Curve, Table};
+use crate::ccsn::{Ccsn, CcsnStage, VoltageVector};
 use crate::spice::{self, Deck, Measures, Pool};
 
 /// The dc_current axes run from -VDD/2 to 3VDD/2 in steps of VDD/20, so that a bump past a rail lies inside.
@@ -35,6 +37,25 @@ pub const FIT_SHARES: [f64; 2] = [0.25, 0.75];
 pub fn fit_points(index: &[f64]) -> [f64; 2] {
     FIT_SHARES.map(|share| index[((index.len() - 1) as f64 * share).round() as usize])
 }
+
+/// The last stage's vectors at the fastest slew, beside the short-wire points of the proof but none of them:
+/// one load above the lightest and one below the quarter point.
+pub fn fast_fit_points(setup: &CellSetup) -> [(f64, f64); 2] {
+    fast_fit_points_of(&setup.slews, &setup.loads)
+}
+
+fn fast_fit_points_of(slews: &[f64], loads: &[f64]) -> [(f64, f64); 2] {
+    let quarter = quarter_load(loads);
+    [(slews[0], loads[1]), (slews[0], loads[quarter - 1])]
+}
+
+/// The index of the load a quarter along the grid.
+fn quarter_load(loads: &[f64]) -> usize {
+    ((loads.len() - 1) as f64 * SHORT_WIRE_SHARE).round() as usize
+}
+
+/// Where along the load grid the second short-wire point lies.
+pub const SHORT_WIRE_SHARE: f64 = 0.25;
 
 /// The proof's bound on delay, slew and holding current, as a share of ngspice's.
 pub const BOUND: f64 = 0.02;
@@ -376,7 +397,8 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
         miller[g][k][usize::from(output_rises)] = value;
     }
 
-    // Vectors: both stages at the four fit points; a first stage also at every other slew into the heavier load
+    // Vectors: both stages at the four fit points and the two fast ones; a first stage also at every other slew
+    // into the heavier load
     let mut jobs = vec![];
     for (g, group) in groups.iter().enumerate() {
         let setup = &setups[arcs[group.arc].cell];
@@ -387,6 +409,9 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
                 for load in loads {
                     jobs.push(EdgeJob { group: g, rise, slew, load, threshold: f64::NAN, watch, output_vector: true });
                 }
+            }
+            for (slew, load) in fast_fit_points(setup) {
+                jobs.push(EdgeJob { group: g, rise, slew, load, threshold: f64::NAN, watch, output_vector: true });
             }
             if group.two_stage() {
                 for &slew in setup.slews.iter().filter(|slew| !slews.contains(slew)) {
@@ -448,6 +473,35 @@ pub fn characterise(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups:
         found.push(Ccsn { first: built.pop().expect("a first stage"), last });
     }
     Ok(found)
+}
+
+/// Each group's Miller capacitances fitted to its vectors beside the capacitances that Liberty has no attribute
+/// for, from the ones the Miller decks measured, and written back as the Liberty will hold them. The decks hold
+/// the output at its final rail while the input ramps, but a fast edge into a light load moves its output while
+/// the input still ramps, so the fit takes the charge that the edge itself sees. A group whose fit fails keeps
+/// its measured values, and its proof judges them.
+pub fn fit_millers(setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Group], models: Vec<Ccsn>, header: &crate::liberty::Header) -> Result<Vec<(Ccsn, Option<String>)>> {
+    groups
+        .par_iter()
+        .zip(models.into_par_iter())
+        .map(|(group, ccsn)| {
+            let arc = &arcs[group.arc];
+            let setup = &setups[arc.cell];
+            let name = arc.name(setup);
+            let fitted = Model::of(&ccsn, &name).and_then(|model| model.fit_with_miller(&ccsn, &ramp_shape(setup)?, setup.vdd, &name));
+            match fitted {
+                Ok(fit) => {
+                    let mut found = ccsn.clone();
+                    [found.first.miller_cap_fall, found.first.miller_cap_rise] = fit.first;
+                    if let (Some(stage), Some(last)) = (found.last.as_mut(), fit.last) {
+                        [stage.miller_cap_fall, stage.miller_cap_rise] = last;
+                    }
+                    Ok((crate::liberty::writer::as_written(&found, header)?, None))
+                }
+                Err(error) => Ok((ccsn, Some(format!("{error:#}")))),
+            }
+        })
+        .collect()
 }
 
 /// The internal node's edge for an output edge: the last stage inverts it or passes it on.
@@ -626,6 +680,20 @@ pub fn proof_point(setup: &CellSetup) -> (f64, f64) {
     (setup.slews[setup.slews.len() / 2], setup.loads[setup.loads.len() / 2])
 }
 
+/// The grid's corners that a short wire sees, each under a ramp: the fastest slew into the lightest load and
+/// into the load a quarter along the grid.
+pub fn short_wire_points(setup: &CellSetup) -> [(f64, f64); 2] {
+    short_wire_points_of(&setup.slews, &setup.loads)
+}
+
+fn short_wire_points_of(slews: &[f64], loads: &[f64]) -> [(f64, f64); 2] {
+    [(slews[0], loads[0]), (slews[0], loads[quarter_load(loads)])]
+}
+
+/// Comparisons a group's proof makes: the middle under a ramp and under the tail, and the two short-wire
+/// corners under a ramp, each at both output edges.
+pub const COMPARISONS: usize = 8;
+
 /// Delay from the input's threshold crossing and slew between the slew thresholds, over the derate, from an
 /// output's crossings of LEVELS.
 fn delay_and_slew(setup: &CellSetup, crossings: &[f64], threshold: f64, rise: bool) -> Result<(f64, f64)> {
@@ -714,11 +782,17 @@ pub fn prove(pool: &Pool, setups: &[CellSetup], arcs: &[ArcPlan], groups: &[Grou
             let tail = tails.of(input_rises);
             let threshold_share = if input_rises { setup.header.pct("input_threshold_pct_rise")? } else { setup.header.pct("input_threshold_pct_fall")? };
             let tail_threshold = tail.crossing(threshold_share * vdd, input_rises).context("the tail never crosses the input threshold")?;
-            let inputs = [
-                ("ramp", &wave, ramp.t_mid, slew, ramp, format!("a ramp of slew {:.4} ps", slew * 1e12)),
-                ("rc tail", tail, tail_threshold, tail_slew(setup, tail, input_rises)?, Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: tail_threshold }, format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}")),
+            let mut inputs = vec![
+                ("ramp", wave, ramp.t_mid, slew, load, ramp, format!("a ramp of slew {:.4} ps", slew * 1e12)),
+                ("rc tail", tail.clone(), tail_threshold, tail_slew(setup, tail, input_rises)?, load, Ramp { t_start: tail.times[0], t_end: tail.end(), t_mid: tail_threshold }, format!("the far end of {TAIL_LENGTH_UM} µm of {TAIL_LAYER} behind {TAIL_CELL}")),
             ];
-            for (input, drive_wave, threshold, input_slew, ramp, drive) in inputs {
+            for (fast, light) in short_wire_points(setup) {
+                let ramp = stimulus::ramp(setup.header, fast, input_rises)?;
+                let wave = Waveform::ramp(ramp.t_start, ramp.t_end, from, to)?;
+                inputs.push(("ramp", wave, ramp.t_mid, fast, light, ramp, format!("a ramp of slew {:.4} ps", fast * 1e12)));
+            }
+            for (input, drive_wave, threshold, input_slew, load, ramp, drive) in inputs {
+                let drive_wave = &drive_wave;
                 let figures = model_crossings(&model, caps[usize::from(rise)], drive_wave, load, vdd, rise).and_then(|found| delay_and_slew(setup, &found, threshold, rise));
                 let figures = match figures {
                     Ok(found) => found,
@@ -848,6 +922,19 @@ mod tests {
         let m = measures(&[("q_out", 0.3125e-15 + 0.14e-15), ("i_end", 0.0), ("q_dc", 35e-6)]);
         assert!(miller_capacitance(&m, &ramp, 66.25e-12, 0.7, false, "deck m").unwrap_err().to_string().contains("deck m"));
         assert!(miller_capacitance(&measures(&[("q_out", 0.0)]), &ramp, 66.25e-12, 0.7, false, "deck m").is_err());
+    }
+
+    #[test]
+    fn the_fast_fit_points_lie_beside_the_short_wire_points_and_on_none() {
+        let slews = vec![5e-12, 7.071e-12, 10e-12];
+        for (count, quarter) in [(19, 5), (23, 6)] {
+            let loads: Vec<f64> = (0..count).map(|k| 0.18e-15 * 2f64.sqrt().powi(k)).collect();
+            let points = fast_fit_points_of(&slews, &loads);
+            assert_eq!(points, [(5e-12, loads[1]), (5e-12, loads[quarter - 1])]);
+            let short = short_wire_points_of(&slews, &loads);
+            assert_eq!(short, [(5e-12, loads[0]), (5e-12, loads[quarter])]);
+            assert!(points.iter().all(|point| !short.contains(point)));
+        }
     }
 
     #[test]
