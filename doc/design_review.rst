@@ -294,10 +294,13 @@ O22 ngspice misses a jump    high      Built. The smallest same delay often sits
                                        the calculator (1.94), and bus3_rc's NAND2xp5 victim,
                                        driven by its held-curve current source, misses up to
                                        4.18; those rows are held.
-O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   the .ci/run of 83f9d91 (spec 10 of 10); no test yet
-                                       build folder, and every ngspice pool ran in
+O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   `pool_folders.rs::two_pools_started_together_keep_their_run_folders_apart`,
+                                       build folder, and every ngspice pool ran in             the .ci/run of 83f9d91 (spec 10 of 10)
                                        build/run/wNN, so the stage proof's p162 deck was
                                        overwritten while the coupled proof ran and gave no
                                        measures (the .ci/run of 13c2eeb; alone it passes).
                                        Each pool now has folders of its own below build/run.
+                                       The test starts two pools at once on one build folder,
+                                       runs a deck in each at the same time, and checks that
+                                       their folders differ and each gets its own crossing.
 ===========================  ========  ======================================================  ==================================================================

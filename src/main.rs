@@ -687,6 +687,7 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     let folder = build.join("prove/coupled");
     std::fs::create_dir_all(&folder)?;
     let holds = coupled::read_holds(pending)?;
+    let load_before = load_average()?;
     let mut proof = coupled::prove_spent(&cases, &library, &layers, &setups, &pool)?;
 
     // What every row cost, written first so that a hold that fails still leaves it
@@ -709,18 +710,21 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
         cache::write_atomic(&reports.join(format!("{name}.svg")), drawn.svg(title, "of the bound").as_bytes(), 0)?;
     }
     let seconds = started.elapsed().as_secs_f64();
+    let command: Vec<String> = std::iter::once("rumble-couple".to_string()).chain(std::env::args().skip(1)).collect();
     let run = format!(
-        "commit {}, {} decks, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
+        "`{}` at commit {}, {} decks, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
+        command.join(" "),
         rumble_couple::git::COMMIT,
         pool.stats.decks(),
         pool.stats.runs(),
         pool.stats.core_seconds(),
         pool.stats.cpu_seconds()
     );
+    let load_after = load_average()?;
     let budget = format!(
-        "The decks took {:.1} core-seconds, {:.1} min on 2 cores, against the 12 min on 2 cores that the plan gives this proof and the glitch proof together.",
-        pool.stats.core_seconds(),
-        pool.stats.core_seconds() / 120.0
+        "The decks took {:.1} processor seconds and {:.1} core-seconds of wall time, against the {COUPLED_BUDGET:.0} core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine does not stretch; its load average was {load_before} when the proof started and {load_after} when it ended.",
+        pool.stats.cpu_seconds(),
+        pool.stats.core_seconds()
     );
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs).context("the coupled-delay proof ran no deck in ngspice and took every one from the cache, so it has no schedule to report")?;
@@ -744,6 +748,15 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     println!("coupled_delay_ratio = {delay:.4}");
     println!("delta_delay_ratio = {delta:.4}");
     Ok(())
+}
+
+/// The coupled-delay proof's ngspice budget, core-seconds.
+const COUPLED_BUDGET: f64 = 900.0;
+
+/// The machine's load average over the last minute.
+fn load_average() -> Result<String> {
+    let text = std::fs::read_to_string("/proc/loadavg").context("cannot read the load average /proc/loadavg")?;
+    Ok(text.split_whitespace().next().context("/proc/loadavg is empty")?.to_string())
 }
 
 /// What the stage and path proofs run on: the kit, both fitted layers, the six cells made ready at tt, and a

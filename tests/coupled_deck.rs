@@ -106,6 +106,8 @@ fn a_grounded_deck_holds_no_coupling_and_a_coupled_one_holds_the_case_couplings(
     assert!(((grounded - ground) / ground).abs() < 1e-9, "{grounded:e} F to ground, {ground:e} F in the case");
     assert_eq!(text.lines().filter(|line| line.starts_with("tran ")).count(), 2);
     assert_eq!(text.lines().filter(|line| line.starts_with("alter @vin")).count(), 3, "copy 1 sets the victim's and both aggressors' inputs");
+    // The characterisation's options with a current tolerance of 100 pA
+    assert!(text.contains(&format!("\n.option {} abstol=1e-10\n", characterise::OPTIONS)), "{text}");
 
     let grounded = CoupledDeck { case: &case, victim: 4, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: true, expected: rough(&case) };
     let text = coupled_deck::deck(&grounded, &setups, &layers).unwrap().text;

@@ -10,7 +10,7 @@ use rumble_couple::kit::{Corner, catalogue};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::prove::coupled::{self, Compared, Cost, Found, Hold, ProofCase, RowDeck};
 use rumble_couple::spice::Spent;
-use rumble_couple::xtalk::search::{Batch, Stage};
+use rumble_couple::xtalk::search::{Batch, Extreme, Stage};
 use rumble_couple::spice::{Pool, PoolConfig};
 use rumble_couple::wire::{self, Wiring};
 use rumble_couple::xtalk::Mode;
@@ -175,14 +175,100 @@ fn each_search_stage_reports_its_cost_and_the_largest_move_in_either_order_of_ro
     assert!(coupled::stage_costs(&[cost(Some(Mode::Opposite), vec![row_deck("settled", 1, 900.0, 1.0)], vec![], None)]).is_empty());
 }
 
+fn near(found: &[f64], expected: &[f64]) -> bool {
+    found.len() == expected.len() && found.iter().zip(expected).all(|(a, b)| (a - b).abs() < 1e-9)
+}
+
+fn sorted(mut taus: Vec<f64>) -> Vec<f64> {
+    taus.sort_by(f64::total_cmp);
+    taus
+}
+
 #[test]
-fn a_batch_is_dealt_into_decks_of_at_most_four_far_apart_copies() {
-    assert_eq!(coupled::COPIES_PER_DECK, 4);
-    assert_eq!(coupled::deal(2), [vec![0, 1]]);
-    assert_eq!(coupled::deal(4), [vec![0, 1, 2, 3]]);
-    // Just past the limit: two decks, each copy with its neighbours' neighbours
-    assert_eq!(coupled::deal(5), [vec![0, 2, 4], vec![1, 3]]);
-    assert_eq!(coupled::deal(7), [vec![0, 2, 4, 6], vec![1, 3, 5]]);
-    assert_eq!(coupled::deal(9), [vec![0, 3, 6], vec![1, 4, 7], vec![2, 5, 8]]);
-    assert_eq!(coupled::deal(1), [vec![0]]);
+fn a_round_splits_both_sides_in_thirds_and_a_locked_side_sends_every_copy_to_the_other() {
+    // A smooth smallest at 20: thirds on both sides
+    let smooth = [(0.0, 9.0), (10.0, 4.0), (20.0, 3.0), (30.0, 5.0), (40.0, 12.0)];
+    let (found, jump) = coupled::round_taus(&smooth, Extreme::Smallest, 4, false);
+    assert!(!jump && near(&sorted(found), &[20.0 - 20.0 / 3.0, 20.0 - 10.0 / 3.0, 20.0 + 10.0 / 3.0, 20.0 + 20.0 / 3.0]));
+
+    // The smallest at 10 with the later neighbour on a line of slope 1: fifths towards the jump at the earlier one
+    let locked = [(0.0, 50.0), (10.0, -30.0), (20.0, -20.0), (30.0, -10.0)];
+    assert_eq!(coupled::round_taus(&locked, Extreme::Smallest, 4, false), (vec![8.0, 6.0, 4.0, 2.0], true));
+    // Just inside and just past 1 % of the slope
+    let inside = [(0.0, 50.0), (10.0, -30.0), (20.0, -19.91)];
+    assert_eq!(coupled::round_taus(&inside, Extreme::Smallest, 4, false), (vec![8.0, 6.0, 4.0, 2.0], true));
+    let past = [(0.0, 50.0), (10.0, -30.0), (20.0, -19.89)];
+    let (found, jump) = coupled::round_taus(&past, Extreme::Smallest, 4, false);
+    assert!(!jump && near(&sorted(found), &[10.0 - 20.0 / 3.0, 10.0 - 10.0 / 3.0, 10.0 + 10.0 / 3.0, 10.0 + 20.0 / 3.0]));
+
+    // The largest mirrors it: the earlier neighbour on the line and the jump at the later one, and the same slope on
+    // the later side is no jump
+    let largest = [(0.0, 10.0), (10.0, 20.0), (20.0, 30.0), (30.0, -40.0)];
+    assert_eq!(coupled::round_taus(&largest, Extreme::Largest, 4, false), (vec![22.0, 24.0, 26.0, 28.0], true));
+    let falling = [(0.0, -40.0), (10.0, 30.0), (20.0, 20.0), (30.0, 10.0)];
+    let (found, jump) = coupled::round_taus(&falling, Extreme::Largest, 4, false);
+    assert!(!jump && near(&sorted(found), &[10.0 - 20.0 / 3.0, 10.0 - 10.0 / 3.0, 10.0 + 10.0 / 3.0, 10.0 + 20.0 / 3.0]));
+    // A locked side with no point beyond the extreme to split: thirds on the one side there is
+    let end = [(0.0, -30.0), (10.0, -20.0), (20.0, 0.0)];
+    assert_eq!(coupled::round_taus(&end, Extreme::Smallest, 4, false), (vec![10.0 / 3.0, 20.0 / 3.0], false));
+
+    // Once at a jump, a round keeps to its side where the slope next to the jump is steeper than 1
+    let steep = [(0.0, 50.0), (10.0, -30.0), (11.0, -28.5)];
+    assert!(!coupled::round_taus(&steep, Extreme::Smallest, 4, false).1);
+    assert_eq!(coupled::round_taus(&steep, Extreme::Smallest, 4, true), (vec![8.0, 6.0, 4.0, 2.0], true));
+    let steep = [(0.0, 28.5), (1.0, 30.0), (10.0, -50.0)];
+    assert_eq!(coupled::round_taus(&steep, Extreme::Largest, 4, true), (vec![2.8, 4.6, 6.4, 8.2], true));
+}
+
+/// A jump in the last crossing as the same-direction rows show it: the aggressors' glitch alone carries the
+/// receiver across from the jump at `jump` on, so the delay follows τ there, and before it the victim's own
+/// crossing lies on a smooth dip. Every figure in ps.
+fn sawtooth(jump: f64) -> impl Fn(f64) -> f64 {
+    move |tau: f64| {
+        let own = 300.0 - 280.0 * (-((tau - jump - 10.0) / 300.0).powi(2)).exp();
+        if tau >= jump { own.min(tau - jump - 39.0) } else { own }
+    }
+}
+
+/// The rounds of ngspice's refinement of `curve` on bus8's τ range, their counts, and the extreme found.
+fn refined(curve: impl Fn(f64) -> f64) -> (Vec<(usize, usize)>, f64) {
+    let plan = coupled::NGSPICE_SEARCH;
+    let (low, high) = (-2519.0, 1995.0);
+    let step = (high - low) / (plan.grid - 1) as f64;
+    let grid: Vec<(f64, f64)> = (0..plan.grid).map(|k| low + step * k as f64).map(|tau| (tau, curve(tau))).collect();
+    let mut calls = vec![];
+    let mut evaluate = |round: usize, taus: &[f64]| -> anyhow::Result<Vec<f64>> {
+        calls.push((round, taus.len()));
+        Ok(taus.iter().map(|tau| curve(*tau)).collect())
+    };
+    let (points, batches) = coupled::refine(&mut evaluate, grid, plan, Extreme::Smallest, "bus8").unwrap();
+    assert_eq!(batches.iter().map(|batch| (batch.stage, batch.points)).collect::<Vec<_>>(), calls.iter().map(|(round, count)| (Stage::Round(*round), *count)).collect::<Vec<_>>());
+    assert_eq!(points.len(), plan.grid + calls.iter().map(|(_, count)| count).sum::<usize>());
+    (calls, batches.last().unwrap().value)
+}
+
+#[test]
+fn five_rounds_and_two_more_at_a_jump_find_it_on_bus8s_range_within_60_fs() {
+    for jump in [-300.0, -247.3, -174.6, -100.1, 53.2, 200.0] {
+        let (calls, value) = refined(sawtooth(jump));
+        assert_eq!(calls, (1..=7).map(|round| (round, 4)).collect::<Vec<_>>(), "jump at {jump} ps");
+        assert!((-39.0..-39.0 + 0.06).contains(&value), "jump at {jump} ps: {value} ps");
+    }
+    // The crossing falling faster than τ next to the jump, twice as fast at it, to 39.2 ps under it
+    let steepening = |tau: f64| sawtooth(-174.6)(tau) - if tau >= -174.6 { 0.2 * (-(tau + 174.6) / 0.2).exp() } else { 0.0 };
+    let (calls, value) = refined(steepening);
+    assert_eq!(calls.len(), 7);
+    assert!((-39.2..-39.2 + 0.06).contains(&value), "{value}");
+    // A smooth dip takes the five rounds alone and ends within a hundredth of a ps
+    let (calls, value) = refined(|tau: f64| 100.0 - 60.0 * (-((tau + 140.0) / 250.0).powi(2)).exp());
+    assert_eq!(calls.len(), 5);
+    assert!((40.0..40.01).contains(&value), "{value}");
+
+    // A number that is no number, or a short batch, fails naming the search
+    let plan = coupled::NGSPICE_SEARCH;
+    let grid = vec![(0.0, 1.0), (1.0, 0.0), (2.0, 1.0)];
+    let mut nan = |_: usize, taus: &[f64]| -> anyhow::Result<Vec<f64>> { Ok(vec![f64::NAN; taus.len()]) };
+    assert!(coupled::refine(&mut nan, grid.clone(), plan, Extreme::Smallest, "bus5 line2").unwrap_err().to_string().contains("bus5 line2: no number"));
+    let mut short = |_: usize, taus: &[f64]| -> anyhow::Result<Vec<f64>> { Ok(vec![0.0; taus.len() - 1]) };
+    assert!(coupled::refine(&mut short, grid, plan, Extreme::Smallest, "short").is_err());
 }

@@ -14,15 +14,18 @@ use crate::liberty::model::TimingLibrary;
 use crate::spice::{Pool, Schedule, Spent};
 use crate::wire::FittedLayer;
 use crate::xtalk::delay::{self, Bus, Row};
-use crate::xtalk::search::{self, Batch, Extreme, Plan};
+use crate::xtalk::search::{self, Batch, Extreme, Plan, Stage};
 use crate::xtalk::{Mode, nearest};
 
-/// ngspice's own search: a grid of 7, then rounds of 2 that halve the spacing on both sides of the extreme.
+/// ngspice's own search: a grid of 7 copies in one deck, then five rounds of 4 copies around the extreme, each
+/// round a deck of its own.
 pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 5, per_round: 4, widenings: 2, flat: 1e-15 };
-/// Copies in one deck. A batch of the search with more runs as decks side by side, each copy with its
-/// neighbours' neighbours, because a deck costs more than its copies alone: every copy takes the steps that any
-/// other copy needs, and copies that switch a few ps apart also take more iterations a step.
-pub const COPIES_PER_DECK: usize = 4;
+/// Rounds after the last of NGSPICE_SEARCH while the extreme lies at a jump. There the error is the distance to
+/// the jump, which a round divides by 5, where a smooth extreme's error falls with the square of its spacing.
+pub const JUMP_ROUNDS: usize = 2;
+/// Two neighbouring copies whose delays differ by their τ to within this share of it have the victim's last
+/// crossing set by the aggressors alone.
+pub const LOCKED_SLOPE: f64 = 0.01;
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 
@@ -267,47 +270,97 @@ pub struct Proof {
 /// One job of the proof: a case, an edge, a mode (none for the grounded run) and a count.
 type Job = (usize, bool, Option<Mode>, usize);
 
-/// The copies of a batch in decks of at most COPIES_PER_DECK, each deck taking every n-th copy so that its
-/// copies lie far apart in τ.
-pub fn deal(copies: usize) -> Vec<Vec<usize>> {
-    let decks = copies.div_ceil(COPIES_PER_DECK).max(1);
-    (0..decks).map(|deck| (deck..copies).step_by(decks).collect()).collect()
+/// What runs a round's copies: its round, counted from 1, and its τ, giving a delay for each.
+pub type RoundEvaluator<'a> = dyn FnMut(usize, &[f64]) -> Result<Vec<f64>> + 'a;
+/// Every point of a search in τ order, and its rounds.
+pub type Refined = (Vec<(f64, f64)>, Vec<Batch>);
+
+/// `plan.rounds` rounds of `round_taus` after the points of the `grid`, and up to JUMP_ROUNDS more while the
+/// extreme lies at a jump, each a batch for `evaluate`.
+pub fn refine(evaluate: &mut RoundEvaluator, grid: Vec<(f64, f64)>, plan: Plan, extreme: Extreme, what: &str) -> Result<Refined> {
+    let mut points = grid;
+    if points.is_empty() {
+        bail!("{what}: no grid to refine");
+    }
+    points.sort_by(|a, b| a.0.total_cmp(&b.0));
+    let mut batches = vec![];
+    let mut at_jump = false;
+    for round in 1..=plan.rounds + JUMP_ROUNDS {
+        let (taus, jump) = round_taus(&points, extreme, plan.per_round, at_jump);
+        if round > plan.rounds && !jump {
+            break;
+        }
+        at_jump = jump;
+        let values = evaluate(round, &taus)?;
+        if values.len() != taus.len() {
+            bail!("{what}: {} values for {} alignments", values.len(), taus.len());
+        }
+        for (tau, value) in taus.iter().zip(values) {
+            if !value.is_finite() {
+                bail!("{what}: no number at τ = {:.3} ps", tau * 1e12);
+            }
+            points.push((*tau, value));
+        }
+        points.sort_by(|a, b| a.0.total_cmp(&b.0));
+        let (tau, value) = points[best(&points, extreme)];
+        batches.push(Batch { stage: Stage::Round(round), points: taus.len(), tau, value });
+    }
+    Ok((points, batches))
+}
+
+/// The index of the extreme among some points, the first of equals.
+fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
+    let mut found = 0;
+    for (index, point) in points.iter().enumerate() {
+        if extreme.beats(point.1, points[found].1, 0.0) {
+            found = index;
+        }
+    }
+    found
+}
+
+/// The τ of one round of ngspice's refinement around the extreme of `points`, sorted by τ, and whether the
+/// extreme lies at a jump. Both sides of the extreme are split into equal parts, `count / 2` points each. Where
+/// the extreme and its neighbour on one side lie on a line of slope 1 (the later neighbour of a smallest delay,
+/// the earlier one of a largest), the victim's last crossing moves with the aggressors there, so the extreme
+/// lies towards the other neighbour, up to the jump where the crossing stops following them, and all `count`
+/// points go to that side. Once an earlier round found the jump (`at_jump`), every round goes there: close to
+/// the jump the crossing falls faster than τ, and the slope alone would lose it.
+pub fn round_taus(points: &[(f64, f64)], extreme: Extreme, count: usize, at_jump: bool) -> (Vec<f64>, bool) {
+    let at = best(points, extreme);
+    let centre = points[at];
+    let left = at.checked_sub(1).map(|k| points[k]);
+    let right = points.get(at + 1).copied();
+    let locked = |early: (f64, f64), late: (f64, f64)| ((late.1 - early.1) - (late.0 - early.0)).abs() <= LOCKED_SLOPE * (late.0 - early.0);
+    let jump = match extreme {
+        Extreme::Smallest => left.filter(|_| at_jump || right.is_some_and(|right| locked(centre, right))),
+        Extreme::Largest => right.filter(|_| at_jump || left.is_some_and(|left| locked(left, centre))),
+    };
+    let split = |side: (f64, f64), parts: usize| (1..parts).map(move |k| centre.0 + (side.0 - centre.0) * k as f64 / parts as f64);
+    match jump {
+        Some(side) => (split(side, count + 1).collect(), true),
+        None => ([left, right].into_iter().flatten().flat_map(|side| split(side, count / 2 + 1)).collect(), false),
+    }
 }
 
 /// ngspice's figure of one row, its decks and its search's batches. The τ range is the calculator's grounded
 /// window, where ngspice's own search widens it where its extreme lies at an end.
 fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setups: &[CellSetup], layers: &[FittedLayer], pool: &Pool) -> Result<(Found, Vec<RowDeck>, Vec<Batch>)> {
     let (case, victim) = (prepared.case, prepared.proof.victim);
-    let spent = std::sync::Mutex::new(vec![]);
+    let mut decks = vec![];
     let plan = NGSPICE_SEARCH;
 
-    // A batch of copies in decks side by side, each waiting behind the larger
-    let run = |stage: &str, others: &[LineDrive], taus: &[f64], waiting: usize| -> Result<Vec<CopyTimes>> {
+    // One deck a batch, waiting behind decks of a larger estimate with the copies still to come counted in
+    let mut run = |stage: &str, others: &[LineDrive], taus: &[f64], waiting: usize| -> Result<Vec<CopyTimes>> {
         let expected = coupled_deck::expected(&prepared.bus, victim, rises, others);
-        let dealt = deal(taus.len());
-        let measured: Vec<Result<coupled_deck::Measured>> = std::thread::scope(|scope| {
-            let handles: Vec<_> = dealt
-                .iter()
-                .map(|picks| {
-                    let deck = CoupledDeck { case, victim, victim_rises: rises, others: others.to_vec(), taus: picks.iter().map(|k| taus[*k]).collect(), grounded: false, expected: expected.clone() };
-                    scope.spawn(move || coupled_deck::run_in_turn(&deck, waiting, setups, layers, pool))
-                })
-                .collect();
-            handles.into_iter().map(|handle| handle.join().unwrap_or_else(|_| Err(anyhow::anyhow!("a deck's thread panicked")))).collect()
-        });
-        let mut copies: Vec<Option<CopyTimes>> = vec![None; taus.len()];
-        for (picks, measured) in dealt.iter().zip(measured) {
-            let measured = measured?;
-            spent.lock().expect("spent").push(RowDeck { stage: stage.into(), copies: picks.len(), stop: measured.stop, step: measured.step, spent: measured.spent });
-            for (k, copy) in picks.iter().zip(measured.copies) {
-                copies[*k] = Some(copy);
-            }
-        }
-        copies.into_iter().map(|copy| copy.context("a copy of the batch")).collect()
+        let deck = CoupledDeck { case, victim, victim_rises: rises, others: others.to_vec(), taus: taus.to_vec(), grounded: false, expected };
+        let measured = coupled_deck::run_in_turn(&deck, waiting, setups, layers, pool)?;
+        decks.push(RowDeck { stage: stage.into(), copies: taus.len(), stop: measured.stop, step: measured.step, spent: measured.spent });
+        Ok(measured.copies)
     };
     if mode == Mode::Quiet {
         let copies = run("quiet", &others(case, rises, &[], Mode::Quiet), &[0.0], 0)?;
-        return Ok((Found::Delay { tau: None, delay: latest(&copies[0]) }, spent.into_inner().expect("spent"), vec![]));
+        return Ok((Found::Delay { tau: None, delay: latest(&copies[0]) }, decks, vec![]));
     }
     let aggressors = nearest(victim, &prepared.couplings, count)?;
     let edge = if mode == Mode::Same { rises } else { !rises };
@@ -327,31 +380,30 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
         let tau = delay::settled_tau(&prepared.bus, victim, rises);
         let copies = run("settled", &drives, &[tau], searched)?;
         if latest(&copies[0]) > tau {
-            return Ok((Found::Glitch { tau, crossing: latest(&copies[0]) }, spent.into_inner().expect("spent"), vec![]));
+            return Ok((Found::Glitch { tau, crossing: latest(&copies[0]) }, decks, vec![]));
         }
     }
+
+    // The grid and its widenings, then the rounds
     let extreme = if mode == Mode::Opposite { Extreme::Largest } else { Extreme::Smallest };
     let what = format!("ngspice: bus {} line {victim} {} {} with {count} aggressors", case.name, if rises { "rise" } else { "fall" }, mode.name());
-    let mut rounds = 0;
-    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> {
-        if taus.len() == plan.per_round {
-            rounds += 1;
-        }
-        let waiting = (plan.rounds - rounds.min(plan.rounds)) * plan.per_round;
-        Ok(run("search", &drives, taus, waiting)?.iter().map(latest).collect())
-    };
-    let searched = search::extreme(&mut evaluate, range, plan, extreme, &what)?;
+    let rounds_copies = plan.rounds * plan.per_round;
+    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> { Ok(run("search", &drives, taus, rounds_copies)?.iter().map(latest).collect()) };
+    let grid = search::extreme(&mut evaluate, range, Plan { rounds: 0, ..plan }, extreme, &what)?;
+    let mut evaluate = |round: usize, taus: &[f64]| -> Result<Vec<f64>> { Ok(run("search", &drives, taus, plan.rounds.saturating_sub(round) * plan.per_round)?.iter().map(latest).collect()) };
+    let (points, mut batches) = refine(&mut evaluate, grid.points, plan, extreme, &what)?;
+    batches.splice(0..0, grid.batches);
 
     // Each search deck named by its batch, in the order the batches ran
-    let mut decks = spent.into_inner().expect("spent");
     let first = decks.iter().position(|deck| deck.stage == "search").unwrap_or(decks.len());
-    let mut named = decks[first..].iter_mut();
-    for batch in &searched.batches {
-        for deck in named.by_ref().take(deal(batch.points).len()) {
-            deck.stage = batch.stage.name();
-        }
+    if decks.len() - first != batches.len() {
+        bail!("{what}: {} search decks for {} batches", decks.len() - first, batches.len());
     }
-    Ok((Found::Delay { tau: Some(searched.tau), delay: searched.value }, decks, searched.batches))
+    for (deck, batch) in decks[first..].iter_mut().zip(&batches) {
+        deck.stage = batch.stage.name();
+    }
+    let (tau, delay) = points[best(&points, extreme)];
+    Ok((Found::Delay { tau: Some(tau), delay }, decks, batches))
 }
 
 /// The grounded run of a victim and edge.
@@ -686,7 +738,7 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Re
     let (at_all_delta, all_delta) = worst(rows, |row| row.delta_ratio)?;
     let name = |row: &Compared| format!("{} {} {} {} {}", row.bus, row.net, edge(row.rising), row.mode.name(), row.count);
     let mut text = String::from("# Coupled-delay proof\n\n");
-    let _ = writeln!(text, "Written by `rumble-couple prove coupled-delay` (src/prove/coupled.rs): {run}.\n");
+    let _ = writeln!(text, "Written by the coupled-delay proof (src/prove/coupled.rs), run as {run}.\n");
     text.push_str(
         "Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The\n\
          calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with\n\
@@ -694,7 +746,10 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Re
          every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges\n\
          from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the\n\
          calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then five\n\
-         rounds of 4 copies around its extreme. Both start from the window that the release-1 grounded figures give and\n\
+         rounds of 4 copies around its extreme, a deck each. A round splits both sides of the extreme into thirds. Where\n\
+         the extreme and its neighbour lie on a line of slope 1, the victim's last crossing follows the aggressors there\n\
+         and the extreme lies at a jump on the other side, so all 4 copies split that side into fifths, and up to two\n\
+         more such rounds follow the fifth. Both start from the window that the release-1 grounded figures give and\n\
          widen it where the extreme lies at an end. Each extreme is compared with the other's own, never at one τ.\n\n\
          The largest opposite delay, the smallest same-direction delay and the quiet delay are held to max(5 %, 2 ps) of\n\
          ngspice's. Δd is each delay less its own grounded delay (ngspice's grounded run of the victim, the calculator's\n\

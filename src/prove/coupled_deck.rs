@@ -69,6 +69,11 @@ pub const SETTLE_SLEWS: f64 = 3.0;
 /// The finals are read here before the stop, so that the last time point is not the one read.
 const AFTER_WINDOW: f64 = 1e-12;
 
+/// ngspice's current tolerance in these decks, A, where the characterisation keeps its default of 1 pA. Near a
+/// jump in the last crossing the kit's cells took ten Newton iterations a step at 1 pA and four times as long,
+/// and at 100 pA no crossing of 115 copies on bus8, bus5 and bus3_rc moved by more than 5 fs.
+pub const ABSTOL: f64 = 1e-10;
+
 impl CoupledDeck<'_> {
     fn drive(&self, line: usize) -> LineDrive {
         if line == self.victim { LineDrive::Switch { line_rises: self.victim_rises } } else { self.others[line] }
@@ -378,7 +383,7 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         ("models", first.models.display().to_string()),
         ("includes", includes.join("\n")),
         ("temp", format!("{}", first.temp)),
-        ("options", characterise::OPTIONS.to_string()),
+        ("options", format!("{} abstol={ABSTOL:e}", characterise::OPTIONS)),
         ("vdd", format!("{vdd}")),
         ("circuit", circuit.trim_end().to_string()),
         ("nodesets", nodesets.chunks(8).map(|chunk| format!(".nodeset {}", chunk.join(" "))).collect::<Vec<_>>().join("\n")),

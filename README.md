@@ -148,13 +148,17 @@ submicron CMOS VLSI interconnects".
   beside ngspice with the kit's cells on the same coupled decks (reports/coupled-speed.md).
 - `rumble-couple prove coupled-delay`: the coupled-delay proof on the cases of tests/cases/coupled/cases.toml
   (bus8 at counts 1, 3 and 7, bus3_rc and bus5 at 1 and N−1, both edges). ngspice runs the kit cells on the
-  whole coupled ladder built from the bus description and searches τ on its own (a grid of 7 copies in one
-  deck, then rounds of 4 copies around its extreme), with one grounded run a victim and edge. The largest
-  opposite, smallest same and quiet delays are held to ngspice's own extremes within max(5 %, 2 ps)
-  (`coupled_delay_ratio`), and Δd within max(5 % of ngspice's Δd, 2 ps) (`delta_delay_ratio`), for signoff's
-  `[[bench]] coupled`. Same-direction rows that an `xtalk:` row of signoff/pending holds are left out of
-  both figures and reported beside them. It writes build/reports/coupled-delay-proof.md and histograms of
-  both ratios.
+  whole coupled ladder built from the bus description, each copy (one τ) a transient of its own, and searches
+  τ on its own: a grid of 7 copies in one deck, then five rounds of 4 copies around its extreme, a deck each.
+  A round splits both sides of the extreme into thirds, or only the side towards a jump in the last crossing
+  into fifths, and up to two more rounds follow at a jump. Opposite aggressors are first switched on the
+  settled victim, and a row whose glitch crosses there runs that one deck. Each victim and edge has one
+  grounded run. The proof may run at most 200 decks. The largest opposite, smallest same and quiet delays are
+  held to ngspice's own extremes within max(5 %, 2 ps) (`coupled_delay_ratio`), and Δd within max(5 % of
+  ngspice's Δd, 2 ps) (`delta_delay_ratio`), for signoff's `[[bench]] coupled`. Same-direction rows that an
+  `xtalk:` row of signoff/pending holds are left out of both figures and reported beside them. It writes
+  build/reports/coupled-delay-proof.md, with each row's decks, copies, window and core-seconds, what each
+  round cost and moved, and the schedule of the ngspice runs, and histograms of both ratios.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md). The kit-cell decks run once, about a
