@@ -307,6 +307,12 @@ fn the_window_and_step_follow_the_switching_lines_own_figures() {
     // Quiet: the victim alone sets both; the held line's 1 ps slew is not read
     let quiet = CoupledDeck { others: vec![Held { line_high: false }; 3], ..same.clone() };
     assert_eq!(window(&quiet), [(3.0, 420.0)]);
+    // A slow edge alone: the step stops at 5 ps, just past it and just under
+    let mut slow = quiet.clone();
+    slow.expected[1].slew = 200.8e-12;
+    assert_eq!(window(&slow)[0].0, 5.0);
+    slow.expected[1].slew = 199.2e-12;
+    assert_eq!(window(&slow)[0].0, 4.98);
 
     // Figures that no switching line can have, or one a line too few, fail naming the bus and line
     let error = |run: CoupledDeck| format!("{:#}", coupled_deck::deck(&run, &setups, &layers).unwrap_err());

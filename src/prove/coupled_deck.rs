@@ -69,6 +69,10 @@ pub const SETTLE_SLEWS: f64 = 3.0;
 /// The finals are read here before the stop, so that the last time point is not the one read.
 const AFTER_WINDOW: f64 = 1e-12;
 
+/// ngspice's longest step, s. A fiftieth of the edge of bus8's XOR2xp5 victim alone is 17 ps, and there its
+/// grounded delay came out 0.39 ps late against a step of 1 ps, and 0.11 ps late at 5 ps.
+pub const LONGEST_STEP: f64 = 5e-12;
+
 /// ngspice's current tolerance in these decks, A, where the characterisation keeps its default of 1 pA. Near a
 /// jump in the last crossing the kit's cells took ten Newton iterations a step at 1 pA and four times as long,
 /// and at 100 pA no crossing of 115 copies on bus8, bus5 and bus3_rc moved by more than 5 fs.
@@ -247,7 +251,7 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         slowest = slowest.max(run.expected[line].slew);
         shortest = shortest.min(run.expected[line].slew * parts[line].driver.header.ramp_per_slew(edge(line_rises)).with_context(place)?);
     }
-    let step = shortest * stimulus::STEP_SHARE;
+    let step = (shortest * stimulus::STEP_SHARE).min(LONGEST_STEP);
 
     // Each copy's victim crossing, late enough for its earliest aggressor to start after T_START, and its window
     let lead = |ramp: &stimulus::Ramp| ramp.t_mid - ramp.t_start;
