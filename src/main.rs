@@ -722,13 +722,13 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     );
     let load_after = load_average()?;
     let budget = format!(
-        "The decks took {:.1} processor seconds and {:.1} core-seconds of wall time, against the {COUPLED_BUDGET:.0} core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine does not stretch; its load average was {load_before} when the proof started and {load_after} when it ended.",
+        "The decks took {:.1} processor seconds and {:.1} core-seconds of wall time, against the {COUPLED_BUDGET:.0} core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was {load_before} when the proof started and {load_after} when it ended.",
         pool.stats.cpu_seconds(),
         pool.stats.core_seconds()
     );
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs).context("the coupled-delay proof ran no deck in ngspice and took every one from the cache, so it has no schedule to report")?;
-    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, &schedule)?.as_bytes(), 0)?;
+    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, &schedule, &pending.display().to_string())?.as_bytes(), 0)?;
     let (_, delay) = coupled::worst(rows, coupled::gated_delay)?;
     let (_, delta) = coupled::worst(rows, coupled::gated_delta)?;
     let (_, all_delay) = coupled::worst(rows, |row| row.delay_ratio)?;

@@ -730,7 +730,7 @@ pub fn csv(rows: &[Compared]) -> String {
 }
 
 /// The report: the design, then the figures, then the table, then what the decks cost.
-pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Result<String> {
+pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule, pending: &str) -> Result<String> {
     let rows = &proof.rows;
     let (at_delay, delay) = worst(rows, gated_delay)?;
     let (at_delta, delta) = worst(rows, gated_delta)?;
@@ -763,7 +763,7 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule) -> Re
     let _ = writeln!(text, "| Δd, all rows | {all_delta:.4} | {} |", name(&rows[at_all_delta]));
     let held: Vec<String> = rows.iter().filter_map(|row| row.held.as_ref().map(|key| format!("{} ({key})", name(row)))).collect();
     if !held.is_empty() {
-        let _ = writeln!(text, "\nThe gated figures leave out {} rows that an `xtalk:` row of signoff/pending holds: {}.", held.len(), held.join(", "));
+        let _ = writeln!(text, "\nThe gated figures leave out {} rows that an `xtalk:` row of the pending list {pending} holds: {}.", held.len(), held.join(", "));
     }
     let glitches = rows.iter().filter(|row| row.delay_ratio.is_none()).count();
     let _ = writeln!(text, "\n{} rows, {glitches} of them a glitch past the threshold in both. {budget}\n", rows.len());
