@@ -60,7 +60,8 @@ impl Holding {
 /// What drives one line.
 #[derive(Debug, Clone)]
 pub enum Drive<'m, 'l> {
-    /// The arc's CCS noise model with its input waveform; a held line has a flat input at a rail.
+    /// The arc's CCS noise model with its input waveform; a held line has a flat input at a rail, and its caps
+    /// are those of the edge that ends at that rail.
     Ccsn { model: &'m Model<'l>, caps: Caps, input: Waveform },
     /// The held curves: the start level's, and on an edge the final level's switched on as `to` gives; a held
     /// line has the one curve.
@@ -269,6 +270,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         stamp(&mut cell, *a, *b, *value);
     }
     let mut miller_at: Vec<Option<(usize, f64)>> = vec![None; lines.len()];
+    let mut changing: Vec<Changing> = vec![];
     let mut sources = vec![];
     let mut initial = DVector::<f64>::zeros(m);
     for (index, line) in lines.iter().enumerate() {
@@ -284,6 +286,11 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
                 let input_rises = input.volts[input.volts.len() - 1] > v_in;
                 let output_rises = if edge_span(input).is_some() { model.output_rises(input_rises) } else { line.end > line.start };
                 let internal_rises = model.first.output_rises(input_rises);
+                if caps.output_change != 0.0 {
+                    let rises = if edge_span(input).is_some() { output_rises } else { line.start > 0.5 * vdd };
+                    let at = sources.iter().map(|source: &Source| source.nodes.len()).sum::<usize>() + usize::from(model.last.is_some());
+                    changing.push(Changing { at, node: d, caps: *caps, rises });
+                }
                 match (&model.last, internal[index]) {
                     (Some(stage), Some(k)) => {
                         let (miller_first, miller_last) = (model.first.miller(internal_rises), stage.miller(output_rises));
@@ -401,7 +408,18 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         }
         let base = lu.solve(&history).with_context(|| format!("net {name}, {mode}: a singular network matrix at {:.3} ps", next * 1e12))?;
 
-        // Newton on every source node at once: y = base + Z F(y)
+        // Newton on every source node at once: y = base + Z F(y). The changing part of a CCS noise driver's own
+        // output capacitance is no part of the matrix: its charge's current joins the stage's at the driver pin.
+        let held: Vec<f64> = changing.iter().map(|one| a1 * one.charge(x[one.node], vdd).0 + a2 * one.charge(before[one.node], vdd).0).collect();
+        let sources_at = |y: &[f64]| -> Result<(DVector<f64>, DMatrix<f64>)> {
+            let (mut f, mut jacobian) = currents(&sources, lines, &inputs_now, next, y, name)?;
+            for (one, held) in changing.iter().zip(&held) {
+                let (charge, change) = one.charge(y[one.at], vdd);
+                f[one.at] -= (a0 * charge + held) / step;
+                jacobian[(one.at, one.at)] -= a0 * change / step;
+            }
+            Ok((f, jacobian))
+        };
         let count = source_nodes.len();
         let mut y: Vec<f64> = source_nodes.iter().map(|node| if out.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / (smallest * f64::from(1u32 << power_before)) }).collect();
         let mut converged = count == 0;
@@ -410,7 +428,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
                 break;
             }
             out.newton += 1;
-            let (f, jacobian) = currents(&sources, lines, &inputs_now, next, &y, name)?;
+            let (f, jacobian) = sources_at(&y)?;
             let residual = DVector::from_vec(y.clone()) - DVector::from_fn(count, |i, _| base[source_nodes[i]]) - z_sources * &f;
             let newton = DMatrix::<f64>::identity(count, count) - z_sources * &jacobian;
             let Some(mut change) = newton.lu().solve(&residual) else {
@@ -431,7 +449,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         if !converged {
             bail!("net {name}, {mode}: Newton at the drivers did not converge within {} iterations at {:.3} ps", limits.newton, next * 1e12);
         }
-        let solved = if count == 0 { base } else { base + z * currents(&sources, lines, &inputs_now, next, &y, name)?.0 };
+        let solved = if count == 0 { base } else { base + z * sources_at(&y)?.0 };
         if solved.iter().any(|value| !value.is_finite()) {
             bail!("net {name}, {mode}: a node voltage is no number at {:.3} ps", next * 1e12);
         }
@@ -484,6 +502,22 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         }
     }
     Ok(out)
+}
+
+/// A CCS noise driver whose output capacitance changes along `rises`: its driver pin as a network node and at
+/// `at` among the source nodes.
+#[derive(Debug, Clone, Copy)]
+struct Changing {
+    at: usize,
+    node: usize,
+    caps: Caps,
+    rises: bool,
+}
+
+impl Changing {
+    fn charge(&self, volts: f64, vdd: f64) -> (f64, f64) {
+        self.caps.changing_charge(volts, self.rises, vdd)
+    }
 }
 
 /// The source currents into their nodes, with their Jacobian over those nodes' voltages.
@@ -610,16 +644,12 @@ mod tests {
 
     #[test]
     fn one_line_with_no_coupling_meets_the_release_one_network_drive() {
-        // A linear CCS noise stage through 5 kΩ into 8 fF beside a held line with no coupling
+        // A linear CCS noise stage through 5 kΩ into 8 fF beside a held line with no coupling, its own output
+        // capacitance fixed and then changing by 1.2 fF along the edge
         let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
         let model = Model::of(&ccsn, "linear").unwrap();
         let network = pair(2e-15, 5000.0, 8e-15, 0.0);
         let input = Waveform::ramp(10e-12, 30e-12, 0.0, 0.7).unwrap();
-        let lines = [
-            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input: input.clone() }, start: 0.7, end: 0.0 },
-            LineRun { drive: Drive::Ccsn { model: &model, caps: Caps::output(0.0), input: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap() }, start: 0.7, end: 0.7 },
-        ];
-        let coupled = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
         let alone = crate::net::RcNetwork::from_spef_driven_at(
             &Net {
                 name: "n".into(),
@@ -633,13 +663,47 @@ mod tests {
             &[],
         )
         .unwrap();
-        let release_one = crate::dcalc::network::drive(&model, Caps::output(0.0), &input, &alone, &[], 0.7, crate::dcalc::network::Counts::CALCULATOR, "n").unwrap();
-        for level in [0.63, 0.35, 0.07] {
-            let ours = far_crossing(&coupled, 0, level, false);
-            let theirs = last_crossing(&release_one.times, &release_one.watched[1], level, false).unwrap();
-            assert!((ours - theirs).abs() < 0.05e-12, "{level} V: {} ps against {} ps", ours * 1e12, theirs * 1e12);
+        let mut middles = vec![];
+        for caps in [Caps::output(0.0), Caps { output: 1e-15, output_change: 1.2e-15, ..Caps::output(0.0) }] {
+            let lines = [
+                LineRun { drive: Drive::Ccsn { model: &model, caps, input: input.clone() }, start: 0.7, end: 0.0 },
+                LineRun { drive: Drive::Ccsn { model: &model, caps, input: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap() }, start: 0.7, end: 0.7 },
+            ];
+            let coupled = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
+            let release_one = crate::dcalc::network::drive(&model, caps, &input, &alone, &[], 0.7, crate::dcalc::network::Counts::CALCULATOR, "n").unwrap();
+            for level in [0.63, 0.35, 0.07] {
+                let ours = far_crossing(&coupled, 0, level, false);
+                let theirs = last_crossing(&release_one.times, &release_one.watched[1], level, false).unwrap();
+                assert!((ours - theirs).abs() < 0.05e-12, "{caps:?}, {level} V: {} ps against {} ps", ours * 1e12, theirs * 1e12);
+            }
+            assert!(coupled.steps < 5000, "{} steps", coupled.steps);
+            middles.push(far_crossing(&coupled, 0, 0.35, false));
         }
-        assert!(coupled.steps < 5000, "{} steps", coupled.steps);
+        // The changing part's charge moves the edge, so a run that dropped it would not meet release 1
+        assert!((middles[1] - middles[0]).abs() > 1e-12, "{:?} ps", middles.iter().map(|t| t * 1e12).collect::<Vec<_>>());
+    }
+
+    #[test]
+    fn a_held_ccsn_line_takes_the_capacitance_at_the_end_of_the_edge_that_ends_at_its_rail() {
+        // A bump above VDD on a line held high: its caps are the rising edge's, whose end is output + change / 2
+        let ccsn = Ccsn { first: linear(1e-4, 0.7), last: None };
+        let model = Model::of(&ccsn, "linear").unwrap();
+        let network = pair(0.5e-15, 1000.0, 1e-15, 2e-15);
+        let flat = Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap();
+        let peak = |caps: Caps| {
+            let lines = [
+                LineRun { drive: Drive::Ccsn { model: &model, caps, input: flat.clone() }, start: 0.7, end: 0.7 },
+                thevenin(step(10e-12, 0.0, 0.7), 0.0, 0.7),
+            ];
+            let out = run(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet").unwrap();
+            out.watched[0][0].iter().copied().fold(0.0, f64::max) - 0.7
+        };
+        let changing = peak(Caps { output: 2e-15, output_change: 3e-15, ..Caps::output(0.0) });
+        let at_end = peak(Caps::output(3.5e-15));
+        let at_start = peak(Caps::output(0.5e-15));
+        assert!(changing > 0.01, "{changing} V");
+        assert!((changing - at_end).abs() < 1e-4 * changing, "{changing} V against {at_end} V");
+        assert!(at_start > 1.2 * at_end, "{at_start} V against {at_end} V");
     }
 
     #[test]
