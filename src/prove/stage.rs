@@ -671,6 +671,31 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
         writeln!(text, "| {driver} | {} | {delay:.2} | {} {} | {slew:.2} | {} {} |", rows.len(), rows[delay_at].point, rows[delay_at].receiver, rows[slew_at].point, rows[slew_at].receiver)?;
     }
 
+    // By class of point: the spread, then the short lines behind fast inputs
+    let spread = points.len() / (PER_ARC_EDGE + SHORT_PER_ARC_EDGE) * PER_ARC_EDGE;
+    writeln!(text, "\n| class | points | pins | worst delay ratio | at | worst slew ratio | at | driver-pin slew error, least to greatest |\n| --- | ---: | ---: | ---: | --- | ---: | --- | --- |")?;
+    for (class, range) in [(format!("{SHORTEST} to {LONGEST} µm"), 0..spread), (format!("short, {SHORT_SHORTEST} to {SHORT_LONGEST} µm behind {} to {} ps", SHORT_SLEWS.0, SHORT_SLEWS.1), spread..points.len())] {
+        let names: Vec<&str> = points[range.clone()].iter().map(|point| point.name.as_str()).collect();
+        let rows: Vec<&Compared> = proof.rows.iter().filter(|row| names.contains(&row.point.as_str())).collect();
+        if rows.is_empty() {
+            bail!("the stage proof holds no receiver pin of the class {class}");
+        }
+        let (delay_at, delay) = worst(&rows.iter().map(|row| ratio(row.delay, row.ngspice_delay)).collect::<Vec<_>>())?;
+        let (slew_at, slew) = worst(&rows.iter().map(|row| ratio(row.slew, row.ngspice_slew)).collect::<Vec<_>>())?;
+        let driver_slews: Vec<f64> = rows.iter().map(|row| percent(row.driver_slew, row.ngspice_driver_slew)).collect();
+        let (least, greatest) = driver_slews.iter().fold((f64::INFINITY, f64::NEG_INFINITY), |(low, high), value| (low.min(*value), high.max(*value)));
+        writeln!(
+            text,
+            "| {class} | {} | {} | {delay:.2} | {} {} | {slew:.2} | {} {} | {least:+.2} % to {greatest:+.2} % |",
+            range.len(),
+            rows.len(),
+            rows[delay_at].point,
+            rows[delay_at].receiver,
+            rows[slew_at].point,
+            rows[slew_at].receiver
+        )?;
+    }
+
     // The worst points with the driver pin's share
     writeln!(text, "\nThe worst receiver pins, with the driver pin's error beside them (the driver model's share):\n")?;
     writeln!(text, "| point | arc | load | driver | receiver | delay error | slew error | driver-pin delay error | driver-pin slew error |\n| --- | --- | --- | --- | --- | --- | --- | --- | --- |")?;
