@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O23 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O29 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -253,12 +253,14 @@ O16 calculator in its tree   medium    Built. Run from a folder outside its chec
                                        `_054_` (INVx1 into HAxp5) times at 12.80 ps rising
                                        and 11.70 ps falling at a 20 ps input from an empty
                                        folder (tests/gcd_outside.rs at 5804579).
-O17 a slow tail, no model    high      Not yet. path15 ends 7.6 % late (1.51 of its bound):    `path:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1`, reports/path-proof.md
-                                       its AOI22xp5 B1 stage has no CCS noise model (O13) and
-                                       takes the equivalent ramp of a 133.5 µm lumped-RC M2
-                                       tail with a 476 ps slew, and is itself 26 % slow. The
-                                       class stands out of the gated figures on its `path:`
-                                       row (the .ci/run of 811a18c on a clean clone).
+O17 a slow tail, no model    high      Built with O13. path15 ended 7.6 % late (1.51 of its    reports/path-proof.md, `[[spec]] path_delay_ratio`
+                                       bound): its AOI22xp5 B1 stage had no CCS noise model
+                                       and took the equivalent ramp of a 133.5 µm lumped-RC
+                                       M2 tail with a 476 ps slew, and was itself 26 % slow
+                                       (the .ci/run of 811a18c on a clean clone). The arc now
+                                       holds its model, and path15 ends 0.31 % early rising
+                                       and 0.76 % early falling; every path edge is gated
+                                       again, worst 0.56 (`prove paths` at b0490ad).
 O18 `end` in the netlist     low       Built. The path's last cell is named `end`, a Verilog   `path/write.rs::the_end_cell_is_an_escaped_identifier`
                                        keyword, so it is written as an escaped identifier,
                                        which OpenSTA and the SDF read alike.
@@ -300,4 +302,59 @@ O23 proofs share a folder    medium    Built. signoff starts its benches side by
                                        overwritten while the coupled proof ran and gave no
                                        measures (the .ci/run of 13c2eeb; alone it passes).
                                        Each pool now has folders of its own below build/run.
+O24 fallback lets go early   high      Built. The held-curve driver let go of the start        `xtalk/transient.rs::the_hold_is_whole_just_short_of_its_first_level_and_gone_just_past_its_second`,
+                                       level's hold where its fitted switching starts, so a    `coupled_hold.rs::bus3_rc_line1_keeps_its_quiet_edge_and_its_hold_takes_back_the_kick_of_both_neighbours`
+                                       neighbour's kick on a victim with no CCS noise model
+                                       carried the line too far: bus3_rc's NAND2xp5 victim
+                                       with both BUFx8 neighbours rising gave 2.99 ps where
+                                       ngspice gives 12.36 ps at the same τ (the proof at
+                                       83f9d91). The start curve now holds in full until the
+                                       line's own edge, run alone, has moved 5 % of the
+                                       swing, and is gone at 10 %, as a CCS noise driver
+                                       holds until its output leaves the rail. The same point
+                                       now comes within 2 ps of ngspice, with the NAND2xp5
+                                       model taken out of a copy of the library, since the
+                                       library now holds it.
+O25 short wires unproved     high      Built. The CCS noise proof held each group at one mid-  reports/stage-proof.md (the table by class),
+                                       grid slew and load, and the stage proof had no line     reports/ccsn-proof.md, `[[spec]] stage_slew_ratio`
+                                       under 5 µm, while a draw of short lines behind fast
+                                       inputs timed MAJIxp5 A 5 % fast in slew. The CCS noise
+                                       proof now holds each group also at the fastest slew
+                                       into the lightest load and into a quarter of the load
+                                       grid, both edges, and the stage proof gains 52 points
+                                       of 2 to 8 µm of M2 behind 5 to 20 ps inputs, one per
+                                       arc and edge (seed 0x53574952). At b0490ad the short
+                                       class is worst 0.14 in delay and 0.30 in slew; 18 of
+                                       the 26 groups keep their model (O13).
+O26 short-line pin slew      medium    Not yet. On the short class the driver pin's slew       reports/stage-proof.md (the table by class)
+                                       comes out fast under every driver model, down to -4.31
+                                       % (p339, AOI22xp5 B2 rising at a 5.35 ps input into
+                                       2.2 µm, against a 14.06 ps slew), so the receiver pins
+                                       pass only by the 2 ps floor. The INVx1 receiver's
+                                       capacitance on such an edge is the likely share; no
+                                       figure gates it yet.
+O27 coupled C change lost    medium    Built. The CCS noise driver's output capacitance        `xtalk/transient.rs::one_line_with_no_coupling_meets_the_release_one_network_drive`,
+                                       changes along its edge (O13), and release 1 integrated  `xtalk/transient.rs::a_held_ccsn_line_takes_the_capacitance_at_the_end_of_the_edge_that_ends_at_its_rail`
+                                       that charge, but the coupled transient kept the
+                                       capacitance at its middle value. Its charge's current
+                                       now joins the stage's at the driver pin there too, and
+                                       a held line takes the value at the end of the edge
+                                       that ends at its rail.
+O28 netlist reader narrow    high      Built. `delay --sdf` on the flow's gcd netlist stopped  `netlist_cases.rs`, `gcd_outside.rs::the_gcd_sdf_from_an_empty_folder_reads_into_opensta_with_its_arcs_annotated`,
+                                       at its line 8, because the reader took one statement a  `gcd_outside.rs::a_garbled_line_of_the_gcd_netlist_stops_the_run_naming_it_and_keeps_the_sdf_there`,
+                                       line and no module header over several lines. The       `plan:netlist-hierarchy`, `plan:sdf-port-nets`
+                                       reader now tokenises the whole file: headers in either
+                                       style, escaped names, buses as bits, selects,
+                                       concatenations, sized constants and assign, several
+                                       modules. The gcd SDF reads into OpenSTA beside the
+                                       kit's Liberty with its arcs annotated. Hierarchy is
+                                       not flattened and port nets with parasitics are
+                                       refused (their pending rows).
+O29 tests ran in debug       medium    Built. `cargo test` in the debug profile took 14.5 min  reports/signoff-tt.md (Budget)
+                                       of the .ci/run of 3a62732, most of it the calculator
+                                       inside tests that run decks. The tests now run in the
+                                       release profile, the delay bench runs its kit-cell
+                                       decks once (three times with `--least-of-three`), and
+                                       tests/run times every step into the sign-off report's
+                                       budget table.
 ===========================  ========  ======================================================  ==================================================================
