@@ -1,6 +1,6 @@
 # Coupled-delay proof
 
-Written by `rumble-couple prove coupled-delay` (src/prove/coupled.rs): commit 83f9d91, 170 decks, 140 ngspice runs, 6553.0 core-seconds in ngspice on 8 workers (8 cores), 2036.1 s in all.
+Written by the coupled-delay proof (src/prove/coupled.rs), run as `rumble-couple prove coupled-delay --liberty liberty/rumble_couple_tt.lib --build build-final4 --jobs 4 --pending build-final4/pending-without-idle-nand2-rows` at commit 3dedebb, 178 decks, 178 ngspice runs, 611.3 core-seconds (607.5 CPU seconds) in ngspice on 4 workers (8 cores), 158.6 s in all.
 
 Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The
 calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with
@@ -8,7 +8,10 @@ every line driven by its CCS noise model (or its fallback) on the whole coupled 
 every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges
 from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the
 calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then five
-rounds of 4 copies around its extreme. Both start from the window that the release-1 grounded figures give and
+rounds of 4 copies around its extreme, a deck each. A round splits both sides of the extreme into thirds. Where
+the extreme and its neighbour lie on a line of slope 1, the victim's last crossing follows the aggressors there
+and the extreme lies at a jump on the other side, so all 4 copies split that side into fifths, and up to two
+more such rounds follow the fifth. Both start from the window that the release-1 grounded figures give and
 widen it where the extreme lies at an end. Each extreme is compared with the other's own, never at one τ.
 
 The largest opposite delay, the smallest same-direction delay and the quiet delay are held to max(5 %, 2 ps) of
@@ -18,48 +21,111 @@ victim take it back across its threshold, neither gives a delay, and the row is 
 
 | figure | value | where |
 | --- | ---: | --- |
-| coupled_delay_ratio | 0.4186 | bus3_rc line1 rise quiet 0 |
-| delta_delay_ratio | 0.6428 | bus3_rc line1 fall opposite 2 |
-| coupled delay, all rows | 4.1847 | bus3_rc line1 rise same 2 |
-| Δd, all rows | 2.9876 | bus3_rc line1 rise same 2 |
+| coupled_delay_ratio | 0.4554 | bus8 line4 fall same 3 |
+| delta_delay_ratio | 0.5269 | bus5 line2 fall opposite 1 |
+| coupled delay, all rows | 6.2116 | bus8 line4 rise same 7 |
+| Δd, all rows | 0.6856 | bus8 line4 rise same 7 |
 
-The gated figures leave out 6 rows that an `xtalk:` row of signoff/pending holds: bus8 line4 rise same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7), bus8 line4 fall same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7), bus3_rc line1 rise same 1 (xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1), bus3_rc line1 rise same 2 (xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2), bus3_rc line1 fall same 1 (xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1), bus3_rc line1 fall same 2 (xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2).
+The gated figures leave out 2 rows that an `xtalk:` row of the pending list build-final4/pending-without-idle-nand2-rows holds: bus8 line4 rise same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7), bus8 line4 fall same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7).
 
-34 rows, 4 of them a glitch past the threshold in both. The decks took 6553.0 core-seconds, 54.6 min on 2 cores, against the 12 min on 2 cores that the plan gives this proof and the glitch proof together.
+34 rows, 4 of them a glitch past the threshold in both. The decks took 607.5 processor seconds and 611.3 core-seconds of wall time, against the 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 7.66 when the proof started and 6.17 when it ended.
 
 | bus | net | edge | mode | count | ngspice τ ps | ngspice ps | ours τ ps | ours ps | ratio | ngspice Δd ps | our Δd ps | Δd ratio | decks |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| bus8 | line4 | rise | quiet | 0 | - | 304.15 | - | 302.39 | 0.116 | -57.93 | -58.39 | 0.158 | 1 |
-| bus8 | line4 | rise | same | 1 | -115.12 | 171.76 | -107.32 | 169.49 | 0.264 | -190.32 | -191.28 | 0.101 | 6 |
-| bus8 | line4 | rise | opposite | 1 | 185.20 | 508.05 | 181.26 | 508.87 | 0.032 | 145.97 | 148.09 | 0.291 | 7 |
-| bus8 | line4 | rise | same | 3 | -172.05 | 75.66 | -179.56 | 74.60 | 0.279 | -286.42 | -286.17 | 0.018 | 6 |
-| bus8 | line4 | rise | opposite | 3 | 815.24 | 1079.10 | 828.71 | 1092.68 | 0.252 | 717.02 | 731.90 | 0.415 | 7 |
-| bus8 | line4 | rise | same | 7 | -172.05 | -35.59 | -164.86 | -31.70 | 1.941 | -397.67 | -392.48 | 0.261 | 6 |
-| bus8 | line4 | rise | opposite | 7 | 8537.52 | glitch | - | glitch | - | - | - | - | 1 |
-| bus8 | line4 | fall | quiet | 0 | - | 236.59 | - | 235.84 | 0.064 | -63.66 | -63.92 | 0.081 | 1 |
-| bus8 | line4 | fall | same | 1 | -116.87 | 130.32 | -109.19 | 128.81 | 0.232 | -169.93 | -170.95 | 0.120 | 6 |
-| bus8 | line4 | fall | opposite | 1 | -19.76 | 367.87 | -27.73 | 366.70 | 0.063 | 67.62 | 66.94 | 0.199 | 7 |
-| bus8 | line4 | fall | same | 3 | -195.97 | 42.44 | -193.69 | 41.57 | 0.413 | -257.81 | -258.20 | 0.030 | 6 |
-| bus8 | line4 | fall | opposite | 3 | 353.11 | 622.41 | 327.21 | 617.36 | 0.162 | 322.16 | 317.60 | 0.283 | 7 |
-| bus8 | line4 | fall | same | 7 | -248.40 | -165.31 | -236.35 | -157.16 | 0.987 | -465.57 | -456.92 | 0.371 | 6 |
-| bus8 | line4 | fall | opposite | 7 | 7145.64 | glitch | - | glitch | - | - | - | - | 1 |
-| bus3_rc | line1 | rise | quiet | 0 | - | 57.97 | - | 56.76 | 0.419 | -2.68 | -2.88 | 0.104 | 1 |
-| bus3_rc | line1 | rise | same | 1 | -32.56 | 32.39 | -39.20 | 30.07 | 1.163 | -28.26 | -29.58 | 0.660 | 6 |
-| bus3_rc | line1 | rise | opposite | 1 | 24.98 | 89.33 | 27.30 | 88.11 | 0.275 | 28.68 | 28.46 | 0.110 | 7 |
-| bus3_rc | line1 | rise | same | 2 | -46.53 | 11.36 | -52.46 | 2.99 | 4.185 | -49.29 | -56.66 | 2.988 | 6 |
-| bus3_rc | line1 | rise | opposite | 2 | 83.44 | 143.53 | 83.62 | 142.96 | 0.079 | 82.88 | 83.32 | 0.105 | 7 |
-| bus3_rc | line1 | fall | quiet | 0 | - | 49.50 | - | 48.83 | 0.270 | -3.02 | -3.12 | 0.047 | 1 |
-| bus3_rc | line1 | fall | same | 1 | -40.77 | 25.93 | -45.03 | 24.26 | 0.834 | -26.60 | -27.69 | 0.547 | 6 |
-| bus3_rc | line1 | fall | opposite | 1 | 15.32 | 76.78 | 16.80 | 76.21 | 0.150 | 24.26 | 24.26 | 0.002 | 7 |
-| bus3_rc | line1 | fall | same | 2 | -55.05 | 5.93 | -59.11 | 0.05 | 2.939 | -46.60 | -51.90 | 2.277 | 6 |
-| bus3_rc | line1 | fall | opposite | 2 | 66.43 | 122.16 | 67.93 | 123.83 | 0.272 | 69.64 | 71.87 | 0.643 | 7 |
-| bus5 | line2 | rise | quiet | 0 | - | 119.44 | - | 119.00 | 0.074 | -9.41 | -9.61 | 0.100 | 1 |
-| bus5 | line2 | rise | same | 1 | -27.94 | 52.19 | -27.77 | 51.65 | 0.209 | -76.65 | -76.96 | 0.080 | 6 |
-| bus5 | line2 | rise | opposite | 1 | 144.11 | 215.73 | 140.20 | 216.64 | 0.085 | 86.89 | 88.04 | 0.265 | 7 |
-| bus5 | line2 | rise | same | 4 | -94.89 | -56.42 | -95.73 | -56.96 | 0.193 | -185.27 | -185.57 | 0.033 | 6 |
-| bus5 | line2 | rise | opposite | 4 | 2769.66 | glitch | - | glitch | - | - | - | - | 1 |
-| bus5 | line2 | fall | quiet | 0 | - | 100.19 | - | 100.04 | 0.030 | -10.27 | -10.41 | 0.069 | 1 |
-| bus5 | line2 | fall | same | 1 | -34.54 | 45.13 | -33.78 | 44.75 | 0.167 | -65.33 | -65.69 | 0.111 | 6 |
-| bus5 | line2 | fall | opposite | 1 | 105.23 | 172.16 | 101.41 | 173.95 | 0.208 | 61.70 | 63.51 | 0.585 | 7 |
-| bus5 | line2 | fall | same | 4 | -111.74 | -71.63 | -112.02 | -71.61 | 0.006 | -182.09 | -182.06 | 0.004 | 6 |
-| bus5 | line2 | fall | opposite | 4 | 2281.93 | glitch | - | glitch | - | - | - | - | 1 |
+| bus8 | line4 | rise | quiet | 0 | - | 304.18 | - | 302.36 | 0.119 | -57.90 | -58.43 | 0.182 | 1 |
+| bus8 | line4 | rise | same | 1 | -116.88 | 171.76 | -106.59 | 169.55 | 0.257 | -190.32 | -191.24 | 0.096 | 6 |
+| bus8 | line4 | rise | opposite | 1 | 188.63 | 507.99 | 189.10 | 507.69 | 0.012 | 145.90 | 146.90 | 0.137 | 7 |
+| bus8 | line4 | rise | same | 3 | -172.49 | 75.67 | -179.99 | 74.51 | 0.306 | -286.41 | -286.28 | 0.009 | 6 |
+| bus8 | line4 | rise | opposite | 3 | 814.64 | 1079.22 | 838.45 | 1093.50 | 0.265 | 717.14 | 732.71 | 0.434 | 7 |
+| bus8 | line4 | rise | same | 7 | -174.45 | -37.99 | -162.36 | -25.57 | 6.212 | -400.08 | -386.36 | 0.686 | 8 |
+| bus8 | line4 | rise | opposite | 7 | 8533.23 | glitch | - | glitch | - | - | - | - | 1 |
+| bus8 | line4 | fall | quiet | 0 | - | 236.62 | - | 235.56 | 0.090 | -63.67 | -63.89 | 0.070 | 1 |
+| bus8 | line4 | fall | same | 1 | -119.11 | 130.34 | -111.53 | 128.70 | 0.250 | -169.95 | -170.75 | 0.094 | 6 |
+| bus8 | line4 | fall | opposite | 1 | -18.86 | 367.89 | -27.10 | 366.59 | 0.070 | 67.60 | 67.14 | 0.136 | 7 |
+| bus8 | line4 | fall | same | 3 | -191.51 | 42.41 | -196.59 | 41.45 | 0.455 | -257.88 | -258.01 | 0.010 | 6 |
+| bus8 | line4 | fall | opposite | 3 | 352.37 | 622.47 | 348.28 | 622.21 | 0.008 | 322.18 | 322.76 | 0.036 | 7 |
+| bus8 | line4 | fall | same | 7 | -249.22 | -166.21 | -236.86 | -156.88 | 1.122 | -466.50 | -456.33 | 0.436 | 8 |
+| bus8 | line4 | fall | opposite | 7 | 7141.46 | glitch | - | glitch | - | - | - | - | 1 |
+| bus3_rc | line1 | rise | quiet | 0 | - | 57.94 | - | 57.68 | 0.087 | -2.73 | -2.77 | 0.016 | 1 |
+| bus3_rc | line1 | rise | same | 1 | -32.68 | 32.40 | -32.67 | 32.26 | 0.070 | -28.27 | -28.19 | 0.041 | 6 |
+| bus3_rc | line1 | rise | opposite | 1 | 24.76 | 89.33 | 26.31 | 89.06 | 0.060 | 28.66 | 28.62 | 0.023 | 7 |
+| bus3_rc | line1 | rise | same | 2 | -46.68 | 11.36 | -46.51 | 11.14 | 0.111 | -49.31 | -49.31 | 0.000 | 6 |
+| bus3_rc | line1 | rise | opposite | 2 | 83.63 | 143.54 | 83.29 | 142.65 | 0.123 | 82.87 | 82.21 | 0.160 | 7 |
+| bus3_rc | line1 | fall | quiet | 0 | - | 49.53 | - | 49.46 | 0.032 | -3.03 | -3.06 | 0.013 | 1 |
+| bus3_rc | line1 | fall | same | 1 | -40.67 | 25.93 | -40.73 | 25.88 | 0.021 | -26.64 | -26.63 | 0.005 | 6 |
+| bus3_rc | line1 | fall | opposite | 1 | 15.54 | 76.78 | 17.06 | 76.90 | 0.031 | 24.21 | 24.39 | 0.086 | 7 |
+| bus3_rc | line1 | fall | same | 2 | -55.00 | 5.93 | -54.86 | 5.51 | 0.214 | -46.63 | -47.01 | 0.161 | 6 |
+| bus3_rc | line1 | fall | opposite | 2 | 66.29 | 122.14 | 67.59 | 123.71 | 0.257 | 69.57 | 71.20 | 0.467 | 7 |
+| bus5 | line2 | rise | quiet | 0 | - | 119.42 | - | 118.89 | 0.088 | -9.48 | -9.61 | 0.064 | 1 |
+| bus5 | line2 | rise | same | 1 | -27.73 | 52.15 | -27.56 | 51.54 | 0.236 | -76.75 | -76.96 | 0.056 | 6 |
+| bus5 | line2 | rise | opposite | 1 | 145.53 | 215.78 | 140.30 | 216.56 | 0.073 | 86.88 | 88.07 | 0.272 | 7 |
+| bus5 | line2 | rise | same | 4 | -95.17 | -56.71 | -95.48 | -57.04 | 0.115 | -185.61 | -185.53 | 0.008 | 8 |
+| bus5 | line2 | rise | opposite | 4 | 2769.43 | glitch | - | glitch | - | - | - | - | 1 |
+| bus5 | line2 | fall | quiet | 0 | - | 100.24 | - | 99.85 | 0.078 | -10.12 | -10.42 | 0.145 | 1 |
+| bus5 | line2 | fall | same | 1 | -33.91 | 45.12 | -33.17 | 44.55 | 0.249 | -65.25 | -65.71 | 0.141 | 6 |
+| bus5 | line2 | fall | opposite | 1 | 105.76 | 172.24 | 101.91 | 173.77 | 0.178 | 61.87 | 63.50 | 0.527 | 7 |
+| bus5 | line2 | fall | same | 4 | -112.17 | -72.08 | -111.89 | -71.73 | 0.095 | -182.44 | -182.00 | 0.049 | 8 |
+| bus5 | line2 | fall | opposite | 4 | 2280.20 | glitch | - | glitch | - | - | - | - | 1 |
+
+## Cost
+
+The 178 ngspice runs took 153.5 s from the first start to the last end. The last deck to start (bus bus3_rc victim line1 fall; line0 high, line2 high; tau 0 ps, couplings grounded) began at 152.6 s and ended at 152.7 s; one run went on alone for the last 0.8 s, and fewer runs than workers for the last 0.9 s.
+
+Each row's ngspice work, with the grounded run of each victim and edge on a row of its own. The window is the longest `.tran` stop of the row's decks, and the step ngspice's largest.
+
+| bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds | CPU s |
+| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| bus8 | line4 | rise | grounded | 0 | 1 | 1 | 2837 | 5.000 | 1.0 | 1.0 |
+| bus8 | line4 | rise | quiet | 0 | 1 | 1 | 2837 | 5.000 | 1.7 | 1.4 |
+| bus8 | line4 | rise | same | 1 | 6 | 27 | 4915 | 5.000 | 36.1 | 36.0 |
+| bus8 | line4 | rise | opposite | 1 | 7 | 28 | 11313 | 5.000 | 40.4 | 40.1 |
+| bus8 | line4 | rise | same | 3 | 6 | 27 | 5983 | 5.000 | 45.2 | 44.6 |
+| bus8 | line4 | rise | opposite | 3 | 7 | 28 | 11404 | 5.000 | 46.1 | 45.8 |
+| bus8 | line4 | rise | same | 7 | 8 | 35 | 5983 | 5.000 | 56.9 | 56.8 |
+| bus8 | line4 | rise | opposite | 7 | 1 | 1 | 11404 | 5.000 | 4.8 | 4.6 |
+| bus8 | line4 | fall | grounded | 0 | 1 | 1 | 2377 | 5.000 | 0.8 | 0.8 |
+| bus8 | line4 | fall | quiet | 0 | 1 | 1 | 2377 | 5.000 | 0.8 | 0.8 |
+| bus8 | line4 | fall | same | 1 | 6 | 27 | 4103 | 5.000 | 32.5 | 31.9 |
+| bus8 | line4 | fall | opposite | 1 | 7 | 28 | 10030 | 5.000 | 38.9 | 38.8 |
+| bus8 | line4 | fall | same | 3 | 6 | 27 | 4698 | 5.000 | 35.5 | 35.4 |
+| bus8 | line4 | fall | opposite | 3 | 7 | 28 | 10699 | 5.000 | 47.7 | 47.6 |
+| bus8 | line4 | fall | same | 7 | 8 | 35 | 4698 | 5.000 | 49.0 | 48.8 |
+| bus8 | line4 | fall | opposite | 7 | 1 | 1 | 10699 | 5.000 | 4.6 | 4.5 |
+| bus3_rc | line1 | rise | grounded | 0 | 1 | 1 | 465 | 3.066 | 0.3 | 0.3 |
+| bus3_rc | line1 | rise | quiet | 0 | 1 | 1 | 465 | 3.066 | 0.3 | 0.2 |
+| bus3_rc | line1 | rise | same | 1 | 6 | 27 | 752 | 0.965 | 8.9 | 8.8 |
+| bus3_rc | line1 | rise | opposite | 1 | 7 | 28 | 1736 | 0.931 | 10.2 | 10.2 |
+| bus3_rc | line1 | rise | same | 2 | 6 | 27 | 752 | 0.965 | 9.2 | 9.2 |
+| bus3_rc | line1 | rise | opposite | 2 | 7 | 28 | 1736 | 0.931 | 10.2 | 10.2 |
+| bus3_rc | line1 | fall | grounded | 0 | 1 | 1 | 434 | 2.875 | 0.1 | 0.1 |
+| bus3_rc | line1 | fall | quiet | 0 | 1 | 1 | 434 | 2.875 | 0.1 | 0.1 |
+| bus3_rc | line1 | fall | same | 1 | 6 | 27 | 709 | 0.931 | 8.5 | 8.5 |
+| bus3_rc | line1 | fall | opposite | 1 | 7 | 28 | 1627 | 0.965 | 19.7 | 19.6 |
+| bus3_rc | line1 | fall | same | 2 | 6 | 27 | 709 | 0.931 | 8.0 | 8.0 |
+| bus3_rc | line1 | fall | opposite | 2 | 7 | 28 | 1627 | 0.965 | 9.4 | 9.4 |
+| bus5 | line2 | rise | grounded | 0 | 1 | 1 | 945 | 5.000 | 0.3 | 0.3 |
+| bus5 | line2 | rise | quiet | 0 | 1 | 1 | 945 | 5.000 | 0.3 | 0.3 |
+| bus5 | line2 | rise | same | 1 | 6 | 27 | 1548 | 2.937 | 11.9 | 11.8 |
+| bus5 | line2 | rise | opposite | 1 | 7 | 28 | 3662 | 2.823 | 14.0 | 14.0 |
+| bus5 | line2 | rise | same | 4 | 8 | 35 | 1548 | 2.220 | 18.4 | 18.3 |
+| bus5 | line2 | rise | opposite | 4 | 1 | 1 | 3662 | 2.137 | 1.7 | 1.7 |
+| bus5 | line2 | fall | grounded | 0 | 1 | 1 | 786 | 5.000 | 0.2 | 0.2 |
+| bus5 | line2 | fall | quiet | 0 | 1 | 1 | 786 | 5.000 | 0.2 | 0.2 |
+| bus5 | line2 | fall | same | 1 | 6 | 27 | 1295 | 2.823 | 9.0 | 9.0 |
+| bus5 | line2 | fall | opposite | 1 | 7 | 28 | 3030 | 2.937 | 11.7 | 11.6 |
+| bus5 | line2 | fall | same | 4 | 8 | 35 | 1295 | 2.137 | 15.2 | 15.1 |
+| bus5 | line2 | fall | opposite | 4 | 1 | 1 | 3030 | 2.220 | 1.4 | 1.4 |
+| all | | | | | 178 | 706 | | | 611.3 | 607.5 |
+
+The search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds. Core-seconds are each run's wall time on its one thread, and CPU seconds its processor time, which a loaded machine does not stretch.
+
+| stage | rows | copies | core-seconds | CPU s | largest move ps | largest move of its bound | largest left after it, of its bound |
+| --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
+| grid | 24 | 168 | 175.7 | 174.1 | 0.000 | 0.000 | 51.547 |
+| round 1 | 24 | 96 | 77.6 | 77.4 | 101.173 | 35.680 | 48.879 |
+| round 2 | 24 | 96 | 72.0 | 71.8 | 67.386 | 22.271 | 26.608 |
+| round 3 | 24 | 96 | 76.2 | 76.1 | 29.580 | 14.790 | 11.818 |
+| round 4 | 24 | 96 | 71.3 | 71.2 | 18.581 | 9.291 | 2.527 |
+| round 5 | 24 | 96 | 68.5 | 68.4 | 3.716 | 1.858 | 0.669 |
+| round 6 | 4 | 16 | 13.9 | 13.9 | 1.115 | 0.557 | 0.112 |
+| round 7 | 4 | 16 | 14.1 | 14.1 | 0.223 | 0.112 | 0.000 |
