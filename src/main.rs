@@ -727,8 +727,8 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
         pool.stats.core_seconds()
     );
     let spent = pool.spent();
-    let schedule = rumble_couple::spice::pool::schedule(&spent, jobs).context("the coupled-delay proof ran no deck in ngspice and took every one from the cache, so it has no schedule to report")?;
-    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, &schedule, &pending.display().to_string())?.as_bytes(), 0)?;
+    let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
+    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, schedule.as_ref(), &pending.display().to_string())?.as_bytes(), 0)?;
     let (_, delay) = coupled::worst(rows, coupled::gated_delay)?;
     let (_, delta) = coupled::worst(rows, coupled::gated_delta)?;
     let (_, all_delay) = coupled::worst(rows, |row| row.delay_ratio)?;
@@ -743,8 +743,10 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     println!("core_seconds = {:.1}", pool.stats.core_seconds());
     println!("seconds = {seconds:.1}");
     println!("cpu_seconds = {:.1}", pool.stats.cpu_seconds());
-    println!("ngspice_wall_seconds = {:.1}", schedule.wall);
-    println!("alone_seconds = {:.1}", schedule.alone);
+    if let Some(schedule) = &schedule {
+        println!("ngspice_wall_seconds = {:.1}", schedule.wall);
+        println!("alone_seconds = {:.1}", schedule.alone);
+    }
     println!("coupled_delay_ratio = {delay:.4}");
     println!("delta_delay_ratio = {delta:.4}");
     Ok(())

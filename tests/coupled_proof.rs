@@ -272,3 +272,13 @@ fn five_rounds_and_two_more_at_a_jump_find_it_on_bus8s_range_within_60_fs() {
     let mut short = |_: usize, taus: &[f64]| -> anyhow::Result<Vec<f64>> { Ok(vec![0.0; taus.len() - 1]) };
     assert!(coupled::refine(&mut short, grid, plan, Extreme::Smallest, "short").is_err());
 }
+
+#[test]
+fn a_report_of_decks_all_from_the_cache_says_so_in_place_of_the_schedule() {
+    let proof = coupled::Proof { rows: vec![compared(Some(0.4), Some(0.2)), compared(Some(0.7), Some(0.1))], costs: vec![cost(None, vec![row_deck("grounded", 1, 700.0, 0.0)], vec![], None)] };
+    let cached = coupled::report(&proof, "a test", "", None, "pending").unwrap();
+    assert!(cached.contains("| coupled_delay_ratio | 0.7000 |") && cached.contains("\nEvery deck came from the cache, so no ngspice run has a schedule.\n"), "{cached}");
+    let schedule = rumble_couple::spice::pool::schedule(&[spent(2.0, 1.0)], 4).unwrap();
+    let ran = coupled::report(&proof, "a test", "", Some(&schedule), "pending").unwrap();
+    assert!(ran.contains("The 1 ngspice runs took 2.0 s from the first start to the last end.") && !ran.contains("Every deck came from the cache"), "{ran}");
+}

@@ -655,8 +655,9 @@ pub fn stage_table(stages: &[StageCost]) -> String {
     text
 }
 
-/// The pool's schedule in a sentence.
-pub fn schedule_line(schedule: &Schedule) -> String {
+/// The pool's schedule in a sentence; none where every deck came from the cache.
+pub fn schedule_line(schedule: Option<&Schedule>) -> String {
+    let Some(schedule) = schedule else { return "Every deck came from the cache, so no ngspice run has a schedule.".into() };
     format!(
         "The {} ngspice runs took {:.1} s from the first start to the last end. The last deck to start ({}) began at {:.1} s and ended at {:.1} s; one run went on alone for the last {:.1} s, and fewer runs than workers for the last {:.1} s.",
         schedule.runs, schedule.wall, schedule.last_deck, schedule.last_started, schedule.last_ended, schedule.alone, schedule.short
@@ -730,7 +731,7 @@ pub fn csv(rows: &[Compared]) -> String {
 }
 
 /// The report: the design, then the figures, then the table, then what the decks cost.
-pub fn report(proof: &Proof, run: &str, budget: &str, schedule: &Schedule, pending: &str) -> Result<String> {
+pub fn report(proof: &Proof, run: &str, budget: &str, schedule: Option<&Schedule>, pending: &str) -> Result<String> {
     let rows = &proof.rows;
     let (at_delay, delay) = worst(rows, gated_delay)?;
     let (at_delta, delta) = worst(rows, gated_delta)?;
