@@ -279,23 +279,37 @@ O20 glitch past threshold    high      Built. Opposite aggressors switching on t
                                        without end. The row then has no bounded delay,
                                        ngspice sees the same, and the SDF refuses that net's
                                        max.
-O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459 s in ngspice  `coupled_deck.rs`, reports/coupled-delay-proof.md
-                                       at the path deck's 0.5 ps step. The step now follows
-                                       the slowest line's Elmore delay (at most 5 ps, which
-                                       moved no crossing by 0.03 ps), and the window is three
-                                       of them. The proof still took 6553.0 core-seconds,
-                                       55 min on 2 cores against the plan's 12 (the
-                                       .ci/run of 83f9d91 on a clean clone).
-O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `xtalk/search.rs::four_points_a_round_split_each_side_in_thirds`,
-                                       aggressors' glitch alone carries the receiver across.   `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`,
-                                       Three rounds of ngspice's search left bus5's line2 at   `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-1`,
-                                       1.01 of its bound (a run of the working tree before     `xtalk:NAND2xp5_ASAP7_75t_L/A-Y/B=1/same-2`
-                                       13c2eeb); five take it to 0.01 (the .ci/run of
-                                       83f9d91). The jump on
-                                       bus8's line4 at 7 aggressors lies 7 ps later in τ for
-                                       the calculator (1.94), and bus3_rc's NAND2xp5 victim,
-                                       driven by its held-curve current source, misses up to
-                                       4.18; those rows are held.
+O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459 s in ngspice  `coupled_deck.rs`, `coupled_proof.rs::a_rows_decks_and_seconds_are_summed_into_its_cost_row_and_the_total`,
+                                       at the path deck's 0.5 ps step, and the proof took      `coupled_proof.rs::each_search_stage_reports_its_cost_and_the_largest_move_in_either_order_of_rows`,
+                                       6,553 core-seconds with a serial tail (the .ci/run of   reports/coupled-delay-proof.md (cost by row and by round)
+                                       83f9d91), against §12's 900. A deck is now one bus
+                                       whose copies each run a transient of their own in the
+                                       control section, every ladder node set to its line's
+                                       starting level, its window three slews of the slowest
+                                       switching line past the latest expected crossing, its
+                                       longest step 5 ps and its current tolerance 100 pA (no
+                                       crossing of 115 copies moved by 5 fs). The grid is one
+                                       deck and each round another, and the pool starts the
+                                       longest decks first. On a clean cache the proof took
+                                       178 decks, 607.5 processor seconds and 611.3 core-
+                                       seconds, 0.8 s of one deck alone at the end (e0eff66,
+                                       load 7.7).
+O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `coupled_proof.rs::a_round_splits_both_sides_in_thirds_and_a_locked_side_sends_every_copy_to_the_other`,
+                                       aggressors' glitch alone carries the receiver across,   `coupled_proof.rs::five_rounds_and_two_more_at_a_jump_find_it_on_bus8s_range_within_60_fs`,
+                                       and on one side of that jump the delay rises 1 ps a ps  `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`
+                                       of τ, so a search that stops short reports the
+                                       distance left as its figure. ngspice's rounds of 4
+                                       split each side of the extreme in thirds, but where
+                                       the extreme and its neighbour lie on a line of slope 1
+                                       (within 1 %) every copy goes to the side of the jump,
+                                       in fifths, and two more rounds follow it. Four rows
+                                       moved by more than a tenth of their bound against the
+                                       search before (bus8 rise same 7 from -35.59 to -37.99
+                                       ps, 1.20), each to a more extreme value on the same
+                                       slope, where the old fifth round still moved one row
+                                       by 3.2 ps (e0eff66). The calculator's jump on bus8's
+                                       line4 at 7 aggressors lies 12 ps later in τ, and that
+                                       row is held.
 O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   `pool_folders.rs::two_pools_started_together_keep_their_run_folders_apart`,
                                        build folder, and every ngspice pool ran in             the .ci/run of 83f9d91 (spec 10 of 10)
                                        build/run/wNN, so the stage proof's p162 deck was
