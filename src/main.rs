@@ -118,6 +118,33 @@ enum Command {
         #[arg(long)]
         sdf: Option<PathBuf>,
     },
+    /// Glitch on each victim net held at either rail while its nearest aggressors switch, aligned at its worst
+    /// receiver pin, into OUT/glitch.csv and glitch.txt.
+    Glitch {
+        /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
+        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
+        liberty: Vec<PathBuf>,
+        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+        /// design.
+        #[arg(long)]
+        verilog: PathBuf,
+        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
+        #[arg(long)]
+        spef: PathBuf,
+        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as the one
+        /// `rumble-couple bus` writes.
+        #[arg(long)]
+        nets: PathBuf,
+        /// Victim nets; default: every net of the nets file.
+        #[arg(long, value_delimiter = ',')]
+        victims: Vec<String>,
+        /// Aggressor counts, nearest first; default: 1 to N-1.
+        #[arg(long, value_delimiter = ',')]
+        counts: Vec<usize>,
+        /// The folder that takes glitch.csv and glitch.txt.
+        #[arg(long, default_value = "build/glitch")]
+        out: PathBuf,
+    },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
     /// noise model of every timing group of the Liberty; `coupled-delay`, the quiet, same and opposite delays
@@ -179,6 +206,7 @@ fn main() {
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
         Command::Coupled { liberty, verilog, spef, nets, victims, counts, out, sdf } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out, sdf.as_deref()),
+        Command::Glitch { liberty, verilog, spef, nets, victims, counts, out } => run_glitch(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
@@ -467,6 +495,34 @@ fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize]
         let text = sdf::of_coupled(inputs, &library, &nets, &parasitics, &grounded, &edges)?;
         cache::write_atomic(path, text.as_bytes(), 0)?;
     }
+    Ok(())
+}
+
+fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path) -> Result<()> {
+    use rumble_couple::xtalk::{delay::Bus, glitch};
+    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
+    let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
+    dcalc::run::check_netlist(&inputs.verilog, &nets)?;
+    let parasitics = rumble_couple::spef::read(&inputs.spef)?;
+    let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    let victims: Vec<usize> = if victims.is_empty() { (0..bus.lines.len()).collect() } else { victims.iter().map(|net| bus.line(net)).collect::<Result<_>>()? };
+    let counts: Vec<usize> = if counts.is_empty() { (1..bus.lines.len()).collect() } else { counts.to_vec() };
+    let started = Instant::now();
+    let rows = glitch::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
+    let command: Vec<String> = std::env::args().skip(1).collect();
+    let title = format!(
+        "rumble-couple {} at commit {}: {} victims of {} lines, {:.2} s of coupled transients on one core",
+        command.join(" "),
+        rumble_couple::git::COMMIT,
+        victims.len(),
+        bus.lines.len(),
+        started.elapsed().as_secs_f64()
+    );
+    let text = glitch::text(&bus, &rows, &title)?;
+    std::fs::create_dir_all(out).with_context(|| format!("cannot make {}", out.display()))?;
+    cache::write_atomic(&out.join("glitch.csv"), glitch::csv(&rows).as_bytes(), 0)?;
+    cache::write_atomic(&out.join("glitch.txt"), text.as_bytes(), 0)?;
+    print!("{text}");
     Ok(())
 }
 

@@ -105,7 +105,7 @@ impl<'a> Bus<'a> {
     /// The coupled network with each switching line's receivers at their first capacitance and a switch to the
     /// second past the threshold, and each held line's at the capacitance of the state it rests in.
     /// `switching` holds (line, line rises); None for the edges of a held line.
-    fn network(&self, switching: &[(usize, bool)], held_high: Option<bool>) -> Result<(CoupledNetwork, Vec<Switch>)> {
+    pub(crate) fn network(&self, switching: &[(usize, bool)], held_high: Option<bool>) -> Result<(CoupledNetwork, Vec<Switch>)> {
         let mut given = vec![];
         let mut steps = vec![];
         for (index, line) in self.lines.iter().enumerate() {
@@ -138,7 +138,7 @@ impl<'a> Bus<'a> {
     }
 
     /// The receivers' input threshold in volts on a line's edge (the first receiver's library).
-    fn receiver_threshold(&self, entry: &NetEntry, rising: bool) -> Result<f64> {
+    pub(crate) fn receiver_threshold(&self, entry: &NetEntry, rising: bool) -> Result<f64> {
         let header = self.library.header(&entry.receivers[0].cell)?;
         let vdd = header.nominal_voltage;
         Ok(if rising { header.input_threshold.rise * vdd } else { header.input_threshold.fall * vdd })
@@ -146,7 +146,7 @@ impl<'a> Bus<'a> {
 
     /// The drive of a line whose edge is `rises`, its input crossing its threshold at `at` (s); or, with `rises`
     /// None, the line held at `high`.
-    fn drive(&self, index: usize, rises: Option<bool>, high: bool, at: f64) -> Result<LineRun<'_, 'a>> {
+    pub(crate) fn drive(&self, index: usize, rises: Option<bool>, high: bool, at: f64) -> Result<LineRun<'_, 'a>> {
         let line = &self.lines[index];
         let vdd = line.vdd();
         let name = &line.entry.name;
@@ -261,7 +261,7 @@ pub fn point(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[us
 }
 
 /// The first time a drive moves, s.
-fn first_time(drive: &Drive) -> Option<f64> {
+pub(crate) fn first_time(drive: &Drive) -> Option<f64> {
     match drive {
         Drive::Ccsn { input, .. } | Drive::Thevenin { source: input, .. } => Some(input.times[0]),
         Drive::Current { to, .. } => to.as_ref().map(|to| to.hold.as_ref().map_or(to.start, |hold| to.start.min(hold.own.full + hold.offset))),

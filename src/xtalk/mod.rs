@@ -1,6 +1,7 @@
 //! Coupling between the lines of a bus: modes, the coupled network, its transient and the delays on it.
 
 pub mod delay;
+pub mod glitch;
 pub mod network;
 pub mod search;
 pub mod table;

@@ -1,0 +1,148 @@
+// `rumble-couple glitch` on bus3_rc, run from an empty folder, and the inputs it must refuse
+
+mod common;
+
+use std::path::Path;
+use std::process::{Command, Output};
+
+use rumble_couple::bus::NetsFile;
+use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::xtalk::delay::Bus;
+use rumble_couple::xtalk::glitch::{self, Polarity};
+
+fn glitch(folder: &Path, inputs: &rumble_couple::dcalc::run::Inputs, extra: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_rumble-couple"))
+        .current_dir(folder)
+        .arg("glitch")
+        .arg("--verilog")
+        .arg(&inputs.verilog)
+        .arg("--spef")
+        .arg(&inputs.spef)
+        .arg("--nets")
+        .arg(&inputs.nets)
+        .args(extra)
+        .output()
+        .unwrap()
+}
+
+#[test]
+fn bus3_rc_line1_between_two_equal_aggressors_takes_both_at_one_offset() {
+    let folder = tempfile::tempdir().unwrap();
+    let inputs = common::bus_inputs(folder.path(), "bus3_rc");
+    let empty = tempfile::tempdir().unwrap();
+    let out = glitch(empty.path(), &inputs, &["--victims", "line1", "--out", "out"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+
+    // Dips, then bumps, at counts 1 and 2
+    let csv = std::fs::read_to_string(empty.path().join("out/glitch.csv")).unwrap();
+    assert_eq!(csv.lines().next().unwrap(), glitch::CSV_HEAD);
+    let rows: Vec<Vec<&str>> = csv.lines().skip(1).map(|line| line.split(',').collect()).collect();
+    let keys: Vec<(&str, &str, &str)> = rows.iter().map(|row| (row[0], row[1], row[2])).collect();
+    assert_eq!(keys, [("line1", "dip", "1"), ("line1", "dip", "2"), ("line1", "bump", "1"), ("line1", "bump", "2")]);
+    let number = |row: &[&str], column: usize| -> f64 { row[column].parse().unwrap_or_else(|_| panic!("{row:?}")) };
+    for row in &rows {
+        let (peak, share, margin) = (number(row, 5), number(row, 6), number(row, 10));
+        assert!(peak > 50.0 && peak < 350.0, "{row:?}");
+        assert!((share - peak / 7.0).abs() < 0.01 && (margin - (350.0 - peak)).abs() < 0.011, "{row:?}");
+        assert_eq!((row[8], row[9], row[11]), ("rcv1_0:B", "0.7", "CCSN"), "{row:?}");
+    }
+
+    // One aggressor is its own lone run; line0 and line2 are mirror images, so the search keeps them together
+    // and the glitch is near twice the lone one
+    for polarity in ["dip", "bump"] {
+        let one = rows.iter().find(|row| row[1] == polarity && row[2] == "1").unwrap();
+        let two = rows.iter().find(|row| row[1] == polarity && row[2] == "2").unwrap();
+        assert_eq!((one[3], one[4], one[13]), ("line0", "0.000", "1"), "{one:?}");
+        let offsets: Vec<f64> = two[4].split(' ').map(|value| value.parse().unwrap()).collect();
+        assert_eq!(two[3], "line0 line2");
+        assert!(offsets[0] == 0.0 && offsets[1].abs() < 1.0, "{two:?}");
+        let ratio = number(two, 5) / (2.0 * number(one, 5));
+        assert!((0.95..1.05).contains(&ratio), "{polarity}: {ratio}");
+    }
+
+    let text = std::fs::read_to_string(empty.path().join("out/glitch.txt")).unwrap();
+    let first = text.lines().next().unwrap();
+    assert!(first.starts_with("rumble-couple glitch --verilog") && first.contains(" at commit "), "{first}");
+    assert!(text.contains("worst of each net:\nline1: "), "{text}");
+}
+
+#[test]
+fn a_garbled_nets_file_fails_naming_its_line_and_keeps_what_was_written() {
+    let folder = tempfile::tempdir().unwrap();
+    let inputs = common::bus_inputs(folder.path(), "bus3_rc");
+    let out = glitch(folder.path(), &inputs, &["--victims", "line0", "--counts", "1", "--out", "out"]);
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let written = std::fs::read(folder.path().join("out/glitch.csv")).unwrap();
+
+    let text = std::fs::read_to_string(&inputs.nets).unwrap();
+    let line = text.lines().position(|line| line.starts_with("slew_ps")).unwrap() + 1;
+    let garbled: Vec<String> = text.lines().enumerate().map(|(k, row)| if k + 1 == line { "slew_ps = forty".into() } else { row.to_string() }).collect();
+    std::fs::write(&inputs.nets, garbled.join("\n")).unwrap();
+    let out = glitch(folder.path(), &inputs, &["--out", "out"]);
+    let error = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success() && error.contains(&format!("{}:{line}:", inputs.nets.display())), "{error}");
+    assert_eq!(std::fs::read(folder.path().join("out/glitch.csv")).unwrap(), written);
+}
+
+#[test]
+fn a_victim_whose_liberty_gives_no_hold_at_its_rail_fails_naming_net_cell_and_level() {
+    let folder = tempfile::tempdir().unwrap();
+    let inputs = common::bus_inputs(folder.path(), "bus3_rc");
+    let text = std::fs::read_to_string(&inputs.libraries[0]).unwrap();
+    let nets = NetsFile::read(&inputs.nets).unwrap();
+    let spef = rumble_couple::spef::read(&inputs.spef).unwrap();
+
+    // With its held curves alone line1 is held by them
+    let curves = folder.path().join("curves_only.lib");
+    std::fs::write(&curves, without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage"])).unwrap();
+    let library = TimingLibrary::read(std::slice::from_ref(&curves)).unwrap();
+    let bus = Bus::new(&library, &nets, &spef).unwrap();
+    for polarity in Polarity::BOTH {
+        let row = glitch::row(&bus, 1, polarity, 1).unwrap();
+        assert_eq!(row.hold, "current source");
+        assert!(row.worst.peak > 0.05, "{row:?}");
+    }
+
+    // With neither there is no hold at either rail
+    let bare = folder.path().join("no_hold.lib");
+    std::fs::write(&bare, without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage", "steady_state_current_low", "steady_state_current_high"])).unwrap();
+    let library = TimingLibrary::read(std::slice::from_ref(&bare)).unwrap();
+    let bus = Bus::new(&library, &nets, &spef).unwrap();
+    for (polarity, level) in [(Polarity::Dip, "high"), (Polarity::Bump, "low")] {
+        let error = glitch::row(&bus, 1, polarity, 1).unwrap_err().to_string();
+        assert!(error.contains("net line1") && error.contains("NAND2xp5_ASAP7_75t_L A->Y") && error.contains(&format!("no hold at the {level} rail")), "{error}");
+    }
+    let out = glitch(folder.path(), &inputs, &["--liberty", bare.to_str().unwrap(), "--victims", "line1", "--out", "out"]);
+    let error = String::from_utf8_lossy(&out.stderr);
+    assert!(!out.status.success() && error.contains("net line1") && error.contains("NAND2xp5_ASAP7_75t_L") && error.contains("high rail"), "{error}");
+    assert!(!folder.path().join("out").exists());
+}
+
+/// `text` with the groups opening with one of `groups` taken out of `cell`'s timing group from `related`.
+fn without(text: &str, cell: &str, related: &str, groups: &[&str]) -> String {
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines.iter().position(|line| line.trim() == format!("cell ({cell}) {{")).expect("the cell");
+    let arc = start + lines[start..].iter().position(|line| line.trim() == format!("related_pin : \"{related}\";")).expect("the arc");
+    let next = lines[arc + 1..].iter().position(|line| line.trim().starts_with("related_pin")).map_or(lines.len(), |k| arc + 1 + k);
+    let mut kept = lines[..arc].to_vec();
+    let mut depth = 0;
+    let mut dropped = vec![];
+    for (k, line) in lines.iter().enumerate().skip(arc) {
+        let trimmed = line.trim();
+        if depth == 0 && k < next && let Some(group) = groups.iter().find(|group| trimmed.starts_with(**group)) {
+            depth = line.matches('{').count() - line.matches('}').count();
+            dropped.push(*group);
+            continue;
+        }
+        if depth > 0 {
+            depth += line.matches('{').count();
+            depth -= line.matches('}').count();
+            continue;
+        }
+        kept.push(line);
+    }
+    for group in groups {
+        assert!(dropped.contains(group) || group.starts_with("ccsn_last"), "{cell} from {related} holds no {group}");
+    }
+    kept.join("\n") + "\n"
+}

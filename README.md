@@ -144,6 +144,24 @@ submicron CMOS VLSI interconnects".
   row: net, edge, mode, count, aggressors, worst τ, delay, Δd, driver model. `--sdf` writes `(min:typ:max)`
   on each victim's `IOPATH` and `INTERCONNECT`: typ the quiet delay, max the largest opposite and min the
   smallest same-direction delay over τ and count, and it refuses a net whose max is unbounded.
+- `rumble-couple glitch --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
+  [--out DIR]`: glitch on a held victim. The victim line is held by its driver with its input at the rail that
+  holds the line high while its aggressor lines fall (a dip), or low while they rise (a bump). Each aggressor's
+  input edge follows from its arc, and every other line is held at the victim's level. The hold is the
+  victim's CCS noise model or its held curve at that rail, and a victim whose Liberty gives neither is an error
+  naming the net, the cell and the level. The glitch at a receiver pin is its largest move off the rail, read
+  at the vertex of a parabola through the largest sample and its neighbours, and the net's figure is its worst
+  pin. The aggressors are the victim's nearest by coupling, 1 to N−1 of them. Each runs alone first, and is
+  then moved so that its peak at the worst pin falls on the nearest aggressor's. Two coordinate passes over
+  the other aggressors' offsets follow, nearest first, each a search on the full coupled transient over a
+  window four of that aggressor's slews wide (a grid of 7, widened at most four times where the peak lies at an
+  end and an error past that, then eight rounds of bisection). A single aggressor needs no search, because on a
+  held victim its offset only moves the glitch in time. DIR/glitch.csv and glitch.txt hold every row: net,
+  polarity, count, aggressors with their input offsets, the peak in mV and in % of VDD with its time and pin,
+  the margin to the receivers' input threshold, the victim's hold and each aggressor's driver model, and the
+  transients run. VDD and the thresholds come from the Liberty headers (50 % of 0.7 V in ours). glitch.txt ends
+  with each net's worst row, the one of least margin. reports/glitch-bus8-line4.txt is bus8's line4 at every
+  count, with the command and commit that wrote it.
 - `cargo bench --bench coupled_bus8`: the coupled delay of every bus8 line, all modes and counts, on one core,
   beside ngspice with the kit's cells on the same coupled decks (reports/coupled-speed.md).
 - `rumble-couple prove coupled-delay`: the coupled-delay proof on the cases of tests/cases/coupled/cases.toml
