@@ -19,10 +19,13 @@ report that made it.
 ===========================  ========  ======================================================  ==================================================================
 Finding                      Severity  Fix                                                     Covered by
 ===========================  ========  ======================================================  ==================================================================
-R1 modes set on the inputs   high      Built for delay. The mode table sets each aggressor     `xtalk/mod.rs::modes_are_set_on_the_lines_so_an_inverter_and_a_buffer_with_equal_inputs_switch_opposite`,
-                                       line's edge from the victim line's, and each line's     `coupled_deck.rs`, `plan:xtalk-glitch`
-                                       input edge comes from its own arc. Glitch polarity
-                                       comes with the glitch screen.
+R1 modes set on the inputs   high      Built. The mode table sets each aggressor line's edge   `xtalk/mod.rs::modes_are_set_on_the_lines_so_an_inverter_and_a_buffer_with_equal_inputs_switch_opposite`,
+                                       from the victim line's, and each line's input edge      `coupled_deck.rs`, `xtalk/glitch.rs::a_dip_reads_below_a_high_rail_and_a_bump_above_a_low_one`
+                                       comes from its own arc. A glitch's polarity is set on
+                                       the lines too: a dip holds the victim line high
+                                       against falling neighbours and a bump holds it low
+                                       against rising ones, each driver's input following
+                                       from its arc.
 R2 the driver's side state   high      Built. A `timing ()` group a side state with `when`     `arcs_from_function.rs::aoi22_a1_has_exactly_three_side_states`,
                                        and `sdf_cond`, named in the nets file, `COND` in SDF.  `sdf_opensta.rs::conditional_cells_are_annotated_but_for_dead_arcs_and_add_up`
 R3 alignment misses worst    high      Built. τ is searched over a window past the victim's    `xtalk/search.rs::an_extreme_that_stays_at_the_end_fails_and_is_never_reported`,
@@ -32,8 +35,13 @@ R3 alignment misses worst    high      Built. τ is searched over a window past 
 R4 middle track unfailable   medium    Partly built. The field solver gives the full matrix    `wire_solver.rs::thesis_table_5_ratios`, reports/wire-fit.md,
                                        (the thesis's table 5 ratios within 0.6 %). Worst       `plan:xtalk-worst-victim`, `plan:prove-worst-victim`
                                        victim not yet (release 2).
-R5 sign of equation 3-2      medium    Not yet (with the coupled transient). A signed check    `plan:network-closed-forms`
-                                       of the bump and its peak (equation 3-3, 412.5 mV).
+R5 sign of equation 3-2      medium    Built. The coupled transient with step sources behind   `xtalk/glitch.rs::the_thesis_two_line_bump_is_signed_and_peaks_at_equation_3_3`
+                                       1 kΩ gives the signed bump (VDD/2)[e^(−t/R(C+2Cm)) −
+                                       e^(−t/RC)]: 393.777 mV at t = RC against 393.775 mV,
+                                       and its peak 412.504 mV at 1386.30 ps against equation
+                                       3-3's 412.5 mV at RC ln 4 (3.3 V, 1 pF, 0.5 pF; the
+                                       test at 3ebb54c). The test holds the sign, so a
+                                       flipped bump fails.
 R6 lumped C, NaN in a worst  high      Built for release 1. 0 Ω `*RES` joins a lumped line,    `spef_roundtrip.rs::zero_ohm_resistors_merge_a_lumped_net_into_one_node`,
                                        its Ceff is y1, and a non-finite figure is an error,    `dcalc_ceff.rs::ceff_of_a_lumped_load_is_the_load`,
                                        in worst-ofs too.                                       `wire/mod.rs::worst_picks_the_largest_magnitude_in_either_order`,
@@ -132,8 +140,14 @@ case 1 worst τ at own τ      high      Built. ngspice searches τ on its own a
                                        compared. On the case's deck the calculator's largest   `[[spec]] coupled_delay_ratio`
                                        is 80.50 ps (1.61 T) against ngspice's 80.55 ps
                                        (tests/xtalk_review2.rs at 9f8ecca).
-case 2 glitch not aligned    high      Not yet (release 2). The largest summed peak over       case2_glitch_alignment.sp, `plan:review2-case2`,
-                                       switching times, proved on unequal drivers.             `plan:xtalk-glitch`, `plan:prove-glitch`
+case 2 glitch not aligned    high      Built in the calculator. Each aggressor runs alone      `glitch_review2.rs::case2_the_aligned_glitch_is_ngspices_largest_and_not_the_glitch_of_inputs_together`,
+                                       first, is shifted so that its peak falls on the         `plan:prove-glitch`
+                                       nearest aggressor's, and a counted search follows. On
+                                       the case's deck the calculator gives 240.13 mV at s =
+                                       -39.47 ps against ngspice's sweep, 240.14 mV at -40
+                                       ps, and 135.83 mV with the inputs together against
+                                       135.92 mV (tests/glitch_review2.rs at 3ebb54c). On the
+                                       kit cells the glitch proof holds it.
 case 3 SDF min not searched  high      Built. SDF min is the smallest same-direction delay     `xtalk_review2.rs::case3_the_smallest_same_delay_is_ngspices_smallest_and_not_the_delay_at_zero_offset`,
                                        over τ and count. On the case's deck the calculator's   `coupled_command.rs::bus8_line4_writes_its_rows_and_an_sdf_whose_min_and_max_paths_opensta_sums`
                                        smallest is 11.14 ps at τ = 9.9 ps against ngspice's

@@ -3,7 +3,9 @@
 A delay calculator with a crosstalk noise screen for coupled buses on ASAP7, in Rust, whose every figure is
 proved against ngspice. It characterises the kit's cells with ngspice into its own Liberty, writes bus nets as
 SPEF from its own field solver, computes Ceff, stage delay and slew with couplings grounded, and writes SDF
-that OpenSTA reads. The parts still to come compute glitches and delta delays. The plan is
+that OpenSTA reads. On a coupled bus it computes delays and delta delays over the aggressors' modes and
+offsets, and glitches on a held victim with the aggressors aligned; the noise screen of a whole design is still
+to come. The plan is
 "rumble-couple: architecture", and the method is the Durham thesis "Characterisation of crosstalk defects in
 submicron CMOS VLSI interconnects".
 
