@@ -21,7 +21,7 @@ fn bus3_rc_line1_keeps_its_quiet_edge_and_its_hold_takes_back_the_kick_of_both_n
     let spef = rumble_couple::spef::read(&inputs.spef).unwrap();
     let held = Bus::new(&library, &nets, &spef).unwrap();
     let mut free = Bus::new(&library, &nets, &spef).unwrap();
-    free.own.clear();
+    free.hold = false;
 
     // Only the NAND2xp5 line has no CCS noise model
     let victim = held.line("line1").unwrap();

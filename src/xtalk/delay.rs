@@ -52,8 +52,19 @@ pub struct Bus<'a> {
     pub lines: Vec<LineSetup<'a>>,
     /// Coupling between each pair of lines, F.
     pub couplings: Vec<Vec<f64>>,
-    /// Each current-driven line's own edges ([fall, rise]).
-    pub own: Vec<[Option<OwnEdge>; 2]>,
+    /// Each current-driven line's edges on the coupled network ([fall, rise]).
+    pub own: Vec<[Option<HeldEdge>; 2]>,
+    /// Whether the start curve holds a current-driven line off its own edge.
+    pub hold: bool,
+}
+
+/// A current-driven line's edge on the coupled network, times from its input's threshold crossing (s): the
+/// final curve switched on from `start` over `ramp`, and the own edge that gives with every other line held.
+#[derive(Debug, Clone)]
+pub struct HeldEdge {
+    pub start: f64,
+    pub ramp: f64,
+    pub own: OwnEdge,
 }
 
 impl<'a> Bus<'a> {
@@ -73,7 +84,7 @@ impl<'a> Bus<'a> {
             let rise = net_stage(library, spef_net, entry, true).with_context(|| format!("net {}", entry.name))?;
             lines.push(LineSetup { entry, arc, header, model, grounded: [fall, rise] });
         }
-        let mut bus = Bus { library, nets, spef, lines, couplings: vec![], own: vec![] };
+        let mut bus = Bus { library, nets, spef, lines, couplings: vec![], own: vec![], hold: true };
         let network = bus.network(&[], None)?.0;
         let count = bus.lines.len();
         bus.couplings = (0..count).map(|a| (0..count).map(|b| if a == b { 0.0 } else { network.coupling_between(a, b) }).collect()).collect();
@@ -82,20 +93,44 @@ impl<'a> Bus<'a> {
         Ok(bus)
     }
 
-    /// The own edge of a line driven by the held curves, with every other line held. It is run while `own` is
-    /// still empty, so with no hold.
-    fn own_edge(&self, index: usize, rises: bool) -> Result<Option<OwnEdge>> {
+    /// The edge of a line driven by the held curves, with every other line held. Release 1 fits its switching
+    /// ramp to the table's slew into a lumped load. On a long line that ramp outlasts the input's own ramp, and
+    /// the driver pin starts to move tens of ps before the kit cell's does, so there the final curve is switched
+    /// on over the input's ramp instead, placed so that the driver pin crosses its threshold when it does on
+    /// release 1's fit. It is run while `own` is still empty, so with no hold.
+    fn own_edge(&self, index: usize, rises: bool) -> Result<Option<HeldEdge>> {
         let line = &self.lines[index];
-        if !matches!(line.grounded[usize::from(rises)].stage.source, Source::Current(..)) {
+        let Source::Current(_, switched) = &line.grounded[usize::from(rises)].stage.source else {
             return Ok(None);
-        }
+        };
         let name = &line.entry.name;
         let label = format!("own {} edge", if rises { "rise" } else { "fall" });
+        let vdd = line.vdd();
+        let level = if rises { line.header.output_threshold.rise * vdd } else { line.header.output_threshold.fall * vdd };
+        let slew = line.entry.driver.slew_ps.context("a slew")? * 1e-12;
+        let ramp = switched.ramp.min(line.header.ramp_shape()?.per_slew * slew);
         let (network, switches) = self.network(&[(index, rises)], Some(!rises))?;
-        let runs = (0..self.lines.len()).map(|other| if other == index { self.drive(index, Some(rises), !rises, 0.0) } else { self.drive(other, None, !rises, 0.0) }).collect::<Result<Vec<_>>>()?;
-        let begin = runs.iter().filter_map(|run| first_time(&run.drive)).fold(0.0, f64::min) - 1e-12;
-        let out = transient::run(&network, &runs, &switches, line.vdd(), begin, Limits::CALCULATOR, name, &label)?;
-        OwnEdge::of(&out.times, &out.watched[index][0], runs[index].start, runs[index].end, &format!("{name}, {label}")).map(Some)
+        let alone = |start: f64, ramp: f64| -> Result<(transient::CoupledRun, LineRun)> {
+            let mut runs = (0..self.lines.len()).map(|other| self.drive(other, (other == index).then_some(rises), !rises, 0.0)).collect::<Result<Vec<_>>>()?;
+            if let Drive::Current { to: Some(to), .. } = &mut runs[index].drive {
+                (to.start, to.ramp, to.hold) = (start, ramp, None);
+            }
+            let begin = runs.iter().filter_map(|run| first_time(&run.drive)).fold(0.0, f64::min) - 1e-12;
+            let out = transient::run(&network, &runs, &switches, vdd, begin, Limits::CALCULATOR, name, &label)?;
+            Ok((out, runs.swap_remove(index)))
+        };
+        let crossing = |out: &transient::CoupledRun| last_crossing(&out.times, &out.watched[index][0], level, rises).with_context(|| format!("net {name}, {label}: the driver pin never crosses {level:.4} V"));
+
+        // The edge moves whole with its start, every other line being held
+        let start = if ramp < switched.ramp {
+            let fitted = crossing(&alone(switched.start, switched.ramp)?.0)?;
+            fitted - crossing(&alone(0.0, ramp)?.0)?
+        } else {
+            switched.start
+        };
+        let (out, run) = alone(start, ramp)?;
+        let own = OwnEdge::of(&out.times, &out.watched[index][0], run.start, run.end, &format!("{name}, {label}"))?;
+        Ok(Some(HeldEdge { start, ramp, own }))
     }
 
     pub fn line(&self, net: &str) -> Result<usize> {
@@ -181,8 +216,11 @@ impl<'a> Bus<'a> {
                 };
                 match rises {
                     Some(rises) => {
-                        let hold = self.own.get(index).and_then(|own| own[usize::from(rises)].as_ref()).map(|own| Hold { own, offset: at });
-                        let to = Switching { to: curve(rises)?, start: at + switched.start, ramp: switched.ramp, hold };
+                        let (start, ramp, hold) = match self.own.get(index).and_then(|own| own[usize::from(rises)].as_ref()) {
+                            Some(edge) => (edge.start, edge.ramp, self.hold.then_some(Hold { own: &edge.own, offset: at })),
+                            None => (switched.start, switched.ramp, None),
+                        };
+                        let to = Switching { to: curve(rises)?, start: at + start, ramp, hold };
                         Drive::Current { from: curve(!rises)?, to: Some(to) }
                     }
                     None => Drive::Current { from: curve(high)?, to: None },
