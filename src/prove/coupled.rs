@@ -19,13 +19,10 @@ use crate::xtalk::{Mode, nearest};
 
 /// ngspice's own search: a grid of 7 copies in one deck, then five rounds of 4 copies around the extreme, each
 /// round a deck of its own.
-pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 5, per_round: 4, widenings: 2, flat: 1e-15 };
+pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 5, per_round: 4, widenings: 2, flat: 1e-15, jump_rounds: 0 };
 /// Rounds after the last of NGSPICE_SEARCH while the extreme lies at a jump. There the error is the distance to
 /// the jump, which a round divides by 5, where a smooth extreme's error falls with the square of its spacing.
 pub const JUMP_ROUNDS: usize = 2;
-/// Two neighbouring copies whose delays differ by their τ to within this share of it have the victim's last
-/// crossing set by the aggressors alone.
-pub const LOCKED_SLOPE: f64 = 0.01;
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 
@@ -331,11 +328,7 @@ pub fn round_taus(points: &[(f64, f64)], extreme: Extreme, count: usize, at_jump
     let centre = points[at];
     let left = at.checked_sub(1).map(|k| points[k]);
     let right = points.get(at + 1).copied();
-    let locked = |early: (f64, f64), late: (f64, f64)| ((late.1 - early.1) - (late.0 - early.0)).abs() <= LOCKED_SLOPE * (late.0 - early.0);
-    let jump = match extreme {
-        Extreme::Smallest => left.filter(|_| at_jump || right.is_some_and(|right| locked(centre, right))),
-        Extreme::Largest => right.filter(|_| at_jump || left.is_some_and(|left| locked(left, centre))),
-    };
+    let jump = search::at_jump(points, at, extreme, at_jump);
     let split = |side: (f64, f64), parts: usize| (1..parts).map(move |k| centre.0 + (side.0 - centre.0) * k as f64 / parts as f64);
     match jump {
         Some(side) => (split(side, count + 1).collect(), true),

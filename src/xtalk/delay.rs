@@ -15,7 +15,7 @@ use crate::liberty::model::{LibraryHeader, TimingArc, TimingLibrary};
 use crate::spef::Spef;
 
 /// The calculator's τ search: a grid, then counted bisection around the extreme.
-pub const SEARCH: Plan = Plan { grid: 13, rounds: 10, per_round: 1, widenings: 4, flat: 1e-15 };
+pub const SEARCH: Plan = Plan { grid: 13, rounds: 10, per_round: 1, widenings: 4, flat: 1e-15, jump_rounds: 4 };
 /// The τ range reaches this many slews past the victim's last receiver crossing and before the aggressors'.
 pub const REACH: f64 = 2.0;
 /// Opposite aggressors are first switched this many victim slews past its last grounded crossing, where the

@@ -12,7 +12,7 @@ use crate::dcalc::Source;
 /// The search of one aggressor's offset: a grid over its window, widened where the peak lies at an end, then
 /// bisection. An end must beat the inner points by 0.1 mV to count as the peak, so that a far aggressor whose
 /// part is flat to within the time steps' noise does not widen the window for nothing.
-pub const SEARCH: Plan = Plan { grid: 7, rounds: 8, per_round: 1, widenings: 4, flat: 1e-4 };
+pub const SEARCH: Plan = Plan { grid: 7, rounds: 8, per_round: 1, widenings: 4, flat: 1e-4, jump_rounds: 0 };
 /// Each aggressor's window is this many of its own slews wide, centred on its offset.
 pub const WINDOW: f64 = 4.0;
 /// Coordinate passes over the aggressors' offsets.

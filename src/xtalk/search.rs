@@ -31,6 +31,28 @@ pub struct Plan {
     pub widenings: usize,
     /// An end point is the extreme only where it beats every inner point by more than this.
     pub flat: f64,
+    /// Rounds of one point that follow a jump in a delay (`at_jump`), taken after `rounds` while the extreme
+    /// still lies at one; with none, no round looks for a jump.
+    pub jump_rounds: usize,
+}
+
+/// Two points lie on a line of slope 1 within this share of their spacing.
+pub const LOCKED_SLOPE: f64 = 0.01;
+
+/// Where the extreme of a delay over τ lies at a jump: the neighbour on the side of `at` given back. The extreme
+/// and its neighbour on one side lie on a line of slope 1 (the later neighbour of a smallest delay, the earlier
+/// one of a largest), so the victim's last crossing moves with the aggressors there and the extreme lies towards
+/// the other neighbour, up to the jump where the crossing stops following them. Once a round has found the jump
+/// (`found`), the other side is taken without the slope: close to the jump the crossing falls faster than τ.
+pub fn at_jump(points: &[(f64, f64)], at: usize, extreme: Extreme, found: bool) -> Option<(f64, f64)> {
+    let centre = points[at];
+    let left = at.checked_sub(1).map(|k| points[k]);
+    let right = points.get(at + 1).copied();
+    let locked = |early: (f64, f64), late: (f64, f64)| ((late.1 - early.1) - (late.0 - early.0)).abs() <= LOCKED_SLOPE * (late.0 - early.0);
+    match extreme {
+        Extreme::Smallest => left.filter(|_| found || right.is_some_and(|right| locked(centre, right))),
+        Extreme::Largest => right.filter(|_| found || left.is_some_and(|left| locked(left, centre))),
+    }
 }
 
 /// What a batch of the search was for.
@@ -133,14 +155,21 @@ pub fn extreme(evaluate: &mut dyn FnMut(&[f64]) -> Result<Vec<f64>>, range: (f64
         run(Stage::Widening(widened), taus, &mut points, &mut batches)?;
     }
 
-    // Refinement around the best point
-    for round in 1..=plan.rounds {
+    // Refinement around the best point, towards a jump where one bisection a round follows it
+    let mut jumped = false;
+    for round in 1..=plan.rounds + plan.jump_rounds {
         let at = best(&points, extreme);
         let left = at.checked_sub(1).map(|k| points[k]);
         let right = points.get(at + 1).copied();
         let centre = points[at];
+        let jump = if plan.per_round == 1 && plan.jump_rounds > 0 { at_jump(&points, at, extreme, jumped) } else { None };
+        if round > plan.rounds && jump.is_none() {
+            break;
+        }
+        jumped = jump.is_some();
         let mut taus = vec![];
         match plan.per_round {
+            _ if jump.is_some() => taus.push(0.5 * (jump.expect("a jump").0 + centre.0)),
             even if even >= 2 => {
                 let parts = even / 2 + 1;
                 for side in [left, right].into_iter().flatten() {
@@ -171,11 +200,50 @@ mod tests {
     use super::*;
 
     fn plan() -> Plan {
-        Plan { grid: 7, rounds: 12, per_round: 1, widenings: 2, flat: 1e-6 }
+        Plan { grid: 7, rounds: 12, per_round: 1, widenings: 2, flat: 1e-6, jump_rounds: 0 }
     }
 
     fn by_point(f: impl Fn(f64) -> f64) -> impl FnMut(&[f64]) -> Result<Vec<f64>> {
         move |taus: &[f64]| Ok(taus.iter().map(|t| f(*t)).collect())
+    }
+
+    /// A smallest delay at a jump: the victim's own crossing (2.0) before `jump`, the aggressors' (τ + 0.1) after it.
+    fn sawtooth(jump: f64) -> impl FnMut(&[f64]) -> Result<Vec<f64>> {
+        by_point(move |t| if t < jump { 2.0 } else { t + 0.1 })
+    }
+
+    #[test]
+    fn every_round_goes_to_a_jump_once_the_slope_shows_it_and_the_jump_rounds_follow_it() {
+        let jumping = Plan { grid: 7, rounds: 4, per_round: 1, widenings: 0, flat: 1e-6, jump_rounds: 4 };
+        let found = extreme(&mut sawtooth(0.537), (0.0, 1.0), jumping, Extreme::Smallest, "jump").unwrap();
+        assert!(found.tau >= 0.537 && found.tau - 0.537 < (1.0 / 6.0) / 256.0, "{}", found.tau);
+        assert_eq!(found.points.len(), 7 + 8);
+        // Without them the wider side is bisected and the jump is left further off
+        let plain = extreme(&mut sawtooth(0.537), (0.0, 1.0), Plan { jump_rounds: 0, ..jumping }, Extreme::Smallest, "jump").unwrap();
+        assert!(plain.tau - 0.537 > 4.0 * (found.tau - 0.537), "{} against {}", plain.tau, found.tau);
+        assert_eq!(plain.points.len(), 7 + 4);
+        // A largest delay whose earlier side follows τ, mirrored
+        let mut mirrored = by_point(|t: f64| if t > 0.463 { -2.0 } else { t - 0.1 });
+        let found = extreme(&mut mirrored, (0.0, 1.0), jumping, Extreme::Largest, "jump").unwrap();
+        assert!(found.tau <= 0.463 && 0.463 - found.tau < (1.0 / 6.0) / 256.0, "{}", found.tau);
+    }
+
+    #[test]
+    fn a_slope_just_inside_one_percent_of_one_is_a_jump_and_just_past_it_is_not() {
+        // The smallest at 0.5 with its later neighbour at 0.6; the earlier one at 0.4 higher
+        for (slope, jump) in [(1.0099, true), (1.0101, false), (0.9901, true), (0.9899, false)] {
+            let points = [(0.4, 3.0), (0.5, 1.0), (0.6, 1.0 + 0.1 * slope)];
+            assert_eq!(at_jump(&points, 1, Extreme::Smallest, false).is_some(), jump, "slope {slope}");
+            assert_eq!(at_jump(&points, 1, Extreme::Smallest, false), jump.then_some((0.4, 3.0)));
+            // A largest takes the earlier neighbour's slope
+            let points = [(0.4, 1.0 - 0.1 * slope), (0.5, 1.0), (0.6, -3.0)];
+            assert_eq!(at_jump(&points, 1, Extreme::Largest, false), jump.then_some((0.6, -3.0)), "slope {slope}");
+        }
+        // Once found, the side is kept without the slope; at the edge of the points there is no side
+        let points = [(0.4, 3.0), (0.5, 1.0), (0.6, 5.0)];
+        assert_eq!(at_jump(&points, 1, Extreme::Smallest, true), Some((0.4, 3.0)));
+        assert_eq!(at_jump(&points, 1, Extreme::Smallest, false), None);
+        assert_eq!(at_jump(&points, 0, Extreme::Smallest, true), None);
     }
 
     #[test]
@@ -248,7 +316,7 @@ mod tests {
     #[test]
     fn two_points_a_round_halve_the_bracket() {
         let mut f = by_point(|t| 1.0 - (t - 0.4).powi(2));
-        let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 2, per_round: 2, widenings: 0, flat: 0.0 }, Extreme::Largest, "two").unwrap();
+        let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 2, per_round: 2, widenings: 0, flat: 0.0, jump_rounds: 0 }, Extreme::Largest, "two").unwrap();
         assert_eq!(found.points.len(), 11);
         assert_eq!(found.batches.iter().map(|batch| (batch.stage, batch.points)).collect::<Vec<_>>(), [(Stage::Grid, 7), (Stage::Round(1), 2), (Stage::Round(2), 2)]);
         assert!((found.tau - 0.4).abs() < 0.051, "{}", found.tau);
@@ -258,13 +326,13 @@ mod tests {
     fn four_points_a_round_split_each_side_in_thirds() {
         // Grid 0, 0.2 … 1.2 with the best at 0.4; one round adds 0.2667, 0.3333, 0.4667 and 0.5333
         let mut f = by_point(|t| 1.0 - (t - 0.45).powi(2));
-        let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 1, per_round: 4, widenings: 0, flat: 0.0 }, Extreme::Largest, "four").unwrap();
+        let found = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 1, per_round: 4, widenings: 0, flat: 0.0, jump_rounds: 0 }, Extreme::Largest, "four").unwrap();
         assert_eq!((found.points.len(), found.batches.len()), (11, 2));
         for tau in [0.8 / 3.0, 1.0 / 3.0, 1.4 / 3.0, 1.6 / 3.0] {
             assert!(found.points.iter().any(|p| (p.0 - tau).abs() < 1e-12), "{tau}");
         }
         assert!((found.tau - 1.4 / 3.0).abs() < 1e-12);
-        let three = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 1, per_round: 3, widenings: 0, flat: 0.0 }, Extreme::Largest, "three");
+        let three = extreme(&mut f, (0.0, 1.2), Plan { grid: 7, rounds: 1, per_round: 3, widenings: 0, flat: 0.0, jump_rounds: 0 }, Extreme::Largest, "three");
         assert!(three.is_err());
     }
 }
