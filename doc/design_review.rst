@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O29 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O32 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -388,4 +388,35 @@ O29 tests ran in debug       medium    Built. `cargo test` in the debug profile 
                                        decks once (three times with `--least-of-three`), and
                                        tests/run times every step into the sign-off report's
                                        budget table.
+O30 fallback ramp too long   high      Built. Release 1's switching ramp of a held-curve line  `coupled_fallback.rs::the_held_curve_lines_of_bus8_leave_their_rail_with_the_kit_cells`
+                                       is fitted to the table's slew into a lumped load (212
+                                       and 129 ps rising for bus8's MAJIxp5 and XOR2xp5
+                                       lines), which on 200 µm lines moved the driver pin 5 %
+                                       of the swing 40 and 29 ps before the kit cell's on the
+                                       same ladder. The coupled run now switches the final
+                                       curve on over the input's own ramp wherever that is
+                                       shorter, placed so that the driver pin crosses its
+                                       threshold when it does on the fit, and the hold
+                                       follows that edge. Both lines' 5 % and 10 % points lie
+                                       within 10 ps of ngspice's (ebe9f79).
+O31 calculator stops short   high      Built. The calculator's search bisected the wider side  `xtalk/search.rs::every_round_goes_to_a_jump_once_the_slope_shows_it_and_the_jump_rounds_follow_it`,
+                                       of its extreme, and at a jump (O22) it stopped 6 to 9   `xtalk/search.rs::a_slope_just_inside_one_percent_of_one_is_a_jump_and_just_past_it_is_not`
+                                       ps short on bus8's line4 at 7 aggressors. Where the
+                                       extreme and its neighbour lie on a line of slope 1
+                                       each bisection now goes to the other side, and up to
+                                       four more rounds follow the jump, by the rule
+                                       ngspice's search takes. The rows give -37.95 ps rising
+                                       against ngspice's -37.99 ps and -164.34 ps falling
+                                       against -166.21 ps (the calculator at e984bfb against
+                                       the proof at e0eff66).
+O32 receiver charge fixed    medium    Not yet. At the same-7 jump the XOR2xp5 B receiver's    reports/coupled-delay-proof.md
+                                       input dwells within 5 mV of its threshold for about 50
+                                       ps while its output switches, and in ngspice the pin
+                                       hands back 0.039 fC, holding the plateau up. The
+                                       calculator's receiver is two capacitances split at the
+                                       threshold (1.061 fF, then 0.680 fF) and gives no
+                                       charge back, which puts the jump 4 to 6 ps late where
+                                       every aggressor is forced to ngspice's waveform
+                                       (ebe9f79). A receiver model with charge in its input
+                                       voltage and its output's state would take it.
 ===========================  ========  ======================================================  ==================================================================
