@@ -409,7 +409,7 @@ O31 calculator stops short   high      Built. The calculator's search bisected t
                                        against ngspice's -37.99 ps and -164.34 ps falling
                                        against -166.21 ps (the calculator at e984bfb against
                                        the proof at e0eff66).
-O32 receiver charge fixed    medium    Not yet. At the same-7 jump the XOR2xp5 B receiver's    reports/coupled-delay-proof.md
+O32 receiver of two caps     medium    Not yet. At the same-7 jump the XOR2xp5 B receiver's    reports/coupled-delay-proof.md
                                        input dwells within 5 mV of its threshold for about 50
                                        ps while its output switches, and in ngspice the pin
                                        hands back 0.039 fC, holding the plateau up. The
