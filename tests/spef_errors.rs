@@ -1,5 +1,5 @@
-//! Bad SPEF fails naming the file and line. Every input in tests/cases/spef/ differs from good.spef in one
-//! place, and good.spef itself reads.
+//! Bad SPEF fails naming the file and line. Each bad input read here differs from good.spef in one place, and
+//! good.spef itself reads.
 
 use std::path::{Path, PathBuf};
 
