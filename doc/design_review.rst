@@ -310,7 +310,7 @@ O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459
                                        load 7.7).
 O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `coupled_proof.rs::a_round_splits_both_sides_in_thirds_and_a_locked_side_sends_every_copy_to_the_other`,
                                        aggressors' glitch alone carries the receiver across,   `coupled_proof.rs::five_rounds_and_two_more_at_a_jump_find_it_on_bus8s_range_within_60_fs`,
-                                       and on one side of that jump the delay rises 1 ps a ps  `xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7`
+                                       and on one side of that jump the delay rises 1 ps a ps  `[[spec]] coupled_delay_ratio`, reports/coupled-delay-proof.md
                                        of τ, so a search that stops short reports the
                                        distance left as its figure. ngspice's rounds of 4
                                        split each side of the extreme in thirds, but where
@@ -321,9 +321,8 @@ O22 ngspice misses a jump    high      Built. The smallest same delay often sits
                                        search before (bus8 rise same 7 from -35.59 to -37.99
                                        ps, 1.20), each to a more extreme value on the same
                                        slope, where the old fifth round still moved one row
-                                       by 3.2 ps (e0eff66). The calculator's jump on bus8's
-                                       line4 at 7 aggressors lies 12 ps later in τ, and that
-                                       row is held.
+                                       by 3.2 ps (e0eff66). The calculator's own search
+                                       follows a jump the same way (O31), and no row is held.
 O23 proofs share a folder    medium    Built. signoff starts its benches side by side on one   `pool_folders.rs::two_pools_started_together_keep_their_run_folders_apart`,
                                        build folder, and every ngspice pool ran in             the .ci/run of 83f9d91 (spec 10 of 10)
                                        build/run/wNN, so the stage proof's p162 deck was
