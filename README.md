@@ -131,15 +131,18 @@ submicron CMOS VLSI interconnects".
 - `rumble-couple coupled --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
   [--out DIR] [--sdf FILE]`: coupled delay. Every line of the nets file is driven at once on the whole coupled
   network from the SPEF, each coupling between its two lines: by its CCS noise model, or where the proof left
-  that out by its held output's curves (the start level's until the fitted switching starts, then the final
-  level's current on its ramp), or by its Thevenin ramp. Gear's second order runs on steps of a power of two
+  that out by its held output's curves (the start level's holding the line until its own edge has moved 5 to
+  10 % of the swing, the final level's switched on over the shorter of the fitted ramp and the input's own),
+  or by its Thevenin ramp. Gear's second order runs on steps of a power of two
   times the smallest, each input edge cut into at least 128 of them, with Newton at every driver node together
   and a counted limit of steps and iterations. Modes are set on the lines: the victim line's edge, the
   aggressor lines' edge from the mode table (same or opposite), each line's input edge from its arc. The
   aggressors are the victim's nearest by coupling, 1 to N−1 of them, and every other line is held at the
   victim's starting level. τ, the aggressors' input crossing after the victim's, is searched on a grid of 13
   over a window from before the aggressors' own receiver crossings to past the victim's last one (by two slews
-  each), widened where the extreme lies at an end, then by ten rounds of bisection. A delay is read at the
+  each), widened where the extreme lies at an end, then by ten rounds of bisection. Where the extreme and its
+  neighbour lie on a line of slope 1 (the aggressors alone carry the crossing there) each bisection goes to
+  the jump on the other side, and up to four more rounds follow it. A delay is read at the
   last threshold crossing of the latest receiver pin, and Δd is it less the release-1 grounded delay, so the
   quiet row is a figure of its own. Where opposite aggressors that switch on the settled victim take it back
   across its threshold, the row has no bounded delay and says so. DIR/coupled.csv and coupled.txt hold every
