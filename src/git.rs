@@ -15,4 +15,6 @@ pub const PATH_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/p
 pub const PENDING: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/signoff/pending");
 /// The coupled-delay proof's cases in the same tree, and the buses they name.
 pub const COUPLED_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/coupled/cases.toml");
+/// The glitch proof's cases in the same tree.
+pub const GLITCH_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/glitch/cases.toml");
 pub const BUS_CASES: &str = concat!(env!("CARGO_MANIFEST_DIR"), "/tests/cases/bus");

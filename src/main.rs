@@ -148,9 +148,10 @@ enum Command {
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
     /// noise model of every timing group of the Liberty; `coupled-delay`, the quiet, same and opposite delays
-    /// of the buses of tests/cases/coupled/cases.toml.
+    /// of the buses of tests/cases/coupled/cases.toml; `glitch`, the largest glitch on the held victims of
+    /// tests/cases/glitch/cases.toml.
     Prove {
-        /// What to prove: stage, paths, ccsn or coupled-delay.
+        /// What to prove: stage, paths, ccsn, coupled-delay or glitch.
         what: String,
         #[arg(long, default_value = rumble_couple::git::STAGE_POINTS)]
         points: PathBuf,
@@ -202,6 +203,7 @@ fn main() {
         Command::Prove { what, points, cases, pending, write_points, liberty, build, jobs } => match what.as_str() {
             "paths" => run_prove_paths(&cases, &pending, &liberty, &build, jobs),
             "coupled-delay" => run_prove_coupled(&pending, &liberty, &build, jobs),
+            "glitch" => run_prove_glitch(&liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
@@ -404,7 +406,7 @@ fn run_bus(case_path: &Path, build: &Path) -> Result<()> {
     let per_um = layer.bus(case.lines.len(), case.width, case.spacing).with_context(|| format!("{}: layer {}", case_path.display(), case.layer))?;
     let ohm_per_um = layer.resistance_per_um(case.width)?;
     let written = bus::write(&case, case_path, &per_um, ohm_per_um)?;
-    let spef_text = spef::write(&written.spef, spef::Units::OWN)?;
+    let spef_text = spef::write(&written.spef, case.spef_units())?;
 
     // Everything is made before the first file is written
     let folder = build.join("bus").join(&case.name);
@@ -810,6 +812,68 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
 
 /// The coupled-delay proof's ngspice budget, core-seconds.
 const COUPLED_BUDGET: f64 = 900.0;
+
+/// The glitch proof, its figures as `name = number` lines for signoff, its table and the histogram of its errors.
+fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+    use rumble_couple::liberty::model::TimingLibrary;
+    use rumble_couple::prove::{glitch, histogram};
+    let started = Instant::now();
+    let cases = glitch::read_cases(Path::new(rumble_couple::git::GLITCH_CASES), Path::new(rumble_couple::git::BUS_CASES))?;
+    let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
+    let ProofKit { build, kit: _, layers, prepared, cores, jobs, pool } = ProofKit::new(build, jobs)?;
+    let setups = prepared.setups()?;
+    let folder = build.join("prove/glitch");
+    std::fs::create_dir_all(&folder)?;
+    let load_before = load_average()?;
+    let rows = glitch::prove(&cases, &library, &layers, &setups, &pool)?;
+    let load_after = load_average()?;
+    cache::write_atomic(&folder.join("glitch-proof.csv"), glitch::csv(&rows).as_bytes(), 0)?;
+
+    // Histogram of the signed errors
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    let errors: Vec<f64> = rows.iter().map(|row| row.error() * 1e3).collect();
+    let drawn = histogram::Histogram::new(&errors, -30.0, 30.0, 2.0)?;
+    cache::write_atomic(&reports.join("glitch-errors.txt"), drawn.text("mV").as_bytes(), 0)?;
+    cache::write_atomic(&reports.join("glitch-errors.svg"), drawn.svg("glitch: calculator less ngspice, largest of each row", "mV").as_bytes(), 0)?;
+
+    let seconds = started.elapsed().as_secs_f64();
+    let command: Vec<String> = std::iter::once("rumble-couple".to_string()).chain(std::env::args().skip(1)).collect();
+    let copies: usize = rows.iter().map(glitch::Compared::copies).sum();
+    let run = format!(
+        "`{}` at commit {}, {} decks, {copies} copies, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
+        command.join(" "),
+        rumble_couple::git::COMMIT,
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds(),
+        pool.stats.cpu_seconds()
+    );
+    let budget = format!(
+        "The {} decks ({copies} copies) took {:.1} processor seconds and {:.1} core-seconds of wall time, against the {GLITCH_DECKS} decks and {COUPLED_BUDGET:.0} core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was {load_before} when the proof started and {load_after} when it ended.",
+        pool.stats.decks(),
+        pool.stats.cpu_seconds(),
+        pool.stats.core_seconds()
+    );
+    let spent = pool.spent();
+    let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
+    let text = glitch::report(&rows, &run, &budget, &glitch::coupled_line(&reports), schedule.as_ref())?;
+    cache::write_atomic(&reports.join("glitch-proof.md"), text.as_bytes(), 0)?;
+    let (_, error) = glitch::worst(&rows)?;
+    println!("rows = {}", rows.len());
+    println!("rows_over_bound = {}", rows.iter().filter(|row| row.error().abs() > glitch::BOUND).count());
+    println!("decks = {}", pool.stats.decks());
+    println!("copies = {copies}");
+    println!("ngspice_runs = {}", pool.stats.runs());
+    println!("core_seconds = {:.1}", pool.stats.core_seconds());
+    println!("cpu_seconds = {:.1}", pool.stats.cpu_seconds());
+    println!("seconds = {seconds:.1}");
+    println!("glitch_error_mv = {:.2}", error * 1e3);
+    Ok(())
+}
+
+/// Decks the glitch proof may run, as architecture §12 counts them.
+const GLITCH_DECKS: usize = rumble_couple::prove::glitch::DECK_LIMIT;
 
 /// The machine's load average over the last minute.
 fn load_average() -> Result<String> {

@@ -36,8 +36,21 @@ pub struct Case {
     /// A pair's coupling below this fraction of the smaller of the two lines' total capacitance is put to
     /// ground on both lines.
     pub coupling_floor: f64,
+    /// The capacitance unit of the SPEF that `rumble-couple bus` writes.
+    #[serde(default)]
+    pub spef_capacitance: CapacitanceUnit,
     #[serde(rename = "line")]
     pub lines: Vec<Line>,
+}
+
+/// A `*C_UNIT` the bus writer can give its SPEF.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Eq, Deserialize, Serialize)]
+pub enum CapacitanceUnit {
+    #[default]
+    #[serde(rename = "fF")]
+    Femtofarad,
+    #[serde(rename = "pF")]
+    Picofarad,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -93,6 +106,15 @@ pub struct LineCaps {
 }
 
 impl Case {
+    /// The units of the case's SPEF: the project's own, with the capacitance unit the case names.
+    pub fn spef_units(&self) -> crate::spef::Units {
+        let capacitance = match self.spef_capacitance {
+            CapacitanceUnit::Femtofarad => 1e-15,
+            CapacitanceUnit::Picofarad => 1e-12,
+        };
+        crate::spef::Units { capacitance, ..crate::spef::Units::OWN }
+    }
+
     pub fn read(path: &Path) -> Result<Case> {
         let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the bus case {}", path.display()))?;
         Case::parse(&text, path)

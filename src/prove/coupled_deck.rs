@@ -133,16 +133,16 @@ impl CoupledDeck<'_> {
     }
 }
 
-fn edge(rises: bool) -> &'static str {
+pub(crate) fn edge(rises: bool) -> &'static str {
     if rises { "rise" } else { "fall" }
 }
 
-fn whole_ps(time: f64) -> f64 {
+pub(crate) fn whole_ps(time: f64) -> f64 {
     (time * 1e12 - 1e-6).ceil() / 1e12
 }
 
-fn setup<'s, 'h>(run: &CoupledDeck, setups: &'s [CellSetup<'h>], name: &str) -> Result<&'s CellSetup<'h>> {
-    setups.iter().find(|setup| setup.spec.name == name).with_context(|| format!("{}: no setup for {name}", run.name()))
+fn setup<'s, 'h>(deck: &str, setups: &'s [CellSetup<'h>], name: &str) -> Result<&'s CellSetup<'h>> {
+    setups.iter().find(|setup| setup.spec.name == name).with_context(|| format!("{deck}: no setup for {name}"))
 }
 
 /// A line's input edge from its line edge through its driver arc's sense.
@@ -175,7 +175,7 @@ pub fn final_name(copy: usize, pin: &str) -> String {
 
 /// The node of section node k of a line's ladder, as `Ladder::spice_prefixed` names it. A lumped-C line is one
 /// node, the driver pin.
-fn section_node(prefix: &str, model: bus::LineModel, k: usize) -> String {
+pub(crate) fn section_node(prefix: &str, model: bus::LineModel, k: usize) -> String {
     if k == 0 || model == bus::LineModel::LumpedC { format!("{prefix}_y") } else { format!("{prefix}_{k}") }
 }
 
@@ -195,33 +195,23 @@ pub fn deck(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
     Ok(build(run, setups, layers)?.deck)
 }
 
-/// The deck as `deck` writes it, with its stop and step.
-pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Built> {
-    run.check()?;
-    let case = run.case;
-    let name = run.name();
-    let place = || name.clone();
-    let layer = layers.iter().find(|layer| layer.name == case.layer).with_context(|| format!("{name}: layer {} is not fitted", case.layer))?;
-    let per_um = layer.bus(case.lines.len(), case.width, case.spacing).with_context(place)?;
-    let caps = bus::line_caps(case, &per_um).with_context(place)?;
-    let resistance = layer.resistance_per_um(case.width).with_context(place)? * case.length;
-    let weights = bus::section_weights(case.model, case.sections);
+/// One line's cells, side state and input: its ramp and whether it rises where it switches in the deck, else
+/// the level its input is held at.
+pub(crate) struct Part<'s, 'h> {
+    pub driver: &'s CellSetup<'h>,
+    pub state: SideState,
+    pub ramp: Option<(stimulus::Ramp, bool)>,
+    pub input_high: bool,
+    pub receivers: Vec<(&'s CellSetup<'h>, SideState)>,
+}
 
-    // Each line's cells, side states and input ramp
-    struct Part<'s, 'h> {
-        driver: &'s CellSetup<'h>,
-        state: SideState,
-        /// The input ramp and whether it rises; none for a held line.
-        ramp: Option<(stimulus::Ramp, bool)>,
-        /// A held line's input level.
-        input_high: bool,
-        receivers: Vec<(&'s CellSetup<'h>, SideState)>,
-    }
+/// Each line's part, from what it does in the deck.
+pub(crate) fn parts<'s, 'h>(case: &Case, setups: &'s [CellSetup<'h>], name: &str, drive: impl Fn(usize) -> LineDrive) -> Result<Vec<Part<'s, 'h>>> {
     let mut parts = vec![];
     for (index, line) in case.lines.iter().enumerate() {
-        let driver = setup(run, setups, &line.driver.cell)?;
+        let driver = setup(name, setups, &line.driver.cell)?;
         let state = bus::side_state(driver.spec, &line.driver.pin, line.driver.when.as_deref()).with_context(|| format!("{name}: line {index}"))?;
-        let (ramp, input_high) = match run.drive(index) {
+        let (ramp, input_high) = match drive(index) {
             LineDrive::Switch { line_rises } => {
                 let rises = input_rises(&state, line_rises);
                 (Some((stimulus::ramp(driver.header, line.slew * 1e-12, rises)?, rises)), false)
@@ -230,11 +220,131 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         };
         let mut receivers = vec![];
         for receiver in &line.receivers {
-            let cell = setup(run, setups, &receiver.cell)?;
+            let cell = setup(name, setups, &receiver.cell)?;
             receivers.push((cell, bus::side_state(cell.spec, &receiver.pin, receiver.when.as_deref()).with_context(|| format!("{name}: line {index} receiver"))?));
         }
         parts.push(Part { driver, state, ramp, input_high, receivers });
     }
+    Ok(parts)
+}
+
+/// The whole bus as a SPICE circuit, with the include lines of its cells, the `.nodeset` entries and each
+/// line's receiver nodes.
+pub(crate) struct Circuit {
+    pub text: String,
+    pub includes: Vec<String>,
+    pub nodesets: Vec<String>,
+    pub receivers: Vec<Vec<String>>,
+}
+
+/// The bus of `case` with its lines' parts: a switching line's input is the source `vinN` with the PWL that
+/// `input_pwl` gives it, a held line's input a rail. Every ladder node is set to its line's level in
+/// `starts_high`, and a grounded bus puts each coupling to ground on both of its lines.
+pub(crate) fn circuit(case: &Case, parts: &[Part], layers: &[FittedLayer], name: &str, starts_high: &[bool], input_pwl: &dyn Fn(usize) -> String, grounded: bool) -> Result<Circuit> {
+    let place = || name.to_string();
+    let layer = layers.iter().find(|layer| layer.name == case.layer).with_context(|| format!("{name}: layer {} is not fitted", case.layer))?;
+    let per_um = layer.bus(case.lines.len(), case.width, case.spacing).with_context(place)?;
+    let caps = bus::line_caps(case, &per_um).with_context(place)?;
+    let resistance = layer.resistance_per_um(case.width).with_context(place)? * case.length;
+    let weights = bus::section_weights(case.model, case.sections);
+    let vdd = parts.first().context("a bus of no line")?.driver.vdd;
+
+    // Each line's couplings, put to ground in a grounded deck
+    let coupled: Vec<f64> = (0..case.lines.len()).map(|line| caps.couplings.iter().filter(|(i, j, _)| *i == line || *j == line).map(|(_, _, value)| value).sum()).collect();
+
+    let mut circuit = String::new();
+    let mut includes: Vec<String> = vec![];
+    let mut include = |setup: &CellSetup| {
+        let line = format!(".include \"{}\"", setup.netlist_file.display());
+        if !includes.contains(&line) {
+            includes.push(line);
+        }
+    };
+    let mut receivers = vec![];
+    let mut nodesets = vec![];
+    for (index, (line, part)) in case.lines.iter().zip(parts).enumerate() {
+        let prefix = format!("l{index}");
+        let context = || format!("{name}: line {index}");
+
+        // Input
+        let input = match part.ramp {
+            Some(_) => {
+                writeln!(circuit, "vin{index} in{index} 0 pwl({})", input_pwl(index))?;
+                format!("in{index}")
+            }
+            None => if part.input_high { "vdd" } else { "vss" }.to_string(),
+        };
+
+        // Driver and ladder, each ladder node set to the line's starting level
+        let level = if starts_high[index] { vdd } else { 0.0 };
+        let last_node = match case.model {
+            bus::LineModel::Distributed => case.sections,
+            bus::LineModel::LumpedRc => 1,
+            bus::LineModel::LumpedC => 0,
+        };
+        nodesets.extend((0..=last_node).map(|k| format!("v({})={level}", section_node(&prefix, case.model, k))));
+        let ground = if grounded { caps.ground[index] + coupled[index] } else { caps.ground[index] };
+        let ladder = Ladder { model: case.model, sections: case.sections, resistance, capacitance: ground, places: line.receivers.iter().map(|receiver| receiver.at).collect() };
+        let (text, receiver_nodes) = ladder.spice_prefixed(&prefix).with_context(context)?;
+        let pins = ports(part.driver, &line.driver.pin, &input, &format!("{prefix}_y"), &part.state.held).with_context(context)?;
+        writeln!(circuit, "xdrv{index} {} {}", pins.join(" "), part.driver.spec.name)?;
+        include(part.driver);
+        circuit.push_str(&text);
+
+        // Receivers
+        for (k, ((receiver, (cell, state)), node)) in line.receivers.iter().zip(&part.receivers).zip(&receiver_nodes).enumerate() {
+            let instance = bus::receiver_instance(index, k);
+            let pins = ports(cell, &receiver.pin, node, &format!("{instance}_y"), &state.held).with_context(context)?;
+            writeln!(circuit, "x{instance} {} {}", pins.join(" "), cell.spec.name)?;
+            include(cell);
+        }
+        receivers.push(receiver_nodes);
+    }
+
+    // Couplings on the shared section nodes
+    if !grounded {
+        for &(i, j, value) in &caps.couplings {
+            for (k, weight) in weights.iter().enumerate().filter(|(_, weight)| **weight > 0.0) {
+                let (a, b) = (section_node(&format!("l{i}"), case.model, k), section_node(&format!("l{j}"), case.model, k));
+                writeln!(circuit, "cc_{i}_{j}_{k} {a} {b} {:e}", value * weight)?;
+            }
+        }
+    }
+    Ok(Circuit { text: circuit, includes, nodesets, receivers })
+}
+
+/// The coupled template filled with a circuit and its control section, and the `.meas` names it reads.
+pub(crate) fn render(name: String, first: &CellSetup, vdd: f64, circuit: Circuit, runs: &str, measures: Vec<String>) -> Result<Deck> {
+    let values = BTreeMap::from([
+        ("title", name.clone()),
+        ("models", first.models.display().to_string()),
+        ("includes", circuit.includes.join("\n")),
+        ("temp", format!("{}", first.temp)),
+        ("options", format!("{} abstol={ABSTOL:e}", characterise::OPTIONS)),
+        ("vdd", format!("{vdd}")),
+        ("circuit", circuit.text.trim_end().to_string()),
+        ("nodesets", circuit.nodesets.chunks(8).map(|chunk| format!(".nodeset {}", chunk.join(" "))).collect::<Vec<_>>().join("\n")),
+        ("runs", runs.trim_end().to_string()),
+    ]);
+    let mut deck = spice::COUPLED.render(name, &values)?;
+    deck.measures = measures;
+    Ok(deck)
+}
+
+/// The input PWL of a line that crosses its threshold at `cross` (s) on its ramp.
+pub(crate) fn ramp_pwl(ramp: &stimulus::Ramp, rises: bool, cross: f64, vdd: f64) -> String {
+    let shift = cross - ramp.t_mid;
+    let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
+    format!("0 {from} {} {from} {} {to}", stimulus::spice(ramp.t_start + shift), stimulus::spice(ramp.t_end + shift))
+}
+
+/// The deck as `deck` writes it, with its stop and step.
+pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Built> {
+    run.check()?;
+    let case = run.case;
+    let name = run.name();
+    let place = || name.clone();
+    let parts = parts(case, setups, &name, |line| run.drive(line))?;
     let victim = &parts[run.victim];
     let vdd = victim.driver.vdd;
     let (_, victim_input_rises) = victim.ramp.context("the victim switches")?;
@@ -272,81 +382,20 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         windows.push((t0, whole_ps(t0 + crossing.max(last) + SETTLE_SLEWS * slowest)));
     }
 
-    // Each line's couplings, put to ground in a grounded deck
-    let coupled: Vec<f64> = (0..case.lines.len()).map(|line| caps.couplings.iter().filter(|(i, j, _)| *i == line || *j == line).map(|(_, _, value)| value).sum()).collect();
-
     // The bus, its inputs as copy 0 drives them
-    let mut circuit = String::new();
-    let mut includes: Vec<String> = vec![];
-    let mut include = |setup: &CellSetup| {
-        let line = format!(".include \"{}\"", setup.netlist_file.display());
-        if !includes.contains(&line) {
-            includes.push(line);
-        }
-    };
     let input_pwl = |line: usize, copy: usize| -> String {
         let (ramp, rises) = parts[line].ramp.expect("a switching line has a ramp");
         let cross = windows[copy].0 + if line == run.victim { 0.0 } else { run.taus[copy] };
-        let shift = cross - ramp.t_mid;
-        let (from, to) = if rises { (0.0, vdd) } else { (vdd, 0.0) };
-        format!("0 {from} {} {from} {} {to}", time(ramp.t_start + shift), time(ramp.t_end + shift))
+        ramp_pwl(&ramp, rises, cross, vdd)
     };
-    let mut victim_nodes = vec![];
-    let mut nodesets = vec![];
-    for (index, (line, part)) in case.lines.iter().zip(&parts).enumerate() {
-        let prefix = format!("l{index}");
-        let context = || format!("{name}: line {index}");
-
-        // Input
-        let input = match part.ramp {
-            Some(_) => {
-                writeln!(circuit, "vin{index} in{index} 0 pwl({})", input_pwl(index, 0))?;
-                format!("in{index}")
-            }
-            None => if part.input_high { "vdd" } else { "vss" }.to_string(),
-        };
-
-        // Driver and ladder, each ladder node set to the line's starting level
-        let starts_high = match run.drive(index) {
+    let starts_high: Vec<bool> = (0..case.lines.len())
+        .map(|line| match run.drive(line) {
             LineDrive::Switch { line_rises } => !line_rises,
             LineDrive::Held { line_high } => line_high,
-        };
-        let level = if starts_high { vdd } else { 0.0 };
-        let last_node = match case.model {
-            bus::LineModel::Distributed => case.sections,
-            bus::LineModel::LumpedRc => 1,
-            bus::LineModel::LumpedC => 0,
-        };
-        nodesets.extend((0..=last_node).map(|k| format!("v({})={level}", section_node(&prefix, case.model, k))));
-        let ground = if run.grounded { caps.ground[index] + coupled[index] } else { caps.ground[index] };
-        let ladder = Ladder { model: case.model, sections: case.sections, resistance, capacitance: ground, places: line.receivers.iter().map(|receiver| receiver.at).collect() };
-        let (text, receiver_nodes) = ladder.spice_prefixed(&prefix).with_context(context)?;
-        let pins = ports(part.driver, &line.driver.pin, &input, &format!("{prefix}_y"), &part.state.held).with_context(context)?;
-        writeln!(circuit, "xdrv{index} {} {}", pins.join(" "), part.driver.spec.name)?;
-        include(part.driver);
-        circuit.push_str(&text);
-
-        // Receivers
-        for (k, ((receiver, (cell, state)), node)) in line.receivers.iter().zip(&part.receivers).zip(&receiver_nodes).enumerate() {
-            let instance = bus::receiver_instance(index, k);
-            let pins = ports(cell, &receiver.pin, node, &format!("{instance}_y"), &state.held).with_context(context)?;
-            writeln!(circuit, "x{instance} {} {}", pins.join(" "), cell.spec.name)?;
-            include(cell);
-        }
-        if index == run.victim {
-            victim_nodes = receiver_nodes;
-        }
-    }
-
-    // Couplings on the shared section nodes
-    if !run.grounded {
-        for &(i, j, value) in &caps.couplings {
-            for (k, weight) in weights.iter().enumerate().filter(|(_, weight)| **weight > 0.0) {
-                let (a, b) = (section_node(&format!("l{i}"), case.model, k), section_node(&format!("l{j}"), case.model, k));
-                writeln!(circuit, "cc_{i}_{j}_{k} {a} {b} {:e}", value * weight)?;
-            }
-        }
-    }
+        })
+        .collect();
+    let circuit = circuit(case, &parts, layers, &name, &starts_high, &|line| input_pwl(line, 0), run.grounded)?;
+    let victim_nodes = circuit.receivers[run.victim].clone();
 
     // Each copy a transient of its own: its inputs, its window, and its victim's input, driver pin and receivers
     let line_rises = run.victim_rises;
@@ -381,20 +430,7 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
         writeln!(runs, "destroy all")?;
     }
 
-    let first = victim.driver;
-    let values = BTreeMap::from([
-        ("title", name.clone()),
-        ("models", first.models.display().to_string()),
-        ("includes", includes.join("\n")),
-        ("temp", format!("{}", first.temp)),
-        ("options", format!("{} abstol={ABSTOL:e}", characterise::OPTIONS)),
-        ("vdd", format!("{vdd}")),
-        ("circuit", circuit.trim_end().to_string()),
-        ("nodesets", nodesets.chunks(8).map(|chunk| format!(".nodeset {}", chunk.join(" "))).collect::<Vec<_>>().join("\n")),
-        ("runs", runs.trim_end().to_string()),
-    ]);
-    let mut deck = spice::COUPLED.render(name, &values)?;
-    deck.measures = measures;
+    let deck = render(name, victim.driver, vdd, circuit, &runs, measures)?;
     let stops: Vec<f64> = windows.iter().map(|(_, stop)| stop + AFTER_WINDOW).collect();
     Ok(Built { deck, stop: stops.iter().copied().fold(0.0, f64::max), step, stops })
 }
@@ -404,7 +440,7 @@ pub fn build(run: &CoupledDeck, setups: &[CellSetup], layers: &[FittedLayer]) ->
 pub fn times(run: &CoupledDeck, setups: &[CellSetup], measures: &Measures) -> Result<Vec<CopyTimes>> {
     run.check()?;
     let name = run.name();
-    let driver = setup(run, setups, &run.case.lines[run.victim].driver.cell)?;
+    let driver = setup(&name, setups, &run.case.lines[run.victim].driver.cell)?;
     let rail = if run.victim_rises { driver.vdd } else { 0.0 };
     let pins = victim_pins(run.case, run.victim)?;
     let mut found = vec![];

@@ -2,6 +2,8 @@ pub mod bound;
 pub mod ccsn;
 pub mod coupled;
 pub mod coupled_deck;
+pub mod glitch;
+pub mod glitch_deck;
 pub mod histogram;
 pub mod opensta;
 pub mod path_sta;

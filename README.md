@@ -81,7 +81,8 @@ submicron CMOS VLSI interconnects".
 - `rumble-couple bus CASE.toml`: a bus of 2 to 8 lines (tests/cases/bus/) with a driver arc, side state,
   input slew and receivers per line, written to build/bus/NAME/ as SPEF (lumped C, lumped RC or n-section
   π lines, couplings on the same section nodes), a structural Verilog netlist with the side inputs tied, a
-  nets file naming each net's driver arc and receivers, and the even- and odd-mode table. The SPEF reader
+  nets file naming each net's driver arc and receivers, and the even- and odd-mode table. The SPEF is written
+  in fF unless the case sets `spef_capacitance = "pF"`, as bus2_pf does (bus2 in `*C_UNIT 1 PF`). The SPEF reader
   honours any units and the name map, and merges 0 Ω nodes. A net's total must lie within half a unit of its
   own last written digit plus half a unit of the last digit of each cap, summed exactly, so the six-digit
   values of OpenRCX read (tests/fixtures/ holds its SPEF of the flow's gcd on asap7, and a bare `0` is an
@@ -177,6 +178,21 @@ submicron CMOS VLSI interconnects".
   `xtalk:` row of signoff/pending holds are left out of both figures and reported beside them. It writes
   build/reports/coupled-delay-proof.md, with each row's decks, copies, window and core-seconds, what each
   round cost and moved, and the schedule of the ngspice runs, and histograms of both ratios.
+- `rumble-couple prove glitch`: the glitch proof on the cases of tests/cases/glitch/cases.toml (bus2 and its
+  pF copy bus2_pf at count 1, bus3_rc at 1 and 2, bus5, bus5_mixed and bus8 at 1, 2 and N−1, each victim at
+  both polarities). bus5_mixed is a 5-line bus of unequal drivers (BUFx8, AOI22xp5, NAND2xp5, INVx1) and input
+  slews from 10 to 80 ps. The calculator reads each bus as `rumble-couple bus` writes it and gives its row as
+  `rumble-couple glitch` does. ngspice runs the kit cells on the whole coupled ladder built from the bus
+  description, the victim's input held at its rail, and searches on its own. Every aggressor first runs alone,
+  one copy each in one deck, and each is moved so that its peak at the worst pin falls on the nearest's. A grid
+  of 7 copies in one deck then moves every aggressor but the nearest together against it, and 4 copies around
+  the grid's largest follow in one more deck. A largest at the grid's edge widens the grid at most twice and
+  fails the proof past that, and a single aggressor needs its lone copy only. The lone deck also runs the
+  calculator's own offsets, which is reported beside ngspice's largest and never searched from. The
+  calculator's largest glitch is held to ngspice's own largest within 20 mV (`glitch_error_mv`) for signoff's
+  `[[bench]] glitch`, and the proof may run at most 200 decks. It writes build/reports/glitch-proof.md with
+  every row's offsets, decks and copies, what the decks cost beside the coupled-delay proof's when that ran in
+  the same build folder, and the histogram of the signed errors (glitch-errors.txt and .svg).
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md). The kit-cell decks run once, about a
@@ -233,6 +249,6 @@ set-up and the checks on signoff/pending.
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
-ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage, path and coupled-delay proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed
+ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage, path, coupled-delay and glitch proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures
 and of the plan's parts not built yet, which CI prints. No release is cut while it holds a row.
