@@ -403,11 +403,22 @@ pub fn report(rows: &[Compared], run: &str, budget: &str, coupled: &str, schedul
          glitch in time. A peak is the largest distance of a receiver pin from the rail over the copy's window, and the\n\
          row's figure is its worst pin. The lone deck carries one more copy at the calculator's own offsets, which\n\
          ngspice never searches from; it shows how much of an error is the calculator's search and how much its\n\
-         waveforms.\n\n",
+         waveforms. Where ngspice gives more at our offsets than at its own largest, its one-offset search has\n\
+         fallen short of the calculator's, and the error is that much larger than the calculator's own.\n\n",
     );
     let _ = writeln!(text, "The calculator's largest glitch is held to ngspice's own largest within {:.0} mV.\n", BOUND * 1e3);
     let _ = writeln!(text, "| figure | value | where |\n| --- | ---: | --- |");
     let _ = writeln!(text, "| glitch_error_mv | {:.2} | {} {} {} with {} |", error * 1e3, row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count());
+    let name = |row: &Compared| format!("{} {} {} with {}", row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count());
+    let searched: Vec<(&Compared, f64)> = rows.iter().filter_map(|row| row.ngspice.at_ours.map(|at| (row, at))).collect();
+    let same_offsets = searched.iter().max_by(|a, b| (a.0.calculator.worst.peak - a.1).abs().total_cmp(&(b.0.calculator.worst.peak - b.1).abs()));
+    if let Some((row, at)) = same_offsets {
+        let _ = writeln!(text, "| ours less ngspice at our offsets, largest in size (not gated) | {} | {} |", mv(row.calculator.worst.peak - at), name(row));
+    }
+    let short = searched.iter().max_by(|a, b| (a.1 - a.0.ngspice.worst.peak).total_cmp(&(b.1 - b.0.ngspice.worst.peak)));
+    if let Some((row, at)) = short {
+        let _ = writeln!(text, "| ngspice at our offsets less its own largest, most (not gated) | {} | {} |", mv(at - row.ngspice.worst.peak), name(row));
+    }
     let missing: Vec<String> = rows.iter().filter(|row| row.error().abs() > BOUND).map(|row| format!("{} {} {} with {} ({} mV)", row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count(), mv(row.error()))).collect();
     if missing.is_empty() {
         let _ = writeln!(text, "\nEvery one of the {} rows lies within the bound.\n", rows.len());
@@ -424,13 +435,58 @@ pub fn report(rows: &[Compared], run: &str, budget: &str, coupled: &str, schedul
     Ok(text)
 }
 
-/// The coupled-delay proof's run line from its report in the same reports folder, or a sentence saying it was
-/// not in this run.
-pub fn coupled_line(reports: &Path) -> String {
+/// What the coupled-delay proof's report in the same reports folder says it ran: decks, core-seconds, CPU
+/// seconds and seconds in all, from its run line.
+#[derive(Debug, Clone, PartialEq)]
+pub struct CoupledRun {
+    pub line: String,
+    pub decks: usize,
+    pub core_seconds: f64,
+    pub cpu_seconds: f64,
+    pub seconds: f64,
+}
+
+/// The number written just before `words` in `line`.
+fn before(line: &str, words: &str) -> Option<f64> {
+    let head = &line[..line.find(words)?];
+    head.trim_end().rsplit([' ', '(']).next()?.parse().ok()
+}
+
+/// The coupled-delay proof's run from its report in `reports`; none where it is not there. A report whose run
+/// line cannot be read is an error.
+pub fn coupled_run(reports: &Path) -> Result<Option<CoupledRun>> {
     let file = reports.join("coupled-delay-proof.md");
-    let found = std::fs::read_to_string(&file).ok().and_then(|text| text.lines().find(|line| line.starts_with("Written by the coupled-delay proof")).map(str::to_string));
-    match found {
-        Some(line) => format!("The coupled-delay proof in the same build folder: {}", line.trim_start_matches("Written by the coupled-delay proof (src/prove/coupled.rs), ")),
-        None => "The coupled-delay proof was not in this run, so its decks and core-seconds are not beside these.".into(),
-    }
+    let Ok(text) = std::fs::read_to_string(&file) else { return Ok(None) };
+    let (index, line) = text.lines().enumerate().find(|(_, line)| line.starts_with("Written by the coupled-delay proof")).with_context(|| format!("{}: no run line", file.display()))?;
+    let place = || format!("{}:{}: the run line", file.display(), index + 1);
+    let line = line.trim_start_matches("Written by the coupled-delay proof (src/prove/coupled.rs), ").trim_end_matches('.').to_string();
+    Ok(Some(CoupledRun {
+        decks: before(&line, " decks,").with_context(place)? as usize,
+        core_seconds: before(&line, " core-seconds").with_context(place)?,
+        cpu_seconds: before(&line, " CPU seconds").with_context(place)?,
+        seconds: before(&line, " s in all").with_context(place)?,
+        line,
+    }))
+}
+
+/// The two coupled proofs together against architecture §12, or a sentence saying the coupled-delay proof was
+/// not in this run. `own` is this proof's decks, core-seconds, CPU seconds and seconds in all.
+pub fn both_proofs(coupled: Option<&CoupledRun>, own: (usize, f64, f64, f64), limit: f64) -> String {
+    let Some(run) = coupled else {
+        return "The coupled-delay proof was not in this run, so its decks and core-seconds are not beside these.".into();
+    };
+    let (decks, core, cpu, seconds) = own;
+    format!(
+        "The coupled-delay proof ran in the same build folder, {}. Its {} decks and {:.1} core-seconds ({:.1} CPU seconds) lie against the same {DECK_LIMIT} decks and {limit:.0} core-seconds that architecture §12 gives each coupled proof. Together the two ran {} decks and {:.1} core-seconds ({:.1} CPU seconds) of ngspice in {:.1} s, against {} decks, {:.0} core-seconds and 6 minutes on 8 cores.",
+        run.line,
+        run.decks,
+        run.core_seconds,
+        run.cpu_seconds,
+        run.decks + decks,
+        run.core_seconds + core,
+        run.cpu_seconds + cpu,
+        run.seconds + seconds,
+        2 * DECK_LIMIT,
+        2.0 * limit
+    )
 }
