@@ -857,7 +857,7 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     );
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
-    let both = glitch::both_proofs(glitch::coupled_run(&reports)?.as_ref(), (pool.stats.decks(), pool.stats.core_seconds(), pool.stats.cpu_seconds(), seconds), COUPLED_BUDGET);
+    let both = glitch::both_proofs(glitch::coupled_run(&reports, rumble_couple::git::COMMIT)?.as_ref(), (pool.stats.decks(), pool.stats.core_seconds(), pool.stats.cpu_seconds(), seconds), COUPLED_BUDGET);
     let text = glitch::report(&rows, &run, &budget, &both, schedule.as_ref())?;
     cache::write_atomic(&reports.join("glitch-proof.md"), text.as_bytes(), 0)?;
     let (_, error) = glitch::worst(&rows)?;

@@ -299,18 +299,20 @@ fn a_ngspice_run_that_fails_is_an_error_of_the_proof() {
 #[test]
 fn both_coupled_proofs_are_summed_from_the_coupled_report_and_a_missing_one_is_said() {
     let folder = tempfile::tempdir().unwrap();
-    assert_eq!(glitch::coupled_run(folder.path()).unwrap(), None);
+    assert_eq!(glitch::coupled_run(folder.path(), "abc").unwrap(), None);
     assert!(glitch::both_proofs(None, (54, 171.2, 154.7, 57.1), 900.0).contains("was not in this run"));
 
     let file = folder.path().join("coupled-delay-proof.md");
     std::fs::write(&file, "# Coupled-delay proof\n\nWritten by the coupled-delay proof (src/prove/coupled.rs), run as `rumble-couple prove coupled-delay` at commit abc, 178 decks, 178 ngspice runs, 641.9 core-seconds (630.2 CPU seconds) in ngspice on 4 workers (8 cores), 166.4 s in all.\n").unwrap();
-    let run = glitch::coupled_run(folder.path()).unwrap().unwrap();
+    let run = glitch::coupled_run(folder.path(), "abc").unwrap().unwrap();
+    // A report of another commit is not this run's
+    assert_eq!(glitch::coupled_run(folder.path(), "abd").unwrap(), None);
     assert_eq!((run.decks, run.core_seconds, run.cpu_seconds, run.seconds), (178, 641.9, 630.2, 166.4));
     let text = glitch::both_proofs(Some(&run), (54, 171.2, 154.7, 57.1), 900.0);
     assert!(text.contains("Together the two ran 232 decks and 813.1 core-seconds (784.9 CPU seconds) of ngspice in 223.5 s, against 400 decks, 1800 core-seconds"), "{text}");
 
     // A run line without its figures fails naming the file and line
-    std::fs::write(&file, "# Coupled-delay proof\n\nWritten by the coupled-delay proof (src/prove/coupled.rs), run as something.\n").unwrap();
-    let error = format!("{:#}", glitch::coupled_run(folder.path()).unwrap_err());
+    std::fs::write(&file, "# Coupled-delay proof\n\nWritten by the coupled-delay proof (src/prove/coupled.rs), run as something at commit abc, with no figures.\n").unwrap();
+    let error = format!("{:#}", glitch::coupled_run(folder.path(), "abc").unwrap_err());
     assert!(error.contains("coupled-delay-proof.md:3"), "{error}");
 }

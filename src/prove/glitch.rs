@@ -452,14 +452,18 @@ fn before(line: &str, words: &str) -> Option<f64> {
     head.trim_end().rsplit([' ', '(']).next()?.parse().ok()
 }
 
-/// The coupled-delay proof's run from its report in `reports`; none where it is not there. A report whose run
-/// line cannot be read is an error.
-pub fn coupled_run(reports: &Path) -> Result<Option<CoupledRun>> {
+/// The coupled-delay proof's run from its report in `reports`; none where it is not there or names another
+/// commit than `commit`. Signoff runs both benches side by side on one build folder, so a report left there by
+/// an earlier build must not be taken for this run's. A report whose run line cannot be read is an error.
+pub fn coupled_run(reports: &Path, commit: &str) -> Result<Option<CoupledRun>> {
     let file = reports.join("coupled-delay-proof.md");
     let Ok(text) = std::fs::read_to_string(&file) else { return Ok(None) };
     let (index, line) = text.lines().enumerate().find(|(_, line)| line.starts_with("Written by the coupled-delay proof")).with_context(|| format!("{}: no run line", file.display()))?;
     let place = || format!("{}:{}: the run line", file.display(), index + 1);
     let line = line.trim_start_matches("Written by the coupled-delay proof (src/prove/coupled.rs), ").trim_end_matches('.').to_string();
+    if !line.contains(&format!(" at commit {commit}, ")) {
+        return Ok(None);
+    }
     Ok(Some(CoupledRun {
         decks: before(&line, " decks,").with_context(place)? as usize,
         core_seconds: before(&line, " core-seconds").with_context(place)?,

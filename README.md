@@ -192,7 +192,7 @@ submicron CMOS VLSI interconnects".
   calculator's largest glitch is held to ngspice's own largest within 20 mV (`glitch_error_mv`) for signoff's
   `[[bench]] glitch`, and the proof may run at most 200 decks. It writes build/reports/glitch-proof.md with
   every row's offsets, decks and copies, what the decks cost beside the coupled-delay proof's when that ran in
-  the same build folder, and the histogram of the signed errors (glitch-errors.txt and .svg).
+  the same build folder at the same commit, and the histogram of the signed errors (glitch-errors.txt and .svg).
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md). The kit-cell decks run once, about a
