@@ -23,7 +23,7 @@ use crate::xtalk::search::{self, Batch, Extreme, Plan};
 /// ngspice's own search over the offset that moves every aggressor but the nearest: a grid of 7 copies in one
 /// deck, then 4 copies around its largest in another. An end must beat the inner points by 0.1 mV to widen the
 /// grid, as in the calculator's search.
-pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 1, per_round: 4, widenings: 2, flat: 1e-4 };
+pub const NGSPICE_SEARCH: Plan = Plan { grid: 7, rounds: 1, per_round: 4, widenings: 2, flat: 1e-4, jump_rounds: 0 };
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 /// The worst absolute error the proof allows, V.
