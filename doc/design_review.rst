@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O32 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O34 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -57,9 +57,13 @@ R9 screen inside its error   high      Not yet (release 2). Bands over, within e
                                        clear, and a non-finite figure is an error.
 R10 worst-victim near-ties   medium    Not yet (release 2). Near-ties are all reported, and    `plan:xtalk-worst-victim`, `plan:prove-worst-victim`,
                                        the order test runs on an asymmetric bus.               `plan:fault-edge-track-victim`
-R11 proofs without budget    medium    Partly built. The characterisation, the stage, path     reports/signoff-tt.md, reports/stage-proof.md,
-                                       and coupled-delay proofs count their decks and          reports/coupled-delay-proof.md, `plan:prove-glitch`
-                                       core-seconds. The glitch proof is not built.
+R11 proofs without budget    medium    Built. The characterisation, the stage, path, coupled-  reports/signoff-tt.md (Budget), reports/coupled-delay-proof.md,
+                                       delay and glitch proofs count their decks and core-     reports/glitch-proof.md
+                                       seconds, and tests/run times each step into the sign-
+                                       off report's budget table. The two coupled proofs
+                                       together took 232 decks and 809.8 processor seconds
+                                       against §12's 400 and 1,800 (reports/glitch-proof.md,
+                                       5f2e958).
 R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) of bilinear,    `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
                                        figures from pin waveforms. The stage proof's worst is  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
                                        0.61 in delay and 1.00 (0.998) in slew, and its rows    `[[spec]] stage_delay_ratio`, `stage_slew_ratio`
@@ -129,10 +133,11 @@ R23 mode model not gated     high      Not yet (release 2). The functions run on
 R24 Δd not proved            high      Built. Every victim and edge also runs grounded in      `[[spec]] delta_delay_ratio`, `[[fault]] opposite_as_same`,
                                        ngspice, and Δd is held to max(5 % of ngspice's Δd,     `coupled_fault.rs::the_three_line_case_holds_its_delta_delay_to_ngspice`,
                                        2 ps).                                                  `coupled_fault.rs::two_equal_lines_in_opposite_mode_cross_at_r_c_plus_2cc_ln2`
-R25 four times the decks     medium    Built for delay. Counts 1, 3 and 7 on bus8, and 1 and   reports/coupled-delay-proof.md, `plan:prove-glitch`
-                                       N−1 on bus3_rc and bus5, ngspice's grid of 7 copies in
-                                       one deck then rounds of 4, at most 200 decks, counted.
-                                       The glitch proof is not built.
+R25 four times the decks     medium    Built. Counts 1, 3 and 7 on bus8 and 1 and N−1 on       reports/coupled-delay-proof.md, reports/glitch-proof.md,
+                                       bus3_rc and bus5 for delay, 1, 2 and N−1 on the glitch  `glitch_proof.rs::a_largest_past_the_grids_edge_widens_it_and_one_that_keeps_moving_away_fails`
+                                       proof's six buses, ngspice's grid of 7 then rounds of
+                                       4, at most 200 decks each, counted: 178 decks for
+                                       delay (e0eff66) and 54 for glitch (5f2e958).
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
                                        bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
@@ -140,14 +145,15 @@ case 1 worst τ at own τ      high      Built. ngspice searches τ on its own a
                                        compared. On the case's deck the calculator's largest   `[[spec]] coupled_delay_ratio`
                                        is 80.50 ps (1.61 T) against ngspice's 80.55 ps
                                        (tests/xtalk_review2.rs at 9f8ecca).
-case 2 glitch not aligned    high      Built in the calculator. Each aggressor runs alone      `glitch_review2.rs::case2_the_aligned_glitch_is_ngspices_largest_and_not_the_glitch_of_inputs_together`,
-                                       first, is shifted so that its peak falls on the         `plan:prove-glitch`
-                                       nearest aggressor's, and a counted search follows. On
-                                       the case's deck the calculator gives 240.13 mV at s =
-                                       -39.47 ps against ngspice's sweep, 240.14 mV at -40
-                                       ps, and 135.83 mV with the inputs together against
-                                       135.92 mV (tests/glitch_review2.rs at 3ebb54c). On the
-                                       kit cells the glitch proof holds it.
+case 2 glitch not aligned    high      Built. Each aggressor runs alone first, is shifted so   `glitch_review2.rs::case2_the_aligned_glitch_is_ngspices_largest_and_not_the_glitch_of_inputs_together`,
+                                       that its peak falls on the nearest aggressor's, and a   `[[spec]] glitch_error_mv`, reports/glitch-proof.md
+                                       counted search follows. On the case's deck the
+                                       calculator gives 240.13 mV at s = -39.47 ps against
+                                       ngspice's sweep, 240.14 mV at -40 ps, and 135.83 mV
+                                       with the inputs together against 135.92 mV
+                                       (tests/glitch_review2.rs at 3ebb54c). On the kit cells
+                                       the glitch proof holds the aligned peak of 26 rows to
+                                       ngspice's own search within 7.24 mV (5f2e958).
 case 3 SDF min not searched  high      Built. SDF min is the smallest same-direction delay     `xtalk_review2.rs::case3_the_smallest_same_delay_is_ngspices_smallest_and_not_the_delay_at_zero_offset`,
                                        over τ and count. On the case's deck the calculator's   `coupled_command.rs::bus8_line4_writes_its_rows_and_an_sdf_whose_min_and_max_paths_opensta_sums`
                                        smallest is 11.14 ps at τ = 9.9 ps against ngspice's
@@ -287,7 +293,7 @@ O19 fallback fights itself   high      Built. In the coupled transient a victim 
                                        the fitted switching starts, and the quiet row is 0.42
                                        of its bound (the .ci/run of 83f9d91).
 O20 glitch past threshold    high      Built. Opposite aggressors switching on the settled     `coupled_command.rs::an_opposite_glitch_that_crosses_the_threshold_gives_no_sdf_max_and_keeps_the_tables`,
-                                       victim take four of the proof's victims back across     reports/coupled-delay-proof.md, `plan:xtalk-glitch`
+                                       victim take four of the proof's victims back across     reports/coupled-delay-proof.md, reports/glitch-proof.md
                                        their threshold (bus8 line4 at 7 aggressors and bus5
                                        line2 at 4), so the latest crossing grows with τ
                                        without end. The row then has no bounded delay,
@@ -418,4 +424,19 @@ O32 receiver of two caps     medium    Not yet. At the same-7 jump the XOR2xp5 B
                                        every aggressor is forced to ngspice's waveform
                                        (ebe9f79). A receiver model with charge in its input
                                        voltage and its output's state would take it.
+O33 ngspice glitch search    medium    Reported, not yet closed. ngspice's own search moves    reports/glitch-proof.md
+                                       every aggressor but the nearest by one common offset,
+                                       where the calculator's passes move each one. At the
+                                       calculator's offsets ngspice gives up to 1.65 mV more
+                                       than its own largest (bus8 line4 dip with 7), so where
+                                       ours is the higher figure the error reads that much
+                                       larger. The report gives both figures (5f2e958).
+O34 glitch peak reading      low       Not yet. ngspice's peak is read at its own time points  `glitch_proof.rs`, reports/glitch-proof.md
+                                       against the ideal rail, while the calculator's is
+                                       interpolated through its top three samples, and the
+                                       end of a copy's window takes a pin back within half
+                                       its peak plus 14 mV, looser than the coupled deck's
+                                       settling check. The gap has not been measured. The
+                                       200-deck limit is checked after the decks have run,
+                                       and bounded widenings keep a run under about 82.
 ===========================  ========  ======================================================  ==================================================================
