@@ -255,5 +255,6 @@ set-up and the checks on signoff/pending.
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
 ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage, path, coupled-delay and
-glitch proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures
-and of the plan's parts not built yet, which CI prints. No release is cut while it holds a row.
+glitch proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed stands on signoff/pending, the one list of unmet figures and of the plan's parts not
+built yet, which CI prints. No release is cut while it holds a row.
