@@ -39,16 +39,19 @@ fn the_held_curve_lines_of_bus8_leave_their_rail_with_the_kit_cells() {
     for &line in &current {
         for rises in [false, true] {
             let others = vec![LineDrive::Held { line_high: !rises }; case.lines.len()];
-            let run = CoupledDeck { case: &case, victim: line, victim_rises: rises, others, taus: vec![0.0], grounded: false };
+            let expected = coupled_deck::expected(&bus, line, rises, &others);
+            let run = CoupledDeck { case: &case, victim: line, victim_rises: rises, others, taus: vec![0.0], grounded: false, expected };
             let mut deck = coupled_deck::deck(&run, &setups, &layers).unwrap();
             let edge = if rises { "rise" } else { "fall" };
+            // The copy's own measures run in its control section, before its vectors are destroyed
             let mut added = String::new();
             for (name, share) in LEVELS {
                 let level = if rises { share * vdd } else { (1.0 - share) * vdd };
-                added.push_str(&format!(".meas tran {name} when v(c0_l{line}_y)={level} {edge}=1\n"));
+                added.push_str(&format!("meas tran {name} when v(l{line}_y)={level} {edge}=1\n"));
                 deck.measures.push(name.to_string());
             }
-            deck.text = deck.text.replace("\n.end", &format!("\n{added}.end"));
+            assert_eq!(deck.text.matches("\ndestroy all").count(), 1, "one copy");
+            deck.text = deck.text.replace("\ndestroy all", &format!("\n{added}destroy all"));
             decks.push(deck);
             runs.push((line, rises));
         }
@@ -58,7 +61,7 @@ fn the_held_curve_lines_of_bus8_leave_their_rail_with_the_kit_cells() {
     // The release-1 fit passed 5 % of the swing 40 ps (MAJIxp5) and 29 ps (XOR2xp5) before the kit cells rising
     for ((line, rises), measures) in runs.iter().zip(&measured) {
         let own = &bus.own[*line][usize::from(*rises)].as_ref().unwrap().own;
-        let input = measures.get("c0_in").unwrap();
+        let input = measures.get(&coupled_deck::measure_name(0, "in")).unwrap();
         for ((name, _), ours) in LEVELS.iter().zip([own.full, own.gone]) {
             let theirs = measures.get(name).unwrap() - input;
             assert!((ours - theirs).abs() < 10e-12, "line{line} rises {rises}, {name}: {:.2} ps against ngspice's {:.2} ps", ours * 1e12, theirs * 1e12);
