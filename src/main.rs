@@ -826,6 +826,7 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     std::fs::create_dir_all(&folder)?;
     let load_before = load_average()?;
     let rows = glitch::prove(&cases, &library, &layers, &setups, &pool)?;
+    let shares = rumble_couple::prove::shares::measure(&cases, &rows, &library, &layers, &setups, &pool)?;
     let load_after = load_average()?;
     cache::write_atomic(&folder.join("glitch-proof.csv"), glitch::csv(&rows).as_bytes(), 0)?;
 
@@ -858,7 +859,7 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
     let both = glitch::both_proofs(glitch::coupled_run(&reports, rumble_couple::git::COMMIT)?.as_ref(), (pool.stats.decks(), pool.stats.core_seconds(), pool.stats.cpu_seconds(), seconds), COUPLED_BUDGET);
-    let text = glitch::report(&rows, &run, &budget, &both, schedule.as_ref())?;
+    let text = glitch::report_with_shares(&rows, &run, &budget, &both, schedule.as_ref(), Some(&shares))?;
     cache::write_atomic(&reports.join("glitch-proof.md"), text.as_bytes(), 0)?;
     let (_, error) = glitch::worst(&rows)?;
     println!("rows = {}", rows.len());
@@ -869,6 +870,9 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     println!("core_seconds = {:.1}", pool.stats.core_seconds());
     println!("cpu_seconds = {:.1}", pool.stats.cpu_seconds());
     println!("seconds = {seconds:.1}");
+    for (name, value) in shares.figures() {
+        println!("{name} = {value:.2}");
+    }
     println!("glitch_error_mv = {:.2}", error * 1e3);
     Ok(())
 }

@@ -1,8 +1,22 @@
-// The focused test of the pF-as-fF fault: three lines written in pF and summed by hand, and their copy in fF
+// The focused test of the pF-as-fF fault: three lines written in pF and summed by hand, their copy in fF, and the
+// glitch proof's pF bus against its ngspice references
+
+mod common;
 
 use std::path::Path;
 
+use rumble_couple::bus::CapacitanceUnit;
+use rumble_couple::characterise;
+use rumble_couple::kit::{Corner, catalogue};
+use rumble_couple::liberty::model::TimingLibrary;
+use rumble_couple::prove::glitch;
+use rumble_couple::prove::glitch_deck::{self, GlitchDeck};
 use rumble_couple::spef::{self, Spef};
+use rumble_couple::spice::{Pool, PoolConfig};
+use rumble_couple::wire::{self, Wiring};
+use rumble_couple::xtalk::delay::Bus;
+use rumble_couple::xtalk::glitch as xglitch;
+use rumble_couple::xtalk::nearest;
 
 fn read(name: &str) -> Spef {
     let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/spef").join(name);
@@ -89,4 +103,54 @@ fn the_copy_in_femtofarads_reads_equal() {
     }
 }
 
-// The pF bus's glitch row, held against the references in the copied cache, goes here with prove glitch.
+#[test]
+fn the_glitch_proofs_picofarad_bus_holds_its_glitch_to_ngspice() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let build = root.join("build");
+    std::fs::create_dir_all(&build).unwrap();
+    let library = TimingLibrary::read(&[root.join("liberty/rumble_couple_tt.lib")]).unwrap();
+    let wiring = Wiring::from_env().unwrap();
+    let layers = vec![wire::fit_layer(&wiring, "M2").unwrap(), wire::fit_layer(&wiring, "M3").unwrap()];
+    let kit = common::kit();
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, &build, Corner::Tt, &cells).unwrap();
+    let setups = prepared.setups().unwrap();
+    let pool = Pool::new(PoolConfig { jobs: 2, ..common::config(&build, &common::kit_osdi()) }).unwrap();
+
+    // The proof's pF bus, read by the calculator from its SPEF in pF
+    let cases = glitch::read_cases(Path::new(rumble_couple::git::GLITCH_CASES), Path::new(rumble_couple::git::BUS_CASES)).unwrap();
+    let (proof, case, source) = cases.iter().find(|(_, case, _)| case.spef_capacitance == CapacitanceUnit::Picofarad).expect("a case in pF");
+    let (nets, spef, couplings) = glitch::written(case, source, &layers).unwrap();
+    let bus = Bus::new(&library, &nets, &spef).unwrap();
+    let rows = xglitch::rows(&bus, &[proof.victim], &proof.counts, false).unwrap_or_else(|error| panic!("{error:#}"));
+
+    // The ngspice decks are sized from the same bus written in fF, which reads to the pF figures to the last digit,
+    // so that the proof's own decks are found in the cache whatever the reader makes of a coupling in pF
+    let mut twin = case.clone();
+    twin.spef_capacitance = CapacitanceUnit::Femtofarad;
+    let (twin_nets, twin_spef, _) = glitch::written(&twin, source, &layers).unwrap();
+    let sized = Bus::new(&library, &twin_nets, &twin_spef).unwrap();
+
+    for row in &rows {
+        let aggressors = nearest(proof.victim, &couplings[proof.victim], row.count()).unwrap();
+        let expected = glitch_deck::expected(&sized, row.polarity, &aggressors);
+        let slews: Vec<f64> = aggressors.iter().map(|line| expected[*line].slew).collect();
+        let ours: Vec<f64> = row.aggressors.iter().map(|(_, offset, _)| *offset).collect();
+        let mut run = |_: &str, copies: &[Vec<Option<f64>>], waiting: usize| {
+            let deck = GlitchDeck { case, victim: proof.victim, polarity: row.polarity, aggressors: aggressors.clone(), copies: copies.to_vec(), expected: expected.clone() };
+            Ok(glitch_deck::run_in_turn(&deck, waiting, &setups, &layers, &pool)?.copies)
+        };
+        let what = format!("bus {} line{} {}", case.name, proof.victim, row.polarity.name());
+        let found = glitch::search(&mut run, &slews, &ours, &what).unwrap_or_else(|error| panic!("{error:#}"));
+        let error = row.worst.peak - found.worst.peak;
+        assert!(
+            error.abs() <= glitch::BOUND,
+            "the glitch of {what} with {} misses by value: ours {:.2} mV against ngspice's {:.2} mV, {:.2} mV off",
+            row.count(),
+            row.worst.peak * 1e3,
+            found.worst.peak * 1e3,
+            error * 1e3
+        );
+    }
+    eprintln!("{} glitch decks, {} from the cache", pool.stats.decks(), pool.stats.hits());
+}

@@ -383,6 +383,11 @@ fn stage_table(rows: &[Compared]) -> String {
 
 /// The report: the design, the figure, the table, then what the decks cost beside the coupled-delay proof's.
 pub fn report(rows: &[Compared], run: &str, budget: &str, coupled: &str, schedule: Option<&Schedule>) -> Result<String> {
+    report_with_shares(rows, run, budget, coupled, schedule, None)
+}
+
+/// The report with the budget's shares ahead of the cost.
+pub fn report_with_shares(rows: &[Compared], run: &str, budget: &str, coupled: &str, schedule: Option<&Schedule>, shares: Option<&super::shares::Shares>) -> Result<String> {
     let (at, error) = worst(rows)?;
     let row = &rows[at];
     let mut text = String::from("# Glitch proof\n\n");
@@ -427,6 +432,10 @@ pub fn report(rows: &[Compared], run: &str, budget: &str, coupled: &str, schedul
     }
     text.push_str("Offsets are each aggressor's input threshold crossing, nearest first, from the nearest's. The error is ours less ngspice's.\n\n");
     text.push_str(&table(rows));
+    if let Some(shares) = shares {
+        text.push('\n');
+        text.push_str(&shares.section());
+    }
     text.push_str("\n## Cost\n\n");
     let _ = writeln!(text, "{budget}\n");
     let _ = writeln!(text, "{}\n", schedule_line(schedule));

@@ -95,6 +95,43 @@ pub struct Built {
     pub step: f64,
     /// Each copy's reference time, where an aggressor at offset 0 crosses its threshold, and its stop, s.
     pub windows: Vec<(f64, f64)>,
+    /// Each copy's sample times of the probe's nodes, s from the start of the run.
+    pub samples: Vec<Vec<f64>>,
+}
+
+/// What a deck of the glitch budget's shares changes in the proof's deck: its step scaled, and nodes read
+/// at every step of each copy's window.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Probe {
+    pub step_scale: f64,
+    /// Nodes as the deck names them, such as l1_y for line 1's driver pin.
+    pub sampled: Vec<String>,
+}
+
+impl Probe {
+    /// The proof's own deck.
+    pub fn none() -> Probe {
+        Probe { step_scale: 1.0, sampled: vec![] }
+    }
+}
+
+/// The `.meas` name of a node's sample k in a copy.
+pub fn sample_name(copy: usize, node: &str, k: usize) -> String {
+    format!("c{copy}_{}_s{k}", node.to_ascii_lowercase())
+}
+
+/// A sampled node's waveform in one copy, times from the copy's reference; a missing sample is an error
+/// naming the deck, the copy, the node and the time.
+pub fn sampled(run: &GlitchDeck, built: &Built, measures: &Measures, copy: usize, node: &str) -> Result<crate::net::measure::Waveform> {
+    let name = run.name();
+    let times = built.samples.get(copy).with_context(|| format!("{name}: no copy {copy}"))?;
+    let (reference, _) = built.windows[copy];
+    let mut volts = vec![];
+    for (k, time) in times.iter().enumerate() {
+        let value = measures.get(&sample_name(copy, node, k)).with_context(|| format!("{name}: copy {copy}, node {node} at {:.3} ps", time * 1e12))?;
+        volts.push(value);
+    }
+    crate::net::measure::Waveform::new(times.iter().map(|time| time - reference).collect(), volts).with_context(|| format!("{name}: copy {copy}, node {node}"))
 }
 
 /// The finals are read here before the stop, so that the last time point is not the one read.
@@ -106,7 +143,15 @@ pub fn deck(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> R
 
 /// The deck of every copy, with its title, windows and measures.
 pub fn build(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> Result<Built> {
+    build_probed(run, setups, layers, &Probe::none())
+}
+
+/// The deck of every copy with a probe's step and samples; with `Probe::none()` the proof's deck, byte for byte.
+pub fn build_probed(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer], probe: &Probe) -> Result<Built> {
     run.check()?;
+    if !(probe.step_scale > 0.0 && probe.step_scale.is_finite()) {
+        bail!("{}: a step scale of {}", run.name(), probe.step_scale);
+    }
     let case = run.case;
     let name = run.name();
     let place = || name.clone();
@@ -123,7 +168,7 @@ pub fn build(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
         slowest = slowest.max(run.expected[line].slew);
         shortest = shortest.min(run.expected[line].slew * parts[line].driver.header.ramp_per_slew(line_edge).with_context(place)?);
     }
-    let step = (shortest * stimulus::STEP_SHARE).min(LONGEST_STEP);
+    let step = (shortest * stimulus::STEP_SHARE).min(LONGEST_STEP) * probe.step_scale;
 
     // Each copy's reference, late enough for its earliest aggressor to start after T_START, and its window
     let mut windows = vec![];
@@ -161,6 +206,7 @@ pub fn build(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
     let (kind, at_kind) = if held_high { ("min", "min_at") } else { ("max", "max_at") };
     let mut runs = String::new();
     let mut measures = vec![];
+    let mut samples = vec![];
     for (copy, (offsets, (_, stop))) in run.copies.iter().zip(&windows).enumerate() {
         let shown: Vec<String> = offsets.iter().map(|offset| offset.map_or("held".into(), |at| format!("{} ps", (at * 1e15).round() / 1e3))).collect();
         writeln!(runs, "* copy {copy}: {}", shown.join(", "))?;
@@ -181,12 +227,19 @@ pub fn build(run: &GlitchDeck, setups: &[CellSetup], layers: &[FittedLayer]) -> 
             measure(format!("{at_kind} v({node}) {span}"), peak_time_name(copy, pin))?;
             measure(format!("find v({node}) at={}", stimulus::spice(*stop)), final_name(copy, pin))?;
         }
+        let times: Vec<f64> = if probe.sampled.is_empty() { vec![] } else { (0..=(stop / step).floor() as usize).map(|k| k as f64 * step).collect() };
+        for node in &probe.sampled {
+            for (k, time) in times.iter().enumerate() {
+                measure(format!("find v({node}) at={time:e}"), sample_name(copy, node, k))?;
+            }
+        }
+        samples.push(times);
         writeln!(runs, "destroy all")?;
     }
 
     let deck = coupled_deck::render(name, victim.driver, vdd, circuit, &runs, measures)?;
     let stop = windows.iter().map(|(_, stop)| stop + AFTER_WINDOW).fold(0.0, f64::max);
-    Ok(Built { deck, stop, step, windows })
+    Ok(Built { deck, stop, step, windows, samples })
 }
 
 /// Each copy's peak at every victim receiver pin, from the rail, with its time from the copy's reference. A

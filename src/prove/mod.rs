@@ -9,5 +9,6 @@ pub mod opensta;
 pub mod path_sta;
 pub mod paths;
 pub mod report;
+pub mod shares;
 pub mod speed;
 pub mod stage;
