@@ -68,8 +68,15 @@ R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) o
                                        figures from pin waveforms. The stage proof's worst is  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
                                        0.61 in delay and 1.00 (0.998) in slew, and its rows    `[[spec]] stage_delay_ratio`, `stage_slew_ratio`
                                        gate (reports/stage-proof.md, the .ci/run of 9a3dd9f).
-R13 20 mV budget not split   medium    Not yet (release 2). Shares of 8, 6, 3 and 3 mV, each   `plan:prove-error-terms`
-                                       shown against ngspice at one point.
+R13 20 mV budget not split   medium    Built. At bus5 line2, a bump with one aggressor (the    `glitch_shares.rs::the_shares_at_one_point_add_up_by_hand`,
+                                       case's own layout, its error -1.82 mV the median of     reports/glitch-proof.md (the 20 mV budget's shares)
+                                       the glitch proof's rows), each share is measured
+                                       against ngspice: the aggressor waveform -0.83 mV (plan
+                                       8), forcing each aggressor's driver pin to ngspice's
+                                       waveform; the holding current -0.40 mV (plan 6),
+                                       forcing the victim's; sections and timestep -0.21 mV
+                                       (plan 3), ngspice at twice the sections and half the
+                                       step; 18.56 mV left of 20 (f7c5986).
 R14 timed paths not proved   high      Built. Each fed net takes the receiver pin's waveform   `path_proof.rs::a_path_arrives_as_its_stages_add_and_opensta_with_its_sdf_agrees_at_every_pin`,
                                        into its CCS noise driver, and the SDF and the drivers  `path_proof.rs::the_worst_of_two_unequal_path_errors_is_picked_in_both_orders`,
                                        without a model take its equivalent ramp. Over the 40   `path_deck.rs::a_failed_run_is_an_error_of_the_path`,

@@ -198,6 +198,10 @@ submicron CMOS VLSI interconnects".
   `[[bench]] glitch`, and the proof may run at most 200 decks. It writes build/reports/glitch-proof.md with
   every row's offsets, decks and copies, what the decks cost beside the coupled-delay proof's when that ran in
   the same build folder at the same commit, and the histogram of the signed errors (glitch-errors.txt and .svg).
+  At one point (bus5 line2, a bump with one aggressor) it also shows the 20 mV budget's shares against
+  ngspice: the aggressor waveform (each aggressor's driver pin forced to ngspice's own waveform through 1 Ω),
+  the holding current (the victim's forced the same way), and sections and timestep (ngspice at twice the
+  sections and half the step), each beside its plan of 8, 6 and 3 mV, printed as `share_*_mv` and not gated.
 - `cargo bench --bench delay_bus8`: the calculator's speed on bus8, one core, beside ngspice running the kit's
   cells in the stage proof's decks, ngspice on the calculator's own network and driver, and OpenSTA's arnoldi and
   dmp_ceff_elmore on the same Liberty and SPEF (reports/delay-speed.md). The kit-cell decks run once, about a
