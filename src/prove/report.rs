@@ -210,6 +210,38 @@ pub fn budget_table(steps: &[(String, f64)], path: &Path) -> Result<String> {
     Ok(md)
 }
 
+/// Each coupled proof's decks and core-seconds against architecture §12 (at most 200 decks and 900 core-seconds
+/// each), from the `name = number` lines its bench printed.
+pub const COUPLED_DECKS: f64 = 200.0;
+pub const COUPLED_CORE_SECONDS: f64 = 900.0;
+
+/// The table of the coupled proofs, each given by its name, its log's path and text. A figure the table needs
+/// and the log lacks, or one that is no number, is an error naming the log.
+pub fn coupled_budget(proofs: &[(&str, &Path, &str)]) -> Result<String> {
+    let mut md = String::from("| proof | decks | processor s | core-s of wall | within §12 |\n| --- | ---: | ---: | ---: | --- |\n");
+    let (mut decks_sum, mut cpu_sum, mut core_sum) = (0.0, 0.0, 0.0);
+    for (name, path, text) in proofs {
+        let figure = |key: &str| -> Result<f64> {
+            let found: Vec<&str> = text.lines().filter_map(|line| line.strip_prefix(key).and_then(|rest| rest.strip_prefix(" = "))).collect();
+            match found.as_slice() {
+                [value] => value.trim().parse::<f64>().with_context(|| format!("{}: {key} = {} is no number", path.display(), value.trim())),
+                [] => bail!("{}: no figure {key}", path.display()),
+                _ => bail!("{}: the figure {key} is printed {} times", path.display(), found.len()),
+            }
+        };
+        let (decks, cpu, core) = (figure("decks")?, figure("cpu_seconds")?, figure("core_seconds")?);
+        let within = decks <= COUPLED_DECKS && cpu <= COUPLED_CORE_SECONDS;
+        writeln!(md, "| {name} | {decks:.0} | {cpu:.1} | {core:.1} | {} |", if within { "yes" } else { "no" })?;
+        decks_sum += decks;
+        cpu_sum += cpu;
+        core_sum += core;
+    }
+    let count = proofs.len() as f64;
+    let within = decks_sum <= COUPLED_DECKS * count && cpu_sum <= COUPLED_CORE_SECONDS * count;
+    writeln!(md, "| together | {decks_sum:.0} | {cpu_sum:.1} | {core_sum:.1} | {} |", if within { "yes" } else { "no" })?;
+    Ok(md)
+}
+
 /// Writes OUT/signoff-CORNER.md and the reference-error histogram as text and SVG.
 pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
     let c = corner.name();
@@ -404,6 +436,11 @@ pub fn write(build: &Path, corner: Corner, out: &Path) -> Result<()> {
     let steps_path = build.join("steps.tsv");
     writeln!(md, "Each step's wall time in this run of tests/run (build/steps.tsv) against its budget in architecture §12, on {} cores.\n", std::thread::available_parallelism().map_or(0, |cores| cores.get()))?;
     md.push_str(&budget_table(&read_steps(&steps_path)?, &steps_path)?);
+    let logs = build.join("signoff/rumble_couple/spec");
+    let proofs = [("coupled-delay", logs.join(format!("coupled/{c}/command.log"))), ("glitch", logs.join(format!("glitch/{c}/command.log")))];
+    let proofs = proofs.iter().map(|(name, path)| Ok((*name, path.as_path(), std::fs::read_to_string(path).with_context(|| format!("cannot read {}, the bench's log", path.display()))?))).collect::<Result<Vec<_>>>()?;
+    writeln!(md, "\nThe coupled proofs in this sign-off (each bench's printed figures; a deck the cache served costs nothing):\n")?;
+    md.push_str(&coupled_budget(&proofs.iter().map(|(name, path, text)| (*name, *path, text.as_str())).collect::<Vec<_>>())?);
     std::fs::write(out.join(format!("signoff-{c}.md")), md)?;
     println!("{}: SIGNOFF {verdict}; worst arcs {:.2} of the bound; reference median {kit_median:.2} %", out.join(format!("signoff-{c}.md")).display(), worst.ratio(&limits));
     Ok(())
@@ -430,6 +467,30 @@ mod tests {
         assert!(budget_table(&steps, Path::new("steps.tsv")).unwrap().contains("| characterisation, empty cache | 8.0 | 8 | yes |"));
         steps.pop();
         assert!(budget_table(&steps, Path::new("steps.tsv")).unwrap_err().to_string().contains("no step 'tests/run'"));
+    }
+
+    #[test]
+    fn the_coupled_proofs_add_up_and_one_just_past_its_budget_says_so() {
+        let delay = "rows = 34\ndecks = 178\ncpu_seconds = 607.5\ncore_seconds = 611.3\n";
+        let glitch = "decks = 54\ncpu_seconds = 900.1\ncore_seconds = 880.0\nglitch_error_mv = 7.24\n";
+        let table = coupled_budget(&[("coupled-delay", Path::new("c.log"), delay), ("glitch", Path::new("g.log"), glitch)]).unwrap();
+        assert!(table.contains("| coupled-delay | 178 | 607.5 | 611.3 | yes |"), "{table}");
+        assert!(table.contains("| glitch | 54 | 900.1 | 880.0 | no |"), "{table}");
+        assert!(table.contains("| together | 232 | 1507.6 | 1491.3 | yes |"), "{table}");
+        let at_limit = "decks = 200\ncpu_seconds = 900\ncore_seconds = 950\n";
+        assert!(coupled_budget(&[("glitch", Path::new("g.log"), at_limit)]).unwrap().contains("| glitch | 200 | 900.0 | 950.0 | yes |"));
+        let over = "decks = 201\ncpu_seconds = 10\ncore_seconds = 10\n";
+        assert!(coupled_budget(&[("glitch", Path::new("g.log"), over)]).unwrap().contains("| glitch | 201 | 10.0 | 10.0 | no |"));
+    }
+
+    #[test]
+    fn a_coupled_proofs_log_without_a_figure_or_with_a_garbled_one_fails_naming_it() {
+        let missing = coupled_budget(&[("glitch", Path::new("spec/glitch/tt/command.log"), "decks = 54\ncore_seconds = 1\n")]).unwrap_err().to_string();
+        assert!(missing.contains("spec/glitch/tt/command.log") && missing.contains("cpu_seconds"), "{missing}");
+        let garbled = coupled_budget(&[("glitch", Path::new("g.log"), "decks = many\ncpu_seconds = 1\ncore_seconds = 1\n")]).unwrap_err().to_string();
+        assert!(garbled.contains("g.log") && garbled.contains("many"), "{garbled}");
+        let twice = coupled_budget(&[("glitch", Path::new("g.log"), "decks = 1\ndecks = 2\ncpu_seconds = 1\ncore_seconds = 1\n")]).unwrap_err().to_string();
+        assert!(twice.contains("2 times"), "{twice}");
     }
 
     #[test]
