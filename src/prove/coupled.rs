@@ -4,11 +4,10 @@ use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 
 use anyhow::{Context, Result, bail};
-use serde::Deserialize;
 
 use super::bound::ratio;
 use super::coupled_deck::{self, CopyTimes, CoupledDeck, LineDrive};
-use crate::bus::{self, Case, NetsFile};
+use crate::bus::{self, Case};
 use crate::characterise::CellSetup;
 use crate::liberty::model::TimingLibrary;
 use crate::spice::{Pool, Schedule, Spent};
@@ -26,40 +25,11 @@ pub const JUMP_ROUNDS: usize = 2;
 /// Decks the proof may run.
 pub const DECK_LIMIT: usize = 200;
 
-/// One case of tests/cases/coupled/cases.toml: a bus of tests/cases/bus/, its victim line and the counts.
-#[derive(Debug, Clone, Deserialize)]
-#[serde(deny_unknown_fields)]
-pub struct ProofCase {
-    pub bus: String,
-    pub victim: usize,
-    pub counts: Vec<usize>,
-}
-
-#[derive(Debug, Deserialize)]
-#[serde(deny_unknown_fields)]
-struct CasesFile {
-    #[serde(rename = "case")]
-    cases: Vec<ProofCase>,
-}
+pub use super::cases::{ProofCase, written};
 
 /// The proof's cases with their buses, read from `file` and the bus folder beside it.
 pub fn read_cases(file: &Path, buses: &Path) -> Result<Vec<(ProofCase, Case, PathBuf)>> {
-    let text = std::fs::read_to_string(file).with_context(|| format!("cannot read the coupled-delay cases {}", file.display()))?;
-    let parsed: CasesFile = bus::from_toml(&text, file)?;
-    if parsed.cases.is_empty() {
-        bail!("{}: no case", file.display());
-    }
-    let mut cases = vec![];
-    for proof in parsed.cases {
-        let path = buses.join(format!("{}.toml", proof.bus));
-        let case = Case::read(&path).with_context(|| format!("{}: case {}", file.display(), proof.bus))?;
-        let lines = case.lines.len();
-        if proof.victim >= lines || proof.counts.is_empty() || proof.counts.iter().any(|count| *count == 0 || *count >= lines) {
-            bail!("{}: case {}: victim {} and counts {:?} on a bus of {lines} lines", file.display(), proof.bus, proof.victim, proof.counts);
-        }
-        cases.push((proof, case, path));
-    }
-    Ok(cases)
+    super::cases::read_cases(file, buses, "coupled-delay")
 }
 
 /// ngspice's figure of one row: its extreme over τ, or the late glitch across the threshold.
@@ -171,22 +141,6 @@ pub struct Prepared<'a> {
     pub bus: Bus<'a>,
     /// Each line's coupling to the victim from the case's own capacitances, F.
     pub couplings: Vec<f64>,
-}
-
-/// Writes the case's bus as `rumble-couple bus` does and reads it for the calculator.
-pub fn written(case: &Case, source: &Path, layers: &[FittedLayer]) -> Result<(NetsFile, crate::spef::Spef, Vec<Vec<f64>>)> {
-    let layer = layers.iter().find(|layer| layer.name == case.layer).with_context(|| format!("bus {}: no fitted layer {}", case.name, case.layer))?;
-    let per_um = layer.bus(case.lines.len(), case.width, case.spacing)?;
-    let written = bus::write(case, source, &per_um, layer.resistance_per_um(case.width)?)?;
-    let nets = NetsFile::parse(&written.nets, source)?;
-    let caps = bus::line_caps(case, &per_um)?;
-    let lines = case.lines.len();
-    let mut couplings = vec![vec![0.0; lines]; lines];
-    for (a, b, value) in &caps.couplings {
-        couplings[*a][*b] += value;
-        couplings[*b][*a] += value;
-    }
-    Ok((nets, written.spef, couplings))
 }
 
 /// The calculator's rows of one case: quiet, then same and opposite at each count, both edges.

@@ -1,4 +1,5 @@
 pub mod bound;
+pub mod cases;
 pub mod ccsn;
 pub mod coupled;
 pub mod coupled_deck;
