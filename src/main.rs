@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use std::time::Instant;
 
 use anyhow::{Context, Result, bail};
-use clap::{Parser, Subcommand};
+use clap::{Args, Parser, Subcommand};
 
 use rumble_couple::characterise::{self, refine};
 use rumble_couple::kit::{Corner, Kit, catalogue};
@@ -20,6 +20,42 @@ use rumble_couple::{bus, dcalc, path, sdf, spef};
 struct Cli {
     #[command(subcommand)]
     command: Command,
+}
+
+/// A design's inputs to the calculator.
+#[derive(Args)]
+struct Design {
+    /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
+    #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
+    liberty: Vec<PathBuf>,
+    /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
+    /// design.
+    #[arg(long)]
+    verilog: PathBuf,
+    /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
+    #[arg(long)]
+    spef: PathBuf,
+    /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
+    /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
+    #[arg(long)]
+    nets: PathBuf,
+}
+
+impl Design {
+    fn inputs(self) -> dcalc::run::Inputs {
+        dcalc::run::Inputs { libraries: self.liberty, verilog: self.verilog, spef: self.spef, nets: self.nets }
+    }
+}
+
+/// The victims of a coupled run and their aggressor counts.
+#[derive(Args)]
+struct Victims {
+    /// Victim nets; default: every net of the nets file.
+    #[arg(long, value_delimiter = ',')]
+    victims: Vec<String>,
+    /// Aggressor counts, nearest first; default: 1 to N-1.
+    #[arg(long, value_delimiter = ',')]
+    counts: Vec<usize>,
 }
 
 #[derive(Subcommand)]
@@ -67,20 +103,8 @@ enum Command {
     },
     /// Stage delay and slew of every net of a nets file, couplings grounded, into OUT/delay.csv and delay.txt.
     Delay {
-        /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
-        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
-        liberty: Vec<PathBuf>,
-        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
-        /// design.
-        #[arg(long)]
-        verilog: PathBuf,
-        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
-        #[arg(long)]
-        spef: PathBuf,
-        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
-        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
-        #[arg(long)]
-        nets: PathBuf,
+        #[command(flatten)]
+        design: Design,
         #[arg(long, default_value = "build/delay")]
         out: PathBuf,
         /// Also writes the SDF of every driver arc and line, and of each receiver arc into an output port, to this
@@ -91,26 +115,10 @@ enum Command {
     /// Quiet, same and opposite coupled delay of each net of a nets file on its coupled network, into
     /// OUT/coupled.csv and coupled.txt, and with --sdf the SDF of (min:typ:max) delays.
     Coupled {
-        /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
-        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
-        liberty: Vec<PathBuf>,
-        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
-        /// design.
-        #[arg(long)]
-        verilog: PathBuf,
-        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
-        #[arg(long)]
-        spef: PathBuf,
-        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as
-        /// tests/cases/flow/gcd_054.nets.toml or the one `rumble-couple bus` writes.
-        #[arg(long)]
-        nets: PathBuf,
-        /// Victim nets; default: every net of the nets file.
-        #[arg(long, value_delimiter = ',')]
-        victims: Vec<String>,
-        /// Aggressor counts, nearest first; default: 1 to N-1.
-        #[arg(long, value_delimiter = ',')]
-        counts: Vec<usize>,
+        #[command(flatten)]
+        design: Design,
+        #[command(flatten)]
+        victims: Victims,
         #[arg(long, default_value = "build/coupled")]
         out: PathBuf,
         /// Also writes the SDF of (min:typ:max) delays to this file: typ quiet, max the largest opposite, min
@@ -121,26 +129,10 @@ enum Command {
     /// Glitch on each victim net held at either rail while its nearest aggressors switch, aligned at its worst
     /// receiver pin, into OUT/glitch.csv and glitch.txt.
     Glitch {
-        /// Liberty files (.lib or .lib.gz); default: the project's own tt library.
-        #[arg(long, num_args = 1.., default_value = rumble_couple::git::OWN_LIBERTY)]
-        liberty: Vec<PathBuf>,
-        /// The structural Verilog netlist (as Yosys or OpenROAD write it), whose top module is the nets file's
-        /// design.
-        #[arg(long)]
-        verilog: PathBuf,
-        /// The SPEF of the same design, as OpenRCX writes it or `rumble-couple bus` and `path` do.
-        #[arg(long)]
-        spef: PathBuf,
-        /// The nets file (TOML): each net's driver arc, input slew and receiver pins, such as the one
-        /// `rumble-couple bus` writes.
-        #[arg(long)]
-        nets: PathBuf,
-        /// Victim nets; default: every net of the nets file.
-        #[arg(long, value_delimiter = ',')]
-        victims: Vec<String>,
-        /// Aggressor counts, nearest first; default: 1 to N-1.
-        #[arg(long, value_delimiter = ',')]
-        counts: Vec<usize>,
+        #[command(flatten)]
+        design: Design,
+        #[command(flatten)]
+        victims: Victims,
         /// The folder that takes glitch.csv and glitch.txt.
         #[arg(long, default_value = "build/glitch")]
         out: PathBuf,
@@ -206,9 +198,9 @@ fn main() {
             "glitch" => run_prove_glitch(&liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
-        Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
-        Command::Coupled { liberty, verilog, spef, nets, victims, counts, out, sdf } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out, sdf.as_deref()),
-        Command::Glitch { liberty, verilog, spef, nets, victims, counts, out } => run_glitch(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out),
+        Command::Delay { design, out, sdf } => run_delay(&design.inputs(), &out, sdf.as_deref()),
+        Command::Coupled { design, victims, out, sdf } => run_coupled(&design.inputs(), &victims.victims, &victims.counts, &out, sdf.as_deref()),
+        Command::Glitch { design, victims, out } => run_glitch(&design.inputs(), &victims.victims, &victims.counts, &out),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
