@@ -458,25 +458,29 @@ fn found_grounded(rows: &[Compared], bus: &str, rising: bool) -> Option<f64> {
     rows.iter().find(|row| row.bus == bus && row.rising == rising).map(|row| row.ngspice_grounded)
 }
 
+/// One row's cost as fields: bus, net, edge, mode, count, decks, copies, longest window (ps), largest step (ps),
+/// core-seconds and processor seconds, the seconds to `places` decimals.
+fn cost_fields(cost: &Cost, places: usize) -> Vec<String> {
+    vec![
+        cost.bus.clone(),
+        cost.net.clone(),
+        edge(cost.rising).to_string(),
+        cost.mode_name().to_string(),
+        cost.count.to_string(),
+        cost.decks.len().to_string(),
+        cost.copies().to_string(),
+        format!("{:.0}", cost.stop() * 1e12),
+        format!("{:.3}", cost.step() * 1e12),
+        format!("{:.places$}", cost.seconds()),
+        format!("{:.places$}", cost.cpu()),
+    ]
+}
+
 /// The cost table: each row's decks, copies, longest window and step, and core-seconds.
 pub fn cost_table(costs: &[Cost]) -> String {
     let mut text = String::from("| bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds | CPU s |\n| --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |\n");
     for cost in costs {
-        let _ = writeln!(
-            text,
-            "| {} | {} | {} | {} | {} | {} | {} | {:.0} | {:.3} | {:.1} | {:.1} |",
-            cost.bus,
-            cost.net,
-            edge(cost.rising),
-            cost.mode_name(),
-            cost.count,
-            cost.decks.len(),
-            cost.copies(),
-            cost.stop() * 1e12,
-            cost.step() * 1e12,
-            cost.seconds(),
-            cost.cpu()
-        );
+        let _ = writeln!(text, "| {} |", cost_fields(cost, 1).join(" | "));
     }
     let decks: usize = costs.iter().map(|cost| cost.decks.len()).sum();
     let copies: usize = costs.iter().map(Cost::copies).sum();
@@ -489,21 +493,7 @@ pub fn cost_table(costs: &[Cost]) -> String {
 pub fn cost_csv(costs: &[Cost]) -> String {
     let mut text = String::from("bus,net,edge,mode,count,decks,copies,window_ps,max_step_ps,core_seconds,cpu_seconds\n");
     for cost in costs {
-        let _ = writeln!(
-            text,
-            "{},{},{},{},{},{},{},{:.0},{:.3},{:.2},{:.2}",
-            cost.bus,
-            cost.net,
-            edge(cost.rising),
-            cost.mode_name(),
-            cost.count,
-            cost.decks.len(),
-            cost.copies(),
-            cost.stop() * 1e12,
-            cost.step() * 1e12,
-            cost.seconds(),
-            cost.cpu()
-        );
+        let _ = writeln!(text, "{}", cost_fields(cost, 2).join(","));
     }
     text
 }
