@@ -253,21 +253,10 @@ pub fn refine(evaluate: &mut RoundEvaluator, grid: Vec<(f64, f64)>, plan: Plan, 
             points.push((*tau, value));
         }
         points.sort_by(|a, b| a.0.total_cmp(&b.0));
-        let (tau, value) = points[best(&points, extreme)];
+        let (tau, value) = points[search::best(&points, extreme)];
         batches.push(Batch { stage: Stage::Round(round), points: taus.len(), tau, value });
     }
     Ok((points, batches))
-}
-
-/// The index of the extreme among some points, the first of equals.
-fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
-    let mut found = 0;
-    for (index, point) in points.iter().enumerate() {
-        if extreme.beats(point.1, points[found].1, 0.0) {
-            found = index;
-        }
-    }
-    found
 }
 
 /// The τ of one round of ngspice's refinement around the extreme of `points`, sorted by τ, and whether the
@@ -278,7 +267,7 @@ fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
 /// points go to that side. Once an earlier round found the jump (`at_jump`), every round goes there: close to
 /// the jump the crossing falls faster than τ, and the slope alone would lose it.
 pub fn round_taus(points: &[(f64, f64)], extreme: Extreme, count: usize, at_jump: bool) -> (Vec<f64>, bool) {
-    let at = best(points, extreme);
+    let at = search::best(points, extreme);
     let centre = points[at];
     let left = at.checked_sub(1).map(|k| points[k]);
     let right = points.get(at + 1).copied();
@@ -349,7 +338,7 @@ fn ngspice_row(prepared: &Prepared, rises: bool, mode: Mode, count: usize, setup
     for (deck, batch) in decks[first..].iter_mut().zip(&batches) {
         deck.stage = batch.stage.name();
     }
-    let (tau, delay) = points[best(&points, extreme)];
+    let (tau, delay) = points[search::best(&points, extreme)];
     Ok((Found::Delay { tau: Some(tau), delay }, decks, batches))
 }
 

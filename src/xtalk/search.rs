@@ -94,7 +94,8 @@ pub struct Searched {
     pub batches: Vec<Batch>,
 }
 
-fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
+/// The index of the extreme among some points, the first of equals.
+pub fn best(points: &[(f64, f64)], extreme: Extreme) -> usize {
     let mut found = 0;
     for (index, point) in points.iter().enumerate() {
         if extreme.beats(point.1, points[found].1, 0.0) {
