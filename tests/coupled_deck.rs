@@ -5,30 +5,15 @@ mod common;
 use std::path::{Path, PathBuf};
 
 use rumble_couple::bus::{self, Case};
-use rumble_couple::characterise::{self, Prepared};
-use rumble_couple::kit::{Corner, catalogue};
+use rumble_couple::characterise::{self};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::prove::coupled;
 use rumble_couple::prove::coupled_deck::{self, CopyTimes, CoupledDeck, Expected, LineDrive};
 use rumble_couple::xtalk::delay::Bus;
 use rumble_couple::spice::{Measures, Pool, PoolConfig};
-use rumble_couple::wire::{self, FittedLayer, Wiring};
+use rumble_couple::wire::FittedLayer;
 
 use LineDrive::{Held, Switch};
-
-fn case(name: &str) -> Case {
-    Case::read(&common::cases("bus").join(format!("{name}.toml"))).unwrap()
-}
-
-fn prepared(folder: &Path) -> Prepared {
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    characterise::prepare(&common::kit(), folder, Corner::Tt, &cells).unwrap()
-}
-
-fn layers() -> Vec<FittedLayer> {
-    let wiring = Wiring::from_env().unwrap();
-    ["M2", "M3"].iter().map(|name| wire::fit_layer(&wiring, name).unwrap()).collect()
-}
 
 fn layer<'a>(layers: &'a [FittedLayer], case: &Case) -> &'a FittedLayer {
     layers.iter().find(|layer| layer.name == case.layer).unwrap()
@@ -50,7 +35,7 @@ fn rough(case: &Case) -> Vec<Expected> {
 fn from_bus(case: &Case, others: &[LineDrive]) -> Vec<Expected> {
     let source = common::cases("bus").join(format!("{}.toml", case.name));
     let library = TimingLibrary::read(&[Path::new(env!("CARGO_MANIFEST_DIR")).join("liberty/rumble_couple_tt.lib")]).unwrap();
-    let (nets, spef, _) = coupled::written(case, &source, &layers()).unwrap();
+    let (nets, spef, _) = coupled::written(case, &source, &common::layers()).unwrap();
     let bus = Bus::new(&library, &nets, &spef).unwrap();
     coupled_deck::expected(&bus, 1, true, others)
 }
@@ -75,9 +60,9 @@ fn capacitors(text: &str) -> Vec<(String, String, String, f64)> {
 #[test]
 fn a_grounded_deck_holds_no_coupling_and_a_coupled_one_holds_the_case_couplings() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
+    let layers = common::layers();
     // bus8 with a floor that grounds its weakest pairs
     let path = common::cases("bus").join("bus8.toml");
     let text = std::fs::read_to_string(&path).unwrap().replace("coupling_floor = 0.001", "coupling_floor = 0.01");
@@ -130,10 +115,10 @@ fn input_edge(text: &str, line: usize) -> (f64, f64) {
 #[test]
 fn an_inverter_line_and_a_buffer_line_of_one_edge_get_opposite_input_edges() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus2");
+    let layers = common::layers();
+    let case = common::bus_case("bus2");
     assert_eq!((case.lines[0].driver.cell.as_str(), case.lines[1].driver.cell.as_str()), ("INVx1_ASAP7_75t_R", "BUFx8_ASAP7_75t_R"));
     for rises in [true, false] {
         let run = CoupledDeck { case: &case, victim: 0, victim_rises: rises, others: vec![Held { line_high: true }, Switch { line_rises: rises }], taus: vec![0.0], grounded: false, expected: rough(&case) };
@@ -159,10 +144,10 @@ fn an_inverter_line_and_a_buffer_line_of_one_edge_get_opposite_input_edges() {
 #[test]
 fn a_deck_without_a_tau_or_past_the_bus_fails() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus3_rc");
+    let layers = common::layers();
+    let case = common::bus_case("bus3_rc");
     let good = CoupledDeck { case: &case, victim: 2, victim_rises: true, others: quiet(&case), taus: vec![0.0], grounded: false, expected: rough(&case) };
     let built = coupled_deck::deck(&good, &setups, &layers).unwrap();
     assert_eq!(built, coupled_deck::deck(&good, &setups, &layers).unwrap(), "the same run gives the same deck");
@@ -191,10 +176,10 @@ fn latest(times: &[CopyTimes], tau: f64) -> f64 {
 #[test]
 fn bus3_rc_in_ngspice_orders_opposite_quiet_grounded_and_same() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus3_rc");
+    let layers = common::layers();
+    let case = common::bus_case("bus3_rc");
     let both = |line_rises: bool| vec![Switch { line_rises }, Held { line_high: false }, Switch { line_rises }];
     let taus = vec![-20e-12, 0.0, 20e-12];
     let decks = [
@@ -224,9 +209,9 @@ fn bus3_rc_in_ngspice_orders_opposite_quiet_grounded_and_same() {
 #[test]
 fn a_failed_run_or_a_missing_crossing_is_an_error_naming_the_deck() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
-    let layers = layers();
-    let case = case("bus2");
+    let prepared = common::prepared(folder.path());
+    let layers = common::layers();
+    let case = common::bus_case("bus2");
     let run = CoupledDeck { case: &case, victim: 1, victim_rises: false, others: vec![Switch { line_rises: true }; 2], taus: vec![-5e-12, 5e-12], grounded: false, expected: rough(&case) };
     let name = "bus bus2 victim line1 fall; line0 rise; tau -5 5 ps";
     assert_eq!(run.name(), name);
@@ -286,10 +271,10 @@ fn windows(text: &str, victim: usize) -> Vec<(f64, f64)> {
 #[test]
 fn the_window_and_step_follow_the_switching_lines_own_figures() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus3_rc");
+    let layers = common::layers();
+    let case = common::bus_case("bus3_rc");
     // Victim line1: 60 ps and a 120 ps slew; aggressor line0: 40 ps and 40 ps; line2, held, far faster and never read
     let expected = vec![Expected { delay: 40e-12, slew: 40e-12 }, Expected { delay: 60e-12, slew: 120e-12 }, Expected { delay: 1e-9, slew: 1e-12 }];
     let same = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Switch { line_rises: true }, Held { line_high: false }, Held { line_high: false }], taus: vec![0.0], grounded: false, expected };
@@ -331,10 +316,10 @@ fn the_window_and_step_follow_the_switching_lines_own_figures() {
 #[test]
 fn every_ladder_node_starts_at_its_lines_level_for_the_operating_point() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus5");
+    let layers = common::layers();
+    let case = common::bus_case("bus5");
     // Victim line2 falls from the supply; line1 rises from ground; line3 is held high, the rest low
     let others = vec![Held { line_high: false }, Switch { line_rises: true }, Held { line_high: false }, Held { line_high: true }, Held { line_high: false }];
     let run = CoupledDeck { case: &case, victim: 2, victim_rises: false, others, taus: vec![0.0, 5e-12], grounded: false, expected: rough(&case) };
@@ -361,10 +346,10 @@ fn every_ladder_node_starts_at_its_lines_level_for_the_operating_point() {
 #[test]
 fn a_decks_estimate_counts_its_copies_lines_and_steps() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus3_rc");
+    let layers = common::layers();
+    let case = common::bus_case("bus3_rc");
     let one = CoupledDeck { case: &case, victim: 1, victim_rises: true, others: vec![Switch { line_rises: true }, Held { line_high: false }, Held { line_high: false }], taus: vec![0.0], grounded: false, expected: rough(&case) };
     let built = coupled_deck::build(&one, &setups, &layers).unwrap();
     let steps = |stop: f64, step: f64| (stop / step).ceil() as u64;

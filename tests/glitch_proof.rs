@@ -6,35 +6,19 @@ use std::os::unix::fs::PermissionsExt;
 use std::path::Path;
 
 use rumble_couple::bus::{self, Case};
-use rumble_couple::characterise::{self, Prepared};
-use rumble_couple::kit::{Corner, catalogue};
+use rumble_couple::characterise::{self};
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::prove::coupled::RowDeck;
 use rumble_couple::prove::coupled_deck::Expected;
 use rumble_couple::prove::glitch::{self, Compared, Found, ProofCase};
 use rumble_couple::prove::glitch_deck::{self, GlitchDeck};
 use rumble_couple::spice::{Pool, PoolConfig, Spent};
-use rumble_couple::wire::{self, FittedLayer, Wiring};
 use rumble_couple::xtalk::delay::Bus;
 use rumble_couple::xtalk::glitch::{PinPeak, Polarity, Row};
 use rumble_couple::xtalk::search::Stage;
 
 fn root() -> &'static Path {
     Path::new(env!("CARGO_MANIFEST_DIR"))
-}
-
-fn case(name: &str) -> Case {
-    Case::read(&common::cases("bus").join(format!("{name}.toml"))).unwrap()
-}
-
-fn prepared(folder: &Path) -> Prepared {
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    characterise::prepare(&common::kit(), folder, Corner::Tt, &cells).unwrap()
-}
-
-fn layers() -> Vec<FittedLayer> {
-    let wiring = Wiring::from_env().unwrap();
-    ["M2", "M3"].iter().map(|name| wire::fit_layer(&wiring, name).unwrap()).collect()
 }
 
 fn library() -> TimingLibrary {
@@ -63,10 +47,10 @@ fn subckt_ports(setups: &[characterise::CellSetup], cell: &str) -> Vec<String> {
 #[test]
 fn a_held_victims_deck_holds_every_coupling_and_its_input_at_the_rail_of_its_level() {
     let folder = tempfile::tempdir().unwrap();
-    let prepared = prepared(folder.path());
+    let prepared = common::prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
-    let case = case("bus5");
+    let layers = common::layers();
+    let case = common::bus_case("bus5");
     let layer = layers.iter().find(|layer| layer.name == case.layer).unwrap();
     let caps = bus::line_caps(&case, &layer.bus(case.lines.len(), case.width, case.spacing).unwrap()).unwrap();
     let coupling: f64 = caps.couplings.iter().map(|(_, _, value)| value).sum();
@@ -225,7 +209,7 @@ fn the_worst_of_two_unequal_errors_is_picked_in_both_orders_and_none_to_judge_fa
 
 #[test]
 fn the_pf_bus_reads_as_the_ff_one_to_the_last_digit() {
-    let layers = layers();
+    let layers = common::layers();
     let library = library();
     let read = |name: &str| {
         let source = common::cases("bus").join(format!("{name}.toml"));
@@ -286,13 +270,13 @@ fn a_ngspice_run_that_fails_is_an_error_of_the_proof() {
     std::fs::write(&fake, "#!/bin/sh\nif [ \"$1\" = -v ]; then echo '** ngspice-45 : stand-in that fails'; exit 0; fi\nexit 1\n").unwrap();
     std::fs::set_permissions(&fake, std::fs::Permissions::from_mode(0o755)).unwrap();
     let build = folder.path().join("build");
-    let prepared = prepared(&build);
+    let prepared = common::prepared(&build);
     let setups = prepared.setups().unwrap();
     let pool = Pool::new(PoolConfig { build: build.clone(), jobs: 1, launcher: vec![], osdi: common::kit_osdi(), ngspice: fake.display().to_string(), progress: false }).unwrap();
     let source = common::cases("bus").join("bus2.toml");
     let case = Case::read(&source).unwrap();
     let cases = vec![(ProofCase { bus: "bus2".into(), victim: 0, counts: vec![1] }, case, source)];
-    let error = format!("{:#}", glitch::prove(&cases, &library(), &layers(), &setups, &pool).unwrap_err());
+    let error = format!("{:#}", glitch::prove(&cases, &library(), &common::layers(), &setups, &pool).unwrap_err());
     assert!(error.contains("bus bus2 line0 dip 1") && error.contains("failed"), "{error}");
 }
 

@@ -11,7 +11,7 @@ use rumble_couple::path::deck::{self, Measured};
 use rumble_couple::path::{self, Case};
 use rumble_couple::prove::stage::{self, Ladder, ReceiverCell, StageDeck};
 use rumble_couple::spice::Measures;
-use rumble_couple::wire::{self, FittedLayer, Wiring};
+use rumble_couple::wire::FittedLayer;
 
 /// Inverting, inverting, then positive: the end pin follows the input.
 const CASE: &str = r#"name = "p3"
@@ -57,11 +57,6 @@ fn prepared(folder: &Path) -> Prepared {
     characterise::prepare(&common::kit(), folder, Corner::Tt, &cells).unwrap()
 }
 
-fn layers() -> Vec<FittedLayer> {
-    let wiring = Wiring::from_env().unwrap();
-    ["M2", "M3"].iter().map(|name| wire::fit_layer(&wiring, name).unwrap()).collect()
-}
-
 fn build(folder: &Path) -> PathBuf {
     folder.join("build")
 }
@@ -90,7 +85,7 @@ fn the_deck_holds_every_cell_tie_line_edge_and_measure() {
     let folder = tempfile::tempdir().unwrap();
     let prepared = prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
+    let layers = common::layers();
     let case = case();
     let deck = deck::deck(&case, &setups, &layers).unwrap();
     let text = &deck.text;
@@ -161,7 +156,7 @@ fn the_deck_holds_every_cell_tie_line_edge_and_measure() {
 /// The case run once in ngspice, and the prepared cells and layers behind it.
 fn run_case(folder: &Path) -> (Prepared, Vec<FittedLayer>, Vec<Measured>) {
     let prepared = prepared(folder);
-    let layers = layers();
+    let layers = common::layers();
     let pool = common::pool(&build(folder), &common::kit_osdi());
     let measured = {
         let setups = prepared.setups().unwrap();
@@ -225,7 +220,7 @@ fn one_run_grows_along_the_path_at_both_edges_and_its_first_stage_agrees_with_th
 fn a_failed_run_is_an_error_of_the_path() {
     let folder = tempfile::tempdir().unwrap();
     let prepared = prepared(folder.path());
-    let layers = layers();
+    let layers = common::layers();
     let pool = common::pool(&build(folder.path()), &common::kit_osdi());
 
     // A model path that leads nowhere, and a model file that ngspice cannot read
@@ -247,7 +242,7 @@ fn a_missing_or_nan_measure_is_an_error_naming_the_pin() {
     let prepared = prepared(folder.path());
     let setups = prepared.setups().unwrap();
     let case = case();
-    let deck = deck::deck(&case, &setups, &layers()).unwrap();
+    let deck = deck::deck(&case, &setups, &common::layers()).unwrap();
 
     // Every crossing 1 ps after the last, from 10 ps on in each half
     let mut measures = Measures::default();
@@ -277,7 +272,7 @@ fn a_layer_or_cell_the_deck_lacks_is_an_error() {
     let folder = tempfile::tempdir().unwrap();
     let prepared = prepared(folder.path());
     let setups = prepared.setups().unwrap();
-    let layers = layers();
+    let layers = common::layers();
     let error = format!("{:#}", deck::deck(&case(), &setups, &layers[..1]).unwrap_err());
     assert!(error.contains("path p3") && error.contains("M3"), "{error}");
     let error = format!("{:#}", deck::deck(&case(), &setups[..1], &layers).unwrap_err());

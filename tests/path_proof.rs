@@ -10,7 +10,6 @@ use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::path::Case;
 use rumble_couple::prove::path_sta::{self, Delays, PathRun};
 use rumble_couple::prove::paths::{self, Block, Row};
-use rumble_couple::wire::{FittedLayer, Wiring, fit_layer};
 
 fn root() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).to_path_buf()
@@ -18,11 +17,6 @@ fn root() -> PathBuf {
 
 fn case_path(name: &str) -> PathBuf {
     common::cases("path").join(format!("{name}.toml"))
-}
-
-fn layers() -> Vec<FittedLayer> {
-    let wiring = Wiring::from_env().expect("the kit's wiring under $PDK_ROOT and $FLOW_HOME");
-    vec![fit_layer(&wiring, "M2").unwrap(), fit_layer(&wiring, "M3").unwrap()]
 }
 
 fn row(path: &str, ngspice: f64, waveform: f64, blocked: Option<&str>) -> Row {
@@ -113,7 +107,7 @@ fn each_pin_along_a_path_takes_its_edge_from_the_senses_before_it() {
 fn written(name: &str, folder: &Path) -> (paths::Written, String) {
     let source = case_path(name);
     let case = Case::read(&source).unwrap();
-    let files = paths::write_files(&case, &source, &layers(), &root().join("liberty/rumble_couple_tt.lib"), folder).unwrap();
+    let files = paths::write_files(&case, &source, &common::layers(), &root().join("liberty/rumble_couple_tt.lib"), folder).unwrap();
     (files, std::fs::read_to_string(&source).unwrap())
 }
 

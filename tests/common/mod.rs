@@ -119,3 +119,20 @@ pub fn printed(log: &str, name: &str) -> f64 {
         })
         .unwrap_or_else(|| panic!("no number for {name} in ngspice's output:\n{log}"))
 }
+
+/// The fitted M2 and M3 of the kit's wiring.
+pub fn layers() -> Vec<rumble_couple::wire::FittedLayer> {
+    let wiring = rumble_couple::wire::Wiring::from_env().expect("the kit's wiring under $PDK_ROOT and $FLOW_HOME");
+    ["M2", "M3"].iter().map(|name| rumble_couple::wire::fit_layer(&wiring, name).unwrap()).collect()
+}
+
+/// Every cell of the catalogue prepared at tt in `folder`.
+pub fn prepared(folder: &Path) -> rumble_couple::characterise::Prepared {
+    let cells: Vec<_> = rumble_couple::kit::catalogue::CELLS.iter().collect();
+    rumble_couple::characterise::prepare(&kit(), folder, rumble_couple::kit::Corner::Tt, &cells).unwrap()
+}
+
+/// A bus of tests/cases/bus/.
+pub fn bus_case(name: &str) -> rumble_couple::bus::Case {
+    rumble_couple::bus::Case::read(&cases("bus").join(format!("{name}.toml"))).unwrap()
+}
