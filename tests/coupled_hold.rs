@@ -15,7 +15,7 @@ fn bus3_rc_line1_keeps_its_quiet_edge_and_its_hold_takes_back_the_kick_of_both_n
     // The library's NAND2xp5 A arc holds a CCS noise model; a copy without it drives the line by its held curves
     let text = std::fs::read_to_string(&inputs.libraries[0]).unwrap();
     let copy = folder.path().join("no_nand2_ccsn.lib");
-    std::fs::write(&copy, without_ccsn(&text, "NAND2xp5_ASAP7_75t_L", "A")).unwrap();
+    std::fs::write(&copy, common::liberty_without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage"])).unwrap();
     let library = TimingLibrary::read(&[copy]).unwrap();
     let nets = NetsFile::read(&inputs.nets).unwrap();
     let spef = rumble_couple::spef::read(&inputs.spef).unwrap();
@@ -46,29 +46,3 @@ fn bus3_rc_line1_keeps_its_quiet_edge_and_its_hold_takes_back_the_kick_of_both_n
     assert!((with - 12.36e-12).abs() < 2e-12, "held {} ps against ngspice's 12.36 ps", with * 1e12);
 }
 
-/// `text` with the CCS noise stages of `cell`'s timing group from `related` taken out.
-fn without_ccsn(text: &str, cell: &str, related: &str) -> String {
-    let lines: Vec<&str> = text.lines().collect();
-    let start = lines.iter().position(|line| line.trim() == format!("cell ({cell}) {{")).expect("the cell");
-    let arc = start + lines[start..].iter().position(|line| line.trim() == format!("related_pin : \"{related}\";")).expect("the arc");
-    let next = lines[arc + 1..].iter().position(|line| line.trim().starts_with("related_pin")).map_or(lines.len(), |k| arc + 1 + k);
-    let mut kept = lines[..arc].to_vec();
-    let mut depth = 0;
-    let mut dropped = 0;
-    for (k, line) in lines.iter().enumerate().skip(arc) {
-        let trimmed = line.trim();
-        if depth == 0 && k < next && (trimmed.starts_with("ccsn_first_stage") || trimmed.starts_with("ccsn_last_stage")) {
-            depth = 1;
-            dropped += 1;
-            continue;
-        }
-        if depth > 0 {
-            depth += line.matches('{').count();
-            depth -= line.matches('}').count();
-            continue;
-        }
-        kept.push(line);
-    }
-    assert!(dropped > 0, "{cell} from {related} holds no CCS noise stage");
-    kept.join("\n") + "\n"
-}

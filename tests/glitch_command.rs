@@ -94,7 +94,7 @@ fn a_victim_whose_liberty_gives_no_hold_at_its_rail_fails_naming_net_cell_and_le
 
     // With its held curves alone line1 is held by them
     let curves = folder.path().join("curves_only.lib");
-    std::fs::write(&curves, without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage"])).unwrap();
+    std::fs::write(&curves, common::liberty_without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage"])).unwrap();
     let library = TimingLibrary::read(std::slice::from_ref(&curves)).unwrap();
     let bus = Bus::new(&library, &nets, &spef).unwrap();
     for polarity in Polarity::BOTH {
@@ -105,7 +105,7 @@ fn a_victim_whose_liberty_gives_no_hold_at_its_rail_fails_naming_net_cell_and_le
 
     // With neither there is no hold at either rail
     let bare = folder.path().join("no_hold.lib");
-    std::fs::write(&bare, without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage", "steady_state_current_low", "steady_state_current_high"])).unwrap();
+    std::fs::write(&bare, common::liberty_without(&text, "NAND2xp5_ASAP7_75t_L", "A", &["ccsn_first_stage", "ccsn_last_stage", "steady_state_current_low", "steady_state_current_high"])).unwrap();
     let library = TimingLibrary::read(std::slice::from_ref(&bare)).unwrap();
     let bus = Bus::new(&library, &nets, &spef).unwrap();
     for (polarity, level) in [(Polarity::Dip, "high"), (Polarity::Bump, "low")] {
@@ -116,33 +116,4 @@ fn a_victim_whose_liberty_gives_no_hold_at_its_rail_fails_naming_net_cell_and_le
     let error = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success() && error.contains("net line1") && error.contains("NAND2xp5_ASAP7_75t_L") && error.contains("high rail"), "{error}");
     assert!(!folder.path().join("out").exists());
-}
-
-/// `text` with the groups opening with one of `groups` taken out of `cell`'s timing group from `related`.
-fn without(text: &str, cell: &str, related: &str, groups: &[&str]) -> String {
-    let lines: Vec<&str> = text.lines().collect();
-    let start = lines.iter().position(|line| line.trim() == format!("cell ({cell}) {{")).expect("the cell");
-    let arc = start + lines[start..].iter().position(|line| line.trim() == format!("related_pin : \"{related}\";")).expect("the arc");
-    let next = lines[arc + 1..].iter().position(|line| line.trim().starts_with("related_pin")).map_or(lines.len(), |k| arc + 1 + k);
-    let mut kept = lines[..arc].to_vec();
-    let mut depth = 0;
-    let mut dropped = vec![];
-    for (k, line) in lines.iter().enumerate().skip(arc) {
-        let trimmed = line.trim();
-        if depth == 0 && k < next && let Some(group) = groups.iter().find(|group| trimmed.starts_with(**group)) {
-            depth = line.matches('{').count() - line.matches('}').count();
-            dropped.push(*group);
-            continue;
-        }
-        if depth > 0 {
-            depth += line.matches('{').count();
-            depth -= line.matches('}').count();
-            continue;
-        }
-        kept.push(line);
-    }
-    for group in groups {
-        assert!(dropped.contains(group) || group.starts_with("ccsn_last"), "{cell} from {related} holds no {group}");
-    }
-    kept.join("\n") + "\n"
 }

@@ -136,3 +136,32 @@ pub fn prepared(folder: &Path) -> rumble_couple::characterise::Prepared {
 pub fn bus_case(name: &str) -> rumble_couple::bus::Case {
     rumble_couple::bus::Case::read(&cases("bus").join(format!("{name}.toml"))).unwrap()
 }
+
+/// A Liberty's `text` with the groups opening with one of `groups` taken out of `cell`'s timing group from `related`.
+pub fn liberty_without(text: &str, cell: &str, related: &str, groups: &[&str]) -> String {
+    let lines: Vec<&str> = text.lines().collect();
+    let start = lines.iter().position(|line| line.trim() == format!("cell ({cell}) {{")).expect("the cell");
+    let arc = start + lines[start..].iter().position(|line| line.trim() == format!("related_pin : \"{related}\";")).expect("the arc");
+    let next = lines[arc + 1..].iter().position(|line| line.trim().starts_with("related_pin")).map_or(lines.len(), |k| arc + 1 + k);
+    let mut kept = lines[..arc].to_vec();
+    let mut depth = 0;
+    let mut dropped = vec![];
+    for (k, line) in lines.iter().enumerate().skip(arc) {
+        let trimmed = line.trim();
+        if depth == 0 && k < next && let Some(group) = groups.iter().find(|group| trimmed.starts_with(**group)) {
+            depth = line.matches('{').count() - line.matches('}').count();
+            dropped.push(*group);
+            continue;
+        }
+        if depth > 0 {
+            depth += line.matches('{').count();
+            depth -= line.matches('}').count();
+            continue;
+        }
+        kept.push(line);
+    }
+    for group in groups {
+        assert!(dropped.contains(group) || group.starts_with("ccsn_last"), "{cell} from {related} holds no {group}");
+    }
+    kept.join("\n") + "\n"
+}
