@@ -3,32 +3,16 @@
 mod common;
 
 use std::path::Path;
-use std::process::{Command, Output};
 
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::sdf::opensta::{self, Bound};
-
-fn coupled(folder: &Path, inputs: &rumble_couple::dcalc::run::Inputs, extra: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_rumble-couple"))
-        .current_dir(folder)
-        .arg("coupled")
-        .arg("--verilog")
-        .arg(&inputs.verilog)
-        .arg("--spef")
-        .arg(&inputs.spef)
-        .arg("--nets")
-        .arg(&inputs.nets)
-        .args(extra)
-        .output()
-        .unwrap()
-}
 
 #[test]
 fn bus8_line4_writes_its_rows_and_an_sdf_whose_min_and_max_paths_opensta_sums() {
     let folder = tempfile::tempdir().unwrap();
     let inputs = common::bus_inputs(folder.path(), "bus8");
     let empty = tempfile::tempdir().unwrap();
-    let out = coupled(empty.path(), &inputs, &["--victims", "line4", "--counts", "1,3", "--out", "out", "--sdf", "line4.sdf"]);
+    let out = common::run_on("coupled", empty.path(), &inputs, &["--victims", "line4", "--counts", "1,3", "--out", "out", "--sdf", "line4.sdf"]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
 
     // Quiet, then same and opposite at each count, both edges
@@ -59,7 +43,7 @@ fn a_coupled_line_missing_from_the_nets_file_fails_naming_it() {
     let text = std::fs::read_to_string(&inputs.nets).unwrap();
     let cut = text.rfind("[[net]]").unwrap();
     std::fs::write(&inputs.nets, &text[..cut]).unwrap();
-    let out = coupled(folder.path(), &inputs, &["--out", "out"]);
+    let out = common::run_on("coupled", folder.path(), &inputs, &["--out", "out"]);
     let error = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success() && error.contains("net line0: its coupling to") && error.contains("on net line2, which the nets file does not list"), "{error}");
 }
@@ -68,9 +52,9 @@ fn a_coupled_line_missing_from_the_nets_file_fails_naming_it() {
 fn a_count_past_the_bus_or_an_unknown_victim_fails() {
     let folder = tempfile::tempdir().unwrap();
     let inputs = common::bus_inputs(folder.path(), "bus3_rc");
-    let out = coupled(folder.path(), &inputs, &["--counts", "3", "--out", "out"]);
+    let out = common::run_on("coupled", folder.path(), &inputs, &["--counts", "3", "--out", "out"]);
     assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("aggressor count of 3 on a bus of 3 lines"));
-    let out = coupled(folder.path(), &inputs, &["--victims", "line9", "--out", "out"]);
+    let out = common::run_on("coupled", folder.path(), &inputs, &["--victims", "line9", "--out", "out"]);
     assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("net line9 is not in the nets file"));
 }
 
@@ -79,7 +63,7 @@ fn an_opposite_glitch_that_crosses_the_threshold_gives_no_sdf_max_and_keeps_the_
     // Seven aggressors falling on bus8's settled line4 take its receiver back across its threshold
     let folder = tempfile::tempdir().unwrap();
     let inputs = common::bus_inputs(folder.path(), "bus8");
-    let out = coupled(folder.path(), &inputs, &["--victims", "line4", "--counts", "7", "--out", "out", "--sdf", "line4.sdf"]);
+    let out = common::run_on("coupled", folder.path(), &inputs, &["--victims", "line4", "--counts", "7", "--out", "out", "--sdf", "line4.sdf"]);
     let error = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success() && error.contains("net line4 rise: no SDF max") && error.contains("no bounded delay"), "{error}");
     let csv = std::fs::read_to_string(folder.path().join("out/coupled.csv")).unwrap();

@@ -2,35 +2,18 @@
 
 mod common;
 
-use std::path::Path;
-use std::process::{Command, Output};
 
 use rumble_couple::bus::NetsFile;
 use rumble_couple::liberty::model::TimingLibrary;
 use rumble_couple::xtalk::delay::Bus;
 use rumble_couple::xtalk::glitch::{self, Polarity};
 
-fn glitch(folder: &Path, inputs: &rumble_couple::dcalc::run::Inputs, extra: &[&str]) -> Output {
-    Command::new(env!("CARGO_BIN_EXE_rumble-couple"))
-        .current_dir(folder)
-        .arg("glitch")
-        .arg("--verilog")
-        .arg(&inputs.verilog)
-        .arg("--spef")
-        .arg(&inputs.spef)
-        .arg("--nets")
-        .arg(&inputs.nets)
-        .args(extra)
-        .output()
-        .unwrap()
-}
-
 #[test]
 fn bus3_rc_line1_between_two_equal_aggressors_takes_both_at_one_offset() {
     let folder = tempfile::tempdir().unwrap();
     let inputs = common::bus_inputs(folder.path(), "bus3_rc");
     let empty = tempfile::tempdir().unwrap();
-    let out = glitch(empty.path(), &inputs, &["--victims", "line1", "--out", "out"]);
+    let out = common::run_on("glitch", empty.path(), &inputs, &["--victims", "line1", "--out", "out"]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
 
     // Dips, then bumps, at counts 1 and 2
@@ -70,7 +53,7 @@ fn bus3_rc_line1_between_two_equal_aggressors_takes_both_at_one_offset() {
 fn a_garbled_nets_file_fails_naming_its_line_and_keeps_what_was_written() {
     let folder = tempfile::tempdir().unwrap();
     let inputs = common::bus_inputs(folder.path(), "bus3_rc");
-    let out = glitch(folder.path(), &inputs, &["--victims", "line0", "--counts", "1", "--out", "out"]);
+    let out = common::run_on("glitch", folder.path(), &inputs, &["--victims", "line0", "--counts", "1", "--out", "out"]);
     assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
     let written = std::fs::read(folder.path().join("out/glitch.csv")).unwrap();
 
@@ -78,7 +61,7 @@ fn a_garbled_nets_file_fails_naming_its_line_and_keeps_what_was_written() {
     let line = text.lines().position(|line| line.starts_with("slew_ps")).unwrap() + 1;
     let garbled: Vec<String> = text.lines().enumerate().map(|(k, row)| if k + 1 == line { "slew_ps = forty".into() } else { row.to_string() }).collect();
     std::fs::write(&inputs.nets, garbled.join("\n")).unwrap();
-    let out = glitch(folder.path(), &inputs, &["--out", "out"]);
+    let out = common::run_on("glitch", folder.path(), &inputs, &["--out", "out"]);
     let error = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success() && error.contains(&format!("{}:{line}:", inputs.nets.display())), "{error}");
     assert_eq!(std::fs::read(folder.path().join("out/glitch.csv")).unwrap(), written);
@@ -112,7 +95,7 @@ fn a_victim_whose_liberty_gives_no_hold_at_its_rail_fails_naming_net_cell_and_le
         let error = glitch::row(&bus, 1, polarity, 1).unwrap_err().to_string();
         assert!(error.contains("net line1") && error.contains("NAND2xp5_ASAP7_75t_L A->Y") && error.contains(&format!("no hold at the {level} rail")), "{error}");
     }
-    let out = glitch(folder.path(), &inputs, &["--liberty", bare.to_str().unwrap(), "--victims", "line1", "--out", "out"]);
+    let out = common::run_on("glitch", folder.path(), &inputs, &["--liberty", bare.to_str().unwrap(), "--victims", "line1", "--out", "out"]);
     let error = String::from_utf8_lossy(&out.stderr);
     assert!(!out.status.success() && error.contains("net line1") && error.contains("NAND2xp5_ASAP7_75t_L") && error.contains("high rail"), "{error}");
     assert!(!folder.path().join("out").exists());

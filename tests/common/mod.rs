@@ -165,3 +165,19 @@ pub fn liberty_without(text: &str, cell: &str, related: &str, groups: &[&str]) -
     }
     kept.join("\n") + "\n"
 }
+
+/// The built binary's `command` run in `folder` on a design's Verilog, SPEF and nets file, with `extra` flags.
+pub fn run_on(command: &str, folder: &Path, inputs: &rumble_couple::dcalc::run::Inputs, extra: &[&str]) -> std::process::Output {
+    std::process::Command::new(env!("CARGO_BIN_EXE_rumble-couple"))
+        .current_dir(folder)
+        .arg(command)
+        .arg("--verilog")
+        .arg(&inputs.verilog)
+        .arg("--spef")
+        .arg(&inputs.spef)
+        .arg("--nets")
+        .arg(&inputs.nets)
+        .args(extra)
+        .output()
+        .unwrap()
+}
