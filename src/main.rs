@@ -458,6 +458,14 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -
     Ok(())
 }
 
+/// The victims' lines and the counts of a coupled run: every line and 1 to N-1 where none are given.
+fn picked(bus: &rumble_couple::xtalk::delay::Bus, victims: &[String], counts: &[usize]) -> Result<(Vec<usize>, Vec<usize>)> {
+    let lines = bus.lines.len();
+    let victims = if victims.is_empty() { (0..lines).collect() } else { victims.iter().map(|net| bus.line(net)).collect::<Result<_>>()? };
+    let counts = if counts.is_empty() { (1..lines).collect() } else { counts.to_vec() };
+    Ok((victims, counts))
+}
+
 fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, sdf_path: Option<&Path>) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, table};
     let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
@@ -465,8 +473,7 @@ fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize]
     dcalc::run::check_netlist(&inputs.verilog, &nets)?;
     let parasitics = rumble_couple::spef::read(&inputs.spef)?;
     let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
-    let victims: Vec<usize> = if victims.is_empty() { (0..bus.lines.len()).collect() } else { victims.iter().map(|net| bus.line(net)).collect::<Result<_>>()? };
-    let counts: Vec<usize> = if counts.is_empty() { (1..bus.lines.len()).collect() } else { counts.to_vec() };
+    let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
     let rows = table::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
     let title = format!(
@@ -499,8 +506,7 @@ fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize],
     dcalc::run::check_netlist(&inputs.verilog, &nets)?;
     let parasitics = rumble_couple::spef::read(&inputs.spef)?;
     let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
-    let victims: Vec<usize> = if victims.is_empty() { (0..bus.lines.len()).collect() } else { victims.iter().map(|net| bus.line(net)).collect::<Result<_>>()? };
-    let counts: Vec<usize> = if counts.is_empty() { (1..bus.lines.len()).collect() } else { counts.to_vec() };
+    let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
     let rows = glitch::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
     let command: Vec<String> = std::env::args().skip(1).collect();
