@@ -1,4 +1,6 @@
-// The commit the binary is built from, for the reports it writes.
+// The commit the binary is built from, for the reports it writes, and a fingerprint of its source.
+use std::hash::{DefaultHasher, Hasher};
+use std::path::Path;
 use std::process::Command;
 
 fn git(args: &[&str]) -> Option<String> {
@@ -6,8 +8,22 @@ fn git(args: &[&str]) -> Option<String> {
     output.status.success().then(|| String::from_utf8_lossy(&output.stdout).trim().to_string())
 }
 
+fn hash_tree(hasher: &mut DefaultHasher, path: &Path) {
+    if path.is_dir() {
+        let mut entries: Vec<_> = std::fs::read_dir(path).expect("a readable source folder").map(|entry| entry.expect("a folder entry").path()).collect();
+        entries.sort();
+        for entry in entries {
+            hash_tree(hasher, &entry);
+        }
+    } else if let Ok(bytes) = std::fs::read(path) {
+        hasher.write(path.to_string_lossy().as_bytes());
+        hasher.write_usize(bytes.len());
+        hasher.write(&bytes);
+    }
+}
+
 fn main() {
-    for path in ["src", "decks", "build.rs", "Cargo.toml"] {
+    for path in ["src", "decks", "build.rs", "Cargo.toml", "Cargo.lock"] {
         println!("cargo:rerun-if-changed={path}");
     }
     // Git's files where git says they are: in a worktree .git is a file, and a watched path that does not
@@ -30,4 +46,18 @@ fn main() {
     };
     println!("cargo:rustc-env=RUMBLE_COUPLE_COMMIT={short}");
     println!("cargo:rustc-env=RUMBLE_COUPLE_COMMIT_FULL={full}");
+
+    // The source, the locked dependencies, the compiler and the profile, so that a fit cached by one build is
+    // never taken by a build that might fit otherwise
+    let mut hasher = DefaultHasher::new();
+    for path in ["src", "Cargo.toml", "Cargo.lock", "build.rs"] {
+        hash_tree(&mut hasher, Path::new(path));
+    }
+    let rustc = std::env::var("RUSTC").unwrap_or_else(|_| "rustc".to_string());
+    let version = Command::new(rustc).arg("-vV").output().map(|output| output.stdout).unwrap_or_default();
+    hasher.write(&version);
+    for name in ["TARGET", "PROFILE", "OPT_LEVEL", "DEBUG", "CARGO_ENCODED_RUSTFLAGS"] {
+        hasher.write(std::env::var(name).unwrap_or_default().as_bytes());
+    }
+    println!("cargo:rustc-env=RUMBLE_COUPLE_SOURCE={:016x}", hasher.finish());
 }

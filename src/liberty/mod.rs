@@ -2,6 +2,7 @@
 //! library. Figures are held in SI units (seconds, farads, joules, watts, volts, amps) and converted to the
 //! header's units only when written.
 
+pub mod fits;
 pub mod function;
 pub mod header;
 pub mod model;

@@ -4,9 +4,11 @@ use std::collections::BTreeMap;
 use std::fmt;
 use std::io::Read;
 use std::path::{Path, PathBuf};
+use std::sync::Arc;
 
 use anyhow::{Context, Result, bail};
 
+use super::fits::FitFile;
 use super::function::{self, Expr};
 use super::header::unit;
 use super::parse::{self, Attr, Group, Value};
@@ -202,20 +204,28 @@ pub struct TimingArc {
     condition: Option<Expr>,
     /// The CCS noise model's fitted capacitances, [fall, rise], found once on first use.
     fitted: std::sync::OnceLock<std::result::Result<[Caps; 2], String>>,
+    fits: Option<Arc<FitFile>>,
 }
 
 impl TimingArc {
     /// The fitted capacitances of the arc's CCS noise model ([fall, rise], see `Model::fit`), with the ramps of
-    /// its library's thresholds; fitted on the first call and kept.
+    /// its library's thresholds; taken from the fit file beside the Liberty, or fitted on the first call, and kept.
     pub fn ccsn_caps(&self, header: &LibraryHeader) -> Result<[Caps; 2]> {
         let ccsn = self.ccsn.as_ref().with_context(|| format!("{}:{}: {self} has no CCS noise model", self.source.display(), self.line))?;
         let found = self.fitted.get_or_init(|| {
+            if let Some(caps) = self.fits.as_ref().and_then(|fits| fits.get(self.line, &self.related_pin)) {
+                return Ok(caps);
+            }
             let name = format!("{}:{}: {self}", self.source.display(), self.line);
             let fit = || -> Result<[Caps; 2]> {
                 let shape = header.ramp_shape()?;
                 Model::of(ccsn, &name)?.fit(ccsn, &shape, header.nominal_voltage, &name)
             };
-            fit().map_err(|error| format!("{error:#}"))
+            let fitted = fit().map_err(|error| format!("{error:#}"));
+            if let (Ok(caps), Some(fits)) = (&fitted, &self.fits) {
+                fits.put(self.line, &self.related_pin, *caps);
+            }
+            fitted
         });
         found.clone().map_err(|error| anyhow::anyhow!(error))
     }
@@ -298,15 +308,15 @@ impl TimingLibrary {
         for path in paths {
             let text = read_text(path)?;
             let group = parse::parse(&text, path)?;
-            found.add(&group, path)?;
+            found.add(&group, path, Some(Arc::new(FitFile::beside(path, &text))))?;
         }
         Ok(found)
     }
 
-    fn add(&mut self, group: &Group, path: &Path) -> Result<()> {
+    fn add(&mut self, group: &Group, path: &Path, fits: Option<Arc<FitFile>>) -> Result<()> {
         let header = read_header(group, path)?;
         let (templates, curves) = read_templates(group, path)?;
-        let reader = Reader { path, header: &header, templates, curves, units: read_iv_units(group, path)? };
+        let reader = Reader { path, header: &header, templates, curves, units: read_iv_units(group, path)?, fits };
         let library = self.libraries.len();
         for cell_group in group.all("cell") {
             let cell = reader.cell(cell_group, library)?;
@@ -560,6 +570,7 @@ struct Reader<'a> {
     templates: BTreeMap<String, Template>,
     curves: BTreeMap<String, Template>,
     units: IvUnits,
+    fits: Option<Arc<FitFile>>,
 }
 
 impl Reader<'_> {
@@ -732,6 +743,7 @@ impl Reader<'_> {
             line: group.line,
             condition,
             fitted: std::sync::OnceLock::new(),
+            fits: self.fits.clone(),
         };
         let names: Vec<&str> = related.split_whitespace().collect();
         if names.is_empty() {
@@ -998,7 +1010,7 @@ mod tests {
         let text = format!("{HEAD}{cells}}}\n");
         let path = Path::new("small.lib");
         let mut found = TimingLibrary { libraries: vec![], cells: BTreeMap::new() };
-        found.add(&parse::parse(&text, path)?, path)?;
+        found.add(&parse::parse(&text, path)?, path, None)?;
         Ok(found)
     }
 
@@ -1082,7 +1094,7 @@ mod tests {
             let mut found = TimingLibrary { libraries: vec![], cells: BTreeMap::new() };
             for path in [a, b] {
                 let name = path.file_stem().unwrap().to_str().unwrap();
-                found.add(&parse::parse(&text(name), path).unwrap(), path).unwrap();
+                found.add(&parse::parse(&text(name), path).unwrap(), path, None).unwrap();
             }
             assert_eq!(found.source("AND2").unwrap(), a);
             assert_eq!(found.libraries.len(), 2);
