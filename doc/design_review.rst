@@ -9,7 +9,7 @@ named `file::test` (the file under tests/ or src/), a report, or the key of its 
 severity rates what a timing engineer would lose. **High** means wrong sign-off numbers, **medium** a gap in
 a budget or in what a check can catch, and **low** a detour that costs nothing in the figures.
 
-R1 to R26 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
+R1 to R31 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
 each case with its figures. O1 to O34 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
@@ -141,6 +141,36 @@ R25 four times the decks     medium    Built. Counts 1, 3 and 7 on bus8 and 1 an
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
                                        bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
+R27 PRIMA on a singular G    high      Not yet. With current-source ports G is singular on     `plan:network-solver`
+                                       every net (G = 0 on a lumped-C line), and an LU can
+                                       return finite nonsense. The driver nodes will be
+                                       voltage ports and the interior block G_ii the one
+                                       factored, the order at most the interior's size.
+R28 order check figures      high      Not yet. A held line has no 50 % crossing to compare,   `plan:network-solver`
+                                       and the check's τ is not the one where bus8 line4's
+                                       largest opposite delay sits. Each run's own figures
+                                       will be compared (crossing and slew within 0.1 %, a
+                                       held peak within 1 mV), again at each search's extreme
+                                       τ.
+R29 step noise vs order      medium    Not yet. The error-controlled step alone moves slews    `plan:network-solver`
+                                       by as much as the order criterion. Orders will be
+                                       compared on one time grid with a step on every 10, 50
+                                       and 90 % crossing and input corner, and the stage
+                                       proof will gate the default against `--exact` within
+                                       0.2 % or 0.04 ps.
+R30 mode model no bound      high      Not yet (release 2). A victim coupled along its far     `plan:xtalk-screen`
+                                       end peaks higher on the network than in the mode
+                                       model, so a first pass on the mode model clears a net
+                                       that is over. The first pass will be the
+                                       charge-sharing bound, and the mode model is gated on
+                                       bus points only.
+R31 design nets at flops     medium    Not yet (the design's nets). A flop's clock-to-output   `plan:design-nets`
+                                       arc gives no edge from timing_sense and no slew
+                                       without its clock's, and a latch loop has no order.
+                                       Such an arc will take both edges from its timing_type,
+                                       clock slews will come from `set_clock_transition` or a
+                                       flag, and a loop will be broken at the latch's D to Q
+                                       and iterated by count.
 case 1 worst τ at own τ      high      Built. ngspice searches τ on its own and extremes are   `xtalk_review2.rs::case1_the_largest_opposite_delay_is_ngspices_largest_and_not_the_delay_at_a_fixed_step`,
                                        compared. On the case's deck the calculator's largest   `[[spec]] coupled_delay_ratio`
                                        is 80.50 ps (1.61 T) against ngspice's 80.55 ps
