@@ -59,7 +59,10 @@ submicron CMOS VLSI interconnects".
   (decks/ccsn_edge.sp). The stage's own output capacitance, at the start and at the end of the edge and
   straight in between, and a two-stage arc's internal-node capacitance and the output's pull back on that
   node, have no Liberty attribute; src/ccsn/ fits them to the vectors, each vector's delay and slew errors
-  over its own, and integrates the stages (trapezoidal, Newton at both nodes). The capacitance changes along
+  over its own, and integrates the stages (trapezoidal, Newton at both nodes). A reader keeps the fits beside
+  the Liberty in NAME.lib.fit under a hash of the Liberty's text and of the build, so that later runs read them
+  (0.72 s to 0.19 s for `delay` on bus8); a file that does not match is never read, and where the folder
+  cannot be written the run fits in its own process. The capacitance changes along
   the edge because a stacked block's internal nodes join the output or leave it as the edge goes.
   `miller_cap_rise`/`_fall` start as the charge that an input ramp pushes into the output held at its final
   rail, beyond the stage's DC current (decks/miller.sp), and the library holds them fitted to the vectors
