@@ -61,9 +61,10 @@ submicron CMOS VLSI interconnects".
   node, have no Liberty attribute; src/ccsn/ fits them to the vectors, each vector's delay and slew errors
   over its own, and integrates the stages (trapezoidal, Newton at both nodes). A reader keeps the fits beside
   the Liberty in NAME.lib.fit under a hash of the Liberty's text and of the build, so that later runs read them
-  (0.72 s to 0.19 s for `delay` on bus8); a file that does not match is never read, and where the folder
-  cannot be written the run fits in its own process. The capacitance changes along
-  the edge because a stacked block's internal nodes join the output or leave it as the edge goes.
+  (`delay` on bus8 took 0.72 s before and 0.19 s with the file, least of 5 on one core at ad706fe); a file
+  that does not match is never read, and where the folder cannot be written the run fits in its own
+  process. The capacitance changes along the edge because a stacked block's internal nodes join the output
+  or leave it as the edge goes.
   `miller_cap_rise`/`_fall` start as the charge that an input ramp pushes into the output held at its final
   rail, beyond the stage's DC current (decks/miller.sp), and the library holds them fitted to the vectors
   beside the capacitances above: a fast edge into a light load moves its output while the input still ramps,
