@@ -96,7 +96,7 @@ fn main() -> Result<()> {
          | ngspice for the same transients | {ngspice:.0} s | |\n\
          | ratio | {ratio:.0} | {GOAL_RATIO} |\n\n\
          The calculator runs {} rows ({glitches} of them opposite rows whose glitch crosses the threshold on the settled victim, \
-         with no bounded delay), each same and opposite row a τ search of a grid of 13 and 10 rounds of bisection. ngspice runs \
+         with no bounded delay), each same and opposite row a τ search of a grid of 13 and 10 rounds of bisection, and up to 4 more at a jump. ngspice runs \
          the coupled-delay proof's deck (decks/coupled.sp) with one copy of the whole bus, the kit cells driving every line's \
          ladder with its couplings, for line4 rising at τ = 0: quiet, same and opposite with one aggressor, and opposite with \
          seven. Its time a transient is the mean of these {} decks, each on one thread with an empty cache, and the ngspice row \
