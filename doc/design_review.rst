@@ -86,17 +86,19 @@ R14 timed paths not proved   high      Built. Each fed net takes the receiver pi
                                        dmp_ceff_elmore reaches 4.42 and arnoldi 7.43 (the
                                        .ci/run of 811a18c on a clean clone). The ramp is not
                                        yet chosen to match the receiver's delay.
-R15 one-second budget        medium    Partly built. Release 1 on bus8 is 294 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
-                                       than ngspice with the kit's cells and about 270 times   `plan:calc-budget`
+R15 one-second budget        medium    Partly built. Release 1 on bus8 is 252 times faster     `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
+                                       than ngspice with the kit's cells and about 350 times   `liberty_fits.rs`, `plan:calc-budget`
                                        slower than OpenSTA's arnoldi on the delay calculation
-                                       alone (reports/delay-speed.md, the .ci/run of
-                                       9a3dd9f). The held-curve driver of 92b4a0e was 786
-                                       times faster than ngspice: the CCS noise driver solves
-                                       every node with Newton on 8,000 steps a transition,
-                                       twice where the receivers have models. Coupled delay
-                                       of bus8, all modes and counts, takes 78.0 s on one
-                                       core, 162 times faster than ngspice, against goals
-                                       of 30 s and 1,000 (reports/coupled-speed.md).
+                                       alone, and the coupled delay of bus8, all modes and
+                                       counts, takes 66.9 s on one core, 84 times faster than
+                                       ngspice on the proof's decks, against goals of 30 s
+                                       and 1,000 (reports/delay-speed.md and reports/coupled-
+                                       speed.md, the .ci/run of 38a41d9). The CCS noise
+                                       driver solves every node of the whole network with
+                                       Newton on 8,000 steps a transition; the reduced
+                                       network of §8 is not built. Reading the inputs and
+                                       fitting the models, 0.52 s of the whole process, is
+                                       now read from the fit file beside the Liberty.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
