@@ -57,13 +57,13 @@ R9 screen inside its error   high      Not yet (release 2). Bands over, within e
                                        clear, and a non-finite figure is an error.
 R10 worst-victim near-ties   medium    Not yet (release 2). Near-ties are all reported, and    `plan:xtalk-worst-victim`, `plan:prove-worst-victim`,
                                        the order test runs on an asymmetric bus.               `plan:fault-edge-track-victim`
-R11 proofs without budget    medium    Built. The characterisation, the stage, path, coupled-  reports/signoff-tt.md (Budget), reports/coupled-delay-proof.md,
-                                       delay and glitch proofs count their decks and core-     reports/glitch-proof.md
-                                       seconds, and tests/run times each step into the sign-
-                                       off report's budget table. The two coupled proofs
-                                       together took 232 decks and 809.8 processor seconds
-                                       against §12's 400 and 1,800 (reports/glitch-proof.md,
-                                       5f2e958).
+R11 proofs without budget    medium    Built. The characterisation, the stage, path,           reports/signoff-tt.md (Budget), reports/coupled-delay-proof.md,
+                                       coupled-delay and glitch proofs count their decks and   reports/glitch-proof.md, `report.rs::the_coupled_proofs_add_up_and_one_just_past_its_budget_says_so`
+                                       core-seconds, and tests/run times each step into the
+                                       sign-off report's budget table, which also sums both
+                                       coupled proofs. Together they took 236 decks and 921.0
+                                       processor seconds against §12's 400 and 1,800
+                                       (reports/signoff-tt.md, the .ci/run of 38a41d9).
 R12 5 %/2 ps spent twice     high      Built. Middles within max(1 %, 0.05 ps) of bilinear,    `refine.rs::a_middle_just_over_the_bound_gains_a_point_and_one_just_under_does_not`,
                                        figures from pin waveforms. The stage proof's worst is  `dcalc_second_simulation.rs::the_ccsn_tables_as_table2d_sources_give_the_receiver_delay_and_slew`,
                                        0.61 in delay and 1.00 (0.998) in slew, and its rows    `[[spec]] stage_delay_ratio`, `stage_slew_ratio`
@@ -92,13 +92,14 @@ R15 one-second budget        medium    Partly built. Release 1 on bus8 is 252 ti
                                        alone, and the coupled delay of bus8, all modes and
                                        counts, takes 66.9 s on one core, 84 times faster than
                                        ngspice on the proof's decks, against goals of 30 s
-                                       and 1,000 (reports/delay-speed.md and reports/coupled-
-                                       speed.md, the .ci/run of 38a41d9). The CCS noise
-                                       driver solves every node of the whole network with
-                                       Newton on 8,000 steps a transition; the reduced
-                                       network of §8 is not built. Reading the inputs and
-                                       fitting the models, 0.52 s of the whole process, is
-                                       now read from the fit file beside the Liberty.
+                                       and 1,000 (reports/delay-speed.md and
+                                       reports/coupled-speed.md, the .ci/run of 38a41d9). The
+                                       CCS noise driver solves every node of the whole
+                                       network with Newton on 8,000 steps a transition; the
+                                       reduced network of §8 is not built. Most of the 0.62 s
+                                       that reading the inputs added there was the CCS noise
+                                       fit, which later runs now read from the fit file
+                                       beside the Liberty.
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`
@@ -350,9 +351,9 @@ O21 coupled decks too slow   medium    Built. One bus8 deck of 7 copies took 459
                                        crossing of 115 copies moved by 5 fs). The grid is one
                                        deck and each round another, and the pool starts the
                                        longest decks first. On a clean cache the proof took
-                                       178 decks, 607.5 processor seconds and 611.3 core-
-                                       seconds, 0.8 s of one deck alone at the end (e0eff66,
-                                       load 7.7).
+                                       178 decks, 607.5 processor seconds and 611.3
+                                       core-seconds, 0.8 s of one deck alone at the end
+                                       (e0eff66, load 7.7).
 O22 ngspice misses a jump    high      Built. The smallest same delay often sits where the     `coupled_proof.rs::a_round_splits_both_sides_in_thirds_and_a_locked_side_sends_every_copy_to_the_other`,
                                        aggressors' glitch alone carries the receiver across,   `coupled_proof.rs::five_rounds_and_two_more_at_a_jump_find_it_on_bus8s_range_within_60_fs`,
                                        and on one side of that jump the delay rises 1 ps a ps  `[[spec]] coupled_delay_ratio`, reports/coupled-delay-proof.md
