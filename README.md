@@ -239,7 +239,11 @@ submicron CMOS VLSI interconnects".
   1, and DIR/reports/ccsn-proof.md.
 - `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
   equal to the design, and OpenSTA times it with no warning.
-- `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md).
+- `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md), with each step's time
+  against its budget and both coupled proofs' decks and processor seconds.
+- tests/faults/: deliberate test-bug patches that signoff's `[[fault]]` runs apply to a copy of the tree, each
+  of which its focused test must catch by value: the mode table's opposite entry read as the same-direction
+  one (tests/coupled_fault.rs) and a coupling capacitance in pF read as fF (tests/cc_pf_fault.rs).
 - liberty/rumble_couple_tt.lib: the committed sample, written by `rumble-couple characterise`.
 - doc/design_review.rst: the project's review table, every finding with its severity, fix and covering test
   or pending row.
