@@ -458,6 +458,15 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -
     Ok(())
 }
 
+/// A design's Liberty, nets file (checked against its netlist) and SPEF.
+fn read_design(inputs: &dcalc::run::Inputs) -> Result<(rumble_couple::liberty::model::TimingLibrary, rumble_couple::bus::NetsFile, rumble_couple::spef::Spef)> {
+    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
+    let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
+    dcalc::run::check_netlist(&inputs.verilog, &nets)?;
+    let parasitics = rumble_couple::spef::read(&inputs.spef)?;
+    Ok((library, nets, parasitics))
+}
+
 /// The victims' lines and the counts of a coupled run: every line and 1 to N-1 where none are given.
 fn picked(bus: &rumble_couple::xtalk::delay::Bus, victims: &[String], counts: &[usize]) -> Result<(Vec<usize>, Vec<usize>)> {
     let lines = bus.lines.len();
@@ -468,10 +477,7 @@ fn picked(bus: &rumble_couple::xtalk::delay::Bus, victims: &[String], counts: &[
 
 fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, sdf_path: Option<&Path>) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, table};
-    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
-    let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
-    dcalc::run::check_netlist(&inputs.verilog, &nets)?;
-    let parasitics = rumble_couple::spef::read(&inputs.spef)?;
+    let (library, nets, parasitics) = read_design(inputs)?;
     let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
     let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
@@ -501,10 +507,7 @@ fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize]
 
 fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, glitch};
-    let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
-    let nets = rumble_couple::bus::NetsFile::read(&inputs.nets)?;
-    dcalc::run::check_netlist(&inputs.verilog, &nets)?;
-    let parasitics = rumble_couple::spef::read(&inputs.spef)?;
+    let (library, nets, parasitics) = read_design(inputs)?;
     let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
     let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
