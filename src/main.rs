@@ -87,6 +87,9 @@ enum Command {
         /// file.
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// Times every network whole at the fixed step instead of reduced, the reduction's second simulation.
+        #[arg(long)]
+        exact: bool,
     },
     /// Quiet, same and opposite coupled delay of each net of a nets file on its coupled network, into
     /// OUT/coupled.csv and coupled.txt, and with --sdf the SDF of (min:typ:max) delays.
@@ -206,7 +209,7 @@ fn main() {
             "glitch" => run_prove_glitch(&liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
-        Command::Delay { liberty, verilog, spef, nets, out, sdf } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref()),
+        Command::Delay { liberty, verilog, spef, nets, out, sdf, exact } => run_delay(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &out, sdf.as_deref(), exact),
         Command::Coupled { liberty, verilog, spef, nets, victims, counts, out, sdf } => run_coupled(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out, sdf.as_deref()),
         Command::Glitch { liberty, verilog, spef, nets, victims, counts, out } => run_glitch(&dcalc::run::Inputs { libraries: liberty, verilog, spef, nets }, &victims, &counts, &out),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
@@ -450,8 +453,10 @@ fn run_write_cases(folder: &Path) -> Result<()> {
 
 /// The calculator's tables, and the SDF of the same run where one is asked for. Nothing is written until every
 /// figure is in.
-fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>) -> Result<()> {
-    let calculated = dcalc::run::calculate_all(inputs, true)?;
+fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>, exact: bool) -> Result<()> {
+    use dcalc::reduced::Transient;
+    let transient = if exact { Transient::Whole(dcalc::network::Counts::CALCULATOR) } else { Transient::Reduced };
+    let calculated = dcalc::run::calculate_handed(inputs, true, dcalc::run::Handoff::Waveform, transient)?;
     let text = dcalc::run::table(&calculated.library, &calculated.nets, inputs, &calculated.results)?;
     let delay_file = match sdf_path {
         Some(path) => Some((path, sdf::of_run(inputs, &calculated)?)),
@@ -633,6 +638,7 @@ fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &
     println!("seconds = {:.1}", started.elapsed().as_secs_f64());
     println!("stage_delay_ratio = {delay_ratio:.4}");
     println!("stage_slew_ratio = {slew_ratio:.4}");
+    println!("stage_reduced_ratio = {:.4}", proof.reduced_ratio.1);
 
     // The calculator's steps: one point a cell again at four times as many
     let checks = stage::step_checks(&points, &library, &layers, &folder)?;
@@ -730,6 +736,9 @@ fn run_prove_paths(cases_folder: &Path, pending: &Path, liberty_path: &Path, bui
     println!("path_ramp_ratio = {:.4}", proof.ramp_ratio.1);
     println!("path_delay_ratio = {:.4}", proof.waveform_ratio.1);
     println!("path_sdf_ratio = {:.4}", proof.sdf_ratio.1);
+    let (at, reduced) = paths::worst(&proof.rows.iter().map(|row| ((row.waveform - row.exact) / row.exact).abs() * 100.0).collect::<Vec<_>>())?;
+    println!("path_reduced_pct = {reduced:.4}");
+    println!("path_reduced_worst = {} {}", proof.rows[at].path, if proof.rows[at].input_rises { "rise" } else { "fall" });
     Ok(())
 }
 

@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 
 use rumble_couple::bus::NetsFile;
 use rumble_couple::dcalc::PinFigures;
+use rumble_couple::dcalc::network::Counts;
+use rumble_couple::dcalc::reduced::Transient;
 use rumble_couple::net::measure::Waveform;
 use rumble_couple::dcalc::run::{self, Handoff, Input, Inputs, NetResult, Taken};
 use rumble_couple::liberty::model::TimingLibrary;
@@ -64,8 +66,8 @@ fn a_handed_ramp_times_the_stage_as_the_ramp_itself() {
     let header = library.header("BUFx8_ASAP7_75t_R").unwrap();
     let (vdd, slew) = (header.nominal_voltage, 40e-12);
     let shape = header.ramp_shape().unwrap();
-    for rising in [true, false] {
-        let ramp = run::net_stage_from(&library, net, entry, rising, Input::Ramp(slew), 8000).unwrap();
+    for (rising, transient) in [(true, Transient::Reduced), (false, Transient::Reduced), (true, Transient::Whole(Counts::steps(8000))), (false, Transient::Whole(Counts::steps(8000)))] {
+        let ramp = run::net_stage_from(&library, net, entry, rising, Input::Ramp(slew), transient).unwrap();
 
         // The same ramp as a receiver pin's progress, times from its threshold crossing
         let (wave, threshold) = shape.ramp(slew, rising, vdd).unwrap();
@@ -83,7 +85,7 @@ fn a_handed_ramp_times_the_stage_as_the_ramp_itself() {
             second: 0.0,
             wave: Waveform::new(times, progress).unwrap(),
         };
-        let handed = run::net_stage_from(&library, net, entry, rising, Input::Handed { figures: &figures, vdd, handoff: Handoff::Waveform }, 8000).unwrap();
+        let handed = run::net_stage_from(&library, net, entry, rising, Input::Handed { figures: &figures, vdd, handoff: Handoff::Waveform }, transient).unwrap();
         assert_eq!(handed.input, Taken::Waveform("s2:A".into()));
         let close = |a: f64, b: f64| (a - b).abs() < 1e-4 * b;
         assert!(close(handed.stage.cell_delay, ramp.stage.cell_delay), "{} against {}", handed.stage.cell_delay, ramp.stage.cell_delay);

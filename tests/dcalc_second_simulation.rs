@@ -66,7 +66,7 @@ fn first_point(library: &TimingLibrary, folder: &Path, cell: &str, wanted: fn(&S
     let points = stage::read_points(&root().join("tests/cases/stage/points.toml")).unwrap();
     for point in points.into_iter().filter(|point| point.cell == cell && point.load != Load::LumpedC) {
         let layer = wire::fit_layer(&wiring, &point.layer).unwrap();
-        let result = stage::calculate_net(&point, library, &layer, folder, network::NETWORK_STEPS).unwrap_or_else(|error| panic!("{error:#}"));
+        let result = stage::calculate_net(&point, library, &layer, folder, rumble_couple::dcalc::reduced::Transient::Whole(network::Counts::CALCULATOR)).unwrap_or_else(|error| panic!("{error:#}"));
         if wanted(&result.stage.source) {
             let place = folder.join(&point.name);
             let nets = NetsFile::read(&place.join(format!("{}.nets.toml", point.name))).unwrap();

@@ -35,6 +35,7 @@ fn row(path: &str, ngspice: f64, waveform: f64, blocked: Option<&str>) -> Row {
         waveform,
         ramp: waveform,
         sdf: waveform,
+        exact: waveform,
         opensta: vec![],
         drivers: vec![],
         pins: vec![],

@@ -3,6 +3,7 @@
 pub mod current;
 pub mod check;
 pub mod network;
+pub mod reduced;
 pub mod run;
 pub mod thevenin;
 

@@ -14,6 +14,7 @@ use crate::ccsn::{Caps, Model, RampShape};
 use crate::net::measure::Waveform;
 use super::{PinFigures, Thresholds};
 use crate::net::RcNetwork;
+use super::reduced::{Levels, Solved, Transient};
 
 /// Steps of one transition: the input's edge and the tail after it share them by length, each at least
 /// SEGMENT_LEAST.
@@ -71,7 +72,7 @@ pub struct NetworkRun {
 }
 
 /// The first and last times of the input's edge: where it leaves its first level and reaches its last.
-fn edge_span(input: &Waveform) -> (f64, f64) {
+pub(super) fn edge_span(input: &Waveform) -> (f64, f64) {
     let (first, last) = (input.volts[0], input.volts[input.volts.len() - 1]);
     let tiny = 1e-12 * (last - first).abs().max(1e-12);
     let leave = input.volts.iter().position(|v| (v - first).abs() > tiny).map_or(0, |k| k.saturating_sub(1));
@@ -102,12 +103,58 @@ fn tail_blocks(first: f64, tail: f64, steps: usize) -> Vec<(f64, usize)> {
 }
 
 /// The chord resistance of a stage at half the supply with its input at `input`, Ω.
-fn chord(stage: &crate::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
+pub(super) fn chord(stage: &crate::ccsn::Stage, input: f64, vdd: f64) -> Result<f64> {
     let current = stage.dc.current(input, 0.5 * vdd)?.abs();
     if !(current > 0.0 && current.is_finite()) {
         bail!("{}: no current at half the supply with the input at {input:.4} V", stage.dc.name());
     }
     Ok(0.5 * vdd / current)
+}
+
+/// The first window's segments of equal steps: the input's edge, then the tail's growing blocks over SETTLE of
+/// the slowest time constants. Returns the start, the segments, and the steps of a longer tail.
+fn window(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd: f64, steps: usize, name: &str) -> Result<(f64, Vec<(f64, usize)>, usize)> {
+    let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
+    let output_rises = model.output_rises(input_rises);
+    let internal_rises = model.first.output_rises(input_rises);
+    let two = model.last.is_some();
+    let (miller_first, miller_last) = match &model.last {
+        Some(last) => (model.first.miller(internal_rises), last.miller(output_rises)),
+        None => (model.first.miller(output_rises), 0.0),
+    };
+    let v_in1 = input.volts[input.volts.len() - 1];
+    let final_internal = if internal_rises { vdd } else { 0.0 };
+    let drive_r = chord(model.output_stage(), if two { final_internal } else { v_in1 }, vdd)?;
+    let mut slowest = drive_r * (network.total_capacitance() + caps.output + miller_first.max(miller_last))
+        + network.receivers().iter().map(|receiver| network.elmore(receiver.node)).fold(0.0, f64::max);
+    if two {
+        slowest += chord(&model.first, v_in1, vdd)? * (caps.internal + miller_first + caps.feedback);
+    }
+    let (leave, arrive) = edge_span(input);
+    let tail = SETTLE * slowest;
+    let span = arrive - leave + tail;
+    let edge_steps = ((steps as f64 * (arrive - leave) / span).round() as usize).max(SEGMENT_LEAST);
+    let tail_steps = steps.saturating_sub(edge_steps).max(SEGMENT_LEAST);
+    let edge_h = (arrive - leave) / edge_steps as f64;
+    if !(edge_h > 0.0 && tail > 0.0 && edge_h.is_finite() && tail.is_finite()) {
+        bail!("net {name}: a window of {:e} s of input edge and {tail:e} s of tail", arrive - leave);
+    }
+    let mut plan = vec![(edge_h, edge_steps)];
+    plan.extend(tail_blocks(edge_h, tail, tail_steps));
+    Ok((leave, plan, tail_steps))
+}
+
+/// The times of the fixed step's first window, as `drive` takes them.
+pub fn window_times(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd: f64, counts: Counts, name: &str) -> Result<Vec<f64>> {
+    let (leave, plan, _) = window(model, caps, input, network, vdd, counts.steps, name)?;
+    let mut times = vec![leave];
+    for (h, count) in plan {
+        let from = times[times.len() - 1];
+        for j in 1..=count {
+            times.push(if j == count { from + h * count as f64 } else { from + h * j as f64 });
+        }
+    }
+    Ok(times)
 }
 
 /// The stages of `model` driven by `input` into `network` at its driver node, from the input's edge until every
@@ -178,25 +225,8 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
     }
 
     // The window: the input's edge, then SETTLE of the slowest time constants
-    let v_in1 = input.volts[input.volts.len() - 1];
+    let (leave, mut plan, tail_steps) = window(model, caps, input, network, vdd, steps, name)?;
     let final_internal = if internal_rises { vdd } else { 0.0 };
-    let drive_r = chord(model.output_stage(), if two { final_internal } else { v_in1 }, vdd)?;
-    let mut slowest = drive_r * (network.total_capacitance() + caps.output + miller_first.max(miller_last))
-        + network.receivers().iter().map(|receiver| network.elmore(receiver.node)).fold(0.0, f64::max);
-    if two {
-        slowest += chord(&model.first, v_in1, vdd)? * (caps.internal + miller_first + caps.feedback);
-    }
-    let (leave, arrive) = edge_span(input);
-    let tail = SETTLE * slowest;
-    let span = arrive - leave + tail;
-    let edge_steps = ((steps as f64 * (arrive - leave) / span).round() as usize).max(SEGMENT_LEAST);
-    let tail_steps = steps.saturating_sub(edge_steps).max(SEGMENT_LEAST);
-    let edge_h = (arrive - leave) / edge_steps as f64;
-    if !(edge_h > 0.0 && tail > 0.0 && edge_h.is_finite() && tail.is_finite()) {
-        bail!("net {name}: a window of {:e} s of input edge and {tail:e} s of tail", arrive - leave);
-    }
-    let mut plan = vec![(edge_h, edge_steps)];
-    plan.extend(tail_blocks(edge_h, tail, tail_steps));
 
     let mut watch = vec![d];
     watch.extend(network.receivers().iter().map(|receiver| receiver.node));
@@ -344,7 +374,7 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
 
 /// The source currents into the internal node (two stages) and the driver node, with their Jacobian over
 /// those nodes' voltages.
-fn currents(model: &Model, v_in: f64, y: &[f64]) -> Result<(DVector<f64>, DMatrix<f64>)> {
+pub(super) fn currents(model: &Model, v_in: f64, y: &[f64]) -> Result<(DVector<f64>, DMatrix<f64>)> {
     Ok(match &model.last {
         Some(last) => {
             let (i_first, first_slope, _) = model.first.dc.evaluate(v_in, y[0])?;
@@ -368,6 +398,7 @@ pub struct Driven {
     pub ceff: f64,
     pub steps: usize,
     pub newton: usize,
+    pub solved: Solved,
 }
 
 /// The stage of a ramp of Liberty slew `slew` at the arc's input, for the output edge `output_rises`. Times
@@ -379,14 +410,28 @@ pub fn stage(model: &Model, caps: Caps, shape: &RampShape, slew: f64, output_ris
     stage_on(model, caps, &input, threshold, output_rises, network, switches, th, vdd, counts, name)
 }
 
-/// The stage of any input waveform in volts that crosses the arc's input threshold at `threshold` (s).
+/// The stage of any input waveform in volts that crosses the arc's input threshold at `threshold` (s), on the
+/// whole network at the fixed step.
 #[allow(clippy::too_many_arguments)]
 pub fn stage_on(model: &Model, caps: Caps, input: &Waveform, threshold: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, counts: Counts, name: &str) -> Result<Driven> {
+    stage_by(model, caps, input, threshold, output_rises, network, switches, th, vdd, Transient::Whole(counts), name)
+}
+
+/// The same on the transient chosen.
+#[allow(clippy::too_many_arguments)]
+pub fn stage_by(model: &Model, caps: Caps, input: &Waveform, threshold: f64, output_rises: bool, network: &RcNetwork, switches: &[Switch], th: &Thresholds, vdd: f64, transient: Transient, name: &str) -> Result<Driven> {
     let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
     if model.output_rises(input_rises) != output_rises {
         bail!("net {name}: an input that {} cannot make the {} output edge", if input_rises { "rises" } else { "falls" }, if output_rises { "rising" } else { "falling" });
     }
-    let run = drive(model, caps, input, network, switches, vdd, counts, name)?;
+    let volts = |progress: f64| if output_rises { progress * vdd } else { (1.0 - progress) * vdd };
+    let (run, solved) = match transient {
+        Transient::Whole(counts) => (drive(model, caps, input, network, switches, vdd, counts, name)?, Solved::Exact),
+        Transient::Reduced => {
+            let levels = Levels { origin: threshold, output: volts(th.output), input: volts(th.input), lower: volts(th.lower), upper: volts(th.upper) };
+            super::reduced::drive(model, caps, input, network, switches, vdd, &levels, super::reduced::STEP_LIMIT, name)?
+        }
+    };
     let progress = |volts: &[f64]| -> Vec<f64> { volts.iter().map(|v| if output_rises { v / vdd } else { 1.0 - v / vdd }).collect() };
     let read = |volts: &[f64], level: f64, what: &str| crate::net::crossing(&run.times, volts, level, true).with_context(|| format!("net {name}: {what} never crosses {level}"));
     let driver = progress(&run.watched[0]);
@@ -400,16 +445,29 @@ pub fn stage_on(model: &Model, caps: Caps, input: &Waveform, threshold: f64, out
     let moved = (driver[k - 1] + share * (driver[k] - driver[k - 1]) - driver[0]) * vdd;
     let ceff = (charge / moved).abs();
 
+    // The equivalent ramp is a least-squares fit over the samples, so that it depends on their spacing: the
+    // reduced run's waveform is read at the fixed step's times to give what `--exact` gives
+    let sampled = match transient {
+        Transient::Whole(_) => None,
+        Transient::Reduced => Some(window_times(model, caps, input, network, vdd, Counts::CALCULATOR, name)?),
+    };
     let mut pins = vec![];
     for (index, receiver) in network.receivers().iter().enumerate() {
         let (pin, volts) = (&receiver.pin, progress(&run.watched[index + 1]));
         let mid = read(&volts, th.input, pin)?;
         let (lower, upper) = (read(&volts, th.lower, pin)?, read(&volts, th.upper, pin)?);
-        let ramp = super::equivalent_ramp(&run.times, &volts, mid, th.input, lower, upper).with_context(|| format!("net {name}: {pin}"))?;
+        let ramp = match &sampled {
+            None => super::equivalent_ramp(&run.times, &volts, mid, th.input, lower, upper),
+            Some(times) => {
+                let wave = Waveform::new(run.times.clone(), volts.clone())?;
+                super::equivalent_ramp(times, &times.iter().map(|t| wave.at(*t)).collect::<Vec<_>>(), mid, th.input, lower, upper)
+            }
+        }
+        .with_context(|| format!("net {name}: {pin}"))?;
         let wave = Waveform::new(run.times.iter().map(|t| t - threshold).collect(), volts.clone()).with_context(|| format!("net {name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: mid - threshold, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
-    Ok(Driven { cell_delay: at_threshold - threshold, driver_slew, pins, ceff, steps: run.steps, newton: run.newton })
+    Ok(Driven { cell_delay: at_threshold - threshold, driver_slew, pins, ceff, steps: run.steps, newton: run.newton, solved })
 }
 
 #[cfg(test)]

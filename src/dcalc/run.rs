@@ -13,6 +13,8 @@ use crate::net::RcNetwork;
 use crate::spef::{self, Spef};
 use crate::verilog::Netlist;
 
+use super::network::Counts;
+use super::reduced::{Solved, Transient};
 use super::{ArcTables, Source, Stage, Thresholds};
 
 /// The arc's tables at one input slew and output edge.
@@ -74,6 +76,8 @@ pub struct NetResult {
     pub stand_in: bool,
     /// "CCSN" where the arc has a CCS noise model, "current source" where it has holding curves only, else "Thevenin".
     pub driver_model: &'static str,
+    /// How the network's transient was solved (the second pass where receivers switch their capacitance).
+    pub solved: super::reduced::Solved,
 }
 
 /// The input a net's arc took.
@@ -146,15 +150,16 @@ pub fn pin_caps(library: &TimingLibrary, entry: &NetEntry, rising: bool) -> Resu
     Ok(caps)
 }
 
-/// The stage of one net at one edge, its input the nets file's slew.
+/// The stage of one net at one edge, its input the nets file's slew, on the whole network at the fixed step:
+/// the coupled calculation's grounded edges take it so.
 pub fn net_stage(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool) -> Result<NetResult> {
-    net_stage_in(library, spef_net, entry, rising, super::network::NETWORK_STEPS)
+    net_stage_in(library, spef_net, entry, rising, Transient::Whole(Counts::CALCULATOR))
 }
 
-/// As `net_stage`, with the CCS noise driver's transient on `steps` steps a transition.
-pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, steps: usize) -> Result<NetResult> {
+/// As `net_stage`, on the transient given.
+pub fn net_stage_in(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, transient: Transient) -> Result<NetResult> {
     let slew = entry.driver.slew_ps.with_context(|| format!("net {}: no slew_ps", entry.name))?;
-    net_stage_from(library, spef_net, entry, rising, Input::Ramp(slew * 1e-12), steps)
+    net_stage_from(library, spef_net, entry, rising, Input::Ramp(slew * 1e-12), transient)
 }
 
 /// The network loaded with each receiver's first capacitance, and each receiver's node and step past its
@@ -173,7 +178,7 @@ fn loaded(spef_net: &spef::Net, driver_pin: &str, steps_of: &[(String, f64, f64)
 }
 
 /// The stage of one net at one edge from the input given.
-pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, input: Input, steps: usize) -> Result<NetResult> {
+pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &NetEntry, rising: bool, input: Input, transient: Transient) -> Result<NetResult> {
     let driver = &entry.driver;
     let name = &entry.name;
     let when = (!driver.when.is_empty()).then_some(driver.when.as_str());
@@ -195,6 +200,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
     };
     // The arc's CCS noise model drives the network where the Liberty has one, the held output's curve where it
     // has that alone, and the Thevenin driver otherwise
+    let mut solved = Solved::Exact;
     let mut stage = match &arc.ccsn {
         Some(ccsn) => {
             let model = crate::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
@@ -210,7 +216,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
             let [y1, _, _] = network.moments().with_context(|| format!("net {name}"))?;
             let pi = network.pi().with_context(|| format!("net {name}"))?;
             let run = |network: &RcNetwork, switches: &[super::network::Switch]| {
-                super::network::stage_on(&model, fitted, &wave, threshold, rising, network, switches, &th, vdd, super::network::Counts::steps(steps), name)
+                super::network::stage_by(&model, fitted, &wave, threshold, rising, network, switches, &th, vdd, transient, name)
             };
             let first_pass = run(&network, &[])?;
             let driven = match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
@@ -226,6 +232,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
                 }
                 None => first_pass,
             };
+            solved = driven.solved;
             Stage { pi, y1, ceff: driven.ceff, cell_delay: driven.cell_delay, driver_slew: driven.driver_slew, pins: driven.pins, source: Source::Ccsn(fitted), steps: driven.steps, newton: driven.newton }
         }
         None => match if rising { arc.held_high.as_ref() } else { arc.held_low.as_ref() } {
@@ -266,6 +273,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
         stand_in: arc.stands_in_for(when),
         driver_model: stage.source.name(),
         stage,
+        solved,
     })
 }
 
@@ -337,21 +345,21 @@ pub struct Calculated {
 }
 
 pub fn calculate_all(inputs: &Inputs, progress: bool) -> Result<Calculated> {
-    calculate_handed(inputs, progress, Handoff::Waveform)
+    calculate_handed(inputs, progress, Handoff::Waveform, Transient::Reduced)
 }
 
 /// Every net at both output edges, each net fed by another's receiver pin taking that pin's figures as `handoff` says.
-pub fn calculate_handed(inputs: &Inputs, progress: bool, handoff: Handoff) -> Result<Calculated> {
+pub fn calculate_handed(inputs: &Inputs, progress: bool, handoff: Handoff, transient: Transient) -> Result<Calculated> {
     let library = TimingLibrary::read(&inputs.libraries)?;
     let nets = NetsFile::read(&inputs.nets)?;
     check_netlist(&inputs.verilog, &nets)?;
     let parasitics = spef::read(&inputs.spef)?;
-    let results = time_nets(&library, &nets, &parasitics, handoff, progress).with_context(|| inputs.nets.display().to_string())?;
+    let results = time_nets(&library, &nets, &parasitics, handoff, transient, progress).with_context(|| inputs.nets.display().to_string())?;
     Ok(Calculated { library, nets, parasitics, results })
 }
 
 /// Both output edges of every net, in the nets file's order, each fed net after the net that feeds it.
-pub fn time_nets(library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, handoff: Handoff, progress: bool) -> Result<Vec<NetResult>> {
+pub fn time_nets(library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, handoff: Handoff, transient: Transient, progress: bool) -> Result<Vec<NetResult>> {
     let fed_by = nets.fed_by();
     let mut timed: Vec<Option<[NetResult; 2]>> = vec![None, None].into_iter().cycle().take(nets.nets.len()).collect();
     let order = nets.order()?;
@@ -361,7 +369,7 @@ pub fn time_nets(library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, ha
         let mut edges = vec![];
         for rising in [true, false] {
             let result = match fed_by[index] {
-                None => net_stage(library, spef_net, entry, rising),
+                None => net_stage_in(library, spef_net, entry, rising, transient),
                 Some(feeder) => {
                     let input_rises = (entry.driver.timing_sense == "positive_unate") == rising;
                     let fed = timed[feeder].as_ref().context("the feeding net is timed first")?;
@@ -369,7 +377,7 @@ pub fn time_nets(library: &TimingLibrary, nets: &NetsFile, parasitics: &Spef, ha
                     let pin = format!("{}:{}", entry.driver.instance, entry.driver.from);
                     let figures = before.stage.pins.iter().find(|figures| figures.pin == pin).with_context(|| format!("net {}: no figures at {pin}", before.net))?;
                     let vdd = library.header(&nets.nets[feeder].driver.cell)?.nominal_voltage;
-                    net_stage_from(library, spef_net, entry, rising, Input::Handed { figures, vdd, handoff }, super::network::NETWORK_STEPS).map(|mut result| {
+                    net_stage_from(library, spef_net, entry, rising, Input::Handed { figures, vdd, handoff }, transient).map(|mut result| {
                         result.arrival = before.arrival + figures.stage_delay;
                         result
                     })
@@ -581,6 +589,14 @@ pub fn table(library: &TimingLibrary, nets: &NetsFile, inputs: &Inputs, results:
         results.len()
     );
     let _ = writeln!(text, "transient: {steps} time steps and {newton} Newton iterations at the drivers over all net edges");
+    let mut kinds: Vec<(&str, usize)> = vec![];
+    for result in results {
+        match kinds.iter_mut().find(|(kind, _)| *kind == result.solved.kind()) {
+            Some((_, count)) => *count += 1,
+            None => kinds.push((result.solved.kind(), 1)),
+        }
+    }
+    let _ = writeln!(text, "network (net edges): {}", kinds.iter().map(|(kind, count)| format!("{kind} {count}")).collect::<Vec<_>>().join(", "));
     let waveforms = results.iter().filter(|result| matches!(result.input, Taken::Waveform(_))).count();
     let ramps = results.iter().filter(|result| matches!(result.input, Taken::EquivalentRamp(_))).count();
     if waveforms + ramps > 0 {

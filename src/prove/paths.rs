@@ -7,6 +7,8 @@ use anyhow::{Context, Result, bail};
 
 use crate::bus::NetsFile;
 use crate::characterise::CellSetup;
+use crate::dcalc::network::Counts;
+use crate::dcalc::reduced::Transient;
 use crate::dcalc::run::{self, Handoff, Inputs, NetResult};
 use crate::liberty::model::TimingLibrary;
 use crate::path::{self, Case};
@@ -42,6 +44,8 @@ pub struct Row {
     pub ramp: f64,
     /// OpenSTA with our SDF.
     pub sdf: f64,
+    /// The calculator with the waveform hand-off on `--exact`: every network whole at the fixed step.
+    pub exact: f64,
     /// OpenSTA's own calculators; None where one is left out of the path.
     pub opensta: Vec<(String, Option<f64>)>,
     /// The drivers that timed the path's nets at this edge, stage by stage.
@@ -198,6 +202,7 @@ pub struct Calculated {
     pub nets: NetsFile,
     pub waveform: Vec<NetResult>,
     pub ramp: Vec<NetResult>,
+    pub exact: Vec<NetResult>,
 }
 
 pub fn calculate(written: &Written, library: &TimingLibrary) -> Result<Calculated> {
@@ -208,10 +213,11 @@ pub fn calculate(written: &Written, library: &TimingLibrary) -> Result<Calculate
     walk(&written.case, &text, &written.source, &nets)?;
     run::check_netlist(&inputs.verilog, &nets)?;
     let parasitics = crate::spef::read(&inputs.spef)?;
-    let waveform = run::time_nets(library, &nets, &parasitics, Handoff::Waveform, false).with_context(place)?;
-    let ramp = run::time_nets(library, &nets, &parasitics, Handoff::EquivalentRamp, false).with_context(place)?;
+    let waveform = run::time_nets(library, &nets, &parasitics, Handoff::Waveform, Transient::Reduced, false).with_context(place)?;
+    let ramp = run::time_nets(library, &nets, &parasitics, Handoff::EquivalentRamp, Transient::Reduced, false).with_context(place)?;
+    let exact = run::time_nets(library, &nets, &parasitics, Handoff::Waveform, Transient::Whole(Counts::CALCULATOR), false).with_context(place)?;
     cache::write_atomic(&written.sdf, crate::sdf::of_parts(inputs, library, &nets, &parasitics, &waveform)?.as_bytes(), 0)?;
-    Ok(Calculated { nets, waveform, ramp })
+    Ok(Calculated { nets, waveform, ramp, exact })
 }
 
 /// The proof's rows and figures.
@@ -287,6 +293,7 @@ pub fn prove(cases: &[(Case, PathBuf)], blocks: &[Block], library: &TimingLibrar
                 bail!("path {}: ngspice's end pin edge differs from the senses along the path", case.name);
             }
             let waveform_pins = calculator_figures(case, &ours.nets, &ours.waveform, input_rises)?;
+            let exact = calculator_figures(case, &ours.nets, &ours.exact, input_rises)?.last().context("a path pin")?.1;
             let ramp_pins = calculator_arrivals(case, &ours.nets, &ours.ramp, input_rises)?;
             let sdf_run = opensta_run(&case.name, input_rises, &Delays::Sdf(files.sdf.clone()))?;
             let mut pins = vec![];
@@ -313,7 +320,7 @@ pub fn prove(cases: &[(Case, PathBuf)], blocks: &[Block], library: &TimingLibrar
                 })
                 .collect::<Result<_>>()?;
             let blocked = blocked_by(case, &drivers, blocks)?;
-            rows.push(Row { path: case.name.clone(), stages: case.stages.len(), input_rises, end_rises, ngspice: at_end.arrival, waveform, ramp, sdf, opensta, drivers, pins, blocked });
+            rows.push(Row { path: case.name.clone(), stages: case.stages.len(), input_rises, end_rises, ngspice: at_end.arrival, waveform, ramp, sdf, exact, opensta, drivers, pins, blocked });
         }
     }
     figures(rows, blocks)
@@ -477,6 +484,20 @@ pub fn report(cases: &[(Case, PathBuf)], proof: &Proof, run: &str) -> Result<Str
         }
     }
     writeln!(text, "\ndmp_ceff_two_pole is left out on paths with a lumped-C line: it builds its second pole from the Elmore delay, which is 0 there,\nand OpenSTA 3.1 gives no arrival.\n")?;
+
+    // The default against --exact
+    let differences: Vec<f64> = proof.rows.iter().map(|row| (row.waveform - row.exact) / row.exact * 100.0).collect();
+    let (at, _) = worst(&differences.iter().map(|value| value.abs()).collect::<Vec<_>>())?;
+    writeln!(
+        text,
+        "The calculator's networks are reduced (PRIMA, the order rising until two orders agree) and stepped under local error control.\n\
+         Each path is also timed on `--exact`, every network whole at the fixed step, with the waveform hand-off. The end-pin arrivals\n\
+         differ by at most {:+.4} % ({:+.4} ps) at {} {}; this is reported and gates nothing here, as the stage proof gates it.\n",
+        differences[at],
+        (proof.rows[at].waveform - proof.rows[at].exact) * 1e12,
+        proof.rows[at].path,
+        edge(proof.rows[at].input_rises)
+    )?;
 
     // The path table
     writeln!(text, "## Paths\n\nArrivals at the end pin in ps, from the input port's threshold crossing.\n")?;

@@ -11,6 +11,8 @@ use super::bound::ratio;
 use crate::bus::{self, Case, LineModel, NetsFile};
 use crate::characterise::refine::Draw;
 use crate::characterise::{self, ArcPlan, CellSetup, stimulus};
+use crate::dcalc::network::Counts;
+use crate::dcalc::reduced::{Solved, Transient};
 use crate::dcalc::run as calc;
 use crate::kit::catalogue;
 use crate::liberty::model::TimingLibrary;
@@ -463,6 +465,10 @@ pub struct Compared {
     pub ngspice_slew: f64,
     pub delay: f64,
     pub slew: f64,
+    /// The same pin on the whole network at the fixed step (`--exact`), and how the default solved it.
+    pub exact_delay: f64,
+    pub exact_slew: f64,
+    pub solved: Solved,
 }
 
 /// The worst of a list by ratio, with its index; an empty list or a non-finite ratio is an error.
@@ -482,12 +488,12 @@ pub fn worst(ratios: &[f64]) -> Result<(usize, f64)> {
 /// The calculator's figures of a point, from the SPEF that `rumble-couple bus` writes for its case: the driver
 /// pin's delay and slew, and each receiver pin's.
 pub fn calculate(point: &Point, library: &TimingLibrary, layer: &FittedLayer, folder: &Path) -> Result<(f64, f64, Vec<(String, f64, f64)>)> {
-    let result = calculate_net(point, library, layer, folder, crate::dcalc::network::NETWORK_STEPS)?;
+    let result = calculate_net(point, library, layer, folder, Transient::Reduced)?;
     Ok((result.stage.cell_delay, result.stage.driver_slew, result.stage.pins.iter().map(|pin| (pin.pin.clone(), pin.stage_delay, pin.slew)).collect()))
 }
 
-/// The calculator's whole result at a point, its CCS noise transient on `steps` steps a transition.
-pub fn calculate_net(point: &Point, library: &TimingLibrary, layer: &FittedLayer, folder: &Path, steps: usize) -> Result<calc::NetResult> {
+/// The calculator's whole result at a point on the transient given.
+pub fn calculate_net(point: &Point, library: &TimingLibrary, layer: &FittedLayer, folder: &Path, transient: Transient) -> Result<calc::NetResult> {
     let case = case_of(point, layer)?;
     let source = PathBuf::from(format!("{}.toml", point.name));
     let written = bus::write(&case, &source, &layer.bus(2, case.width, case.spacing)?, layer.resistance_per_um(case.width)?)?;
@@ -502,7 +508,7 @@ pub fn calculate_net(point: &Point, library: &TimingLibrary, layer: &FittedLayer
     let nets = NetsFile::parse(&written.nets, &place.join(format!("{}.nets.toml", point.name)))?;
     let entry = nets.nets.iter().find(|entry| entry.name == "line0").context("line0 in the nets file")?;
     let net = parasitics.net("line0").context("line0 in the SPEF")?;
-    calc::net_stage_in(library, net, entry, point.rising(), steps).with_context(|| format!("point {}", point.name))
+    calc::net_stage_in(library, net, entry, point.rising(), transient).with_context(|| format!("point {}", point.name))
 }
 
 /// The figures a signoff bench reads, and the rows behind them.
@@ -510,6 +516,8 @@ pub struct Proof {
     pub rows: Vec<Compared>,
     pub delay_ratio: (usize, f64),
     pub slew_ratio: (usize, f64),
+    /// The default against `--exact`, worst over every pin's delay and slew, of max(0.2 %, 0.04 ps).
+    pub reduced_ratio: (usize, f64),
 }
 
 pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], setups: &[CellSetup], pool: &Pool, folder: &Path) -> Result<Proof> {
@@ -519,11 +527,13 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
 
     // The calculator first, so that a point it cannot time stops the proof before ngspice runs
     let mut ours = vec![];
+    let mut exact = vec![];
     let mut decks = vec![];
     let mut chosen = vec![];
     for point in points {
         let layer = layer_of(&point.layer)?;
-        ours.push(calculate_net(point, library, layer, folder, crate::dcalc::network::NETWORK_STEPS)?);
+        ours.push(calculate_net(point, library, layer, folder, Transient::Reduced)?);
+        exact.push(calculate_net(point, library, layer, folder, Transient::Whole(Counts::CALCULATOR))?);
         let setup = setups.iter().find(|setup| setup.spec.name == point.cell).with_context(|| format!("no setup for {}", point.cell))?;
         let when = (!point.when.is_empty()).then(|| point.when.clone());
         let plan = plans
@@ -536,7 +546,7 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
     let measured = pool.run(&decks, "stage proof")?;
 
     let mut rows = vec![];
-    for (((point, figures), measures), (setup, plan)) in points.iter().zip(&ours).zip(&measured).zip(&chosen) {
+    for ((((point, figures), measures), (setup, plan)), whole) in points.iter().zip(&ours).zip(&measured).zip(&chosen).zip(&exact) {
         let ramp = stimulus::ramp(setup.header, point.slew_ps * 1e-12, plan.input_rises(point.rising()))?;
         let derate = setup.header.number("slew_derate_from_library")?;
         let (driver_delay, driver_slew) = (&figures.stage.cell_delay, &figures.stage.driver_slew);
@@ -548,6 +558,7 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
             let read = |name: &str| measures.get(&format!("{name}_{k}")).with_context(|| format!("point {} {pin}", point.name));
             let ngspice_delay = read("t_mid")? - ramp.t_mid;
             let ngspice_slew = (read("t_upper")? - read("t_lower")?).abs() / derate;
+            let exact_pin = whole.stage.pins.iter().find(|other| &other.pin == pin).with_context(|| format!("point {} {pin}: not timed by --exact", point.name))?;
             rows.push(Compared {
                 point: point.name.clone(),
                 receiver: pin.clone(),
@@ -561,22 +572,35 @@ pub fn prove(points: &[Point], library: &TimingLibrary, layers: &[FittedLayer], 
                 ngspice_slew,
                 delay: *delay,
                 slew: *slew,
+                exact_delay: exact_pin.stage_delay,
+                exact_slew: exact_pin.slew,
+                solved: figures.solved,
             });
         }
     }
     let delay_ratio = worst(&rows.iter().map(|row| ratio(row.delay, row.ngspice_delay)).collect::<Vec<_>>())?;
     let slew_ratio = worst(&rows.iter().map(|row| ratio(row.slew, row.ngspice_slew)).collect::<Vec<_>>())?;
-    Ok(Proof { rows, delay_ratio, slew_ratio })
+    let reduced_ratio = worst(&rows.iter().map(|row| reduced_ratio(row.delay, row.exact_delay).max(reduced_ratio(row.slew, row.exact_slew))).collect::<Vec<_>>())?;
+    Ok(Proof { rows, delay_ratio, slew_ratio, reduced_ratio })
 }
 
-pub const CSV_HEAD: &str = "point,receiver,driver,ngspice_delay_ps,delay_ps,delay_error_pct,delay_ratio,ngspice_slew_ps,slew_ps,slew_error_pct,slew_ratio,ngspice_driver_delay_ps,driver_delay_ps,ngspice_driver_slew_ps,driver_slew_ps";
+/// How far the default may lie from `--exact`: a share of the exact figure, or a time where that is less.
+pub const REDUCED_SHARE: f64 = 0.002;
+pub const REDUCED_FLOOR: f64 = 0.04e-12;
+
+/// The default's difference from `--exact` over max(0.2 % of the exact figure, 0.04 ps).
+pub fn reduced_ratio(default: f64, exact: f64) -> f64 {
+    (default - exact).abs() / (REDUCED_SHARE * exact.abs()).max(REDUCED_FLOOR)
+}
+
+pub const CSV_HEAD: &str = "point,receiver,driver,ngspice_delay_ps,delay_ps,delay_error_pct,delay_ratio,ngspice_slew_ps,slew_ps,slew_error_pct,slew_ratio,ngspice_driver_delay_ps,driver_delay_ps,ngspice_driver_slew_ps,driver_slew_ps,exact_delay_ps,exact_slew_ps,reduced_ratio,solved";
 
 pub fn csv(rows: &[Compared]) -> String {
     let mut text = format!("{CSV_HEAD}\n");
     for row in rows {
         let _ = writeln!(
             text,
-            "{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4}",
+            "{},{},{},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.4},{:.5},{:.5},{:.4},{}",
             row.point,
             row.receiver,
             row.driver,
@@ -591,7 +615,11 @@ pub fn csv(rows: &[Compared]) -> String {
             row.ngspice_driver_delay * 1e12,
             row.driver_delay * 1e12,
             row.ngspice_driver_slew * 1e12,
-            row.driver_slew * 1e12
+            row.driver_slew * 1e12,
+            row.exact_delay * 1e12,
+            row.exact_slew * 1e12,
+            reduced_ratio(row.delay, row.exact_delay).max(reduced_ratio(row.slew, row.exact_slew)),
+            row.solved.label()
         );
     }
     text
@@ -728,6 +756,59 @@ pub fn report(points: &[Point], proof: &Proof, run: &str) -> Result<String> {
         )?;
     }
     writeln!(text, "\nHistograms of the signed errors: stage-delay-errors.txt and stage-slew-errors.txt (and .svg).")?;
+    text.push_str(&reduced_report(proof)?);
+    Ok(text)
+}
+
+/// The default (the reduced network on the controlled step) against `--exact`, with how each pin was solved.
+pub fn reduced_report(proof: &Proof) -> Result<String> {
+    let mut text = String::new();
+    let (at, value) = proof.reduced_ratio;
+    writeln!(text, "\n## The reduced network against --exact\n")?;
+    writeln!(
+        text,
+        "Every point is timed twice: by the default, on the PRIMA-reduced network with the controlled step, and by `--exact`, on the\n\
+         whole network at the fixed step. The default must lie within max({} % of `--exact`, {} ps) in delay and slew at every\n\
+         receiver pin: stage_reduced_ratio = {value:.4}, worst at {} {}. Drivers other than the CCS noise model run whole at the\n\
+         fixed step in both.\n",
+        REDUCED_SHARE * 100.0,
+        REDUCED_FLOOR * 1e12,
+        proof.rows[at].point,
+        proof.rows[at].receiver
+    )?;
+    let mut kinds: Vec<(String, usize)> = vec![];
+    for row in &proof.rows {
+        let kind = row.solved.kind().to_string();
+        match kinds.iter_mut().find(|(name, _)| *name == kind) {
+            Some((_, count)) => *count += 1,
+            None => kinds.push((kind, 1)),
+        }
+    }
+    writeln!(text, "| solved as | receiver pins |\n| --- | ---: |")?;
+    for (kind, count) in &kinds {
+        writeln!(text, "| {kind} | {count} |")?;
+    }
+    writeln!(text, "\n| point | receiver | solved | delay, default | delay, --exact | difference | slew, default | slew, --exact | difference | ratio |\n| --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |")?;
+    let ratio_of = |row: &Compared| reduced_ratio(row.delay, row.exact_delay).max(reduced_ratio(row.slew, row.exact_slew));
+    let mut order: Vec<usize> = (0..proof.rows.len()).collect();
+    order.sort_by(|a, b| ratio_of(&proof.rows[*b]).total_cmp(&ratio_of(&proof.rows[*a])));
+    for index in order.into_iter().take(8) {
+        let row = &proof.rows[index];
+        writeln!(
+            text,
+            "| {} | {} | {} | {:.4} ps | {:.4} ps | {:+.4} ps | {:.4} ps | {:.4} ps | {:+.4} ps | {:.4} |",
+            row.point,
+            row.receiver,
+            row.solved.label(),
+            row.delay * 1e12,
+            row.exact_delay * 1e12,
+            (row.delay - row.exact_delay) * 1e12,
+            row.slew * 1e12,
+            row.exact_slew * 1e12,
+            (row.slew - row.exact_slew) * 1e12,
+            ratio_of(row)
+        )?;
+    }
     Ok(text)
 }
 
@@ -776,14 +857,14 @@ pub fn step_checks(points: &[Point], library: &TimingLibrary, layers: &[FittedLa
         let mut found = None;
         for point in points.iter().filter(|point| point.cell == spec.name && point.load != Load::LumpedC) {
             let layer = layers.iter().find(|layer| layer.name == point.layer).with_context(|| format!("layer {} is not fitted", point.layer))?;
-            let coarse = calculate_net(point, library, layer, folder, NETWORK_STEPS)?;
+            let coarse = calculate_net(point, library, layer, folder, Transient::Whole(Counts::steps(NETWORK_STEPS)))?;
             if matches!(coarse.stage.source, crate::dcalc::Source::Ccsn(_)) {
                 found = Some((point, layer, coarse));
                 break;
             }
         }
         let (point, layer, coarse) = found.with_context(|| format!("no point of {} is driven by its CCS noise model", spec.name))?;
-        let fine = calculate_net(point, library, layer, folder, 4 * NETWORK_STEPS)?;
+        let fine = calculate_net(point, library, layer, folder, Transient::Whole(Counts::steps(4 * NETWORK_STEPS)))?;
         let (change, figure) = largest_change(&coarse, &fine)?;
         checks.push(StepCheck { point: point.name.clone(), cell: spec.name.to_string(), steps: coarse.stage.steps, finer_steps: fine.stage.steps, change, figure });
     }

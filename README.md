@@ -92,15 +92,25 @@ submicron CMOS VLSI interconnects".
   the SPEF totals.
 - `rumble-couple delay --verilog V --spef S --nets N [--liberty L…] [--out DIR]`: stage delay and slew of
   every net at both output edges, couplings grounded. Each net's RC network gives its moments and
-  O'Brien–Savarino π. Where the arc has a CCS noise model, that model drives the whole network: a ramp at
-  the net's slew into its first stage, BUFx8's internal node kept as a state, and the last stage's
-  `dc_current`, Miller capacitance and own capacitance at the driver pin, all solved with every node of the
-  net by Gear's second-order method on a fixed count of steps a transition, Newton at the source nodes with
-  a counted limit. Each receiver loads its pin with its first receiver capacitance until its threshold and its
-  second after. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
+  O'Brien–Savarino π. Where the arc has a CCS noise model, that model drives the net's reduced network: a
+  ramp at the net's slew into its first stage, BUFx8's internal node kept as a state, and the last stage's
+  `dc_current`, Miller capacitance and own capacitance at the driver pin, Newton at the source nodes with a
+  counted limit. The driver node and every receiver node are ports, kept as voltages, and the rest of the
+  net is projected onto a PRIMA basis (block Arnoldi on G_ii⁻¹C_ii and G_ii⁻¹B, G_ii being the interior's
+  conductance block). The basis takes 2, 4, 6 and then 8 columns a port, never more than the interior has,
+  until two orders agree: each receiver pin's delay and 10–90 % slew within 0.1 % of the larger, both orders
+  run on the first one's time steps. A net whose orders never agree runs whole, and a net with no interior
+  (a lumped C) needs no basis. Gear's second-order method steps the reduced network with the step set by its
+  local error (2·10⁻⁵ of the supply a step), a step landed on every threshold and slew level at the ports
+  and on the input's corners, and at most 6,000 steps a transition, past which the net, edge and time are
+  an error. Each receiver loads its pin with its first receiver capacitance until its threshold and its
+  second after, and because a receiver is a port, its switch is one diagonal entry of the reduced network.
+  `--exact` times every network whole on the fixed count of steps a transition instead, as the reduction's
+  second simulation. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
   switched on by a ramp fitted to its tables at Ceff (charge matching on the π), and an arc with neither, as
-  in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. delay.csv and delay.txt name
-  the driver model of every net edge, and delay.txt the steps and Newton iterations taken.
+  in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. Those two drive the whole
+  network on the fixed count of steps. delay.csv and delay.txt name the driver model of every net edge, and
+  delay.txt the steps and Newton iterations taken and how many net edges were reduced or run whole.
   Delays and 10–90 % slews are read from the waveforms at the driver and receiver pins, with the
   least-squares ramp for the next stage beside them, into DIR/delay.csv and delay.txt. It runs from any
   folder. Without `--liberty` it reads the project's own Liberty in the source tree it was built from; it
@@ -210,8 +220,10 @@ submicron CMOS VLSI interconnects".
   four calculators time the same nets. It prints `stage_delay_ratio` and `stage_slew_ratio` (worst error
   over max(5 %, 2 ps)) and `stage_step_ratio` (the largest change at one point a cell when the CCS noise
   driver takes four times the steps, over 0.1 %), for signoff's `[[bench]] stage`, whose `[[spec]]` rows
-  hold each to 1. It writes build/reports/stage-proof.md with both histograms, the worst pins by driver
-  model beside the driver pin's error, and the step check.
+  hold each to 1. Every point is also timed on `--exact`, and `stage_reduced_ratio` is the default's worst
+  receiver-pin delay or slew difference from it over max(0.2 %, 0.04 ps), held to 1 by its own `[[spec]]`
+  row. It writes build/reports/stage-proof.md with both histograms, the worst pins by driver model beside
+  the driver pin's error, the step check, and the worst pins of the default against `--exact`.
 - `rumble-couple path CASE.toml`: a timed path of tests/cases/path/ (3 to 5 arcs of the library, each driving
   a line of M2 or M3 into the next stage's pin, the last into INVx1) written to build/path/NAME/ as
   `rumble-couple bus` writes a bus: a Verilog netlist, a SPEF with couplings grounded and a nets file in
@@ -223,8 +235,10 @@ submicron CMOS VLSI interconnects".
   calculators time the same SPEF. It prints `path_delay_ratio` (the calculator) and `path_sdf_ratio`
   (OpenSTA with our SDF), each the worst end-pin arrival error over max(5 %, 2 ps a stage), for signoff's
   `[[bench]] paths`, whose `[[spec]]` rows hold each to 1. Edges through a stage that a `path:` row of
-  signoff/pending names are left out of those two figures and reported beside them. It writes
-  build/reports/path-proof.md and histograms of the arrival errors.
+  signoff/pending names are left out of those two figures and reported beside them. Each path is timed on
+  `--exact` as well, and `path_reduced_pct` is the largest end-pin difference of the default from it, in %
+  of `--exact`'s arrival (reported, not gated). It writes build/reports/path-proof.md and histograms of the
+  arrival errors.
 - `rumble-couple prove ccsn [--liberty L] [--build DIR]`: the CCS noise proof of a written library, its
   figures `ccsn_delay_ratio`, `ccsn_slew_ratio` and `ccsn_holding_ratio` (worst error over the 2 % bound,
   over the groups written with the model) for signoff's `[[bench]] ccsn`, whose `[[spec]]` rows hold each to
