@@ -7,7 +7,9 @@ use anyhow::{Context, Result, bail};
 use clap::Parser;
 use rumble_couple::bus::{self, Case, NetsFile};
 use rumble_couple::characterise;
-use rumble_couple::dcalc::run::{self, Inputs};
+use rumble_couple::dcalc::network::Counts;
+use rumble_couple::dcalc::reduced::Transient;
+use rumble_couple::dcalc::run::{self, Handoff, Inputs};
 use rumble_couple::ccsn::Model;
 use rumble_couple::dcalc::{NETWORK_STEPS, Source, check, network};
 use rumble_couple::kit::{Corner, Kit, catalogue};
@@ -64,28 +66,36 @@ fn main() -> Result<()> {
     let library = TimingLibrary::read(&inputs.libraries)?;
     let nets = NetsFile::read(&inputs.nets)?;
     let parasitics = spef::read(&inputs.spef)?;
+    let exact = Transient::Whole(Counts::CALCULATOR);
     let mut alone = vec![];
+    let mut alone_exact = vec![];
     let mut edges = 0;
     for _ in 0..REPEATS {
-        edges = 0;
-        let started = Instant::now();
-        for entry in &nets.nets {
-            let net = parasitics.net(&entry.name).with_context(|| format!("net {} of the SPEF", entry.name))?;
-            for rising in [true, false] {
-                std::hint::black_box(run::net_stage(&library, net, entry, rising)?);
-                edges += 1;
+        for (transient, seconds) in [(Transient::Reduced, &mut alone), (exact, &mut alone_exact)] {
+            edges = 0;
+            let started = Instant::now();
+            for entry in &nets.nets {
+                let net = parasitics.net(&entry.name).with_context(|| format!("net {} of the SPEF", entry.name))?;
+                for rising in [true, false] {
+                    std::hint::black_box(run::net_stage_in(&library, net, entry, rising, transient)?);
+                    edges += 1;
+                }
             }
+            seconds.push(started.elapsed().as_secs_f64());
         }
-        alone.push(started.elapsed().as_secs_f64());
     }
 
     // The calculator with its reading of the Liberty, SPEF, netlist and nets file
     let mut whole = vec![];
+    let mut whole_exact = vec![];
     let mut results = vec![];
     for _ in 0..REPEATS {
         let started = Instant::now();
         results = run::calculate(&inputs, false)?.1;
         whole.push(started.elapsed().as_secs_f64());
+        let started = Instant::now();
+        std::hint::black_box(run::calculate_handed(&inputs, false, Handoff::Waveform, exact)?);
+        whole_exact.push(started.elapsed().as_secs_f64());
     }
 
     // ngspice with the kit's cells, one process at a time on an empty cache
@@ -161,6 +171,8 @@ fn main() -> Result<()> {
     let mut rows = vec![
         ("calculator".to_string(), speed::least(&alone)?),
         ("calculator with its inputs read".to_string(), speed::least(&whole)?),
+        ("calculator on --exact".to_string(), speed::least(&alone_exact)?),
+        ("calculator on --exact with its inputs read".to_string(), speed::least(&whole_exact)?),
         ("ngspice with the kit's cells".to_string(), speed::least(&kit_cells)?),
         ("ngspice on the calculator's network and driver".to_string(), speed::least(&linear)?),
     ];
@@ -178,7 +190,9 @@ fn main() -> Result<()> {
          each of the others times the same {edges} net edges.\n\n\
          {table}\n\
          The calculator row is the delay calculation alone, from the Liberty, SPEF and nets file already read. The row below \
-         it reads them as well, as `rumble-couple delay` does. Both are the least of {REPEATS} runs.\n\n\
+         it reads them as well, as `rumble-couple delay` does. The two rows on `--exact` are the same with every network \
+         whole at the fixed step, as release 1 ran before the reduced network. Each is the least of {REPEATS} runs, the \
+         default and `--exact` taking turns.\n\n\
          ngspice with the kit's cells runs the stage deck of the stage proof (decks/stage.sp) once for every net and edge. The \
          kit cell of the line's driver drives the line's RC ladder, built from the bus description, into the kit cells of its \
          receivers with their side inputs tied. As in the stage proof, each deck's step is a fiftieth of its input ramp, at most \
@@ -186,10 +200,10 @@ fn main() -> Result<()> {
          of the wall times of the ngspice processes, each on one thread and with an empty cache, {kit_runs}. \
          ngspice on the calculator's network and driver runs the calculator's own driver model (the CCS \
          noise model as XSPICE table2D sources, the held output's switched current source, or the Thevenin ramp) into the \
-         same network at about the calculator's step count, and shows the ratio of the network solver alone. That row is the \
+         same network at `--exact`'s step count, and shows the ratio of that network solver alone. That row is the \
          least of {SPICE_REPEATS} runs.\n\n\
-         Drivers: {drivers}. Over the {edges} net edges the calculator took {steps} time steps and {newton} Newton iterations at \
-         the drivers.\n\n\
+         Drivers: {drivers}. Networks: {solved}. Over the {edges} net edges the calculator took {steps} time steps and {newton} \
+         Newton iterations at the drivers (of the last run of each, the second where the receivers switch their capacitance).\n\n\
          OpenSTA runs sta/time_bus.tcl on the same Liberty and SPEF, in a fresh process for every run, with one thread. Tcl's \
          `clock microseconds` around `sta::find_delays` gives the delay calculation alone, without reading the inputs. \
          This includes building the timing graph and the receivers' own arcs into the output ports, which our calculator \
@@ -209,6 +223,16 @@ fn main() -> Result<()> {
                 }
             }
             counted.iter().map(|(name, count)| format!("{name} at {count}")).collect::<Vec<_>>().join(", ")
+        },
+        solved = {
+            let mut counted: Vec<(&str, usize)> = vec![];
+            for result in &results {
+                match counted.iter_mut().find(|(kind, _)| *kind == result.solved.kind()) {
+                    Some((_, count)) => *count += 1,
+                    None => counted.push((result.solved.kind(), 1)),
+                }
+            }
+            counted.iter().map(|(kind, count)| format!("{kind} at {count}")).collect::<Vec<_>>().join(", ")
         },
         steps = results.iter().map(|result| result.stage.steps).sum::<usize>(),
         newton = results.iter().map(|result| result.stage.newton).sum::<usize>(),

@@ -145,6 +145,24 @@ pub struct Switch {
     pub step: f64,
 }
 
+/// The fixed steps from `begin` to `stop`, in segments with the ramp's corners on their ends.
+pub fn step_times(driver: &Switched, begin: f64, stop: f64, steps: usize) -> Vec<f64> {
+    let corners = [begin, driver.start.max(begin), (driver.start + driver.ramp).clamp(begin, stop), stop];
+    let span = stop - begin;
+    let mut times = vec![begin];
+    for pair in corners.windows(2) {
+        let length = pair[1] - pair[0];
+        if length <= 0.0 {
+            continue;
+        }
+        let count = ((steps as f64 * length / span).round() as usize).max(4);
+        for k in 1..=count {
+            times.push(pair[0] + length * k as f64 / count as f64);
+        }
+    }
+    times
+}
+
 pub fn transient(network: &RcNetwork, driver: &Switched, begin: f64, stop: f64, steps: usize, switches: &[Switch]) -> Result<Run> {
     let name = network.name().to_string();
     let n = network.nodes().len();
@@ -160,20 +178,7 @@ pub fn transient(network: &RcNetwork, driver: &Switched, begin: f64, stop: f64, 
     let mut capacitance: Vec<f64> = network.capacitance().to_vec();
     let mut switched = vec![false; switches.len()];
 
-    // Segments with the ramp's corners on their ends
-    let corners = [begin, driver.start.max(begin), (driver.start + driver.ramp).clamp(begin, stop), stop];
-    let span = stop - begin;
-    let mut times = vec![begin];
-    for pair in corners.windows(2) {
-        let length = pair[1] - pair[0];
-        if length <= 0.0 {
-            continue;
-        }
-        let count = ((steps as f64 * length / span).round() as usize).max(4);
-        for k in 1..=count {
-            times.push(pair[0] + length * k as f64 / count as f64);
-        }
-    }
+    let times = step_times(driver, begin, stop, steps);
 
     let mut watch = vec![d];
     watch.extend(network.receivers().iter().map(|receiver| receiver.node));
@@ -327,11 +332,27 @@ pub fn ceff(pi: &Pi, drive: &Drive, tables: &dyn ArcTables, th: &Thresholds, lim
 
 /// The stage with the switched current driver: Ceff on the π, then the driver through the whole network.
 pub fn stage(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Thresholds, switches: &[Switch], net_name: &str) -> Result<Stage> {
+    Ok(stage_by(network, drive, tables, th, switches, true, None, net_name)?.0)
+}
+
+/// The same with the network reduced and stepped under error control where `reduced` gives the run's step
+/// limit, else whole at the fixed step. `rising` names the output's edge in errors.
+#[allow(clippy::too_many_arguments)]
+pub fn stage_by(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Thresholds, switches: &[Switch], rising: bool, reduced: Option<usize>, net_name: &str) -> Result<(Stage, super::reduced::Solved)> {
     let [y1, _, _] = network.moments().with_context(|| format!("net {net_name}"))?;
     let pi = network.pi().with_context(|| format!("net {net_name}"))?;
     let (ceff, switched) = ceff(&pi, drive, tables, th, super::CEFF_LIMIT, net_name)?;
     let (begin, stop) = window(&switched, network, y1);
-    let run = transient(network, &switched, begin, stop, NETWORK_STEPS, switches)?;
+    let (run, solved, sampled) = match reduced {
+        None => (transient(network, &switched, begin, stop, NETWORK_STEPS, switches)?, super::reduced::Solved::Exact, None),
+        Some(limit) => {
+            let levels = super::reduced::Levels { origin: 0.0, output: th.output, input: th.input, lower: th.lower, upper: th.upper };
+            let at_threshold: Vec<super::network::Switch> = switches.iter().map(|switch| super::network::Switch { node: switch.node, level: switch.threshold, step: switch.step }).collect();
+            let (run, solved) = super::reduced::drive_switched(&switched, (begin, stop), network, &at_threshold, &levels, limit, rising, net_name)?;
+            // The equivalent ramp is read at the fixed step's times, as the whole network's run gives it
+            (Run { time: run.times, progress: run.watched, charge: run.charge }, solved, Some(step_times(&switched, begin, stop, NETWORK_STEPS)))
+        }
+    };
     let read = |volts: &[f64], level: f64, what: &str| net::crossing(&run.time, volts, level, true).with_context(|| format!("net {net_name}: {what} never crosses {level}"));
     let cell_delay = read(&run.progress[0], th.output, "the driver pin")?;
     let driver_slew = (read(&run.progress[0], th.upper, "the driver pin")? - read(&run.progress[0], th.lower, "the driver pin")?) / th.derate;
@@ -340,12 +361,19 @@ pub fn stage(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: &Th
         let (pin, volts) = (&receiver.pin, &run.progress[k + 1]);
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
-        let ramp = super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
+        let ramp = match &sampled {
+            None => super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper),
+            Some(times) => {
+                let wave = crate::net::measure::Waveform::new(run.time.clone(), volts.clone())?;
+                super::equivalent_ramp(times, &times.iter().map(|t| wave.at(*t)).collect::<Vec<_>>(), mid, th.input, lower, upper)
+            }
+        }
+        .with_context(|| format!("net {net_name}: {pin}"))?;
         let wave = crate::net::measure::Waveform::new(run.time.clone(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
     let steps = run.time.len() - 1;
-    Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: super::Source::Current(ceff, switched), steps, newton: 0 })
+    Ok((Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: super::Source::Current(ceff, switched), steps, newton: 0 }, solved))
 }
 
 #[cfg(test)]

@@ -40,6 +40,8 @@ pub enum Solved {
     NoInterior,
     /// `columns` Krylov columns for `interior` nodes, the two orders compared agreeing.
     Reduced { columns: usize, interior: usize },
+    /// The lowest order's basis already spans the interior, so the model is the whole network.
+    Spanned { interior: usize },
     /// The whole network on the controlled step, after the last order still moved a figure.
     Unagreed { interior: usize },
 }
@@ -51,6 +53,7 @@ impl Solved {
             Solved::Exact => "whole network at the fixed step",
             Solved::NoInterior => "ports only, no interior",
             Solved::Reduced { .. } => "reduced, two orders agreeing",
+            Solved::Spanned { .. } => "basis spanning the interior",
             Solved::Unagreed { .. } => "whole network, orders unagreed",
         }
     }
@@ -59,7 +62,8 @@ impl Solved {
         match self {
             Solved::Exact => "exact".into(),
             Solved::NoInterior => "no interior".into(),
-            Solved::Reduced { columns, interior } => format!("order {columns} of {interior}"),
+            Solved::Reduced { columns, interior } => format!("{columns} columns for {interior} interior nodes"),
+            Solved::Spanned { interior } => format!("spanning {interior} interior nodes"),
             Solved::Unagreed { interior } => format!("whole, {interior} nodes, orders unagreed"),
         }
     }
@@ -273,42 +277,106 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
 pub fn drive_agreeing(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, switches: &[Switch], vdd: f64, levels: &Levels, limit: usize, share: f64, name: &str) -> Result<(NetworkRun, Solved)> {
     let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
     let rising = model.output_rises(input_rises);
+    let driver = Driver::Ccsn { model, caps, input };
+    ladder(&driver, network, switches, vdd, levels, limit, share, rising, name)
+}
+
+/// The held output's current switched on along its ramp into the reduced `network`, in progress of the swing
+/// (0 to 1), over the whole network's window: a held curve may stop a hair short of its rail, so no settling
+/// is waited for. `rising` names the output's edge in errors.
+#[allow(clippy::too_many_arguments)]
+pub fn drive_switched(switched: &super::current::Switched, (begin, stop): (f64, f64), network: &RcNetwork, switches: &[Switch], levels: &Levels, limit: usize, rising: bool, name: &str) -> Result<(NetworkRun, Solved)> {
+    let driver = Driver::Switched { switched, begin, stop };
+    ladder(&driver, network, switches, 1.0, levels, limit, AGREE, rising, name)
+}
+
+/// The order ladder: 2, 4, 6 and 8 columns a port until two orders agree, else the whole network.
+#[allow(clippy::too_many_arguments)]
+fn ladder(driver: &Driver, network: &RcNetwork, switches: &[Switch], vdd: f64, levels: &Levels, limit: usize, share: f64, rising: bool, name: &str) -> Result<(NetworkRun, Solved)> {
+    let edge = if rising { "rise" } else { "fall" };
+    let progress_rising = match driver {
+        Driver::Ccsn { .. } => rising,
+        Driver::Switched { .. } => true,
+    };
     let (_, interior) = ports(network);
     if interior.is_empty() {
-        let system = System::new(model, caps, input, &project(network, None)?, network, switches, vdd, name)?;
+        let system = System::new(driver, &project(network, None)?, network, switches, vdd, edge, name)?;
         return Ok((system.run(None, levels, limit)?, Solved::NoInterior));
     }
 
     // The lowest order sets the grid, and each higher one runs on it
     let mut before: Option<Vec<(f64, f64)>> = None;
+    let mut first = true;
     let mut grid: Vec<f64> = vec![];
     for blocks in ORDERS {
         let projected = project(network, Some(blocks))?;
-        let system = System::new(model, caps, input, &projected, network, switches, vdd, name)?;
+        let system = System::new(driver, &projected, network, switches, vdd, edge, name)?;
         let run = system.run((!grid.is_empty()).then_some(grid.as_slice()), levels, limit)?;
         if grid.is_empty() {
             grid = run.times.clone();
         }
-        let figures = receiver_figures(&run, levels, rising).with_context(|| format!("net {name} at order {}", projected.columns))?;
-        let agreed = before.as_ref().is_some_and(|earlier| orders_agree(earlier, &figures, share));
-        if agreed || (before.is_none() && projected.columns == projected.interior) {
+        // A low order whose receiver never crosses a level agrees with nothing, and the order rises
+        let figures = receiver_figures(&run, levels, progress_rising).ok();
+        let agreed = matches!((&before, &figures), (Some(earlier), Some(now)) if orders_agree(earlier, now, share));
+        if projected.columns == projected.interior {
+            let solved = if first || agreed { Solved::Spanned { interior: projected.interior } } else { Solved::Unagreed { interior: projected.interior } };
+            return Ok((run, solved));
+        }
+        if agreed {
             return Ok((run, Solved::Reduced { columns: projected.columns, interior: projected.interior }));
         }
-        if projected.columns == projected.interior {
-            return Ok((run, Solved::Unagreed { interior: projected.interior }));
-        }
-        before = Some(figures);
+        before = figures;
+        first = false;
     }
-    let system = System::new(model, caps, input, &project(network, None)?, network, switches, vdd, name)?;
+    let system = System::new(driver, &project(network, None)?, network, switches, vdd, edge, name)?;
     Ok((system.run(None, levels, limit)?, Solved::Unagreed { interior: interior.len() }))
+}
+
+/// What drives the driver port.
+enum Driver<'a> {
+    /// The CCS noise model's stages under their input waveform, in volts.
+    Ccsn { model: &'a Model<'a>, caps: Caps, input: &'a Waveform },
+    /// The held output's current switched on along a ramp, in progress of the swing, from `begin` to `stop`.
+    Switched { switched: &'a super::current::Switched, begin: f64, stop: f64 },
+}
+
+/// Where a run starts and what it settles to, or where it stops.
+struct Start {
+    stop: Option<f64>,
+    output: f64,
+    internal: f64,
+    leave: f64,
+    arrive: f64,
+    corners: Vec<f64>,
+    target: f64,
+    final_internal: f64,
+    slowest: f64,
+}
+
+/// The switched current's share of its final value at `time`.
+fn share(switched: &super::current::Switched, time: f64) -> f64 {
+    if time <= switched.start {
+        0.0
+    } else if switched.ramp <= 0.0 || time >= switched.start + switched.ramp {
+        1.0
+    } else {
+        (time - switched.start) / switched.ramp
+    }
+}
+
+/// The held current's slope over progress (A/V per unit of progress), of the piece holding `p`.
+fn slope(drive: &super::current::Drive, p: f64) -> f64 {
+    let p = p.clamp(0.0, 1.0);
+    let k = drive.progress.partition_point(|x| *x <= p).clamp(1, drive.progress.len() - 1);
+    let (p0, p1) = (drive.progress[k - 1], drive.progress[k]);
+    if drive.at(p) <= 0.0 { 0.0 } else { (drive.per_volt[k] - drive.per_volt[k - 1]) / (p1 - p0) }
 }
 
 /// One run's dense system: states are the projection's, then the first stage's output where there are two.
 struct System<'a> {
-    model: &'a Model<'a>,
-    caps: Caps,
-    input: &'a Waveform,
+    driver: &'a Driver<'a>,
     vdd: f64,
+    edge: &'static str,
     name: &'a str,
     conductance: DMatrix<f64>,
     capacitance: DMatrix<f64>,
@@ -328,12 +396,16 @@ struct System<'a> {
 
 impl<'a> System<'a> {
     #[allow(clippy::too_many_arguments)]
-    fn new(model: &'a Model<'a>, caps: Caps, input: &'a Waveform, projected: &Projected, network: &RcNetwork, switches: &[Switch], vdd: f64, name: &'a str) -> Result<System<'a>> {
+    fn new(driver: &'a Driver<'a>, projected: &Projected, network: &RcNetwork, switches: &[Switch], vdd: f64, edge: &'static str, name: &'a str) -> Result<System<'a>> {
+        let states = projected.conductance.nrows();
+        let (model, caps, input) = match driver {
+            Driver::Ccsn { model, caps, input } => (*model, *caps, *input),
+            Driver::Switched { .. } => return System::switched(driver, projected, network, switches, edge, name),
+        };
         let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
         let rising = model.output_rises(input_rises);
         let internal_rises = model.first.output_rises(input_rises);
         let two = model.last.is_some();
-        let states = projected.conductance.nrows();
         let m = states + usize::from(two);
         let (d, k_int) = (0, states);
         let (miller_first, miller_last) = match &model.last {
@@ -371,10 +443,9 @@ impl<'a> System<'a> {
         }
         let switches = switches.iter().map(|switch| Ok((port_of(switch.node)?, switch.level, switch.step))).collect::<Result<Vec<_>>>()?;
         Ok(System {
-            model,
-            caps,
-            input,
+            driver,
             vdd,
+            edge,
             name,
             conductance,
             capacitance,
@@ -391,22 +462,76 @@ impl<'a> System<'a> {
         })
     }
 
+    /// The switched current's system: the projection alone, in progress of the swing.
+    fn switched(driver: &'a Driver<'a>, projected: &Projected, network: &RcNetwork, switches: &[Switch], edge: &'static str, name: &'a str) -> Result<System<'a>> {
+        let port_of = |node: usize| projected.ports.iter().position(|port| *port == node).with_context(|| format!("net {name}: node {node} is no port"));
+        let mut watch = vec![0];
+        for receiver in network.receivers() {
+            watch.push(port_of(receiver.node)?);
+        }
+        let states = projected.conductance.nrows();
+        Ok(System {
+            driver,
+            vdd: 1.0,
+            edge,
+            name,
+            conductance: projected.conductance.clone(),
+            capacitance: projected.capacitance.clone(),
+            coupling: DVector::zeros(states),
+            charge: projected.charge.clone(),
+            sources: vec![0],
+            watch,
+            internal: None,
+            switches: switches.iter().map(|switch| Ok((port_of(switch.node)?, switch.level, switch.step))).collect::<Result<Vec<_>>>()?,
+            ports: projected.ports.len(),
+            states,
+            total: network.total_capacitance(),
+            rising: true,
+        })
+    }
+
+    /// The resting state before the edge and after it, the edge's span and corners, and a time constant.
+    fn start(&self) -> Result<Start> {
+        match self.driver {
+            Driver::Ccsn { model, input, .. } => {
+                // The operating points at the first and last input levels, a CCS noise model holding its
+                // output a little off the rail
+                let rest = |v_in: f64| -> Result<(f64, f64)> {
+                    Ok(match &model.last {
+                        Some(last) => {
+                            let internal = model.first.rest(v_in)?;
+                            (internal, last.rest(internal)?)
+                        }
+                        None => (0.0, model.first.rest(v_in)?),
+                    })
+                };
+                let (v_in0, v_in1) = (input.volts[0], input.volts[input.volts.len() - 1]);
+                let ((internal, output), (final_internal, target)) = (rest(v_in0)?, rest(v_in1)?);
+                let (leave, arrive) = edge_span(input);
+                let mut corners: Vec<f64> = if input.times.len() <= CORNERS_LANDED { input.times.clone() } else { vec![] };
+                corners.push(arrive);
+                corners.retain(|t| *t > leave);
+                corners.sort_by(f64::total_cmp);
+                corners.dedup();
+                let drive_r = chord(model.output_stage(), if model.last.is_some() { final_internal } else { v_in1 }, self.vdd)?;
+                Ok(Start { stop: None, output, internal, leave, arrive, corners, target, final_internal, slowest: drive_r * self.total })
+            }
+            Driver::Switched { switched, begin, stop } => {
+                let arrive = (switched.start + switched.ramp).max(*begin);
+                let mut corners = vec![switched.start, arrive, *stop];
+                corners.retain(|t| *t > *begin);
+                corners.dedup();
+                let weakest = switched.drive.at(0.5).max(1e-12);
+                Ok(Start { stop: Some(*stop), output: 0.0, internal: 0.0, leave: *begin, arrive, corners, target: 1.0, final_internal: 0.0, slowest: self.total / weakest })
+            }
+        }
+    }
+
     /// The transient from the input's edge until settled, on the controlled step, or on `grid` where given.
     fn run(&self, grid: Option<&[f64]>, levels: &Levels, limit: usize) -> Result<NetworkRun> {
-        let (model, caps, vdd, name) = (self.model, self.caps, self.vdd, self.name);
+        let (vdd, name, edge) = (self.vdd, self.name, self.edge);
         let m = self.conductance.nrows();
-        let edge = if self.rising { "rise" } else { "fall" };
-        let input = self.input;
-        let v_in0 = input.volts[0];
-
-        // The operating point at the first input level: the whole net at the driver's resting output
-        let (internal0, output0) = match &model.last {
-            Some(last) => {
-                let internal = model.first.rest(v_in0)?;
-                (internal, last.rest(internal)?)
-            }
-            None => (0.0, model.first.rest(v_in0)?),
-        };
+        let Start { stop, output: output0, internal: internal0, leave, arrive, corners, target, final_internal, slowest } = self.start()?;
         let mut x = DVector::<f64>::zeros(m);
         for state in 0..self.ports {
             x[state] = output0;
@@ -416,26 +541,9 @@ impl<'a> System<'a> {
             x[k_int] = internal0;
         }
 
-        let (leave, arrive) = edge_span(input);
-        let mut corners: Vec<f64> = if input.times.len() <= CORNERS_LANDED { input.times.iter().copied().filter(|t| *t > leave).collect() } else { vec![arrive] };
-        corners.retain(|t| *t > leave);
-        corners.push(arrive);
-        corners.sort_by(f64::total_cmp);
-        corners.dedup();
-        // The resting voltages at the last input level, which a CCS noise model holds a little off its rail
-        let v_in1 = input.volts[input.volts.len() - 1];
-        let (final_internal, target) = match &model.last {
-            Some(last) => {
-                let internal = model.first.rest(v_in1)?;
-                (internal, last.rest(internal)?)
-            }
-            None => (0.0, model.first.rest(v_in1)?),
-        };
         let mut thresholds = vec![levels.output, levels.input, levels.lower, levels.upper];
         thresholds.sort_by(f64::total_cmp);
         thresholds.dedup();
-        let drive_r = chord(model.output_stage(), if model.last.is_some() { final_internal } else { input.volts[input.volts.len() - 1] }, vdd)?;
-        let slowest = drive_r * self.total;
         let least_step = 1e-9 * (arrive - leave).max(slowest);
 
         let mut run = NetworkRun {
@@ -451,6 +559,10 @@ impl<'a> System<'a> {
         let mut switched = vec![false; self.switches.len()];
         let (mut before, mut older) = (x.clone(), x.clone());
         let (mut h_before, mut h_older) = (0.0, 0.0);
+        let v_in0 = match self.driver {
+            Driver::Ccsn { input, .. } => input.volts[0],
+            Driver::Switched { .. } => 0.0,
+        };
         let mut v_in_before = (v_in0, v_in0);
         // The first steps, Euler's and one unchecked, start small and grow under the error control
         let mut h = (1e-3 * (arrive - leave).min(slowest)).max(least_step);
@@ -499,7 +611,10 @@ impl<'a> System<'a> {
                 z.set_column(column, &solved);
             }
             let z_sources = DMatrix::from_fn(self.sources.len(), self.sources.len(), |i, j| z[(self.sources[i], j)]);
-            let v_in = input.at(next);
+            let v_in = match self.driver {
+                Driver::Ccsn { input, .. } => input.at(next),
+                Driver::Switched { .. } => 0.0,
+            };
             let dv_in = (a0 * v_in + a1 * v_in_before.0 + a2 * v_in_before.1) / step;
             let history = -(&capacitance * (&x * a1 + &before * a2)) / step + &self.coupling * dv_in;
             let base = lu.solve(&history).with_context(|| format!("net {name}: a singular reduced matrix at {:.3} ps", next * 1e12))?;
@@ -507,13 +622,21 @@ impl<'a> System<'a> {
             // Newton on the source states, the output's changing capacitance joining the stage's current
             let last = self.sources.len() - 1;
             let driver = self.sources[last];
-            let held = a1 * caps.changing_charge(x[driver], self.rising, vdd).0 + a2 * caps.changing_charge(before[driver], self.rising, vdd).0;
             let sources_at = |y: &[f64]| -> Result<(DVector<f64>, DMatrix<f64>)> {
-                let (mut f, mut jacobian) = currents(model, v_in, y)?;
-                let (charge, change) = caps.changing_charge(y[last], self.rising, vdd);
-                f[last] -= (a0 * charge + held) / step;
-                jacobian[(last, last)] -= a0 * change / step;
-                Ok((f, jacobian))
+                match self.driver {
+                    Driver::Ccsn { model, caps, .. } => {
+                        let held = a1 * caps.changing_charge(x[driver], self.rising, vdd).0 + a2 * caps.changing_charge(before[driver], self.rising, vdd).0;
+                        let (mut f, mut jacobian) = currents(model, v_in, y)?;
+                        let (charge, change) = caps.changing_charge(y[last], self.rising, vdd);
+                        f[last] -= (a0 * charge + held) / step;
+                        jacobian[(last, last)] -= a0 * change / step;
+                        Ok((f, jacobian))
+                    }
+                    Driver::Switched { switched, .. } => {
+                        let on = share(switched, next);
+                        Ok((DVector::from_element(1, on * switched.drive.at(y[0])), DMatrix::from_element(1, 1, on * slope(&switched.drive, y[0]))))
+                    }
+                }
             };
             let mut y: Vec<f64> = self.sources.iter().map(|state| if run.steps == 0 { x[*state] } else { x[*state] + (x[*state] - before[*state]) * step / h_before }).collect();
             let mut converged = false;
@@ -590,7 +713,7 @@ impl<'a> System<'a> {
                     continue;
                 }
                 landing = 0;
-                h = step * (0.9 * (allowed / error.max(1e-6 * allowed)).cbrt()).clamp(0.2, 2.0);
+                h = (step * (0.9 * (allowed / error.max(1e-6 * allowed)).cbrt()).clamp(0.2, 2.0)).min(10.0 * slowest);
             }
 
             // The step is taken
@@ -621,7 +744,10 @@ impl<'a> System<'a> {
                 }
             }
 
-            if grid.is_none() && next >= arrive {
+            if grid.is_none() && stop.is_some_and(|stop| next >= stop) {
+                break;
+            }
+            if grid.is_none() && stop.is_none() && next >= arrive {
                 let settled = self.watch.iter().all(|state| (x[*state] - target).abs() < SETTLED * vdd)
                     && self.internal.is_none_or(|state| (x[state] - final_internal).abs() < SETTLED * vdd);
                 if settled {
@@ -782,6 +908,30 @@ mod tests {
         assert!(error.contains("net line3, fall edge") && error.contains("limit of 12 steps") && error.contains(" ps"), "{error}");
         let (run, _) = drive(&model, Caps::output(0.0), &step_input(), &network, &[], 0.7, &levels(), STEP_LIMIT, "line3").unwrap();
         assert!(run.steps > 12);
+    }
+
+    #[test]
+    fn a_held_current_switched_on_meets_the_whole_network_at_a_fine_step() {
+        // A resistor of 2 kΩ to the final rail, switched on over 20 ps, into 20 sections of 100 Ω and 1 fF with
+        // the receiver's capacitance stepping by 0.5 fF at half swing
+        use crate::dcalc::current::{self, Drive, Switched};
+        let progress: Vec<f64> = (0..=10).map(|k| k as f64 / 10.0).collect();
+        let drive = Drive { per_volt: progress.iter().map(|p| (1.0 - p) / 2000.0).collect(), progress };
+        let switched = Switched { start: 5e-12, ramp: 20e-12, drive };
+        let network = ladder(20, 100.0, 1e-15);
+        let receiver = network.receivers()[0].node;
+        let levels = Levels { origin: 0.0, output: 0.5, input: 0.5, lower: 0.1, upper: 0.9 };
+        let step = Switch { node: receiver, level: 0.5, step: 0.5e-15 };
+        let (run, solved) = drive_switched(&switched, (-1e-12, 800e-12), &network, &[step], &levels, STEP_LIMIT, true, "line3").unwrap();
+        assert!(matches!(solved, Solved::Reduced { .. } | Solved::Spanned { .. }), "{solved:?}");
+        let fine = current::transient(&network, &switched, -1e-12, 800e-12, 40000, &[current::Switch { node: receiver, threshold: 0.5, step: 0.5e-15 }]).unwrap();
+        for row in [0, 1] {
+            for level in [0.1, 0.5, 0.9] {
+                let ours = last_crossing(&run.times, &run.watched[row], level, true).unwrap();
+                let theirs = last_crossing(&fine.time, &fine.progress[row], level, true).unwrap();
+                assert!((ours - theirs).abs() < 0.001 * theirs, "row {row} at {level}: {} against {} ps", ours * 1e12, theirs * 1e12);
+            }
+        }
     }
 
     #[test]

@@ -240,16 +240,24 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
             Some(curve) => {
                 let drive = super::current::Drive::from_curve(&curve.volts, &curve.amps, header.nominal_voltage, rising)
                     .with_context(|| format!("{} {}->{}: the holding curve", driver.cell, driver.from, driver.to))?;
-                let first_pass = super::current::stage(&network, &drive, &tables, &th, &[], name)?;
+                let reduced = match transient {
+                    Transient::Reduced => Some(super::reduced::STEP_LIMIT),
+                    Transient::Whole(_) => None,
+                };
+                let (first_pass, first_solved) = super::current::stage_by(&network, &drive, &tables, &th, &[], rising, reduced, name)?;
                 match receiver_steps(library, entry, &caps, rising, &first_pass.pins)? {
                     Some(steps_of) => {
                         let (loaded, nodes) = loaded(spef_net, &driver_pin, &steps_of, name)?;
                         let switches: Vec<_> = nodes.iter().map(|(node, step)| super::current::Switch { node: *node, threshold: th.input, step: *step }).collect();
-                        let mut stage = super::current::stage(&loaded, &drive, &tables, &th, &switches, name)?;
+                        let (mut stage, second_solved) = super::current::stage_by(&loaded, &drive, &tables, &th, &switches, rising, reduced, name)?;
                         set_firsts(&mut stage.pins, &steps_of);
+                        solved = second_solved;
                         stage
                     }
-                    None => first_pass,
+                    None => {
+                        solved = first_solved;
+                        first_pass
+                    }
                 }
             }
             None => super::stage(&network, &tables, &th, name)?,
