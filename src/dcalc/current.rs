@@ -363,10 +363,7 @@ pub fn stage_by(network: &RcNetwork, drive: &Drive, tables: &dyn ArcTables, th: 
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
         let ramp = match &sampled {
             None => super::equivalent_ramp(&run.time, volts, mid, th.input, lower, upper),
-            Some(times) => {
-                let wave = crate::net::measure::Waveform::new(run.time.clone(), volts.clone())?;
-                super::equivalent_ramp(times, &times.iter().map(|t| wave.at(*t)).collect::<Vec<_>>(), mid, th.input, lower, upper)
-            }
+            Some(times) => super::equivalent_ramp(times, &super::reduced::resample(&run.time, volts, times), mid, th.input, lower, upper),
         }
         .with_context(|| format!("net {net_name}: {pin}"))?;
         let wave = crate::net::measure::Waveform::new(run.time.clone(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;

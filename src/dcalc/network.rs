@@ -458,10 +458,7 @@ pub fn stage_by(model: &Model, caps: Caps, input: &Waveform, threshold: f64, out
         let (lower, upper) = (read(&volts, th.lower, pin)?, read(&volts, th.upper, pin)?);
         let ramp = match &sampled {
             None => super::equivalent_ramp(&run.times, &volts, mid, th.input, lower, upper),
-            Some(times) => {
-                let wave = Waveform::new(run.times.clone(), volts.clone())?;
-                super::equivalent_ramp(times, &times.iter().map(|t| wave.at(*t)).collect::<Vec<_>>(), mid, th.input, lower, upper)
-            }
+            Some(times) => super::equivalent_ramp(times, &super::reduced::resample(&run.times, &volts, times), mid, th.input, lower, upper),
         }
         .with_context(|| format!("net {name}: {pin}"))?;
         let wave = Waveform::new(run.times.iter().map(|t| t - threshold).collect(), volts.clone()).with_context(|| format!("net {name}: {pin}"))?;

@@ -246,6 +246,25 @@ pub fn project(network: &RcNetwork, blocks: Option<usize>) -> Result<Projected> 
     Ok(projected)
 }
 
+/// A waveform read at each of `at` (in increasing order), linear between its samples and held past its ends.
+pub fn resample(times: &[f64], volts: &[f64], at: &[f64]) -> Vec<f64> {
+    let mut k = 0;
+    at.iter()
+        .map(|t| {
+            while k + 1 < times.len() && times[k + 1] <= *t {
+                k += 1;
+            }
+            if *t <= times[0] {
+                volts[0]
+            } else if k + 1 >= times.len() {
+                volts[times.len() - 1]
+            } else {
+                volts[k] + (volts[k + 1] - volts[k]) * (t - times[k]) / (times[k + 1] - times[k])
+            }
+        })
+        .collect()
+}
+
 /// Two figures agree where they lie within `share` of the larger of the two.
 pub fn agree(a: f64, b: f64, share: f64) -> bool {
     (a - b).abs() <= share * a.abs().max(b.abs())
@@ -571,6 +590,8 @@ impl<'a> System<'a> {
         let mut charge = 0.0;
         let mut planned = 1;
         let watched_states: Vec<usize> = self.watch.iter().copied().chain(self.internal).collect();
+        type Factored = (nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>, DMatrix<f64>, DMatrix<f64>, f64, f64);
+        let mut factor: Option<Factored> = None;
         loop {
             let time = run.times[run.times.len() - 1];
             attempts += 1;
@@ -602,15 +623,20 @@ impl<'a> System<'a> {
                 let w = step / h_before;
                 ((1.0 + 2.0 * w) / (1.0 + w), -(1.0 + w), w * w / (1.0 + w))
             };
-            let lu = (&capacitance * (a0 / step) + &self.conductance).lu();
-            let mut z = DMatrix::<f64>::zeros(m, self.sources.len());
-            for (column, state) in self.sources.iter().enumerate() {
-                let mut unit = DVector::<f64>::zeros(m);
-                unit[*state] = 1.0;
-                let solved = lu.solve(&unit).with_context(|| format!("net {name}: a singular reduced matrix at {:.3} ps", next * 1e12))?;
-                z.set_column(column, &solved);
+            // The step's matrix, factored again only where the step, the method's weight or the capacitances change
+            if factor.as_ref().is_none_or(|kept| (kept.3 - step).abs() > 1e-12 * step || (kept.4 - a0).abs() > 1e-12) {
+                let lu = (&capacitance * (a0 / step) + &self.conductance).lu();
+                let mut z = DMatrix::<f64>::zeros(m, self.sources.len());
+                for (column, state) in self.sources.iter().enumerate() {
+                    let mut unit = DVector::<f64>::zeros(m);
+                    unit[*state] = 1.0;
+                    let solved = lu.solve(&unit).with_context(|| format!("net {name}: a singular reduced matrix at {:.3} ps", next * 1e12))?;
+                    z.set_column(column, &solved);
+                }
+                let z_sources = DMatrix::from_fn(self.sources.len(), self.sources.len(), |i, j| z[(self.sources[i], j)]);
+                factor = Some((lu, z, z_sources, step, a0));
             }
-            let z_sources = DMatrix::from_fn(self.sources.len(), self.sources.len(), |i, j| z[(self.sources[i], j)]);
+            let (lu, z, z_sources, ..) = factor.as_ref().expect("factored");
             let v_in = match self.driver {
                 Driver::Ccsn { input, .. } => input.at(next),
                 Driver::Switched { .. } => 0.0,
@@ -643,8 +669,8 @@ impl<'a> System<'a> {
             for _ in 0..NEWTON_LIMIT {
                 run.newton += 1;
                 let (f, jacobian) = sources_at(&y)?;
-                let residual = DVector::from_vec(y.clone()) - DVector::from_fn(self.sources.len(), |i, _| base[self.sources[i]]) - &z_sources * &f;
-                let newton = DMatrix::<f64>::identity(self.sources.len(), self.sources.len()) - &z_sources * &jacobian;
+                let residual = DVector::from_vec(y.clone()) - DVector::from_fn(self.sources.len(), |i, _| base[self.sources[i]]) - z_sources * &f;
+                let newton = DMatrix::<f64>::identity(self.sources.len(), self.sources.len()) - z_sources * &jacobian;
                 let Some(mut change) = newton.lu().solve(&residual) else {
                     bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12);
                 };
@@ -713,7 +739,9 @@ impl<'a> System<'a> {
                     continue;
                 }
                 landing = 0;
-                h = (step * (0.9 * (allowed / error.max(1e-6 * allowed)).cbrt()).clamp(0.2, 2.0)).min(10.0 * slowest);
+                // A step that may grow by less than half is kept as it is, so that its factors serve again
+                let growth = (0.9 * (allowed / error.max(1e-6 * allowed)).cbrt()).clamp(0.2, 2.0);
+                h = (step * if (1.0..1.5).contains(&growth) { 1.0 } else { growth }).min(10.0 * slowest);
             }
 
             // The step is taken
@@ -737,6 +765,7 @@ impl<'a> System<'a> {
                 if !switched[index] && past {
                     switched[index] = true;
                     capacitance[(*state, *state)] += add;
+                    factor = None;
                     charge_row[*state] += add;
                     if !(capacitance[(*state, *state)] >= 0.0) {
                         bail!("net {name}: a receiver's capacitance falls below zero at its threshold");
