@@ -173,3 +173,24 @@ fn nets_listed_after_the_net_they_feed_are_timed_in_chain_order() {
     let reversed = format!("design = \"chain\"\nsource = \"chain.v\"\n\n{}\n{}", NET2.replace("SLEW2", "").replace("RECEIVER", "end"), NET1.replace("SLEW1", ", slew_ps = 20.0"));
     assert_eq!(NetsFile::parse(&reversed, Path::new("chain.nets.toml")).unwrap().order().unwrap(), vec![1, 0]);
 }
+
+#[test]
+fn the_default_reduced_chain_meets_exact_within_the_stage_bound_and_says_how_each_net_was_solved() {
+    use rumble_couple::dcalc::reduced::Solved;
+    let reduced = run::calculate_handed(&inputs(), false, Handoff::Waveform, Transient::Reduced).unwrap().results;
+    let exact = run::calculate_handed(&inputs(), false, Handoff::Waveform, Transient::Whole(Counts::CALCULATOR)).unwrap().results;
+    assert_eq!(reduced.len(), exact.len());
+    for (ours, whole) in reduced.iter().zip(&exact) {
+        assert_eq!(whole.solved, Solved::Exact);
+        assert!(!matches!(ours.solved, Solved::Exact), "{} {}: {:?}", ours.net, ours.rising, ours.solved);
+        for (pin, other) in ours.stage.pins.iter().zip(&whole.stage.pins) {
+            for (a, b) in [(ours.arrival + pin.stage_delay, whole.arrival + other.stage_delay), (pin.slew, other.slew)] {
+                assert!((a - b).abs() <= (0.002 * b.abs()).max(0.04e-12), "{} {}: {} against {} ps", ours.net, pin.pin, a * 1e12, b * 1e12);
+            }
+        }
+    }
+    let library = TimingLibrary::read(&inputs().libraries).unwrap();
+    let nets = NetsFile::read(&inputs().nets).unwrap();
+    let text = run::table(&library, &nets, &inputs(), &reduced).unwrap();
+    assert!(text.contains("network (net edges): ") && !text.contains("whole network at the fixed step"), "{text}");
+}

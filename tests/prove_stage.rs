@@ -31,6 +31,22 @@ fn the_ratio_is_against_five_percent_or_two_ps_and_the_worst_is_the_larger_in_ei
     assert!(stage::worst(&[0.5, f64::NAN]).is_err());
 }
 
+#[test]
+fn the_default_against_exact_is_held_to_two_tenths_of_a_percent_or_four_hundredths_of_a_ps_either_way() {
+    // 100 ps on --exact: 0.2 ps; 10 ps: 0.04 ps, as 0.2 % would be 0.02 ps
+    assert!((stage::reduced_ratio(100.2002e-12, 100e-12) - 1.001).abs() < 1e-9);
+    assert!((stage::reduced_ratio(99.7998e-12, 100e-12) - 1.001).abs() < 1e-9);
+    assert!(stage::reduced_ratio(100.1998e-12, 100e-12) < 1.0);
+    assert!((stage::reduced_ratio(10.04004e-12, 10e-12) - 1.001).abs() < 1e-9);
+    assert!(stage::reduced_ratio(9.96004e-12, 10e-12) < 1.0 && stage::reduced_ratio(9.95996e-12, 10e-12) > 1.0);
+    // Unequal figures in both orders: the exact one sets the bound, so the ratio differs only by it
+    let (low, high) = (50e-12, 50.09e-12);
+    assert!(stage::reduced_ratio(low, high) < 1.0 && stage::reduced_ratio(high, low) < 1.0);
+    assert!((stage::reduced_ratio(low, high) - stage::reduced_ratio(high, low)).abs() < 2e-3);
+    // A negative delay is held by its size
+    assert!(stage::reduced_ratio(-30.07e-12, -30e-12) > 1.0 && stage::reduced_ratio(-30.05e-12, -30e-12) < 1.0);
+}
+
 fn point(load: Load, sections: usize) -> Point {
     Point {
         name: "p900".into(),
