@@ -185,6 +185,12 @@ pub struct Stage {
 
 /// The stage: Ceff on the π, then the fitted driver through the whole network.
 pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_name: &str) -> Result<Stage> {
+    Ok(stage_by(network, tables, th, true, None, net_name)?.0)
+}
+
+/// The same with the network reduced and stepped under error control where `reduced` gives the run's step
+/// limit, else whole at the fixed step. `rising` names the output's edge in errors.
+pub fn stage_by(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, rising: bool, reduced: Option<usize>, net_name: &str) -> Result<(Stage, reduced::Solved)> {
     let [y1, _, _] = network.moments().with_context(|| format!("net {net_name}"))?;
     let pi = network.pi().with_context(|| format!("net {net_name}"))?;
     let ceff = ceff(&pi, tables, th, CEFF_LIMIT, net_name)?;
@@ -193,7 +199,17 @@ pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_n
     let slowest = driver.rd * y1 + network.receivers().iter().map(|receiver| network.elmore(receiver.node)).fold(0.0, f64::max);
     let stop = driver.ramp + SETTLE * slowest;
     let source = Thevenin { v0: 0.0, v1: 1.0, t0: 0.0, ramp: driver.ramp, rd: driver.rd };
-    let waves = network.transient(&source, stop, NETWORK_STEPS, &[]).with_context(|| format!("net {net_name}: the network transient"))?;
+    let (waves, solved, sampled) = match reduced {
+        None => (network.transient(&source, stop, NETWORK_STEPS, &[]).with_context(|| format!("net {net_name}: the network transient"))?, reduced::Solved::Exact, None),
+        Some(limit) => {
+            let levels = reduced::Levels { origin: 0.0, output: th.output, input: th.input, lower: th.lower, upper: th.upper };
+            let (run, solved) = reduced::drive_thevenin(source, stop, network, &levels, limit, rising, net_name)?;
+            let nodes = std::iter::once(network.driver()).chain(network.receivers().iter().map(|receiver| receiver.node)).collect();
+            let waves = net::Waveforms { time: run.times, nodes, volts: run.watched, current: vec![] };
+            // The equivalent ramp is read at the fixed step's times, as the whole network's run gives it
+            (waves, solved, Some(source.step_times(stop, NETWORK_STEPS)))
+        }
+    };
 
     let read = |volts: &[f64], level: f64, what: &str| net::crossing(&waves.time, volts, level, true).with_context(|| format!("net {net_name}: {what} never crosses {level}"));
     let cell_delay = driver.start + read(&waves.volts[0], th.output, "the driver pin")?;
@@ -203,11 +219,15 @@ pub fn stage(network: &RcNetwork, tables: &dyn ArcTables, th: &Thresholds, net_n
         let (pin, volts) = (&receiver.pin, &waves.volts[k + 1]);
         let mid = read(volts, th.input, pin)?;
         let (lower, upper) = (read(volts, th.lower, pin)?, read(volts, th.upper, pin)?);
-        let ramp = equivalent_ramp(&waves.time, volts, mid, th.input, lower, upper).with_context(|| format!("net {net_name}: {pin}"))?;
+        let ramp = match &sampled {
+            None => equivalent_ramp(&waves.time, volts, mid, th.input, lower, upper),
+            Some(times) => equivalent_ramp(times, &reduced::resample(&waves.time, volts, times), mid, th.input, lower, upper),
+        }
+        .with_context(|| format!("net {net_name}: {pin}"))?;
         let wave = crate::net::measure::Waveform::new(waves.time.iter().map(|t| driver.start + t).collect(), volts.clone()).with_context(|| format!("net {net_name}: {pin}"))?;
         pins.push(PinFigures { pin: pin.clone(), stage_delay: driver.start + mid, slew: (upper - lower) / th.derate, ramp_slew: ramp * (th.upper - th.lower) / th.derate, first: f64::NAN, second: f64::NAN, wave });
     }
-    Ok(Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: Source::Thevenin(ceff), steps: waves.time.len() - 1, newton: 0 })
+    Ok((Stage { ceff: ceff.ceff, pi, y1, cell_delay, driver_slew, pins, source: Source::Thevenin(ceff), steps: waves.time.len() - 1, newton: 0 }, solved))
 }
 
 /// Full-swing time of the least-squares ramp through (`mid_time`, `level`) over the samples between the slew

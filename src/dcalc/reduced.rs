@@ -309,13 +309,23 @@ pub fn drive_switched(switched: &super::current::Switched, (begin, stop): (f64, 
     ladder(&driver, network, switches, 1.0, levels, limit, AGREE, rising, name)
 }
 
+/// A ramp behind its resistance into the reduced `network`, in progress of the swing (0 to 1), from the ramp's
+/// start to `stop`, the whole network's window. `rising` names the output's edge in errors.
+pub fn drive_thevenin(source: crate::net::Thevenin, stop: f64, network: &RcNetwork, levels: &Levels, limit: usize, rising: bool, name: &str) -> Result<(NetworkRun, Solved)> {
+    if !(source.rd > 0.0 && source.ramp > 0.0 && stop > source.t0 + source.ramp) {
+        bail!("net {name}: a Thevenin source {source:?} to {stop:e} s");
+    }
+    let driver = Driver::Thevenin { source, stop };
+    ladder(&driver, network, &[], 1.0, levels, limit, AGREE, rising, name)
+}
+
 /// The order ladder: 2, 4, 6 and 8 columns a port until two orders agree, else the whole network.
 #[allow(clippy::too_many_arguments)]
 fn ladder(driver: &Driver, network: &RcNetwork, switches: &[Switch], vdd: f64, levels: &Levels, limit: usize, share: f64, rising: bool, name: &str) -> Result<(NetworkRun, Solved)> {
     let edge = if rising { "rise" } else { "fall" };
     let progress_rising = match driver {
         Driver::Ccsn { .. } => rising,
-        Driver::Switched { .. } => true,
+        Driver::Switched { .. } | Driver::Thevenin { .. } => true,
     };
     let (_, interior) = ports(network);
     if interior.is_empty() {
@@ -357,6 +367,8 @@ enum Driver<'a> {
     Ccsn { model: &'a Model<'a>, caps: Caps, input: &'a Waveform },
     /// The held output's current switched on along a ramp, in progress of the swing, from `begin` to `stop`.
     Switched { switched: &'a super::current::Switched, begin: f64, stop: f64 },
+    /// A ramp behind a resistance, in progress of the swing, from the ramp's start to `stop`.
+    Thevenin { source: crate::net::Thevenin, stop: f64 },
 }
 
 /// Where a run starts and what it settles to, or where it stops.
@@ -419,7 +431,7 @@ impl<'a> System<'a> {
         let states = projected.conductance.nrows();
         let (model, caps, input) = match driver {
             Driver::Ccsn { model, caps, input } => (*model, *caps, *input),
-            Driver::Switched { .. } => return System::switched(driver, projected, network, switches, edge, name),
+            Driver::Switched { .. } | Driver::Thevenin { .. } => return System::switched(driver, projected, network, switches, edge, name),
         };
         let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
         let rising = model.output_rises(input_rises);
@@ -481,7 +493,7 @@ impl<'a> System<'a> {
         })
     }
 
-    /// The switched current's system: the projection alone, in progress of the swing.
+    /// The switched current's or Thevenin source's system: the projection alone, in progress of the swing.
     fn switched(driver: &'a Driver<'a>, projected: &Projected, network: &RcNetwork, switches: &[Switch], edge: &'static str, name: &'a str) -> Result<System<'a>> {
         let port_of = |node: usize| projected.ports.iter().position(|port| *port == node).with_context(|| format!("net {name}: node {node} is no port"));
         let mut watch = vec![0];
@@ -543,6 +555,10 @@ impl<'a> System<'a> {
                 let weakest = switched.drive.at(0.5).max(1e-12);
                 Ok(Start { stop: Some(*stop), output: 0.0, internal: 0.0, leave: *begin, arrive, corners, target: 1.0, final_internal: 0.0, slowest: self.total / weakest })
             }
+            Driver::Thevenin { source, stop } => {
+                let arrive = source.t0 + source.ramp;
+                Ok(Start { stop: Some(*stop), output: 0.0, internal: 0.0, leave: source.t0, arrive, corners: vec![arrive, *stop], target: 1.0, final_internal: 0.0, slowest: source.rd * self.total })
+            }
         }
     }
 
@@ -580,7 +596,7 @@ impl<'a> System<'a> {
         let (mut h_before, mut h_older) = (0.0, 0.0);
         let v_in0 = match self.driver {
             Driver::Ccsn { input, .. } => input.volts[0],
-            Driver::Switched { .. } => 0.0,
+            Driver::Switched { .. } | Driver::Thevenin { .. } => 0.0,
         };
         let mut v_in_before = (v_in0, v_in0);
         // The first steps, Euler's and one unchecked, start small and grow under the error control
@@ -639,7 +655,7 @@ impl<'a> System<'a> {
             let (lu, z, z_sources, ..) = factor.as_ref().expect("factored");
             let v_in = match self.driver {
                 Driver::Ccsn { input, .. } => input.at(next),
-                Driver::Switched { .. } => 0.0,
+                Driver::Switched { .. } | Driver::Thevenin { .. } => 0.0,
             };
             let dv_in = (a0 * v_in + a1 * v_in_before.0 + a2 * v_in_before.1) / step;
             let history = -(&capacitance * (&x * a1 + &before * a2)) / step + &self.coupling * dv_in;
@@ -662,6 +678,7 @@ impl<'a> System<'a> {
                         let on = share(switched, next);
                         Ok((DVector::from_element(1, on * switched.drive.at(y[0])), DMatrix::from_element(1, 1, on * slope(&switched.drive, y[0]))))
                     }
+                    Driver::Thevenin { source, .. } => Ok((DVector::from_element(1, (source.volts(next) - y[0]) / source.rd), DMatrix::from_element(1, 1, -1.0 / source.rd))),
                 }
             };
             let mut y: Vec<f64> = self.sources.iter().map(|state| if run.steps == 0 { x[*state] } else { x[*state] + (x[*state] - before[*state]) * step / h_before }).collect();
@@ -961,6 +978,27 @@ mod tests {
                 assert!((ours - theirs).abs() < 0.001 * theirs, "row {row} at {level}: {} against {} ps", ours * 1e12, theirs * 1e12);
             }
         }
+    }
+
+    #[test]
+    fn a_thevenin_ramp_meets_the_whole_network_at_a_fine_step_and_its_sample_times_are_the_whole_runs() {
+        let network = ladder(20, 100.0, 1e-15);
+        let source = crate::net::Thevenin { v0: 0.0, v1: 1.0, t0: 0.0, ramp: 30e-12, rd: 2000.0 };
+        let levels = Levels { origin: 0.0, output: 0.5, input: 0.5, lower: 0.1, upper: 0.9 };
+        let (run, _) = drive_thevenin(source, 900e-12, &network, &levels, STEP_LIMIT, false, "line3").unwrap();
+        let fine = network.transient(&source, 900e-12, 40000, &[]).unwrap();
+        for row in [0, 1] {
+            for level in [0.1, 0.5, 0.9] {
+                let ours = last_crossing(&run.times, &run.watched[row], level, true).unwrap();
+                let theirs = last_crossing(&fine.time, &fine.volts[row], level, true).unwrap();
+                assert!((ours - theirs).abs() < 0.001 * theirs, "row {row} at {level}: {} against {} ps", ours * 1e12, theirs * 1e12);
+            }
+        }
+        assert_eq!(network.transient(&source, 900e-12, 400, &[]).unwrap().time, source.step_times(900e-12, 400));
+        let late = crate::net::Thevenin { t0: 5e-12, ..source };
+        assert_eq!(network.transient(&late, 900e-12, 400, &[]).unwrap().time, late.step_times(900e-12, 400));
+        // A source whose window ends before its ramp does is refused, naming the net
+        assert!(drive_thevenin(source, 20e-12, &network, &levels, STEP_LIMIT, false, "line3").unwrap_err().to_string().contains("net line3"));
     }
 
     #[test]

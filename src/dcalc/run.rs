@@ -14,7 +14,7 @@ use crate::spef::{self, Spef};
 use crate::verilog::Netlist;
 
 use super::network::Counts;
-use super::reduced::{Solved, Transient};
+use super::reduced::Transient;
 use super::{ArcTables, Source, Stage, Thresholds};
 
 /// The arc's tables at one input slew and output edge.
@@ -200,7 +200,7 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
     };
     // The arc's CCS noise model drives the network where the Liberty has one, the held output's curve where it
     // has that alone, and the Thevenin driver otherwise
-    let mut solved = Solved::Exact;
+    let solved;
     let mut stage = match &arc.ccsn {
         Some(ccsn) => {
             let model = crate::ccsn::Model::of(ccsn, &format!("{}:{}: {arc}", arc.source.display(), arc.line))?;
@@ -260,7 +260,15 @@ pub fn net_stage_from(library: &TimingLibrary, spef_net: &spef::Net, entry: &Net
                     }
                 }
             }
-            None => super::stage(&network, &tables, &th, name)?,
+            None => {
+                let reduced = match transient {
+                    Transient::Reduced => Some(super::reduced::STEP_LIMIT),
+                    Transient::Whole(_) => None,
+                };
+                let (stage, thevenin_solved) = super::stage_by(&network, &tables, &th, rising, reduced, name)?;
+                solved = thevenin_solved;
+                stage
+            }
         },
     };
     for pin in &mut stage.pins {

@@ -44,6 +44,21 @@ impl Waveforms {
     }
 }
 
+impl Thevenin {
+    /// The times `RcNetwork::transient` samples to `stop` in `steps` steps.
+    pub fn step_times(&self, stop: f64, steps: usize) -> Vec<f64> {
+        let corner = self.t0 + self.ramp;
+        let ramp_steps = ((steps as f64 * self.ramp / (stop - self.t0)).round() as usize).clamp(1, steps - 1);
+        let mut times = if self.t0 > 0.0 { vec![0.0, self.t0] } else { vec![self.t0] };
+        for (start, end, count) in [(self.t0, corner, ramp_steps), (corner, stop, steps - ramp_steps)] {
+            for k in 1..=count {
+                times.push(if k == count { end } else { start + (end - start) * k as f64 / count as f64 });
+            }
+        }
+        times
+    }
+}
+
 impl RcNetwork {
     /// Runs from rest at `v0` to `stop` in `steps` trapezoidal steps. The steps are shared between the ramp and
     /// the time after it in proportion to their lengths, at least one each, so that both corners of the ramp

@@ -769,8 +769,7 @@ pub fn reduced_report(proof: &Proof) -> Result<String> {
         text,
         "Every point is timed twice: by the default, on the PRIMA-reduced network with the controlled step, and by `--exact`, on the\n\
          whole network at the fixed step. The default must lie within max({} % of `--exact`, {} ps) in delay and slew at every\n\
-         receiver pin: stage_reduced_ratio = {value:.4}, worst at {} {}. The CCS noise model and the held current both drive the\n\
-         reduced network, and the Thevenin driver runs whole at the fixed step in both.\n",
+         receiver pin: stage_reduced_ratio = {value:.4}, worst at {} {}. Every driver model drives the reduced network by default.\n",
         REDUCED_SHARE * 100.0,
         REDUCED_FLOOR * 1e12,
         proof.rows[at].point,

@@ -108,11 +108,12 @@ submicron CMOS VLSI interconnects".
   `--exact` times every network whole on the fixed count of steps a transition instead, as the reduction's
   second simulation. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
   switched on by a ramp fitted to its tables at Ceff (charge matching on the π), and an arc with neither, as
-  in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. The held current drives the
-  reduced network as the CCS noise model does, over the window the whole network takes, because a holding
-  curve can stop a hair short of its rail. The Thevenin ramp drives the whole network on the fixed count of
-  steps. delay.csv and delay.txt name the driver model of every net edge, and delay.txt the steps and Newton
-  iterations taken and how many net edges were reduced or run whole.
+  in the shipped Liberty, by a Thevenin ramp behind Rd fitted the same way. The held current and the
+  Thevenin ramp drive the reduced network as the CCS noise model does, over the window the whole network
+  takes, because a holding curve can stop a hair short of its rail. An equivalent ramp is a least-squares fit
+  over samples, so the reduced run's waveform is read for it at `--exact`'s step times. delay.csv and
+  delay.txt name the driver model of every net edge, and delay.txt the steps and Newton iterations taken and
+  how many net edges were reduced or run whole.
   Delays and 10–90 % slews are read from the waveforms at the driver and receiver pins, with the
   least-squares ramp for the next stage beside them, into DIR/delay.csv and delay.txt. It runs from any
   folder. Without `--liberty` it reads the project's own Liberty in the source tree it was built from; it
