@@ -111,9 +111,12 @@ pub(super) fn chord(stage: &crate::ccsn::Stage, input: f64, vdd: f64) -> Result<
     Ok(0.5 * vdd / current)
 }
 
+/// A window's start, its segments of equal steps and the steps of a longer tail.
+type Window = (f64, Vec<(f64, usize)>, usize);
+
 /// The first window's segments of equal steps: the input's edge, then the tail's growing blocks over SETTLE of
 /// the slowest time constants. Returns the start, the segments, and the steps of a longer tail.
-fn window(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd: f64, steps: usize, name: &str) -> Result<(f64, Vec<(f64, usize)>, usize)> {
+fn window(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd: f64, steps: usize, name: &str) -> Result<Window> {
     let input_rises = input.volts[input.volts.len() - 1] > input.volts[0];
     let output_rises = model.output_rises(input_rises);
     let internal_rises = model.first.output_rises(input_rises);

@@ -1,8 +1,4 @@
-//! The CCS noise driver on a PRIMA-reduced network, stepped by Gear-2 under local error control.
-//!
-//! The driver node and every receiver node are ports, kept as voltages; the interior is projected onto a block
-//! Krylov basis of (G_ii⁻¹C_ii, G_ii⁻¹B), so a receiver's capacitance switch at its threshold stays one diagonal
-//! entry of the reduced pencil. The order rises until two orders agree on the receivers' figures on one grid.
+//! Release 1's drivers on a PRIMA-reduced network, stepped by Gear-2 under local error control.
 
 use anyhow::{Context, Result, bail};
 use nalgebra::{DMatrix, DVector};
@@ -34,7 +30,7 @@ const CORNERS_LANDED: usize = 64;
 /// How a net's transient was solved.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Solved {
-    /// The whole network at the fixed step (`--exact`, or a driver other than the CCS noise model).
+    /// The whole network at the fixed step (`--exact`).
     Exact,
     /// Every node a port: nothing to reduce.
     NoInterior,
@@ -89,7 +85,8 @@ pub struct Levels {
     pub upper: f64,
 }
 
-/// The ports (the driver node, then each receiver node once) and the interior nodes.
+/// The ports (the driver node, then each receiver node once) and the interior nodes. A receiver is a port so
+/// that its capacitance switch at its threshold stays one diagonal entry of the reduced network.
 pub fn ports(network: &RcNetwork) -> (Vec<usize>, Vec<usize>) {
     let mut ports = vec![network.driver()];
     for receiver in network.receivers() {
