@@ -36,8 +36,10 @@ pub enum Solved {
     NoInterior,
     /// `columns` Krylov columns for `interior` nodes, the two orders compared agreeing.
     Reduced { columns: usize, interior: usize },
-    /// The lowest order's basis already spans the interior, so the model is the whole network.
+    /// The basis reached the interior's size at an order that agreed with the one before: the whole network.
     Spanned { interior: usize },
+    /// The whole network at once, as the second order's basis would span the interior.
+    Small { interior: usize },
     /// The whole network on the controlled step, after the last order still moved a figure.
     Unagreed { interior: usize },
 }
@@ -49,7 +51,8 @@ impl Solved {
             Solved::Exact => "whole network at the fixed step",
             Solved::NoInterior => "ports only, no interior",
             Solved::Reduced { .. } => "reduced, two orders agreeing",
-            Solved::Spanned { .. } => "basis spanning the interior",
+            Solved::Spanned { .. } => "whole network, reached by the orders and agreeing",
+            Solved::Small { .. } => "whole network, interior within the second order",
             Solved::Unagreed { .. } => "whole network, orders unagreed",
         }
     }
@@ -60,6 +63,7 @@ impl Solved {
             Solved::NoInterior => "no interior".into(),
             Solved::Reduced { columns, interior } => format!("{columns} columns for {interior} interior nodes"),
             Solved::Spanned { interior } => format!("spanning {interior} interior nodes"),
+            Solved::Small { interior } => format!("whole, {interior} interior nodes"),
             Solved::Unagreed { interior } => format!("whole, {interior} nodes, orders unagreed"),
         }
     }
@@ -324,15 +328,20 @@ fn ladder(driver: &Driver, network: &RcNetwork, switches: &[Switch], vdd: f64, l
         Driver::Ccsn { .. } => rising,
         Driver::Switched { .. } | Driver::Thevenin { .. } => true,
     };
-    let (_, interior) = ports(network);
+    let (ports, interior) = ports(network);
     if interior.is_empty() {
         let system = System::new(driver, &project(network, None)?, network, switches, vdd, edge, name)?;
         return Ok((system.run(None, levels, limit)?, Solved::NoInterior));
     }
+    // Where the second order would already span the interior, the ladder could only end on the whole
+    // network, so that runs at once
+    if ORDERS[1] * ports.len() >= interior.len() {
+        let system = System::new(driver, &project(network, None)?, network, switches, vdd, edge, name)?;
+        return Ok((system.run(None, levels, limit)?, Solved::Small { interior: interior.len() }));
+    }
 
     // The lowest order sets the grid, and each higher one runs on it
     let mut before: Option<Vec<(f64, f64)>> = None;
-    let mut first = true;
     let mut grid: Vec<f64> = vec![];
     for blocks in ORDERS {
         let projected = project(network, Some(blocks))?;
@@ -345,14 +354,13 @@ fn ladder(driver: &Driver, network: &RcNetwork, switches: &[Switch], vdd: f64, l
         let figures = receiver_figures(&run, levels, progress_rising).ok();
         let agreed = matches!((&before, &figures), (Some(earlier), Some(now)) if orders_agree(earlier, now, share));
         if projected.columns == projected.interior {
-            let solved = if first || agreed { Solved::Spanned { interior: projected.interior } } else { Solved::Unagreed { interior: projected.interior } };
+            let solved = if agreed { Solved::Spanned { interior: projected.interior } } else { Solved::Unagreed { interior: projected.interior } };
             return Ok((run, solved));
         }
         if agreed {
             return Ok((run, Solved::Reduced { columns: projected.columns, interior: projected.interior }));
         }
         before = figures;
-        first = false;
     }
     let system = System::new(driver, &project(network, None)?, network, switches, vdd, edge, name)?;
     Ok((system.run(None, levels, limit)?, Solved::Unagreed { interior: interior.len() }))

@@ -99,8 +99,8 @@ submicron CMOS VLSI interconnects".
   net is projected onto a PRIMA basis (block Arnoldi on G_ii⁻¹C_ii and G_ii⁻¹B, G_ii being the interior's
   conductance block). The basis takes 2, 4, 6 and then 8 columns a port, never more than the interior has,
   until two orders agree: each receiver pin's delay and 10–90 % slew within 0.1 % of the larger, both orders
-  run on the first one's time steps. A net whose orders never agree runs whole, and a net with no interior
-  (a lumped C) needs no basis. Gear's second-order method steps the reduced network with the step set by its
+  run on the first one's time steps. A net whose orders never agree runs whole, as does a net whose interior
+  the second order would already span, and a net with no interior (a lumped C) needs no basis. Gear's second-order method steps the reduced network with the step set by its
   local error (2·10⁻⁵ of the supply a step), a step landed on every threshold and slew level at the ports
   and on the input's corners, and at most 6,000 steps a transition, past which the net, edge and time are
   an error. Each receiver loads its pin with its first receiver capacitance until its threshold and its
