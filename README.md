@@ -100,10 +100,10 @@ submicron CMOS VLSI interconnects".
   conductance block). The basis takes 2, 4, 6 and then 8 columns a port, never more than the interior has,
   until two orders agree: each receiver pin's delay and 10–90 % slew within 0.1 % of the larger, both orders
   run on the first one's time steps. A net whose orders never agree runs whole, as does a net whose interior
-  the second order would already span, and a net with no interior (a lumped C) needs no basis. Gear's second-order method steps the reduced network with the step set by its
-  local error (2·10⁻⁵ of the supply a step), a step landed on every threshold and slew level at the ports
-  and on the input's corners, and at most 6,000 steps a transition, past which the net, edge and time are
-  an error. Each receiver loads its pin with its first receiver capacitance until its threshold and its
+  the second order would already span, and a net with no interior (a lumped C) needs no basis. Gear's
+  second-order method steps the reduced network with the step set by its local error (2·10⁻⁵ of the supply
+  a step), a step landed on every threshold and slew level at the ports and on the input's corners, and at
+  most 6,000 steps a transition, past which the net, edge and time are an error. Each receiver loads its pin with its first receiver capacitance until its threshold and its
   second after, and because a receiver is a port, its switch is one diagonal entry of the reduced network.
   `--exact` times every network whole on the fixed count of steps a transition instead, as the reduction's
   second simulation. An arc whose CCS noise model the proof left out is driven by its held output's DC current,
