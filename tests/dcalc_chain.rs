@@ -4,6 +4,8 @@ use std::path::{Path, PathBuf};
 
 use rumble_couple::bus::NetsFile;
 use rumble_couple::dcalc::PinFigures;
+use rumble_couple::dcalc::network::Counts;
+use rumble_couple::dcalc::reduced::Transient;
 use rumble_couple::net::measure::Waveform;
 use rumble_couple::dcalc::run::{self, Handoff, Input, Inputs, NetResult, Taken};
 use rumble_couple::liberty::model::TimingLibrary;
@@ -64,8 +66,8 @@ fn a_handed_ramp_times_the_stage_as_the_ramp_itself() {
     let header = library.header("BUFx8_ASAP7_75t_R").unwrap();
     let (vdd, slew) = (header.nominal_voltage, 40e-12);
     let shape = header.ramp_shape().unwrap();
-    for rising in [true, false] {
-        let ramp = run::net_stage_from(&library, net, entry, rising, Input::Ramp(slew), 8000).unwrap();
+    for (rising, transient) in [(true, Transient::Reduced), (false, Transient::Reduced), (true, Transient::Whole(Counts::steps(8000))), (false, Transient::Whole(Counts::steps(8000)))] {
+        let ramp = run::net_stage_from(&library, net, entry, rising, Input::Ramp(slew), transient).unwrap();
 
         // The same ramp as a receiver pin's progress, times from its threshold crossing
         let (wave, threshold) = shape.ramp(slew, rising, vdd).unwrap();
@@ -83,7 +85,7 @@ fn a_handed_ramp_times_the_stage_as_the_ramp_itself() {
             second: 0.0,
             wave: Waveform::new(times, progress).unwrap(),
         };
-        let handed = run::net_stage_from(&library, net, entry, rising, Input::Handed { figures: &figures, vdd, handoff: Handoff::Waveform }, 8000).unwrap();
+        let handed = run::net_stage_from(&library, net, entry, rising, Input::Handed { figures: &figures, vdd, handoff: Handoff::Waveform }, transient).unwrap();
         assert_eq!(handed.input, Taken::Waveform("s2:A".into()));
         let close = |a: f64, b: f64| (a - b).abs() < 1e-4 * b;
         assert!(close(handed.stage.cell_delay, ramp.stage.cell_delay), "{} against {}", handed.stage.cell_delay, ramp.stage.cell_delay);
@@ -170,4 +172,25 @@ fn a_nets_file_whose_chain_is_unclear_fails_with_the_net_line() {
 fn nets_listed_after_the_net_they_feed_are_timed_in_chain_order() {
     let reversed = format!("design = \"chain\"\nsource = \"chain.v\"\n\n{}\n{}", NET2.replace("SLEW2", "").replace("RECEIVER", "end"), NET1.replace("SLEW1", ", slew_ps = 20.0"));
     assert_eq!(NetsFile::parse(&reversed, Path::new("chain.nets.toml")).unwrap().order().unwrap(), vec![1, 0]);
+}
+
+#[test]
+fn the_default_reduced_chain_meets_exact_within_the_stage_bound_and_says_how_each_net_was_solved() {
+    use rumble_couple::dcalc::reduced::Solved;
+    let reduced = run::calculate_handed(&inputs(), false, Handoff::Waveform, Transient::Reduced).unwrap().results;
+    let exact = run::calculate_handed(&inputs(), false, Handoff::Waveform, Transient::Whole(Counts::CALCULATOR)).unwrap().results;
+    assert_eq!(reduced.len(), exact.len());
+    for (ours, whole) in reduced.iter().zip(&exact) {
+        assert_eq!(whole.solved, Solved::Exact);
+        assert!(!matches!(ours.solved, Solved::Exact), "{} {}: {:?}", ours.net, ours.rising, ours.solved);
+        for (pin, other) in ours.stage.pins.iter().zip(&whole.stage.pins) {
+            for (a, b) in [(ours.arrival + pin.stage_delay, whole.arrival + other.stage_delay), (pin.slew, other.slew)] {
+                assert!((a - b).abs() <= (0.002 * b.abs()).max(0.04e-12), "{} {}: {} against {} ps", ours.net, pin.pin, a * 1e12, b * 1e12);
+            }
+        }
+    }
+    let library = TimingLibrary::read(&inputs().libraries).unwrap();
+    let nets = NetsFile::read(&inputs().nets).unwrap();
+    let text = run::table(&library, &nets, &inputs(), &reduced).unwrap();
+    assert!(text.contains("network (net edges): ") && !text.contains("whole network at the fixed step"), "{text}");
 }
