@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R31 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O34 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O36 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -151,23 +151,27 @@ R25 four times the decks     medium    Built. Counts 1, 3 and 7 on bus8 and 1 an
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
                                        bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
-R27 PRIMA on a singular G    high      Not yet. With current-source ports G is singular on     `plan:network-solver`
-                                       every net (G = 0 on a lumped-C line), and an LU can
-                                       return finite nonsense. The driver nodes will be
-                                       voltage ports and the interior block G_ii the one
-                                       factored, the order at most the interior's size.
-R28 order check figures      high      Not yet. A held line has no 50 % crossing to compare,   `plan:network-solver`
-                                       and the check's τ is not the one where bus8 line4's
-                                       largest opposite delay sits. Each run's own figures
-                                       will be compared (crossing and slew within 0.1 %, a
-                                       held peak within 1 mV), again at each search's extreme
-                                       τ.
-R29 step noise vs order      medium    Not yet. The error-controlled step alone moves slews    `plan:network-solver`
-                                       by as much as the order criterion. Orders will be
-                                       compared on one time grid with a step on every 10, 50
-                                       and 90 % crossing and input corner, and the stage
-                                       proof will gate the default against `--exact` within
-                                       0.2 % or 0.04 ps.
+R27 PRIMA on a singular G    high      Built for release 1. The driver node and every          `dcalc/reduced.rs::each_order_meets_the_closed_form_moments_of_a_small_tree`,
+                                       receiver node are voltage ports, only the interior      `dcalc/reduced.rs::a_lumped_line_is_timed_without_reduction_and_meets_the_whole_network`,
+                                       block G_ii is factored (Cholesky), and its block        `plan:network-solver`
+                                       Arnoldi basis is congruence-projected at 2, 4, 6 and 8
+                                       columns a port, never past the interior's size; a
+                                       lumped-C line has no interior and is not reduced. The
+                                       coupled transient still runs the whole network.
+R28 order check figures      high      Partly built. In release 1 two successive orders must   `dcalc/reduced.rs::the_agreement_check_takes_either_order_and_fails_just_past_its_limit`,
+                                       agree on each receiver pin's last crossing and slew     `dcalc/reduced.rs::a_network_whose_orders_never_agree_runs_whole_and_says_so`, `plan:network-solver`
+                                       within 0.1 %, the higher run on the lower's time grid,
+                                       or the net runs whole and is counted. The coupled
+                                       transient's check (a held line's peak within 1 mV,
+                                       again at each search's extreme τ) comes with the
+                                       coupled half.
+R29 step noise vs order      medium    Built for release 1. Gear-2 takes a step set by its     `dcalc/reduced.rs::the_step_limit_reached_is_an_error_naming_the_net_edge_and_time`,
+                                       local error, lands a step on every threshold and slew   `[[spec]] stage_reduced_ratio`, reports/stage-proof.md
+                                       level and input corner, and fails past a count of
+                                       steps a transition naming the net, edge and time. The
+                                       stage proof gates the default against `--exact` at
+                                       every point within max(0.2 %, 0.04 ps): worst 0.38
+                                       (p361, slew +0.0225 ps; `prove stage` at 53d8433).
 R30 mode model no bound      high      Not yet (release 2). A victim coupled along its far     `plan:xtalk-screen`
                                        end peaks higher on the network than in the mode
                                        model, so a first pass on the mode model clears a net
@@ -479,4 +483,21 @@ O34 glitch peak reading      low       Not yet. ngspice's peak is read at its ow
                                        settling check. The gap has not been measured. The
                                        200-deck limit is checked after the decks have run,
                                        and bounded widenings keep a run under about 82.
+O35 stage gate small nets    medium    Not yet. The stage proof's lines are short: of its      `dcalc/reduced.rs::a_long_line_reduces_below_its_interior_and_meets_the_whole_network_with_its_receiver_switching`,
+                                       pins 182 have no interior and 272 run whole because a   reports/stage-proof.md
+                                       second order would span the interior, so one pin
+                                       (p131, 8 columns for 9 interior nodes) is truly
+                                       reduced and `stage_reduced_ratio` mostly gates the
+                                       controlled step. Truncation with the receiver switch
+                                       is shown on a 40-section line in a unit test and runs
+                                       on 14 of bus8's 16 edges (53d8433); a proof class of
+                                       long lines would gate it.
+O36 ramp fit by sample       medium    Not yet. The equivalent ramp handed on (R14) is an      `plan:equivalent-ramp-by-delay`, reports/path-proof.md
+                                       unweighted least-squares fit over the waveform's
+                                       samples, so it moves with their spacing: a fit
+                                       weighted by time moved path11's s2:C ramp from 96.6 to
+                                       110.5 ps. The reduced run reads its waveform at
+                                       `--exact`'s step times to keep the fit where it was
+                                       (53d8433); `plan:equivalent-ramp-by-delay` replaces
+                                       the fit.
 ===========================  ========  ======================================================  ==================================================================
