@@ -1,6 +1,6 @@
 # Coupled-delay proof
 
-Written by the coupled-delay proof (src/prove/coupled.rs), run as `rumble-couple prove coupled-delay --liberty liberty/rumble_couple_tt.lib --build build-final4 --jobs 4 --pending build-final4/pending-without-idle-nand2-rows` at commit 3dedebb, 178 decks, 178 ngspice runs, 611.3 core-seconds (607.5 CPU seconds) in ngspice on 4 workers (8 cores), 158.6 s in all.
+Written by the coupled-delay proof (src/prove/coupled.rs), run as `rumble-couple prove coupled-delay --liberty build/lib/tt/rumble_couple_tt.lib --build build` at commit 91c010f, 178 decks, 148 ngspice runs, 2463.8 core-seconds (729.4 CPU seconds) in ngspice on 8 workers (8 cores), 317.9 s in all.
 
 Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The
 calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with
@@ -21,30 +21,28 @@ victim take it back across its threshold, neither gives a delay, and the row is 
 
 | figure | value | where |
 | --- | ---: | --- |
-| coupled_delay_ratio | 0.4554 | bus8 line4 fall same 3 |
-| delta_delay_ratio | 0.5269 | bus5 line2 fall opposite 1 |
-| coupled delay, all rows | 6.2116 | bus8 line4 rise same 7 |
-| Δd, all rows | 0.6856 | bus8 line4 rise same 7 |
+| coupled_delay_ratio | 0.5792 | bus8 line4 fall same 3 |
+| delta_delay_ratio | 0.5939 | bus8 line4 rise opposite 3 |
+| coupled delay, all rows | 0.5792 | bus8 line4 fall same 3 |
+| Δd, all rows | 0.5939 | bus8 line4 rise opposite 3 |
 
-The gated figures leave out 2 rows that an `xtalk:` row of the pending list build-final4/pending-without-idle-nand2-rows holds: bus8 line4 rise same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7), bus8 line4 fall same 7 (xtalk:XOR2xp5_ASAP7_75t_SL/A-Y/B=1/same-7).
-
-34 rows, 4 of them a glitch past the threshold in both. The decks took 607.5 processor seconds and 611.3 core-seconds of wall time, against the 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 7.66 when the proof started and 6.17 when it ended.
+34 rows, 4 of them a glitch past the threshold in both. The decks took 729.4 processor seconds and 2463.8 core-seconds of wall time, against the 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 3.67 when the proof started and 18.18 when it ended.
 
 | bus | net | edge | mode | count | ngspice τ ps | ngspice ps | ours τ ps | ours ps | ratio | ngspice Δd ps | our Δd ps | Δd ratio | decks |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
 | bus8 | line4 | rise | quiet | 0 | - | 304.18 | - | 302.36 | 0.119 | -57.90 | -58.43 | 0.182 | 1 |
-| bus8 | line4 | rise | same | 1 | -116.88 | 171.76 | -106.59 | 169.55 | 0.257 | -190.32 | -191.24 | 0.096 | 6 |
-| bus8 | line4 | rise | opposite | 1 | 188.63 | 507.99 | 189.10 | 507.69 | 0.012 | 145.90 | 146.90 | 0.137 | 7 |
-| bus8 | line4 | rise | same | 3 | -172.49 | 75.67 | -179.99 | 74.51 | 0.306 | -286.41 | -286.28 | 0.009 | 6 |
-| bus8 | line4 | rise | opposite | 3 | 814.64 | 1079.22 | 838.45 | 1093.50 | 0.265 | 717.14 | 732.71 | 0.434 | 7 |
-| bus8 | line4 | rise | same | 7 | -174.45 | -37.99 | -162.36 | -25.57 | 6.212 | -400.08 | -386.36 | 0.686 | 8 |
+| bus8 | line4 | rise | same | 1 | -116.88 | 171.76 | -109.21 | 169.55 | 0.257 | -190.32 | -191.24 | 0.097 | 6 |
+| bus8 | line4 | rise | opposite | 1 | 188.63 | 507.99 | 184.30 | 507.71 | 0.011 | 145.90 | 146.92 | 0.139 | 7 |
+| bus8 | line4 | rise | same | 3 | -172.49 | 75.67 | -179.99 | 73.81 | 0.491 | -286.41 | -286.98 | 0.040 | 6 |
+| bus8 | line4 | rise | opposite | 3 | 814.64 | 1079.22 | 838.45 | 1099.23 | 0.371 | 717.14 | 738.43 | 0.594 | 7 |
+| bus8 | line4 | rise | same | 7 | -174.45 | -37.99 | -169.98 | -37.94 | 0.024 | -400.08 | -398.74 | 0.067 | 8 |
 | bus8 | line4 | rise | opposite | 7 | 8533.23 | glitch | - | glitch | - | - | - | - | 1 |
 | bus8 | line4 | fall | quiet | 0 | - | 236.62 | - | 235.56 | 0.090 | -63.67 | -63.89 | 0.070 | 1 |
 | bus8 | line4 | fall | same | 1 | -119.11 | 130.34 | -111.53 | 128.70 | 0.250 | -169.95 | -170.75 | 0.094 | 6 |
 | bus8 | line4 | fall | opposite | 1 | -18.86 | 367.89 | -27.10 | 366.59 | 0.070 | 67.60 | 67.14 | 0.136 | 7 |
-| bus8 | line4 | fall | same | 3 | -191.51 | 42.41 | -196.59 | 41.45 | 0.455 | -257.88 | -258.01 | 0.010 | 6 |
-| bus8 | line4 | fall | opposite | 3 | 352.37 | 622.47 | 348.28 | 622.21 | 0.008 | 322.18 | 322.76 | 0.036 | 7 |
-| bus8 | line4 | fall | same | 7 | -249.22 | -166.21 | -236.86 | -156.88 | 1.122 | -466.50 | -456.33 | 0.436 | 8 |
+| bus8 | line4 | fall | same | 3 | -191.51 | 42.41 | -194.22 | 41.19 | 0.579 | -257.88 | -258.27 | 0.030 | 6 |
+| bus8 | line4 | fall | opposite | 3 | 352.37 | 622.47 | 359.19 | 630.42 | 0.255 | 322.18 | 330.96 | 0.545 | 7 |
+| bus8 | line4 | fall | same | 7 | -249.22 | -166.21 | -246.19 | -164.34 | 0.225 | -466.50 | -463.79 | 0.116 | 8 |
 | bus8 | line4 | fall | opposite | 7 | 7141.46 | glitch | - | glitch | - | - | - | - | 1 |
 | bus3_rc | line1 | rise | quiet | 0 | - | 57.94 | - | 57.68 | 0.087 | -2.73 | -2.77 | 0.016 | 1 |
 | bus3_rc | line1 | rise | same | 1 | -32.68 | 32.40 | -32.67 | 32.26 | 0.070 | -28.27 | -28.19 | 0.041 | 6 |
@@ -59,73 +57,73 @@ The gated figures leave out 2 rows that an `xtalk:` row of the pending list buil
 | bus5 | line2 | rise | quiet | 0 | - | 119.42 | - | 118.89 | 0.088 | -9.48 | -9.61 | 0.064 | 1 |
 | bus5 | line2 | rise | same | 1 | -27.73 | 52.15 | -27.56 | 51.54 | 0.236 | -76.75 | -76.96 | 0.056 | 6 |
 | bus5 | line2 | rise | opposite | 1 | 145.53 | 215.78 | 140.30 | 216.56 | 0.073 | 86.88 | 88.07 | 0.272 | 7 |
-| bus5 | line2 | rise | same | 4 | -95.17 | -56.71 | -95.48 | -57.04 | 0.115 | -185.61 | -185.53 | 0.008 | 8 |
+| bus5 | line2 | rise | same | 4 | -95.17 | -56.71 | -95.70 | -57.25 | 0.191 | -185.61 | -185.75 | 0.015 | 8 |
 | bus5 | line2 | rise | opposite | 4 | 2769.43 | glitch | - | glitch | - | - | - | - | 1 |
 | bus5 | line2 | fall | quiet | 0 | - | 100.24 | - | 99.85 | 0.078 | -10.12 | -10.42 | 0.145 | 1 |
 | bus5 | line2 | fall | same | 1 | -33.91 | 45.12 | -33.17 | 44.55 | 0.249 | -65.25 | -65.71 | 0.141 | 6 |
 | bus5 | line2 | fall | opposite | 1 | 105.76 | 172.24 | 101.91 | 173.77 | 0.178 | 61.87 | 63.50 | 0.527 | 7 |
-| bus5 | line2 | fall | same | 4 | -112.17 | -72.08 | -111.89 | -71.73 | 0.095 | -182.44 | -182.00 | 0.049 | 8 |
+| bus5 | line2 | fall | same | 4 | -112.17 | -72.08 | -112.79 | -72.64 | 0.155 | -182.44 | -182.90 | 0.050 | 8 |
 | bus5 | line2 | fall | opposite | 4 | 2280.20 | glitch | - | glitch | - | - | - | - | 1 |
 
 ## Cost
 
-The 178 ngspice runs took 153.5 s from the first start to the last end. The last deck to start (bus bus3_rc victim line1 fall; line0 high, line2 high; tau 0 ps, couplings grounded) began at 152.6 s and ended at 152.7 s; one run went on alone for the last 0.8 s, and fewer runs than workers for the last 0.9 s.
+The 148 ngspice runs took 311.7 s from the first start to the last end. The last deck to start (bus bus5 victim line2 rise; line0 rise, line1 rise, line3 rise, line4 rise; tau -95.164 -95.167 -95.171 -95.174 ps) began at 308.5 s and ended at 310.6 s; one run went on alone for the last 1.1 s, and fewer runs than workers for the last 5.8 s.
 
 Each row's ngspice work, with the grounded run of each victim and edge on a row of its own. The window is the longest `.tran` stop of the row's decks, and the step ngspice's largest.
 
 | bus | net | edge | mode | count | decks | copies | window ps | max step ps | core-seconds | CPU s |
 | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| bus8 | line4 | rise | grounded | 0 | 1 | 1 | 2837 | 5.000 | 1.0 | 1.0 |
-| bus8 | line4 | rise | quiet | 0 | 1 | 1 | 2837 | 5.000 | 1.7 | 1.4 |
-| bus8 | line4 | rise | same | 1 | 6 | 27 | 4915 | 5.000 | 36.1 | 36.0 |
-| bus8 | line4 | rise | opposite | 1 | 7 | 28 | 11313 | 5.000 | 40.4 | 40.1 |
-| bus8 | line4 | rise | same | 3 | 6 | 27 | 5983 | 5.000 | 45.2 | 44.6 |
-| bus8 | line4 | rise | opposite | 3 | 7 | 28 | 11404 | 5.000 | 46.1 | 45.8 |
-| bus8 | line4 | rise | same | 7 | 8 | 35 | 5983 | 5.000 | 56.9 | 56.8 |
-| bus8 | line4 | rise | opposite | 7 | 1 | 1 | 11404 | 5.000 | 4.8 | 4.6 |
-| bus8 | line4 | fall | grounded | 0 | 1 | 1 | 2377 | 5.000 | 0.8 | 0.8 |
-| bus8 | line4 | fall | quiet | 0 | 1 | 1 | 2377 | 5.000 | 0.8 | 0.8 |
-| bus8 | line4 | fall | same | 1 | 6 | 27 | 4103 | 5.000 | 32.5 | 31.9 |
-| bus8 | line4 | fall | opposite | 1 | 7 | 28 | 10030 | 5.000 | 38.9 | 38.8 |
-| bus8 | line4 | fall | same | 3 | 6 | 27 | 4698 | 5.000 | 35.5 | 35.4 |
-| bus8 | line4 | fall | opposite | 3 | 7 | 28 | 10699 | 5.000 | 47.7 | 47.6 |
-| bus8 | line4 | fall | same | 7 | 8 | 35 | 4698 | 5.000 | 49.0 | 48.8 |
-| bus8 | line4 | fall | opposite | 7 | 1 | 1 | 10699 | 5.000 | 4.6 | 4.5 |
-| bus3_rc | line1 | rise | grounded | 0 | 1 | 1 | 465 | 3.066 | 0.3 | 0.3 |
-| bus3_rc | line1 | rise | quiet | 0 | 1 | 1 | 465 | 3.066 | 0.3 | 0.2 |
-| bus3_rc | line1 | rise | same | 1 | 6 | 27 | 752 | 0.965 | 8.9 | 8.8 |
-| bus3_rc | line1 | rise | opposite | 1 | 7 | 28 | 1736 | 0.931 | 10.2 | 10.2 |
-| bus3_rc | line1 | rise | same | 2 | 6 | 27 | 752 | 0.965 | 9.2 | 9.2 |
-| bus3_rc | line1 | rise | opposite | 2 | 7 | 28 | 1736 | 0.931 | 10.2 | 10.2 |
-| bus3_rc | line1 | fall | grounded | 0 | 1 | 1 | 434 | 2.875 | 0.1 | 0.1 |
-| bus3_rc | line1 | fall | quiet | 0 | 1 | 1 | 434 | 2.875 | 0.1 | 0.1 |
-| bus3_rc | line1 | fall | same | 1 | 6 | 27 | 709 | 0.931 | 8.5 | 8.5 |
-| bus3_rc | line1 | fall | opposite | 1 | 7 | 28 | 1627 | 0.965 | 19.7 | 19.6 |
-| bus3_rc | line1 | fall | same | 2 | 6 | 27 | 709 | 0.931 | 8.0 | 8.0 |
-| bus3_rc | line1 | fall | opposite | 2 | 7 | 28 | 1627 | 0.965 | 9.4 | 9.4 |
-| bus5 | line2 | rise | grounded | 0 | 1 | 1 | 945 | 5.000 | 0.3 | 0.3 |
-| bus5 | line2 | rise | quiet | 0 | 1 | 1 | 945 | 5.000 | 0.3 | 0.3 |
-| bus5 | line2 | rise | same | 1 | 6 | 27 | 1548 | 2.937 | 11.9 | 11.8 |
-| bus5 | line2 | rise | opposite | 1 | 7 | 28 | 3662 | 2.823 | 14.0 | 14.0 |
-| bus5 | line2 | rise | same | 4 | 8 | 35 | 1548 | 2.220 | 18.4 | 18.3 |
-| bus5 | line2 | rise | opposite | 4 | 1 | 1 | 3662 | 2.137 | 1.7 | 1.7 |
-| bus5 | line2 | fall | grounded | 0 | 1 | 1 | 786 | 5.000 | 0.2 | 0.2 |
-| bus5 | line2 | fall | quiet | 0 | 1 | 1 | 786 | 5.000 | 0.2 | 0.2 |
-| bus5 | line2 | fall | same | 1 | 6 | 27 | 1295 | 2.823 | 9.0 | 9.0 |
-| bus5 | line2 | fall | opposite | 1 | 7 | 28 | 3030 | 2.937 | 11.7 | 11.6 |
-| bus5 | line2 | fall | same | 4 | 8 | 35 | 1295 | 2.137 | 15.2 | 15.1 |
-| bus5 | line2 | fall | opposite | 4 | 1 | 1 | 3030 | 2.220 | 1.4 | 1.4 |
-| all | | | | | 178 | 706 | | | 611.3 | 607.5 |
+| bus8 | line4 | rise | grounded | 0 | 1 | 1 | 2837 | 5.000 | 6.2 | 1.7 |
+| bus8 | line4 | rise | quiet | 0 | 1 | 1 | 2837 | 5.000 | 6.1 | 1.6 |
+| bus8 | line4 | rise | same | 1 | 6 | 27 | 4915 | 5.000 | 187.9 | 49.6 |
+| bus8 | line4 | rise | opposite | 1 | 7 | 28 | 11313 | 5.000 | 203.8 | 55.0 |
+| bus8 | line4 | rise | same | 3 | 6 | 27 | 5983 | 5.000 | 225.6 | 60.0 |
+| bus8 | line4 | rise | opposite | 3 | 7 | 28 | 11404 | 5.000 | 235.4 | 62.6 |
+| bus8 | line4 | rise | same | 7 | 8 | 35 | 5983 | 5.000 | 247.4 | 74.6 |
+| bus8 | line4 | rise | opposite | 7 | 1 | 1 | 11404 | 5.000 | 21.7 | 5.8 |
+| bus8 | line4 | fall | grounded | 0 | 1 | 1 | 2377 | 5.000 | 1.3 | 1.1 |
+| bus8 | line4 | fall | quiet | 0 | 1 | 1 | 2377 | 5.000 | 1.4 | 1.2 |
+| bus8 | line4 | fall | same | 1 | 6 | 27 | 4103 | 5.000 | 122.0 | 39.4 |
+| bus8 | line4 | fall | opposite | 1 | 7 | 28 | 10030 | 5.000 | 175.7 | 50.8 |
+| bus8 | line4 | fall | same | 3 | 6 | 27 | 4698 | 5.000 | 189.8 | 47.3 |
+| bus8 | line4 | fall | opposite | 3 | 7 | 28 | 10699 | 5.000 | 242.7 | 65.3 |
+| bus8 | line4 | fall | same | 7 | 8 | 35 | 4698 | 5.000 | 216.2 | 65.6 |
+| bus8 | line4 | fall | opposite | 7 | 1 | 1 | 10699 | 5.000 | 28.5 | 5.8 |
+| bus3_rc | line1 | rise | grounded | 0 | 1 | 1 | 465 | 3.066 | 0.0 | 0.0 |
+| bus3_rc | line1 | rise | quiet | 0 | 1 | 1 | 465 | 3.066 | 0.0 | 0.0 |
+| bus3_rc | line1 | rise | same | 1 | 6 | 27 | 752 | 0.965 | 0.0 | 0.0 |
+| bus3_rc | line1 | rise | opposite | 1 | 7 | 28 | 1736 | 0.931 | 0.0 | 0.0 |
+| bus3_rc | line1 | rise | same | 2 | 6 | 27 | 752 | 0.965 | 26.2 | 10.3 |
+| bus3_rc | line1 | rise | opposite | 2 | 7 | 28 | 1736 | 0.931 | 32.3 | 11.7 |
+| bus3_rc | line1 | fall | grounded | 0 | 1 | 1 | 434 | 2.875 | 0.0 | 0.0 |
+| bus3_rc | line1 | fall | quiet | 0 | 1 | 1 | 434 | 2.875 | 0.0 | 0.0 |
+| bus3_rc | line1 | fall | same | 1 | 6 | 27 | 709 | 0.931 | 0.0 | 0.0 |
+| bus3_rc | line1 | fall | opposite | 1 | 7 | 28 | 1627 | 0.965 | 0.0 | 0.0 |
+| bus3_rc | line1 | fall | same | 2 | 6 | 27 | 709 | 0.931 | 18.8 | 8.6 |
+| bus3_rc | line1 | fall | opposite | 2 | 7 | 28 | 1627 | 0.965 | 23.4 | 11.0 |
+| bus5 | line2 | rise | grounded | 0 | 1 | 1 | 945 | 5.000 | 0.4 | 0.4 |
+| bus5 | line2 | rise | quiet | 0 | 1 | 1 | 945 | 5.000 | 0.4 | 0.3 |
+| bus5 | line2 | rise | same | 1 | 6 | 27 | 1548 | 2.937 | 36.9 | 13.3 |
+| bus5 | line2 | rise | opposite | 1 | 7 | 28 | 3662 | 2.823 | 48.0 | 17.0 |
+| bus5 | line2 | rise | same | 4 | 8 | 35 | 1548 | 2.220 | 59.7 | 23.0 |
+| bus5 | line2 | rise | opposite | 4 | 1 | 1 | 3662 | 2.137 | 7.0 | 2.0 |
+| bus5 | line2 | fall | grounded | 0 | 1 | 1 | 786 | 5.000 | 0.4 | 0.3 |
+| bus5 | line2 | fall | quiet | 0 | 1 | 1 | 786 | 5.000 | 0.4 | 0.3 |
+| bus5 | line2 | fall | same | 1 | 6 | 27 | 1295 | 2.823 | 25.1 | 10.3 |
+| bus5 | line2 | fall | opposite | 1 | 7 | 28 | 3030 | 2.937 | 32.7 | 13.9 |
+| bus5 | line2 | fall | same | 4 | 8 | 35 | 1295 | 2.137 | 32.5 | 17.9 |
+| bus5 | line2 | fall | opposite | 4 | 1 | 1 | 3030 | 2.220 | 7.8 | 1.7 |
+| all | | | | | 178 | 706 | | | 2463.8 | 729.4 |
 
 The search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds. Core-seconds are each run's wall time on its one thread, and CPU seconds its processor time, which a loaded machine does not stretch.
 
 | stage | rows | copies | core-seconds | CPU s | largest move ps | largest move of its bound | largest left after it, of its bound |
 | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: |
-| grid | 24 | 168 | 175.7 | 174.1 | 0.000 | 0.000 | 51.547 |
-| round 1 | 24 | 96 | 77.6 | 77.4 | 101.173 | 35.680 | 48.879 |
-| round 2 | 24 | 96 | 72.0 | 71.8 | 67.386 | 22.271 | 26.608 |
-| round 3 | 24 | 96 | 76.2 | 76.1 | 29.580 | 14.790 | 11.818 |
-| round 4 | 24 | 96 | 71.3 | 71.2 | 18.581 | 9.291 | 2.527 |
-| round 5 | 24 | 96 | 68.5 | 68.4 | 3.716 | 1.858 | 0.669 |
-| round 6 | 4 | 16 | 13.9 | 13.9 | 1.115 | 0.557 | 0.112 |
-| round 7 | 4 | 16 | 14.1 | 14.1 | 0.223 | 0.112 | 0.000 |
+| grid | 24 | 168 | 908.5 | 200.2 | 0.000 | 0.000 | 51.547 |
+| round 1 | 24 | 96 | 362.0 | 98.4 | 101.173 | 35.680 | 48.879 |
+| round 2 | 24 | 96 | 295.9 | 94.3 | 67.386 | 22.271 | 26.608 |
+| round 3 | 24 | 96 | 260.0 | 86.5 | 29.580 | 14.790 | 11.818 |
+| round 4 | 24 | 96 | 241.4 | 88.1 | 18.581 | 9.291 | 2.527 |
+| round 5 | 24 | 96 | 152.1 | 78.1 | 3.716 | 1.858 | 0.669 |
+| round 6 | 4 | 16 | 28.1 | 18.0 | 1.115 | 0.557 | 0.112 |
+| round 7 | 4 | 16 | 19.2 | 17.4 | 0.223 | 0.112 | 0.000 |

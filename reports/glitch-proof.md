@@ -1,6 +1,6 @@
 # Glitch proof
 
-Written by the glitch proof (src/prove/glitch.rs), run as `rumble-couple prove glitch --liberty liberty/rumble_couple_tt.lib --build scratch/clean2 --jobs 4` at commit 5f2e958, 54 decks, 226 copies, 54 ngspice runs, 176.7 core-seconds (176.2 CPU seconds) in ngspice on 4 workers (8 cores), 55.7 s in all.
+Written by the glitch proof (src/prove/glitch.rs), run as `rumble-couple prove glitch --liberty build/lib/tt/rumble_couple_tt.lib --build build` at commit 91c010f, 58 decks, 226 copies, 56 ngspice runs, 993.6 core-seconds (225.8 CPU seconds) in ngspice on 8 workers (8 cores), 229.3 s in all.
 
 Each case of tests/cases/glitch/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts,
 nearest first. The victim is held at a rail, high against falling aggressors (a dip) and low against rising
@@ -26,7 +26,7 @@ The calculator's largest glitch is held to ngspice's own largest within 20 mV.
 | --- | ---: | --- |
 | glitch_error_mv | 7.24 | bus5 line2 bump with 4 |
 | ours less ngspice at our offsets, largest in size (not gated) | 6.67 | bus5 line2 bump with 4 |
-| ngspice at our offsets less its own largest, most (not gated) | 1.65 | bus8 line4 dip with 7 |
+| ngspice at our offsets less its own largest, most (not gated) | 1.55 | bus8 line4 dip with 7 |
 
 Every one of the 26 rows lies within the bound.
 
@@ -55,23 +55,61 @@ Offsets are each aggressor's input threshold crossing, nearest first, from the n
 | bus5_mixed | line2 | bump | 2 | 192.21 | 0.0 9.3 | 192.38 | 192.66 | 0.0 7.0 | 0.45 | 3 | 14 |
 | bus5_mixed | line2 | bump | 4 | 378.54 | 0.0 8.5 57.0 53.0 | 378.12 | 378.01 | 0.0 19.2 62.2 58.5 | -0.54 | 3 | 16 |
 | bus8 | line4 | dip | 1 | 132.41 | 0.0 | - | 133.63 | 0.0 | 1.22 | 1 | 1 |
-| bus8 | line4 | dip | 2 | 256.53 | 0.0 -99.5 | 256.62 | 259.31 | 0.0 -90.7 | 2.78 | 3 | 14 |
-| bus8 | line4 | dip | 7 | 472.56 | 0.0 -99.5 72.5 101.7 152.2 126.1 167.0 | 474.20 | 478.97 | 0.0 -57.8 112.8 127.3 167.5 162.1 178.6 | 6.42 | 3 | 19 |
+| bus8 | line4 | dip | 2 | 256.53 | 0.0 -99.5 | 256.61 | 259.75 | 0.0 -89.5 | 3.22 | 3 | 14 |
+| bus8 | line4 | dip | 7 | 472.56 | 0.0 -99.5 72.5 101.7 152.2 126.1 167.0 | 474.11 | 479.34 | 0.0 -56.7 112.8 116.8 167.5 162.1 178.6 | 6.78 | 3 | 19 |
 | bus8 | line4 | bump | 1 | 107.51 | 0.0 | - | 108.13 | 0.0 | 0.62 | 1 | 1 |
-| bus8 | line4 | bump | 2 | 201.89 | 0.0 -133.9 | 201.86 | 203.77 | 0.0 -135.1 | 1.88 | 3 | 14 |
-| bus8 | line4 | bump | 7 | 414.30 | 0.0 -133.9 110.5 110.9 192.8 162.5 197.3 | 415.88 | 417.82 | 0.0 -50.7 123.5 113.5 199.6 174.9 208.1 | 3.52 | 3 | 19 |
+| bus8 | line4 | bump | 2 | 201.89 | 0.0 -133.9 | 201.93 | 204.36 | 0.0 -131.4 | 2.47 | 3 | 14 |
+| bus8 | line4 | bump | 7 | 414.30 | 0.0 -133.9 110.5 110.9 192.8 162.5 197.3 | 415.75 | 419.72 | 0.0 -47.0 123.5 120.4 199.6 174.9 208.1 | 5.42 | 3 | 19 |
+
+## The 20 mV budget's shares
+
+The shares are measured at bus5 line2 bump with 1, whose error is typical of the proof's rows and not its best. The aggressor
+waveform's share is the calculator's glitch with each aggressor on its own driver model, less the same with
+each aggressor's driver pin forced through 1 Ω to ngspice's own driver-pin waveform from the deck below.
+The holding current's share is measured the same way at the victim's driver pin, with ngspice's held driver-pin
+waveform in place of the victim's holding model. We take this over the DC current through the node impedance
+because it keeps the model's capacitances and Miller charge in the share, and its only assumption is the
+forced pin. The sections and timestep share is ngspice's own glitch at twice the deck's sections and half
+its step, less the deck's. The margin is what the three leave of 20 mV. No share is gated.
+
+| share | measured mV | planned mV |
+| --- | ---: | ---: |
+| aggressor waveform | -0.83 | 8.00 |
+| holding current | -0.40 | 6.00 |
+| sections and timestep | -0.21 | 3.00 |
+| margin | 18.56 | 3.00 |
+
+The calculator's error at the point is -1.82 mV, and with both drivers forced -0.86 mV. Every share lies within its plan.
+
+| run | glitch mV |
+| --- | ---: |
+| calculator, every driver its own model | 163.67 |
+| calculator, aggressor pins forced to ngspice's | 164.50 |
+| calculator, victim pin forced to ngspice's | 164.07 |
+| calculator, both forced | 164.63 |
+| ngspice, the deck's sections and step | 165.49 |
+| ngspice, twice the sections | 165.64 |
+| ngspice, half the step | 165.13 |
+| ngspice, twice the sections and half the step | 165.28 |
+
+The proof's own row gave 163.67 mV for the calculator and 165.49 mV for ngspice. Each deck is the proof's copy at ngspice's offsets with one change:
+
+- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, its driver pins sampled (0.7 CPU seconds)
+- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, twice the sections (0.4 CPU seconds)
+- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, half the step (0.6 CPU seconds)
+- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, twice the sections and half the step (0.6 CPU seconds)
 
 ## Cost
 
-The 54 decks (226 copies) took 176.2 processor seconds and 176.7 core-seconds of wall time, against the 200 decks and 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 8.56 when the proof started and 5.68 when it ended.
+The 58 decks (226 copies) took 225.8 processor seconds and 993.6 core-seconds of wall time, against the 200 decks and 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 3.67 when the proof started and 25.02 when it ended.
 
-The 54 ngspice runs took 44.3 s from the first start to the last end. The last deck to start (bus bus5_mixed victim line2 bump; aggressors line1; offsets ps 0) began at 44.1 s and ended at 44.3 s; one run went on alone for the last 0.1 s, and fewer runs than workers for the last 0.2 s.
+The 56 ngspice runs took 186.6 s from the first start to the last end. The last deck to start (bus bus5 victim line2 bump; aggressors line1; offsets ps 0) began at 183.5 s and ended at 186.4 s; one run went on alone for the last 0.2 s, and fewer runs than workers for the last 94.5 s.
 
 | stage | decks | copies | core-seconds | CPU s |
 | --- | ---: | ---: | ---: | ---: |
-| alone | 26 | 72 | 48.5 | 48.3 |
-| grid | 14 | 98 | 86.6 | 86.4 |
-| round 1 | 14 | 56 | 41.6 | 41.4 |
-| all | 54 | 226 | 176.7 | 176.2 |
+| alone | 26 | 72 | 278.4 | 58.8 |
+| grid | 14 | 98 | 518.0 | 110.9 |
+| round 1 | 14 | 56 | 187.3 | 53.8 |
+| all | 54 | 226 | 983.7 | 223.5 |
 
-The coupled-delay proof ran in the same build folder, run as `rumble-couple prove coupled-delay --liberty liberty/rumble_couple_tt.lib --build scratch/clean2 --jobs 4` at commit 5f2e958, 178 decks, 178 ngspice runs, 657.1 core-seconds (633.6 CPU seconds) in ngspice on 4 workers (8 cores), 170.6 s in all. Its 178 decks and 657.1 core-seconds (633.6 CPU seconds) lie against the same 200 decks and 900 core-seconds that architecture §12 gives each coupled proof. Together the two ran 232 decks and 833.8 core-seconds (809.8 CPU seconds) of ngspice in 226.3 s, against 400 decks, 1800 core-seconds and 6 minutes on 8 cores.
+The coupled-delay proof was not in this run, so its decks and core-seconds are not beside these.

@@ -4,20 +4,20 @@ Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumbl
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: 811a18c60954ae8f4ce871164e328e8bb0e39a05
+- commit: 91c010f6c0fedbc9415751a5ab2c61e25376e6f6
 - verdict: SIGNOFF PASS
 
 | check | status | items | passed | open | failed |
 | --- | --- | --- | --- | --- | --- |
 | arcs | pass | 248 | 248 | 0 | 0 |
-| faults | n/a | 0 | 0 | 0 | 0 |
+| faults | pass | 2 | 2 | 0 | 0 |
 | goals | n/a | 0 | 0 | 0 | 0 |
 | liberty | pass | 22 | 22 | 0 | 0 |
-| lock | pass | 2 | 2 | 0 | 0 |
+| lock | n/a | 0 | 0 | 0 | 0 |
 | logic | pass | 6 | 6 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
-| spec | pass | 8 | 8 | 0 | 0 |
+| spec | pass | 12 | 12 | 0 | 0 |
 
 ## Accuracy
 
@@ -64,22 +64,22 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 24801 decks, 24744 ngspice runs, 3368.6 core-seconds in ngspice, 460.7 s on 8 workers (8 cores)
-- on 2 cores that is at least 28.1 min of ngspice against the 25 min of architecture §12, 1.1 times over (reports/characterisation-budget.md says why)
-- the latest run: 24801 decks, 0 ngspice runs, 24801 from the cache, 0 recomputed, 1.6 s
+- from an empty cache: 25009 decks, 24947 ngspice runs, 3080.0 core-seconds in ngspice, 406.9 s on 8 workers (8 cores)
+- against architecture §12: 6.8 min of wall time (8 allowed) and 51.3 core-minutes of ngspice (50 allowed)
+- the latest run: 25009 decks, 0 ngspice runs, 25009 from the cache, 0 recomputed, 3.2 s
 
 | stage (empty cache) | decks | ngspice runs | core-seconds |
 | --- | --- | --- | --- |
-| grid | 18981 | 18981 | 2255.4 |
-| between the points | 4527 | 4470 | 550.5 |
-| reference step | 36 | 36 | 269.7 |
-| pin capacitance | 55 | 55 | 7.3 |
-| receiver capacitance | 611 | 611 | 120.1 |
-| leakage | 36 | 36 | 1.3 |
-| holding curves | 52 | 52 | 1.3 |
-| ccsn tables and vectors | 397 | 397 | 134.5 |
-| ccsn rc tails | 2 | 2 | 0.8 |
-| ccsn proof | 104 | 104 | 27.7 |
+| grid | 18981 | 18981 | 2213.5 |
+| between the points | 4527 | 4465 | 442.6 |
+| reference step | 36 | 36 | 222.3 |
+| pin capacitance | 55 | 55 | 5.4 |
+| receiver capacitance | 611 | 611 | 76.6 |
+| leakage | 36 | 36 | 0.8 |
+| holding curves | 52 | 52 | 0.9 |
+| ccsn tables and vectors | 501 | 501 | 88.7 |
+| ccsn rc tails | 2 | 2 | 0.5 |
+| ccsn proof | 208 | 208 | 28.7 |
 
 | cell | slew points | loads | load points |
 | --- | --- | --- | --- |
@@ -91,19 +91,14 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 | XOR2xp5_ASAP7_75t_SL | 19 | 0.18 to 92.16 fF | 19 |
 
 - between the grid points (design review R12, R17; bound max(1 % of ngspice, 0.05 ps)): 2496 middles in the first round, 3200 checks in all, 130 points added; worst of the first round: AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 cell_fall slew 772.600 ps load 2.4580 fF: -0.3598 ps against 0.0500 ps allowed
-- left out of the library: ccsn:NAND2xp5_ASAP7_75t_L/A-Y/B=1  left out: the CCS noise model of NAND2xp5_ASAP7_75t_L A->Y when B misses its proof: worst 1.245 of the 2 % bound
-- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A1-Y/A2=1,B1=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A1->Y when A2 & !B1 & B2 misses its proof: worst 1.035 of the 2 % bound
-- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A2-Y/A1=1,B1=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A2->Y when A1 & !B1 & B2 misses its proof: worst 1.549 of the 2 % bound
-- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/A2-Y/A1=1,B1=1,B2=0  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL A2->Y when A1 & B1 & !B2 misses its proof: worst 1.266 of the 2 % bound
-- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=0,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when !A1 & !A2 & B2 misses its proof: worst 1.010 of the 2 % bound
-- left out of the library: ccsn:AOI22xp5_ASAP7_75t_SL/B1-Y/A1=1,A2=0,B2=1  left out: the CCS noise model of AOI22xp5_ASAP7_75t_SL B1->Y when A1 & !A2 & B2 misses its proof: worst 1.226 of the 2 % bound
-- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL A->Y when !B misses its proof: worst 2.589 of the 2 % bound
-- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when !A misses its proof: worst 3.617 of the 2 % bound
-- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=1  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when A misses its proof: worst 1.164 of the 2 % bound
-- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=0,C=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when !A & C misses its proof: worst 1.216 of the 2 % bound
-- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=1,C=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when A & !C misses its proof: worst 1.793 of the 2 % bound
-- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=0,B=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when !A & B misses its proof: worst 2.684 of the 2 % bound
-- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when A & !B misses its proof: worst 3.066 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/A-Y/B=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL A->Y when !B misses its proof: worst 1.455 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=0  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when !A misses its proof: worst 2.708 of the 2 % bound
+- left out of the library: ccsn:XOR2xp5_ASAP7_75t_SL/B-Y/A=1  left out: the CCS noise model of XOR2xp5_ASAP7_75t_SL B->Y when A misses its proof: worst 1.015 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/A-Y/B=0,C=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R A->Y when !B & C misses its proof: worst 1.060 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=0,C=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when !A & C misses its proof: worst 1.323 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/B-Y/A=1,C=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R B->Y when A & !C misses its proof: worst 1.499 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=0,B=1  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when !A & B misses its proof: worst 1.088 of the 2 % bound
+- left out of the library: ccsn:MAJIxp5_ASAP7_75t_R/C-Y/A=1,B=0  left out: the CCS noise model of MAJIxp5_ASAP7_75t_R C->Y when A & !B misses its proof: worst 1.100 of the 2 % bound
 - timestep (design review R18): each corner again at a 0.05 ps step, worst 0.0937 % (limit 0.2 %)
 
 | arc | edge | slew_ps | load_ff | step_ps | delay_ps | reference_delay_ps | delay_error_pct | out_slew_ps | reference_out_slew_ps | out_slew_error_pct |
@@ -144,3 +139,24 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 | MAJIxp5_ASAP7_75t_R A->Y when B & !C | fall | 5.0000 | 0.18000 | 0.12500 | 6.46570 | 6.46520 | 0.0077 | 9.71520 | 9.71500 | 0.0021 |
 | MAJIxp5_ASAP7_75t_R A->Y when B & !C | fall | 2560.0000 | 92.16000 | 22.05780 | 1300.17000 | 1300.24000 | -0.0054 | 1530.09000 | 1529.61000 | 0.0314 |
 | MAJIxp5_ASAP7_75t_R A->Y when B & !C | fall | 5.0000 | 92.16000 | 10.20187 | 568.09200 | 568.16200 | -0.0123 | 1174.68400 | 1174.65500 | 0.0025 |
+
+## Budget
+
+Each step's wall time in this run of tests/run (build/steps.tsv) against its budget in architecture §12, on 8 cores.
+
+| step | measured min | budget min | within |
+| --- | ---: | ---: | --- |
+| clean build and `cargo test` (release profile) | 2.6 | 5 | yes |
+| characterisation, empty cache | 6.8 | 8 | yes |
+| the same with the cache | 0.1 | 1 | yes |
+| benches of the calculator | 2.0 | 3 | yes |
+| `signoff run`: its checks, the five proofs and the fault runs | 6.4 | 20 | yes |
+| tests/run in all | 18.4 | 40 | yes |
+
+The coupled proofs in this sign-off (each bench's printed figures; a deck the cache served costs nothing):
+
+| proof | decks | processor s | core-s of wall | within §12 |
+| --- | ---: | ---: | ---: | --- |
+| coupled-delay | 178 | 729.4 | 2463.8 | yes |
+| glitch | 58 | 225.8 | 993.6 | yes |
+| together | 236 | 955.2 | 3457.4 | yes |
