@@ -128,6 +128,10 @@ enum Command {
         /// the smallest same-direction delay.
         #[arg(long)]
         sdf: Option<PathBuf>,
+        /// Times every coupled network whole at the fixed step instead of reduced, the reduction's second
+        /// simulation.
+        #[arg(long)]
+        exact: bool,
     },
     /// Glitch on each victim net held at either rail while its nearest aggressors switch, aligned at its worst
     /// receiver pin, into OUT/glitch.csv and glitch.txt.
@@ -139,6 +143,10 @@ enum Command {
         /// The folder that takes glitch.csv and glitch.txt.
         #[arg(long, default_value = "build/glitch")]
         out: PathBuf,
+        /// Times every coupled network whole at the fixed step instead of reduced, the reduction's second
+        /// simulation.
+        #[arg(long)]
+        exact: bool,
     },
     /// A proof against the kit cells in ngspice: `stage`, the calculator at the fixed points of
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
@@ -202,8 +210,8 @@ fn main() {
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { design, out, sdf, exact } => run_delay(&design.inputs(), &out, sdf.as_deref(), exact),
-        Command::Coupled { design, victims, out, sdf } => run_coupled(&design.inputs(), &victims.victims, &victims.counts, &out, sdf.as_deref()),
-        Command::Glitch { design, victims, out } => run_glitch(&design.inputs(), &victims.victims, &victims.counts, &out),
+        Command::Coupled { design, victims, out, sdf, exact } => run_coupled(&design.inputs(), &victims.victims, &victims.counts, &out, sdf.as_deref(), exact),
+        Command::Glitch { design, victims, out, exact } => run_glitch(&design.inputs(), &victims.victims, &victims.counts, &out, exact),
         Command::Wires { out } => Wiring::from_env().and_then(|wiring| wire::write_report(&wiring, &out)),
         Command::Report { build, corner, out } => Corner::parse(&corner).and_then(|corner| report::write(&build, corner, &out)),
     };
@@ -480,10 +488,11 @@ fn picked(bus: &rumble_couple::xtalk::delay::Bus, victims: &[String], counts: &[
     Ok((victims, counts))
 }
 
-fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, sdf_path: Option<&Path>) -> Result<()> {
+fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, sdf_path: Option<&Path>, exact: bool) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, table};
     let (library, nets, parasitics) = read_design(inputs)?;
-    let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    let mut bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    bus.exact = exact;
     let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
     let rows = table::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
@@ -510,10 +519,11 @@ fn run_coupled(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize]
     Ok(())
 }
 
-fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path) -> Result<()> {
+fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize], out: &Path, exact: bool) -> Result<()> {
     use rumble_couple::xtalk::{delay::Bus, glitch};
     let (library, nets, parasitics) = read_design(inputs)?;
-    let bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    let mut bus = Bus::new(&library, &nets, &parasitics).with_context(|| inputs.nets.display().to_string())?;
+    bus.exact = exact;
     let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
     let rows = glitch::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
@@ -796,7 +806,9 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     );
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
-    cache::write_atomic(&reports.join("coupled-delay-proof.md"), coupled::report(&proof, &run, &budget, schedule.as_ref(), &pending.display().to_string())?.as_bytes(), 0)?;
+    let exact = coupled::against_exact(&cases, &library, &layers, rows)?;
+    let text = coupled::report(&proof, &run, &budget, schedule.as_ref(), &pending.display().to_string())? + &coupled::exact_section(&exact, "ps", 1e12);
+    cache::write_atomic(&reports.join("coupled-delay-proof.md"), text.as_bytes(), 0)?;
     let (_, delay) = coupled::worst(rows, coupled::gated_delay)?;
     let (_, delta) = coupled::worst(rows, coupled::gated_delta)?;
     let (_, all_delay) = coupled::worst(rows, |row| row.delay_ratio)?;
@@ -814,6 +826,9 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
     if let Some(schedule) = &schedule {
         println!("ngspice_wall_seconds = {:.1}", schedule.wall);
         println!("alone_seconds = {:.1}", schedule.alone);
+    }
+    for (one, name) in exact.iter().zip(["coupled_delay", "delta_delay"]) {
+        println!("{name}_reduced_less_exact_ps = {:.4}", (one.reduced - one.exact) * 1e12);
     }
     println!("coupled_delay_ratio = {delay:.4}");
     println!("delta_delay_ratio = {delta:.4}");
@@ -869,7 +884,8 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     let spent = pool.spent();
     let schedule = rumble_couple::spice::pool::schedule(&spent, jobs);
     let both = glitch::both_proofs(glitch::coupled_run(&reports, rumble_couple::git::COMMIT)?.as_ref(), (pool.stats.decks(), pool.stats.core_seconds(), pool.stats.cpu_seconds(), seconds), COUPLED_BUDGET);
-    let text = glitch::report_with_shares(&rows, &run, &budget, &both, schedule.as_ref(), Some(&shares))?;
+    let exact = glitch::against_exact(&cases, &library, &layers, &rows)?;
+    let text = glitch::report_with_shares(&rows, &run, &budget, &both, schedule.as_ref(), Some(&shares))? + &rumble_couple::prove::coupled::exact_section(&exact, "mV", 1e3);
     cache::write_atomic(&reports.join("glitch-proof.md"), text.as_bytes(), 0)?;
     let (_, error) = glitch::worst(&rows)?;
     println!("rows = {}", rows.len());
@@ -883,6 +899,7 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     for (name, value) in shares.figures() {
         println!("{name} = {value:.2}");
     }
+    println!("glitch_reduced_less_exact_mv = {:.4}", (exact[0].reduced - exact[0].exact) * 1e3);
     println!("glitch_error_mv = {:.2}", error * 1e3);
     Ok(())
 }

@@ -166,7 +166,7 @@ fn nodal(network: &RcNetwork) -> DMatrix<f64> {
 
 /// Adds the columns of `block` to `basis` orthonormally, twice orthogonalised, dropping any that the basis
 /// already spans. Returns the columns added.
-fn extend(basis: &mut Vec<DVector<f64>>, block: &DMatrix<f64>, room: usize) -> Vec<DVector<f64>> {
+pub(crate) fn extend(basis: &mut Vec<DVector<f64>>, block: &DMatrix<f64>, room: usize) -> Vec<DVector<f64>> {
     let mut added = vec![];
     for column in block.column_iter() {
         if basis.len() >= room {

@@ -725,3 +725,54 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: Option<&Schedule
     text.push_str(&stage_table(&stage_costs(&proof.costs)));
     Ok(text)
 }
+
+/// A worst row's figure on the reduced network and again on the whole network at the fixed step.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AgainstExact {
+    pub figure: String,
+    pub row: String,
+    pub reduced: f64,
+    pub exact: f64,
+}
+
+/// The rows at the worst delay and the worst Δd ratio searched again on the whole network.
+pub fn against_exact(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], rows: &[Compared]) -> Result<Vec<AgainstExact>> {
+    let mut found = vec![];
+    for (figure, pick) in [("coupled delay", (|row: &Compared| row.delay_ratio) as fn(&Compared) -> Option<f64>), ("Δd", |row: &Compared| row.delta_ratio)] {
+        let (at, _) = worst(rows, pick)?;
+        let row = &rows[at];
+        let (proof, case, source) = cases.iter().find(|(_, case, _)| case.name == row.bus).with_context(|| format!("no case of bus {}", row.bus))?;
+        let (nets, spef, _) = written(case, source, layers)?;
+        let mut bus = Bus::new(library, &nets, &spef).with_context(|| format!("bus {}", case.name))?;
+        bus.exact = true;
+        let exact = delay::row(&bus, proof.victim, row.rising, row.mode, row.count)?;
+        let name = format!("{} {} {} {} {}", row.bus, row.net, edge(row.rising), row.mode.name(), row.count);
+        let (reduced, exact) = match figure {
+            "Δd" => (row.calculator.delta(), exact.delta()),
+            _ => (row.calculator.delay(), exact.delay()),
+        };
+        let (Some(reduced), Some(exact)) = (reduced, exact) else { bail!("{name}: a glitch past the threshold on one network and a delay on the other") };
+        found.push(AgainstExact { figure: figure.into(), row: name, reduced, exact });
+    }
+    Ok(found)
+}
+
+/// The report's section of the reduced network against the whole, in `unit` at `scale` a unit.
+pub fn exact_section(found: &[AgainstExact], unit: &str, scale: f64) -> String {
+    let mut text = String::from("\n## Reduced against exact\n\n");
+    text.push_str("The worst rows are searched again on the whole coupled network at the fixed step (`--exact`), which the reduced network must meet. These figures are reported and not gated.\n\n");
+    let _ = writeln!(text, "| figure | row | reduced {unit} | exact {unit} | difference {unit} | difference % |\n| --- | --- | ---: | ---: | ---: | ---: |");
+    for one in found {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {:.3} | {:.3} | {:.4} | {:.4} |",
+            one.figure,
+            one.row,
+            one.reduced * scale,
+            one.exact * scale,
+            (one.reduced - one.exact) * scale,
+            100.0 * (one.reduced - one.exact) / one.exact.abs()
+        );
+    }
+    text
+}

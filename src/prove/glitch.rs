@@ -452,3 +452,16 @@ pub fn both_proofs(coupled: Option<&CoupledRun>, own: (usize, f64, f64, f64), li
         2.0 * limit
     )
 }
+
+/// The row at the worst glitch error searched again on the whole coupled network at the fixed step.
+pub fn against_exact(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], rows: &[Compared]) -> Result<Vec<super::coupled::AgainstExact>> {
+    let (at, _) = worst(rows)?;
+    let row = &rows[at];
+    let (proof, case, source) = cases.iter().find(|(_, case, _)| case.name == row.bus).with_context(|| format!("no case of bus {}", row.bus))?;
+    let (nets, spef, _) = written(case, source, layers)?;
+    let mut bus = Bus::new(library, &nets, &spef).with_context(|| format!("bus {}", case.name))?;
+    bus.exact = true;
+    let exact = glitch::row(&bus, proof.victim, row.calculator.polarity, row.calculator.count())?;
+    let name = format!("{} {} {} with {}", row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count());
+    Ok(vec![super::coupled::AgainstExact { figure: "glitch".into(), row: name, reduced: row.calculator.worst.peak, exact: exact.worst.peak }])
+}

@@ -1,10 +1,12 @@
 //! Coupled delay of a victim line over its aggressors' modes, counts and offsets.
 
+use std::sync::atomic::{AtomicUsize, Ordering};
+
 use anyhow::{Context, Result, bail};
 
 use super::network::CoupledNetwork;
 use super::search::{self, Extreme, Plan};
-use super::transient::{self, Drive, Hold, Holding, LineRun, Limits, OwnEdge, Switch, Switching};
+use super::transient::{self, Drive, Hold, Holding, LineRun, Limits, OwnEdge, Switch, Switching, WHOLE};
 use super::Mode;
 use crate::bus::{NetEntry, NetsFile};
 use crate::dcalc::Source;
@@ -56,6 +58,41 @@ pub struct Bus<'a> {
     pub own: Vec<[Option<HeldEdge>; 2]>,
     /// Whether the start curve holds a current-driven line off its own edge.
     pub hold: bool,
+    /// Every run on the whole network at the fixed steps, with no reduction.
+    pub exact: bool,
+    pub solved: SolvedCounts,
+}
+
+/// Coupled runs by how they were solved, and the order checks made.
+#[derive(Debug, Default)]
+pub struct SolvedCounts {
+    /// Transients in all, the order checks' second runs included.
+    pub runs: AtomicUsize,
+    pub reduced: AtomicUsize,
+    pub whole: AtomicUsize,
+    pub checks: AtomicUsize,
+    /// Checks where the next order moved a figure and the order rose.
+    pub raised: AtomicUsize,
+}
+
+impl SolvedCounts {
+    /// Runs in all, reduced, whole, checks and raised.
+    pub fn get(&self) -> [usize; 5] {
+        [&self.runs, &self.reduced, &self.whole, &self.checks, &self.raised].map(|count| count.load(Ordering::Relaxed))
+    }
+
+    /// One line for a report.
+    pub fn line(&self) -> String {
+        let [runs, reduced, whole, checks, raised] = self.get();
+        format!("{runs} coupled transients run in all: {reduced} results on the reduced network and {whole} on the whole, {checks} order checks, {raised} of which raised the order")
+    }
+}
+
+/// The order a coupled run takes: a given one, or the lowest from a given one that the next agrees with.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Check {
+    At(usize),
+    From(usize),
 }
 
 /// A current-driven line's edge on the coupled network, times from its input's threshold crossing (s): the
@@ -84,7 +121,7 @@ impl<'a> Bus<'a> {
             let rise = net_stage(library, spef_net, entry, true).with_context(|| format!("net {}", entry.name))?;
             lines.push(LineSetup { entry, arc, header, model, grounded: [fall, rise] });
         }
-        let mut bus = Bus { library, nets, spef, lines, couplings: vec![], own: vec![], hold: true };
+        let mut bus = Bus { library, nets, spef, lines, couplings: vec![], own: vec![], hold: true, exact: false, solved: SolvedCounts::default() };
         let network = bus.network(&[], None)?.0;
         let count = bus.lines.len();
         bus.couplings = (0..count).map(|a| (0..count).map(|b| if a == b { 0.0 } else { network.coupling_between(a, b) }).collect()).collect();
@@ -131,6 +168,28 @@ impl<'a> Bus<'a> {
         let (out, run) = alone(start, ramp)?;
         let own = OwnEdge::of(&out.times, &out.watched[index][0], run.start, run.end, &format!("{name}, {label}"))?;
         Ok(Some(HeldEdge { start, ramp, own }))
+    }
+
+    /// One coupled run at the order `check` asks for, or on the whole network where the bus is exact, with the
+    /// order it took.
+    #[allow(clippy::too_many_arguments)]
+    pub(crate) fn transient(&self, network: &CoupledNetwork, runs: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, (name, label): (&str, &str), victim: usize, check: Check) -> Result<(transient::CoupledRun, usize)> {
+        let (out, order) = match check {
+            _ if self.exact => (transient::run(network, runs, switches, vdd, begin, Limits::CALCULATOR, name, label)?, WHOLE),
+            Check::At(order) => (transient::solve(network, runs, switches, vdd, begin, Limits::CALCULATOR, name, label, order, None)?, order),
+            Check::From(from) => {
+                self.solved.checks.fetch_add(1, Ordering::Relaxed);
+                let (out, order) = transient::agreed(network, runs, switches, vdd, begin, Limits::CALCULATOR, name, label, &[victim], from)?;
+                if order > from {
+                    self.solved.raised.fetch_add(1, Ordering::Relaxed);
+                }
+                (out, order)
+            }
+        };
+        self.solved.runs.fetch_add(out.runs, Ordering::Relaxed);
+        let count = if out.reduced.is_some() { &self.solved.reduced } else { &self.solved.whole };
+        count.fetch_add(1, Ordering::Relaxed);
+        Ok((out, order))
     }
 
     pub fn line(&self, net: &str) -> Result<usize> {
@@ -261,6 +320,12 @@ pub struct Point {
 /// The victim line `victim` at its edge `rises` with the lines of `aggressors` switching in `mode` at `tau`
 /// after it, and every other line held at the victim's starting level.
 pub fn point(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[usize], tau: f64) -> Result<Point> {
+    Ok(point_at(bus, victim, rises, mode, aggressors, tau, Check::From(0))?.0)
+}
+
+/// As `point`, at the order `check` asks for, with the order taken.
+#[allow(clippy::too_many_arguments)]
+pub fn point_at(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[usize], tau: f64, check: Check) -> Result<(Point, usize)> {
     let name = &bus.lines[victim].entry.name;
     let label = format!("{} {}, {} aggressors at {:.3} ps", mode.name(), if rises { "rise" } else { "fall" }, aggressors.len(), tau * 1e12);
     let aggressor_rises = mode.aggressor_rises(rises);
@@ -280,7 +345,7 @@ pub fn point(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[us
     }
     let begin = runs.iter().filter_map(|run| first_time(&run.drive)).fold(0.0, f64::min) - 1e-12;
     let vdd = bus.lines[victim].vdd();
-    let out = transient::run(&network, &runs, &switches, vdd, begin, Limits::CALCULATOR, name, &label)?;
+    let (out, order) = bus.transient(&network, &runs, &switches, vdd, begin, (name, &label), victim, check)?;
 
     // Last crossings on the victim's edge
     let line = &bus.lines[victim];
@@ -295,7 +360,7 @@ pub fn point(bus: &Bus, victim: usize, rises: bool, mode: Mode, aggressors: &[us
         pins.push((receiver.pin.clone(), time));
     }
     let delay = pins.iter().map(|(_, time)| *time).fold(f64::NEG_INFINITY, f64::max);
-    Ok(Point { tau, cell, pins, delay, steps: out.steps })
+    Ok((Point { tau, cell, pins, delay, steps: out.steps }, order))
 }
 
 /// The first time a drive moves, s.
@@ -380,11 +445,13 @@ pub fn row(bus: &Bus, victim: usize, rises: bool, mode: Mode, count: usize) -> R
         row.runs = 1;
         return Ok(row);
     }
+    let mut order = 0;
     let aggressors = super::nearest(victim, bus.couplings_to(victim), count)?;
     row.aggressors = aggressors.iter().map(|index| bus.lines[*index].entry.name.clone()).collect();
     if mode == Mode::Opposite {
         let tau = settled_tau(bus, victim, rises);
-        let late = point(bus, victim, rises, mode, &aggressors, tau)?;
+        let (late, agreed) = point_at(bus, victim, rises, mode, &aggressors, tau, Check::From(order))?;
+        order = agreed;
         row.runs += 1;
         if late.delay > tau {
             row.glitch = Some(late);
@@ -393,19 +460,33 @@ pub fn row(bus: &Bus, victim: usize, rises: bool, mode: Mode, count: usize) -> R
     }
     let extreme = if mode == Mode::Opposite { Extreme::Largest } else { Extreme::Smallest };
     let what = format!("net {} {} {} with {count} aggressors", line.entry.name, if rises { "rise" } else { "fall" }, mode.name());
-    let mut points: Vec<Point> = vec![];
-    let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> {
-        let mut delays = vec![];
-        for tau in taus {
-            let found = point(bus, victim, rises, mode, &aggressors, *tau)?;
-            delays.push(found.delay);
-            points.push(found);
+
+    // The search at one order, checked against the next at its extreme; where that moves a figure, the order
+    // rises and the search runs again
+    loop {
+        let mut points: Vec<Point> = vec![];
+        let mut evaluate = |taus: &[f64]| -> Result<Vec<f64>> {
+            let mut delays = vec![];
+            for tau in taus {
+                let found = point_at(bus, victim, rises, mode, &aggressors, *tau, Check::At(order))?.0;
+                delays.push(found.delay);
+                points.push(found);
+            }
+            Ok(delays)
+        };
+        let searched = search::extreme(&mut evaluate, range(bus, victim, rises, mode, &aggressors)?, SEARCH, extreme, &what)?;
+        row.runs += points.len();
+        let agreed = if bus.exact || order >= WHOLE {
+            order
+        } else {
+            row.runs += 1;
+            point_at(bus, victim, rises, mode, &aggressors, searched.tau, Check::From(order))?.1
+        };
+        if agreed == order {
+            row.tau = Some(searched.tau);
+            row.point = Some(points.iter().find(|found| found.tau == searched.tau).cloned().context("the extreme's point")?);
+            return Ok(row);
         }
-        Ok(delays)
-    };
-    let searched = search::extreme(&mut evaluate, range(bus, victim, rises, mode, &aggressors)?, SEARCH, extreme, &what)?;
-    row.tau = Some(searched.tau);
-    row.point = Some(points.iter().find(|found| found.tau == searched.tau).cloned().context("the extreme's point")?);
-    row.runs += points.len();
-    Ok(row)
+        order = agreed;
+    }
 }

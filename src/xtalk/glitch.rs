@@ -4,9 +4,9 @@ use std::fmt::Write as _;
 
 use anyhow::{Context, Result, bail};
 
-use super::delay::{Bus, first_time};
+use super::delay::{Bus, Check, first_time};
 use super::search::{self, Extreme, Plan};
-use super::transient::{self, Limits};
+use super::transient::WHOLE;
 use crate::dcalc::Source;
 
 /// The search of one aggressor's offset: a grid over its window, widened where the peak lies at an end, then
@@ -236,6 +236,11 @@ pub fn hold_model(bus: &Bus, victim: usize, polarity: Polarity) -> Result<&'stat
 /// One coupled transient: the victim held at the polarity's rail, each aggressor with an offset switching with
 /// its input crossing its threshold then (s), the rest held at the victim's level.
 pub fn shot(bus: &Bus, victim: usize, polarity: Polarity, aggressors: &[usize], offsets: &[Option<f64>]) -> Result<Shot> {
+    Ok(shot_at(bus, victim, polarity, aggressors, offsets, Check::From(0))?.0)
+}
+
+/// As `shot`, at the order `check` asks for, with the order taken.
+pub fn shot_at(bus: &Bus, victim: usize, polarity: Polarity, aggressors: &[usize], offsets: &[Option<f64>], check: Check) -> Result<(Shot, usize)> {
     hold_model(bus, victim, polarity)?;
     if offsets.len() != aggressors.len() || aggressors.contains(&victim) {
         bail!("net {}: offsets {offsets:?} for aggressors {aggressors:?}", bus.lines[victim].entry.name);
@@ -259,7 +264,7 @@ pub fn shot(bus: &Bus, victim: usize, polarity: Polarity, aggressors: &[usize], 
         polarity.name(),
         switching.iter().map(|(line, _, at)| format!("{} at {:.3} ps", bus.lines[*line].entry.name, at * 1e12)).collect::<Vec<_>>().join(", ")
     );
-    let out = transient::run(&network, &runs, &switches, bus.lines[victim].vdd(), begin, Limits::CALCULATOR, name, &label)?;
+    let (out, order) = bus.transient(&network, &runs, &switches, bus.lines[victim].vdd(), begin, (name, &label), victim, check)?;
 
     let rail = runs[victim].start;
     let mut pins = vec![];
@@ -267,7 +272,7 @@ pub fn shot(bus: &Bus, victim: usize, polarity: Polarity, aggressors: &[usize], 
         let (peak, time) = peak(&out.times, volts, rail, polarity).with_context(|| format!("net {name}, {label}: {}", receiver.pin))?;
         pins.push(PinPeak { pin: receiver.pin.clone(), peak, time });
     }
-    Ok(Shot { pins, steps: out.steps })
+    Ok((Shot { pins, steps: out.steps }, order))
 }
 
 /// One row of the glitch table.
@@ -306,8 +311,25 @@ pub fn row(bus: &Bus, victim: usize, polarity: Polarity, count: usize) -> Result
     let names: Vec<String> = aggressors.iter().map(|index| bus.lines[*index].entry.name.clone()).collect();
     let slews: Vec<f64> = aggressors.iter().map(|index| bus.lines[*index].latest(edge).2).collect();
     let what = format!("net {} {} with {count} aggressors", line.entry.name, polarity.name());
-    let mut evaluate = |offsets: &[Option<f64>]| shot(bus, victim, polarity, &aggressors, offsets);
-    let aligned = align(&names, &slews, &mut evaluate, &what)?;
+
+    // The alignment at one order, checked against the next at its peak; where that moves the peak, the order
+    // rises and the alignment runs again
+    let mut order = 0;
+    let mut checks = 0;
+    let aligned = loop {
+        let mut evaluate = |offsets: &[Option<f64>]| Ok(shot_at(bus, victim, polarity, &aggressors, offsets, Check::At(order))?.0);
+        let aligned = align(&names, &slews, &mut evaluate, &what)?;
+        if bus.exact || order >= WHOLE {
+            break aligned;
+        }
+        checks += 1;
+        let offsets: Vec<Option<f64>> = aligned.offsets.iter().copied().map(Some).collect();
+        let agreed = shot_at(bus, victim, polarity, &aggressors, &offsets, Check::From(order))?.1;
+        if agreed == order {
+            break aligned;
+        }
+        order = agreed;
+    };
 
     // Thresholds and supply from the Liberty headers
     let vdd = line.vdd();
@@ -321,7 +343,7 @@ pub fn row(bus: &Bus, victim: usize, polarity: Polarity, count: usize) -> Result
         vdd,
         threshold,
         hold,
-        runs: aligned.runs,
+        runs: aligned.runs + checks,
     })
 }
 
@@ -414,6 +436,7 @@ pub fn text(bus: &Bus, rows: &[Row], title: &str) -> Result<String> {
     let _ = writeln!(text, "drivers (the arc's CCS noise model, else the held output's current source, else the Thevenin fit): {}", drivers.join(", "));
     let transients: usize = rows.iter().map(|row| row.runs).sum();
     let _ = writeln!(text, "{transients} coupled transients");
+    let _ = writeln!(text, "{}", bus.solved.line());
     let _ = writeln!(text, "time: from the nearest aggressor's input crossing its threshold; offset: each aggressor's input crossing on the same scale");
     let _ = writeln!(text, "margin: to the receivers' input threshold of the Liberty header");
     let _ = writeln!(

@@ -96,6 +96,7 @@ pub fn text(bus: &Bus, rows: &[Row], title: &str) -> String {
     let _ = writeln!(text, "{fallbacks} of {} lines are driven by a fallback on one edge or both", bus.lines.len());
     let transients: usize = rows.iter().map(|row| row.runs).sum();
     let _ = writeln!(text, "{transients} coupled transients");
+    let _ = writeln!(text, "{}", bus.solved.line());
     let _ = writeln!(text, "\n{:<8} {:<4} {:<8} {:>5} {:>9} {:>9} {:>9} {:>9} {:<14}", "net", "edge", "mode", "count", "tau ps", "delay ps", "Δd ps", "cell ps", "driver");
     for row in rows {
         let _ = writeln!(

@@ -5,7 +5,7 @@ use nalgebra::{DMatrix, DVector};
 
 use super::network::CoupledNetwork;
 use crate::ccsn::{Caps, Model};
-use crate::net::measure::Waveform;
+use crate::net::measure::{Waveform, last_crossing};
 use crate::liberty::Curve;
 
 /// Each input edge is cut into at least this many steps; the shortest into this many of the smallest.
@@ -221,6 +221,115 @@ pub struct CoupledRun {
     pub steps: usize,
     pub newton: usize,
     pub factorisations: usize,
+    /// Each step's power of two over the smallest, to take the same steps again.
+    pub powers: Vec<u32>,
+    /// Krylov columns and interior nodes where the network was reduced; None for the whole network.
+    pub reduced: Option<(usize, usize)>,
+    /// Transients behind this one: more than one where orders were compared.
+    pub runs: usize,
+}
+
+/// Krylov blocks a port tried in turn; an order index of WHOLE or past it is the whole network.
+pub const ORDERS: [usize; 4] = [2, 4, 6, 8];
+pub const WHOLE: usize = ORDERS.len();
+/// Two orders agree where a switching line's last middle crossing and slew move by no more than this share of
+/// the larger, and a held line's peak by no more than PEAK_AGREE (V).
+pub const AGREE: f64 = 0.001;
+pub const PEAK_AGREE: f64 = 1e-3;
+
+/// A network's pencil on its states: every line's driver and receiver nodes and the drivers' internal nodes as
+/// themselves, then the interior's Krylov coordinates.
+struct Pencil {
+    conductance: DMatrix<f64>,
+    cell: DMatrix<f64>,
+    ground: Vec<f64>,
+    initial: DVector<f64>,
+    /// Each unknown's state, where it has one of its own.
+    state: Vec<Option<usize>>,
+    /// States that are node voltages.
+    volts: Vec<usize>,
+    reduced: Option<(usize, usize)>,
+}
+
+impl Pencil {
+    /// The pencil of `conductance` and `cell` (the drivers' internal nodes past the network's) with the
+    /// network's ground capacitances, reduced to ORDERS[order] blocks a port by congruence.
+    fn of(network: &CoupledNetwork, conductance: &DMatrix<f64>, cell: &DMatrix<f64>, initial: &DVector<f64>, order: usize, name: &str) -> Result<Pencil> {
+        let (n, m) = (network.nodes.len(), conductance.nrows());
+        let whole = || Pencil {
+            conductance: conductance.clone(),
+            cell: cell.clone(),
+            ground: network.ground.clone(),
+            initial: initial.clone(),
+            state: (0..m).map(Some).collect(),
+            volts: (0..n).collect(),
+            reduced: None,
+        };
+        let mut ports: Vec<usize> = vec![];
+        for line in &network.lines {
+            for node in std::iter::once(line.driver).chain(line.receivers.iter().map(|receiver| receiver.node)) {
+                if !ports.contains(&node) {
+                    ports.push(node);
+                }
+            }
+        }
+        let interior: Vec<usize> = (0..n).filter(|node| !ports.contains(node)).collect();
+        let size = interior.len();
+        if order >= WHOLE || size == 0 || ORDERS[order] * ports.len() >= size {
+            return Ok(whole());
+        }
+
+        // Block Arnoldi on the interior, its conductance factored once
+        let g_ii = DMatrix::from_fn(size, size, |i, j| conductance[(interior[i], interior[j])]);
+        let c_ii = DMatrix::from_fn(size, size, |i, j| cell[(interior[i], interior[j])] + if i == j { network.ground[interior[i]] } else { 0.0 });
+        let factor = g_ii.cholesky().with_context(|| format!("net {name}: the interior conductance block is singular, so a node reaches no port through resistors"))?;
+        let b = DMatrix::from_fn(size, ports.len(), |i, j| -conductance[(interior[i], ports[j])]);
+        let room = ORDERS[order] * ports.len();
+        let mut basis: Vec<DVector<f64>> = vec![];
+        let mut block = crate::dcalc::reduced::extend(&mut basis, &factor.solve(&b), room);
+        while basis.len() < room && !block.is_empty() {
+            let product = &c_ii * DMatrix::from_columns(&block);
+            block = crate::dcalc::reduced::extend(&mut basis, &factor.solve(&product), room);
+        }
+
+        // Kept unknowns as unit columns, then the basis on the interior's rows
+        let kept: Vec<usize> = ports.iter().copied().chain(n..m).collect();
+        let states = kept.len() + basis.len();
+        let mut x = DMatrix::<f64>::zeros(m, states);
+        let mut state = vec![None; m];
+        for (column, node) in kept.iter().enumerate() {
+            x[(*node, column)] = 1.0;
+            state[*node] = Some(column);
+        }
+        for (k, vector) in basis.iter().enumerate() {
+            for (i, node) in interior.iter().enumerate() {
+                x[(*node, kept.len() + k)] = vector[i];
+            }
+        }
+        let mut full = cell.clone();
+        for node in &interior {
+            full[(*node, *node)] += network.ground[*node];
+        }
+        let mut ground = vec![0.0; states];
+        for (column, node) in ports.iter().enumerate() {
+            ground[column] = network.ground[*node];
+        }
+        let xt = x.transpose();
+        let pencil = Pencil {
+            conductance: &xt * conductance * &x,
+            cell: &xt * &full * &x,
+            ground,
+            // Every line starts flat, which the first block spans exactly
+            initial: &xt * initial,
+            state,
+            volts: (0..ports.len()).collect(),
+            reduced: Some((basis.len(), size)),
+        };
+        if pencil.conductance.iter().chain(pencil.cell.iter()).any(|value| !value.is_finite()) {
+            bail!("net {name}: the reduced network holds a value that is no number");
+        }
+        Ok(pencil)
+    }
 }
 
 /// A nonlinear source at one or two unknowns of a line.
@@ -240,9 +349,16 @@ fn stamp(matrix: &mut DMatrix<f64>, a: usize, b: usize, value: f64) {
 type Factored = (nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>, DMatrix<f64>, DMatrix<f64>);
 
 /// Runs every line of `network` with `lines` (one a line, in the network's order) from `begin` until every
-/// watched node has settled at its line's end level. `name` and `mode` head every error.
+/// watched node has settled at its line's end level, on the whole network. `name` and `mode` head every error.
 #[allow(clippy::too_many_arguments)]
 pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str) -> Result<CoupledRun> {
+    solve(network, lines, switches, vdd, begin, limits, name, mode, WHOLE, None)
+}
+
+/// As `run`, on the network reduced to ORDERS[order] Krylov blocks a port (WHOLE or past: the whole network).
+/// With `grid`, the steps of an earlier run are taken again in turn before the run goes on by its own.
+#[allow(clippy::too_many_arguments)]
+pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str, order: usize, grid: Option<&[u32]>) -> Result<CoupledRun> {
     if lines.len() != network.lines.len() {
         bail!("net {name}, {mode}: {} drives for {} lines", lines.len(), network.lines.len());
     }
@@ -320,7 +436,27 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
             }
         }
     }
-    let mut ground: Vec<f64> = network.ground.clone();
+
+    // The reduced pencil, its states' places and the sources moved onto them
+    let pencil = Pencil::of(network, &conductance, &cell, &initial, order, name)?;
+    let m = pencil.conductance.nrows();
+    let state = |node: usize| pencil.state[node].expect("a port or driver node");
+    let conductance = pencil.conductance;
+    let cell = pencil.cell;
+    let mut ground = pencil.ground;
+    let initial = pencil.initial;
+    for source in &mut sources {
+        for node in &mut source.nodes {
+            *node = state(*node);
+        }
+    }
+    for miller in miller_at.iter_mut().flatten() {
+        miller.0 = state(miller.0);
+    }
+    for one in &mut changing {
+        one.node = state(one.node);
+    }
+    let switches: Vec<Switch> = switches.iter().map(|switch| Switch { node: state(switch.node), ..*switch }).collect();
     let capacitance = |ground: &[f64]| {
         let mut c = cell.clone();
         for (i, value) in ground.iter().enumerate() {
@@ -343,8 +479,8 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     let mut inputs_before: Vec<(f64, f64)> = lines.iter().map(|line| if let Drive::Ccsn { input, .. } = &line.drive { (input.at(begin), input.at(begin)) } else { (0.0, 0.0) }).collect();
     let mut watch: Vec<Vec<usize>> = vec![];
     for line in &network.lines {
-        let mut nodes = vec![line.driver];
-        nodes.extend(line.receivers.iter().map(|receiver| receiver.node));
+        let mut nodes = vec![state(line.driver)];
+        nodes.extend(line.receivers.iter().map(|receiver| state(receiver.node)));
         watch.push(nodes);
     }
     let mut out = CoupledRun {
@@ -353,6 +489,9 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         steps: 0,
         newton: 0,
         factorisations: 0,
+        powers: vec![],
+        reduced: pencil.reduced,
+        runs: 1,
     };
     let mut switched = vec![false; switches.len()];
     let mut c_now = capacitance(&ground);
@@ -362,10 +501,19 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     loop {
         // The next step: within an edge no longer than its share
         let mut step = smallest * f64::from(1u32 << power);
-        while power > 0 && too_long(time, step) {
-            power -= 1;
-            step = smallest * f64::from(1u32 << power);
+        match grid.and_then(|grid| grid.get(out.steps)) {
+            Some(given) => {
+                power = *given;
+                step = smallest * f64::from(1u32 << power);
+            }
+            None => {
+                while power > 0 && too_long(time, step) {
+                    power -= 1;
+                    step = smallest * f64::from(1u32 << power);
+                }
+            }
         }
+        out.powers.push(power);
         let next = time + step;
         let (a0, a1, a2) = if out.steps == 0 {
             (1.0, -1.0, 0.0)
@@ -402,7 +550,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
                         history[node] += miller * (a0 * v_in + a1 * one + a2 * two) / step;
                     }
                 }
-                Drive::Thevenin { source, rd } => history[network.lines[index].driver] += source.at(next) / rd,
+                Drive::Thevenin { source, rd } => history[state(network.lines[index].driver)] += source.at(next) / rd,
                 Drive::Current { .. } => {}
             }
         }
@@ -453,7 +601,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         if solved.iter().any(|value| !value.is_finite()) {
             bail!("net {name}, {mode}: a node voltage is no number at {:.3} ps", next * 1e12);
         }
-        let moved = (0..n).map(|i| (solved[i] - x[i]).abs()).fold(0.0, f64::max);
+        let moved = pencil.volts.iter().map(|i| (solved[*i] - x[*i]).abs()).fold(0.0, f64::max);
         before = std::mem::replace(&mut x, solved);
         for (index, value) in inputs_now.iter().enumerate() {
             inputs_before[index] = (*value, inputs_before[index].0);
@@ -502,6 +650,76 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         }
     }
     Ok(out)
+}
+
+/// What two orders compare on one watched node.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Figure {
+    /// A switching line's last middle crossing from the run's start and its 10-90 % slew, s.
+    Edge { crossing: f64, slew: f64 },
+    /// A held line's largest move off its level, V.
+    Peak(f64),
+    /// A switching node that never crosses a level.
+    Missing,
+}
+
+/// Every watched node's figure on the lines `own`, the lines whose figures the run gives.
+pub fn figures(run: &CoupledRun, lines: &[LineRun], own: &[usize]) -> Vec<Figure> {
+    let mut found = vec![];
+    for (line, watched) in own.iter().map(|index| (&lines[*index], &run.watched[*index])) {
+        for volts in watched {
+            let swing = line.end - line.start;
+            if swing == 0.0 {
+                found.push(Figure::Peak(volts.iter().map(|v| (v - line.start).abs()).fold(0.0, f64::max)));
+                continue;
+            }
+            let rising = swing > 0.0;
+            let at = |share: f64| last_crossing(&run.times, volts, line.start + share * swing, rising);
+            found.push(match (at(0.5), at(0.1), at(0.9)) {
+                (Some(middle), Some(low), Some(high)) => Figure::Edge { crossing: middle - run.times[0], slew: (high - low).abs() },
+                _ => Figure::Missing,
+            });
+        }
+    }
+    found
+}
+
+/// Whether two orders' figures agree.
+pub fn orders_agree(a: &[Figure], b: &[Figure]) -> bool {
+    let near = |x: f64, y: f64| (x - y).abs() <= AGREE * x.abs().max(y.abs());
+    a.len() == b.len()
+        && a.iter().zip(b).all(|pair| match pair {
+            (Figure::Edge { crossing: c0, slew: s0 }, Figure::Edge { crossing: c1, slew: s1 }) => near(*c0, *c1) && near(*s0, *s1),
+            (Figure::Peak(p0), Figure::Peak(p1)) => (p0 - p1).abs() <= PEAK_AGREE,
+            _ => false,
+        })
+}
+
+/// The run at the lowest order from `from` that agrees with the next order on the same steps on the figures of
+/// the lines `own`, with that order. A network whose orders never agree runs whole, and WHOLE is returned for it.
+#[allow(clippy::too_many_arguments)]
+pub fn agreed(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str, own: &[usize], from: usize) -> Result<(CoupledRun, usize)> {
+    let mut order = from;
+    let mut runs = 0;
+    loop {
+        let mut low = solve(network, lines, switches, vdd, begin, limits, name, mode, order, None)?;
+        runs += 1;
+        if low.reduced.is_none() {
+            low.runs = runs;
+            return Ok((low, WHOLE));
+        }
+        let mut high = solve(network, lines, switches, vdd, begin, limits, name, mode, order + 1, Some(&low.powers))?;
+        runs += 1;
+        if orders_agree(&figures(&low, lines, own), &figures(&high, lines, own)) {
+            low.runs = runs;
+            return Ok((low, order));
+        }
+        if high.reduced.is_none() {
+            high.runs = runs;
+            return Ok((high, WHOLE));
+        }
+        order += 1;
+    }
 }
 
 /// A CCS noise driver whose output capacitance changes along `rises`: its driver pin as a network node and at
@@ -564,7 +782,6 @@ fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y:
 mod tests {
     use super::*;
     use crate::ccsn::linear;
-    use crate::net::measure::last_crossing;
     use crate::ccsn::Ccsn;
     use crate::spef::{Cap, Conn, Net, Res, Spef};
     use crate::xtalk::Mode;
