@@ -900,6 +900,8 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
         println!("{name} = {value:.2}");
     }
     println!("glitch_reduced_less_exact_mv = {:.4}", (exact[0].reduced - exact[0].exact) * 1e3);
+    let largest = exact.iter().map(|one| one.reduced - one.exact).fold(0.0, |a: f64, b| if b.abs() > a.abs() { b } else { a });
+    println!("glitch_reduced_less_exact_largest_mv = {:.4}", largest * 1e3);
     println!("glitch_error_mv = {:.2}", error * 1e3);
     Ok(())
 }

@@ -453,15 +453,31 @@ pub fn both_proofs(coupled: Option<&CoupledRun>, own: (usize, f64, f64, f64), li
     )
 }
 
-/// The row at the worst glitch error searched again on the whole coupled network at the fixed step.
+/// The row at the worst glitch error, then each other bus's worst, searched again on the whole coupled network
+/// at the fixed step.
 pub fn against_exact(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], rows: &[Compared]) -> Result<Vec<super::coupled::AgainstExact>> {
     let (at, _) = worst(rows)?;
-    let row = &rows[at];
-    let (proof, case, source) = cases.iter().find(|(_, case, _)| case.name == row.bus).with_context(|| format!("no case of bus {}", row.bus))?;
-    let (nets, spef, _) = written(case, source, layers)?;
-    let mut bus = Bus::new(library, &nets, &spef).with_context(|| format!("bus {}", case.name))?;
-    bus.exact = true;
-    let exact = glitch::row(&bus, proof.victim, row.calculator.polarity, row.calculator.count())?;
-    let name = format!("{} {} {} with {}", row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count());
-    Ok(vec![super::coupled::AgainstExact { figure: "glitch".into(), row: name, reduced: row.calculator.worst.peak, exact: exact.worst.peak }])
+    let mut picked = vec![at];
+    for (_, case, _) in cases {
+        let on_bus: Vec<usize> = (0..rows.len()).filter(|index| rows[*index].bus == case.name).collect();
+        let largest = on_bus.iter().copied().max_by(|a, b| rows[*a].error().abs().total_cmp(&rows[*b].error().abs()));
+        if let Some(index) = largest
+            && !picked.contains(&index)
+        {
+            picked.push(index);
+        }
+    }
+    let mut found = vec![];
+    for index in picked {
+        let row = &rows[index];
+        let (proof, case, source) = cases.iter().find(|(_, case, _)| case.name == row.bus).with_context(|| format!("no case of bus {}", row.bus))?;
+        let (nets, spef, _) = written(case, source, layers)?;
+        let mut bus = Bus::new(library, &nets, &spef).with_context(|| format!("bus {}", case.name))?;
+        bus.exact = true;
+        let exact = glitch::row(&bus, proof.victim, row.calculator.polarity, row.calculator.count())?;
+        let name = format!("{} {} {} with {}", row.bus, row.calculator.net, row.calculator.polarity.name(), row.calculator.count());
+        let figure = if found.is_empty() { "glitch, worst row" } else { "glitch, the bus's worst row" };
+        found.push(super::coupled::AgainstExact { figure: figure.into(), row: name, reduced: row.calculator.worst.peak, exact: exact.worst.peak });
+    }
+    Ok(found)
 }

@@ -495,6 +495,7 @@ mod tests {
     use crate::net::measure::Waveform;
     use crate::spef::{Cap, Conn, Net, Spef};
     use crate::xtalk::network::CoupledNetwork;
+    use crate::xtalk::transient::Limits;
     use crate::xtalk::transient::{Drive, LineRun, run};
 
     fn pin(name: &str, peak: f64) -> PinPeak {

@@ -12,8 +12,16 @@ use crate::liberty::Curve;
 pub const EDGE_STEPS: f64 = 128.0;
 /// Steps grow while no node moves more than this share of the supply in one, and shrink past twice it.
 pub const STEP_MOVE: f64 = 1.0 / 400.0;
+/// Under local error control a step that overlaps an edge is no longer than this share of it.
+pub const EDGE_STEPS_CONTROLLED: f64 = 16.0;
 /// The longest step is the smallest times 2^LONGEST.
 pub const LONGEST: u32 = 16;
+/// On the reduced network the step is set by Gear-2's local error, held within this share of the supply, and
+/// no step moves a node by more than STEP_MOVE_MOST of it.
+pub const STEP_ERROR: f64 = 2e-5;
+pub const STEP_MOVE_MOST: f64 = 0.05;
+/// Gear-2's local error over the distance of its step from the quadratic through the last three points.
+const GEAR_ERROR: f64 = 2.0 / 11.0;
 /// Every watched node ends within this share of the supply from its final level.
 pub const SETTLED: f64 = 0.005;
 /// Newton at one step: iterations allowed, the move that ends it, and the largest move one iteration takes.
@@ -472,10 +480,13 @@ pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], v
     let smallest = if shortest.is_finite() { shortest / EDGE_STEPS } else { 1e-15 };
     let last_edge = edges.iter().map(|(_, end)| *end).fold(begin, f64::max);
     // A step that overlaps an edge is no longer than that edge's share
-    let too_long = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end && step > (end - start) / EDGE_STEPS);
+    let share = if order < WHOLE { EDGE_STEPS_CONTROLLED } else { EDGE_STEPS };
+    let too_long = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end && step > (end - start) / share);
 
     let mut x = initial;
     let mut before = x.clone();
+    let mut older = x.clone();
+    let controlled = order < WHOLE;
     let mut inputs_before: Vec<(f64, f64)> = lines.iter().map(|line| if let Drive::Ccsn { input, .. } = &line.drive { (input.at(begin), input.at(begin)) } else { (0.0, 0.0) }).collect();
     let mut watch: Vec<Vec<usize>> = vec![];
     for line in &network.lines {
@@ -602,7 +613,17 @@ pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], v
             bail!("net {name}, {mode}: a node voltage is no number at {:.3} ps", next * 1e12);
         }
         let moved = pencil.volts.iter().map(|i| (solved[*i] - x[*i]).abs()).fold(0.0, f64::max);
-        before = std::mem::replace(&mut x, solved);
+        // Local error: Gear-2's share of the move off the quadratic through the last three points
+        let error = match (controlled, out.times.len()) {
+            (true, known) if known >= 3 => {
+                let (t0, t1, t2) = (out.times[known - 3], out.times[known - 2], time);
+                let weight = |a: f64, b: f64, c: f64| (next - b) * (next - c) / ((a - b) * (a - c));
+                let (w0, w1, w2) = (weight(t0, t1, t2), weight(t1, t0, t2), weight(t2, t0, t1));
+                pencil.volts.iter().map(|i| (solved[*i] - (w0 * older[*i] + w1 * before[*i] + w2 * x[*i])).abs()).fold(0.0, f64::max) * GEAR_ERROR
+            }
+            _ => 0.0,
+        };
+        older = std::mem::replace(&mut before, std::mem::replace(&mut x, solved));
         for (index, value) in inputs_now.iter().enumerate() {
             inputs_before[index] = (*value, inputs_before[index].0);
         }
@@ -643,7 +664,13 @@ pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], v
 
         // The next step's size from this one's largest move
         power_before = power;
-        if moved > 2.0 * STEP_MOVE * vdd && power > 0 {
+        if controlled && out.steps >= 2 {
+            if error > STEP_ERROR * vdd && power > 0 {
+                power -= 1;
+            } else if error < STEP_ERROR * vdd / 8.0 && moved < STEP_MOVE_MOST * vdd && power < LONGEST {
+                power += 1;
+            }
+        } else if moved > 2.0 * STEP_MOVE * vdd && power > 0 {
             power -= 1;
         } else if moved < STEP_MOVE * vdd && power < LONGEST {
             power += 1;
@@ -696,7 +723,8 @@ pub fn orders_agree(a: &[Figure], b: &[Figure]) -> bool {
 }
 
 /// The run at the lowest order from `from` that agrees with the next order on the same steps on the figures of
-/// the lines `own`, with that order. A network whose orders never agree runs whole, and WHOLE is returned for it.
+/// the lines `own`, with that order, or the first order whose basis spans the interior. A network whose orders
+/// never agree runs whole at the fixed step, and WHOLE is returned for it.
 #[allow(clippy::too_many_arguments)]
 pub fn agreed(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str, own: &[usize], from: usize) -> Result<(CoupledRun, usize)> {
     let mut order = from;
@@ -704,9 +732,10 @@ pub fn agreed(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], 
     loop {
         let mut low = solve(network, lines, switches, vdd, begin, limits, name, mode, order, None)?;
         runs += 1;
+        // The basis spans the interior: the whole network on the controlled step, with nothing to compare
         if low.reduced.is_none() {
             low.runs = runs;
-            return Ok((low, WHOLE));
+            return Ok((low, order));
         }
         let mut high = solve(network, lines, switches, vdd, begin, limits, name, mode, order + 1, Some(&low.powers))?;
         runs += 1;
@@ -1055,6 +1084,116 @@ mod tests {
         let off = OwnEdge::of(&times, &[0.1, 0.3, 0.7], 0.0, 0.7, "line1, own rise edge").unwrap_err().to_string();
         assert!(off.contains("starts 5 % of the swing off its rail"), "{off}");
         assert!(OwnEdge::of(&times[..1], &[0.0], 0.0, 0.7, "line1").is_err());
+    }
+
+    /// Two lines of `sections` sections of `r` Ω and `c` F each, the driver pin with `c` F too, every section's
+    /// node coupled to the other line's by `cc` F.
+    fn ladder_pair(sections: usize, r: f64, c: f64, cc: f64) -> CoupledNetwork {
+        let net = |k: usize| {
+            let node = |i: usize| if i == 0 { format!("d{k}:Y") } else { format!("n{k}:{i}") };
+            let mut caps = vec![Cap { node: node(0), to: None, value: c }];
+            let mut res = vec![];
+            for i in 1..=sections {
+                caps.push(Cap { node: node(i), to: None, value: c });
+                caps.push(Cap { node: node(i), to: Some(format!("n{}:{i}", 1 - k)), value: cc });
+                res.push(Res { a: node(i - 1), b: node(i), value: r });
+            }
+            Net {
+                name: format!("n{k}"),
+                total: 0.0,
+                conns: vec![Conn { port: false, pin: format!("d{k}:Y"), direction: 'O' }, Conn { port: false, pin: format!("r{k}:A"), direction: 'I' }],
+                caps,
+                res,
+                merged: vec![(format!("r{k}:A"), node(sections))],
+            }
+        };
+        let spef = Spef { design: "ladder".into(), nets: vec![net(0), net(1)] };
+        let nets: Vec<_> = (0..2).map(|k| (format!("n{k}"), format!("d{k}:Y"), vec![(format!("r{k}:A"), 0.0)])).collect();
+        CoupledNetwork::build(&spef, &nets).unwrap()
+    }
+
+    #[test]
+    fn a_reduced_two_line_network_gains_no_energy_over_a_long_held_transient() {
+        // Both lines start at opposite rails and are shorted through 1 Ω at their drivers; the stored energy
+        // under backward Euler must fall at every step, and it can only do so for every step size where the
+        // reduced pencil is passive
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let n = network.nodes.len();
+        let mut conductance = DMatrix::<f64>::zeros(n, n);
+        for resistor in &network.resistors {
+            stamp(&mut conductance, resistor.a, resistor.b, 1.0 / resistor.value);
+        }
+        for line in &network.lines {
+            conductance[(line.driver, line.driver)] += 1.0;
+        }
+        let mut cell = DMatrix::<f64>::zeros(n, n);
+        for (a, b, value) in &network.couplings {
+            stamp(&mut cell, *a, *b, *value);
+        }
+        let initial = DVector::from_fn(n, |i, _| if network.owner(i) == 0 { 0.7 } else { 0.0 });
+        let pencil = Pencil::of(&network, &conductance, &cell, &initial, 0, "n0").unwrap();
+        let (columns, interior) = pencil.reduced.unwrap();
+        assert!(columns < interior, "{columns} columns for {interior} nodes");
+        let mut capacitance = pencil.cell.clone();
+        for (i, value) in pencil.ground.iter().enumerate() {
+            capacitance[(i, i)] += value;
+        }
+        assert!((&pencil.conductance - pencil.conductance.transpose()).amax() < 1e-12 * pencil.conductance.amax());
+        assert!((&capacitance - capacitance.transpose()).amax() < 1e-12 * capacitance.amax());
+        assert!(capacitance.clone().cholesky().is_some(), "the reduced capacitance is not positive definite");
+
+        let energy = |x: &DVector<f64>| 0.5 * x.dot(&(&capacitance * x));
+        let mut x = pencil.initial.clone();
+        let start = energy(&x);
+        for step in [1e-15, 1e-13, 1e-11] {
+            let lu = (&capacitance / step + &pencil.conductance).lu();
+            for _ in 0..2000 {
+                let next = lu.solve(&(&capacitance * &x / step)).unwrap();
+                assert!(energy(&next) <= energy(&x) * (1.0 + 1e-12), "{} J after {} J at a step of {step} s", energy(&next), energy(&x));
+                x = next;
+            }
+        }
+        assert!(energy(&x) < 1e-6 * start, "{} J left of {start} J", energy(&x));
+    }
+
+    #[test]
+    fn a_held_peak_agrees_between_orders_within_a_millivolt_in_either_order() {
+        let (low, high) = (Figure::Peak(0.1200), Figure::Peak(0.1209));
+        assert!(orders_agree(&[low], &[high]) && orders_agree(&[high], &[low]));
+        let past = Figure::Peak(0.1200 + PEAK_AGREE + 1e-6);
+        assert!(!orders_agree(&[low], &[past]) && !orders_agree(&[past], &[low]));
+        assert!(!orders_agree(&[low], &[Figure::Missing]) && !orders_agree(&[Figure::Missing], &[low]));
+        assert!(!orders_agree(&[low], &[low, low]));
+    }
+
+    #[test]
+    fn a_crossing_or_slew_just_past_its_share_moves_the_order_in_either_order() {
+        let edge = |crossing: f64, slew: f64| Figure::Edge { crossing, slew };
+        let base = edge(100e-12, 20e-12);
+        for other in [edge(100e-12 * (1.0 + 0.99 * AGREE), 20e-12), edge(100e-12, 20e-12 * (1.0 - 0.99 * AGREE))] {
+            assert!(orders_agree(&[base], &[other]) && orders_agree(&[other], &[base]), "{other:?}");
+        }
+        for other in [edge(100e-12 * (1.0 + 1.01 * AGREE), 20e-12), edge(100e-12, 20e-12 * (1.0 - 1.01 * AGREE))] {
+            assert!(!orders_agree(&[base], &[other]) && !orders_agree(&[other], &[base]), "{other:?}");
+        }
+        assert!(!orders_agree(&[base], &[Figure::Peak(0.0)]));
+    }
+
+    #[test]
+    fn a_reduced_coupled_pair_meets_its_whole_network_and_a_held_line_its_peak() {
+        // A 20-section pair, one line rising through 500 Ω and the other held low through 500 Ω
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let lines = [
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.0, 0.7).unwrap(), rd: 500.0 }, start: 0.0, end: 0.7 },
+            LineRun { drive: Drive::Thevenin { source: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap(), rd: 500.0 }, start: 0.0, end: 0.0 },
+        ];
+        let (reduced, order) = agreed(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet", &[0, 1], 0).unwrap();
+        assert!(order < WHOLE && reduced.reduced.is_some(), "order {order}");
+        let whole = solve(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet", WHOLE, Some(&reduced.powers)).unwrap();
+        let (ours, theirs) = (figures(&reduced, &lines, &[0, 1]), figures(&whole, &lines, &[0, 1]));
+        assert!(orders_agree(&ours, &theirs), "{ours:?} against {theirs:?}");
+        let Figure::Peak(peak) = ours[3] else { panic!("{:?}", ours[3]) };
+        assert!(peak > 0.01, "{peak} V");
     }
 
     #[test]
