@@ -192,6 +192,11 @@ impl<'a> Bus<'a> {
         Ok((out, order))
     }
 
+    /// Whether the coupled network's basis at `order` spans its interior, so that no run is reduced.
+    pub fn spans(&self, order: usize) -> Result<bool> {
+        Ok(self.exact || transient::spans(&self.network(&[], None)?.0, order))
+    }
+
     pub fn line(&self, net: &str) -> Result<usize> {
         self.lines.iter().position(|line| line.entry.name == net).with_context(|| format!("net {net} is not in the nets file"))
     }
@@ -476,7 +481,7 @@ pub fn row(bus: &Bus, victim: usize, rises: bool, mode: Mode, count: usize) -> R
         };
         let searched = search::extreme(&mut evaluate, range(bus, victim, rises, mode, &aggressors)?, SEARCH, extreme, &what)?;
         row.runs += points.len();
-        let agreed = if bus.exact || order >= WHOLE {
+        let agreed = if bus.spans(order)? {
             order
         } else {
             row.runs += 1;

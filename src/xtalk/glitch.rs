@@ -6,7 +6,6 @@ use anyhow::{Context, Result, bail};
 
 use super::delay::{Bus, Check, first_time};
 use super::search::{self, Extreme, Plan};
-use super::transient::WHOLE;
 use crate::dcalc::Source;
 
 /// The search of one aggressor's offset: a grid over its window, widened where the peak lies at an end, then
@@ -319,7 +318,7 @@ pub fn row(bus: &Bus, victim: usize, polarity: Polarity, count: usize) -> Result
     let aligned = loop {
         let mut evaluate = |offsets: &[Option<f64>]| Ok(shot_at(bus, victim, polarity, &aggressors, offsets, Check::At(order))?.0);
         let aligned = align(&names, &slews, &mut evaluate, &what)?;
-        if bus.exact || order >= WHOLE {
+        if bus.spans(order)? {
             break aligned;
         }
         checks += 1;

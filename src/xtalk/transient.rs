@@ -245,6 +245,26 @@ pub const WHOLE: usize = ORDERS.len();
 pub const AGREE: f64 = 0.001;
 pub const PEAK_AGREE: f64 = 1e-3;
 
+/// Every line's driver and receiver nodes, then the interior's nodes.
+fn ports(network: &CoupledNetwork) -> (Vec<usize>, Vec<usize>) {
+    let mut ports: Vec<usize> = vec![];
+    for line in &network.lines {
+        for node in std::iter::once(line.driver).chain(line.receivers.iter().map(|receiver| receiver.node)) {
+            if !ports.contains(&node) {
+                ports.push(node);
+            }
+        }
+    }
+    let interior = (0..network.nodes.len()).filter(|node| !ports.contains(node)).collect();
+    (ports, interior)
+}
+
+/// Whether the order's basis would span the interior, so that the network runs whole.
+pub fn spans(network: &CoupledNetwork, order: usize) -> bool {
+    let (ports, interior) = ports(network);
+    order >= WHOLE || interior.is_empty() || ORDERS[order] * ports.len() >= interior.len()
+}
+
 /// A network's pencil on its states: every line's driver and receiver nodes and the drivers' internal nodes as
 /// themselves, then the interior's Krylov coordinates.
 struct Pencil {
@@ -273,17 +293,9 @@ impl Pencil {
             volts: (0..n).collect(),
             reduced: None,
         };
-        let mut ports: Vec<usize> = vec![];
-        for line in &network.lines {
-            for node in std::iter::once(line.driver).chain(line.receivers.iter().map(|receiver| receiver.node)) {
-                if !ports.contains(&node) {
-                    ports.push(node);
-                }
-            }
-        }
-        let interior: Vec<usize> = (0..n).filter(|node| !ports.contains(node)).collect();
+        let (ports, interior) = ports(network);
         let size = interior.len();
-        if order >= WHOLE || size == 0 || ORDERS[order] * ports.len() >= size {
+        if spans(network, order) {
             return Ok(whole());
         }
 
