@@ -669,7 +669,7 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: Option<&Schedule
     text.push_str(
         "Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The\n\
          calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with\n\
-         every line driven by its CCS noise model (or its fallback) on the whole coupled network. ngspice runs the kit cells on\n\
+         every line driven by its CCS noise model (or its fallback) on the reduced coupled network. ngspice runs the kit cells on\n\
          every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges\n\
          from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the\n\
          calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then five\n\

@@ -147,13 +147,21 @@ submicron CMOS VLSI interconnects".
   statements and a directive such as `` `define `` are errors, and every error names the file and the line
   of the statement.
 - `rumble-couple coupled --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
-  [--out DIR] [--sdf FILE]`: coupled delay. Every line of the nets file is driven at once on the whole coupled
-  network from the SPEF, each coupling between its two lines: by its CCS noise model, or where the proof left
-  that out by its held output's curves (the start level's holding the line until its own edge has moved 5 to
-  10 % of the swing, the final level's switched on over the shorter of the fitted ramp and the input's own),
-  or by its Thevenin ramp. Gear's second order runs on steps of a power of two
-  times the smallest, each input edge cut into at least 128 of them, with Newton at every driver node together
-  and a counted limit of steps and iterations. Modes are set on the lines: the victim line's edge, the
+  [--out DIR] [--sdf FILE] [--exact]`: coupled delay. Every line of the nets file is driven at once on the
+  coupled network from the SPEF, each coupling between its two lines: by its CCS noise model, or where the
+  proof left that out by its held output's curves (the start level's holding the line until its own edge has
+  moved 5 to 10 % of the swing, the final level's switched on over the shorter of the fitted ramp and the
+  input's own), or by its Thevenin ramp. The network is reduced as a single net's is: every line's driver and
+  receiver nodes are voltage ports, and one block Arnoldi basis over all of them (2, 4, 6 or 8 columns a port)
+  projects the interior by congruence. A row's order is checked against the next one on the same steps at the
+  run on the settled victim and at the search's extreme, where the victim's last 50 % crossings and 10-90 %
+  slews must agree within 0.1 % (a held victim's peaks within 1 mV). Where they do not, the order rises and the
+  search runs again, and a network whose orders never agree runs whole. Gear's second order runs on steps of a
+  power of two times the smallest, set by its local error (2·10⁻⁵ of the supply), a step over an input edge
+  being at most a sixteenth of it, with Newton at every driver node together and a counted limit of steps and
+  iterations. `--exact` runs the whole network with every input edge cut into at least 128 steps and each step
+  moving no node by more than 1/400 of the supply, as the reduction's second simulation. coupled.txt counts
+  the runs of each kind and the order checks. Modes are set on the lines: the victim line's edge, the
   aggressor lines' edge from the mode table (same or opposite), each line's input edge from its arc. The
   aggressors are the victim's nearest by coupling, 1 to N−1 of them, and every other line is held at the
   victim's starting level. τ, the aggressors' input crossing after the victim's, is searched on a grid of 13
@@ -168,7 +176,8 @@ submicron CMOS VLSI interconnects".
   on each victim's `IOPATH` and `INTERCONNECT`: typ the quiet delay, max the largest opposite and min the
   smallest same-direction delay over τ and count, and it refuses a net whose max is unbounded.
 - `rumble-couple glitch --verilog V --spef S --nets N [--liberty L…] [--victims NET,…] [--counts K,…]
-  [--out DIR]`: glitch on a held victim. The victim line is held by its driver with its input at the rail that
+  [--out DIR] [--exact]`: glitch on a held victim, on the reduced network as `coupled` runs it, the order
+  checked at the aligned run. The victim line is held by its driver with its input at the rail that
   holds the line high while its aggressor lines fall (a dip), or low while they rise (a bump). Each aggressor's
   input edge follows from its arc, and every other line is held at the victim's level. The hold is the
   victim's CCS noise model or its held curve at that rail, and a victim whose Liberty gives neither is an error
@@ -199,7 +208,9 @@ submicron CMOS VLSI interconnects".
   ngspice's Δd, 2 ps) (`delta_delay_ratio`), for signoff's `[[bench]] coupled`. Same-direction rows that an
   `xtalk:` row of signoff/pending holds are left out of both figures and reported beside them. It writes
   build/reports/coupled-delay-proof.md, with each row's decks, copies, window and core-seconds, what each
-  round cost and moved, and the schedule of the ngspice runs, and histograms of both ratios.
+  round cost and moved, and the schedule of the ngspice runs, and histograms of both ratios. The rows at the
+  worst delay and Δd ratios are searched again with `--exact`, and their differences are reported, not gated
+  (`coupled_delay_reduced_less_exact_ps`, `delta_delay_reduced_less_exact_ps`).
 - `rumble-couple prove glitch`: the glitch proof on the cases of tests/cases/glitch/cases.toml (bus2 and its
   pF copy bus2_pf at count 1, bus3_rc at 1 and 2, bus5, bus5_mixed and bus8 at 1, 2 and N−1, each victim at
   both polarities). bus5_mixed is a 5-line bus of unequal drivers (BUFx8, AOI22xp5, NAND2xp5, INVx1) and input
@@ -215,6 +226,8 @@ submicron CMOS VLSI interconnects".
   `[[bench]] glitch`, and the proof may run at most 200 decks. It writes build/reports/glitch-proof.md with
   every row's offsets, decks and copies, what the decks cost beside the coupled-delay proof's when that ran in
   the same build folder at the same commit, and the histogram of the signed errors (glitch-errors.txt and .svg).
+  The worst row, and each bus's worst, are searched again with `--exact`, and their differences are reported,
+  not gated (`glitch_reduced_less_exact_mv` at the worst row, `glitch_reduced_less_exact_largest_mv` over all).
   At one point (bus5 line2, a bump with one aggressor) it also shows the 20 mV budget's shares against
   ngspice: the aggressor waveform (each aggressor's driver pin forced to ngspice's own waveform through 1 Ω),
   the holding current (the victim's forced the same way), and sections and timestep (ngspice at twice the
