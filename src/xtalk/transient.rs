@@ -1209,6 +1209,22 @@ mod tests {
     }
 
     #[test]
+    fn a_step_limit_one_short_on_the_reduced_network_fails_naming_the_net_mode_and_time() {
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let lines = [
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.0, 0.7).unwrap(), rd: 500.0 }, start: 0.0, end: 0.7 },
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.7, 0.0).unwrap(), rd: 500.0 }, start: 0.7, end: 0.0 },
+        ];
+        let done = solve(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "opposite rise", 0, None).unwrap();
+        assert!(done.reduced.is_some());
+        let short = Limits { steps: done.steps - 1, ..Limits::CALCULATOR };
+        let error = solve(&network, &lines, &[], 0.7, 0.0, short, "n0", "opposite rise", 0, None).unwrap_err().to_string();
+        assert!(error.contains("net n0, opposite rise") && error.contains("not settled") && error.contains(" ps"), "{error}");
+        let exact = Limits { steps: done.steps, ..Limits::CALCULATOR };
+        assert!(solve(&network, &lines, &[], 0.7, 0.0, exact, "n0", "opposite rise", 0, None).is_ok());
+    }
+
+    #[test]
     fn a_step_limit_one_short_fails_naming_the_net_mode_and_time() {
         let network = pair(0.0, 1e-3, C, CC);
         let lines = [thevenin(step(10e-12, 0.0, 0.7), 0.0, 0.7), thevenin(step(10e-12, 0.7, 0.0), 0.7, 0.0)];
