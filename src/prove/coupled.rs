@@ -669,7 +669,7 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: Option<&Schedule
     text.push_str(
         "Each case of tests/cases/coupled/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts. The\n\
          calculator takes the SPEF, Verilog and nets file that `rumble-couple bus` writes, and runs its coupled transient with\n\
-         every line driven by its CCS noise model (or its fallback) on the whole coupled network. ngspice runs the kit cells on\n\
+         every line driven by its CCS noise model (or its fallback) on the reduced coupled network. ngspice runs the kit cells on\n\
          every line's ladder with each coupling between its two lines, built from the bus description, the aggressors' edges\n\
          from the case's line transitions. Both search τ, the aggressor input's offset from the victim's, on their own: the\n\
          calculator on a grid of 13 with 10 rounds of bisection, ngspice on a grid of 7 copies in one deck and then five\n\
@@ -724,4 +724,55 @@ pub fn report(proof: &Proof, run: &str, budget: &str, schedule: Option<&Schedule
     text.push_str("\nThe search by stage over every searched row. A move is the change of a row's extreme in that stage, and what is left is the distance from its extreme after that stage to its final one, each over the tighter of the row's delay and Δd bounds. Core-seconds are each run's wall time on its one thread, and CPU seconds its processor time, which a loaded machine does not stretch.\n\n");
     text.push_str(&stage_table(&stage_costs(&proof.costs)));
     Ok(text)
+}
+
+/// A worst row's figure on the reduced network and again on the whole network at the fixed step.
+#[derive(Debug, Clone, PartialEq)]
+pub struct AgainstExact {
+    pub figure: String,
+    pub row: String,
+    pub reduced: f64,
+    pub exact: f64,
+}
+
+/// The rows at the worst delay and the worst Δd ratio searched again on the whole network.
+pub fn against_exact(cases: &[(ProofCase, Case, PathBuf)], library: &TimingLibrary, layers: &[FittedLayer], rows: &[Compared]) -> Result<Vec<AgainstExact>> {
+    let mut found = vec![];
+    for (figure, pick) in [("coupled delay", (|row: &Compared| row.delay_ratio) as fn(&Compared) -> Option<f64>), ("Δd", |row: &Compared| row.delta_ratio)] {
+        let (at, _) = worst(rows, pick)?;
+        let row = &rows[at];
+        let (proof, case, source) = cases.iter().find(|(_, case, _)| case.name == row.bus).with_context(|| format!("no case of bus {}", row.bus))?;
+        let (nets, spef, _) = written(case, source, layers)?;
+        let mut bus = Bus::new(library, &nets, &spef).with_context(|| format!("bus {}", case.name))?;
+        bus.exact = true;
+        let exact = delay::row(&bus, proof.victim, row.rising, row.mode, row.count)?;
+        let name = format!("{} {} {} {} {}", row.bus, row.net, edge(row.rising), row.mode.name(), row.count);
+        let (reduced, exact) = match figure {
+            "Δd" => (row.calculator.delta(), exact.delta()),
+            _ => (row.calculator.delay(), exact.delay()),
+        };
+        let (Some(reduced), Some(exact)) = (reduced, exact) else { bail!("{name}: a glitch past the threshold on one network and a delay on the other") };
+        found.push(AgainstExact { figure: figure.into(), row: name, reduced, exact });
+    }
+    Ok(found)
+}
+
+/// The report's section of the reduced network against the whole, in `unit` at `scale` a unit.
+pub fn exact_section(found: &[AgainstExact], unit: &str, scale: f64) -> String {
+    let mut text = String::from("\n## Reduced against exact\n\n");
+    text.push_str("The worst rows are searched again on the whole coupled network at the fixed step (`--exact`), which the reduced network must meet. These figures are reported and not gated.\n\n");
+    let _ = writeln!(text, "| figure | row | reduced {unit} | exact {unit} | difference {unit} | difference % |\n| --- | --- | ---: | ---: | ---: | ---: |");
+    for one in found {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {:.3} | {:.3} | {:.4} | {:.4} |",
+            one.figure,
+            one.row,
+            one.reduced * scale,
+            one.exact * scale,
+            (one.reduced - one.exact) * scale,
+            100.0 * (one.reduced - one.exact) / one.exact.abs()
+        );
+    }
+    text
 }

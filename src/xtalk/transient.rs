@@ -5,15 +5,23 @@ use nalgebra::{DMatrix, DVector};
 
 use super::network::CoupledNetwork;
 use crate::ccsn::{Caps, Model};
-use crate::net::measure::Waveform;
+use crate::net::measure::{Waveform, last_crossing};
 use crate::liberty::Curve;
 
 /// Each input edge is cut into at least this many steps; the shortest into this many of the smallest.
 pub const EDGE_STEPS: f64 = 128.0;
 /// Steps grow while no node moves more than this share of the supply in one, and shrink past twice it.
 pub const STEP_MOVE: f64 = 1.0 / 400.0;
+/// Under local error control a step that overlaps an edge is no longer than this share of it.
+pub const EDGE_STEPS_CONTROLLED: f64 = 16.0;
 /// The longest step is the smallest times 2^LONGEST.
 pub const LONGEST: u32 = 16;
+/// On the reduced network the step is set by Gear-2's local error, held within this share of the supply, and
+/// no step moves a node by more than STEP_MOVE_MOST of it.
+pub const STEP_ERROR: f64 = 2e-5;
+pub const STEP_MOVE_MOST: f64 = 0.05;
+/// Gear-2's local error over the distance of its step from the quadratic through the last three points.
+const GEAR_ERROR: f64 = 2.0 / 11.0;
 /// Every watched node ends within this share of the supply from its final level.
 pub const SETTLED: f64 = 0.005;
 /// Newton at one step: iterations allowed, the move that ends it, and the largest move one iteration takes.
@@ -221,6 +229,127 @@ pub struct CoupledRun {
     pub steps: usize,
     pub newton: usize,
     pub factorisations: usize,
+    /// Each step's power of two over the smallest, to take the same steps again.
+    pub powers: Vec<u32>,
+    /// Krylov columns and interior nodes where the network was reduced; None for the whole network.
+    pub reduced: Option<(usize, usize)>,
+    /// Transients behind this one: more than one where orders were compared.
+    pub runs: usize,
+}
+
+/// Krylov blocks a port tried in turn; an order index of WHOLE or past it is the whole network.
+pub const ORDERS: [usize; 4] = [2, 4, 6, 8];
+pub const WHOLE: usize = ORDERS.len();
+/// Two orders agree where a switching line's last middle crossing and slew move by no more than this share of
+/// the larger, and a held line's peak by no more than PEAK_AGREE (V).
+pub const AGREE: f64 = 0.001;
+pub const PEAK_AGREE: f64 = 1e-3;
+
+/// Every line's driver and receiver nodes, then the interior's nodes.
+fn ports(network: &CoupledNetwork) -> (Vec<usize>, Vec<usize>) {
+    let mut ports: Vec<usize> = vec![];
+    for line in &network.lines {
+        for node in std::iter::once(line.driver).chain(line.receivers.iter().map(|receiver| receiver.node)) {
+            if !ports.contains(&node) {
+                ports.push(node);
+            }
+        }
+    }
+    let interior = (0..network.nodes.len()).filter(|node| !ports.contains(node)).collect();
+    (ports, interior)
+}
+
+/// Whether the order's basis would span the interior, so that the network runs whole.
+pub fn spans(network: &CoupledNetwork, order: usize) -> bool {
+    let (ports, interior) = ports(network);
+    order >= WHOLE || interior.is_empty() || ORDERS[order] * ports.len() >= interior.len()
+}
+
+/// A network's pencil on its states: every line's driver and receiver nodes and the drivers' internal nodes as
+/// themselves, then the interior's Krylov coordinates.
+struct Pencil {
+    conductance: DMatrix<f64>,
+    cell: DMatrix<f64>,
+    ground: Vec<f64>,
+    initial: DVector<f64>,
+    /// Each unknown's state, where it has one of its own.
+    state: Vec<Option<usize>>,
+    /// States that are node voltages.
+    volts: Vec<usize>,
+    reduced: Option<(usize, usize)>,
+}
+
+impl Pencil {
+    /// The pencil of `conductance` and `cell` (the drivers' internal nodes past the network's) with the
+    /// network's ground capacitances, reduced to ORDERS[order] blocks a port by congruence.
+    fn of(network: &CoupledNetwork, conductance: &DMatrix<f64>, cell: &DMatrix<f64>, initial: &DVector<f64>, order: usize, name: &str) -> Result<Pencil> {
+        let (n, m) = (network.nodes.len(), conductance.nrows());
+        let whole = || Pencil {
+            conductance: conductance.clone(),
+            cell: cell.clone(),
+            ground: network.ground.clone(),
+            initial: initial.clone(),
+            state: (0..m).map(Some).collect(),
+            volts: (0..n).collect(),
+            reduced: None,
+        };
+        let (ports, interior) = ports(network);
+        let size = interior.len();
+        if spans(network, order) {
+            return Ok(whole());
+        }
+
+        // Block Arnoldi on the interior, its conductance factored once
+        let g_ii = DMatrix::from_fn(size, size, |i, j| conductance[(interior[i], interior[j])]);
+        let c_ii = DMatrix::from_fn(size, size, |i, j| cell[(interior[i], interior[j])] + if i == j { network.ground[interior[i]] } else { 0.0 });
+        let factor = g_ii.cholesky().with_context(|| format!("net {name}: the interior conductance block is singular, so a node reaches no port through resistors"))?;
+        let b = DMatrix::from_fn(size, ports.len(), |i, j| -conductance[(interior[i], ports[j])]);
+        let room = ORDERS[order] * ports.len();
+        let mut basis: Vec<DVector<f64>> = vec![];
+        let mut block = crate::dcalc::reduced::extend(&mut basis, &factor.solve(&b), room);
+        while basis.len() < room && !block.is_empty() {
+            let product = &c_ii * DMatrix::from_columns(&block);
+            block = crate::dcalc::reduced::extend(&mut basis, &factor.solve(&product), room);
+        }
+
+        // Kept unknowns as unit columns, then the basis on the interior's rows
+        let kept: Vec<usize> = ports.iter().copied().chain(n..m).collect();
+        let states = kept.len() + basis.len();
+        let mut x = DMatrix::<f64>::zeros(m, states);
+        let mut state = vec![None; m];
+        for (column, node) in kept.iter().enumerate() {
+            x[(*node, column)] = 1.0;
+            state[*node] = Some(column);
+        }
+        for (k, vector) in basis.iter().enumerate() {
+            for (i, node) in interior.iter().enumerate() {
+                x[(*node, kept.len() + k)] = vector[i];
+            }
+        }
+        let mut full = cell.clone();
+        for node in &interior {
+            full[(*node, *node)] += network.ground[*node];
+        }
+        let mut ground = vec![0.0; states];
+        for (column, node) in ports.iter().enumerate() {
+            ground[column] = network.ground[*node];
+        }
+        let xt = x.transpose();
+        let pencil = Pencil {
+            conductance: &xt * conductance * &x,
+            cell: &xt * &full * &x,
+            ground,
+            // Every line starts flat, which the first block spans exactly
+            initial: &xt * initial,
+            state,
+            volts: (0..ports.len()).collect(),
+            reduced: Some((basis.len(), size)),
+        };
+        if pencil.conductance.iter().chain(pencil.cell.iter()).any(|value| !value.is_finite()) {
+            bail!("net {name}: the reduced network holds a value that is no number");
+        }
+        Ok(pencil)
+    }
 }
 
 /// A nonlinear source at one or two unknowns of a line.
@@ -240,9 +369,16 @@ fn stamp(matrix: &mut DMatrix<f64>, a: usize, b: usize, value: f64) {
 type Factored = (nalgebra::LU<f64, nalgebra::Dyn, nalgebra::Dyn>, DMatrix<f64>, DMatrix<f64>);
 
 /// Runs every line of `network` with `lines` (one a line, in the network's order) from `begin` until every
-/// watched node has settled at its line's end level. `name` and `mode` head every error.
+/// watched node has settled at its line's end level, on the whole network. `name` and `mode` head every error.
 #[allow(clippy::too_many_arguments)]
 pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str) -> Result<CoupledRun> {
+    solve(network, lines, switches, vdd, begin, limits, name, mode, WHOLE, None)
+}
+
+/// As `run`, on the network reduced to ORDERS[order] Krylov blocks a port (WHOLE or past: the whole network).
+/// With `grid`, the steps of an earlier run are taken again in turn before the run goes on by its own.
+#[allow(clippy::too_many_arguments)]
+pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str, order: usize, grid: Option<&[u32]>) -> Result<CoupledRun> {
     if lines.len() != network.lines.len() {
         bail!("net {name}, {mode}: {} drives for {} lines", lines.len(), network.lines.len());
     }
@@ -320,7 +456,27 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
             }
         }
     }
-    let mut ground: Vec<f64> = network.ground.clone();
+
+    // The reduced pencil, its states' places and the sources moved onto them
+    let pencil = Pencil::of(network, &conductance, &cell, &initial, order, name)?;
+    let m = pencil.conductance.nrows();
+    let state = |node: usize| pencil.state[node].expect("a port or driver node");
+    let conductance = pencil.conductance;
+    let cell = pencil.cell;
+    let mut ground = pencil.ground;
+    let initial = pencil.initial;
+    for source in &mut sources {
+        for node in &mut source.nodes {
+            *node = state(*node);
+        }
+    }
+    for miller in miller_at.iter_mut().flatten() {
+        miller.0 = state(miller.0);
+    }
+    for one in &mut changing {
+        one.node = state(one.node);
+    }
+    let switches: Vec<Switch> = switches.iter().map(|switch| Switch { node: state(switch.node), ..*switch }).collect();
     let capacitance = |ground: &[f64]| {
         let mut c = cell.clone();
         for (i, value) in ground.iter().enumerate() {
@@ -336,15 +492,18 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     let smallest = if shortest.is_finite() { shortest / EDGE_STEPS } else { 1e-15 };
     let last_edge = edges.iter().map(|(_, end)| *end).fold(begin, f64::max);
     // A step that overlaps an edge is no longer than that edge's share
-    let too_long = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end && step > (end - start) / EDGE_STEPS);
+    let share = if order < WHOLE { EDGE_STEPS_CONTROLLED } else { EDGE_STEPS };
+    let too_long = |time: f64, step: f64| edges.iter().any(|(start, end)| time + step > *start && time < *end && step > (end - start) / share);
 
     let mut x = initial;
     let mut before = x.clone();
+    let mut older = x.clone();
+    let controlled = order < WHOLE;
     let mut inputs_before: Vec<(f64, f64)> = lines.iter().map(|line| if let Drive::Ccsn { input, .. } = &line.drive { (input.at(begin), input.at(begin)) } else { (0.0, 0.0) }).collect();
     let mut watch: Vec<Vec<usize>> = vec![];
     for line in &network.lines {
-        let mut nodes = vec![line.driver];
-        nodes.extend(line.receivers.iter().map(|receiver| receiver.node));
+        let mut nodes = vec![state(line.driver)];
+        nodes.extend(line.receivers.iter().map(|receiver| state(receiver.node)));
         watch.push(nodes);
     }
     let mut out = CoupledRun {
@@ -353,6 +512,9 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         steps: 0,
         newton: 0,
         factorisations: 0,
+        powers: vec![],
+        reduced: pencil.reduced,
+        runs: 1,
     };
     let mut switched = vec![false; switches.len()];
     let mut c_now = capacitance(&ground);
@@ -362,10 +524,19 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
     loop {
         // The next step: within an edge no longer than its share
         let mut step = smallest * f64::from(1u32 << power);
-        while power > 0 && too_long(time, step) {
-            power -= 1;
-            step = smallest * f64::from(1u32 << power);
+        match grid.and_then(|grid| grid.get(out.steps)) {
+            Some(given) => {
+                power = *given;
+                step = smallest * f64::from(1u32 << power);
+            }
+            None => {
+                while power > 0 && too_long(time, step) {
+                    power -= 1;
+                    step = smallest * f64::from(1u32 << power);
+                }
+            }
         }
+        out.powers.push(power);
         let next = time + step;
         let (a0, a1, a2) = if out.steps == 0 {
             (1.0, -1.0, 0.0)
@@ -402,7 +573,7 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
                         history[node] += miller * (a0 * v_in + a1 * one + a2 * two) / step;
                     }
                 }
-                Drive::Thevenin { source, rd } => history[network.lines[index].driver] += source.at(next) / rd,
+                Drive::Thevenin { source, rd } => history[state(network.lines[index].driver)] += source.at(next) / rd,
                 Drive::Current { .. } => {}
             }
         }
@@ -453,8 +624,18 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
         if solved.iter().any(|value| !value.is_finite()) {
             bail!("net {name}, {mode}: a node voltage is no number at {:.3} ps", next * 1e12);
         }
-        let moved = (0..n).map(|i| (solved[i] - x[i]).abs()).fold(0.0, f64::max);
-        before = std::mem::replace(&mut x, solved);
+        let moved = pencil.volts.iter().map(|i| (solved[*i] - x[*i]).abs()).fold(0.0, f64::max);
+        // Local error: Gear-2's share of the move off the quadratic through the last three points
+        let error = match (controlled, out.times.len()) {
+            (true, known) if known >= 3 => {
+                let (t0, t1, t2) = (out.times[known - 3], out.times[known - 2], time);
+                let weight = |a: f64, b: f64, c: f64| (next - b) * (next - c) / ((a - b) * (a - c));
+                let (w0, w1, w2) = (weight(t0, t1, t2), weight(t1, t0, t2), weight(t2, t0, t1));
+                pencil.volts.iter().map(|i| (solved[*i] - (w0 * older[*i] + w1 * before[*i] + w2 * x[*i])).abs()).fold(0.0, f64::max) * GEAR_ERROR
+            }
+            _ => 0.0,
+        };
+        older = std::mem::replace(&mut before, std::mem::replace(&mut x, solved));
         for (index, value) in inputs_now.iter().enumerate() {
             inputs_before[index] = (*value, inputs_before[index].0);
         }
@@ -495,13 +676,91 @@ pub fn run(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd
 
         // The next step's size from this one's largest move
         power_before = power;
-        if moved > 2.0 * STEP_MOVE * vdd && power > 0 {
+        if controlled && out.steps >= 2 {
+            if error > STEP_ERROR * vdd && power > 0 {
+                power -= 1;
+            } else if error < STEP_ERROR * vdd / 8.0 && moved < STEP_MOVE_MOST * vdd && power < LONGEST {
+                power += 1;
+            }
+        } else if moved > 2.0 * STEP_MOVE * vdd && power > 0 {
             power -= 1;
         } else if moved < STEP_MOVE * vdd && power < LONGEST {
             power += 1;
         }
     }
     Ok(out)
+}
+
+/// What two orders compare on one watched node.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Figure {
+    /// A switching line's last middle crossing from the run's start and its 10-90 % slew, s.
+    Edge { crossing: f64, slew: f64 },
+    /// A held line's largest move off its level, V.
+    Peak(f64),
+    /// A switching node that never crosses a level.
+    Missing,
+}
+
+/// Every watched node's figure on the lines `own`, the lines whose figures the run gives.
+pub fn figures(run: &CoupledRun, lines: &[LineRun], own: &[usize]) -> Vec<Figure> {
+    let mut found = vec![];
+    for (line, watched) in own.iter().map(|index| (&lines[*index], &run.watched[*index])) {
+        for volts in watched {
+            let swing = line.end - line.start;
+            if swing == 0.0 {
+                found.push(Figure::Peak(volts.iter().map(|v| (v - line.start).abs()).fold(0.0, f64::max)));
+                continue;
+            }
+            let rising = swing > 0.0;
+            let at = |share: f64| last_crossing(&run.times, volts, line.start + share * swing, rising);
+            found.push(match (at(0.5), at(0.1), at(0.9)) {
+                (Some(middle), Some(low), Some(high)) => Figure::Edge { crossing: middle - run.times[0], slew: (high - low).abs() },
+                _ => Figure::Missing,
+            });
+        }
+    }
+    found
+}
+
+/// Whether two orders' figures agree.
+pub fn orders_agree(a: &[Figure], b: &[Figure]) -> bool {
+    let near = |x: f64, y: f64| (x - y).abs() <= AGREE * x.abs().max(y.abs());
+    a.len() == b.len()
+        && a.iter().zip(b).all(|pair| match pair {
+            (Figure::Edge { crossing: c0, slew: s0 }, Figure::Edge { crossing: c1, slew: s1 }) => near(*c0, *c1) && near(*s0, *s1),
+            (Figure::Peak(p0), Figure::Peak(p1)) => (p0 - p1).abs() <= PEAK_AGREE,
+            _ => false,
+        })
+}
+
+/// The run at the lowest order from `from` that agrees with the next order on the same steps on the figures of
+/// the lines `own`, with that order, or the first order whose basis spans the interior. A network whose orders
+/// never agree runs whole at the fixed step, and WHOLE is returned for it.
+#[allow(clippy::too_many_arguments)]
+pub fn agreed(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], vdd: f64, begin: f64, limits: Limits, name: &str, mode: &str, own: &[usize], from: usize) -> Result<(CoupledRun, usize)> {
+    let mut order = from;
+    let mut runs = 0;
+    loop {
+        let mut low = solve(network, lines, switches, vdd, begin, limits, name, mode, order, None)?;
+        runs += 1;
+        // The basis spans the interior: the whole network on the controlled step, with nothing to compare
+        if low.reduced.is_none() {
+            low.runs = runs;
+            return Ok((low, order));
+        }
+        let mut high = solve(network, lines, switches, vdd, begin, limits, name, mode, order + 1, Some(&low.powers))?;
+        runs += 1;
+        if orders_agree(&figures(&low, lines, own), &figures(&high, lines, own)) {
+            low.runs = runs;
+            return Ok((low, order));
+        }
+        if high.reduced.is_none() {
+            high.runs = runs;
+            return Ok((high, WHOLE));
+        }
+        order += 1;
+    }
 }
 
 /// A CCS noise driver whose output capacitance changes along `rises`: its driver pin as a network node and at
@@ -564,7 +823,6 @@ fn currents(sources: &[Source], lines: &[LineRun], inputs: &[f64], time: f64, y:
 mod tests {
     use super::*;
     use crate::ccsn::linear;
-    use crate::net::measure::last_crossing;
     use crate::ccsn::Ccsn;
     use crate::spef::{Cap, Conn, Net, Res, Spef};
     use crate::xtalk::Mode;
@@ -838,6 +1096,132 @@ mod tests {
         let off = OwnEdge::of(&times, &[0.1, 0.3, 0.7], 0.0, 0.7, "line1, own rise edge").unwrap_err().to_string();
         assert!(off.contains("starts 5 % of the swing off its rail"), "{off}");
         assert!(OwnEdge::of(&times[..1], &[0.0], 0.0, 0.7, "line1").is_err());
+    }
+
+    /// Two lines of `sections` sections of `r` Ω and `c` F each, the driver pin with `c` F too, every section's
+    /// node coupled to the other line's by `cc` F.
+    fn ladder_pair(sections: usize, r: f64, c: f64, cc: f64) -> CoupledNetwork {
+        let net = |k: usize| {
+            let node = |i: usize| if i == 0 { format!("d{k}:Y") } else { format!("n{k}:{i}") };
+            let mut caps = vec![Cap { node: node(0), to: None, value: c }];
+            let mut res = vec![];
+            for i in 1..=sections {
+                caps.push(Cap { node: node(i), to: None, value: c });
+                caps.push(Cap { node: node(i), to: Some(format!("n{}:{i}", 1 - k)), value: cc });
+                res.push(Res { a: node(i - 1), b: node(i), value: r });
+            }
+            Net {
+                name: format!("n{k}"),
+                total: 0.0,
+                conns: vec![Conn { port: false, pin: format!("d{k}:Y"), direction: 'O' }, Conn { port: false, pin: format!("r{k}:A"), direction: 'I' }],
+                caps,
+                res,
+                merged: vec![(format!("r{k}:A"), node(sections))],
+            }
+        };
+        let spef = Spef { design: "ladder".into(), nets: vec![net(0), net(1)] };
+        let nets: Vec<_> = (0..2).map(|k| (format!("n{k}"), format!("d{k}:Y"), vec![(format!("r{k}:A"), 0.0)])).collect();
+        CoupledNetwork::build(&spef, &nets).unwrap()
+    }
+
+    #[test]
+    fn a_reduced_two_line_network_gains_no_energy_over_a_long_held_transient() {
+        // Both lines start at opposite rails and are shorted through 1 Ω at their drivers; the stored energy
+        // under backward Euler must fall at every step, and it can only do so for every step size where the
+        // reduced pencil is passive
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let n = network.nodes.len();
+        let mut conductance = DMatrix::<f64>::zeros(n, n);
+        for resistor in &network.resistors {
+            stamp(&mut conductance, resistor.a, resistor.b, 1.0 / resistor.value);
+        }
+        for line in &network.lines {
+            conductance[(line.driver, line.driver)] += 1.0;
+        }
+        let mut cell = DMatrix::<f64>::zeros(n, n);
+        for (a, b, value) in &network.couplings {
+            stamp(&mut cell, *a, *b, *value);
+        }
+        let initial = DVector::from_fn(n, |i, _| if network.owner(i) == 0 { 0.7 } else { 0.0 });
+        let pencil = Pencil::of(&network, &conductance, &cell, &initial, 0, "n0").unwrap();
+        let (columns, interior) = pencil.reduced.unwrap();
+        assert!(columns < interior, "{columns} columns for {interior} nodes");
+        let mut capacitance = pencil.cell.clone();
+        for (i, value) in pencil.ground.iter().enumerate() {
+            capacitance[(i, i)] += value;
+        }
+        assert!((&pencil.conductance - pencil.conductance.transpose()).amax() < 1e-12 * pencil.conductance.amax());
+        assert!((&capacitance - capacitance.transpose()).amax() < 1e-12 * capacitance.amax());
+        assert!(capacitance.clone().cholesky().is_some(), "the reduced capacitance is not positive definite");
+
+        let energy = |x: &DVector<f64>| 0.5 * x.dot(&(&capacitance * x));
+        let mut x = pencil.initial.clone();
+        let start = energy(&x);
+        for step in [1e-15, 1e-13, 1e-11] {
+            let lu = (&capacitance / step + &pencil.conductance).lu();
+            for _ in 0..2000 {
+                let next = lu.solve(&(&capacitance * &x / step)).unwrap();
+                assert!(energy(&next) <= energy(&x) * (1.0 + 1e-12), "{} J after {} J at a step of {step} s", energy(&next), energy(&x));
+                x = next;
+            }
+        }
+        assert!(energy(&x) < 1e-6 * start, "{} J left of {start} J", energy(&x));
+    }
+
+    #[test]
+    fn a_held_peak_agrees_between_orders_within_a_millivolt_in_either_order() {
+        let (low, high) = (Figure::Peak(0.1200), Figure::Peak(0.1209));
+        assert!(orders_agree(&[low], &[high]) && orders_agree(&[high], &[low]));
+        let past = Figure::Peak(0.1200 + PEAK_AGREE + 1e-6);
+        assert!(!orders_agree(&[low], &[past]) && !orders_agree(&[past], &[low]));
+        assert!(!orders_agree(&[low], &[Figure::Missing]) && !orders_agree(&[Figure::Missing], &[low]));
+        assert!(!orders_agree(&[low], &[low, low]));
+    }
+
+    #[test]
+    fn a_crossing_or_slew_just_past_its_share_moves_the_order_in_either_order() {
+        let edge = |crossing: f64, slew: f64| Figure::Edge { crossing, slew };
+        let base = edge(100e-12, 20e-12);
+        for other in [edge(100e-12 * (1.0 + 0.99 * AGREE), 20e-12), edge(100e-12, 20e-12 * (1.0 - 0.99 * AGREE))] {
+            assert!(orders_agree(&[base], &[other]) && orders_agree(&[other], &[base]), "{other:?}");
+        }
+        for other in [edge(100e-12 * (1.0 + 1.01 * AGREE), 20e-12), edge(100e-12, 20e-12 * (1.0 - 1.01 * AGREE))] {
+            assert!(!orders_agree(&[base], &[other]) && !orders_agree(&[other], &[base]), "{other:?}");
+        }
+        assert!(!orders_agree(&[base], &[Figure::Peak(0.0)]));
+    }
+
+    #[test]
+    fn a_reduced_coupled_pair_meets_its_whole_network_and_a_held_line_its_peak() {
+        // A 20-section pair, one line rising through 500 Ω and the other held low through 500 Ω
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let lines = [
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.0, 0.7).unwrap(), rd: 500.0 }, start: 0.0, end: 0.7 },
+            LineRun { drive: Drive::Thevenin { source: Waveform::new(vec![0.0, 1e-12], vec![0.0, 0.0]).unwrap(), rd: 500.0 }, start: 0.0, end: 0.0 },
+        ];
+        let (reduced, order) = agreed(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet", &[0, 1], 0).unwrap();
+        assert!(order < WHOLE && reduced.reduced.is_some(), "order {order}");
+        let whole = solve(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "quiet", WHOLE, Some(&reduced.powers)).unwrap();
+        let (ours, theirs) = (figures(&reduced, &lines, &[0, 1]), figures(&whole, &lines, &[0, 1]));
+        assert!(orders_agree(&ours, &theirs), "{ours:?} against {theirs:?}");
+        let Figure::Peak(peak) = ours[3] else { panic!("{:?}", ours[3]) };
+        assert!(peak > 0.01, "{peak} V");
+    }
+
+    #[test]
+    fn a_step_limit_one_short_on_the_reduced_network_fails_naming_the_net_mode_and_time() {
+        let network = ladder_pair(20, 50.0, 1e-15, 0.5e-15);
+        let lines = [
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.0, 0.7).unwrap(), rd: 500.0 }, start: 0.0, end: 0.7 },
+            LineRun { drive: Drive::Thevenin { source: Waveform::ramp(10e-12, 20e-12, 0.7, 0.0).unwrap(), rd: 500.0 }, start: 0.7, end: 0.0 },
+        ];
+        let done = solve(&network, &lines, &[], 0.7, 0.0, Limits::CALCULATOR, "n0", "opposite rise", 0, None).unwrap();
+        assert!(done.reduced.is_some());
+        let short = Limits { steps: done.steps - 1, ..Limits::CALCULATOR };
+        let error = solve(&network, &lines, &[], 0.7, 0.0, short, "n0", "opposite rise", 0, None).unwrap_err().to_string();
+        assert!(error.contains("net n0, opposite rise") && error.contains("not settled") && error.contains(" ps"), "{error}");
+        let exact = Limits { steps: done.steps, ..Limits::CALCULATOR };
+        assert!(solve(&network, &lines, &[], 0.7, 0.0, exact, "n0", "opposite rise", 0, None).is_ok());
     }
 
     #[test]
