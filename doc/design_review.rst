@@ -150,27 +150,32 @@ R25 four times the decks     medium    Built. Counts 1, 3 and 7 on bus8 and 1 an
 R26 slew axis stops short    medium    Built. √2 steps from 5 to 2,560 ps (19 points), so      `grid.rs::the_slew_grid`,
                                        bus8 gets its SDF. Doubling above 640 ps as planned     `sdf_opensta.rs::bus8_is_annotated_but_for_dead_arcs_and_adds_up`,
                                        left arcs out (O10).                                    `sdf_writer.rs::a_receiver_ramp_outside_its_table_names_the_pin_and_writes_nothing`
-R27 PRIMA on a singular G    high      Built for release 1. The driver node and every          `dcalc/reduced.rs::each_order_meets_the_closed_form_moments_of_a_small_tree`,
-                                       receiver node are voltage ports, only the interior      `dcalc/reduced.rs::a_lumped_line_is_timed_without_reduction_and_meets_the_whole_network`,
-                                       block G_ii is factored (Cholesky), and its block        `plan:network-solver`
-                                       Arnoldi basis is congruence-projected at 2, 4, 6 and 8
-                                       columns a port, never past the interior's size; a
-                                       lumped-C line has no interior and is not reduced. The
-                                       coupled transient still runs the whole network.
-R28 order check figures      high      Partly built. In release 1 two successive orders must   `dcalc/reduced.rs::the_agreement_check_takes_either_order_and_fails_just_past_its_limit`,
-                                       agree on each receiver pin's last crossing and slew     `dcalc/reduced.rs::a_network_whose_orders_never_agree_runs_whole_and_says_so`, `plan:network-solver`
-                                       within 0.1 %, the higher run on the lower's time grid,
-                                       or the net runs whole and is counted. The coupled
-                                       transient's check (a held line's peak within 1 mV,
-                                       again at each search's extreme τ) comes with the
-                                       coupled half.
-R29 step noise vs order      medium    Built for release 1. Gear-2 takes a step set by its     `dcalc/reduced.rs::the_step_limit_reached_is_an_error_naming_the_net_edge_and_time`,
-                                       local error, lands a step on every threshold and slew   `[[spec]] stage_reduced_ratio`, reports/stage-proof.md
+R27 PRIMA on a singular G    high      Built. The driver nodes and every receiver node are     `dcalc/reduced.rs::each_order_meets_the_closed_form_moments_of_a_small_tree`,
+                                       voltage ports, only the interior block G_ii is          `dcalc/reduced.rs::a_lumped_line_is_timed_without_reduction_and_meets_the_whole_network`,
+                                       factored (Cholesky), and its block Arnoldi basis over   `coupled_reduced.rs`, `plan:network-solver`
+                                       all ports is congruence-projected at 2, 4, 6 and 8
+                                       columns a port, never past the interior's size, in
+                                       release 1 and in the coupled transient; a lumped-C
+                                       line has no interior and is not reduced. A reduced
+                                       two-line network gains no energy over a long held run.
+R28 order check figures      high      Partly built. Two successive orders must agree on the   `dcalc/reduced.rs::the_agreement_check_takes_either_order_and_fails_just_past_its_limit`,
+                                       run's own figures on one time grid (a switching line's  `dcalc/reduced.rs::a_network_whose_orders_never_agree_runs_whole_and_says_so`, `plan:network-solver`
+                                       last crossing and slew within 0.1 %, a held line's
+                                       peak within 1 mV), or the order rises, and a network
+                                       that never agrees runs whole and is counted. The
+                                       coupled check runs at the settled-victim run, at each
+                                       search's extreme and at the aligned glitch, and reruns
+                                       the search where a figure moves; it reads the victim
+                                       line only (the full bus8 sweep made 342 checks and 64
+                                       raises, 9ff9f31).
+R29 step noise vs order      medium    Partly built. Release 1's Gear-2 takes a step set by    `dcalc/reduced.rs::the_step_limit_reached_is_an_error_naming_the_net_edge_and_time`,
+                                       its local error, lands one on every threshold and slew  `[[spec]] stage_reduced_ratio`, reports/stage-proof.md, `plan:network-solver`
                                        level and input corner, and fails past a count of
-                                       steps a transition naming the net, edge and time. The
-                                       stage proof gates the default against `--exact` at
-                                       every point within max(0.2 %, 0.04 ps): worst 0.38
-                                       (p361, slew +0.0225 ps; `prove stage` at 53d8433).
+                                       steps a transition; the stage proof gates the default
+                                       against `--exact` within max(0.2 %, 0.04 ps), worst
+                                       0.38 (p361, the .ci/run of 91c010f). The coupled step
+                                       is set by its local error but rejects no step, lands
+                                       none on a crossing and counts its steps a run.
 R30 mode model no bound      high      Not yet (release 2). A victim coupled along its far     `plan:xtalk-screen`
                                        end peaks higher on the network than in the mode
                                        model, so a first pass on the mode model clears a net
