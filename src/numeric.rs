@@ -1,4 +1,4 @@
-//! The searches that every fit takes from: golden section, regula falsi and Levenberg-Marquardt.
+//! Searches that fits and solvers share: golden section, regula falsi, Levenberg-Marquardt, Newton at ports.
 
 use anyhow::{Result, bail};
 
@@ -146,8 +146,70 @@ pub fn least_squares(residuals: &dyn Fn(&[f64]) -> Result<Vec<f64>>, start: &[f6
     bail!("{what}: the least squares still move after {LM_LIMIT} steps, at {p:?}")
 }
 
+
+/// How Newton at a network's ports ended, with the iterations it took.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum PortNewton {
+    Converged(usize),
+    Unconverged(usize),
+    Singular(usize),
+}
+
+/// Newton on the port voltages `y` of y = at_ports + Z F(y), where `sources_at` gives the sources' currents F
+/// and their Jacobian at y. No iteration moves a port by more than `most` (V), and the move under `tolerance`
+/// ends it within `limit` iterations.
+pub fn newton_at_ports(
+    y: &mut [f64],
+    at_ports: &nalgebra::DVector<f64>,
+    z_ports: &nalgebra::DMatrix<f64>,
+    limit: usize,
+    most: f64,
+    tolerance: f64,
+    sources_at: &mut dyn FnMut(&[f64]) -> Result<(nalgebra::DVector<f64>, nalgebra::DMatrix<f64>)>,
+) -> Result<PortNewton> {
+    let count = y.len();
+    for iteration in 1..=limit {
+        let (f, jacobian) = sources_at(y)?;
+        let residual = nalgebra::DVector::from_column_slice(y) - at_ports - z_ports * &f;
+        let newton = nalgebra::DMatrix::<f64>::identity(count, count) - z_ports * &jacobian;
+        let Some(mut change) = newton.lu().solve(&residual) else {
+            return Ok(PortNewton::Singular(iteration));
+        };
+        let largest = change.amax();
+        if largest > most {
+            change *= most / largest;
+        }
+        for (value, moved) in y.iter_mut().zip(change.iter()) {
+            *value -= moved;
+        }
+        if largest < tolerance {
+            return Ok(PortNewton::Converged(iteration));
+        }
+    }
+    Ok(PortNewton::Unconverged(limit))
+}
+
 #[cfg(test)]
 mod tests {
+
+    #[test]
+    fn newton_at_one_port_meets_the_hand_solution_and_says_when_it_stops_short_or_is_singular() {
+        use nalgebra::{DMatrix, DVector};
+        // y = 0.5 + 2 kΩ · (1 mA − y / 1 kΩ): y = 2.5 / 3 V, a linear source taken in one iteration
+        let mut linear = |y: &[f64]| -> Result<(DVector<f64>, DMatrix<f64>)> { Ok((DVector::from_element(1, 1e-3 - y[0] / 1e3), DMatrix::from_element(1, 1, -1e-3))) };
+        let (base, z) = (DVector::from_element(1, 0.5), DMatrix::from_element(1, 1, 2e3));
+        let mut y = vec![0.0];
+        assert_eq!(newton_at_ports(&mut y, &base, &z, 5, 10.0, 1e-9, &mut linear).unwrap(), PortNewton::Converged(2));
+        assert!((y[0] - 2.5 / 3.0).abs() < 1e-12, "{}", y[0]);
+        // The largest move is cut to `most`, so one iteration is short of a move of 0.83 V
+        let mut y = vec![0.0];
+        assert_eq!(newton_at_ports(&mut y, &base, &z, 1, 0.25, 1e-9, &mut linear).unwrap(), PortNewton::Unconverged(1));
+        assert!((y[0] - 0.25).abs() < 1e-12, "{}", y[0]);
+        // Z J = 1 leaves nothing to solve
+        let mut flat = |_: &[f64]| -> Result<(DVector<f64>, DMatrix<f64>)> { Ok((DVector::from_element(1, 0.0), DMatrix::from_element(1, 1, 1.0 / 2e3))) };
+        assert_eq!(newton_at_ports(&mut [0.0], &base, &z, 5, 10.0, 1e-9, &mut flat).unwrap(), PortNewton::Singular(1));
+    }
+
     use super::*;
 
     const FEMTO: Scale = Scale { tolerance: 1e-19, difference: 1e-18 };

@@ -7,6 +7,7 @@
 //! set, and Newton runs on the source nodes alone.
 
 use anyhow::{Context, Result, bail};
+use crate::numeric::{PortNewton, newton_at_ports};
 use nalgebra::{DMatrix, DVector};
 
 use crate::ccsn::{Caps, Model, RampShape};
@@ -300,29 +301,11 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
                 Ok((f, jacobian))
             };
             let mut y: Vec<f64> = sources.iter().map(|node| if run.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / h_before }).collect();
-            let mut converged = false;
-            for _ in 0..counts.newton {
-                run.newton += 1;
-                let (f, jacobian) = sources_at(&y)?;
-                let residual = DVector::from_vec(y.clone()) - DVector::from_fn(sources.len(), |i, _| base[sources[i]]) - z_sources * &f;
-                let newton = DMatrix::<f64>::identity(sources.len(), sources.len()) - z_sources * &jacobian;
-                let Some(mut change) = newton.lu().solve(&residual) else {
-                    bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12);
-                };
-                let largest = change.amax();
-                if largest > NEWTON_MOST * vdd {
-                    change *= NEWTON_MOST * vdd / largest;
-                }
-                for (value, moved) in y.iter_mut().zip(change.iter()) {
-                    *value -= moved;
-                }
-                if largest < NEWTON_VOLTS {
-                    converged = true;
-                    break;
-                }
-            }
-            if !converged {
-                bail!("net {name}: Newton at the driver did not converge within {} iterations at {:.3} ps", counts.newton, next * 1e12);
+            let at_ports = DVector::from_fn(sources.len(), |i, _| base[sources[i]]);
+            match newton_at_ports(&mut y, &at_ports, z_sources, counts.newton, NEWTON_MOST * vdd, NEWTON_VOLTS, &mut |y| sources_at(y))? {
+                PortNewton::Converged(taken) => run.newton += taken,
+                PortNewton::Singular(_) => bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12),
+                PortNewton::Unconverged(_) => bail!("net {name}: Newton at the driver did not converge within {} iterations at {:.3} ps", counts.newton, next * 1e12),
             }
             let solved = base + z * sources_at(&y)?.0;
             if solved.iter().any(|value| !value.is_finite()) {

@@ -1,6 +1,7 @@
 //! Release 1's drivers on a PRIMA-reduced network, stepped by Gear-2 under local error control.
 
 use anyhow::{Context, Result, bail};
+use crate::numeric::{PortNewton, newton_at_ports};
 use nalgebra::{DMatrix, DVector};
 
 use crate::ccsn::{Caps, Model};
@@ -687,29 +688,11 @@ impl<'a> System<'a> {
                 }
             };
             let mut y: Vec<f64> = self.sources.iter().map(|state| if run.steps == 0 { x[*state] } else { x[*state] + (x[*state] - before[*state]) * step / h_before }).collect();
-            let mut converged = false;
-            for _ in 0..NEWTON_LIMIT {
-                run.newton += 1;
-                let (f, jacobian) = sources_at(&y)?;
-                let residual = DVector::from_vec(y.clone()) - DVector::from_fn(self.sources.len(), |i, _| base[self.sources[i]]) - z_sources * &f;
-                let newton = DMatrix::<f64>::identity(self.sources.len(), self.sources.len()) - z_sources * &jacobian;
-                let Some(mut change) = newton.lu().solve(&residual) else {
-                    bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12);
-                };
-                let largest = change.amax();
-                if largest > NEWTON_MOST * vdd {
-                    change *= NEWTON_MOST * vdd / largest;
-                }
-                for (value, moved) in y.iter_mut().zip(change.iter()) {
-                    *value -= moved;
-                }
-                if largest < NEWTON_VOLTS {
-                    converged = true;
-                    break;
-                }
-            }
-            if !converged {
-                bail!("net {name}: Newton at the driver did not converge within {NEWTON_LIMIT} iterations at {:.3} ps", next * 1e12);
+            let at_ports = DVector::from_fn(self.sources.len(), |i, _| base[self.sources[i]]);
+            match newton_at_ports(&mut y, &at_ports, z_sources, NEWTON_LIMIT, NEWTON_MOST * vdd, NEWTON_VOLTS, &mut |y| sources_at(y))? {
+                PortNewton::Converged(taken) => run.newton += taken,
+                PortNewton::Singular(_) => bail!("net {name}: a singular Newton step at {:.3} ps", next * 1e12),
+                PortNewton::Unconverged(_) => bail!("net {name}: Newton at the driver did not converge within {NEWTON_LIMIT} iterations at {:.3} ps", next * 1e12),
             }
             let solved = base + z * sources_at(&y)?.0;
             if solved.iter().any(|value| !value.is_finite()) {

@@ -1,6 +1,7 @@
 //! Every line of a coupled network driven at once, by Gear's second order on steps of powers of two.
 
 use anyhow::{Context, Result, bail};
+use crate::numeric::{PortNewton, newton_at_ports};
 use nalgebra::{DMatrix, DVector};
 
 use super::network::CoupledNetwork;
@@ -593,32 +594,13 @@ pub fn solve(network: &CoupledNetwork, lines: &[LineRun], switches: &[Switch], v
         };
         let count = source_nodes.len();
         let mut y: Vec<f64> = source_nodes.iter().map(|node| if out.steps == 0 { x[*node] } else { x[*node] + (x[*node] - before[*node]) * step / (smallest * f64::from(1u32 << power_before)) }).collect();
-        let mut converged = count == 0;
-        for _ in 0..limits.newton {
-            if count == 0 {
-                break;
+        if count > 0 {
+            let at_ports = DVector::from_fn(count, |i, _| base[source_nodes[i]]);
+            match newton_at_ports(&mut y, &at_ports, z_sources, limits.newton, NEWTON_MOST * vdd, NEWTON_VOLTS, &mut |y| sources_at(y))? {
+                PortNewton::Converged(taken) => out.newton += taken,
+                PortNewton::Singular(_) => bail!("net {name}, {mode}: a singular Newton step at {:.3} ps", next * 1e12),
+                PortNewton::Unconverged(_) => bail!("net {name}, {mode}: Newton at the drivers did not converge within {} iterations at {:.3} ps", limits.newton, next * 1e12),
             }
-            out.newton += 1;
-            let (f, jacobian) = sources_at(&y)?;
-            let residual = DVector::from_vec(y.clone()) - DVector::from_fn(count, |i, _| base[source_nodes[i]]) - z_sources * &f;
-            let newton = DMatrix::<f64>::identity(count, count) - z_sources * &jacobian;
-            let Some(mut change) = newton.lu().solve(&residual) else {
-                bail!("net {name}, {mode}: a singular Newton step at {:.3} ps", next * 1e12);
-            };
-            let largest = change.amax();
-            if largest > NEWTON_MOST * vdd {
-                change *= NEWTON_MOST * vdd / largest;
-            }
-            for (value, moved) in y.iter_mut().zip(change.iter()) {
-                *value -= moved;
-            }
-            if largest < NEWTON_VOLTS {
-                converged = true;
-                break;
-            }
-        }
-        if !converged {
-            bail!("net {name}, {mode}: Newton at the drivers did not converge within {} iterations at {:.3} ps", limits.newton, next * 1e12);
         }
         let solved = if count == 0 { base } else { base + z * sources_at(&y)?.0 };
         if solved.iter().any(|value| !value.is_finite()) {
