@@ -86,19 +86,19 @@ R14 timed paths not proved   high      Built. Each fed net takes the receiver pi
                                        dmp_ceff_elmore reaches 4.42 and arnoldi 7.43 (the
                                        .ci/run of 811a18c on a clean clone). The ramp is not
                                        yet chosen to match the receiver's delay.
-R15 one-second budget        medium    Partly built. Release 1 now runs on the reduced         `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
-                                       network (R27, R29): on bus8 it takes 35.2 ms of delay   `liberty_fits.rs`, `plan:calc-budget`
-                                       calculation and 45.0 ms with its inputs read, against
-                                       152 ms and 168 ms on `--exact`, 1,367 times faster
-                                       than ngspice with the kit's cells and 65 times slower
-                                       than OpenSTA's arnoldi (0.54 ms). Most of what reading
-                                       the inputs added was the CCS noise fit, now read from
-                                       the fit file beside the Liberty. The coupled delay of
-                                       bus8, all modes and counts, still on the whole
-                                       network, takes 61.6 s on one core, 80 times faster
+R15 one-second budget        medium    Partly built. Release 1 and the coupled transient run   `prove_speed.rs::opensta_times_both_calculators_on_bus2`,
+                                       on the reduced network (R27). On bus8 release 1 takes   `liberty_fits.rs`, `plan:calc-budget`
+                                       39.0 ms of delay calculation and 48.3 ms with its
+                                       inputs read, against 179 ms and 195 ms on `--exact`,
+                                       1,292 times faster than ngspice with the kit's cells
+                                       and 66 times slower than OpenSTA's arnoldi (0.59 ms).
+                                       Most of what reading the inputs added was the CCS
+                                       noise fit, now read from the fit file beside the
+                                       Liberty. The coupled delay of bus8, all modes and
+                                       counts, takes 36.5 s on one core, 190 times faster
                                        than ngspice on the proof's decks, against goals of 30
                                        s and 1,000 (reports/delay-speed.md and
-                                       reports/coupled-speed.md, the .ci/run of 91c010f).
+                                       reports/coupled-speed.md, the .ci/run of 457d3b8).
 R16 grid short of the loads  high      Built. Loads from 0.18 fF to 200 µm of the heavier of   `grid.rs::the_load_grid_holds_the_kit_index`,
                                        M2 and M3 in odd mode, or the kit's top, slews as in    `grid.rs::envelope_from_the_rules`,
                                        R26, limits from the grid's ends.                       `grid.rs::floor_against_the_pins`

@@ -7,7 +7,7 @@ fastest slew into its lightest load and into the load 25 % along its loads. The 
 the same points. Delay and slew must lie within 2 % of ngspice's, and the output stage's `dc_current`
 at its input's final rail within 2 % of the holding curves at 0.25, 0.5, 0.75 of the supply.
 
-Run: `rumble-couple prove ccsn` at commit 91c010f on build/lib/tt/rumble_couple_tt.lib, 146 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 1.1 s in all.
+Run: `rumble-couple prove ccsn` at commit 457d3b8 on build/lib/tt/rumble_couple_tt.lib, 146 decks, 0 ngspice runs, 0.0 core-seconds in ngspice on 8 workers (8 cores), 1.2 s in all.
 
 | figure | worst ratio |
 | --- | --- |

@@ -1,17 +1,17 @@
 # Calculator speed on bus8
 
-Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 91c010f6c0fedbc9415751a5ab2c61e25376e6f6, on a machine of 8 cores whose load average was 5.42 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
+Written by `cargo bench --bench delay_bus8` (benches/delay_bus8.rs) at commit 457d3b89561f8d0741557213859fca617c297de9, on a machine of 8 cores whose load average was 5.65 when the bench started. Every run is on one core, one after the other. The calculator times the 8 nets of tests/cases/bus/bus8.toml at both output edges (16 net edges), couplings grounded, and each of the others times the same 16 net edges.
 
 | run | seconds | ratio to the calculator |
 | --- | ---: | ---: |
-| calculator | 0.03516 | 1.000 |
-| calculator with its inputs read | 0.04497 | 1.279 |
-| calculator on --exact | 0.1523 | 4.332 |
-| calculator on --exact with its inputs read | 0.1681 | 4.781 |
-| ngspice with the kit's cells | 48.06 | 1367 |
-| ngspice on the calculator's network and driver | 1.071 | 30.46 |
-| OpenSTA arnoldi | 0.0005400 | 0.01536 |
-| OpenSTA dmp_ceff_elmore | 0.0005920 | 0.01684 |
+| calculator | 0.03903 | 1.000 |
+| calculator with its inputs read | 0.04831 | 1.238 |
+| calculator on --exact | 0.1787 | 4.578 |
+| calculator on --exact with its inputs read | 0.1948 | 4.991 |
+| ngspice with the kit's cells | 50.41 | 1292 |
+| ngspice on the calculator's network and driver | 1.039 | 26.62 |
+| OpenSTA arnoldi | 0.0005940 | 0.01522 |
+| OpenSTA dmp_ceff_elmore | 0.0006790 | 0.01740 |
 
 The calculator row is the delay calculation alone, from the Liberty, SPEF and nets file already read. The row below it reads them as well, as `rumble-couple delay` does. The two rows on `--exact` are the same with every network whole at the fixed step, as release 1 ran before the reduced network. Each is the least of 5 runs, the default and `--exact` taking turns.
 

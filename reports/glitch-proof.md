@@ -1,6 +1,6 @@
 # Glitch proof
 
-Written by the glitch proof (src/prove/glitch.rs), run as `rumble-couple prove glitch --liberty build/lib/tt/rumble_couple_tt.lib --build build` at commit 91c010f, 58 decks, 226 copies, 56 ngspice runs, 993.6 core-seconds (225.8 CPU seconds) in ngspice on 8 workers (8 cores), 229.3 s in all.
+Written by the glitch proof (src/prove/glitch.rs), run as `rumble-couple prove glitch --liberty build/lib/tt/rumble_couple_tt.lib --build build` at commit 457d3b8, 58 decks, 226 copies, 56 ngspice runs, 807.9 core-seconds (227.4 CPU seconds) in ngspice on 8 workers (8 cores), 159.1 s in all.
 
 Each case of tests/cases/glitch/cases.toml names a bus of tests/cases/bus/, a victim line and aggressor counts,
 nearest first. The victim is held at a rail, high against falling aggressors (a dip) and low against rising
@@ -24,9 +24,9 @@ The calculator's largest glitch is held to ngspice's own largest within 20 mV.
 
 | figure | value | where |
 | --- | ---: | --- |
-| glitch_error_mv | 7.24 | bus5 line2 bump with 4 |
-| ours less ngspice at our offsets, largest in size (not gated) | 6.67 | bus5 line2 bump with 4 |
-| ngspice at our offsets less its own largest, most (not gated) | 1.55 | bus8 line4 dip with 7 |
+| glitch_error_mv | 7.44 | bus5 line2 bump with 4 |
+| ours less ngspice at our offsets, largest in size (not gated) | 6.65 | bus5 line2 bump with 4 |
+| ngspice at our offsets less its own largest, most (not gated) | 1.54 | bus8 line4 dip with 7 |
 
 Every one of the 26 rows lies within the bound.
 
@@ -34,32 +34,32 @@ Offsets are each aggressor's input threshold crossing, nearest first, from the n
 
 | bus | victim | polarity | count | ngspice mV | ngspice offsets ps | ngspice at our offsets mV | ours mV | our offsets ps | error mV | decks | copies |
 | --- | --- | --- | ---: | ---: | --- | ---: | ---: | --- | ---: | ---: | ---: |
-| bus2 | line0 | dip | 1 | 190.47 | 0.0 | - | 183.68 | 0.0 | -6.79 | 1 | 1 |
-| bus2 | line0 | bump | 1 | 158.53 | 0.0 | - | 155.36 | 0.0 | -3.17 | 1 | 1 |
-| bus2_pf | line0 | dip | 1 | 190.47 | 0.0 | - | 183.68 | 0.0 | -6.79 | 1 | 1 |
-| bus2_pf | line0 | bump | 1 | 158.53 | 0.0 | - | 155.36 | 0.0 | -3.17 | 1 | 1 |
-| bus3_rc | line1 | dip | 1 | 129.53 | 0.0 | - | 128.61 | 0.0 | -0.92 | 1 | 1 |
-| bus3_rc | line1 | dip | 2 | 266.30 | 0.0 0.0 | 266.30 | 262.26 | 0.0 0.0 | -4.04 | 3 | 14 |
-| bus3_rc | line1 | bump | 1 | 125.93 | 0.0 | - | 125.79 | 0.0 | -0.14 | 1 | 1 |
-| bus3_rc | line1 | bump | 2 | 257.80 | 0.0 0.0 | 257.80 | 255.75 | 0.0 0.0 | -2.04 | 3 | 14 |
-| bus5 | line2 | dip | 1 | 178.74 | 0.0 | - | 176.88 | 0.0 | -1.86 | 1 | 1 |
-| bus5 | line2 | dip | 2 | 358.66 | 0.0 0.0 | 358.56 | 361.15 | 0.0 0.0 | 2.49 | 3 | 14 |
-| bus5 | line2 | dip | 4 | 488.04 | 0.0 0.0 17.3 17.3 | 489.21 | 493.91 | 0.0 0.0 19.7 19.7 | 5.88 | 3 | 16 |
-| bus5 | line2 | bump | 1 | 165.49 | 0.0 | - | 163.67 | 0.0 | -1.82 | 1 | 1 |
-| bus5 | line2 | bump | 2 | 335.20 | 0.0 0.0 | 335.20 | 334.91 | 0.0 0.0 | -0.29 | 3 | 14 |
-| bus5 | line2 | bump | 4 | 461.61 | 0.0 0.0 16.4 16.4 | 462.18 | 468.84 | 0.0 0.0 17.8 17.8 | 7.24 | 3 | 16 |
-| bus5_mixed | line2 | dip | 1 | 98.93 | 0.0 | - | 98.65 | 0.0 | -0.28 | 1 | 1 |
-| bus5_mixed | line2 | dip | 2 | 227.92 | 0.0 -2.5 | 227.96 | 229.16 | 0.0 -1.5 | 1.24 | 3 | 14 |
-| bus5_mixed | line2 | dip | 4 | 412.87 | 0.0 -1.7 37.4 33.4 | 412.53 | 408.40 | 0.0 8.4 42.8 38.8 | -4.47 | 3 | 16 |
-| bus5_mixed | line2 | bump | 1 | 83.02 | 0.0 | - | 82.49 | 0.0 | -0.53 | 1 | 1 |
-| bus5_mixed | line2 | bump | 2 | 192.21 | 0.0 9.3 | 192.38 | 192.66 | 0.0 7.0 | 0.45 | 3 | 14 |
-| bus5_mixed | line2 | bump | 4 | 378.54 | 0.0 8.5 57.0 53.0 | 378.12 | 378.01 | 0.0 19.2 62.2 58.5 | -0.54 | 3 | 16 |
-| bus8 | line4 | dip | 1 | 132.41 | 0.0 | - | 133.63 | 0.0 | 1.22 | 1 | 1 |
-| bus8 | line4 | dip | 2 | 256.53 | 0.0 -99.5 | 256.61 | 259.75 | 0.0 -89.5 | 3.22 | 3 | 14 |
-| bus8 | line4 | dip | 7 | 472.56 | 0.0 -99.5 72.5 101.7 152.2 126.1 167.0 | 474.11 | 479.34 | 0.0 -56.7 112.8 116.8 167.5 162.1 178.6 | 6.78 | 3 | 19 |
-| bus8 | line4 | bump | 1 | 107.51 | 0.0 | - | 108.13 | 0.0 | 0.62 | 1 | 1 |
-| bus8 | line4 | bump | 2 | 201.89 | 0.0 -133.9 | 201.93 | 204.36 | 0.0 -131.4 | 2.47 | 3 | 14 |
-| bus8 | line4 | bump | 7 | 414.30 | 0.0 -133.9 110.5 110.9 192.8 162.5 197.3 | 415.75 | 419.72 | 0.0 -47.0 123.5 120.4 199.6 174.9 208.1 | 5.42 | 3 | 19 |
+| bus2 | line0 | dip | 1 | 190.47 | 0.0 | - | 184.63 | 0.0 | -5.84 | 1 | 1 |
+| bus2 | line0 | bump | 1 | 158.53 | 0.0 | - | 155.67 | 0.0 | -2.86 | 1 | 1 |
+| bus2_pf | line0 | dip | 1 | 190.47 | 0.0 | - | 184.63 | 0.0 | -5.84 | 1 | 1 |
+| bus2_pf | line0 | bump | 1 | 158.53 | 0.0 | - | 155.67 | 0.0 | -2.86 | 1 | 1 |
+| bus3_rc | line1 | dip | 1 | 129.53 | 0.0 | - | 128.64 | 0.0 | -0.89 | 1 | 1 |
+| bus3_rc | line1 | dip | 2 | 266.30 | 0.0 0.0 | 266.30 | 262.33 | 0.0 0.0 | -3.98 | 3 | 14 |
+| bus3_rc | line1 | bump | 1 | 125.93 | 0.0 | - | 125.82 | 0.0 | -0.12 | 1 | 1 |
+| bus3_rc | line1 | bump | 2 | 257.80 | 0.0 0.0 | 257.80 | 255.81 | 0.0 0.0 | -1.99 | 3 | 14 |
+| bus5 | line2 | dip | 1 | 178.74 | 0.0 | - | 177.07 | 0.0 | -1.67 | 1 | 1 |
+| bus5 | line2 | dip | 2 | 358.66 | 0.0 0.0 | 358.56 | 361.28 | 0.0 0.0 | 2.62 | 3 | 14 |
+| bus5 | line2 | dip | 4 | 488.04 | 0.0 0.0 17.3 17.3 | 489.18 | 493.95 | 0.0 0.0 19.4 19.4 | 5.91 | 3 | 16 |
+| bus5 | line2 | bump | 1 | 165.49 | 0.0 | - | 163.99 | 0.0 | -1.50 | 1 | 1 |
+| bus5 | line2 | bump | 2 | 335.20 | 0.0 0.0 | 335.20 | 335.14 | 0.0 0.0 | -0.06 | 3 | 14 |
+| bus5 | line2 | bump | 4 | 461.61 | 0.0 0.0 16.4 16.4 | 462.40 | 469.05 | 0.0 0.0 18.3 18.3 | 7.44 | 3 | 16 |
+| bus5_mixed | line2 | dip | 1 | 98.93 | 0.0 | - | 98.68 | 0.0 | -0.25 | 1 | 1 |
+| bus5_mixed | line2 | dip | 2 | 227.92 | 0.0 -2.5 | 227.96 | 229.16 | 0.0 -1.4 | 1.24 | 3 | 14 |
+| bus5_mixed | line2 | dip | 4 | 412.87 | 0.0 -1.7 37.4 33.4 | 412.59 | 408.45 | 0.0 8.5 42.8 38.7 | -4.42 | 3 | 16 |
+| bus5_mixed | line2 | bump | 1 | 83.02 | 0.0 | - | 82.62 | 0.0 | -0.40 | 1 | 1 |
+| bus5_mixed | line2 | bump | 2 | 192.21 | 0.0 9.3 | 192.40 | 192.71 | 0.0 5.9 | 0.50 | 3 | 14 |
+| bus5_mixed | line2 | bump | 4 | 378.54 | 0.0 8.5 57.0 53.0 | 378.22 | 378.26 | 0.0 18.2 61.1 57.4 | -0.28 | 3 | 16 |
+| bus8 | line4 | dip | 1 | 132.41 | 0.0 | - | 133.69 | 0.0 | 1.29 | 1 | 1 |
+| bus8 | line4 | dip | 2 | 256.53 | 0.0 -99.5 | 256.61 | 259.81 | 0.0 -90.6 | 3.28 | 3 | 14 |
+| bus8 | line4 | dip | 7 | 472.56 | 0.0 -99.5 72.5 101.7 152.2 126.1 167.0 | 474.10 | 479.48 | 0.0 -57.8 113.0 117.0 167.7 162.2 178.8 | 6.92 | 3 | 19 |
+| bus8 | line4 | bump | 1 | 107.51 | 0.0 | - | 108.17 | 0.0 | 0.66 | 1 | 1 |
+| bus8 | line4 | bump | 2 | 201.89 | 0.0 -133.9 | 201.93 | 204.43 | 0.0 -131.0 | 2.54 | 3 | 14 |
+| bus8 | line4 | bump | 7 | 414.30 | 0.0 -133.9 110.5 110.9 192.8 162.5 197.3 | 415.73 | 419.78 | 0.0 -46.5 123.8 120.8 199.9 175.3 208.4 | 5.48 | 3 | 19 |
 
 ## The 20 mV budget's shares
 
@@ -92,24 +92,37 @@ The calculator's error at the point is -1.82 mV, and with both drivers forced -0
 | ngspice, half the step | 165.13 |
 | ngspice, twice the sections and half the step | 165.28 |
 
-The proof's own row gave 163.67 mV for the calculator and 165.49 mV for ngspice. Each deck is the proof's copy at ngspice's offsets with one change:
+The proof's own row gave 163.99 mV for the calculator and 165.49 mV for ngspice. Each deck is the proof's copy at ngspice's offsets with one change:
 
 - bus bus5 victim line2 bump; aggressors line1; offsets ps 0, its driver pins sampled (0.7 CPU seconds)
 - bus bus5 victim line2 bump; aggressors line1; offsets ps 0, twice the sections (0.4 CPU seconds)
 - bus bus5 victim line2 bump; aggressors line1; offsets ps 0, half the step (0.6 CPU seconds)
-- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, twice the sections and half the step (0.6 CPU seconds)
+- bus bus5 victim line2 bump; aggressors line1; offsets ps 0, twice the sections and half the step (0.7 CPU seconds)
 
 ## Cost
 
-The 58 decks (226 copies) took 225.8 processor seconds and 993.6 core-seconds of wall time, against the 200 decks and 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 3.67 when the proof started and 25.02 when it ended.
+The 58 decks (226 copies) took 227.4 processor seconds and 807.9 core-seconds of wall time, against the 200 decks and 900 core-seconds that architecture §12 gives this proof. The budget is judged on the processor seconds, which other work on the machine stretches far less than the wall time; its load average was 1.90 when the proof started and 21.30 when it ended.
 
-The 56 ngspice runs took 186.6 s from the first start to the last end. The last deck to start (bus bus5 victim line2 bump; aggressors line1; offsets ps 0) began at 183.5 s and ended at 186.4 s; one run went on alone for the last 0.2 s, and fewer runs than workers for the last 94.5 s.
+The 56 ngspice runs took 148.5 s from the first start to the last end. The last deck to start (bus bus5 victim line2 bump; aggressors line1; offsets ps 0) began at 146.4 s and ended at 148.3 s; one run went on alone for the last 0.1 s, and fewer runs than workers for the last 73.8 s.
 
 | stage | decks | copies | core-seconds | CPU s |
 | --- | ---: | ---: | ---: | ---: |
-| alone | 26 | 72 | 278.4 | 58.8 |
-| grid | 14 | 98 | 518.0 | 110.9 |
-| round 1 | 14 | 56 | 187.3 | 53.8 |
-| all | 54 | 226 | 983.7 | 223.5 |
+| alone | 26 | 72 | 260.0 | 63.8 |
+| grid | 14 | 98 | 379.7 | 107.8 |
+| round 1 | 14 | 56 | 161.7 | 53.3 |
+| all | 54 | 226 | 801.4 | 224.8 |
 
 The coupled-delay proof was not in this run, so its decks and core-seconds are not beside these.
+
+## Reduced against exact
+
+The worst rows are searched again on the whole coupled network at the fixed step (`--exact`), which the reduced network must meet. These figures are reported and not gated.
+
+| figure | row | reduced mV | exact mV | difference mV | difference % |
+| --- | --- | ---: | ---: | ---: | ---: |
+| glitch, worst row | bus5 line2 bump with 4 | 469.049 | 468.845 | 0.2044 | 0.0436 |
+| glitch, the bus's worst row | bus2 line0 dip with 1 | 184.632 | 183.679 | 0.9526 | 0.5186 |
+| glitch, the bus's worst row | bus2_pf line0 dip with 1 | 184.632 | 183.679 | 0.9526 | 0.5186 |
+| glitch, the bus's worst row | bus3_rc line1 dip with 2 | 262.326 | 262.261 | 0.0655 | 0.0250 |
+| glitch, the bus's worst row | bus5_mixed line2 dip with 4 | 408.453 | 408.402 | 0.0515 | 0.0126 |
+| glitch, the bus's worst row | bus8 line4 dip with 7 | 479.476 | 479.335 | 0.1407 | 0.0294 |

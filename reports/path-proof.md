@@ -1,6 +1,6 @@
 # Path proof, couplings grounded
 
-Written by `rumble-couple prove paths` (src/prove/paths.rs): commit 91c010f, 40 decks, 40 ngspice runs, 2368.4 core-seconds in ngspice on 8 workers (8 cores), 331.6 s in all.
+Written by `rumble-couple prove paths` (src/prove/paths.rs): commit 457d3b8, 40 decks, 40 ngspice runs, 1731.8 core-seconds in ngspice on 8 workers (8 cores), 281.1 s in all.
 
 Each of the 40 paths of tests/cases/path/ chains 3 to 5 arcs of the library, each driving a line of M2 or M3 (5 to 200 µm,
 lumped C, lumped RC, distributed, or distributed with an INVx1 tap half way) into the next stage's pin, the last into an

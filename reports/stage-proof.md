@@ -1,6 +1,6 @@
 # Stage proof, couplings grounded
 
-Written by `rumble-couple prove stage` (src/prove/stage.rs): commit 91c010f, 364 decks, 364 ngspice runs, 722.2 core-seconds in ngspice on 8 workers (8 cores), 103.3 s in all.
+Written by `rumble-couple prove stage` (src/prove/stage.rs): commit 457d3b8, 364 decks, 364 ngspice runs, 534.2 core-seconds in ngspice on 8 workers (8 cores), 81.2 s in all.
 
 Each of the 364 points of tests/cases/stage/points.toml times one arc of the library at one output edge, an input slew off the
 own library's index points, and a line of M2 or M3 from 5 to 200 µm (lumped C, lumped RC, distributed, or distributed with a

@@ -1,6 +1,6 @@
 # Wire cross-sections fitted to the OpenRCX rules
 
-Written by `rumble-couple wires` (src/wire/report.rs) at commit 91c010f6c0fedbc9415751a5ab2c61e25376e6f6 from these kit files:
+Written by `rumble-couple wires` (src/wire/report.rs) at commit 457d3b89561f8d0741557213859fca617c297de9 from these kit files:
 
 - technology LEF `/opt/orfs/flow/platforms/asap7/lef/asap7_tech_1x_201209.lef`
 - the flow's layer RC `/opt/orfs/flow/platforms/asap7/setRC.tcl`
