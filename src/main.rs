@@ -471,6 +471,11 @@ fn run_delay(inputs: &dcalc::run::Inputs, out: &Path, sdf_path: Option<&Path>, e
     Ok(())
 }
 
+/// The command line as it was given, the program named `rumble-couple`.
+fn invoked() -> String {
+    std::iter::once("rumble-couple".to_string()).chain(std::env::args().skip(1)).collect::<Vec<_>>().join(" ")
+}
+
 /// A design's Liberty, nets file (checked against its netlist) and SPEF.
 fn read_design(inputs: &dcalc::run::Inputs) -> Result<(rumble_couple::liberty::model::TimingLibrary, rumble_couple::bus::NetsFile, rumble_couple::spef::Spef)> {
     let library = rumble_couple::liberty::model::TimingLibrary::read(&inputs.libraries)?;
@@ -527,10 +532,9 @@ fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize],
     let (victims, counts) = picked(&bus, victims, counts)?;
     let started = Instant::now();
     let rows = glitch::rows(&bus, &victims, &counts, true).with_context(|| inputs.nets.display().to_string())?;
-    let command: Vec<String> = std::env::args().skip(1).collect();
     let title = format!(
-        "rumble-couple {} at commit {}: {} victims of {} lines, {:.2} s of coupled transients on one core",
-        command.join(" "),
+        "{} at commit {}: {} victims of {} lines, {:.2} s of coupled transients on one core",
+        invoked(),
         rumble_couple::git::COMMIT,
         victims.len(),
         bus.lines.len(),
@@ -788,10 +792,9 @@ fn run_prove_coupled(pending: &Path, liberty_path: &Path, build: &Path, jobs: Op
         cache::write_atomic(&reports.join(format!("{name}.svg")), drawn.svg(title, "of the bound").as_bytes(), 0)?;
     }
     let seconds = started.elapsed().as_secs_f64();
-    let command: Vec<String> = std::iter::once("rumble-couple".to_string()).chain(std::env::args().skip(1)).collect();
     let run = format!(
         "`{}` at commit {}, {} decks, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
-        command.join(" "),
+        invoked(),
         rumble_couple::git::COMMIT,
         pool.stats.decks(),
         pool.stats.runs(),
@@ -864,11 +867,10 @@ fn run_prove_glitch(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> R
     cache::write_atomic(&reports.join("glitch-errors.svg"), drawn.svg("glitch: calculator less ngspice, largest of each row", "mV").as_bytes(), 0)?;
 
     let seconds = started.elapsed().as_secs_f64();
-    let command: Vec<String> = std::iter::once("rumble-couple".to_string()).chain(std::env::args().skip(1)).collect();
     let copies: usize = rows.iter().map(glitch::Compared::copies).sum();
     let run = format!(
         "`{}` at commit {}, {} decks, {copies} copies, {} ngspice runs, {:.1} core-seconds ({:.1} CPU seconds) in ngspice on {jobs} workers ({cores} cores), {seconds:.1} s in all",
-        command.join(" "),
+        invoked(),
         rumble_couple::git::COMMIT,
         pool.stats.decks(),
         pool.stats.runs(),

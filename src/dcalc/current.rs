@@ -1,7 +1,6 @@
 //! The current-source driver: the held output's DC current, switched on along a ramp, into the RC network.
 
 use anyhow::{Context, Result, bail};
-use nalgebra::DMatrix;
 
 use crate::net::{self, Pi, RcNetwork};
 
@@ -167,14 +166,7 @@ pub fn transient(network: &RcNetwork, driver: &Switched, begin: f64, stop: f64, 
     let name = network.name().to_string();
     let n = network.nodes().len();
     let d = network.driver();
-    let mut conductance = DMatrix::<f64>::zeros(n, n);
-    for resistor in network.resistors() {
-        let g = 1.0 / resistor.value;
-        conductance[(resistor.a, resistor.a)] += g;
-        conductance[(resistor.b, resistor.b)] += g;
-        conductance[(resistor.a, resistor.b)] -= g;
-        conductance[(resistor.b, resistor.a)] -= g;
-    }
+    let conductance = super::network::nodal(network, n);
     let mut capacitance: Vec<f64> = network.capacitance().to_vec();
     let mut switched = vec![false; switches.len()];
 

@@ -148,6 +148,20 @@ fn window(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd:
     Ok((leave, plan, tail_steps))
 }
 
+/// The nodal conductance matrix of a network's resistors, in a square of `size` (at least its nodes), whose
+/// rows past the network's nodes stay empty for the driver's own.
+pub(crate) fn nodal(network: &RcNetwork, size: usize) -> DMatrix<f64> {
+    let mut conductance = DMatrix::<f64>::zeros(size, size);
+    for resistor in network.resistors() {
+        let g = 1.0 / resistor.value;
+        conductance[(resistor.a, resistor.a)] += g;
+        conductance[(resistor.b, resistor.b)] += g;
+        conductance[(resistor.a, resistor.b)] -= g;
+        conductance[(resistor.b, resistor.a)] -= g;
+    }
+    conductance
+}
+
 /// The times of the fixed step's first window, as `drive` takes them.
 pub fn window_times(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, vdd: f64, counts: Counts, name: &str) -> Result<Vec<f64>> {
     let (leave, plan, _) = window(model, caps, input, network, vdd, counts.steps, name)?;
@@ -185,14 +199,7 @@ pub fn drive(model: &Model, caps: Caps, input: &Waveform, network: &RcNetwork, s
     }
 
     // Conductances, and the capacitances that do not switch
-    let mut conductance = DMatrix::<f64>::zeros(m, m);
-    for resistor in network.resistors() {
-        let g = 1.0 / resistor.value;
-        conductance[(resistor.a, resistor.a)] += g;
-        conductance[(resistor.b, resistor.b)] += g;
-        conductance[(resistor.a, resistor.b)] -= g;
-        conductance[(resistor.b, resistor.a)] -= g;
-    }
+    let conductance = nodal(network, m);
     let mut net_caps: Vec<f64> = network.capacitance().to_vec();
     let mut coupling = DVector::<f64>::zeros(m);
     let mut cell = DMatrix::<f64>::zeros(m, m);

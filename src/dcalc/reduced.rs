@@ -151,19 +151,6 @@ impl Projected {
     }
 }
 
-/// The nodal conductance matrix of a network.
-fn nodal(network: &RcNetwork) -> DMatrix<f64> {
-    let n = network.nodes().len();
-    let mut conductance = DMatrix::<f64>::zeros(n, n);
-    for resistor in network.resistors() {
-        let g = 1.0 / resistor.value;
-        conductance[(resistor.a, resistor.a)] += g;
-        conductance[(resistor.b, resistor.b)] += g;
-        conductance[(resistor.a, resistor.b)] -= g;
-        conductance[(resistor.b, resistor.a)] -= g;
-    }
-    conductance
-}
 
 /// Adds the columns of `block` to `basis` orthonormally, twice orthogonalised, dropping any that the basis
 /// already spans. Returns the columns added.
@@ -200,7 +187,7 @@ pub fn project(network: &RcNetwork, blocks: Option<usize>) -> Result<Projected> 
     let (ports, interior) = ports(network);
     let n = network.nodes().len();
     let (p, size) = (ports.len(), interior.len());
-    let conductance = nodal(network);
+    let conductance = super::network::nodal(network, network.nodes().len());
     let capacitance = network.capacitance();
 
     // The interior basis
