@@ -152,9 +152,10 @@ enum Command {
     /// tests/cases/stage/; `paths`, the arrivals at the end of the paths of tests/cases/path/; `ccsn`, the CCS
     /// noise model of every timing group of the Liberty; `coupled-delay`, the quiet, same and opposite delays
     /// of the buses of tests/cases/coupled/cases.toml; `glitch`, the largest glitch on the held victims of
-    /// tests/cases/glitch/cases.toml.
+    /// tests/cases/glitch/cases.toml; `energy`, the rise_power plus fall_power of every timing group at every
+    /// point of its tables.
     Prove {
-        /// What to prove: stage, paths, ccsn, coupled-delay or glitch.
+        /// What to prove: stage, paths, ccsn, coupled-delay, glitch or energy.
         what: String,
         #[arg(long, default_value = rumble_couple::git::STAGE_POINTS)]
         points: PathBuf,
@@ -207,6 +208,7 @@ fn main() {
             "paths" => run_prove_paths(&cases, &pending, &liberty, &build, jobs),
             "coupled-delay" => run_prove_coupled(&pending, &liberty, &build, jobs),
             "glitch" => run_prove_glitch(&liberty, &build, jobs),
+            "energy" => run_prove_energy(&liberty, &build, jobs),
             _ => run_prove(&what, &points, write_points, &liberty, &build, jobs),
         },
         Command::Delay { design, out, sdf, exact } => run_delay(&design.inputs(), &out, sdf.as_deref(), exact),
@@ -600,13 +602,50 @@ fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Res
     Ok(())
 }
 
+/// The energy proof of a written library, its figures as `name = number` lines for signoff, and its report.
+fn run_prove_energy(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
+    use rumble_couple::prove::energy;
+    let started = Instant::now();
+    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
+    let build = &std::path::absolute(build)?;
+    let kit = Kit::from_env()?;
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let jobs = jobs.unwrap_or(cores);
+    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: false })?;
+    let proof = energy::prove(liberty_path, &prepared, &pool)?;
+    let worst = energy::worst(&proof.points)?;
+    let run = format!(
+        "`rumble-couple prove energy` at commit {} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
+        rumble_couple::git::COMMIT,
+        liberty_path.display(),
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds(),
+        started.elapsed().as_secs_f64()
+    );
+    let reports = build.join("reports");
+    std::fs::create_dir_all(&reports)?;
+    cache::write_atomic(&reports.join("energy-proof.md"), energy::report(&proof, &run)?.as_bytes(), 0)?;
+    std::fs::create_dir_all(build.join("prove"))?;
+    cache::write_atomic(&build.join("prove/energy.csv"), energy::csv(&proof.points)?.as_bytes(), 0)?;
+    println!("energy_points = {}", proof.points.len());
+    println!("decks = {}", pool.stats.decks());
+    println!("ngspice_runs = {}", pool.stats.runs());
+    println!("core_seconds = {:.1}", pool.stats.core_seconds());
+    println!("seconds = {:.1}", started.elapsed().as_secs_f64());
+    println!("energy_factor = {:.4}", worst.factor()?);
+    Ok(())
+}
+
 fn run_prove(what: &str, points_path: &Path, write_points: bool, liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
     use rumble_couple::liberty::model::TimingLibrary;
     use rumble_couple::prove::{histogram, stage};
     match what {
         "stage" => {}
         "ccsn" => return run_prove_ccsn(liberty_path, build, jobs),
-        _ => bail!("prove {what}: the proofs built are stage, paths and ccsn"),
+        _ => bail!("prove {what}: the proofs built are stage, paths, ccsn, coupled-delay, glitch and energy"),
     }
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
     if write_points {

@@ -90,15 +90,7 @@ impl CellSetup<'_> {
     /// Values of an input edge into a load: the side inputs, the ramp, the window and the step.
     fn edge(&self, values: &mut BTreeMap<&'static str, String>, arc: &ArcPlan, input_rises: bool, ramp: &Ramp, load: f64, window: &Window) {
         let (from, to) = if input_rises { (0.0, self.vdd) } else { (self.vdd, 0.0) };
-        let held: Vec<String> = arc
-            .held
-            .iter()
-            .map(|(pin, high)| {
-                let node = pin.to_ascii_lowercase();
-                format!("v{node} {node} 0 {}", if *high { self.vdd } else { 0.0 })
-            })
-            .collect();
-        values.insert("held", held.join("\n"));
+        values.insert("held", self.held(arc));
         values.insert("pin", arc.pin.to_ascii_lowercase());
         values.insert("v_from", format!("{from}"));
         values.insert("v_to", format!("{to}"));
@@ -110,6 +102,19 @@ impl CellSetup<'_> {
         // at `stop` and the run goes a picosecond further.
         values.insert("t_read", num(window.stop));
         values.insert("stop", num(window.stop + 1e-12));
+    }
+
+    /// The side inputs' sources, at the levels of the arc's side state.
+    fn held(&self, arc: &ArcPlan) -> String {
+        let lines: Vec<String> = arc
+            .held
+            .iter()
+            .map(|(pin, high)| {
+                let node = pin.to_ascii_lowercase();
+                format!("v{node} {node} 0 {}", if *high { self.vdd } else { 0.0 })
+            })
+            .collect();
+        lines.join("\n")
     }
 
     fn ramp_per_slew(&self, output_rises: bool) -> Result<f64> {
@@ -204,6 +209,64 @@ pub fn delay_deck(setup: &CellSetup, arc: &ArcPlan, rise: bool, slew: f64, load:
     values.insert("v_first", format!("{first}"));
     values.insert("v_second", format!("{second}"));
     spice::DELAY.render(format!("delay {title}"), &values)
+}
+
+/// The spans of an energy deck: the output's rise from `rise` to `fall`, and its fall from `fall` to `stop`,
+/// each input ramp ending at `rise_end` and `fall_end`.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EnergySpans {
+    pub rise: f64,
+    pub rise_end: f64,
+    pub fall: f64,
+    pub fall_end: f64,
+    pub stop: f64,
+}
+
+impl EnergySpans {
+    pub fn rise_length(&self) -> f64 {
+        self.fall - self.rise
+    }
+
+    pub fn fall_length(&self) -> f64 {
+        self.stop - self.fall
+    }
+
+    /// The middle of the quiet time after each ramp, rise and fall.
+    pub fn halves(&self) -> (f64, f64) {
+        ((self.rise_end + self.fall) / 2.0, (self.fall_end + self.stop) / 2.0)
+    }
+}
+
+/// The energy deck of one arc at one point: the input ramps at `slew` so that the output rises, and back
+/// after `quiet` so that it falls, with `quiet` again after the second ramp, `step` the largest timestep.
+pub fn energy_deck(setup: &CellSetup, arc: &ArcPlan, slew: f64, load: f64, quiet: f64, step: f64) -> Result<(Deck, EnergySpans)> {
+    let first = stimulus::ramp(setup.header, slew, arc.input_rises(true))?;
+    let second = stimulus::ramp(setup.header, slew, arc.input_rises(false))?;
+    if !(quiet > 0.0 && step > 0.0 && step < quiet) {
+        bail!("{}: an energy deck needs a quiet span longer than its step ({quiet:e} s, {step:e} s)", arc.name(setup));
+    }
+    let fall = first.t_end + quiet;
+    let fall_end = fall + second.length();
+    let spans = EnergySpans { rise: first.t_start, rise_end: first.t_end, fall, fall_end, stop: fall_end + quiet };
+    let halves = spans.halves();
+    let title = format!("{} slew {:.4} ps load {:.4} fF quiet {:.1} ps step {:.4} ps", arc.name(setup), slew * 1e12, load * 1e15, quiet * 1e12, step * 1e12);
+    let mut values = setup.base(title.clone())?;
+    let (from, to) = if arc.input_rises(true) { (0.0, setup.vdd) } else { (setup.vdd, 0.0) };
+    values.insert("held", setup.held(arc));
+    values.insert("pin", arc.pin.to_ascii_lowercase());
+    values.insert("v_from", format!("{from}"));
+    values.insert("v_to", format!("{to}"));
+    values.insert("load", num(load));
+    values.insert("step", num(step));
+    values.insert("t_rise", num(spans.rise));
+    values.insert("t_rise_end", num(spans.rise_end));
+    values.insert("t_rise_half", num(halves.0));
+    values.insert("t_fall", num(spans.fall));
+    values.insert("t_fall_end", num(spans.fall_end));
+    values.insert("t_fall_half", num(halves.1));
+    values.insert("t_read", num(spans.stop));
+    values.insert("stop", num(spans.stop + 1e-12));
+    Ok((spice::ENERGY.render(format!("energy {title}"), &values)?, spans))
 }
 
 /// The volts of a holding curve's points.

@@ -3,6 +3,7 @@ pub mod cases;
 pub mod ccsn;
 pub mod coupled;
 pub mod coupled_deck;
+pub mod energy;
 pub mod glitch;
 pub mod glitch_deck;
 pub mod histogram;

@@ -160,13 +160,13 @@ const BUDGET_CORE_MINUTES: f64 = 50.0;
 
 /// The steps of tests/run that architecture §12 budgets, with their minutes on 8 cores. The build and the tests
 /// share one row, the two benches another, and the sign-off holds the stage, path and both coupled proofs (3, 3
-/// and 6) with the CCS noise proof, its own checks and fault runs (8).
+/// and 6) with the CCS noise and energy proofs, its own checks and fault runs (8).
 pub const STEP_BUDGETS: [(&str, &[&str], f64); 6] = [
     ("clean build and `cargo test` (release profile)", &["build", "cargo-test"], 5.0),
     ("characterisation, empty cache", &["characterise"], 8.0),
     ("the same with the cache", &["characterise-cached"], 1.0),
     ("benches of the calculator", &["delay-bench", "coupled-bench"], 3.0),
-    ("`signoff run`: its checks, the five proofs and the fault runs", &["signoff"], 20.0),
+    ("`signoff run`: its checks, the six proofs and the fault runs", &["signoff"], 20.0),
     ("tests/run in all", &["tests/run"], 40.0),
 ];
 

@@ -30,6 +30,7 @@ pub const CCSN_EDGE: Template = Template { name: "decks/ccsn_edge.sp", text: inc
 pub const STAGE: Template = Template { name: "decks/stage.sp", text: include_str!("../../decks/stage.sp") };
 pub const PATH: Template = Template { name: "decks/path.sp", text: include_str!("../../decks/path.sp") };
 pub const COUPLED: Template = Template { name: "decks/coupled.sp", text: include_str!("../../decks/coupled.sp") };
+pub const ENERGY: Template = Template { name: "decks/energy.sp", text: include_str!("../../decks/energy.sp") };
 
 /// One deck to run: its text and the `.meas` names that must come back with a number.
 #[derive(Debug, Clone, PartialEq)]
@@ -97,7 +98,7 @@ mod tests {
 
     #[test]
     fn every_template_names_its_measures() {
-        for template in [DELAY, CAPACITANCE, LEAKAGE] {
+        for template in [DELAY, CAPACITANCE, LEAKAGE, ENERGY] {
             assert!(template.text.contains(".meas"), "{}", template.name);
             assert!(template.text.starts_with("* "), "{} needs its title line", template.name);
         }

@@ -267,6 +267,15 @@ submicron CMOS VLSI interconnects".
   figures `ccsn_delay_ratio`, `ccsn_slew_ratio` and `ccsn_holding_ratio` (worst error over the 2 % bound,
   over the groups written with the model) for signoff's `[[bench]] ccsn`, whose `[[spec]]` rows hold each to
   1, and DIR/reports/ccsn-proof.md.
+- `rumble-couple prove energy [--liberty L] [--build DIR]`: the energy proof of a written library. At every
+  point of every timing group's energy tables ngspice runs the kit cell once, its output rising and then
+  falling behind input ramps of the point's slew into a lumped load, each edge followed by at least 0.5 ns and
+  ten output transitions past its delay. An edge's energy is the supply's charge over its span less the
+  current that stood before its ramp, and the load's C V² comes off the rise. A span whose second half still
+  holds 1 % of the pair's energy beyond its closing current is an error. `energy_factor` is the worst factor,
+  either way, of `rise_power` plus `fall_power` against ngspice's sum, for signoff's `[[bench]] energy`, whose
+  `[[spec]]` row holds it within a factor of 1.1, our own bound (signoff compares one point a pin within
+  1.35). It writes DIR/reports/energy-proof.md and every point to DIR/prove/energy.csv.
 - `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
   equal to the design, and OpenSTA times it with no warning.
 - `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md), with each step's time
@@ -296,7 +305,7 @@ set-up and the checks on signoff/pending.
 
 The project needs the machine's sign-off command `signoff` (`signoff help`). `signoff run
 signoff/rumble_couple.toml` judges the written Liberty: OpenSTA and Yosys read it, logic, arcs against fresh
-ngspice runs, the reference tables of the kit, and the rows of the CCS noise, stage, path, coupled-delay and
-glitch proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
-everything that failed stands on signoff/pending, the one list of unmet figures and of the plan's parts not
-built yet, which CI prints. No release is cut while it holds a row.
+ngspice runs, the reference tables of the kit, and the rows of the CCS noise, energy, stage, path,
+coupled-delay and glitch proofs. Its last line is the verdict: only `SIGNOFF PASS` is signed off. `SIGNOFF
+OPEN` means that everything that failed stands on signoff/pending, the one list of unmet figures and of the
+plan's parts not built yet, which CI prints. No release is cut while it holds a row.
