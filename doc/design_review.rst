@@ -11,7 +11,7 @@ a budget or in what a check can catch, and **low** a detour that costs nothing i
 
 R1 to R31 are the findings of "rumble-couple: design review of the architecture", and cases 1 to 3 those of
 the second plan review, each held by its deck in tests/cases/review2/ (see the README there). Those two tell
-each case with its figures. O1 to O36 come from the project's own runs, told in the reports and tests cited,
+each case with its figures. O1 to O37 come from the project's own runs, told in the reports and tests cited,
 but for O11's comparison, which a scratch model outside the project made. Section marks (§) refer to
 "rumble-couple: architecture", and release 2 is its coupling (§7). A figure gives the commit of the run or
 report that made it.
@@ -504,4 +504,8 @@ O36 ramp fit by sample       medium    Not yet. The equivalent ramp handed on (R
                                        `--exact`'s step times to keep the fit where it was
                                        (53d8433); `plan:equivalent-ramp-by-delay` replaces
                                        the fit.
+O37 energy window short      high      Built. The supply's closing current was taken as        `supply_settle.rs`, `[[spec]] energy_factor`,
+                                       standing where BUFx8 still drew, 1.60 times low         reports/energy-proof.md
+                                       (04a7cfd). Energy now comes from windows doubled
+                                       until the supply settles.
 ===========================  ========  ======================================================  ==================================================================

@@ -121,6 +121,7 @@ fn assert_values_are_the_products(setup: &CellSetup, output_rises: bool, ramp: &
     let (lower, upper) = (pct(format!("slew_lower_threshold_pct_{edge}")), pct(format!("slew_upper_threshold_pct_{edge}")));
     let (first, second) = if output_rises { (lower, upper) } else { (upper, lower) };
     values.insert("edge", edge.to_string());
+    values.insert("t_half", stimulus::spice(characterise::half_time(ramp, window.stop)));
     values.insert("v_mid", format!("{}", pct(format!("output_threshold_pct_{edge}"))));
     values.insert("v_first", format!("{first}"));
     values.insert("v_second", format!("{second}"));

@@ -204,6 +204,7 @@ pub fn delay_deck(setup: &CellSetup, arc: &ArcPlan, rise: bool, slew: f64, load:
     let lower = header.pct(&format!("slew_lower_threshold_pct_{out_edge}"))? * setup.vdd;
     let upper = header.pct(&format!("slew_upper_threshold_pct_{out_edge}"))? * setup.vdd;
     let (first, second) = if rise { (lower, upper) } else { (upper, lower) };
+    values.insert("t_half", num(half_time(&ramp, window.stop)));
     values.insert("edge", out_edge.to_string());
     values.insert("v_mid", format!("{}", header.pct(&format!("output_threshold_pct_{out_edge}"))? * setup.vdd));
     values.insert("v_first", format!("{first}"));
@@ -411,8 +412,8 @@ pub struct EdgeRun {
     pub rise: bool,
     pub base: Surface,
     pub windows: Vec<Window>,
-    /// Joules, Liberty's internal energy at each point of the first grid.
-    pub energy: Vec<f64>,
+    /// Joules, Liberty's internal energy at each point of the first grid whose supply settled in its window.
+    pub energy: Vec<Option<f64>>,
     pub refined: Option<Refiner>,
 }
 
@@ -469,11 +470,12 @@ struct Point {
     expected: Option<Expected>,
 }
 
-/// The measured delay and slew of a point, and the window it ran in.
+/// The measured delay and slew of a point, and the window it ran in, with its internal energy where the
+/// supply had settled in that window.
 struct Measured {
     delay: f64,
     slew: f64,
-    energy: f64,
+    energy: Option<f64>,
     window: Window,
 }
 
@@ -504,6 +506,11 @@ impl Run<'_> {
             core_seconds: ((stats.core_seconds() - before.2) * 10.0).round() / 10.0,
         });
         Ok(found)
+    }
+
+    fn ramp_of(&self, edge: usize, slew: f64) -> Result<Ramp> {
+        let (setup, arc, rise) = self.setup(edge);
+        stimulus::ramp(setup.header, slew, arc.input_rises(rise))
     }
 
     fn window_of(&self, edge: usize, point: &Point, expected: Option<&Expected>) -> Result<(Ramp, f64, Window)> {
@@ -558,7 +565,11 @@ impl Run<'_> {
                 let (delay, slew) = delay_and_slew(&measures, ramp, setup.header, setup.vdd, rise, &deck.name)?;
                 match stimulus::check_step(*per_slew, window.step, (delay, slew)) {
                     Ok(()) => {
-                        let energy = internal_energy(&measures, ramp, window.stop, points[at].load, setup.vdd, rise, &deck.name)?;
+                        let load = points[at].load;
+                        let energy = match supply_settled(&measures, ramp, window.stop, load, setup.vdd, rise, &deck.name)? {
+                            true => Some(internal_energy(&measures, ramp, window.stop, load, setup.vdd, rise, &deck.name)?),
+                            false => None,
+                        };
                         found[at] = Some(Measured { delay, slew, energy, window: *window })
                     }
                     Err(_) if !retied[at] => {
@@ -590,7 +601,7 @@ pub fn characterise(prepared: &Prepared, pool: &Pool, count: usize) -> Result<Ou
     let mut edge_runs = run.stage("grid", |run| grid_waves(run))?;
     run.stage("between the points", |run| refine_all(run, &mut edge_runs, count))?;
     let references = run.stage("reference step", |run| reference_check(run, &edge_runs))?;
-    let energy = energies(&edge_runs)?;
+    let energy = run.stage("energy", |run| energies(run, &edge_runs))?;
     let capacitance = run.stage("pin capacitance", |run| capacitances(run, &edge_runs))?;
     let receivers = run.stage("receiver capacitance", |run| receivers(run, &edge_runs, &capacitance))?;
     let leakage = run.stage("leakage", |run| leakages(run))?;
@@ -851,10 +862,12 @@ fn reference_check(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Reference
     Ok(found)
 }
 
-/// Internal energy of each arc and edge on every other point of its first grid, from the delay decks there.
-fn energies(edge_runs: &[EdgeRun]) -> Result<Vec<Table>> {
+/// Internal energy of each arc and edge on every other point of its first grid, from the delay decks there. A
+/// point whose supply had not settled in its delay deck's window runs again in a window doubled until it has.
+fn energies(run: &mut Run, edge_runs: &[EdgeRun]) -> Result<Vec<Table>> {
     let mut tables = vec![];
-    for edge_run in edge_runs {
+    let mut open = vec![];
+    for (edge, edge_run) in edge_runs.iter().enumerate() {
         let base = &edge_run.base;
         let (slews, loads) = (grid::every_other(&base.index_1), grid::every_other(&base.index_2));
         let mut values = vec![];
@@ -862,12 +875,42 @@ fn energies(edge_runs: &[EdgeRun]) -> Result<Vec<Table>> {
             let i = base.index_1.iter().position(|&s| s == slew).expect("a grid slew");
             for &load in &loads {
                 let j = base.index_2.iter().position(|&l| l == load).expect("a grid load");
-                values.push(edge_run.energy[i * base.index_2.len() + j]);
+                let at = i * base.index_2.len() + j;
+                match edge_run.energy[at] {
+                    Some(energy) => values.push(energy),
+                    None => {
+                        open.push((edge, tables.len(), values.len(), slew, load, doubled_window(&run.ramp_of(edge, slew)?, edge_run.windows[at])));
+                        values.push(f64::NAN);
+                    }
+                }
             }
         }
-        tables.push(Table::new(slews, loads, values)?);
+        tables.push((slews, loads, values));
     }
-    Ok(tables)
+
+    let windows = open.iter().map(|job| job.5).collect();
+    let render = |at: usize, window: &Window| -> Result<(Deck, Ramp)> {
+        let (edge, _, _, slew, load, _) = open[at];
+        let (setup, arc, rise) = run.setup(edge);
+        Ok((delay_deck(setup, arc, rise, slew, load, window)?, run.ramp_of(edge, slew)?))
+    };
+    let settled = |at: usize, measures: &Measures, ramp: &Ramp, stop: f64, deck: &str| -> Result<bool> {
+        let (edge, _, _, _, load, _) = open[at];
+        let (setup, _, rise) = run.setup(edge);
+        supply_settled(measures, ramp, stop, load, setup.vdd, rise, deck)
+    };
+    let found = run_until(run.pool, windows, render, settled, "the supply current", "energy")?;
+    for ((edge, table, place, _, load, _), (measures, ramp, window)) in open.iter().zip(&found) {
+        let (setup, arc, rise) = run.setup(*edge);
+        let name = format!("energy {} {} at load {:e} F", arc.name(setup), if rise { "rise" } else { "fall" }, load);
+        tables[*table].2[*place] = internal_energy(measures, ramp, window.stop, *load, setup.vdd, rise, &name)?;
+    }
+    tables.into_iter().map(|(slews, loads, values)| Table::new(slews, loads, values)).collect()
+}
+
+/// A delay deck's window with the time after its ramp doubled.
+fn doubled_window(ramp: &Ramp, window: Window) -> Window {
+    Window { step: window.step, stop: doubled(ramp, window.stop) }
 }
 
 /// The first edge of the cell's arcs in which the pin's input rises or falls.
@@ -911,8 +954,21 @@ impl Run<'_> {
 /// and the window it settled in.
 pub fn run_settled(
     pool: &Pool,
+    windows: Vec<Window>,
+    render: impl Fn(usize, &Window) -> Result<(Deck, Ramp)>,
+    what: &str,
+) -> Result<Vec<(Measures, Ramp, Window)>> {
+    run_until(pool, windows, render, |_, measures, ramp, stop, deck| input_settled(measures, ramp, stop, deck), "the input current", what)
+}
+
+/// Runs decks, doubling the time after the ramp of each deck that `settled` finds unsettled, at most
+/// SETTLE_DOUBLINGS times; `current` names what settles, for the error.
+pub fn run_until(
+    pool: &Pool,
     mut windows: Vec<Window>,
     render: impl Fn(usize, &Window) -> Result<(Deck, Ramp)>,
+    settled: impl Fn(usize, &Measures, &Ramp, f64, &str) -> Result<bool>,
+    current: &str,
     what: &str,
 ) -> Result<Vec<(Measures, Ramp, Window)>> {
     let mut found: Vec<Option<(Measures, Ramp, Window)>> = windows.iter().map(|_| None).collect();
@@ -932,11 +988,11 @@ pub fn run_settled(
         let results = pool.run(&decks, &label)?;
         for ((&at, measures), (deck, ramp)) in open.iter().zip(results).zip(decks.iter().zip(ramps)) {
             let window = windows[at];
-            if input_settled(&measures, &ramp, window.stop, &deck.name)? {
+            if settled(at, &measures, &ramp, window.stop, &deck.name)? {
                 found[at] = Some((measures, ramp, window));
             } else if doubling == SETTLE_DOUBLINGS {
                 bail!(
-                    "{}: the input current has not settled {:.0} ps after the ramp, after {SETTLE_DOUBLINGS} doublings of the window",
+                    "{}: {current} has not settled {:.0} ps after the ramp, after {SETTLE_DOUBLINGS} doublings of the window",
                     deck.name,
                     (window.stop - ramp.t_end) * 1e12
                 );
@@ -945,7 +1001,7 @@ pub fn run_settled(
             }
         }
     }
-    found.into_iter().map(|m| m.context("a charge deck was never run")).collect()
+    found.into_iter().map(|m| m.context("a deck was never run to its end")).collect()
 }
 
 /// The pin-capacitance deck of one pin edge at one slew, into `load` and in `window`, with its ramp.
@@ -987,6 +1043,34 @@ pub fn input_settled(measures: &Measures, ramp: &Ramp, stop: f64, deck: &str) ->
         bail!("{deck}: the input takes {whole:e} C, {tail:e} C of it in the second half after the ramp");
     }
     Ok(tail.abs() <= SETTLE_SHARE * whole.abs())
+}
+
+/// The share of an edge's internal charge that the second half of the time after its ramp may hold beyond the
+/// supply's closing current. A stacked cell's supply current falls off slowly after its edge while its
+/// internal nodes move by leakage (NAND2xp5 A at 5 ps into 0.18 fF still draws 3 nA a nanosecond later, about
+/// 1/t), so a thousandth is met only nanoseconds on.
+pub const SUPPLY_SHARE: f64 = 1e-2;
+
+/// The supply charge that a delay deck's second half may always hold beyond its closing current: 0.07 aJ at
+/// 0.7 V. Where a fall returns nearly as much gate charge to the supply as it draws, the internal charge
+/// nears zero and a share of it alone could never be met.
+pub const SUPPLY_FLOOR: f64 = 1e-19;
+
+/// Whether the supply current of a delay deck has settled: the supply's charge in the second half of the time
+/// after the ramp, less the current at the window's end over it, within SUPPLY_SHARE of the internal charge
+/// (the whole charge less the load's where the output rises), or within SUPPLY_FLOOR. Charging a heavy load
+/// leaves about a thousandth of its charge past three output transitions, a fifth of INVx1's internal
+/// energy there, so the whole charge would be too loose a measure.
+pub fn supply_settled(measures: &Measures, ramp: &Ramp, stop: f64, load: f64, vdd: f64, rise: bool, deck: &str) -> Result<bool> {
+    let read = |name: &str| measures.get(name).with_context(|| deck.to_string());
+    let (whole, half, standing) = (read("q_vdd")?, read("q_vdd_half")?, read("i_vdd_end")?);
+    let tail = whole - half - standing * (stop - half_time(ramp, stop));
+    // A delivering supply's charge is negative
+    let internal = -whole - if rise { load * vdd } else { 0.0 };
+    if !(tail.is_finite() && internal.is_finite()) {
+        bail!("{deck}: the supply gives {whole:e} C, {tail:e} C of it in the second half after the ramp");
+    }
+    Ok(tail.abs() <= (SUPPLY_SHARE * internal.abs()).max(SUPPLY_FLOOR))
 }
 
 /// Charge over swing at each input pin, rising and falling, at CAPACITANCE_SLEW into the lightest load. The
@@ -1360,6 +1444,28 @@ mod tests {
         let m = measures(&[("q_vdd", -1.99e-15), ("i_vdd_end", -1e-6), ("v_end", 0.0)]);
         let fall = internal_energy(&m, &RAMP, 1e-9, 0.5e-15, 0.7, false, "d").unwrap();
         assert!((fall - 0.7e-15).abs() < 1e-21, "{fall}");
+    }
+
+    #[test]
+    fn a_supply_still_drawing_at_the_window_end_is_caught() {
+        // 2 fC drawn into a rising output over a 0.5 fF load at 0.7 V: 0.35 fC of it is the load's, so the internal
+        // charge is 1.65 fC and its hundredth 16.5 aC. The ramp ends at 22.5 ps and the window at 122.5 ps, so
+        // the second half runs 50 ps, over which 1 nA standing takes 0.05 aC.
+        let standing = -1e-9 * 50e-12;
+        let at = |tail: f64| measures(&[("q_vdd", -2e-15), ("q_vdd_half", -2e-15 - standing - tail), ("i_vdd_end", -1e-9)]);
+        assert!(supply_settled(&at(-16.4e-18), &RAMP, 122.5e-12, 0.5e-15, 0.7, true, "d").unwrap());
+        assert!(!supply_settled(&at(-16.6e-18), &RAMP, 122.5e-12, 0.5e-15, 0.7, true, "d").unwrap());
+        assert!(!supply_settled(&at(16.6e-18), &RAMP, 122.5e-12, 0.5e-15, 0.7, true, "d").unwrap());
+        // A falling output keeps the whole 2 fC as internal charge, so 16.6 aC passes and 20.1 aC does not.
+        assert!(supply_settled(&at(-16.6e-18), &RAMP, 122.5e-12, 0.5e-15, 0.7, false, "d").unwrap());
+        assert!(!supply_settled(&at(-20.1e-18), &RAMP, 122.5e-12, 0.5e-15, 0.7, false, "d").unwrap());
+        // An internal charge of 5 aC allows 0.05 aC by its share, and the floor 0.1 aC.
+        let small = |tail: f64| measures(&[("q_vdd", -5e-18), ("q_vdd_half", -5e-18 - standing - tail), ("i_vdd_end", -1e-9)]);
+        assert!(supply_settled(&small(0.099e-18), &RAMP, 122.5e-12, 0.0, 0.7, false, "d").unwrap());
+        assert!(!supply_settled(&small(-0.101e-18), &RAMP, 122.5e-12, 0.0, 0.7, false, "d").unwrap());
+        let error = supply_settled(&measures(&[("q_vdd", -2e-15), ("i_vdd_end", 0.0)]), &RAMP, 122.5e-12, 0.0, 0.7, false, "deck s").unwrap_err();
+        assert!(format!("{error:#}").contains("deck s"), "{error:#}");
+        assert!(supply_settled(&measures(&[("q_vdd", f64::NAN), ("q_vdd_half", 0.0), ("i_vdd_end", 0.0)]), &RAMP, 122.5e-12, 0.0, 0.7, false, "d").is_err());
     }
 
     #[test]

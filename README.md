@@ -15,22 +15,28 @@ submicron CMOS VLSI interconnects".
   NAND2xp5_ASAP7_75t_L, AOI22xp5_ASAP7_75t_SL, XOR2xp5_ASAP7_75t_SL, MAJIxp5_ASAP7_75t_R), from the kit's
   `.sp` netlists (with their `PM_` parasitic parts), 7nm_TT.pm and the BSIM-CMG osdi, into
   `build/lib/tt/rumble_couple_tt.lib`. The timing groups come from the Boolean difference of each cell's
-  `function`: one group for every state of the other inputs in which an input alone toggles the output,
-  with `when`, the matching `sdf_cond` and its `timing_sense` (26 groups, XOR2 with one positive and one
-  negative group per input). The side inputs are tied in every deck exactly as `when` states. The delay and
-  slew tables (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) span the range the calculator
-  will meet. Slews go in √2 steps from 5 to 640 ps and then double to 2,560 ps, past the slowest ramp that
-  bus8's 200 µm of M3 hands on. Loads go in √2 steps from 0.18 fF (under half the smallest input pin) to the
-  longest bus line in odd mode (200 µm of the heavier of M2 and M3, from the kit's OpenRCX patterns) or the
-  kit's own top load for the drive. Energy tables take every other point, from the supply current of the
-  same delay decks. Pin capacitances, the CCS `receiver_capacitance` of every input pin (the capacitance
-  before and after its threshold, at every slew of the grid), the holding curves
-  `steady_state_current_low`/`_high` of every timing group (DC sweeps of the held output on an
-  `iv_lut_template`), leakage of every input state, `cell_leakage_power`, `area` from the kit LEF,
-  `max_capacitance` and `max_transition` from the grid's ends complete each cell. Each timing group also
-  carries Liberty's CCS noise model where that model passes its proof (below). The header's units,
-  thresholds, derate, `nom_*`, operating conditions and voltage map are read from the kit's shipped tt NLDM
-  Liberty and written unchanged; no table value comes from a shipped library.
+  `function`: one group for every state of the other inputs in which an input alone toggles the output, with
+  `when`, the matching `sdf_cond` and its `timing_sense` (26 groups, XOR2 with one positive and one negative
+  group per input). The side inputs are tied in every deck exactly as `when` states. The delay and slew tables
+  (`cell_rise`, `cell_fall`, `rise_transition`, `fall_transition`) span the range the calculator will meet.
+  Slews go in √2 steps from 5 to 640 ps and then double to 2,560 ps, past the slowest ramp that bus8's 200 µm
+  of M3 hands on. Loads go in √2 steps from 0.18 fF (under half the smallest input pin) to the longest bus
+  line in odd mode (200 µm of the heavier of M2 and M3, from the kit's OpenRCX patterns) or the kit's own top
+  load for the drive. Energy tables take every other point, from the supply current of the same delay decks:
+  the supply's charge from the ramp's start, less the closing current over the window, and the load's C V² off
+  a rise. A deck's energy counts only where the supply has settled in its window, that is where the second
+  half of the time after the ramp holds under 1 % of the edge's internal charge (or 0.1 aC) beyond the closing
+  current. Elsewhere the deck runs again with that time doubled, at most six times. BUFx8 at 40 ps into 0.18
+  fF still draws current three output transitions after its edge: cut there its rise gives 0.98 fJ, and
+  settled 108 ps after the ramp 1.31 fJ, as the energy proof's own deck does (tests/supply_settle.rs). Pin
+  capacitances, the CCS `receiver_capacitance` of every input pin (the capacitance before and after its
+  threshold, at every slew of the grid), the holding curves `steady_state_current_low`/`_high` of every timing
+  group (DC sweeps of the held output on an `iv_lut_template`), leakage of every input state,
+  `cell_leakage_power`, `area` from the kit LEF, `max_capacitance` and `max_transition` from the grid's ends
+  complete each cell. Each timing group also carries Liberty's CCS noise model where that model passes its
+  proof (below). The header's units, thresholds, derate, `nom_*`, operating conditions and voltage map are
+  read from the kit's shipped tt NLDM Liberty and written unchanged; no table value comes from a shipped
+  library.
 - Each deck's largest timestep is a fiftieth of its expected output edge, and its window ends three output
   transitions after the edge, both taken from a neighbouring point already run. The input ramp's corners are
   breakpoints of its PWL source, so ngspice steps through a fast ramp finely by itself. For each cell and
