@@ -550,20 +550,49 @@ fn run_glitch(inputs: &dcalc::run::Inputs, victims: &[String], counts: &[usize],
     Ok(())
 }
 
+/// The plan's six cells prepared at tt in the build folder, made absolute, and a pool of `jobs` workers, by
+/// default one a core.
+struct ProofSetup {
+    build: PathBuf,
+    prepared: characterise::Prepared,
+    pool: Pool,
+    jobs: usize,
+    cores: usize,
+}
+
+fn proof_setup(build: &Path, jobs: Option<usize>) -> Result<ProofSetup> {
+    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
+    let build = std::path::absolute(build)?;
+    let kit = Kit::from_env()?;
+    let cells: Vec<_> = catalogue::CELLS.iter().collect();
+    let prepared = characterise::prepare(&kit, &build, Corner::Tt, &cells)?;
+    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
+    let jobs = jobs.unwrap_or(cores);
+    let pool = Pool::new(PoolConfig { build: build.clone(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: false })?;
+    Ok(ProofSetup { build, prepared, pool, jobs, cores })
+}
+
+/// A proof's run for its report: the command, commit, library, decks and time.
+fn proof_run(what: &str, liberty: &Path, pool: &Pool, jobs: usize, cores: usize, started: Instant) -> String {
+    format!(
+        "`rumble-couple prove {what}` at commit {} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
+        rumble_couple::git::COMMIT,
+        liberty.display(),
+        pool.stats.decks(),
+        pool.stats.runs(),
+        pool.stats.core_seconds(),
+        started.elapsed().as_secs_f64()
+    )
+}
+
 /// The CCS noise proof of a written library, its figures as `name = number` lines for signoff, and its report.
 fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
     use rumble_couple::liberty::model::TimingLibrary;
     use rumble_couple::prove::ccsn;
     let started = Instant::now();
     let library = TimingLibrary::read(&[liberty_path.to_path_buf()])?;
-    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
-    let build = &std::path::absolute(build)?;
-    let kit = Kit::from_env()?;
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let jobs = jobs.unwrap_or(cores);
-    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: false })?;
+    let ProofSetup { build, prepared, pool, jobs, cores } = proof_setup(build, jobs)?;
+    let build = &build;
     let proof = ccsn::prove(&library, &prepared, &pool)?;
     let figures = proof.figures()?;
 
@@ -576,15 +605,7 @@ fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Res
         let json: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{} is no JSON", summary.display()))?;
         json["missed"].as_array().with_context(|| format!("{} has no missed list", summary.display()))?.iter().filter_map(|line| line.as_str().map(str::to_string)).collect()
     };
-    let commit = rumble_couple::git::COMMIT;
-    let run = format!(
-        "`rumble-couple prove ccsn` at commit {commit} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
-        liberty_path.display(),
-        pool.stats.decks(),
-        pool.stats.runs(),
-        pool.stats.core_seconds(),
-        started.elapsed().as_secs_f64()
-    );
+    let run = proof_run("ccsn", liberty_path, &pool, jobs, cores, started);
     let reports = build.join("reports");
     std::fs::create_dir_all(&reports)?;
     cache::write_atomic(&reports.join("ccsn-proof.md"), ccsn::report(&proof, &figures, &left_out, &run)?.as_bytes(), 0)?;
@@ -606,25 +627,10 @@ fn run_prove_ccsn(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Res
 fn run_prove_energy(liberty_path: &Path, build: &Path, jobs: Option<usize>) -> Result<()> {
     use rumble_couple::prove::energy;
     let started = Instant::now();
-    std::fs::create_dir_all(build).with_context(|| format!("cannot make {}", build.display()))?;
-    let build = &std::path::absolute(build)?;
-    let kit = Kit::from_env()?;
-    let cells: Vec<_> = catalogue::CELLS.iter().collect();
-    let prepared = characterise::prepare(&kit, build, Corner::Tt, &cells)?;
-    let cores = std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1);
-    let jobs = jobs.unwrap_or(cores);
-    let pool = Pool::new(PoolConfig { build: build.to_path_buf(), jobs, launcher: vec![], osdi: kit.osdi_file()?.to_path_buf(), ngspice: "ngspice".into(), progress: false })?;
+    let ProofSetup { build, prepared, pool, jobs, cores } = proof_setup(build, jobs)?;
     let proof = energy::prove(liberty_path, &prepared, &pool)?;
     let worst = energy::worst(&proof.points)?;
-    let run = format!(
-        "`rumble-couple prove energy` at commit {} on {}, {} decks, {} ngspice runs, {:.1} core-seconds in ngspice on {jobs} workers ({cores} cores), {:.1} s in all",
-        rumble_couple::git::COMMIT,
-        liberty_path.display(),
-        pool.stats.decks(),
-        pool.stats.runs(),
-        pool.stats.core_seconds(),
-        started.elapsed().as_secs_f64()
-    );
+    let run = proof_run("energy", liberty_path, &pool, jobs, cores, started);
     let reports = build.join("reports");
     std::fs::create_dir_all(&reports)?;
     cache::write_atomic(&reports.join("energy-proof.md"), energy::report(&proof, &run)?.as_bytes(), 0)?;
