@@ -1046,9 +1046,9 @@ pub fn input_settled(measures: &Measures, ramp: &Ramp, stop: f64, deck: &str) ->
 }
 
 /// The share of an edge's internal charge that the second half of the time after its ramp may hold beyond the
-/// supply's closing current. A stacked cell's supply current falls off slowly after its edge while its
-/// internal nodes move by leakage (NAND2xp5 A at 5 ps into 0.18 fF still draws 3 nA a nanosecond later, about
-/// 1/t), so a thousandth is met only nanoseconds on.
+/// supply's closing current. A stacked cell's supply current falls off about as 1/t for nanoseconds after
+/// its edge while its internal nodes move by leakage (NAND2xp5 A at 5 ps into 0.18 fF), so a thousandth is
+/// met only nanoseconds on.
 pub const SUPPLY_SHARE: f64 = 1e-2;
 
 /// The supply charge that a delay deck's second half may always hold beyond its closing current: 0.07 aJ at
@@ -1059,8 +1059,8 @@ pub const SUPPLY_FLOOR: f64 = 1e-19;
 /// Whether the supply current of a delay deck has settled: the supply's charge in the second half of the time
 /// after the ramp, less the current at the window's end over it, within SUPPLY_SHARE of the internal charge
 /// (the whole charge less the load's where the output rises), or within SUPPLY_FLOOR. Charging a heavy load
-/// leaves about a thousandth of its charge past three output transitions, a fifth of INVx1's internal
-/// energy there, so the whole charge would be too loose a measure.
+/// goes on past three output transitions: the window cut there took a tenth off INVx1's internal energy at
+/// 92.16 fF, which a share of the whole charge would pass.
 pub fn supply_settled(measures: &Measures, ramp: &Ramp, stop: f64, load: f64, vdd: f64, rise: bool, deck: &str) -> Result<bool> {
     let read = |name: &str| measures.get(name).with_context(|| deck.to_string());
     let (whole, half, standing) = (read("q_vdd")?, read("q_vdd_half")?, read("i_vdd_end")?);

@@ -12,9 +12,6 @@ use crate::liberty::Table;
 use crate::liberty::header::unit;
 use crate::spice::{Deck, Measures, Pool};
 
-/// The factor within which the tables' rise plus fall energy must lie of ngspice's, either way.
-pub const FACTOR_BOUND: f64 = 1.35;
-
 /// Each edge is followed by at least this much quiet, and by this many of its slower output transition
 /// (rail to rail) past its delay where that is longer. BUFx8's supply settles about 100 ps after a fast
 /// ramp into a light load, where its output has long settled.
@@ -291,8 +288,9 @@ pub fn report(proof: &Proof, run: &str) -> Result<String> {
          a lumped load. Each edge is followed by at least {:.1} ns of quiet, and by {QUIET_TRANSITIONS} of its slower output\n\
          transitions past its delay where that is longer. An edge's energy is the supply's charge over its span,\n\
          less the current that stood before its ramp over the same span, times the supply, and the load's C V²\n\
-         comes off the rise. The second half of each span must hold under {:.1} % of the pair's energy beyond its\n\
-         closing current, or the run is an error. The sum must lie within a factor of {FACTOR_BOUND} of ngspice's.\n",
+         comes off the rise. The second half of the quiet time after each ramp must hold under {:.1} % of the pair's\n\
+         energy beyond its closing current, or the run is an error. Signoff's `energy_factor` row holds the worst\n\
+         factor of the sums, either way.\n",
         QUIET_LEAST * 1e9,
         SETTLE_SHARE * 100.0
     )?;

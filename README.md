@@ -277,11 +277,11 @@ submicron CMOS VLSI interconnects".
   point of every timing group's energy tables ngspice runs the kit cell once, its output rising and then
   falling behind input ramps of the point's slew into a lumped load, each edge followed by at least 0.5 ns and
   ten output transitions past its delay. An edge's energy is the supply's charge over its span less the
-  current that stood before its ramp, and the load's C V² comes off the rise. A span whose second half still
-  holds 1 % of the pair's energy beyond its closing current is an error. `energy_factor` is the worst factor,
-  either way, of `rise_power` plus `fall_power` against ngspice's sum, for signoff's `[[bench]] energy`, whose
-  `[[spec]]` row holds it within a factor of 1.1, our own bound (signoff compares one point a pin within
-  1.35). It writes DIR/reports/energy-proof.md and every point to DIR/prove/energy.csv.
+  current that stood before its ramp, and the load's C V² comes off the rise. A quiet span whose second half
+  still holds 1 % of the pair's energy beyond its closing current is an error. `energy_factor` is the worst
+  factor, either way, of `rise_power` plus `fall_power` against ngspice's sum, for signoff's
+  `[[bench]] energy`, whose `[[spec]]` row holds it within a factor of 1.1, our own bound (signoff compares
+  one point a pin within 1.35). It writes DIR/reports/energy-proof.md and every point to DIR/prove/energy.csv.
 - `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
   equal to the design, and OpenSTA times it with no warning.
 - `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md), with each step's time
