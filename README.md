@@ -282,6 +282,8 @@ submicron CMOS VLSI interconnects".
   factor, either way, of `rise_power` plus `fall_power` against ngspice's sum, for signoff's
   `[[bench]] energy`, whose `[[spec]]` row holds it within a factor of 1.1, our own bound (signoff compares
   one point a pin within 1.35). It writes DIR/reports/energy-proof.md and every point to DIR/prove/energy.csv.
+  The committed library's worst is 1.072, MAJIxp5 B with A high and C low at 20 ps into 0.18 fF
+  (reports/energy-proof.md).
 - `sta/map`: Yosys maps a design of tests/cases/map/ onto every Liberty written, proves the mapped netlist
   equal to the design, and OpenSTA times it with no warning.
 - `rumble-couple report`: the sign-off report of a `signoff run` (reports/signoff-tt.md), with each step's time

@@ -4,7 +4,7 @@ Written by `rumble-couple report` (src/prove/report.rs) from build/signoff/rumbl
 models/reference.tt.csv of `signoff run signoff/rumble_couple.toml` (signoff 1.6c), and from
 build/lib/tt/characterise*.json of `rumble-couple characterise`.
 
-- commit: 457d3b89561f8d0741557213859fca617c297de9
+- commit: 62589b17ef50a7aee293cb93bbf894548480b496
 - verdict: SIGNOFF PASS
 
 | check | status | items | passed | open | failed |
@@ -17,7 +17,7 @@ build/lib/tt/characterise*.json of `rumble-couple characterise`.
 | logic | pass | 6 | 6 | 0 | 0 |
 | rebuilt | pass | 1 | 1 | 0 | 0 |
 | reference | pass | 1 | 1 | 0 | 0 |
-| spec | pass | 12 | 12 | 0 | 0 |
+| spec | pass | 13 | 13 | 0 | 0 |
 
 ## Accuracy
 
@@ -64,22 +64,23 @@ Histogram of the signed reference errors: reference-errors-tt.txt and reference-
 
 ## Characterisation
 
-- from an empty cache: 25009 decks, 24948 ngspice runs, 2284.0 core-seconds in ngspice, 315.8 s on 8 workers (8 cores)
-- against architecture §12: 5.3 min of wall time (8 allowed) and 38.1 core-minutes of ngspice (50 allowed)
-- the latest run: 25009 decks, 0 ngspice runs, 25009 from the cache, 0 recomputed, 2.7 s
+- from an empty cache: 26508 decks, 26446 ngspice runs, 3163.3 core-seconds in ngspice, 434.8 s on 8 workers (8 cores)
+- against architecture §12: 7.2 min of wall time (8 allowed) and 52.7 core-minutes of ngspice (50 allowed)
+- the latest run: 26508 decks, 0 ngspice runs, 26508 from the cache, 0 recomputed, 4.0 s
 
 | stage (empty cache) | decks | ngspice runs | core-seconds |
 | --- | --- | --- | --- |
-| grid | 18981 | 18981 | 1519.1 |
-| between the points | 4527 | 4466 | 360.1 |
-| reference step | 36 | 36 | 198.2 |
-| pin capacitance | 55 | 55 | 4.7 |
-| receiver capacitance | 611 | 611 | 76.5 |
-| leakage | 36 | 36 | 0.8 |
-| holding curves | 52 | 52 | 0.9 |
-| ccsn tables and vectors | 501 | 501 | 98.1 |
-| ccsn rc tails | 2 | 2 | 0.6 |
-| ccsn proof | 208 | 208 | 25.3 |
+| grid | 18981 | 18981 | 2020.6 |
+| between the points | 4527 | 4465 | 448.3 |
+| reference step | 36 | 36 | 241.9 |
+| energy | 1499 | 1499 | 155.0 |
+| pin capacitance | 55 | 55 | 5.7 |
+| receiver capacitance | 611 | 611 | 106.6 |
+| leakage | 36 | 36 | 1.2 |
+| holding curves | 52 | 52 | 1.2 |
+| ccsn tables and vectors | 501 | 501 | 147.7 |
+| ccsn rc tails | 2 | 2 | 0.8 |
+| ccsn proof | 208 | 208 | 34.3 |
 
 | cell | slew points | loads | load points |
 | --- | --- | --- | --- |
@@ -146,17 +147,17 @@ Each step's wall time in this run of tests/run (build/steps.tsv) against its bud
 
 | step | measured min | budget min | within |
 | --- | ---: | ---: | --- |
-| clean build and `cargo test` (release profile) | 2.5 | 5 | yes |
-| characterisation, empty cache | 5.2 | 8 | yes |
+| clean build and `cargo test` (release profile) | 3.8 | 5 | yes |
+| characterisation, empty cache | 7.2 | 8 | yes |
 | the same with the cache | 0.1 | 1 | yes |
-| benches of the calculator | 1.7 | 3 | yes |
-| `signoff run`: its checks, the five proofs and the fault runs | 5.6 | 20 | yes |
-| tests/run in all | 15.3 | 40 | yes |
+| benches of the calculator | 2.6 | 3 | yes |
+| `signoff run`: its checks, the six proofs and the fault runs | 9.3 | 20 | yes |
+| tests/run in all | 23.2 | 40 | yes |
 
 The coupled proofs in this sign-off (each bench's printed figures; a deck the cache served costs nothing):
 
 | proof | decks | processor s | core-s of wall | within §12 |
 | --- | ---: | ---: | ---: | --- |
-| coupled-delay | 178 | 737.4 | 1821.1 | yes |
-| glitch | 58 | 227.4 | 807.9 | yes |
-| together | 236 | 964.8 | 2629.0 | yes |
+| coupled-delay | 178 | 943.5 | 3169.0 | no |
+| glitch | 58 | 293.5 | 1359.9 | yes |
+| together | 236 | 1237.0 | 4528.9 | yes |
