@@ -2,7 +2,8 @@
 * The output rises and then falls, each edge behind a straight input ramp of the table's slew and followed by
 * a quiet span long enough for the supply to settle. An edge's energy is the supply's charge over its span,
 * less the current standing just before its ramp over the same span, times the supply; the load's C V^2
-* comes off the rise. The charge to the middle of each span shows whether the supply has settled.
+* comes off the rise. The charge to the middle of the quiet time after each ramp shows whether the supply
+* has settled.
 .include "{{models}}"
 .include "{{netlist}}"
 .temp {{temp}}

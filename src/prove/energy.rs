@@ -8,8 +8,7 @@ use anyhow::{Context, Result, bail};
 use crate::characterise::{self, ArcPlan, CellSetup, EnergySpans, Prepared, SETTLED};
 use crate::liberty::model::TimingLibrary;
 use crate::liberty::parse::{self, Group, Value};
-use crate::liberty::Table;
-use crate::liberty::header::unit;
+use crate::liberty::{Header, Table};
 use crate::spice::{Deck, Measures, Pool};
 
 /// Each edge is followed by at least this much quiet, and by this many of its slower output transition
@@ -42,17 +41,10 @@ pub struct PowerGroup {
 /// Every `internal_power` group of the output pins of a Liberty file.
 pub fn read_power(path: &Path) -> Result<Vec<PowerGroup>> {
     let library = parse::read(path)?;
+    let header = Header::from_library(&library, path)?;
+    let (capacitance, voltage) = (header.capacitance_unit()?, header.voltage_unit()?);
+    let scales = [header.time_unit()?, capacitance, capacitance * voltage * voltage];
     let at = |line: usize| format!("{}:{line}", path.display());
-    let simple = |name: &str, quantity: &str| -> Result<f64> {
-        let text = library.simple(name).with_context(|| format!("{}: the library has no {name}", at(library.line)))?;
-        unit(text, quantity).with_context(|| format!("{}: {name}", path.display()))
-    };
-    let (time, voltage) = (simple("time_unit", "s")?, simple("voltage_unit", "v")?);
-    let capacitance = match library.complex("capacitive_load_unit") {
-        Some([count, name]) => unit(&format!("{count}{name}"), "f").with_context(|| format!("{}: capacitive_load_unit", path.display()))?,
-        _ => bail!("{}: the library has no capacitive_load_unit (count, unit)", at(library.line)),
-    };
-    let scales = [time, capacitance, capacitance * voltage * voltage];
     let mut found = vec![];
     for cell in library.all("cell") {
         for pin in cell.all("pin") {
@@ -171,7 +163,7 @@ pub fn edge_energies(measures: &Measures, spans: &EnergySpans, load: f64, vdd: f
     for (edge, tail) in tails {
         if !((vdd * tail).abs() <= SETTLE_SHARE * pair) {
             bail!(
-                "{deck}: the supply has not settled after the {edge}: the second half of its span holds {:e} J beyond its closing current, over {} of the pair's {pair:e} J",
+                "{deck}: the supply has not settled after the {edge}: the second half of the quiet time after its ramp holds {:e} J beyond its closing current, over {} of the pair's {pair:e} J",
                 (vdd * tail).abs(),
                 SETTLE_SHARE
             );
@@ -228,12 +220,12 @@ pub fn prove(liberty: &Path, prepared: &Prepared, pool: &Pool) -> Result<Proof> 
             if group.rise.index_1 != group.fall.index_1 || group.rise.index_2 != group.fall.index_2 {
                 bail!("{}:{}: the rise_power and fall_power of {name} have different indices", liberty.display(), group.line);
             }
-            let (table, deck) = (&group.rise, &mut decks);
-            for (i, &slew) in table.index_1.iter().enumerate() {
-                for (j, &load) in table.index_2.iter().enumerate() {
-                    let at = i * table.index_2.len() + j;
-                    let (made, spans) = point_deck(setup, &plan, arc, slew, load)?;
-                    deck.push(made);
+            let width = group.rise.index_2.len();
+            for (i, &slew) in group.rise.index_1.iter().enumerate() {
+                for (j, &load) in group.rise.index_2.iter().enumerate() {
+                    let at = i * width + j;
+                    let (deck, spans) = point_deck(setup, &plan, arc, slew, load)?;
+                    decks.push(deck);
                     jobs.push((name.clone(), slew, load, (group.rise.values[at], group.fall.values[at]), spans, setup.vdd));
                 }
             }
@@ -442,11 +434,15 @@ mod tests {
     }
 
     const LIBRARY: &str = r#"library (l) {
+  delay_model : table_lookup;
   time_unit : "1ps";
   voltage_unit : "1V";
   current_unit : "1uA";
   leakage_power_unit : "1pW";
+  pulling_resistance_unit : "1kohm";
   capacitive_load_unit (1, ff);
+  voltage_map (VDD, 0.7);
+  nom_process : 1;
   nom_voltage : 0.7;
   nom_temperature : 25;
   input_threshold_pct_rise : 50;
@@ -511,13 +507,14 @@ mod tests {
     fn a_short_row_or_a_missing_table_fails_naming_the_line() {
         let short = LIBRARY.replace("values (\"5, 6\", \"7, 8\");", "values (\"5, 6\", \"7\");");
         let error = format!("{:#}", read(&short).unwrap_err());
-        assert!(error.contains("p.lib:41") && error.contains("fall_power"), "{error}");
+        assert!(error.contains("p.lib:45") && error.contains("fall_power"), "{error}");
+        assert!(format!("{:#}", read(&LIBRARY.replace("  time_unit : \"1ps\";\n", "")).unwrap_err()).contains("time_unit"));
         let garbled = LIBRARY.replace("\"3, 4\"", "\"3, x\"");
         assert!(format!("{:#}", read(&garbled).unwrap_err()).contains("'x'"));
         let start = LIBRARY.find("        fall_power").unwrap();
         let end = LIBRARY[start..].find("        }\n").unwrap() + start + 10;
         let missing = format!("{}{}", &LIBRARY[..start], &LIBRARY[end..]);
         let error = format!("{:#}", read(&missing).unwrap_err());
-        assert!(error.contains("no fall_power") && error.contains("p.lib:29"), "{error}");
+        assert!(error.contains("no fall_power") && error.contains("p.lib:33"), "{error}");
     }
 }
